@@ -1,0 +1,49 @@
+# makfrac build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists rtl test pytest signoff pending lock clean
+
+all: netlists rtl
+
+# Netlist each leaf as a subcircuit
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch | build/xschem
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+build/xschem:
+	mkdir -p $@
+
+# Modulator for d_cosim
+rtl:
+
+# Simulate the loop at the typical corner
+lock: all
+	signoff sim signoff/makfrac.toml lock --corner tt
+
+# Every test that CI runs
+test: all pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/makfrac.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
