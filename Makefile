@@ -26,20 +26,36 @@ build/xschem:
 	mkdir -p $@
 
 # Modulator for d_cosim
-rtl:
+MASH_SOURCES := rtl/mash111.sv tb/mash111_cosim.sv
+
+rtl: build/rtl/mash111.vvp
+
+build/rtl/mash111.vvp: $(MASH_SOURCES) | build/rtl
+	iverilog -g2012 -Wall -s mash111_cosim -o $@ $(MASH_SOURCES)
+
+build/rtl:
+	mkdir -p $@
+
+# Run the modulator demonstration deck in build/rtl
+.PHONY: mash-cosim
+mash-cosim: build/rtl/mash111.vvp
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/rtl/
+	cd build/rtl && ngspice -b $(CURDIR)/benches/mash_cosim.sp -o mash_cosim.log
 
 # Simulate the loop at the typical corner
 lock: all
 	signoff sim signoff/makfrac.toml lock --corner tt
 
 # Every test that CI runs
-test: all pytest signoff pending
+test: all pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Print the open items after the verdict, whatever it is
 signoff:
-	signoff run signoff/makfrac.toml
+	@status=0; signoff run signoff/makfrac.toml || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"

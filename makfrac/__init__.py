@@ -1,0 +1,1 @@
+"""makfrac measurement and loop model."""

@@ -1,0 +1,136 @@
+"""Loop model tests."""
+
+from dataclasses import replace
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from makfrac.loop import (Loop, bandwidth_hz, crossover_hz, error_transfer, filter_impedance,
+                          open_loop_gain, phase_error_step, phase_margin_deg)
+
+NOMINAL = dict(icp=60e-6, kvco=125e6, n=25.6, c1=2.7e-12, r2=14.3e3, c2=110e-12,
+               r3=8e3, c3=3.1e-12)
+
+
+@pytest.fixture
+def loop():
+    return Loop(**NOMINAL)
+
+
+# Filter
+
+def test_impedance_matches_nodal_solution(loop):
+    # Solve the three nodes (vcp, vz, vctrl) with a unit current into vcp.
+    for f in (30e3, 600e3, 5e6):
+        s = 2j * np.pi * f
+        g2, g3 = 1 / loop.r2, 1 / loop.r3
+        admittance = np.array([
+            [s * loop.c1 + g2 + g3, -g2, -g3],
+            [-g2, g2 + s * loop.c2, 0],
+            [-g3, 0, g3 + s * loop.c3],
+        ])
+        vctrl = np.linalg.solve(admittance, [1, 0, 0])[2]
+        assert filter_impedance(loop, s) == pytest.approx(vctrl, rel=1e-9)
+
+
+def test_low_frequency_gain_is_two_integrators(loop):
+    # Below every corner G falls back to Icp Kvco / (N (C1 + C2 + C3) s^2).
+    f = 100.0
+    s = 2j * np.pi * f
+    expected = loop.icp * loop.kvco / (loop.n * (loop.c1 + loop.c2 + loop.c3) * s ** 2)
+    assert open_loop_gain(loop, f) == pytest.approx(expected, rel=2e-3)
+
+
+# Figures at the three filter spreads
+
+def test_nominal_figures(loop):
+    print(f"\nnominal: crossover {crossover_hz(loop) / 1e6:.3f} MHz, "
+          f"bandwidth {bandwidth_hz(loop) / 1e6:.3f} MHz, margin {phase_margin_deg(loop):.2f} deg")
+    assert crossover_hz(loop) == pytest.approx(0.60e6, abs=0.015e6)
+    assert bandwidth_hz(loop) == pytest.approx(1.00e6, abs=0.02e6)
+    assert phase_margin_deg(loop) == pytest.approx(59.0, abs=0.3)
+
+
+def test_slow_spread_margin(loop):
+    slow = loop.spread(r_scale=1.12, c_scale=1.10)
+    assert slow.icp * slow.r2 * slow.kvco == pytest.approx(loop.icp * loop.r2 * loop.kvco)
+    print(f"\nslow: margin {phase_margin_deg(slow):.2f} deg, "
+          f"bandwidth {bandwidth_hz(slow) / 1e6:.3f} MHz")
+    assert phase_margin_deg(slow) == pytest.approx(56.5, abs=0.3)
+
+
+def test_fast_spread_margin(loop):
+    fast = loop.spread(r_scale=0.9, c_scale=0.9)
+    print(f"\nfast: margin {phase_margin_deg(fast):.2f} deg, "
+          f"bandwidth {bandwidth_hz(fast) / 1e6:.3f} MHz")
+    assert phase_margin_deg(fast) == pytest.approx(60.5, abs=0.3)
+
+
+@pytest.mark.parametrize("scale, expected", [(0.78, 0.78e6), (1.22, 1.21e6)])
+def test_bandwidth_follows_loop_gain(loop, scale, expected):
+    assert bandwidth_hz(replace(loop, icp=loop.icp * scale)) == pytest.approx(expected, abs=0.015e6)
+
+
+def test_swapped_c1_c3_moves_margin(loop):
+    assert abs(phase_margin_deg(replace(loop, c1=loop.c3, c3=loop.c1))
+               - phase_margin_deg(loop)) > 0.3
+
+
+def test_unstable_loop_has_negative_margin(loop):
+    assert phase_margin_deg(replace(loop, c1=loop.c2, c2=loop.c1)) < 0
+
+
+# Step response
+
+def test_step_response_matches_time_domain(loop):
+    # Integrate the filter nodes and the divider phase directly, with the
+    # detector as Icp / 2π per radian of phase error.
+    step = 0.5
+    def derivative(_, state):
+        vcp, vz, vctrl, theta_div = state
+        current = loop.icp / (2 * np.pi) * (step - theta_div)
+        i2 = (vcp - vz) / loop.r2
+        i3 = (vcp - vctrl) / loop.r3
+        return [(current - i2 - i3) / loop.c1, i2 / loop.c2, i3 / loop.c3,
+                2 * np.pi * loop.kvco * vctrl / loop.n]
+
+    t = np.linspace(0, 12e-6, 2401)
+    direct = solve_ivp(derivative, (0, t[-1]), [0, 0, 0, 0], t_eval=t, method="LSODA",
+                       rtol=1e-9, atol=1e-12)
+    model = phase_error_step(loop, step, t)
+    assert model[0] == pytest.approx(step)
+    assert np.max(np.abs(model - (step - direct.y[3]))) < 1e-4 * step
+    assert abs(model[-1]) < 1e-3 * step
+
+
+def test_step_response_final_value_from_transfer(loop):
+    assert abs(error_transfer(loop, 1.0)) < 1e-6
+    assert abs(error_transfer(loop, 1e9)) == pytest.approx(1, abs=1e-3)
+
+
+# Bad parameters
+
+def test_missing_parameter_fails():
+    values = dict(NOMINAL)
+    del values["c3"]
+    with pytest.raises(ValueError, match="c3"):
+        Loop.from_mapping(values)
+    with pytest.raises(TypeError):
+        Loop(**values)
+
+
+@pytest.mark.parametrize("name, value", [("r2", None), ("c2", float("nan")),
+                                         ("icp", -60e-6), ("kvco", 0.0), ("n", "25.6")])
+def test_bad_parameter_fails(name, value):
+    with pytest.raises(ValueError, match=name):
+        Loop(**dict(NOMINAL, **{name: value}))
+
+
+def test_bad_step_times_fail(loop):
+    with pytest.raises(ValueError):
+        phase_error_step(loop, 0.5, [1e-9, 2e-9])
+    with pytest.raises(ValueError):
+        phase_error_step(loop, 0.5, [0, 2e-9, 1e-9])
+    with pytest.raises(ValueError):
+        phase_error_step(loop, float("nan"), [0, 1e-9])

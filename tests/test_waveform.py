@@ -1,0 +1,157 @@
+"""Waveform reader and ngspice runner tests."""
+
+import numpy as np
+import pytest
+
+from makfrac.waveform import SimulationError, WaveformError, read_wrdata, run_ngspice
+
+RC_DECK = """rc step
+V1 in 0 PULSE(0 1.2 1n 50p 50p 2n 4n)
+R1 in out 1k
+C1 out 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 8n
+wrdata rc.txt v(in) v(out)
+{measure}
+.endc
+.end
+"""
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# Reader
+
+def test_reads_columns_by_name(tmp_path):
+    path = write(tmp_path / "wave.txt",
+                 " time v(a) i(vdd)\n 0 0.1 -1e-3\n 1e-9 0.2 -2e-3\n 2e-9 0.3 -3e-3\n")
+    data = read_wrdata(path, required=["time", "v(a)"])
+    assert list(data) == ["time", "v(a)", "i(vdd)"]
+    np.testing.assert_allclose(data["v(a)"], [0.1, 0.2, 0.3])
+    np.testing.assert_allclose(data["i(vdd)"], [-1e-3, -2e-3, -3e-3])
+
+
+def test_pairs_complex_columns(tmp_path):
+    path = write(tmp_path / "ac.txt", "frequency v(o) v(o)\n1e6 0.5 -0.25\n1e7 0.1 -0.5\n")
+    data = read_wrdata(path)
+    assert data["v(o)"][0] == pytest.approx(0.5 - 0.25j)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="does not exist"):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+def test_empty_file_fails(tmp_path):
+    with pytest.raises(WaveformError, match="empty"):
+        read_wrdata(write(tmp_path / "w.txt", "\n \n"))
+
+
+def test_header_only_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no data"):
+        read_wrdata(write(tmp_path / "w.txt", "time v(a)\n"))
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(WaveformError, match="wr_vecnames"):
+        read_wrdata(write(tmp_path / "w.txt", "0 1\n1 2\n"))
+
+
+def test_missing_column_fails(tmp_path):
+    path = write(tmp_path / "w.txt", "time v(a)\n0 1\n1 2\n")
+    with pytest.raises(WaveformError, match=r"v\(b\)"):
+        read_wrdata(path, required=["v(b)"])
+    with pytest.raises(WaveformError, match=r"v\(b\)"):
+        read_wrdata(path)["v(b)"]
+
+
+def test_non_numeric_line_fails(tmp_path):
+    path = write(tmp_path / "w.txt", "time v(a)\n0 1\n1e-9 oops\n")
+    with pytest.raises(WaveformError, match="line 3"):
+        read_wrdata(path)
+
+
+def test_nan_fails(tmp_path):
+    with pytest.raises(WaveformError, match="non-finite"):
+        read_wrdata(write(tmp_path / "w.txt", "time v(a)\n0 1\n1e-9 nan\n"))
+
+
+def test_short_row_fails(tmp_path):
+    with pytest.raises(WaveformError, match="line 3"):
+        read_wrdata(write(tmp_path / "w.txt", "time v(a)\n0 1\n1e-9\n"))
+
+
+def test_time_not_increasing_fails(tmp_path):
+    path = write(tmp_path / "w.txt", "time v(a)\n0 1\n2e-9 2\n2e-9 3\n")
+    with pytest.raises(WaveformError, match="does not increase"):
+        read_wrdata(path)
+
+
+def test_repeated_scale_fails(tmp_path):
+    path = write(tmp_path / "w.txt", "time v(a) time v(b)\n0 1 0 2\n1 1 1 2\n")
+    with pytest.raises(WaveformError, match="wr_singlescale"):
+        read_wrdata(path)
+
+
+# Runner
+
+def test_run_returns_log_and_data(tmp_path):
+    deck = write(tmp_path / "rc.cir", RC_DECK.format(
+        measure="meas tran t50 when v(out)=0.6 rise=1\nprint t50"))
+    log = run_ngspice(deck, tmp_path, max_points=100000, outputs=["rc.txt"])
+    assert "t50" in log
+    data = read_wrdata(tmp_path / "rc.txt", required=["time", "v(out)"])
+    assert data["v(out)"].max() > 1.0
+
+
+def test_failed_measure_raises(tmp_path):
+    deck = write(tmp_path / "rc.cir", RC_DECK.format(
+        measure="meas tran t50 when v(out)=5 rise=1\nprint t50"))
+    with pytest.raises(SimulationError, match="failed") as failure:
+        run_ngspice(deck, tmp_path, max_points=100000)
+    assert not any(line.startswith("Error") for line in str(failure.value).splitlines())
+
+
+def test_missing_vector_raises(tmp_path):
+    deck = write(tmp_path / "rc.cir", RC_DECK.format(measure="print v(nowhere)"))
+    with pytest.raises(SimulationError):
+        run_ngspice(deck, tmp_path, max_points=100000)
+
+
+def test_point_limit_raises(tmp_path):
+    deck = write(tmp_path / "rc.cir", RC_DECK.format(measure=""))
+    with pytest.raises(SimulationError, match="limit of 50 points"):
+        run_ngspice(deck, tmp_path, max_points=50)
+
+
+def test_missing_output_raises(tmp_path):
+    deck = write(tmp_path / "rc.cir", RC_DECK.format(measure=""))
+    with pytest.raises(SimulationError, match="absent.txt"):
+        run_ngspice(deck, tmp_path, max_points=100000, outputs=["absent.txt"])
+
+
+def test_missing_deck_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        run_ngspice(tmp_path / "absent.cir", tmp_path, max_points=100)
+
+
+def test_deck_without_control_raises(tmp_path):
+    deck = write(tmp_path / "plain.cir", "plain\nR1 a 0 1k\nV1 a 0 1\n.op\n.end\n")
+    with pytest.raises(ValueError, match=".control"):
+        run_ngspice(deck, tmp_path, max_points=100)
+
+
+def test_relative_include_follows_deck(tmp_path):
+    source = tmp_path / "bench"
+    run = tmp_path / "run"
+    source.mkdir()
+    run.mkdir()
+    write(source / "load.spice", "C1 out 0 1p\n")
+    deck = write(source / "rc.cir", RC_DECK.replace("C1 out 0 1p", ".include load.spice")
+                 .format(measure=""))
+    run_ngspice(deck, run, max_points=100000, outputs=["rc.txt"])
