@@ -1,0 +1,13 @@
+Detector gain too high near zero phase
+======================================
+
+After the reset loop was shortened, the pfd check deck at tt gave an up-minus-dn difference of 122 ps for a 100 ps offset, a gain of 1.25.
+The internal flip-flop pulses differed by exactly 100 ps.
+The error came from the output chains, because the later flip-flop output rose into the Miller charge of the reset detector and its first output inverter switched late.
+The floating node a was also lifted by 0.25 V through the gate-drain capacitance of its 4 µm nmos while q rose, which slowed the tail of every q edge.
+
+Each q now reaches the detector through two skewed inverters of its own (r1, r2), and a 0.5 µm keeper holds a low while q is high.
+The first two inverters of each output chain were widened to settle within the shortest pulse.
+The same deck then gave gains about the static offset of 1.07 to 1.16 at 20 ps and 1.02 to 1.06 at 100 ps over tt, slow and fast.
+What remains at 20 ps is a partly settled tail in the later channel's output chain, which the 300 ps cap on the pulse width at slow leaves no room to remove.
+At the fast and hot crossing (ff, 1.14 V, 125 °C) the same deck gives 1.21 at 20 ps, which remains open.
