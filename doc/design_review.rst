@@ -35,7 +35,8 @@ Serious findings
      - Serious
      - The first two 2/3 cells are CML, the converter follows cell 2.
      - Bench ``divider`` (every ratio 16 to 31 at the top frequency plus
-       10 %, every corner) and ``count_error`` of bench ``lock``.
+       10 %, every corner) and ``count_error`` of bench ``lock``. The
+       divider row is still missed at slow and stands in ``signoff/pending``.
    * - D3
      - A DC-coupled tank drives the CML clock pair out of saturation at
        1.14 V, and beta-multiplier tails move the swing by 1.76:0.61.
@@ -68,7 +69,10 @@ Serious findings
        minutes a corner.
      - Serious
      - One phase-domain source emits only divider edges.
-     - CPU times of bench ``lock`` in ``runs/``, and CI's time.
+     - CPU times of bench ``lock`` in ``runs/``, and CI's time. The
+       settling run takes about 2,100 s of CPU time at tt, but the ten-cycle
+       run on transistors takes about 3,700 s, so the lock bench is still far
+       over CI's 30-minute aim.
    * - D8
      - Wake leaves 4.2 to 7.5 ns of phase error, so relock misses 6 µs.
      - Serious

@@ -1,15 +1,13 @@
 """Output divider bench."""
 
 import concurrent.futures
-import os
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from makfrac import measure, vco_bench, waveform
+from makfrac import bench, measure, vco_bench, waveform
 
 # Fast corner's top band at vctrl 0.8 V. It stands in for every corner until
 # the vco bench gives a top frequency of its own at each corner.
@@ -291,27 +289,8 @@ def characterise(header, netlist, vdd, workdir):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"div2 bench: environment variable {missing} is not set", file=sys.stderr)
-        return 2
-
-    print(f"div2 bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd:g} V", flush=True)
-    try:
-        figures = characterise(header, netlist, vdd, workdir / "runs")
-    except (waveform.SimulationError, BenchError, ValueError, OSError) as problem:
-        print(f"div2 bench failed: {problem}", file=sys.stderr)
-        return 1
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"div2 bench: ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s", flush=True)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.run("div2", lambda header, netlist, vdd, workdir:
+                     characterise(header, netlist, vdd, workdir / "runs"), (BenchError,))
 
 
 if __name__ == "__main__":

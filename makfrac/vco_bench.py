@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from makfrac import measure, waveform
+from makfrac import bench, measure, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 COIL = ROOT / "spice" / "coil.spice"
@@ -359,30 +359,14 @@ def characterise(header, netlist, vdd, workdir, stand_ins=()):
     return table
 
 
+def measure_corner(header, netlist, vdd, workdir):
+    table = characterise(header, netlist, vdd, workdir / "runs")
+    write_table(table, workdir / "vco_table.csv")
+    return figures(table, vdd)
+
+
 def main():
-    # Read the corner
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"vco bench: environment variable {missing} is not set", file=sys.stderr)
-        return 2
-
-    # Run every point and report
-    print(f"vco bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd:g} V", flush=True)
-    try:
-        table = characterise(header, netlist, vdd, workdir / "runs")
-        write_table(table, workdir / "vco_table.csv")
-        result = figures(table, vdd)
-    except (waveform.SimulationError, BenchError, ValueError, OSError) as problem:
-        print(f"vco bench failed: {problem}", file=sys.stderr)
-        return 1
-
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.run("vco", measure_corner, (BenchError,))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,43 @@
+"""Command bench entry"""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+from makfrac import waveform
+
+
+def run(label, measure_corner, failures=()):
+    """Measure the corner that signoff sets and print its figures; return the exit status.
+
+    measure_corner(header, netlist, vdd, workdir) returns a dict of figures.
+    The status is 2 when the corner's variables are missing or garbled and 1 when a run fails.
+    """
+    # Read the corner
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"{label} bench: environment variable {missing} is not set", file=sys.stderr)
+        return 2
+    except ValueError:
+        print(f"{label} bench: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}", file=sys.stderr)
+        return 2
+
+    # Run every point
+    print(f"{label} bench: corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd:g} V", flush=True)
+    try:
+        figures = measure_corner(header, netlist, vdd, workdir)
+    except (waveform.SimulationError, ValueError, OSError, *failures) as problem:
+        print(f"{label} bench failed: {problem}", file=sys.stderr)
+        return 1
+
+    # Report
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{label} bench: ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s", flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
