@@ -26,3 +26,7 @@ This race is not fixed by the load change.
 The larger loads are not in ``xschem/mmd_cml23.sch`` yet.
 The cell still has the 800 Ω and 1 kΩ loads, because the lock bench has not been run with the new cell at any corner, and the sequence race would have to be closed in the same change.
 The change is the length of eight rppd loads: 6.0 µm to 7.5 µm in RA1, RB1, RA2 and RB2, and 7.5 µm to 9.4 µm in RA3, RB3, RA4 and RB4.
+
+The same fault reaches the loop at slow.
+In the lock bench's ten-cycle run at slow (whole CI run of 20 December, pump-off pass, oscillator near 3.2 GHz), the ratios 26 and 27 counted 24 and 25 and the others counted right, so count_error was 8 before the pump was turned on.
+Only p1 is lost there, which points at the second cell, as in the hand runs at 3.6 GHz.

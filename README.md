@@ -16,7 +16,27 @@ makfrac is a fractional-N clock synthesizer IP on IHP SG13G2 at 1.2 V ±5 % and 
 
 The oscillator runs at (K + F/2^24) × 125 MHz, with K from 24 to 26 and F a 24-bit fraction. The modulator's output swings from K − 3 to K + 4, so the divider sees instant ratios of 21 to 30. The synchronizer loads all four modulus bits on one divider edge, so no transient wrong ratio reaches the pump.
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from ngspice on the schematics (junction areas from the kit's pre-layout defaults, wire loads from the kit's `cparasitic`). None comes from an extracted layout, because no block is drawn yet. The model rows wait for the phase-domain model and are listed in `signoff/pending`. Each figure names the run that made it, and `runs/` keeps its record.
+
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| Lowest oscillator frequency (GHz) | ≤ 3.12 | 2.947 | 2.857 | 3.023 | bench `vco`, schematic |
+| Highest oscillator frequency (GHz) | ≥ 3.28 | 3.485 | 3.428 | 3.537 | bench `vco`, schematic |
+| Band overlap (band steps) | ≥ 0.25 | 0.71 | 0.72 | 0.78 | bench `vco`, schematic |
+| Bands between vlo and vhi cover 3.12 to 3.28 GHz, margin (MHz) | ≥ 2 | 5.8 | 5.7 | 7.2 | bench `vco`, schematic |
+| Pump up/down mismatch, worst of 20 samples (%) | ≤ 3 | 1.17 | 1.07 | 1.24 | bench `pump`, schematic, fixed-seed mismatch |
+| Divider ratios 16 to 31 and sequence periods miscounted at the top frequency + 10 % | 0 | 0 | 16 (unmet) | 0 | bench `divider`, schematic, whole CI run (`runs/ci.txt`) |
+| Divide-by-2 cycles lost at the top frequency + 10 % | 0 | 0 | 0 | 0 | bench `div2`, schematic |
+| Frequency error, last 1 µs of the settling run (ppm) | ≤ 10 | 0.63 | 0.19 | 0.33 | bench `lock`, settling run (transistor pfd, cp, lpf, bias; behavioural oscillator and divider) |
+| Cycle count error over ten reference cycles | 0 | 0 | 8 (unmet) | 0 (pump-off pass) | bench `lock`, ten-cycle run, every block on transistors |
+| Correction ratio over ten reference cycles | 0.5 to 2 | 1.19 | 1.35 | not finished | bench `lock`, ten-cycle run, every block on transistors |
+| Power of the analog blocks in lock (mW) | ≤ 50 | 15.0 | 11.8 | | bench `lock`, ten-cycle run, every block on transistors |
+
+The tt lock figures come from `signoff sim signoff/makfrac.toml lock --corner tt` (`runs/lock.txt`), the slow and fast ones from the whole CI run (`runs/ci.txt`). At fast that run's ten-cycle run had not finished when these figures were taken, so its count comes from the pump-off pass and its correction ratio is missing. The fast settling figure was computed from that run's settling output with the bench's own functions.
+
+Not measured yet: bandwidth and phase margin after trim, relock and cold-start times, random jitter, the fractional spur (model); the reference spur (spur bench); logic power, timing and bench; the model's agreement with the transistors. At the typical corner the oscillator's gain is 132 MHz/V at 3.2 GHz and the pump gives 60 µA at trim 7 (benches `vco` and `pump`).
 
 ## Running it
 
@@ -28,11 +48,15 @@ To simulate the loop at the typical corner and print its results:
 make lock
 ```
 
+This runs bench `lock` at tt: it fits the oscillator and divider, then runs the 12 µs settling run and the ten-cycle run on transistors side by side. Expect about 70 minutes on a loaded 8-core machine (`runs/lock.txt`).
+
 To run the tests that CI runs (pytest, then `signoff run signoff/makfrac.toml` whole, then the list of open items):
 
 ```
 make test
 ```
+
+The whole run takes well over an hour, because the lock bench runs at every corner (`runs/ci.txt`).
 
 The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each unmet row with its best figure and each part of the specification not built yet.
 
