@@ -211,13 +211,8 @@ def gate_points(run, vdd):
 
 
 def simulate(header, netlist, run, vdd, workdir):
-    folder = Path(workdir) / run.name
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "div2.cir"
     text, points = deck_text(header, netlist, run, vdd)
-    deck.write_text(text)
-    waveform.run_ngspice(deck, folder, points, outputs=(DATA,))
-    return read_run(folder / DATA)
+    return waveform.simulate(Path(workdir) / run.name, "div2", text, points, DATA, COLUMNS)
 
 
 def read_run(path):

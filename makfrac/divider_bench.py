@@ -255,13 +255,8 @@ wrdata {DATA} {' '.join(COLUMNS)}
 
 
 def simulate(header, netlist, run, vdd, workdir):
-    folder = Path(workdir) / run.name
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "divider.cir"
     text, points = deck_text(header, netlist, run, vdd)
-    deck.write_text(text)
-    waveform.run_ngspice(deck, folder, points, outputs=(DATA,))
-    return read_run(folder / DATA)
+    return waveform.simulate(Path(workdir) / run.name, "divider", text, points, DATA, COLUMNS)
 
 
 def read_run(path):

@@ -173,6 +173,16 @@ def run_ngspice(deck, folder, max_points, outputs=(), env=None):
     return log
 
 
+def simulate(folder, name, text, max_points, data, required=()):
+    """Write text as the deck name.cir in folder, run it and read its wrdata file data."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.cir"
+    deck.write_text(text)
+    run_ngspice(deck, folder, max_points, outputs=(data,))
+    return read_wrdata(folder / data, required=required)
+
+
 def _limited_deck(deck, folder, max_points):
     lines = deck.read_text().splitlines()
     if not any(line.strip().lower() == ".control" for line in lines):

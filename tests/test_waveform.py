@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from makfrac.waveform import SimulationError, WaveformError, read_wrdata, run_ngspice
+from makfrac.waveform import SimulationError, WaveformError, read_wrdata, run_ngspice, simulate
 
 RC_DECK = """rc step
 V1 in 0 PULSE(0 1.2 1n 50p 50p 2n 4n)
@@ -107,6 +107,20 @@ def test_run_returns_log_and_data(tmp_path):
     assert "t50" in log
     data = read_wrdata(tmp_path / "rc.txt", required=["time", "v(out)"])
     assert data["v(out)"].max() > 1.0
+
+
+def test_simulate_writes_runs_and_reads(tmp_path):
+    # The RC time constant is 1 ns, so v(out) crosses 0.6 V 0.69 ns after the edge at 1 ns.
+    data = simulate(tmp_path / "run", "rc", RC_DECK.format(measure=""), 100000, "rc.txt",
+                    required=["v(out)"])
+    assert (tmp_path / "run" / "rc.cir").is_file()
+    t50 = data["time"][np.argmax(data["v(out)"] >= 0.6)]
+    assert abs(t50 - (1.025e-9 + np.log(2) * 1e-9)) < 20e-12
+
+
+def test_simulate_without_data_fails(tmp_path):
+    with pytest.raises(SimulationError, match="absent.txt"):
+        simulate(tmp_path / "run", "rc", RC_DECK.format(measure=""), 100000, "absent.txt")
 
 
 def test_failed_measure_raises(tmp_path):
