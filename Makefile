@@ -47,15 +47,14 @@ lock: all
 	signoff sim signoff/makfrac.toml lock --corner tt
 
 # Every test that CI runs
-test: all pytest signoff
+# The open items are printed first, so that the verdict of signoff is the last line.
+test: all pytest pending signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Print the open items after the verdict, whatever it is
 signoff:
-	@status=0; signoff run signoff/makfrac.toml || status=$$?; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run signoff/makfrac.toml
 
 pending:
 	@echo "signoff/pending:"

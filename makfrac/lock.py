@@ -55,7 +55,13 @@ OSC_STEP = 6e-12
 TEN_POINTS = 400_000
 TEN_RELEASE = 5e-9
 TEN_SKIP = 2
-TEN_TAIL = 0.5e-9
+TEN_TAIL = 1e-9
+# The pump-off probe runs until the anchor edge TEN_SKIP and some 50
+# oscillator cycles past it, and the oscillator period is fitted from
+# OSC_FIT_START on, once the tank has grown to its full swing.
+TEN_PROBE = 40e-9
+OSC_FIT_START = 12e-9
+OSC_FIT_EDGES = 40
 MASH_WARMUP = 20
 
 # Divider periods from the rising edge on which the modulator computes P to
@@ -751,7 +757,11 @@ def ten_cycle_deck(corner, fit, code, first_ref, stop, pump_on):
         rst_pfd = driven("rst_pfd", f"pwl(0 {vdd} {release:.6e} {vdd} {release + 0.1e-9:.6e} 0)")
     else:
         rst_pfd = driven("rst_pfd", f"dc {vdd}")
-    return deck_head(f"lock ten-cycle run, corner {corner.name}", corner) + f"""
+    # Keep the analog truncation tolerance
+    # ngspice lowers trtol to 1 for every device once an XSPICE device is in
+    # the deck, which halved the mean step here; xtrtol keeps the default.
+    return deck_head(f"lock ten-cycle run, corner {corner.name}", corner) + f"""\
+.option xtrtol=7
 .include "{SPICE / 'coil.spice'}"
 .include "{SPICE / 'mmd.spice'}"
 .include "{SPICE / 'makfrac.spice'}"
@@ -825,30 +835,53 @@ def run_ten(corner, fit, code, first_ref, stop, pump_on, name):
     return data, rusage_figures(log)
 
 
+def predicted_edges(osc_edges, anchor, ratios, fit_start=OSC_FIT_START, minimum=OSC_FIT_EDGES):
+    """Divider edges after anchor, for an oscillator at its fitted period.
+
+    The period is the slope of the oscillator edge times from fit_start on,
+    and each divider period holds the next of ratios oscillator cycles.
+    """
+    osc_edges = np.asarray(osc_edges, dtype=float)
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.size == 0 or np.any(ratios < 1) or not np.all(np.isfinite(ratios)):
+        raise ValueError(f"ratios must be positive cycle counts, not {ratios}")
+    if not np.all(np.isfinite(osc_edges)) or np.any(np.diff(osc_edges) <= 0):
+        raise ValueError("oscillator edge times must be finite and increasing")
+    fitted = osc_edges[osc_edges >= fit_start]
+    if fitted.size < minimum:
+        raise ValueError(f"{fitted.size} oscillator edges after {fit_start:.4g} s, "
+                         f"at least {minimum} needed")
+    period = np.polyfit(np.arange(fitted.size), fitted, 1)[0]
+    return anchor + period * np.concatenate(([0.0], np.cumsum(ratios)))
+
+
 def ten_cycle_run(corner, fit, code, icp):
     level = corner.vdd / 2
-    stop = TEN_RELEASE + (TEN_SKIP + TEN_CYCLES + 2) * T_REF
 
-    # Find the divider edges with the pump off
-    say(f"ten-cycle run, pass 1: pump off, {stop * 1e9:.0f} ns")
-    free, _ = run_ten(corner, fit, code, TEN_RELEASE, stop, False, "ten_free")
+    # Probe the divider and the oscillator with the pump off
+    # The probe ends soon after the anchor edge, and the remaining edges are
+    # predicted from the oscillator's period and the modulator's ratios.
+    say(f"ten-cycle run, probe: pump off, {TEN_PROBE * 1e9:.0f} ns")
+    free, _ = run_ten(corner, fit, code, TEN_RELEASE, TEN_PROBE, False, "ten_free")
     edges = measure.crossings(free["time"], free["v(div)"], level, "rise")
-    window = edges[TEN_SKIP:TEN_SKIP + TEN_CYCLES + 1]
-    if window.size < TEN_CYCLES + 1:
-        raise LockError(f"{edges.size} divider edges with the pump off, "
-                        f"{TEN_SKIP + TEN_CYCLES + 1} needed")
+    if edges.size < TEN_SKIP + 1:
+        raise LockError(f"{edges.size} divider edges in the probe, {TEN_SKIP + 1} needed")
+    osc_edges = measure.crossings(free["time"], free["v(xip.outp)"] - free["v(xip.outn)"], 0.0, "rise")
+    codes = modulator_reference(TEN_SKIP + TEN_CYCLES)
+    ratios = 16 + np.array(codes[TEN_SKIP - SYNC_LATENCY:TEN_SKIP - SYNC_LATENCY + TEN_CYCLES])
+    window = predicted_edges(osc_edges, edges[TEN_SKIP], ratios)
 
     # Place the reference source so that its buffered edges lead by TEN_LATE on average
     buffered = measure.crossings(free["time"], free["v(ref)"], level, "rise")
     if buffered.size == 0:
-        raise LockError("no reference edge with the pump off")
+        raise LockError("no reference edge in the probe")
     buffer_delay = float(buffered[0] - TEN_RELEASE)
     first_ref = float(np.mean(window[:TEN_CYCLES] - T_REF * np.arange(TEN_CYCLES))) \
         - TEN_LATE - buffer_delay
 
     # Run the ten cycles with the pump on
     stop = float(window[-1]) + TEN_TAIL
-    say(f"ten-cycle run, pass 2: first reference edge at {first_ref * 1e9:.3f} ns")
+    say(f"ten-cycle run: first reference edge at {first_ref * 1e9:.3f} ns, stop at {stop * 1e9:.1f} ns")
     data, cpu = run_ten(corner, fit, code, first_ref, stop, True, "ten")
     return analyse_ten(data, corner, icp, filter_values(corner)) | {
         "ten_cpu_s": cpu["seconds"],

@@ -1,10 +1,27 @@
 Lock bench too long for CI
 ==========================
 
-The lock bench takes about 71 minutes at tt on a loaded 8-core machine (``signoff sim signoff/makfrac.toml lock --corner tt``, recorded in ``runs/lock.txt``).
-The ten-cycle run dominates it. It is simulated twice, first with the pump off to find the divider edges and then with the reference placed, and each pass of about 110 ns costs about 1,800 s of CPU time.
-ngspice lowers trtol to 1 whenever XSPICE devices are present, so the d_cosim modulator holds the step near 2.2 ps against a 6 ps limit (``runs/step_time.txt``).
+The lock bench took about 71 minutes at tt on a loaded 8-core machine (``signoff sim signoff/makfrac.toml lock --corner tt``, first record in ``runs/lock.txt``), and the whole CI run with it at all three corners failed after 6757 s.
+The ten-cycle run dominated the bench. It was simulated twice over about 110 ns, first with the pump off to find the divider edges and then with the reference placed, and each pass cost about 1,800 s of CPU time.
 
-With every corner in one ``signoff run``, the three lock runs share the machine with the vco and divider benches, and the whole run takes far longer than the 30 minutes that CI aims at.
+Cause
+-----
 
-Two changes are planned and not made yet. The option ``xtrtol`` keeps the analog truncation tolerance for XSPICE devices, which should cut the points of both passes. The first pass can be avoided by stopping the pump-off run after the divider edges are known and resuming it with the reference placed, which needs the ngspice runner to accept an interrupted run.
+ngspice lowers trtol to 1 for every device whenever XSPICE devices are present, so the d_cosim modulator held the step near 2.2 ps against the 6 ps limit (``runs/step_time.txt``).
+The pump-off pass simulated all ten cycles only to learn where the divider edges fall.
+
+Fix
+---
+
+The ten-cycle deck sets ``.option xtrtol=7``, which keeps the default truncation tolerance with the XSPICE devices present.
+Two copies of the tt pump-off deck were run side by side over 40 ns, one with and one without it. The one with it finished in 398 s at 8,708 time points, when the one without it had reached 25.9 ns. Its divider edges lay up to 21 ps later over 39 ns than those of the earlier pump-off pass without it.
+That shift is the trapezoidal rule's frequency error at the longer step, about 600 ppm at a mean step of 4.6 ps, and the oscillator's step still stays within the 6 ps limit of 50 steps a cycle.
+Counts, charge and power, the ten-cycle run's figures, do not depend on it.
+
+The pump-off pass is now a 40 ns probe.
+It gives the divider's third edge and the oscillator's period, fitted from 12 ns on, and the remaining edges follow from the modulator's ratios (``lock.predicted_edges``).
+Applied to the pump-off passes of the earlier CI run, with the period fitted up to 36 ns, this prediction missed the measured edges by at most 51 ps at tt and 12 ps at fast over ten cycles.
+At slow it misses by whole oscillator cycles, because the divider there loses swallows: by the last cycle the divider edge came 2.6 ns before its predicted time. The run still counts those cycles and measures their phase errors, only no longer about 100 ps.
+
+The figures and run times after the fix are in ``runs/lock.txt``.
+The settling run, about 35 minutes of CPU time, is now the longest part of the bench, and it runs beside the ten-cycle run.

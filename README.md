@@ -50,7 +50,7 @@ make lock
 
 This runs bench `lock` at tt: it fits the oscillator and divider, then runs the 12 µs settling run and the ten-cycle run on transistors side by side. Expect about 70 minutes on a loaded 8-core machine (`runs/lock.txt`).
 
-To run the tests that CI runs (pytest, then `signoff run signoff/makfrac.toml` whole, then the list of open items):
+To run the tests that CI runs (pytest, then the list of open items, then `signoff run signoff/makfrac.toml` whole):
 
 ```
 make test
