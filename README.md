@@ -29,12 +29,12 @@ Every figure below is from ngspice on the schematics (junction areas from the ki
 | Pump up/down mismatch, worst of 20 samples (%) | ≤ 3 | 1.17 | 1.07 | 1.24 | bench `pump`, schematic, fixed-seed mismatch |
 | Divider ratios 16 to 31 and sequence periods miscounted at the top frequency + 10 % | 0 | 0 | 16 (unmet) | 0 | bench `divider`, schematic, whole CI run (`runs/ci.txt`) |
 | Divide-by-2 cycles lost at the top frequency + 10 % | 0 | 0 | 0 | 0 | bench `div2`, schematic |
-| Frequency error, last 1 µs of the settling run (ppm) | ≤ 10 | 0.63 | 0.19 | 0.33 | bench `lock`, settling run (transistor pfd, cp, lpf, bias; behavioural oscillator and divider) |
-| Cycle count error over ten reference cycles | 0 | 0 | 8 (unmet) | 0 (pump-off pass) | bench `lock`, ten-cycle run, every block on transistors |
-| Correction ratio over ten reference cycles | 0.5 to 2 | 1.19 | 1.35 | not finished | bench `lock`, ten-cycle run, every block on transistors |
-| Power of the analog blocks in lock (mW) | ≤ 50 | 15.0 | 11.8 | | bench `lock`, ten-cycle run, every block on transistors |
+| Frequency error, last 1 µs of the settling run (ppm) | ≤ 10 | 0.18 | 0.19 | 0.33 | bench `lock`, settling run (transistor pfd, cp, lpf, bias; behavioural oscillator and divider) |
+| Cycle count error over ten reference cycles | 0 | 0 | 8 (unmet) | 0 | bench `lock`, ten-cycle run, every block on transistors |
+| Correction ratio over ten reference cycles | 0.5 to 2 | 1.12 | 0.89 | 1.03 | bench `lock`, ten-cycle run, every block on transistors |
+| Power of the analog blocks in lock (mW) | ≤ 50 | 15.0 | 11.9 | 19.1 | bench `lock`, ten-cycle run, every block on transistors |
 
-The tt lock figures come from `signoff sim signoff/makfrac.toml lock --corner tt` (`runs/lock.txt`), the slow and fast ones from the whole CI run (`runs/ci.txt`). At fast that run's ten-cycle run had not finished when these figures were taken, so its count comes from the pump-off pass and its correction ratio is missing. The fast settling figure was computed from that run's settling output with the bench's own functions.
+The lock figures come from `signoff sim signoff/makfrac.toml lock` at each corner (`runs/lock.txt`). At slow the divider loses two cycles at ratios 26 and 27, the same fault as the divider bench's slow miss.
 
 Not measured yet: bandwidth and phase margin after trim, relock and cold-start times, random jitter, the fractional spur (model); the reference spur (spur bench); logic power, timing and bench; the model's agreement with the transistors. At the typical corner the oscillator's gain is 132 MHz/V at 3.2 GHz and the pump gives 60 µA at trim 7 (benches `vco` and `pump`).
 
@@ -48,7 +48,7 @@ To simulate the loop at the typical corner and print its results:
 make lock
 ```
 
-This runs bench `lock` at tt: it fits the oscillator and divider, then runs the 12 µs settling run and the ten-cycle run on transistors side by side. Expect about 70 minutes on a loaded 8-core machine (`runs/lock.txt`).
+This runs bench `lock` at tt: it fits the oscillator and divider, then runs the 12 µs settling run and the ten-cycle run on transistors side by side. Expect about 48 minutes (`runs/lock.txt`).
 
 To run the tests that CI runs (pytest, then the list of open items, then `signoff run signoff/makfrac.toml` whole):
 
