@@ -57,11 +57,10 @@ TEN_RELEASE = 5e-9
 TEN_SKIP = 2
 TEN_TAIL = 1e-9
 # The pump-off probe runs until the anchor edge TEN_SKIP and some 50
-# oscillator cycles past it, and the oscillator period is fitted from
-# OSC_FIT_START on, once the tank has grown to its full swing.
+# oscillator cycles past it, and the oscillator frequency is taken from
+# OSC_START on, once the tank has grown to its full swing.
 TEN_PROBE = 40e-9
-OSC_FIT_START = 12e-9
-OSC_FIT_EDGES = 40
+OSC_START = 12e-9
 MASH_WARMUP = 20
 
 # Divider periods from the rising edge on which the modulator computes P to
@@ -835,24 +834,12 @@ def run_ten(corner, fit, code, first_ref, stop, pump_on, name):
     return data, rusage_figures(log)
 
 
-def predicted_edges(osc_edges, anchor, ratios, fit_start=OSC_FIT_START, minimum=OSC_FIT_EDGES):
-    """Divider edges after anchor, for an oscillator at its fitted period.
-
-    The period is the slope of the oscillator edge times from fit_start on,
-    and each divider period holds the next of ratios oscillator cycles.
-    """
-    osc_edges = np.asarray(osc_edges, dtype=float)
-    ratios = np.asarray(ratios, dtype=float)
-    if ratios.size == 0 or np.any(ratios < 1) or not np.all(np.isfinite(ratios)):
-        raise ValueError(f"ratios must be positive cycle counts, not {ratios}")
-    if not np.all(np.isfinite(osc_edges)) or np.any(np.diff(osc_edges) <= 0):
-        raise ValueError("oscillator edge times must be finite and increasing")
-    fitted = osc_edges[osc_edges >= fit_start]
-    if fitted.size < minimum:
-        raise ValueError(f"{fitted.size} oscillator edges after {fit_start:.4g} s, "
-                         f"at least {minimum} needed")
-    period = np.polyfit(np.arange(fitted.size), fitted, 1)[0]
-    return anchor + period * np.concatenate(([0.0], np.cumsum(ratios)))
+def window_moduli(codes):
+    """Moduli of the ten counted divider periods, from the modulator's codes."""
+    first = TEN_SKIP - SYNC_LATENCY
+    if len(codes) < first + TEN_CYCLES:
+        raise ValueError(f"{len(codes)} modulator codes, {first + TEN_CYCLES} needed")
+    return 16 + np.asarray(codes[first:first + TEN_CYCLES])
 
 
 def ten_cycle_run(corner, fit, code, icp):
@@ -866,10 +853,9 @@ def ten_cycle_run(corner, fit, code, icp):
     edges = measure.crossings(free["time"], free["v(div)"], level, "rise")
     if edges.size < TEN_SKIP + 1:
         raise LockError(f"{edges.size} divider edges in the probe, {TEN_SKIP + 1} needed")
-    osc_edges = measure.crossings(free["time"], free["v(xip.outp)"] - free["v(xip.outn)"], 0.0, "rise")
-    codes = modulator_reference(TEN_SKIP + TEN_CYCLES)
-    ratios = 16 + np.array(codes[TEN_SKIP - SYNC_LATENCY:TEN_SKIP - SYNC_LATENCY + TEN_CYCLES])
-    window = predicted_edges(osc_edges, edges[TEN_SKIP], ratios)
+    tank = vco_bench.oscillation(free["time"], free["v(xip.outp)"] - free["v(xip.outn)"], OSC_START)
+    ratios = window_moduli(modulator_reference(TEN_SKIP + TEN_CYCLES))
+    window = edges[TEN_SKIP] + edge_cycles(ratios, TEN_CYCLES + 1) / tank.frequency
 
     # Place the reference source so that its buffered edges lead by TEN_LATE on average
     buffered = measure.crossings(free["time"], free["v(ref)"], level, "rise")
@@ -911,7 +897,7 @@ def analyse_ten(data, corner, icp, values):
     expected = modulator_reference(codes.size)
     if list(codes) != expected:
         raise LockError(f"modulator codes {list(codes)} differ from the reference {expected}")
-    moduli = 16 + codes[TEN_SKIP - SYNC_LATENCY:TEN_SKIP - SYNC_LATENCY + TEN_CYCLES]
+    moduli = window_moduli(codes)
     cycles_error = count_error(counts, moduli)
 
     # Charge into vcp over the ten cycles

@@ -221,28 +221,14 @@ def test_log_values_must_be_present():
         lock.read_log_values("iup = nan-ish\n", ("iup",))
 
 
-def test_predicted_edges_follow_the_fitted_period():
-    period = 1 / 3.2e9
-    osc = 2e-9 + period * np.arange(200)
-    edges = lock.predicted_edges(osc, 30e-9, [25, 26, 27], fit_start=12e-9)
-    assert np.allclose(edges, 30e-9 + period * np.array([0, 25, 51, 78]), rtol=0, atol=1e-15)
+
+def test_window_moduli_take_the_ten_counted_periods():
+    codes = list(range(20))
+    moduli = lock.window_moduli(codes)
+    first = lock.TEN_SKIP - lock.SYNC_LATENCY
+    assert list(moduli) == [16 + code for code in range(first, first + lock.TEN_CYCLES)]
 
 
-def test_predicted_edges_use_only_edges_after_the_fit_start():
-    # A slow start-up before fit_start must not bend the period
-    period = 1 / 3.2e9
-    osc = np.concatenate((np.arange(10) * 2 * period, 20 * period + period * np.arange(200)))
-    edges = lock.predicted_edges(osc, 0.0, [10], fit_start=20 * period)
-    assert abs(edges[-1] - 10 * period) < 1e-15
-
-
-@pytest.mark.parametrize("osc, ratios", [
-    (np.arange(10) * 3e-10, [25]),                     # too few edges after the start
-    (np.arange(100)[::-1] * 3e-10, [25]),               # decreasing
-    (np.arange(100) * 3e-10, []),                       # no ratios
-    (np.arange(100) * 3e-10, [25, 0]),                  # a ratio of zero
-    (np.append(np.arange(100) * 3e-10, np.nan), [25]),  # garbled edge
-])
-def test_predicted_edges_reject_garbled_input(osc, ratios):
-    with pytest.raises(ValueError):
-        lock.predicted_edges(osc, 0.0, ratios, fit_start=0.0)
+def test_window_moduli_reject_a_short_code_list():
+    with pytest.raises(ValueError, match="modulator codes"):
+        lock.window_moduli([1, 2, 3])

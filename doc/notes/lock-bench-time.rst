@@ -2,6 +2,8 @@ Lock bench too long for CI
 ==========================
 
 The lock bench took about 71 minutes at tt on a loaded 8-core machine (``signoff sim signoff/makfrac.toml lock --corner tt``, first record in ``runs/lock.txt``), and the whole CI run with it at all three corners failed after 6757 s.
+The part of that run's output on record ends with the pending list, printed after the verdict, so it does not show which item failed; a time-out of the lock bench, set at 110 minutes, fits the run's length.
+``make test`` now prints the pending list before ``signoff run``, so that the verdict is the last line.
 The ten-cycle run dominated the bench. It was simulated twice over about 110 ns, first with the pump off to find the divider edges and then with the reference placed, and each pass cost about 1,800 s of CPU time.
 
 Cause
@@ -14,14 +16,14 @@ Fix
 ---
 
 The ten-cycle deck sets ``.option xtrtol=7``, which keeps the default truncation tolerance with the XSPICE devices present.
-Two copies of the tt pump-off deck were run side by side over 40 ns, one with and one without it. The one with it finished in 398 s at 8,708 time points, when the one without it had reached 25.9 ns. Its divider edges lay up to 21 ps later over 39 ns than those of the earlier pump-off pass without it.
+Two copies of the pump-off deck that the lock bench wrote at tt (commit 9254df5, schematic) were run by hand side by side over 40 ns, one with and one without it. The one with it finished in 398 s at 8,708 time points, when the one without it had reached 25.9 ns. Its divider edges lay up to 21 ps later over 39 ns than those of the earlier pump-off pass without it.
 That shift is the trapezoidal rule's frequency error at the longer step, about 600 ppm at a mean step of 4.6 ps, and the oscillator's step still stays within the 6 ps limit of 50 steps a cycle.
 Counts, charge and power, the ten-cycle run's figures, do not depend on it.
 
 The pump-off pass is now a 40 ns probe.
-It gives the divider's third edge and the oscillator's period, fitted from 12 ns on, and the remaining edges follow from the modulator's ratios (``lock.predicted_edges``).
-Applied to the pump-off passes of the earlier CI run, with the period fitted up to 36 ns, this prediction missed the measured edges by at most 51 ps at tt and 12 ps at fast over ten cycles.
+It gives the divider's third edge and the oscillator's frequency from 12 ns on, measured as the vco bench measures it, and the remaining edges follow from the modulator's ratios.
+Applied to the pump-off passes of the earlier CI run (schematic), with the period fitted from 12 to 36 ns, this prediction missed the measured edges by at most 51 ps at tt and 12 ps at fast over ten cycles.
 At slow it misses by whole oscillator cycles, because the divider there loses swallows: by the last cycle the divider edge came 2.6 ns before its predicted time. The run still counts those cycles and measures their phase errors, only no longer about 100 ps.
 
 The figures and run times after the fix are in ``runs/lock.txt``.
-The settling run, about 35 minutes of CPU time, is now the longest part of the bench, and it runs beside the ten-cycle run.
+The settling run, 2473 to 2566 s of CPU time with the three corners side by side, is now the longest part of the bench, and it runs beside the ten-cycle run.
