@@ -70,10 +70,10 @@ Serious findings
      - Serious
      - One phase-domain source emits only divider edges.
      - CPU times of bench ``lock`` in ``runs/``, and CI's time. The
-       settling run takes about 2,500 s of CPU time at each corner and the
-       ten-cycle run on transistors, with its 40 ns probe, about 1,200 to
-       1,500 s beside it, so the bench takes about 48 minutes a corner and
-       stays over CI's 30-minute aim.
+       settling run takes 2,470 to 2,570 s of CPU time at each corner and
+       the ten-cycle run on transistors, with its 40 ns probe, 1,140 to
+       1,530 s beside it, so the bench takes 46 to 48 minutes a corner
+       (``runs/lock.txt``, schematic) and stays over CI's 30-minute aim.
    * - D8
      - Wake leaves 4.2 to 7.5 ns of phase error, so relock misses 6 µs.
      - Serious
