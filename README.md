@@ -56,7 +56,7 @@ To run the tests that CI runs (pytest, then the list of open items, then `signof
 make test
 ```
 
-The whole run took 72 minutes on an 8-core machine, most of it the lock bench at every corner (`runs/ci.txt`).
+The whole run took 74 minutes on an 8-core machine, most of it the lock bench at every corner (`runs/ci.txt`).
 
 The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each unmet row with its best figure and each part of the specification not built yet.
 
