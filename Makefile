@@ -9,9 +9,17 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test pytest signoff pending lock clean
+.PHONY: all netlists rtl deps test pytest signoff pending lock clean
 
 all: netlists rtl
+
+# Install the Python packages that the benches and tests import
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	touch $@
 
 # Netlist each leaf as a subcircuit
 netlists: $(NETLISTS)
@@ -43,14 +51,14 @@ mash-cosim: build/rtl/mash111.vvp
 	cd build/rtl && ngspice -b $(CURDIR)/benches/mash_cosim.sp -o mash_cosim.log
 
 # Simulate the loop at the typical corner
-lock: all
+lock: all deps
 	signoff sim signoff/makfrac.toml lock --corner tt
 
 # Every test that CI runs
 # The open items are printed first, so that the verdict of signoff is the last line.
-test: all pytest pending signoff
+test: all deps pytest pending signoff
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:

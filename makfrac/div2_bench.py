@@ -9,9 +9,7 @@ import numpy as np
 
 from makfrac import bench, measure, vco_bench, waveform
 
-# Fast corner's top band at vctrl 0.8 V. It stands in for every corner until
-# the vco bench gives a top frequency of its own at each corner.
-TOP_FREQUENCY = 3.67e9
+# Test frequency over the corner's top band at vctrl 0.8 V
 MARGIN = 1.1
 FABRIC_TANK = 3.28e9
 
@@ -248,17 +246,8 @@ def measured(reducer, columns, run, vdd):
         raise BenchError(f"{run.name}: {problem}") from None
 
 
-def top_frequency(header, netlist, vdd, workdir):
-    finder = getattr(vco_bench, "top_frequency", None)
-    if finder is None:
-        print(f"div2 bench: no top frequency from the vco bench, using {TOP_FREQUENCY / 1e9:.2f} GHz",
-              flush=True)
-        return TOP_FREQUENCY
-    return float(finder(header, netlist, vdd, workdir))
-
-
 def characterise(header, netlist, vdd, workdir):
-    test = MARGIN * top_frequency(header, netlist, vdd, Path(workdir) / "vco")
+    test = MARGIN * float(vco_bench.top_frequency(header, netlist, vdd, Path(workdir) / "vco"))
     runs = [Run(f"count_{round(amplitude * 1000)}mv", test, amplitude) for amplitude in AMPLITUDES]
     fabric = Run("fabric", FABRIC_TANK, AMPLITUDES[0], gate=True)
 
