@@ -1,0 +1,28 @@
+// Divider-domain control with the modulator
+
+`timescale 1ns / 1ps
+
+module div_control_harness (
+  input  logic        clk_div,
+  input  logic        rst,
+  input  logic        rst_div,
+  input  logic [28:0] word,
+  input  logic        word_toggle,
+  input  logic        hold_req,
+  input  logic        freeze_req,
+  input  logic        force_req,
+  output logic [3:0]  P,
+  output logic [4:0]  K,
+  output logic [23:0] F,
+  output logic        hold,
+  output logic        force_p,
+  output logic        hold_ack,
+  output logic signed [5:0] phase_whole,
+  output logic        phase_fraction
+);
+
+  div_control control (.*);
+
+  mash111 modulator (.clk_div, .rst, .K, .F, .hold, .force_p, .p_force(4'd0), .P);
+
+endmodule
