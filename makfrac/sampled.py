@@ -1,0 +1,933 @@
+"""Sampled loop model."""
+
+import copy
+import heapq
+import itertools
+import math
+import numbers
+from dataclasses import dataclass, field, fields, replace
+from typing import NamedTuple
+
+import numpy as np
+from scipy import optimize
+
+BANDS = 16
+CODES = 16
+TRIM_OFFSET = 12
+BASE_RATIO = 16
+
+# Gauss-Legendre nodes for the tuning curve's curvature term
+GAUSS_X, GAUSS_W = np.polynomial.legendre.leggauss(3)
+
+# Eigenvalues this far below the largest are free integrators
+ZERO_EIGENVALUE = 1e-9
+
+# Newton iterations on a phase crossing before falling back to bisection
+NEWTON_STEPS = 8
+TIME_TOLERANCE = 1e-18
+
+
+# Crossings are looked for this far past the end of a step, so that a run
+# stopped at a crossing that a look-ahead found still takes it.
+SLACK = 1e-15
+
+TEE_TYPE = type(itertools.tee(())[0])
+
+
+class PlantError(RuntimeError):
+    pass
+
+
+def _check_number(name, value, minimum=None, allow_zero=False):
+    if value is None:
+        raise ValueError(f"sampled-model parameter {name} is missing")
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ValueError(f"sampled-model parameter {name} must be a finite number, not {value!r}")
+    if minimum is not None and (value < minimum or (value == minimum and not allow_zero)):
+        bound = "at least" if allow_zero else "above"
+        raise ValueError(f"sampled-model parameter {name} must be {bound} {minimum:g}, not {value!r}")
+
+
+def linear_bands(f_vmid, band_step, kvco, vmid):
+    """A bank whose band k runs at f_vmid + k band_step at vmid with slope kvco.
+
+    Coefficients are for np.polyval in volts, highest power first.
+    """
+    return tuple((float(kvco), float(f_vmid + k * band_step - kvco * vmid)) for k in range(BANDS))
+
+
+# Nominal bank: 0.6 of a band step of overlap over 0.35 to 0.8 V at 125 MHz/V
+NOMINAL_BANDS = linear_bands(2.975e9, 35.2e6, 125e6, 0.575)
+
+
+@dataclass(frozen=True)
+class Params:
+    """Values of the sampled model in SI units (seconds, volts, amperes, ohms, farads, hertz).
+
+    bands holds one polynomial a band, f(v) in Hz with np.polyval coefficients
+    in volts, valid from fit_low to fit_high and extended along its end slopes
+    outside. tuning_node is "varactor" (the frequency follows the varactor node
+    behind rv and cv) or "vctrl". cv = 0 leaves out the oscillator's input
+    network, so that c3 alone loads vctrl.
+    """
+
+    # Reference and divider
+    t_ref: float = 8e-9
+    div_delay: float = 0.6e-9
+    fall_cycles: int = 8
+
+    # Detector and pump
+    reset_pulse: float = 213e-12
+    iunit: float = 3.2e-6
+    mismatch: float = 0.0
+    leak: float = -1e-9
+
+    # Filter and the oscillator's input
+    c1: float = 2.7e-12
+    r2: float = 14.3e3
+    c2: float = 110e-12
+    r3: float = 8e3
+    c3: float = 0.05e-12
+    rv: float = 5e3
+    cv: float = 5.1e-12
+
+    # Preset
+    vlo: float = 0.40
+    vmid: float = 0.575
+    vhi: float = 0.75
+    r_buffer: float = 300.0
+    r_tie: float = 400.0
+
+    # Window comparators
+    vwin_hysteresis: float = 10e-3
+
+    # Oscillator
+    bands: tuple = NOMINAL_BANDS
+    fit_low: float = 0.35
+    fit_high: float = 0.8
+    tuning_node: str = "varactor"
+    osc_start: float = 50e-9
+    start_error: float = 600e-6
+    start_settle: float = 25e-9
+    tail_tau: float = 1.6e-6
+    tail_tau_fast: float = 0.15e-6
+    tail_ready: float = 0.99
+
+    def __post_init__(self):
+        for name in ("t_ref", "div_delay", "reset_pulse", "iunit", "c1", "r2", "c2", "r3", "c3",
+                     "vlo", "vmid", "vhi", "r_buffer", "r_tie", "vwin_hysteresis",
+                     "osc_start", "start_settle", "tail_tau", "tail_tau_fast"):
+            _check_number(name, getattr(self, name), 0.0)
+        for name in ("rv", "cv"):
+            _check_number(name, getattr(self, name), 0.0, allow_zero=True)
+        for name in ("mismatch", "leak", "start_error", "fit_low", "fit_high"):
+            _check_number(name, getattr(self, name))
+        _check_number("tail_ready", self.tail_ready, 0.0)
+        if self.tail_ready >= 1:
+            raise ValueError(f"sampled-model parameter tail_ready must be below 1, not {self.tail_ready!r}")
+        if isinstance(self.fall_cycles, bool) or not isinstance(self.fall_cycles, int) \
+                or not 1 <= self.fall_cycles < BASE_RATIO:
+            raise ValueError(f"sampled-model parameter fall_cycles must be a cycle count "
+                             f"from 1 to {BASE_RATIO - 1}, not {self.fall_cycles!r}")
+        if abs(self.mismatch) >= 1:
+            raise ValueError(f"pump mismatch {self.mismatch!r} is a fraction, not a percentage")
+        if not self.vlo < self.vmid < self.vhi:
+            raise ValueError(f"preset levels must rise vlo < vmid < vhi, not "
+                             f"{self.vlo!r}, {self.vmid!r}, {self.vhi!r}")
+        if (self.cv > 0) != (self.rv > 0):
+            raise ValueError("rv and cv must both be zero or both be positive")
+        if self.tuning_node not in ("varactor", "vctrl"):
+            raise ValueError(f"tuning_node must be 'varactor' or 'vctrl', not {self.tuning_node!r}")
+        if self.tuning_node == "varactor" and self.cv == 0:
+            raise ValueError("tuning_node 'varactor' needs the oscillator's input network (rv, cv)")
+        if not self.fit_low < self.fit_high:
+            raise ValueError(f"fit range {self.fit_low!r} to {self.fit_high!r} V is empty")
+
+        # Check the bank
+        if not isinstance(self.bands, (tuple, list)) or len(self.bands) != BANDS:
+            raise ValueError(f"bands must hold {BANDS} polynomials")
+        bank = []
+        grid = np.linspace(self.fit_low, self.fit_high, 41)
+        for band, coefficients in enumerate(self.bands):
+            try:
+                polynomial = np.array(coefficients, dtype=float)
+            except (TypeError, ValueError):
+                raise ValueError(f"band {band} fit {coefficients!r} is not a list of numbers") from None
+            if polynomial.ndim != 1 or polynomial.size < 2 or not np.all(np.isfinite(polynomial)):
+                raise ValueError(f"band {band} fit must be finite coefficients of degree 1 or more")
+            frequency = np.polyval(polynomial, grid)
+            if np.any(frequency <= 0) or np.any(np.polyval(np.polyder(polynomial), grid) <= 0):
+                raise ValueError(f"band {band} fit does not rise with v from {self.fit_low:g} "
+                                 f"to {self.fit_high:g} V")
+            bank.append(tuple(float(value) for value in polynomial))
+        object.__setattr__(self, "bands", tuple(bank))
+
+    @classmethod
+    def from_mapping(cls, values):
+        """Params from a mapping that must name every field."""
+        names = [item.name for item in fields(cls)]
+        unknown = sorted(set(values) - set(names))
+        if unknown:
+            raise ValueError(f"unknown sampled-model parameter(s) {', '.join(unknown)}")
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise ValueError(f"sampled-model parameter(s) {', '.join(missing)} missing")
+        return cls(**values)
+
+    @classmethod
+    def from_loop(cls, loop, trim, **changes):
+        """Params with the filter, Icp and Kvco of a linear loop.makfrac Loop.
+
+        The pump unit is icp / (12 + trim), and the bank is linear with slope
+        kvco, its band 8 locking at vmid for the loop's n. A Loop without rv
+        and cv (the oscillator's input network) gets cv = 0, so that its c3
+        alone loads vctrl as in the linear model.
+        """
+        CONTROLS["trim"]("trim", trim)
+        values = {name: getattr(loop, name) for name in ("c1", "r2", "c2", "r3", "c3")}
+        values["rv"] = getattr(loop, "rv", 0.0)
+        values["cv"] = getattr(loop, "cv", 0.0)
+        if values["cv"] == 0:
+            values["tuning_node"] = "vctrl"
+        values["iunit"] = loop.icp / (TRIM_OFFSET + trim)
+        vmid = changes.get("vmid", cls.vmid)
+        t_ref = changes.get("t_ref", cls.t_ref)
+        step = changes.get("band_step", 35.2e6)
+        f_lock = loop.n / t_ref
+        values["bands"] = linear_bands(f_lock - 8 * step, step, loop.kvco, vmid)
+        changes.pop("band_step", None)
+        return cls(**(values | changes))
+
+    def frequency(self, band, v):
+        """Oscillator frequency in band at tuning voltage v, and its slope."""
+        polynomial = self.bands[band]
+        edge = min(max(v, self.fit_low), self.fit_high)
+        slope = np.polyval(np.polyder(polynomial), edge)
+        return np.polyval(polynomial, edge) + slope * (v - edge), slope
+
+    def frequencies(self, band, v):
+        """Frequency in band over an array of tuning voltages."""
+        polynomial = self.bands[band]
+        v = np.asarray(v, dtype=float)
+        edge = np.clip(v, self.fit_low, self.fit_high)
+        return np.polyval(polynomial, edge) + np.polyval(np.polyder(polynomial), edge) * (v - edge)
+
+    def lock_voltage(self, band, f_target):
+        """Tuning voltage at which band runs at f_target, or None outside the fit range."""
+        low, _ = self.frequency(band, self.fit_low)
+        high, _ = self.frequency(band, self.fit_high)
+        if not low <= f_target <= high:
+            return None
+        return optimize.brentq(lambda v: self.frequency(band, v)[0] - f_target,
+                               self.fit_low, self.fit_high, xtol=1e-12)
+
+    def icp(self, trim):
+        return self.iunit * (TRIM_OFFSET + trim)
+
+
+# Controls
+
+def _flag(name, value):
+    if value not in (0, 1) or not isinstance(value, (bool, numbers.Integral)):
+        raise ValueError(f"control {name} must be 0 or 1, not {value!r}")
+    return int(value)
+
+
+def _code(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not 0 <= value < CODES:
+        raise ValueError(f"control {name} must be an integer from 0 to {CODES - 1}, not {value!r}")
+    return int(value)
+
+
+CONTROLS = {
+    "osc_en": _flag, "osc_fast": _flag, "pump_en": _flag, "pre_en": _flag,
+    "sel_lo": _flag, "sel_hi": _flag, "c2_on": _flag, "div_rst": _flag, "pfd_rst": _flag,
+    "band": _code, "trim": _code, "p": _code,
+}
+
+STANDBY = dict(osc_en=0, osc_fast=0, pump_en=0, pre_en=0, sel_lo=0, sel_hi=0, c2_on=1,
+               div_rst=1, pfd_rst=1, band=8, trim=7, p=0)
+
+
+class Event(NamedTuple):
+    time: float
+    name: str
+    value: int
+
+
+# Filter network
+
+def _phi1(mu, tau):
+    """Integral of exp(mu s) from 0 to tau, for each mu."""
+    out = np.full(mu.shape, float(tau))
+    nonzero = mu != 0
+    out[nonzero] = np.expm1(mu[nonzero] * tau) / mu[nonzero]
+    return out
+
+
+def _phi2(mu, tau):
+    """Integral of _phi1(mu, s) from 0 to tau, for each mu."""
+    x = mu * tau
+    out = np.empty(mu.shape)
+    small = np.abs(x) < 1e-4
+    out[small] = 0.5 + x[small] / 6 + x[small] ** 2 / 24
+    big = ~small
+    out[big] = (np.expm1(x[big]) - x[big]) / x[big] ** 2
+    return out * tau ** 2
+
+
+@dataclass
+class Network:
+    """Node equations C dv/dt = -G v + u of one switch setting, in modal form."""
+
+    nodes: tuple
+    scale: np.ndarray
+    modes: np.ndarray
+    rates: np.ndarray
+
+    @classmethod
+    def build(cls, params, c2_on, preset):
+        nodes = ["vcp", "vc2", "vctrl"] + (["vvar"] if params.cv > 0 else [])
+        index = {name: k for k, name in enumerate(nodes)}
+        capacitance = np.array([params.c1, params.c2, params.c3] + ([params.cv] if params.cv > 0 else []))
+        conductance = np.zeros((len(nodes), len(nodes)))
+
+        def branch(a, b, resistance):
+            g = 1 / resistance
+            i, j = index[a], index[b]
+            conductance[i, i] += g
+            conductance[j, j] += g
+            conductance[i, j] -= g
+            conductance[j, i] -= g
+
+        branch("vcp", "vctrl", params.r3)
+        if params.cv > 0:
+            branch("vctrl", "vvar", params.rv)
+        if c2_on:
+            branch("vcp", "vc2", params.r2)
+            if preset:
+                branch("vcp", "vc2", params.r_tie)
+        if preset:
+            conductance[0, 0] += 1 / params.r_buffer
+
+        # Symmetrise with C^-1/2 so that the modes are real
+        scale = 1 / np.sqrt(capacitance)
+        rates, modes = np.linalg.eigh(scale[:, None] * conductance * scale[None, :])
+        rates[np.abs(rates) < ZERO_EIGENVALUE * np.max(np.abs(rates))] = 0.0
+        return cls(tuple(nodes), scale, modes, -rates)
+
+    def to_modes(self, v):
+        return self.modes.T @ (v / self.scale)
+
+    def node_rows(self):
+        return self.scale[:, None] * self.modes
+
+
+# Plant
+
+@dataclass
+class _Interval:
+    """Closed-form solution from t0 with constant inputs."""
+
+    t0: float
+    z0: np.ndarray
+    drive: np.ndarray
+    rates: np.ndarray
+    tune_row: np.ndarray
+    vctrl_row: np.ndarray
+    phase0: float
+    running: bool
+    offset: float
+    slope: float
+    f0: float
+    v0: float
+    start_term: float
+    start_settle: float
+    band: int
+    params: Params = field(repr=False)
+
+    def modes_at(self, tau):
+        tau = np.atleast_1d(np.asarray(tau, dtype=float))
+        decay = np.exp(np.outer(tau, self.rates))
+        growth = np.array([_phi1(self.rates, s) for s in tau])
+        return decay * self.z0 + growth * self.drive
+
+    def tuning(self, tau):
+        return self.modes_at(tau) @ self.tune_row
+
+    def vctrl(self, tau):
+        return float((self.modes_at(tau) @ self.vctrl_row)[0])
+
+    def frequency(self, tau):
+        v = self.tuning(tau)
+        start = self.start_term * math.exp(-tau / self.start_settle) if self.start_term else 0.0
+        return float(self.params.frequencies(self.band, v)[0]) + start
+
+    def phase(self, tau):
+        if not self.running or tau == 0:
+            return self.phase0
+        integral = _phi1(self.rates, tau) * self.z0 + _phi2(self.rates, tau) * self.drive
+        linear = self.offset * tau + self.slope * float(integral @ self.tune_row)
+        start = self.start_term * self.start_settle * -math.expm1(-tau / self.start_settle)
+
+        # Add the curvature of the tuning curve
+        points = 0.5 * tau * (1 + GAUSS_X)
+        v = self.tuning(points)
+        excess = self.params.frequencies(self.band, v) - self.f0 - self.slope * (v - self.v0)
+        return self.phase0 + linear + start + 0.5 * tau * float(GAUSS_W @ excess)
+
+    def crossing(self, target, tau_max):
+        """Time after t0 at which the phase reaches target, known to lie in (0, tau_max]."""
+        tau = min(max((target - self.phase0) / max(self.f0, 1.0), 0.0), tau_max)
+        low, high = 0.0, tau_max
+        for _ in range(NEWTON_STEPS):
+            error = self.phase(tau) - target
+            if error > 0:
+                high = min(high, tau)
+            else:
+                low = max(low, tau)
+            step = error / self.frequency(tau)
+            tau -= step
+            if not low <= tau <= high:
+                break
+            if abs(step) < TIME_TOLERANCE:
+                return tau
+        return optimize.brentq(lambda s: self.phase(s) - target, low, high, xtol=TIME_TOLERANCE,
+                               rtol=4 * np.finfo(float).eps)
+
+
+class Plant:
+    """Analog side of the loop, run event by event for the logic.
+
+    Times are in seconds and voltages in volts. Controls, set with set():
+
+    ========  ====================================================================
+    osc_en    1 runs the oscillator. It starts osc_start after the tail filter
+              is charged (tail_ready), with a start_error frequency offset that
+              decays with start_settle. 0 stops it at once, and the divider
+              gets no more cycles. The tail filter charges from time 0 and stays
+              charged
+    osc_fast  1 bypasses the tail filter's resistor (time constant tail_tau_fast
+              instead of tail_tau)
+    pump_en   1 lets up and dn steer Icp = iunit (12 + trim) into vcp, up at
+              1 + mismatch / 2 and dn at 1 - mismatch / 2 of it. 0 blocks both,
+              and leak then flows into vctrl
+    pre_en    1 drives vpre onto vcp through r_buffer and ties vz to vcp
+              through r_tie
+    sel_lo    with sel_hi, picks vpre: vlo, vhi, or vmid when both are 0
+    sel_hi    (both 1 is an error)
+    c2_on     1 closes the switch in series with C2. 0 opens it, and C2 holds
+              its voltage exactly
+    band      bank code 0 to 15, acting at once
+    trim      pump trim 0 to 15
+    div_rst   1 stops the divider with its output low. On release it counts
+              from the oscillator's next rising edge, and its first rising edge
+              comes after one modulus of cycles
+    pfd_rst   1 holds up and dn low and the detector ignores its edges
+    p         modulus code. The period that starts at a divider rising edge
+              counts 16 + p oscillator cycles, p taken at that period's
+              falling divider edge (fall_cycles cycles after the rise)
+    ========  ====================================================================
+
+    advance_to(t) returns the events up to and including t in time order, as
+    Event(time, name, value) with name one of:
+
+    ========  ====================================================================
+    ref       reference clock, 1 at each edge k t_ref after first_ref, 0 half a
+              period later
+    div       divider output at the detector, 1 div_delay after the oscillator
+              cycle that ends a period, 0 fall_cycles cycles later
+    up, dn    detector outputs. up rises on ref and dn on div, and both fall
+              reset_pulse after the later of the two has risen
+    below     1 when vctrl falls through vlo, 0 when it rises through vlo plus
+              the hysteresis
+    above     1 when vctrl rises through vhi, 0 when it falls through vhi less
+              the hysteresis
+    ========  ====================================================================
+
+    A control takes effect at the time of the last advance_to. next_event_time()
+    gives the time of the next event if no control changes before it. moduli,
+    when given, is an iterator of division ratios (16 to 31) that overrides p.
+    """
+
+    def __init__(self, params, *, v_start=None, first_ref=None, running=False, tail_charged=False,
+                 moduli=None, **controls):
+        if not isinstance(params, Params):
+            raise TypeError(f"params must be a Params, not {type(params).__name__}")
+        self.params = params
+        self.t = 0.0
+        self.controls = dict(STANDBY)
+        self._check_controls(controls)
+        self.controls.update(controls)
+        self.moduli = moduli
+
+        # Filter and oscillator state
+        v_start = params.vmid if v_start is None else v_start
+        _check_number("v_start", v_start)
+        self.nodes = Network.build(params, 1, 0).nodes
+        self.v = np.full(len(self.nodes), float(v_start))
+        self.phase = 0.0
+        self.start_term = 0.0
+        self.start_time = 0.0
+        self.running = bool(running) and bool(self.controls["osc_en"])
+        self.tail = 1.0 if tail_charged else 0.0
+        self._tail_time = 0.0
+        self._networks = {}
+
+        # Divider and detector state
+        self.rise_target = None
+        self.fall_target = None
+        self.period_start = None
+        self.up = self.dn = 0
+        self.reset_at = None
+        self.below = int(self.vctrl < params.vlo)
+        self.above = int(self.vctrl > params.vhi)
+
+        # Scheduled actions
+        self._queue = []
+        self._serial = 0
+        self._osc_token = 0
+        first_ref = params.t_ref if first_ref is None else first_ref
+        _check_number("first_ref", first_ref, 0.0, allow_zero=True)
+        self.first_ref = first_ref
+        self._schedule(first_ref, "ref", 1)
+        if not self.controls["div_rst"]:
+            self._restart_divider()
+        if self.controls["osc_en"] and not self.running:
+            self._arm_oscillator()
+
+        # Reference-edge record: time, phase, vcp, vctrl, tuning voltage
+        self.record = []
+        self.events = []
+
+    # Public interface
+
+    @property
+    def vctrl(self):
+        return float(self.v[self.nodes.index("vctrl")])
+
+    def voltage(self, node):
+        return float(self.v[self.nodes.index(node)])
+
+    def set(self, **controls):
+        self._check_controls(controls)
+        self._advance_tail(self.t)
+        old = dict(self.controls)
+        self.controls.update(controls)
+        changed = {name for name in controls if controls[name] != old[name]}
+        if self.controls["sel_lo"] and self.controls["sel_hi"]:
+            raise ValueError("sel_lo and sel_hi are both 1")
+
+        # Apply the edges of the controls
+        if "osc_fast" in changed:
+            self._arm_oscillator()
+        if "osc_en" in changed:
+            if self.controls["osc_en"]:
+                self._arm_oscillator()
+            else:
+                self.running = False
+                self.start_term = 0.0
+                self._osc_token += 1
+        if "div_rst" in changed:
+            if self.controls["div_rst"]:
+                self._stop_divider()
+            else:
+                self._restart_divider()
+        if "pfd_rst" in changed and self.controls["pfd_rst"]:
+            self._clear_detector(self.t)
+
+    def advance_to(self, t_end):
+        _check_number("t_end", t_end)
+        if t_end < self.t:
+            raise ValueError(f"time runs forward: {t_end!r} is before {self.t!r}")
+        self.events = []
+        while self.t < t_end or self._due(t_end):
+            self._step(t_end)
+        events, self.events = self.events, []
+        return events
+
+    def next_event_time(self):
+        probe = self._clone()
+        while not probe.events:
+            probe._step(math.inf)
+        return probe.events[0].time
+
+    def _clone(self):
+        """An independent copy for looking ahead, sharing the parameters and networks."""
+        probe = copy.copy(self)
+        probe.v = self.v.copy()
+        probe.controls = dict(self.controls)
+        probe._queue = list(self._queue)
+        probe.events = []
+        probe.record = []
+        if self.moduli is not None:
+            if not isinstance(self.moduli, TEE_TYPE):
+                self.moduli = itertools.tee(self.moduli, 1)[0]
+            probe.moduli = copy.copy(self.moduli)
+        return probe
+
+    def shift_phase(self, cycles):
+        """Move the oscillator's phase, which is arbitrary after a start, by cycles."""
+        self.phase += cycles
+
+    # Controls
+
+    @staticmethod
+    def _check_controls(controls):
+        for name, value in controls.items():
+            if name not in CONTROLS:
+                raise ValueError(f"unknown control {name!r}")
+            CONTROLS[name](name, value)
+
+    # Oscillator start
+
+    def _tail_tau(self):
+        return self.params.tail_tau_fast if self.controls["osc_fast"] else self.params.tail_tau
+
+    def _advance_tail(self, t):
+        self.tail = 1 - (1 - self.tail) * math.exp(-(t - self._tail_time) / self._tail_tau())
+        self._tail_time = t
+
+    def _arm_oscillator(self):
+        if not self.controls["osc_en"] or self.running:
+            return
+        self._osc_token += 1
+        if self.tail >= self.params.tail_ready:
+            ready = self.t
+        else:
+            ready = self.t + self._tail_tau() * math.log((1 - self.tail) / (1 - self.params.tail_ready))
+        self._schedule(ready + self.params.osc_start, "osc_run", self._osc_token)
+
+    # Scheduling
+
+    def _schedule(self, t, kind, value):
+        self._serial += 1
+        heapq.heappush(self._queue, (t, self._serial, kind, value))
+
+    def _due(self, t_end):
+        return bool(self._queue) and self._queue[0][0] <= t_end and self._queue[0][0] <= self.t
+
+    # Network and inputs
+
+    def _network(self):
+        key = (self.controls["c2_on"], self.controls["pre_en"])
+        if key not in self._networks:
+            self._networks[key] = Network.build(self.params, *key)
+        return self._networks[key]
+
+    def _inputs(self):
+        params = self.params
+        current = np.zeros(len(self.nodes))
+        if self.controls["pump_en"]:
+            icp = params.icp(self.controls["trim"])
+            current[0] += self.up * icp * (1 + params.mismatch / 2) \
+                - self.dn * icp * (1 - params.mismatch / 2)
+        else:
+            current[2] += params.leak
+        if self.controls["pre_en"]:
+            vpre = params.vlo if self.controls["sel_lo"] else params.vhi if self.controls["sel_hi"] \
+                else params.vmid
+            current[0] += vpre / params.r_buffer
+        return current
+
+    def _interval(self):
+        params = self.params
+        network = self._network()
+        rows = network.node_rows()
+        tune_row = rows[self.nodes.index("vvar" if params.tuning_node == "varactor" else "vctrl")]
+        vctrl_row = rows[self.nodes.index("vctrl")]
+        z0 = network.to_modes(self.v)
+        drive = network.modes.T @ (self._inputs() * network.scale)
+        v0 = float(z0 @ tune_row)
+        f0, slope = params.frequency(self.controls["band"], v0)
+        return _Interval(t0=self.t, z0=z0, drive=drive, rates=network.rates, tune_row=tune_row,
+                         vctrl_row=vctrl_row, phase0=self.phase, running=self.running,
+                         offset=f0 - slope * v0, slope=slope, f0=f0, v0=v0,
+                         start_term=self.start_term, start_settle=params.start_settle,
+                         band=self.controls["band"], params=params)
+
+    # Stepping
+
+    def _step(self, t_end):
+        """Advance to the next action or to t_end, whichever comes first."""
+        if self._queue and self._queue[0][0] <= self.t:
+            self._act(*heapq.heappop(self._queue)[::1])
+            return
+        limit = min(t_end, self._queue[0][0]) if self._queue else t_end
+        if limit <= self.t:
+            return
+        interval = self._interval()
+        tau = limit - self.t
+        kind = None
+
+        # Find a divider cycle before the limit
+        target = self._next_phase_target()
+        if self.running and target is not None and interval.phase(tau + SLACK) >= target[0]:
+            tau = min(tau, interval.crossing(target[0], tau + SLACK))
+            kind = target[1]
+
+        # Find a window crossing before that
+        crossing = self._window_crossing(interval, tau)
+        if crossing is not None:
+            tau, kind = crossing
+
+        self._move(interval, tau)
+        if kind in ("rise", "fall"):
+            self._divider_cycle(kind)
+        elif kind is not None:
+            self._window_flip(kind)
+
+    def _move(self, interval, tau):
+        network = self._network()
+        z = interval.modes_at(tau)[0]
+        self.v = network.node_rows() @ z
+        self.phase = interval.phase(tau)
+        if self.start_term:
+            self.start_term *= math.exp(-tau / self.params.start_settle)
+        self.t = interval.t0 + tau
+
+    def _window_crossing(self, interval, tau):
+        params = self.params
+        levels = {"below": params.vlo + (params.vwin_hysteresis if self.below else 0.0),
+                  "above": params.vhi - (params.vwin_hysteresis if self.above else 0.0)}
+        start = interval.vctrl(0.0)
+        end = interval.vctrl(tau + SLACK)
+        found = None
+        for name, level in levels.items():
+            if (start - level) * (end - level) < 0:
+                when = optimize.brentq(lambda s: interval.vctrl(s) - level, 0.0, tau + SLACK,
+                                       xtol=TIME_TOLERANCE)
+                if found is None or when < found[0]:
+                    found = (min(when, tau), name)
+        return found
+
+    def _window_flip(self, name):
+        value = 1 - getattr(self, name)
+        setattr(self, name, value)
+        self._emit(name, value)
+
+    def _emit(self, name, value):
+        self.events.append(Event(self.t, name, value))
+
+    # Actions at scheduled times
+
+    def _act(self, t, _serial, kind, value):
+        self.t = max(self.t, t)
+        if kind == "ref":
+            self._emit("ref", value)
+            if value:
+                self.record.append(self._snapshot())
+                self._detector_edge("up")
+                # Count the edges from the first, so that no rounding accumulates
+                k = round((t - self.first_ref) / self.params.t_ref)
+                self._schedule(self.first_ref + (k + 0.5) * self.params.t_ref, "ref", 0)
+                self._schedule(self.first_ref + (k + 1) * self.params.t_ref, "ref", 1)
+        elif kind == "div":
+            self._emit("div", value)
+            if value:
+                self._detector_edge("dn")
+            elif self.moduli is None and self.period_start is not None and self.rise_target is None:
+                self.rise_target = self.period_start + BASE_RATIO + self.controls["p"]
+                if self.phase >= self.rise_target:
+                    raise PlantError(f"modulus sampled at {t:.6g} s after the period had ended; "
+                                     f"div_delay is too long for fall_cycles")
+        elif kind == "reset" and self.reset_at == t:
+            self._clear_detector(t)
+        elif kind == "osc_run" and value == self._osc_token and self.controls["osc_en"]:
+            self.running = True
+            self.start_time = t
+            self.start_term = self.params.start_error \
+                * self.params.frequency(self.controls["band"], self._tuning_voltage())[0]
+
+    def _snapshot(self):
+        return (self.t, self.phase, self.voltage("vcp"), self.vctrl, self._tuning_voltage(),
+                self.controls["band"], int(self.running))
+
+    def _tuning_voltage(self):
+        return float(self.v[self.nodes.index("vvar" if self.params.tuning_node == "varactor" else "vctrl")])
+
+    # Detector
+
+    def _detector_edge(self, output):
+        if self.controls["pfd_rst"] or self.reset_at is not None:
+            return
+        if not getattr(self, output):
+            setattr(self, output, 1)
+            self._emit(output, 1)
+        if self.up and self.dn:
+            self.reset_at = self.t + self.params.reset_pulse
+            self._schedule(self.reset_at, "reset", None)
+
+    def _clear_detector(self, t):
+        self.reset_at = None
+        for output in ("up", "dn"):
+            if getattr(self, output):
+                setattr(self, output, 0)
+                self._emit(output, 0)
+
+    # Divider
+
+    def _next_phase_target(self):
+        targets = [(value, kind) for value, kind in ((self.rise_target, "rise"), (self.fall_target, "fall"))
+                   if value is not None]
+        return min(targets) if targets else None
+
+    def _next_modulus(self):
+        if self.moduli is None:
+            return None
+        ratio = next(self.moduli)
+        if isinstance(ratio, bool) or not isinstance(ratio, numbers.Integral) \
+                or not BASE_RATIO <= ratio < BASE_RATIO + CODES:
+            raise PlantError(f"division ratio {ratio!r} is outside {BASE_RATIO} to {BASE_RATIO + CODES - 1}")
+        return int(ratio)
+
+    def _restart_divider(self):
+        self.period_start = math.floor(self.phase)
+        ratio = self._next_modulus()
+        if ratio is None:
+            ratio = BASE_RATIO + self.controls["p"]
+        self.rise_target = self.period_start + ratio
+        self.fall_target = None
+
+    def _stop_divider(self):
+        if self.fall_target is not None:
+            self._schedule(self.t + self.params.div_delay, "div", 0)
+        self.rise_target = self.fall_target = self.period_start = None
+
+    def _divider_cycle(self, kind):
+        delay = self.params.div_delay
+        if kind == "fall":
+            self.fall_target = None
+            self._schedule(self.t + delay, "div", 0)
+            return
+        self.period_start = self.rise_target
+        self.fall_target = self.rise_target + self.params.fall_cycles
+        ratio = self._next_modulus()
+        self.rise_target = None if ratio is None else self.period_start + ratio
+        self._schedule(self.t + delay, "div", 1)
+
+    # Start in lock
+
+    @classmethod
+    def in_lock(cls, params, *, band, trim, moduli, n, error=0.0, first_ref=None):
+        """A running loop at the lock voltage for ratio n, its first divider edge error after first_ref.
+
+        The filter sits at the lock voltage with no current flowing, and the
+        divider's period ending at that edge has just been counted.
+        """
+        first_ref = params.t_ref if first_ref is None else first_ref
+        _check_number("n", n, 0.0)
+        _check_number("error", error)
+        f_target = n / params.t_ref
+        v_lock = params.lock_voltage(band, f_target)
+        if v_lock is None:
+            raise PlantError(f"band {band} does not reach {f_target / 1e9:.6f} GHz")
+        plant = cls(params, v_start=v_lock, first_ref=first_ref, running=True, tail_charged=True,
+                    moduli=moduli, osc_en=1, pump_en=1, c2_on=1, div_rst=1, pfd_rst=0,
+                    band=band, trim=trim)
+        v_tune = plant._tuning_voltage()
+        crossing = first_ref + error - params.div_delay
+        if crossing <= 0:
+            raise PlantError(f"first divider cycle at {crossing:.6g} s, before time 0")
+
+        # Place the oscillator so that a period ends at the crossing
+        frequency = params.frequency(band, v_tune)[0]
+        plant.rise_target = float(BASE_RATIO + CODES)
+        plant.phase = plant.rise_target - frequency * crossing
+        plant.period_start = plant.rise_target - BASE_RATIO
+        plant.controls["div_rst"] = 0
+        return plant
+
+
+def _ratio_source(ratios, count):
+    """A list of count ratios and their mean, from one ratio or a sequence."""
+    if isinstance(ratios, numbers.Integral) and not isinstance(ratios, bool):
+        sequence = [int(ratios)] * count
+    else:
+        sequence = list(ratios)
+        if len(sequence) < count:
+            raise ValueError(f"{len(sequence)} ratios given, {count} needed")
+        sequence = sequence[:count]
+    for ratio in sequence:
+        if isinstance(ratio, bool) or not isinstance(ratio, numbers.Integral) \
+                or not BASE_RATIO <= ratio < BASE_RATIO + CODES:
+            raise ValueError(f"division ratio {ratio!r} is outside {BASE_RATIO} to {BASE_RATIO + CODES - 1}")
+    return sequence
+
+
+def nearest_band(params, f_target, v_centre=None):
+    """Band whose lock voltage for f_target lies nearest v_centre (vmid by default)."""
+    v_centre = params.vmid if v_centre is None else v_centre
+    locks = {band: params.lock_voltage(band, f_target) for band in range(BANDS)}
+    usable = {band: v for band, v in locks.items() if v is not None}
+    if not usable:
+        raise PlantError(f"no band reaches {f_target / 1e9:.6f} GHz")
+    return min(usable, key=lambda band: (abs(usable[band] - v_centre), band))
+
+
+def quantisation_offset(ratios, n, f_target):
+    """Mean lead of the divider edges over the reference for a ratio sequence, in seconds."""
+    cycles = np.concatenate(([0.0], np.cumsum(ratios, dtype=float)))
+    return float(np.mean(cycles - n * np.arange(cycles.size))) / f_target
+
+
+def phase_step(params, step_s, periods, *, ratios=25, n=None, band=None, trim=7):
+    """Phase error t_div - t_ref in seconds at each of periods reference edges.
+
+    The loop starts in lock and the reference steps early by step_s just
+    before its first edge, so the first error is step_s plus the modulator's
+    quantisation error. ratios is one ratio or a sequence (from makfrac.mash),
+    n the mean ratio (the sequence's mean by default); the divider's edges
+    are placed so that the quantisation error averages zero over the run.
+    """
+    _check_number("step_s", step_s)
+    if isinstance(periods, bool) or not isinstance(periods, numbers.Integral) or periods < 2:
+        raise ValueError(f"periods must be a count of two or more, not {periods!r}")
+    sequence = _ratio_source(ratios, periods + 2)
+    n = float(np.mean(sequence[:periods])) if n is None else n
+    _check_number("n", n, 0.0)
+    f_target = n / params.t_ref
+    band = nearest_band(params, f_target) if band is None else band
+    offset = quantisation_offset(sequence[:periods - 1], n, f_target)
+
+    # Run the locked loop
+    plant = Plant.in_lock(params, band=band, trim=trim, moduli=iter(sequence[1:]), n=n,
+                          error=step_s - offset)
+    events = plant.advance_to(params.t_ref * (periods + 0.5))
+    ref = [event.time for event in events if event.name == "ref" and event.value]
+    div = [event.time for event in events if event.name == "div" and event.value]
+    if len(ref) < periods or len(div) < periods:
+        raise PlantError(f"{len(ref)} reference and {len(div)} divider edges for {periods} periods")
+    return np.array(div[:periods]) - np.array(ref[:periods])
+
+
+# Counts
+
+def run_to_reference(plant):
+    """Run the plant to its next rising reference edge; return its time and the events on the way."""
+    events = []
+    while True:
+        batch = plant.advance_to(plant.next_event_time())
+        events += batch
+        for event in batch:
+            if event.name == "ref" and event.value:
+                return event.time, events
+
+
+def count_window(plant, m):
+    """Divider edges over m reference cycles, the divider restarted on the window's first edge.
+
+    The divider is held in reset up to the next reference edge and released on
+    it. Edges are counted after that edge and up to and including the edge m
+    cycles later, and the divider is held in reset again at the end.
+    """
+    if isinstance(m, bool) or not isinstance(m, numbers.Integral) or m < 1:
+        raise ValueError(f"window must be a count of reference cycles, not {m!r}")
+    plant.set(div_rst=1)
+    start, _ = run_to_reference(plant)
+    plant.set(div_rst=0)
+    events = plant.advance_to(start + (m - 0.5) * plant.params.t_ref)
+    end, more = run_to_reference(plant)
+    plant.set(div_rst=1)
+    return sum(1 for event in events + more
+               if event.name == "div" and event.value and start < event.time <= end)

@@ -1,0 +1,209 @@
+"""Sampled loop model tests."""
+
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from makfrac import loop
+from makfrac.sampled import (NOMINAL_BANDS, Params, Plant, PlantError, count_window, phase_step)
+
+FILTER = dict(c1=2.7e-12, r2=14.3e3, c2=110e-12, r3=8e3, c3=3.1e-12)
+
+
+@pytest.fixture(scope="module")
+def linear():
+    return loop.Loop(icp=60e-6, kvco=125e6, n=25.0, **FILTER)
+
+
+@pytest.fixture(scope="module")
+def params(linear):
+    return Params.from_loop(linear, trim=7, leak=0.0)
+
+
+# Loop in lock
+
+def test_locked_loop_stays_put(params):
+    errors = phase_step(params, 0.0, 150)
+    print(f"\nlocked loop: largest error {np.max(np.abs(errors)) * 1e15:.3g} fs over 150 periods")
+    assert np.max(np.abs(errors)) < 1e-15
+
+
+def test_small_step_follows_linear_model(params, linear):
+    step = 20e-12
+    errors = phase_step(params, step, 400)
+    expected = loop.phase_error_step(linear, step, np.arange(400) * params.t_ref)
+    gap = np.max(np.abs(errors - expected)) / step
+    print(f"\nstep of {step * 1e12:g} ps: largest gap to the linear model {gap * 100:.2f} % of the step")
+    assert errors[0] == pytest.approx(step, abs=1e-15)
+    assert gap < 0.03
+
+    # The sign of the step carries through
+    assert np.min(errors) < -0.1 * step
+    negative = phase_step(params, -step, 60)
+    assert negative == pytest.approx(-errors[:60], abs=1e-3 * step)
+
+
+@pytest.mark.parametrize("mismatch", [0.03, -0.03])
+def test_pump_mismatch_gives_static_offset(params, mismatch):
+    # Equal charge: up at 1 + m/2 for its width against dn at 1 - m/2 for its own.
+    pulse = params.reset_pulse
+    if mismatch > 0:
+        expected = -pulse * mismatch / (1 - mismatch / 2)
+    else:
+        expected = -pulse * mismatch / (1 + mismatch / 2)
+    errors = phase_step(replace(params, mismatch=mismatch), 0.0, 800)
+    print(f"\nmismatch {mismatch:+.2f}: offset {errors[-1] * 1e12:.3f} ps, expected {expected * 1e12:.3f} ps")
+    assert errors[-1] == pytest.approx(expected, rel=0.02)
+
+
+# Counts and preset
+
+@pytest.mark.parametrize("m", [256, 1536])
+def test_count_at_known_frequency(params, m):
+    # Place each count half-way between integers, clear of the divider delay
+    # and of the wait for the first oscillator edge.
+    for guess in (3.10e9, 3.125e9, 3.15e9):
+        expected = round(m * params.t_ref * guess / 16)
+        frequency = (expected + 0.5) * 16 / (m * params.t_ref)
+        v = params.lock_voltage(8, frequency)
+        assert v is not None
+        plant = Plant(replace(params, leak=0.0), v_start=v, running=True, tail_charged=True, osc_en=1)
+        count = count_window(plant, m)
+        print(f"\nM = {m}, {frequency / 1e9:.6f} GHz: count {count}, expected {expected}")
+        assert count == expected
+
+
+def test_preset_settles_to_its_level(params):
+    plant = Plant(replace(params, leak=0.0), v_start=params.vlo, pre_en=1, sel_hi=1)
+    plant.advance_to(1e-6)
+    print(f"\npreset vlo to vhi: vctrl {plant.vctrl:.6f} V, C2 {plant.voltage('vc2'):.6f} V after 1 us")
+    for node in plant.nodes:
+        assert plant.voltage(node) == pytest.approx(params.vhi, abs=1e-3)
+    plant.advance_to(1e-6)
+    plant.set(sel_hi=0, sel_lo=1)
+    plant.advance_to(2e-6)
+    assert plant.vctrl == pytest.approx(params.vlo, abs=1e-3)
+
+
+def test_c2_switch_holds_its_voltage(params):
+    plant = Plant(replace(params, leak=0.0), v_start=params.vlo, c2_on=0, pre_en=1, sel_hi=1)
+    plant.advance_to(1e-6)
+    assert plant.voltage("vc2") == params.vlo
+    assert plant.vctrl == pytest.approx(params.vhi, abs=1e-4)
+
+    # Share the charge once the switch closes
+    plant.set(pre_en=0, sel_hi=0, c2_on=1)
+    plant.advance_to(30e-6)
+    others = params.c1 + params.c3 + params.cv
+    expected = (params.c2 * params.vlo + others * params.vhi) / (params.c2 + others)
+    print(f"\nC2 reconnected: vctrl {plant.vctrl:.6f} V, expected {expected:.6f} V")
+    assert plant.vctrl == pytest.approx(expected, abs=1e-5)
+
+
+def test_leakage_droops_vctrl(params):
+    plant = Plant(replace(params, leak=-1e-9))
+    plant.advance_to(5e-6)
+    before = plant.vctrl
+    plant.advance_to(10e-6)
+    total = params.c1 + params.c2 + params.c3 + params.cv
+    assert before - plant.vctrl == pytest.approx(1e-9 * 5e-6 / total, rel=0.01)
+
+
+# Plant contract
+
+def test_events_come_in_time_order(params):
+    plant = Plant.in_lock(params, band=8, trim=7, moduli=None, n=25.0, error=0.3e-9)
+    plant.set(p=9)
+    first = plant.next_event_time()
+    events = plant.advance_to(100e-9)
+    assert events[0].time == first
+    times = [event.time for event in events]
+    assert times == sorted(times)
+    assert {event.name for event in events} <= {"ref", "div", "up", "dn", "below", "above"}
+    rises = [event.time for event in events if event.name == "div" and event.value]
+    assert np.diff(rises) == pytest.approx(params.t_ref, abs=0.05e-9)
+
+
+def flag_changes(plant, count):
+    """The first count window flag changes, each with vctrl at its time."""
+    changes = []
+    while len(changes) < count:
+        for event in plant.advance_to(plant.next_event_time()):
+            if event.name in ("below", "above"):
+                changes.append((event.name, event.value, plant.vctrl))
+    return changes
+
+
+def test_window_flags_follow_vctrl(params):
+    # Sweep vctrl with a large leakage in each direction
+    hysteresis = params.vwin_hysteresis
+    falling = Plant(replace(params, leak=-20e-6), v_start=params.vhi + 0.05)
+    changes = flag_changes(falling, 2)
+    print(f"\nfalling vctrl: {changes}")
+    assert [change[:2] for change in changes] == [("above", 0), ("below", 1)]
+    assert changes[0][2] == pytest.approx(params.vhi - hysteresis, abs=1e-9)
+    assert changes[1][2] == pytest.approx(params.vlo, abs=1e-9)
+
+    rising = Plant(replace(params, leak=20e-6), v_start=params.vlo - 0.05)
+    changes = flag_changes(rising, 2)
+    print(f"rising vctrl: {changes}")
+    assert [change[:2] for change in changes] == [("below", 0), ("above", 1)]
+    assert changes[0][2] == pytest.approx(params.vlo + hysteresis, abs=1e-9)
+    assert changes[1][2] == pytest.approx(params.vhi, abs=1e-9)
+
+
+def test_oscillator_waits_for_its_tail_filter(params):
+    slow = Plant(params, osc_en=1, div_rst=0)
+    fast = Plant(params, osc_en=1, osc_fast=1, div_rst=0)
+    first = {}
+    for name, plant in (("slow", slow), ("fast", fast)):
+        events = plant.advance_to(12e-6)
+        first[name] = next(event.time for event in events if event.name == "div")
+    ready = params.tail_tau * math.log(1 / (1 - params.tail_ready)) + params.osc_start
+    print(f"\nfirst divider edge: {first['fast'] * 1e6:.3f} us bypassed, {first['slow'] * 1e6:.3f} us not")
+    assert ready < first["slow"] < ready + 20e-9
+    assert first["fast"] < 1e-6
+
+
+# Missing and garbled values
+
+@pytest.mark.parametrize("change", [
+    dict(c1=None), dict(c1=-2.7e-12), dict(r2="14.3k"), dict(c2=math.nan), dict(iunit=True),
+    dict(mismatch=3.0), dict(vlo=0.8), dict(bands=NOMINAL_BANDS[:15]),
+    dict(bands=((-125e6, 3.2e9),) * 16), dict(tuning_node="gate"), dict(rv=0.0),
+    dict(fall_cycles=16), dict(tail_ready=1.0),
+])
+def test_garbled_parameters_fail(change):
+    with pytest.raises(ValueError):
+        Params(**change)
+
+
+def test_mapping_must_name_every_field():
+    values = {name: getattr(Params(), name) for name in Params.__dataclass_fields__}
+    assert Params.from_mapping(values) == Params()
+    with pytest.raises(ValueError, match="missing"):
+        Params.from_mapping({name: value for name, value in values.items() if name != "r3"})
+    with pytest.raises(ValueError, match="unknown"):
+        Params.from_mapping(values | {"r4": 1e3})
+
+
+@pytest.mark.parametrize("control", [dict(band=16), dict(trim=-1), dict(p=3.0), dict(osc_en=2),
+                                     dict(vctrl=0.5), dict(sel_lo=1, sel_hi=1)])
+def test_garbled_controls_fail(params, control):
+    plant = Plant(params)
+    with pytest.raises(ValueError):
+        plant.set(**control)
+
+
+def test_out_of_range_ratio_fails(params):
+    with pytest.raises(ValueError):
+        phase_step(params, 0.0, 10, ratios=[25, 32] * 10)
+    with pytest.raises(ValueError):
+        phase_step(params, 0.0, 10, ratios=[25] * 5)
+
+
+def test_band_that_cannot_lock_fails(params):
+    with pytest.raises(PlantError):
+        phase_step(params, 0.0, 10, band=0)
