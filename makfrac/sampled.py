@@ -161,6 +161,8 @@ class Params:
                                  f"to {self.fit_high:g} V")
             bank.append(tuple(float(value) for value in polynomial))
         object.__setattr__(self, "bands", tuple(bank))
+        object.__setattr__(self, "_curves", tuple(
+            (np.array(polynomial), np.polyder(np.array(polynomial))) for polynomial in bank))
 
     @classmethod
     def from_mapping(cls, values):
@@ -200,17 +202,22 @@ class Params:
 
     def frequency(self, band, v):
         """Oscillator frequency in band at tuning voltage v, and its slope."""
-        polynomial = self.bands[band]
         edge = min(max(v, self.fit_low), self.fit_high)
-        slope = np.polyval(np.polyder(polynomial), edge)
-        return np.polyval(polynomial, edge) + slope * (v - edge), slope
+        value = slope = 0.0
+        for coefficient in self.bands[band]:
+            slope = slope * edge + value
+            value = value * edge + coefficient
+        return value + slope * (v - edge), slope
 
     def frequencies(self, band, v):
         """Frequency in band over an array of tuning voltages."""
-        polynomial = self.bands[band]
+        polynomial, derivative = self._curves[band]
         v = np.asarray(v, dtype=float)
         edge = np.clip(v, self.fit_low, self.fit_high)
-        return np.polyval(polynomial, edge) + np.polyval(np.polyder(polynomial), edge) * (v - edge)
+        return np.polyval(polynomial, edge) + np.polyval(derivative, edge) * (v - edge)
+
+    def curved(self, band):
+        return len(self.bands[band]) > 2
 
     def lock_voltage(self, band, f_target):
         """Tuning voltage at which band runs at f_target, or None outside the fit range."""
@@ -257,23 +264,25 @@ class Event(NamedTuple):
 
 # Filter network
 
-def _phi1(mu, tau):
-    """Integral of exp(mu s) from 0 to tau, for each mu."""
-    out = np.full(mu.shape, float(tau))
-    nonzero = mu != 0
-    out[nonzero] = np.expm1(mu[nonzero] * tau) / mu[nonzero]
-    return out
+class _Modes:
+    """Mode rates with the integrals of exp(rate s) over [0, tau] and of that again."""
 
+    def __init__(self, rates):
+        self.rates = rates
+        self.zero = (rates == 0).astype(float)
+        self.inverse = np.divide(1.0, rates, out=np.zeros_like(rates), where=rates != 0)
 
-def _phi2(mu, tau):
-    """Integral of _phi1(mu, s) from 0 to tau, for each mu."""
-    x = mu * tau
-    out = np.empty(mu.shape)
-    small = np.abs(x) < 1e-4
-    out[small] = 0.5 + x[small] / 6 + x[small] ** 2 / 24
-    big = ~small
-    out[big] = (np.expm1(x[big]) - x[big]) / x[big] ** 2
-    return out * tau ** 2
+    def decay(self, tau):
+        return np.exp(self.rates * tau)
+
+    def phi1(self, tau):
+        return np.expm1(self.rates * tau) * self.inverse + self.zero * tau
+
+    def phi2(self, tau):
+        # The cancellation in expm1(x) - x costs at most 1e-16 / rate^2, far
+        # below a femtosecond of phase for the slowest mode of the filter.
+        x = self.rates * tau
+        return (np.expm1(x) - x) * self.inverse ** 2 + self.zero * (0.5 * tau * tau)
 
 
 @dataclass
@@ -283,7 +292,7 @@ class Network:
     nodes: tuple
     scale: np.ndarray
     modes: np.ndarray
-    rates: np.ndarray
+    rates: _Modes
 
     @classmethod
     def build(cls, params, c2_on, preset):
@@ -314,7 +323,7 @@ class Network:
         scale = 1 / np.sqrt(capacitance)
         rates, modes = np.linalg.eigh(scale[:, None] * conductance * scale[None, :])
         rates[np.abs(rates) < ZERO_EIGENVALUE * np.max(np.abs(rates))] = 0.0
-        return cls(tuple(nodes), scale, modes, -rates)
+        return cls(tuple(nodes), scale, modes, _Modes(-rates))
 
     def to_modes(self, v):
         return self.modes.T @ (v / self.scale)
@@ -325,56 +334,63 @@ class Network:
 
 # Plant
 
-@dataclass
 class _Interval:
-    """Closed-form solution from t0 with constant inputs."""
+    """Closed-form solution from t0 with constant inputs.
 
-    t0: float
-    z0: np.ndarray
-    drive: np.ndarray
-    rates: np.ndarray
-    tune_row: np.ndarray
-    vctrl_row: np.ndarray
-    phase0: float
-    running: bool
-    offset: float
-    slope: float
-    f0: float
-    v0: float
-    start_term: float
-    start_settle: float
-    band: int
-    params: Params = field(repr=False)
+    Each voltage is a sum over the network's modes, a exp(rate tau) plus
+    b phi1(rate, tau), and the phase integrates the tuning curve along it.
+    """
+
+    def __init__(self, plant, network, inputs, tune_row, vctrl_row):
+        params = plant.params
+        z0 = network.to_modes(plant.v)
+        drive = network.modes.T @ (inputs * network.scale)
+        self.t0 = plant.t
+        self.rates = network.rates
+        self.tune = (tune_row * z0, tune_row * drive)
+        self.vctrl_parts = (vctrl_row * z0, vctrl_row * drive)
+        self.z0, self.drive = z0, drive
+        self.phase0 = plant.phase
+        self.running = plant.running
+        self.start_term = plant.start_term
+        self.start_settle = params.start_settle
+        self.params = params
+        self.band = plant.controls["band"]
+        self.curved = params.curved(self.band)
+        self.v0 = float(np.sum(self.tune[0]))
+        self.f0, self.slope = params.frequency(self.band, self.v0)
 
     def modes_at(self, tau):
-        tau = np.atleast_1d(np.asarray(tau, dtype=float))
-        decay = np.exp(np.outer(tau, self.rates))
-        growth = np.array([_phi1(self.rates, s) for s in tau])
-        return decay * self.z0 + growth * self.drive
+        return self.rates.decay(tau) * self.z0 + self.rates.phi1(tau) * self.drive
+
+    def _value(self, parts, tau):
+        return float(parts[0] @ self.rates.decay(tau) + parts[1] @ self.rates.phi1(tau))
 
     def tuning(self, tau):
-        return self.modes_at(tau) @ self.tune_row
+        return self._value(self.tune, tau)
 
     def vctrl(self, tau):
-        return float((self.modes_at(tau) @ self.vctrl_row)[0])
+        return self._value(self.vctrl_parts, tau)
 
     def frequency(self, tau):
-        v = self.tuning(tau)
         start = self.start_term * math.exp(-tau / self.start_settle) if self.start_term else 0.0
-        return float(self.params.frequencies(self.band, v)[0]) + start
+        return self.params.frequency(self.band, self.tuning(tau))[0] + start
 
     def phase(self, tau):
         if not self.running or tau == 0:
             return self.phase0
-        integral = _phi1(self.rates, tau) * self.z0 + _phi2(self.rates, tau) * self.drive
-        linear = self.offset * tau + self.slope * float(integral @ self.tune_row)
-        start = self.start_term * self.start_settle * -math.expm1(-tau / self.start_settle)
+        integral = float(self.tune[0] @ self.rates.phi1(tau) + self.tune[1] @ self.rates.phi2(tau))
+        total = self.phase0 + (self.f0 - self.slope * self.v0) * tau + self.slope * integral
+        if self.start_term:
+            total += self.start_term * self.start_settle * -math.expm1(-tau / self.start_settle)
 
         # Add the curvature of the tuning curve
-        points = 0.5 * tau * (1 + GAUSS_X)
-        v = self.tuning(points)
-        excess = self.params.frequencies(self.band, v) - self.f0 - self.slope * (v - self.v0)
-        return self.phase0 + linear + start + 0.5 * tau * float(GAUSS_W @ excess)
+        if self.curved:
+            points = (0.5 * tau * (1 + GAUSS_X))[:, None]
+            v = self.rates.decay(points) @ self.tune[0] + self.rates.phi1(points) @ self.tune[1]
+            excess = self.params.frequencies(self.band, v) - self.f0 - self.slope * (v - self.v0)
+            total += 0.5 * tau * float(GAUSS_W @ excess)
+        return total
 
     def crossing(self, target, tau_max):
         """Time after t0 at which the phase reaches target, known to lie in (0, tau_max]."""
@@ -631,20 +647,11 @@ class Plant:
         return current
 
     def _interval(self):
-        params = self.params
         network = self._network()
         rows = network.node_rows()
-        tune_row = rows[self.nodes.index("vvar" if params.tuning_node == "varactor" else "vctrl")]
-        vctrl_row = rows[self.nodes.index("vctrl")]
-        z0 = network.to_modes(self.v)
-        drive = network.modes.T @ (self._inputs() * network.scale)
-        v0 = float(z0 @ tune_row)
-        f0, slope = params.frequency(self.controls["band"], v0)
-        return _Interval(t0=self.t, z0=z0, drive=drive, rates=network.rates, tune_row=tune_row,
-                         vctrl_row=vctrl_row, phase0=self.phase, running=self.running,
-                         offset=f0 - slope * v0, slope=slope, f0=f0, v0=v0,
-                         start_term=self.start_term, start_settle=params.start_settle,
-                         band=self.controls["band"], params=params)
+        tuning = "vvar" if self.params.tuning_node == "varactor" else "vctrl"
+        return _Interval(self, network, self._inputs(), rows[self.nodes.index(tuning)],
+                         rows[self.nodes.index("vctrl")])
 
     # Stepping
 
@@ -679,8 +686,7 @@ class Plant:
 
     def _move(self, interval, tau):
         network = self._network()
-        z = interval.modes_at(tau)[0]
-        self.v = network.node_rows() @ z
+        self.v = network.node_rows() @ interval.modes_at(tau)
         self.phase = interval.phase(tau)
         if self.start_term:
             self.start_term *= math.exp(-tau / self.params.start_settle)
