@@ -11,6 +11,8 @@ from typing import NamedTuple
 import numpy as np
 from scipy import optimize
 
+from makfrac import mash
+
 BANDS = 16
 CODES = 16
 TRIM_OFFSET = 12
@@ -845,15 +847,13 @@ class Plant:
         return plant
 
 
-def _ratio_source(ratios, count):
-    """A list of count ratios and their mean, from one ratio or a sequence."""
+def _ratio_list(ratios, count):
+    """Ratios as a list of at least count, from one ratio or a sequence."""
     if isinstance(ratios, numbers.Integral) and not isinstance(ratios, bool):
-        sequence = [int(ratios)] * count
-    else:
-        sequence = list(ratios)
-        if len(sequence) < count:
-            raise ValueError(f"{len(sequence)} ratios given, {count} needed")
-        sequence = sequence[:count]
+        return [int(ratios)] * count
+    sequence = list(ratios)
+    if len(sequence) < count:
+        raise ValueError(f"{len(sequence)} ratios given, {count} needed")
     for ratio in sequence:
         if isinstance(ratio, bool) or not isinstance(ratio, numbers.Integral) \
                 or not BASE_RATIO <= ratio < BASE_RATIO + CODES:
@@ -882,22 +882,24 @@ def phase_step(params, step_s, periods, *, ratios=25, n=None, band=None, trim=7)
 
     The loop starts in lock and the reference steps early by step_s just
     before its first edge, so the first error is step_s plus the modulator's
-    quantisation error. ratios is one ratio or a sequence (from makfrac.mash),
-    n the mean ratio (the sequence's mean by default); the divider's edges
-    are placed so that the quantisation error averages zero over the run.
+    quantisation error. ratios is one ratio or a sequence (from makfrac.mash)
+    whose first entry is the period after that edge, and n the mean ratio
+    (the sequence's mean by default). The quantisation error is made to
+    average zero over the edges of the whole sequence, as the lock bench's
+    divider source does, so that both runs see the same edges.
     """
     _check_number("step_s", step_s)
     if isinstance(periods, bool) or not isinstance(periods, numbers.Integral) or periods < 2:
         raise ValueError(f"periods must be a count of two or more, not {periods!r}")
-    sequence = _ratio_source(ratios, periods + 2)
-    n = float(np.mean(sequence[:periods])) if n is None else n
+    sequence = _ratio_list(ratios, periods + 1)
+    n = float(np.mean(sequence)) if n is None else n
     _check_number("n", n, 0.0)
     f_target = n / params.t_ref
     band = nearest_band(params, f_target) if band is None else band
-    offset = quantisation_offset(sequence[:periods - 1], n, f_target)
+    offset = quantisation_offset(sequence, n, f_target)
 
     # Run the locked loop
-    plant = Plant.in_lock(params, band=band, trim=trim, moduli=iter(sequence[1:]), n=n,
+    plant = Plant.in_lock(params, band=band, trim=trim, moduli=iter(sequence), n=n,
                           error=step_s - offset)
     events = plant.advance_to(params.t_ref * (periods + 0.5))
     ref = [event.time for event in events if event.name == "ref" and event.value]
@@ -909,15 +911,14 @@ def phase_step(params, step_s, periods, *, ratios=25, n=None, band=None, trim=7)
 
 # Counts
 
-def run_to_reference(plant):
-    """Run the plant to its next rising reference edge; return its time and the events on the way."""
-    events = []
-    while True:
-        batch = plant.advance_to(plant.next_event_time())
-        events += batch
-        for event in batch:
-            if event.name == "ref" and event.value:
-                return event.time, events
+def edge_time(plant, k):
+    """Time of reference edge k of the plant, the first being edge 0."""
+    return plant.first_ref + k * plant.params.t_ref
+
+
+def next_edge(plant):
+    """Index of the first reference edge after the plant's time."""
+    return max(0, math.floor((plant.t - plant.first_ref) / plant.params.t_ref) + 1)
 
 
 def count_window(plant, m):
@@ -925,15 +926,290 @@ def count_window(plant, m):
 
     The divider is held in reset up to the next reference edge and released on
     it. Edges are counted after that edge and up to and including the edge m
-    cycles later, and the divider is held in reset again at the end.
+    cycles later, and the divider is held in reset again at the end. Returns
+    the count and the index of the window's last edge.
     """
     if isinstance(m, bool) or not isinstance(m, numbers.Integral) or m < 1:
         raise ValueError(f"window must be a count of reference cycles, not {m!r}")
     plant.set(div_rst=1)
-    start, _ = run_to_reference(plant)
+    first = next_edge(plant)
+    plant.advance_to(edge_time(plant, first))
     plant.set(div_rst=0)
-    events = plant.advance_to(start + (m - 0.5) * plant.params.t_ref)
-    end, more = run_to_reference(plant)
+    events = plant.advance_to(edge_time(plant, first + m))
     plant.set(div_rst=1)
-    return sum(1 for event in events + more
-               if event.name == "div" and event.value and start < event.time <= end)
+    count = sum(1 for event in events if event.name == "div" and event.value)
+    return count, first + m
+
+
+# Settling to 10 ppm
+
+SETTLE_PPM = 10.0
+SETTLE_WINDOW = 64
+
+
+def settle_time(record, f_target, *, window=SETTLE_WINDOW, ppm=SETTLE_PPM):
+    """Time from which the oscillator stays within ppm of f_target, judged over windows.
+
+    record holds rows (time, phase in cycles, ...) taken at successive
+    reference edges. The frequency over each window of `window` reference
+    periods is the phase it gains over its duration, and a window counts at
+    its last edge, so the result is the last edge of the first window from
+    which every later window is within ppm. A window over which the
+    oscillator was stopped counts as outside. The modulator's noise alone
+    leaves about 5 ppm over 64 periods, so shorter windows would never settle
+    on a fractional channel.
+    """
+    rows = np.asarray(record, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] <= window or rows.shape[1] < 2:
+        raise ValueError(f"record of {rows.shape[0] if rows.ndim == 2 else 0} edges is too short "
+                         f"for a window of {window}")
+    if not np.all(np.isfinite(rows[:, :2])):
+        raise ValueError("record holds NaN or infinite times or phases")
+    _check_number("f_target", f_target, 0.0)
+    times, phases = rows[:, 0], rows[:, 1]
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("record times must increase")
+
+    # Judge every window
+    gained = phases[window:] - phases[:-window]
+    error = np.abs(gained / ((times[window:] - times[:-window]) * f_target) - 1) * 1e6
+    outside = np.flatnonzero(~(error <= ppm))
+    if outside.size and outside[-1] == error.size - 1:
+        raise PlantError(f"the oscillator is {error[-1]:.4g} ppm off at the end of the run")
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    return float(times[first + window])
+
+
+# Channels
+
+class Channel(NamedTuple):
+    """Frequency word: the oscillator runs at (k + f / 2^24) reference frequencies."""
+
+    k: int
+    f: int
+
+    @property
+    def n(self):
+        return self.k + self.f / mash.MODULUS
+
+    def frequency(self, params):
+        return self.n / params.t_ref
+
+    def ratios(self):
+        """Endless division ratios from the modulator, started from a cleared state."""
+        mash.check_word("K", self.k, 5)
+        mash.check_word("F", self.f, mash.WIDTH)
+        model = mash.Mash111(latency=0)
+        while True:
+            yield model.ratio(self.k, self.f)
+
+
+# Channel of the lock bench, 3.2 GHz
+CHANNEL = Channel(25, round(0.6 * mash.MODULUS))
+
+
+# Wake from standby
+
+WAKE_WAIT = 16
+RELOCK_HORIZON = 12e-6
+
+
+def restart_divider(plant, edge, error):
+    """Release the divider and detector on reference edge `edge` with a given restart error.
+
+    The oscillator's phase after a start is arbitrary, so it is moved until
+    the divider's first edge comes error after the next reference edge.
+    """
+    plant.advance_to(edge_time(plant, edge))
+    plant.set(div_rst=0, pfd_rst=0)
+    wanted = edge_time(plant, edge + 1) + error
+    for _ in range(NEWTON_STEPS):
+        probe = plant._clone()
+        first = None
+        while first is None:
+            probe._step(math.inf)
+            first = next((event.time for event in probe.events if event.name == "div" and event.value), None)
+        if abs(first - wanted) < 1e-15:
+            return
+        frequency = plant.params.frequency(plant.controls["band"], plant._tuning_voltage())[0]
+        plant.shift_phase((first - wanted) * frequency)
+    raise PlantError(f"the divider's first edge did not come {error * 1e12:.1f} ps after the reference")
+
+
+def wake(params, channel, droop_v, restart_error_s, *, stepped=False, trim=7, horizon=RELOCK_HORIZON):
+    """Run one wake from standby and return (seconds to 10 ppm from the wake, plant).
+
+    A plain wake starts with every filter node drooped by droop_v from the lock
+    voltage. A stepped wake arrives while a refresh has stepped the band by one
+    toward the window centre and preset vctrl near the new band's lock point,
+    with C2 open and holding the lock voltage. The wake then restores the band,
+    closes C2 and releases the preset. Both then wait WAKE_WAIT reference
+    cycles, restart the divider and detector on a reference edge with the
+    given restart error, and enable the pump on the next edge. Returns None
+    for a stepped wake when no neighbouring band reaches the channel.
+    """
+    _check_number("droop_v", droop_v)
+    _check_number("restart_error_s", restart_error_s)
+    f_target = channel.frequency(params)
+    band = nearest_band(params, f_target)
+    v_lock = params.lock_voltage(band, f_target)
+    common = dict(first_ref=params.t_ref, tail_charged=True, moduli=channel.ratios(),
+                  band=band, trim=trim, div_rst=1, pfd_rst=1)
+
+    if not stepped:
+        plant = Plant(params, v_start=v_lock - droop_v, **common)
+        plant.set(osc_en=1)
+    else:
+        # Refresh state: stepped band, vctrl preset, C2 holding the lock voltage
+        other = band + 1 if v_lock > params.vmid else band - 1
+        if not 0 <= other < BANDS or params.lock_voltage(other, f_target) is None:
+            return None
+        v_other = params.lock_voltage(other, f_target)
+        levels = {"sel_lo": params.vlo, "": params.vmid, "sel_hi": params.vhi}
+        select = min(levels, key=lambda name: abs(levels[name] - v_other))
+        preset = {select: 1} if select else {}
+        plant = Plant(params, v_start=levels[select], running=True, **(common | dict(band=other)),
+                      osc_en=1, pre_en=1, c2_on=0, **preset)
+        plant.v[plant.nodes.index("vc2")] = v_lock
+        plant.set(band=band, c2_on=1, pre_en=0, sel_lo=0, sel_hi=0)
+
+    # Restart on a reference edge and enable the pump on the next
+    restart_divider(plant, WAKE_WAIT, restart_error_s)
+    plant.advance_to(edge_time(plant, WAKE_WAIT + 1))
+    plant.set(pump_en=1)
+    plant.advance_to(horizon)
+    return settle_time(plant.record, f_target), plant
+
+
+def relock_us(params, droop_v, restart_error_s, *, channel=CHANNEL, trim=7, horizon=RELOCK_HORIZON):
+    """Wake to within 10 ppm in microseconds, the worse of a plain and a band-stepped wake.
+
+    10 ppm is judged by settle_time: the oscillator's frequency averaged over
+    every window of 64 reference periods (0.512 us) from then to the end of a
+    run of horizon seconds stays within 10 ppm of the channel, and the time
+    is that of the first such window's last edge, counted from the wake.
+    """
+    times = []
+    for stepped in (False, True):
+        result = wake(params, channel, droop_v, restart_error_s, stepped=stepped, trim=trim,
+                      horizon=horizon)
+        if result is not None:
+            times.append(result[0])
+    return max(times) * 1e6
+
+
+# Cold start
+
+START_WAIT = 3e-6
+FAST_START = 1e-6
+PRESET_WAIT = 1e-6
+SEARCH_WINDOW = 256
+CHOICE_WINDOW = 512
+TRIM_WINDOW = 1536
+ACQUISITION = 12e-6
+
+# Trim target: (12 + 7) counts of 33.6 at 125 MHz/V over 0.35 V
+TRIM_TARGET = 638
+
+
+@dataclass
+class ColdStart:
+    """Result of a cold start, with the reference-edge record for plots."""
+
+    time: float
+    band: int
+    trim: int
+    counts: dict
+    preset: str
+    steps: list
+    record: np.ndarray
+
+
+def cycles_of(plant, seconds):
+    return math.ceil(seconds / plant.params.t_ref)
+
+
+def cold_start(params, target=CHANNEL, *, trim_target=TRIM_TARGET, acquisition=ACQUISITION):
+    """Enable to within 10 ppm (as relock_us judges it), with band search and trim.
+
+    The oscillator starts with its tail filter bypassed for FAST_START and the
+    preset at vmid, and the search begins START_WAIT after enable. Counts run
+    with p = 0 (ratio 16). Raises PlantError where calibration fails, as
+    cal_fail would be set.
+    """
+    _check_number("trim_target", trim_target, 0.0)
+    f_target = target.frequency(params)
+    steps, counts = [], {}
+    plant = Plant(params, first_ref=params.t_ref, osc_en=1, osc_fast=1, pre_en=1, c2_on=1,
+                  div_rst=1, pfd_rst=1, band=8, trim=7, p=0)
+
+    def goal(m):
+        return target.n * m / BASE_RATIO
+
+    # Start the bias and oscillator at vmid
+    plant.advance_to(FAST_START)
+    plant.set(osc_fast=0)
+    plant.advance_to(START_WAIT)
+    steps.append(("start", 0.0, plant.t))
+
+    # Search four bits at vmid, then pick the nearer neighbour
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        plant.set(band=trial)
+        count, _ = count_window(plant, SEARCH_WINDOW)
+        counts[f"search_{trial}"] = count
+        if count <= goal(SEARCH_WINDOW):
+            band = trial
+    pair = (band, band + 1) if band < BANDS - 1 else (band - 1, band)
+    nearness = {}
+    for candidate in pair:
+        plant.set(band=candidate)
+        count, _ = count_window(plant, CHOICE_WINDOW)
+        counts[f"choice_{candidate}"] = count
+        nearness[candidate] = abs(count - goal(CHOICE_WINDOW))
+    band = min(pair, key=lambda candidate: (nearness[candidate], candidate))
+    plant.set(band=band)
+    steps.append(("search", steps[-1][2], plant.t))
+
+    # Count at vlo and vhi, each after a preset
+    window = {}
+    for name, select in (("vlo", dict(sel_lo=1, sel_hi=0)), ("vhi", dict(sel_lo=0, sel_hi=1))):
+        plant.set(**select)
+        plant.advance_to(plant.t + PRESET_WAIT)
+        window[name], _ = count_window(plant, TRIM_WINDOW)
+        counts[f"trim_{name}"] = window[name]
+    delta = window["vhi"] - window["vlo"]
+    if delta <= 0:
+        raise PlantError(f"calibration fails: count difference {delta} is not positive")
+    if not window["vlo"] <= goal(TRIM_WINDOW) <= window["vhi"]:
+        raise PlantError(f"calibration fails: target count {goal(TRIM_WINDOW):.1f} is outside "
+                         f"{window['vlo']} to {window['vhi']} in band {band}")
+    trim = min(max(round(trim_target / delta) - TRIM_OFFSET, 0), CODES - 1)
+    steps.append(("trim", steps[-1][2], plant.t))
+
+    # Preset nearest the estimated lock point
+    v_estimate = params.vlo + (goal(TRIM_WINDOW) - window["vlo"]) / delta * (params.vhi - params.vlo)
+    levels = {"vlo": params.vlo, "vmid": params.vmid, "vhi": params.vhi}
+    preset = min(levels, key=lambda name: abs(levels[name] - v_estimate))
+    plant.set(trim=trim, sel_lo=int(preset == "vlo"), sel_hi=int(preset == "vhi"))
+    plant.advance_to(plant.t + PRESET_WAIT)
+
+    # Restart on a reference edge, pump on the next
+    restart = next_edge(plant)
+    plant.advance_to(edge_time(plant, restart))
+    plant.moduli = target.ratios()
+    plant.set(pre_en=0, sel_lo=0, sel_hi=0, div_rst=0, pfd_rst=0)
+    plant.advance_to(edge_time(plant, restart + 1))
+    plant.set(pump_en=1)
+    steps.append(("preset", steps[-1][2], plant.t))
+    plant.advance_to(plant.t + acquisition)
+    time = settle_time(plant.record, f_target)
+    steps.append(("acquisition", steps[-1][2], time))
+    return ColdStart(time=time, band=band, trim=trim, counts=counts, preset=preset, steps=steps,
+                     record=np.array(plant.record))
+
+
+def coldstart_us(params, target=CHANNEL, **options):
+    """Enable to within 10 ppm in microseconds, from cold_start."""
+    return cold_start(params, target, **options).time * 1e6

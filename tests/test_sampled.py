@@ -70,7 +70,7 @@ def test_count_at_known_frequency(params, m):
         v = params.lock_voltage(8, frequency)
         assert v is not None
         plant = Plant(replace(params, leak=0.0), v_start=v, running=True, tail_charged=True, osc_en=1)
-        count = count_window(plant, m)
+        count, _ = count_window(plant, m)
         print(f"\nM = {m}, {frequency / 1e9:.6f} GHz: count {count}, expected {expected}")
         assert count == expected
 
