@@ -585,8 +585,12 @@ class Plant:
         return probe
 
     def shift_phase(self, cycles):
-        """Move the oscillator's phase, which is arbitrary after a start, by cycles."""
+        """Move the oscillator's phase, which is arbitrary after a start, by cycles.
+
+        The recorded phases move with it, so the shift leaves no frequency step.
+        """
         self.phase += cycles
+        self.record = [(row[0], row[1] + cycles, *row[2:]) for row in self.record]
 
     # Controls
 

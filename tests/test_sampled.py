@@ -6,8 +6,12 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from makfrac import loop
-from makfrac.sampled import (NOMINAL_BANDS, Params, Plant, PlantError, count_window, phase_step)
+from scipy.integrate import solve_ivp
+
+from makfrac import loop, mash
+from makfrac.sampled import (BANDS, CHANNEL, NOMINAL_BANDS, TRIM_TARGET, Channel, Params, Plant,
+                             PlantError, cold_start, count_window, edge_time, phase_step,
+                             relock_us, restart_divider, settle_time, wake)
 
 FILTER = dict(c1=2.7e-12, r2=14.3e3, c2=110e-12, r3=8e3, c3=3.1e-12)
 
@@ -207,3 +211,157 @@ def test_out_of_range_ratio_fails(params):
 def test_band_that_cannot_lock_fails(params):
     with pytest.raises(PlantError):
         phase_step(params, 0.0, 10, band=0)
+
+
+# Tuning curve and divider
+
+def test_phase_follows_a_curved_tuning_curve():
+    # Cubic bank, preset swinging vctrl from vlo to vhi with the pump off
+    bands = tuple((-2e8, 3e8, 60e6, 3.1e9 - 0.2e9 + k * 35e6) for k in range(BANDS))
+    params = Params(bands=bands, leak=0.0)
+    plant = Plant(params, v_start=params.vlo, running=True, tail_charged=True, osc_en=1,
+                  pre_en=1, sel_hi=1, band=5)
+    plant.advance_to(0.6e-6)
+
+    # Integrate the same network and curve numerically
+    c = np.array([params.c1, params.c2, params.c3, params.cv])
+    g2, g3, gv, gb, gt = (1 / params.r2, 1 / params.r3, 1 / params.rv, 1 / params.r_buffer,
+                          1 / params.r_tie)
+
+    def slope(t, y):
+        vcp, vc2, vctrl, vvar, _ = y
+        i_cp = (params.vhi - vcp) * gb + (vc2 - vcp) * (g2 + gt) + (vctrl - vcp) * g3
+        i_c2 = (vcp - vc2) * (g2 + gt)
+        i_ctrl = (vcp - vctrl) * g3 + (vvar - vctrl) * gv
+        i_var = (vctrl - vvar) * gv
+        return [*(np.array([i_cp, i_c2, i_ctrl, i_var]) / c), np.polyval(bands[5], vvar)]
+
+    solution = solve_ivp(slope, (0, 0.6e-6), [params.vlo] * 4 + [0.0], method="Radau",
+                         rtol=1e-11, atol=[1e-12] * 4 + [1e-6])
+    cycles = solution.y[4, -1]
+    print(f"\ncurved band: {plant.phase:.6f} cycles, numerical {cycles:.6f}")
+    assert plant.phase == pytest.approx(cycles, abs=1e-3)
+    assert plant.voltage("vvar") == pytest.approx(solution.y[3, -1], abs=1e-9)
+
+
+def test_modulus_is_taken_at_the_falling_divider_edge(params):
+    plant = Plant.in_lock(params, band=8, trim=7, moduli=None, n=25.0, error=0.0)
+    plant.set(p=9, pump_en=0)
+    rises, falls = [], 0
+    while len(rises) < 4:
+        for event in plant.advance_to(plant.next_event_time()):
+            if event.name == "div" and event.value:
+                rises.append(event.time)
+                # Set at the rise, so the fall of this period takes it
+                if len(rises) == 2:
+                    plant.set(p=12)
+            elif event.name == "div":
+                falls += 1
+                # Set at the fall, so only the next period takes it
+                if falls == 2:
+                    plant.set(p=9)
+    frequency = params.frequency(8, plant._tuning_voltage())[0]
+    cycles = np.round(np.diff(rises) * frequency).astype(int)
+    print(f"\nperiods after p changes at the falls: {list(cycles)}")
+    assert list(cycles) == [25, 28, 25]
+
+
+def test_restart_error_is_placed(params):
+    for error in (0.4e-9, -0.2e-9):
+        plant = Plant(params, running=True, tail_charged=True, osc_en=1, pre_en=1)
+        restart_divider(plant, 10, error)
+        events = plant.advance_to(edge_time(plant, 12))
+        first = next(event.time for event in events if event.name == "div" and event.value)
+        assert first - edge_time(plant, 11) == pytest.approx(error, abs=1e-14)
+
+
+# Settling judgement
+
+def ramp_record(f_target, errors_ppm, t_ref=8e-9):
+    """Reference-edge record of an oscillator whose error in each period is given."""
+    periods = np.asarray(errors_ppm, dtype=float)
+    phases = np.concatenate(([0.0], np.cumsum(f_target * t_ref * (1 + periods * 1e-6))))
+    times = t_ref * np.arange(phases.size)
+    return np.column_stack((times, phases))
+
+
+def test_settle_time_of_a_known_error():
+    f = 3.2e9
+    errors = np.r_[np.full(100, 100.0), np.zeros(400)]
+    # A window is within 10 ppm once at most a tenth of it, 6.4 periods, holds the error.
+    assert settle_time(ramp_record(f, errors), f) == pytest.approx((100 + 58) * 8e-9)
+    assert settle_time(ramp_record(f, -errors), f) == pytest.approx((100 + 58) * 8e-9)
+
+
+def test_settle_time_takes_the_last_excursion():
+    f = 3.2e9
+    early = np.r_[np.full(50, 300.0), np.zeros(450)]
+    late = early.copy()
+    late[300:310] = 80.0
+    assert settle_time(ramp_record(f, late), f) > settle_time(ramp_record(f, early), f) + 250 * 8e-9
+    assert settle_time(ramp_record(f, late[::-1][::-1]), f) == settle_time(ramp_record(f, late), f)
+
+
+def test_unsettled_or_garbled_record_fails():
+    f = 3.2e9
+    with pytest.raises(PlantError):
+        settle_time(ramp_record(f, np.r_[np.zeros(100), np.full(100, 20.0)]), f)
+    with pytest.raises(ValueError):
+        settle_time(ramp_record(f, np.zeros(40)), f)
+    record = ramp_record(f, np.zeros(200))
+    record[50, 1] = np.nan
+    with pytest.raises(ValueError):
+        settle_time(record, f)
+    with pytest.raises(ValueError):
+        settle_time(ramp_record(f, np.zeros(200))[::-1], f)
+
+
+# Relock and cold start
+
+def test_undisturbed_wake_takes_the_start_and_one_window():
+    params = replace(Params(), leak=0.0, start_error=0.0)
+    seconds, _ = wake(params, Channel(25, 0), 0.0, 0.0)
+    # The oscillator runs from 50 ns, so the first whole window starts at the edge at 56 ns.
+    print(f"\nundisturbed wake: {seconds * 1e6:.3f} us")
+    assert seconds == pytest.approx(56e-9 + 64 * 8e-9, abs=1e-12)
+
+
+def test_relock_grows_with_droop_and_takes_the_worse_case():
+    params = Params()
+    small = relock_us(params, 1e-3, 0.1e-9)
+    large = relock_us(params, 20e-3, 0.1e-9)
+    plain = wake(params, CHANNEL, 20e-3, 0.1e-9)[0] * 1e6
+    stepped = wake(params, CHANNEL, 20e-3, 0.1e-9, stepped=True)[0] * 1e6
+    print(f"\nrelock: {small:.3f} us at 1 mV, {large:.3f} us at 20 mV "
+          f"(plain {plain:.3f}, stepped {stepped:.3f})")
+    assert large > small
+    assert large == max(plain, stepped)
+
+
+def test_cold_start_calibrates_the_nominal_bank():
+    params = Params()
+    result = cold_start(params)
+    f_target = CHANNEL.frequency(params)
+    locks = {band: params.lock_voltage(band, f_target) for band in range(BANDS)}
+    nearest = min((band for band in locks if locks[band] is not None),
+                  key=lambda band: abs(params.frequency(band, params.vmid)[0] - f_target))
+    delta = result.counts["trim_vhi"] - result.counts["trim_vlo"]
+    print(f"\ncold start: {result.time * 1e6:.2f} us, band {result.band}, trim {result.trim}, "
+          f"preset {result.preset}, counts {result.counts}")
+    assert result.band == nearest
+    assert delta == pytest.approx(125e6 * 0.35 * 1536 * 8e-9 / 16, abs=1)
+    assert result.trim == round(TRIM_TARGET / delta) - 12
+    assert result.preset == "vhi"
+    assert 40e-6 < result.time < 60e-6
+
+
+def test_cold_start_trims_a_steep_bank_down():
+    steep = Params(bands=tuple((250e6, f0 - 250e6 * 0.575) for f0 in
+                               2.975e9 + 70.4e6 * np.arange(BANDS)))
+    result = cold_start(steep)
+    assert result.trim == 0
+
+
+def test_unreachable_channel_fails_calibration():
+    with pytest.raises(PlantError, match="calibration"):
+        cold_start(Params(), Channel(29, 0))
