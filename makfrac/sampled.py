@@ -58,6 +58,14 @@ def linear_bands(f_vmid, band_step, kvco, vmid):
     return tuple((float(kvco), float(f_vmid + k * band_step - kvco * vmid)) for k in range(BANDS))
 
 
+def shifted_fit(coefficients, v_lock, f_target):
+    """Polynomial in v from a fit of f - f_target in powers of v - v_lock, as makfrac.lock fits one band."""
+    curve = np.polynomial.Polynomial(np.asarray(coefficients, dtype=float)[::-1])
+    in_v = curve(np.polynomial.Polynomial([-v_lock, 1.0])).coef.copy()
+    in_v[0] += f_target
+    return tuple(float(value) for value in in_v[::-1])
+
+
 # Nominal bank: 0.6 of a band step of overlap over 0.35 to 0.8 V at 125 MHz/V
 NOMINAL_BANDS = linear_bands(2.975e9, 35.2e6, 125e6, 0.575)
 
@@ -68,7 +76,8 @@ class Params:
 
     bands holds one polynomial a band, f(v) in Hz with np.polyval coefficients
     in volts, valid from fit_low to fit_high and extended along its end slopes
-    outside. tuning_node is "varactor" (the frequency follows the varactor node
+    outside, or None for a band that was not characterised and must not be
+    used. tuning_node is "varactor" (the frequency follows the varactor node
     behind rv and cv) or "vctrl". cv = 0 leaves out the oscillator's input
     network, so that c3 alone loads vctrl.
     """
@@ -151,6 +160,9 @@ class Params:
         bank = []
         grid = np.linspace(self.fit_low, self.fit_high, 41)
         for band, coefficients in enumerate(self.bands):
+            if coefficients is None:
+                bank.append(None)
+                continue
             try:
                 polynomial = np.array(coefficients, dtype=float)
             except (TypeError, ValueError):
@@ -162,9 +174,12 @@ class Params:
                 raise ValueError(f"band {band} fit does not rise with v from {self.fit_low:g} "
                                  f"to {self.fit_high:g} V")
             bank.append(tuple(float(value) for value in polynomial))
+        if all(polynomial is None for polynomial in bank):
+            raise ValueError("bands holds no characterised band")
         object.__setattr__(self, "bands", tuple(bank))
         object.__setattr__(self, "_curves", tuple(
-            (np.array(polynomial), np.polyder(np.array(polynomial))) for polynomial in bank))
+            None if polynomial is None else (np.array(polynomial), np.polyder(np.array(polynomial)))
+            for polynomial in bank))
 
     @classmethod
     def from_mapping(cls, values):
@@ -204,6 +219,8 @@ class Params:
 
     def frequency(self, band, v):
         """Oscillator frequency in band at tuning voltage v, and its slope."""
+        if self.bands[band] is None:
+            raise PlantError(f"band {band} was not characterised")
         edge = min(max(v, self.fit_low), self.fit_high)
         value = slope = 0.0
         for coefficient in self.bands[band]:
@@ -213,16 +230,20 @@ class Params:
 
     def frequencies(self, band, v):
         """Frequency in band over an array of tuning voltages."""
+        if self._curves[band] is None:
+            raise PlantError(f"band {band} was not characterised")
         polynomial, derivative = self._curves[band]
         v = np.asarray(v, dtype=float)
         edge = np.clip(v, self.fit_low, self.fit_high)
         return np.polyval(polynomial, edge) + np.polyval(derivative, edge) * (v - edge)
 
     def curved(self, band):
-        return len(self.bands[band]) > 2
+        return self.bands[band] is not None and len(self.bands[band]) > 2
 
     def lock_voltage(self, band, f_target):
         """Tuning voltage at which band runs at f_target, or None outside the fit range."""
+        if self.bands[band] is None:
+            return None
         low, _ = self.frequency(band, self.fit_low)
         high, _ = self.frequency(band, self.fit_high)
         if not low <= f_target <= high:

@@ -8,10 +8,10 @@ import pytest
 
 from scipy.integrate import solve_ivp
 
-from makfrac import loop, mash
+from makfrac import lock, loop, mash
 from makfrac.sampled import (BANDS, CHANNEL, NOMINAL_BANDS, TRIM_TARGET, Channel, Params, Plant,
                              PlantError, cold_start, count_window, edge_time, phase_step,
-                             relock_us, restart_divider, settle_time, wake)
+                             relock_us, restart_divider, settle_time, shifted_fit, wake)
 
 FILTER = dict(c1=2.7e-12, r2=14.3e3, c2=110e-12, r3=8e3, c3=3.1e-12)
 
@@ -214,6 +214,23 @@ def test_band_that_cannot_lock_fails(params):
 
 
 # Tuning curve and divider
+
+def test_lock_bench_fit_converts_to_a_band():
+    cubic = (-2e8, 3e8, 60e6, 3.1e9)
+    points = np.linspace(0.35, 0.8, 7)
+    v_lock, coefficients = lock.lock_point(points, np.polyval(cubic, points), target=3.2e9)
+    assert shifted_fit(coefficients, v_lock, 3.2e9) == pytest.approx(cubic, rel=1e-9)
+
+    # Fill the other bands with None, which must not be used
+    params = Params(bands=(None,) * 8 + (shifted_fit(coefficients, v_lock, 3.2e9),) + (None,) * 7)
+    assert params.lock_voltage(8, 3.2e9) == pytest.approx(v_lock, abs=1e-9)
+    assert params.lock_voltage(7, 3.2e9) is None
+    plant = Plant(params, running=True, tail_charged=True, osc_en=1, band=7)
+    with pytest.raises(PlantError):
+        plant.advance_to(20e-9)
+    with pytest.raises(ValueError):
+        Params(bands=(None,) * 16)
+
 
 def test_phase_follows_a_curved_tuning_curve():
     # Cubic bank, preset swinging vctrl from vlo to vhi with the pump off
