@@ -27,6 +27,11 @@ SUITES = [
     ("lock_detect", "test_logic_units", ["lock_detect_cases"]),
     ("div_control_harness", "test_logic_units", ["div_control_hold_and_phase"]),
     ("regs", "test_logic_units", ["regs_cases"]),
+    ("logic_loop_harness", "test_logic_loop",
+     ["cold_start_middle", "cold_start_bottom", "cold_start_top", "calibration_fails"]),
+    # Cases about refreshes run with a quarter of each count window and a retrim every other refresh
+    ("logic_loop_harness", "test_logic_loop", ["band_floor", "band_ceiling", "refresh_wakes"],
+     {"M_SEARCH": 64, "M_PICK": 128, "M_TRIM": 384, "RETRIM_EVERY": 2}),
 ]
 
 
@@ -76,7 +81,7 @@ def reset_unknowns(workdir):
     return parse_unknowns(run.stdout)
 
 
-def run_suite(workdir, toplevel, module, cases, record):
+def run_suite(workdir, toplevel, module, cases, record, parameters=None):
     """Build one toplevel and run its cases; failures land in record."""
     from cocotb_tools.runner import get_runner
 
@@ -85,8 +90,8 @@ def run_suite(workdir, toplevel, module, cases, record):
         if folder not in sys.path:
             sys.path.insert(0, folder)
     runner = get_runner("icarus")
-    build = workdir / toplevel
-    runner.build(sources=sources(), hdl_toplevel=toplevel, build_dir=build,
+    build = workdir / "_".join([toplevel] + [f"{name}{value}" for name, value in (parameters or {}).items()])
+    runner.build(sources=sources(), hdl_toplevel=toplevel, build_dir=build, parameters=parameters or {},
                  timescale=("1ns", "1ps"), build_args=["-Wall"], always=True,
                  log_file=build / "build.log")
     runner.test(test_module=module, hdl_toplevel=toplevel, testcase=cases, build_dir=build,
@@ -95,7 +100,8 @@ def run_suite(workdir, toplevel, module, cases, record):
                 log_file=build / "test.log")
 
 
-def main():
+def main(selected=()):
+    """Run every suite, or only the cases named in selected."""
     workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_bench_"))
     workdir.mkdir(parents=True, exist_ok=True)
     record = workdir / "checks.jsonl"
@@ -106,9 +112,12 @@ def main():
         say("reset test in Icarus")
         unknowns = reset_unknowns(workdir)
         cases = []
-        for toplevel, module, names in SUITES:
+        for toplevel, module, names, *parameters in SUITES:
+            names = [name for name in names if not selected or name in selected]
+            if not names:
+                continue
             say(f"{toplevel}: {', '.join(names)}")
-            run_suite(workdir, toplevel, module, names, record)
+            run_suite(workdir, toplevel, module, names, record, *parameters)
             cases += names
         failures, misses = logic_checks.tally(record, cases)
     except (BenchError, ValueError, OSError, subprocess.SubprocessError) as problem:
@@ -127,4 +136,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -28,7 +28,9 @@ module band_search (
   logic [17:0] error;
 
   // Counts carry four fraction bits to compare with the targets
-  assign count_scaled = {1'b0, meas_count, 4'b0};
+  // A count is the floor of the edges in its window, so half a count is
+  // added to centre it.
+  assign count_scaled = {1'b0, meas_count, 4'b1000};
   assign error = (count_scaled > target_pick) ? count_scaled - target_pick
                                               : target_pick - count_scaled;
 

@@ -37,8 +37,9 @@ module bw_trim (
   logic [4:0]         bit_index;
 
   assign delta = $signed({2'b00, count_high}) - $signed({2'b00, count_low});
-  assign low_scaled = {1'b0, count_low, 4'b0};
-  assign high_scaled = {1'b0, count_high, 4'b0};
+  // Centre each count by half a count, as the band search does
+  assign low_scaled = {1'b0, count_low, 4'b1000};
+  assign high_scaled = {1'b0, count_high, 4'b1000};
   assign offset = target_trim - low_scaled;
   assign shifted = {remainder[15:0], numerator[bit_index]};
 

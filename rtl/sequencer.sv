@@ -122,6 +122,7 @@ module sequencer #(
   logic [16:0] acq_min;
   logic [1:0]  acq_level;
   logic [3:0]  refresh_number;
+  logic        retrim_due;
   logic        step_down;
 
   // Kept calibration and the copy a refresh restores
@@ -163,8 +164,8 @@ module sequencer #(
   // FREQ target between the kept counts of this band
   logic word_inside;
   assign word_inside = counts_valid
-               && {1'b0, count_low, 4'b0} <= target_trim
-               && {1'b0, count_high, 4'b0} >= target_trim;
+               && {1'b0, count_low, 4'b1000} <= target_trim
+               && {1'b0, count_high, 4'b1000} >= target_trim;
 
   // Measurement engine
   // Each count waits for its preset to settle first: a full preset time
@@ -285,6 +286,7 @@ module sequencer #(
       acq_min        <= '0;
       acq_level      <= LEVEL_MID;
       refresh_number <= '0;
+      retrim_due     <= 1'b0;
       step_down      <= 1'b0;
       band_now       <= 4'd8;
       trim_now       <= 4'd7;
@@ -454,8 +456,10 @@ module sequencer #(
               in_standby <= 1'b0;
               acquire(1'b0, 1'b0, LEVEL_MID, THEN_LOCKED);
             end else if (freq_pending || timer >= 17'(REFRESH_CYCLES - 1)) begin
+              // Retake the trim counts on every RETRIM_EVERY-th refresh
               refreshing     <= 1'b1;
-              refresh_number <= refresh_number + 1'b1;
+              retrim_due     <= (refresh_number == 4'(RETRIM_EVERY - 1));
+              refresh_number <= (refresh_number == 4'(RETRIM_EVERY - 1)) ? 4'd0 : refresh_number + 1'b1;
               save();
               acquire(1'b0, 1'b0, LEVEL_MID, THEN_CHECK);
             end
@@ -480,7 +484,7 @@ module sequencer #(
               state     <= STEP;
               phase     <= 3'd0;
               timer     <= '0;
-            end else if (refresh_number == 4'(RETRIM_EVERY - 1)) begin
+            end else if (retrim_due) begin
               state <= RETRIM;
               phase <= 3'd0;
               timer <= '0;
