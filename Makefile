@@ -9,7 +9,7 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test pytest signoff pending lock clean
+.PHONY: all netlists rtl test pytest signoff pending lock logic clean
 
 all: netlists rtl
 
@@ -45,6 +45,10 @@ mash-cosim: build/rtl/mash111.vvp
 # Simulate the loop at the typical corner
 lock: all
 	signoff sim signoff/makfrac.toml lock --corner tt
+
+# Run the logic bench: reset test and cocotb cases around the sampled model
+logic:
+	signoff sim signoff/makfrac.toml logic
 
 # Every test that CI runs
 # The open items are printed first, so that the verdict of signoff is the last line.

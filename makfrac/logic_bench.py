@@ -28,10 +28,10 @@ SUITES = [
     ("div_control_harness", "test_logic_units", ["div_control_hold_and_phase"]),
     ("regs", "test_logic_units", ["regs_cases"]),
     ("logic_loop_harness", "test_logic_loop",
-     ["cold_start_middle", "cold_start_bottom", "cold_start_top", "calibration_fails"]),
-    # Cases about refreshes run with a quarter of each count window and a retrim every other refresh
-    ("logic_loop_harness", "test_logic_loop", ["band_floor", "band_ceiling", "refresh_wakes"],
-     {"M_SEARCH": 64, "M_PICK": 128, "M_TRIM": 384, "RETRIM_EVERY": 2}),
+     ["cold_start_middle", "cold_start_bottom", "cold_start_top", "calibration_fails",
+      "band_floor", "band_ceiling"]),
+    # A retrim every other refresh, so that one comes up soon enough to be woken in
+    ("logic_loop_harness", "test_logic_loop", ["refresh_wakes"], {"RETRIM_EVERY": 2}),
 ]
 
 
@@ -43,11 +43,11 @@ def say(text):
     print(f"logic bench: {text}", flush=True)
 
 
-def sources():
-    files = sorted(RTL.glob("*.sv")) + sorted(TB.glob("*harness*.sv"))
+def sources(rtl=RTL):
+    files = sorted(Path(rtl).glob("*.sv"))
     if not files:
-        raise BenchError(f"no SystemVerilog sources under {RTL}")
-    return files
+        raise BenchError(f"no SystemVerilog sources under {rtl}")
+    return files + sorted(TB.glob("*harness*.sv"))
 
 
 def tool(name):
@@ -65,11 +65,11 @@ def parse_unknowns(text):
     return int(found[0])
 
 
-def reset_unknowns(workdir):
+def reset_unknowns(workdir, rtl=RTL):
     """Compile the whole logic with its reset testbench and count unknown outputs."""
-    image = workdir / "reset.vvp"
+    image = Path(workdir) / "reset.vvp"
     compiled = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-s", RESET_TOP, "-o", str(image)]
-                              + [str(path) for path in sources()] + [str(TB / f"{RESET_TOP}.sv")],
+                              + [str(path) for path in sources(rtl)] + [str(TB / f"{RESET_TOP}.sv")],
                               capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stderr.strip():
         raise BenchError(f"iverilog failed on the reset test:\n{compiled.stdout}{compiled.stderr}")
@@ -100,6 +100,13 @@ def run_suite(workdir, toplevel, module, cases, record, parameters=None):
                 log_file=build / "test.log")
 
 
+def report(record, seen):
+    """Print the check records that a suite added."""
+    lines = record.read_text().splitlines() if record.exists() else []
+    for line in lines[seen:]:
+        print(f"  {line}", flush=True)
+
+
 def main(selected=()):
     """Run every suite, or only the cases named in selected."""
     workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_bench_"))
@@ -117,7 +124,9 @@ def main(selected=()):
             if not names:
                 continue
             say(f"{toplevel}: {', '.join(names)}")
+            seen = len(record.read_text().splitlines()) if record.exists() else 0
             run_suite(workdir, toplevel, module, names, record, *parameters)
+            report(record, seen)
             cases += names
         failures, misses = logic_checks.tally(record, cases)
     except (BenchError, ValueError, OSError, subprocess.SubprocessError) as problem:

@@ -386,10 +386,14 @@ async def wake(loop, label, band, trim):
     """Wake and check the relock, the kept band and trim, and C2."""
     checks = loop.checks
     start = loop.now()
+    checked, mismatches = loop.p_checked, loop.p_mismatches
     await loop.write(CTRL, 1)
     await loop.run(0.05)
     checks.expect(loop.controls["c2_on"] == 1, f"{label}: C2 connected after the wake")
     took = await loop.run_until(state("LOCKED"), 20)
+    checks.expect(loop.p_checked - checked >= 8 and loop.p_mismatches == mismatches,
+                  f"{label}: the first {loop.p_checked - checked} ratios after the wake continue the "
+                  f"modulator's sequence ({loop.p_mismatches - mismatches} differ)")
     settled = loop.phase_settled(start)
     checks.expect(took is not None, f"{label}: locked {took} us after the wake")
     checks.expect(settled <= 6, f"{label}: divider within 0.8 ns of the reference {settled:.2f} us "

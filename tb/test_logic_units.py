@@ -135,17 +135,9 @@ async def answer_counts(dut, count_for, trials):
             dut.meas_done.value = 0
 
 
-async def search(dut, frequency_mhz, table=BAND_MHZ):
-    word = word_of(frequency_mhz)
-    dut.target_search.value = target_q4(256, word)
-    dut.target_pick.value = target_q4(512, word)
+async def run_module(dut, count_for, read):
+    """Start the module, answer its counts, and return read() on its done pulse with the trials."""
     trials = []
-
-    def count_for():
-        band = int(dut.meas_band.value)
-        window = 512 if dut.meas_pick.value == 1 else 256
-        return (band, window, count_of(window, table[band]))
-
     task = cocotb.start_soon(answer_counts(dut, count_for, trials))
     await FallingEdge(dut.clk_ref)
     dut.start.value = 1
@@ -153,10 +145,23 @@ async def search(dut, frequency_mhz, table=BAND_MHZ):
     dut.start.value = 0
     await RisingEdge(dut.done)
     await ReadOnly()
-    band = int(dut.band.value)
+    result = read()
     task.cancel()
     await FallingEdge(dut.clk_ref)
-    return band, trials
+    return result, trials
+
+
+async def search(dut, frequency_mhz, table=BAND_MHZ):
+    word = word_of(frequency_mhz)
+    dut.target_search.value = target_q4(256, word)
+    dut.target_pick.value = target_q4(512, word)
+
+    def count_for():
+        band = int(dut.meas_band.value)
+        window = 512 if dut.meas_pick.value == 1 else 256
+        return (band, window, count_of(window, table[band]))
+
+    return await run_module(dut, count_for, lambda: int(dut.band.value))
 
 
 @cocotb.test()
@@ -185,23 +190,16 @@ async def band_search_cases(dut):
 async def trim(dut, count_low, count_high, frequency_mhz, target):
     dut.target_trim.value = target_q4(1536, word_of(frequency_mhz))
     dut.cal_target.value = target
-    trials = []
 
     def count_for():
         return (int(dut.meas_high.value), count_high if dut.meas_high.value == 1 else count_low)
 
-    task = cocotb.start_soon(answer_counts(dut, count_for, trials))
-    await FallingEdge(dut.clk_ref)
-    dut.start.value = 1
-    await FallingEdge(dut.clk_ref)
-    dut.start.value = 0
-    await RisingEdge(dut.done)
-    await ReadOnly()
-    result = {"fail": int(dut.fail.value), "code": int(dut.code.value),
-              "clamped": int(dut.clamped.value), "preset": int(dut.preset.value),
-              "order": [trial[0] for trial in trials]}
-    task.cancel()
-    await FallingEdge(dut.clk_ref)
+    def read():
+        return {"fail": int(dut.fail.value), "code": int(dut.code.value),
+                "clamped": int(dut.clamped.value), "preset": int(dut.preset.value)}
+
+    result, trials = await run_module(dut, count_for, read)
+    result["order"] = [trial[0] for trial in trials]
     return result
 
 

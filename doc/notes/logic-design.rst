@@ -1,0 +1,320 @@
+Control logic
+=============
+
+The control logic ``makfrac_logic`` in ``rtl/`` runs the loop from the reference clock and keeps the modulator in the divider's clock domain.
+It starts the oscillator, searches the band, trims the pump current, acquires lock, watches the lock, and runs the standby, refresh and wake sequences.
+Every output to an analog block leaves a flop, so no decoding glitch reaches a control input.
+Every flop resets asynchronously from ``rst``, because the divider has no clock while the oscillator is off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Clock
+     - Function
+   * - ``sequencer``
+     - ref
+     - States below, the shared count engine, the kept band, trim and counts
+   * - ``edge_counter``
+     - div, read in ref
+     - Gray-coded count of divider edges over a window of reference cycles
+   * - ``band_search``
+     - ref
+     - Four SAR steps at vmid over ``M_SEARCH``, then the nearer of two neighbours over ``M_PICK``
+   * - ``bw_trim``
+     - ref
+     - Counts at vlo and vhi over ``M_TRIM``, the trim code and the nearest preset
+   * - ``lock_detect``
+     - ref, with the delayed edges
+     - Lock after 256 clean cycles, loss on 4 violations in 64
+   * - ``regs``
+     - ref
+     - Register block
+   * - ``div_control``
+     - div
+     - Crossing of the frequency word, hold, freeze and force into the divider domain, and the phase tracker
+   * - ``mash111``
+     - div
+     - The modulator, unchanged
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk_ref``
+     - input
+     - 125 MHz reference
+   * - ``clk_div``
+     - input
+     - Divider output, rising edge active
+   * - ``rst``
+     - input
+     - Asynchronous reset, active high
+   * - ``reg_write``, ``reg_addr[2:0]``, ``reg_wdata[31:0]``
+     - input
+     - Register write, taken on a rising reference edge
+   * - ``reg_rdata[31:0]``
+     - output
+     - Register addressed by ``reg_addr``, combinational
+   * - ``up``, ``dn``
+     - input
+     - Detector outputs
+   * - ``ref_late``, ``div_late``
+     - input
+     - Reference and divider edges delayed by kit delay cells (1 ns or more at fast)
+   * - ``below``, ``above``
+     - input
+     - vwin flags
+   * - ``osc_en``, ``osc_fast``
+     - output
+     - Oscillator enable, and the bypass of its tail filter's resistor for the first microsecond of a cold start
+   * - ``pump_en``, ``trim[3:0]``
+     - output
+     - Pump enable and trim code
+   * - ``pre_en``, ``sel_lo``, ``sel_hi``
+     - output
+     - Preset enable and level (vmid when both selects are low)
+   * - ``c2_on``
+     - output
+     - Switch in series with C2
+   * - ``band[3:0]``
+     - output
+     - Oscillator bank code
+   * - ``rst_div``, ``rst_pfd``
+     - output
+     - Divider and detector resets
+   * - ``en_out``
+     - output
+     - Fabric clock gate
+   * - ``P[3:0]``
+     - output
+     - Modulus code, from ``mash111``
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Access
+     - Function
+   * - 0
+     - CTRL
+     - [0] enable, [1] standby
+     - read, write
+     - enable starts a cold start. standby asks for standby, taken only from lock. Clearing it wakes the loop
+   * - 1
+     - FREQ
+     - [28:24] K, [23:0] F
+     - read, write
+     - Frequency word, written at once. Reset value K = 25, F = 10066330
+   * - 2
+     - BAND
+     - [3:0] band, [4] counts valid
+     - read
+     - Kept band, and whether its vlo and vhi counts may judge a FREQ write
+   * - 3
+     - TRIM
+     - [3:0] code
+     - read
+     - Kept trim code
+   * - 4
+     - CAL
+     - [15:0] TARGET, [23:16] ``M_SEARCH`` / 32, [31:24] ``M_TRIM`` / 32
+     - TARGET read, write
+     - Trim target, reset value 640, and the count windows
+   * - 5
+     - STATUS
+     - [3:0] state, [4] locked, [5] lost_lock, [6] cal_fail, [7] trim_clamped, [8] vctrl_low, [9] vctrl_high
+     - read
+     - lost_lock and cal_fail stay set until the next calibration
+
+Parameters of ``makfrac_logic`` set the long windows. Their defaults are the values of the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Function
+   * - ``M_SEARCH``, ``M_PICK``, ``M_TRIM``
+     - 256, 512, 1536
+     - Count windows in reference cycles
+   * - ``START_CYCLES``
+     - 375
+     - Bias and oscillator start at vmid (3 µs)
+   * - ``REFRESH_CYCLES``
+     - 62,500
+     - Standby time between refreshes (0.5 ms)
+   * - ``RETRIM_EVERY``
+     - 16
+     - Refreshes between two retrims
+   * - ``LOCK_TIMEOUT``, ``RELOCK_TIMEOUT``
+     - 2,500, 1,250
+     - Wait for lock after acquisition (20 µs) and in a refresh (10 µs)
+
+Counts
+------
+
+A count holds the divider in reset up to a reference edge and releases it on that edge, so the count starts with the window.
+The Gray code of the divider edges is sampled by two reference flops, and the sample taken on the window's last edge is kept.
+P is forced to 0 through every count, so each window counts edges of ratio 16.
+The modulator is frozen before P is forced and released after, so no accumulator step goes without its ratio.
+The target count of a window of M cycles is M (K + F / 2^24), kept with four fraction bits.
+A count is the floor of the edges in its window, so half a count is added before it is compared with a target.
+
+The band search keeps a bit when its trial band counts at or below the target at vmid, then counts the band found and the one above over ``M_PICK`` and keeps the nearer.
+The trim counts at vlo and vhi and computes code = round(TARGET / Δcount) - 12 by a restoring division, clamped to 0 to 15 with ``trim_clamped``.
+A Δcount of zero or less, or a target outside the two counts, fails the trim and is never divided by.
+The trim also picks the preset nearest the lock point: vlo below a quarter of the way from the vlo count to the vhi count, vhi above three quarters, vmid between.
+
+States
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - What the loop does
+   * - 0
+     - OFF
+     - Everything off, divider and detector in reset
+   * - 1
+     - START
+     - Oscillator on at vmid with its filter bypass for 125 cycles, P forced to 0 for the counts, 3 µs
+   * - 2
+     - SEARCH
+     - Band search at vmid, pump off
+   * - 3
+     - TRIM
+     - Counts at vlo and vhi in the band found, pump off
+   * - 4
+     - ACQUIRE
+     - Preset, modulator parked, divider and detector released on a reference edge, pump on at the next, wait for lock
+   * - 5
+     - LOCKED
+     - Loop closed, fabric clock on
+   * - 6
+     - STOP
+     - Standby entry
+   * - 7
+     - STANDBY
+     - Oscillator and pump off, band, trim and modulator kept
+   * - 8
+     - CHECK
+     - A refresh in lock decides on a new word, a band step, a retrim or a stop
+   * - 9
+     - STEP
+     - Counts of the neighbouring band with C2 open
+   * - 10
+     - RETRIM
+     - Counts of the kept band with C2 open
+   * - 11
+     - PARK
+     - Oscillator, pump and divider stopped after cal_fail or a lost lock
+
+A cold start runs START, SEARCH, TRIM and ACQUIRE.
+ACQUIRE presets vctrl at the level the trim chose for 1 µs.
+Meanwhile it runs the divider with the pump off until the phase tracker finds the modulator's accumulated phase error under one oscillator cycle, holds the modulator there and resets the divider.
+Then it releases the divider and the detector on one reference edge and enables the pump on the next.
+A trim failure sets cal_fail and parks the loop. An acquisition that takes longer than ``LOCK_TIMEOUT`` sets lost_lock and parks it.
+
+A FREQ write in lock goes to the modulator alone when the counts are valid and its target count lies between them.
+Any other write reruns START from its last microsecond, SEARCH and TRIM.
+The word crosses into the divider domain on a toggle, so K and F change on one divider edge, and the modulator delays K with F.
+
+Loss of lock in LOCKED sets lost_lock and waits for lock again with the fabric clock gated.
+The detector samples up on the delayed reference edge and dn on the delayed divider edge, so a divider late or early by more than the delay less the detector's reset pulse is a violation either way.
+Both sampling flops are cleared while the detector is in reset.
+
+Standby
+-------
+
+Standby is entered only from LOCKED, and in this order:
+
+1. The fabric clock is gated.
+2. If vwin flags vctrl, the band is stepped by one toward the window centre as a refresh would (STEP below), and the loop relocks before it stops.
+3. The detector is reset and the pump turned off on the same edge.
+4. The modulator is held on the first divider edge whose accumulated phase error is under one oscillator cycle.
+5. The divider is reset, which also clears the divider-domain hold.
+6. The oscillator is turned off.
+
+Clearing CTRL.standby wakes the loop.
+The oscillator starts, and 16 reference cycles later the divider and detector resets are released on one reference edge and the pump is enabled on the next.
+The modulator resumes on the first divider edge with the ratio it held, so the sequence continues where it stopped.
+The band and trim are those that standby kept, and the fabric clock returns in lock.
+
+Refresh
+-------
+
+After every 62,500 reference cycles in STANDBY a refresh runs with the fabric clock gated:
+
+1. The band, trim and counts are saved.
+2. The oscillator is restarted and the loop relocks as at a wake.
+3. A FREQ word written during standby is taken now. A word inside the counts goes to the modulator and the loop relocks. Any other reruns search and trim, and a failure there sets cal_fail.
+4. If vwin flags vctrl, the neighbouring band toward the window centre is tried (STEP). C2 is opened, the modulator frozen and P forced to 0, and the new band is counted at vlo and vhi. If the counts hold the target, the new band and code are kept, the counts are marked invalid, and the loop relocks from the preset nearest the new lock point with C2 closed. Otherwise, or when the step would pass band 0 or 15, the old band and code stay and the loop relocks on C2's voltage.
+5. Otherwise every ``RETRIM_EVERY``-th refresh retakes the trim counts in the kept band with C2 open. A failed retrim keeps the old code.
+6. The loop stops as at standby entry.
+
+A refresh never sets cal_fail.
+A relock that takes longer than ``RELOCK_TIMEOUT`` sets lost_lock and parks the loop, and the next wake runs a cold start.
+A FREQ write during standby starts a refresh at once.
+
+A wake during a refresh aborts it.
+The saved band, trim and counts are restored, C2 is closed, the divider runs until the modulator is held on a small phase error, and the loop relocks as at a wake.
+A wake during the refresh's own relock, before any count, lets that relock go on.
+
+Timing exceptions
+-----------------
+
+``div_control`` carries every signal that crosses from the reference domain to the divider domain through two flops, and the frequency word is held still while its toggle crosses.
+The hold request and its synchronizer are cleared by the divider reset, and freeze and force are not, so a count window starts with P forced from its first edge.
+The edge counter's Gray code is read through two reference flops.
+The detector's sampling flops are clocked by ``ref_late`` and ``div_late``, and their outputs cross into the reference domain through two flops.
+
+Verification
+------------
+
+The logic bench (``python3 -m makfrac.logic_bench``, bench ``logic``) prints failures and reset_unknowns.
+It runs the reset test in Icarus, then cocotb cases on Icarus through cocotb's Python runner, with the test modules in ``tb/``.
+Each check of a case is written to a record, and failures counts the failed checks plus one for each case that did not finish or checked nothing.
+
+The reset test raises ``rst`` before any clock edge and with the divider clock stopped, then runs the reference alone, and reads every register.
+It counts output bits that are neither 0 nor 1.
+
+The unit cases drive each module alone: windows of known length over known divider periods, band searches on a known bank, trims on known counts, the lock detector with aligned, late, early and intermittent dividers, and the modulator with the phase tracker against ``makfrac.mash`` over 6,000 edges.
+
+The closed-loop cases run the whole logic around ``makfrac.sampled.Plant``.
+The testbench steps the plant to a boundary 1 ps after each reference edge and every 2 ns between, so that P reaches the plant before the divider's falling edge, and reads every control at those boundaries.
+While the oscillator and pump are off the plant is left for the idle time and then started again from its node voltage less the leakage over that time, so a long standby costs only the logic's reference cycles.
+A second modulator in Python follows every divider edge and must give the same P.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it checks
+   * - ``cold_start_middle``
+     - Cold start at 3.2 GHz. FREQ writes inside and outside the band's counts. Standby of 1 µs. A FREQ write during standby. Early and late dividers. A railed loop
+   * - ``cold_start_bottom``
+     - Cold start at 3.12 GHz and a standby of 1 ms
+   * - ``cold_start_top``
+     - Cold start at 3.28 GHz and a standby of 10 ms with its retrim
+   * - ``calibration_fails``
+     - A target above every band ends in cal_fail with the loop parked, and standby is refused
+   * - ``band_floor``, ``band_ceiling``
+     - A refresh at band 0 or 15 whose vwin flag asks for a step past it
+   * - ``refresh_wakes``
+     - A wake at each step of a refresh, a refresh that steps the band, and the FREQ write after it (built with ``RETRIM_EVERY`` = 2)
+
+Every cold start checks lock within 60 µs of enable, the band whose lock voltage lies nearest vmid in the model, a trim code within one of round(TARGET / Δcount) - 12 from the model's own counts, the oscillator filter bypass, and the pump off through search and trim.
+Every wake checks that the divider stays within 0.8 ns of the reference from at most 6 µs after it, that the first ratios continue the modulator's sequence, and that the band and trim are those kept.
