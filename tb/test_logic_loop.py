@@ -441,7 +441,7 @@ async def long_standby(loop, microseconds, label):
         retrims += bool(opened)
         if done is None:
             break
-    expected = int((end - begin - refresh_time(loop, begin)) // 500_000_000)
+    expected = max(0, int((end - begin - refresh_time(loop, begin)) // 500_000_000))
     checks.expect(refreshes == expected, f"{label}: {refreshes} refreshes, {expected} expected")
     late = [round(wait / REF_PS) for wait in waits if abs(wait - 500_000_000) > REF_PS]
     checks.expect(not late, f"{label}: every refresh 62,500 cycles after the last stop ({late} cycles seen)")
