@@ -120,8 +120,12 @@ class Loop:
 
     def drift(self, hertz):
         """Move the whole bank by hertz from now on."""
-        self.params = shifted(self.params, hertz)
-        self.plant.params = self.params
+        self.change(shifted(self.params, hertz))
+
+    def change(self, params):
+        """Give the plant new parameters from now on."""
+        self.params = params
+        self.plant.params = params
 
     # Reading the logic
 
@@ -366,7 +370,7 @@ def unlocked(loop):
 
 async def enter_standby(loop, label):
     await loop.write(CTRL, 3)
-    took = await loop.run_until(state("STANDBY"), 30)
+    took = await loop.run_until(state("STANDBY"), 100)
     loop.checks.expect(took is not None, f"{label}: standby reached {took} us after the request")
     return took
 
@@ -594,12 +598,19 @@ async def refresh_wakes(dut):
         checks.expect(loop.controls["c2_on"] == 0, "wake in the band step: C2 open through the counts")
         await wake(loop, "wake in the band step", band, trim)
 
+    # Standby entry with vctrl above vhi steps the band before it stops
+    band = loop.controls["band"]
+    start = loop.now()
+    await enter_standby(loop, "entry band step")
+    valid = int(dut.dut.counts_valid.value)
+    checks.expect("STEP" in loop.states_since(start) and loop.controls["band"] == band + 1 and not valid,
+                  f"entry band step: band {loop.controls['band']} (was {band}), counts valid {valid}")
+    await wake(loop, "entry band step", band + 1, loop.controls["trim"])
+
     # A refresh that steps the band marks the counts invalid
-    loop.drift(15e6)
-    await loop.run(8)
     band = loop.controls["band"]
     await enter_standby(loop, "refresh band step")
-    loop.drift(-15e6)
+    loop.drift(-30e6)
     if await wait_refresh(loop, "refresh band step"):
         done = await loop.run_until(state("STANDBY"), 100)
         valid = int(dut.dut.counts_valid.value)
@@ -635,20 +646,49 @@ async def limit_case(dut, case, f_vmid_band0, drift, label):
                       f"{label}: band {loop.controls['band']} and trim {loop.controls['trim']} kept "
                       f"(were {band} and {trim}), no cal_fail or lost_lock")
     await wake(loop, label, band, trim)
+    return loop, checks
+
+
+async def refresh_timeout(loop, label, restored):
+    """A refresh that can't relock parks the loop with lost_lock, and the wake runs a cold start.
+
+    The pump is made to give no current for the refresh, and restored is the
+    plant that the wake then calibrates.
+    """
+    checks = loop.checks
+    await enter_standby(loop, label)
+    loop.change(dataclasses.replace(shifted(loop.params, 10e6), iunit=1e-12))
+    if await wait_refresh(loop, label):
+        took = await loop.run_until(state("PARK"), 30)
+        checks.expect(took is not None and 10 <= took <= 12, f"{label}: parked {took} us into the refresh, "
+                      "after the 10 us relock limit")
+        await loop.run(0.05)
+        checks.expect(loop.status["lost_lock"] and not loop.status["cal_fail"] and not loop.controls["osc_en"],
+                      f"{label}: lost_lock set, cal_fail clear, oscillator off ({loop.status})")
+    loop.change(restored)
+    start = loop.now()
+    await loop.write(CTRL, 1)
+    took = await loop.run_until(state("LOCKED"), 80)
+    states = sorted(set(loop.states_since(start)))
+    checks.expect("START" in states and took is not None and took <= 60,
+                  f"{label}: the wake ran a cold start and locked after {took} us (states {states})")
+
+
+@cocotb.test()
+async def band_floor(dut):
+    """A refresh at band 0 whose vwin flag asks for a lower band, then a refresh that can't relock."""
+    loop, checks = await limit_case(dut, "band_floor", 3.2e9, 25e6, "band 0, vctrl below vlo")
+    await refresh_timeout(loop, "refresh relock time-out", shifted(loop.params, -25e6))
     loop.finish()
     checks.finish()
 
 
 @cocotb.test()
-async def band_floor(dut):
-    """A refresh at band 0 whose vwin flag asks for a lower band."""
-    await limit_case(dut, "band_floor", 3.2e9, 25e6, "band 0, vctrl below vlo")
-
-
-@cocotb.test()
 async def band_ceiling(dut):
     """A refresh at band 15 whose vwin flag asks for a higher band."""
-    await limit_case(dut, "band_ceiling", 3.2e9 - 15 * 35.2e6, -25e6, "band 15, vctrl above vhi")
+    loop, checks = await limit_case(dut, "band_ceiling", 3.2e9 - 15 * 35.2e6, -25e6, "band 15, vctrl above vhi")
+    loop.finish()
+    checks.finish()
 
 
 @cocotb.test()
