@@ -311,10 +311,42 @@ A second modulator in Python follows every divider edge and must give the same P
      - Cold start at 3.28 GHz and a standby of 10 ms with its retrim
    * - ``calibration_fails``
      - A target above every band ends in cal_fail with the loop parked, and standby is refused
-   * - ``band_floor``, ``band_ceiling``
-     - A refresh at band 0 or 15 whose vwin flag asks for a step past it
+   * - ``band_floor``
+     - A refresh at band 0 whose vwin flag asks for a step past it. A refresh whose relock times out, and the cold start at the next wake
+   * - ``band_ceiling``
+     - A refresh at band 15 whose vwin flag asks for a step past it
    * - ``refresh_wakes``
-     - A wake at each step of a refresh, a refresh that steps the band, and the FREQ write after it (built with ``RETRIM_EVERY`` = 2)
+     - A wake at each step of a refresh, a band step at standby entry, a refresh that steps the band, and the FREQ write after it (built with ``RETRIM_EVERY`` = 2)
 
 Every cold start checks lock within 60 µs of enable, the band whose lock voltage lies nearest vmid in the model, a trim code within one of round(TARGET / Δcount) - 12 from the model's own counts, the oscillator filter bypass, and the pump off through search and trim.
 Every wake checks that the divider stays within 0.8 ns of the reference from at most 6 µs after it, that the first ratios continue the modulator's sequence, and that the band and trim are those kept.
+
+Results
+-------
+
+The figures below come from the logic bench on the RTL around the sampled model with its nominal bank, run ``signoff sim signoff/makfrac.toml logic`` at commit d589fd4 (``runs/logic.txt``).
+They are figures of the model, not of transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - failures, reset_unknowns
+     - 0, 0 (313 checks in 13 cases)
+   * - Lock after enable, cold starts at 3.12, 3.2 and 3.28 GHz
+     - 50.8, 51.3 and 51.8 µs
+   * - Lock after each of 13 wakes (256 clean cycles)
+     - 1.68 to 2.68 µs
+   * - Divider within 0.8 ns of the reference after a wake
+     - 0.66 µs at most
+   * - Refreshes in standby of 1 ms and 10 ms
+     - 1 and 19, one retrim in the 19
+   * - Lock lost after an 80 MHz drift
+     - 0.08 µs
+   * - cal_fail after enable, target above every band
+     - 38.7 µs
+   * - Bench CPU time
+     - 198 s
+
+With the band search's bit kept on the wrong comparison (``tests/faults/band_search_bit.patch``) the bench reports 92 failures.
