@@ -22,6 +22,14 @@ async def reset(dut, *clocks):
         await RisingEdge(clock)
 
 
+async def start_module(dut, inputs):
+    """Zero the inputs, start the reference and reset."""
+    for name in inputs:
+        getattr(dut, name).value = 0
+    Clock(dut.clk_ref, REFERENCE_PS, unit="ps").start()
+    await reset(dut, dut.clk_ref)
+
+
 # Edge counter
 
 async def divider(dut, period_ps, delay_ps=100):
@@ -168,10 +176,7 @@ async def search(dut, frequency_mhz, table=BAND_MHZ):
 async def band_search_cases(dut):
     """Binary search at vmid, then the nearer neighbour."""
     checks = Checks("band_search_cases")
-    for name in ("start", "cancel", "meas_done", "meas_count", "target_search", "target_pick"):
-        getattr(dut, name).value = 0
-    Clock(dut.clk_ref, REFERENCE_PS, unit="ps").start()
-    await reset(dut, dut.clk_ref)
+    await start_module(dut, ("start", "cancel", "meas_done", "meas_count", "target_search", "target_pick"))
 
     # Targets just above band 7 and just below band 8, then both ends
     for frequency, expected in ((3200, 7), (3225, 8), (3196, 7), (3229, 8), (2900, 0), (3600, 15)):
@@ -207,10 +212,7 @@ async def trim(dut, count_low, count_high, frequency_mhz, target):
 async def bw_trim_cases(dut):
     """Code from two counts, its clamps, and each failure."""
     checks = Checks("bw_trim_cases")
-    for name in ("start", "cancel", "meas_done", "meas_count", "target_trim", "cal_target"):
-        getattr(dut, name).value = 0
-    Clock(dut.clk_ref, REFERENCE_PS, unit="ps").start()
-    await reset(dut, dut.clk_ref)
+    await start_module(dut, ("start", "cancel", "meas_done", "meas_count", "target_trim", "cal_target"))
 
     # 2400 and 2436 counts span 3125 to 3172.5 MHz
     middle = 3150
@@ -277,10 +279,7 @@ async def run_cycles(dut, cycles):
 async def lock_detect_cases(dut):
     """Lock after 256 clean cycles, loss on 4 violations in 64, early and late dividers."""
     checks = Checks("lock_detect_cases")
-    for name in ("up", "dn", "ref_late", "div_late", "rst_pfd"):
-        getattr(dut, name).value = 0
-    Clock(dut.clk_ref, REFERENCE_PS, unit="ps").start()
-    await reset(dut, dut.clk_ref)
+    await start_module(dut, ("up", "dn", "ref_late", "div_late", "rst_pfd"))
 
     lateness = {"value": lambda cycle: 0}
     task = cocotb.start_soon(detector(dut, lambda cycle: lateness["value"](cycle)))
@@ -430,11 +429,8 @@ async def div_control_hold_and_phase(dut):
 async def regs_cases(dut):
     """Writes, reads and the FREQ write pulse."""
     checks = Checks("regs_cases")
-    for name in ("reg_write", "reg_addr", "reg_wdata", "band", "counts_valid", "trim", "state",
-                 "locked", "lost_lock", "cal_fail", "trim_clamped", "vctrl_low", "vctrl_high"):
-        getattr(dut, name).value = 0
-    Clock(dut.clk_ref, REFERENCE_PS, unit="ps").start()
-    await reset(dut, dut.clk_ref)
+    await start_module(dut, ("reg_write", "reg_addr", "reg_wdata", "band", "counts_valid", "trim", "state",
+                 "locked", "lost_lock", "cal_fail", "trim_clamped", "vctrl_low", "vctrl_high"))
 
     async def write(address, data):
         await FallingEdge(dut.clk_ref)
