@@ -112,6 +112,10 @@ class Params:
     # Window comparators
     vwin_hysteresis: float = 10e-3
 
+    # Pump output range
+    vcp_low: float = 0.15
+    vcp_high: float = 1.05
+
     # Oscillator
     bands: tuple = NOMINAL_BANDS
     fit_low: float = 0.35
@@ -142,9 +146,12 @@ class Params:
                              f"from 1 to {BASE_RATIO - 1}, not {self.fall_cycles!r}")
         if abs(self.mismatch) >= 1:
             raise ValueError(f"pump mismatch {self.mismatch!r} is a fraction, not a percentage")
-        if not self.vlo < self.vmid < self.vhi:
-            raise ValueError(f"preset levels must rise vlo < vmid < vhi, not "
-                             f"{self.vlo!r}, {self.vmid!r}, {self.vhi!r}")
+        _check_number("vcp_low", self.vcp_low, 0.0, allow_zero=True)
+        _check_number("vcp_high", self.vcp_high, 0.0)
+        if not self.vcp_low < self.vlo < self.vmid < self.vhi < self.vcp_high:
+            raise ValueError(f"levels must rise vcp_low < vlo < vmid < vhi < vcp_high, not "
+                             f"{self.vcp_low!r}, {self.vlo!r}, {self.vmid!r}, {self.vhi!r}, "
+                             f"{self.vcp_high!r}")
         if (self.cv > 0) != (self.rv > 0):
             raise ValueError("rv and cv must both be zero or both be positive")
         if self.tuning_node not in ("varactor", "vctrl"):
@@ -364,7 +371,7 @@ class _Interval:
     b phi1(rate, tau), and the phase integrates the tuning curve along it.
     """
 
-    def __init__(self, plant, network, inputs, tune_row, vctrl_row):
+    def __init__(self, plant, network, inputs, tune_row, vctrl_row, vcp_row):
         params = plant.params
         z0 = network.to_modes(plant.v)
         drive = network.modes.T @ (inputs * network.scale)
@@ -372,6 +379,7 @@ class _Interval:
         self.rates = network.rates
         self.tune = (tune_row * z0, tune_row * drive)
         self.vctrl_parts = (vctrl_row * z0, vctrl_row * drive)
+        self.vcp_parts = (vcp_row * z0, vcp_row * drive)
         self.z0, self.drive = z0, drive
         self.phase0 = plant.phase
         self.running = plant.running
@@ -394,6 +402,9 @@ class _Interval:
 
     def vctrl(self, tau):
         return self._value(self.vctrl_parts, tau)
+
+    def vcp(self, tau):
+        return self._value(self.vcp_parts, tau)
 
     def frequency(self, tau):
         start = self.start_term * math.exp(-tau / self.start_settle) if self.start_term else 0.0
@@ -518,6 +529,7 @@ class Plant:
         self.fall_target = None
         self.period_start = None
         self.up = self.dn = 0
+        self.clipped = set()
         self.reset_at = None
         self.below = int(self.vctrl < params.vlo)
         self.above = int(self.vctrl > params.vhi)
@@ -596,6 +608,7 @@ class Plant:
         probe = copy.copy(self)
         probe.v = self.v.copy()
         probe.controls = dict(self.controls)
+        probe.clipped = set(self.clipped)
         probe._queue = list(self._queue)
         probe.events = []
         probe.record = []
@@ -663,8 +676,10 @@ class Plant:
         current = np.zeros(len(self.nodes))
         if self.controls["pump_en"]:
             icp = params.icp(self.controls["trim"])
-            current[0] += self.up * icp * (1 + params.mismatch / 2) \
-                - self.dn * icp * (1 - params.mismatch / 2)
+            if self.up and "up" not in self.clipped:
+                current[0] += icp * (1 + params.mismatch / 2)
+            if self.dn and "dn" not in self.clipped:
+                current[0] -= icp * (1 - params.mismatch / 2)
         else:
             current[2] += params.leak
         if self.controls["pre_en"]:
@@ -678,7 +693,7 @@ class Plant:
         rows = network.node_rows()
         tuning = "vvar" if self.params.tuning_node == "varactor" else "vctrl"
         return _Interval(self, network, self._inputs(), rows[self.nodes.index(tuning)],
-                         rows[self.nodes.index("vctrl")])
+                         rows[self.nodes.index("vctrl")], rows[0])
 
     # Stepping
 
@@ -700,14 +715,16 @@ class Plant:
             tau = min(tau, interval.crossing(target[0], tau + SLACK))
             kind = target[1]
 
-        # Find a window crossing before that
-        crossing = self._window_crossing(interval, tau)
+        # Find a window or rail crossing before that
+        crossing = self._crossing(interval, tau)
         if crossing is not None:
             tau, kind = crossing
 
         self._move(interval, tau)
         if kind in ("rise", "fall"):
             self._divider_cycle(kind)
+        elif kind in ("up", "dn"):
+            self.clipped.add(kind)
         elif kind is not None:
             self._window_flip(kind)
 
@@ -719,17 +736,20 @@ class Plant:
             self.start_term *= math.exp(-tau / self.params.start_settle)
         self.t = interval.t0 + tau
 
-    def _window_crossing(self, interval, tau):
+    def _crossing(self, interval, tau):
+        """First window flag change or pump output reaching its rail within tau."""
         params = self.params
-        levels = {"below": params.vlo + (params.vwin_hysteresis if self.below else 0.0),
-                  "above": params.vhi - (params.vwin_hysteresis if self.above else 0.0)}
-        start = interval.vctrl(0.0)
-        end = interval.vctrl(tau + SLACK)
+        levels = [("below", interval.vctrl, params.vlo + (params.vwin_hysteresis if self.below else 0.0)),
+                  ("above", interval.vctrl, params.vhi - (params.vwin_hysteresis if self.above else 0.0))]
+        if self.controls["pump_en"]:
+            if self.up and "up" not in self.clipped:
+                levels.append(("up", interval.vcp, params.vcp_high))
+            if self.dn and "dn" not in self.clipped:
+                levels.append(("dn", interval.vcp, params.vcp_low))
         found = None
-        for name, level in levels.items():
-            if (start - level) * (end - level) < 0:
-                when = optimize.brentq(lambda s: interval.vctrl(s) - level, 0.0, tau + SLACK,
-                                       xtol=TIME_TOLERANCE)
+        for name, voltage, level in levels:
+            if (voltage(0.0) - level) * (voltage(tau + SLACK) - level) < 0:
+                when = optimize.brentq(lambda s: voltage(s) - level, 0.0, tau + SLACK, xtol=TIME_TOLERANCE)
                 if found is None or when < found[0]:
                     found = (min(when, tau), name)
         return found
@@ -787,6 +807,10 @@ class Plant:
         if not getattr(self, output):
             setattr(self, output, 1)
             self._emit(output, 1)
+            self.clipped.discard(output)
+            vcp = self.voltage("vcp")
+            if (output == "up" and vcp >= self.params.vcp_high) or (output == "dn" and vcp <= self.params.vcp_low):
+                self.clipped.add(output)
         if self.up and self.dn:
             self.reset_at = self.t + self.params.reset_pulse
             self._schedule(self.reset_at, "reset", None)
@@ -969,7 +993,7 @@ def count_window(plant, m):
 # Settling to 10 ppm
 
 SETTLE_PPM = 10.0
-SETTLE_WINDOW = 64
+SETTLE_WINDOW = 32
 
 
 def settle_time(record, f_target, *, window=SETTLE_WINDOW, ppm=SETTLE_PPM):
@@ -980,9 +1004,10 @@ def settle_time(record, f_target, *, window=SETTLE_WINDOW, ppm=SETTLE_PPM):
     periods is the phase it gains over its duration, and a window counts at
     its last edge, so the result is the last edge of the first window from
     which every later window is within ppm. A window over which the
-    oscillator was stopped counts as outside. The modulator's noise alone
-    leaves about 5 ppm over 64 periods, so shorter windows would never settle
-    on a fractional channel.
+    oscillator was stopped counts as outside. In lock the modulator's noise
+    alone moves the frequency of a single reference period by up to 17 ppm,
+    and that of 32 periods by under 2 ppm, so the window must span many
+    periods on a fractional channel.
     """
     rows = np.asarray(record, dtype=float)
     if rows.ndim != 2 or rows.shape[0] <= window or rows.shape[1] < 2:
@@ -1110,7 +1135,7 @@ def relock_us(params, droop_v, restart_error_s, *, channel=CHANNEL, trim=7, hori
     """Wake to within 10 ppm in microseconds, the worse of a plain and a band-stepped wake.
 
     10 ppm is judged by settle_time: the oscillator's frequency averaged over
-    every window of 64 reference periods (0.512 us) from then to the end of a
+    every window of 32 reference periods (0.256 us) from then to the end of a
     run of horizon seconds stays within 10 ppm of the channel, and the time
     is that of the first such window's last edge, counted from the wake.
     """

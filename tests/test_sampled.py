@@ -9,7 +9,7 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from makfrac import lock, loop, mash
-from makfrac.sampled import (BANDS, CHANNEL, NOMINAL_BANDS, TRIM_TARGET, Channel, Params, Plant,
+from makfrac.sampled import (BANDS, CHANNEL, SETTLE_WINDOW, NOMINAL_BANDS, TRIM_TARGET, Channel, Params, Plant,
                              PlantError, cold_start, count_window, edge_time, phase_step,
                              relock_us, restart_divider, settle_time, shifted_fit, wake)
 
@@ -156,6 +156,22 @@ def test_window_flags_follow_vctrl(params):
     assert [change[:2] for change in changes] == [("below", 0), ("above", 1)]
     assert changes[0][2] == pytest.approx(params.vlo + hysteresis, abs=1e-9)
     assert changes[1][2] == pytest.approx(params.vhi, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift, flag", [(-3, "above"), (3, "below")])
+def test_railed_loop_stops_at_the_pump_range(shift, flag):
+    # A band too far from the lock point drives vcp into its rail
+    params = Params()
+    plant = Plant.in_lock(params, band=8, trim=7, moduli=None, n=26.0, error=0.0)
+    plant.set(p=10, band=8 + shift)
+    events = plant.advance_to(10e-6)
+    vcp = np.array([row[2] for row in plant.record])
+    print(f"\nband {8 + shift}: vcp {vcp.min():.4f} to {vcp.max():.4f} V")
+    assert params.vcp_low - 1e-3 < vcp.min() and vcp.max() < params.vcp_high + 1e-3
+    assert (flag, 1) in [(event.name, event.value) for event in events]
+    assert getattr(plant, flag) == 1
+    rail = params.vcp_high if flag == "above" else params.vcp_low
+    assert plant.voltage("vcp") == pytest.approx(rail, abs=0.03)
 
 
 def test_oscillator_waits_for_its_tail_filter(params):
@@ -305,9 +321,11 @@ def ramp_record(f_target, errors_ppm, t_ref=8e-9):
 def test_settle_time_of_a_known_error():
     f = 3.2e9
     errors = np.r_[np.full(100, 100.0), np.zeros(400)]
-    # A window is within 10 ppm once at most a tenth of it, 6.4 periods, holds the error.
-    assert settle_time(ramp_record(f, errors), f) == pytest.approx((100 + 58) * 8e-9)
-    assert settle_time(ramp_record(f, -errors), f) == pytest.approx((100 + 58) * 8e-9)
+    # A window is within 10 ppm once at most a tenth of its periods hold the error.
+    first = math.ceil(100 - 0.1 * SETTLE_WINDOW)
+    expected = (first + SETTLE_WINDOW) * 8e-9
+    assert settle_time(ramp_record(f, errors), f) == pytest.approx(expected)
+    assert settle_time(ramp_record(f, -errors), f) == pytest.approx(expected)
 
 
 def test_settle_time_takes_the_last_excursion():
@@ -324,7 +342,7 @@ def test_unsettled_or_garbled_record_fails():
     with pytest.raises(PlantError):
         settle_time(ramp_record(f, np.r_[np.zeros(100), np.full(100, 20.0)]), f)
     with pytest.raises(ValueError):
-        settle_time(ramp_record(f, np.zeros(40)), f)
+        settle_time(ramp_record(f, np.zeros(SETTLE_WINDOW - 1)), f)
     record = ramp_record(f, np.zeros(200))
     record[50, 1] = np.nan
     with pytest.raises(ValueError):
@@ -340,7 +358,7 @@ def test_undisturbed_wake_takes_the_start_and_one_window():
     seconds, _ = wake(params, Channel(25, 0), 0.0, 0.0)
     # The oscillator runs from 50 ns, so the first whole window starts at the edge at 56 ns.
     print(f"\nundisturbed wake: {seconds * 1e6:.3f} us")
-    assert seconds == pytest.approx(56e-9 + 64 * 8e-9, abs=1e-12)
+    assert seconds == pytest.approx(56e-9 + SETTLE_WINDOW * 8e-9, abs=1e-12)
 
 
 def test_relock_grows_with_droop_and_takes_the_worse_case():
