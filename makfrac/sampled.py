@@ -42,12 +42,12 @@ class PlantError(RuntimeError):
 
 def _check_number(name, value, minimum=None, allow_zero=False):
     if value is None:
-        raise ValueError(f"sampled-model parameter {name} is missing")
+        raise ValueError(f"{name} is missing")
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise ValueError(f"sampled-model parameter {name} must be a finite number, not {value!r}")
+        raise ValueError(f"{name} must be a finite number, not {value!r}")
     if minimum is not None and (value < minimum or (value == minimum and not allow_zero)):
         bound = "at least" if allow_zero else "above"
-        raise ValueError(f"sampled-model parameter {name} must be {bound} {minimum:g}, not {value!r}")
+        raise ValueError(f"{name} must be {bound} {minimum:g}, not {value!r}")
 
 
 def linear_bands(f_vmid, band_step, kvco, vmid):
@@ -84,7 +84,7 @@ class Params:
 
     # Reference and divider
     t_ref: float = 8e-9
-    div_delay: float = 0.6e-9
+    div_delay: float = 1.065e-9
     fall_cycles: int = 8
 
     # Detector and pump
@@ -139,10 +139,10 @@ class Params:
             _check_number(name, getattr(self, name))
         _check_number("tail_ready", self.tail_ready, 0.0)
         if self.tail_ready >= 1:
-            raise ValueError(f"sampled-model parameter tail_ready must be below 1, not {self.tail_ready!r}")
+            raise ValueError(f"tail_ready must be below 1, not {self.tail_ready!r}")
         if isinstance(self.fall_cycles, bool) or not isinstance(self.fall_cycles, int) \
                 or not 1 <= self.fall_cycles < BASE_RATIO:
-            raise ValueError(f"sampled-model parameter fall_cycles must be a cycle count "
+            raise ValueError(f"fall_cycles must be a cycle count "
                              f"from 1 to {BASE_RATIO - 1}, not {self.fall_cycles!r}")
         if abs(self.mismatch) >= 1:
             raise ValueError(f"pump mismatch {self.mismatch!r} is a fraction, not a percentage")
@@ -202,7 +202,7 @@ class Params:
 
     @classmethod
     def from_loop(cls, loop, trim, **changes):
-        """Params with the filter, Icp and Kvco of a linear loop.makfrac Loop.
+        """Params with the filter, Icp and Kvco of a makfrac.loop Loop.
 
         The pump unit is icp / (12 + trim), and the bank is linear with slope
         kvco, its band 8 locking at vmid for the loop's n. A Loop without rv
@@ -498,6 +498,8 @@ class Plant:
     A control takes effect at the time of the last advance_to. next_event_time()
     gives the time of the next event if no control changes before it. moduli,
     when given, is an iterator of division ratios (16 to 31) that overrides p.
+    record holds one row at each rising reference edge: time, oscillator
+    phase in cycles, vcp, vctrl, tuning voltage, band and 1 while running.
     """
 
     def __init__(self, params, *, v_start=None, first_ref=None, running=False, tail_charged=False,
@@ -518,7 +520,6 @@ class Plant:
         self.v = np.full(len(self.nodes), float(v_start))
         self.phase = 0.0
         self.start_term = 0.0
-        self.start_time = 0.0
         self.running = bool(running) and bool(self.controls["osc_en"])
         self.tail = 1.0 if tail_charged else 0.0
         self._tail_time = 0.0
@@ -788,7 +789,6 @@ class Plant:
             self._clear_detector(t)
         elif kind == "osc_run" and value == self._osc_token and self.controls["osc_en"]:
             self.running = True
-            self.start_time = t
             self.start_term = self.params.start_error \
                 * self.params.frequency(self.controls["band"], self._tuning_voltage())[0]
 
