@@ -496,7 +496,10 @@ class Plant:
     ========  ====================================================================
 
     A control takes effect at the time of the last advance_to. next_event_time()
-    gives the time of the next event if no control changes before it. moduli,
+    gives the time of the next event if no control changes before it. Pass
+    that float back to advance_to unchanged, and round it only for the
+    simulator's own timer, or an event a fraction of the simulator's step
+    away stays in the future. moduli,
     when given, is an iterator of division ratios (16 to 31) that overrides p.
     record holds one row at each rising reference edge: time, oscillator
     phase in cycles, vcp, vctrl, tuning voltage, band and 1 while running.
@@ -1058,6 +1061,38 @@ class Channel(NamedTuple):
 CHANNEL = Channel(25, round(0.6 * mash.MODULUS))
 
 
+# Calibration decisions
+
+# Trim target: (12 + 7) counts of 33.6 at 125 MHz/V over 0.35 V
+TRIM_TARGET = 638
+
+PRESETS = ("vlo", "vmid", "vhi")
+
+
+def nearest_preset(params, v):
+    """Preset level nearest v, as a name, and the sel_lo and sel_hi controls that pick it."""
+    levels = {"vlo": params.vlo, "vmid": params.vmid, "vhi": params.vhi}
+    name = min(PRESETS, key=lambda level: abs(levels[level] - v))
+    return name, dict(sel_lo=int(name == "vlo"), sel_hi=int(name == "vhi"))
+
+
+def nearer_band(counts, goal):
+    """Band whose count lies nearer goal, the lower band on a tie, from {band: count}."""
+    if len(counts) != 2:
+        raise ValueError(f"two neighbouring bands are compared, not {len(counts)}")
+    return min(counts, key=lambda band: (abs(counts[band] - goal), band))
+
+
+def trim_from_counts(delta, target=TRIM_TARGET):
+    """Pump trim code round(target / delta) - 12, clamped to 0 to 15, and whether it was clamped."""
+    if isinstance(delta, bool) or not isinstance(delta, numbers.Integral):
+        raise ValueError(f"count difference must be an integer, not {delta!r}")
+    if delta <= 0:
+        raise PlantError(f"calibration fails: count difference {delta} is not positive")
+    code = round(target / delta) - TRIM_OFFSET
+    return min(max(code, 0), CODES - 1), not 0 <= code < CODES
+
+
 # Wake from standby
 
 WAKE_WAIT = 16
@@ -1115,11 +1150,9 @@ def wake(params, channel, droop_v, restart_error_s, *, stepped=False, trim=7, ho
         if not 0 <= other < BANDS or params.lock_voltage(other, f_target) is None:
             return None
         v_other = params.lock_voltage(other, f_target)
-        levels = {"sel_lo": params.vlo, "": params.vmid, "sel_hi": params.vhi}
-        select = min(levels, key=lambda name: abs(levels[name] - v_other))
-        preset = {select: 1} if select else {}
-        plant = Plant(params, v_start=levels[select], running=True, **(common | dict(band=other)),
-                      osc_en=1, pre_en=1, c2_on=0, **preset)
+        level, select = nearest_preset(params, v_other)
+        plant = Plant(params, v_start=getattr(params, level), running=True, **(common | dict(band=other)),
+                      osc_en=1, pre_en=1, c2_on=0, **select)
         plant.v[plant.nodes.index("vc2")] = v_lock
         plant.set(band=band, c2_on=1, pre_en=0, sel_lo=0, sel_hi=0)
 
@@ -1132,20 +1165,28 @@ def wake(params, channel, droop_v, restart_error_s, *, stepped=False, trim=7, ho
 
 
 def relock_us(params, droop_v, restart_error_s, *, channel=CHANNEL, trim=7, horizon=RELOCK_HORIZON):
-    """Wake to within 10 ppm in microseconds, the worse of a plain and a band-stepped wake.
+    """Wake to within 10 ppm in microseconds, the worst of the plain and band-stepped wakes.
 
-    10 ppm is judged by settle_time: the oscillator's frequency averaged over
-    every window of 32 reference periods (0.256 us) from then to the end of a
-    run of horizon seconds stays within 10 ppm of the channel, and the time
-    is that of the first such window's last edge, counted from the wake.
+    Each wake is run with the restart error at +restart_error_s and
+    -restart_error_s, because its sign is not known. 10 ppm is judged by
+    settle_time: the oscillator's frequency averaged over every window of 32
+    reference periods (0.256 us) from then to the end of a run of horizon
+    seconds stays within 10 ppm of the channel, and the time is that of the
+    first such window's last edge, counted from the wake.
     """
-    times = []
+    return max(relock_cases(params, droop_v, restart_error_s, channel=channel, trim=trim,
+                            horizon=horizon).values()) * 1e6
+
+
+def relock_cases(params, droop_v, restart_error_s, *, channel=CHANNEL, trim=7, horizon=RELOCK_HORIZON):
+    """Seconds to 10 ppm of each wake, keyed by (stepped, restart error)."""
+    times = {}
     for stepped in (False, True):
-        result = wake(params, channel, droop_v, restart_error_s, stepped=stepped, trim=trim,
-                      horizon=horizon)
-        if result is not None:
-            times.append(result[0])
-    return max(times) * 1e6
+        for error in (restart_error_s, -restart_error_s):
+            result = wake(params, channel, droop_v, error, stepped=stepped, trim=trim, horizon=horizon)
+            if result is not None:
+                times[stepped, error] = result[0]
+    return times
 
 
 # Cold start
@@ -1158,9 +1199,6 @@ CHOICE_WINDOW = 512
 TRIM_WINDOW = 1536
 ACQUISITION = 12e-6
 
-# Trim target: (12 + 7) counts of 33.6 at 125 MHz/V over 0.35 V
-TRIM_TARGET = 638
-
 
 @dataclass
 class ColdStart:
@@ -1169,6 +1207,7 @@ class ColdStart:
     time: float
     band: int
     trim: int
+    clamped: bool
     counts: dict
     preset: str
     steps: list
@@ -1212,13 +1251,12 @@ def cold_start(params, target=CHANNEL, *, trim_target=TRIM_TARGET, acquisition=A
         if count <= goal(SEARCH_WINDOW):
             band = trial
     pair = (band, band + 1) if band < BANDS - 1 else (band - 1, band)
-    nearness = {}
+    choice = {}
     for candidate in pair:
         plant.set(band=candidate)
-        count, _ = count_window(plant, CHOICE_WINDOW)
-        counts[f"choice_{candidate}"] = count
-        nearness[candidate] = abs(count - goal(CHOICE_WINDOW))
-    band = min(pair, key=lambda candidate: (nearness[candidate], candidate))
+        choice[candidate], _ = count_window(plant, CHOICE_WINDOW)
+        counts[f"choice_{candidate}"] = choice[candidate]
+    band = nearer_band(choice, goal(CHOICE_WINDOW))
     plant.set(band=band)
     steps.append(("search", steps[-1][2], plant.t))
 
@@ -1230,19 +1268,16 @@ def cold_start(params, target=CHANNEL, *, trim_target=TRIM_TARGET, acquisition=A
         window[name], _ = count_window(plant, TRIM_WINDOW)
         counts[f"trim_{name}"] = window[name]
     delta = window["vhi"] - window["vlo"]
-    if delta <= 0:
-        raise PlantError(f"calibration fails: count difference {delta} is not positive")
+    trim, clamped = trim_from_counts(delta, trim_target)
     if not window["vlo"] <= goal(TRIM_WINDOW) <= window["vhi"]:
         raise PlantError(f"calibration fails: target count {goal(TRIM_WINDOW):.1f} is outside "
                          f"{window['vlo']} to {window['vhi']} in band {band}")
-    trim = min(max(round(trim_target / delta) - TRIM_OFFSET, 0), CODES - 1)
     steps.append(("trim", steps[-1][2], plant.t))
 
     # Preset nearest the estimated lock point
     v_estimate = params.vlo + (goal(TRIM_WINDOW) - window["vlo"]) / delta * (params.vhi - params.vlo)
-    levels = {"vlo": params.vlo, "vmid": params.vmid, "vhi": params.vhi}
-    preset = min(levels, key=lambda name: abs(levels[name] - v_estimate))
-    plant.set(trim=trim, sel_lo=int(preset == "vlo"), sel_hi=int(preset == "vhi"))
+    preset, select = nearest_preset(params, v_estimate)
+    plant.set(trim=trim, **select)
     plant.advance_to(plant.t + PRESET_WAIT)
 
     # Restart on a reference edge, pump on the next
@@ -1256,8 +1291,8 @@ def cold_start(params, target=CHANNEL, *, trim_target=TRIM_TARGET, acquisition=A
     plant.advance_to(plant.t + acquisition)
     time = settle_time(plant.record, f_target)
     steps.append(("acquisition", steps[-1][2], time))
-    return ColdStart(time=time, band=band, trim=trim, counts=counts, preset=preset, steps=steps,
-                     record=np.array(plant.record))
+    return ColdStart(time=time, band=band, trim=trim, clamped=clamped, counts=counts, preset=preset,
+                     steps=steps, record=np.array(plant.record))
 
 
 def coldstart_us(params, target=CHANNEL, **options):

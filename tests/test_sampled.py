@@ -10,8 +10,9 @@ from scipy.integrate import solve_ivp
 
 from makfrac import lock, loop, mash
 from makfrac.sampled import (BANDS, CHANNEL, SETTLE_WINDOW, NOMINAL_BANDS, TRIM_TARGET, Channel, Params, Plant,
-                             PlantError, cold_start, count_window, edge_time, phase_step,
-                             relock_us, restart_divider, settle_time, shifted_fit, wake)
+                             PlantError, cold_start, count_window, edge_time, nearer_band,
+                             nearest_preset, phase_step, relock_cases, relock_us, restart_divider,
+                             settle_time, shifted_fit, trim_from_counts, wake)
 
 FILTER = dict(c1=2.7e-12, r2=14.3e3, c2=110e-12, r3=8e3, c3=3.1e-12)
 
@@ -361,16 +362,58 @@ def test_undisturbed_wake_takes_the_start_and_one_window():
     assert seconds == pytest.approx(56e-9 + SETTLE_WINDOW * 8e-9, abs=1e-12)
 
 
-def test_relock_grows_with_droop_and_takes_the_worse_case():
+@pytest.mark.parametrize("droop, error, worst", [(1e-3, 0.1e-9, True), (-20e-3, 0.5e-9, False)])
+def test_relock_takes_the_worst_wake(droop, error, worst):
+    # A small droop and restart error leave the stepped wake slowest, a large
+    # droop the plain one.
     params = Params()
-    small = relock_us(params, 1e-3, 0.1e-9)
-    large = relock_us(params, 20e-3, 0.1e-9)
-    plain = wake(params, CHANNEL, 20e-3, 0.1e-9)[0] * 1e6
-    stepped = wake(params, CHANNEL, 20e-3, 0.1e-9, stepped=True)[0] * 1e6
-    print(f"\nrelock: {small:.3f} us at 1 mV, {large:.3f} us at 20 mV "
-          f"(plain {plain:.3f}, stepped {stepped:.3f})")
-    assert large > small
-    assert large == max(plain, stepped)
+    cases = relock_cases(params, droop, error, horizon=8e-6)
+    print(f"\ndroop {droop * 1e3:+.0f} mV: " + ", ".join(
+        f"{'stepped' if stepped else 'plain'} {sign * 1e9:+.1f} ns {seconds * 1e6:.3f} us"
+        for (stepped, sign), seconds in cases.items()))
+    assert set(cases) == {(False, error), (False, -error), (True, error), (True, -error)}
+    slowest = max(cases, key=cases.get)
+    assert slowest[0] is worst
+    assert relock_us(params, droop, error, horizon=8e-6) == pytest.approx(cases[slowest] * 1e6)
+
+
+def test_plain_wake_grows_with_droop():
+    params = Params()
+    small, large = (wake(params, CHANNEL, droop, 0.1e-9, horizon=8e-6)[0] for droop in (1e-3, 60e-3))
+    print(f"\nplain wake: {small * 1e6:.3f} us at 1 mV, {large * 1e6:.3f} us at 60 mV")
+    assert large > small + 1e-6
+
+
+# Calibration decisions
+
+def test_nearer_band_in_both_orders():
+    assert nearer_band({6: 815, 7: 824}, 819.2) == 6
+    assert nearer_band({6: 814, 7: 822}, 819.2) == 7
+    assert nearer_band({7: 822, 6: 814}, 819.2) == 7
+    assert nearer_band({6: 815, 7: 823}, 819.0) == 6
+    with pytest.raises(ValueError):
+        nearer_band({6: 815}, 819.2)
+
+
+def test_nearest_preset_on_each_side(params):
+    assert nearest_preset(params, 0.45) == ("vlo", dict(sel_lo=1, sel_hi=0))
+    assert nearest_preset(params, 0.52) == ("vmid", dict(sel_lo=0, sel_hi=0))
+    assert nearest_preset(params, 0.70) == ("vhi", dict(sel_lo=0, sel_hi=1))
+    assert nearest_preset(params, 0.30)[0] == "vlo"
+    assert nearest_preset(params, 0.95)[0] == "vhi"
+
+
+def test_trim_code_from_counts():
+    assert trim_from_counts(33) == (7, False)
+    assert trim_from_counts(27) == (12, False)
+    assert trim_from_counts(66) == (0, True)
+    assert trim_from_counts(20) == (15, True)
+    assert trim_from_counts(45, target=900) == (8, False)
+    for bad in (0, -3):
+        with pytest.raises(PlantError, match="calibration"):
+            trim_from_counts(bad)
+    with pytest.raises(ValueError):
+        trim_from_counts(33.0)
 
 
 def test_cold_start_calibrates_the_nominal_bank():

@@ -98,6 +98,7 @@ The oscillator's phase is placed so that the divider's first edge comes exactly 
 The plain wake starts with every filter node drooped by ``droop_v``.
 The band-stepped wake arrives while a refresh has stepped the band by one toward the window centre and preset vctrl nearest the new band's lock point, with C2 open and holding the lock voltage.
 The wake restores the band, closes C2 and ends the preset at once, and then follows the plain wake's steps.
+``relock_us`` runs each wake with the restart error at both signs and returns the slowest of the four.
 
 A cold start runs these steps:
 
