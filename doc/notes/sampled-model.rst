@@ -9,7 +9,7 @@ The pump steers Icp = Iunit × (12 + trim) into vcp, with up and dn apart by the
 Between two events every input is constant, so the filter is integrated exactly: its node equations are put into modal form once for each switch setting, and each voltage is a sum of exponentials.
 The phase integrates the tuning curve along that solution, in closed form for the tangent at the start of the step and by three-point Gauss quadrature for the curvature.
 Every edge is placed by Newton's method on that phase, to better than a femtosecond, so no fixed time step is used.
-A cold start of 60 µs takes 5 to 11 s of CPU on the shared 8-core machine, and a wake about 1.5 to 2 s.
+A cold start of 60 µs takes 5 to 11 s of CPU on the shared 8-core machine, and a wake of 12 µs about 2 s.
 
 What it models
 --------------
@@ -116,16 +116,17 @@ Results at the nominal values
 
 These are model figures at the defaults of ``Params``, on channel K = 25, F = 0.6 × 2^24 (3.2 GHz), not at any corner.
 
-====================================  ===========  =========
-Figure                                Value        CPU (s)
-====================================  ===========  =========
-Plain wake, 4.4 mV droop, 0.5 ns      3.33 µs      2.2
-Band-stepped wake, same               3.49 µs      2.1
-Cold start                            52.9 µs      8.5
-Step of 20 ps, gap to linear model    0.98 %       0.65
-====================================  ===========  =========
+=========================================  ===========  =========
+Figure                                     Value        CPU (s)
+=========================================  ===========  =========
+Plain wake, 4.4 mV droop, ±0.5 ns          3.39 µs
+Band-stepped wake, ±0.5 ns                 3.49 µs
+relock_us, worst of the four wakes         3.49 µs      7.3
+Cold start                                 52.9 µs      8.0
+Step of 20 ps, gap to linear model         0.98 %       0.34
+=========================================  ===========  =========
 
-The cold start chose band 6 and trim 7 and preset at vhi. Its steps took 3.0 µs (start), 16.4 µs (search), 26.6 µs (trim), 1.0 µs (preset) and 5.9 µs (acquisition), against 3, 17, 26.6 and 8 µs in the architecture's budget.
+The cold start chose band 6 and trim 7 and preset at vhi. Its steps took 3.0 µs (start), 16.4 µs (search), 26.6 µs (trim), 1.0 µs (preset) and 5.9 µs (acquisition), against 3, 17, 26.6 and 8 µs (preset and acquisition together) in the cold start table of the architecture's Budgets section.
 ``plots/cold_start.py`` makes ``plots/cold_start.png`` from the same run.
 The step row is the largest gap between ``phase_step`` and the linear model's step response over 400 periods, with cv = 0 and 3.1 pF at vctrl as in the linear model.
 Every run is recorded in ``runs/sampled.txt``.
