@@ -499,10 +499,10 @@ class Plant:
     gives the time of the next event if no control changes before it. Pass
     that float back to advance_to unchanged, and round it only for the
     simulator's own timer, or an event a fraction of the simulator's step
-    away stays in the future. moduli,
-    when given, is an iterator of division ratios (16 to 31) that overrides p.
-    record holds one row at each rising reference edge: time, oscillator
-    phase in cycles, vcp, vctrl, tuning voltage, band and 1 while running.
+    away stays in the future. moduli, when given, is an iterator of division
+    ratios (16 to 31) that overrides p. record holds one row at each rising
+    reference edge: time, oscillator phase in cycles, vcp, vctrl, tuning
+    voltage, band and 1 while running.
     """
 
     def __init__(self, params, *, v_start=None, first_ref=None, running=False, tail_charged=False,
@@ -514,6 +514,8 @@ class Plant:
         self.controls = dict(STANDBY)
         self._check_controls(controls)
         self.controls.update(controls)
+        if self.controls["sel_lo"] and self.controls["sel_hi"]:
+            raise ValueError("sel_lo and sel_hi are both 1")
         self.moduli = moduli
 
         # Filter and oscillator state
@@ -551,7 +553,7 @@ class Plant:
         if self.controls["osc_en"] and not self.running:
             self._arm_oscillator()
 
-        # Reference-edge record: time, phase, vcp, vctrl, tuning voltage
+        # Keep a row at each reference edge
         self.record = []
         self.events = []
 
@@ -566,12 +568,12 @@ class Plant:
 
     def set(self, **controls):
         self._check_controls(controls)
-        self._advance_tail(self.t)
         old = dict(self.controls)
+        if (old | controls)["sel_lo"] and (old | controls)["sel_hi"]:
+            raise ValueError("sel_lo and sel_hi are both 1")
+        self._advance_tail(self.t)
         self.controls.update(controls)
         changed = {name for name in controls if controls[name] != old[name]}
-        if self.controls["sel_lo"] and self.controls["sel_hi"]:
-            raise ValueError("sel_lo and sel_hi are both 1")
 
         # Apply the edges of the controls
         if "osc_fast" in changed:
@@ -704,7 +706,7 @@ class Plant:
     def _step(self, t_end):
         """Advance to the next action or to t_end, whichever comes first."""
         if self._queue and self._queue[0][0] <= self.t:
-            self._act(*heapq.heappop(self._queue)[::1])
+            self._act(*heapq.heappop(self._queue))
             return
         limit = min(t_end, self._queue[0][0]) if self._queue else t_end
         if limit <= self.t:
@@ -835,7 +837,9 @@ class Plant:
     def _next_modulus(self):
         if self.moduli is None:
             return None
-        ratio = next(self.moduli)
+        ratio = next(self.moduli, None)
+        if ratio is None:
+            raise PlantError("the sequence of division ratios ran out")
         if isinstance(ratio, bool) or not isinstance(ratio, numbers.Integral) \
                 or not BASE_RATIO <= ratio < BASE_RATIO + CODES:
             raise PlantError(f"division ratio {ratio!r} is outside {BASE_RATIO} to {BASE_RATIO + CODES - 1}")

@@ -216,6 +216,9 @@ def test_garbled_controls_fail(params, control):
     plant = Plant(params)
     with pytest.raises(ValueError):
         plant.set(**control)
+    assert plant.controls["sel_lo"] + plant.controls["sel_hi"] < 2
+    with pytest.raises(ValueError):
+        Plant(params, **control)
 
 
 def test_out_of_range_ratio_fails(params):
@@ -223,6 +226,13 @@ def test_out_of_range_ratio_fails(params):
         phase_step(params, 0.0, 10, ratios=[25, 32] * 10)
     with pytest.raises(ValueError):
         phase_step(params, 0.0, 10, ratios=[25] * 5)
+
+
+def test_exhausted_or_garbled_moduli_fail(params):
+    for moduli in ([25] * 5, [25, 25, 40] + [25] * 10, [25, 25.5] + [25] * 10):
+        plant = Plant.in_lock(params, band=8, trim=7, moduli=iter(moduli), n=25.0)
+        with pytest.raises(PlantError):
+            plant.advance_to(200e-9)
 
 
 def test_band_that_cannot_lock_fails(params):
