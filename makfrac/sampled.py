@@ -78,8 +78,8 @@ class Params:
     in volts, valid from fit_low to fit_high and extended along its end slopes
     outside, or None for a band that was not characterised and must not be
     used. tuning_node is "varactor" (the frequency follows the varactor node
-    behind rv and cv) or "vctrl". cv = 0 leaves out the oscillator's input
-    network, so that c3 alone loads vctrl.
+    behind r_input and c_input) or "vctrl". c_input = 0 leaves out the
+    oscillator's input network, so that c3 alone loads vctrl.
     """
 
     # Reference and divider
@@ -99,8 +99,8 @@ class Params:
     c2: float = 110e-12
     r3: float = 8e3
     c3: float = 0.05e-12
-    rv: float = 5e3
-    cv: float = 5.1e-12
+    r_input: float = 5e3
+    c_input: float = 5.1e-12
 
     # Preset
     vlo: float = 0.40
@@ -133,7 +133,7 @@ class Params:
                      "vlo", "vmid", "vhi", "r_buffer", "r_tie", "vwin_hysteresis",
                      "osc_start", "start_settle", "tail_tau", "tail_tau_fast"):
             _check_number(name, getattr(self, name), 0.0)
-        for name in ("rv", "cv"):
+        for name in ("r_input", "c_input"):
             _check_number(name, getattr(self, name), 0.0, allow_zero=True)
         for name in ("mismatch", "leak", "start_error", "fit_low", "fit_high"):
             _check_number(name, getattr(self, name))
@@ -152,12 +152,12 @@ class Params:
             raise ValueError(f"levels must rise vcp_low < vlo < vmid < vhi < vcp_high, not "
                              f"{self.vcp_low!r}, {self.vlo!r}, {self.vmid!r}, {self.vhi!r}, "
                              f"{self.vcp_high!r}")
-        if (self.cv > 0) != (self.rv > 0):
-            raise ValueError("rv and cv must both be zero or both be positive")
+        if (self.c_input > 0) != (self.r_input > 0):
+            raise ValueError("r_input and c_input must both be zero or both be positive")
         if self.tuning_node not in ("varactor", "vctrl"):
             raise ValueError(f"tuning_node must be 'varactor' or 'vctrl', not {self.tuning_node!r}")
-        if self.tuning_node == "varactor" and self.cv == 0:
-            raise ValueError("tuning_node 'varactor' needs the oscillator's input network (rv, cv)")
+        if self.tuning_node == "varactor" and self.c_input == 0:
+            raise ValueError("tuning_node 'varactor' needs the oscillator's input network")
         if not self.fit_low < self.fit_high:
             raise ValueError(f"fit range {self.fit_low!r} to {self.fit_high!r} V is empty")
 
@@ -205,16 +205,15 @@ class Params:
         """Params with the filter, Icp and Kvco of a makfrac.loop Loop.
 
         The pump unit is icp / (12 + trim), and the bank is linear with slope
-        kvco, its band 8 locking at vmid for the loop's n. A Loop without rv
-        and cv (the oscillator's input network) gets cv = 0, so that its c3
-        alone loads vctrl as in the linear model.
+        kvco, its band 8 locking at vmid for the loop's n. The frequency follows
+        vctrl, as in the linear model. A Loop without the oscillator's input
+        network (r_input and c_input, or c_input = 0) leaves c3 alone on vctrl.
         """
         CONTROLS["trim"]("trim", trim)
         values = {name: getattr(loop, name) for name in ("c1", "r2", "c2", "r3", "c3")}
-        values["rv"] = getattr(loop, "rv", 0.0)
-        values["cv"] = getattr(loop, "cv", 0.0)
-        if values["cv"] == 0:
-            values["tuning_node"] = "vctrl"
+        values["c_input"] = getattr(loop, "c_input", 0.0)
+        values["r_input"] = getattr(loop, "r_input", 0.0) if values["c_input"] > 0 else 0.0
+        values["tuning_node"] = "vctrl"
         values["iunit"] = loop.icp / (TRIM_OFFSET + trim)
         vmid = changes.get("vmid", cls.vmid)
         t_ref = changes.get("t_ref", cls.t_ref)
@@ -326,9 +325,9 @@ class Network:
 
     @classmethod
     def build(cls, params, c2_on, preset):
-        nodes = ["vcp", "vc2", "vctrl"] + (["vvar"] if params.cv > 0 else [])
+        nodes = ["vcp", "vc2", "vctrl"] + (["vvar"] if params.c_input > 0 else [])
         index = {name: k for k, name in enumerate(nodes)}
-        capacitance = np.array([params.c1, params.c2, params.c3] + ([params.cv] if params.cv > 0 else []))
+        capacitance = np.array([params.c1, params.c2, params.c3] + ([params.c_input] if params.c_input > 0 else []))
         conductance = np.zeros((len(nodes), len(nodes)))
 
         def branch(a, b, resistance):
@@ -340,8 +339,8 @@ class Network:
             conductance[j, i] -= g
 
         branch("vcp", "vctrl", params.r3)
-        if params.cv > 0:
-            branch("vctrl", "vvar", params.rv)
+        if params.c_input > 0:
+            branch("vctrl", "vvar", params.r_input)
         if c2_on:
             branch("vcp", "vc2", params.r2)
             if preset:

@@ -101,7 +101,7 @@ def test_c2_switch_holds_its_voltage(params):
     # Share the charge once the switch closes
     plant.set(pre_en=0, sel_hi=0, c2_on=1)
     plant.advance_to(30e-6)
-    others = params.c1 + params.c3 + params.cv
+    others = params.c1 + params.c3 + params.c_input
     expected = (params.c2 * params.vlo + others * params.vhi) / (params.c2 + others)
     print(f"\nC2 reconnected: vctrl {plant.vctrl:.6f} V, expected {expected:.6f} V")
     assert plant.vctrl == pytest.approx(expected, abs=1e-5)
@@ -112,7 +112,7 @@ def test_leakage_droops_vctrl(params):
     plant.advance_to(5e-6)
     before = plant.vctrl
     plant.advance_to(10e-6)
-    total = params.c1 + params.c2 + params.c3 + params.cv
+    total = params.c1 + params.c2 + params.c3 + params.c_input
     assert before - plant.vctrl == pytest.approx(1e-9 * 5e-6 / total, rel=0.01)
 
 
@@ -193,12 +193,24 @@ def test_oscillator_waits_for_its_tail_filter(params):
 @pytest.mark.parametrize("change", [
     dict(c1=None), dict(c1=-2.7e-12), dict(r2="14.3k"), dict(c2=math.nan), dict(iunit=True),
     dict(mismatch=3.0), dict(vlo=0.8), dict(bands=NOMINAL_BANDS[:15]),
-    dict(bands=((-125e6, 3.2e9),) * 16), dict(tuning_node="gate"), dict(rv=0.0),
+    dict(bands=((-125e6, 3.2e9),) * 16), dict(tuning_node="gate"), dict(r_input=0.0),
     dict(fall_cycles=16), dict(tail_ready=1.0),
 ])
 def test_garbled_parameters_fail(change):
     with pytest.raises(ValueError):
         Params(**change)
+
+
+def test_loop_with_an_input_network_maps_to_params():
+    from types import SimpleNamespace
+    values = dict(icp=57e-6, kvco=132e6, n=25.6, r_input=4.9e3, c_input=5.3e-12, **FILTER)
+    params = Params.from_loop(SimpleNamespace(**values), trim=6)
+    assert (params.r_input, params.c_input, params.c3) == (4.9e3, 5.3e-12, 3.1e-12)
+    assert params.tuning_node == "vctrl"
+    assert params.icp(6) == pytest.approx(57e-6)
+    v = params.lock_voltage(8, 25.6 / 8e-9)
+    assert v == pytest.approx(params.vmid)
+    assert params.frequency(8, v)[1] == pytest.approx(132e6)
 
 
 def test_mapping_must_name_every_field():
@@ -268,8 +280,8 @@ def test_phase_follows_a_curved_tuning_curve():
     plant.advance_to(0.6e-6)
 
     # Integrate the same network and curve numerically
-    c = np.array([params.c1, params.c2, params.c3, params.cv])
-    g2, g3, gv, gb, gt = (1 / params.r2, 1 / params.r3, 1 / params.rv, 1 / params.r_buffer,
+    c = np.array([params.c1, params.c2, params.c3, params.c_input])
+    g2, g3, gv, gb, gt = (1 / params.r2, 1 / params.r3, 1 / params.r_input, 1 / params.r_buffer,
                           1 / params.r_tie)
 
     def slope(t, y):

@@ -30,7 +30,7 @@ Detector               Tri-state, with ``reset_pulse`` as the minimum pulse. ``p
 Pump                   Icp = ``iunit`` × (12 + trim), up at 1 + mismatch/2 and dn at 1 - mismatch/2,
                        each cut off while vcp is beyond ``vcp_high`` or ``vcp_low``
 Filter                 C1 at vcp, R2 to C2 through the C2 switch, R3 to vctrl, C3 at vctrl, and the
-                       oscillator's input (``rv`` in series with ``cv``)
+                       oscillator's input (``r_input`` in series with ``c_input``)
 Preset                 The buffer drives vpre onto vcp through ``r_buffer`` and ties vz to vcp
                        through ``r_tie``
 Leakage                ``leak`` into vctrl while the pump is disabled
@@ -46,7 +46,7 @@ The defaults are the nominal design, and you must replace them with the figures 
 Default                         Value             Source
 ==============================  ================  ===============================================================
 c1, r2, c2, r3, iunit           as designed       lpf and cp schematics
-rv, cv                          5 kΩ, 5.1 pF      oscillator's input, AC run of the vco schematic at tt
+r_input, c_input                5 kΩ, 5.1 pF      oscillator's input, AC run of the vco schematic at tt
 c3                              0.05 pF           wire load estimate, since lpf has no C3
 div_delay                       1065 ps           lock bench, divider delay at ratio 25, tt
 reset_pulse                     213 ps            pfd check deck, minimum up pulse, tt
@@ -128,7 +128,7 @@ Step of 20 ps, gap to linear model         0.98 %       0.34
 
 The cold start chose band 6 and trim 7 and preset at vhi. Its steps took 3.0 µs (start), 16.4 µs (search), 26.6 µs (trim), 1.0 µs (preset) and 5.9 µs (acquisition), against 3, 17, 26.6 and 8 µs (preset and acquisition together) in the cold start table of the architecture's Budgets section.
 ``plots/cold_start.py`` makes ``plots/cold_start.png`` from the same run.
-The step row is the largest gap between ``phase_step`` and the linear model's step response over 400 periods, with cv = 0 and 3.1 pF at vctrl as in the linear model.
+The step row is the largest gap between ``phase_step`` and the linear model's step response over 400 periods, with c_input = 0 and 3.1 pF at vctrl as in the linear model.
 Every run is recorded in ``runs/sampled.txt``.
 
 What it leaves out
