@@ -131,6 +131,14 @@ The cold start chose band 6 and trim 7 and preset at vhi. Its steps took 3.0 µs
 The step row is the largest gap between ``phase_step`` and the linear model's step response over 400 periods, with c_input = 0 and 3.1 pF at vctrl as in the linear model.
 Every run is recorded in ``runs/sampled.txt``.
 
+Against the transistor settling run
+-----------------------------------
+
+Given the fit, filter, input network, Icp, divider delay and modulator sequence of a lock bench run at tt (transistor pfd, cp, lpf and bias, behavioural oscillator tuned by vctrl), ``phase_step`` stayed within 8.8 % of the 0.5 ns step of that run's phase errors over 875 periods (model against schematic, 2.9 s of CPU).
+With the frequency taken at the varactor node instead the gap was 10.3 %.
+The model settles faster than the transistors during the first 60 periods (152 ps against 187 ps at the 40th edge), and the linear model came within 5.3 % of the same run.
+The specification allows 20 %.
+
 What it leaves out
 ------------------
 
