@@ -932,7 +932,7 @@ def quantisation_offset(ratios, n, f_target):
     return float(np.mean(cycles - n * np.arange(cycles.size))) / f_target
 
 
-def phase_step(params, step_s, periods, *, ratios=25, n=None, band=None, trim=7):
+def phase_step(params, step_s, periods, *, trim, ratios=25, n=None, band=None):
     """Phase error t_div - t_ref in seconds at each of periods reference edges.
 
     The loop starts in lock and the reference steps early by step_s just
@@ -941,7 +941,9 @@ def phase_step(params, step_s, periods, *, ratios=25, n=None, band=None, trim=7)
     whose first entry is the period after that edge, and n the mean ratio
     (the sequence's mean by default). The quantisation error is made to
     average zero over the edges of the whole sequence, as the lock bench's
-    divider source does, so that both runs see the same edges.
+    divider source does, so that both runs see the same edges. trim has no
+    default, because Icp is iunit (12 + trim) and a run's Icp must come back
+    with its own code.
     """
     _check_number("step_s", step_s)
     if isinstance(periods, bool) or not isinstance(periods, numbers.Integral) or periods < 2:
@@ -1124,7 +1126,7 @@ def restart_divider(plant, edge, error):
     raise PlantError(f"the divider's first edge did not come {error * 1e12:.1f} ps after the reference")
 
 
-def wake(params, channel, droop_v, restart_error_s, *, stepped=False, trim=7, horizon=RELOCK_HORIZON):
+def wake(params, channel, droop_v, restart_error_s, *, trim, stepped=False, horizon=RELOCK_HORIZON):
     """Run one wake from standby and return (seconds to 10 ppm from the wake, plant).
 
     A plain wake starts with every filter node drooped by droop_v from the lock
@@ -1167,7 +1169,7 @@ def wake(params, channel, droop_v, restart_error_s, *, stepped=False, trim=7, ho
     return settle_time(plant.record, f_target), plant
 
 
-def relock_us(params, droop_v, restart_error_s, *, channel=CHANNEL, trim=7, horizon=RELOCK_HORIZON):
+def relock_us(params, droop_v, restart_error_s, *, trim, channel=CHANNEL, horizon=RELOCK_HORIZON):
     """Wake to within 10 ppm in microseconds, the worst of the plain and band-stepped wakes.
 
     Each wake is run with the restart error at +restart_error_s and
@@ -1181,7 +1183,7 @@ def relock_us(params, droop_v, restart_error_s, *, channel=CHANNEL, trim=7, hori
                             horizon=horizon).values()) * 1e6
 
 
-def relock_cases(params, droop_v, restart_error_s, *, channel=CHANNEL, trim=7, horizon=RELOCK_HORIZON):
+def relock_cases(params, droop_v, restart_error_s, *, trim, channel=CHANNEL, horizon=RELOCK_HORIZON):
     """Seconds to 10 ppm of each wake, keyed by (stepped, restart error)."""
     times = {}
     for stepped in (False, True):

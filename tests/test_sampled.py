@@ -30,14 +30,14 @@ def params(linear):
 # Loop in lock
 
 def test_locked_loop_stays_put(params):
-    errors = phase_step(params, 0.0, 150)
+    errors = phase_step(params, 0.0, 150, trim=7)
     print(f"\nlocked loop: largest error {np.max(np.abs(errors)) * 1e15:.3g} fs over 150 periods")
     assert np.max(np.abs(errors)) < 1e-15
 
 
 def test_small_step_follows_linear_model(params, linear):
     step = 20e-12
-    errors = phase_step(params, step, 400)
+    errors = phase_step(params, step, 400, trim=7)
     expected = loop.phase_error_step(linear, step, np.arange(400) * params.t_ref)
     gap = np.max(np.abs(errors - expected)) / step
     print(f"\nstep of {step * 1e12:g} ps: largest gap to the linear model {gap * 100:.2f} % of the step")
@@ -46,7 +46,7 @@ def test_small_step_follows_linear_model(params, linear):
 
     # The sign of the step carries through
     assert np.min(errors) < -0.1 * step
-    negative = phase_step(params, -step, 60)
+    negative = phase_step(params, -step, 60, trim=7)
     assert negative == pytest.approx(-errors[:60], abs=1e-3 * step)
 
 
@@ -58,7 +58,7 @@ def test_pump_mismatch_gives_static_offset(params, mismatch):
         expected = -pulse * mismatch / (1 - mismatch / 2)
     else:
         expected = -pulse * mismatch / (1 + mismatch / 2)
-    errors = phase_step(replace(params, mismatch=mismatch), 0.0, 800)
+    errors = phase_step(replace(params, mismatch=mismatch), 0.0, 800, trim=7)
     print(f"\nmismatch {mismatch:+.2f}: offset {errors[-1] * 1e12:.3f} ps, expected {expected * 1e12:.3f} ps")
     assert errors[-1] == pytest.approx(expected, rel=0.02)
 
@@ -235,9 +235,9 @@ def test_garbled_controls_fail(params, control):
 
 def test_out_of_range_ratio_fails(params):
     with pytest.raises(ValueError):
-        phase_step(params, 0.0, 10, ratios=[25, 32] * 10)
+        phase_step(params, 0.0, 10, ratios=[25, 32] * 10, trim=7)
     with pytest.raises(ValueError):
-        phase_step(params, 0.0, 10, ratios=[25] * 5)
+        phase_step(params, 0.0, 10, ratios=[25] * 5, trim=7)
 
 
 def test_exhausted_or_garbled_moduli_fail(params):
@@ -247,9 +247,14 @@ def test_exhausted_or_garbled_moduli_fail(params):
             plant.advance_to(200e-9)
 
 
+def test_phase_step_needs_the_trim(params):
+    with pytest.raises(TypeError):
+        phase_step(params, 0.0, 10)
+
+
 def test_band_that_cannot_lock_fails(params):
     with pytest.raises(PlantError):
-        phase_step(params, 0.0, 10, band=0)
+        phase_step(params, 0.0, 10, band=0, trim=7)
 
 
 # Tuning curve and divider
@@ -378,7 +383,7 @@ def test_unsettled_or_garbled_record_fails():
 
 def test_undisturbed_wake_takes_the_start_and_one_window():
     params = replace(Params(), leak=0.0, start_error=0.0)
-    seconds, _ = wake(params, Channel(25, 0), 0.0, 0.0)
+    seconds, _ = wake(params, Channel(25, 0), 0.0, 0.0, trim=7)
     # The oscillator runs from 50 ns, so the first whole window starts at the edge at 56 ns.
     print(f"\nundisturbed wake: {seconds * 1e6:.3f} us")
     assert seconds == pytest.approx(56e-9 + SETTLE_WINDOW * 8e-9, abs=1e-12)
@@ -389,19 +394,19 @@ def test_relock_takes_the_worst_wake(droop, error, worst):
     # A small droop and restart error leave the stepped wake slowest, a large
     # droop the plain one.
     params = Params()
-    cases = relock_cases(params, droop, error, horizon=8e-6)
+    cases = relock_cases(params, droop, error, trim=7, horizon=8e-6)
     print(f"\ndroop {droop * 1e3:+.0f} mV: " + ", ".join(
         f"{'stepped' if stepped else 'plain'} {sign * 1e9:+.1f} ns {seconds * 1e6:.3f} us"
         for (stepped, sign), seconds in cases.items()))
     assert set(cases) == {(False, error), (False, -error), (True, error), (True, -error)}
     slowest = max(cases, key=cases.get)
     assert slowest[0] is worst
-    assert relock_us(params, droop, error, horizon=8e-6) == pytest.approx(cases[slowest] * 1e6)
+    assert relock_us(params, droop, error, trim=7, horizon=8e-6) == pytest.approx(cases[slowest] * 1e6)
 
 
 def test_plain_wake_grows_with_droop():
     params = Params()
-    small, large = (wake(params, CHANNEL, droop, 0.1e-9, horizon=8e-6)[0] for droop in (1e-3, 60e-3))
+    small, large = (wake(params, CHANNEL, droop, 0.1e-9, trim=7, horizon=8e-6)[0] for droop in (1e-3, 60e-3))
     print(f"\nplain wake: {small * 1e6:.3f} us at 1 mV, {large * 1e6:.3f} us at 60 mV")
     assert large > small + 1e-6
 

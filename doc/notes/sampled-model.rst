@@ -62,17 +62,19 @@ bands                           linear            16 bands 35.2 MHz apart at 125
 Using it
 --------
 
-=========================================  =========================================================
-Call                                       Returns
-=========================================  =========================================================
-``phase_step(params, step_s, periods)``    t_div - t_ref at each reference edge after a reference
-                                           step, from lock. ``ratios`` may be a modulator sequence
-``relock_us(params, droop_v, error_s)``    Wake to 10 ppm, worse of a plain and a band-stepped wake
-``coldstart_us(params, target)``           Enable to 10 ppm with band search and trim
-``cold_start(params, target)``             The same, with the chosen band, trim, counts and the
-                                           reference-edge record for plots
-``Plant(params, ...)``                     The analog side for the logic bench
-=========================================  =========================================================
+==================================================  ==================================================
+Call                                                Returns
+==================================================  ==================================================
+``phase_step(params, step_s, periods, trim=...)``   t_div - t_ref at each reference edge after a
+                                                    reference step, from lock. ``ratios`` may be a
+                                                    modulator sequence
+``relock_us(params, droop_v, error_s, trim=...)``   Wake to 10 ppm, the worst of the plain and the
+                                                    band-stepped wake at both signs of the error
+``coldstart_us(params, target)``                    Enable to 10 ppm with band search and trim
+``cold_start(params, target)``                      The same, with the chosen band, trim, counts and
+                                                    the reference-edge record for plots
+``Plant(params, ...)``                              The analog side for the logic bench
+==================================================  ==================================================
 
 For the logic bench you drive ``Plant`` with the logic's outputs through ``set()`` and call ``advance_to(t)`` with ``t`` in seconds, which returns the events (ref, div, up, dn, below, above) up to ``t`` in time order.
 ``next_event_time()`` tells you how far you can run the logic before the plant has anything to report.
@@ -134,9 +136,10 @@ Every run is recorded in ``runs/sampled.txt``.
 Against the transistor settling run
 -----------------------------------
 
-Given the fit, filter, input network, Icp, divider delay and modulator sequence of a lock bench run at tt (transistor pfd, cp, lpf and bias, behavioural oscillator tuned by vctrl), ``phase_step`` stayed within 8.8 % of the 0.5 ns step of that run's phase errors over 875 periods (model against schematic, 2.9 s of CPU).
-With the frequency taken at the varactor node instead the gap was 10.3 %.
-The model settles faster than the transistors during the first 60 periods (152 ps against 187 ps at the 40th edge), and the linear model came within 5.3 % of the same run.
+Given the fit, filter, input network, trim, Icp, divider delay and modulator sequence of a lock bench run at tt (transistor pfd, cp, lpf and bias, behavioural oscillator tuned by vctrl), ``phase_step`` stayed within 5.7 % of the 0.5 ns step of that run's phase errors over 875 periods (model against schematic, 2.0 s of CPU).
+With the frequency taken at the varactor node instead the gap was 7.3 %.
+The model settles a little faster than the transistors (166 ps against 187 ps at the 40th edge), and the linear model came within 5.3 % of the same run.
+Pass the run's trim code to ``phase_step`` together with ``iunit``, because Icp is iunit × (12 + trim).
 The specification allows 20 %.
 
 What it leaves out
