@@ -123,9 +123,9 @@ Figure                                     Value        CPU (s)
 =========================================  ===========  =========
 Plain wake, 4.4 mV droop, ±0.5 ns          3.39 µs
 Band-stepped wake, ±0.5 ns                 3.49 µs
-relock_us, worst of the four wakes         3.49 µs      7.3
-Cold start                                 52.9 µs      8.0
-Step of 20 ps, gap to linear model         0.98 %       0.34
+relock_us, worst of the four wakes         3.49 µs      7.6
+Cold start                                 52.9 µs      9.7
+Step of 20 ps, gap to linear model         0.98 %       0.67
 =========================================  ===========  =========
 
 The cold start chose band 6 and trim 7 and preset at vhi. Its steps took 3.0 µs (start), 16.4 µs (search), 26.6 µs (trim), 1.0 µs (preset) and 5.9 µs (acquisition), against 3, 17, 26.6 and 8 µs (preset and acquisition together) in the cold start table of the architecture's Budgets section.
@@ -136,8 +136,8 @@ Every run is recorded in ``runs/sampled.txt``.
 Against the transistor settling run
 -----------------------------------
 
-Given the fit, filter, input network, trim, Icp, divider delay and modulator sequence of a lock bench run at tt (transistor pfd, cp, lpf and bias, behavioural oscillator tuned by vctrl), ``phase_step`` stayed within 5.7 % of the 0.5 ns step of that run's phase errors over 875 periods (model against schematic, 2.0 s of CPU).
-With the frequency taken at the varactor node instead the gap was 7.3 %.
+Given the fit, filter, input network, trim, Icp, divider delay and modulator sequence of a lock bench run at tt (transistor pfd, cp, lpf and bias, behavioural oscillator tuned by vctrl), ``phase_step`` stayed within 5.7 % of the 0.5 ns step of that run's phase errors over 875 periods (model against schematic, 2.1 s of CPU).
+With the frequency taken at the varactor node instead the gap was 7.25 %.
 The model settles a little faster than the transistors (166 ps against 187 ps at the 40th edge), and the linear model came within 5.3 % of the same run.
 Pass the run's trim code to ``phase_step`` together with ``iunit``, because Icp is iunit × (12 + trim).
 The specification allows 20 %.
