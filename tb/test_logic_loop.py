@@ -249,7 +249,7 @@ class Loop:
         self.checks.expect(quiet, f"standby: oscillator and pump off before idling ({self.controls})")
         start = self.now()
         voltage = self.plant.vctrl
-        capacitance = self.params.c1 + self.params.c2 + self.params.c3 + self.params.cv
+        capacitance = self.params.c1 + self.params.c2 + self.params.c3 + self.params.c_input
         await First(Timer(int(microseconds * 1e6), unit="ps"), RisingEdge(self.dut.dut.osc_en))
         if (self.now() - FIRST_RISE_PS) % REF_PS != 0:
             await RisingEdge(self.dut.clk_ref)
