@@ -324,7 +324,7 @@ Every wake checks that the divider stays within 0.8 ns of the reference from at 
 Results
 -------
 
-The figures below come from the logic bench on the RTL around the sampled model with its nominal bank, run ``signoff sim signoff/makfrac.toml logic`` at commit d589fd4 (``runs/logic.txt``).
+The figures below come from the logic bench on the RTL around the sampled model with its nominal bank, run ``signoff sim signoff/makfrac.toml logic`` at commit 6264298 (``runs/logic.txt``).
 They are figures of the model, not of transistors.
 
 .. list-table::
@@ -335,11 +335,11 @@ They are figures of the model, not of transistors.
    * - failures, reset_unknowns
      - 0, 0 (313 checks in 13 cases)
    * - Lock after enable, cold starts at 3.12, 3.2 and 3.28 GHz
-     - 50.8, 51.3 and 51.8 µs
+     - 50.8, 51.5 and 51.5 µs
    * - Lock after each of 13 wakes (256 clean cycles)
-     - 1.68 to 2.68 µs
+     - 1.79 to 2.97 µs
    * - Divider within 0.8 ns of the reference after a wake
-     - 0.66 µs at most
+     - 0.95 µs at most
    * - Refreshes in standby of 1 ms and 10 ms
      - 1 and 19, one retrim in the 19
    * - Lock lost after an 80 MHz drift
@@ -347,6 +347,6 @@ They are figures of the model, not of transistors.
    * - cal_fail after enable, target above every band
      - 38.7 µs
    * - Bench CPU time
-     - 198 s
+     - 193 s
 
 With the band search's bit kept on the wrong comparison (``tests/faults/band_search_bit.patch``) the bench reports 92 failures.
