@@ -135,7 +135,7 @@ Registers
      - STATUS
      - [3:0] state, [4] locked, [5] lost_lock, [6] cal_fail, [7] trim_clamped, [8] vctrl_low, [9] vctrl_high
      - read
-     - lost_lock and cal_fail stay set until the next calibration
+     - cal_fail stays set until the next calibration, lost_lock until the loop is next enabled from OFF
 
 Parameters of ``makfrac_logic`` set the long windows. Their defaults are the values of the design.
 
