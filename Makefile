@@ -55,7 +55,7 @@ lock: all deps
 	signoff sim signoff/makfrac.toml lock --corner tt
 
 # Run the logic bench: reset test and cocotb cases around the sampled model
-logic:
+logic: all deps
 	signoff sim signoff/makfrac.toml logic
 
 # Every test that CI runs
