@@ -1,6 +1,5 @@
 """Multi-modulus divider bench."""
 
-import concurrent.futures
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -26,11 +25,15 @@ RATIOS = range(16, 32)
 SEQUENCE = (21, 30, 22, 29)
 DELAY_RATIO = 25
 COUNTED_PERIODS = 4
-SEQUENCE_PERIODS = 8
 RESET_RELEASE = 1e-9
 STEPS_PER_CYCLE = 50
 MAX_POINTS_MARGIN = 1.5
-WORKERS = 2
+
+# The sync's ranks start out holding this ratio, as after a standby, and keep
+# it through reset. Every ratio is then held for two periods and entered by a
+# change of P, and the sequence follows twice.
+HELD_RATIO = 31
+PLAN = (HELD_RATIO,) + tuple(ratio for ratio in RATIOS for _ in range(2)) + SEQUENCE * 2
 
 DATA = "divider.txt"
 STAGES = ("v(xmmd.out1p)", "v(xmmd.out1n)", "v(xmmd.out2p)", "v(xmmd.out2n)",
@@ -44,23 +47,25 @@ class BenchError(RuntimeError):
 
 @dataclass(frozen=True)
 class Run:
+    """One transient: a fixed ratio, or the whole plan when ratio is 0."""
     name: str
     frequency: float
     ratio: int = 0
-    sequence: bool = False
 
     @property
-    def periods(self):
-        # One period after reset is left out, and one more edge closes the last
-        return (SEQUENCE_PERIODS if self.sequence else COUNTED_PERIODS) + 2
+    def cycles(self):
+        # Up to one longest period before the first edge, and one after the last
+        if self.ratio:
+            return (COUNTED_PERIODS + 2) * self.ratio
+        return sum(PLAN) + 2 * max(PLAN)
 
     @property
-    def longest(self):
-        return max(SEQUENCE) if self.sequence else self.ratio
+    def held(self):
+        return self.ratio or HELD_RATIO
 
     @property
     def stop(self):
-        return RESET_RELEASE + 2e-9 + self.periods * self.longest / self.frequency
+        return RESET_RELEASE + 2e-9 + self.cycles / self.frequency
 
     @property
     def step(self):
@@ -142,17 +147,11 @@ def sequence_errors(counts, expected):
     return sum(int(count != ratio) for count, ratio in zip(counts, expected))
 
 
-def check_sequence(expected, sequence=SEQUENCE):
-    """The loaded ratios must step through sequence in order, or the stand-in modulator failed."""
+def check_plan(expected, plan=PLAN):
+    """The loaded ratios must follow plan, or the stand-in modulator failed."""
     expected = [int(value) for value in expected]
-    if len(expected) < len(sequence):
-        raise ValueError(f"only {len(expected)} loaded ratios, the sequence has {len(sequence)}")
-    if expected[0] not in sequence:
-        raise ValueError(f"loaded ratio {expected[0]} is not in the sequence {sequence}")
-    first = sequence.index(expected[0])
-    wanted = [sequence[(first + k) % len(sequence)] for k in range(len(expected))]
-    if expected != wanted:
-        raise ValueError(f"loaded ratios {expected} do not follow the sequence {sequence}")
+    if expected != list(plan):
+        raise ValueError(f"loaded ratios {expected} do not follow the plan {list(plan)}")
 
 
 def chain_delay(edge, stages):
@@ -176,23 +175,45 @@ def chain_delay(edge, stages):
 # Deck
 
 def stand_in(run, vdd):
-    """P sources: fixed bits for a ratio, or a two-bit counter for the sequence."""
-    if not run.sequence:
+    """P sources: fixed bits for one ratio, or a counter of kit cells for the plan."""
+    if run.ratio:
         bits = [(run.ratio - 16) >> k & 1 for k in range(4)]
         return "".join(f"vd{k} dsrc{k} 0 {bit * vdd:g}\nrd{k} dsrc{k} din{k} {SOURCE_OHMS}\n"
                        f"xdb{k} d{k} din{k} vdd 0 sg13g2_buf_2\n" for k, bit in enumerate(bits))
 
-    # The counter stands in for the modulator: it launches on the rising edge
-    # of div, and its states 0 to 3 decode to P = 5, 14, 6, 13.
-    return """xrb rstb rst vdd 0 sg13g2_inv_1
-xs0 s0 s0b div s0b rstb vdd 0 sg13g2_dfrbp_1
-xs1 s1 s1b div s1d rstb vdd 0 sg13g2_dfrbp_1
-xs1d s1d s1 s0 vdd 0 sg13g2_xor2_1
-xp0 d0 s1 s0 vdd 0 sg13g2_xnor2_1
-xp1 d1 s1 s0 vdd 0 sg13g2_xor2_1
-xp2 d2 vdd 0 sg13g2_tiehi
-xp3 d3 s0 vdd 0 sg13g2_buf_2
-"""
+    # The counter stands in for the modulator and launches on the rising edge
+    # of div. Its count c is read from Q_N, so reset leaves c at 63 and the
+    # first edge brings 0. P is c[4:1] for c up to 31, then c[1:0] decodes to
+    # 21, 30, 22, 29.
+    lines = ["xrb rstb rst vdd 0 sg13g2_inv_1",
+             "xc0 b0 c0 div c0 rstb vdd 0 sg13g2_dfrbp_1",
+             "xx1 n1 b1 c0 vdd 0 sg13g2_xor2_1",
+             "xc1 b1 c1 div n1 rstb vdd 0 sg13g2_dfrbp_1",
+             "xt2 t2 c0 c1 vdd 0 sg13g2_and2_1"]
+    for k in range(2, 6):
+        if k > 2:
+            lines.append(f"xt{k} t{k} t{k - 1} c{k - 1} vdd 0 sg13g2_and2_1")
+        lines.append(f"xx{k} n{k} b{k} t{k} vdd 0 sg13g2_xor2_1")
+        lines.append(f"xc{k} b{k} c{k} div n{k} rstb vdd 0 sg13g2_dfrbp_1")
+    lines += ["xs0 s0 c1 c0 vdd 0 sg13g2_xnor2_1",
+              "xs1 s1 c1 c0 vdd 0 sg13g2_xor2_1",
+              "xm0 d0 c1 s0 c5 vdd 0 sg13g2_mux2_1",
+              "xm1 d1 c2 s1 c5 vdd 0 sg13g2_mux2_1",
+              "xm2 d2 c3 c5 vdd 0 sg13g2_or2_1",
+              "xm3 d3 c4 c0 c5 vdd 0 sg13g2_mux2_1"]
+    return "\n".join(lines) + "\n"
+
+
+def held_state(ratio, vdd):
+    """Initial conditions that leave both sync ranks holding ratio."""
+    conditions = []
+    for k in range(4):
+        level = ((ratio - 16) >> k & 1) * vdd
+        for node in (f"m{k}", f"r{k}", f"t{k}"):
+            conditions.append(f"v(xsync.{node})={level:g}")
+        for node in (f"m{k}b", f"s{k}b", f"r{k}b"):
+            conditions.append(f"v(xsync.{node})={vdd - level:g}")
+    return ".ic " + "\n+ ".join(conditions)
 
 
 def deck_text(header, netlist, run, vdd):
@@ -238,6 +259,7 @@ xcp0 p0 0 cparasitic c=10f
 xcp1 p1 0 cparasitic c=10f
 xcp2 p2 0 cparasitic c=10f
 xcp3 p3 0 cparasitic c=10f
+{held_state(run.held, vdd)}
 
 * Detector and modulator clock inputs on div
 xpfd pfd_in div vdd 0 sg13g2_buf_2
@@ -265,33 +287,49 @@ def read_run(path):
 
 # Figures
 
-def run_counts(columns, run, vdd):
+def rising_edges(columns, vdd):
     t = columns["time"]
     inputs = input_edges(t, columns["v(inp)"] - columns["v(inn)"])
-    edge = "fall" if run.sequence else "rise"
-    outputs = output_edges(t, columns["v(div)"], vdd / 2, RESET_RELEASE, edge)
-    counts = period_counts(inputs, outputs)
-    return outputs, counts
+    return inputs, output_edges(t, columns["v(div)"], vdd / 2, RESET_RELEASE)
 
 
 def ratio_figures(columns, run, vdd):
-    _, counts = run_counts(columns, run, vdd)
-    counts = counted(counts, 1, COUNTED_PERIODS)
+    inputs, outputs = rising_edges(columns, vdd)
+    counts = counted(period_counts(inputs, outputs), 1, COUNTED_PERIODS)
     return counts, ratio_error(counts, run.ratio)
 
 
-def sequence_figures(columns, run, vdd):
-    outputs, counts = run_counts(columns, run, vdd)
+def opening_falls(t, vdiv, rises, level):
+    """The first falling edge of div after each rising edge, before the next one."""
+    falls = measure.crossings(t, vdiv, level, "fall")
+    index = np.searchsorted(falls, rises[:-1], side="right")
+    if np.any(index >= falls.size) or np.any(falls[np.minimum(index, falls.size - 1)] >= rises[1:]):
+        raise ValueError("a divider period has no falling edge")
+    return falls[index]
+
+
+def plan_figures(columns, vdd, plan=PLAN):
+    """Counts and expected ratios of every period of the plan, and the wrong periods.
+
+    Rank 1 loads P on a falling edge and rank 2 passes it on at the next rising
+    edge, so the period opened by rising edge m takes the P read at the falling
+    edge after rising edge m - 1. The first period takes the held ratio.
+    """
     t = columns["time"]
+    inputs, rises = rising_edges(columns, vdd)
+    if rises.size < len(plan) + 1:
+        raise ValueError(f"{rises.size} rising edges of div, {len(plan) + 1} needed")
+    rises = rises[:len(plan) + 1]
+    counts = period_counts(inputs, rises)
+    falls = opening_falls(t, columns["v(div)"], rises[:-1], vdd / 2)
     bits = [columns[f"v(d{k})"] for k in range(4)]
-    expected = loaded_ratios(t, bits, outputs[:-1], vdd / 2)
-    counts, expected = counted(counts, 1, SEQUENCE_PERIODS), list(expected[1:])
-    check_sequence(expected)
-    return counts, expected, sequence_errors(counts, expected)
+    expected = [plan[0]] + loaded_ratios(t, bits, falls, vdd / 2)
+    check_plan(expected, plan)
+    return counts, expected, sequence_errors(counts, expected), rises
 
 
-def delay_figure(columns, vdd):
-    """Mean delay from input edge to div rising edge over the counted periods."""
+def delay_figure(columns, vdd, edges=None):
+    """Mean delay from input edge to div rising edge, over edges or every edge after the first."""
     t = columns["time"]
     inputs = input_edges(t, columns["v(inp)"] - columns["v(inn)"])
     out1 = measure.crossings(t, columns["v(xmmd.out1p)"] - columns["v(xmmd.out1n)"], 0.0, "rise")
@@ -300,8 +338,9 @@ def delay_figure(columns, vdd):
         for edge in ("rise", "fall")]))
     clk3 = measure.crossings(t, columns["v(xmmd.clk3)"], vdd / 2, "rise")
     out3 = measure.crossings(t, columns["v(xmmd.out3)"], vdd / 2, "rise")
-    edges = output_edges(t, columns["v(div)"], vdd / 2, RESET_RELEASE)[1:]
-    if edges.size < 2:
+    if edges is None:
+        edges = output_edges(t, columns["v(div)"], vdd / 2, RESET_RELEASE)[1:]
+    if len(edges) < 2:
         raise ValueError("too few div edges for the delay")
 
     # Trace div <- cell 4 <- cell 3 <- converter <- cell 2 <- cell 1 <- input
@@ -309,10 +348,10 @@ def delay_figure(columns, vdd):
     return float(np.mean([chain_delay(edge, stages) for edge in edges]))
 
 
-def power_figure(columns, run, vdd):
-    t = columns["time"]
-    outputs, _ = run_counts(columns, run, vdd)
-    return measure.average_power(t, columns["i(vdut)"], vdd, outputs[1], outputs[-1])
+def ratio_span(rises, ratio, plan=PLAN):
+    """Rising edges that open and close the periods of ratio in the plan's first part."""
+    first = plan.index(ratio)
+    return rises[first:first + 3]
 
 
 def reduce(figures, *arguments, name):
@@ -340,36 +379,24 @@ def div_delay(header, netlist, vdd, workdir, frequency):
 
 def characterise(header, netlist, vdd, workdir):
     test = MARGIN * top_frequency(header, netlist, vdd, Path(workdir) / "vco")
-    runs = [Run(f"ratio_{ratio}", test, ratio) for ratio in RATIOS]
-    runs.append(Run("sequence", test, sequence=True))
+    run = Run("plan", test)
+    columns = simulate(header, netlist, run, vdd, workdir)
+    print(f"divider bench: {run.name} at {test / 1e9:.4f} GHz done", flush=True)
 
-    # Run at most two decks at once, longest first
-    results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        order = sorted(runs, key=lambda run: -run.stop)
-        jobs = {pool.submit(simulate, header, netlist, run, vdd, workdir): run for run in order}
-        for job in concurrent.futures.as_completed(jobs):
-            run = jobs[job]
-            results[run] = job.result()
-            print(f"divider bench: {run.name} at {run.frequency / 1e9:.4f} GHz done", flush=True)
+    # Count every period
+    counts, expected, errors, rises = reduce(plan_figures, columns, vdd, name=run.name)
+    for start in range(0, len(PLAN), 8):
+        stop = start + 8
+        marks = ["" if count == ratio else " wrong" for count, ratio in zip(counts[start:stop], expected[start:stop])]
+        pairs = ", ".join(f"{ratio}:{count}{mark}" for ratio, count, mark
+                          in zip(expected[start:stop], counts[start:stop], marks))
+        print(f"divider bench: periods {start} to {min(stop, len(PLAN)) - 1} (loaded:counted) {pairs}", flush=True)
+    print(f"divider bench: {errors} of {len(PLAN)} periods wrong", flush=True)
 
-    # Count every ratio
-    errors = 0
-    for run in runs[:-1]:
-        counts, wrong = reduce(ratio_figures, results[run], run, vdd, name=run.name)
-        errors += int(wrong)
-        print(f"divider bench: ratio {run.ratio} counts {counts}{' wrong' if wrong else ''}", flush=True)
-
-    # Count the sequence period by period
-    sequence = runs[-1]
-    counts, expected, wrong = reduce(sequence_figures, results[sequence], sequence, vdd, name=sequence.name)
-    errors += wrong
-    print(f"divider bench: sequence loaded {expected} counted {counts}, {wrong} wrong", flush=True)
-
-    # Delay and power at ratio 25
-    delay_run = runs[DELAY_RATIO - RATIOS[0]]
-    delay = reduce(delay_figure, results[delay_run], vdd, name=delay_run.name)
-    power = reduce(power_figure, results[delay_run], delay_run, vdd, name=delay_run.name)
+    # Delay and power over the two periods at ratio 25
+    span = ratio_span(rises, DELAY_RATIO)
+    delay = reduce(delay_figure, columns, vdd, span, name=run.name)
+    power = measure.average_power(columns["time"], columns["i(vdut)"], vdd, span[0], span[-1])
     return {"ratio_errors": errors, "fmax_test_ghz": test / 1e9, "div_delay_ps": delay * 1e12,
             "power_mw": power * 1e3}
 

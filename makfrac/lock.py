@@ -64,9 +64,10 @@ OSC_START = 12e-9
 MASH_WARMUP = 20
 
 # Divider periods from the rising edge on which the modulator computes P to
-# the period that P sets. The sync loads P on the falling edge of the same
-# period, ahead of every swallow, so P sets the period it was computed in.
-SYNC_LATENCY = 0
+# the period that P sets. The sync's first rank loads P on the falling edge of
+# the same period and its second rank on the next rising edge, so P sets the
+# period after the one it was computed in.
+SYNC_LATENCY = 1
 
 
 class LockError(RuntimeError):

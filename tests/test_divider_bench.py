@@ -87,12 +87,17 @@ def test_loaded_ratio_needs_four_bits():
         bench.loaded_ratios(t, [t, t, t], [0.5e-9], 0.6)
 
 
-def test_sequence_order():
-    bench.check_sequence([22, 29, 21, 30, 22, 29, 21, 30])
+def test_plan_order():
+    bench.check_plan(list(bench.PLAN))
+    assert bench.PLAN[:5] == (31, 16, 16, 17, 17)
+    assert bench.PLAN[-8:] == (21, 30, 22, 29) * 2
+    assert len(bench.PLAN) == 41
+    swapped = list(bench.PLAN)
+    swapped[3], swapped[5] = swapped[5], swapped[3]
     with pytest.raises(ValueError, match="do not follow"):
-        bench.check_sequence([21, 22, 30, 29, 21, 22, 30, 29])
-    with pytest.raises(ValueError, match="not in the sequence"):
-        bench.check_sequence([25, 25, 25, 25])
+        bench.check_plan(swapped)
+    with pytest.raises(ValueError, match="do not follow"):
+        bench.check_plan(bench.PLAN[:-1])
 
 
 def test_sequence_length_mismatch_fails():
@@ -126,10 +131,18 @@ def test_static_deck_bits():
     assert points > 0
 
 
-def test_sequence_deck_has_counter():
-    text, _ = bench.deck_text("header.lib", "cells.spice", bench.Run("s", F_IN, sequence=True), 1.2)
-    assert text.count("sg13g2_dfrbp_1") == 2
-    assert "xp3 d3 s0 vdd 0 sg13g2_buf_2" in text
+def test_plan_deck_has_counter_and_held_ranks():
+    text, points = bench.deck_text("header.lib", "cells.spice", bench.Run("p", F_IN), 1.2)
+    assert text.count("sg13g2_dfrbp_1") == 6
+    assert "xm3 d3 c4 c0 c5 vdd 0 sg13g2_mux2_1" in text
+    # Ratio 31 in both ranks
+    assert "v(xsync.t3)=1.2" in text and "v(xsync.r3b)=0" in text
+    assert points > 1.5 * 50 * sum(bench.PLAN) * 0.99
+
+
+def test_static_deck_holds_its_own_ratio():
+    text, _ = bench.deck_text("header.lib", "cells.spice", bench.Run("r", F_IN, 18), 1.2)
+    assert "v(xsync.t1)=1.2" in text and "v(xsync.t0)=0" in text and "v(xsync.m0b)=1.2" in text
 
 
 def test_missing_run_file_fails(tmp_path):
@@ -156,3 +169,98 @@ def test_counts_with_jitter_across_input_crossing():
     inputs, outputs = edges_for(ratios, phase=0.0)
     outputs = outputs + np.array([1, -1, 1, -1, 1, -1, 1]) * 0.01 / F_IN
     assert list(bench.period_counts(inputs, outputs)) == ratios
+
+
+# Whole plan on synthetic waveforms
+
+F_PLAN = 3.77e9
+HIGH_CYCLES = 8
+
+
+def plan_columns(counts, codes, code_delay=1.0, first=10, vdd=1.2):
+    """Waveforms of a divider that counts counts and a stand-in that puts
+    codes[j] on d, code_delay input cycles after rising edge j."""
+    period = 1 / F_PLAN
+    rises = first + np.concatenate(([0], np.cumsum(counts))) + 0.3
+    total = rises[-1] + 40
+    t = np.arange(0, total * period, period / 50)
+    cycle = t / period
+    vin = 0.3 * np.sin(2 * np.pi * cycle)
+
+    # div high for 8 cycles after each rising edge
+    since = cycle - rises[np.maximum(np.searchsorted(rises, cycle, side="right") - 1, 0)]
+    vdiv = np.where((cycle >= rises[0]) & (since < HIGH_CYCLES), vdd, 0.0)
+
+    # d steps to codes[j] after rising edge j
+    index = np.searchsorted(rises + code_delay, cycle, side="right") - 1
+    code = np.where(index >= 0, np.asarray(codes)[np.clip(index, 0, len(codes) - 1)], 15)
+    columns = {"time": t, "v(inp)": vin + 0.6, "v(inn)": 0.6 - vin, "v(div)": vdiv}
+    for bit in range(4):
+        columns[f"v(d{bit})"] = np.where(code >> bit & 1, vdd, 0.0)
+    return columns
+
+
+def stand_in_codes(plan=bench.PLAN):
+    # Period m takes the code launched on rising edge m - 1
+    return [ratio - 16 for ratio in plan[1:]] + [0]
+
+
+def test_plan_known_answer():
+    columns = plan_columns(bench.PLAN, stand_in_codes())
+    counts, expected, errors, rises = bench.plan_figures(columns, 1.2)
+    assert counts == list(bench.PLAN)
+    assert expected == list(bench.PLAN)
+    assert errors == 0
+    assert rises.size == len(bench.PLAN) + 1
+
+
+def test_plan_counts_every_wrong_period():
+    counts = list(bench.PLAN)
+    counts[7] += 1
+    counts[40] -= 2
+    columns = plan_columns(counts, stand_in_codes())
+    assert bench.plan_figures(columns, 1.2)[2] == 2
+
+
+def test_plan_with_p_a_period_late():
+    # A divider that takes each code one period late counts the ratio before
+    late = [bench.PLAN[0]] + list(bench.PLAN[:-1])
+    changes = sum(1 for before, after in zip(bench.PLAN, bench.PLAN[1:]) if before != after)
+    assert changes == 24
+    columns = plan_columns(late, stand_in_codes())
+    assert bench.plan_figures(columns, 1.2)[2] == changes
+
+
+def test_plan_with_p_after_the_falling_edge_fails():
+    # P that changes after the falling edge is a failed stand-in, not a count
+    columns = plan_columns(bench.PLAN, stand_in_codes(), code_delay=HIGH_CYCLES + 2)
+    with pytest.raises(ValueError, match="do not follow"):
+        bench.plan_figures(columns, 1.2)
+
+
+def test_plan_with_missing_edges_fails():
+    columns = plan_columns(bench.PLAN[:-3], stand_in_codes())
+    with pytest.raises(ValueError, match="rising edges of div"):
+        bench.plan_figures(columns, 1.2)
+
+
+def test_plan_without_a_d_column_fails():
+    columns = waveform.Waveforms(plan_columns(bench.PLAN, stand_in_codes()), "plan")
+    del columns["v(d2)"]
+    with pytest.raises(waveform.WaveformError, match="no column"):
+        bench.plan_figures(columns, 1.2)
+
+
+def test_plan_without_falling_edge_fails():
+    columns = plan_columns(bench.PLAN, stand_in_codes())
+    t = columns["time"]
+    columns["v(div)"] = np.where(t > 100e-9, 1.2, columns["v(div)"])
+    with pytest.raises(ValueError):
+        bench.plan_figures(columns, 1.2)
+
+
+def test_ratio_span_opens_and_closes_both_periods():
+    rises = np.arange(len(bench.PLAN) + 1, dtype=float)
+    first = bench.PLAN.index(25)
+    assert list(bench.ratio_span(rises, 25)) == [first, first + 1, first + 2]
+    assert bench.PLAN[first] == bench.PLAN[first + 1] == 25

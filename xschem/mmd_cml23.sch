@@ -61,14 +61,6 @@ C {lab_pin.sym} 980 350 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1240 320 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1240 290 0 0 {name=l25 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 1240 350 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {prescaler supply step} 140 480 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 200 540 0 0 {name=RC w=8e-6 l=3.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 510 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 200 570 0 0 {name=l28 sig_type=std_logic lab=vdl}
-T {tier step: 0.1 V at 1 mA} 140 585 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 460 540 0 0 {name=CWvdl model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 460 510 0 0 {name=l29 sig_type=std_logic lab=vdl}
-C {lab_pin.sym} 460 570 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {latch 1} 140 700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 760 0 0 {name=MT1 l=0.5u w=2u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 730 0 0 {name=l31 sig_type=std_logic lab=t1}
@@ -110,13 +102,13 @@ C {lab_pin.sym} 1780 730 0 0 {name=l55 sig_type=std_logic lab=q1p}
 C {lab_pin.sym} 1740 760 0 0 {name=l56 sig_type=std_logic lab=q1n}
 C {lab_pin.sym} 1780 790 0 0 {name=l57 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 1780 760 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 760 0 0 {name=MS1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 760 0 0 {name=MS1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 730 0 0 {name=l59 sig_type=std_logic lab=q1p}
 C {lab_pin.sym} 2000 760 0 0 {name=l60 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 2040 790 0 0 {name=l61 sig_type=std_logic lab=sw1}
 C {lab_pin.sym} 2040 760 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {swallow: sp sits above the low-tier q2n} 1960 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 980 0 0 {name=MP1 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {swallow: 3x the true side, so sp wins a tie with q2n} 1960 805 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 980 0 0 {name=MP1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 950 0 0 {name=l63 sig_type=std_logic lab=sw1}
 C {lab_pin.sym} 180 980 0 0 {name=l64 sig_type=std_logic lab=p}
 C {lab_pin.sym} 220 1010 0 0 {name=l65 sig_type=std_logic lab=a1}
@@ -131,12 +123,12 @@ T {reset clears Q1} 400 1025 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 720 980 0 0 {name=CWsw1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 720 950 0 0 {name=l71 sig_type=std_logic lab=sw1}
 C {lab_pin.sym} 720 1010 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 980 980 0 0 {name=RA1 w=2e-6 l=6.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 980 950 0 0 {name=l73 sig_type=std_logic lab=vdl}
+C {sg13g2_pr/rppd.sym} 980 980 0 0 {name=RA1 w=2e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 980 950 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1010 0 0 {name=l74 sig_type=std_logic lab=q1p}
-T {load: 800 Ohm} 920 1025 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1240 980 0 0 {name=RB1 w=2e-6 l=6.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 950 0 0 {name=l75 sig_type=std_logic lab=vdl}
+T {load: 1 kOhm} 920 1025 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1240 980 0 0 {name=RB1 w=2e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1240 950 0 0 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 1010 0 0 {name=l76 sig_type=std_logic lab=q1n}
 C {sg13g2_pr/cap_cpara.sym} 1500 980 0 0 {name=CW1q1p model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1500 950 0 0 {name=l77 sig_type=std_logic lab=q1p}
@@ -194,12 +186,12 @@ C {lab_pin.sym} 1780 1390 0 0 {name=l111 sig_type=std_logic lab=q2p}
 C {lab_pin.sym} 1740 1420 0 0 {name=l112 sig_type=std_logic lab=q2n}
 C {lab_pin.sym} 1780 1450 0 0 {name=l113 sig_type=std_logic lab=h2}
 C {lab_pin.sym} 1780 1420 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2020 1420 0 0 {name=RA2 w=2e-6 l=6.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2020 1390 0 0 {name=l115 sig_type=std_logic lab=vdl}
+C {sg13g2_pr/rppd.sym} 2020 1420 0 0 {name=RA2 w=2e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2020 1390 0 0 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 1450 0 0 {name=l116 sig_type=std_logic lab=q2p}
-T {load: 800 Ohm} 1960 1465 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 1640 0 0 {name=RB2 w=2e-6 l=6.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 1610 0 0 {name=l117 sig_type=std_logic lab=vdl}
+T {load: 1 kOhm} 1960 1465 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 1640 0 0 {name=RB2 w=2e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1610 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 1670 0 0 {name=l118 sig_type=std_logic lab=q2n}
 C {sg13g2_pr/cap_cpara.sym} 460 1640 0 0 {name=CW2q2p model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 460 1610 0 0 {name=l119 sig_type=std_logic lab=q2p}
@@ -257,17 +249,17 @@ C {lab_pin.sym} 1780 1830 0 0 {name=l153 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 1740 1860 0 0 {name=l154 sig_type=std_logic lab=modout}
 C {lab_pin.sym} 1780 1890 0 0 {name=l155 sig_type=std_logic lab=h3}
 C {lab_pin.sym} 1780 1860 0 0 {name=l156 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 1860 0 0 {name=MM3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 1860 0 0 {name=MM3 l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 1830 0 0 {name=l157 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 2000 1860 0 0 {name=l158 sig_type=std_logic lab=modin}
 C {lab_pin.sym} 2040 1890 0 0 {name=l159 sig_type=std_logic lab=a3}
 C {lab_pin.sym} 2040 1860 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {modin high (idle) clears M} 1960 1905 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 2080 0 0 {name=RA3 w=2e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {modin high (idle) clears M, 3x MD3 to win a tie with q2p} 1960 1905 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 2080 0 0 {name=RA3 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 2050 0 0 {name=l161 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 2110 0 0 {name=l162 sig_type=std_logic lab=mp}
-T {load: 1000 Ohm} 140 2125 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 2080 0 0 {name=RB3 w=2e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load: 1.25 kOhm} 140 2125 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 460 2080 0 0 {name=RB3 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 2050 0 0 {name=l163 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 460 2110 0 0 {name=l164 sig_type=std_logic lab=modout}
 C {sg13g2_pr/cap_cpara.sym} 720 2080 0 0 {name=CW3mp model=cparasitic C=3f spiceprefix=X}
@@ -326,11 +318,11 @@ C {lab_pin.sym} 1780 2270 0 0 {name=l199 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1740 2300 0 0 {name=l200 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1780 2330 0 0 {name=l201 sig_type=std_logic lab=h4}
 C {lab_pin.sym} 1780 2300 0 0 {name=l202 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2020 2300 0 0 {name=RA4 w=2e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2020 2300 0 0 {name=RA4 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 2270 0 0 {name=l203 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 2330 0 0 {name=l204 sig_type=std_logic lab=sp}
-T {load: 1000 Ohm} 1960 2345 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 2520 0 0 {name=RB4 w=2e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load: 1.25 kOhm} 1960 2345 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 2520 0 0 {name=RB4 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 2490 0 0 {name=l205 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 2550 0 0 {name=l206 sig_type=std_logic lab=sn}
 C {sg13g2_pr/cap_cpara.sym} 460 2520 0 0 {name=CW4sp model=cparasitic C=3f spiceprefix=X}
