@@ -11,9 +11,7 @@ from makfrac import bench, measure, vco_bench, waveform
 ROOT = Path(__file__).resolve().parent.parent
 MMD = ROOT / "spice" / "mmd.spice"
 
-# Fast corner's top band at vctrl 0.8 V. It stands in for every corner until
-# the vco bench gives a top frequency of its own at each corner.
-TOP_FREQUENCY = 3.67e9
+# Test frequency over the corner's top band at vctrl 0.8 V
 MARGIN = 1.1
 
 # Smallest tank swing, 0.3 V on each side
@@ -24,7 +22,7 @@ EDGE = 80e-12
 RATIOS = range(16, 32)
 SEQUENCE = (21, 30, 22, 29)
 DELAY_RATIO = 25
-COUNTED_PERIODS = 4
+DELAY_PERIODS = 4
 RESET_RELEASE = 1e-9
 STEPS_PER_CYCLE = 50
 MAX_POINTS_MARGIN = 1.5
@@ -56,7 +54,7 @@ class Run:
     def cycles(self):
         # Up to one longest period before the first edge, and one after the last
         if self.ratio:
-            return (COUNTED_PERIODS + 2) * self.ratio
+            return (DELAY_PERIODS + 2) * self.ratio
         return sum(PLAN) + 2 * max(PLAN)
 
     @property
@@ -111,19 +109,6 @@ def period_counts(inputs, outputs):
 
     marks = outputs - phase + period / 2
     return [int(count) for count in np.diff(np.searchsorted(inputs, marks))]
-
-
-def counted(counts, skip, minimum):
-    """Counts after the first skip periods, at least minimum of them."""
-    counts = list(counts)[skip:]
-    if len(counts) < minimum:
-        raise ValueError(f"{len(counts)} output periods counted where {minimum} are needed")
-    return counts
-
-
-def ratio_error(counts, ratio):
-    """True when any period's count differs from ratio."""
-    return any(count != ratio for count in counts)
 
 
 def loaded_ratios(t, bits, edges, level):
@@ -293,14 +278,8 @@ def rising_edges(columns, vdd):
     return inputs, output_edges(t, columns["v(div)"], vdd / 2, RESET_RELEASE)
 
 
-def ratio_figures(columns, run, vdd):
-    inputs, outputs = rising_edges(columns, vdd)
-    counts = counted(period_counts(inputs, outputs), 1, COUNTED_PERIODS)
-    return counts, ratio_error(counts, run.ratio)
-
-
 def opening_falls(t, vdiv, rises, level):
-    """The first falling edge of div after each rising edge, before the next one."""
+    """The first falling edge of div after each rising edge but the last, before the next one."""
     falls = measure.crossings(t, vdiv, level, "fall")
     index = np.searchsorted(falls, rises[:-1], side="right")
     if np.any(index >= falls.size) or np.any(falls[np.minimum(index, falls.size - 1)] >= rises[1:]):
@@ -361,15 +340,6 @@ def reduce(figures, *arguments, name):
         raise BenchError(f"{name}: {problem}") from None
 
 
-def top_frequency(header, netlist, vdd, workdir):
-    finder = getattr(vco_bench, "top_frequency", None)
-    if finder is None:
-        print(f"divider bench: no top frequency from the vco bench, using {TOP_FREQUENCY / 1e9:.2f} GHz",
-              flush=True)
-        return TOP_FREQUENCY
-    return float(finder(header, netlist, vdd, workdir))
-
-
 def div_delay(header, netlist, vdd, workdir, frequency):
     """Delay in s from an input edge to the div rising edge at ratio 25, tank driven at frequency."""
     run = Run(f"delay_{frequency / 1e9:.4f}", frequency, DELAY_RATIO)
@@ -378,7 +348,7 @@ def div_delay(header, netlist, vdd, workdir, frequency):
 
 
 def characterise(header, netlist, vdd, workdir):
-    test = MARGIN * top_frequency(header, netlist, vdd, Path(workdir) / "vco")
+    test = MARGIN * float(vco_bench.top_frequency(header, netlist, vdd, Path(workdir) / "vco"))
     run = Run("plan", test)
     columns = simulate(header, netlist, run, vdd, workdir)
     print(f"divider bench: {run.name} at {test / 1e9:.4f} GHz done", flush=True)

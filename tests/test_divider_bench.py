@@ -37,9 +37,8 @@ def test_one_late_edge_is_two_errors():
     counts = list(bench.period_counts(inputs, outputs))
     assert counts == [21, 31, 21, 29]
     assert bench.sequence_errors(counts, ratios) == 2
-    assert bench.ratio_error([25, 25, 26, 25], 25)
-    assert bench.ratio_error([25, 24, 25, 25], 25)
-    assert not bench.ratio_error([25] * 4, 25)
+    assert bench.sequence_errors([25, 24, 25, 25], [25] * 4) == 1
+    assert bench.sequence_errors([25] * 4, [25] * 4) == 0
 
 
 def test_counts_from_waveforms():
@@ -59,8 +58,6 @@ def test_dead_input_fails():
 
 
 def test_too_few_periods_fail():
-    with pytest.raises(ValueError, match="4 are needed"):
-        bench.counted([25, 25, 25, 25], 1, 4)
     with pytest.raises(ValueError, match="no whole period"):
         bench.period_counts(np.arange(10) / F_IN, [1e-9])
 
@@ -251,7 +248,7 @@ def test_plan_without_a_d_column_fails():
         bench.plan_figures(columns, 1.2)
 
 
-def test_plan_without_falling_edge_fails():
+def test_plan_with_div_stuck_high_fails():
     columns = plan_columns(bench.PLAN, stand_in_codes())
     t = columns["time"]
     columns["v(div)"] = np.where(t > 100e-9, 1.2, columns["v(div)"])
