@@ -11,7 +11,9 @@ xcmos3 clk3 p2 mod4 rst out3 mod3 vdd vss mmd_cmos23
 xcmos4 out3 p3 vss rst out4 mod4 vdd vss mmd_cmos23
 
 * Take div from the last cell's output. Its high time is always 8 input
-* cycles and every swallow falls in its low time, so the sync can load P on
-* the falling edge while the modulator launches on the rising edge.
+* cycles and every swallow falls in its low time, so the sync's second rank
+* can pass P on at the rising edge, some 8 input cycles before the first
+* swallow. The modulator launches on the same edge, and the first rank
+* takes its code at the falling edge.
 xbuf div out4 vdd vss sg13g2_buf_4
 .ends

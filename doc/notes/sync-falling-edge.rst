@@ -15,3 +15,6 @@ The same case with the falling edge counted all 10 periods right.
 
 These windows come from a cycle model of the four cells in Python, run by hand.
 With latch delays of up to 60 ps in the CML cells, 400 ps in the converter and 300 ps in the CMOS cells at 4 GHz, the model still divided by every ratio from 16 to 31.
+
+At slow this window proved too short for the first CML cell, so a second rank now passes the code on to the cells at the next rising edge of ``div`` (see the note "Sync too late for the first cells at slow").
+The falling edge still loads the first rank, for the reason above.
