@@ -17,6 +17,20 @@ Opened by rising edge m                     P launched on rising edge m - 1
 First period after reset                    The ratio held in the ranks through reset
 ==========================================  =========================================
 
+In a hand run of the bench's deck at slow and 3.771 GHz (schematic, the first 22 periods of the plan, every p bit changing at least twice) the sync's outputs settled 0.45 to 0.56 ns after the rising edge of ``div``.
+The setup left to each cell is:
+
+====  =======================================================  =======
+Bit   Taken at                                                 Setup
+====  =======================================================  =======
+p0    first CML cell, rise of its swallow latch output ``sp``  1.99 ns
+p1    second CML cell, rise of ``sp``                          1.88 ns
+p2    first CMOS cell, first latch closing with ``s`` high     2.88 ns
+p3    second CMOS cell, first latch closing with ``s`` high    3.22 ns
+====  =======================================================  =======
+
+The CML figures are taken at the opening of the swallow window, ahead of the latch's decision, so they are lower bounds.
+
 ``rst`` reaches no rank, so a restart continues with the ratios that the ranks held when the divider stopped.
 The port stays so that the block keeps its interface.
 The output inverters have 6 µm pull-ups (2 µm before), because p0 and p1 each drive a 32 µm swallow device in a CML cell.
