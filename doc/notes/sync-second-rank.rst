@@ -7,7 +7,7 @@ In the divider bench's sequence at slow (3.771 GHz, schematic, cells with the lo
 
 A second rank now follows each bit's falling-edge flop.
 It is a latch that opens while ``div`` is high, so it passes the code on the next rising edge of ``div``.
-The cells then read P from about 0.3 ns after the rising edge, and the first cell's swallow comes about 8 input cycles after that, because ``div`` stays high for 8 input cycles and no cell swallows while it is high.
+The cells then read P from about 0.5 ns after the rising edge, and the first cell's swallow comes about 8 input cycles after that, because ``div`` stays high for 8 input cycles and no cell swallows while it is high.
 The modulator launches P on the rising edge of ``div`` as before, and a code now sets the period after the one in which it is computed (the lock bench takes this as a sync latency of one period).
 
 ==========================================  =========================================
