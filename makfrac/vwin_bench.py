@@ -278,6 +278,10 @@ xc3 vctrl 0 cap_cmim w=30e-6 l=30e-6 m=1
 
 ven en_in 0 {pwl(enable_points(vdd))}
 
+* Tighten reltol, because at the default the step collapsed as a flag
+* snapped over in three of sixty mismatch samples, with trap or Gear
+.option reltol=1e-4
+
 .control
 set wr_singlescale
 set wr_vecnames

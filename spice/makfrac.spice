@@ -6,7 +6,7 @@
 
 .subckt makfrac ref fclk div d0 d1 d2 d3 trim0 trim1 trim2 trim3 b0 b1 b2 b3
 + en_bias en_pump en_osc en_out pre_en sel_lo sel_hi rst_div rst_pfd
-+ vctrl vlo vhi vdda vdd vss
++ vctrl vlo vhi below above en_win vdda vdd vss
 
 * Detector, pump and filter
 xpfd ref div rst_pfd up upb dn dnb vdda vss pfd
@@ -22,6 +22,11 @@ xwire_vctrl vctrl vss cparasitic c=10f
 xbias en_bias sel_lo sel_hi iunit ib_cml ib_vco vpre vlo vhi vdda vss bias
 xwire_ib_cml ib_cml vss cparasitic c=10f
 xwire_ib_vco ib_vco vss cparasitic c=5f
+
+* vctrl window comparators, flags to the logic
+xvwin vctrl vlo vhi en_win below above vdda vss vwin
+xwire_below below vss cparasitic c=10f
+xwire_above above vss cparasitic c=10f
 
 * Oscillator and coil
 xvco outp outn vctrl b0 b1 b2 b3 en_osc ib_vco vdda vss vco
