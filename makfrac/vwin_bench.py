@@ -16,7 +16,7 @@ SWEEP_SPAN = 0.05
 EDGE = 100e-12
 
 STEP = 50e-9
-MAX_STEP = 100e-9
+MAX_STEP = 50e-9
 MAX_POINTS = 40000
 LEAK_SWEEP = (0.35, 0.85, 0.01)
 LEVEL_TOLERANCE = 0.02
@@ -25,7 +25,7 @@ SETTLE = 1e-6
 DATA = "vwin.txt"
 LEAK_ON = "leak_on.txt"
 LEAK_OFF = "leak_off.txt"
-COLUMNS = ("v(vctrl)", "v(vlo)", "v(vhi)", "v(en)", "v(above)", "v(below)", "i(vdut)")
+COLUMNS = ("v(vctrl)", "v(vlo)", "v(vhi)", "v(win_en)", "v(above)", "v(below)", "i(vdut)")
 FLAGS = ("above", "below")
 
 
@@ -240,21 +240,17 @@ FIXTURE = """.include "{header}"
 vsup vdd 0 {vdd}
 vdut vdut 0 {vdd}
 
-* Window levels from the bias, with the pump's diode on iunit
-xon on vdd 0 sg13g2_tiehi
+* Window levels from the bias, as in the vco bench
+xen en vdd 0 sg13g2_tiehi
 xlo lo vdd 0 sg13g2_tielo
-xbias on lo lo iunit ib_cml ib_vco vpre vlo vhi vdd 0 bias
-xiunit iunit iunit vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xcvpre vpre 0 cparasitic c=20f
-xcvlo vlo 0 cparasitic c=20f
-xcvhi vhi 0 cparasitic c=20f
+{bias}
 
 * Enable from a kit cell
-xen en en_in vdd 0 sg13g2_buf_2
-xcen en 0 cparasitic c=10f
+xwin_en win_en en_in vdd 0 sg13g2_buf_2
+xcwin_en win_en 0 cparasitic c=10f
 
 * Block, each flag into one cell input behind its wire
-xvwin vctrl vlo vhi en below above vdut 0 vwin
+xvwin vctrl vlo vhi win_en below above vdut 0 vwin
 xcabove above 0 cparasitic c=10f
 xcbelow below 0 cparasitic c=10f
 xlabove above_b above vdd 0 sg13g2_inv_1
@@ -264,7 +260,7 @@ xlbelow below_b below vdd 0 sg13g2_inv_1
 
 def fixture(header, netlist, vdd):
     return FIXTURE.format(header=Path(header).resolve(), netlist=Path(netlist).resolve(),
-                          stdcells=vco_bench.stdcell_library(), vdd=vdd)
+                          stdcells=vco_bench.stdcell_library(), vdd=vdd, bias=vco_bench.CELLS["bias"])
 
 
 def ramp_deck(header, netlist, vdd):
@@ -278,9 +274,10 @@ xc3 vctrl 0 cap_cmim w=30e-6 l=30e-6 m=1
 
 ven en_in 0 {pwl(enable_points(vdd))}
 
-* Tighten reltol, because at the default the step collapsed as a flag
-* snapped over in three of sixty mismatch samples, with trap or Gear
-.option reltol=1e-4
+* Tighten reltol, because at the default a flag's chatter at a snap went
+* unresolved. The 1 TOhm shunts and the 50 ns maximum step keep the step
+* from collapsing at a snap.
+.option reltol=1e-4 rshunt=1e12
 
 .control
 set wr_singlescale

@@ -43,7 +43,7 @@ def run(above=(0.003, -0.009), below=(-0.005, 0.003), above_rising=True, current
         "v(vctrl)": vctrl,
         "v(vlo)": np.full(t.size, low),
         "v(vhi)": np.full(t.size, high),
-        "v(en)": en,
+        "v(win_en)": en,
         "v(above)": comparator(vctrl, enabled, high + above[0], high + above[1], above_rising),
         "v(below)": comparator(vctrl, enabled, low + below[0], low + below[1], False),
         "i(vdut)": np.where(enabled, current, -5e-9),

@@ -100,18 +100,19 @@ C {lab_pin.sym} 1460 830 0 1 {name=l53 lab=oa}
 C {lab_pin.sym} 1460 800 0 1 {name=l54 lab=vdd}
 T {mirror load} 1480 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MNAH l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 1 {name=l55 lab=ha}
+C {lab_pin.sym} 1820 770 0 1 {name=l55 lab=oa}
 C {lab_pin.sym} 1780 800 0 0 {name=l56 lab=nb}
-C {lab_pin.sym} 1820 830 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 1820 830 0 1 {name=l57 lab=ha}
 C {lab_pin.sym} 1820 800 0 1 {name=l58 lab=vss}
 T {hysteresis, 1/8 of the tail, about 9 mV} 1840 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 800 0 0 {name=MNAHS l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 770 0 1 {name=l59 lab=oa}
+T {shields oa from the switch's charge} 1840 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 800 0 0 {name=MNAHS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 770 0 1 {name=l59 lab=ha}
 C {lab_pin.sym} 2140 800 0 0 {name=l60 lab=above}
-C {lab_pin.sym} 2180 830 0 1 {name=l61 lab=ha}
+C {lab_pin.sym} 2180 830 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 2180 800 0 1 {name=l62 lab=vss}
-T {driven from the output so that the trip stays at vhi} 2200 840 0 0 0.2 0.2 {}
-T {long against off leakage} 2200 860 0 0 0.2 0.2 {}
+T {switched from the output, so the trip stays at vhi} 2200 840 0 0 0.2 0.2 {}
+T {off with ha near ground, so it barely leaks} 2200 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 800 0 0 {name=MPA3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 770 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 2500 800 0 0 {name=l64 lab=oa}
@@ -200,18 +201,19 @@ C {lab_pin.sym} 1460 1570 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 1460 1540 0 1 {name=l118 lab=vss}
 T {mirror load} 1480 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1540 0 0 {name=MPBH l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1510 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 1820 1510 0 1 {name=l119 lab=hb}
 C {lab_pin.sym} 1780 1540 0 0 {name=l120 lab=pb}
-C {lab_pin.sym} 1820 1570 0 1 {name=l121 lab=hb}
+C {lab_pin.sym} 1820 1570 0 1 {name=l121 lab=ob}
 C {lab_pin.sym} 1820 1540 0 1 {name=l122 lab=vdd}
 T {hysteresis, half a unit, 1/16 of the tail, about 8 mV} 1840 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 1540 0 0 {name=MPBHS l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 1510 0 1 {name=l123 lab=hb}
+T {shields ob from the switch's charge} 1840 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 1540 0 0 {name=MPBHS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 1510 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} 2140 1540 0 0 {name=l124 lab=xb2}
-C {lab_pin.sym} 2180 1570 0 1 {name=l125 lab=ob}
+C {lab_pin.sym} 2180 1570 0 1 {name=l125 lab=hb}
 C {lab_pin.sym} 2180 1540 0 1 {name=l126 lab=vdd}
-T {driven from a sharp node so that the trip stays at vlo} 2200 1580 0 0 0.2 0.2 {}
-T {long against off leakage} 2200 1600 0 0 0.2 0.2 {}
+T {switched from a sharp node, so the trip stays at vlo} 2200 1580 0 0 0.2 0.2 {}
+T {off with hb near vdd, so it barely leaks} 2200 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1540 0 0 {name=MNB3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 1510 0 1 {name=l127 lab=xb}
 C {lab_pin.sym} 2500 1540 0 0 {name=l128 lab=ob}
@@ -318,21 +320,27 @@ C {lab_pin.sym} 0 2730 0 0 {name=l194 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 2700 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 300 2670 0 0 {name=l195 lab=xa1}
 C {lab_pin.sym} 300 2730 0 0 {name=l196 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 2700 0 0 {name=CW11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 2670 0 0 {name=l197 lab=tb}
+C {sg13g2_pr/cap_cpara.sym} 600 2700 0 0 {name=CW11 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 2670 0 0 {name=l197 lab=ha}
 C {lab_pin.sym} 600 2730 0 0 {name=l198 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 2700 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 2670 0 0 {name=l199 lab=db}
+C {sg13g2_pr/cap_cpara.sym} 900 2700 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 900 2670 0 0 {name=l199 lab=tb}
 C {lab_pin.sym} 900 2730 0 0 {name=l200 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1200 2700 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 2670 0 0 {name=l201 lab=ob}
+C {lab_pin.sym} 1200 2670 0 0 {name=l201 lab=db}
 C {lab_pin.sym} 1200 2730 0 0 {name=l202 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1500 2700 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 2670 0 0 {name=l203 lab=xb}
+C {lab_pin.sym} 1500 2670 0 0 {name=l203 lab=ob}
 C {lab_pin.sym} 1500 2730 0 0 {name=l204 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 2700 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 2670 0 0 {name=l205 lab=xb1}
+C {lab_pin.sym} 1800 2670 0 0 {name=l205 lab=xb}
 C {lab_pin.sym} 1800 2730 0 0 {name=l206 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2100 2700 0 0 {name=CW16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 2670 0 0 {name=l207 lab=xb2}
+C {lab_pin.sym} 2100 2670 0 0 {name=l207 lab=xb1}
 C {lab_pin.sym} 2100 2730 0 0 {name=l208 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 2700 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2400 2670 0 0 {name=l209 lab=xb2}
+C {lab_pin.sym} 2400 2730 0 0 {name=l210 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 2860 0 0 {name=CW18 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 2830 0 0 {name=l211 lab=hb}
+C {lab_pin.sym} 0 2890 0 0 {name=l212 lab=vss}
