@@ -16,7 +16,7 @@ SWEEP_SPAN = 0.05
 EDGE = 100e-12
 
 STEP = 50e-9
-MAX_STEP = 50e-9
+MAX_STEP = 20e-9
 MAX_POINTS = 40000
 LEAK_SWEEP = (0.35, 0.85, 0.01)
 LEVEL_TOLERANCE = 0.02
@@ -275,7 +275,7 @@ xc3 vctrl 0 cap_cmim w=30e-6 l=30e-6 m=1
 ven en_in 0 {pwl(enable_points(vdd))}
 
 * Tighten reltol, because at the default a flag's chatter at a snap went
-* unresolved. The 1 TOhm shunts and the 50 ns maximum step keep the step
+* unresolved. The 1 TOhm shunts and the 20 ns maximum step keep the step
 * from collapsing at a snap.
 .option reltol=1e-4 rshunt=1e12
 
