@@ -779,7 +779,7 @@ vbench vbench 0 {vdd}
 
 * Synthesizer
 xip ref fclk div d0 d1 d2 d3 {bit_nets(code)} {bit_nets(fit.band)}
-+ high high high high low low low rst_div rst_pfd vctrl vlo vhi vdda vdd 0 makfrac
++ high high high low high low low low rst_div rst_pfd vctrl vlo vhi vdda vdd 0 makfrac
 xwire_vlo vlo 0 cparasitic c=10f
 xwire_vhi vhi 0 cparasitic c=10f
 

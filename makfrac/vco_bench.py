@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import csv
+import functools
 import os
 import sys
 from dataclasses import dataclass
@@ -18,18 +19,36 @@ BANDS = 16
 V_LOW = 0.35
 V_HIGH = 0.8
 KVCO_POINTS = 7
+ANCHORS = ((0, V_LOW), (0, V_HIGH), (BANDS - 1, V_LOW), (BANDS - 1, V_HIGH))
 WINDOW = (3.12e9, 3.28e9)
 F_KVCO = 3.2e9
 
 STEP = 6e-12
 SETTLE = 3e-9
-MEASURE = 3.5e-9
 MAX_POINTS = 40000
 MIN_CYCLES = 6
 MIN_SWING = 0.05
 WORKERS = 2
 
+# Settled start
+# Each point starts from the state that the anchor run shows, so the coupling
+# networks (10 kOhm into a few pF, about 30 ns) need not settle in every run.
+LEAD = 1e-9
+WINDOW_LENGTH = 2.35e-9
+DRIFT_LIMIT_PPM = 100
+ANCHOR_STOP = 8e-9
+ANCHOR_FIT = 3e-9
+GROWN = 0.95
+
+# Cold start
+START_STEP = 2e-9
+START_STOP = 4e-6
+ENABLE_AT = 10e-9
+BYPASS = 1e-6
+TAIL_TOLERANCE = 0.005
+
 DATA = "tank.txt"
+START_DATA = "start.txt"
 
 
 class BenchError(RuntimeError):
@@ -40,6 +59,20 @@ class BenchError(RuntimeError):
 class Oscillation:
     frequency: float
     swing: float
+    drift_ppm: float = 0.0
+
+
+@dataclass(frozen=True)
+class StartState:
+    """Settled tank and coupling-node levels at one band and vctrl, from its anchor run."""
+    band: int
+    vctrl: float
+    common: float
+    swing: float
+    levels: dict
+    deviations: dict
+    plates: dict
+    growth: float
 
 
 def kvco_points():
@@ -60,30 +93,103 @@ def stdcell_library():
 
 # Measurement
 
-def oscillation(t, vdiff, start):
-    """Frequency from rising zero crossings of outp - outn after start, and half its peak-to-peak."""
+def window_frequency(t, vdiff, start, stop):
+    """Frequency from the rising zero crossings of vdiff between start and stop."""
+    edges = measure.crossings(t, vdiff, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < MIN_CYCLES + 1:
+        raise ValueError(f"only {edges.size} rising zero crossings between {start:.4g} and {stop:.4g} s, "
+                         f"at least {MIN_CYCLES + 1} needed")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def _tank(t, vdiff):
     t = np.asarray(t, dtype=float)
     vdiff = np.asarray(vdiff, dtype=float)
     if t.size != vdiff.size or t.size < 2:
         raise ValueError(f"waveform has {t.size} times and {vdiff.size} values")
-    if not t[-1] > start:
-        raise ValueError(f"waveform ends at {t[-1]:.4g} s, before the measurement starts at {start:.4g} s")
-    inside = t >= start
-    swing = 0.5 * float(np.ptp(vdiff[inside]))
+    return t, vdiff
+
+
+def _swing(t, vdiff, start, stop):
+    inside = (t >= start) & (t <= stop)
+    swing = 0.5 * float(np.ptp(vdiff[inside])) if inside.any() else 0.0
     if swing < MIN_SWING:
         raise ValueError(f"no oscillation: differential swing {swing:.3g} V after {start:.3g} s")
-    edges = measure.crossings(t, vdiff, 0.0, "rise")
-    edges = edges[edges >= start]
-    if edges.size < MIN_CYCLES + 1:
-        raise ValueError(f"only {edges.size} rising zero crossings after {start:.3g} s, "
-                         f"at least {MIN_CYCLES + 1} needed")
-    frequency = (edges.size - 1) / (edges[-1] - edges[0])
-    return Oscillation(float(frequency), swing)
+    return swing
+
+
+def oscillation(t, vdiff, start):
+    """Frequency from rising zero crossings of outp - outn after start, and half its peak-to-peak."""
+    t, vdiff = _tank(t, vdiff)
+    if not t[-1] > start:
+        raise ValueError(f"waveform ends at {t[-1]:.4g} s, before the measurement starts at {start:.4g} s")
+    swing = _swing(t, vdiff, start, t[-1])
+    return Oscillation(window_frequency(t, vdiff, start, t[-1]), swing)
+
+
+def settled_oscillation(t, vdiff, start, length=WINDOW_LENGTH, limit_ppm=DRIFT_LIMIT_PPM):
+    """Frequency and swing of the later of two adjacent windows.
+
+    A point whose windows differ by more than limit_ppm has not settled and fails.
+    """
+    t, vdiff = _tank(t, vdiff)
+    middle = start + length
+    stop = middle + length
+    if t[0] > start or t[-1] < stop - STEP:
+        raise ValueError(f"waveform covers {t[0]:.4g} to {t[-1]:.4g} s, the windows {start:.4g} to {stop:.4g} s")
+    first = window_frequency(t, vdiff, start, middle)
+    second = window_frequency(t, vdiff, middle, stop)
+    drift = 1e6 * (second - first) / first
+    if abs(drift) > limit_ppm:
+        raise ValueError(f"frequency moves by {drift:+.0f} ppm between two windows of {length * 1e9:g} ns, "
+                         f"more than {limit_ppm:g} ppm, so the point has not settled")
+    return Oscillation(second, _swing(t, vdiff, middle, stop), drift)
 
 
 def read_tank(path, start=SETTLE):
     columns = waveform.read_wrdata(path, required=("v(outp)", "v(outn)"))
     return oscillation(columns["time"], columns["v(outp)"] - columns["v(outn)"], start)
+
+
+def read_settled_tank(path, start=LEAD):
+    columns = waveform.read_wrdata(path, required=("v(outp)", "v(outn)"))
+    return settled_oscillation(columns["time"], columns["v(outp)"] - columns["v(outn)"], start)
+
+
+def growth_time(t, vdiff, swing, fraction=GROWN):
+    """Time of the zero crossing after which every half-cycle peak reaches fraction of swing."""
+    t, vdiff = _tank(t, vdiff)
+    rising = measure.crossings(t, vdiff, 0.0, "rise")
+    falling = measure.crossings(t, vdiff, 0.0, "fall")
+    edges = np.sort(np.concatenate([rising, falling]))
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} zero crossings, too few to follow the growth")
+    peaks = np.array([np.max(np.abs(vdiff[(t >= a) & (t <= b)]), initial=0.0)
+                      for a, b in zip(edges[:-1], edges[1:])])
+    short = np.flatnonzero(peaks < fraction * swing)
+    if short.size == 0:
+        return float(edges[0])
+    if short[-1] == peaks.size - 1:
+        raise ValueError(f"the last half-cycle peaks at {peaks[-1]:.3g} V, "
+                         f"under {fraction:g} of the {swing:.3g} V swing")
+    return float(edges[short[-1] + 1])
+
+
+def settle_time(t, v, final, tolerance):
+    """First time after which v stays within tolerance (a fraction) of final."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size != v.size or t.size < 2:
+        raise ValueError(f"waveform has {t.size} times and {v.size} values")
+    if not final > 0:
+        raise ValueError(f"final level {final!r} V must be positive")
+    outside = np.flatnonzero(np.abs(v - final) > tolerance * final)
+    if outside.size == 0:
+        return float(t[0])
+    if outside[-1] == t.size - 1:
+        raise ValueError(f"still {v[-1] - final:+.3g} V from its final {final:.4g} V at {t[-1]:.4g} s")
+    return float(t[outside[-1] + 1])
 
 
 # Deck
@@ -123,26 +229,51 @@ xcqn qn 0 cparasitic c=10f""",
 }
 
 
-def deck_text(header, netlist, band, vctrl, stand_ins=()):
-    """A transient of bias, vco, coil and the two receiving cells at one band and vctrl.
+TANK_NODES = ("outp", "outn")
+VCTRL_NODES = ("vctrl", "xvco.sp", "xvco.sn")
+BIAS_NODES = ("xvco.gp", "xvco.gn", "xvco.vg", "xvco.vr", "xvco.gn1", "xvco.gn2", "xvco.vbn", "xvco.tg")
+FAST_NODES = ("xvco.tail",)
+RECEIVER_NODES = {"div2_cml": ("xdiv.ckp", "xdiv.ckn"), "mmd_cml23": ("xmmd.ckp", "xmmd.ckn")}
+PLATE_SIDES = ("p", "n")
+COIL_NODE = "xcoil.mid"
+COIL_CURRENT = "i(l.xcoil.l1)"
+KICK_AT = 100e-12
 
-    Each cell named in stand_ins is replaced: the bias by a diode-connected
-    unit device on an rppd, a receiver by 10 fF on each tank node. Only hand
-    runs use them, before those cells exist.
-    """
+
+def plate(side, bit):
+    return f"xvco.a{side}{bit}"
+
+
+def coupled_nodes(stand_ins=()):
+    """Nodes held by a resistor behind a coupling capacitor, whose mean is their operating point."""
+    nodes = list(BIAS_NODES)
+    for cell, names in RECEIVER_NODES.items():
+        if cell not in stand_ins:
+            nodes += names
+    return nodes
+
+
+def anchor_nodes(stand_ins=()):
+    return [*TANK_NODES, COIL_NODE, *FAST_NODES, *VCTRL_NODES, *coupled_nodes(stand_ins),
+            *(plate(side, bit) for bit in range(4) for side in PLATE_SIDES)]
+
+
+def _bits(band):
+    return [(band >> bit) & 1 for bit in range(4)]
+
+
+def _circuit(header, netlist, band, vctrl, stand_ins):
     if not 0 <= band < BANDS:
         raise ValueError(f"band {band} outside 0 to {BANDS - 1}")
     unknown = set(stand_ins) - set(STAND_INS)
     if unknown:
         raise ValueError(f"no stand-in for {', '.join(sorted(unknown))}")
+
     # Tie each band bit with a kit cell
-    bits = [(band >> bit) & 1 for bit in range(4)]
     ties = "\n".join(f"xtie{bit} b{bit} vdd 0 sg13g2_{'tiehi' if level else 'tielo'}"
-                     for bit, level in enumerate(bits))
+                     for bit, level in enumerate(_bits(band)))
     supply = "\n\n".join(STAND_INS[cell] if cell in stand_ins else CELLS[cell] for cell in CELLS)
-    stop = SETTLE + MEASURE
-    return f"""vco bench band {band} vctrl {vctrl:g}
-.include "{Path(header).resolve()}"
+    return f""".include "{Path(header).resolve()}"
 .include "{Path(netlist).resolve()}"
 .include "{stdcell_library()}"
 .include "{COIL}"
@@ -151,6 +282,7 @@ def deck_text(header, netlist, band, vctrl, stand_ins=()):
 vdd vdd 0 {{vdd}}
 {ties}
 xen en vdd 0 sg13g2_tiehi
+xfast fast vdd 0 sg13g2_tielo
 xlo lo vdd 0 sg13g2_tielo
 
 * Control voltage through the filter's last pole
@@ -161,34 +293,251 @@ xc3 vctrl 0 cap_cmim w=30e-6 l=30e-6 m=1
 {supply}
 
 * Oscillator and coil
-xvco outp outn vctrl b0 b1 b2 b3 en ibias vdd 0 vco
+xvco outp outn vctrl b0 b1 b2 b3 en fast ibias vdd 0 vco
 xcoil outp outn 0 coil
+"""
 
-* Start-up kick
-ikick 0 outp pulse(0 300u 100p 20p 20p 60p 1)
+
+def initial_conditions(anchors, band, vctrl, stand_ins=()):
+    """Node voltages of the settled oscillation at band and vctrl, just after a rising zero crossing.
+
+    Levels and deviations are interpolated over the band code and vctrl
+    between the anchors at the corners of that plane, and each bank plate is
+    taken from the anchors whose bit has the same state.
+    """
+    grid = {(anchor.band, anchor.vctrl): anchor for anchor in anchors}
+    bands = sorted({key[0] for key in grid})
+    levels_v = sorted({key[1] for key in grid})
+    if len(bands) != 2 or len(levels_v) != 2 or len(grid) != 4:
+        raise ValueError(f"anchors must sit at two bands and two vctrl levels, not at {sorted(grid)}")
+    band_weight = (band - bands[0]) / (bands[1] - bands[0])
+    vctrl_weight = (vctrl - levels_v[0]) / (levels_v[1] - levels_v[0])
+    weights = {(bands[0], levels_v[0]): (1 - band_weight) * (1 - vctrl_weight),
+               (bands[0], levels_v[1]): (1 - band_weight) * vctrl_weight,
+               (bands[1], levels_v[0]): band_weight * (1 - vctrl_weight),
+               (bands[1], levels_v[1]): band_weight * vctrl_weight}
+
+    def mix(value):
+        return sum(weight * value(grid[key]) for key, weight in weights.items())
+
+    levels = {node: mix(lambda anchor: anchor.common + anchor.deviations[node]) for node in TANK_NODES}
+    for node in (*FAST_NODES, *coupled_nodes(stand_ins)):
+        levels[node] = mix(lambda anchor: anchor.levels[node] + anchor.deviations[node])
+    for node in VCTRL_NODES:
+        levels[node] = vctrl + mix(lambda anchor: anchor.deviations[node])
+    for bit, state in enumerate(_bits(band)):
+        source = next((key for key in bands if _bits(key)[bit] == state), None)
+        if source is None:
+            raise ValueError(f"no anchor has bit {bit} at {state}")
+        for side in PLATE_SIDES:
+            level = sum((1 - vctrl_weight if key == levels_v[0] else vctrl_weight) * sum(grid[source, key].plates[side, bit])
+                        for key in levels_v)
+            levels[plate(side, bit)] = level
+    return levels
+
+
+def deck_text(header, netlist, band, vctrl, stand_ins=(), start=None):
+    """A transient of bias, vco, coil and the two receiving cells at one band and vctrl.
+
+    Without start the tank is kicked from its operating point and every node
+    that the start state needs is written, which is the anchor run. With start
+    the run begins at a zero crossing of the settled oscillation.
+
+    Each cell named in stand_ins is replaced: the bias by a diode-connected
+    unit device on an rppd, a receiver by 10 fF on each tank node. Only hand
+    runs use them, before those cells exist.
+    """
+    circuit = _circuit(header, netlist, band, vctrl, stand_ins)
+    if start is None:
+        stop = ANCHOR_STOP
+        begin = 0.0
+        excite = f"* Start-up kick\nikick 0 outp pulse(0 300u {KICK_AT:g} 20p 20p 60p 1)"
+        saved = " ".join([*(f"v({node})" for node in anchor_nodes(stand_ins)), COIL_CURRENT])
+    else:
+        stop = LEAD + 2 * WINDOW_LENGTH
+        begin = LEAD - 0.2e-9
+        levels = initial_conditions(start, band, vctrl, stand_ins)
+        excite = "* Settled start\n.ic " + "\n+ ".join(f"v({node})={value:.6f}" for node, value in levels.items())
+        saved = "v(outp) v(outn)"
+    return f"""vco bench band {band} vctrl {vctrl:g}
+{circuit}
+{excite}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {STEP:g} {stop:g} {SETTLE - 1e-9:g} {STEP:g}
-wrdata {DATA} v(outp) v(outn)
+tran {STEP:g} {stop:g} {begin:g} {STEP:g}
+wrdata {DATA} {saved}
 .endc
 .end
 """
 
 
-def run_point(header, netlist, band, vctrl, workdir, stand_ins=()):
-    """One transient at band and vctrl, in its own folder under workdir."""
-    folder = Path(workdir) / f"band{band:02d}_v{round(vctrl * 1000):04d}"
+def start_state(columns, band, vctrl, stand_ins=()):
+    """Settled start state from the anchor run's waveforms.
+
+    Each node's deviation from its mean at the last rising zero crossing of
+    the tank is taken from the anchor. The mean of a node held by a resistor
+    is its operating point, because no DC current flows in it once settled.
+    """
+    t = np.asarray(columns["time"], dtype=float)
+    if t[0] != 0:
+        raise ValueError(f"anchor waveform starts at {t[0]:.4g} s, not at the operating point")
+    outp = np.asarray(columns["v(outp)"], dtype=float)
+    outn = np.asarray(columns["v(outn)"], dtype=float)
+    vdiff = outp - outn
+    tank = oscillation(t, vdiff, t[-1] - ANCHOR_FIT)
+
+    # Find whole cycles in the fit window
+    edges = measure.crossings(t, vdiff, 0.0, "rise")
+    edges = edges[edges >= t[-1] - ANCHOR_FIT]
+    cycles = (t >= edges[0]) & (t < edges[-1])
+
+    def at(time, values):
+        return float(np.interp(time, t, np.asarray(values, dtype=float)))
+
+    # Take the coil's current and series resistance at a rising zero crossing
+    current = at(edges[-2], columns[COIL_CURRENT])
+    if abs(current) < 1e-6:
+        raise ValueError(f"coil current {current:.3g} A at the tank's zero crossing")
+    resistance = (at(edges[-2], columns[f"v({COIL_NODE})"]) - at(edges[-2], outn)) / current
+    if not resistance > 0:
+        raise ValueError(f"coil resistance {resistance:.3g} ohm is not positive")
+
+    # Move to where the tank has risen to that current times that resistance
+    # There the operating point already carries the coil current, so the run
+    # starts without a step. Every value is interpolated to that instant,
+    # because half a time step of phase moves a coupled node by tens of mV.
+    later = measure.crossings(t, vdiff, current * resistance, "rise")
+    start = float(later[later >= edges[-2]][0])
+
+    def deviation(name):
+        values = np.asarray(columns[f"v({name})"], dtype=float)
+        return at(start, values) - float(np.mean(values[cycles]))
+
+    levels = {node: float(np.mean(np.asarray(columns[f"v({node})"])[cycles])) for node in FAST_NODES}
+    levels |= {node: float(columns[f"v({node})"][0]) for node in coupled_nodes(stand_ins)}
+    deviations = {node: deviation(node) for node in (*TANK_NODES, *FAST_NODES, *VCTRL_NODES,
+                                                     *coupled_nodes(stand_ins))}
+    plates = {(side, bit): (float(columns[f"v({plate(side, bit)})"][0]), deviation(plate(side, bit)))
+              for side in PLATE_SIDES for bit in range(4)}
+    return StartState(band=band, vctrl=vctrl, common=float(np.mean((outp[cycles] + outn[cycles]) / 2)), swing=tank.swing,
+                      levels=levels, deviations=deviations, plates=plates,
+                      growth=growth_time(t, vdiff, tank.swing) - KICK_AT)
+
+
+def _simulate(deck, folder, outputs=(DATA,)):
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "vco.cir"
-    deck.write_text(deck_text(header, netlist, band, vctrl, stand_ins))
-    waveform.run_ngspice(deck, folder, MAX_POINTS, outputs=(DATA,))
+    path = folder / "vco.cir"
+    path.write_text(deck)
+    waveform.run_ngspice(path, folder, MAX_POINTS, outputs=outputs)
+
+
+@functools.lru_cache(maxsize=None)
+def _anchor(header, netlist, folder, stand_ins):
+    def one(point):
+        band, vctrl = point
+        run = Path(folder) / f"band{band:02d}_v{round(vctrl * 1000):04d}"
+        _simulate(deck_text(header, netlist, band, vctrl, stand_ins), run)
+        try:
+            return start_state(waveform.read_wrdata(run / DATA), band, vctrl, stand_ins)
+        except ValueError as problem:
+            raise BenchError(f"anchor run, band {band} at vctrl {vctrl:g} V: {problem}") from None
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return tuple(pool.map(one, ANCHORS))
+
+
+def anchor(header, netlist, workdir, stand_ins=()):
+    """Start states of this corner, from one kicked run at each anchor band (run once a folder)."""
+    states = _anchor(str(Path(header).resolve()), str(Path(netlist).resolve()),
+                     str((Path(workdir) / "anchor").resolve()), tuple(sorted(stand_ins)))
+    for state in states:
+        print(f"anchor band {state.band} vctrl {state.vctrl:g} V: common mode {state.common:.4f} V, swing {state.swing:.3f} V, "
+              f"grown {state.growth * 1e9:.2f} ns after the kick", flush=True)
+    return states
+
+
+def run_point(header, netlist, band, vctrl, workdir, stand_ins=(), start=None):
+    """One transient at band and vctrl from the settled start, in its own folder under workdir."""
+    if start is None:
+        start = anchor(header, netlist, workdir, stand_ins)
+    folder = Path(workdir) / f"band{band:02d}_v{round(vctrl * 1000):04d}"
+    _simulate(deck_text(header, netlist, band, vctrl, stand_ins, start), folder)
     try:
-        return read_tank(folder / DATA)
+        return read_settled_tank(folder / DATA)
     except ValueError as problem:
         raise BenchError(f"band {band} at vctrl {vctrl:g} V: {problem}") from None
+
+
+def start_deck(header, netlist, vdd, band=8, vctrl=0.575):
+    """Bias enable with the tail filter bypass, as the logic drives them at a cold start.
+
+    The pairs are held off, because en acts on them alone and an oscillating
+    tank would need a 6 ps step over the whole run.
+    """
+    ties = "\n".join(f"xtie{bit} b{bit} vdd 0 sg13g2_{'tiehi' if level else 'tielo'}"
+                     for bit, level in enumerate(_bits(band)))
+    rise = 100e-12
+    bypass_end = ENABLE_AT + BYPASS
+    return f"""vco bench cold start
+.include "{Path(header).resolve()}"
+.include "{Path(netlist).resolve()}"
+.include "{stdcell_library()}"
+.include "{COIL}"
+.option method=trap
+
+vdd vdd 0 {{vdd}}
+{ties}
+xen_osc en_osc vdd 0 sg13g2_tielo
+xlo lo vdd 0 sg13g2_tielo
+
+* Bias enable and bypass from the logic's cells
+venable enable_in 0 pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + rise:g} {vdd:g})
+vfast fast_in 0 pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + rise:g} {vdd:g} {bypass_end:g} {vdd:g} {bypass_end + rise:g} 0)
+xbuf_en en enable_in vdd 0 sg13g2_buf_2
+xbuf_fast fast fast_in vdd 0 sg13g2_buf_2
+
+vctl vset 0 {vctrl}
+xr3 vset vctrl 0 rppd w=0.5e-6 l=15e-6 m=1 b=0
+xc3 vctrl 0 cap_cmim w=30e-6 l=30e-6 m=1
+
+{CELLS["bias"]}
+
+xvco outp outn vctrl b0 b1 b2 b3 en_osc fast ibias vdd 0 vco
+xcoil outp outn 0 coil
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {START_STEP:g} {START_STOP:g} 0 {START_STEP:g}
+wrdata {START_DATA} v(xvco.tg) v(ibias) v(fast)
+.endc
+.end
+"""
+
+
+def tail_ready(columns):
+    """Time from the bias enable until the tail gate stays within TAIL_TOLERANCE of its final level."""
+    t = np.asarray(columns["time"], dtype=float)
+    final = float(columns["v(ibias)"][-1])
+    return settle_time(t, columns["v(xvco.tg)"], final, TAIL_TOLERANCE) - ENABLE_AT
+
+
+def cold_start(header, netlist, vdd, workdir, anchors):
+    """Enable to full swing in seconds: the tail gate's settling plus the tank's growth."""
+    folder = Path(workdir) / "start"
+    _simulate(start_deck(header, netlist, vdd), folder, outputs=(START_DATA,))
+    try:
+        ready = tail_ready(waveform.read_wrdata(folder / START_DATA, required=("v(xvco.tg)", "v(ibias)")))
+    except ValueError as problem:
+        raise BenchError(f"cold start: tail gate {problem}") from None
+    growth = max(anchor.growth for anchor in anchors)
+    print(f"cold start: tail gate settled {ready * 1e6:.3f} us after enable, tank grown in "
+          f"{growth * 1e9:.2f} ns", flush=True)
+    return ready + growth
 
 
 def band_frequency(header, netlist, band, vctrl, workdir):
@@ -204,9 +553,10 @@ def top_frequency(header, netlist, vdd, workdir):
 def sweep(header, netlist, points, workdir, stand_ins=(), workers=WORKERS):
     """Run (band, vctrl) points, at most `workers` at a time, into a dict of Oscillation."""
     points = list(dict.fromkeys(points))
+    start = anchor(header, netlist, workdir, stand_ins)
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {pool.submit(run_point, header, netlist, band, vctrl, workdir, stand_ins): (band, vctrl)
+        jobs = {pool.submit(run_point, header, netlist, band, vctrl, workdir, stand_ins, start): (band, vctrl)
                 for band, vctrl in points}
         for job in concurrent.futures.as_completed(jobs):
             band, vctrl = jobs[job]
@@ -217,8 +567,9 @@ def sweep(header, netlist, points, workdir, stand_ins=(), workers=WORKERS):
             except Exception:
                 pool.shutdown(wait=True, cancel_futures=True)
                 raise
-            print(f"band {band:2d} vctrl {vctrl:.4f} V: {results[band, vctrl].frequency / 1e9:.4f} GHz, "
-                  f"swing {results[band, vctrl].swing:.3f} V", flush=True)
+            point = results[band, vctrl]
+            print(f"band {band:2d} vctrl {vctrl:.4f} V: {point.frequency / 1e9:.5f} GHz, "
+                  f"swing {point.swing:.3f} V, drift {point.drift_ppm:+.0f} ppm", flush=True)
     return results
 
 
@@ -287,6 +638,7 @@ def figures(table, vdd):
         "fmax_ghz": high[-1] / 1e9,
         "overlap_min": overlap_min(low, high),
         "swing_min_v": min(point.swing for point in table.values()),
+        "drift_max_ppm": max(abs(point.drift_ppm) for point in table.values()),
     }
 
     # Measure the cover of the window between vlo and vhi
@@ -318,9 +670,10 @@ def figures(table, vdd):
 def write_table(table, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "vctrl_v", "frequency_ghz", "swing_v"])
+        writer.writerow(["band", "vctrl_v", "frequency_ghz", "swing_v", "drift_ppm"])
         for (band, vctrl), point in sorted(table.items()):
-            writer.writerow([band, f"{vctrl:.4f}", f"{point.frequency / 1e9:.6f}", f"{point.swing:.4f}"])
+            writer.writerow([band, f"{vctrl:.4f}", f"{point.frequency / 1e9:.6f}", f"{point.swing:.4f}",
+                             f"{point.drift_ppm:.1f}"])
 
 
 def read_table(path):
@@ -332,7 +685,7 @@ def read_table(path):
         for number, row in enumerate(csv.DictReader(handle), start=2):
             try:
                 table[int(row["band"]), float(row["vctrl_v"])] = Oscillation(
-                    float(row["frequency_ghz"]) * 1e9, float(row["swing_v"]))
+                    float(row["frequency_ghz"]) * 1e9, float(row["swing_v"]), float(row["drift_ppm"]))
             except (KeyError, TypeError, ValueError):
                 raise ValueError(f"{path}, line {number}: unreadable row {row}") from None
     if not table:
@@ -362,7 +715,9 @@ def characterise(header, netlist, vdd, workdir, stand_ins=()):
 def measure_corner(header, netlist, vdd, workdir):
     table = characterise(header, netlist, vdd, workdir / "runs")
     write_table(table, workdir / "vco_table.csv")
-    return figures(table, vdd)
+    result = figures(table, vdd)
+    result["start_us"] = cold_start(header, netlist, vdd, workdir, anchor(header, netlist, workdir / "runs")) / 1e-6
+    return result
 
 
 def main():

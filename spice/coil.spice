@@ -7,13 +7,14 @@
 * at 3.2 GHz. The same network gives Q = 9.2 at 2.9 GHz and 10.8 at 3.5 GHz,
 * and an effective inductance of 1.009 nH at 3.2 GHz.
 
-* The coil is a model of a drawn spiral, kept outside the vco cell. Its ideal
-* L, R and C carry no corner or temperature dependence, so the tank loss is the
-* same at every corner.
+* The coil is a model of a drawn spiral, kept outside the vco cell. R1 carries
+* the top metal's temperature coefficient of 3.5e-3 per K about 27 C, so Q is
+* about 13.1 at -40 C and 7.4 at 125 C. L and the oxide network carry no
+* corner or temperature dependence.
 
 .subckt coil la lb sub
 L1 la mid 1.0n
-R1 mid lb 1.935
+R1 mid lb 1.935 tc1=3.5e-3
 C1 la oxa 50f
 R2 oxa sub 300
 C2 lb oxb 50f

@@ -5,7 +5,7 @@
 * output stage, so that each can be measured.
 
 .subckt makfrac ref fclk div d0 d1 d2 d3 trim0 trim1 trim2 trim3 b0 b1 b2 b3
-+ en_bias en_pump en_osc en_out pre_en sel_lo sel_hi rst_div rst_pfd
++ en_bias en_pump en_osc fast_osc en_out pre_en sel_lo sel_hi rst_div rst_pfd
 + vctrl vlo vhi vdda vdd vss
 
 * Detector, pump and filter
@@ -24,7 +24,7 @@ xwire_ib_cml ib_cml vss cparasitic c=10f
 xwire_ib_vco ib_vco vss cparasitic c=5f
 
 * Oscillator and coil
-xvco outp outn vctrl b0 b1 b2 b3 en_osc ib_vco vdda vss vco
+xvco outp outn vctrl b0 b1 b2 b3 en_osc fast_osc ib_vco vdda vss vco
 xcoil outp outn vss coil
 xwire_outp outp vss cparasitic c=10f
 xwire_outn outn vss cparasitic c=10f

@@ -228,3 +228,202 @@ def test_kvco_taken_from_band_nearest_vmid():
     f7 = [table[7, vctrl].frequency for vctrl in vco_bench.kvco_points()]
     assert f7[0] < 3.2e9 < f7[-1] and f8[0] < 3.2e9 < f8[-1]
     assert figures(table, 1.2)["kvco_mhz_per_v"] == pytest.approx(140)
+
+
+# Settled measurement
+
+def chirp(first, second, amplitude=0.5, switch=4.15e-9, stop=6.5e-9, step=6e-12):
+    """A sine at first Hz that continues in phase at second Hz from switch."""
+    t = np.arange(0, stop, step)
+    phase = 2 * np.pi * np.where(t < switch, first * t, first * switch + second * (t - switch))
+    return t, amplitude * np.sin(phase + 0.4)
+
+
+def test_settled_known_sine():
+    t, v = sine(3.2e9, 0.6, stop=6.5e-9)
+    result = vco_bench.settled_oscillation(t, v, 1.8e-9)
+    assert result.frequency == pytest.approx(3.2e9, rel=2e-5)
+    assert result.swing == pytest.approx(0.6, rel=0.01)
+    assert abs(result.drift_ppm) < 20
+
+
+def test_settled_takes_the_later_window():
+    t, v = chirp(3.2e9, 3.2e9 * (1 + 60e-6))
+    result = vco_bench.settled_oscillation(t, v, 1.8e-9)
+    assert result.frequency == pytest.approx(3.2e9 * (1 + 60e-6), rel=1e-5)
+    assert result.drift_ppm == pytest.approx(60, abs=15)
+
+
+@pytest.mark.parametrize("ppm", [300, -300, 150, -150])
+def test_unsettled_point_fails_either_way(ppm):
+    t, v = chirp(3.2e9, 3.2e9 * (1 + ppm * 1e-6))
+    with pytest.raises(ValueError, match="not settled"):
+        vco_bench.settled_oscillation(t, v, 1.8e-9)
+
+
+def test_settled_run_too_short_fails():
+    t, v = sine(3.2e9, 0.6, stop=5e-9)
+    with pytest.raises(ValueError, match="covers"):
+        vco_bench.settled_oscillation(t, v, 1.8e-9)
+
+
+def test_settled_dead_tank_fails():
+    t, v = sine(3.2e9, 0.01, stop=6.5e-9)
+    with pytest.raises(ValueError, match="no oscillation"):
+        vco_bench.settled_oscillation(t, v, 1.8e-9)
+
+
+def test_settled_tank_file(tmp_path):
+    t, v = sine(3.0e9, 0.9, stop=6.5e-9)
+    path = tmp_path / "tank.txt"
+    write_tank(path, t, 0.6 + v / 2, 0.6 - v / 2)
+    assert vco_bench.read_settled_tank(path).frequency == pytest.approx(3.0e9, rel=2e-5)
+    with pytest.raises(FileNotFoundError):
+        vco_bench.read_settled_tank(tmp_path / "none.txt")
+    path.write_text("time v(outp) v(outn)\n0 0.6 0.6\n1e-12 0.61 nonsense\n")
+    with pytest.raises(WaveformError):
+        vco_bench.read_settled_tank(path)
+
+
+# Start-up figures
+
+def test_growth_of_a_linear_envelope():
+    # The envelope reaches 0.95 of 0.8 V at 3.8 ns
+    t, v = sine(3.2e9, 1.0, stop=8e-9)
+    v = v * 0.8 * np.minimum(1, t / 4e-9)
+    assert vco_bench.growth_time(t, v, 0.8) == pytest.approx(3.8e-9, abs=0.2e-9)
+    assert vco_bench.growth_time(t, v, 0.8, fraction=0.5) == pytest.approx(2.0e-9, abs=0.2e-9)
+
+
+def test_growth_that_never_ends_fails():
+    t, v = sine(3.2e9, 1.0, stop=8e-9)
+    with pytest.raises(ValueError, match="last half-cycle"):
+        vco_bench.growth_time(t, v * t / 16e-9, 0.8)
+
+
+def test_settle_time_from_below_and_above():
+    # exp(-t / 100 ns) falls to 0.5 % at 530 ns
+    t = np.linspace(0, 2e-6, 20001)
+    rising = 0.45 * (1 - np.exp(-t / 100e-9))
+    falling = 0.45 * (1 + np.exp(-t / 100e-9))
+    assert vco_bench.settle_time(t, rising, 0.45, 0.005) == pytest.approx(530e-9, rel=0.01)
+    assert vco_bench.settle_time(t, falling, 0.45, 0.005) == pytest.approx(530e-9, rel=0.01)
+    assert vco_bench.settle_time(t, rising, 0.45, 0.01) == pytest.approx(461e-9, rel=0.01)
+
+
+def test_settle_time_failures():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(ValueError, match="still"):
+        vco_bench.settle_time(t, 0.45 * (1 - np.exp(-t / 1e-6)), 0.45, 0.005)
+    with pytest.raises(ValueError, match="positive"):
+        vco_bench.settle_time(t, t, 0.0, 0.005)
+    with pytest.raises(ValueError):
+        vco_bench.settle_time(t, t[:-1], 0.45, 0.005)
+
+
+def test_tail_ready_counts_from_enable():
+    t = np.linspace(0, 4e-6, 4001)
+    after = np.clip(t - vco_bench.ENABLE_AT, 0, None)
+    columns = {"time": t, "v(ibias)": np.full(t.size, 0.46),
+               "v(xvco.tg)": 0.46 * (1 - np.exp(-after / 200e-9))}
+    assert vco_bench.tail_ready(columns) == pytest.approx(200e-9 * np.log(200), rel=0.01)
+
+
+# Settled start state
+
+def anchor_columns(band, common=0.64, amplitude=0.5, offset=0.02, current=0.02, resistance=2.0):
+    """Waveforms of an anchor run: every node swings with the tank, and the first row is the operating point."""
+    t = np.arange(0, 8e-9, 6e-12)
+    phase = 2 * np.pi * 3.1e9 * t
+    wave = amplitude * np.cos(phase)
+    columns = {"time": t, "v(outp)": common + wave, "v(outn)": common - wave,
+               "i(l.xcoil.l1)": -current * np.sin(phase)}
+    columns["v(xcoil.mid)"] = columns["v(outn)"] + resistance * columns["i(l.xcoil.l1)"]
+    gains = {"vctrl": 0.0, "xvco.sp": 0.9, "xvco.sn": -0.9, "xvco.tail": 0.05}
+    for node in vco_bench.coupled_nodes():
+        gains.setdefault(node, 0.8 if node.endswith(("p", "p1", "gn2")) else -0.8)
+    for bit in range(4):
+        state = (band >> bit) & 1
+        gains[vco_bench.plate("p", bit)] = 0.9 if state else 0.01
+        gains[vco_bench.plate("n", bit)] = -0.9 if state else -0.01
+    for node, gain in gains.items():
+        level = 1.2 if node.startswith("xvco.a") and (band >> int(node[-1])) & 1 else 0.5
+        values = level + offset + gain * wave
+        values[0] = level
+        columns[f"v({node})"] = values
+    return columns
+
+
+def test_start_state_levels_and_deviations():
+    # The run starts where the tank has risen to 2 ohm x 20 mA
+    state = vco_bench.start_state(anchor_columns(0), 0, 0.35)
+    assert state.common == pytest.approx(0.64, abs=1e-3)
+    assert state.swing == pytest.approx(1.0, rel=1e-3)
+    assert state.deviations["outp"] == pytest.approx(0.02, abs=1e-3)
+    assert state.deviations["outn"] == pytest.approx(-0.02, abs=1e-3)
+    assert state.deviations["xvco.sp"] == pytest.approx(0.018, abs=1e-3)
+
+    # Coupled nodes settle at their operating point, fast nodes at their mean
+    assert state.levels["xvco.gp"] == pytest.approx(0.5)
+    assert state.levels["xvco.tail"] == pytest.approx(0.52, abs=1e-3)
+    assert state.plates["p", 2] == pytest.approx((0.5, 0.0002), abs=1e-4)
+    assert vco_bench.start_state(anchor_columns(15), 15, 0.35).plates["n", 2] == pytest.approx((1.2, -0.018), abs=1e-3)
+
+
+def test_start_state_follows_the_coil_current_sign():
+    state = vco_bench.start_state(anchor_columns(0, current=0.03), 0, 0.35)
+    assert state.deviations["outp"] == pytest.approx(0.03, abs=1e-3)
+    with pytest.raises(ValueError, match="coil resistance"):
+        vco_bench.start_state(anchor_columns(0, resistance=-2.0), 0, 0.35)
+    with pytest.raises(ValueError, match="coil current"):
+        vco_bench.start_state(anchor_columns(0, current=0.0), 0, 0.35)
+
+
+def test_start_state_missing_node_fails():
+    columns = anchor_columns(0)
+    del columns["v(xvco.gp)"]
+    with pytest.raises(KeyError):
+        vco_bench.start_state(columns, 0, 0.35)
+
+
+def test_start_state_needs_the_operating_point():
+    columns = {name: values[10:] for name, values in anchor_columns(0).items()}
+    with pytest.raises(ValueError, match="operating point"):
+        vco_bench.start_state(columns, 0, 0.35)
+
+
+def four_anchors():
+    commons = {(0, 0.35): 0.64, (0, 0.8): 0.62, (15, 0.35): 0.60, (15, 0.8): 0.58}
+    return [vco_bench.start_state(anchor_columns(band, common=common), band, vctrl)
+            for (band, vctrl), common in commons.items()]
+
+
+def test_initial_conditions_between_anchors_in_both_orders():
+    anchors = four_anchors()
+    for order in (anchors, anchors[::-1]):
+        levels = vco_bench.initial_conditions(order, 5, 0.5)
+
+        # Band 5 and 0.5 V lie a third of the way along each side of the plane
+        assert levels["outp"] == pytest.approx(0.64 - 0.04 / 3 - 0.02 / 3 + 0.02, abs=1e-3)
+        assert levels["outn"] == pytest.approx(0.64 - 0.04 / 3 - 0.02 / 3 - 0.02, abs=1e-3)
+        assert levels["xvco.sp"] == pytest.approx(0.5 + 0.018, abs=1e-3)
+        assert levels["vctrl"] == pytest.approx(0.5, abs=1e-6)
+        assert levels["xvco.gp"] == pytest.approx(0.5 + 0.8 * 0.02, abs=1e-3)
+
+        # Bits 0 and 2 are high in band 5 and take their plates from band 15
+        assert levels[vco_bench.plate("p", 0)] == pytest.approx(1.2 + 0.018, abs=1e-3)
+        assert levels[vco_bench.plate("p", 1)] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_initial_conditions_need_four_anchors():
+    with pytest.raises(ValueError, match="two bands"):
+        vco_bench.initial_conditions(four_anchors()[:3], 5, 0.5)
+
+
+def test_deck_with_and_without_start():
+    settled = vco_bench.deck_text("header.spice", "cells.spice", 5, 0.5, start=four_anchors())
+    kicked = vco_bench.deck_text("header.spice", "cells.spice", 5, 0.5)
+    assert ".ic v(outp)=" in settled and "ikick" not in settled
+    assert "ikick" in kicked and ".ic" not in kicked
+    assert "v(xvco.sp)" in kicked and "v(xvco.ap3)" in kicked and "i(l.xcoil.l1)" in kicked
+    assert "xvco outp outn vctrl b0 b1 b2 b3 en fast ibias vdd 0 vco" in settled

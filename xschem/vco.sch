@@ -12,9 +12,10 @@ C {ipin.sym} -400 160 0 0 {name=p5 lab=b1}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=b2}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=b3}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=en}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=ibias}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=vss}
+C {ipin.sym} -400 320 0 0 {name=p12 lab=fast}
+C {ipin.sym} -400 360 0 0 {name=p9 lab=ibias}
+C {iopin.sym} -400 400 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -400 440 0 0 {name=p11 lab=vss}
 T {Cross-coupled core} 0 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=0.13u w=192u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=outp}
@@ -52,29 +53,31 @@ T {10 kOhm bias feed} 940 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RN2 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l23 lab=gn2}
 C {lab_pin.sym} 1200 230 0 0 {name=l24 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MT l=0.5u w=2u ng=1 m=280 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MT l=1u w=4u ng=1 m=220 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=tg}
 C {lab_pin.sym} 20 430 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l28 lab=vss}
-T {tail: 280x unit, 5.6 mA, swing 0.6 V at slow} -60 445 0 0 0.2 0.2 {}
+T {tail: 280x the bias unit at its W/L, l=1u against flicker noise} -60 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CFIX model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 600 30 0 0 {name=l30 lab=outn}
 T {1.25 pF across the tank, centres the bands} 540 45 0 0 0.2 0.2 {}
-T {Tail enable} 0 560 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 670 0 0 {name=l31 lab=ibias}
-C {lab_pin.sym} -20 700 0 0 {name=l32 lab=en}
-C {lab_pin.sym} 20 730 0 0 {name=l33 lab=tg}
-C {lab_pin.sym} 20 700 0 0 {name=l34 lab=vss}
-T {passes ibias to the tail gates} -60 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 670 0 0 {name=l35 lab=tg}
-C {lab_pin.sym} 280 700 0 0 {name=l36 lab=enb}
-C {lab_pin.sym} 320 730 0 0 {name=l37 lab=vss}
-C {lab_pin.sym} 320 700 0 0 {name=l38 lab=vss}
-T {holds the tail off} 240 745 0 0 0.2 0.2 {}
+T {Tail gate filter} 0 560 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=RTF w=0.5e-6 l=500e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 670 0 0 {name=l31 lab=ibias}
+C {lab_pin.sym} 0 730 0 0 {name=l32 lab=tg}
+T {257 kOhm: with CTF and the tail gates (12 pF in all) a corner near 50 kHz, far below the loop bandwidth} -60 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 700 0 0 {name=CTF model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 670 0 0 {name=l33 lab=tg}
+C {lab_pin.sym} 200 730 0 0 {name=l34 lab=vss}
+T {3.8 pF} 160 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MBYP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 670 0 0 {name=l35 lab=ibias}
+C {lab_pin.sym} 380 700 0 0 {name=l36 lab=fast}
+C {lab_pin.sym} 420 730 0 0 {name=l37 lab=tg}
+C {lab_pin.sym} 420 700 0 0 {name=l38 lab=vss}
+T {bypass for the first 1 us of a cold start} 340 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 650 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 680 0 0 {name=l39 lab=enb}
 C {lab_pin.sym} 580 650 0 0 {name=l40 lab=en}
@@ -129,8 +132,8 @@ C {lab_pin.sym} 2400 420 0 0 {name=l71 lab=vg}
 C {lab_pin.sym} 2400 480 0 0 {name=l72 lab=vss}
 T {0.6 pF} 2340 495 0 0 0.2 0.2 {}
 T {Ladder and threshold replica} 1600 560 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 1600 700 0 0 {name=RTOP w=0.5e-6 l=6.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 670 0 0 {name=l73 lab=vdd}
+C {sg13g2_pr/rppd.sym} 1600 700 0 0 {name=RTOP w=0.5e-6 l=6.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 670 0 0 {name=l73 lab=lt}
 C {lab_pin.sym} 1600 730 0 0 {name=l74 lab=vbn}
 T {ladder, 100 uA: vbn 0.70 VDD} 1540 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 800 0 0 {name=RMID w=0.5e-6 l=1.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -138,26 +141,46 @@ C {lab_pin.sym} 1600 770 0 0 {name=l75 lab=vbn}
 C {lab_pin.sym} 1600 830 0 0 {name=l76 lab=vrep}
 C {sg13g2_pr/rppd.sym} 1600 900 0 0 {name=RBOT w=0.5e-6 l=14.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 870 0 0 {name=l77 lab=vrep}
-C {lab_pin.sym} 1600 930 0 0 {name=l78 lab=lb}
+C {lab_pin.sym} 1600 930 0 0 {name=l78 lab=vss}
 T {vrep 0.62 VDD} 1540 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 700 0 0 {name=RF w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 670 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 2100 730 0 0 {name=l80 lab=vg}
+C {lab_pin.sym} 2100 670 0 0 {name=l79 lab=rft}
+C {lab_pin.sym} 2100 730 0 0 {name=l80 lab=vr}
 T {replica feed, about 5 uA} 2040 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=MREP l=0.35u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 870 0 0 {name=l81 lab=vg}
-C {lab_pin.sym} 2080 900 0 0 {name=l82 lab=vg}
+C {lab_pin.sym} 2120 870 0 0 {name=l81 lab=vr}
+C {lab_pin.sym} 2080 900 0 0 {name=l82 lab=vr}
 C {lab_pin.sym} 2120 930 0 0 {name=l83 lab=vrep}
 C {lab_pin.sym} 2120 900 0 0 {name=l84 lab=vss}
 T {same L as the varactor: vg = vrep + Vth tracks the C-V step over temperature} 2040 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 1000 0 0 {name=MLAD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1600 970 0 0 {name=l85 lab=lb}
-C {lab_pin.sym} 1560 1000 0 0 {name=l86 lab=en}
-C {lab_pin.sym} 1600 1030 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 1600 1000 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 600 0 0 {name=MPLAD l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1600 570 0 0 {name=l85 lab=vdd}
+C {lab_pin.sym} 1560 600 0 0 {name=l86 lab=enb}
+C {lab_pin.sym} 1600 630 0 0 {name=l87 lab=lt}
+C {lab_pin.sym} 1600 600 0 0 {name=l88 lab=vdd}
+T {opens the ladder in standby, so vbn falls and the pairs stop} 1540 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 700 0 0 {name=CVBN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 670 0 0 {name=l89 lab=vbn}
 C {lab_pin.sym} 1800 730 0 0 {name=l90 lab=vss}
+T {Standby gate bias} 2600 560 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 700 0 0 {name=MPF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 670 0 0 {name=l301 lab=vdd}
+C {lab_pin.sym} 2580 700 0 0 {name=l302 lab=enb}
+C {lab_pin.sym} 2620 730 0 0 {name=l303 lab=rft}
+C {lab_pin.sym} 2620 700 0 0 {name=l304 lab=vdd}
+T {cuts the replica feed} 2540 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 700 0 0 {name=MISO l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 670 0 0 {name=l305 lab=vg}
+C {lab_pin.sym} 2780 700 0 0 {name=l306 lab=enb}
+C {lab_pin.sym} 2820 730 0 0 {name=l307 lab=vr}
+C {lab_pin.sym} 2820 700 0 0 {name=l308 lab=vdd}
+T {pmos, because vr sits near VDD; in standby vg is above vr, so its gate at VDD holds it far off} 2740 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 900 0 0 {name=MTIE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 870 0 0 {name=l309 lab=vg}
+C {lab_pin.sym} 2780 900 0 0 {name=l310 lab=enb}
+C {lab_pin.sym} 2820 930 0 0 {name=l311 lab=vctrl}
+C {lab_pin.sym} 2820 900 0 0 {name=l312 lab=vss}
+T {ties the varactor gates to vctrl in standby, so no field across their oxide leaks onto vctrl} 2740 945 0 0 0.2 0.2 {}
 T {Bank bit 0} 3000 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=CBP0 model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -30 0 0 {name=l91 lab=outp}
@@ -417,3 +440,12 @@ C {lab_pin.sym} 1320 1130 0 0 {name=l274 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1440 1100 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1440 1070 0 0 {name=l275 lab=vrep}
 C {lab_pin.sym} 1440 1130 0 0 {name=l276 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1560 1100 0 0 {name=CW13 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1560 1070 0 0 {name=l313 lab=vr}
+C {lab_pin.sym} 1560 1130 0 0 {name=l314 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1680 1100 0 0 {name=CW14 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1680 1070 0 0 {name=l315 lab=ibias}
+C {lab_pin.sym} 1680 1130 0 0 {name=l316 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 1100 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 1070 0 0 {name=l317 lab=lt}
+C {lab_pin.sym} 1800 1130 0 0 {name=l318 lab=vss}
