@@ -33,10 +33,11 @@ WORKERS = 2
 # Settled start
 # Each point starts from the state that the anchor run shows, so the coupling
 # networks (10 kOhm into a few pF, about 30 ns) need not settle in every run.
-LEAD = 1e-9
+LEAD = 1.5e-9
 WINDOW_LENGTH = 2.35e-9
 DRIFT_LIMIT_PPM = 100
-ANCHOR_STOP = 8e-9
+WINDOW_CYCLES = 5
+ANCHOR_STOP = 12e-9
 ANCHOR_FIT = 3e-9
 GROWN = 0.95
 
@@ -72,6 +73,7 @@ class StartState:
     levels: dict
     deviations: dict
     plates: dict
+    states: dict
     growth: float
 
 
@@ -93,13 +95,13 @@ def stdcell_library():
 
 # Measurement
 
-def window_frequency(t, vdiff, start, stop):
-    """Frequency from the rising zero crossings of vdiff between start and stop."""
+def window_frequency(t, vdiff, start, stop, cycles=MIN_CYCLES):
+    """Frequency from the rising zero crossings of vdiff between start and stop, over at least cycles periods."""
     edges = measure.crossings(t, vdiff, 0.0, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < MIN_CYCLES + 1:
+    if edges.size < cycles + 1:
         raise ValueError(f"only {edges.size} rising zero crossings between {start:.4g} and {stop:.4g} s, "
-                         f"at least {MIN_CYCLES + 1} needed")
+                         f"at least {cycles + 1} needed")
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
@@ -138,8 +140,8 @@ def settled_oscillation(t, vdiff, start, length=WINDOW_LENGTH, limit_ppm=DRIFT_L
     stop = middle + length
     if t[0] > start or t[-1] < stop - STEP:
         raise ValueError(f"waveform covers {t[0]:.4g} to {t[-1]:.4g} s, the windows {start:.4g} to {stop:.4g} s")
-    first = window_frequency(t, vdiff, start, middle)
-    second = window_frequency(t, vdiff, middle, stop)
+    first = window_frequency(t, vdiff, start, middle, WINDOW_CYCLES)
+    second = window_frequency(t, vdiff, middle, stop, WINDOW_CYCLES)
     drift = 1e6 * (second - first) / first
     if abs(drift) > limit_ppm:
         raise ValueError(f"frequency moves by {drift:+.0f} ppm between two windows of {length * 1e9:g} ns, "
@@ -234,6 +236,7 @@ VCTRL_NODES = ("vctrl", "xvco.sp", "xvco.sn")
 BIAS_NODES = ("xvco.gp", "xvco.gn", "xvco.vg", "xvco.vr", "xvco.gn1", "xvco.gn2", "xvco.vbn", "xvco.tg")
 FAST_NODES = ("xvco.tail",)
 RECEIVER_NODES = {"div2_cml": ("xdiv.ckp", "xdiv.ckn"), "mmd_cml23": ("xmmd.ckp", "xmmd.ckn")}
+STATE_NODES = {"div2_cml": ("ip", "in", "qp", "qn")}
 PLATE_SIDES = ("p", "n")
 COIL_NODE = "xcoil.mid"
 COIL_CURRENT = "i(l.xcoil.l1)"
@@ -253,8 +256,13 @@ def coupled_nodes(stand_ins=()):
     return nodes
 
 
+def state_nodes(stand_ins=()):
+    """Latch outputs of the receivers, which start from a balanced operating point unless set."""
+    return [node for cell, names in STATE_NODES.items() if cell not in stand_ins for node in names]
+
+
 def anchor_nodes(stand_ins=()):
-    return [*TANK_NODES, COIL_NODE, *FAST_NODES, *VCTRL_NODES, *coupled_nodes(stand_ins),
+    return [*TANK_NODES, COIL_NODE, *FAST_NODES, *VCTRL_NODES, *coupled_nodes(stand_ins), *state_nodes(stand_ins),
             *(plate(side, bit) for bit in range(4) for side in PLATE_SIDES)]
 
 
@@ -303,7 +311,9 @@ def initial_conditions(anchors, band, vctrl, stand_ins=()):
 
     Levels and deviations are interpolated over the band code and vctrl
     between the anchors at the corners of that plane, and each bank plate is
-    taken from the anchors whose bit has the same state.
+    taken from the anchors whose bit has the same state. The receivers'
+    latches take the state of the nearest anchor, because a mean of two
+    states would leave them balanced.
     """
     grid = {(anchor.band, anchor.vctrl): anchor for anchor in anchors}
     bands = sorted({key[0] for key in grid})
@@ -325,6 +335,9 @@ def initial_conditions(anchors, band, vctrl, stand_ins=()):
         levels[node] = mix(lambda anchor: anchor.levels[node] + anchor.deviations[node])
     for node in VCTRL_NODES:
         levels[node] = vctrl + mix(lambda anchor: anchor.deviations[node])
+    nearest = grid[max(weights, key=weights.get)]
+    for node in state_nodes(stand_ins):
+        levels[node] = nearest.states[node]
     for bit, state in enumerate(_bits(band)):
         source = next((key for key in bands if _bits(key)[bit] == state), None)
         if source is None:
@@ -422,9 +435,14 @@ def start_state(columns, band, vctrl, stand_ins=()):
                                                      *coupled_nodes(stand_ins))}
     plates = {(side, bit): (float(columns[f"v({plate(side, bit)})"][0]), deviation(plate(side, bit)))
               for side in PLATE_SIDES for bit in range(4)}
+    states = {node: at(start, columns[f"v({node})"]) for node in state_nodes(stand_ins)}
+    growth = growth_time(t, vdiff, tank.swing)
+    if growth > t[-1] - ANCHOR_FIT:
+        raise ValueError(f"the tank grows until {growth * 1e9:.2f} ns, into the last {ANCHOR_FIT * 1e9:g} ns "
+                         "that the start state is taken from")
     return StartState(band=band, vctrl=vctrl, common=float(np.mean((outp[cycles] + outn[cycles]) / 2)), swing=tank.swing,
-                      levels=levels, deviations=deviations, plates=plates,
-                      growth=growth_time(t, vdiff, tank.swing) - KICK_AT)
+                      levels=levels, deviations=deviations, plates=plates, states=states,
+                      growth=growth - KICK_AT)
 
 
 def _simulate(deck, folder, outputs=(DATA,)):
@@ -446,17 +464,17 @@ def _anchor(header, netlist, folder, stand_ins):
             raise BenchError(f"anchor run, band {band} at vctrl {vctrl:g} V: {problem}") from None
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return tuple(pool.map(one, ANCHORS))
+        states = tuple(pool.map(one, ANCHORS))
+    for state in states:
+        print(f"anchor band {state.band} vctrl {state.vctrl:g} V: common mode {state.common:.4f} V, "
+              f"swing {state.swing:.3f} V, grown {state.growth * 1e9:.2f} ns after the kick", flush=True)
+    return states
 
 
 def anchor(header, netlist, workdir, stand_ins=()):
-    """Start states of this corner, from one kicked run at each anchor band (run once a folder)."""
-    states = _anchor(str(Path(header).resolve()), str(Path(netlist).resolve()),
-                     str((Path(workdir) / "anchor").resolve()), tuple(sorted(stand_ins)))
-    for state in states:
-        print(f"anchor band {state.band} vctrl {state.vctrl:g} V: common mode {state.common:.4f} V, swing {state.swing:.3f} V, "
-              f"grown {state.growth * 1e9:.2f} ns after the kick", flush=True)
-    return states
+    """Start states of this corner, from one kicked run at each anchor (run once a folder)."""
+    return _anchor(str(Path(header).resolve()), str(Path(netlist).resolve()),
+                   str((Path(workdir) / "anchor").resolve()), tuple(sorted(stand_ins)))
 
 
 def run_point(header, netlist, band, vctrl, workdir, stand_ins=(), start=None):

@@ -339,6 +339,9 @@ def anchor_columns(band, common=0.64, amplitude=0.5, offset=0.02, current=0.02, 
     columns = {"time": t, "v(outp)": common + wave, "v(outn)": common - wave,
                "i(l.xcoil.l1)": -current * np.sin(phase)}
     columns["v(xcoil.mid)"] = columns["v(outn)"] + resistance * columns["i(l.xcoil.l1)"]
+    half_rate = np.sign(np.sin(phase / 2 + 0.3))
+    for node, sign in (("ip", 1), ("in", -1), ("qp", 1), ("qn", -1)):
+        columns[f"v({node})"] = 0.92 + sign * 0.2 * half_rate
     gains = {"vctrl": 0.0, "xvco.sp": 0.9, "xvco.sn": -0.9, "xvco.tail": 0.05}
     for node in vco_bench.coupled_nodes():
         gains.setdefault(node, 0.8 if node.endswith(("p", "p1", "gn2")) else -0.8)
@@ -413,6 +416,9 @@ def test_initial_conditions_between_anchors_in_both_orders():
         # Bits 0 and 2 are high in band 5 and take their plates from band 15
         assert levels[vco_bench.plate("p", 0)] == pytest.approx(1.2 + 0.018, abs=1e-3)
         assert levels[vco_bench.plate("p", 1)] == pytest.approx(0.5, abs=1e-3)
+
+        # The divider's latches keep a whole state
+        assert {round(levels["ip"], 3), round(levels["in"], 3)} == {0.72, 1.12}
 
 
 def test_initial_conditions_need_four_anchors():
