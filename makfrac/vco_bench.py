@@ -270,6 +270,31 @@ def _bits(band):
     return [(band >> bit) & 1 for bit in range(4)]
 
 
+def _preamble(header, netlist, band):
+    # Tie each band bit with a kit cell
+    ties = "\n".join(f"xtie{bit} b{bit} vdd 0 sg13g2_{'tiehi' if level else 'tielo'}"
+                     for bit, level in enumerate(_bits(band)))
+    return f""".include "{Path(header).resolve()}"
+.include "{Path(netlist).resolve()}"
+.include "{stdcell_library()}"
+.include "{COIL}"
+.option method=trap
+* The default reltol moved a fast-corner frequency by 550 ppm against
+* 1e-4 and let the step collapse where the varactor channels swing below
+* ground.
+.option reltol=1e-4
+
+vdd vdd 0 {{vdd}}
+{ties}"""
+
+
+def _control_input(vctrl):
+    return f"""* Control voltage through the filter's last pole
+vctl vset 0 {vctrl}
+xr3 vset vctrl 0 rppd w=0.5e-6 l=15e-6 m=1 b=0
+xc3 vctrl 0 cap_cmim w=30e-6 l=30e-6 m=1"""
+
+
 def _circuit(header, netlist, band, vctrl, stand_ins):
     if not 0 <= band < BANDS:
         raise ValueError(f"band {band} outside 0 to {BANDS - 1}")
@@ -277,26 +302,13 @@ def _circuit(header, netlist, band, vctrl, stand_ins):
     if unknown:
         raise ValueError(f"no stand-in for {', '.join(sorted(unknown))}")
 
-    # Tie each band bit with a kit cell
-    ties = "\n".join(f"xtie{bit} b{bit} vdd 0 sg13g2_{'tiehi' if level else 'tielo'}"
-                     for bit, level in enumerate(_bits(band)))
     supply = "\n\n".join(STAND_INS[cell] if cell in stand_ins else CELLS[cell] for cell in CELLS)
-    return f""".include "{Path(header).resolve()}"
-.include "{Path(netlist).resolve()}"
-.include "{stdcell_library()}"
-.include "{COIL}"
-.option method=trap
-
-vdd vdd 0 {{vdd}}
-{ties}
+    return f"""{_preamble(header, netlist, band)}
 xen en vdd 0 sg13g2_tiehi
 xfast fast vdd 0 sg13g2_tielo
 xlo lo vdd 0 sg13g2_tielo
 
-* Control voltage through the filter's last pole
-vctl vset 0 {vctrl}
-xr3 vset vctrl 0 rppd w=0.5e-6 l=15e-6 m=1 b=0
-xc3 vctrl 0 cap_cmim w=30e-6 l=30e-6 m=1
+{_control_input(vctrl)}
 
 {supply}
 
@@ -495,19 +507,10 @@ def start_deck(header, netlist, vdd, band=8, vctrl=0.575):
     The pairs are held off, because en acts on them alone and an oscillating
     tank would need a 6 ps step over the whole run.
     """
-    ties = "\n".join(f"xtie{bit} b{bit} vdd 0 sg13g2_{'tiehi' if level else 'tielo'}"
-                     for bit, level in enumerate(_bits(band)))
     rise = 100e-12
     bypass_end = ENABLE_AT + BYPASS
     return f"""vco bench cold start
-.include "{Path(header).resolve()}"
-.include "{Path(netlist).resolve()}"
-.include "{stdcell_library()}"
-.include "{COIL}"
-.option method=trap
-
-vdd vdd 0 {{vdd}}
-{ties}
+{_preamble(header, netlist, band)}
 xen_osc en_osc vdd 0 sg13g2_tielo
 xlo lo vdd 0 sg13g2_tielo
 
@@ -517,9 +520,7 @@ vfast fast_in 0 pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + rise:g} {vdd:g} {bypass_end
 xbuf_en en enable_in vdd 0 sg13g2_buf_2
 xbuf_fast fast fast_in vdd 0 sg13g2_buf_2
 
-vctl vset 0 {vctrl}
-xr3 vset vctrl 0 rppd w=0.5e-6 l=15e-6 m=1 b=0
-xc3 vctrl 0 cap_cmim w=30e-6 l=30e-6 m=1
+{_control_input(vctrl)}
 
 {CELLS["bias"]}
 

@@ -433,3 +433,12 @@ def test_deck_with_and_without_start():
     assert "ikick" in kicked and ".ic" not in kicked
     assert "v(xvco.sp)" in kicked and "v(xvco.ap3)" in kicked and "i(l.xcoil.l1)" in kicked
     assert "xvco outp outn vctrl b0 b1 b2 b3 en fast ibias vdd 0 vco" in settled
+
+
+# Simulator options
+
+def test_every_deck_is_tight():
+    anchors = four_anchors()
+    for deck in (vco_bench.deck_text("h", "n", 5, 0.5), vco_bench.deck_text("h", "n", 5, 0.5, start=anchors),
+                 vco_bench.start_deck("h", "n", 1.2)):
+        assert ".option method=trap\n" in deck and ".option reltol=1e-4\n" in deck
