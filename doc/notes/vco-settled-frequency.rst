@@ -14,10 +14,11 @@ Four anchor runs a corner (bands 0 and 15 at vctrl 0.35 and 0.8 V) are kicked an
 From each, the bench takes the tank's common mode, every coupled node's deviation from its mean at one instant of the last cycles, the coil current at that instant, and the operating point of every node that a resistor holds.
 No DC current flows in those resistors once the oscillation has settled, so the operating point is the settled mean, whether or not the anchor itself has settled.
 A point's ``.ic`` is interpolated over the band code and vctrl between the four anchors, and each bank plate is taken from the anchors whose bit has the same state.
-The frequency is then measured in two windows of 2.35 ns after a lead of 1 ns, and a point whose windows differ by more than 100 ppm fails.
+The latches of the divide-by-2 take the state of the nearest anchor.
+The frequency is then measured in two windows of 2.35 ns after a lead of 1.5 ns, and a point whose windows differ by more than 100 ppm fails.
 
-Three faults of the first settled starts
------------------------------------------
+Faults of the first settled starts
+----------------------------------
 
 The first version started at a peak of the tank from a single anchor and left the tail node free.
 In the operating point under the ``.ic``, the tail node sat far from its oscillating mean, and its step at release reached the tail gate through the gate-drain capacitance of the 220 tail devices.
@@ -32,10 +33,18 @@ Taking the node values at the nearest sample instead of that instant left half a
 Set against a tank offset by the coil's voltage, the coupling capacitors held a differential charge that decayed over tens of nanoseconds (220 ppm over 25 ns in band 15 at 0.8 V).
 Every value is now interpolated to that instant.
 
+At slow the divide-by-2 stayed balanced in its operating point and began to divide only about 2.5 ns into the run, which stepped the frequency by about 120 ppm inside the windows.
+Its latch outputs are now set from the nearest anchor.
+The slow corner's band 0 also grew for 6 ns after the kick, into the part of the 8 ns anchor that the state was taken from, so the anchors now run 12 ns and fail when the tank grows into their last 3 ns.
+
+At fast the varactor channels swing about 0.15 V below ground.
+With ngspice's default reltol (1e-3) two runs of the same point (band 5, 0.425 V) read 550 ppm apart against ``reltol=1e-4``, the frequency scattered by up to 200 ppm from period to period, one point's windows differed by 110 ppm, and some runs stopped with "timestep too small".
+Every run of the bench now uses ``reltol=1e-4``, which costs about 50 % more CPU time a run.
+
 Result
 ------
 
-Hand runs of 30 ns at tt from the settled start (schematic, decks from ``makfrac.vco_bench.deck_text``) gave these frequency changes from the first window (1.8 to 4.15 ns) to 20 to 29.5 ns:
+Hand runs of 30 ns at tt from the settled start (schematic, decks from ``makfrac.vco_bench.deck_text`` before the divider latch was set and with the default reltol) gave these frequency changes from the first window (1.8 to 4.15 ns) to 20 to 29.5 ns:
 
 =========  =======  ==================  ====================
 Band       vctrl    Between windows     First window to end
@@ -47,3 +56,7 @@ Band       vctrl    Between windows     First window to end
 =========  =======  ==================  ====================
 
 The first period after the start reads 100 to 160 ppm low, which the lead leaves out.
+
+The settled start is still not the settled state where a nonlinearity shifts a coupled node's mean from its operating point.
+At slow the frequency drifted by 50 to 150 ppm over 30 ns after the start, and at fast by about -300 ppm (hand runs, bands 0, 8 and 9), and the bench's two windows differ by up to 41 ppm at slow and 82 ppm at fast (``drift_max_ppm``, ``runs/vco.txt``).
+Each frequency therefore carries an error of up to a few hundred ppm, against about 1300 ppm before.

@@ -9,8 +9,8 @@ Mirror ratio
 ------------
 
 The tail devices keep the bias unit's W/L (w=4u l=1u), but the longer device does not carry the same current at the same gate voltage.
-In the operating point at tt (band 8, vctrl 0.575 V) 280 of them carried 7.25 mA against 4.88 mA for the 0.5 µm tail, 1.49 times as much, and 1.35 times as much at slow (5.28 against 3.92 mA).
-The tail is therefore 220 devices, 6.10 mA at tt and 4.42 mA at slow in the same operating point, which also restores the swing with the hot coil (see the note on the hot coil).
+In hand operating-point runs at tt (band 8, vctrl 0.575 V) 280 of them carried 7.25 mA against 4.88 mA for the 0.5 µm tail, 1.49 times as much, and 1.35 times as much at slow (5.28 against 3.92 mA).
+The tail is therefore 220 devices, 6.10 mA at tt and 4.42 mA at slow in the same runs (with the ladder's top resistor 0.1 µm shorter than drawn now), which also restores the swing with the hot coil (see the note on the hot coil).
 
 Standby and start-up
 --------------------
