@@ -77,7 +77,7 @@ C {lab_pin.sym} 420 670 0 0 {name=l35 lab=ibias}
 C {lab_pin.sym} 380 700 0 0 {name=l36 lab=fast}
 C {lab_pin.sym} 420 730 0 0 {name=l37 lab=tg}
 C {lab_pin.sym} 420 700 0 0 {name=l38 lab=vss}
-T {bypass for the first 1 us of a cold start} 340 745 0 0 0.2 0.2 {}
+T {bypass for the first 1 us of a cold start; 4u is a few hundred ohms, so the bias current alone sets the charging} 340 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 650 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 680 0 0 {name=l39 lab=enb}
 C {lab_pin.sym} 580 650 0 0 {name=l40 lab=en}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 1600 570 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1560 600 0 0 {name=l86 lab=enb}
 C {lab_pin.sym} 1600 630 0 0 {name=l87 lab=lt}
 C {lab_pin.sym} 1600 600 0 0 {name=l88 lab=vdd}
-T {opens the ladder in standby, so vbn falls and the pairs stop} 1540 545 0 0 0.2 0.2 {}
+T {opens the ladder in standby, so vbn falls and the pairs stop; 8u drops about 10 mV of the 100 uA ladder} 1540 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 700 0 0 {name=CVBN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 670 0 0 {name=l89 lab=vbn}
 C {lab_pin.sym} 1800 730 0 0 {name=l90 lab=vss}
@@ -168,19 +168,19 @@ C {lab_pin.sym} 2620 670 0 0 {name=l301 lab=vdd}
 C {lab_pin.sym} 2580 700 0 0 {name=l302 lab=enb}
 C {lab_pin.sym} 2620 730 0 0 {name=l303 lab=rft}
 C {lab_pin.sym} 2620 700 0 0 {name=l304 lab=vdd}
-T {cuts the replica feed} 2540 745 0 0 0.2 0.2 {}
+T {cuts the replica feed; 1u passes its 10 uA with a few mV} 2540 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 700 0 0 {name=MISO l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 670 0 0 {name=l305 lab=vg}
 C {lab_pin.sym} 2780 700 0 0 {name=l306 lab=enb}
 C {lab_pin.sym} 2820 730 0 0 {name=l307 lab=vr}
 C {lab_pin.sym} 2820 700 0 0 {name=l308 lab=vdd}
-T {pmos, because vr sits near VDD; in standby vg is above vr, so its gate at VDD holds it far off} 2740 745 0 0 0.2 0.2 {}
+T {pmos, because vr sits near VDD; in standby vg is above vr, so its gate at VDD holds it far off; 1u, no DC current} 2740 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 900 0 0 {name=MTIE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 870 0 0 {name=l309 lab=vg}
 C {lab_pin.sym} 2780 900 0 0 {name=l310 lab=enb}
 C {lab_pin.sym} 2820 930 0 0 {name=l311 lab=vctrl}
 C {lab_pin.sym} 2820 900 0 0 {name=l312 lab=vss}
-T {ties the varactor gates to vctrl in standby, so no field across their oxide leaks onto vctrl} 2740 945 0 0 0.2 0.2 {}
+T {ties the varactor gates to vctrl in standby, so no field across their oxide leaks onto vctrl; 1u, no DC current} 2740 945 0 0 0.2 0.2 {}
 T {Bank bit 0} 3000 -160 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=CBP0 model=cap_cmim w=8.5e-6 l=8.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -30 0 0 {name=l91 lab=outp}
