@@ -168,7 +168,7 @@ C {lab_pin.sym} 2620 670 0 0 {name=l301 lab=vdd}
 C {lab_pin.sym} 2580 700 0 0 {name=l302 lab=enb}
 C {lab_pin.sym} 2620 730 0 0 {name=l303 lab=rft}
 C {lab_pin.sym} 2620 700 0 0 {name=l304 lab=vdd}
-T {cuts the replica feed; 1u passes its 10 uA with a few mV} 2540 745 0 0 0.2 0.2 {}
+T {cuts the replica feed; 1u passes its few uA with under 1 mV} 2540 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 700 0 0 {name=MISO l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 670 0 0 {name=l305 lab=vg}
 C {lab_pin.sym} 2780 700 0 0 {name=l306 lab=enb}
