@@ -3,7 +3,7 @@ Tail noise filter and its start-up
 
 The first tail mirrored the bias cell's diode directly, 280 devices of w=2u l=0.5u with 5 fF on their gates, so the bias cell's noise and the short tail devices' flicker noise reached the tank unfiltered.
 The tail gate now sits behind a low-pass of a 257 kΩ rppd (RTF, 0.5 µm by 500 µm) and a 3.8 pF cmim (CTF), which with the tail gates makes about 12 pF, a corner near 50 kHz.
-An AC hand run at tt, with ``ibias`` driven from a source and the oscillator running in its operating point, puts the -3 dB corner at the tail gate at 49 kHz.
+An AC hand run at tt, with ``ibias`` driven from a source at the cell's operating point, puts the -3 dB corner at the tail gate at 49 kHz.
 The tail devices are 1 µm long.
 
 Mirror ratio
