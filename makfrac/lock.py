@@ -1,44 +1,29 @@
 """Loop lock bench."""
 
+import argparse
 import concurrent.futures
 import json
 import os
 import re
 import shutil
 import sys
-from dataclasses import asdict, dataclass
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
 
-from makfrac import loop, mash, measure, vco_bench, waveform
+from makfrac import blocks, loop, mash, measure, vco_bench, waveform
+from makfrac.blocks import EDGE_TIME, FREF, T_REF, TIES, bit_nets, deck_head, driven, reference, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
 RTL_BUILD = ROOT / "build" / "rtl"
-
-# Frequency plan
-FREF = 125e6
-T_REF = 1 / FREF
-K_WORD = 25
-F_WORD = round(0.6 * 2**24)
-N_TARGET = K_WORD + F_WORD / 2**24
-F_TARGET = N_TARGET * FREF
-
-# Oscillator fit
-FIT_DEGREE = 3
-FIT_RESIDUAL = 2e-3
-
-# Pump trim
-# The trim holds (12 + code) x Kvco x VDD, with code 7 at 125 MHz/V and 1.2 V.
-TRIM_PRODUCT = 19 * 125e6 * 1.2
 
 # Settling run
 SETTLE_STOP = 12e-6
 SETTLE_WINDOW = 1e-6
 FIRST_EDGE = 5e-9
 START_ERROR = 0.5e-9
-EDGE_TIME = 100e-12
 SETTLE_MAX_STEP = 1e-9
 GRID_STEP = 100e-12
 GRID_MARGIN = 150e-12
@@ -69,302 +54,36 @@ MASH_WARMUP = 20
 SYNC_LATENCY = 0
 
 
-class LockError(RuntimeError):
+class LockError(blocks.BlockError):
     pass
 
 
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    netlist: Path
-    folder: Path
-
-    @property
-    def vmid(self):
-        return 0.48 * self.vdd
-
-    @property
-    def window(self):
-        return vco_bench.window_limits(self.vdd)
-
-
-def corner_from_environment():
-    try:
-        corner = Corner(
-            name=os.environ["SIGNOFF_CORNER"],
-            vdd=float(os.environ["SIGNOFF_VDD"]),
-            header=Path(os.environ["SIGNOFF_HEADER"]),
-            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-            folder=Path(os.environ["SIGNOFF_DIR"]),
-        )
-    except KeyError as missing:
-        raise LockError(f"environment variable {missing} is not set") from None
-    except ValueError:
-        raise LockError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    for path in (corner.header, corner.netlist):
-        if not path.is_file():
-            raise LockError(f"{path} does not exist")
-    return corner
-
-
-def stdcells():
-    return vco_bench.stdcell_library()
-
-
-def run_folder(corner, name):
-    folder = corner.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # Copy the kit's start-up file
-    # signoff names its own in SPICE_USERINIT_DIR. Hand runs need the kit's,
-    # which loads the PSP models from the folder ngspice runs in.
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        source = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-        if not source.is_file():
-            raise LockError(f"kit start-up file {source} does not exist")
-        shutil.copy(source, folder / ".spiceinit")
-    return folder
-
-
 def say(text):
-    print(f"lock: {text}", flush=True)
+    blocks.say(f"lock: {text}")
 
 
-# Oscillator fit
-
-@dataclass
-class OscillatorFit:
-    band: int
-    vctrl: list
-    frequency: list
-    coefficients: list
-    vlock: float
-    kvco_lock: float
-    kvco_window: float
-
-
-def lock_point(vctrl, frequency, target=F_TARGET, degree=FIT_DEGREE):
-    """Fit f(vctrl) and solve f = target inside the fitted range.
-
-    Returns (vlock, coefficients of f - target in powers of vctrl - vlock,
-    highest first), or None when the curve does not reach target.
-    """
-    vctrl = np.asarray(vctrl, dtype=float)
-    frequency = np.asarray(frequency, dtype=float)
-    if vctrl.size != frequency.size or vctrl.size < degree + 2:
-        raise ValueError(f"{vctrl.size} vctrl points and {frequency.size} frequencies, "
-                         f"at least {degree + 2} pairs needed")
-    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
-        raise ValueError("vctrl or frequency holds NaN or infinite values")
-    if np.any(np.diff(vctrl) <= 0):
-        raise ValueError("vctrl points must increase")
-    if np.any(np.diff(frequency) <= 0):
-        raise ValueError("frequency does not rise with vctrl")
-
-    # Check the fit
-    polynomial = np.polyfit(vctrl, frequency, degree)
-    residual = np.max(np.abs(np.polyval(polynomial, vctrl) - frequency))
-    if residual > FIT_RESIDUAL * (frequency[-1] - frequency[0]):
-        raise ValueError(f"degree-{degree} fit misses a point by {residual / 1e6:.3g} MHz")
-    if not frequency[0] <= target <= frequency[-1]:
-        return None
-
-    # Solve on the fitted curve
-    roots = np.roots(polynomial - np.eye(degree + 1)[-1] * target)
-    real = [root.real for root in roots
-            if abs(root.imag) < 1e-9 and vctrl[0] - 1e-9 <= root.real <= vctrl[-1] + 1e-9]
-    if len(real) != 1:
-        raise ValueError(f"{len(real)} solutions of f = {target / 1e9:.6f} GHz on the fitted curve")
-    vlock = real[0]
-
-    # Shift to powers of vctrl - vlock
-    curve = np.polynomial.Polynomial(polynomial[::-1])
-    shifted = curve(np.polynomial.Polynomial([vlock, 1.0])).coef.copy()
-    shifted[0] -= target
-    coefficients = [float(value) for value in shifted[::-1]]
-    return float(vlock), coefficients
-
-
-def choose_band(locks, vmid):
-    """Band whose lock vctrl is nearest vmid, from {band: vlock or None}."""
-    usable = {band: vlock for band, vlock in locks.items() if vlock is not None}
-    if not usable:
-        raise ValueError(f"no band of {sorted(locks)} reaches {F_TARGET / 1e9:.6f} GHz")
-    return min(usable, key=lambda band: (abs(usable[band] - vmid), band))
-
-
-def fit_oscillator(corner):
-    workdir = corner.folder / "vco"
-    vmid = round(corner.vmid, 4)
-
-    # Find the two bands about the target at vmid
-    # The bank rises with the band code, as the vco bench requires.
-    say(f"searching the bands at vmid = {vmid:.4f} V")
-    last = vco_bench.BANDS - 1
-    table = vco_bench.sweep(corner.header, corner.netlist, [(0, vmid), (last, vmid)], workdir)
-    low, high = 0, last
-    if not table[low, vmid].frequency <= F_TARGET < table[high, vmid].frequency:
-        raise LockError(f"bands 0 to {last} span {table[low, vmid].frequency / 1e9:.4f} to "
-                        f"{table[high, vmid].frequency / 1e9:.4f} GHz at vmid, not the target")
-    while high - low > 1:
-        middle = (low + high) // 2
-        table |= vco_bench.sweep(corner.header, corner.netlist, [(middle, vmid)], workdir)
-        if table[middle, vmid].frequency <= F_TARGET:
-            low = middle
-        else:
-            high = middle
-    candidates = [low, high]
-
-    # Tune the candidates
-    points = [float(value) for value in vco_bench.kvco_points()]
-    say(f"tuning bands {candidates} at {len(points)} points")
-    table |= vco_bench.sweep(corner.header, corner.netlist,
-                             [(band, vctrl) for band in candidates for vctrl in points], workdir)
-    locks, fits = {}, {}
-    for band in candidates:
-        curve = [table[band, vctrl].frequency for vctrl in points]
-        found = lock_point(points, curve)
-        fits[band] = (curve, found)
-        locks[band] = None if found is None else found[0]
-    band = choose_band(locks, corner.vmid)
-    curve, (vlock, coefficients) = fits[band]
-
-    # Derive the gains
-    derivative = np.polyder(coefficients)
-    vlo, vhi = corner.window
-    shifted = np.array([vlo, vhi]) - vlock
-    window_gain = (np.polyval(coefficients, shifted[1]) - np.polyval(coefficients, shifted[0])) / (vhi - vlo)
-    return OscillatorFit(band=band, vctrl=points, frequency=curve, coefficients=coefficients,
-                         vlock=vlock, kvco_lock=float(np.polyval(derivative, 0.0)),
-                         kvco_window=float(window_gain))
-
-
-def trim_code(kvco_window, vdd):
-    """Pump trim code that the bandwidth trim settles on for this gain and supply."""
-    if not (kvco_window > 0 and vdd > 0):
-        raise ValueError(f"gain {kvco_window!r} and supply {vdd!r} must be positive")
-    return int(np.clip(round(TRIM_PRODUCT / (kvco_window * vdd)) - 12, 0, 15))
-
-
-# Divider delay
-
-def divider_delay(corner):
-    """Tank edge to div rising edge at ratio 25 and the target frequency, from the divider bench."""
+def channel_from_environment():
+    """Channel from MAKFRAC_K and MAKFRAC_F, each defaulting to the bench's own."""
+    words = {}
+    for name, default in (("MAKFRAC_K", blocks.DEFAULT_CHANNEL.k), ("MAKFRAC_F", blocks.DEFAULT_CHANNEL.f)):
+        text = os.environ.get(name, "").strip()
+        try:
+            words[name] = int(text) if text else default
+        except ValueError:
+            raise LockError(f"{name} is not an integer: {text!r}") from None
     try:
-        from makfrac import divider_bench
-    except ImportError as problem:
-        raise LockError(f"the divider bench cannot be imported: {problem}") from None
-    try:
-        delay = float(divider_bench.div_delay(corner.header, corner.netlist, corner.vdd,
-                                              corner.folder / "divider", F_TARGET))
-    except divider_bench.BenchError as problem:
-        raise LockError(f"divider delay: {problem}") from None
-    if not 0 < delay < 2e-9:
-        raise LockError(f"divider delay {delay * 1e12:.1f} ps is out of range")
-    return delay
-
-
-# Shared deck parts
-
-TIES = ("xtie_high high vbench 0 sg13g2_tiehi\n"
-        "xtie_low low vbench 0 sg13g2_tielo")
-
-
-def bit_nets(word, bits=4):
-    """Tie-cell nets for the bits of word, least significant first."""
-    return " ".join("high" if (word >> bit) & 1 else "low" for bit in range(bits))
-
-
-def driven(name, source):
-    """A control line from a bench source through 50 ohm and a kit buffer."""
-    return (f"v{name}_src {name}_src 0 {source}\n"
-            f"r{name}_src {name}_src {name}_in 50\n"
-            f"x{name}_buf {name} {name}_in vbench 0 sg13g2_buf_1")
-
-
-def reference(vdd, first_edge):
-    rise = first_edge - EDGE_TIME / 2
-    width = T_REF / 2 - EDGE_TIME
-    return (f"vref_src ref_src 0 pulse(0 {vdd} {rise:.6e} {EDGE_TIME:.3e} {EDGE_TIME:.3e} "
-            f"{width:.6e} {T_REF:.6e})\n"
-            "rref_src ref_src ref_in 50\n"
-            "xref_buf ref ref_in vbench 0 sg13g2_buf_2\n"
-            "xref_wire ref 0 cparasitic c=5f")
-
-
-def deck_head(title, corner, method="trap"):
-    return (f"{title}\n"
-            f".include \"{corner.header.resolve()}\"\n"
-            f".include \"{corner.netlist.resolve()}\"\n"
-            f".include \"{stdcells()}\"\n"
-            f".option method={method}\n")
-
-
-def read_log_values(log, names):
-    values = {}
-    for name in names:
-        match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
-        if not match:
-            raise LockError(f"ngspice log has no value for {name}")
-        values[name] = float(match.group(1))
-    return values
-
-
-# Pump current
-
-def pump_current(corner, code, vcp):
-    """Mean of the up and down currents into vcp held at vcp volts."""
-    folder = run_folder(corner, "pump")
-    deck = folder / "pump.cir"
-    deck.write_text(deck_head(f"pump current at trim {code}", corner) + f"""
-vbench vbench 0 {corner.vdd}
-vdda vdda 0 {corner.vdd}
-vvcp vcp 0 {vcp}
-
-* Controls from kit cells
-vup_sel up_sel 0 {corner.vdd}
-vdn_sel dn_sel 0 0
-xup up up_sel vbench 0 sg13g2_buf_2
-xupb upb up_sel vbench 0 sg13g2_inv_2
-xdn dn dn_sel vbench 0 sg13g2_buf_2
-xdnb dnb dn_sel vbench 0 sg13g2_inv_2
-{TIES}
-
-* Bias, pump and filter
-xbias high low low iunit ib_cml ib_vco vpre vlo vhi vdda 0 bias
-xcp up upb dn dnb {bit_nets(code)} high low vpre iunit vcp vz vdda 0 cp
-xlpf vcp vz vctrl 0 lpf
-
-.control
-op
-let iup = i(vvcp)
-alter vup_sel dc = 0
-alter vdn_sel dc = {corner.vdd}
-op
-let idn = -i(vvcp)
-let iup = op1.iup
-print iup
-print idn
-.endc
-.end
-""")
-    log = waveform.run_ngspice(deck, folder, 1000)
-    values = read_log_values(log, ("iup", "idn"))
-    if min(values.values()) < 5e-6:
-        raise LockError(f"pump currents up {values['iup'] * 1e6:.3g} uA and down "
-                        f"{values['idn'] * 1e6:.3g} uA: the pump is not running")
-    return 0.5 * (values["iup"] + values["idn"]), values
+        return blocks.Channel(words["MAKFRAC_K"], words["MAKFRAC_F"])
+    except (TypeError, ValueError) as problem:
+        raise LockError(f"channel: {problem}") from None
 
 
 # Phase-domain source
 
-def ratio_sequence(count):
-    return mash.ratios(K_WORD, F_WORD, count)
+def ratio_sequence(channel, count):
+    return mash.ratios(channel.k, channel.f, count)
 
 
-def ideal_edges(ratios, first_edge, f_target=F_TARGET):
+def ideal_edges(ratios, first_edge, f_target):
     """Divider edge times of an oscillator exactly at f_target.
 
     The mean quantisation offset is removed, so that the edges lie about the
@@ -377,10 +96,10 @@ def ideal_edges(ratios, first_edge, f_target=F_TARGET):
     return first_edge + (cycles - offset) / f_target
 
 
-def phase_source(fit, delay, edges, vdd):
+def phase_source(fit, delay, edges, vdd, f_target):
     """Oscillator and divider as one behavioural source of divider edges.
 
-    psi is the oscillator's lag behind an ideal oscillator at F_TARGET, in ns,
+    psi is the oscillator's lag behind an ideal oscillator at f_target, in ns,
     so it stays near zero over the run. The divider output is the ideal edge
     train seen through that lag and the divider delay.
     """
@@ -397,7 +116,7 @@ def phase_source(fit, delay, edges, vdd):
         points += [(start - half, 0.0), (start + half, vdd), (middle - half, vdd), (middle + half, 0.0)]
     table = "\n".join(f"+ ,{t:.12e},{v:g}" for t, v in points)
     return f"""* Oscillator lag
-bpsi 0 psi i = -({frequency_error})/{F_TARGET:.12e}
+bpsi 0 psi i = -({frequency_error})/{f_target:.12e}
 cpsi psi 0 1e-9
 rpsi psi 0 1e15
 
@@ -416,16 +135,9 @@ xdiv_wire div 0 cparasitic c=5f"""
 FILTER = {"c1": 2.7e-12, "r2": 14.3e3, "c2": 110e-12, "r3": 8e3, "c3": 3.1e-12}
 
 
-def predicted_errors(icp, kvco, times):
-    """Phase error t_div - t_ref that the linear model gives after the start error."""
-    model = loop.Loop(icp=icp, kvco=kvco, n=N_TARGET, **FILTER)
-    times = np.asarray(times, dtype=float)
-    return np.interp(times, *_step_response(model, times[-1]))
-
-
-def _step_response(model, stop):
-    grid = np.linspace(0.0, stop, 4001)
-    return grid, loop.phase_error_step(model, START_ERROR, grid)
+def settling_model(icp, kvco, n):
+    """Linear model of the settling run's loop."""
+    return loop.Loop(icp=icp, kvco=kvco, n=n, **FILTER)
 
 
 def time_grid(div_edges, step=GRID_STEP, margin=GRID_MARGIN, tail=GRID_TAIL):
@@ -477,7 +189,7 @@ vgrid grid 0 pwl(
 rgrid grid 0 1k"""
 
 
-def settling_deck(corner, fit, delay, code, edges, grid):
+def settling_deck(corner, fit, delay, code, edges, grid, f_target):
     vlock = fit.vlock
     psi0 = (START_ERROR - delay) * 1e9
     varactor = f"xvaractor vctrl 0 cap_cmim w={VARACTOR_LOAD_SIDE:.4e} l={VARACTOR_LOAD_SIDE:.4e} m=1"
@@ -514,7 +226,7 @@ xwire_vhi vhi 0 cparasitic c=10f
 {varactor}
 
 * Oscillator and divider, behavioural
-{phase_source(fit, delay, edges, corner.vdd)}
+{phase_source(fit, delay, edges, corner.vdd, f_target)}
 
 {grid_source(grid)}
 
@@ -549,7 +261,7 @@ def edge_cycles(ratios, count):
     return np.concatenate(([0], np.cumsum(ratios)))[:count]
 
 
-def frequency_error_ppm(edges, cycles, start, target=F_TARGET):
+def frequency_error_ppm(edges, cycles, start, target):
     """|mean oscillator frequency / target - 1| in ppm over the edges from start on.
 
     edges are divider edge times and cycles the oscillator cycles counted up
@@ -583,19 +295,20 @@ def check_on_grid(edges, windows, guard=50e-12):
         raise LockError(f"divider edge at {miss:.6g} s fell outside the fine time grid")
 
 
-def settling_run(corner, fit, delay, code, icp):
+def settling_run(corner, channel, fit, delay, code, icp):
     folder = run_folder(corner, "settle")
     count = int(np.ceil((SETTLE_STOP - FIRST_EDGE) / T_REF)) + 8
-    ratios = ratio_sequence(count)
-    edges = ideal_edges(ratios, FIRST_EDGE)
+    ratios = ratio_sequence(channel, count)
+    edges = ideal_edges(ratios, FIRST_EDGE, channel.frequency)
 
     # Place the time grid on the predicted edges
     references = FIRST_EDGE + T_REF * np.arange(int((SETTLE_STOP - FIRST_EDGE) / T_REF) + 1)
-    predicted = edges[:references.size] + predicted_errors(icp, fit.kvco_lock, references - FIRST_EDGE)
+    model = settling_model(icp, fit.kvco_lock, channel.n)
+    predicted = edges[:references.size] + loop.predicted_errors(model, START_ERROR, references - FIRST_EDGE)
     grid, windows = time_grid(predicted)
     grid = clear_of(grid, reference_corners(references), 10e-12)
     deck = folder / "settle.cir"
-    deck.write_text(settling_deck(corner, fit, delay, code, edges, grid))
+    deck.write_text(settling_deck(corner, fit, delay, code, edges, grid, channel.frequency))
 
     say(f"settling run: {SETTLE_STOP * 1e6:g} us, band {fit.band}, trim {code}, "
         f"vctrl {fit.vlock:.4f} V, divider delay {delay * 1e12:.1f} ps")
@@ -621,7 +334,7 @@ def settling_run(corner, fit, delay, code, icp):
 
     # Measure the frequency over the last microsecond
     cycles = edge_cycles(ratios, div_edges.size)
-    error_ppm = frequency_error_ppm(div_edges, cycles, SETTLE_STOP - SETTLE_WINDOW)
+    error_ppm = frequency_error_ppm(div_edges, cycles, SETTLE_STOP - SETTLE_WINDOW, channel.frequency)
     inside = t >= SETTLE_STOP - SETTLE_WINDOW
     psi_ppm = abs(np.polyfit(t[inside], data["v(psi)"][inside] * 1e-9, 1)[0]) * 1e6
     errors = measure.phase_errors(ref_edges, div_edges)
@@ -647,38 +360,6 @@ def settling_run(corner, fit, delay, code, icp):
 
 
 # Ten-cycle run
-
-def filter_values(corner):
-    """C1, R2 and R3 of the lpf at this corner, from an operating point and one AC point."""
-    folder = run_folder(corner, "filter")
-    deck = folder / "filter.cir"
-    frequency = 10e6
-    deck.write_text(deck_head("filter values", corner) + f"""
-vvcp vcp 0 0.6 ac 1
-vvz vz 0 0.5
-vvctrl vctrl 0 0.5
-xlpf vcp vz vctrl 0 lpf
-
-.control
-op
-let ir2 = i(vvz)
-let ir3 = i(vvctrl)
-print ir2
-print ir3
-alter vvz dc = 0.6
-alter vvctrl dc = 0.6
-ac lin 1 {frequency} {frequency}
-let c1 = -imag(i(vvcp)) / (2 * pi * {frequency})
-print c1
-.endc
-.end
-""")
-    log = waveform.run_ngspice(deck, folder, 1000)
-    values = read_log_values(log, ("ir2", "ir3", "c1"))
-    if min(values.values()) <= 0:
-        raise LockError(f"filter values out of range: {values}")
-    return {"c1": values["c1"], "r2": 0.1 / values["ir2"], "r3": 0.1 / values["ir3"]}
-
 
 def filter_charge(t, vcp, vz, vctrl, values, start, stop):
     """Net charge into vcp from start to stop, from the filter's node voltages.
@@ -741,14 +422,14 @@ def sample_code(t, bits, times, level):
     return code
 
 
-def modulator_reference(count):
+def modulator_reference(channel, count):
     """P after each of the first count divider edges, as the d_cosim shell gives them."""
     model = mash.Mash111()
-    model.warm_up(K_WORD, F_WORD, MASH_WARMUP)
-    return [model.clock(K_WORD, F_WORD) for _ in range(count)]
+    model.warm_up(channel.k, channel.f, MASH_WARMUP)
+    return [model.clock(channel.k, channel.f) for _ in range(count)]
 
 
-def ten_cycle_deck(corner, fit, code, first_ref, stop, pump_on):
+def ten_cycle_deck(corner, channel, fit, code, first_ref, stop, pump_on):
     vdd = corner.vdd
     ref_source = reference(vdd, first_ref)
     if pump_on:
@@ -792,7 +473,7 @@ xspine_load spine 0 cparasitic c=500f
 aadc [low low low div] [m_rst m_hold m_force m_clk] cosim_in
 .model cosim_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
 amash [m_rst m_hold m_force m_clk] [m_p3 m_p2 m_p1 m_p0] mash
-.model mash d_cosim simulation="ivlng" sim_args=["mash111.vvp" "+k={K_WORD}" "+f={F_WORD}" "+warmup={MASH_WARMUP}"] delay=10p
+.model mash d_cosim simulation="ivlng" sim_args=["mash111.vvp" "+k={channel.k}" "+f={channel.f}" "+warmup={MASH_WARMUP}"] delay=10p
 adac [m_p3 m_p2 m_p1 m_p0] [p3 p2 p1 p0] cosim_out
 .model cosim_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p
 xp0 d0 p0 vbench 0 sg13g2_buf_1
@@ -817,14 +498,14 @@ wrdata ten.txt v(xip.outp) v(xip.outn) v(div) v(ref) v(d0) v(d1) v(d2) v(d3)
 """
 
 
-def run_ten(corner, fit, code, first_ref, stop, pump_on, name):
+def run_ten(corner, channel, fit, code, first_ref, stop, pump_on, name):
     folder = run_folder(corner, name)
     vvp = RTL_BUILD / "mash111.vvp"
     if not vvp.is_file():
         raise LockError(f"{vvp} does not exist (make rtl)")
     shutil.copy(vvp, folder / "mash111.vvp")
     deck = folder / "ten.cir"
-    deck.write_text(ten_cycle_deck(corner, fit, code, first_ref, stop, pump_on))
+    deck.write_text(ten_cycle_deck(corner, channel, fit, code, first_ref, stop, pump_on))
     log = waveform.run_ngspice(deck, folder, TEN_POINTS, outputs=("ten.txt",))
     if "unable to open" in log.lower():
         raise LockError("d_cosim could not open mash111.vvp")
@@ -842,19 +523,19 @@ def window_moduli(codes):
     return 16 + np.asarray(codes[first:first + TEN_CYCLES])
 
 
-def ten_cycle_run(corner, fit, code, icp):
+def ten_cycle_run(corner, channel, fit, code, icp):
     level = corner.vdd / 2
 
     # Probe the divider and the oscillator with the pump off
     # The probe ends soon after the anchor edge, and the remaining edges are
     # predicted from the oscillator's period and the modulator's ratios.
     say(f"ten-cycle run, probe: pump off, {TEN_PROBE * 1e9:.0f} ns")
-    free, _ = run_ten(corner, fit, code, TEN_RELEASE, TEN_PROBE, False, "ten_free")
+    free, _ = run_ten(corner, channel, fit, code, TEN_RELEASE, TEN_PROBE, False, "ten_free")
     edges = measure.crossings(free["time"], free["v(div)"], level, "rise")
     if edges.size < TEN_SKIP + 1:
         raise LockError(f"{edges.size} divider edges in the probe, {TEN_SKIP + 1} needed")
     tank = vco_bench.oscillation(free["time"], free["v(xip.outp)"] - free["v(xip.outn)"], OSC_START)
-    ratios = window_moduli(modulator_reference(TEN_SKIP + TEN_CYCLES))
+    ratios = window_moduli(modulator_reference(channel, TEN_SKIP + TEN_CYCLES))
     window = edges[TEN_SKIP] + edge_cycles(ratios, TEN_CYCLES + 1) / tank.frequency
 
     # Place the reference source so that its buffered edges lead by TEN_LATE on average
@@ -868,15 +549,15 @@ def ten_cycle_run(corner, fit, code, icp):
     # Run the ten cycles with the pump on
     stop = float(window[-1]) + TEN_TAIL
     say(f"ten-cycle run: first reference edge at {first_ref * 1e9:.3f} ns, stop at {stop * 1e9:.1f} ns")
-    data, cpu = run_ten(corner, fit, code, first_ref, stop, True, "ten")
-    return analyse_ten(data, corner, icp, filter_values(corner)) | {
+    data, cpu = run_ten(corner, channel, fit, code, first_ref, stop, True, "ten")
+    return analyse_ten(data, corner, channel, icp, blocks.filter_values(corner)) | {
         "ten_cpu_s": cpu["seconds"],
         "ten_points": cpu["points"],
         "ten_span_s": float(data["time"][-1]),
     }
 
 
-def analyse_ten(data, corner, icp, values):
+def analyse_ten(data, corner, channel, icp, values):
     level = corner.vdd / 2
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(ref)"], level, "rise")
@@ -894,7 +575,7 @@ def analyse_ten(data, corner, icp, values):
     # Read the modulator's codes and check them against the reference
     samples = div_edges[1:TEN_SKIP + TEN_CYCLES + 1] - 0.5 * T_REF
     codes = sample_code(t, [data[f"v(d{bit})"] for bit in range(4)], samples, level)
-    expected = modulator_reference(codes.size)
+    expected = modulator_reference(channel, codes.size)
     if list(codes) != expected:
         raise LockError(f"modulator codes {list(codes)} differ from the reference {expected}")
     moduli = window_moduli(codes)
@@ -925,35 +606,47 @@ def analyse_ten(data, corner, icp, values):
 # Bench
 
 def step_time(ten):
-    """Step time of the whole transistor loop and the CPU time of 12 us at that rate."""
+    """Step time of the whole transistor loop and the CPU time of a settling run at that rate."""
     per_step = ten["ten_cpu_s"] / ten["ten_points"]
     full = ten["ten_cpu_s"] * SETTLE_STOP / ten["ten_span_s"]
     return per_step, full
 
 
-def main():
-    try:
-        corner = corner_from_environment()
-        say(f"corner {corner.name}, vdd {corner.vdd:g} V, target {F_TARGET / 1e9:.9f} GHz "
-            f"(K {K_WORD}, F {F_WORD})")
+def characterise(corner, channel):
+    """Fit the oscillator, divider and pump for the channel, and record them."""
+    fit = blocks.fit_oscillator(corner, channel.frequency)
+    code = blocks.trim_code(fit.kvco_window, corner.vdd)
+    say(f"band {fit.band}, lock vctrl {fit.vlock:.4f} V, Kvco {fit.kvco_lock / 1e6:.1f} MHz/V "
+        f"at lock and {fit.kvco_window / 1e6:.1f} MHz/V over the window, trim {code}")
+    delay = blocks.divider_delay(corner, channel.frequency)
+    icp, currents = blocks.pump_current(corner, code, fit.vlock)
+    say(f"divider delay {delay * 1e12:.1f} ps, Icp {icp * 1e6:.2f} uA "
+        f"(up {currents['iup'] * 1e6:.2f}, down {currents['idn'] * 1e6:.2f})")
+    (corner.folder / "fit.json").write_text(json.dumps(
+        asdict(fit) | {"k": channel.k, "f": channel.f, "trim": code, "divider_delay_s": delay,
+                       "icp_a": icp}, indent=1))
+    return fit, code, delay, icp
 
-        # Fit the oscillator, divider and pump
-        fit = fit_oscillator(corner)
-        code = trim_code(fit.kvco_window, corner.vdd)
-        say(f"band {fit.band}, lock vctrl {fit.vlock:.4f} V, Kvco {fit.kvco_lock / 1e6:.1f} MHz/V "
-            f"at lock and {fit.kvco_window / 1e6:.1f} MHz/V over the window, trim {code}")
-        delay = divider_delay(corner)
-        icp, currents = pump_current(corner, code, fit.vlock)
-        say(f"divider delay {delay * 1e12:.1f} ps, Icp {icp * 1e6:.2f} uA "
-            f"(up {currents['iup'] * 1e6:.2f}, down {currents['idn'] * 1e6:.2f})")
-        (corner.folder / "fit.json").write_text(json.dumps(
-            asdict(fit) | {"trim": code, "divider_delay_s": delay, "icp_a": icp}, indent=1))
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Lock bench at the corner that signoff sets.")
+    parser.add_argument("--characterise-only", action="store_true",
+                        help="fit the blocks for the channel and stop before the loop runs")
+    args = parser.parse_args(argv)
+    try:
+        corner = blocks.corner_from_environment()
+        channel = channel_from_environment()
+        say(f"corner {corner.name}, vdd {corner.vdd:g} V, target {channel.frequency / 1e9:.9f} GHz "
+            f"(K {channel.k}, F {channel.f})")
+        fit, code, delay, icp = characterise(corner, channel)
+        if args.characterise_only:
+            return 0
 
         # Settle on the behavioural oscillator and run ten cycles on transistors
         # The two runs share nothing, so they go side by side, one ngspice each.
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            settling = pool.submit(settling_run, corner, fit, delay, code, icp)
-            cycles = pool.submit(ten_cycle_run, corner, fit, code, icp)
+            settling = pool.submit(settling_run, corner, channel, fit, delay, code, icp)
+            cycles = pool.submit(ten_cycle_run, corner, channel, fit, code, icp)
             settle, ten = settling.result(), cycles.result()
         say(f"settling run: {settle['settle_points']:.0f} points, {settle['settle_cpu_s']:.0f} s CPU")
         say(f"ten-cycle run: counts {ten['counts']}, moduli {ten['moduli']}")
@@ -961,7 +654,7 @@ def main():
             f"charge {ten['charge_fc']:.2f} fC, {ten['ten_points']:.0f} points, {ten['ten_cpu_s']:.0f} s CPU")
         per_step, full = step_time(ten)
         (corner.folder / "lock.json").write_text(json.dumps(settle | ten, indent=1, default=float))
-    except (LockError, waveform.SimulationError, vco_bench.BenchError, ValueError, OSError) as problem:
+    except (blocks.BlockError, waveform.SimulationError, vco_bench.BenchError, ValueError, OSError) as problem:
         print(f"lock bench failed: {problem}", file=sys.stderr)
         return 1
 

@@ -177,3 +177,17 @@ def phase_error_step(loop, step, t):
     system = signal.lti(numerator / denominator[0], denominator / denominator[0])
     _, response = signal.step(system, T=t / TIME_UNIT)
     return step * response
+
+
+def step_response(loop, step, stop, points=4001):
+    """Times from 0 to stop and the phase error after a reference phase step of step."""
+    grid = np.linspace(0.0, stop, points)
+    return grid, phase_error_step(loop, step, grid)
+
+
+def predicted_errors(loop, step, times):
+    """Phase error t_div - t_ref at times after a start error of step seconds."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0 or not np.all(np.isfinite(times)) or times[-1] <= 0:
+        raise ValueError("times must be finite and end after 0")
+    return np.interp(times, *step_response(loop, step, times[-1]))

@@ -3,61 +3,10 @@
 import numpy as np
 import pytest
 
-from makfrac import lock, mash
+from makfrac import blocks, lock, mash
 
-T_VCO = 1 / lock.F_TARGET
-
-
-# Oscillator fit
-
-def test_lock_point_solves_a_known_curve():
-    vctrl = np.linspace(0.35, 0.8, 7)
-    frequency = 3.15e9 + 125e6 * (vctrl - 0.35) - 30e6 * (vctrl - 0.35) ** 2
-    vlock, coefficients = lock.lock_point(vctrl, frequency)
-    expected = np.polynomial.Polynomial([3.15e9 - lock.F_TARGET, 125e6, -30e6]).roots()
-    expected = [root.real + 0.35 for root in expected if 0 <= root.real <= 0.45][0]
-    assert vlock == pytest.approx(expected, abs=1e-6)
-    assert coefficients[-1] == pytest.approx(0.0, abs=1.0)
-    slope = coefficients[-2]
-    assert slope == pytest.approx(125e6 - 60e6 * (vlock - 0.35), rel=1e-6)
-
-
-def test_lock_point_misses_a_curve_below_target():
-    vctrl = np.linspace(0.35, 0.8, 7)
-    assert lock.lock_point(vctrl, 3.0e9 + 100e6 * vctrl) is None
-
-
-@pytest.mark.parametrize("vctrl, frequency", [
-    ([0.35, 0.5, 0.65, 0.8], [3.1e9, 3.15e9, 3.2e9]),
-    ([0.35, 0.5, 0.65, 0.7, 0.8], [3.25e9, 3.2e9, 3.15e9, 3.12e9, 3.1e9]),
-    ([0.35, 0.5, np.nan, 0.7, 0.8], [3.1e9, 3.15e9, 3.2e9, 3.22e9, 3.25e9]),
-    ([0.35, 0.5], [3.1e9, 3.3e9]),
-])
-def test_lock_point_rejects_garbled_curves(vctrl, frequency):
-    with pytest.raises(ValueError):
-        lock.lock_point(vctrl, frequency)
-
-
-def test_choose_band_takes_the_lock_nearest_vmid_in_both_orders():
-    assert lock.choose_band({4: 0.50, 5: 0.70}, 0.576) == 4
-    assert lock.choose_band({5: 0.70, 4: 0.50}, 0.576) == 4
-    assert lock.choose_band({4: 0.40, 5: 0.60}, 0.576) == 5
-    assert lock.choose_band({4: None, 5: 0.75}, 0.576) == 5
-
-
-def test_choose_band_fails_when_no_band_locks():
-    with pytest.raises(ValueError):
-        lock.choose_band({4: None, 5: None}, 0.576)
-
-
-def test_trim_code_holds_the_gain_product():
-    assert lock.trim_code(125e6, 1.2) == 7
-    assert lock.trim_code(100e6, 1.2) == 12
-    assert lock.trim_code(125e6, 1.14) == 8
-    assert lock.trim_code(250e6, 1.2) == 0
-    assert lock.trim_code(62.5e6, 1.2) == 15
-    with pytest.raises(ValueError):
-        lock.trim_code(-125e6, 1.2)
+CHANNEL = blocks.DEFAULT_CHANNEL
+T_VCO = 1 / CHANNEL.frequency
 
 
 # Phase-domain source
@@ -70,19 +19,19 @@ def test_ideal_edges_follow_the_ratios():
 
 
 def test_phase_source_carries_every_edge():
-    fit = lock.OscillatorFit(band=7, vctrl=[0.35, 0.8], frequency=[3.1e9, 3.3e9],
+    fit = blocks.OscillatorFit(band=7, vctrl=[0.35, 0.8], frequency=[3.1e9, 3.3e9],
                              coefficients=[1e6, 125e6, 0.0], vlock=0.576, kvco_lock=125e6,
                              kvco_window=125e6)
-    edges = lock.ideal_edges(lock.ratio_sequence(9), 5e-9)
-    text = lock.phase_source(fit, 200e-12, edges, 1.2)
+    edges = lock.ideal_edges(lock.ratio_sequence(CHANNEL, 9), 5e-9, CHANNEL.frequency)
+    text = lock.phase_source(fit, 200e-12, edges, 1.2, CHANNEL.frequency)
     assert text.count("\n+ ,") == 4 * (edges.size - 1) + 1
     assert "(v(psi) + 0.200000)*1e-9" in text
 
 
 def test_ratio_sequence_matches_the_reference_model():
-    ratios = lock.ratio_sequence(2000)
-    assert ratios == mash.ratios(lock.K_WORD, lock.F_WORD, 2000)
-    assert np.mean(ratios) == pytest.approx(lock.N_TARGET, abs=5e-3)
+    ratios = lock.ratio_sequence(CHANNEL, 2000)
+    assert ratios == mash.ratios(CHANNEL.k, CHANNEL.f, 2000)
+    assert np.mean(ratios) == pytest.approx(CHANNEL.n, abs=5e-3)
 
 
 # Time grid
@@ -125,20 +74,20 @@ def _edges(ratios, scale, start=0.0):
 
 
 def test_frequency_error_of_a_known_offset():
-    ratios = lock.ratio_sequence(400)
+    ratios = lock.ratio_sequence(CHANNEL, 400)
     edges, cycles = _edges(ratios, 1 + 5e-6)
-    assert lock.frequency_error_ppm(edges, cycles, 1e-6) == pytest.approx(5.0, rel=1e-3)
+    assert lock.frequency_error_ppm(edges, cycles, 1e-6, CHANNEL.frequency) == pytest.approx(5.0, rel=1e-3)
     edges, cycles = _edges(ratios, 1 - 5e-6)
-    assert lock.frequency_error_ppm(edges, cycles, 1e-6) == pytest.approx(5.0, rel=1e-3)
+    assert lock.frequency_error_ppm(edges, cycles, 1e-6, CHANNEL.frequency) == pytest.approx(5.0, rel=1e-3)
 
 
 def test_frequency_error_uses_only_the_window():
-    ratios = lock.ratio_sequence(400)
+    ratios = lock.ratio_sequence(CHANNEL, 400)
     early, cycles = _edges(ratios[:200], 1 + 100e-6)
     late, more = _edges(ratios[200:], 1.0, start=early[-1])
     edges = np.concatenate((early, late[1:]))
     cycles = np.concatenate((cycles, cycles[-1] + more[1:]))
-    assert lock.frequency_error_ppm(edges, cycles, early[-1]) == pytest.approx(0.0, abs=1e-6)
+    assert lock.frequency_error_ppm(edges, cycles, early[-1], CHANNEL.frequency) == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("edges, cycles, start", [
@@ -148,7 +97,7 @@ def test_frequency_error_uses_only_the_window():
 ])
 def test_frequency_error_rejects_garbled_input(edges, cycles, start):
     with pytest.raises(ValueError):
-        lock.frequency_error_ppm(edges, cycles, start)
+        lock.frequency_error_ppm(edges, cycles, start, CHANNEL.frequency)
 
 
 # Ten-cycle figures
@@ -206,19 +155,10 @@ def test_sample_code_reads_bits_and_rejects_midlevels():
 
 def test_modulator_reference_continues_the_warm_up():
     model = mash.Mash111()
-    model.warm_up(lock.K_WORD, lock.F_WORD, lock.MASH_WARMUP)
-    expected = [model.clock(lock.K_WORD, lock.F_WORD) for _ in range(12)]
-    assert lock.modulator_reference(12) == expected
+    model.warm_up(CHANNEL.k, CHANNEL.f, lock.MASH_WARMUP)
+    expected = [model.clock(CHANNEL.k, CHANNEL.f) for _ in range(12)]
+    assert lock.modulator_reference(CHANNEL, 12) == expected
     assert all(5 <= value <= 14 for value in expected)
-
-
-def test_log_values_must_be_present():
-    assert lock.read_log_values("iup = 6.0e-05\nidn = 5.9e-05\n", ("iup", "idn")) == \
-        {"iup": 6.0e-05, "idn": 5.9e-05}
-    with pytest.raises(lock.LockError):
-        lock.read_log_values("iup = 6.0e-05\n", ("iup", "idn"))
-    with pytest.raises(lock.LockError):
-        lock.read_log_values("iup = nan-ish\n", ("iup",))
 
 
 
@@ -232,3 +172,26 @@ def test_window_moduli_take_the_ten_counted_periods():
 def test_window_moduli_reject_a_short_code_list():
     with pytest.raises(ValueError, match="modulator codes"):
         lock.window_moduli([1, 2, 3])
+
+
+# Channel from the environment
+
+def test_channel_defaults_without_the_variables(monkeypatch):
+    monkeypatch.delenv("MAKFRAC_K", raising=False)
+    monkeypatch.delenv("MAKFRAC_F", raising=False)
+    assert lock.channel_from_environment() == CHANNEL
+
+
+def test_channel_follows_the_variables(monkeypatch):
+    monkeypatch.setenv("MAKFRAC_K", "26")
+    monkeypatch.setenv("MAKFRAC_F", "3858760")
+    channel = lock.channel_from_environment()
+    assert (channel.k, channel.f) == (26, 3858760)
+
+
+@pytest.mark.parametrize("k, f", [("25.5", "0"), ("25", "0x10"), ("27", "0"), ("25", "16777216")])
+def test_channel_rejects_garbled_or_outside_words(monkeypatch, k, f):
+    monkeypatch.setenv("MAKFRAC_K", k)
+    monkeypatch.setenv("MAKFRAC_F", f)
+    with pytest.raises(lock.LockError):
+        lock.channel_from_environment()

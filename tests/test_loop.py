@@ -7,7 +7,8 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from makfrac.loop import (Loop, bandwidth_hz, crossover_hz, error_transfer, filter_impedance,
-                          open_loop_gain, phase_error_step, phase_margin_deg)
+                          open_loop_gain, phase_error_step, phase_margin_deg,
+                          predicted_errors)
 
 NOMINAL = dict(icp=60e-6, kvco=125e6, n=25.6, c1=2.7e-12, r2=14.3e3, c2=110e-12,
                r3=8e3, c3=3.1e-12)
@@ -134,3 +135,18 @@ def test_bad_step_times_fail(loop):
         phase_error_step(loop, 0.5, [0, 2e-9, 1e-9])
     with pytest.raises(ValueError):
         phase_error_step(loop, float("nan"), [0, 1e-9])
+
+
+def test_predicted_errors_start_at_the_step_and_decay(loop):
+    times = np.array([0.0, 0.1e-6, 1e-6, 6e-6])
+    errors = predicted_errors(loop, 0.5e-9, times)
+    assert errors[0] == pytest.approx(0.5e-9, rel=1e-6)
+    assert errors[1] < 0.5e-9
+    assert abs(errors[-1]) < 1e-2 * 0.5e-9
+    assert predicted_errors(loop, -0.5e-9, times) == pytest.approx(-errors)
+
+
+def test_predicted_errors_reject_garbled_times(loop):
+    for times in ([], [0.0, np.nan], [0.0, -1e-6]):
+        with pytest.raises(ValueError):
+            predicted_errors(loop, 0.5e-9, times)
