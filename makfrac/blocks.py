@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from makfrac import mash, vco_bench, waveform
 
@@ -375,3 +376,185 @@ print c1
     if min(values.values()) <= 0:
         raise BlockError(f"filter values out of range: {values}")
     return {"c1": values["c1"], "r2": 0.1 / values["ir2"], "r3": 0.1 / values["ir3"]}
+
+
+# Oscillator control input
+
+# AC sweep of the control input, across the loop's bandwidth and well above
+INPUT_START = 10e3
+INPUT_STOP = 100e6
+INPUT_POINTS_PER_DECADE = 10
+INPUT_RESIDUAL = 0.03
+
+# Reference passives for sizing the realised network at this corner
+PROBE_WIDTH = 0.5e-6
+PROBE_LENGTHS = (10e-6, 40e-6)
+PROBE_SIDES = (10e-6, 40e-6)
+
+
+@dataclass(frozen=True)
+class InputNetwork:
+    """Admittance on vctrl: shunt on vctrl, and capacitance behind a series resistance.
+
+    Y(s) = s shunt + s capacitance / (1 + s resistance capacitance)
+    """
+
+    resistance: float
+    capacitance: float
+    shunt: float
+
+    def admittance(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        return s * self.shunt + s * self.capacitance / (1 + s * self.resistance * self.capacitance)
+
+
+def fit_input_network(f, admittance):
+    """Series R and C plus a shunt C fitted to an admittance Y(f)."""
+    f = np.asarray(f, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if f.size != admittance.size or f.size < 4:
+        raise ValueError(f"{f.size} frequencies and {admittance.size} admittances, at least 4 needed")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(admittance))) or np.any(np.diff(f) <= 0):
+        raise ValueError("frequencies must increase and every value must be finite")
+    omega = 2 * np.pi * f
+    capacitance = admittance.imag / omega
+    if np.any(capacitance <= 0) or np.any(admittance.real < 0):
+        raise ValueError("the admittance is not capacitive with a positive loss")
+
+    # Start from the low and high ends
+    # Below the branch's corner the whole capacitance shows, above it only the
+    # shunt, and the loss peaks at the corner frequency.
+    total, shunt = capacitance[0], capacitance[-1]
+    branch = max(total - shunt, 1e-3 * total)
+    peak = int(np.argmax(admittance.real / omega))
+    resistance = 1 / (omega[peak] * branch)
+
+    def residual(logs):
+        miss = (InputNetwork(*np.exp(logs)).admittance(f) - admittance) / np.abs(admittance)
+        return np.concatenate((miss.real, miss.imag))
+
+    solution = optimize.least_squares(residual, np.log([resistance, branch, max(shunt, 1e-3 * total)]),
+                                      xtol=1e-12, ftol=1e-12)
+    network = InputNetwork(*(float(value) for value in np.exp(solution.x)))
+    error = np.max(np.abs(network.admittance(f) - admittance) / np.abs(admittance))
+    if error > INPUT_RESIDUAL:
+        raise ValueError(f"series R, C and shunt C miss the admittance by {100 * error:.1f} %")
+    return network
+
+
+def vco_input(corner, band, vctrl):
+    """Control-input network of the oscillator at band and vctrl, from an AC run at this corner.
+
+    The oscillator runs its operating point with its bias, coil and both
+    receiving cells, as in the vco bench, and vctrl is driven directly.
+    """
+    folder = run_folder(corner, f"vco_input_b{band:02d}_v{round(vctrl * 1000):04d}")
+    cells = "\n\n".join(vco_bench.CELLS.values())
+    ties = "\n".join(f"xtie{bit} b{bit} vdd 0 sg13g2_{'tiehi' if (band >> bit) & 1 else 'tielo'}"
+                     for bit in range(4))
+    text = deck_head(f"vco control input, band {band}, vctrl {vctrl:g}", corner) + f"""\
+.include "{vco_bench.COIL}"
+
+vdd vdd 0 {corner.vdd}
+{ties}
+xen en vdd 0 sg13g2_tiehi
+xlo lo vdd 0 sg13g2_tielo
+
+{cells}
+
+* Oscillator and coil
+vctl vctrl 0 dc {vctrl} ac 1
+xvco outp outn vctrl b0 b1 b2 b3 en ibias vdd 0 vco
+xcoil outp outn 0 coil
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac dec {INPUT_POINTS_PER_DECADE} {INPUT_START:g} {INPUT_STOP:g}
+let yin = -i(vctl)
+wrdata vco_input.txt yin
+.endc
+.end
+"""
+    data = waveform.simulate(folder, "vco_input", text, 1000, "vco_input.txt", ("yin",))
+    try:
+        return fit_input_network(data["frequency"], data["yin"])
+    except ValueError as problem:
+        raise BlockError(f"oscillator input at band {band}, vctrl {vctrl:g} V: {problem}") from None
+
+
+@dataclass(frozen=True)
+class RealisedInput:
+    """An InputNetwork drawn as one rppd, one square cap_cmim and a wire load."""
+
+    length: float
+    side: float
+    shunt: float
+
+    def netlist(self, node, name="vin"):
+        return (f"x{name}_r {node} {name}_c 0 rppd w={PROBE_WIDTH:.3e} l={self.length:.4e} m=1 b=0\n"
+                f"x{name}_c {name}_c 0 cap_cmim w={self.side:.4e} l={self.side:.4e} m=1\n"
+                f"x{name}_shunt {node} 0 cparasitic c={self.shunt:.4e}")
+
+
+def rppd_length(lengths, resistances, target):
+    """Length of an rppd of the probes' width that gives target ohms, from two probe lengths."""
+    (l1, l2), (r1, r2) = lengths, resistances
+    slope = (r2 - r1) / (l2 - l1)
+    if not slope > 0:
+        raise ValueError(f"probe resistances {r1:.4g} and {r2:.4g} ohm do not rise with length")
+    length = l1 + (target - r1) / slope
+    if not length > 0:
+        raise ValueError(f"{target:.4g} ohm is below the shortest rppd")
+    return float(length)
+
+
+def cmim_side(sides, capacitances, target):
+    """Side of a square cap_cmim of target farads, from area and perimeter terms of two probes."""
+    (s1, s2), (c1, c2) = sides, capacitances
+    area, perimeter = np.linalg.solve([[s1 ** 2, 4 * s1], [s2 ** 2, 4 * s2]], [c1, c2])
+    if not (area > 0 and perimeter >= 0 and target > 0):
+        raise ValueError(f"probe capacitances {c1:.4g} and {c2:.4g} F give no square for {target:.4g} F")
+    return float((-4 * perimeter + np.sqrt(16 * perimeter ** 2 + 4 * area * target)) / (2 * area))
+
+
+def realise_input(corner, network, vctrl):
+    """Size an rppd and a cap_cmim at this corner so that they give the network's R and C."""
+    folder = run_folder(corner, "vco_input_probe")
+    frequency = 1e6
+    bias = round(vctrl, 4)
+    probes = "\n".join(
+        [f"vrp{index} rp{index} 0 {bias}\n"
+         f"xrp{index} rp{index} rq{index} 0 rppd w={PROBE_WIDTH:.3e} l={length:.3e} m=1 b=0\n"
+         f"vrq{index} rq{index} 0 {bias - 0.05:.4f}" for index, length in enumerate(PROBE_LENGTHS)]
+        + [f"vcp{index} cp{index} 0 dc {bias} ac 1\n"
+           f"xcp{index} cp{index} 0 cap_cmim w={side:.3e} l={side:.3e} m=1"
+           for index, side in enumerate(PROBE_SIDES)])
+    text = deck_head("rppd and cap_cmim probes", corner) + f"""
+{probes}
+
+.control
+op
+let r0 = 0.05 / i(vrq0)
+let r1 = 0.05 / i(vrq1)
+print r0
+print r1
+ac lin 1 {frequency:g} {frequency:g}
+let c0 = -imag(i(vcp0)) / (2 * pi * {frequency:g})
+let c1 = -imag(i(vcp1)) / (2 * pi * {frequency:g})
+print c0
+print c1
+.endc
+.end
+"""
+    deck = folder / "probe.cir"
+    deck.write_text(text)
+    values = read_log_values(waveform.run_ngspice(deck, folder, 1000), ("r0", "r1", "c0", "c1"))
+    try:
+        return RealisedInput(
+            length=rppd_length(PROBE_LENGTHS, (values["r0"], values["r1"]), network.resistance),
+            side=cmim_side(PROBE_SIDES, (values["c0"], values["c1"]), network.capacitance),
+            shunt=network.shunt)
+    except ValueError as problem:
+        raise BlockError(f"oscillator input realisation: {problem}") from None

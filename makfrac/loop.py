@@ -19,7 +19,13 @@ TIME_UNIT = 1e-6
 
 @dataclass(frozen=True)
 class Loop:
-    """Charge-pump loop in SI units, with kvco in Hz/V and n = fvco / fref."""
+    """Charge-pump loop in SI units, with kvco in Hz/V and n = fvco / fref.
+
+    c3 is the capacitance directly on vctrl. The oscillator's control input
+    adds c_input behind r_input from vctrl to AC ground (its varactor channels
+    behind their feeds). Both default to 0, which leaves c3 alone on vctrl,
+    so c3 may then stand for the whole input.
+    """
 
     icp: float
     kvco: float
@@ -29,6 +35,8 @@ class Loop:
     c2: float
     r3: float
     c3: float
+    r_input: float = 0.0
+    c_input: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -36,38 +44,58 @@ class Loop:
             if value is None:
                 raise ValueError(f"loop parameter {field.name} is missing")
             if (not isinstance(value, numbers.Real) or isinstance(value, bool)
-                    or not math.isfinite(value) or value <= 0):
+                    or not math.isfinite(value) or value < 0
+                    or (value == 0 and field.name not in OPTIONAL)):
                 raise ValueError(f"loop parameter {field.name} must be a positive number, "
                                  f"not {value!r}")
+        if self.c_input > 0 and self.r_input == 0:
+            raise ValueError("the oscillator input's capacitance needs its series resistance")
 
     @classmethod
     def from_mapping(cls, values):
         names = [field.name for field in fields(cls)]
-        missing = [name for name in names if name not in values]
+        missing = [name for name in names if name not in values and name not in OPTIONAL]
         if missing:
             raise ValueError(f"loop parameter(s) {', '.join(missing)} missing")
-        return cls(**{name: values[name] for name in names})
+        return cls(**{name: values[name] for name in names if name in values})
 
     def spread(self, r_scale, c_scale):
         """Every R and C scaled, with icp moved so that icp × r2 × kvco holds."""
         return replace(self, icp=self.icp / r_scale,
-                       r2=self.r2 * r_scale, r3=self.r3 * r_scale,
-                       c1=self.c1 * c_scale, c2=self.c2 * c_scale, c3=self.c3 * c_scale)
+                       r2=self.r2 * r_scale, r3=self.r3 * r_scale, r_input=self.r_input * r_scale,
+                       c1=self.c1 * c_scale, c2=self.c2 * c_scale, c3=self.c3 * c_scale,
+                       c_input=self.c_input * c_scale)
+
+
+# Fields that may be 0, for an oscillator input of c3 alone
+OPTIONAL = ("r_input", "c_input")
 
 
 # Filter
 
-def filter_impedance(loop, s):
-    """Transimpedance from pump current at vcp to vctrl.
+def filter_polynomials(loop):
+    """Numerator and denominator of Z(s) s in powers of s, highest first.
 
-    Z(s) = (1 + s R2 C2) / (s D(s)), with
+    With Z2 = 1 + s R2 C2, Zi = 1 + s Ri Ci and P = C3 Zi + Ci (the vctrl
+    node's admittance is s P / Zi),
+    Z(s) = Z2 Zi / (s D(s)), D(s) = (C1 Z2 + C2)(Zi + s R3 P) + P Z2.
+    Without the input network this is
     D(s) = C1 (1 + s R2 C2)(1 + s R3 C3) + C2 (1 + s R3 C3) + C3 (1 + s R2 C2).
     """
+    zero = np.array([loop.r2 * loop.c2, 1.0])
+    branch = np.array([loop.r_input * loop.c_input, 1.0])
+    node = np.polyadd(loop.c3 * branch, [loop.c_input])
+    d = np.polyadd(np.polymul(np.polyadd(loop.c1 * zero, [loop.c2]),
+                              np.polyadd(branch, np.polymul([loop.r3, 0.0], node))),
+                   np.polymul(node, zero))
+    return np.polymul(zero, branch), np.trim_zeros(d, "f")
+
+
+def filter_impedance(loop, s):
+    """Transimpedance from pump current at vcp to vctrl."""
     s = np.asarray(s, dtype=complex)
-    zero = 1 + s * loop.r2 * loop.c2
-    pole = 1 + s * loop.r3 * loop.c3
-    d = loop.c1 * zero * pole + loop.c2 * pole + loop.c3 * zero
-    return zero / (s * d)
+    numerator, d = filter_polynomials(loop)
+    return np.polyval(numerator, s) / (s * np.polyval(d, s))
 
 
 # Gains
@@ -142,15 +170,12 @@ def peaking_db(loop):
 def error_polynomials(loop):
     """Numerator and denominator of 1 / (1 + G) in powers of s, highest first.
 
-    G = Icp Kvco (1 + s R2 C2) / (N s^2 D(s)), so
-    1 / (1 + G) = N s^2 D / (N s^2 D + Icp Kvco (1 + s R2 C2)).
+    G = Icp Kvco Zn(s) / (N s^2 D(s)) with Z(s) = Zn / (s D), so
+    1 / (1 + G) = N s^2 D / (N s^2 D + Icp Kvco Zn).
     """
-    zero = np.array([loop.r2 * loop.c2, 1.0])
-    pole = np.array([loop.r3 * loop.c3, 1.0])
-    d = np.polyadd(np.polyadd(loop.c1 * np.polymul(zero, pole), loop.c2 * pole),
-                   loop.c3 * zero)
+    zeros, d = filter_polynomials(loop)
     numerator = loop.n * np.polymul([1.0, 0.0, 0.0], d)
-    denominator = np.polyadd(numerator, loop.icp * loop.kvco * zero)
+    denominator = np.polyadd(numerator, loop.icp * loop.kvco * zeros)
     return numerator, denominator
 
 

@@ -87,3 +87,74 @@ def test_log_values_must_be_present():
         blocks.read_log_values("iup = 6.0e-05\n", ("iup", "idn"))
     with pytest.raises(blocks.BlockError):
         blocks.read_log_values("iup = nan-ish\n", ("iup",))
+
+
+# Oscillator control input
+
+FREQUENCIES = np.logspace(4, 8, 41)
+
+
+def test_input_network_fit_recovers_a_known_network():
+    known = blocks.InputNetwork(resistance=4.9e3, capacitance=5.3e-12, shunt=20e-15)
+    fitted = blocks.fit_input_network(FREQUENCIES, known.admittance(FREQUENCIES))
+    assert fitted.resistance == pytest.approx(4.9e3, rel=1e-3)
+    assert fitted.capacitance == pytest.approx(5.3e-12, rel=1e-3)
+    assert fitted.shunt == pytest.approx(20e-15, rel=1e-2)
+
+
+def test_input_network_fit_tells_resistance_from_capacitance():
+    slow = blocks.InputNetwork(resistance=9.8e3, capacitance=5.3e-12, shunt=20e-15)
+    large = blocks.InputNetwork(resistance=4.9e3, capacitance=10.6e-12, shunt=20e-15)
+    assert blocks.fit_input_network(FREQUENCIES, slow.admittance(FREQUENCIES)).resistance == \
+        pytest.approx(9.8e3, rel=1e-3)
+    assert blocks.fit_input_network(FREQUENCIES, large.admittance(FREQUENCIES)).capacitance == \
+        pytest.approx(10.6e-12, rel=1e-3)
+
+
+def test_input_network_fit_fails_on_a_network_it_cannot_hold():
+    # Two branches with corners a decade apart miss one series RC by over 3 %.
+    first = blocks.InputNetwork(resistance=50e3, capacitance=3e-12, shunt=1e-15)
+    second = blocks.InputNetwork(resistance=2e3, capacitance=3e-12, shunt=1e-15)
+    with pytest.raises(ValueError, match="miss"):
+        blocks.fit_input_network(FREQUENCIES, first.admittance(FREQUENCIES) + second.admittance(FREQUENCIES))
+
+
+@pytest.mark.parametrize("f, admittance", [
+    (FREQUENCIES[:3], np.ones(3) * 1j),
+    (FREQUENCIES, -1j * np.ones(41)),
+    (FREQUENCIES[::-1], 1j * FREQUENCIES),
+    (FREQUENCIES, np.where(FREQUENCIES > 1e6, np.nan, 1j * FREQUENCIES)),
+])
+def test_input_network_fit_rejects_garbled_input(f, admittance):
+    with pytest.raises(ValueError):
+        blocks.fit_input_network(f, admittance)
+
+
+def test_rppd_length_from_two_probes():
+    # 400 ohm of heads and 500 ohm per micrometre
+    lengths = (10e-6, 40e-6)
+    resistances = (5.4e3, 20.4e3)
+    assert blocks.rppd_length(lengths, resistances, 4.9e3) == pytest.approx(9e-6)
+    assert blocks.rppd_length(lengths[::-1], resistances[::-1], 4.9e3) == pytest.approx(9e-6)
+    with pytest.raises(ValueError):
+        blocks.rppd_length(lengths, resistances[::-1], 4.9e3)
+    with pytest.raises(ValueError):
+        blocks.rppd_length(lengths, resistances, 100.0)
+
+
+def test_cmim_side_from_two_probes():
+    # 1.5 fF/um^2 and 0.1 fF/um of edge
+    sides = (10e-6, 40e-6)
+    capacitances = [1.5e-3 * side ** 2 + 0.1e-9 * 4 * side for side in sides]
+    side = 60e-6
+    target = 1.5e-3 * side ** 2 + 0.1e-9 * 4 * side
+    assert blocks.cmim_side(sides, capacitances, target) == pytest.approx(side)
+    with pytest.raises(ValueError):
+        blocks.cmim_side(sides, capacitances, -1e-12)
+
+
+def test_realised_input_lines():
+    text = blocks.RealisedInput(length=9.4e-6, side=59.2e-6, shunt=2e-15).netlist("vctrl")
+    assert "xvin_r vctrl vin_c 0 rppd w=5.000e-07 l=9.4000e-06" in text
+    assert "xvin_c vin_c 0 cap_cmim w=5.9200e-05 l=5.9200e-05" in text
+    assert "xvin_shunt vctrl 0 cparasitic c=2.0000e-15" in text

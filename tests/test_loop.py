@@ -150,3 +150,78 @@ def test_predicted_errors_reject_garbled_times(loop):
     for times in ([], [0.0, np.nan], [0.0, -1e-6]):
         with pytest.raises(ValueError):
             predicted_errors(loop, 0.5e-9, times)
+
+
+# Oscillator control input
+
+# Input network fitted to an AC run of the vco schematic at tt, band 8, vctrl 0.558 V
+INPUT = dict(c3=20e-15, r_input=4917.0, c_input=5.265e-12)
+
+
+@pytest.fixture
+def loaded():
+    return Loop(**dict(NOMINAL, **INPUT))
+
+
+def test_impedance_with_the_input_matches_nodal_solution(loaded):
+    for f in (30e3, 600e3, 5e6, 50e6):
+        s = 2j * np.pi * f
+        g2, g3, gi = 1 / loaded.r2, 1 / loaded.r3, 1 / loaded.r_input
+        admittance = np.array([
+            [s * loaded.c1 + g2 + g3, -g2, -g3, 0],
+            [-g2, g2 + s * loaded.c2, 0, 0],
+            [-g3, 0, g3 + gi + s * loaded.c3, -gi],
+            [0, 0, -gi, gi + s * loaded.c_input],
+        ])
+        vctrl = np.linalg.solve(admittance, [1, 0, 0, 0])[2]
+        assert filter_impedance(loaded, s) == pytest.approx(vctrl, rel=1e-9)
+
+
+def test_input_defaults_leave_the_old_loop(loop):
+    assert loop.r_input == 0 and loop.c_input == 0
+    assert Loop.from_mapping(NOMINAL) == loop
+    s = 2j * np.pi * 1e6
+    zero, pole = 1 + s * loop.r2 * loop.c2, 1 + s * loop.r3 * loop.c3
+    d = loop.c1 * zero * pole + loop.c2 * pole + loop.c3 * zero
+    assert filter_impedance(loop, s) == pytest.approx(zero / (s * d), rel=1e-12)
+
+
+def test_input_network_reproduces_the_ac_run(loaded):
+    # An AC run of lpf with the vco schematic on vctrl gave 53.0 deg and 0.91 MHz.
+    assert phase_margin_deg(loaded) == pytest.approx(53.0, abs=0.5)
+    assert bandwidth_hz(loaded) == pytest.approx(0.91e6, abs=0.01e6)
+    lumped = replace(loaded, c3=loaded.c3 + loaded.c_input, r_input=0.0, c_input=0.0)
+    assert phase_margin_deg(loaded) - phase_margin_deg(lumped) > 1.0
+    varactor_only = replace(loaded, c3=0.3e-12, r_input=0.0, c_input=0.0)
+    assert phase_margin_deg(varactor_only) - phase_margin_deg(loaded) > 10
+
+
+def test_step_response_with_the_input_matches_time_domain(loaded):
+    step = 0.5
+    def derivative(_, state):
+        vcp, vz, vctrl, vin, theta_div = state
+        current = loaded.icp / (2 * np.pi) * (step - theta_div)
+        i2 = (vcp - vz) / loaded.r2
+        i3 = (vcp - vctrl) / loaded.r3
+        ii = (vctrl - vin) / loaded.r_input
+        return [(current - i2 - i3) / loaded.c1, i2 / loaded.c2, (i3 - ii) / loaded.c3,
+                ii / loaded.c_input, 2 * np.pi * loaded.kvco * vctrl / loaded.n]
+
+    t = np.linspace(0, 6e-6, 1201)
+    direct = solve_ivp(derivative, (0, t[-1]), [0, 0, 0, 0, 0], t_eval=t, method="Radau",
+                       rtol=1e-9, atol=1e-12)
+    model = phase_error_step(loaded, step, t)
+    assert np.max(np.abs(model - (step - direct.y[4]))) < 1e-4 * step
+
+
+def test_spread_scales_the_input(loaded):
+    slow = loaded.spread(r_scale=1.12, c_scale=1.10)
+    assert slow.r_input == pytest.approx(1.12 * loaded.r_input)
+    assert slow.c_input == pytest.approx(1.10 * loaded.c_input)
+
+
+@pytest.mark.parametrize("values", [dict(r_input=0.0, c_input=5e-12), dict(r_input=-5e3, c_input=5e-12),
+                                    dict(r_input=5e3, c_input=float("nan")), dict(c3=0.0)])
+def test_bad_input_network_fails(values):
+    with pytest.raises(ValueError):
+        Loop(**{**NOMINAL, **INPUT, **values})
