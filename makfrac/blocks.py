@@ -17,8 +17,12 @@ T_REF = 1 / FREF
 N_RANGE = (24.96, 26.24)
 
 # Oscillator fit
+# The fit may miss a point by the frequency measurement's repeatability. The
+# vco bench's 3.5 ns window still sees the coupling networks settle: its two
+# halves differed by 22 to 111 ppm over the fitted points at tt, and the vco
+# bench's settled measurement allows 100 ppm between its two windows.
 FIT_DEGREE = 3
-FIT_RESIDUAL = 2e-3
+REPEATABILITY = 100e-6
 
 # Pump trim
 # The trim holds (12 + code) x Kvco x VDD, with code 7 at 125 MHz/V and 1.2 V.
@@ -196,9 +200,10 @@ def lock_point(vctrl, frequency, target, degree=FIT_DEGREE):
 
     # Check the fit
     polynomial = np.polyfit(vctrl, frequency, degree)
-    residual = np.max(np.abs(np.polyval(polynomial, vctrl) - frequency))
-    if residual > FIT_RESIDUAL * (frequency[-1] - frequency[0]):
-        raise ValueError(f"degree-{degree} fit misses a point by {residual / 1e6:.3g} MHz")
+    residual = np.max(np.abs(np.polyval(polynomial, vctrl) - frequency) / frequency)
+    if residual > REPEATABILITY:
+        raise ValueError(f"degree-{degree} fit misses a point by {residual * 1e6:.0f} ppm, "
+                         f"more than the measurement's {REPEATABILITY * 1e6:.0f} ppm")
     if not frequency[0] <= target <= frequency[-1]:
         return None
 
@@ -347,15 +352,26 @@ print idn
 # Filter values
 
 def filter_values(corner):
-    """C1, R2 and R3 of the lpf at this corner, from an operating point and one AC point."""
+    """C1, R2, C2, R3 and the load on vctrl of the lpf at this corner, from an operating point and one AC point."""
     folder = run_folder(corner, "filter")
     deck = folder / "filter.cir"
     frequency = 10e6
     deck.write_text(deck_head("filter values", corner) + f"""
+* R2, R3 and C1 at vcp
 vvcp vcp 0 0.6 ac 1
 vvz vz 0 0.5
 vvctrl vctrl 0 0.5
 xlpf vcp vz vctrl 0 lpf
+
+* C2 at vz and the load at vctrl, each in its own copy
+vbcp bcp 0 0.6
+vbz bz 0 0.6 ac 1
+vbctrl bctrl 0 0.6
+xlpf_z bcp bz bctrl 0 lpf
+vccp ccp 0 0.6
+vcz cz 0 0.6
+vcctrl cctrl 0 0.6 ac 1
+xlpf_ctrl ccp cz cctrl 0 lpf
 
 .control
 op
@@ -367,15 +383,20 @@ alter vvz dc = 0.6
 alter vvctrl dc = 0.6
 ac lin 1 {frequency} {frequency}
 let c1 = -imag(i(vvcp)) / (2 * pi * {frequency})
+let c2 = -imag(i(vbz)) / (2 * pi * {frequency})
+let c3 = -imag(i(vcctrl)) / (2 * pi * {frequency})
 print c1
+print c2
+print c3
 .endc
 .end
 """)
     log = waveform.run_ngspice(deck, folder, 1000)
-    values = read_log_values(log, ("ir2", "ir3", "c1"))
+    values = read_log_values(log, ("ir2", "ir3", "c1", "c2", "c3"))
     if min(values.values()) <= 0:
         raise BlockError(f"filter values out of range: {values}")
-    return {"c1": values["c1"], "r2": 0.1 / values["ir2"], "r3": 0.1 / values["ir3"]}
+    return {"c1": values["c1"], "r2": 0.1 / values["ir2"], "c2": values["c2"],
+            "r3": 0.1 / values["ir3"], "c3": values["c3"]}
 
 
 # Oscillator control input

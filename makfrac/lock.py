@@ -7,7 +7,7 @@ import os
 import re
 import shutil
 import sys
-from dataclasses import asdict
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +20,7 @@ SPICE = ROOT / "spice"
 RTL_BUILD = ROOT / "build" / "rtl"
 
 # Settling run
-SETTLE_STOP = 12e-6
+SETTLE_STOP = 7e-6
 SETTLE_WINDOW = 1e-6
 FIRST_EDGE = 5e-9
 START_ERROR = 0.5e-9
@@ -30,8 +30,8 @@ GRID_MARGIN = 150e-12
 GRID_TAIL = 350e-12
 SETTLE_POINTS = 3_000_000
 
-# Side of a 0.3 pF cmim square, the varactors' load on vctrl
-VARACTOR_LOAD_SIDE = 14.12e-6
+# Wire load on vctrl in the settling deck
+VCTRL_WIRE = 10e-15
 
 # Ten-cycle run
 TEN_CYCLES = 10
@@ -56,6 +56,17 @@ SYNC_LATENCY = 0
 
 class LockError(blocks.BlockError):
     pass
+
+
+@dataclass
+class Characterisation:
+    fit: blocks.OscillatorFit
+    code: int
+    delay: float
+    icp: float
+    filter: dict
+    network: blocks.InputNetwork
+    realised: blocks.RealisedInput
 
 
 def say(text):
@@ -132,12 +143,31 @@ xdiv_wire div 0 cparasitic c=5f"""
 
 # Settling run
 
-FILTER = {"c1": 2.7e-12, "r2": 14.3e3, "c2": 110e-12, "r3": 8e3, "c3": 3.1e-12}
+def settling_model(parts, n):
+    """Linear model of the settling run's loop, with the same load on vctrl."""
+    values, network = parts.filter, parts.network
+    return loop.Loop(icp=parts.icp, kvco=parts.fit.kvco_lock, n=n,
+                     c1=values["c1"], r2=values["r2"], c2=values["c2"], r3=values["r3"],
+                     c3=values["c3"] + VCTRL_WIRE + network.shunt,
+                     r_input=network.resistance, c_input=network.capacitance)
 
 
-def settling_model(icp, kvco, n):
-    """Linear model of the settling run's loop."""
-    return loop.Loop(icp=icp, kvco=kvco, n=n, **FILTER)
+def model_phase_errors(model, periods):
+    """Phase error t_div - t_ref at each of periods reference edges after the start error."""
+    return loop.predicted_errors(model, START_ERROR, T_REF * np.arange(periods))
+
+
+def model_error_pct(measured, predicted, step=START_ERROR):
+    """Largest gap between measured and modelled phase errors, in percent of the step."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.size == 0 or measured.size != predicted.size:
+        raise ValueError(f"{measured.size} measured and {predicted.size} modelled phase errors")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise ValueError("phase errors hold NaN or infinite values")
+    if not step > 0:
+        raise ValueError(f"step {step!r} must be positive")
+    return float(np.max(np.abs(measured - predicted)) / step * 100)
 
 
 def time_grid(div_edges, step=GRID_STEP, margin=GRID_MARGIN, tail=GRID_TAIL):
@@ -189,10 +219,10 @@ vgrid grid 0 pwl(
 rgrid grid 0 1k"""
 
 
-def settling_deck(corner, fit, delay, code, edges, grid, f_target):
+def settling_deck(corner, parts, edges, grid, f_target):
+    fit, delay, code = parts.fit, parts.delay, parts.code
     vlock = fit.vlock
     psi0 = (START_ERROR - delay) * 1e9
-    varactor = f"xvaractor vctrl 0 cap_cmim w={VARACTOR_LOAD_SIDE:.4e} l={VARACTOR_LOAD_SIDE:.4e} m=1"
     # Integrate with Gear's rule
     # The buffer outputs are stiff, and with steps of 100 ps or more between
     # the edges the trapezoidal rule rings on them until the step collapses.
@@ -216,21 +246,21 @@ xwire_up up 0 cparasitic c=5f
 xwire_upb upb 0 cparasitic c=5f
 xwire_dn dn 0 cparasitic c=5f
 xwire_dnb dnb 0 cparasitic c=5f
-xwire_vctrl vctrl 0 cparasitic c=10f
+xwire_vctrl vctrl 0 cparasitic c={VCTRL_WIRE:.3e}
 xwire_vlo vlo 0 cparasitic c=10f
 xwire_vpre vpre 0 cparasitic c=10f
 xwire_iunit iunit 0 cparasitic c=5f
 xwire_vhi vhi 0 cparasitic c=10f
 
-* Varactor load of the oscillator on vctrl
-{varactor}
+* Oscillator's control input, fitted at this corner
+{parts.realised.netlist("vctrl")}
 
 * Oscillator and divider, behavioural
 {phase_source(fit, delay, edges, corner.vdd, f_target)}
 
 {grid_source(grid)}
 
-.ic v(vcp)={vlock:.6f} v(vz)={vlock:.6f} v(vctrl)={vlock:.6f} v(psi)={psi0:.6f}
+.ic v(vcp)={vlock:.6f} v(vz)={vlock:.6f} v(vctrl)={vlock:.6f} v(vin_c)={vlock:.6f} v(psi)={psi0:.6f}
 
 .control
 set wr_singlescale
@@ -252,6 +282,22 @@ def rusage_figures(log):
             raise LockError(f"ngspice log has no '{key}' line of rusage")
         figures[key] = float(match.group(1))
     return figures
+
+
+def quantisation(edges, first_edge):
+    """Offset of each ideal divider edge from its reference edge, the modulator's own phase error."""
+    edges = np.asarray(edges, dtype=float)
+    return edges - (first_edge + T_REF * np.arange(edges.size))
+
+
+def settle_time(model, limit=1e-6, stop=2 * SETTLE_STOP):
+    """Time after which the model's frequency error stays under limit (a fraction)."""
+    t, errors = loop.step_response(model, START_ERROR, stop, 20001)
+    above = np.flatnonzero(np.abs(np.gradient(errors, t)) >= limit)
+    if above.size and above[-1] == t.size - 1:
+        raise ValueError(f"the model's frequency error is still {limit * 1e6:g} ppm or more "
+                         f"at {stop * 1e6:g} us")
+    return float(t[above[-1] + 1]) if above.size else 0.0
 
 
 def edge_cycles(ratios, count):
@@ -295,7 +341,8 @@ def check_on_grid(edges, windows, guard=50e-12):
         raise LockError(f"divider edge at {miss:.6g} s fell outside the fine time grid")
 
 
-def settling_run(corner, channel, fit, delay, code, icp):
+def settling_run(corner, channel, parts):
+    fit, delay, code = parts.fit, parts.delay, parts.code
     folder = run_folder(corner, "settle")
     count = int(np.ceil((SETTLE_STOP - FIRST_EDGE) / T_REF)) + 8
     ratios = ratio_sequence(channel, count)
@@ -303,12 +350,12 @@ def settling_run(corner, channel, fit, delay, code, icp):
 
     # Place the time grid on the predicted edges
     references = FIRST_EDGE + T_REF * np.arange(int((SETTLE_STOP - FIRST_EDGE) / T_REF) + 1)
-    model = settling_model(icp, fit.kvco_lock, channel.n)
+    model = settling_model(parts, channel.n)
     predicted = edges[:references.size] + loop.predicted_errors(model, START_ERROR, references - FIRST_EDGE)
     grid, windows = time_grid(predicted)
     grid = clear_of(grid, reference_corners(references), 10e-12)
     deck = folder / "settle.cir"
-    deck.write_text(settling_deck(corner, fit, delay, code, edges, grid, channel.frequency))
+    deck.write_text(settling_deck(corner, parts, edges, grid, channel.frequency))
 
     say(f"settling run: {SETTLE_STOP * 1e6:g} us, band {fit.band}, trim {code}, "
         f"vctrl {fit.vlock:.4f} V, divider delay {delay * 1e12:.1f} ps")
@@ -339,6 +386,12 @@ def settling_run(corner, channel, fit, delay, code, icp):
     psi_ppm = abs(np.polyfit(t[inside], data["v(psi)"][inside] * 1e-9, 1)[0]) * 1e6
     errors = measure.phase_errors(ref_edges, div_edges)
     check_on_grid(div_edges, windows)
+
+    # Compare with the model at each reference edge
+    # The modulator's quantisation is taken out, because the source's edge
+    # train carries it and the model does not.
+    loop_errors = errors - quantisation(edges, FIRST_EDGE)[:errors.size]
+    model_error = model_error_pct(loop_errors, model_phase_errors(model, errors.size))
     vctrl = data["v(vctrl)"]
     if vctrl.min() < fit.vctrl[0] or vctrl.max() > fit.vctrl[-1]:
         raise LockError(f"vctrl left the fitted range: {vctrl.min():.4f} to {vctrl.max():.4f} V")
@@ -348,10 +401,14 @@ def settling_run(corner, channel, fit, delay, code, icp):
     np.savetxt(folder / "settle_trace.csv",
                np.column_stack((t[::step], vctrl[::step], data["v(psi)"][::step] + delay * 1e9)),
                delimiter=",", header="time_s,vctrl_v,lag_ns", comments="")
-    np.savetxt(folder / "settle_phase.csv", np.column_stack((ref_edges[:errors.size], errors)),
-               delimiter=",", header="ref_edge_s,phase_error_s", comments="")
+    np.savetxt(folder / "settle_phase.csv",
+               np.column_stack((ref_edges[:errors.size], errors, loop_errors,
+                                model_phase_errors(model, errors.size))),
+               delimiter=",", header="ref_edge_s,phase_error_s,loop_error_s,model_error_s", comments="")
     return {
         "freq_error_ppm": error_ppm,
+        "model_error_pct": model_error,
+        "model_settle_us": settle_time(model) * 1e6,
         "freq_error_state_ppm": psi_ppm,
         "settle_cpu_s": cpu["seconds"],
         "settle_points": cpu["points"],
@@ -523,7 +580,8 @@ def window_moduli(codes):
     return 16 + np.asarray(codes[first:first + TEN_CYCLES])
 
 
-def ten_cycle_run(corner, channel, fit, code, icp):
+def ten_cycle_run(corner, channel, parts):
+    fit, code = parts.fit, parts.code
     level = corner.vdd / 2
 
     # Probe the divider and the oscillator with the pump off
@@ -550,7 +608,7 @@ def ten_cycle_run(corner, channel, fit, code, icp):
     stop = float(window[-1]) + TEN_TAIL
     say(f"ten-cycle run: first reference edge at {first_ref * 1e9:.3f} ns, stop at {stop * 1e9:.1f} ns")
     data, cpu = run_ten(corner, channel, fit, code, first_ref, stop, True, "ten")
-    return analyse_ten(data, corner, channel, icp, blocks.filter_values(corner)) | {
+    return analyse_ten(data, corner, channel, parts.icp, parts.filter) | {
         "ten_cpu_s": cpu["seconds"],
         "ten_points": cpu["points"],
         "ten_span_s": float(data["time"][-1]),
@@ -622,10 +680,18 @@ def characterise(corner, channel):
     icp, currents = blocks.pump_current(corner, code, fit.vlock)
     say(f"divider delay {delay * 1e12:.1f} ps, Icp {icp * 1e6:.2f} uA "
         f"(up {currents['iup'] * 1e6:.2f}, down {currents['idn'] * 1e6:.2f})")
+
+    # Fit the oscillator's control input and size its stand-in
+    network = blocks.vco_input(corner, fit.band, fit.vlock)
+    realised = blocks.realise_input(corner, network, fit.vlock)
+    values = blocks.filter_values(corner)
+    say(f"oscillator input {network.capacitance * 1e12:.3f} pF behind {network.resistance / 1e3:.3f} kohm, "
+        f"shunt {network.shunt * 1e15:.1f} fF (rppd {realised.length * 1e6:.2f} um, "
+        f"cmim {realised.side * 1e6:.2f} um square)")
+    parts = Characterisation(fit, code, delay, icp, values, network, realised)
     (corner.folder / "fit.json").write_text(json.dumps(
-        asdict(fit) | {"k": channel.k, "f": channel.f, "trim": code, "divider_delay_s": delay,
-                       "icp_a": icp}, indent=1))
-    return fit, code, delay, icp
+        asdict(parts) | {"k": channel.k, "f": channel.f}, indent=1))
+    return parts
 
 
 def main(argv=None):
@@ -638,15 +704,19 @@ def main(argv=None):
         channel = channel_from_environment()
         say(f"corner {corner.name}, vdd {corner.vdd:g} V, target {channel.frequency / 1e9:.9f} GHz "
             f"(K {channel.k}, F {channel.f})")
-        fit, code, delay, icp = characterise(corner, channel)
+        parts = characterise(corner, channel)
+        model = settling_model(parts, channel.n)
+        say(f"settling model: phase margin {loop.phase_margin_deg(model):.1f} deg, "
+            f"bandwidth {loop.bandwidth_hz(model) / 1e6:.3f} MHz, under 1 ppm after "
+            f"{settle_time(model) * 1e6:.2f} us")
         if args.characterise_only:
             return 0
 
         # Settle on the behavioural oscillator and run ten cycles on transistors
         # The two runs share nothing, so they go side by side, one ngspice each.
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            settling = pool.submit(settling_run, corner, channel, fit, delay, code, icp)
-            cycles = pool.submit(ten_cycle_run, corner, channel, fit, code, icp)
+            settling = pool.submit(settling_run, corner, channel, parts)
+            cycles = pool.submit(ten_cycle_run, corner, channel, parts)
             settle, ten = settling.result(), cycles.result()
         say(f"settling run: {settle['settle_points']:.0f} points, {settle['settle_cpu_s']:.0f} s CPU")
         say(f"ten-cycle run: counts {ten['counts']}, moduli {ten['moduli']}")
@@ -661,10 +731,12 @@ def main(argv=None):
     print(f"freq_error_ppm = {settle['freq_error_ppm']:.6g}")
     print(f"count_error = {ten['count_error']:d}")
     print(f"correction_ratio = {ten['correction_ratio']:.6g}")
+    print(f"model_error_pct = {settle['model_error_pct']:.6g}")
     print(f"power_mw = {ten['power_mw']:.6g}")
-    print(f"lock_vctrl_v = {fit.vlock:.6g}")
-    print(f"kvco_lock_mhz_per_v = {fit.kvco_lock / 1e6:.6g}")
-    print(f"icp_ua = {icp * 1e6:.6g}")
+    print(f"lock_vctrl_v = {parts.fit.vlock:.6g}")
+    print(f"kvco_lock_mhz_per_v = {parts.fit.kvco_lock / 1e6:.6g}")
+    print(f"icp_ua = {parts.icp * 1e6:.6g}")
+    print(f"model_settle_us = {settle['model_settle_us']:.6g}")
     print(f"settle_cpu_s = {settle['settle_cpu_s']:.6g}")
     print(f"ten_cpu_s = {ten['ten_cpu_s']:.6g}")
     print(f"step_time_ms = {per_step * 1e3:.6g}")

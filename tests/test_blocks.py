@@ -158,3 +158,25 @@ def test_realised_input_lines():
     assert "xvin_r vctrl vin_c 0 rppd w=5.000e-07 l=9.4000e-06" in text
     assert "xvin_c vin_c 0 cap_cmim w=5.9200e-05 l=5.9200e-05" in text
     assert "xvin_shunt vctrl 0 cparasitic c=2.0000e-15" in text
+
+
+# Fit tolerance
+
+def _curve(vctrl, target_at_vmid):
+    return target_at_vmid + 130e6 * (vctrl - 0.576) - 20e6 * (vctrl - 0.576) ** 2
+
+
+@pytest.mark.parametrize("target", [24.97 * blocks.FREF, 25.6 * blocks.FREF, 26.23 * blocks.FREF])
+def test_lock_point_holds_a_measurement_scatter_at_any_channel(target):
+    vctrl = np.linspace(0.35, 0.8, 7)
+    scatter = target * 80e-6 * np.array([1, -1, 1, -1, 1, -1, 1])
+    vlock, _ = blocks.lock_point(vctrl, _curve(vctrl, target) + scatter, target)
+    assert vlock == pytest.approx(0.576, abs=0.005)
+
+
+def test_lock_point_rejects_a_point_beyond_the_repeatability():
+    vctrl = np.linspace(0.35, 0.8, 7)
+    frequency = _curve(vctrl, 3.2e9)
+    frequency[3] += 3.2e9 * 250e-6
+    with pytest.raises(ValueError, match="ppm"):
+        blocks.lock_point(vctrl, frequency, 3.2e9)

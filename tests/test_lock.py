@@ -1,9 +1,11 @@
 """Lock bench helpers."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from makfrac import blocks, lock, mash
+from makfrac import blocks, lock, mash, waveform
 
 CHANNEL = blocks.DEFAULT_CHANNEL
 T_VCO = 1 / CHANNEL.frequency
@@ -162,16 +164,134 @@ def test_modulator_reference_continues_the_warm_up():
 
 
 
-def test_window_moduli_take_the_ten_counted_periods():
-    codes = list(range(20))
-    moduli = lock.window_moduli(codes)
-    first = lock.TEN_SKIP - lock.SYNC_LATENCY
-    assert list(moduli) == [16 + code for code in range(first, first + lock.TEN_CYCLES)]
+def test_window_moduli_are_the_codes_of_the_third_to_twelfth_periods():
+    # The sync loads P within the period that the modulator computed it for,
+    # and the count starts at the third divider edge.
+    assert list(lock.window_moduli(list(range(20)))) == list(range(18, 28))
+    assert list(lock.window_moduli(list(range(12)))) == list(range(18, 28))
 
 
-def test_window_moduli_reject_a_short_code_list():
+def test_window_moduli_reject_eleven_codes():
     with pytest.raises(ValueError, match="modulator codes"):
-        lock.window_moduli([1, 2, 3])
+        lock.window_moduli(list(range(11)))
+
+
+# Ten-cycle analysis on synthetic waveforms
+
+VDD = 1.2
+STEP = 2e-12
+FILTER = {"c1": 2.7e-12, "r2": 14.3e3, "r3": 8e3}
+PULSE = 0.05
+ICP = PULSE * (1 / FILTER["r2"] + 1 / FILTER["r3"])
+LAGS = 1e-12 * np.array([120, 80, 100, 140, 60, 100, 90, 110, 130, 70])
+
+
+def _square(t, rises, width, edge=20e-12):
+    """Level VDD from each rise for width, with linear edges."""
+    times, values = [0.0], [0.0]
+    for rise in rises:
+        times += [rise - edge / 2, rise + edge / 2, rise + width - edge / 2, rise + width + edge / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    times.append(t[-1])
+    values.append(0.0)
+    return np.interp(t, times, values)
+
+
+def synthetic_ten(late_p=False, pump_sign=1.0, currents=(-5e-3, -7.5e-3)):
+    """Waveforms of a ten-cycle run whose counts, lags, charge and power are known.
+
+    The divider's periods take 16 + P oscillator cycles, with P of the same
+    period when aligned and of the period before when late_p. The reference
+    leads each counted divider edge by LAGS, and each lag drives vcp by PULSE
+    for its length, up when pump_sign is +1.
+    """
+    periods = lock.TEN_SKIP + lock.TEN_CYCLES + 2
+    codes = lock.modulator_reference(CHANNEL, periods)
+    used = [codes[0]] + codes[:-1] if late_p else codes
+    counts = np.array([16 + code for code in used])
+    div_edges = 10e-9 + np.concatenate(([0], np.cumsum(counts))) * T_VCO
+    t = np.arange(0.0, div_edges[-1] + 2e-9, STEP)
+
+    # Oscillator rising through zero 0.3 of a cycle before each divider edge
+    phase = 2 * np.pi * ((t - div_edges[0]) / T_VCO + 0.3)
+    columns = {"time": t, "v(xip.outp)": 0.6 + 0.2 * np.sin(phase), "v(xip.outn)": 0.6 - 0.2 * np.sin(phase)}
+    columns["v(div)"] = _square(t, div_edges, 0.5 * lock.T_REF)
+
+    # Reference leading the counted divider edges
+    ref_edges = div_edges[lock.TEN_SKIP:lock.TEN_SKIP + lock.TEN_CYCLES] - LAGS
+    columns["v(ref)"] = _square(t, ref_edges, 0.5 * lock.T_REF)
+
+    # Modulus code of each period, changing 0.5 ns after its divider edge
+    period = np.clip(np.searchsorted(div_edges[:-1] + 0.5e-9, t, side="right") - 1, 0, None)
+    shown = np.asarray(codes)[period]
+    for bit in range(4):
+        columns[f"v(d{bit})"] = np.where((shown >> bit) & 1, VDD, 0.0)
+
+    # Pump pulses as long as the lags
+    vcp = np.full(t.size, 0.55)
+    for edge, lag in zip(ref_edges, LAGS):
+        vcp[(t >= edge) & (t < edge + lag)] += pump_sign * PULSE
+    columns["v(xip.vcp)"] = vcp
+    columns["v(xip.vz)"] = np.full(t.size, 0.55)
+    columns["v(vctrl)"] = np.full(t.size, 0.55)
+    columns["i(vdda)"] = np.full(t.size, currents[0])
+    columns["i(vdd)"] = np.full(t.size, currents[1])
+    return waveform.Waveforms(columns, "synthetic ten-cycle run"), codes
+
+
+CORNER = blocks.Corner("tt", VDD, Path("header"), Path("netlist"), Path("."))
+
+
+def test_ten_cycle_analysis_counts_an_aligned_divider():
+    data, codes = synthetic_ten()
+    result = lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
+    assert result["moduli"] == [16 + code for code in codes[2:12]]
+    assert result["counts"] == result["moduli"]
+    assert result["count_error"] == 0
+    assert result["phase_errors_ps"] == pytest.approx(list(LAGS * 1e12), abs=0.5)
+
+
+def test_ten_cycle_analysis_catches_p_a_period_late():
+    data, codes = synthetic_ten(late_p=True)
+    result = lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
+    expected = sum(abs(codes[index - 1] - codes[index]) for index in range(2, 12))
+    assert expected > 0
+    assert result["count_error"] == expected
+
+
+def test_correction_ratio_follows_the_pump_sign():
+    data, _ = synthetic_ten()
+    assert lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)["correction_ratio"] == pytest.approx(1.0, rel=0.02)
+    data, _ = synthetic_ten(pump_sign=-1.0)
+    assert lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)["correction_ratio"] == pytest.approx(-1.0, rel=0.02)
+    assert lock.analyse_ten(data, CORNER, CHANNEL, 2 * ICP, FILTER)["correction_ratio"] == pytest.approx(-0.5, rel=0.02)
+
+
+def test_power_counts_both_supplies():
+    data, _ = synthetic_ten()
+    assert lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)["power_mw"] == pytest.approx(15.0, rel=1e-6)
+    data, _ = synthetic_ten(currents=(-7.5e-3, -5e-3))
+    assert lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)["power_mw"] == pytest.approx(15.0, rel=1e-6)
+    data, _ = synthetic_ten(currents=(-5e-3, 0.0))
+    assert lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)["power_mw"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_ten_cycle_analysis_rejects_a_wrong_modulator_code():
+    data, _ = synthetic_ten()
+    data["v(d0)"] = VDD - data["v(d0)"]
+    with pytest.raises(lock.LockError, match="modulator codes"):
+        lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
+
+
+def test_ten_cycle_analysis_rejects_missing_input():
+    data, _ = synthetic_ten()
+    del data["i(vdd)"]
+    with pytest.raises(waveform.WaveformError):
+        lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
+    data, _ = synthetic_ten()
+    data["v(ref)"] = np.where(data["time"] < 60e-9, data["v(ref)"], 0.0)
+    with pytest.raises(lock.LockError, match="reference edges"):
+        lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
 
 
 # Channel from the environment
@@ -195,3 +315,70 @@ def test_channel_rejects_garbled_or_outside_words(monkeypatch, k, f):
     monkeypatch.setenv("MAKFRAC_F", f)
     with pytest.raises(lock.LockError):
         lock.channel_from_environment()
+
+
+# Settling run against the model
+
+PARTS = lock.Characterisation(
+    fit=blocks.OscillatorFit(band=8, vctrl=[0.35, 0.8], frequency=[3.17e9, 3.23e9],
+                             coefficients=[0.0, 132e6, 0.0], vlock=0.558, kvco_lock=132e6,
+                             kvco_window=130e6),
+    code=6, delay=1.06e-9, icp=57e-6,
+    filter={"c1": 2.7e-12, "r2": 14.3e3, "c2": 110e-12, "r3": 8e3, "c3": 10e-15},
+    network=blocks.InputNetwork(resistance=4.9e3, capacitance=5.3e-12, shunt=2e-15),
+    realised=blocks.RealisedInput(length=9.4e-6, side=59.2e-6, shunt=2e-15))
+
+
+def test_settling_model_carries_the_oscillator_input():
+    model = lock.settling_model(PARTS, CHANNEL.n)
+    assert (model.r_input, model.c_input) == (4.9e3, 5.3e-12)
+    assert model.c3 == pytest.approx(10e-15 + lock.VCTRL_WIRE + 2e-15)
+    assert (model.icp, model.kvco, model.n) == (57e-6, 132e6, CHANNEL.n)
+
+
+def test_settling_deck_loads_vctrl_with_the_realised_input():
+    text = lock.settling_deck(CORNER, PARTS, np.array([5e-9, 13e-9, 21e-9]), np.array([4.9e-9, 5e-9]),
+                              CHANNEL.frequency)
+    assert "xvin_r vctrl vin_c 0 rppd" in text
+    assert "xvin_c vin_c 0 cap_cmim w=5.9200e-05" in text
+    assert "cap_cmim w=1.412" not in text
+    assert "v(vin_c)=0.558000" in text
+
+
+def test_model_error_is_the_largest_gap_in_both_orders():
+    measured = np.array([500e-12, 300e-12, 100e-12])
+    assert lock.model_error_pct(measured, [500e-12, 250e-12, 100e-12]) == pytest.approx(10.0)
+    assert lock.model_error_pct(measured, [500e-12, 350e-12, 80e-12]) == pytest.approx(10.0)
+    assert lock.model_error_pct(measured, [440e-12, 300e-12, 100e-12]) == pytest.approx(12.0)
+    assert lock.model_error_pct(measured[::-1], [100e-12, 300e-12, 440e-12]) == pytest.approx(12.0)
+    assert lock.model_error_pct(measured, measured, step=1e-9) == 0.0
+
+
+@pytest.mark.parametrize("measured, predicted", [([], []), ([1e-12, 2e-12], [1e-12]),
+                                                 ([1e-12, np.nan], [1e-12, 1e-12])])
+def test_model_error_rejects_garbled_input(measured, predicted):
+    with pytest.raises(ValueError):
+        lock.model_error_pct(measured, predicted)
+
+
+def test_model_phase_errors_start_at_the_step():
+    model = lock.settling_model(PARTS, CHANNEL.n)
+    errors = lock.model_phase_errors(model, 875)
+    assert errors.size == 875
+    assert errors[0] == pytest.approx(lock.START_ERROR, rel=1e-6)
+    assert -0.5 * lock.START_ERROR < errors.min() < -0.1 * lock.START_ERROR
+    assert abs(errors[-1]) < 0.01 * lock.START_ERROR
+
+
+def test_quantisation_is_the_edge_train_offset():
+    edges = 5e-9 + lock.T_REF * np.arange(4) + np.array([10e-12, -20e-12, 0.0, 30e-12])
+    assert lock.quantisation(edges, 5e-9) == pytest.approx([10e-12, -20e-12, 0.0, 30e-12], abs=1e-18)
+
+
+def test_settle_time_of_the_designed_loop():
+    # The linear model's frequency error stays under 1 ppm after about 6 us.
+    model = lock.settling_model(PARTS, CHANNEL.n)
+    assert 5.0e-6 < lock.settle_time(model) < lock.SETTLE_STOP - 0.5e-6
+    assert lock.settle_time(model, limit=10e-6) < lock.settle_time(model)
+    with pytest.raises(ValueError):
+        lock.settle_time(model, stop=1e-6)
