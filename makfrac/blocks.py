@@ -178,6 +178,7 @@ class OscillatorFit:
     vlock: float
     kvco_lock: float
     kvco_window: float
+    residual_ppm: float = 0.0
 
 
 def lock_point(vctrl, frequency, target, degree=FIT_DEGREE):
@@ -273,9 +274,11 @@ def fit_oscillator(corner, target):
     vlo, vhi = corner.window
     shifted = np.array([vlo, vhi]) - vlock
     window_gain = (np.polyval(coefficients, shifted[1]) - np.polyval(coefficients, shifted[0])) / (vhi - vlo)
+    fitted = np.polyval(coefficients, np.asarray(points) - vlock) + target
+    residual = float(np.max(np.abs(fitted / np.asarray(curve) - 1)))
     return OscillatorFit(band=band, vctrl=points, frequency=curve, coefficients=coefficients,
                          vlock=vlock, kvco_lock=float(np.polyval(derivative, 0.0)),
-                         kvco_window=float(window_gain))
+                         kvco_window=float(window_gain), residual_ppm=residual * 1e6)
 
 
 def trim_code(kvco_window, vdd):

@@ -20,6 +20,8 @@ SPICE = ROOT / "spice"
 RTL_BUILD = ROOT / "build" / "rtl"
 
 # Settling run
+# The linear model's frequency error stays under 1 ppm from about 6 us on,
+# and the frequency error is taken over the last microsecond.
 SETTLE_STOP = 7e-6
 SETTLE_WINDOW = 1e-6
 FIRST_EDGE = 5e-9
@@ -588,7 +590,7 @@ def ten_cycle_run(corner, channel, parts):
     # The probe ends soon after the anchor edge, and the remaining edges are
     # predicted from the oscillator's period and the modulator's ratios.
     say(f"ten-cycle run, probe: pump off, {TEN_PROBE * 1e9:.0f} ns")
-    free, _ = run_ten(corner, channel, fit, code, TEN_RELEASE, TEN_PROBE, False, "ten_free")
+    free, probe_cpu = run_ten(corner, channel, fit, code, TEN_RELEASE, TEN_PROBE, False, "ten_free")
     edges = measure.crossings(free["time"], free["v(div)"], level, "rise")
     if edges.size < TEN_SKIP + 1:
         raise LockError(f"{edges.size} divider edges in the probe, {TEN_SKIP + 1} needed")
@@ -609,6 +611,7 @@ def ten_cycle_run(corner, channel, parts):
     say(f"ten-cycle run: first reference edge at {first_ref * 1e9:.3f} ns, stop at {stop * 1e9:.1f} ns")
     data, cpu = run_ten(corner, channel, fit, code, first_ref, stop, True, "ten")
     return analyse_ten(data, corner, channel, parts.icp, parts.filter) | {
+        "probe_cpu_s": probe_cpu["seconds"],
         "ten_cpu_s": cpu["seconds"],
         "ten_points": cpu["points"],
         "ten_span_s": float(data["time"][-1]),
@@ -675,7 +678,8 @@ def characterise(corner, channel):
     fit = blocks.fit_oscillator(corner, channel.frequency)
     code = blocks.trim_code(fit.kvco_window, corner.vdd)
     say(f"band {fit.band}, lock vctrl {fit.vlock:.4f} V, Kvco {fit.kvco_lock / 1e6:.1f} MHz/V "
-        f"at lock and {fit.kvco_window / 1e6:.1f} MHz/V over the window, trim {code}")
+        f"at lock and {fit.kvco_window / 1e6:.1f} MHz/V over the window, trim {code}, "
+        f"fit within {fit.residual_ppm:.0f} ppm")
     delay = blocks.divider_delay(corner, channel.frequency)
     icp, currents = blocks.pump_current(corner, code, fit.vlock)
     say(f"divider delay {delay * 1e12:.1f} ps, Icp {icp * 1e6:.2f} uA "
@@ -738,6 +742,7 @@ def main(argv=None):
     print(f"icp_ua = {parts.icp * 1e6:.6g}")
     print(f"model_settle_us = {settle['model_settle_us']:.6g}")
     print(f"settle_cpu_s = {settle['settle_cpu_s']:.6g}")
+    print(f"probe_cpu_s = {ten['probe_cpu_s']:.6g}")
     print(f"ten_cpu_s = {ten['ten_cpu_s']:.6g}")
     print(f"step_time_ms = {per_step * 1e3:.6g}")
     print(f"full_settle_cpu_h = {full / 3600:.6g}")

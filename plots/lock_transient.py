@@ -36,7 +36,8 @@ def main():
     # Read the traces
     print(f"reading {args.run}", flush=True)
     trace = read_csv(args.run / "settle_trace.csv", ("time_s", "vctrl_v", "lag_ns"))
-    phase = read_csv(args.run / "settle_phase.csv", ("ref_edge_s", "phase_error_s"))
+    phase = read_csv(args.run / "settle_phase.csv",
+                     ("ref_edge_s", "phase_error_s", "loop_error_s", "model_error_s"))
 
     # Draw both panels
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5), dpi=100)
@@ -46,8 +47,10 @@ def main():
                   fontsize=10)
     bottom.plot(phase["ref_edge_s"] * 1e6, phase["phase_error_s"] * 1e9, ".", markersize=1.5,
                 color="0.6", label="t_div - t_ref each cycle")
-    bottom.plot(trace["time_s"] * 1e6, trace["lag_ns"], linewidth=1.0,
-                label="oscillator lag plus divider delay")
+    bottom.plot(phase["ref_edge_s"] * 1e6, phase["loop_error_s"] * 1e9, linewidth=1.0,
+                label="t_div - t_ref less the modulator's own")
+    bottom.plot(phase["ref_edge_s"] * 1e6, phase["model_error_s"] * 1e9, "--", linewidth=1.0,
+                label="linear model")
     bottom.set_ylabel("phase error (ns)")
     bottom.set_xlabel("time (us)")
     bottom.legend(fontsize=8, loc="upper right")
