@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from makfrac import blocks, loop, mash, measure, vco_bench, waveform
+from makfrac import blocks, loop, mash, measure, sampled, vco_bench, waveform
 from makfrac.blocks import EDGE_TIME, FREF, T_REF, TIES, bit_nets, deck_head, driven, reference, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -154,9 +154,31 @@ def settling_model(parts, n):
                      r_input=network.resistance, c_input=network.capacitance)
 
 
-def model_phase_errors(model, periods):
-    """Phase error t_div - t_ref at each of periods reference edges after the start error."""
+def linear_phase_errors(model, periods):
+    """Phase error t_div - t_ref of the linear model at each of periods reference edges."""
     return loop.predicted_errors(model, START_ERROR, T_REF * np.arange(periods))
+
+
+def sampled_params(parts, channel):
+    """Sampled-model values of the settling run's loop, tuned at vctrl as its source is."""
+    fit, values, network = parts.fit, parts.filter, parts.network
+    bands = [None] * sampled.BANDS
+    bands[fit.band] = sampled.shifted_fit(fit.coefficients, fit.vlock, channel.frequency)
+    return sampled.Params(bands=tuple(bands), fit_low=fit.vctrl[0], fit_high=fit.vctrl[-1],
+                          tuning_node="vctrl", iunit=parts.icp / (sampled.TRIM_OFFSET + parts.code),
+                          div_delay=parts.delay, leak=0.0,
+                          c1=values["c1"], r2=values["r2"], c2=values["c2"], r3=values["r3"],
+                          c3=values["c3"] + VCTRL_WIRE + network.shunt,
+                          r_input=network.resistance, c_input=network.capacitance)
+
+
+def model_phase_errors(parts, channel, ratios, periods):
+    """Phase error t_div - t_ref of the sampled model at each of periods reference edges.
+
+    Like the settling run's edge train, it carries the modulator's quantisation.
+    """
+    return sampled.phase_step(sampled_params(parts, channel), START_ERROR, periods,
+                              ratios=ratios, n=channel.n, band=parts.fit.band, trim=parts.code)
 
 
 def model_error_pct(measured, predicted, step=START_ERROR):
@@ -389,11 +411,15 @@ def settling_run(corner, channel, parts):
     errors = measure.phase_errors(ref_edges, div_edges)
     check_on_grid(div_edges, windows)
 
-    # Compare with the model at each reference edge
-    # The modulator's quantisation is taken out, because the source's edge
-    # train carries it and the model does not.
-    loop_errors = errors - quantisation(edges, FIRST_EDGE)[:errors.size]
-    model_error = model_error_pct(loop_errors, model_phase_errors(model, errors.size))
+    # Compare with the models at each reference edge
+    # The linear model has no modulator, so its quantisation is taken out of
+    # the run's errors for that comparison.
+    offsets = quantisation(edges, FIRST_EDGE)[:errors.size]
+    loop_errors = errors - offsets
+    modelled = model_phase_errors(parts, channel, ratios, errors.size)
+    linear = linear_phase_errors(model, errors.size)
+    model_error = model_error_pct(errors, modelled)
+    linear_error = model_error_pct(loop_errors, linear)
     vctrl = data["v(vctrl)"]
     if vctrl.min() < fit.vctrl[0] or vctrl.max() > fit.vctrl[-1]:
         raise LockError(f"vctrl left the fitted range: {vctrl.min():.4f} to {vctrl.max():.4f} V")
@@ -404,12 +430,13 @@ def settling_run(corner, channel, parts):
                np.column_stack((t[::step], vctrl[::step], data["v(psi)"][::step] + delay * 1e9)),
                delimiter=",", header="time_s,vctrl_v,lag_ns", comments="")
     np.savetxt(folder / "settle_phase.csv",
-               np.column_stack((ref_edges[:errors.size], errors, loop_errors,
-                                model_phase_errors(model, errors.size))),
-               delimiter=",", header="ref_edge_s,phase_error_s,loop_error_s,model_error_s", comments="")
+               np.column_stack((ref_edges[:errors.size], errors, loop_errors, modelled - offsets, linear)),
+               delimiter=",", header="ref_edge_s,phase_error_s,loop_error_s,model_error_s,linear_error_s",
+               comments="")
     return {
         "freq_error_ppm": error_ppm,
         "model_error_pct": model_error,
+        "linear_error_pct": linear_error,
         "model_settle_us": settle_time(model) * 1e6,
         "freq_error_state_ppm": psi_ppm,
         "settle_cpu_s": cpu["seconds"],
@@ -740,6 +767,7 @@ def main(argv=None):
     print(f"lock_vctrl_v = {parts.fit.vlock:.6g}")
     print(f"kvco_lock_mhz_per_v = {parts.fit.kvco_lock / 1e6:.6g}")
     print(f"icp_ua = {parts.icp * 1e6:.6g}")
+    print(f"linear_error_pct = {settle['linear_error_pct']:.6g}")
     print(f"model_settle_us = {settle['model_settle_us']:.6g}")
     print(f"settle_cpu_s = {settle['settle_cpu_s']:.6g}")
     print(f"probe_cpu_s = {ten['probe_cpu_s']:.6g}")

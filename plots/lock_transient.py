@@ -37,7 +37,7 @@ def main():
     print(f"reading {args.run}", flush=True)
     trace = read_csv(args.run / "settle_trace.csv", ("time_s", "vctrl_v", "lag_ns"))
     phase = read_csv(args.run / "settle_phase.csv",
-                     ("ref_edge_s", "phase_error_s", "loop_error_s", "model_error_s"))
+                     ("ref_edge_s", "phase_error_s", "loop_error_s", "model_error_s", "linear_error_s"))
 
     # Draw both panels
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5), dpi=100)
@@ -50,6 +50,8 @@ def main():
     bottom.plot(phase["ref_edge_s"] * 1e6, phase["loop_error_s"] * 1e9, linewidth=1.0,
                 label="t_div - t_ref less the modulator's own")
     bottom.plot(phase["ref_edge_s"] * 1e6, phase["model_error_s"] * 1e9, "--", linewidth=1.0,
+                label="sampled model")
+    bottom.plot(phase["ref_edge_s"] * 1e6, phase["linear_error_s"] * 1e9, ":", linewidth=1.0,
                 label="linear model")
     bottom.set_ylabel("phase error (ns)")
     bottom.set_xlabel("time (us)")

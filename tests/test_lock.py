@@ -361,9 +361,9 @@ def test_model_error_rejects_garbled_input(measured, predicted):
         lock.model_error_pct(measured, predicted)
 
 
-def test_model_phase_errors_start_at_the_step():
+def test_linear_phase_errors_start_at_the_step():
     model = lock.settling_model(PARTS, CHANNEL.n)
-    errors = lock.model_phase_errors(model, 875)
+    errors = lock.linear_phase_errors(model, 875)
     assert errors.size == 875
     assert errors[0] == pytest.approx(lock.START_ERROR, rel=1e-6)
     assert -0.5 * lock.START_ERROR < errors.min() < -0.1 * lock.START_ERROR
@@ -382,3 +382,21 @@ def test_settle_time_of_the_designed_loop():
     assert lock.settle_time(model, limit=10e-6) < lock.settle_time(model)
     with pytest.raises(ValueError):
         lock.settle_time(model, stop=1e-6)
+
+
+def test_sampled_model_takes_the_settling_run_values():
+    params = lock.sampled_params(PARTS, CHANNEL)
+    assert params.iunit * (12 + PARTS.code) == pytest.approx(57e-6)
+    assert (params.r_input, params.c_input, params.tuning_node) == (4.9e3, 5.3e-12, "vctrl")
+    assert params.div_delay == 1.06e-9 and params.leak == 0.0
+    assert params.frequency(8, 0.558)[0] == pytest.approx(CHANNEL.frequency, rel=1e-9)
+    assert [band for band, fit in enumerate(params.bands) if fit is not None] == [8]
+
+
+def test_sampled_phase_errors_follow_the_linear_model():
+    ratios = lock.ratio_sequence(CHANNEL, 400)
+    errors = lock.model_phase_errors(PARTS, CHANNEL, ratios, 300)
+    offsets = lock.quantisation(lock.ideal_edges(ratios, lock.FIRST_EDGE, CHANNEL.frequency), lock.FIRST_EDGE)
+    linear = lock.linear_phase_errors(lock.settling_model(PARTS, CHANNEL.n), 300)
+    assert errors[0] - offsets[0] == pytest.approx(lock.START_ERROR, abs=5e-12)
+    assert lock.model_error_pct(errors - offsets[:300], linear) < 15

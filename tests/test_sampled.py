@@ -8,7 +8,7 @@ import pytest
 
 from scipy.integrate import solve_ivp
 
-from makfrac import lock, loop, mash
+from makfrac import blocks, loop, mash
 from makfrac.sampled import (BANDS, CHANNEL, SETTLE_WINDOW, NOMINAL_BANDS, TRIM_TARGET, Channel, Params, Plant,
                              PlantError, cold_start, count_window, edge_time, nearer_band,
                              nearest_preset, phase_step, relock_cases, relock_us, restart_divider,
@@ -257,7 +257,7 @@ def test_band_that_cannot_lock_fails(params):
 def test_lock_bench_fit_converts_to_a_band():
     cubic = (-2e8, 3e8, 60e6, 3.1e9)
     points = np.linspace(0.35, 0.8, 7)
-    v_lock, coefficients = lock.lock_point(points, np.polyval(cubic, points), target=3.2e9)
+    v_lock, coefficients = blocks.lock_point(points, np.polyval(cubic, points), target=3.2e9)
     assert shifted_fit(coefficients, v_lock, 3.2e9) == pytest.approx(cubic, rel=1e-9)
 
     # Fill the other bands with None, which must not be used
