@@ -17,12 +17,10 @@ T_REF = 1 / FREF
 N_RANGE = (24.96, 26.24)
 
 # Oscillator fit
-# The fit may miss a point by the frequency measurement's repeatability. The
-# vco bench's 3.5 ns window still sees the coupling networks settle: its two
-# halves differed by 22 to 111 ppm over the fitted points at tt, and the vco
-# bench's settled measurement allows 100 ppm between its two windows.
+# The fit may miss a point by as much as the vco bench lets its two
+# measurement windows differ.
 FIT_DEGREE = 3
-REPEATABILITY = 100e-6
+REPEATABILITY = vco_bench.DRIFT_LIMIT_PPM * 1e-6
 
 # Pump trim
 # The trim holds (12 + code) x Kvco x VDD, with code 7 at 125 MHz/V and 1.2 V.
