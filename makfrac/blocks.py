@@ -233,31 +233,31 @@ def choose_band(locks, vmid):
 def fit_oscillator(corner, target):
     """Band, lock vctrl and fitted f(vctrl) for an oscillator at target Hz."""
     workdir = corner.folder / "vco"
-    vmid = round(corner.vmid, 4)
+    points = [float(value) for value in vco_bench.kvco_points()]
+    search = min(points, key=lambda vctrl: abs(vctrl - corner.vmid))
 
-    # Find the two bands about the target at vmid
-    # The bank rises with the band code, as the vco bench requires.
-    say(f"searching the bands for {target / 1e9:.6f} GHz at vmid = {vmid:.4f} V")
-    last = vco_bench.BANDS - 1
-    table = vco_bench.sweep(corner.header, corner.netlist, [(0, vmid), (last, vmid)], workdir)
-    low, high = 0, last
-    if not table[low, vmid].frequency <= target < table[high, vmid].frequency:
-        raise BlockError(f"bands 0 to {last} span {table[low, vmid].frequency / 1e9:.4f} to "
-                         f"{table[high, vmid].frequency / 1e9:.4f} GHz at vmid, not the target")
+    # Find the two bands about the target
+    # The search runs at the tuning point nearest vmid, because the vco bench
+    # fails a point whose frequency has not settled and at slow band 0 at vmid
+    # had not. The bank rises with the band code, as the vco bench requires,
+    # and the tuning below checks that a candidate reaches the target.
+    say(f"searching the bands for {target / 1e9:.6f} GHz at vctrl {search:.4f} V")
+    table = {}
+    low, high = 0, vco_bench.BANDS - 1
     while high - low > 1:
         middle = (low + high) // 2
-        table |= vco_bench.sweep(corner.header, corner.netlist, [(middle, vmid)], workdir)
-        if table[middle, vmid].frequency <= target:
+        table |= vco_bench.sweep(corner.header, corner.netlist, [(middle, search)], workdir)
+        if table[middle, search].frequency <= target:
             low = middle
         else:
             high = middle
     candidates = [low, high]
 
     # Tune the candidates
-    points = [float(value) for value in vco_bench.kvco_points()]
     say(f"tuning bands {candidates} at {len(points)} points")
     table |= vco_bench.sweep(corner.header, corner.netlist,
-                             [(band, vctrl) for band in candidates for vctrl in points], workdir)
+                             [(band, vctrl) for band in candidates for vctrl in points
+                              if (band, vctrl) not in table], workdir)
     locks, fits = {}, {}
     for band in candidates:
         curve = [table[band, vctrl].frequency for vctrl in points]
