@@ -177,6 +177,6 @@ def test_lock_point_holds_a_measurement_scatter_at_any_channel(target):
 def test_lock_point_rejects_a_point_beyond_the_repeatability():
     vctrl = np.linspace(0.35, 0.8, 7)
     frequency = _curve(vctrl, 3.2e9)
-    frequency[3] += 3.2e9 * 250e-6
+    frequency[3] += 3.2e9 * 600e-6
     with pytest.raises(ValueError, match="ppm"):
         blocks.lock_point(vctrl, frequency, 3.2e9)
