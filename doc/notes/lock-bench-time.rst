@@ -27,3 +27,12 @@ At slow it misses by whole oscillator cycles, because the divider there loses sw
 
 The figures and run times after the fix are in ``runs/lock.txt``.
 The settling run, 2473 to 2566 s of CPU time with the three corners side by side, is now the longest part of the bench, and it runs beside the ten-cycle run.
+
+Settling run shortened
+----------------------
+
+The settling run then cost about 13 ms a time point and 123 points a reference cycle over 12 µs, while the linear model's frequency error stays under 1 ppm from about 6 µs on.
+It now stops at 7 µs and takes its frequency error over the last microsecond.
+In the runs of ``runs/lock.txt`` (schematic, shared machine) it took about 102,000 time points and 975 to 1019 s of CPU time a corner at tt and slow, and the whole bench 21 to 23 minutes of wall time.
+It still integrates with Gear's rule (note "Settling run: time step collapse after 1.9 us").
+At slow the linear model falls under 1 ppm at 6.73 µs, so there the last microsecond still holds part of the settling.

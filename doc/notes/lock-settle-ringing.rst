@@ -9,3 +9,7 @@ The settling deck now integrates with Gear's rule of order 2, which damps such m
 Against a 0.1 us run with the trapezoidal rule at a fixed 5 ps step (tt, schematic, behavioural oscillator and divider), the reference edges at the detector came 6.4 ps early throughout and the divider edges within 4 ps, so the phase error carries an offset of about 6 ps and the settling is otherwise unchanged.
 A 2.5 us run with Gear's rule went through.
 The ten-cycle run keeps the trapezoidal rule at 6 ps steps, where the ringing does not arise and the oscillator must not be damped numerically.
+
+The 7 µs settling run keeps Gear's rule.
+On a 1 µs slice the trapezoidal rule took 21 % fewer points, with 7 ps of phase difference and no ringing over 2.5 µs, but it is to be adopted only after full runs at every corner show no ringing.
+No full settling run with the trapezoidal rule has been made at any corner yet, so the deck still integrates with Gear's rule.
