@@ -18,11 +18,10 @@ T_REF = 1 / FREF
 N_RANGE = (24.96, 26.24)
 
 # Oscillator fit
-# A fitted point may move by up to REPEATABILITY between the vco bench's two
-# measurement windows, and the fit may miss it by as much. The vco bench's
-# own figures keep its tighter limit, which points at slow exceed.
+# A fitted point may move by up to the vco bench's own limit between its two
+# measurement windows, and the fit may miss it by as much.
 FIT_DEGREE = 3
-REPEATABILITY = 200e-6
+REPEATABILITY = vco_bench.DRIFT_LIMIT_PPM * 1e-6
 
 # Pump trim
 # The trim holds (12 + code) x Kvco x VDD, with code 7 at 125 MHz/V and 1.2 V.
