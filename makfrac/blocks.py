@@ -320,7 +320,7 @@ xdnb dnb dn_sel vbench 0 sg13g2_inv_2
 * Bias, pump and filter
 xbias high low low iunit ib_cml ib_vco vpre vlo vhi vdda 0 bias
 xcp up upb dn dnb {bit_nets(code)} high low vpre iunit vcp vz vdda 0 cp
-xlpf vcp vz vctrl 0 lpf
+xlpf vcp vz vctrl high vdda 0 lpf
 
 .control
 op
@@ -345,16 +345,24 @@ print idn
 
 # Filter values
 
-def filter_values(corner):
-    """C1, R2 and R3 of the lpf at this corner, from an operating point and one AC point."""
+def filter_values(corner, vz=0.6):
+    """C1, R2, R3 and C2 of the lpf at this corner, and its C2 switch with vz at vz volts.
+
+    R2, R3 and C1 come from an operating point and one AC point, the switch
+    and C2 from the admittance of the C2 branch at vz, with vcp held.
+    """
     folder = run_folder(corner, "filter")
     deck = folder / "filter.cir"
     frequency = 10e6
+    branch = 100e3
     deck.write_text(deck_head("filter values", corner) + f"""
+vdda vdda 0 {corner.vdd}
+vbench vbench 0 {corner.vdd}
+{TIES}
 vvcp vcp 0 0.6 ac 1
 vvz vz 0 0.5
 vvctrl vctrl 0 0.5
-xlpf vcp vz vctrl 0 lpf
+xlpf vcp vz vctrl high vdda 0 lpf
 
 .control
 op
@@ -367,11 +375,23 @@ alter vvctrl dc = 0.6
 ac lin 1 {frequency} {frequency}
 let c1 = -imag(i(vvcp)) / (2 * pi * {frequency})
 print c1
+alter vvcp ac = 0
+alter vvcp dc = {vz}
+alter vvz dc = {vz}
+alter vvz ac = 1
+alter vvctrl dc = {vz}
+ac lin 1 {branch} {branch}
+let zb = 1 / (-i(vvz) - 1 / (0.1 / op1.ir2))
+let r_switch = real(zb)
+let c2 = -1 / (2 * pi * {branch} * imag(zb))
+print r_switch
+print c2
 .endc
 .end
 """)
     log = waveform.run_ngspice(deck, folder, 1000)
-    values = read_log_values(log, ("ir2", "ir3", "c1"))
+    values = read_log_values(log, ("ir2", "ir3", "c1", "r_switch", "c2"))
     if min(values.values()) <= 0:
         raise BlockError(f"filter values out of range: {values}")
-    return {"c1": values["c1"], "r2": 0.1 / values["ir2"], "r3": 0.1 / values["ir3"]}
+    return {"c1": values["c1"], "r2": 0.1 / values["ir2"], "r3": 0.1 / values["ir3"],
+            "c2": values["c2"], "r_switch": values["r_switch"]}

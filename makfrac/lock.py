@@ -211,7 +211,7 @@ vbench vbench 0 {corner.vdd}
 xpfd ref div rst up upb dn dnb vdda 0 pfd
 xbias high low low iunit ib_cml ib_vco vpre vlo vhi vdda 0 bias
 xcp up upb dn dnb {bit_nets(code)} high low vpre iunit vcp vz vdda 0 cp
-xlpf vcp vz vctrl 0 lpf
+xlpf vcp vz vctrl high vdda 0 lpf
 xwire_up up 0 cparasitic c=5f
 xwire_upb upb 0 cparasitic c=5f
 xwire_dn dn 0 cparasitic c=5f
@@ -460,7 +460,7 @@ vbench vbench 0 {vdd}
 
 * Synthesizer
 xip ref fclk div d0 d1 d2 d3 {bit_nets(code)} {bit_nets(fit.band)}
-+ high high high high low low low rst_div rst_pfd vctrl vlo vhi vdda vdd 0 makfrac
++ high high high high low high low low rst_div rst_pfd vctrl vlo vhi vdda vdd 0 makfrac
 xwire_vlo vlo 0 cparasitic c=10f
 xwire_vhi vhi 0 cparasitic c=10f
 

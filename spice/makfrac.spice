@@ -5,13 +5,13 @@
 * output stage, so that each can be measured.
 
 .subckt makfrac ref fclk div d0 d1 d2 d3 trim0 trim1 trim2 trim3 b0 b1 b2 b3
-+ en_bias en_pump en_osc en_out pre_en sel_lo sel_hi rst_div rst_pfd
++ en_bias en_pump en_osc en_out pre_en c2_on sel_lo sel_hi rst_div rst_pfd
 + vctrl vlo vhi vdda vdd vss
 
 * Detector, pump and filter
 xpfd ref div rst_pfd up upb dn dnb vdda vss pfd
 xcp up upb dn dnb trim0 trim1 trim2 trim3 en_pump pre_en vpre iunit vcp vz vdda vss cp
-xlpf vcp vz vctrl vss lpf
+xlpf vcp vz vctrl c2_on vdda vss lpf
 xwire_up up vss cparasitic c=5f
 xwire_upb upb vss cparasitic c=5f
 xwire_dn dn vss cparasitic c=5f

@@ -7,7 +7,9 @@ E {}
 C {iopin.sym} -200 -200 0 0 {name=pvcp lab=vcp}
 C {iopin.sym} -200 -160 0 0 {name=pvz lab=vz}
 C {opin.sym} -200 -120 0 0 {name=pvctrl lab=vctrl}
-C {iopin.sym} -200 -80 0 0 {name=pvss lab=vss}
+C {ipin.sym} -200 -80 0 0 {name=pc2on lab=c2_on}
+C {iopin.sym} -200 -40 0 0 {name=pvdd lab=vdd}
+C {iopin.sym} -200 0 0 0 {name=pvss lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=C1 model=cap_cmim w=42.37e-6 l=42.37e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 70 0 0 {name=l1 lab=vcp}
 C {lab_pin.sym} 0 130 0 0 {name=l2 lab=vss}
@@ -17,13 +19,42 @@ C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=vcp}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=vz}
 T {R2 14.3 k, w=0.5u, the same width as R_unit in bias} 220 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=C2 model=cap_cmim w=69.87e-6 l=69.87e-6 m=15 spiceprefix=X}
-C {lab_pin.sym} 400 70 0 0 {name=l5 lab=vz}
+C {lab_pin.sym} 400 70 0 0 {name=l5 lab=c2t}
 C {lab_pin.sym} 400 130 0 0 {name=l6 lab=vss}
 T {C2 110 pF, 15 units of 69.87 um square (MIM.g allows 5625 um2 a unit)} 420 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R3 w=0.5e-6 l=15.48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R3 w=0.5e-6 l=7.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=vcp}
 C {lab_pin.sym} 600 30 0 0 {name=l8 lab=vctrl}
-T {R3 8 k, w=0.5u, from vcp so that the R2 zero reaches vctrl} 620 -40 0 0 0.2 0.2 {}
+T {R3 4.0 k, w=0.5u, from vcp so that the R2 zero reaches vctrl; sized against the vco input's 5.1 pF behind 10 k for 52 deg at slow and loop gain 1.22} 620 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MNC2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l15 lab=vz}
+C {lab_pin.sym} 1180 500 0 0 {name=l16 lab=c2_on}
+C {lab_pin.sym} 1220 530 0 1 {name=l17 lab=c2t}
+C {lab_pin.sym} 1220 500 0 1 {name=l18 lab=vss}
+T {C2 switch n, 40u in 5u fingers, carries vz below about 0.6 V; with the p device 740 ohm or less at slow (5 % of R2)} 1240 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 0 0 {name=MPC2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 470 0 1 {name=l19 lab=vz}
+C {lab_pin.sym} 1480 500 0 0 {name=l20 lab=c2_off}
+C {lab_pin.sym} 1520 530 0 1 {name=l21 lab=c2t}
+C {lab_pin.sym} 1520 500 0 1 {name=l22 lab=vdd}
+T {C2 switch p, 10u, carries vz above 0.6 V; kept narrow because its junctions leak about 0.09 nA/um at ff 1.26 V 125 C} 1540 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MNINV l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 670 0 1 {name=l23 lab=c2_off}
+C {lab_pin.sym} 1180 700 0 0 {name=l24 lab=c2_on}
+C {lab_pin.sym} 1220 730 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 1220 700 0 1 {name=l26 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 700 0 0 {name=MPINV l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 730 0 1 {name=l27 lab=c2_off}
+C {lab_pin.sym} 1480 700 0 0 {name=l28 lab=c2_on}
+C {lab_pin.sym} 1520 670 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 1520 700 0 1 {name=l30 lab=vdd}
+T {inverter for the p gate, minimum size: it switches only between refresh steps} 1240 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 300 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 270 0 0 {name=l31 lab=c2t}
+C {lab_pin.sym} 1200 330 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 300 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1400 270 0 0 {name=l33 lab=c2_off}
+C {lab_pin.sym} 1400 330 0 0 {name=l34 lab=vss}
 T {C3 is left out because the vco control input presents 3.1 pF or more at 1 MHz} 820 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l9 lab=vcp}
