@@ -2,6 +2,8 @@
 
 from collections import deque
 
+import numpy as np
+
 WIDTH = 24
 MODULUS = 1 << WIDTH
 MASK = MODULUS - 1
@@ -99,3 +101,25 @@ def p_sequence(stimulus):
     return [model.clock(k, f, hold=bool(hold), force_p=bool(force_p),
                         p_force=p_force, rst=bool(rst))
             for rst, hold, force_p, p_force, k, f in stimulus]
+
+
+def ratio_array(k, f, cycles, s1=0, s2=0, s3=0):
+    """The ratios of `ratios` as a NumPy array, computed from running sums."""
+    check_word("K", k, 5)
+    check_word("F", f, WIDTH)
+    for name, value in (("s1", s1), ("s2", s2), ("s3", s3)):
+        check_word(name, value, WIDTH)
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or not 0 < cycles < 1 << 36:
+        raise ValueError(f"cycles must be a positive count, not {cycles!r}")
+
+    # Carry out of each stage from its unwrapped sum
+    carries, state = [], np.full(cycles, f, dtype=np.int64)
+    for start in (s1, s2, s3):
+        total = start + np.cumsum(state)
+        carries.append(np.diff(total >> WIDTH, prepend=start >> WIDTH))
+        state = total & MASK
+
+    # Recombine as c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3
+    c1, c2, c3 = carries
+    step = c1 + np.diff(c2, prepend=0) + np.diff(np.diff(c3, prepend=0), prepend=0)
+    return k + step
