@@ -1,0 +1,446 @@
+"""Loop model bench."""
+
+import concurrent.futures
+import json
+import math
+import os
+import re
+import resource
+import sys
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from makfrac import blocks, loop, mash, measure, model, vco_bench, waveform
+
+# Channels of the bandwidth rows, each in its own band
+CHANNELS = {
+    "bottom": blocks.Channel(24, math.ceil(0.96 * mash.MODULUS)),
+    "middle": blocks.Channel(25, round(0.60 * mash.MODULUS)),
+    "top": blocks.Channel(26, math.floor(0.24 * mash.MODULUS)),
+}
+
+# Fractional spur channels
+# Besides the three channels, ratios just above and below the integers 25
+# and 26 put the fractional offset at 100 kHz, 400 kHz and 1.6 MHz, inside
+# and near the loop bandwidth, where it is filtered least.
+SPUR_OFFSETS = (0.0008, 0.0032, 0.0128)
+
+# Pump mismatch of the spur and folded noise
+# Besides this corner's nominal mismatch, the pump row's limit of 3 % either
+# way, because a random mismatch sample may reach it.
+MISMATCH_LIMIT = 0.03
+
+# Bandwidth trim
+# The target is 19 times the middle channel's count difference at tt (35),
+# so that the typical corner's gain gives code 7.
+TRIM = model.Trim(target=665)
+BANDWIDTH_GOAL = 1.0e6
+
+# Supply and temperature at which the trim was taken, for bw_wake
+EXTREMES = ((1.14, 125.0), (1.26, -40.0))
+
+# Wire load on vctrl from the lpf and the top level
+WIRE_VCTRL = 20e-15
+
+# Detector reset run
+RESET_CYCLES = 4
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+def channel_spurs():
+    channels = dict(CHANNELS)
+    for integer in (25, 26):
+        for offset in SPUR_OFFSETS:
+            step = round(offset * mash.MODULUS)
+            channels[f"{integer}+{offset:g}"] = blocks.Channel(integer, step)
+            if integer - offset >= blocks.N_RANGE[0]:
+                channels[f"{integer}-{offset:g}"] = blocks.Channel(integer - 1, mash.MODULUS - step)
+    return channels
+
+
+# Oscillator
+
+@dataclass
+class Tuning:
+    band: int
+    vlock: float
+    kvco: float
+    f_low: float
+    f_high: float
+    coefficients: list
+
+
+def search_band(table, sweep, target, vmid):
+    """The logic's band search: binary steps at vmid, then the nearer of the two neighbours."""
+    last = vco_bench.BANDS - 1
+    low, high = 0, last
+    table |= sweep([(low, vmid), (high, vmid)])
+    if not table[low, vmid].frequency <= target < table[high, vmid].frequency:
+        raise blocks.BlockError(f"bands 0 to {last} span {table[low, vmid].frequency / 1e9:.4f} to "
+                                f"{table[high, vmid].frequency / 1e9:.4f} GHz at vmid, "
+                                f"not {target / 1e9:.4f} GHz")
+    while high - low > 1:
+        middle = (low + high) // 2
+        table |= sweep([(middle, vmid)])
+        if table[middle, vmid].frequency <= target:
+            low = middle
+        else:
+            high = middle
+    return sorted((low, high), key=lambda band: abs(table[band, vmid].frequency - target))
+
+
+def tune(table, sweep, bands, target, window):
+    """Fit f(vctrl) in the first of bands that reaches target, as in blocks.fit_oscillator."""
+    points = [float(value) for value in vco_bench.kvco_points()]
+    for band in bands:
+        table |= sweep([(band, vctrl) for vctrl in points])
+        curve = [table[band, vctrl].frequency for vctrl in points]
+        found = blocks.lock_point(points, curve, target)
+        if found is None:
+            continue
+        vlock, coefficients = found
+        f_low, f_high = (target + np.polyval(coefficients, edge - vlock) for edge in window)
+        return Tuning(band=band, vlock=vlock, kvco=float(np.polyval(np.polyder(coefficients), 0.0)),
+                      f_low=float(f_low), f_high=float(f_high), coefficients=coefficients)
+    raise blocks.BlockError(f"neither band {bands} reaches {target / 1e9:.6f} GHz over the tuning range")
+
+
+def sweeper(corner, folder, workers=vco_bench.WORKERS):
+    """A sweep of (band, vctrl) points that runs each point once."""
+    done = {}
+
+    def sweep(points):
+        missing = [point for point in dict.fromkeys(points) if point not in done]
+        if missing:
+            done.update(vco_bench.sweep(corner.header, corner.netlist, missing, folder, workers=workers))
+        return {point: done[point] for point in points}
+    return sweep
+
+
+def oscillator(corner):
+    table = {}
+    sweep = sweeper(corner, corner.folder / "vco")
+    vmid = round(corner.vmid, 4)
+    tunings = {}
+    for name, channel in CHANNELS.items():
+        bands = search_band(table, sweep, channel.frequency, vmid)
+        tunings[name] = tune(table, sweep, bands, channel.frequency, corner.window)
+        tuning = tunings[name]
+        say(f"{name} channel: band {tuning.band}, vlock {tuning.vlock:.4f} V, "
+            f"Kvco {tuning.kvco / 1e6:.1f} MHz/V")
+    return tunings
+
+
+# Other supply and temperature
+
+def condition_header(corner, vdd, temperature):
+    """This corner's header at another supply and temperature."""
+    text = corner.header.read_text()
+    text, temps = re.subn(r"^[ \t]*\.temp[ \t]+\S+[ \t]*$", f".temp {temperature:g}", text, flags=re.MULTILINE)
+    text, supplies = re.subn(r"^[ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}", text,
+                             flags=re.MULTILINE)
+    if temps != 1 or supplies != 1:
+        raise blocks.BlockError(f"{corner.header} holds {temps} .temp and {supplies} .param vdd lines, "
+                                "one of each expected")
+    path = corner.folder / f"header_{vdd:g}v_{temperature:g}c.spice"
+    path.write_text(text)
+    return path
+
+
+def opposite_conditions(vdd):
+    """The trim's supply and temperature for bw_wake: the other extreme, or both from nominal."""
+    if vdd < EXTREMES[1][0] - 0.03 and vdd > EXTREMES[0][0] + 0.03:
+        return EXTREMES
+    return tuple(extreme for extreme in EXTREMES if abs(extreme[0] - vdd) > 0.03)
+
+
+def wake_counts(corner, tunings):
+    """Frequencies at the other condition's vlo and vhi, in each channel's band."""
+    counts = {}
+    for vdd, temperature in opposite_conditions(corner.vdd):
+        other = replace(corner, vdd=vdd, header=condition_header(corner, vdd, temperature))
+        window = vco_bench.window_limits(vdd)
+        sweep = sweeper(other, corner.folder / f"vco_{vdd:g}v_{temperature:g}c", workers=1)
+        points = sorted({(tuning.band, edge) for tuning in tunings.values() for edge in window})
+        table = sweep(points)
+        for name, tuning in tunings.items():
+            counts[name, vdd, temperature] = (table[tuning.band, window[0]].frequency,
+                                              table[tuning.band, window[1]].frequency)
+    return counts
+
+
+# Pump
+
+def pump_table(corner, vcps):
+    """Up and down currents into vcp for every trim code at each vcp, in one run."""
+    folder = blocks.run_folder(corner, "pump_table")
+    codes = range(16)
+    lines = []
+    for vcp in vcps:
+        for code in codes:
+            lines.append(f"alter vvcp dc = {vcp:.6f}")
+            lines += [f"alter vt{bit}_sel dc = {corner.vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
+            lines += [f"alter vup_sel dc = {corner.vdd}", "alter vdn_sel dc = 0", "op",
+                      f"let iup_{round(vcp * 1e4)}_{code} = i(vvcp)",
+                      "alter vup_sel dc = 0", f"alter vdn_sel dc = {corner.vdd}", "op",
+                      f"let idn_{round(vcp * 1e4)}_{code} = -i(vvcp)"]
+    names = [f"{kind}_{round(vcp * 1e4)}_{code}" for vcp in vcps for code in codes for kind in ("iup", "idn")]
+    body = "\n".join(line if not line.startswith("let ") else
+                     f"let value = {line.split(' = ', 1)[1]}\necho {line.split()[1]} = $&value"
+                     for line in lines)
+    trims = "\n".join(f"vt{bit}_sel t{bit}_sel 0 0\nxt{bit} trim{bit} t{bit}_sel vbench 0 sg13g2_buf_2"
+                      for bit in range(4))
+    deck = folder / "pump_table.cir"
+    deck.write_text(blocks.deck_head("pump current for every trim code", corner) + f"""
+vbench vbench 0 {corner.vdd}
+vdda vdda 0 {corner.vdd}
+vvcp vcp 0 0.6
+
+* Controls from kit cells
+vup_sel up_sel 0 {corner.vdd}
+vdn_sel dn_sel 0 0
+xup up up_sel vbench 0 sg13g2_buf_2
+xupb upb up_sel vbench 0 sg13g2_inv_2
+xdn dn dn_sel vbench 0 sg13g2_buf_2
+xdnb dnb dn_sel vbench 0 sg13g2_inv_2
+{trims}
+{blocks.TIES}
+
+* Bias, pump and filter
+xbias high low low iunit ib_cml ib_vco vpre vlo vhi vdda 0 bias
+xcp up upb dn dnb trim0 trim1 trim2 trim3 high low vpre iunit vcp vz vdda 0 cp
+xlpf vcp vz vctrl high vdda 0 lpf
+
+.control
+{body}
+.endc
+.end
+""")
+    log = waveform.run_ngspice(deck, folder, 1000)
+    values = blocks.read_log_values(log, names)
+    table = {}
+    for vcp in vcps:
+        for code in codes:
+            up = values[f"iup_{round(vcp * 1e4)}_{code}"]
+            down = values[f"idn_{round(vcp * 1e4)}_{code}"]
+            if min(up, down) < 5e-6:
+                raise blocks.BlockError(f"pump currents up {up * 1e6:.3g} uA and down {down * 1e6:.3g} uA "
+                                        f"at trim {code}: the pump is not running")
+            table[round(vcp * 1e4), code] = (up, down)
+    return table
+
+
+def pump_figures(table, vcp, code):
+    """Mean current and (up - down) / mean at vcp and code."""
+    up, down = table[round(vcp * 1e4), code]
+    mean = 0.5 * (up + down)
+    return mean, (up - down) / mean
+
+
+# Detector
+
+def reset_time(corner):
+    """Width of the detector's up and dn pulses with ref and div aligned, loaded by the pump."""
+    folder = blocks.run_folder(corner, "reset")
+    vdd = corner.vdd
+    period = blocks.T_REF
+    stop = (RESET_CYCLES + 0.5) * period
+    div = blocks.reference(vdd, 2e-9).replace("ref", "div")
+    text = blocks.deck_head("detector reset time", corner) + f"""
+vdda vdda 0 {vdd}
+vbench vbench 0 {vdd}
+{blocks.TIES}
+
+* Reference and divider edges, aligned, through kit buffers
+{blocks.reference(vdd, 2e-9)}
+{div}
+
+* Detector loaded by the pump and filter
+xpfd ref div low up upb dn dnb vdda 0 pfd
+xbias high low low iunit ib_cml ib_vco vpre vlo vhi vdda 0 bias
+xcp up upb dn dnb high high high low high low vpre iunit vcp vz vdda 0 cp
+xlpf vcp vz vctrl high vdda 0 lpf
+xwire_up up 0 cparasitic c=5f
+xwire_dn dn 0 cparasitic c=5f
+.ic v(vcp)={corner.vmid:.4f} v(vz)={corner.vmid:.4f} v(vctrl)={corner.vmid:.4f}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop:.4e} 0 10p
+wrdata reset.txt v(up) v(dn)
+.endc
+.end
+"""
+    data = waveform.simulate(folder, "reset", text, 200_000, "reset.txt", ("v(up)", "v(dn)"))
+    return pulse_width(data["time"], data["v(up)"], data["v(dn)"], vdd / 2, stop - 1.5 * period)
+
+
+def pulse_width(t, up, dn, level, start):
+    """Mean width of the first up and dn pulses that rise after start."""
+    widths = []
+    for name, wave in (("up", up), ("dn", dn)):
+        rises = measure.crossings(t, wave, level, "rise")
+        falls = measure.crossings(t, wave, level, "fall")
+        rises = rises[rises > start]
+        if rises.size == 0:
+            raise blocks.BlockError(f"no {name} pulse after {start:.4g} s")
+        after = falls[falls > rises[0]]
+        if after.size == 0:
+            raise blocks.BlockError(f"{name} does not fall after its rise at {rises[0]:.4g} s")
+        widths.append(after[0] - rises[0])
+    if not all(50e-12 < width < 2e-9 for width in widths):
+        raise blocks.BlockError(f"detector pulses of {widths[0] * 1e12:.0f} and {widths[1] * 1e12:.0f} ps")
+    return float(np.mean(widths))
+
+
+# Loop
+
+def channel_loop(channel, tuning, icp, filter_values, network):
+    return loop.Loop(icp=icp, kvco=tuning.kvco, n=channel.n, c1=filter_values["c1"],
+                     r2=filter_values["r2"] + filter_values["r_switch"], c2=filter_values["c2"],
+                     r3=filter_values["r3"], c3=network.shunt + WIRE_VCTRL,
+                     r_input=network.resistance, c_input=network.capacitance)
+
+
+def farthest(values, goal):
+    """Entry of a mapping farthest from goal, as (key, value)."""
+    key = max(values, key=lambda name: (abs(values[name] - goal), name))
+    return key, values[key]
+
+
+# Spur and folded noise
+
+def spur_and_folding(loops, tunings, reset, mismatches):
+    """Worst fractional spur over the channel set and mismatches, and the worst folded time noise."""
+    worst = (None, -np.inf, None, None)
+    folded = (None, -np.inf, None)
+    grid = model.jitter_grid()
+    for name, channel in channel_spurs().items():
+        nearest = min(CHANNELS, key=lambda bench: abs(CHANNELS[bench].n - channel.n))
+        chosen = loops[nearest]
+        fvco = channel.frequency
+        for mismatch in mismatches:
+            total, nonlinear = model.charge_error(channel.k, channel.f, fvco, chosen.icp, mismatch, reset)
+            frequency, level = model.worst_spur(chosen, total)
+            if level > worst[1]:
+                worst = (name, level, frequency, mismatch)
+            if name == "middle":
+                density = model.folded_psd(nonlinear, grid)
+                size = float(np.trapezoid(density, grid))
+                if size > folded[1]:
+                    folded = (mismatch, size, density)
+    return worst, folded
+
+
+# Bench
+
+def run(corner, temperature):
+    # Oscillator at the three channels
+    tunings = oscillator(corner)
+
+    # Divider delay beside the small runs
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        delay_job = pool.submit(blocks.divider_delay, corner, CHANNELS["middle"].frequency)
+        vcps = sorted({round(tuning.vlock, 4) for tuning in tunings.values()})
+        pumps = pump_table(corner, vcps)
+        filters = {name: blocks.filter_values(corner, round(tuning.vlock, 4)) for name, tuning in tunings.items()}
+        inputs = {name: blocks.vco_input(corner, tuning.band, round(tuning.vlock, 4))
+                  for name, tuning in tunings.items()}
+        reset = reset_time(corner)
+        others = wake_counts(corner, tunings)
+        delay = delay_job.result()
+    say(f"divider delay {delay * 1e12:.1f} ps, detector pulses {reset * 1e12:.1f} ps")
+
+    # Trim and loop of each channel
+    sampling = model.sampling_delay(delay)
+    loops, bandwidths, margins, details = {}, {}, {}, {}
+    for name, channel in CHANNELS.items():
+        tuning = tunings[name]
+        code, clamped = TRIM.code(tuning.f_low, tuning.f_high)
+        icp, mismatch = pump_figures(pumps, round(tuning.vlock, 4), code)
+        loops[name] = channel_loop(channel, tuning, icp, filters[name], inputs[name])
+        bandwidths[name], margins[name] = model.loop_figures(loops[name], sampling)
+        details[name] = {"band": tuning.band, "vlock": tuning.vlock, "kvco": tuning.kvco,
+                         "delta_count": TRIM.delta(tuning.f_low, tuning.f_high), "code": code,
+                         "clamped": clamped, "icp": icp, "mismatch": mismatch,
+                         "bandwidth": bandwidths[name], "margin": margins[name],
+                         "filter": filters[name], "input": asdict(inputs[name])}
+        say(f"{name} channel: count difference {details[name]['delta_count']}, trim {code}"
+            f"{' (clamped)' if clamped else ''}, Icp {icp * 1e6:.2f} uA, mismatch {mismatch * 100:.2f} %, "
+            f"bandwidth {bandwidths[name] / 1e6:.3f} MHz, margin {margins[name]:.1f} deg")
+
+    # Bandwidth with the other condition's trim
+    wake = {}
+    for (name, vdd, other_temperature), (f_low, f_high) in others.items():
+        code, _ = TRIM.code(f_low, f_high)
+        icp, _ = pump_figures(pumps, round(tunings[name].vlock, 4), code)
+        wake[name, vdd, other_temperature] = model.loop_figures(replace(loops[name], icp=icp), sampling)[0]
+        say(f"{name} channel trimmed at {vdd:g} V, {other_temperature:g} C: trim {code}, "
+            f"bandwidth here {wake[name, vdd, other_temperature] / 1e6:.3f} MHz")
+
+    # Fractional spur and folded noise
+    nominal = float(np.mean([details[name]["mismatch"] for name in CHANNELS]))
+    (spur_channel, spur, spur_offset, spur_mismatch), (folded_mismatch, _, folded) = spur_and_folding(
+        loops, tunings, reset, (nominal, MISMATCH_LIMIT, -MISMATCH_LIMIT))
+    say(f"worst fractional spur {spur:.1f} dBc at {spur_offset / 1e3:.1f} kHz, channel {spur_channel}, "
+        f"mismatch {spur_mismatch * 100:.2f} % (estimate)")
+
+    # Jitter of the middle channel
+    figures = {}
+    jitter = None
+    try:
+        from makfrac import noise
+    except ImportError:
+        noise = None
+    if noise is not None:
+        raise blocks.BlockError("the noise sources are not wired into the model bench yet")
+
+    bw_key, bw = farthest(bandwidths, BANDWIDTH_GOAL)
+    wake_key, bw_wake = farthest(wake, BANDWIDTH_GOAL)
+    figures["bw_mhz"] = bw / 1e6
+    figures["pm_deg"] = min(margins.values())
+    if jitter is not None:
+        figures["jitter_ps"] = jitter * 1e12
+    figures["frac_spur_dbc"] = spur
+    figures["bw_wake_mhz"] = bw_wake / 1e6
+    record = {"channels": details, "divider_delay": delay, "reset": reset,
+              "wake": {f"{name} {vdd:g} V {other:g} C": value for (name, vdd, other), value in wake.items()},
+              "spur": {"channel": spur_channel, "dbc": spur, "offset": spur_offset, "mismatch": spur_mismatch},
+              "folded": {"mismatch": folded_mismatch, "grid": model.jitter_grid().tolist(),
+                         "psd": folded.tolist()},
+              "temperature": temperature, "figures": figures,
+              "worst": {"bandwidth": bw_key, "wake": list(wake_key)}}
+    (corner.folder / "model.json").write_text(json.dumps(record, indent=1, default=float))
+    return figures
+
+
+def main():
+    try:
+        corner = blocks.corner_from_environment()
+        try:
+            temperature = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError:
+            raise blocks.BlockError("environment variable SIGNOFF_TEMP is not set") from None
+        except ValueError:
+            raise blocks.BlockError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
+        say(f"corner {corner.name}, vdd {corner.vdd:g} V, {temperature:g} C")
+        figures = run(corner, temperature)
+    except (blocks.BlockError, waveform.SimulationError, vco_bench.BenchError, ValueError, OSError) as problem:
+        print(f"model bench failed: {problem}", file=sys.stderr)
+        return 1
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

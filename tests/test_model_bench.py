@@ -1,0 +1,151 @@
+"""Model bench helper tests."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from makfrac import blocks, model_bench, vco_bench
+
+
+def linear_bank(band, vctrl):
+    return 2.95e9 + 35e6 * band + 130e6 * (vctrl - 0.575)
+
+
+class Sweep:
+    """Counts the oscillator points a search asks for."""
+
+    def __init__(self, frequency=linear_bank):
+        self.frequency = frequency
+        self.calls = []
+
+    def __call__(self, points):
+        self.calls += points
+        return {point: vco_bench.Oscillation(self.frequency(*point), 0.5) for point in points}
+
+
+# Band search and tuning
+
+@pytest.mark.parametrize("target", [3.12e9, 3.2e9, 3.28e9])
+def test_band_search_picks_the_nearer_band(target):
+    table = {}
+    bands = model_bench.search_band(table, Sweep(), target, 0.576)
+    expected = min(range(16), key=lambda band: abs(linear_bank(band, 0.576) - target))
+    assert bands[0] == expected
+    assert abs(bands[0] - bands[1]) == 1
+
+
+def test_band_search_outside_the_bank_fails():
+    with pytest.raises(blocks.BlockError):
+        model_bench.search_band({}, Sweep(), 4.0e9, 0.576)
+
+
+def test_tuning_gives_the_gain_and_window():
+    table = {}
+    tuning = model_bench.tune(table, Sweep(), [7, 8], linear_bank(7, 0.6), (0.4, 0.75))
+    assert tuning.band == 7
+    assert tuning.vlock == pytest.approx(0.6, abs=1e-6)
+    assert tuning.kvco == pytest.approx(130e6, rel=1e-6)
+    assert tuning.f_high - tuning.f_low == pytest.approx(130e6 * 0.35, rel=1e-6)
+
+
+def test_tuning_moves_to_the_other_band():
+    table = {}
+    sweep = Sweep()
+    target = linear_bank(8, 0.36)
+    tuning = model_bench.tune(table, sweep, [9, 8], target, (0.4, 0.75))
+    assert tuning.band == 8
+
+
+def test_cached_sweep_runs_each_point_once(monkeypatch):
+    runs = []
+
+    def fake(header, netlist, points, folder, workers):
+        runs.extend(points)
+        return {point: vco_bench.Oscillation(linear_bank(*point), 0.5) for point in points}
+
+    monkeypatch.setattr(vco_bench, "sweep", fake)
+    corner = blocks.Corner("tt", 1.2, Path("h"), Path("n"), Path("."))
+    sweep = model_bench.sweeper(corner, Path("."))
+    sweep([(0, 0.5), (15, 0.5)])
+    result = sweep([(0, 0.5), (7, 0.5)])
+    assert runs == [(0, 0.5), (15, 0.5), (7, 0.5)]
+    assert set(result) == {(0, 0.5), (7, 0.5)}
+
+
+# Choices
+
+def test_farthest_from_goal_in_either_order():
+    assert model_bench.farthest({"a": 0.9, "b": 1.2}, 1.0) == ("b", 1.2)
+    assert model_bench.farthest({"a": 1.2, "b": 0.9}, 1.0) == ("a", 1.2)
+    assert model_bench.farthest({"a": 0.7, "b": 1.2}, 1.0) == ("a", 0.7)
+
+
+def test_opposite_conditions():
+    assert model_bench.opposite_conditions(1.14) == ((1.26, -40.0),)
+    assert model_bench.opposite_conditions(1.26) == ((1.14, 125.0),)
+    assert model_bench.opposite_conditions(1.2) == ((1.14, 125.0), (1.26, -40.0))
+
+
+def test_spur_channels_lie_in_range():
+    channels = model_bench.channel_spurs()
+    assert len(channels) == 3 + 4 * len(model_bench.SPUR_OFFSETS)
+    ratios = sorted(channel.n for channel in channels.values())
+    assert ratios[0] >= 24.96 and ratios[-1] <= 26.24
+    assert any(abs(channel.n - 25.0008) < 1e-6 for channel in channels.values())
+    assert any(abs(channel.n - 25.9992) < 1e-6 for channel in channels.values())
+
+
+def test_pump_figures_sign():
+    table = {(6000, 7): (61e-6, 59e-6), (6000, 8): (59e-6, 61e-6)}
+    assert model_bench.pump_figures(table, 0.6, 7) == pytest.approx((60e-6, 2 / 60))
+    assert model_bench.pump_figures(table, 0.6, 8) == pytest.approx((60e-6, -2 / 60))
+
+
+# Header at another condition
+
+def header_text(extra=""):
+    return ".lib x.lib mos_ss\n.temp 125\n.param vdd=1.14\n" + extra
+
+
+def test_header_at_another_condition(tmp_path):
+    (tmp_path / "header.spice").write_text(header_text())
+    corner = blocks.Corner("slow", 1.14, tmp_path / "header.spice", tmp_path / "n", tmp_path)
+    text = model_bench.condition_header(corner, 1.26, -40).read_text()
+    assert ".temp -40\n" in text and ".param vdd=1.26\n" in text and "mos_ss" in text
+
+
+@pytest.mark.parametrize("text", [".lib x.lib mos_ss\n.param vdd=1.14\n", header_text(".temp 27\n")])
+def test_garbled_header_fails(tmp_path, text):
+    (tmp_path / "header.spice").write_text(text)
+    corner = blocks.Corner("slow", 1.14, tmp_path / "header.spice", tmp_path / "n", tmp_path)
+    with pytest.raises(blocks.BlockError):
+        model_bench.condition_header(corner, 1.26, -40)
+
+
+# Detector pulses
+
+def pulses(t, rise, width):
+    return np.where((t >= rise) & (t < rise + width), 1.2, 0.0)
+
+
+def test_pulse_width_known_answer():
+    t = np.arange(0, 20e-9, 1e-12)
+    up = pulses(t, 2e-9, 200e-12) + pulses(t, 10e-9, 220e-12)
+    dn = pulses(t, 2e-9, 200e-12) + pulses(t, 10e-9, 180e-12)
+    assert model_bench.pulse_width(t, up, dn, 0.6, 8e-9) == pytest.approx(200e-12, abs=2e-12)
+
+
+def test_missing_pulse_fails():
+    t = np.arange(0, 20e-9, 1e-12)
+    up = pulses(t, 2e-9, 200e-12)
+    with pytest.raises(blocks.BlockError):
+        model_bench.pulse_width(t, up, up, 0.6, 8e-9)
+
+
+def test_stuck_pulse_fails():
+    t = np.arange(0, 20e-9, 1e-12)
+    up = pulses(t, 10e-9, 20e-9)
+    dn = pulses(t, 10e-9, 200e-12)
+    with pytest.raises(blocks.BlockError):
+        model_bench.pulse_width(t, up, dn, 0.6, 8e-9)
