@@ -17,8 +17,12 @@ T_REF = 1 / FREF
 N_RANGE = (24.96, 26.24)
 
 # Oscillator fit
+# The fit may miss a point by the frequency measurement's repeatability. The
+# vco bench's 3.5 ns window still sees the coupling networks settle: its two
+# halves differed by 22 to 111 ppm over the fitted points at tt, and the vco
+# bench's settled measurement allows 100 ppm between its two windows.
 FIT_DEGREE = 3
-FIT_RESIDUAL = 2e-3
+REPEATABILITY = 100e-6
 
 # Pump trim
 # The trim holds (12 + code) x Kvco x VDD, with code 7 at 125 MHz/V and 1.2 V.
@@ -196,9 +200,10 @@ def lock_point(vctrl, frequency, target, degree=FIT_DEGREE):
 
     # Check the fit
     polynomial = np.polyfit(vctrl, frequency, degree)
-    residual = np.max(np.abs(np.polyval(polynomial, vctrl) - frequency))
-    if residual > FIT_RESIDUAL * (frequency[-1] - frequency[0]):
-        raise ValueError(f"degree-{degree} fit misses a point by {residual / 1e6:.3g} MHz")
+    residual = np.max(np.abs(np.polyval(polynomial, vctrl) - frequency) / frequency)
+    if residual > REPEATABILITY:
+        raise ValueError(f"degree-{degree} fit misses a point by {residual * 1e6:.0f} ppm, "
+                         f"more than the measurement's {REPEATABILITY * 1e6:.0f} ppm")
     if not frequency[0] <= target <= frequency[-1]:
         return None
 
@@ -347,10 +352,11 @@ print idn
 # Filter values
 
 def filter_values(corner, vz=0.6):
-    """C1, R2, R3 and C2 of the lpf at this corner, and its C2 switch with vz at vz volts.
+    """C1, R2, C2, R3, the load on vctrl and the C2 switch of the lpf at this corner.
 
     R2, R3 and C1 come from an operating point and one AC point, the switch
-    and C2 from the admittance of the C2 branch at vz, with vcp held.
+    and C2 from the admittance of the C2 branch with vz, vcp and vctrl at vz
+    volts, and the load on vctrl from a second copy with vcp and vz held.
     """
     folder = run_folder(corner, "filter")
     deck = folder / "filter.cir"
@@ -360,10 +366,18 @@ def filter_values(corner, vz=0.6):
 vdda vdda 0 {corner.vdd}
 vbench vbench 0 {corner.vdd}
 {TIES}
+
+* R2, R3, C1 and the C2 branch
 vvcp vcp 0 0.6 ac 1
 vvz vz 0 0.5
 vvctrl vctrl 0 0.5
 xlpf vcp vz vctrl high vdda 0 lpf
+
+* Load at vctrl
+vccp ccp 0 0.6
+vcz cz 0 0.6
+vcctrl cctrl 0 0.6
+xlpf_ctrl ccp cz cctrl high vdda 0 lpf
 
 .control
 op
@@ -373,10 +387,14 @@ print ir2
 print ir3
 alter vvz dc = 0.6
 alter vvctrl dc = 0.6
+alter vcctrl ac = 1
 ac lin 1 {frequency} {frequency}
 let c1 = -imag(i(vvcp)) / (2 * pi * {frequency})
+let c3 = -imag(i(vcctrl)) / (2 * pi * {frequency})
 print c1
+print c3
 alter vvcp ac = 0
+alter vcctrl ac = 0
 alter vvcp dc = {vz}
 alter vvz dc = {vz}
 alter vvz ac = 1
@@ -391,11 +409,11 @@ print c2
 .end
 """)
     log = waveform.run_ngspice(deck, folder, 1000)
-    values = read_log_values(log, ("ir2", "ir3", "c1", "r_switch", "c2"))
+    values = read_log_values(log, ("ir2", "ir3", "c1", "c2", "c3", "r_switch"))
     if min(values.values()) <= 0:
         raise BlockError(f"filter values out of range: {values}")
-    return {"c1": values["c1"], "r2": 0.1 / values["ir2"], "r3": 0.1 / values["ir3"],
-            "c2": values["c2"], "r_switch": values["r_switch"]}
+    return {"c1": values["c1"], "r2": 0.1 / values["ir2"], "c2": values["c2"],
+            "r3": 0.1 / values["ir3"], "c3": values["c3"], "r_switch": values["r_switch"]}
 
 
 # Oscillator control input

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from makfrac import blocks, loop, mash, measure, model, vco_bench, waveform
+from makfrac.lock import VCTRL_WIRE
 
 # Channels of the bandwidth rows, each in its own band
 CHANNELS = {
@@ -40,9 +41,6 @@ BANDWIDTH_GOAL = 1.0e6
 
 # Supply and temperature at which the trim was taken, for bw_wake
 EXTREMES = ((1.14, 125.0), (1.26, -40.0))
-
-# Wire load on vctrl from the lpf and the top level
-WIRE_VCTRL = 20e-15
 
 # Detector reset run
 RESET_CYCLES = 4
@@ -304,7 +302,7 @@ def pulse_width(t, up, dn, level, start):
 def channel_loop(channel, tuning, icp, filter_values, network):
     return loop.Loop(icp=icp, kvco=tuning.kvco, n=channel.n, c1=filter_values["c1"],
                      r2=filter_values["r2"] + filter_values["r_switch"], c2=filter_values["c2"],
-                     r3=filter_values["r3"], c3=network.shunt + WIRE_VCTRL,
+                     r3=filter_values["r3"], c3=filter_values["c3"] + VCTRL_WIRE + network.shunt,
                      r_input=network.resistance, c_input=network.capacitance)
 
 
