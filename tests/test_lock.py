@@ -324,7 +324,7 @@ PARTS = lock.Characterisation(
                              coefficients=[0.0, 132e6, 0.0], vlock=0.558, kvco_lock=132e6,
                              kvco_window=130e6),
     code=6, delay=1.06e-9, icp=57e-6,
-    filter={"c1": 2.7e-12, "r2": 14.3e3, "c2": 110e-12, "r3": 8e3, "c3": 10e-15},
+    filter={"c1": 2.7e-12, "r2": 14.3e3, "c2": 110e-12, "r3": 8e3, "c3": 10e-15, "r_switch": 165.0},
     network=blocks.InputNetwork(resistance=4.9e3, capacitance=5.3e-12, shunt=2e-15),
     realised=blocks.RealisedInput(length=9.4e-6, side=59.2e-6, shunt=2e-15))
 
