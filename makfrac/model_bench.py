@@ -1,6 +1,8 @@
 """Loop model bench."""
 
 import concurrent.futures
+import importlib
+import importlib.util
 import json
 import math
 import os
@@ -336,6 +338,38 @@ def spur_and_folding(loops, tunings, reset, mismatches):
     return worst, folded
 
 
+# Noise sources
+
+def on_grid(source, grid):
+    """A source's PSD on grid, interpolated on log axes."""
+    return np.exp(np.interp(np.log(grid), np.log(source.frequency), np.log(np.maximum(source.psd, 1e-300))))
+
+
+def loop_sources(sources, grid, fvco, folded):
+    """model.Sources from block noise sources, each summed at its entry point.
+
+    Phase at the reference and divider is in radians of the 125 MHz clock,
+    at the oscillator in radians of its carrier, and at the output in
+    radians of the fabric clock.
+    """
+    sums = {}
+    for source in sources:
+        psd = on_grid(source, grid)
+        if source.point in ("reference", "divider", "output"):
+            psd = psd / (2 * np.pi * source.carrier) ** 2
+        elif source.point == "oscillator":
+            psd = psd * (fvco / source.carrier) ** 2
+        elif source.point != "pump current":
+            raise blocks.BlockError(f"noise source {source.name} enters at an unknown point {source.point!r}")
+        sums[source.point] = sums.get(source.point, 0.0) + psd
+    missing = {"reference", "divider", "pump current", "oscillator", "output"} - set(sums)
+    if missing:
+        raise blocks.BlockError(f"no noise source at {', '.join(sorted(missing))}")
+    return model.Sources(detector_time=sums["reference"], divider_time=sums["divider"],
+                         pump_current=sums["pump current"], oscillator=sums["oscillator"],
+                         output_time=sums["output"], folded_time=folded)
+
+
 # Bench
 
 def run(corner, temperature):
@@ -390,14 +424,23 @@ def run(corner, temperature):
         f"mismatch {spur_mismatch * 100:.2f} % (estimate)")
 
     # Jitter of the middle channel
-    figures = {}
-    jitter = None
-    try:
-        from makfrac import noise
-    except ImportError:
-        noise = None
-    if noise is not None:
-        raise blocks.BlockError("the noise sources are not wired into the model bench yet")
+    # The block noise sources come from makfrac.noise once it is in the
+    # package; until then jitter_ps is not printed and its row stays open.
+    figures, spectra, jitter = {}, {}, None
+    if importlib.util.find_spec("makfrac.noise") is None:
+        say("no block noise sources in this package, so no jitter estimate")
+    else:
+        noise = importlib.import_module("makfrac.noise")
+        middle, tuning = CHANNELS["middle"], tunings["middle"]
+        grid = model.jitter_grid()
+        sources = noise.characterise(corner, tuning.band, tuning.vlock, tuning.kvco,
+                                     details["middle"]["code"], details["middle"]["icp"])
+        spectra = model.output_phase(loops["middle"], loop_sources(sources, grid, middle.frequency, folded),
+                                     grid, temperature + 273.15)
+        jitter = model.rms_jitter(grid, sum(spectra.values()), middle.frequency / model.OUTPUT_DIVIDE)
+        for name, psd in spectra.items():
+            say(f"jitter from {name}: "
+                f"{model.rms_jitter(grid, psd, middle.frequency / model.OUTPUT_DIVIDE) * 1e15:.1f} fs (estimate)")
 
     bw_key, bw = farthest(bandwidths, BANDWIDTH_GOAL)
     wake_key, bw_wake = farthest(wake, BANDWIDTH_GOAL)
@@ -412,6 +455,7 @@ def run(corner, temperature):
               "spur": {"channel": spur_channel, "dbc": spur, "offset": spur_offset, "mismatch": spur_mismatch},
               "folded": {"mismatch": folded_mismatch, "grid": model.jitter_grid().tolist(),
                          "psd": folded.tolist()},
+              "spectra": {name: psd.tolist() for name, psd in spectra.items()},
               "temperature": temperature, "figures": figures,
               "worst": {"bandwidth": bw_key, "wake": list(wake_key)}}
     (corner.folder / "model.json").write_text(json.dumps(record, indent=1, default=float))

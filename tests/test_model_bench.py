@@ -149,3 +149,43 @@ def test_stuck_pulse_fails():
     dn = pulses(t, 10e-9, 200e-12)
     with pytest.raises(blocks.BlockError):
         model_bench.pulse_width(t, up, dn, 0.6, 8e-9)
+
+
+# Noise sources into the model
+
+class Source:
+    def __init__(self, name, point, psd, carrier=0.0):
+        self.name, self.point, self.carrier = name, point, carrier
+        self.frequency = np.array([1e3, 1e8])
+        self.psd = np.array([psd, psd])
+
+
+def every_point(**change):
+    levels = {"reference": 1e-12, "divider": 2e-12, "pump current": 1e-23, "oscillator": 1e-10, "output": 4e-12}
+    levels.update(change)
+    carriers = {"reference": 125e6, "divider": 125e6, "pump current": 0.0, "oscillator": 3.2e9, "output": 1.6e9}
+    return [Source(point, point, level, carriers[point]) for point, level in levels.items()]
+
+
+def test_sources_convert_to_time_and_carrier():
+    grid = np.array([1e4, 1e6])
+    sources = model_bench.loop_sources(every_point(), grid, 3.12e9, 0.0)
+    assert sources.detector_time == pytest.approx(1e-12 / (2 * np.pi * 125e6) ** 2)
+    assert sources.divider_time == pytest.approx(2e-12 / (2 * np.pi * 125e6) ** 2)
+    assert sources.output_time == pytest.approx(4e-12 / (2 * np.pi * 1.6e9) ** 2)
+    assert sources.oscillator == pytest.approx(1e-10 * (3.12 / 3.2) ** 2)
+    assert sources.pump_current == pytest.approx(1e-23)
+
+
+def test_sources_at_one_point_add():
+    grid = np.array([1e4, 1e6])
+    sources = model_bench.loop_sources(every_point() + [Source("extra", "divider", 2e-12, 125e6)], grid, 3.2e9, 0.0)
+    assert sources.divider_time == pytest.approx(4e-12 / (2 * np.pi * 125e6) ** 2)
+
+
+def test_missing_or_unknown_point_fails():
+    grid = np.array([1e4, 1e6])
+    with pytest.raises(blocks.BlockError, match="output"):
+        model_bench.loop_sources(every_point()[:-1], grid, 3.2e9, 0.0)
+    with pytest.raises(blocks.BlockError, match="unknown"):
+        model_bench.loop_sources(every_point() + [Source("x", "supply", 1e-12, 1e6)], grid, 3.2e9, 0.0)
