@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from makfrac import blocks, loop, mash, measure, model, vco_bench, waveform
+from makfrac import blocks, loop, mash, measure, model, sampled, vco_bench, waveform
 from makfrac.lock import VCTRL_WIRE
 
 # Channels of the bandwidth rows, each in its own band
@@ -46,6 +46,14 @@ EXTREMES = ((1.14, 125.0), (1.26, -40.0))
 
 # Detector reset run
 RESET_CYCLES = 4
+
+# Wake from standby
+# vctrl droops at the 1 nA leakage budget over the 0.5 ms between refreshes,
+# and the divider restarts with the 0.5 ns error that the wake allows, until
+# the corner's leakage and restart error are measured on transistors.
+LEAKAGE = 1e-9
+STANDBY = 0.5e-3
+RESTART_ERROR = 0.5e-9
 
 
 def say(text):
@@ -133,7 +141,36 @@ def oscillator(corner):
         tuning = tunings[name]
         say(f"{name} channel: band {tuning.band}, vlock {tuning.vlock:.4f} V, "
             f"Kvco {tuning.kvco / 1e6:.1f} MHz/V")
-    return tunings
+    at_vmid = {band: table[band, vmid].frequency for band, vctrl in table if vctrl == vmid}
+    return tunings, at_vmid
+
+
+def absolute_curve(tuning, target):
+    """f(vctrl) of a tuning as np.polyval coefficients in vctrl."""
+    shifted = np.polynomial.Polynomial(tuning.coefficients[::-1])
+    curve = shifted(np.polynomial.Polynomial([-tuning.vlock, 1.0]))
+    curve.coef[0] += target
+    return curve.coef[::-1]
+
+
+def bank_curves(tunings, targets, at_vmid, vmid):
+    """f(vctrl) of all 16 bands from the tuned bands and the frequencies at vmid.
+
+    A band that was not tuned takes the shape of the tuned band nearest it,
+    scaled to its own frequency at vmid, which is interpolated over the band
+    code where the search did not measure it.
+    """
+    if len(at_vmid) < 2:
+        raise blocks.BlockError("fewer than two bands measured at vmid")
+    measured = sorted(at_vmid)
+    curves = {tuning.band: absolute_curve(tuning, targets[name]) for name, tuning in tunings.items()}
+    bank = []
+    for band in range(vco_bench.BANDS):
+        nearest = min(curves, key=lambda tuned: (abs(tuned - band), tuned))
+        centre = float(np.interp(band, measured, [at_vmid[code] for code in measured]))
+        scale = centre / np.polyval(curves[nearest], vmid)
+        bank.append(tuple(float(value) for value in (curves[band] if band in curves else curves[nearest] * scale)))
+    return tuple(bank)
 
 
 # Other supply and temperature
@@ -370,11 +407,41 @@ def loop_sources(sources, grid, fvco, folded):
                          output_time=sums["output"], folded_time=folded)
 
 
+# Sampled model
+
+def sampled_params(corner, bank, details, filters, inputs, delay, reset):
+    """Sampled-model values of the middle channel's loop at this corner."""
+    middle, values, network = details["middle"], filters["middle"], inputs["middle"]
+    vlo, vhi = corner.window
+    return sampled.Params(
+        t_ref=blocks.T_REF, div_delay=delay, reset_pulse=reset,
+        iunit=middle["icp"] / (sampled.TRIM_OFFSET + middle["code"]), mismatch=middle["mismatch"],
+        leak=-LEAKAGE, c1=values["c1"], r2=values["r2"] + values["r_switch"], c2=values["c2"],
+        r3=values["r3"], c3=values["c3"] + VCTRL_WIRE + network.shunt,
+        rv=network.resistance, cv=network.capacitance,
+        vlo=vlo, vmid=corner.vmid, vhi=vhi, bands=bank,
+        fit_low=vco_bench.V_LOW, fit_high=vco_bench.V_HIGH)
+
+
+def wake_and_start(params, details):
+    """Worst relock and cold start over the three channels, in microseconds."""
+    droop = LEAKAGE * STANDBY / (params.c1 + params.c2 + params.c3 + params.cv)
+    relock, coldstart = {}, {}
+    for name, channel in CHANNELS.items():
+        word = sampled.Channel(channel.k, channel.f)
+        relock[name] = sampled.relock_us(params, droop, RESTART_ERROR, channel=word,
+                                         trim=details[name]["code"])
+        coldstart[name] = sampled.coldstart_us(params, word, trim_target=TRIM.target)
+        say(f"{name} channel: relock {relock[name]:.2f} us after {droop * 1e3:.2f} mV of droop, "
+            f"cold start {coldstart[name]:.2f} us")
+    return relock, coldstart
+
+
 # Bench
 
 def run(corner, temperature):
     # Oscillator at the three channels
-    tunings = oscillator(corner)
+    tunings, at_vmid = oscillator(corner)
 
     # Divider delay beside the small runs
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
@@ -416,6 +483,12 @@ def run(corner, temperature):
         say(f"{name} channel trimmed at {vdd:g} V, {other_temperature:g} C: trim {code}, "
             f"bandwidth here {wake[name, vdd, other_temperature] / 1e6:.3f} MHz")
 
+    # Relock and cold start
+    params = sampled_params(corner, bank_curves(tunings, {name: channel.frequency for name, channel in CHANNELS.items()},
+                                                at_vmid, round(corner.vmid, 4)),
+                            details, filters, inputs, delay, reset)
+    relock, coldstart = wake_and_start(params, details)
+
     # Fractional spur and folded noise
     nominal = float(np.mean([details[name]["mismatch"] for name in CHANNELS]))
     (spur_channel, spur, spur_offset, spur_mismatch), (folded_mismatch, _, folded) = spur_and_folding(
@@ -448,14 +521,17 @@ def run(corner, temperature):
     figures["pm_deg"] = min(margins.values())
     if jitter is not None:
         figures["jitter_ps"] = jitter * 1e12
+    figures["relock_us"] = max(relock.values())
+    figures["coldstart_us"] = max(coldstart.values())
     figures["frac_spur_dbc"] = spur
     figures["bw_wake_mhz"] = bw_wake / 1e6
-    record = {"channels": details, "divider_delay": delay, "reset": reset,
+    record = {"channels": details, "tunings": {name: asdict(tuning) for name, tuning in tunings.items()}, "divider_delay": delay, "reset": reset,
               "wake": {f"{name} {vdd:g} V {other:g} C": value for (name, vdd, other), value in wake.items()},
               "spur": {"channel": spur_channel, "dbc": spur, "offset": spur_offset, "mismatch": spur_mismatch},
               "folded": {"mismatch": folded_mismatch, "grid": model.jitter_grid().tolist(),
                          "psd": folded.tolist()},
               "spectra": {name: psd.tolist() for name, psd in spectra.items()},
+              "relock": relock, "coldstart": coldstart,
               "temperature": temperature, "figures": figures,
               "worst": {"bandwidth": bw_key, "wake": list(wake_key)}}
     (corner.folder / "model.json").write_text(json.dumps(record, indent=1, default=float))
@@ -473,7 +549,8 @@ def main():
             raise blocks.BlockError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
         say(f"corner {corner.name}, vdd {corner.vdd:g} V, {temperature:g} C")
         figures = run(corner, temperature)
-    except (blocks.BlockError, waveform.SimulationError, vco_bench.BenchError, ValueError, OSError) as problem:
+    except (blocks.BlockError, sampled.PlantError, waveform.SimulationError, vco_bench.BenchError,
+            ValueError, OSError) as problem:
         print(f"model bench failed: {problem}", file=sys.stderr)
         return 1
 

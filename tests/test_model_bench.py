@@ -189,3 +189,34 @@ def test_missing_or_unknown_point_fails():
         model_bench.loop_sources(every_point()[:-1], grid, 3.2e9, 0.0)
     with pytest.raises(blocks.BlockError, match="unknown"):
         model_bench.loop_sources(every_point() + [Source("x", "supply", 1e-12, 1e6)], grid, 3.2e9, 0.0)
+
+
+# Bank for the sampled model
+
+def tuned(band, target):
+    return model_bench.tune({}, Sweep(), [band], target, (0.4, 0.75))
+
+
+def test_absolute_curve_gives_the_tuned_frequencies():
+    target = linear_bank(7, 0.6)
+    curve = model_bench.absolute_curve(tuned(7, target), target)
+    for vctrl in (0.35, 0.575, 0.8):
+        assert np.polyval(curve, vctrl) == pytest.approx(linear_bank(7, vctrl), rel=1e-9)
+
+
+def test_bank_scales_untuned_bands_to_their_vmid_frequency():
+    targets = {"low": linear_bank(4, 0.6), "high": linear_bank(11, 0.5)}
+    tunings = {"low": tuned(4, targets["low"]), "high": tuned(11, targets["high"])}
+    at_vmid = {band: linear_bank(band, 0.576) for band in (0, 4, 7, 11, 15)}
+    bank = model_bench.bank_curves(tunings, targets, at_vmid, 0.576)
+    assert len(bank) == 16
+    assert np.polyval(bank[11], 0.7) == pytest.approx(linear_bank(11, 0.7), rel=1e-9)
+    assert np.polyval(bank[7], 0.576) == pytest.approx(linear_bank(7, 0.576), rel=1e-9)
+    assert np.polyval(bank[9], 0.576) == pytest.approx(linear_bank(9, 0.576), rel=1e-9)
+    assert np.polyval(bank[2], 0.576) < np.polyval(bank[3], 0.576)
+
+
+def test_bank_without_vmid_points_fails():
+    target = linear_bank(7, 0.6)
+    with pytest.raises(blocks.BlockError):
+        model_bench.bank_curves({"middle": tuned(7, target)}, {"middle": target}, {7: 3.2e9}, 0.576)
