@@ -305,14 +305,29 @@ def divider_delay(corner, target):
 
 # Pump current
 
-def pump_current(corner, code, vcp):
-    """Mean of the up and down currents into vcp held at vcp volts."""
-    folder = run_folder(corner, "pump")
-    deck = folder / "pump.cir"
-    deck.write_text(deck_head(f"pump current at trim {code}", corner) + f"""
+def pump_table(corner, vcps, codes=range(16)):
+    """Up and down currents into vcp for each trim code at each vcp, in one run."""
+    folder = run_folder(corner, "pump_table")
+    lines = []
+    for vcp in vcps:
+        for code in codes:
+            lines.append(f"alter vvcp dc = {vcp:.6f}")
+            lines += [f"alter vt{bit}_sel dc = {corner.vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
+            lines += [f"alter vup_sel dc = {corner.vdd}", "alter vdn_sel dc = 0", "op",
+                      f"let iup_{round(vcp * 1e4)}_{code} = i(vvcp)",
+                      "alter vup_sel dc = 0", f"alter vdn_sel dc = {corner.vdd}", "op",
+                      f"let idn_{round(vcp * 1e4)}_{code} = -i(vvcp)"]
+    names = [f"{kind}_{round(vcp * 1e4)}_{code}" for vcp in vcps for code in codes for kind in ("iup", "idn")]
+    body = "\n".join(line if not line.startswith("let ") else
+                     f"let value = {line.split(' = ', 1)[1]}\necho {line.split()[1]} = $&value"
+                     for line in lines)
+    trims = "\n".join(f"vt{bit}_sel t{bit}_sel 0 0\nxt{bit} trim{bit} t{bit}_sel vbench 0 sg13g2_buf_2"
+                      for bit in range(4))
+    deck = folder / "pump_table.cir"
+    deck.write_text(deck_head("pump current for every trim code", corner) + f"""
 vbench vbench 0 {corner.vdd}
 vdda vdda 0 {corner.vdd}
-vvcp vcp 0 {vcp}
+vvcp vcp 0 0.6
 
 * Controls from kit cells
 vup_sel up_sel 0 {corner.vdd}
@@ -321,32 +336,44 @@ xup up up_sel vbench 0 sg13g2_buf_2
 xupb upb up_sel vbench 0 sg13g2_inv_2
 xdn dn dn_sel vbench 0 sg13g2_buf_2
 xdnb dnb dn_sel vbench 0 sg13g2_inv_2
+{trims}
 {TIES}
 
 * Bias, pump and filter
 xbias high low low iunit ib_cml ib_vco vpre vlo vhi vdda 0 bias
-xcp up upb dn dnb {bit_nets(code)} high low vpre iunit vcp vz vdda 0 cp
+xcp up upb dn dnb trim0 trim1 trim2 trim3 high low vpre iunit vcp vz vdda 0 cp
 xlpf vcp vz vctrl high vdda 0 lpf
 
 .control
-op
-let iup = i(vvcp)
-alter vup_sel dc = 0
-alter vdn_sel dc = {corner.vdd}
-op
-let idn = -i(vvcp)
-let iup = op1.iup
-print iup
-print idn
+{body}
 .endc
 .end
 """)
     log = waveform.run_ngspice(deck, folder, 1000)
-    values = read_log_values(log, ("iup", "idn"))
-    if min(values.values()) < 5e-6:
-        raise BlockError(f"pump currents up {values['iup'] * 1e6:.3g} uA and down "
-                         f"{values['idn'] * 1e6:.3g} uA: the pump is not running")
-    return 0.5 * (values["iup"] + values["idn"]), values
+    values = read_log_values(log, names)
+    table = {}
+    for vcp in vcps:
+        for code in codes:
+            up = values[f"iup_{round(vcp * 1e4)}_{code}"]
+            down = values[f"idn_{round(vcp * 1e4)}_{code}"]
+            if min(up, down) < 5e-6:
+                raise BlockError(f"pump currents up {up * 1e6:.3g} uA and down {down * 1e6:.3g} uA "
+                                        f"at trim {code}: the pump is not running")
+            table[round(vcp * 1e4), code] = (up, down)
+    return table
+
+
+def pump_figures(table, vcp, code):
+    """Mean current and (up - down) / mean at vcp and code."""
+    up, down = table[round(vcp * 1e4), code]
+    mean = 0.5 * (up + down)
+    return mean, (up - down) / mean
+
+
+def pump_current(corner, code, vcp):
+    """Mean of the up and down currents into vcp held at vcp volts."""
+    up, down = pump_table(corner, [vcp], [code])[round(vcp * 1e4), code]
+    return 0.5 * (up + down), {"iup": up, "idn": down}
 
 
 # Filter values

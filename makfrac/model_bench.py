@@ -211,74 +211,6 @@ def wake_counts(corner, tunings):
     return counts
 
 
-# Pump
-
-def pump_table(corner, vcps):
-    """Up and down currents into vcp for every trim code at each vcp, in one run."""
-    folder = blocks.run_folder(corner, "pump_table")
-    codes = range(16)
-    lines = []
-    for vcp in vcps:
-        for code in codes:
-            lines.append(f"alter vvcp dc = {vcp:.6f}")
-            lines += [f"alter vt{bit}_sel dc = {corner.vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
-            lines += [f"alter vup_sel dc = {corner.vdd}", "alter vdn_sel dc = 0", "op",
-                      f"let iup_{round(vcp * 1e4)}_{code} = i(vvcp)",
-                      "alter vup_sel dc = 0", f"alter vdn_sel dc = {corner.vdd}", "op",
-                      f"let idn_{round(vcp * 1e4)}_{code} = -i(vvcp)"]
-    names = [f"{kind}_{round(vcp * 1e4)}_{code}" for vcp in vcps for code in codes for kind in ("iup", "idn")]
-    body = "\n".join(line if not line.startswith("let ") else
-                     f"let value = {line.split(' = ', 1)[1]}\necho {line.split()[1]} = $&value"
-                     for line in lines)
-    trims = "\n".join(f"vt{bit}_sel t{bit}_sel 0 0\nxt{bit} trim{bit} t{bit}_sel vbench 0 sg13g2_buf_2"
-                      for bit in range(4))
-    deck = folder / "pump_table.cir"
-    deck.write_text(blocks.deck_head("pump current for every trim code", corner) + f"""
-vbench vbench 0 {corner.vdd}
-vdda vdda 0 {corner.vdd}
-vvcp vcp 0 0.6
-
-* Controls from kit cells
-vup_sel up_sel 0 {corner.vdd}
-vdn_sel dn_sel 0 0
-xup up up_sel vbench 0 sg13g2_buf_2
-xupb upb up_sel vbench 0 sg13g2_inv_2
-xdn dn dn_sel vbench 0 sg13g2_buf_2
-xdnb dnb dn_sel vbench 0 sg13g2_inv_2
-{trims}
-{blocks.TIES}
-
-* Bias, pump and filter
-xbias high low low iunit ib_cml ib_vco vpre vlo vhi vdda 0 bias
-xcp up upb dn dnb trim0 trim1 trim2 trim3 high low vpre iunit vcp vz vdda 0 cp
-xlpf vcp vz vctrl high vdda 0 lpf
-
-.control
-{body}
-.endc
-.end
-""")
-    log = waveform.run_ngspice(deck, folder, 1000)
-    values = blocks.read_log_values(log, names)
-    table = {}
-    for vcp in vcps:
-        for code in codes:
-            up = values[f"iup_{round(vcp * 1e4)}_{code}"]
-            down = values[f"idn_{round(vcp * 1e4)}_{code}"]
-            if min(up, down) < 5e-6:
-                raise blocks.BlockError(f"pump currents up {up * 1e6:.3g} uA and down {down * 1e6:.3g} uA "
-                                        f"at trim {code}: the pump is not running")
-            table[round(vcp * 1e4), code] = (up, down)
-    return table
-
-
-def pump_figures(table, vcp, code):
-    """Mean current and (up - down) / mean at vcp and code."""
-    up, down = table[round(vcp * 1e4), code]
-    mean = 0.5 * (up + down)
-    return mean, (up - down) / mean
-
-
 # Detector
 
 def reset_time(corner):
@@ -447,7 +379,7 @@ def run(corner, temperature):
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         delay_job = pool.submit(blocks.divider_delay, corner, CHANNELS["middle"].frequency)
         vcps = sorted({round(tuning.vlock, 4) for tuning in tunings.values()})
-        pumps = pump_table(corner, vcps)
+        pumps = blocks.pump_table(corner, vcps)
         filters = {name: blocks.filter_values(corner, round(tuning.vlock, 4)) for name, tuning in tunings.items()}
         inputs = {name: blocks.vco_input(corner, tuning.band, round(tuning.vlock, 4))
                   for name, tuning in tunings.items()}
@@ -462,7 +394,7 @@ def run(corner, temperature):
     for name, channel in CHANNELS.items():
         tuning = tunings[name]
         code, clamped = TRIM.code(tuning.f_low, tuning.f_high)
-        icp, mismatch = pump_figures(pumps, round(tuning.vlock, 4), code)
+        icp, mismatch = blocks.pump_figures(pumps, round(tuning.vlock, 4), code)
         loops[name] = channel_loop(channel, tuning, icp, filters[name], inputs[name])
         bandwidths[name], margins[name] = model.loop_figures(loops[name], sampling)
         details[name] = {"band": tuning.band, "vlock": tuning.vlock, "kvco": tuning.kvco,
@@ -478,7 +410,7 @@ def run(corner, temperature):
     wake = {}
     for (name, vdd, other_temperature), (f_low, f_high) in others.items():
         code, _ = TRIM.code(f_low, f_high)
-        icp, _ = pump_figures(pumps, round(tunings[name].vlock, 4), code)
+        icp, _ = blocks.pump_figures(pumps, round(tunings[name].vlock, 4), code)
         wake[name, vdd, other_temperature] = model.loop_figures(replace(loops[name], icp=icp), sampling)[0]
         say(f"{name} channel trimmed at {vdd:g} V, {other_temperature:g} C: trim {code}, "
             f"bandwidth here {wake[name, vdd, other_temperature] / 1e6:.3f} MHz")

@@ -98,8 +98,8 @@ def test_spur_channels_lie_in_range():
 
 def test_pump_figures_sign():
     table = {(6000, 7): (61e-6, 59e-6), (6000, 8): (59e-6, 61e-6)}
-    assert model_bench.pump_figures(table, 0.6, 7) == pytest.approx((60e-6, 2 / 60))
-    assert model_bench.pump_figures(table, 0.6, 8) == pytest.approx((60e-6, -2 / 60))
+    assert blocks.pump_figures(table, 0.6, 7) == pytest.approx((60e-6, 2 / 60))
+    assert blocks.pump_figures(table, 0.6, 8) == pytest.approx((60e-6, -2 / 60))
 
 
 # Header at another condition
