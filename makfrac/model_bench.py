@@ -463,7 +463,7 @@ def run(corner, temperature):
               "folded": {"mismatch": folded_mismatch, "grid": model.jitter_grid().tolist(),
                          "psd": folded.tolist()},
               "spectra": {name: psd.tolist() for name, psd in spectra.items()},
-              "relock": relock, "coldstart": coldstart,
+              "relock": relock, "coldstart": coldstart, "sampled": asdict(params),
               "temperature": temperature, "figures": figures,
               "worst": {"bandwidth": bw_key, "wake": list(wake_key)}}
     (corner.folder / "model.json").write_text(json.dumps(record, indent=1, default=float))
