@@ -26,18 +26,26 @@ C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R3 w=0.5e-6 l=7.6e-6 model=rppd body=vss 
 C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=vcp}
 C {lab_pin.sym} 600 30 0 0 {name=l8 lab=vctrl}
 T {R3 4.0 k, w=0.5u, from vcp so that the R2 zero reaches vctrl; sized against the vco input's 5.1 pF behind 10 k for 52 deg at slow and loop gain 1.22} 620 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MNC2 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MNC2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=l15 lab=vz}
 C {lab_pin.sym} 1180 500 0 0 {name=l16 lab=c2_on}
 C {lab_pin.sym} 1220 530 0 1 {name=l17 lab=c2t}
 C {lab_pin.sym} 1220 500 0 1 {name=l18 lab=vss}
-T {C2 switch n, 40u in 5u fingers, carries vz below about 0.6 V; with the p device 740 ohm or less at slow (5 % of R2)} 1240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 0 0 {name=MPC2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {C2 switch n, 16u in 4u fingers, carries vz below about 0.6 V; with the p pair 780 ohm or less at slow (5.4 % of R2)} 1240 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 0 0 {name=MPC2A l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 1 {name=l19 lab=vz}
 C {lab_pin.sym} 1480 500 0 0 {name=l20 lab=c2_off}
-C {lab_pin.sym} 1520 530 0 1 {name=l21 lab=c2t}
-C {lab_pin.sym} 1520 500 0 1 {name=l22 lab=vdd}
-T {C2 switch p, 10u, carries vz above 0.6 V; kept narrow because its junctions leak about 0.09 nA/um at ff 1.26 V 125 C} 1540 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 530 0 1 {name=l21 lab=c2m}
+C {lab_pin.sym} 1520 500 0 1 {name=l22 lab=vz}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MPC2B l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 470 0 1 {name=l35 lab=c2t}
+C {lab_pin.sym} 1780 500 0 0 {name=l36 lab=c2_off}
+C {lab_pin.sym} 1820 530 0 1 {name=l37 lab=c2m}
+C {lab_pin.sym} 1820 500 0 1 {name=l38 lab=c2t}
+T {C2 switch p pair, 16u each, back to back with each well on its outer terminal: no well at vdd leaks into vz or C2 (a 10u p device with its well at vdd leaked 1 nA at ff 125 C), and open no junction is forward biased whichever side is higher} 1540 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1600 270 0 0 {name=l39 lab=c2m}
+C {lab_pin.sym} 1600 330 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MNINV l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 1 {name=l23 lab=c2_off}
 C {lab_pin.sym} 1180 700 0 0 {name=l24 lab=c2_on}

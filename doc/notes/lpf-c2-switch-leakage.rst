@@ -1,23 +1,26 @@
 C2 switch leakage
 =================
 
-The C2 switch must pass vz from 0.35 to 0.8 V at 1.14 V, where neither an nmos nor a pmos alone conducts near mid-rail at slow, so it is a transmission gate.
-Its on-resistance adds to R2 and its junctions leak onto the C2 plate and vz.
-An nmos of 40 µm and a pmos of 80 µm gave at most 163 Ω at slow, but the pmos drain junctions, whose well sits at vdd, leaked about 12 nA at ff, 1.26 V and 125 °C, far over the 1 nA that vctrl may lose in standby.
-A pmos body tied to vz removed that leakage while the switch is on, but with the switch open and C2 held 0.38 V above vz the C2-side junction is forward biased and drew 60 nA from C2.
-Back-to-back pmos devices, each with its well on its outer terminal, avoid the forward junction, but their wells leak to the substrate about as much (1.3 nA with the kit's dantenna diode standing in for each well).
+The C2 switch must pass vz from 0.35 to 0.8 V at 1.14 V, where neither an nmos nor a pmos alone conducts near mid-rail at slow, so it has both.
+Its on-resistance adds to R2 and its junctions and gates leak onto vz and the C2 plate, which count in the 1 nA that vctrl may lose in standby.
 
-The switch is therefore an nmos of 40 µm (8 fingers) and a pmos of 10 µm (2 fingers) with its well at vdd, and its leakage is listed against the budget:
+The first switch was a transmission gate, an nmos of 40 µm and a pmos of 10 µm with its well at vdd.
+The pmos drain junctions, reverse biased from vdd, leaked about 0.1 nA per µm at ff, 1.26 V and 125 °C, and bench ``leak`` gave 4.42 nA on vctrl at fast and 125 °C with C2 connected, against 0.73 nA with no switch.
+A pmos with its well on vz removes that leakage while the switch is on, but with the switch open and C2 held 0.38 V above vz the C2-side junction is forward biased and drew 60 nA from C2 in a hand run.
 
-======================================  =============  ==========  ============
-Case                                    ff 1.26 V      slow        tt
-                                        125 °C         125 °C      27 °C
-======================================  =============  ==========  ============
-On, vz and C2 at 0.575 V (nA)           1.78           1.09        0.014
-Off, C2 at 0.78 V, vz at 0.4 V (nA)     0.47           0.35        0.007
-Off, C2 at 0.4 V, vz at 0.78 V (nA)     0.99           0.71        0.003
-======================================  =============  ==========  ============
+The switch is now an nmos of 16 µm and two pmos of 16 µm in series, back to back, each with its well on its outer terminal (vz and the C2 plate).
+No well sits at vdd, and with the switch open no junction is forward biased whichever side is higher, because the middle node is only a source of both.
 
-On, the switch alone exceeds the 1 nA standby budget of vctrl at ff, 1.26 V and 125 °C and at slow.
-Open, it loses at most 1 nA from C2, about 0.3 mV over the 30 µs of a refresh's counts.
-The leakage figures are hand DC runs of the switch and its inverter with the sign-off corner libraries (schematic).
+======================================  ==================  ================
+Case                                    Transmission gate   Back-to-back
+======================================  ==================  ================
+Bench leak, fast at 125 °C, C2 on (nA)  4.42                1.30
+Same, C2 off (nA)                       1.93                0.92
+On-resistance at slow, worst (Ω)        737                 779
+======================================  ==================  ================
+
+With C2 connected the switch still takes vctrl's standby leakage over the specification's 1 nA at ff, 1.26 V and 125 °C, mostly through the gate and junction leakage of the thin-oxide devices.
+With C2 open in standby the bench meets it, and the lock voltage then rests on C2 alone, so that choice belongs to the standby sequence.
+The wells of the two pmos devices leak to the substrate, which the kit's MOS model leaves out. The kit's dantenna diode over a 48 µm² well estimates about 0.5 nA each at ff, 1.26 V and 125 °C.
+
+The bench figures come from ``signoff sim signoff/makfrac.toml leak --corner fast`` (schematic) and the on-resistance from ``blocks.filter_values`` in hand runs at each corner with the sign-off libraries.

@@ -4,7 +4,7 @@ Loop filter
 The ``lpf`` cell is the passive third-order loop filter between the pump and the oscillator.
 C1 sits on vcp, R2 and C2 form the zero from vcp through vz, and R3 runs from vcp to vctrl, where the oscillator's control input closes the third pole.
 Every resistor is rppd and every capacitor cap_cmim, with the rppd bodies tied to vss.
-A transmission gate in series with C2 (between vz and the C2 plate) lets the logic keep the lock voltage on C2 while the pump presets vcp and vz for the trim counts and band trials of a standby refresh.
+A switch in series with C2 (between vz and the C2 plate) lets the logic keep the lock voltage on C2 while the pump presets vcp and vz for the trim counts and band trials of a standby refresh.
 R2 is 0.5 µm wide, the width of R_unit in ``bias``, so that Iunit × R2 tracks supply and sheet resistance.
 
 Ports
@@ -31,7 +31,7 @@ C1      cmim 42.37 µm square                             2.7 pF
 R2      rppd w=0.5u l=27.885u                            14.3 kΩ
 C2      cmim 69.87 µm square, m=15                       110 pF
 R3      rppd w=0.5u l=7.6u                               4.0 kΩ
-S2      nmos 40 µm and pmos 10 µm, L 0.13 µm             43 to 522 Ω
+S2      nmos 16 µm, two pmos 16 µm back to back          109 to 535 Ω
 C3      none, the oscillator input provides it           0 pF
 ======  ===============================================  ============
 
@@ -47,9 +47,9 @@ It depends on vz, and the model bench measures it at each channel's lock voltage
 =======================  =========  =========  =========
 vz (V)                   0.4        0.6        0.75
 =======================  =========  =========  =========
-S2 at tt (Ω)             43         165        522
-S2 at slow (Ω)           67         351        693
-S2 at fast (Ω)           29         78         258
+S2      nmos 16 µm, two pmos 16 µm back to back          109 to 535 Ω
+S2      nmos 16 µm, two pmos 16 µm back to back          109 to 535 Ω
+S2      nmos 16 µm, two pmos 16 µm back to back          109 to 535 Ω
 =======================  =========  =========  =========
 
 These come from ``blocks.filter_values`` at each corner (hand runs with the sign-off corner libraries, schematic).
