@@ -523,13 +523,14 @@ def vco_input(corner, band, vctrl):
 vdd vdd 0 {corner.vdd}
 {ties}
 xen en vdd 0 sg13g2_tiehi
+xfast fast vdd 0 sg13g2_tielo
 xlo lo vdd 0 sg13g2_tielo
 
 {cells}
 
 * Oscillator and coil
 vctl vctrl 0 dc {vctrl} ac 1
-xvco outp outn vctrl b0 b1 b2 b3 en ibias vdd 0 vco
+xvco outp outn vctrl b0 b1 b2 b3 en fast ibias vdd 0 vco
 xcoil outp outn 0 coil
 
 .control
