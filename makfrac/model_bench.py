@@ -36,9 +36,9 @@ SPUR_OFFSETS = (0.0008, 0.0032, 0.0128)
 MISMATCH_LIMIT = 0.03
 
 # Bandwidth trim
-# The target is 19 times the middle channel's count difference at tt (35),
+# The target is 19 times the middle channel's count difference at tt (32),
 # so that the typical corner's gain gives code 7.
-TRIM = model.Trim(target=665)
+TRIM = model.Trim(target=608)
 BANDWIDTH_GOAL = 1.0e6
 
 # Supply and temperature at which the trim was taken, for bw_wake
@@ -196,19 +196,37 @@ def opposite_conditions(vdd):
     return tuple(extreme for extreme in EXTREMES if abs(extreme[0] - vdd) > 0.03)
 
 
-def wake_counts(corner, tunings):
-    """Frequencies at the other condition's vlo and vhi, in each channel's band."""
+def wake_counts(corner, tunings, targets):
+    """Frequencies at the other condition's vlo and vhi, in each channel's band.
+
+    The oscillator runs at that condition only at the ends of the tuning
+    range, where the vco bench's start states are taken, and f(vctrl) there
+    is this corner's fitted curve scaled and shifted through those two points.
+    A start between them failed the bench's settling check at 1.14 V and
+    125 C, so the curve's shape is borrowed instead.
+    """
     counts = {}
+    ends = (vco_bench.V_LOW, vco_bench.V_HIGH)
     for vdd, temperature in opposite_conditions(corner.vdd):
         other = replace(corner, vdd=vdd, header=condition_header(corner, vdd, temperature))
         window = vco_bench.window_limits(vdd)
         sweep = sweeper(other, corner.folder / f"vco_{vdd:g}v_{temperature:g}c", workers=1)
-        points = sorted({(tuning.band, edge) for tuning in tunings.values() for edge in window})
-        table = sweep(points)
+        table = sweep(sorted({(tuning.band, end) for tuning in tunings.values() for end in ends}))
         for name, tuning in tunings.items():
-            counts[name, vdd, temperature] = (table[tuning.band, window[0]].frequency,
-                                              table[tuning.band, window[1]].frequency)
+            curve = absolute_curve(tuning, targets[name])
+            counts[name, vdd, temperature] = tuple(
+                through_ends(curve, ends, [table[tuning.band, end].frequency for end in ends], edge)
+                for edge in window)
     return counts
+
+
+def through_ends(curve, ends, frequencies, vctrl):
+    """The polynomial curve, scaled and shifted to pass through frequencies at ends, at vctrl."""
+    low, high = (np.polyval(curve, end) for end in ends)
+    if not high > low:
+        raise blocks.BlockError("the fitted curve does not rise over the tuning range")
+    scale = (frequencies[1] - frequencies[0]) / (high - low)
+    return float(frequencies[0] + scale * (np.polyval(curve, vctrl) - low))
 
 
 # Detector
@@ -384,7 +402,7 @@ def run(corner, temperature):
         inputs = {name: blocks.vco_input(corner, tuning.band, round(tuning.vlock, 4))
                   for name, tuning in tunings.items()}
         reset = reset_time(corner)
-        others = wake_counts(corner, tunings)
+        others = wake_counts(corner, tunings, {name: channel.frequency for name, channel in CHANNELS.items()})
         delay = delay_job.result()
     say(f"divider delay {delay * 1e12:.1f} ps, detector pulses {reset * 1e12:.1f} ps")
 

@@ -220,3 +220,18 @@ def test_bank_without_vmid_points_fails():
     target = linear_bank(7, 0.6)
     with pytest.raises(blocks.BlockError):
         model_bench.bank_curves({"middle": tuned(7, target)}, {"middle": target}, {7: 3.2e9}, 0.576)
+
+
+def test_curve_through_two_ends():
+    curve = np.array([1e8, 0.0, 125e6, 3.0e9])
+    ends, frequencies = (0.35, 0.8), (3.05e9, 3.12e9)
+    assert model_bench.through_ends(curve, ends, frequencies, 0.35) == pytest.approx(3.05e9)
+    assert model_bench.through_ends(curve, ends, frequencies, 0.8) == pytest.approx(3.12e9)
+    middle = model_bench.through_ends(curve, ends, frequencies, 0.575)
+    low, high, centre = (np.polyval(curve, v) for v in (0.35, 0.8, 0.575))
+    assert (middle - 3.05e9) / 0.07e9 == pytest.approx((centre - low) / (high - low))
+
+
+def test_falling_curve_fails():
+    with pytest.raises(blocks.BlockError):
+        model_bench.through_ends(np.array([-125e6, 3.2e9]), (0.35, 0.8), (3.05e9, 3.12e9), 0.5)

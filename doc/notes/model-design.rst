@@ -45,8 +45,8 @@ Trim and the figures
 --------------------
 
 The bench runs the logic's band search at vmid (binary steps, then the nearer of two neighbours), tunes the chosen band at seven points, and fits f(vctrl) for each of the channels at 3.12, 3.2 and 3.28 GHz.
-The trim counts divider edges at ratio 16 over 1536 reference cycles at vlo and vhi, and the code is round(665 / Δcount) - 12, clamped to 0..15.
-The target 665 is 19 times the middle channel's Δcount of 35 at tt, so the typical corner's gain gives code 7.
+The trim counts divider edges at ratio 16 over 1536 reference cycles at vlo and vhi, and the code is round(608 / Δcount) - 12, clamped to 0..15.
+The target 608 is 19 times the middle channel's Δcount of 32 at tt, so the typical corner's gain gives code 7.
 Icp comes from the pump at that code and at the channel's lock voltage, and R2 includes the C2 switch at that voltage.
 
 =================  =========================================================================================
@@ -61,7 +61,8 @@ relock_us          worst over the channels of a plain wake and a band-stepping w
 coldstart_us       worst over the channels of enable to 10 ppm with search and trim (sampled model)
 =================  =========================================================================================
 
-For bw_wake_mhz the oscillator is run at this corner's process with the other supply and temperature, at vlo and vhi of that supply, in each channel's band.
+For bw_wake_mhz the oscillator is run at this corner's process with the other supply and temperature, at 0.35 and 0.8 V in each channel's band, and this corner's fitted curve, scaled and shifted through those two points, gives the frequencies at that supply's vlo and vhi.
+A start between the two ends failed the vco bench's settling check at 1.14 V and 125 °C, so the curve's shape is borrowed.
 At slow (1.14 V, 125 °C) the code comes from 1.26 V and -40 °C, at fast (1.26 V, -40 °C) from 1.14 V and 125 °C, and at tt from both, taking the worse.
 The code's pump current is then taken at this corner.
 
