@@ -402,7 +402,15 @@ def run(corner, temperature):
         inputs = {name: blocks.vco_input(corner, tuning.band, round(tuning.vlock, 4))
                   for name, tuning in tunings.items()}
         reset = reset_time(corner)
-        others = wake_counts(corner, tunings, {name: channel.frequency for name, channel in CHANNELS.items()})
+        # Leave bw_wake out when the other condition's oscillator does not settle
+        # The vco bench's start states can miss at the other supply and
+        # temperature. bw_wake_mhz is then not printed, so its row reads as not
+        # measured, while the corner's own figures stand.
+        try:
+            others = wake_counts(corner, tunings, {name: channel.frequency for name, channel in CHANNELS.items()})
+        except vco_bench.BenchError as problem:
+            print(f"model bench: bw_wake_mhz not measured: {problem}", file=sys.stderr, flush=True)
+            others = {}
         delay = delay_job.result()
     say(f"divider delay {delay * 1e12:.1f} ps, detector pulses {reset * 1e12:.1f} ps")
 
@@ -466,7 +474,7 @@ def run(corner, temperature):
                 f"{model.rms_jitter(grid, psd, middle.frequency / model.OUTPUT_DIVIDE) * 1e15:.1f} fs (estimate)")
 
     bw_key, bw = farthest(bandwidths, BANDWIDTH_GOAL)
-    wake_key, bw_wake = farthest(wake, BANDWIDTH_GOAL)
+    wake_key, bw_wake = farthest(wake, BANDWIDTH_GOAL) if wake else ((), None)
     figures["bw_mhz"] = bw / 1e6
     figures["pm_deg"] = min(margins.values())
     if jitter is not None:
@@ -474,7 +482,8 @@ def run(corner, temperature):
     figures["relock_us"] = max(relock.values())
     figures["coldstart_us"] = max(coldstart.values())
     figures["frac_spur_dbc"] = spur
-    figures["bw_wake_mhz"] = bw_wake / 1e6
+    if bw_wake is not None:
+        figures["bw_wake_mhz"] = bw_wake / 1e6
     record = {"channels": details, "tunings": {name: asdict(tuning) for name, tuning in tunings.items()}, "divider_delay": delay, "reset": reset,
               "wake": {f"{name} {vdd:g} V {other:g} C": value for (name, vdd, other), value in wake.items()},
               "spur": {"channel": spur_channel, "dbc": spur, "offset": spur_offset, "mismatch": spur_mismatch},
