@@ -188,14 +188,14 @@ def varactors(lines):
 
 F_OSC = lock.F_TARGET
 KICKS = 20
-KICK_SPACING = 8
+KICK_SPACING = 6
 KICK_SETTLE = 4
 KICK_CURRENT = 2e-3
 KICK_EDGE = 10e-12
 KICK_FLAT = 10e-12
 KICK_CHARGE = KICK_CURRENT * (KICK_FLAT + KICK_EDGE)
-KICK_START = 8e-9
-TAIL_WAIT = 20e-9
+KICK_START = 6e-9
+TAIL_WAIT = 12e-9
 ISF_STEP = 3e-12
 ISF_POINTS = 200_000
 ISF_HARMONICS = 4
@@ -340,7 +340,7 @@ def fit_isf(phases, shifts, charge, harmonics=ISF_HARMONICS):
     return ISF(phases, samples, coefficients)
 
 
-def isf_deck(header, netlist, band, vctrl, times, probes, stop):
+def isf_deck(header, netlist, band, vctrl, times, probes, stop, data):
     """The vco bench's deck with charge kicks into outp, none if times is empty, and a longer transient."""
     body, _ = split_control(vco_bench.deck_text(header, netlist, band, vctrl))
     saved = " ".join(f"v({node})" for node in probes)
@@ -354,7 +354,7 @@ set wr_singlescale
 set wr_vecnames
 tran {ISF_STEP:g} {stop:.6e} {KICK_START - KICK_SPACING / F_OSC:.6e} {ISF_STEP:g}
 rusage all
-wrdata isf.txt {saved}
+wrdata {data} {saved}
 .endc
 .end
 """
@@ -590,8 +590,8 @@ class Kicks:
 def isf_run(corner, band, vctrl, times, name, probes):
     folder = run_folder(corner, "noise_vco")
     stop = KICK_START + KICKS * (KICK_SPACING + GOLDEN) / F_OSC + TAIL_WAIT
-    return waveform.simulate(folder, name, isf_deck(corner.header, corner.netlist, band, vctrl, times, probes, stop),
-                             ISF_POINTS, f"{name}.txt", required=[f"v({node})" for node in probes])
+    deck = isf_deck(corner.header, corner.netlist, band, vctrl, times, probes, stop, f"{name}.txt")
+    return waveform.simulate(folder, name, deck, ISF_POINTS, f"{name}.txt", required=[f"v({node})" for node in probes])
 
 
 def oscillator_isf(corner, band, vctrl):

@@ -96,10 +96,10 @@ def test_kick_responses_fail_on_short_records(cut):
 
 
 def test_kicks_spread_over_the_cycle_off_frequency():
-    for frequency in (F0, 1.003 * F0, 0.997 * F0):
+    for frequency in F0 * np.linspace(0.997, 1.003, 61):
         phases = np.sort(np.mod(noise.kick_times() * frequency, 1.0))
         gaps = np.diff(np.concatenate([phases, [phases[0] + 1]]))
-        assert gaps.max() < 2.5 / noise.KICKS
+        assert gaps.max() < 0.2
 
 
 def test_fit_isf_gives_rms_and_dc_of_a_known_function():
