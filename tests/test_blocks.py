@@ -1,0 +1,182 @@
+"""Block characterisation helpers."""
+
+import numpy as np
+import pytest
+
+from makfrac import blocks
+
+TARGET = blocks.DEFAULT_CHANNEL.frequency
+
+
+# Channel
+
+def test_default_channel_is_the_bench_channel():
+    channel = blocks.DEFAULT_CHANNEL
+    assert (channel.k, channel.f) == (25, 10066330)
+    assert channel.frequency == pytest.approx(3.2e9, rel=1e-7)
+
+
+def test_channel_spans_the_specified_range():
+    assert blocks.Channel(24, round(0.97 * 2**24)).n == pytest.approx(24.97, abs=1e-6)
+    assert blocks.Channel(26, round(0.23 * 2**24)).frequency == pytest.approx(26.23 * 125e6, rel=1e-7)
+
+
+@pytest.mark.parametrize("k, f", [(24, round(0.9 * 2**24)), (26, round(0.3 * 2**24)), (25, 2**24),
+                                  (25, -1), (25, 1.5)])
+def test_channel_rejects_ratios_outside_the_range(k, f):
+    with pytest.raises((TypeError, ValueError)):
+        blocks.Channel(k, f)
+
+
+# Oscillator fit
+
+def test_lock_point_solves_a_known_curve():
+    vctrl = np.linspace(0.35, 0.8, 7)
+    frequency = 3.15e9 + 125e6 * (vctrl - 0.35) - 30e6 * (vctrl - 0.35) ** 2
+    vlock, coefficients = blocks.lock_point(vctrl, frequency, TARGET)
+    expected = np.polynomial.Polynomial([3.15e9 - TARGET, 125e6, -30e6]).roots()
+    expected = [root.real + 0.35 for root in expected if 0 <= root.real <= 0.45][0]
+    assert vlock == pytest.approx(expected, abs=1e-6)
+    assert coefficients[-1] == pytest.approx(0.0, abs=1.0)
+    slope = coefficients[-2]
+    assert slope == pytest.approx(125e6 - 60e6 * (vlock - 0.35), rel=1e-6)
+
+
+def test_lock_point_misses_a_curve_below_target():
+    vctrl = np.linspace(0.35, 0.8, 7)
+    assert blocks.lock_point(vctrl, 3.0e9 + 100e6 * vctrl, TARGET) is None
+
+
+@pytest.mark.parametrize("vctrl, frequency", [
+    ([0.35, 0.5, 0.65, 0.8], [3.1e9, 3.15e9, 3.2e9]),
+    ([0.35, 0.5, 0.65, 0.7, 0.8], [3.25e9, 3.2e9, 3.15e9, 3.12e9, 3.1e9]),
+    ([0.35, 0.5, np.nan, 0.7, 0.8], [3.1e9, 3.15e9, 3.2e9, 3.22e9, 3.25e9]),
+    ([0.35, 0.5], [3.1e9, 3.3e9]),
+])
+def test_lock_point_rejects_garbled_curves(vctrl, frequency):
+    with pytest.raises(ValueError):
+        blocks.lock_point(vctrl, frequency, TARGET)
+
+
+def test_choose_band_takes_the_lock_nearest_vmid_in_both_orders():
+    assert blocks.choose_band({4: 0.50, 5: 0.70}, 0.576) == 4
+    assert blocks.choose_band({5: 0.70, 4: 0.50}, 0.576) == 4
+    assert blocks.choose_band({4: 0.40, 5: 0.60}, 0.576) == 5
+    assert blocks.choose_band({4: None, 5: 0.75}, 0.576) == 5
+
+
+def test_choose_band_fails_when_no_band_locks():
+    with pytest.raises(ValueError):
+        blocks.choose_band({4: None, 5: None}, 0.576)
+
+
+def test_trim_code_holds_the_gain_product():
+    assert blocks.trim_code(125e6, 1.2) == 7
+    assert blocks.trim_code(100e6, 1.2) == 12
+    assert blocks.trim_code(125e6, 1.14) == 8
+    assert blocks.trim_code(250e6, 1.2) == 0
+    assert blocks.trim_code(62.5e6, 1.2) == 15
+    with pytest.raises(ValueError):
+        blocks.trim_code(-125e6, 1.2)
+
+
+def test_log_values_must_be_present():
+    assert blocks.read_log_values("iup = 6.0e-05\nidn = 5.9e-05\n", ("iup", "idn")) == \
+        {"iup": 6.0e-05, "idn": 5.9e-05}
+    with pytest.raises(blocks.BlockError):
+        blocks.read_log_values("iup = 6.0e-05\n", ("iup", "idn"))
+    with pytest.raises(blocks.BlockError):
+        blocks.read_log_values("iup = nan-ish\n", ("iup",))
+
+
+# Oscillator control input
+
+FREQUENCIES = np.logspace(4, 8, 41)
+
+
+def test_input_network_fit_recovers_a_known_network():
+    known = blocks.InputNetwork(resistance=4.9e3, capacitance=5.3e-12, shunt=20e-15)
+    fitted = blocks.fit_input_network(FREQUENCIES, known.admittance(FREQUENCIES))
+    assert fitted.resistance == pytest.approx(4.9e3, rel=1e-3)
+    assert fitted.capacitance == pytest.approx(5.3e-12, rel=1e-3)
+    assert fitted.shunt == pytest.approx(20e-15, rel=1e-2)
+
+
+def test_input_network_fit_tells_resistance_from_capacitance():
+    slow = blocks.InputNetwork(resistance=9.8e3, capacitance=5.3e-12, shunt=20e-15)
+    large = blocks.InputNetwork(resistance=4.9e3, capacitance=10.6e-12, shunt=20e-15)
+    assert blocks.fit_input_network(FREQUENCIES, slow.admittance(FREQUENCIES)).resistance == \
+        pytest.approx(9.8e3, rel=1e-3)
+    assert blocks.fit_input_network(FREQUENCIES, large.admittance(FREQUENCIES)).capacitance == \
+        pytest.approx(10.6e-12, rel=1e-3)
+
+
+def test_input_network_fit_fails_on_a_network_it_cannot_hold():
+    # Two branches with corners a decade apart miss one series RC by over 3 %.
+    first = blocks.InputNetwork(resistance=50e3, capacitance=3e-12, shunt=1e-15)
+    second = blocks.InputNetwork(resistance=2e3, capacitance=3e-12, shunt=1e-15)
+    with pytest.raises(ValueError, match="miss"):
+        blocks.fit_input_network(FREQUENCIES, first.admittance(FREQUENCIES) + second.admittance(FREQUENCIES))
+
+
+@pytest.mark.parametrize("f, admittance", [
+    (FREQUENCIES[:3], np.ones(3) * 1j),
+    (FREQUENCIES, -1j * np.ones(41)),
+    (FREQUENCIES[::-1], 1j * FREQUENCIES),
+    (FREQUENCIES, np.where(FREQUENCIES > 1e6, np.nan, 1j * FREQUENCIES)),
+])
+def test_input_network_fit_rejects_garbled_input(f, admittance):
+    with pytest.raises(ValueError):
+        blocks.fit_input_network(f, admittance)
+
+
+def test_rppd_length_from_two_probes():
+    # 400 ohm of heads and 500 ohm per micrometre
+    lengths = (10e-6, 40e-6)
+    resistances = (5.4e3, 20.4e3)
+    assert blocks.rppd_length(lengths, resistances, 4.9e3) == pytest.approx(9e-6)
+    assert blocks.rppd_length(lengths[::-1], resistances[::-1], 4.9e3) == pytest.approx(9e-6)
+    with pytest.raises(ValueError):
+        blocks.rppd_length(lengths, resistances[::-1], 4.9e3)
+    with pytest.raises(ValueError):
+        blocks.rppd_length(lengths, resistances, 100.0)
+
+
+def test_cmim_side_from_two_probes():
+    # 1.5 fF/um^2 and 0.1 fF/um of edge
+    sides = (10e-6, 40e-6)
+    capacitances = [1.5e-3 * side ** 2 + 0.1e-9 * 4 * side for side in sides]
+    side = 60e-6
+    target = 1.5e-3 * side ** 2 + 0.1e-9 * 4 * side
+    assert blocks.cmim_side(sides, capacitances, target) == pytest.approx(side)
+    with pytest.raises(ValueError):
+        blocks.cmim_side(sides, capacitances, -1e-12)
+
+
+def test_realised_input_lines():
+    text = blocks.RealisedInput(length=9.4e-6, side=59.2e-6, shunt=2e-15).netlist("vctrl")
+    assert "xvin_r vctrl vin_c 0 rppd w=5.000e-07 l=9.4000e-06" in text
+    assert "xvin_c vin_c 0 cap_cmim w=5.9200e-05 l=5.9200e-05" in text
+    assert "xvin_shunt vctrl 0 cparasitic c=2.0000e-15" in text
+
+
+# Fit tolerance
+
+def _curve(vctrl, target_at_vmid):
+    return target_at_vmid + 130e6 * (vctrl - 0.576) - 20e6 * (vctrl - 0.576) ** 2
+
+
+@pytest.mark.parametrize("target", [24.97 * blocks.FREF, 25.6 * blocks.FREF, 26.23 * blocks.FREF])
+def test_lock_point_holds_a_measurement_scatter_at_any_channel(target):
+    vctrl = np.linspace(0.35, 0.8, 7)
+    scatter = target * 80e-6 * np.array([1, -1, 1, -1, 1, -1, 1])
+    vlock, _ = blocks.lock_point(vctrl, _curve(vctrl, target) + scatter, target)
+    assert vlock == pytest.approx(0.576, abs=0.005)
+
+
+def test_lock_point_rejects_a_point_beyond_the_repeatability():
+    vctrl = np.linspace(0.35, 0.8, 7)
+    frequency = _curve(vctrl, 3.2e9)
+    frequency[3] += 3.2e9 * 250e-6
+    with pytest.raises(ValueError, match="ppm"):
+        blocks.lock_point(vctrl, frequency, 3.2e9)
