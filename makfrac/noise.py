@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from makfrac import bench, lock, measure, vco_bench, waveform
-from makfrac.lock import Corner, run_folder
+from makfrac import bench, blocks, measure, vco_bench, waveform
+from makfrac.blocks import Corner, run_folder
 
 BOLTZMANN = 1.380649e-23
 
@@ -186,7 +186,7 @@ def varactors(lines):
 
 # Oscillator ISF
 
-F_OSC = lock.F_TARGET
+F_OSC = blocks.DEFAULT_CHANNEL.frequency
 KICKS = 20
 KICK_SPACING = 6
 KICK_SETTLE = 4
@@ -853,8 +853,8 @@ def edge_noise(folder, name, body, deck_columns, chain, extras, final, vdd):
 
 # In-band sources
 
-FREF = lock.FREF
-EDGE_TIME = lock.EDGE_TIME
+FREF = blocks.FREF
+EDGE_TIME = blocks.EDGE_TIME
 FIRST_EDGE = 3e-9
 EDGE_STEP = 2e-12
 EDGE_POINTS = 100_000
@@ -921,16 +921,16 @@ def detector_body(corner, vlock, code, pump=True):
     load = f"""
 * Pump, filter and bias
 xbias high low low iunit ib_cml ib_vco vpre vlo vhi vdda 0 bias
-xcp up upb dn dnb {lock.bit_nets(code)} high low vpre iunit vcp vz vdda 0 cp
+xcp up upb dn dnb {blocks.bit_nets(code)} high low vpre iunit vcp vz vdda 0 cp
 xlpf vcp vz vctrl 0 lpf
 .ic v(vcp)={vlock:.6f} v(vz)={vlock:.6f} v(vctrl)={vlock:.6f}
 """ if pump else ""
     release = FIRST_EDGE - 1.5e-9
-    return lock.deck_head(f"detector edges at lock, corner {corner.name}", corner) + f"""
+    return blocks.deck_head(f"detector edges at lock, corner {corner.name}", corner) + f"""
 vdda vdda 0 {vdd}
 vbench vbench 0 {vdd}
-{lock.TIES}
-{lock.driven("rst", f"pwl(0 {vdd} {release:.4e} {vdd} {release + 0.1e-9:.4e} 0)")}
+{blocks.TIES}
+{blocks.driven("rst", f"pwl(0 {vdd} {release:.4e} {vdd} {release + 0.1e-9:.4e} 0)")}
 
 * Reference and divider edges, aligned
 {clock_source("ref", vdd, FIRST_EDGE, 1 / FREF)}
@@ -987,7 +987,7 @@ def detector_noise(corner, vlock, code):
 def pump_noise_deck(corner, vlock, code):
     """.noise of the pump's output current with up and dn both on and vcp held at the lock voltage."""
     vdd = corner.vdd
-    return lock.deck_head(f"pump noise with up and dn on, trim {code}", corner) + f"""
+    return blocks.deck_head(f"pump noise with up and dn on, trim {code}", corner) + f"""
 vbench vbench 0 {vdd}
 vdda vdda 0 {vdd}
 vvcp vcp 0 {vlock:.6f}
@@ -999,11 +999,11 @@ xup up up_sel vbench 0 sg13g2_buf_2
 xupb upb up_sel vbench 0 sg13g2_inv_2
 xdn dn dn_sel vbench 0 sg13g2_buf_2
 xdnb dnb dn_sel vbench 0 sg13g2_inv_2
-{lock.TIES}
+{blocks.TIES}
 
 * Bias, pump and filter
 xbias high low low iunit ib_cml ib_vco vpre vlo vhi vdda 0 bias
-xcp up upb dn dnb {lock.bit_nets(code)} high low vpre iunit vcp vz vdda 0 cp
+xcp up upb dn dnb {blocks.bit_nets(code)} high low vpre iunit vcp vz vdda 0 cp
 xlpf vcp vz vctrl 0 lpf
 
 * Output current
@@ -1056,10 +1056,10 @@ def current_to_reference_phase(current_psd, icp):
 def divider_body(corner):
     """The divider's two CMOS cells and output buffer, clocked at a quarter of the oscillator, into the detector."""
     vdd = corner.vdd
-    return lock.deck_head(f"divider output edges, corner {corner.name}", corner) + f"""
+    return blocks.deck_head(f"divider output edges, corner {corner.name}", corner) + f"""
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-{lock.TIES}
+{blocks.TIES}
 
 * Third cell's clock, as the converter delivers it
 {clock_source("clk3", vdd, 1e-9, 1 / CLOCK3, edge=50e-12)}
@@ -1210,9 +1210,9 @@ def measure_corner(header, netlist, vdd, workdir):
     # Find the lock point as the lock bench does
     start = child_cpu()
     say("fitting the oscillator at the middle channel")
-    fit = lock.fit_oscillator(corner)
-    code = lock.trim_code(fit.kvco_window, vdd)
-    icp, _ = lock.pump_current(corner, code, fit.vlock)
+    fit = blocks.fit_oscillator(corner, F_OSC)
+    code = blocks.trim_code(fit.kvco_window, vdd)
+    icp, _ = blocks.pump_current(corner, code, fit.vlock)
     fit_cpu = child_cpu() - start
     say(f"band {fit.band}, vctrl {fit.vlock:.4f} V, Kvco {fit.kvco_lock / 1e6:.1f} MHz/V, trim {code}, "
         f"Icp {icp * 1e6:.2f} uA, {fit_cpu:.0f} s CPU")
@@ -1234,7 +1234,7 @@ def write_spectra(sources, path):
 
 
 def main():
-    return bench.run("noise", measure_corner, (NoiseError, lock.LockError))
+    return bench.run("noise", measure_corner, (NoiseError, blocks.BlockError))
 
 
 if __name__ == "__main__":
