@@ -861,7 +861,7 @@ EDGE_POINTS = 100_000
 CLOCK3 = F_OSC / 4
 DIVIDER_STOP = 9e-9
 DIVIDER_SETTLE = 5e-9
-OUTPUT_STOP = 7e-9
+OUTPUT_STOP = 9e-9
 
 REFERENCE_CHAIN = [Stage("xref_buf.net1"), Stage("ref"), Stage("xpfd.uc"), Stage("xpfd.uq"), Stage("xpfd.un1"),
                    Stage("xpfd.un2"), Stage("xpfd.ui"), Stage("xpfd.uy"), Stage("up")]
