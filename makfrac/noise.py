@@ -202,8 +202,8 @@ ISF_HARMONICS = 4
 BIAS_PHASES = 12
 GOLDEN = (np.sqrt(5) - 1) / 2
 
-# Frequencies of the bias-point .noise runs
-FLICKER_GRID = np.logspace(3, 6, 7)
+# Offsets of the tank's low-frequency currents, two a decade over OFFSETS
+LOW_GRID = np.logspace(3, 8, 11)
 
 
 def kick_times(count=KICKS, spacing=KICK_SPACING, start=KICK_START, frequency=F_OSC):
@@ -445,7 +445,7 @@ def tank_noise_deck(header, netlist, band, vctrl, bias, coupled, phase_count, fr
             control += noise_analysis(analysis, probe, [frequency, frequency * 1.001], f"rf_{probe}_{phase:02d}.txt")
         for probe in ("pp", "pn", "ps"):
             analysis += 1
-            control += noise_analysis(analysis, probe, FLICKER_GRID, f"lf_{probe}_{phase:02d}.txt")
+            control += noise_analysis(analysis, probe, LOW_GRID, f"lf_{probe}_{phase:02d}.txt")
     lines = "\n".join(control)
     return f"""{body}
 * Bias point
@@ -511,30 +511,46 @@ def flicker_fit(frequency, psd):
     return max(float(white), 0.0), max(float(coefficient), 0.0)
 
 
+def low_frequency_excess(offsets, grid, pp, nn, summed):
+    """Low-frequency noise of the outp, outn and summed currents above their floor, at offsets.
+
+    Each PSD (A^2/Hz, on grid) less its value at the top of grid, the floor
+    of thermal noise that the ISF's white part already counts, is interpolated
+    on log axes. Returns an array of three rows, one a current.
+    """
+    rows = []
+    for psd in (pp, nn, summed):
+        psd = np.asarray(psd, dtype=float)
+        if psd.size != np.size(grid) or np.any(~np.isfinite(psd)) or np.any(psd < 0):
+            raise ValueError("low-frequency PSDs must be finite, not negative and one a grid point")
+        excess = np.clip(psd - psd[-1], 1e-300, None)
+        rows.append(np.exp(np.interp(np.log(offsets), np.log(grid), np.log(excess))))
+    return np.array(rows)
+
+
 def flicker_rate(weight_p, weight_n, flicker):
-    """1/f coefficient of the phase rate, (rad/s)^2, from the 1/f currents into outp and outn over the cycle.
+    """Phase-rate PSD, (rad/s)^2/Hz, at each offset from the low-frequency currents into outp and outn.
 
     weight_p and weight_n are the ISF of each side at the bias phases, a row a
-    phase and a column an offset where they depend on it. flicker holds a row
-    a phase of the 1/f coefficients (A^2) of the outp, outn and summed
-    currents. The 1/f current into the tank is taken as one slow source, the
-    tail current with its bias, which reaches whichever side conducts and
-    keeps its sign over the cycle. Its effective ISF is averaged over the
-    cycle with signs, and the sign of outn against outp at each phase is that
-    of their correlation.
+    phase and a column an offset. flicker holds, for each phase, the PSDs
+    (A^2/Hz) of the outp, outn and summed currents at each offset. The
+    low-frequency current into the tank is taken as one slow source, the
+    tail current with its bias and filter, which reaches whichever side
+    conducts and keeps its sign over the cycle. Its effective ISF is averaged
+    over the cycle with signs, and the sign of outn against outp at each
+    phase is that of their correlation.
     """
     flicker = np.asarray(flicker, dtype=float)
-    pp, nn, summed = flicker.T
+    if flicker.ndim != 3 or flicker.shape[1] != 3:
+        raise ValueError("flicker needs a phase, current and offset axis, with three currents")
+    pp, nn, summed = flicker[:, 0], flicker[:, 1], flicker[:, 2]
     if np.any(pp < 0) or np.any(nn < 0):
-        raise ValueError("1/f coefficients must not be negative")
+        raise ValueError("low-frequency PSDs must not be negative")
     sign = np.where(summed - pp - nn >= 0, 1.0, -1.0)
-    weight_p = np.asarray(weight_p)
-    weight_n = np.asarray(weight_n)
-    if weight_p.ndim == 1:
-        weight_p, weight_n = weight_p[:, None], weight_n[:, None]
-    effective = weight_p * np.sqrt(pp)[:, None] + (sign * np.sqrt(nn))[:, None] * weight_n
-    rate = np.abs(np.mean(effective, axis=0)) ** 2
-    return float(rate[0]) if rate.size == 1 else rate
+    weight_p = np.broadcast_to(np.asarray(weight_p), pp.shape)
+    weight_n = np.broadcast_to(np.asarray(weight_n), nn.shape)
+    effective = weight_p * np.sqrt(pp) + sign * weight_n * np.sqrt(nn)
+    return np.abs(np.mean(effective, axis=0)) ** 2
 
 
 def oscillator_phase_noise(offsets, isf, phases, s_pp, s_nn, s_sum, flicker, var_psd, kvco, tail=None, tau=0.0):
@@ -543,14 +559,16 @@ def oscillator_phase_noise(offsets, isf, phases, s_pp, s_nn, s_sum, flicker, var
     isf is the prompt phase step of a kick into outp and tail, if given, the
     part that follows through a first-order lag of time constant tau. s_pp,
     s_nn and s_sum are the white short-circuit noise PSDs (A^2/Hz) into outp,
-    outn and both at each bias phase. flicker holds, a row a phase, the 1/f
-    coefficients (A^2) of the same three currents. var_psd is the varactor
+    outn and both at each bias phase. flicker holds, for each phase, the
+    low-frequency PSDs (A^2/Hz) of the same three currents at offsets, above
+    their floor. var_psd is the varactor
     control voltage PSD (V^2/Hz) at offsets and kvco the gain in Hz/V.
     """
     offsets = np.asarray(offsets, dtype=float)
     phases = np.asarray(phases, dtype=float)
     s_pp, s_nn, s_sum, flicker = (np.asarray(values, dtype=float) for values in (s_pp, s_nn, s_sum, flicker))
-    if not all(values.size == phases.size for values in (s_pp, s_nn, s_sum)) or flicker.shape != (phases.size, 3):
+    if (not all(values.size == phases.size for values in (s_pp, s_nn, s_sum))
+            or flicker.shape != (phases.size, 3, offsets.size)):
         raise ValueError("one PSD value a bias phase is needed")
 
     # Weight each side by its ISF at every offset
@@ -565,8 +583,8 @@ def oscillator_phase_noise(offsets, isf, phases, s_pp, s_nn, s_sum, flicker, var
                    + 2 * np.real(weight_p * np.conj(weight_n)) * cross[:, None], axis=0)
     white = rate / (2 * np.pi * offsets) ** 2
 
-    # Flicker through the mean of the effective ISF
-    flicker_part = flicker_rate(weight_p, weight_n, flicker) / offsets / (2 * np.pi * offsets) ** 2
+    # Low-frequency noise through the mean of the effective ISF
+    flicker_part = flicker_rate(weight_p, weight_n, flicker) / (2 * np.pi * offsets) ** 2
 
     # Varactor control noise through the gain
     fm = kvco ** 2 * np.asarray(var_psd, dtype=float) / offsets ** 2
@@ -645,12 +663,14 @@ def oscillator_noise(corner, band, vctrl, kvco, kicks):
             analysis += 1
             _, psd = read_psd(folder / f"rf_{probe}_{phase:02d}.txt", f"noise{2 * analysis - 1}")
             values[probe] = psd[0]
-        coefficients = {}
+        low = []
         for probe in ("pp", "pn", "ps"):
             analysis += 1
             grid, psd = read_psd(folder / f"lf_{probe}_{phase:02d}.txt", f"noise{2 * analysis - 1}")
-            coefficients[probe] = flicker_fit(grid, psd)[1]
-        flicker.append((coefficients["pp"], coefficients["pn"], coefficients["ps"]))
+            if grid.size != LOW_GRID.size or not np.allclose(grid, LOW_GRID, rtol=1e-3):
+                raise NoiseError(f"lf_{probe}_{phase:02d}.txt holds {grid.size} frequencies, not {LOW_GRID.size}")
+            low.append(psd)
+        flicker.append(low_frequency_excess(OFFSETS, LOW_GRID, *low))
         s_pp.append(values["pp"])
         s_nn.append(values["pn"])
         s_sum.append(values["ps"])

@@ -221,7 +221,7 @@ def cosine_isf(amplitude, dc=0.0):
 def test_white_phase_noise_of_a_known_isf():
     isf = cosine_isf(1e11)
     white = np.full(12, 4e-21)
-    flicker = np.zeros((12, 3))
+    flicker = np.zeros((12, 3, 1))
     psd, parts = noise.oscillator_phase_noise([1e6], isf, PHASES, white, white, 2 * white, flicker,
                                               [0.0], 100e6)
     assert psd[0] == pytest.approx(1e22 * 4e-21 / (2 * np.pi * 1e6) ** 2, rel=1e-6)
@@ -231,9 +231,9 @@ def test_a_lagging_tail_adds_below_its_corner_and_fades_above():
     prompt, tail = cosine_isf(1e11), cosine_isf(1e11)
     white = np.full(12, 4e-21)
     offsets = np.array([1e3, 1e9])
-    psd, _ = noise.oscillator_phase_noise(offsets, prompt, PHASES, white, white, 2 * white, np.zeros((12, 3)),
+    psd, _ = noise.oscillator_phase_noise(offsets, prompt, PHASES, white, white, 2 * white, np.zeros((12, 3, 2)),
                                           [0.0, 0.0], 100e6, tail, 10e-9)
-    alone, _ = noise.oscillator_phase_noise(offsets, prompt, PHASES, white, white, 2 * white, np.zeros((12, 3)),
+    alone, _ = noise.oscillator_phase_noise(offsets, prompt, PHASES, white, white, 2 * white, np.zeros((12, 3, 2)),
                                             [0.0, 0.0], 100e6)
     assert psd[0] / alone[0] == pytest.approx(4.0, rel=1e-3)
     assert psd[1] / alone[1] == pytest.approx(1.0, rel=0.05)
@@ -242,31 +242,55 @@ def test_a_lagging_tail_adds_below_its_corner_and_fades_above():
 def test_correlated_currents_into_both_sides_cancel_through_an_odd_isf():
     isf = cosine_isf(1e11)
     white = np.full(12, 4e-21)
-    flicker = np.zeros((12, 3))
+    flicker = np.zeros((12, 3, 1))
     psd, _ = noise.oscillator_phase_noise([1e6], isf, PHASES, white, white, 4 * white, flicker, [0.0], 100e6)
     assert psd[0] == pytest.approx(0.0, abs=1e-20)
 
 
 def test_flicker_upconverts_through_the_isf_mean_only():
-    flicker = np.tile([1e-14, 1e-14, 4e-14], (12, 1))
-    odd = noise.flicker_rate(cosine_isf(1e11)(PHASES), cosine_isf(1e11)(PHASES + np.pi), flicker)
-    assert odd == pytest.approx(0.0, abs=1e-6)
-    rate = noise.flicker_rate(cosine_isf(1e11, 2e10)(PHASES), cosine_isf(1e11, 2e10)(PHASES + np.pi), flicker)
-    assert rate == pytest.approx((2 * 2e10 * 1e-7) ** 2, rel=1e-6)
+    flicker = np.tile([1e-14, 1e-14, 4e-14], (12, 1))[:, :, None]
+    odd = noise.flicker_rate(cosine_isf(1e11)(PHASES)[:, None], cosine_isf(1e11)(PHASES + np.pi)[:, None], flicker)
+    assert odd[0] == pytest.approx(0.0, abs=1e-6)
+    rate = noise.flicker_rate(cosine_isf(1e11, 2e10)(PHASES)[:, None], cosine_isf(1e11, 2e10)(PHASES + np.pi)[:, None],
+                              flicker)
+    assert rate[0] == pytest.approx((2 * 2e10 * 1e-7) ** 2, rel=1e-6)
 
 
 def test_flicker_rate_gives_the_same_result_with_the_sides_swapped():
     isf = cosine_isf(1e11, 2e10)
     flicker = np.column_stack([np.linspace(1e-15, 5e-14, 12), np.linspace(3e-14, 2e-15, 12), np.full(12, 6e-14)])
-    direct = noise.flicker_rate(isf(PHASES), isf(PHASES + np.pi), flicker)
+    flicker = flicker[:, :, None]
+    direct = noise.flicker_rate(isf(PHASES)[:, None], isf(PHASES + np.pi)[:, None], flicker)
     shifted = np.roll(flicker[:, [1, 0, 2]], 6, axis=0)
-    assert noise.flicker_rate(isf(PHASES), isf(PHASES + np.pi), shifted) == pytest.approx(direct, rel=1e-9)
+    swapped = noise.flicker_rate(isf(PHASES)[:, None], isf(PHASES + np.pi)[:, None], shifted)
+    assert swapped == pytest.approx(direct, rel=1e-9)
+
+
+def test_low_frequency_excess_drops_the_floor():
+    grid = np.logspace(3, 8, 11)
+    offsets = np.array([1e3, 1e5, 1e7])
+    floor, coefficient = 8e-21, 1e-13
+    psd = floor + coefficient / grid
+    excess = noise.low_frequency_excess(offsets, grid, psd, psd, 4 * psd)
+    assert excess[0] == pytest.approx(coefficient / offsets - coefficient / 1e8, rel=1e-6)
+    assert excess[2] == pytest.approx(4 * (coefficient / offsets - coefficient / 1e8), rel=1e-6)
+    with pytest.raises(ValueError):
+        noise.low_frequency_excess(offsets, grid, psd[:-1], psd, psd)
+    with pytest.raises(ValueError):
+        noise.low_frequency_excess(offsets, grid, -psd, psd, psd)
+
+
+def test_a_filtered_low_frequency_current_falls_faster_than_flicker():
+    grid = np.logspace(3, 8, 11)
+    filtered = 1e-13 / grid / (1 + (grid / 1e5) ** 2) + 8e-21
+    excess = noise.low_frequency_excess(np.array([1e4, 1e6]), grid, filtered, filtered, 4 * filtered)
+    assert excess[0, 1] / excess[0, 0] == pytest.approx(0.01 / 101 * 1.01, rel=0.3)
 
 
 def test_varactor_noise_reaches_phase_through_the_gain():
     isf = cosine_isf(1e11)
     zero = np.zeros(12)
-    psd, parts = noise.oscillator_phase_noise([1e6], isf, PHASES, zero, zero, zero, np.zeros((12, 3)),
+    psd, parts = noise.oscillator_phase_noise([1e6], isf, PHASES, zero, zero, zero, np.zeros((12, 3, 1)),
                                               [1e-16], 130e6)
     assert psd[0] == pytest.approx(130e6 ** 2 * 1e-16 / 1e12)
 
@@ -275,7 +299,7 @@ def test_oscillator_phase_noise_needs_a_value_a_phase():
     zero = np.zeros(12)
     with pytest.raises(ValueError, match="bias phase"):
         noise.oscillator_phase_noise([1e6], cosine_isf(1e11), PHASES, zero[:11], zero, zero,
-                                     np.zeros((12, 3)), [0.0], 1e8)
+                                     np.zeros((12, 3, 1)), [0.0], 1e8)
 
 
 # Edges
