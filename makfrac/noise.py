@@ -533,12 +533,14 @@ def flicker_rate(weight_p, weight_n, flicker):
 
     weight_p and weight_n are the ISF of each side at the bias phases, a row a
     phase and a column an offset. flicker holds, for each phase, the PSDs
-    (A^2/Hz) of the outp, outn and summed currents at each offset. The
-    low-frequency current into the tank is taken as one slow source, the
-    tail current with its bias and filter, which reaches whichever side
-    conducts and keeps its sign over the cycle. Its effective ISF is averaged
-    over the cycle with signs, and the sign of outn against outp at each
-    phase is that of their correlation.
+    (A^2/Hz) of the outp, outn and summed currents at each offset. The result
+    is the larger of two readings. In one, the current is a single slow
+    source, such as the tail with its bias, which reaches whichever side
+    conducts and keeps its sign over the cycle, with the sign of outn against
+    outp at each phase taken from their correlation. In the other, each side's
+    current comes from that side's own devices, each keeping its sign. The
+    first cancels a current that is differential at every phase, which the
+    second, right for the pair devices, does not.
     """
     flicker = np.asarray(flicker, dtype=float)
     if flicker.ndim != 3 or flicker.shape[1] != 3:
@@ -549,8 +551,9 @@ def flicker_rate(weight_p, weight_n, flicker):
     sign = np.where(summed - pp - nn >= 0, 1.0, -1.0)
     weight_p = np.broadcast_to(np.asarray(weight_p), pp.shape)
     weight_n = np.broadcast_to(np.asarray(weight_n), nn.shape)
-    effective = weight_p * np.sqrt(pp) + sign * weight_n * np.sqrt(nn)
-    return np.abs(np.mean(effective, axis=0)) ** 2
+    shared = np.abs(np.mean(weight_p * np.sqrt(pp) + sign * weight_n * np.sqrt(nn), axis=0)) ** 2
+    own = np.abs(np.mean(weight_p * np.sqrt(pp), axis=0)) ** 2 + np.abs(np.mean(weight_n * np.sqrt(nn), axis=0)) ** 2
+    return np.maximum(shared, own)
 
 
 def oscillator_phase_noise(offsets, isf, phases, s_pp, s_nn, s_sum, flicker, var_psd, kvco, tail=None, tau=0.0):

@@ -266,6 +266,13 @@ def test_flicker_rate_gives_the_same_result_with_the_sides_swapped():
     assert swapped == pytest.approx(direct, rel=1e-9)
 
 
+def test_a_differential_current_still_upconverts_through_each_side():
+    isf = cosine_isf(1e11, 2e10)
+    flicker = np.tile([1e-14, 1e-14, 0.0], (12, 1))[:, :, None]
+    rate = noise.flicker_rate(isf(PHASES)[:, None], isf(PHASES + np.pi)[:, None], flicker)
+    assert rate[0] == pytest.approx(2 * (2e10 * 1e-7) ** 2, rel=1e-6)
+
+
 def test_low_frequency_excess_drops_the_floor():
     grid = np.logspace(3, 8, 11)
     offsets = np.array([1e3, 1e5, 1e7])
