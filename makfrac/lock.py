@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from makfrac import blocks, loop, mash, measure, vco_bench, waveform
+from makfrac import blocks, loop, mash, measure, sampled, vco_bench, waveform
 from makfrac.blocks import EDGE_TIME, FREF, T_REF, TIES, bit_nets, deck_head, driven, reference, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +20,8 @@ SPICE = ROOT / "spice"
 RTL_BUILD = ROOT / "build" / "rtl"
 
 # Settling run
+# The linear model's frequency error stays under 1 ppm from about 6 us on,
+# and the frequency error is taken over the last microsecond.
 SETTLE_STOP = 7e-6
 SETTLE_WINDOW = 1e-6
 FIRST_EDGE = 5e-9
@@ -152,9 +154,31 @@ def settling_model(parts, n):
                      r_input=network.resistance, c_input=network.capacitance)
 
 
-def model_phase_errors(model, periods):
-    """Phase error t_div - t_ref at each of periods reference edges after the start error."""
+def linear_phase_errors(model, periods):
+    """Phase error t_div - t_ref of the linear model at each of periods reference edges."""
     return loop.predicted_errors(model, START_ERROR, T_REF * np.arange(periods))
+
+
+def sampled_params(parts, channel):
+    """Sampled-model values of the settling run's loop, tuned at vctrl as its source is."""
+    fit, values, network = parts.fit, parts.filter, parts.network
+    bands = [None] * sampled.BANDS
+    bands[fit.band] = sampled.shifted_fit(fit.coefficients, fit.vlock, channel.frequency)
+    return sampled.Params(bands=tuple(bands), fit_low=fit.vctrl[0], fit_high=fit.vctrl[-1],
+                          tuning_node="vctrl", iunit=parts.icp / (sampled.TRIM_OFFSET + parts.code),
+                          div_delay=parts.delay, leak=0.0,
+                          c1=values["c1"], r2=values["r2"], c2=values["c2"], r3=values["r3"],
+                          c3=values["c3"] + VCTRL_WIRE + network.shunt,
+                          r_input=network.resistance, c_input=network.capacitance)
+
+
+def model_phase_errors(parts, channel, ratios, periods):
+    """Phase error t_div - t_ref of the sampled model at each of periods reference edges.
+
+    Like the settling run's edge train, it carries the modulator's quantisation.
+    """
+    return sampled.phase_step(sampled_params(parts, channel), START_ERROR, periods,
+                              ratios=ratios, n=channel.n, band=parts.fit.band, trim=parts.code)
 
 
 def model_error_pct(measured, predicted, step=START_ERROR):
@@ -387,11 +411,15 @@ def settling_run(corner, channel, parts):
     errors = measure.phase_errors(ref_edges, div_edges)
     check_on_grid(div_edges, windows)
 
-    # Compare with the model at each reference edge
-    # The modulator's quantisation is taken out, because the source's edge
-    # train carries it and the model does not.
-    loop_errors = errors - quantisation(edges, FIRST_EDGE)[:errors.size]
-    model_error = model_error_pct(loop_errors, model_phase_errors(model, errors.size))
+    # Compare with the models at each reference edge
+    # The linear model has no modulator, so its quantisation is taken out of
+    # the run's errors for that comparison.
+    offsets = quantisation(edges, FIRST_EDGE)[:errors.size]
+    loop_errors = errors - offsets
+    modelled = model_phase_errors(parts, channel, ratios, errors.size)
+    linear = linear_phase_errors(model, errors.size)
+    model_error = model_error_pct(errors, modelled)
+    linear_error = model_error_pct(loop_errors, linear)
     vctrl = data["v(vctrl)"]
     if vctrl.min() < fit.vctrl[0] or vctrl.max() > fit.vctrl[-1]:
         raise LockError(f"vctrl left the fitted range: {vctrl.min():.4f} to {vctrl.max():.4f} V")
@@ -402,12 +430,13 @@ def settling_run(corner, channel, parts):
                np.column_stack((t[::step], vctrl[::step], data["v(psi)"][::step] + delay * 1e9)),
                delimiter=",", header="time_s,vctrl_v,lag_ns", comments="")
     np.savetxt(folder / "settle_phase.csv",
-               np.column_stack((ref_edges[:errors.size], errors, loop_errors,
-                                model_phase_errors(model, errors.size))),
-               delimiter=",", header="ref_edge_s,phase_error_s,loop_error_s,model_error_s", comments="")
+               np.column_stack((ref_edges[:errors.size], errors, loop_errors, modelled - offsets, linear)),
+               delimiter=",", header="ref_edge_s,phase_error_s,loop_error_s,model_error_s,linear_error_s",
+               comments="")
     return {
         "freq_error_ppm": error_ppm,
         "model_error_pct": model_error,
+        "linear_error_pct": linear_error,
         "model_settle_us": settle_time(model) * 1e6,
         "freq_error_state_ppm": psi_ppm,
         "settle_cpu_s": cpu["seconds"],
@@ -588,7 +617,7 @@ def ten_cycle_run(corner, channel, parts):
     # The probe ends soon after the anchor edge, and the remaining edges are
     # predicted from the oscillator's period and the modulator's ratios.
     say(f"ten-cycle run, probe: pump off, {TEN_PROBE * 1e9:.0f} ns")
-    free, _ = run_ten(corner, channel, fit, code, TEN_RELEASE, TEN_PROBE, False, "ten_free")
+    free, probe_cpu = run_ten(corner, channel, fit, code, TEN_RELEASE, TEN_PROBE, False, "ten_free")
     edges = measure.crossings(free["time"], free["v(div)"], level, "rise")
     if edges.size < TEN_SKIP + 1:
         raise LockError(f"{edges.size} divider edges in the probe, {TEN_SKIP + 1} needed")
@@ -609,6 +638,7 @@ def ten_cycle_run(corner, channel, parts):
     say(f"ten-cycle run: first reference edge at {first_ref * 1e9:.3f} ns, stop at {stop * 1e9:.1f} ns")
     data, cpu = run_ten(corner, channel, fit, code, first_ref, stop, True, "ten")
     return analyse_ten(data, corner, channel, parts.icp, parts.filter) | {
+        "probe_cpu_s": probe_cpu["seconds"],
         "ten_cpu_s": cpu["seconds"],
         "ten_points": cpu["points"],
         "ten_span_s": float(data["time"][-1]),
@@ -675,7 +705,8 @@ def characterise(corner, channel):
     fit = blocks.fit_oscillator(corner, channel.frequency)
     code = blocks.trim_code(fit.kvco_window, corner.vdd)
     say(f"band {fit.band}, lock vctrl {fit.vlock:.4f} V, Kvco {fit.kvco_lock / 1e6:.1f} MHz/V "
-        f"at lock and {fit.kvco_window / 1e6:.1f} MHz/V over the window, trim {code}")
+        f"at lock and {fit.kvco_window / 1e6:.1f} MHz/V over the window, trim {code}, "
+        f"fit within {fit.residual_ppm:.0f} ppm")
     delay = blocks.divider_delay(corner, channel.frequency)
     icp, currents = blocks.pump_current(corner, code, fit.vlock)
     say(f"divider delay {delay * 1e12:.1f} ps, Icp {icp * 1e6:.2f} uA "
@@ -736,8 +767,10 @@ def main(argv=None):
     print(f"lock_vctrl_v = {parts.fit.vlock:.6g}")
     print(f"kvco_lock_mhz_per_v = {parts.fit.kvco_lock / 1e6:.6g}")
     print(f"icp_ua = {parts.icp * 1e6:.6g}")
+    print(f"linear_error_pct = {settle['linear_error_pct']:.6g}")
     print(f"model_settle_us = {settle['model_settle_us']:.6g}")
     print(f"settle_cpu_s = {settle['settle_cpu_s']:.6g}")
+    print(f"probe_cpu_s = {ten['probe_cpu_s']:.6g}")
     print(f"ten_cpu_s = {ten['ten_cpu_s']:.6g}")
     print(f"step_time_ms = {per_step * 1e3:.6g}")
     print(f"full_settle_cpu_h = {full / 3600:.6g}")

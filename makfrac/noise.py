@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from makfrac import bench, blocks, lock, measure, vco_bench, waveform
+from makfrac import bench, blocks, measure, vco_bench, waveform
 from makfrac.blocks import Corner, run_folder
 
 BOLTZMANN = 1.380649e-23
@@ -188,22 +188,22 @@ def varactors(lines):
 
 F_OSC = blocks.DEFAULT_CHANNEL.frequency
 KICKS = 20
-KICK_SPACING = 8
+KICK_SPACING = 6
 KICK_SETTLE = 4
 KICK_CURRENT = 2e-3
 KICK_EDGE = 10e-12
 KICK_FLAT = 10e-12
 KICK_CHARGE = KICK_CURRENT * (KICK_FLAT + KICK_EDGE)
-KICK_START = 8e-9
-TAIL_WAIT = 20e-9
+KICK_START = 6e-9
+TAIL_WAIT = 12e-9
 ISF_STEP = 3e-12
 ISF_POINTS = 200_000
 ISF_HARMONICS = 4
 BIAS_PHASES = 12
 GOLDEN = (np.sqrt(5) - 1) / 2
 
-# Frequencies of the bias-point .noise runs
-FLICKER_GRID = np.logspace(3, 6, 7)
+# Offsets of the tank's low-frequency currents, two a decade over OFFSETS
+LOW_GRID = np.logspace(3, 8, 11)
 
 
 def kick_times(count=KICKS, spacing=KICK_SPACING, start=KICK_START, frequency=F_OSC):
@@ -340,7 +340,7 @@ def fit_isf(phases, shifts, charge, harmonics=ISF_HARMONICS):
     return ISF(phases, samples, coefficients)
 
 
-def isf_deck(header, netlist, band, vctrl, times, probes, stop):
+def isf_deck(header, netlist, band, vctrl, times, probes, stop, data):
     """The vco bench's deck with charge kicks into outp, none if times is empty, and a longer transient."""
     body, _ = split_control(vco_bench.deck_text(header, netlist, band, vctrl))
     saved = " ".join(f"v({node})" for node in probes)
@@ -354,7 +354,7 @@ set wr_singlescale
 set wr_vecnames
 tran {ISF_STEP:g} {stop:.6e} {KICK_START - KICK_SPACING / F_OSC:.6e} {ISF_STEP:g}
 rusage all
-wrdata isf.txt {saved}
+wrdata {data} {saved}
 .endc
 .end
 """
@@ -445,7 +445,7 @@ def tank_noise_deck(header, netlist, band, vctrl, bias, coupled, phase_count, fr
             control += noise_analysis(analysis, probe, [frequency, frequency * 1.001], f"rf_{probe}_{phase:02d}.txt")
         for probe in ("pp", "pn", "ps"):
             analysis += 1
-            control += noise_analysis(analysis, probe, FLICKER_GRID, f"lf_{probe}_{phase:02d}.txt")
+            control += noise_analysis(analysis, probe, LOW_GRID, f"lf_{probe}_{phase:02d}.txt")
     lines = "\n".join(control)
     return f"""{body}
 * Bias point
@@ -511,30 +511,49 @@ def flicker_fit(frequency, psd):
     return max(float(white), 0.0), max(float(coefficient), 0.0)
 
 
+def low_frequency_excess(offsets, grid, pp, nn, summed):
+    """Low-frequency noise of the outp, outn and summed currents above their floor, at offsets.
+
+    Each PSD (A^2/Hz, on grid) less its value at the top of grid, the floor
+    of thermal noise that the ISF's white part already counts, is interpolated
+    on log axes. Returns an array of three rows, one a current.
+    """
+    rows = []
+    for psd in (pp, nn, summed):
+        psd = np.asarray(psd, dtype=float)
+        if psd.size != np.size(grid) or np.any(~np.isfinite(psd)) or np.any(psd < 0):
+            raise ValueError("low-frequency PSDs must be finite, not negative and one a grid point")
+        excess = np.clip(psd - psd[-1], 1e-300, None)
+        rows.append(np.exp(np.interp(np.log(offsets), np.log(grid), np.log(excess))))
+    return np.array(rows)
+
+
 def flicker_rate(weight_p, weight_n, flicker):
-    """1/f coefficient of the phase rate, (rad/s)^2, from the 1/f currents into outp and outn over the cycle.
+    """Phase-rate PSD, (rad/s)^2/Hz, at each offset from the low-frequency currents into outp and outn.
 
     weight_p and weight_n are the ISF of each side at the bias phases, a row a
-    phase and a column an offset where they depend on it. flicker holds a row
-    a phase of the 1/f coefficients (A^2) of the outp, outn and summed
-    currents. The 1/f current into the tank is taken as one slow source, the
-    tail current with its bias, which reaches whichever side conducts and
-    keeps its sign over the cycle. Its effective ISF is averaged over the
-    cycle with signs, and the sign of outn against outp at each phase is that
-    of their correlation.
+    phase and a column an offset. flicker holds, for each phase, the PSDs
+    (A^2/Hz) of the outp, outn and summed currents at each offset. The result
+    is the larger of two readings. In one, the current is a single slow
+    source, such as the tail with its bias, which reaches whichever side
+    conducts and keeps its sign over the cycle, with the sign of outn against
+    outp at each phase taken from their correlation. In the other, each side's
+    current comes from that side's own devices, each keeping its sign. The
+    first cancels a current that is differential at every phase, which the
+    second, right for the pair devices, does not.
     """
     flicker = np.asarray(flicker, dtype=float)
-    pp, nn, summed = flicker.T
+    if flicker.ndim != 3 or flicker.shape[1] != 3:
+        raise ValueError("flicker needs a phase, current and offset axis, with three currents")
+    pp, nn, summed = flicker[:, 0], flicker[:, 1], flicker[:, 2]
     if np.any(pp < 0) or np.any(nn < 0):
-        raise ValueError("1/f coefficients must not be negative")
+        raise ValueError("low-frequency PSDs must not be negative")
     sign = np.where(summed - pp - nn >= 0, 1.0, -1.0)
-    weight_p = np.asarray(weight_p)
-    weight_n = np.asarray(weight_n)
-    if weight_p.ndim == 1:
-        weight_p, weight_n = weight_p[:, None], weight_n[:, None]
-    effective = weight_p * np.sqrt(pp)[:, None] + (sign * np.sqrt(nn))[:, None] * weight_n
-    rate = np.abs(np.mean(effective, axis=0)) ** 2
-    return float(rate[0]) if rate.size == 1 else rate
+    weight_p = np.broadcast_to(np.asarray(weight_p), pp.shape)
+    weight_n = np.broadcast_to(np.asarray(weight_n), nn.shape)
+    shared = np.abs(np.mean(weight_p * np.sqrt(pp) + sign * weight_n * np.sqrt(nn), axis=0)) ** 2
+    own = np.abs(np.mean(weight_p * np.sqrt(pp), axis=0)) ** 2 + np.abs(np.mean(weight_n * np.sqrt(nn), axis=0)) ** 2
+    return np.maximum(shared, own)
 
 
 def oscillator_phase_noise(offsets, isf, phases, s_pp, s_nn, s_sum, flicker, var_psd, kvco, tail=None, tau=0.0):
@@ -543,14 +562,16 @@ def oscillator_phase_noise(offsets, isf, phases, s_pp, s_nn, s_sum, flicker, var
     isf is the prompt phase step of a kick into outp and tail, if given, the
     part that follows through a first-order lag of time constant tau. s_pp,
     s_nn and s_sum are the white short-circuit noise PSDs (A^2/Hz) into outp,
-    outn and both at each bias phase. flicker holds, a row a phase, the 1/f
-    coefficients (A^2) of the same three currents. var_psd is the varactor
+    outn and both at each bias phase. flicker holds, for each phase, the
+    low-frequency PSDs (A^2/Hz) of the same three currents at offsets, above
+    their floor. var_psd is the varactor
     control voltage PSD (V^2/Hz) at offsets and kvco the gain in Hz/V.
     """
     offsets = np.asarray(offsets, dtype=float)
     phases = np.asarray(phases, dtype=float)
     s_pp, s_nn, s_sum, flicker = (np.asarray(values, dtype=float) for values in (s_pp, s_nn, s_sum, flicker))
-    if not all(values.size == phases.size for values in (s_pp, s_nn, s_sum)) or flicker.shape != (phases.size, 3):
+    if (not all(values.size == phases.size for values in (s_pp, s_nn, s_sum))
+            or flicker.shape != (phases.size, 3, offsets.size)):
         raise ValueError("one PSD value a bias phase is needed")
 
     # Weight each side by its ISF at every offset
@@ -565,8 +586,8 @@ def oscillator_phase_noise(offsets, isf, phases, s_pp, s_nn, s_sum, flicker, var
                    + 2 * np.real(weight_p * np.conj(weight_n)) * cross[:, None], axis=0)
     white = rate / (2 * np.pi * offsets) ** 2
 
-    # Flicker through the mean of the effective ISF
-    flicker_part = flicker_rate(weight_p, weight_n, flicker) / offsets / (2 * np.pi * offsets) ** 2
+    # Low-frequency noise through the mean of the effective ISF
+    flicker_part = flicker_rate(weight_p, weight_n, flicker) / (2 * np.pi * offsets) ** 2
 
     # Varactor control noise through the gain
     fm = kvco ** 2 * np.asarray(var_psd, dtype=float) / offsets ** 2
@@ -590,8 +611,8 @@ class Kicks:
 def isf_run(corner, band, vctrl, times, name, probes):
     folder = run_folder(corner, "noise_vco")
     stop = KICK_START + KICKS * (KICK_SPACING + GOLDEN) / F_OSC + TAIL_WAIT
-    return waveform.simulate(folder, name, isf_deck(corner.header, corner.netlist, band, vctrl, times, probes, stop),
-                             ISF_POINTS, f"{name}.txt", required=[f"v({node})" for node in probes])
+    deck = isf_deck(corner.header, corner.netlist, band, vctrl, times, probes, stop, f"{name}.txt")
+    return waveform.simulate(folder, name, deck, ISF_POINTS, f"{name}.txt", required=[f"v({node})" for node in probes])
 
 
 def oscillator_isf(corner, band, vctrl):
@@ -645,12 +666,14 @@ def oscillator_noise(corner, band, vctrl, kvco, kicks):
             analysis += 1
             _, psd = read_psd(folder / f"rf_{probe}_{phase:02d}.txt", f"noise{2 * analysis - 1}")
             values[probe] = psd[0]
-        coefficients = {}
+        low = []
         for probe in ("pp", "pn", "ps"):
             analysis += 1
             grid, psd = read_psd(folder / f"lf_{probe}_{phase:02d}.txt", f"noise{2 * analysis - 1}")
-            coefficients[probe] = flicker_fit(grid, psd)[1]
-        flicker.append((coefficients["pp"], coefficients["pn"], coefficients["ps"]))
+            if grid.size != LOW_GRID.size or not np.allclose(grid, LOW_GRID, rtol=1e-3):
+                raise NoiseError(f"lf_{probe}_{phase:02d}.txt holds {grid.size} frequencies, not {LOW_GRID.size}")
+            low.append(psd)
+        flicker.append(low_frequency_excess(OFFSETS, LOW_GRID, *low))
         s_pp.append(values["pp"])
         s_nn.append(values["pn"])
         s_sum.append(values["ps"])
@@ -861,7 +884,7 @@ EDGE_POINTS = 100_000
 CLOCK3 = F_OSC / 4
 DIVIDER_STOP = 9e-9
 DIVIDER_SETTLE = 5e-9
-OUTPUT_STOP = 7e-9
+OUTPUT_STOP = 9e-9
 
 REFERENCE_CHAIN = [Stage("xref_buf.net1"), Stage("ref"), Stage("xpfd.uc"), Stage("xpfd.uq"), Stage("xpfd.un1"),
                    Stage("xpfd.un2"), Stage("xpfd.ui"), Stage("xpfd.uy"), Stage("up")]
@@ -1234,7 +1257,7 @@ def write_spectra(sources, path):
 
 
 def main():
-    return bench.run("noise", measure_corner, (NoiseError, lock.LockError))
+    return bench.run("noise", measure_corner, (NoiseError, blocks.BlockError))
 
 
 if __name__ == "__main__":

@@ -42,12 +42,12 @@ class PlantError(RuntimeError):
 
 def _check_number(name, value, minimum=None, allow_zero=False):
     if value is None:
-        raise ValueError(f"sampled-model parameter {name} is missing")
+        raise ValueError(f"{name} is missing")
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise ValueError(f"sampled-model parameter {name} must be a finite number, not {value!r}")
+        raise ValueError(f"{name} must be a finite number, not {value!r}")
     if minimum is not None and (value < minimum or (value == minimum and not allow_zero)):
         bound = "at least" if allow_zero else "above"
-        raise ValueError(f"sampled-model parameter {name} must be {bound} {minimum:g}, not {value!r}")
+        raise ValueError(f"{name} must be {bound} {minimum:g}, not {value!r}")
 
 
 def linear_bands(f_vmid, band_step, kvco, vmid):
@@ -56,6 +56,14 @@ def linear_bands(f_vmid, band_step, kvco, vmid):
     Coefficients are for np.polyval in volts, highest power first.
     """
     return tuple((float(kvco), float(f_vmid + k * band_step - kvco * vmid)) for k in range(BANDS))
+
+
+def shifted_fit(coefficients, v_lock, f_target):
+    """Polynomial in v from a fit of f - f_target in powers of v - v_lock, as makfrac.lock fits one band."""
+    curve = np.polynomial.Polynomial(np.asarray(coefficients, dtype=float)[::-1])
+    in_v = curve(np.polynomial.Polynomial([-v_lock, 1.0])).coef.copy()
+    in_v[0] += f_target
+    return tuple(float(value) for value in in_v[::-1])
 
 
 # Nominal bank: 0.6 of a band step of overlap over 0.35 to 0.8 V at 125 MHz/V
@@ -68,14 +76,15 @@ class Params:
 
     bands holds one polynomial a band, f(v) in Hz with np.polyval coefficients
     in volts, valid from fit_low to fit_high and extended along its end slopes
-    outside. tuning_node is "varactor" (the frequency follows the varactor node
-    behind rv and cv) or "vctrl". cv = 0 leaves out the oscillator's input
-    network, so that c3 alone loads vctrl.
+    outside, or None for a band that was not characterised and must not be
+    used. tuning_node is "varactor" (the frequency follows the varactor node
+    behind r_input and c_input) or "vctrl". c_input = 0 leaves out the
+    oscillator's input network, so that c3 alone loads vctrl.
     """
 
     # Reference and divider
     t_ref: float = 8e-9
-    div_delay: float = 0.6e-9
+    div_delay: float = 1.065e-9
     fall_cycles: int = 8
 
     # Detector and pump
@@ -90,8 +99,8 @@ class Params:
     c2: float = 110e-12
     r3: float = 8e3
     c3: float = 0.05e-12
-    rv: float = 5e3
-    cv: float = 5.1e-12
+    r_input: float = 5e3
+    c_input: float = 5.1e-12
 
     # Preset
     vlo: float = 0.40
@@ -102,6 +111,10 @@ class Params:
 
     # Window comparators
     vwin_hysteresis: float = 10e-3
+
+    # Pump output range
+    vcp_low: float = 0.15
+    vcp_high: float = 1.05
 
     # Oscillator
     bands: tuple = NOMINAL_BANDS
@@ -120,28 +133,31 @@ class Params:
                      "vlo", "vmid", "vhi", "r_buffer", "r_tie", "vwin_hysteresis",
                      "osc_start", "start_settle", "tail_tau", "tail_tau_fast"):
             _check_number(name, getattr(self, name), 0.0)
-        for name in ("rv", "cv"):
+        for name in ("r_input", "c_input"):
             _check_number(name, getattr(self, name), 0.0, allow_zero=True)
         for name in ("mismatch", "leak", "start_error", "fit_low", "fit_high"):
             _check_number(name, getattr(self, name))
         _check_number("tail_ready", self.tail_ready, 0.0)
         if self.tail_ready >= 1:
-            raise ValueError(f"sampled-model parameter tail_ready must be below 1, not {self.tail_ready!r}")
+            raise ValueError(f"tail_ready must be below 1, not {self.tail_ready!r}")
         if isinstance(self.fall_cycles, bool) or not isinstance(self.fall_cycles, int) \
                 or not 1 <= self.fall_cycles < BASE_RATIO:
-            raise ValueError(f"sampled-model parameter fall_cycles must be a cycle count "
+            raise ValueError(f"fall_cycles must be a cycle count "
                              f"from 1 to {BASE_RATIO - 1}, not {self.fall_cycles!r}")
         if abs(self.mismatch) >= 1:
             raise ValueError(f"pump mismatch {self.mismatch!r} is a fraction, not a percentage")
-        if not self.vlo < self.vmid < self.vhi:
-            raise ValueError(f"preset levels must rise vlo < vmid < vhi, not "
-                             f"{self.vlo!r}, {self.vmid!r}, {self.vhi!r}")
-        if (self.cv > 0) != (self.rv > 0):
-            raise ValueError("rv and cv must both be zero or both be positive")
+        _check_number("vcp_low", self.vcp_low, 0.0, allow_zero=True)
+        _check_number("vcp_high", self.vcp_high, 0.0)
+        if not self.vcp_low < self.vlo < self.vmid < self.vhi < self.vcp_high:
+            raise ValueError(f"levels must rise vcp_low < vlo < vmid < vhi < vcp_high, not "
+                             f"{self.vcp_low!r}, {self.vlo!r}, {self.vmid!r}, {self.vhi!r}, "
+                             f"{self.vcp_high!r}")
+        if (self.c_input > 0) != (self.r_input > 0):
+            raise ValueError("r_input and c_input must both be zero or both be positive")
         if self.tuning_node not in ("varactor", "vctrl"):
             raise ValueError(f"tuning_node must be 'varactor' or 'vctrl', not {self.tuning_node!r}")
-        if self.tuning_node == "varactor" and self.cv == 0:
-            raise ValueError("tuning_node 'varactor' needs the oscillator's input network (rv, cv)")
+        if self.tuning_node == "varactor" and self.c_input == 0:
+            raise ValueError("tuning_node 'varactor' needs the oscillator's input network")
         if not self.fit_low < self.fit_high:
             raise ValueError(f"fit range {self.fit_low!r} to {self.fit_high!r} V is empty")
 
@@ -151,6 +167,9 @@ class Params:
         bank = []
         grid = np.linspace(self.fit_low, self.fit_high, 41)
         for band, coefficients in enumerate(self.bands):
+            if coefficients is None:
+                bank.append(None)
+                continue
             try:
                 polynomial = np.array(coefficients, dtype=float)
             except (TypeError, ValueError):
@@ -162,9 +181,12 @@ class Params:
                 raise ValueError(f"band {band} fit does not rise with v from {self.fit_low:g} "
                                  f"to {self.fit_high:g} V")
             bank.append(tuple(float(value) for value in polynomial))
+        if all(polynomial is None for polynomial in bank):
+            raise ValueError("bands holds no characterised band")
         object.__setattr__(self, "bands", tuple(bank))
         object.__setattr__(self, "_curves", tuple(
-            (np.array(polynomial), np.polyder(np.array(polynomial))) for polynomial in bank))
+            None if polynomial is None else (np.array(polynomial), np.polyder(np.array(polynomial)))
+            for polynomial in bank))
 
     @classmethod
     def from_mapping(cls, values):
@@ -180,19 +202,18 @@ class Params:
 
     @classmethod
     def from_loop(cls, loop, trim, **changes):
-        """Params with the filter, Icp and Kvco of a linear loop.makfrac Loop.
+        """Params with the filter, Icp and Kvco of a makfrac.loop Loop.
 
         The pump unit is icp / (12 + trim), and the bank is linear with slope
-        kvco, its band 8 locking at vmid for the loop's n. A Loop without rv
-        and cv (the oscillator's input network) gets cv = 0, so that its c3
-        alone loads vctrl as in the linear model.
+        kvco, its band 8 locking at vmid for the loop's n. The frequency follows
+        vctrl, as in the linear model. A Loop without the oscillator's input
+        network (r_input and c_input, or c_input = 0) leaves c3 alone on vctrl.
         """
         CONTROLS["trim"]("trim", trim)
         values = {name: getattr(loop, name) for name in ("c1", "r2", "c2", "r3", "c3")}
-        values["rv"] = getattr(loop, "rv", 0.0)
-        values["cv"] = getattr(loop, "cv", 0.0)
-        if values["cv"] == 0:
-            values["tuning_node"] = "vctrl"
+        values["c_input"] = getattr(loop, "c_input", 0.0)
+        values["r_input"] = getattr(loop, "r_input", 0.0) if values["c_input"] > 0 else 0.0
+        values["tuning_node"] = "vctrl"
         values["iunit"] = loop.icp / (TRIM_OFFSET + trim)
         vmid = changes.get("vmid", cls.vmid)
         t_ref = changes.get("t_ref", cls.t_ref)
@@ -204,6 +225,8 @@ class Params:
 
     def frequency(self, band, v):
         """Oscillator frequency in band at tuning voltage v, and its slope."""
+        if self.bands[band] is None:
+            raise PlantError(f"band {band} was not characterised")
         edge = min(max(v, self.fit_low), self.fit_high)
         value = slope = 0.0
         for coefficient in self.bands[band]:
@@ -213,16 +236,20 @@ class Params:
 
     def frequencies(self, band, v):
         """Frequency in band over an array of tuning voltages."""
+        if self._curves[band] is None:
+            raise PlantError(f"band {band} was not characterised")
         polynomial, derivative = self._curves[band]
         v = np.asarray(v, dtype=float)
         edge = np.clip(v, self.fit_low, self.fit_high)
         return np.polyval(polynomial, edge) + np.polyval(derivative, edge) * (v - edge)
 
     def curved(self, band):
-        return len(self.bands[band]) > 2
+        return self.bands[band] is not None and len(self.bands[band]) > 2
 
     def lock_voltage(self, band, f_target):
         """Tuning voltage at which band runs at f_target, or None outside the fit range."""
+        if self.bands[band] is None:
+            return None
         low, _ = self.frequency(band, self.fit_low)
         high, _ = self.frequency(band, self.fit_high)
         if not low <= f_target <= high:
@@ -298,9 +325,9 @@ class Network:
 
     @classmethod
     def build(cls, params, c2_on, preset):
-        nodes = ["vcp", "vc2", "vctrl"] + (["vvar"] if params.cv > 0 else [])
+        nodes = ["vcp", "vc2", "vctrl"] + (["vvar"] if params.c_input > 0 else [])
         index = {name: k for k, name in enumerate(nodes)}
-        capacitance = np.array([params.c1, params.c2, params.c3] + ([params.cv] if params.cv > 0 else []))
+        capacitance = np.array([params.c1, params.c2, params.c3] + ([params.c_input] if params.c_input > 0 else []))
         conductance = np.zeros((len(nodes), len(nodes)))
 
         def branch(a, b, resistance):
@@ -312,8 +339,8 @@ class Network:
             conductance[j, i] -= g
 
         branch("vcp", "vctrl", params.r3)
-        if params.cv > 0:
-            branch("vctrl", "vvar", params.rv)
+        if params.c_input > 0:
+            branch("vctrl", "vvar", params.r_input)
         if c2_on:
             branch("vcp", "vc2", params.r2)
             if preset:
@@ -343,7 +370,7 @@ class _Interval:
     b phi1(rate, tau), and the phase integrates the tuning curve along it.
     """
 
-    def __init__(self, plant, network, inputs, tune_row, vctrl_row):
+    def __init__(self, plant, network, inputs, tune_row, vctrl_row, vcp_row):
         params = plant.params
         z0 = network.to_modes(plant.v)
         drive = network.modes.T @ (inputs * network.scale)
@@ -351,6 +378,7 @@ class _Interval:
         self.rates = network.rates
         self.tune = (tune_row * z0, tune_row * drive)
         self.vctrl_parts = (vctrl_row * z0, vctrl_row * drive)
+        self.vcp_parts = (vcp_row * z0, vcp_row * drive)
         self.z0, self.drive = z0, drive
         self.phase0 = plant.phase
         self.running = plant.running
@@ -373,6 +401,9 @@ class _Interval:
 
     def vctrl(self, tau):
         return self._value(self.vctrl_parts, tau)
+
+    def vcp(self, tau):
+        return self._value(self.vcp_parts, tau)
 
     def frequency(self, tau):
         start = self.start_term * math.exp(-tau / self.start_settle) if self.start_term else 0.0
@@ -464,8 +495,13 @@ class Plant:
     ========  ====================================================================
 
     A control takes effect at the time of the last advance_to. next_event_time()
-    gives the time of the next event if no control changes before it. moduli,
-    when given, is an iterator of division ratios (16 to 31) that overrides p.
+    gives the time of the next event if no control changes before it. Pass
+    that float back to advance_to unchanged, and round it only for the
+    simulator's own timer, or an event a fraction of the simulator's step
+    away stays in the future. moduli, when given, is an iterator of division
+    ratios (16 to 31) that overrides p. record holds one row at each rising
+    reference edge: time, oscillator phase in cycles, vcp, vctrl, tuning
+    voltage, band and 1 while running.
     """
 
     def __init__(self, params, *, v_start=None, first_ref=None, running=False, tail_charged=False,
@@ -477,6 +513,8 @@ class Plant:
         self.controls = dict(STANDBY)
         self._check_controls(controls)
         self.controls.update(controls)
+        if self.controls["sel_lo"] and self.controls["sel_hi"]:
+            raise ValueError("sel_lo and sel_hi are both 1")
         self.moduli = moduli
 
         # Filter and oscillator state
@@ -486,7 +524,6 @@ class Plant:
         self.v = np.full(len(self.nodes), float(v_start))
         self.phase = 0.0
         self.start_term = 0.0
-        self.start_time = 0.0
         self.running = bool(running) and bool(self.controls["osc_en"])
         self.tail = 1.0 if tail_charged else 0.0
         self._tail_time = 0.0
@@ -497,6 +534,7 @@ class Plant:
         self.fall_target = None
         self.period_start = None
         self.up = self.dn = 0
+        self.clipped = set()
         self.reset_at = None
         self.below = int(self.vctrl < params.vlo)
         self.above = int(self.vctrl > params.vhi)
@@ -514,7 +552,7 @@ class Plant:
         if self.controls["osc_en"] and not self.running:
             self._arm_oscillator()
 
-        # Reference-edge record: time, phase, vcp, vctrl, tuning voltage
+        # Keep a row at each reference edge
         self.record = []
         self.events = []
 
@@ -529,12 +567,12 @@ class Plant:
 
     def set(self, **controls):
         self._check_controls(controls)
-        self._advance_tail(self.t)
         old = dict(self.controls)
+        if (old | controls)["sel_lo"] and (old | controls)["sel_hi"]:
+            raise ValueError("sel_lo and sel_hi are both 1")
+        self._advance_tail(self.t)
         self.controls.update(controls)
         changed = {name for name in controls if controls[name] != old[name]}
-        if self.controls["sel_lo"] and self.controls["sel_hi"]:
-            raise ValueError("sel_lo and sel_hi are both 1")
 
         # Apply the edges of the controls
         if "osc_fast" in changed:
@@ -575,6 +613,7 @@ class Plant:
         probe = copy.copy(self)
         probe.v = self.v.copy()
         probe.controls = dict(self.controls)
+        probe.clipped = set(self.clipped)
         probe._queue = list(self._queue)
         probe.events = []
         probe.record = []
@@ -642,8 +681,10 @@ class Plant:
         current = np.zeros(len(self.nodes))
         if self.controls["pump_en"]:
             icp = params.icp(self.controls["trim"])
-            current[0] += self.up * icp * (1 + params.mismatch / 2) \
-                - self.dn * icp * (1 - params.mismatch / 2)
+            if self.up and "up" not in self.clipped:
+                current[0] += icp * (1 + params.mismatch / 2)
+            if self.dn and "dn" not in self.clipped:
+                current[0] -= icp * (1 - params.mismatch / 2)
         else:
             current[2] += params.leak
         if self.controls["pre_en"]:
@@ -657,14 +698,14 @@ class Plant:
         rows = network.node_rows()
         tuning = "vvar" if self.params.tuning_node == "varactor" else "vctrl"
         return _Interval(self, network, self._inputs(), rows[self.nodes.index(tuning)],
-                         rows[self.nodes.index("vctrl")])
+                         rows[self.nodes.index("vctrl")], rows[0])
 
     # Stepping
 
     def _step(self, t_end):
         """Advance to the next action or to t_end, whichever comes first."""
         if self._queue and self._queue[0][0] <= self.t:
-            self._act(*heapq.heappop(self._queue)[::1])
+            self._act(*heapq.heappop(self._queue))
             return
         limit = min(t_end, self._queue[0][0]) if self._queue else t_end
         if limit <= self.t:
@@ -679,14 +720,16 @@ class Plant:
             tau = min(tau, interval.crossing(target[0], tau + SLACK))
             kind = target[1]
 
-        # Find a window crossing before that
-        crossing = self._window_crossing(interval, tau)
+        # Find a window or rail crossing before that
+        crossing = self._crossing(interval, tau)
         if crossing is not None:
             tau, kind = crossing
 
         self._move(interval, tau)
         if kind in ("rise", "fall"):
             self._divider_cycle(kind)
+        elif kind in ("up", "dn"):
+            self.clipped.add(kind)
         elif kind is not None:
             self._window_flip(kind)
 
@@ -698,17 +741,20 @@ class Plant:
             self.start_term *= math.exp(-tau / self.params.start_settle)
         self.t = interval.t0 + tau
 
-    def _window_crossing(self, interval, tau):
+    def _crossing(self, interval, tau):
+        """First window flag change or pump output reaching its rail within tau."""
         params = self.params
-        levels = {"below": params.vlo + (params.vwin_hysteresis if self.below else 0.0),
-                  "above": params.vhi - (params.vwin_hysteresis if self.above else 0.0)}
-        start = interval.vctrl(0.0)
-        end = interval.vctrl(tau + SLACK)
+        levels = [("below", interval.vctrl, params.vlo + (params.vwin_hysteresis if self.below else 0.0)),
+                  ("above", interval.vctrl, params.vhi - (params.vwin_hysteresis if self.above else 0.0))]
+        if self.controls["pump_en"]:
+            if self.up and "up" not in self.clipped:
+                levels.append(("up", interval.vcp, params.vcp_high))
+            if self.dn and "dn" not in self.clipped:
+                levels.append(("dn", interval.vcp, params.vcp_low))
         found = None
-        for name, level in levels.items():
-            if (start - level) * (end - level) < 0:
-                when = optimize.brentq(lambda s: interval.vctrl(s) - level, 0.0, tau + SLACK,
-                                       xtol=TIME_TOLERANCE)
+        for name, voltage, level in levels:
+            if (voltage(0.0) - level) * (voltage(tau + SLACK) - level) < 0:
+                when = optimize.brentq(lambda s: voltage(s) - level, 0.0, tau + SLACK, xtol=TIME_TOLERANCE)
                 if found is None or when < found[0]:
                     found = (min(when, tau), name)
         return found
@@ -747,7 +793,6 @@ class Plant:
             self._clear_detector(t)
         elif kind == "osc_run" and value == self._osc_token and self.controls["osc_en"]:
             self.running = True
-            self.start_time = t
             self.start_term = self.params.start_error \
                 * self.params.frequency(self.controls["band"], self._tuning_voltage())[0]
 
@@ -766,6 +811,10 @@ class Plant:
         if not getattr(self, output):
             setattr(self, output, 1)
             self._emit(output, 1)
+            self.clipped.discard(output)
+            vcp = self.voltage("vcp")
+            if (output == "up" and vcp >= self.params.vcp_high) or (output == "dn" and vcp <= self.params.vcp_low):
+                self.clipped.add(output)
         if self.up and self.dn:
             self.reset_at = self.t + self.params.reset_pulse
             self._schedule(self.reset_at, "reset", None)
@@ -787,7 +836,9 @@ class Plant:
     def _next_modulus(self):
         if self.moduli is None:
             return None
-        ratio = next(self.moduli)
+        ratio = next(self.moduli, None)
+        if ratio is None:
+            raise PlantError("the sequence of division ratios ran out")
         if isinstance(ratio, bool) or not isinstance(ratio, numbers.Integral) \
                 or not BASE_RATIO <= ratio < BASE_RATIO + CODES:
             raise PlantError(f"division ratio {ratio!r} is outside {BASE_RATIO} to {BASE_RATIO + CODES - 1}")
@@ -948,7 +999,7 @@ def count_window(plant, m):
 # Settling to 10 ppm
 
 SETTLE_PPM = 10.0
-SETTLE_WINDOW = 64
+SETTLE_WINDOW = 32
 
 
 def settle_time(record, f_target, *, window=SETTLE_WINDOW, ppm=SETTLE_PPM):
@@ -959,9 +1010,10 @@ def settle_time(record, f_target, *, window=SETTLE_WINDOW, ppm=SETTLE_PPM):
     periods is the phase it gains over its duration, and a window counts at
     its last edge, so the result is the last edge of the first window from
     which every later window is within ppm. A window over which the
-    oscillator was stopped counts as outside. The modulator's noise alone
-    leaves about 5 ppm over 64 periods, so shorter windows would never settle
-    on a fractional channel.
+    oscillator was stopped counts as outside. In lock the modulator's noise
+    alone moves the frequency of a single reference period by up to 17 ppm,
+    and that of 32 periods by under 2 ppm, so the window must span many
+    periods on a fractional channel.
     """
     rows = np.asarray(record, dtype=float)
     if rows.ndim != 2 or rows.shape[0] <= window or rows.shape[1] < 2:
@@ -1010,6 +1062,38 @@ class Channel(NamedTuple):
 
 # Channel of the lock bench, 3.2 GHz
 CHANNEL = Channel(25, round(0.6 * mash.MODULUS))
+
+
+# Calibration decisions
+
+# Trim target: (12 + 7) counts of 33.6 at 125 MHz/V over 0.35 V
+TRIM_TARGET = 638
+
+PRESETS = ("vlo", "vmid", "vhi")
+
+
+def nearest_preset(params, v):
+    """Preset level nearest v, as a name, and the sel_lo and sel_hi controls that pick it."""
+    levels = {"vlo": params.vlo, "vmid": params.vmid, "vhi": params.vhi}
+    name = min(PRESETS, key=lambda level: abs(levels[level] - v))
+    return name, dict(sel_lo=int(name == "vlo"), sel_hi=int(name == "vhi"))
+
+
+def nearer_band(counts, goal):
+    """Band whose count lies nearer goal, the lower band on a tie, from {band: count}."""
+    if len(counts) != 2:
+        raise ValueError(f"two neighbouring bands are compared, not {len(counts)}")
+    return min(counts, key=lambda band: (abs(counts[band] - goal), band))
+
+
+def trim_from_counts(delta, target=TRIM_TARGET):
+    """Pump trim code round(target / delta) - 12, clamped to 0 to 15, and whether it was clamped."""
+    if isinstance(delta, bool) or not isinstance(delta, numbers.Integral):
+        raise ValueError(f"count difference must be an integer, not {delta!r}")
+    if delta <= 0:
+        raise PlantError(f"calibration fails: count difference {delta} is not positive")
+    code = round(target / delta) - TRIM_OFFSET
+    return min(max(code, 0), CODES - 1), not 0 <= code < CODES
 
 
 # Wake from standby
@@ -1069,11 +1153,9 @@ def wake(params, channel, droop_v, restart_error_s, *, stepped=False, trim=7, ho
         if not 0 <= other < BANDS or params.lock_voltage(other, f_target) is None:
             return None
         v_other = params.lock_voltage(other, f_target)
-        levels = {"sel_lo": params.vlo, "": params.vmid, "sel_hi": params.vhi}
-        select = min(levels, key=lambda name: abs(levels[name] - v_other))
-        preset = {select: 1} if select else {}
-        plant = Plant(params, v_start=levels[select], running=True, **(common | dict(band=other)),
-                      osc_en=1, pre_en=1, c2_on=0, **preset)
+        level, select = nearest_preset(params, v_other)
+        plant = Plant(params, v_start=getattr(params, level), running=True, **(common | dict(band=other)),
+                      osc_en=1, pre_en=1, c2_on=0, **select)
         plant.v[plant.nodes.index("vc2")] = v_lock
         plant.set(band=band, c2_on=1, pre_en=0, sel_lo=0, sel_hi=0)
 
@@ -1086,20 +1168,28 @@ def wake(params, channel, droop_v, restart_error_s, *, stepped=False, trim=7, ho
 
 
 def relock_us(params, droop_v, restart_error_s, *, channel=CHANNEL, trim=7, horizon=RELOCK_HORIZON):
-    """Wake to within 10 ppm in microseconds, the worse of a plain and a band-stepped wake.
+    """Wake to within 10 ppm in microseconds, the worst of the plain and band-stepped wakes.
 
-    10 ppm is judged by settle_time: the oscillator's frequency averaged over
-    every window of 64 reference periods (0.512 us) from then to the end of a
-    run of horizon seconds stays within 10 ppm of the channel, and the time
-    is that of the first such window's last edge, counted from the wake.
+    Each wake is run with the restart error at +restart_error_s and
+    -restart_error_s, because its sign is not known. 10 ppm is judged by
+    settle_time: the oscillator's frequency averaged over every window of 32
+    reference periods (0.256 us) from then to the end of a run of horizon
+    seconds stays within 10 ppm of the channel, and the time is that of the
+    first such window's last edge, counted from the wake.
     """
-    times = []
+    return max(relock_cases(params, droop_v, restart_error_s, channel=channel, trim=trim,
+                            horizon=horizon).values()) * 1e6
+
+
+def relock_cases(params, droop_v, restart_error_s, *, channel=CHANNEL, trim=7, horizon=RELOCK_HORIZON):
+    """Seconds to 10 ppm of each wake, keyed by (stepped, restart error)."""
+    times = {}
     for stepped in (False, True):
-        result = wake(params, channel, droop_v, restart_error_s, stepped=stepped, trim=trim,
-                      horizon=horizon)
-        if result is not None:
-            times.append(result[0])
-    return max(times) * 1e6
+        for error in (restart_error_s, -restart_error_s):
+            result = wake(params, channel, droop_v, error, stepped=stepped, trim=trim, horizon=horizon)
+            if result is not None:
+                times[stepped, error] = result[0]
+    return times
 
 
 # Cold start
@@ -1112,9 +1202,6 @@ CHOICE_WINDOW = 512
 TRIM_WINDOW = 1536
 ACQUISITION = 12e-6
 
-# Trim target: (12 + 7) counts of 33.6 at 125 MHz/V over 0.35 V
-TRIM_TARGET = 638
-
 
 @dataclass
 class ColdStart:
@@ -1123,6 +1210,7 @@ class ColdStart:
     time: float
     band: int
     trim: int
+    clamped: bool
     counts: dict
     preset: str
     steps: list
@@ -1166,13 +1254,12 @@ def cold_start(params, target=CHANNEL, *, trim_target=TRIM_TARGET, acquisition=A
         if count <= goal(SEARCH_WINDOW):
             band = trial
     pair = (band, band + 1) if band < BANDS - 1 else (band - 1, band)
-    nearness = {}
+    choice = {}
     for candidate in pair:
         plant.set(band=candidate)
-        count, _ = count_window(plant, CHOICE_WINDOW)
-        counts[f"choice_{candidate}"] = count
-        nearness[candidate] = abs(count - goal(CHOICE_WINDOW))
-    band = min(pair, key=lambda candidate: (nearness[candidate], candidate))
+        choice[candidate], _ = count_window(plant, CHOICE_WINDOW)
+        counts[f"choice_{candidate}"] = choice[candidate]
+    band = nearer_band(choice, goal(CHOICE_WINDOW))
     plant.set(band=band)
     steps.append(("search", steps[-1][2], plant.t))
 
@@ -1184,19 +1271,16 @@ def cold_start(params, target=CHANNEL, *, trim_target=TRIM_TARGET, acquisition=A
         window[name], _ = count_window(plant, TRIM_WINDOW)
         counts[f"trim_{name}"] = window[name]
     delta = window["vhi"] - window["vlo"]
-    if delta <= 0:
-        raise PlantError(f"calibration fails: count difference {delta} is not positive")
+    trim, clamped = trim_from_counts(delta, trim_target)
     if not window["vlo"] <= goal(TRIM_WINDOW) <= window["vhi"]:
         raise PlantError(f"calibration fails: target count {goal(TRIM_WINDOW):.1f} is outside "
                          f"{window['vlo']} to {window['vhi']} in band {band}")
-    trim = min(max(round(trim_target / delta) - TRIM_OFFSET, 0), CODES - 1)
     steps.append(("trim", steps[-1][2], plant.t))
 
     # Preset nearest the estimated lock point
     v_estimate = params.vlo + (goal(TRIM_WINDOW) - window["vlo"]) / delta * (params.vhi - params.vlo)
-    levels = {"vlo": params.vlo, "vmid": params.vmid, "vhi": params.vhi}
-    preset = min(levels, key=lambda name: abs(levels[name] - v_estimate))
-    plant.set(trim=trim, sel_lo=int(preset == "vlo"), sel_hi=int(preset == "vhi"))
+    preset, select = nearest_preset(params, v_estimate)
+    plant.set(trim=trim, **select)
     plant.advance_to(plant.t + PRESET_WAIT)
 
     # Restart on a reference edge, pump on the next
@@ -1210,8 +1294,8 @@ def cold_start(params, target=CHANNEL, *, trim_target=TRIM_TARGET, acquisition=A
     plant.advance_to(plant.t + acquisition)
     time = settle_time(plant.record, f_target)
     steps.append(("acquisition", steps[-1][2], time))
-    return ColdStart(time=time, band=band, trim=trim, counts=counts, preset=preset, steps=steps,
-                     record=np.array(plant.record))
+    return ColdStart(time=time, band=band, trim=trim, clamped=clamped, counts=counts, preset=preset,
+                     steps=steps, record=np.array(plant.record))
 
 
 def coldstart_us(params, target=CHANNEL, **options):

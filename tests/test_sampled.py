@@ -8,10 +8,11 @@ import pytest
 
 from scipy.integrate import solve_ivp
 
-from makfrac import loop, mash
-from makfrac.sampled import (BANDS, CHANNEL, NOMINAL_BANDS, TRIM_TARGET, Channel, Params, Plant,
-                             PlantError, cold_start, count_window, edge_time, phase_step,
-                             relock_us, restart_divider, settle_time, wake)
+from makfrac import blocks, loop, mash
+from makfrac.sampled import (BANDS, CHANNEL, SETTLE_WINDOW, NOMINAL_BANDS, TRIM_TARGET, Channel, Params, Plant,
+                             PlantError, cold_start, count_window, edge_time, nearer_band,
+                             nearest_preset, phase_step, relock_cases, relock_us, restart_divider,
+                             settle_time, shifted_fit, trim_from_counts, wake)
 
 FILTER = dict(c1=2.7e-12, r2=14.3e3, c2=110e-12, r3=8e3, c3=3.1e-12)
 
@@ -100,7 +101,7 @@ def test_c2_switch_holds_its_voltage(params):
     # Share the charge once the switch closes
     plant.set(pre_en=0, sel_hi=0, c2_on=1)
     plant.advance_to(30e-6)
-    others = params.c1 + params.c3 + params.cv
+    others = params.c1 + params.c3 + params.c_input
     expected = (params.c2 * params.vlo + others * params.vhi) / (params.c2 + others)
     print(f"\nC2 reconnected: vctrl {plant.vctrl:.6f} V, expected {expected:.6f} V")
     assert plant.vctrl == pytest.approx(expected, abs=1e-5)
@@ -111,7 +112,7 @@ def test_leakage_droops_vctrl(params):
     plant.advance_to(5e-6)
     before = plant.vctrl
     plant.advance_to(10e-6)
-    total = params.c1 + params.c2 + params.c3 + params.cv
+    total = params.c1 + params.c2 + params.c3 + params.c_input
     assert before - plant.vctrl == pytest.approx(1e-9 * 5e-6 / total, rel=0.01)
 
 
@@ -158,6 +159,22 @@ def test_window_flags_follow_vctrl(params):
     assert changes[1][2] == pytest.approx(params.vhi, abs=1e-9)
 
 
+@pytest.mark.parametrize("shift, flag", [(-3, "above"), (3, "below")])
+def test_railed_loop_stops_at_the_pump_range(shift, flag):
+    # A band too far from the lock point drives vcp into its rail
+    params = Params()
+    plant = Plant.in_lock(params, band=8, trim=7, moduli=None, n=26.0, error=0.0)
+    plant.set(p=10, band=8 + shift)
+    events = plant.advance_to(10e-6)
+    vcp = np.array([row[2] for row in plant.record])
+    print(f"\nband {8 + shift}: vcp {vcp.min():.4f} to {vcp.max():.4f} V")
+    assert params.vcp_low - 1e-3 < vcp.min() and vcp.max() < params.vcp_high + 1e-3
+    assert (flag, 1) in [(event.name, event.value) for event in events]
+    assert getattr(plant, flag) == 1
+    rail = params.vcp_high if flag == "above" else params.vcp_low
+    assert plant.voltage("vcp") == pytest.approx(rail, abs=0.03)
+
+
 def test_oscillator_waits_for_its_tail_filter(params):
     slow = Plant(params, osc_en=1, div_rst=0)
     fast = Plant(params, osc_en=1, osc_fast=1, div_rst=0)
@@ -176,12 +193,24 @@ def test_oscillator_waits_for_its_tail_filter(params):
 @pytest.mark.parametrize("change", [
     dict(c1=None), dict(c1=-2.7e-12), dict(r2="14.3k"), dict(c2=math.nan), dict(iunit=True),
     dict(mismatch=3.0), dict(vlo=0.8), dict(bands=NOMINAL_BANDS[:15]),
-    dict(bands=((-125e6, 3.2e9),) * 16), dict(tuning_node="gate"), dict(rv=0.0),
+    dict(bands=((-125e6, 3.2e9),) * 16), dict(tuning_node="gate"), dict(r_input=0.0),
     dict(fall_cycles=16), dict(tail_ready=1.0),
 ])
 def test_garbled_parameters_fail(change):
     with pytest.raises(ValueError):
         Params(**change)
+
+
+def test_loop_with_an_input_network_maps_to_params():
+    from types import SimpleNamespace
+    values = dict(icp=57e-6, kvco=132e6, n=25.6, r_input=4.9e3, c_input=5.3e-12, **FILTER)
+    params = Params.from_loop(SimpleNamespace(**values), trim=6)
+    assert (params.r_input, params.c_input, params.c3) == (4.9e3, 5.3e-12, 3.1e-12)
+    assert params.tuning_node == "vctrl"
+    assert params.icp(6) == pytest.approx(57e-6)
+    v = params.lock_voltage(8, 25.6 / 8e-9)
+    assert v == pytest.approx(params.vmid)
+    assert params.frequency(8, v)[1] == pytest.approx(132e6)
 
 
 def test_mapping_must_name_every_field():
@@ -199,6 +228,9 @@ def test_garbled_controls_fail(params, control):
     plant = Plant(params)
     with pytest.raises(ValueError):
         plant.set(**control)
+    assert plant.controls["sel_lo"] + plant.controls["sel_hi"] < 2
+    with pytest.raises(ValueError):
+        Plant(params, **control)
 
 
 def test_out_of_range_ratio_fails(params):
@@ -208,12 +240,36 @@ def test_out_of_range_ratio_fails(params):
         phase_step(params, 0.0, 10, ratios=[25] * 5)
 
 
+def test_exhausted_or_garbled_moduli_fail(params):
+    for moduli in ([25] * 5, [25, 25, 40] + [25] * 10, [25, 25.5] + [25] * 10):
+        plant = Plant.in_lock(params, band=8, trim=7, moduli=iter(moduli), n=25.0)
+        with pytest.raises(PlantError):
+            plant.advance_to(200e-9)
+
+
 def test_band_that_cannot_lock_fails(params):
     with pytest.raises(PlantError):
         phase_step(params, 0.0, 10, band=0)
 
 
 # Tuning curve and divider
+
+def test_lock_bench_fit_converts_to_a_band():
+    cubic = (-2e8, 3e8, 60e6, 3.1e9)
+    points = np.linspace(0.35, 0.8, 7)
+    v_lock, coefficients = blocks.lock_point(points, np.polyval(cubic, points), target=3.2e9)
+    assert shifted_fit(coefficients, v_lock, 3.2e9) == pytest.approx(cubic, rel=1e-9)
+
+    # Fill the other bands with None, which must not be used
+    params = Params(bands=(None,) * 8 + (shifted_fit(coefficients, v_lock, 3.2e9),) + (None,) * 7)
+    assert params.lock_voltage(8, 3.2e9) == pytest.approx(v_lock, abs=1e-9)
+    assert params.lock_voltage(7, 3.2e9) is None
+    plant = Plant(params, running=True, tail_charged=True, osc_en=1, band=7)
+    with pytest.raises(PlantError):
+        plant.advance_to(20e-9)
+    with pytest.raises(ValueError):
+        Params(bands=(None,) * 16)
+
 
 def test_phase_follows_a_curved_tuning_curve():
     # Cubic bank, preset swinging vctrl from vlo to vhi with the pump off
@@ -224,8 +280,8 @@ def test_phase_follows_a_curved_tuning_curve():
     plant.advance_to(0.6e-6)
 
     # Integrate the same network and curve numerically
-    c = np.array([params.c1, params.c2, params.c3, params.cv])
-    g2, g3, gv, gb, gt = (1 / params.r2, 1 / params.r3, 1 / params.rv, 1 / params.r_buffer,
+    c = np.array([params.c1, params.c2, params.c3, params.c_input])
+    g2, g3, gv, gb, gt = (1 / params.r2, 1 / params.r3, 1 / params.r_input, 1 / params.r_buffer,
                           1 / params.r_tie)
 
     def slope(t, y):
@@ -288,9 +344,11 @@ def ramp_record(f_target, errors_ppm, t_ref=8e-9):
 def test_settle_time_of_a_known_error():
     f = 3.2e9
     errors = np.r_[np.full(100, 100.0), np.zeros(400)]
-    # A window is within 10 ppm once at most a tenth of it, 6.4 periods, holds the error.
-    assert settle_time(ramp_record(f, errors), f) == pytest.approx((100 + 58) * 8e-9)
-    assert settle_time(ramp_record(f, -errors), f) == pytest.approx((100 + 58) * 8e-9)
+    # A window is within 10 ppm once at most a tenth of its periods hold the error.
+    first = math.ceil(100 - 0.1 * SETTLE_WINDOW)
+    expected = (first + SETTLE_WINDOW) * 8e-9
+    assert settle_time(ramp_record(f, errors), f) == pytest.approx(expected)
+    assert settle_time(ramp_record(f, -errors), f) == pytest.approx(expected)
 
 
 def test_settle_time_takes_the_last_excursion():
@@ -307,7 +365,7 @@ def test_unsettled_or_garbled_record_fails():
     with pytest.raises(PlantError):
         settle_time(ramp_record(f, np.r_[np.zeros(100), np.full(100, 20.0)]), f)
     with pytest.raises(ValueError):
-        settle_time(ramp_record(f, np.zeros(40)), f)
+        settle_time(ramp_record(f, np.zeros(SETTLE_WINDOW - 1)), f)
     record = ramp_record(f, np.zeros(200))
     record[50, 1] = np.nan
     with pytest.raises(ValueError):
@@ -323,19 +381,61 @@ def test_undisturbed_wake_takes_the_start_and_one_window():
     seconds, _ = wake(params, Channel(25, 0), 0.0, 0.0)
     # The oscillator runs from 50 ns, so the first whole window starts at the edge at 56 ns.
     print(f"\nundisturbed wake: {seconds * 1e6:.3f} us")
-    assert seconds == pytest.approx(56e-9 + 64 * 8e-9, abs=1e-12)
+    assert seconds == pytest.approx(56e-9 + SETTLE_WINDOW * 8e-9, abs=1e-12)
 
 
-def test_relock_grows_with_droop_and_takes_the_worse_case():
+@pytest.mark.parametrize("droop, error, worst", [(1e-3, 0.1e-9, True), (-20e-3, 0.5e-9, False)])
+def test_relock_takes_the_worst_wake(droop, error, worst):
+    # A small droop and restart error leave the stepped wake slowest, a large
+    # droop the plain one.
     params = Params()
-    small = relock_us(params, 1e-3, 0.1e-9)
-    large = relock_us(params, 20e-3, 0.1e-9)
-    plain = wake(params, CHANNEL, 20e-3, 0.1e-9)[0] * 1e6
-    stepped = wake(params, CHANNEL, 20e-3, 0.1e-9, stepped=True)[0] * 1e6
-    print(f"\nrelock: {small:.3f} us at 1 mV, {large:.3f} us at 20 mV "
-          f"(plain {plain:.3f}, stepped {stepped:.3f})")
-    assert large > small
-    assert large == max(plain, stepped)
+    cases = relock_cases(params, droop, error, horizon=8e-6)
+    print(f"\ndroop {droop * 1e3:+.0f} mV: " + ", ".join(
+        f"{'stepped' if stepped else 'plain'} {sign * 1e9:+.1f} ns {seconds * 1e6:.3f} us"
+        for (stepped, sign), seconds in cases.items()))
+    assert set(cases) == {(False, error), (False, -error), (True, error), (True, -error)}
+    slowest = max(cases, key=cases.get)
+    assert slowest[0] is worst
+    assert relock_us(params, droop, error, horizon=8e-6) == pytest.approx(cases[slowest] * 1e6)
+
+
+def test_plain_wake_grows_with_droop():
+    params = Params()
+    small, large = (wake(params, CHANNEL, droop, 0.1e-9, horizon=8e-6)[0] for droop in (1e-3, 60e-3))
+    print(f"\nplain wake: {small * 1e6:.3f} us at 1 mV, {large * 1e6:.3f} us at 60 mV")
+    assert large > small + 1e-6
+
+
+# Calibration decisions
+
+def test_nearer_band_in_both_orders():
+    assert nearer_band({6: 815, 7: 824}, 819.2) == 6
+    assert nearer_band({6: 814, 7: 822}, 819.2) == 7
+    assert nearer_band({7: 822, 6: 814}, 819.2) == 7
+    assert nearer_band({6: 815, 7: 823}, 819.0) == 6
+    with pytest.raises(ValueError):
+        nearer_band({6: 815}, 819.2)
+
+
+def test_nearest_preset_on_each_side(params):
+    assert nearest_preset(params, 0.45) == ("vlo", dict(sel_lo=1, sel_hi=0))
+    assert nearest_preset(params, 0.52) == ("vmid", dict(sel_lo=0, sel_hi=0))
+    assert nearest_preset(params, 0.70) == ("vhi", dict(sel_lo=0, sel_hi=1))
+    assert nearest_preset(params, 0.30)[0] == "vlo"
+    assert nearest_preset(params, 0.95)[0] == "vhi"
+
+
+def test_trim_code_from_counts():
+    assert trim_from_counts(33) == (7, False)
+    assert trim_from_counts(27) == (12, False)
+    assert trim_from_counts(66) == (0, True)
+    assert trim_from_counts(20) == (15, True)
+    assert trim_from_counts(45, target=900) == (8, False)
+    for bad in (0, -3):
+        with pytest.raises(PlantError, match="calibration"):
+            trim_from_counts(bad)
+    with pytest.raises(ValueError):
+        trim_from_counts(33.0)
 
 
 def test_cold_start_calibrates_the_nominal_bank():
