@@ -528,7 +528,6 @@ vdd vdd 0 {corner.vdd}
 xen en vdd 0 sg13g2_tiehi
 xfast fast vdd 0 sg13g2_tielo
 xlo lo vdd 0 sg13g2_tielo
-xfast fast vdd 0 sg13g2_tielo
 
 {cells}
 
