@@ -368,14 +368,14 @@ def sampled_params(corner, bank, details, filters, inputs, delay, reset):
         iunit=middle["icp"] / (sampled.TRIM_OFFSET + middle["code"]), mismatch=middle["mismatch"],
         leak=-LEAKAGE, c1=values["c1"], r2=values["r2"] + values["r_switch"], c2=values["c2"],
         r3=values["r3"], c3=values["c3"] + VCTRL_WIRE + network.shunt,
-        rv=network.resistance, cv=network.capacitance,
+        r_input=network.resistance, c_input=network.capacitance,
         vlo=vlo, vmid=corner.vmid, vhi=vhi, bands=bank,
         fit_low=vco_bench.V_LOW, fit_high=vco_bench.V_HIGH)
 
 
 def wake_and_start(params, details):
     """Worst relock and cold start over the three channels, in microseconds."""
-    droop = LEAKAGE * STANDBY / (params.c1 + params.c2 + params.c3 + params.cv)
+    droop = LEAKAGE * STANDBY / (params.c1 + params.c2 + params.c3 + params.c_input)
     relock, coldstart = {}, {}
     for name, channel in CHANNELS.items():
         word = sampled.Channel(channel.k, channel.f)
