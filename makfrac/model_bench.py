@@ -44,6 +44,9 @@ BANDWIDTH_GOAL = 1.0e6
 # Supply and temperature at which the trim was taken, for bw_wake
 EXTREMES = ((1.14, 125.0), (1.26, -40.0))
 
+# Corner of the jitter row
+JITTER_CORNER = "tt"
+
 # Detector reset run
 RESET_CYCLES = 4
 
@@ -458,7 +461,10 @@ def run(corner, temperature):
     # The block noise sources come from makfrac.noise once it is in the
     # package; until then jitter_ps is not printed and its row stays open.
     figures, spectra, jitter = {}, {}, None
-    if importlib.util.find_spec("makfrac.noise") is None:
+    # Estimate it at tt alone, where its row holds, to save the noise runs elsewhere
+    if corner.name != JITTER_CORNER:
+        say(f"jitter is estimated at {JITTER_CORNER} alone, as its row")
+    elif importlib.util.find_spec("makfrac.noise") is None:
         say("no block noise sources in this package, so no jitter estimate")
     else:
         noise = importlib.import_module("makfrac.noise")
