@@ -87,22 +87,19 @@ class Tuning:
 
 
 def search_band(table, sweep, target, vmid):
-    """The logic's band search: binary steps at vmid, then the nearer of the two neighbours."""
-    last = vco_bench.BANDS - 1
-    low, high = 0, last
-    table |= sweep([(low, vmid), (high, vmid)])
-    if not table[low, vmid].frequency <= target < table[high, vmid].frequency:
-        raise blocks.BlockError(f"bands 0 to {last} span {table[low, vmid].frequency / 1e9:.4f} to "
-                                f"{table[high, vmid].frequency / 1e9:.4f} GHz at vmid, "
-                                f"not {target / 1e9:.4f} GHz")
-    while high - low > 1:
-        middle = (low + high) // 2
-        table |= sweep([(middle, vmid)])
-        if table[middle, vmid].frequency <= target:
-            low = middle
-        else:
-            high = middle
-    return sorted((low, high), key=lambda band: abs(table[band, vmid].frequency - target))
+    """The logic's band search: four binary steps at vmid, then the nearer of two neighbours.
+
+    Returns both neighbours, the nearer first.
+    """
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        table |= sweep([(trial, vmid)])
+        if table[trial, vmid].frequency <= target:
+            band = trial
+    pair = (band, band + 1) if band < vco_bench.BANDS - 1 else (band - 1, band)
+    table |= sweep([(candidate, vmid) for candidate in pair])
+    return sorted(pair, key=lambda candidate: (abs(table[candidate, vmid].frequency - target), candidate))
 
 
 def tune(table, sweep, bands, target, window):
@@ -161,7 +158,7 @@ def bank_curves(tunings, targets, at_vmid, vmid):
 
     A band that was not tuned takes the shape of the tuned band nearest it,
     scaled to its own frequency at vmid, which is interpolated over the band
-    code where the search did not measure it.
+    code where the search did not measure it and extended beyond the bands it did.
     """
     if len(at_vmid) < 2:
         raise blocks.BlockError("fewer than two bands measured at vmid")
@@ -171,6 +168,12 @@ def bank_curves(tunings, targets, at_vmid, vmid):
     for band in range(vco_bench.BANDS):
         nearest = min(curves, key=lambda tuned: (abs(tuned - band), tuned))
         centre = float(np.interp(band, measured, [at_vmid[code] for code in measured]))
+        if not measured[0] <= band <= measured[-1]:
+            # Extend the outer step beyond the measured bands
+            ends = measured[:2] if band < measured[0] else measured[-2:]
+            step = (at_vmid[ends[1]] - at_vmid[ends[0]]) / (ends[1] - ends[0])
+            nearest_end = ends[0] if band < measured[0] else ends[1]
+            centre = at_vmid[nearest_end] + step * (band - nearest_end)
         scale = centre / np.polyval(curves[nearest], vmid)
         bank.append(tuple(float(value) for value in (curves[band] if band in curves else curves[nearest] * scale)))
     return tuple(bank)

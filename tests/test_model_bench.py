@@ -35,9 +35,18 @@ def test_band_search_picks_the_nearer_band(target):
     assert abs(bands[0] - bands[1]) == 1
 
 
-def test_band_search_outside_the_bank_fails():
+def test_band_search_visits_only_its_trials():
+    sweep = Sweep()
+    model_bench.search_band({}, sweep, linear_bank(5, 0.576), 0.576)
+    assert 0 not in {band for band, _ in sweep.calls} and 15 not in {band for band, _ in sweep.calls}
+
+
+def test_target_outside_the_bank_fails_at_tuning():
+    table = {}
+    bands = model_bench.search_band(table, Sweep(), 4.0e9, 0.576)
+    assert bands == [15, 14]
     with pytest.raises(blocks.BlockError):
-        model_bench.search_band({}, Sweep(), 4.0e9, 0.576)
+        model_bench.tune(table, Sweep(), bands, 4.0e9, (0.4, 0.75))
 
 
 def test_tuning_gives_the_gain_and_window():
@@ -235,3 +244,12 @@ def test_curve_through_two_ends():
 def test_falling_curve_fails():
     with pytest.raises(blocks.BlockError):
         model_bench.through_ends(np.array([-125e6, 3.2e9]), (0.35, 0.8), (3.05e9, 3.12e9), 0.5)
+
+
+def test_bank_extends_beyond_the_measured_bands():
+    targets = {"middle": linear_bank(7, 0.6)}
+    tunings = {"middle": tuned(7, targets["middle"])}
+    at_vmid = {band: linear_bank(band, 0.576) for band in (4, 6, 7, 8)}
+    bank = model_bench.bank_curves(tunings, targets, at_vmid, 0.576)
+    for band in (0, 2, 12, 15):
+        assert np.polyval(bank[band], 0.576) == pytest.approx(linear_bank(band, 0.576), rel=1e-9)
