@@ -19,6 +19,7 @@ xddnb dnb vdd vdd 0 sg13g2_buf_2
 xdosc en_osc 0 vdd 0 sg13g2_buf_2
 xdfast fast 0 vdd 0 sg13g2_buf_2
 xdwin win_en vdd vdd 0 sg13g2_buf_2
+xdc2 c2_on vdd vdd 0 sg13g2_buf_2
 
 * nominal trim 7 and band 8
 xdt0 trim0 vdd vdd 0 sg13g2_buf_2
@@ -33,7 +34,7 @@ xdb3 b3 vdd vdd 0 sg13g2_buf_2
 * every block on vctrl
 xbias bias_en sel_lo sel_hi iunit ib_cml ib_vco vpre vlo vhi vdd 0 bias
 xcp up upb dn dnb trim0 trim1 trim2 trim3 en pre_en vpre iunit vcp vz vdd 0 cp
-xlpf vcp vz vctrl 0 lpf
+xlpf vcp vz vctrl c2_on vdd 0 lpf
 xvco outp outn vctrl b0 b1 b2 b3 en_osc fast ib_vco vdd 0 vco
 xcoil outp outn 0 coil
 xvwin vctrl vlo vhi win_en below above vdd 0 vwin

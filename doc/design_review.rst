@@ -7,6 +7,8 @@ the faults they could show. Each row below gives the failing case, its
 severity, the fix taken into the plan, and the test or run that covers it now.
 "Not covered yet" names the part that will cover it. A second reading of the
 plan added the cases R1 to R6, which were found on paper and not simulated.
+The review of the first loop (L1 to L16) and of the revised plan (P1 to P5)
+follow at the end.
 
 Serious findings
 ----------------
@@ -35,8 +37,8 @@ Serious findings
      - Serious
      - The first two 2/3 cells are CML, the converter follows cell 2.
      - Bench ``divider`` (every ratio 16 to 31 at the top frequency plus
-       10 %, every corner) and ``count_error`` of bench ``lock``. The
-       divider row is still missed at slow and stands in ``signoff/pending``.
+       10 %, every corner) and ``count_error`` of bench ``lock``, both
+       met at every corner since the cells' loads share one supply (L5).
    * - D3
      - A DC-coupled tank drives the CML clock pair out of saturation at
        1.14 V, and beta-multiplier tails move the swing by 1.76:0.61.
@@ -56,8 +58,10 @@ Serious findings
      - Serious
      - Divider restart per window, buffered preset with the vz switch,
        Icp = Iunit × (12 + code), Kvco bounded over 0.37 to 0.78 V.
-     - Preset settling and Icp per code in the pump's hand-run checks. Not
-       covered yet for the bandwidth row: the model bench and the logic bench.
+     - Preset settling and Icp per code in the pump's hand-run checks, the
+       ``bandwidth`` row of bench ``model`` (worst of three channels after
+       the logic's trim), and the logic bench's window counts and trim
+       code in every cold start.
    * - D6
      - 232 pF of filter cmim is 88 % of the MIM area a chip may hold.
      - Serious
@@ -69,38 +73,40 @@ Serious findings
        minutes a corner.
      - Serious
      - One phase-domain source emits only divider edges.
-     - CPU times of bench ``lock`` in ``runs/``, and CI's time. The
-       settling run takes 2,470 to 2,570 s of CPU time at each corner and
-       the ten-cycle run on transistors, with its 40 ns probe, 1,140 to
-       1,530 s beside it, so the bench takes 46 to 48 minutes a corner
-       (``runs/lock.txt``, schematic) and stays over CI's 30-minute aim.
+     - CPU times of bench ``lock`` in ``runs/lock.txt`` and CI's time in
+       ``runs/ci.txt``. The 7 µs settling run takes about 1,000 s of CPU
+       time a corner, beside the probe and the ten-cycle run.
    * - D8
      - Wake leaves 4.2 to 7.5 ns of phase error, so relock misses 6 µs.
      - Serious
      - Ordered standby entry, hold on a small phase error, divider and pfd
        reset released on the restart edge.
-     - Not covered yet: the relock row of the model bench and a logic bench
-       case.
+     - ``relock_time`` (bench ``model``, sampled model, restart error of
+       both signs), and the logic bench's standby entry order and its check
+       that the ratios after every wake continue the modulator's sequence.
    * - D9
      - A count-based lock detector stays locked with vctrl at a rail.
      - Serious
      - Phase-based lock detection, vwin comparators, FREQ writes through the
        sequencer.
-     - Not covered yet: vwin and the logic bench.
+     - Bench ``vwin`` and row ``vwin_threshold``, and the logic bench's FREQ
+       writes inside and outside the counts and its railed loop.
    * - D10
      - No vctrl margin for the lock point or for heating after calibration.
      - Serious
      - Overlap 0.6, threshold-tracking varactor bias, vwin flags that step
        the band at the next wake.
-     - Drift at fixed band in the vco hand-run crossing check. Not covered yet
-       for the band-stepping wake: the model bench.
+     - Drift at fixed band in the vco hand-run crossing check, the
+       band-stepped wake in ``relock_time``, and the logic bench's band
+       steps at standby entry and in a refresh.
    * - D11
      - Acquisition from vmid half a band away takes 6.5 to 9.1 µs at slow.
      - Serious
      - Acquisition starts from the preset nearest the estimated lock point,
        and the settling run starts at the fitted lock vctrl for 12 µs.
      - ``lock_typical`` and ``lock_every_corner`` (settling run of bench
-       ``lock``). Not covered yet for cold start: the model bench.
+       ``lock``), ``cold_start_time`` (bench ``model``) and the logic bench's
+       preset choice.
 
 Minor findings
 --------------
@@ -121,8 +127,8 @@ Minor findings
    * - M2
      - Divider-domain flops see no clock during reset.
      - Asynchronous reset in the divider domain.
-     - The modulator's RTL test resets mid-run. The Icarus reset test of the
-       whole logic is not covered yet.
+     - The modulator's RTL test resets mid-run, and ``logic_reset`` (the
+       Icarus reset test of the whole logic).
    * - M3
      - A FREQ write across a K boundary kicks about 0.9 ns if K and F take
        effect on different cycles.
@@ -164,7 +170,8 @@ Minor findings
    * - M12
      - Δcount of zero or less would be divided by.
      - cal_fail, never a division.
-     - Not covered yet: the logic bench.
+     - The logic bench's trim cases with no gain and negative gain, and its
+       ``calibration_fails`` case.
    * - M13
      - A preset source above about 450 Ω is too slow.
      - The pump's buffer drives the preset.
@@ -180,7 +187,8 @@ Minor findings
    * - M16
      - The jitter table is conservative.
      - Budget kept as written.
-     - Not covered yet: the model's jitter estimate.
+     - The ``jitter`` row of bench ``model``, from block noise sources at
+       every corner (``runs/noise.txt``).
 
 Second reading of the plan
 --------------------------
@@ -201,7 +209,9 @@ Second reading of the plan
      - Serious
      - Before standby, relock after any band step, digitise vctrl to within
        10 mV and preset vctrl from that code at every wake.
-     - Not covered yet: the logic, vwin and the sampled model.
+     - The 0.5 ms refresh replaced the digitised preset. The logic bench's
+       standby cases of 1 µs, 1 ms and 10 ms, and ``relock_time`` with the
+       droop of 0.5 ms at the corner's leakage.
    * - R2
      - The kept trim code is wrong once the supply moves, because Iunit, vlo
        and vhi follow VDD and Kvco does not. A trim at 1.14 V used at 1.26 V
@@ -217,14 +227,14 @@ Second reading of the plan
      - Serious
      - Mark the stored counts invalid on a band step, so the next FREQ write
        reruns search and trim.
-     - Not covered yet: the logic bench.
+     - The logic bench's refresh that steps the band, then a FREQ write.
    * - R4
      - The lock detector samples 1 ns after the reference edge and misses a
        divider that runs up to about 7 ns early.
      - Serious
      - Also sample dn at a divider edge delayed by the same amount, and hold
        the detector clear while the pfd is in reset.
-     - Not covered yet: the logic bench.
+     - The logic bench's early and late divider cases.
    * - R5
      - The range and overlap rows use 0.35 to 0.8 V, but calibration accepts
        only vlo to vhi, so about 8 % of channels have no accepted band at
@@ -241,3 +251,176 @@ Second reading of the plan
      - count_error is the sum of absolute per-period differences, and
        freq_error_ppm is a magnitude.
      - Bench ``lock`` and its tests.
+
+Review of the first loop
+------------------------
+
+The landed first loop was read as a design review, with short ngspice runs
+of the phase margin, the oscillator's standby leakage and hot swing, and the
+bench times. Its findings L1 to L16 are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The settling run loads vctrl with 0.3 pF, while the oscillator's
+       control input is about 5.1 pF behind 10 kΩ feeds.
+     - Serious
+     - vctrl is loaded by the oscillator's input network, fitted to an AC
+       run of the vco at each corner and drawn in rppd and cmim. The loop
+       model carries the same network (``r_input``, ``c_input``).
+     - Settling run of bench ``lock`` and ``model_agreement``. Note
+       "Settling run: vctrl not loaded by the oscillator".
+   * - L2
+     - Phase margin 51.1° at slow and 48.6° at a loop gain of 1.22.
+     - Serious
+     - R3 resized to 4.0 kΩ against the oscillator's input admittance.
+     - ``phase_margin`` at every corner, worst of three channels (bench
+       ``model``).
+   * - L3
+     - The vco bench measured the oscillator while its coupling networks
+       were still settling.
+     - Serious
+     - Each point starts from a settled state and is taken from two
+       windows. A point whose windows differ by more than 100 ppm fails.
+     - Bench ``vco`` and its tests. The lock fit holds the same limit.
+   * - L4
+     - The lock bench stopped at channels near the ends of the range.
+     - Moderate
+     - The channel is a parameter of the model and lock scripts, and the
+       fit's tolerance is the measurement's own limit.
+     - Characterisation runs at K 24 and K 26 (``runs/lock.txt``), the
+       model's three channels, ``tests/test_blocks.py``.
+   * - L5
+     - The CML 2/3 cells compared levels from two supplies and did not
+       swallow at slow.
+     - Serious
+     - Every latch load on vdd, winning devices three times as wide, loads
+       a quarter longer.
+     - ``divider_every_ratio`` and ``lock_every_corner_count`` at slow.
+       Note "CML cells never swallow at slow".
+   * - L6
+     - The sync loaded P about 0.4 ns before the first cells used it at
+       slow.
+     - Serious
+     - A second rank, open while div is high, gives 1.9 ns or more of
+       setup at slow and 3.77 GHz.
+     - Bench ``divider`` (the sequence at every corner) and its fault
+       ``sync_edge``. Note "Sync too late for the first cells at slow".
+   * - L7
+     - The oscillator pulled its varactor gates to VDD in standby and
+       leaked 22.5 nA onto vctrl.
+     - Serious
+     - In standby an nmos ties the varactor gate bias to vctrl.
+     - Bench ``leak`` (every block on vctrl) and row ``vctrl_leakage`` at
+       ff, 1.26 V, 125 °C.
+   * - L8
+     - The coil had no temperature coefficient, so the hot swing was
+       overstated.
+     - Serious
+     - The coil's loss carries 3.5e-3 per K.
+     - Row ``vco_swing`` (at least 0.6 V) at every corner.
+   * - L9
+     - Bias and tail noise reached the tank unfiltered.
+     - Serious
+     - A 257 kΩ and 3.8 pF low-pass on the tail gate, tail devices 1 µm
+       long.
+     - The oscillator's phase noise from ``.noise`` and the ISF
+       (``runs/noise.txt``) and the ``jitter`` row. Note "Oscillator flicker
+       upconversion".
+   * - L10
+     - The div2 bench counted only between the first and last output edge.
+     - Moderate
+     - count_error over the whole window.
+     - Tests of a stopped and a late output in ``tests/test_div2_bench.py``.
+   * - L11
+     - The ten-cycle analysis had no test, and two lock tests could not
+       fail.
+     - Moderate
+     - Known-answer tests on synthetic waveforms.
+     - ``tests/test_lock.py``.
+   * - L12
+     - The README's commands failed on a fresh machine.
+     - Moderate
+     - Every make target installs the Python packages, NumPy 2 or newer.
+     - A fresh clone with an empty HOME (``runs/ci.txt``).
+   * - L13
+     - The pending list and README said things that were not true.
+     - Minor
+     - Both rewritten against the runs on record.
+     - ``signoff/pending`` and README.
+   * - L14
+     - CI took 74 of its 120 minutes before the new benches.
+     - Serious
+     - A 7 µs settling run, one divider transient a corner, a 40 ns
+       probe instead of a pump-off pass.
+     - ``runs/ci.txt``. Gear's rule is kept in the settling run, because no
+       full trapezoidal run has been made at every corner.
+   * - L15
+     - A trim kept across a supply step moves the bandwidth.
+     - Serious
+     - A supply-independent reference in bias, a retrim every 16th
+       refresh, and bw_wake_mhz in the model.
+     - Not covered yet: the bandgap comes with the bias reference. The
+       retrim is in the logic bench, and ``bw_wake`` is printed by bench
+       ``model`` and stands in ``signoff/pending``.
+   * - L16
+     - The oscillator and divider exceed their power shares.
+     - Minor
+     - None needed for the limit.
+     - ``power_analog`` at tt. Not covered yet: the datasheet's power by
+       block.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A tail filter far below 1 MHz delays every oscillator start by 7 to
+       24 µs.
+     - Serious
+     - The filter stays charged in standby, and ``fast`` bypasses its
+       resistor for the first microsecond of a cold start.
+     - ``start_us`` of bench ``vco`` at every corner, used by the sampled
+       model's cold start.
+   * - P2
+     - A second sync rank restarts on a stale ratio.
+     - Serious
+     - rst clears no rank, so the ranks keep the next unused ratios.
+     - Bench ``divider`` (the first period counts the held ratio) and the
+       logic bench's check that the ratios after every wake continue the
+       modulator's sequence.
+   * - P3
+     - The swing, and Kvco with it, follows the coil's Q over temperature.
+     - Serious
+     - Regulate the tank amplitude.
+     - Not covered yet: comes with the bias reference, and ``bw_wake``
+       stands in ``signoff/pending``.
+   * - P4
+     - A wake during a refresh waits about 33 µs.
+     - Serious
+     - A switch in series with C2 keeps the lock voltage, and a wake aborts
+       the refresh.
+     - The logic bench's wake at each step of a refresh, and the sampled
+       model's band-stepped wake in ``relock_us``.
+   * - P5
+     - A refresh has no failure path.
+     - Serious
+     - A refresh never sets cal_fail, a timed-out refresh relock parks the
+       loop with lost_lock, standby is entered only from lock.
+     - The logic bench's ``band_floor``, ``band_ceiling`` and
+       ``calibration_fails`` cases.

@@ -150,7 +150,7 @@ def settling_model(parts, n):
     """Linear model of the settling run's loop, with the same load on vctrl."""
     values, network = parts.filter, parts.network
     return loop.Loop(icp=parts.icp, kvco=parts.fit.kvco_lock, n=n,
-                     c1=values["c1"], r2=values["r2"], c2=values["c2"], r3=values["r3"],
+                     c1=values["c1"], r2=values["r2"] + values["r_switch"], c2=values["c2"], r3=values["r3"],
                      c3=values["c3"] + VCTRL_WIRE + network.shunt,
                      r_input=network.resistance, c_input=network.capacitance)
 
@@ -266,7 +266,7 @@ vbench vbench 0 {corner.vdd}
 xpfd ref div rst up upb dn dnb vdda 0 pfd
 xbias high low low iunit ib_cml ib_vco vpre vlo vhi vdda 0 bias
 xcp up upb dn dnb {bit_nets(code)} high low vpre iunit vcp vz vdda 0 cp
-xlpf vcp vz vctrl 0 lpf
+xlpf vcp vz vctrl high vdda 0 lpf
 xwire_up up 0 cparasitic c=5f
 xwire_upb upb 0 cparasitic c=5f
 xwire_dn dn 0 cparasitic c=5f
@@ -547,7 +547,7 @@ vbench vbench 0 {vdd}
 
 * Synthesizer
 xip ref fclk div d0 d1 d2 d3 {bit_nets(code)} {bit_nets(fit.band)}
-+ high high high low high low low low rst_div rst_pfd vctrl vlo vhi below above high vdda vdd 0 makfrac
++ high high high low high low high low low rst_div rst_pfd vctrl vlo vhi below above high vdda vdd 0 makfrac
 xwire_vlo vlo 0 cparasitic c=10f
 xwire_vhi vhi 0 cparasitic c=10f
 

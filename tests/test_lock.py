@@ -164,16 +164,16 @@ def test_modulator_reference_continues_the_warm_up():
 
 
 
-def test_window_moduli_are_the_codes_of_the_third_to_twelfth_periods():
-    # The sync loads P within the period that the modulator computed it for,
-    # and the count starts at the third divider edge.
-    assert list(lock.window_moduli(list(range(20)))) == list(range(18, 28))
-    assert list(lock.window_moduli(list(range(12)))) == list(range(18, 28))
+def test_window_moduli_are_the_codes_of_the_second_to_eleventh_periods():
+    # The sync's second rank passes P on one period after the modulator
+    # computed it, and the count starts at the third divider edge.
+    assert list(lock.window_moduli(list(range(20)))) == list(range(17, 27))
+    assert list(lock.window_moduli(list(range(11)))) == list(range(17, 27))
 
 
-def test_window_moduli_reject_eleven_codes():
+def test_window_moduli_reject_ten_codes():
     with pytest.raises(ValueError, match="modulator codes"):
-        lock.window_moduli(list(range(11)))
+        lock.window_moduli(list(range(10)))
 
 
 # Ten-cycle analysis on synthetic waveforms
@@ -200,14 +200,16 @@ def _square(t, rises, width, edge=20e-12):
 def synthetic_ten(late_p=False, pump_sign=1.0, currents=(-5e-3, -7.5e-3)):
     """Waveforms of a ten-cycle run whose counts, lags, charge and power are known.
 
-    The divider's periods take 16 + P oscillator cycles, with P of the same
-    period when aligned and of the period before when late_p. The reference
+    The divider's periods take 16 + P oscillator cycles, with P of the
+    period SYNC_LATENCY before when aligned and of one more period before
+    when late_p. The reference
     leads each counted divider edge by LAGS, and each lag drives vcp by PULSE
     for its length, up when pump_sign is +1.
     """
     periods = lock.TEN_SKIP + lock.TEN_CYCLES + 2
     codes = lock.modulator_reference(CHANNEL, periods)
-    used = [codes[0]] + codes[:-1] if late_p else codes
+    shift = lock.SYNC_LATENCY + (1 if late_p else 0)
+    used = [codes[0]] * shift + codes[:len(codes) - shift]
     counts = np.array([16 + code for code in used])
     div_edges = 10e-9 + np.concatenate(([0], np.cumsum(counts))) * T_VCO
     t = np.arange(0.0, div_edges[-1] + 2e-9, STEP)
@@ -245,7 +247,8 @@ CORNER = blocks.Corner("tt", VDD, Path("header"), Path("netlist"), Path("."))
 def test_ten_cycle_analysis_counts_an_aligned_divider():
     data, codes = synthetic_ten()
     result = lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
-    assert result["moduli"] == [16 + code for code in codes[2:12]]
+    first = lock.TEN_SKIP - lock.SYNC_LATENCY
+    assert result["moduli"] == [16 + code for code in codes[first:first + 10]]
     assert result["counts"] == result["moduli"]
     assert result["count_error"] == 0
     assert result["phase_errors_ps"] == pytest.approx(list(LAGS * 1e12), abs=0.5)
@@ -254,7 +257,8 @@ def test_ten_cycle_analysis_counts_an_aligned_divider():
 def test_ten_cycle_analysis_catches_p_a_period_late():
     data, codes = synthetic_ten(late_p=True)
     result = lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
-    expected = sum(abs(codes[index - 1] - codes[index]) for index in range(2, 12))
+    first = lock.TEN_SKIP - lock.SYNC_LATENCY
+    expected = sum(abs(codes[index - 1] - codes[index]) for index in range(first, first + 10))
     assert expected > 0
     assert result["count_error"] == expected
 
@@ -324,7 +328,7 @@ PARTS = lock.Characterisation(
                              coefficients=[0.0, 132e6, 0.0], vlock=0.558, kvco_lock=132e6,
                              kvco_window=130e6),
     code=6, delay=1.06e-9, icp=57e-6,
-    filter={"c1": 2.7e-12, "r2": 14.3e3, "c2": 110e-12, "r3": 8e3, "c3": 10e-15},
+    filter={"c1": 2.7e-12, "r2": 14.3e3, "c2": 110e-12, "r3": 8e3, "c3": 10e-15, "r_switch": 165.0},
     network=blocks.InputNetwork(resistance=4.9e3, capacitance=5.3e-12, shunt=2e-15),
     realised=blocks.RealisedInput(length=9.4e-6, side=59.2e-6, shunt=2e-15))
 

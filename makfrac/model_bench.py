@@ -1,0 +1,533 @@
+"""Loop model bench."""
+
+import concurrent.futures
+import importlib
+import importlib.util
+import json
+import math
+import os
+import re
+import resource
+import sys
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from makfrac import blocks, loop, mash, measure, model, sampled, vco_bench, waveform
+from makfrac.lock import VCTRL_WIRE
+
+# Channels of the bandwidth rows, each in its own band
+CHANNELS = {
+    "bottom": blocks.Channel(24, math.ceil(0.96 * mash.MODULUS)),
+    "middle": blocks.Channel(25, round(0.60 * mash.MODULUS)),
+    "top": blocks.Channel(26, math.floor(0.24 * mash.MODULUS)),
+}
+
+# Fractional spur channels
+# Besides the three channels, ratios just above and below the integers 25
+# and 26 put the fractional offset at 100 kHz, 400 kHz and 1.6 MHz, inside
+# and near the loop bandwidth, where it is filtered least.
+SPUR_OFFSETS = (0.0008, 0.0032, 0.0128)
+
+# Pump mismatch of the spur and folded noise
+# Besides this corner's nominal mismatch, the pump row's limit of 3 % either
+# way, because a random mismatch sample may reach it.
+MISMATCH_LIMIT = 0.03
+
+# Bandwidth trim
+# The target is 19 times the middle channel's count difference at tt (32),
+# so that the typical corner's gain gives code 7.
+TRIM = model.Trim(target=608)
+BANDWIDTH_GOAL = 1.0e6
+
+# Supply and temperature at which the trim was taken, for bw_wake
+EXTREMES = ((1.14, 125.0), (1.26, -40.0))
+
+# Corner of the jitter row
+JITTER_CORNER = "tt"
+
+# Detector reset run
+RESET_CYCLES = 4
+
+# Wake from standby
+# vctrl droops at the 1 nA leakage budget over the 0.5 ms between refreshes,
+# and the divider restarts with the 0.5 ns error that the wake allows, until
+# the corner's leakage and restart error are measured on transistors.
+LEAKAGE = 1e-9
+STANDBY = 0.5e-3
+RESTART_ERROR = 0.5e-9
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+def channel_spurs():
+    channels = dict(CHANNELS)
+    for integer in (25, 26):
+        for offset in SPUR_OFFSETS:
+            step = round(offset * mash.MODULUS)
+            channels[f"{integer}+{offset:g}"] = blocks.Channel(integer, step)
+            if integer - offset >= blocks.N_RANGE[0]:
+                channels[f"{integer}-{offset:g}"] = blocks.Channel(integer - 1, mash.MODULUS - step)
+    return channels
+
+
+# Oscillator
+
+@dataclass
+class Tuning:
+    band: int
+    vlock: float
+    kvco: float
+    f_low: float
+    f_high: float
+    coefficients: list
+
+
+def search_band(table, sweep, target, vmid):
+    """The logic's band search: four binary steps at vmid, then the nearer of two neighbours.
+
+    Returns both neighbours, the nearer first.
+    """
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        table |= sweep([(trial, vmid)])
+        if table[trial, vmid].frequency <= target:
+            band = trial
+    pair = (band, band + 1) if band < vco_bench.BANDS - 1 else (band - 1, band)
+    table |= sweep([(candidate, vmid) for candidate in pair])
+    return sorted(pair, key=lambda candidate: (abs(table[candidate, vmid].frequency - target), candidate))
+
+
+def tune(table, sweep, bands, target, window):
+    """Fit f(vctrl) in the first of bands that reaches target, as in blocks.fit_oscillator."""
+    points = [float(value) for value in vco_bench.kvco_points()]
+    for band in bands:
+        table |= sweep([(band, vctrl) for vctrl in points])
+        curve = [table[band, vctrl].frequency for vctrl in points]
+        found = blocks.lock_point(points, curve, target)
+        if found is None:
+            continue
+        vlock, coefficients = found
+        f_low, f_high = (target + np.polyval(coefficients, edge - vlock) for edge in window)
+        return Tuning(band=band, vlock=vlock, kvco=float(np.polyval(np.polyder(coefficients), 0.0)),
+                      f_low=float(f_low), f_high=float(f_high), coefficients=coefficients)
+    raise blocks.BlockError(f"neither band {bands} reaches {target / 1e9:.6f} GHz over the tuning range")
+
+
+def sweeper(corner, folder, workers=vco_bench.WORKERS):
+    """A sweep of (band, vctrl) points that runs each point once."""
+    done = {}
+
+    def sweep(points):
+        missing = [point for point in dict.fromkeys(points) if point not in done]
+        if missing:
+            done.update(vco_bench.sweep(corner.header, corner.netlist, missing, folder, workers=workers))
+        return {point: done[point] for point in points}
+    return sweep
+
+
+def oscillator(corner):
+    table = {}
+    sweep = sweeper(corner, corner.folder / "vco")
+    vmid = round(corner.vmid, 4)
+    tunings = {}
+    for name, channel in CHANNELS.items():
+        bands = search_band(table, sweep, channel.frequency, vmid)
+        tunings[name] = tune(table, sweep, bands, channel.frequency, corner.window)
+        tuning = tunings[name]
+        say(f"{name} channel: band {tuning.band}, vlock {tuning.vlock:.4f} V, "
+            f"Kvco {tuning.kvco / 1e6:.1f} MHz/V")
+    at_vmid = {band: table[band, vmid].frequency for band, vctrl in table if vctrl == vmid}
+    return tunings, at_vmid
+
+
+def absolute_curve(tuning, target):
+    """f(vctrl) of a tuning as np.polyval coefficients in vctrl."""
+    shifted = np.polynomial.Polynomial(tuning.coefficients[::-1])
+    curve = shifted(np.polynomial.Polynomial([-tuning.vlock, 1.0]))
+    curve.coef[0] += target
+    return curve.coef[::-1]
+
+
+def bank_curves(tunings, targets, at_vmid, vmid):
+    """f(vctrl) of all 16 bands from the tuned bands and the frequencies at vmid.
+
+    A band that was not tuned takes the shape of the tuned band nearest it,
+    scaled to its own frequency at vmid, which is interpolated over the band
+    code where the search did not measure it and extended beyond the bands it did.
+    """
+    if len(at_vmid) < 2:
+        raise blocks.BlockError("fewer than two bands measured at vmid")
+    measured = sorted(at_vmid)
+    curves = {tuning.band: absolute_curve(tuning, targets[name]) for name, tuning in tunings.items()}
+    bank = []
+    for band in range(vco_bench.BANDS):
+        nearest = min(curves, key=lambda tuned: (abs(tuned - band), tuned))
+        centre = float(np.interp(band, measured, [at_vmid[code] for code in measured]))
+        if not measured[0] <= band <= measured[-1]:
+            # Extend the outer step beyond the measured bands
+            ends = measured[:2] if band < measured[0] else measured[-2:]
+            step = (at_vmid[ends[1]] - at_vmid[ends[0]]) / (ends[1] - ends[0])
+            nearest_end = ends[0] if band < measured[0] else ends[1]
+            centre = at_vmid[nearest_end] + step * (band - nearest_end)
+        scale = centre / np.polyval(curves[nearest], vmid)
+        bank.append(tuple(float(value) for value in (curves[band] if band in curves else curves[nearest] * scale)))
+    return tuple(bank)
+
+
+# Other supply and temperature
+
+def condition_header(corner, vdd, temperature):
+    """This corner's header at another supply and temperature."""
+    text = corner.header.read_text()
+    text, temps = re.subn(r"^[ \t]*\.temp[ \t]+\S+[ \t]*$", f".temp {temperature:g}", text, flags=re.MULTILINE)
+    text, supplies = re.subn(r"^[ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}", text,
+                             flags=re.MULTILINE)
+    if temps != 1 or supplies != 1:
+        raise blocks.BlockError(f"{corner.header} holds {temps} .temp and {supplies} .param vdd lines, "
+                                "one of each expected")
+    path = corner.folder / f"header_{vdd:g}v_{temperature:g}c.spice"
+    path.write_text(text)
+    return path
+
+
+def opposite_conditions(vdd):
+    """The trim's supply and temperature for bw_wake: the other extreme, or both from nominal."""
+    if vdd < EXTREMES[1][0] - 0.03 and vdd > EXTREMES[0][0] + 0.03:
+        return EXTREMES
+    return tuple(extreme for extreme in EXTREMES if abs(extreme[0] - vdd) > 0.03)
+
+
+def wake_counts(corner, tunings, targets):
+    """Frequencies at the other condition's vlo and vhi, in each channel's band.
+
+    The oscillator runs at that condition only at the ends of the tuning
+    range, where the vco bench's start states are taken, and f(vctrl) there
+    is this corner's fitted curve scaled and shifted through those two points.
+    A start between them failed the bench's settling check at 1.14 V and
+    125 C, so the curve's shape is borrowed instead.
+    """
+    counts = {}
+    ends = (vco_bench.V_LOW, vco_bench.V_HIGH)
+    for vdd, temperature in opposite_conditions(corner.vdd):
+        other = replace(corner, vdd=vdd, header=condition_header(corner, vdd, temperature))
+        window = vco_bench.window_limits(vdd)
+        sweep = sweeper(other, corner.folder / f"vco_{vdd:g}v_{temperature:g}c", workers=1)
+        table = sweep(sorted({(tuning.band, end) for tuning in tunings.values() for end in ends}))
+        for name, tuning in tunings.items():
+            curve = absolute_curve(tuning, targets[name])
+            counts[name, vdd, temperature] = tuple(
+                through_ends(curve, ends, [table[tuning.band, end].frequency for end in ends], edge)
+                for edge in window)
+    return counts
+
+
+def through_ends(curve, ends, frequencies, vctrl):
+    """The polynomial curve, scaled and shifted to pass through frequencies at ends, at vctrl."""
+    low, high = (np.polyval(curve, end) for end in ends)
+    if not high > low:
+        raise blocks.BlockError("the fitted curve does not rise over the tuning range")
+    scale = (frequencies[1] - frequencies[0]) / (high - low)
+    return float(frequencies[0] + scale * (np.polyval(curve, vctrl) - low))
+
+
+# Detector
+
+def reset_time(corner):
+    """Width of the detector's up and dn pulses with ref and div aligned, loaded by the pump."""
+    folder = blocks.run_folder(corner, "reset")
+    vdd = corner.vdd
+    period = blocks.T_REF
+    stop = (RESET_CYCLES + 0.5) * period
+    div = blocks.reference(vdd, 2e-9).replace("ref", "div")
+    text = blocks.deck_head("detector reset time", corner) + f"""
+vdda vdda 0 {vdd}
+vbench vbench 0 {vdd}
+{blocks.TIES}
+
+* Reference and divider edges, aligned, through kit buffers
+{blocks.reference(vdd, 2e-9)}
+{div}
+
+* Detector loaded by the pump and filter
+xpfd ref div low up upb dn dnb vdda 0 pfd
+xbias high low low iunit ib_cml ib_vco vpre vlo vhi vdda 0 bias
+xcp up upb dn dnb high high high low high low vpre iunit vcp vz vdda 0 cp
+xlpf vcp vz vctrl high vdda 0 lpf
+xwire_up up 0 cparasitic c=5f
+xwire_dn dn 0 cparasitic c=5f
+.ic v(vcp)={corner.vmid:.4f} v(vz)={corner.vmid:.4f} v(vctrl)={corner.vmid:.4f}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop:.4e} 0 10p
+wrdata reset.txt v(up) v(dn)
+.endc
+.end
+"""
+    data = waveform.simulate(folder, "reset", text, 200_000, "reset.txt", ("v(up)", "v(dn)"))
+    return pulse_width(data["time"], data["v(up)"], data["v(dn)"], vdd / 2, stop - 1.5 * period)
+
+
+def pulse_width(t, up, dn, level, start):
+    """Mean width of the first up and dn pulses that rise after start."""
+    widths = []
+    for name, wave in (("up", up), ("dn", dn)):
+        rises = measure.crossings(t, wave, level, "rise")
+        falls = measure.crossings(t, wave, level, "fall")
+        rises = rises[rises > start]
+        if rises.size == 0:
+            raise blocks.BlockError(f"no {name} pulse after {start:.4g} s")
+        after = falls[falls > rises[0]]
+        if after.size == 0:
+            raise blocks.BlockError(f"{name} does not fall after its rise at {rises[0]:.4g} s")
+        widths.append(after[0] - rises[0])
+    if not all(50e-12 < width < 2e-9 for width in widths):
+        raise blocks.BlockError(f"detector pulses of {widths[0] * 1e12:.0f} and {widths[1] * 1e12:.0f} ps")
+    return float(np.mean(widths))
+
+
+# Loop
+
+def channel_loop(channel, tuning, icp, filter_values, network):
+    return loop.Loop(icp=icp, kvco=tuning.kvco, n=channel.n, c1=filter_values["c1"],
+                     r2=filter_values["r2"] + filter_values["r_switch"], c2=filter_values["c2"],
+                     r3=filter_values["r3"], c3=filter_values["c3"] + VCTRL_WIRE + network.shunt,
+                     r_input=network.resistance, c_input=network.capacitance)
+
+
+def farthest(values, goal):
+    """Entry of a mapping farthest from goal, as (key, value)."""
+    key = max(values, key=lambda name: (abs(values[name] - goal), name))
+    return key, values[key]
+
+
+# Spur and folded noise
+
+def spur_and_folding(loops, tunings, reset, mismatches):
+    """Worst fractional spur over the channel set and mismatches, and the worst folded time noise."""
+    worst = (None, -np.inf, None, None)
+    folded = (None, -np.inf, None)
+    grid = model.jitter_grid()
+    for name, channel in channel_spurs().items():
+        nearest = min(CHANNELS, key=lambda bench: abs(CHANNELS[bench].n - channel.n))
+        chosen = loops[nearest]
+        fvco = channel.frequency
+        for mismatch in mismatches:
+            total, nonlinear = model.charge_error(channel.k, channel.f, fvco, chosen.icp, mismatch, reset)
+            frequency, level = model.worst_spur(chosen, total)
+            if level > worst[1]:
+                worst = (name, level, frequency, mismatch)
+            if name == "middle":
+                density = model.folded_psd(nonlinear, grid)
+                size = float(np.trapezoid(density, grid))
+                if size > folded[1]:
+                    folded = (mismatch, size, density)
+    return worst, folded
+
+
+# Noise sources
+
+def on_grid(source, grid):
+    """A source's PSD on grid, interpolated on log axes."""
+    return np.exp(np.interp(np.log(grid), np.log(source.frequency), np.log(np.maximum(source.psd, 1e-300))))
+
+
+def loop_sources(sources, grid, fvco, folded):
+    """model.Sources from block noise sources, each summed at its entry point.
+
+    Phase at the reference and divider is in radians of the 125 MHz clock,
+    at the oscillator in radians of its carrier, and at the output in
+    radians of the fabric clock.
+    """
+    sums = {}
+    for source in sources:
+        psd = on_grid(source, grid)
+        if source.point in ("reference", "divider", "output"):
+            psd = psd / (2 * np.pi * source.carrier) ** 2
+        elif source.point == "oscillator":
+            psd = psd * (fvco / source.carrier) ** 2
+        elif source.point != "pump current":
+            raise blocks.BlockError(f"noise source {source.name} enters at an unknown point {source.point!r}")
+        sums[source.point] = sums.get(source.point, 0.0) + psd
+    missing = {"reference", "divider", "pump current", "oscillator", "output"} - set(sums)
+    if missing:
+        raise blocks.BlockError(f"no noise source at {', '.join(sorted(missing))}")
+    return model.Sources(detector_time=sums["reference"], divider_time=sums["divider"],
+                         pump_current=sums["pump current"], oscillator=sums["oscillator"],
+                         output_time=sums["output"], folded_time=folded)
+
+
+# Sampled model
+
+def sampled_params(corner, bank, details, filters, inputs, delay, reset):
+    """Sampled-model values of the middle channel's loop at this corner."""
+    middle, values, network = details["middle"], filters["middle"], inputs["middle"]
+    vlo, vhi = corner.window
+    return sampled.Params(
+        t_ref=blocks.T_REF, div_delay=delay, reset_pulse=reset,
+        iunit=middle["icp"] / (sampled.TRIM_OFFSET + middle["code"]), mismatch=middle["mismatch"],
+        leak=-LEAKAGE, c1=values["c1"], r2=values["r2"] + values["r_switch"], c2=values["c2"],
+        r3=values["r3"], c3=values["c3"] + VCTRL_WIRE + network.shunt,
+        r_input=network.resistance, c_input=network.capacitance,
+        vlo=vlo, vmid=corner.vmid, vhi=vhi, bands=bank,
+        fit_low=vco_bench.V_LOW, fit_high=vco_bench.V_HIGH)
+
+
+def wake_and_start(params, details):
+    """Worst relock and cold start over the three channels, in microseconds."""
+    droop = LEAKAGE * STANDBY / (params.c1 + params.c2 + params.c3 + params.c_input)
+    relock, coldstart = {}, {}
+    for name, channel in CHANNELS.items():
+        word = sampled.Channel(channel.k, channel.f)
+        relock[name] = sampled.relock_us(params, droop, RESTART_ERROR, channel=word,
+                                         trim=details[name]["code"])
+        coldstart[name] = sampled.coldstart_us(params, word, trim_target=TRIM.target)
+        say(f"{name} channel: relock {relock[name]:.2f} us after {droop * 1e3:.2f} mV of droop, "
+            f"cold start {coldstart[name]:.2f} us")
+    return relock, coldstart
+
+
+# Bench
+
+def run(corner, temperature):
+    # Oscillator at the three channels
+    tunings, at_vmid = oscillator(corner)
+
+    # Divider delay beside the small runs
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        delay_job = pool.submit(blocks.divider_delay, corner, CHANNELS["middle"].frequency)
+        vcps = sorted({round(tuning.vlock, 4) for tuning in tunings.values()})
+        pumps = blocks.pump_table(corner, vcps)
+        filters = {name: blocks.filter_values(corner, round(tuning.vlock, 4)) for name, tuning in tunings.items()}
+        inputs = {name: blocks.vco_input(corner, tuning.band, round(tuning.vlock, 4))
+                  for name, tuning in tunings.items()}
+        reset = reset_time(corner)
+        # Leave bw_wake out when the other condition's oscillator does not settle
+        # The vco bench's start states can miss at the other supply and
+        # temperature. bw_wake_mhz is then not printed, so its row reads as not
+        # measured, while the corner's own figures stand.
+        try:
+            others = wake_counts(corner, tunings, {name: channel.frequency for name, channel in CHANNELS.items()})
+        except vco_bench.BenchError as problem:
+            print(f"model bench: bw_wake_mhz not measured: {problem}", file=sys.stderr, flush=True)
+            others = {}
+        delay = delay_job.result()
+    say(f"divider delay {delay * 1e12:.1f} ps, detector pulses {reset * 1e12:.1f} ps")
+
+    # Trim and loop of each channel
+    sampling = model.sampling_delay(delay)
+    loops, bandwidths, margins, details = {}, {}, {}, {}
+    for name, channel in CHANNELS.items():
+        tuning = tunings[name]
+        code, clamped = TRIM.code(tuning.f_low, tuning.f_high)
+        icp, mismatch = blocks.pump_figures(pumps, round(tuning.vlock, 4), code)
+        loops[name] = channel_loop(channel, tuning, icp, filters[name], inputs[name])
+        bandwidths[name], margins[name] = model.loop_figures(loops[name], sampling)
+        details[name] = {"band": tuning.band, "vlock": tuning.vlock, "kvco": tuning.kvco,
+                         "delta_count": TRIM.delta(tuning.f_low, tuning.f_high), "code": code,
+                         "clamped": clamped, "icp": icp, "mismatch": mismatch,
+                         "bandwidth": bandwidths[name], "margin": margins[name],
+                         "filter": filters[name], "input": asdict(inputs[name])}
+        say(f"{name} channel: count difference {details[name]['delta_count']}, trim {code}"
+            f"{' (clamped)' if clamped else ''}, Icp {icp * 1e6:.2f} uA, mismatch {mismatch * 100:.2f} %, "
+            f"bandwidth {bandwidths[name] / 1e6:.3f} MHz, margin {margins[name]:.1f} deg")
+
+    # Bandwidth with the other condition's trim
+    wake = {}
+    for (name, vdd, other_temperature), (f_low, f_high) in others.items():
+        code, _ = TRIM.code(f_low, f_high)
+        icp, _ = blocks.pump_figures(pumps, round(tunings[name].vlock, 4), code)
+        wake[name, vdd, other_temperature] = model.loop_figures(replace(loops[name], icp=icp), sampling)[0]
+        say(f"{name} channel trimmed at {vdd:g} V, {other_temperature:g} C: trim {code}, "
+            f"bandwidth here {wake[name, vdd, other_temperature] / 1e6:.3f} MHz")
+
+    # Relock and cold start
+    params = sampled_params(corner, bank_curves(tunings, {name: channel.frequency for name, channel in CHANNELS.items()},
+                                                at_vmid, round(corner.vmid, 4)),
+                            details, filters, inputs, delay, reset)
+    relock, coldstart = wake_and_start(params, details)
+
+    # Fractional spur and folded noise
+    nominal = float(np.mean([details[name]["mismatch"] for name in CHANNELS]))
+    (spur_channel, spur, spur_offset, spur_mismatch), (folded_mismatch, _, folded) = spur_and_folding(
+        loops, tunings, reset, (nominal, MISMATCH_LIMIT, -MISMATCH_LIMIT))
+    say(f"worst fractional spur {spur:.1f} dBc at {spur_offset / 1e3:.1f} kHz, channel {spur_channel}, "
+        f"mismatch {spur_mismatch * 100:.2f} % (estimate)")
+
+    # Jitter of the middle channel
+    # The block noise sources come from makfrac.noise once it is in the
+    # package; until then jitter_ps is not printed and its row stays open.
+    figures, spectra, jitter = {}, {}, None
+    # Estimate it at tt alone, where its row holds, to save the noise runs elsewhere
+    if corner.name != JITTER_CORNER:
+        say(f"jitter is estimated at {JITTER_CORNER} alone, as its row")
+    elif importlib.util.find_spec("makfrac.noise") is None:
+        say("no block noise sources in this package, so no jitter estimate")
+    else:
+        noise = importlib.import_module("makfrac.noise")
+        middle, tuning = CHANNELS["middle"], tunings["middle"]
+        grid = model.jitter_grid()
+        sources = noise.characterise(corner, tuning.band, tuning.vlock, tuning.kvco,
+                                     details["middle"]["code"], details["middle"]["icp"])
+        spectra = model.output_phase(loops["middle"], loop_sources(sources, grid, middle.frequency, folded),
+                                     grid, temperature + 273.15)
+        jitter = model.rms_jitter(grid, sum(spectra.values()), middle.frequency / model.OUTPUT_DIVIDE)
+        for name, psd in spectra.items():
+            say(f"jitter from {name}: "
+                f"{model.rms_jitter(grid, psd, middle.frequency / model.OUTPUT_DIVIDE) * 1e15:.1f} fs (estimate)")
+
+    bw_key, bw = farthest(bandwidths, BANDWIDTH_GOAL)
+    wake_key, bw_wake = farthest(wake, BANDWIDTH_GOAL) if wake else ((), None)
+    figures["bw_mhz"] = bw / 1e6
+    figures["pm_deg"] = min(margins.values())
+    if jitter is not None:
+        figures["jitter_ps"] = jitter * 1e12
+    figures["relock_us"] = max(relock.values())
+    figures["coldstart_us"] = max(coldstart.values())
+    figures["frac_spur_dbc"] = spur
+    if bw_wake is not None:
+        figures["bw_wake_mhz"] = bw_wake / 1e6
+    record = {"channels": details, "tunings": {name: asdict(tuning) for name, tuning in tunings.items()}, "divider_delay": delay, "reset": reset,
+              "wake": {f"{name} {vdd:g} V {other:g} C": value for (name, vdd, other), value in wake.items()},
+              "spur": {"channel": spur_channel, "dbc": spur, "offset": spur_offset, "mismatch": spur_mismatch},
+              "folded": {"mismatch": folded_mismatch, "grid": model.jitter_grid().tolist(),
+                         "psd": folded.tolist()},
+              "spectra": {name: psd.tolist() for name, psd in spectra.items()},
+              "relock": relock, "coldstart": coldstart, "sampled": asdict(params),
+              "temperature": temperature, "figures": figures,
+              "worst": {"bandwidth": bw_key, "wake": list(wake_key)}}
+    (corner.folder / "model.json").write_text(json.dumps(record, indent=1, default=float))
+    return figures
+
+
+def main():
+    try:
+        corner = blocks.corner_from_environment()
+        try:
+            temperature = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError:
+            raise blocks.BlockError("environment variable SIGNOFF_TEMP is not set") from None
+        except ValueError:
+            raise blocks.BlockError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
+        say(f"corner {corner.name}, vdd {corner.vdd:g} V, {temperature:g} C")
+        figures = run(corner, temperature)
+    except (blocks.BlockError, sampled.PlantError, waveform.SimulationError, vco_bench.BenchError,
+            ValueError, OSError) as problem:
+        print(f"model bench failed: {problem}", file=sys.stderr)
+        return 1
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,255 @@
+"""Model bench helper tests."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from makfrac import blocks, model_bench, vco_bench
+
+
+def linear_bank(band, vctrl):
+    return 2.95e9 + 35e6 * band + 130e6 * (vctrl - 0.575)
+
+
+class Sweep:
+    """Counts the oscillator points a search asks for."""
+
+    def __init__(self, frequency=linear_bank):
+        self.frequency = frequency
+        self.calls = []
+
+    def __call__(self, points):
+        self.calls += points
+        return {point: vco_bench.Oscillation(self.frequency(*point), 0.5) for point in points}
+
+
+# Band search and tuning
+
+@pytest.mark.parametrize("target", [3.12e9, 3.2e9, 3.28e9])
+def test_band_search_picks_the_nearer_band(target):
+    table = {}
+    bands = model_bench.search_band(table, Sweep(), target, 0.576)
+    expected = min(range(16), key=lambda band: abs(linear_bank(band, 0.576) - target))
+    assert bands[0] == expected
+    assert abs(bands[0] - bands[1]) == 1
+
+
+def test_band_search_visits_only_its_trials():
+    sweep = Sweep()
+    model_bench.search_band({}, sweep, linear_bank(5, 0.576), 0.576)
+    assert 0 not in {band for band, _ in sweep.calls} and 15 not in {band for band, _ in sweep.calls}
+
+
+def test_target_outside_the_bank_fails_at_tuning():
+    table = {}
+    bands = model_bench.search_band(table, Sweep(), 4.0e9, 0.576)
+    assert bands == [15, 14]
+    with pytest.raises(blocks.BlockError):
+        model_bench.tune(table, Sweep(), bands, 4.0e9, (0.4, 0.75))
+
+
+def test_tuning_gives_the_gain_and_window():
+    table = {}
+    tuning = model_bench.tune(table, Sweep(), [7, 8], linear_bank(7, 0.6), (0.4, 0.75))
+    assert tuning.band == 7
+    assert tuning.vlock == pytest.approx(0.6, abs=1e-6)
+    assert tuning.kvco == pytest.approx(130e6, rel=1e-6)
+    assert tuning.f_high - tuning.f_low == pytest.approx(130e6 * 0.35, rel=1e-6)
+
+
+def test_tuning_moves_to_the_other_band():
+    table = {}
+    sweep = Sweep()
+    target = linear_bank(8, 0.36)
+    tuning = model_bench.tune(table, sweep, [9, 8], target, (0.4, 0.75))
+    assert tuning.band == 8
+
+
+def test_cached_sweep_runs_each_point_once(monkeypatch):
+    runs = []
+
+    def fake(header, netlist, points, folder, workers):
+        runs.extend(points)
+        return {point: vco_bench.Oscillation(linear_bank(*point), 0.5) for point in points}
+
+    monkeypatch.setattr(vco_bench, "sweep", fake)
+    corner = blocks.Corner("tt", 1.2, Path("h"), Path("n"), Path("."))
+    sweep = model_bench.sweeper(corner, Path("."))
+    sweep([(0, 0.5), (15, 0.5)])
+    result = sweep([(0, 0.5), (7, 0.5)])
+    assert runs == [(0, 0.5), (15, 0.5), (7, 0.5)]
+    assert set(result) == {(0, 0.5), (7, 0.5)}
+
+
+# Choices
+
+def test_farthest_from_goal_in_either_order():
+    assert model_bench.farthest({"a": 0.9, "b": 1.2}, 1.0) == ("b", 1.2)
+    assert model_bench.farthest({"a": 1.2, "b": 0.9}, 1.0) == ("a", 1.2)
+    assert model_bench.farthest({"a": 0.7, "b": 1.2}, 1.0) == ("a", 0.7)
+
+
+def test_opposite_conditions():
+    assert model_bench.opposite_conditions(1.14) == ((1.26, -40.0),)
+    assert model_bench.opposite_conditions(1.26) == ((1.14, 125.0),)
+    assert model_bench.opposite_conditions(1.2) == ((1.14, 125.0), (1.26, -40.0))
+
+
+def test_spur_channels_lie_in_range():
+    channels = model_bench.channel_spurs()
+    assert len(channels) == 3 + 4 * len(model_bench.SPUR_OFFSETS)
+    ratios = sorted(channel.n for channel in channels.values())
+    assert ratios[0] >= 24.96 and ratios[-1] <= 26.24
+    assert any(abs(channel.n - 25.0008) < 1e-6 for channel in channels.values())
+    assert any(abs(channel.n - 25.9992) < 1e-6 for channel in channels.values())
+
+
+def test_pump_figures_sign():
+    table = {(6000, 7): (61e-6, 59e-6), (6000, 8): (59e-6, 61e-6)}
+    assert blocks.pump_figures(table, 0.6, 7) == pytest.approx((60e-6, 2 / 60))
+    assert blocks.pump_figures(table, 0.6, 8) == pytest.approx((60e-6, -2 / 60))
+
+
+# Header at another condition
+
+def header_text(extra=""):
+    return ".lib x.lib mos_ss\n.temp 125\n.param vdd=1.14\n" + extra
+
+
+def test_header_at_another_condition(tmp_path):
+    (tmp_path / "header.spice").write_text(header_text())
+    corner = blocks.Corner("slow", 1.14, tmp_path / "header.spice", tmp_path / "n", tmp_path)
+    text = model_bench.condition_header(corner, 1.26, -40).read_text()
+    assert ".temp -40\n" in text and ".param vdd=1.26\n" in text and "mos_ss" in text
+
+
+@pytest.mark.parametrize("text", [".lib x.lib mos_ss\n.param vdd=1.14\n", header_text(".temp 27\n")])
+def test_garbled_header_fails(tmp_path, text):
+    (tmp_path / "header.spice").write_text(text)
+    corner = blocks.Corner("slow", 1.14, tmp_path / "header.spice", tmp_path / "n", tmp_path)
+    with pytest.raises(blocks.BlockError):
+        model_bench.condition_header(corner, 1.26, -40)
+
+
+# Detector pulses
+
+def pulses(t, rise, width):
+    return np.where((t >= rise) & (t < rise + width), 1.2, 0.0)
+
+
+def test_pulse_width_known_answer():
+    t = np.arange(0, 20e-9, 1e-12)
+    up = pulses(t, 2e-9, 200e-12) + pulses(t, 10e-9, 220e-12)
+    dn = pulses(t, 2e-9, 200e-12) + pulses(t, 10e-9, 180e-12)
+    assert model_bench.pulse_width(t, up, dn, 0.6, 8e-9) == pytest.approx(200e-12, abs=2e-12)
+
+
+def test_missing_pulse_fails():
+    t = np.arange(0, 20e-9, 1e-12)
+    up = pulses(t, 2e-9, 200e-12)
+    with pytest.raises(blocks.BlockError):
+        model_bench.pulse_width(t, up, up, 0.6, 8e-9)
+
+
+def test_stuck_pulse_fails():
+    t = np.arange(0, 20e-9, 1e-12)
+    up = pulses(t, 10e-9, 20e-9)
+    dn = pulses(t, 10e-9, 200e-12)
+    with pytest.raises(blocks.BlockError):
+        model_bench.pulse_width(t, up, dn, 0.6, 8e-9)
+
+
+# Noise sources into the model
+
+class Source:
+    def __init__(self, name, point, psd, carrier=0.0):
+        self.name, self.point, self.carrier = name, point, carrier
+        self.frequency = np.array([1e3, 1e8])
+        self.psd = np.array([psd, psd])
+
+
+def every_point(**change):
+    levels = {"reference": 1e-12, "divider": 2e-12, "pump current": 1e-23, "oscillator": 1e-10, "output": 4e-12}
+    levels.update(change)
+    carriers = {"reference": 125e6, "divider": 125e6, "pump current": 0.0, "oscillator": 3.2e9, "output": 1.6e9}
+    return [Source(point, point, level, carriers[point]) for point, level in levels.items()]
+
+
+def test_sources_convert_to_time_and_carrier():
+    grid = np.array([1e4, 1e6])
+    sources = model_bench.loop_sources(every_point(), grid, 3.12e9, 0.0)
+    assert sources.detector_time == pytest.approx(1e-12 / (2 * np.pi * 125e6) ** 2)
+    assert sources.divider_time == pytest.approx(2e-12 / (2 * np.pi * 125e6) ** 2)
+    assert sources.output_time == pytest.approx(4e-12 / (2 * np.pi * 1.6e9) ** 2)
+    assert sources.oscillator == pytest.approx(1e-10 * (3.12 / 3.2) ** 2)
+    assert sources.pump_current == pytest.approx(1e-23)
+
+
+def test_sources_at_one_point_add():
+    grid = np.array([1e4, 1e6])
+    sources = model_bench.loop_sources(every_point() + [Source("extra", "divider", 2e-12, 125e6)], grid, 3.2e9, 0.0)
+    assert sources.divider_time == pytest.approx(4e-12 / (2 * np.pi * 125e6) ** 2)
+
+
+def test_missing_or_unknown_point_fails():
+    grid = np.array([1e4, 1e6])
+    with pytest.raises(blocks.BlockError, match="output"):
+        model_bench.loop_sources(every_point()[:-1], grid, 3.2e9, 0.0)
+    with pytest.raises(blocks.BlockError, match="unknown"):
+        model_bench.loop_sources(every_point() + [Source("x", "supply", 1e-12, 1e6)], grid, 3.2e9, 0.0)
+
+
+# Bank for the sampled model
+
+def tuned(band, target):
+    return model_bench.tune({}, Sweep(), [band], target, (0.4, 0.75))
+
+
+def test_absolute_curve_gives_the_tuned_frequencies():
+    target = linear_bank(7, 0.6)
+    curve = model_bench.absolute_curve(tuned(7, target), target)
+    for vctrl in (0.35, 0.575, 0.8):
+        assert np.polyval(curve, vctrl) == pytest.approx(linear_bank(7, vctrl), rel=1e-9)
+
+
+def test_bank_scales_untuned_bands_to_their_vmid_frequency():
+    targets = {"low": linear_bank(4, 0.6), "high": linear_bank(11, 0.5)}
+    tunings = {"low": tuned(4, targets["low"]), "high": tuned(11, targets["high"])}
+    at_vmid = {band: linear_bank(band, 0.576) for band in (0, 4, 7, 11, 15)}
+    bank = model_bench.bank_curves(tunings, targets, at_vmid, 0.576)
+    assert len(bank) == 16
+    assert np.polyval(bank[11], 0.7) == pytest.approx(linear_bank(11, 0.7), rel=1e-9)
+    assert np.polyval(bank[7], 0.576) == pytest.approx(linear_bank(7, 0.576), rel=1e-9)
+    assert np.polyval(bank[9], 0.576) == pytest.approx(linear_bank(9, 0.576), rel=1e-9)
+    assert np.polyval(bank[2], 0.576) < np.polyval(bank[3], 0.576)
+
+
+def test_bank_without_vmid_points_fails():
+    target = linear_bank(7, 0.6)
+    with pytest.raises(blocks.BlockError):
+        model_bench.bank_curves({"middle": tuned(7, target)}, {"middle": target}, {7: 3.2e9}, 0.576)
+
+
+def test_curve_through_two_ends():
+    curve = np.array([1e8, 0.0, 125e6, 3.0e9])
+    ends, frequencies = (0.35, 0.8), (3.05e9, 3.12e9)
+    assert model_bench.through_ends(curve, ends, frequencies, 0.35) == pytest.approx(3.05e9)
+    assert model_bench.through_ends(curve, ends, frequencies, 0.8) == pytest.approx(3.12e9)
+    middle = model_bench.through_ends(curve, ends, frequencies, 0.575)
+    low, high, centre = (np.polyval(curve, v) for v in (0.35, 0.8, 0.575))
+    assert (middle - 3.05e9) / 0.07e9 == pytest.approx((centre - low) / (high - low))
+
+
+def test_falling_curve_fails():
+    with pytest.raises(blocks.BlockError):
+        model_bench.through_ends(np.array([-125e6, 3.2e9]), (0.35, 0.8), (3.05e9, 3.12e9), 0.5)
+
+
+def test_bank_extends_beyond_the_measured_bands():
+    targets = {"middle": linear_bank(7, 0.6)}
+    tunings = {"middle": tuned(7, targets["middle"])}
+    at_vmid = {band: linear_bank(band, 0.576) for band in (4, 6, 7, 8)}
+    bank = model_bench.bank_curves(tunings, targets, at_vmid, 0.576)
+    for band in (0, 2, 12, 15):
+        assert np.polyval(bank[band], 0.576) == pytest.approx(linear_bank(band, 0.576), rel=1e-9)
