@@ -13,8 +13,6 @@ import numpy as np
 from makfrac import bench, blocks, measure, vco_bench, waveform
 from makfrac.blocks import Corner, run_folder
 
-BOLTZMANN = 1.380649e-23
-
 # Offsets of every returned spectrum, and where a floor is read
 OFFSETS = np.logspace(3, 8, 26)
 FLOOR = 10e6
@@ -225,7 +223,7 @@ def kick_source(times, current=KICK_CURRENT, edge=KICK_EDGE, flat=KICK_FLAT):
 
 
 def phase_difference(reference_t, reference_v, kicked_t, kicked_v, frequency=F_OSC):
-    """Rising crossings of the reference run and the phase lead (rad) of the kicked run at each.
+    """Rising crossings of the reference run and the phase advance (rad) of the kicked run at each.
 
     Both runs start alike, so their crossings pair one to one. A pair more
     than a quarter cycle apart means a lost cycle, and fails.
@@ -242,10 +240,10 @@ def phase_difference(reference_t, reference_v, kicked_t, kicked_v, frequency=F_O
     return reference[:count], -2 * np.pi * frequency * lag
 
 
-def step_tail_fit(edges, lead, times, tau, settle):
+def step_tail_fit(edges, advance, times, tau, settle):
     """Least-squares step and slow tail of each kick for one tail time constant.
 
-    The lead after kick k is its step plus its tail times (1 - exp(-(t - t_k) / tau)),
+    The advance after kick k is its step plus its tail times (1 - exp(-(t - t_k) / tau)),
     summed over the kicks. Crossings within settle seconds after a kick are
     left out, because the amplitude is still settling there.
     """
@@ -255,34 +253,34 @@ def step_tail_fit(edges, lead, times, tau, settle):
     after = edges[use, None] - times[None, :]
     started = after > 0
     design = np.concatenate([started, started * (1 - np.exp(-np.clip(after, 0, None) / tau))], axis=1)
-    solution, *_ = np.linalg.lstsq(design.astype(float), lead[use], rcond=None)
-    residual = lead[use] - design @ solution
+    solution, *_ = np.linalg.lstsq(design.astype(float), advance[use], rcond=None)
+    residual = advance[use] - design @ solution
     return solution[:times.size], solution[times.size:], float(np.sqrt(np.mean(residual ** 2)))
 
 
 TAIL_TAUS = np.geomspace(2e-9, 200e-9, 41)
 
 
-def kick_responses(edges, lead, times, settle=KICK_SETTLE, frequency=F_OSC):
+def kick_responses(edges, advance, times, settle=KICK_SETTLE, frequency=F_OSC):
     """Phase (rad, from a rising crossing) at which each kick lands, its step and its slow tail (rad).
 
-    edges and lead come from phase_difference. The tail time constant is the
+    edges and advance come from phase_difference. The tail time constant is the
     one of TAIL_TAUS that fits best. Returns (phases, steps, tails, tau,
     residual in rad).
     """
     times = np.asarray(times, dtype=float)
     edges = np.asarray(edges, dtype=float)
-    lead = np.asarray(lead, dtype=float)
+    advance = np.asarray(advance, dtype=float)
     if times.size < 2 or np.any(np.diff(times) <= 0):
         raise ValueError("kick times must be two or more and increase")
-    if edges.size != lead.size or edges.size < 3 * times.size:
+    if edges.size != advance.size or edges.size < 3 * times.size:
         raise ValueError(f"{edges.size} crossings for {times.size} kicks")
     period = 1 / frequency
     if times[0] - edges[0] < 2 * period or edges[-1] - times[-1] < (settle + 2) * period:
         raise ValueError("the crossings do not reach two cycles before the first kick and past the last")
 
     # Choose the tail time constant
-    fits = [step_tail_fit(edges, lead, times, tau, settle * period) for tau in TAIL_TAUS]
+    fits = [step_tail_fit(edges, advance, times, tau, settle * period) for tau in TAIL_TAUS]
     best = int(np.argmin([fit[2] for fit in fits]))
     steps, tails, residual = fits[best]
 
@@ -291,7 +289,7 @@ def kick_responses(edges, lead, times, settle=KICK_SETTLE, frequency=F_OSC):
     if np.any(index < 0) or np.any(index + 1 >= edges.size):
         raise ValueError("a kick lies outside the crossings")
     fraction = (times - edges[index]) / (edges[index + 1] - edges[index])
-    phases = np.mod(2 * np.pi * fraction + lead[index], 2 * np.pi)
+    phases = np.mod(2 * np.pi * fraction + advance[index], 2 * np.pi)
     return phases, steps, tails, float(TAIL_TAUS[best]), residual
 
 
@@ -628,9 +626,9 @@ def oscillator_isf(corner, band, vctrl):
         kicked, reference = kicked.result(), reference.result()
 
     # Read each kick's step and tail against the reference
-    edges, lead = phase_difference(reference["time"], reference["v(outp)"] - reference["v(outn)"],
+    edges, advance = phase_difference(reference["time"], reference["v(outp)"] - reference["v(outn)"],
                                    kicked["time"], kicked["v(outp)"] - kicked["v(outn)"])
-    phases, steps, tails, tau, residual = kick_responses(edges, lead, times)
+    phases, steps, tails, tau, residual = kick_responses(edges, advance, times)
     isf = fit_isf(phases, steps + tails, KICK_CHARGE)
     prompt = fit_isf(phases, steps, KICK_CHARGE)
     lagging = fit_isf(phases, tails, KICK_CHARGE)

@@ -15,33 +15,33 @@ def known_isf(phase):
 
 # ISF from kicks
 
-def sine_with_lead(lead_of_time, frequency=F0, stop=40e-9, step=2e-12):
+def sine_with_advance(advance_of_time, frequency=F0, stop=40e-9, step=2e-12):
     t = np.arange(0, stop, step)
-    return t, np.sin(2 * np.pi * frequency * t + lead_of_time(t))
+    return t, np.sin(2 * np.pi * frequency * t + advance_of_time(t))
 
 
 def steps_and_tails(times, steps, tails, tau):
-    def lead(t):
+    def advance(t):
         t = np.asarray(t, dtype=float)
         total = np.zeros_like(t)
         for time, step, tail in zip(times, steps, tails):
             after = t - time
             total += np.where(after > 0, step + tail * (1 - np.exp(-np.clip(after, 0, None) / tau)), 0.0)
         return total
-    return lead
+    return advance
 
 
-def test_phase_difference_reads_a_known_lead():
-    lead = steps_and_tails([10e-9, 20e-9], [5e-3, -3e-3], [0.0, 0.0], 1e-9)
-    t, reference = sine_with_lead(lambda t: 0 * t)
-    _, kicked = sine_with_lead(lead)
+def test_phase_difference_reads_a_known_advance():
+    advance = steps_and_tails([10e-9, 20e-9], [5e-3, -3e-3], [0.0, 0.0], 1e-9)
+    t, reference = sine_with_advance(lambda t: 0 * t)
+    _, kicked = sine_with_advance(advance)
     edges, measured = noise.phase_difference(t, reference, t, kicked)
-    assert measured == pytest.approx(lead(edges), abs=2e-5)
+    assert measured == pytest.approx(advance(edges), abs=2e-5)
 
 
 def test_phase_difference_fails_on_a_lost_cycle():
-    t, reference = sine_with_lead(lambda t: 0 * t)
-    _, kicked = sine_with_lead(lambda t: np.where(t > 20e-9, 2.0, 0.0))
+    t, reference = sine_with_advance(lambda t: 0 * t)
+    _, kicked = sine_with_advance(lambda t: np.where(t > 20e-9, 2.0, 0.0))
     with pytest.raises(ValueError, match="quarter cycle"):
         noise.phase_difference(t, reference, t, kicked)
 
@@ -52,23 +52,23 @@ def synthetic_kicks(tau, count=12, tail_scale=1.0):
     steps = known_isf(phases)
     tails = tail_scale * 2e-3 * np.sin(phases + 0.3)
     edges = np.arange(1, int((times[-1] + 60e-9) * F0)) / F0
-    lead = steps_and_tails(times, steps, tails, tau)(edges)
-    return times, phases, steps, tails, edges, lead
+    advance = steps_and_tails(times, steps, tails, tau)(edges)
+    return times, phases, steps, tails, edges, advance
 
 
 def test_kick_responses_recover_steps_tails_and_time_constant():
     tau = noise.TAIL_TAUS[22]
-    times, phases, steps, tails, edges, lead = synthetic_kicks(tau)
-    found, found_steps, found_tails, found_tau, residual = noise.kick_responses(edges, lead, times)
+    times, phases, steps, tails, edges, advance = synthetic_kicks(tau)
+    found, found_steps, found_tails, found_tau, residual = noise.kick_responses(edges, advance, times)
     print(f"tail time constant {found_tau * 1e9:.2f} ns, residual {residual:.2e} rad")
     assert found_tau == pytest.approx(tau)
     assert found_steps == pytest.approx(steps, abs=1e-6)
     assert found_tails == pytest.approx(tails, abs=1e-6)
 
 
-def test_kick_phase_counts_the_lead_of_earlier_kicks():
-    times, phases, steps, tails, edges, lead = synthetic_kicks(noise.TAIL_TAUS[10])
-    found = noise.kick_responses(edges, lead, times)[0]
+def test_kick_phase_counts_the_advance_of_earlier_kicks():
+    times, phases, steps, tails, edges, advance = synthetic_kicks(noise.TAIL_TAUS[10])
+    found = noise.kick_responses(edges, advance, times)[0]
     prior = steps_and_tails(times, steps, tails, noise.TAIL_TAUS[10])(times - 1e-15)
     assert np.angle(np.exp(1j * (found - phases - prior))) == pytest.approx(np.zeros(times.size), abs=2e-4)
 
@@ -77,14 +77,14 @@ def test_an_advance_is_positive_and_a_delay_negative():
     times = noise.kick_times(count=6, start=4e-9)
     edges = np.arange(1, int((times[-1] + 40e-9) * F0)) / F0
     for sign in (1, -1):
-        lead = steps_and_tails(times, np.full(6, sign * 5e-3), np.zeros(6), 10e-9)(edges)
-        steps = noise.kick_responses(edges, lead, times)[1]
+        advance = steps_and_tails(times, np.full(6, sign * 5e-3), np.zeros(6), 10e-9)(edges)
+        steps = noise.kick_responses(edges, advance, times)[1]
         assert steps == pytest.approx(np.full(6, sign * 5e-3), abs=1e-7)
 
 
 @pytest.mark.parametrize("cut", ["start", "end", "short"])
 def test_kick_responses_fail_on_short_records(cut):
-    times, phases, steps, tails, edges, lead = synthetic_kicks(10e-9)
+    times, phases, steps, tails, edges, advance = synthetic_kicks(10e-9)
     if cut == "start":
         keep = edges > times[0] - 1e-10
     elif cut == "end":
@@ -92,7 +92,7 @@ def test_kick_responses_fail_on_short_records(cut):
     else:
         keep = np.arange(edges.size) < 20
     with pytest.raises(ValueError):
-        noise.kick_responses(edges[keep], lead[keep], times)
+        noise.kick_responses(edges[keep], advance[keep], times)
 
 
 def test_kicks_spread_over_the_cycle_off_frequency():
