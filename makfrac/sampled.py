@@ -448,7 +448,13 @@ class _Interval:
 class Plant:
     """Analog side of the loop, run event by event for the logic.
 
-    Times are in seconds and voltages in volts. Controls, set with set():
+    Times are in seconds and voltages in volts. At time 0 every filter node is
+    at v_start (vmid unless given, 0 for a discharged filter), the oscillator
+    is stopped and its tail filter discharged unless running or tail_charged
+    say otherwise, and the first reference edge comes at first_ref (one
+    period unless given). Keyword controls give the starting value of each
+    control, the others starting as in standby (STANDBY). Controls, set with
+    set():
 
     ========  ====================================================================
     osc_en    1 runs the oscillator. It starts osc_start after the tail filter
@@ -1226,15 +1232,16 @@ def cycles_of(plant, seconds):
 def cold_start(params, target=CHANNEL, *, trim_target=TRIM_TARGET, acquisition=ACQUISITION):
     """Enable to within 10 ppm (as relock_us judges it), with band search and trim.
 
-    The oscillator starts with its tail filter bypassed for FAST_START and the
-    preset at vmid, and the search begins START_WAIT after enable. Counts run
+    The filter starts discharged, the oscillator starts with its tail filter
+    bypassed for FAST_START and the preset at vmid, and the search begins
+    START_WAIT after enable. Counts run
     with p = 0 (ratio 16). Raises PlantError where calibration fails, as
     cal_fail would be set.
     """
     _check_number("trim_target", trim_target, 0.0)
     f_target = target.frequency(params)
     steps, counts = [], {}
-    plant = Plant(params, first_ref=params.t_ref, osc_en=1, osc_fast=1, pre_en=1, c2_on=1,
+    plant = Plant(params, v_start=0.0, first_ref=params.t_ref, osc_en=1, osc_fast=1, pre_en=1, c2_on=1,
                   div_rst=1, pfd_rst=1, band=8, trim=7, p=0)
 
     def goal(m):

@@ -79,6 +79,21 @@ Call                                                Returns
 For the logic bench you drive ``Plant`` with the logic's outputs through ``set()`` and call ``advance_to(t)`` with ``t`` in seconds, which returns the events (ref, div, up, dn, below, above) up to ``t`` in time order.
 ``next_event_time()`` tells you how far you can run the logic before the plant has anything to report.
 The docstring of ``Plant`` is the contract for each control.
+A cocotb test can close the loop like this, with the logic's clocks and inputs driven from the events:
+
+.. code-block:: python
+
+   plant = Plant(params, v_start=0.0)
+   while plant.t < stop:
+       t = plant.next_event_time()
+       await Timer(round(t * 1e12), "ps")
+       for event in plant.advance_to(t):
+           drive(dut, event)
+       await ReadWrite()
+       plant.set(**controls_from(dut))
+
+Pass ``t`` to ``advance_to`` as the plant gave it and round it only for the timer.
+If a logic output changes between two plant events, call ``advance_to`` with that time before ``set()``.
 
 The lock bench compares its settling run with ``phase_step`` called with the same modulator sequence and mean ratio.
 Use ``shifted_fit`` to turn the lock bench's fit of one band into a band of ``Params``, and give the other bands as None.
