@@ -138,9 +138,9 @@ Figure                                     Value        CPU (s)
 =========================================  ===========  =========
 Plain wake, 4.4 mV droop, ±0.5 ns          3.39 µs
 Band-stepped wake, ±0.5 ns                 3.49 µs
-relock_us, worst of the four wakes         3.49 µs      7.6
-Cold start                                 52.9 µs      9.7
-Step of 20 ps, gap to linear model         0.98 %       0.67
+relock_us, worst of the four wakes         3.49 µs      4.8
+Cold start                                 52.9 µs      8.1
+Step of 20 ps, gap to linear model         0.98 %       0.42
 =========================================  ===========  =========
 
 The cold start chose band 6 and trim 7 and preset at vhi. Its steps took 3.0 µs (start), 16.4 µs (search), 26.6 µs (trim), 1.0 µs (preset) and 5.9 µs (acquisition), against 3, 17, 26.6 and 8 µs (preset and acquisition together) in the cold start table of the architecture's Budgets section.
