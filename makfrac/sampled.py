@@ -5,7 +5,7 @@ import heapq
 import itertools
 import math
 import numbers
-from dataclasses import dataclass, field, fields, replace
+from dataclasses import dataclass, fields
 from typing import NamedTuple
 
 import numpy as np
@@ -325,9 +325,13 @@ class Network:
 
     @classmethod
     def build(cls, params, c2_on, preset):
-        nodes = ["vcp", "vc2", "vctrl"] + (["vvar"] if params.c_input > 0 else [])
+        nodes = ["vcp", "vc2", "vctrl"]
+        capacitance = [params.c1, params.c2, params.c3]
+        if params.c_input > 0:
+            nodes.append("vvar")
+            capacitance.append(params.c_input)
         index = {name: k for k, name in enumerate(nodes)}
-        capacitance = np.array([params.c1, params.c2, params.c3] + ([params.c_input] if params.c_input > 0 else []))
+        capacitance = np.array(capacitance)
         conductance = np.zeros((len(nodes), len(nodes)))
 
         def branch(a, b, resistance):
@@ -818,8 +822,9 @@ class Plant:
             setattr(self, output, 1)
             self._emit(output, 1)
             self.clipped.discard(output)
+            # Start clipped when vcp already sits at the rail
             vcp = self.voltage("vcp")
-            if (output == "up" and vcp >= self.params.vcp_high) or (output == "dn" and vcp <= self.params.vcp_low):
+            if vcp >= self.params.vcp_high if output == "up" else vcp <= self.params.vcp_low:
                 self.clipped.add(output)
         if self.up and self.dn:
             self.reset_at = self.t + self.params.reset_pulse
@@ -1225,18 +1230,13 @@ class ColdStart:
     record: np.ndarray
 
 
-def cycles_of(plant, seconds):
-    return math.ceil(seconds / plant.params.t_ref)
-
-
 def cold_start(params, target=CHANNEL, *, trim_target=TRIM_TARGET, acquisition=ACQUISITION):
     """Enable to within 10 ppm (as relock_us judges it), with band search and trim.
 
     The filter starts discharged, the oscillator starts with its tail filter
     bypassed for FAST_START and the preset at vmid, and the search begins
-    START_WAIT after enable. Counts run
-    with p = 0 (ratio 16). Raises PlantError where calibration fails, as
-    cal_fail would be set.
+    START_WAIT after enable. Counts run with p = 0 (ratio 16). Raises
+    PlantError where calibration fails, as cal_fail would be set.
     """
     _check_number("trim_target", trim_target, 0.0)
     f_target = target.frequency(params)

@@ -8,9 +8,9 @@ import pytest
 
 from scipy.integrate import solve_ivp
 
-from makfrac import lock, loop, mash
-from makfrac.sampled import (BANDS, CHANNEL, SETTLE_WINDOW, NOMINAL_BANDS, TRIM_TARGET, Channel, Params, Plant,
-                             PlantError, cold_start, count_window, edge_time, nearer_band,
+from makfrac import lock, loop
+from makfrac.sampled import (BANDS, CHANNEL, NOMINAL_BANDS, SETTLE_WINDOW, TRIM_TARGET, Channel,
+                             Params, Plant, PlantError, cold_start, count_window, edge_time, nearer_band,
                              nearest_preset, phase_step, relock_cases, relock_us, restart_divider,
                              settle_time, shifted_fit, trim_from_counts, wake)
 
