@@ -8,7 +8,7 @@ import pytest
 
 from scipy.integrate import solve_ivp
 
-from makfrac import lock, loop
+from makfrac import lock, loop, mash
 from makfrac.sampled import (BANDS, CHANNEL, NOMINAL_BANDS, SETTLE_WINDOW, TRIM_TARGET, Channel,
                              Params, Plant, PlantError, cold_start, count_window, edge_time, nearer_band,
                              nearest_preset, phase_step, relock_cases, relock_us, restart_divider,
@@ -139,6 +139,30 @@ def flag_changes(plant, count):
             if event.name in ("below", "above"):
                 changes.append((event.name, event.value, plant.vctrl))
     return changes
+
+
+def test_modulus_set_on_each_edge_matches_the_ratios_given():
+    # Set p from the modulator at each divider edge, as the logic does
+    params = Params()
+    channel = Channel(25, round(0.6 * mash.MODULUS))
+    ratios = mash.ratios(channel.k, channel.f, 400)
+    by_p = Plant.in_lock(params, band=6, trim=7, moduli=None, n=channel.n, error=0.3e-9)
+    by_p.set(p=ratios[0] - 16)
+    rises = []
+    while by_p.t < 2e-6:
+        for event in by_p.advance_to(by_p.next_event_time()):
+            if event.name == "div" and event.value:
+                rises.append(event.time)
+                by_p.set(p=ratios[len(rises)] - 16)
+
+    # The period after each edge takes the ratio set at that edge
+    given = Plant.in_lock(params, band=6, trim=7, moduli=iter(ratios[1:]), n=channel.n, error=0.3e-9)
+    events = given.advance_to(rises[-1])
+    expected = [event.time for event in events if event.name == "div" and event.value]
+    print(f"\n{len(rises)} divider edges set through p, largest difference "
+          f"{np.max(np.abs(np.array(rises) - expected)) * 1e15:.3g} fs")
+    assert len(rises) == pytest.approx(2e-6 / params.t_ref, abs=2)
+    assert rises == pytest.approx(expected, abs=1e-15)
 
 
 def test_window_flags_follow_vctrl(params):
