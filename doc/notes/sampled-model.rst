@@ -2,7 +2,7 @@ Sampled loop model
 ==================
 
 ``makfrac.sampled`` runs the loop in the time domain, one event at a time.
-Reference edges come every 8 ns. The oscillator's phase advances at f(band, v), where each of the 16 bands has its own polynomial fit and v is the voltage on the varactors behind the oscillator's input network.
+Reference edges come every 8 ns. The oscillator's phase advances at f(band, v), where each of the 16 bands has its own polynomial fit and v is the voltage on the varactors behind the oscillator's input network (or vctrl itself, as you choose).
 The divider emits a rising edge after each modulus of oscillator cycles, delayed by the divider delay, and the tri-state detector turns those edges into up and dn pulses that end one reset pulse after the later of the two has risen.
 The pump steers Icp = Iunit × (12 + trim) into vcp, with up and dn apart by the mismatch, and the filter carries the charge to vctrl.
 
@@ -21,8 +21,8 @@ Reference              Ideal edges every ``t_ref``
 Oscillator             f(band, v) from per-band fits, extended along the end slopes outside the fit.
                        It starts ``osc_start`` after its tail filter is charged, with a frequency
                        offset (``start_error``) that decays with ``start_settle``
-Tail filter            Charges from enable with ``tail_tau``, or ``tail_tau_fast`` while ``osc_fast``
-                       bypasses its resistor, and stays charged in standby
+Tail filter            Charges from time 0 (bias on) with ``tail_tau``, or ``tail_tau_fast`` while
+                       ``osc_fast`` bypasses its resistor, and stays charged in standby
 Divider                Counts rising oscillator edges from its release. The modulus of a period is
                        taken at its falling edge, ``fall_cycles`` cycles after the rise
 Detector               Tri-state, with ``reset_pulse`` as the minimum pulse. ``pfd_rst`` holds both
@@ -105,7 +105,7 @@ Within 10 ppm
 The frequency is judged over windows of 32 reference periods (0.256 µs), each counted at its last edge.
 The settling time is that edge for the first window from which every later window, to the end of the run, is within 10 ppm of the channel.
 A window during which the oscillator was stopped counts as outside, and a run that ends outside raises ``PlantError``.
-A single period is not enough, because in lock the modulator alone moves the frequency of one period by up to 17 ppm, while over 32 periods it stays under 2 ppm (model, nominal values, six channels from K = 24 to 26).
+A single period is not enough, because in lock the modulator alone moves the frequency of one period by up to 17 ppm, while over 32 periods it stays under 2 ppm (model, nominal values, six channels from K = 24 to 26, ``runs/sampled.txt``).
 
 Sequences
 ---------
@@ -121,7 +121,7 @@ A cold start runs these steps:
 
 #. Oscillator on with the tail filter bypassed for 1 µs, preset at vmid, search from 3 µs.
 #. Four SAR steps at vmid, M = 256, keeping a bit while the count is at most N × M / 16.
-#. The nearer of the chosen band and the one above, M = 512.
+#. The nearer of the chosen band and the one above (below for band 15), M = 512.
 #. Counts at vlo and vhi, M = 1536, each after a 1 µs preset. The trim code is round(638 / Δcount) - 12, clamped to 0 to 15.
    A Δcount that is not positive, or a target count outside the two counts, raises ``PlantError``, as cal_fail would be set.
 #. 1 µs preset at the level nearest the lock point estimated from the two counts, then restart on a reference edge, pump on one edge later, and acquisition.
