@@ -2,7 +2,7 @@ Sampled loop model
 ==================
 
 ``makfrac.sampled`` runs the loop in the time domain, one event at a time.
-Reference edges come every 8 ns. The oscillator's phase advances at f(band, v), where each of the 16 bands has its own polynomial fit and v is the voltage on the varactors behind the oscillator's input network.
+Reference edges come every 8 ns. The oscillator's phase advances at f(band, v), where each of the 16 bands has its own polynomial fit and v is the voltage on the varactors behind the oscillator's input network (or vctrl itself, as you choose).
 The divider emits a rising edge after each modulus of oscillator cycles, delayed by the divider delay, and the tri-state detector turns those edges into up and dn pulses that end one reset pulse after the later of the two has risen.
 The pump steers Icp = Iunit × (12 + trim) into vcp, with up and dn apart by the mismatch, and the filter carries the charge to vctrl.
 
@@ -21,8 +21,8 @@ Reference              Ideal edges every ``t_ref``
 Oscillator             f(band, v) from per-band fits, extended along the end slopes outside the fit.
                        It starts ``osc_start`` after its tail filter is charged, with a frequency
                        offset (``start_error``) that decays with ``start_settle``
-Tail filter            Charges from enable with ``tail_tau``, or ``tail_tau_fast`` while ``osc_fast``
-                       bypasses its resistor, and stays charged in standby
+Tail filter            Charges from time 0 (bias on) with ``tail_tau``, or ``tail_tau_fast`` while
+                       ``osc_fast`` bypasses its resistor, and stays charged in standby
 Divider                Counts rising oscillator edges from its release. The modulus of a period is
                        taken at its falling edge, ``fall_cycles`` cycles after the rise
 Detector               Tri-state, with ``reset_pulse`` as the minimum pulse. ``pfd_rst`` holds both
@@ -79,6 +79,21 @@ Call                                                Returns
 For the logic bench you drive ``Plant`` with the logic's outputs through ``set()`` and call ``advance_to(t)`` with ``t`` in seconds, which returns the events (ref, div, up, dn, below, above) up to ``t`` in time order.
 ``next_event_time()`` tells you how far you can run the logic before the plant has anything to report.
 The docstring of ``Plant`` is the contract for each control.
+A cocotb test can close the loop like this, with the logic's clocks and inputs driven from the events:
+
+.. code-block:: python
+
+   plant = Plant(params, v_start=0.0)
+   while plant.t < stop:
+       t = plant.next_event_time()
+       await Timer(round(t * 1e12), "ps")
+       for event in plant.advance_to(t):
+           drive(dut, event)
+       await ReadWrite()
+       plant.set(**controls_from(dut))
+
+Pass ``t`` to ``advance_to`` as the plant gave it and round it only for the timer.
+If a logic output changes between two plant events, call ``advance_to`` with that time before ``set()``.
 
 The lock bench compares its settling run with ``phase_step`` called with the same modulator sequence and mean ratio.
 Use ``shifted_fit`` to turn the lock bench's fit of one band into a band of ``Params``, and give the other bands as None.
@@ -90,7 +105,7 @@ Within 10 ppm
 The frequency is judged over windows of 32 reference periods (0.256 µs), each counted at its last edge.
 The settling time is that edge for the first window from which every later window, to the end of the run, is within 10 ppm of the channel.
 A window during which the oscillator was stopped counts as outside, and a run that ends outside raises ``PlantError``.
-A single period is not enough, because in lock the modulator alone moves the frequency of one period by up to 17 ppm, while over 32 periods it stays under 2 ppm (model, nominal values, six channels from K = 24 to 26).
+A single period is not enough, because in lock the modulator alone moves the frequency of one period by up to 17 ppm, while over 32 periods it stays under 2 ppm (model, nominal values, six channels from K = 24 to 26, ``runs/sampled.txt``).
 
 Sequences
 ---------
@@ -106,7 +121,7 @@ A cold start runs these steps:
 
 #. Oscillator on with the tail filter bypassed for 1 µs, preset at vmid, search from 3 µs.
 #. Four SAR steps at vmid, M = 256, keeping a bit while the count is at most N × M / 16.
-#. The nearer of the chosen band and the one above, M = 512.
+#. The nearer of the chosen band and the one above (below for band 15), M = 512.
 #. Counts at vlo and vhi, M = 1536, each after a 1 µs preset. The trim code is round(638 / Δcount) - 12, clamped to 0 to 15.
    A Δcount that is not positive, or a target count outside the two counts, raises ``PlantError``, as cal_fail would be set.
 #. 1 µs preset at the level nearest the lock point estimated from the two counts, then restart on a reference edge, pump on one edge later, and acquisition.
@@ -123,9 +138,9 @@ Figure                                     Value        CPU (s)
 =========================================  ===========  =========
 Plain wake, 4.4 mV droop, ±0.5 ns          3.39 µs
 Band-stepped wake, ±0.5 ns                 3.49 µs
-relock_us, worst of the four wakes         3.49 µs      7.6
-Cold start                                 52.9 µs      9.7
-Step of 20 ps, gap to linear model         0.98 %       0.67
+relock_us, worst of the four wakes         3.49 µs      4.8
+Cold start                                 52.9 µs      8.1
+Step of 20 ps, gap to linear model         0.98 %       0.42
 =========================================  ===========  =========
 
 The cold start chose band 6 and trim 7 and preset at vhi. Its steps took 3.0 µs (start), 16.4 µs (search), 26.6 µs (trim), 1.0 µs (preset) and 5.9 µs (acquisition), against 3, 17, 26.6 and 8 µs (preset and acquisition together) in the cold start table of the architecture's Budgets section.
