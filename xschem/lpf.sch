@@ -26,25 +26,31 @@ C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R3 w=0.5e-6 l=7.6e-6 model=rppd body=vss 
 C {lab_pin.sym} 600 -30 0 0 {name=l7 lab=vcp}
 C {lab_pin.sym} 600 30 0 0 {name=l8 lab=vctrl}
 T {R3 4.0 k, w=0.5u, from vcp so that the R2 zero reaches vctrl; sized against the vco input's 5.1 pF behind 10 k for 52 deg at slow and loop gain 1.22} 620 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MNC2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MNC2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=l15 lab=vz}
 C {lab_pin.sym} 1180 500 0 0 {name=l16 lab=c2_on}
 C {lab_pin.sym} 1220 530 0 1 {name=l17 lab=c2t}
 C {lab_pin.sym} 1220 500 0 1 {name=l18 lab=vss}
-T {C2 switch n, 16u in 4u fingers, carries vz below about 0.6 V; with the p pair 780 ohm or less at slow (5.4 % of R2)} 1240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 0 0 {name=MPC2A l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 470 0 1 {name=l19 lab=vz}
+T {C2 switch n, 4u only: its gate at vdd leaks about 40 pA per um into vz at 0.35 V (ff, 125 C), on top of the pump's 0.73 nA} 1240 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 0 0 {name=MPC2 l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 470 0 1 {name=l19 lab=c2t}
 C {lab_pin.sym} 1480 500 0 0 {name=l20 lab=c2_off}
-C {lab_pin.sym} 1520 530 0 1 {name=l21 lab=c2m}
-C {lab_pin.sym} 1520 500 0 1 {name=l22 lab=vz}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MPC2B l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 470 0 1 {name=l35 lab=c2t}
-C {lab_pin.sym} 1780 500 0 0 {name=l36 lab=c2_off}
-C {lab_pin.sym} 1820 530 0 1 {name=l37 lab=c2m}
-C {lab_pin.sym} 1820 500 0 1 {name=l38 lab=c2t}
-T {C2 switch p pair, 16u each, back to back with each well on its outer terminal: no well at vdd leaks into vz or C2 (a 10u p device with its well at vdd leaked 1 nA at ff 125 C), and open no junction is forward biased whichever side is higher} 1540 400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 530 0 1 {name=l21 lab=vz}
+C {lab_pin.sym} 1520 500 0 1 {name=l22 lab=nw}
+T {C2 switch p, one 24u device: carries vz above about 0.45 V, 674 ohm or less with the n at slow (4.7 % of R2); a back-to-back pair needs four times the gate area, and its gates at 0 V leak out of vz} 1540 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MPWA l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 470 0 1 {name=l35 lab=nw}
+C {lab_pin.sym} 1780 500 0 0 {name=l36 lab=c2t}
+C {lab_pin.sym} 1820 530 0 1 {name=l37 lab=vz}
+C {lab_pin.sym} 1820 500 0 1 {name=l38 lab=nw}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=MPWB l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 470 0 1 {name=l41 lab=nw}
+C {lab_pin.sym} 2080 500 0 0 {name=l42 lab=vz}
+C {lab_pin.sym} 2120 530 0 1 {name=l43 lab=c2t}
+C {lab_pin.sym} 2120 500 0 1 {name=l44 lab=nw}
+T {well selector, 0.3u by 2u: ties the MPC2 well to the higher of vz and c2t, so no junction is forward biased with the switch open; long and narrow because its subthreshold current runs between vz and C2 when open} 1840 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1600 270 0 0 {name=l39 lab=c2m}
+C {lab_pin.sym} 1600 270 0 0 {name=l39 lab=nw}
 C {lab_pin.sym} 1600 330 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MNINV l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 1 {name=l23 lab=c2_off}

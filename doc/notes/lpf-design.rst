@@ -31,7 +31,7 @@ C1      cmim 42.37 µm square                             2.7 pF
 R2      rppd w=0.5u l=27.885u                            14.3 kΩ
 C2      cmim 69.87 µm square, m=15                       110 pF
 R3      rppd w=0.5u l=7.6u                               4.0 kΩ
-S2      nmos 16 µm, two pmos 16 µm back to back          109 to 535 Ω
+S2      nmos 4 µm, one pmos 24 µm with a well selector   163 to 458 Ω
 C3      none, the oscillator input provides it           0 pF
 ======  ===============================================  ============
 
@@ -47,13 +47,12 @@ It depends on vz, and the model bench measures it at each channel's lock voltage
 =======================  =========  =========  =========
 vz (V)                   0.4        0.6        0.75
 =======================  =========  =========  =========
-S2      nmos 16 µm, two pmos 16 µm back to back          109 to 535 Ω
-S2      nmos 16 µm, two pmos 16 µm back to back          109 to 535 Ω
-S2      nmos 16 µm, two pmos 16 µm back to back          109 to 535 Ω
+S2 at tt (Ω)             431        328        189
+S2 at slow (Ω)           648        433        239
 =======================  =========  =========  =========
 
 These come from ``blocks.filter_values`` at each corner (hand runs with the sign-off corner libraries, schematic).
-The switch's junctions leak, and the leakage counts on vctrl in standby (note "C2 switch leakage").
+The switch's gates leak, and the leakage counts on vctrl in standby (note "C2 switch leakage").
 
 Results
 -------
