@@ -55,7 +55,7 @@ Band       vctrl    Between windows     First window to end
 3          0.425 V  0 ppm               -35 ppm
 =========  =======  ==================  ====================
 
-The first period after the start reads 100 to 160 ppm low, which the lead leaves out.
+The first period after the start reads 100 to 160 ppm low, so the 1.5 ns lead before the first window leaves it out.
 
 The settled start is still not the settled state where a nonlinearity shifts a coupled node's mean from its operating point.
 At slow the frequency drifted by 50 to 150 ppm over 30 ns after the start, and at fast by about -300 ppm (hand runs, bands 0, 8 and 9), and the bench's two windows differ by up to 41 ppm at slow and 82 ppm at fast (``drift_max_ppm``, ``runs/vco.txt``).

@@ -1,46 +1,62 @@
 # makfrac
 
-makfrac is a fractional-N clock synthesizer IP on IHP SG13G2 at 1.2 V ±5 % and -40 to 125 °C. It takes a 125 MHz reference and gives a 1.56 to 1.64 GHz fabric clock in 3.73 Hz steps. An LC oscillator runs at 3.12 to 3.28 GHz, a third-order MASH 1-1-1 modulator moves a 16 to 31 multi-modulus divider, and a CML divide-by-2 gives the fabric clock. The loop bandwidth is 1 MHz.
+makfrac is a fractional-N clock synthesizer IP on IHP SG13G2 at 1.2 V ±5 % and -40 to 125 °C. It takes a 125 MHz reference and gives a 1.56 to 1.64 GHz fabric clock in 3.73 Hz steps. An LC oscillator runs at 3.12 to 3.28 GHz, a third-order MASH 1-1-1 modulator moves a 16 to 31 multi-modulus divider, and a CML divide-by-2 gives the fabric clock. The loop bandwidth is 1 MHz. The control logic calibrates the loop at a cold start and keeps the band, trim and modulator state through standby, so a wake relocks without a search.
 
 ## Block diagram
 
 ```
  ref 125 MHz ─► refbuf ─► pfd ─up/dn─► cp ─vcp/vz─► lpf ─vctrl─► vco ◄─► coil (pi model)
-                          ▲             ▲  ▲                      │
-                          │           trim vpre ◄─ bias           ├─► div2_cml ─► cml2cmos ─► fabric clock
-                          │                                       │   (I and Q)      (spine input load)
+                          ▲  │          ▲  ▲          ▲  │          │
+                          │  └─► logic  │  vpre ◄─ bias  └─► vwin  ├─► div2_cml ─► cml2cmos ─► fabric clock
+                          │  (lock)   trim[3:0]   c2_on  (below,   │   (I and Q)      (spine input load)
+                          │                               above)   │
                           └─ div ◄─ mmd (2 × mmd_cml23, cml2cmos, 2 × mmd_cmos23) ◄─┘
                                        ▲ P[3:0]
-                                      sync ◄── mash111 (RTL, clocked by div)
+                                      sync (two ranks) ◄── mash111 (logic, clocked by div)
+        logic (clocked by ref): sequencer, edge counter, band search, bandwidth trim, lock detector, registers
 ```
 
-The oscillator runs at (K + F/2^24) × 125 MHz, with K from 24 to 26 and F a 24-bit fraction. The modulator's output swings from K − 3 to K + 4, so the divider sees instant ratios of 21 to 30. The synchronizer loads all four modulus bits on one divider edge, so no transient wrong ratio reaches the pump.
+The oscillator runs at (K + F/2^24) × 125 MHz, with K from 24 to 26 and F a 24-bit fraction. The modulator's output swings from K − 3 to K + 4, so the divider sees instant ratios of 21 to 30. The synchronizer loads all four modulus bits on one divider edge through two ranks, so no transient wrong ratio reaches the pump, and its ranks keep the next ratios through standby.
+
+At a cold start the logic starts the oscillator at vmid, searches the 16 bands by counting divider edges against the reference, trims the pump current from two counts at vlo and vhi so that Icp × Kvco holds, and presets vctrl near the lock point before it enables the pump. Standby is entered from lock. It gates the fabric clock, stops the pump, divider and oscillator in order, and keeps the lock voltage on C2. Every 0.5 ms of standby a refresh relocks with the fabric clock gated and steps the band if `vwin` flags vctrl. The design of the logic is in `doc/notes/logic-design.rst`.
 
 ## Results
 
-Every figure below is from ngspice on the schematics (junction areas from the kit's pre-layout defaults, wire loads from the kit's `cparasitic`). None comes from an extracted layout, because no block is drawn yet. The model rows wait for the phase-domain model and are listed in `signoff/pending`. Each figure names the run that made it, and `runs/` keeps its record.
+Every figure below is from one whole CI run, `signoff run signoff/makfrac.toml` in a fresh clone of the commit named in `runs/ci.txt`. Transistor figures are from ngspice on the schematics (junction areas from the kit's pre-layout defaults, wire loads from the kit's `cparasitic`). No block is drawn yet, so none comes from an extracted layout. Model figures come from the phase-domain model (`makfrac/model.py`) and its sampled form (`makfrac/sampled.py`), fed by transistor runs of the blocks at the same corner. Random jitter and the spur are estimates from `.noise` at bias points, the oscillator's impulse sensitivity and a sampled charge computation. ngspice runs no periodic noise analysis.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest oscillator frequency (GHz) | ≤ 3.12 | 2.947 | 2.857 | 3.023 | bench `vco`, schematic |
-| Highest oscillator frequency (GHz) | ≥ 3.28 | 3.485 | 3.428 | 3.537 | bench `vco`, schematic |
-| Band overlap (band steps) | ≥ 0.25 | 0.71 | 0.72 | 0.78 | bench `vco`, schematic |
-| Bands between vlo and vhi cover 3.12 to 3.28 GHz, margin (MHz) | ≥ 2 | 5.8 | 5.7 | 7.2 | bench `vco`, schematic |
+| Lowest oscillator frequency (GHz) | ≤ 3.12 | 2.935 | 2.861 | 2.984 | bench `vco`, schematic |
+| Highest oscillator frequency (GHz) | ≥ 3.28 | 3.458 | 3.432 | 3.471 | bench `vco`, schematic |
+| Band overlap (band steps) | ≥ 0.25 | 0.61 | 0.80 | 0.63 | bench `vco`, schematic |
+| Bands between vlo and vhi cover 3.12 to 3.28 GHz, margin (MHz) | ≥ 2 | 4.2 | 6.8 | 4.9 | bench `vco`, schematic |
+| Smallest tank swing, coil loss at the corner's temperature (V) | ≥ 0.6 | 1.01 | 0.67 | 1.21 | bench `vco`, schematic |
 | Pump up/down mismatch, worst of 20 samples (%) | ≤ 3 | 1.17 | 1.07 | 1.24 | bench `pump`, schematic, fixed-seed mismatch |
-| Divider ratios 16 to 31 and sequence periods miscounted at the top frequency + 10 % | 0 | 0 | 16 (unmet) | 0 | bench `divider`, schematic, whole CI run (`runs/ci.txt`) |
+| Standby leakage onto vctrl at 125 °C (nA) | ≤ 1 | | | 0.83 | bench `leak`, schematic, fast at 125 °C |
+| Window comparator trip from its level (mV) | ≤ 10 | 0.24 | 0.21 | 0.14 | bench `vwin`, schematic |
+| Divider periods miscounted at the top frequency + 10 % | 0 | 0 | 0 | 0 | bench `divider`, schematic |
 | Divide-by-2 cycles lost at the top frequency + 10 % | 0 | 0 | 0 | 0 | bench `div2`, schematic |
-| Frequency error, last 1 µs of the settling run (ppm) | ≤ 10 | 0.18 | 0.19 | 0.33 | bench `lock`, settling run (transistor pfd, cp, lpf, bias; behavioural oscillator and divider) |
-| Cycle count error over ten reference cycles | 0 | 0 | 8 (unmet) | 0 | bench `lock`, ten-cycle run, every block on transistors |
-| Correction ratio over ten reference cycles | 0.5 to 2 | 1.12 | 0.89 | 1.03 | bench `lock`, ten-cycle run, every block on transistors |
-| Power of the analog blocks in lock (mW) | ≤ 50 | 15.0 | 11.9 | 19.1 | bench `lock`, ten-cycle run, every block on transistors |
+| Closed-loop bandwidth after trim, worst of three channels (MHz) | 0.75 to 1.25 | 0.846 | 0.842 | 0.893 | bench `model`, model |
+| Phase margin after trim, worst of three channels (deg) | ≥ 50 | 54.8 | 52.7 | 56.8 | bench `model`, model |
+| Relock from standby to 10 ppm (µs) | ≤ 6 | 4.30 | 4.51 | 3.66 | bench `model`, sampled model |
+| Cold start with band search and trim to 10 ppm (µs) | ≤ 60 | 52.2 | 54.3 | 52.1 | bench `model`, sampled model |
+| Random jitter of the fabric clock, 10 kHz to 20 MHz, estimate (ps rms) | ≤ 2.0 | 0.99 | | | bench `model`, model |
+| Worst fractional spur, estimate (dBc), stretch | ≤ -50 | -57.2 | -57.1 | -57.2 | bench `model`, model |
+| Bandwidth with the trim of the opposite supply and temperature (MHz) | 0.75 to 1.25 | 0.753 | 1.161 | 0.705 (unmet) | bench `model`, model |
+| Frequency error, last 1 µs of the settling run (ppm) | ≤ 10 | 2.61 | 2.76 | 1.37 | bench `lock`, settling run (transistor pfd, cp, lpf, bias; behavioural oscillator and divider) |
+| Model against the settling run, largest gap, share of the step (%) | ≤ 20 | 5.0 | 9.0 | 5.3 | bench `lock`, sampled model against the settling run |
+| Cycle count error over ten reference cycles | 0 | 0 | 0 | 0 | bench `lock`, ten-cycle run, every block on transistors |
+| Correction ratio over ten reference cycles | 0.5 to 2 | 1.04 | 1.25 | 1.04 | bench `lock`, ten-cycle run, every block on transistors |
+| Power of the analog blocks in lock (mW) | ≤ 50 | 16.2 | 12.7 | 19.7 | bench `lock`, ten-cycle run, every block on transistors |
+| Logic bench failures, and outputs unknown after reset | 0 | 0, 0 | | | bench `logic`, RTL in Icarus around the sampled model |
 
-The lock figures come from `signoff sim signoff/makfrac.toml lock` at each corner (`runs/lock.txt`). At slow the divider loses two cycles at ratios 26 and 27, the same fault as the divider bench's slow miss.
+The jitter and power rows hold at tt, and the leakage row at the fast corner at 125 °C, as the specification and the project set them. The jitter estimate splits into the oscillator (0.68 ps), the modulator's noise folded by 3 % pump mismatch (0.66 ps) and smaller sources under 0.15 ps each (bench `model` at tt in the CI run). The oscillator's phase noise at 1 MHz offset is -111.9 dBc/Hz at tt in that run, an estimate whose kick sets move it by about 1 dB (`runs/noise.txt`).
 
-Not measured yet: bandwidth and phase margin after trim, relock and cold-start times, random jitter, the fractional spur (model); the reference spur (spur bench); logic power, timing and bench; the model's agreement with the transistors. At the typical corner the oscillator's gain is 132 MHz/V at 3.2 GHz and the pump gives 60 µA at trim 7 (benches `vco` and `pump`).
+Not built yet, and listed in `signoff/pending`: the reference spur bench, the logic's OpenROAD flow with its timing and power, the layout of the detector and pump, the bias reference that holds the trim across a supply step, the oscillator's amplitude regulation, and the datasheet. The bandwidth with the opposite corner's trim misses at fast for that reason.
 
 ## Running it
 
-You need the tools that the project's machine image provides: ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges every figure against the specification's limits. `.ci/run` installs the system and Python packages and checks that the tools are there.
+You need the tools that the project's machine image provides: ngspice 45, xschem, Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11, and `signoff`, the sign-off command that judges every figure against the specification's limits. Each make target below installs the Python packages in `requirements.txt` (NumPy 2, SciPy, Matplotlib, pytest and cocotb) before it runs. `.ci/run` also installs the system packages it uses and checks that the tools are there.
 
 To simulate the loop at the typical corner and print its results:
 
@@ -48,15 +64,15 @@ To simulate the loop at the typical corner and print its results:
 make lock
 ```
 
-This runs bench `lock` at tt: it fits the oscillator and divider, then runs the 12 µs settling run and the ten-cycle run on transistors side by side. Expect about 48 minutes (`runs/lock.txt`).
+This runs bench `lock` at tt. It fits the oscillator, divider, pump, filter and the oscillator's control input at that corner, then runs the 7 µs settling run beside the ten-cycle run on transistors, and compares the settling run with the sampled model. Expect 25 to 35 minutes (`runs/lock.txt`, `runs/ci.txt`).
 
-To run the tests that CI runs (pytest, then the list of open items, then `signoff run signoff/makfrac.toml` whole):
+To run the tests that CI runs (pytest, then the list of open items, then `signoff run signoff/makfrac.toml` whole, with its three planted faults):
 
 ```
 make test
 ```
 
-The whole run took 74 minutes on an 8-core machine, most of it the lock bench at every corner (`runs/ci.txt`).
+The whole run's time on an 8-core machine is in `runs/ci.txt`. `make logic` runs the logic bench alone, in about 4 minutes.
 
 The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each unmet row with its best figure and each part of the specification not built yet.
 
@@ -66,11 +82,11 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means signed 
 |---|---|
 | `xschem/` | Leaf schematics, netlisted to `build/xschem/` by `make` |
 | `spice/` | Hand-written levels above the leaves (`mmd.spice`, `makfrac.spice`) and the coil model |
-| `rtl/`, `tb/` | The modulator in SystemVerilog and its testbenches |
+| `rtl/`, `tb/` | The control logic and modulator in SystemVerilog, their reset test and cocotb cases |
 | `benches/` | Plain ngspice decks |
-| `makfrac/` | Benches run as commands, measurement code and the loop model |
-| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
+| `makfrac/` | Benches run as commands, block characterisation, measurement code, the loop model and its sampled form |
+| `tests/` | pytest, with the planted faults in `faults/` |
 | `signoff/` | The sign-off configuration, the locked limits and `pending` |
 | `runs/` | Recorded long runs and CPU times |
 | `doc/` | Design review and design notes |
-| `plots/` | Plot scripts and their PNGs |
+| `plots/` | Plot scripts and their PNGs (tuning curves, lock transient, phase noise by source, cold start) |
