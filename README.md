@@ -64,7 +64,7 @@ To simulate the loop at the typical corner and print its results:
 make lock
 ```
 
-This runs bench `lock` at tt. It fits the oscillator, divider, pump, filter and the oscillator's control input at that corner, then runs the 7 µs settling run beside the ten-cycle run on transistors, and compares the settling run with the sampled model. Expect 25 to 35 minutes (`runs/lock.txt`, `runs/ci.txt`).
+This runs bench `lock` at tt. It fits the oscillator, divider, pump, filter and the oscillator's control input at that corner, then runs the 7 µs settling run beside the ten-cycle run on transistors, and compares the settling run with the sampled model. Expect 20 to 35 minutes (`runs/ci.txt`).
 
 To run the tests that CI runs (pytest, then the list of open items, then `signoff run signoff/makfrac.toml` whole, with its three planted faults):
 
