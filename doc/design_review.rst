@@ -360,8 +360,11 @@ bench times. Its findings L1 to L16 are below.
      - Serious
      - A 7 µs settling run, one divider transient a corner, a 40 ns
        probe instead of a pump-off pass.
-     - ``runs/ci.txt``. Gear's rule is kept in the settling run, because no
-       full trapezoidal run has been made at every corner.
+     - ``runs/ci.txt``. The whole run still takes 89 minutes, because the
+       oscillator's settled measurement, the model bench and the faults came
+       in with it, so it stands in ``signoff/pending`` as ``ci_time``. Gear's
+       rule is kept in the settling run, because no full trapezoidal run has
+       been made at every corner.
    * - L15
      - A trim kept across a supply step moves the bandwidth.
      - Serious
