@@ -11,8 +11,8 @@ Fix
 ---
 
 The fit's tolerance now comes from the measurement.
-The vco bench measures each point over two windows once its coupling networks have settled, and the lock bench takes a point whose windows differ by up to 200 ppm (see the note "Oscillator fit stops at slow on unsettled points").
-The fit may miss a point by the same 200 ppm.
+The vco bench measures each point over two windows once its coupling networks have settled, and the lock bench takes a point whose windows differ by up to the vco bench's own 100 ppm (see the note "Oscillator fit stops at slow on unsettled points").
+The fit may miss a point by the same 100 ppm.
 A point that misses by more still stops the bench.
 
 The channel is a parameter.

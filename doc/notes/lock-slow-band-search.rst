@@ -21,5 +21,7 @@ An offset of 118 ppm moves the lock vctrl by under 3 mV at 154 MHz/V, well insid
 Fix
 ---
 
-The lock bench takes an oscillator point whose windows differ by up to 200 ppm, and its fit may miss a point by the same amount.
-The vco bench's own figures keep the 100 ppm limit of its settled measurement, and those points exceed it at slow, so the vco bench itself will fail at slow until the oscillator settles within its windows there.
+For a while the lock bench took points whose windows differed by up to 200 ppm.
+That allowance was withdrawn once the vco bench ran every point with ``reltol=1e-4`` (note "Oscillator frequency taken before the coupling networks settled"), which settles the points at slow well inside the window.
+The lock fit now holds the vco bench's own 100 ppm limit, and its fit may miss a point by the same amount.
+In the whole CI run of commit decb5d7 (``runs/ci.txt``, schematic) the vco bench's largest window difference was 24, 42 and 93 ppm at tt, slow and fast, and the lock bench fitted the oscillator at all three corners.
