@@ -9,7 +9,7 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl deps test pytest signoff pending lock logic clean
+.PHONY: all netlists rtl layout deps test pytest signoff pending lock logic clean
 
 all: netlists rtl
 
@@ -31,6 +31,22 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
 build/xschem:
+	mkdir -p $@
+
+# Draw the detector and pump in Magic
+# Each script draws its block from the kit's devices and writes
+# build/layout/NAME.gds from the project's root.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := pfd cp
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl | build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+build/layout:
 	mkdir -p $@
 
 # Modulator for d_cosim
