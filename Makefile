@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl layout deps test pytest signoff pending lock logic clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # Install the Python packages that the benches and tests import
 deps: build/deps.stamp
@@ -37,7 +37,7 @@ build/xschem:
 # Each script draws its block from the kit's devices and writes
 # build/layout/NAME.gds from the project's root.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := pfd cp
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
