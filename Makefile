@@ -81,8 +81,15 @@ test: all deps pytest pending signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# Each drawn block's own configuration first, the whole loop last
+DRAWN_CONFIGS := $(filter $(DRAWN),$(basename $(notdir $(wildcard signoff/*.toml))))
+
 signoff:
-	signoff run signoff/makfrac.toml
+	@status=0; \
+	for config in $(DRAWN_CONFIGS) makfrac; do \
+	  signoff run signoff/$$config.toml || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
