@@ -32,6 +32,12 @@ GRID_MARGIN = 150e-12
 GRID_TAIL = 350e-12
 SETTLE_POINTS = 3_000_000
 
+# Integration methods of the settling deck
+# Gear's rule of order 2 damps the ringing that once collapsed the step on
+# the stiff buffer outputs (note "Settling run: time step collapse after 1.9 us").
+SETTLE_METHODS = {"gear": "gear maxord=2", "trap": "trap"}
+SETTLE_METHOD = "gear"
+
 # Wire load on vctrl in the settling deck
 VCTRL_WIRE = 10e-15
 
@@ -70,6 +76,28 @@ class Characterisation:
     filter: dict
     network: blocks.InputNetwork
     realised: blocks.RealisedInput
+
+
+def load_characterisation(path):
+    """Characterisation and channel from a fit.json that characterise wrote."""
+    try:
+        record = json.loads(Path(path).read_text())
+        parts = Characterisation(fit=blocks.OscillatorFit(**record["fit"]), code=int(record["code"]),
+                                 delay=float(record["delay"]), icp=float(record["icp"]),
+                                 filter={key: float(value) for key, value in record["filter"].items()},
+                                 network=blocks.InputNetwork(**record["network"]),
+                                 realised=blocks.RealisedInput(**record["realised"]))
+        channel = blocks.Channel(int(record["k"]), int(record["f"]))
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as problem:
+        raise LockError(f"{path}: no characterisation ({type(problem).__name__}: {problem})") from None
+    missing = {"c1", "r2", "c2", "r3", "c3", "r_switch"} - set(parts.filter)
+    if missing:
+        raise LockError(f"{path}: filter values {', '.join(sorted(missing))} are missing")
+    numbers = [parts.delay, parts.icp, *parts.filter.values(), *asdict(parts.network).values(),
+               *asdict(parts.realised).values(), parts.fit.vlock, *parts.fit.coefficients]
+    if not all(np.isfinite(value) for value in numbers):
+        raise LockError(f"{path}: a characterisation value is not finite")
+    return parts, channel
 
 
 def say(text):
@@ -244,14 +272,13 @@ vgrid grid 0 pwl(
 rgrid grid 0 1k"""
 
 
-def settling_deck(corner, parts, edges, grid, f_target):
+def settling_deck(corner, parts, edges, grid, f_target, method=SETTLE_METHOD):
+    if method not in SETTLE_METHODS:
+        raise ValueError(f"integration method {method!r} is none of {', '.join(SETTLE_METHODS)}")
     fit, delay, code = parts.fit, parts.delay, parts.code
     vlock = fit.vlock
     psi0 = (START_ERROR - delay) * 1e9
-    # Integrate with Gear's rule
-    # The buffer outputs are stiff, and with steps of 100 ps or more between
-    # the edges the trapezoidal rule rings on them until the step collapses.
-    return deck_head(f"lock settling run, corner {corner.name}", corner, "gear maxord=2") + f"""
+    return deck_head(f"lock settling run, corner {corner.name}", corner, SETTLE_METHODS[method]) + f"""
 vdda vdda 0 {corner.vdd}
 vbench vbench 0 {corner.vdd}
 
@@ -366,9 +393,9 @@ def check_on_grid(edges, windows, guard=50e-12):
         raise LockError(f"divider edge at {miss:.6g} s fell outside the fine time grid")
 
 
-def settling_run(corner, channel, parts):
+def settling_run(corner, channel, parts, method=SETTLE_METHOD, name="settle"):
     fit, delay, code = parts.fit, parts.delay, parts.code
-    folder = run_folder(corner, "settle")
+    folder = run_folder(corner, name)
     count = int(np.ceil((SETTLE_STOP - FIRST_EDGE) / T_REF)) + 8
     ratios = ratio_sequence(channel, count)
     edges = ideal_edges(ratios, FIRST_EDGE, channel.frequency)
@@ -380,9 +407,9 @@ def settling_run(corner, channel, parts):
     grid, windows = time_grid(predicted)
     grid = clear_of(grid, reference_corners(references), 10e-12)
     deck = folder / "settle.cir"
-    deck.write_text(settling_deck(corner, parts, edges, grid, channel.frequency))
+    deck.write_text(settling_deck(corner, parts, edges, grid, channel.frequency, method))
 
-    say(f"settling run: {SETTLE_STOP * 1e6:g} us, band {fit.band}, trim {code}, "
+    say(f"settling run: {SETTLE_STOP * 1e6:g} us, {method}, band {fit.band}, trim {code}, "
         f"vctrl {fit.vlock:.4f} V, divider delay {delay * 1e12:.1f} ps")
     log = waveform.run_ngspice(deck, folder, SETTLE_POINTS, outputs=("settle.txt",))
     cpu = rusage_figures(log)
