@@ -49,10 +49,10 @@ TEN_POINTS = 400_000
 TEN_RELEASE = 5e-9
 TEN_SKIP = 2
 TEN_TAIL = 1e-9
-# The pump-off probe runs until the anchor edge TEN_SKIP and some 50
-# oscillator cycles past it, and the oscillator frequency is taken from
-# OSC_START on, once the tank has grown to its full swing.
-TEN_PROBE = 40e-9
+# The pump-off probe runs until the anchor edge TEN_SKIP, at 19 to 24 ns,
+# and some 4 ns past it. The oscillator frequency is taken from OSC_START on,
+# once the tank has grown to its full swing.
+TEN_PROBE = 28e-9
 OSC_START = 12e-9
 MASH_WARMUP = 20
 
@@ -637,8 +637,8 @@ def window_moduli(codes):
     return 16 + np.asarray(codes[first:first + TEN_CYCLES])
 
 
-def ten_cycle_run(corner, channel, parts):
-    fit, code = parts.fit, parts.code
+def ten_cycle_run(corner, channel, fit, code):
+    """Probe and ten-cycle run, which need the band, the trim code and the lock vctrl alone."""
     level = corner.vdd / 2
 
     # Probe the divider and the oscillator with the pump off
@@ -665,8 +665,9 @@ def ten_cycle_run(corner, channel, parts):
     stop = float(window[-1]) + TEN_TAIL
     say(f"ten-cycle run: first reference edge at {first_ref * 1e9:.3f} ns, stop at {stop * 1e9:.1f} ns")
     data, cpu = run_ten(corner, channel, fit, code, first_ref, stop, True, "ten")
-    return analyse_ten(data, corner, channel, parts.icp, parts.filter) | {
+    return data, {
         "probe_cpu_s": probe_cpu["seconds"],
+        "probe_points": probe_cpu["points"],
         "ten_cpu_s": cpu["seconds"],
         "ten_points": cpu["points"],
         "ten_span_s": float(data["time"][-1]),
@@ -728,22 +729,30 @@ def step_time(ten):
     return per_step, full
 
 
-def characterise(corner, channel):
-    """Fit the oscillator, divider and pump for the channel, and record them."""
+def fit_channel(corner, channel):
+    """Band, fitted f(vctrl) and pump trim code for the channel."""
     fit = blocks.fit_oscillator(corner, channel.frequency)
     code = blocks.trim_code(fit.kvco_window, corner.vdd)
     say(f"band {fit.band}, lock vctrl {fit.vlock:.4f} V, Kvco {fit.kvco_lock / 1e6:.1f} MHz/V "
         f"at lock and {fit.kvco_window / 1e6:.1f} MHz/V over the window, trim {code}, "
         f"fit within {fit.residual_ppm:.0f} ppm")
-    delay = blocks.divider_delay(corner, channel.frequency)
+    return fit, code
+
+
+def characterise(corner, channel, fit, code, delay):
+    """Pump, filter and control input at the fitted lock point, and record them with the fit.
+
+    delay is the future of the divider delay, which runs beside the fit.
+    """
     icp, currents = blocks.pump_current(corner, code, fit.vlock)
-    say(f"divider delay {delay * 1e12:.1f} ps, Icp {icp * 1e6:.2f} uA "
-        f"(up {currents['iup'] * 1e6:.2f}, down {currents['idn'] * 1e6:.2f})")
 
     # Fit the oscillator's control input and size its stand-in
     network = blocks.vco_input(corner, fit.band, fit.vlock)
     realised = blocks.realise_input(corner, network, fit.vlock)
     values = blocks.filter_values(corner)
+    delay = delay.result()
+    say(f"divider delay {delay * 1e12:.1f} ps, Icp {icp * 1e6:.2f} uA "
+        f"(up {currents['iup'] * 1e6:.2f}, down {currents['idn'] * 1e6:.2f})")
     say(f"oscillator input {network.capacitance * 1e12:.3f} pF behind {network.resistance / 1e3:.3f} kohm, "
         f"shunt {network.shunt * 1e15:.1f} fF (rppd {realised.length * 1e6:.2f} um, "
         f"cmim {realised.side * 1e6:.2f} um square)")
@@ -751,6 +760,35 @@ def characterise(corner, channel):
     (corner.folder / "fit.json").write_text(json.dumps(
         asdict(parts) | {"k": channel.k, "f": channel.f}, indent=1))
     return parts
+
+
+def run_bench(corner, channel, characterise_only=False, method=SETTLE_METHOD):
+    """Characterisation and both arms, at most three ngspice at a time.
+
+    Returns the characterisation and, unless characterise_only, the settling
+    run's and the ten-cycle run's figures.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        # Take the divider delay beside the fit
+        # The fit runs up to two ngspice at a time and the divider bench one.
+        delay = pool.submit(blocks.divider_delay, corner, channel.frequency)
+        fit, code = fit_channel(corner, channel)
+
+        # Start the ten-cycle arm as soon as the band and trim are known
+        # Its decks need nothing else, so it runs beside the rest of the
+        # characterisation and then beside the settling run.
+        cycles = None if characterise_only else pool.submit(ten_cycle_run, corner, channel, fit, code)
+        parts = characterise(corner, channel, fit, code, delay)
+        model = settling_model(parts, channel.n)
+        say(f"settling model: phase margin {loop.phase_margin_deg(model):.1f} deg, "
+            f"bandwidth {loop.bandwidth_hz(model) / 1e6:.3f} MHz, under 1 ppm after "
+            f"{settle_time(model) * 1e6:.2f} us")
+        if characterise_only:
+            return parts, None, None
+
+        settle = settling_run(corner, channel, parts, method)
+        data, cpu = cycles.result()
+    return parts, settle, analyse_ten(data, corner, channel, parts.icp, parts.filter) | cpu
 
 
 def main(argv=None):
@@ -763,21 +801,11 @@ def main(argv=None):
         channel = channel_from_environment()
         say(f"corner {corner.name}, vdd {corner.vdd:g} V, target {channel.frequency / 1e9:.9f} GHz "
             f"(K {channel.k}, F {channel.f})")
-        parts = characterise(corner, channel)
-        model = settling_model(parts, channel.n)
-        say(f"settling model: phase margin {loop.phase_margin_deg(model):.1f} deg, "
-            f"bandwidth {loop.bandwidth_hz(model) / 1e6:.3f} MHz, under 1 ppm after "
-            f"{settle_time(model) * 1e6:.2f} us")
+        parts, settle, ten = run_bench(corner, channel, args.characterise_only)
         if args.characterise_only:
             return 0
-
-        # Settle on the behavioural oscillator and run ten cycles on transistors
-        # The two runs share nothing, so they go side by side, one ngspice each.
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            settling = pool.submit(settling_run, corner, channel, parts)
-            cycles = pool.submit(ten_cycle_run, corner, channel, parts)
-            settle, ten = settling.result(), cycles.result()
         say(f"settling run: {settle['settle_points']:.0f} points, {settle['settle_cpu_s']:.0f} s CPU")
+        say(f"probe: {ten['probe_points']:.0f} points, {ten['probe_cpu_s']:.0f} s CPU")
         say(f"ten-cycle run: counts {ten['counts']}, moduli {ten['moduli']}")
         say(f"ten-cycle run: phase errors {', '.join(f'{value:.0f}' for value in ten['phase_errors_ps'])} ps, "
             f"charge {ten['charge_fc']:.2f} fC, {ten['ten_points']:.0f} points, {ten['ten_cpu_s']:.0f} s CPU")

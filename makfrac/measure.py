@@ -145,6 +145,40 @@ def average_power(t, i_source, v_supply, start=None, stop=None):
     return energy / duration
 
 
+# Numerical ringing
+
+def step_ringing(t, v, start=None, stop=None, run=4):
+    """Largest amplitude of an oscillation of v that flips sign at every time step.
+
+    Each sample's offset from the line through its two neighbours is twice
+    the amplitude of such an oscillation, whatever the steps. A stretch
+    counts once run offsets in a row alternate in sign, and its amplitude is
+    the smallest of them, halved. A kink or an edge bends v one way over
+    several steps and does not count.
+    """
+    t, v = _waveform(t, v)
+    start, stop = _window(t, start, stop)
+    if int(run) != run or run < 2:
+        raise ValueError(f"run must be a whole number of 2 or more, not {run!r}")
+    run = int(run)
+    inside = np.flatnonzero((t >= start) & (t <= stop))
+    inside = inside[(inside > 0) & (inside < t.size - 1)]
+    if inside.size < run:
+        raise ValueError(f"{inside.size} inner samples from {start:.6g} to {stop:.6g}, at least {run} needed")
+
+    # Offset of each sample from its neighbours' line
+    before, after = inside - 1, inside + 1
+    weight = (t[inside] - t[before]) / (t[after] - t[before])
+    offsets = v[inside] - ((1 - weight) * v[before] + weight * v[after])
+
+    # Keep stretches that alternate at every step
+    windows = np.lib.stride_tricks.sliding_window_view(offsets, run)
+    alternating = np.all(windows[:, 1:] * windows[:, :-1] < 0, axis=1)
+    if not np.any(alternating):
+        return 0.0
+    return float(np.max(np.min(np.abs(windows[alternating]), axis=1)) / 2)
+
+
 # Phase
 
 def phase_errors(reference_edges, divider_edges):

@@ -404,3 +404,175 @@ def test_sampled_phase_errors_follow_the_linear_model():
     linear = lock.linear_phase_errors(lock.settling_model(PARTS, CHANNEL.n), 300)
     assert errors[0] - offsets[0] == pytest.approx(lock.START_ERROR, abs=5e-12)
     assert lock.model_error_pct(errors - offsets[:300], linear) < 15
+
+
+# Integration method of the settling deck
+
+def test_settling_deck_takes_its_method():
+    edges, grid = np.array([5e-9, 13e-9, 21e-9]), np.array([4.9e-9, 5e-9])
+    gear = lock.settling_deck(CORNER, PARTS, edges, grid, CHANNEL.frequency)
+    assert ".option method=gear maxord=2\n" in gear
+    trap = lock.settling_deck(CORNER, PARTS, edges, grid, CHANNEL.frequency, "trap")
+    assert ".option method=trap\n" in trap and "gear" not in trap
+    assert trap.replace("method=trap", "method=gear maxord=2") == gear
+    with pytest.raises(ValueError):
+        lock.settling_deck(CORNER, PARTS, edges, grid, CHANNEL.frequency, "euler")
+
+
+# Recorded characterisation
+
+def _record(tmp_path, change=None):
+    from dataclasses import asdict
+    import json
+    record = asdict(PARTS) | {"k": CHANNEL.k, "f": CHANNEL.f}
+    if change:
+        change(record)
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_characterisation_reads_back_as_written(tmp_path):
+    parts, channel = lock.load_characterisation(_record(tmp_path))
+    assert parts == PARTS
+    assert channel == CHANNEL
+
+
+@pytest.mark.parametrize("change", [
+    lambda record: record.pop("icp"),
+    lambda record: record["filter"].pop("r3"),
+    lambda record: record["network"].update(resistance=float("nan")),
+    lambda record: record["fit"].update(colour=1),
+    lambda record: record.update(k=31),
+    lambda record: record.update(delay="1 ns"),
+])
+def test_characterisation_rejects_a_garbled_record(tmp_path, change):
+    with pytest.raises(lock.LockError):
+        lock.load_characterisation(_record(tmp_path, change))
+
+
+def test_characterisation_rejects_a_missing_or_broken_file(tmp_path):
+    with pytest.raises(lock.LockError):
+        lock.load_characterisation(tmp_path / "none.json")
+    broken = tmp_path / "fit.json"
+    broken.write_text('{"fit": ')
+    with pytest.raises(lock.LockError):
+        lock.load_characterisation(broken)
+
+
+# Schedule of the whole bench
+
+class _Tally:
+    """Counts the stand-in simulations that run at once."""
+
+    def __init__(self):
+        import threading
+        self.lock = threading.Lock()
+        self.running = 0
+        self.most = 0
+        self.order = []
+
+    def run(self, name, seconds, count=1, result=None):
+        import time
+        with self.lock:
+            self.running += count
+            self.most = max(self.most, self.running)
+            self.order.append(f"{name} start")
+        time.sleep(seconds)
+        with self.lock:
+            self.running -= count
+            self.order.append(f"{name} end")
+        return result
+
+
+def _stub_bench(monkeypatch, tally, fail_fit=False):
+    def fit_oscillator(corner, target):
+        if fail_fit:
+            raise blocks.BlockError("no band reaches the target")
+        return tally.run("fit", 0.3, 2, PARTS.fit)
+
+    monkeypatch.setattr(blocks, "fit_oscillator", fit_oscillator)
+    monkeypatch.setattr(blocks, "divider_delay", lambda corner, target: tally.run("delay", 0.2, 1, PARTS.delay))
+    monkeypatch.setattr(blocks, "pump_current", lambda corner, code, vcp: tally.run(
+        "pump", 0.05, 1, (PARTS.icp, {"iup": PARTS.icp, "idn": PARTS.icp})))
+    monkeypatch.setattr(blocks, "vco_input", lambda corner, band, vctrl: tally.run("input", 0.05, 1, PARTS.network))
+    monkeypatch.setattr(blocks, "realise_input", lambda corner, network, vctrl: tally.run(
+        "realise", 0.05, 1, PARTS.realised))
+    monkeypatch.setattr(blocks, "filter_values", lambda corner: tally.run("filter", 0.05, 1, PARTS.filter))
+    monkeypatch.setattr(lock, "ten_cycle_run", lambda corner, channel, fit, code: tally.run(
+        "ten", 0.4, 1, ({"ten": True}, {"ten_cpu_s": 1.0})))
+    monkeypatch.setattr(lock, "settling_run", lambda corner, channel, parts, method: tally.run(
+        f"settle {method} {parts.delay}", 0.2, 1, {"settle": True}))
+    monkeypatch.setattr(lock, "analyse_ten", lambda data, corner, channel, icp, values: dict(data, icp=icp))
+
+
+def test_bench_runs_its_parts_side_by_side(monkeypatch, tmp_path):
+    tally = _Tally()
+    _stub_bench(monkeypatch, tally)
+    corner = blocks.Corner("tt", VDD, Path("header"), Path("netlist"), tmp_path)
+    parts, settle, ten = lock.run_bench(corner, CHANNEL, method="trap")
+    assert parts == PARTS and settle == {"settle": True}
+    assert ten == {"ten": True, "icp": PARTS.icp, "ten_cpu_s": 1.0}
+    assert tally.most == 3
+    order = tally.order
+    assert order.index("delay start") < order.index("fit end")
+    assert order.index("fit end") < order.index("ten start") < order.index("filter end")
+    assert order.index(f"settle trap {PARTS.delay} start") > max(order.index("delay end"), order.index("filter end"))
+    assert (tmp_path / "fit.json").is_file()
+
+
+def test_bench_stops_after_the_characterisation_when_asked(monkeypatch, tmp_path):
+    tally = _Tally()
+    _stub_bench(monkeypatch, tally)
+    corner = blocks.Corner("tt", VDD, Path("header"), Path("netlist"), tmp_path)
+    assert lock.run_bench(corner, CHANNEL, characterise_only=True) == (PARTS, None, None)
+    assert not any(entry.startswith(("ten", "settle")) for entry in tally.order)
+
+
+def test_bench_fails_when_the_fit_fails(monkeypatch, tmp_path):
+    tally = _Tally()
+    _stub_bench(monkeypatch, tally, fail_fit=True)
+    corner = blocks.Corner("tt", VDD, Path("header"), Path("netlist"), tmp_path)
+    with pytest.raises(blocks.BlockError):
+        lock.run_bench(corner, CHANNEL)
+    assert "ten start" not in tally.order
+    assert not (tmp_path / "fit.json").exists()
+
+
+# Rerun of one arm
+
+def _signoff_environment(monkeypatch, folder):
+    for name in ("header.spice", "cells.spice"):
+        (folder / name).write_text("* stand-in\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+
+
+def test_rerun_takes_the_arm_and_method(monkeypatch, tmp_path, capsys):
+    from makfrac import lock_rerun
+    _signoff_environment(monkeypatch, tmp_path)
+    calls = []
+    monkeypatch.setattr(lock, "settling_run", lambda corner, channel, parts, method, name: calls.append(
+        (method, name, parts.delay)) or {"freq_error_ppm": 2.5})
+    assert lock_rerun.main(["settle", str(_record(tmp_path)), "--method", "trap"]) == 0
+    assert calls == [("trap", "settle_trap", PARTS.delay)]
+    assert "freq_error_ppm = 2.5" in capsys.readouterr().out
+    assert (tmp_path / "settle_trap.json").is_file()
+
+    monkeypatch.setattr(lock, "ten_cycle_run", lambda corner, channel, fit, code: ({"code": code}, {"ten_cpu_s": 9.0}))
+    monkeypatch.setattr(lock, "analyse_ten", lambda data, corner, channel, icp, values: {"count_error": data["code"]})
+    assert lock_rerun.main(["ten", str(_record(tmp_path))]) == 0
+    assert "count_error = 6" in capsys.readouterr().out
+
+
+def test_rerun_fails_on_a_garbled_record(monkeypatch, tmp_path, capsys):
+    from makfrac import lock_rerun
+    _signoff_environment(monkeypatch, tmp_path)
+    path = _record(tmp_path, lambda record: record.pop("filter"))
+    assert lock_rerun.main(["settle", str(path)]) == 1
+    assert "lock rerun failed" in capsys.readouterr().err
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    assert lock_rerun.main(["ten", str(_record(tmp_path))]) == 1

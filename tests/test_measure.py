@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from makfrac.measure import (average_power, charge, crossings, duty_cycle, frequency,
-                             largest_abs, periods, phase_errors, worst_of)
+                             largest_abs, periods, phase_errors, step_ringing, worst_of)
 from makfrac.waveform import read_wrdata, run_ngspice
 
 
@@ -158,3 +158,49 @@ def test_worst_of_both_orders():
 def test_bad_input_fails(call):
     with pytest.raises(ValueError):
         call()
+
+
+# Numerical ringing
+
+def _uneven_times(count=3000, seed=4):
+    return np.cumsum(np.random.default_rng(seed).uniform(1e-12, 4e-12, count))
+
+
+def test_step_ringing_of_a_known_alternation():
+    t = _uneven_times()
+    smooth = 0.5 + 0.1 * np.sin(2 * np.pi * 2e8 * t)
+    assert step_ringing(t, smooth) < 1e-9
+    ringing = smooth + 4e-3 * (-1.0) ** np.arange(t.size)
+    assert step_ringing(t, ringing) == pytest.approx(4e-3, rel=0.01)
+    assert step_ringing(t, smooth + 2e-3 * (-1.0) ** np.arange(t.size)) == pytest.approx(2e-3, rel=0.01)
+
+
+def test_step_ringing_takes_the_largest_stretch_in_either_order():
+    t = _uneven_times()
+    sign = (-1.0) ** np.arange(t.size)
+    amplitude = np.where(t < t[t.size // 2], 1e-3, 5e-3)
+    assert step_ringing(t, 0.6 + amplitude * sign) == pytest.approx(5e-3, rel=0.01)
+    assert step_ringing(t, 0.6 + amplitude[::-1] * sign) == pytest.approx(5e-3, rel=0.01)
+    late = t[t.size // 2 + 10]
+    assert step_ringing(t, 0.6 + amplitude[::-1] * sign, start=late) == pytest.approx(1e-3, rel=0.01)
+
+
+def test_step_ringing_ignores_kinks_and_edges():
+    t = np.arange(4000) * 2e-12
+    ramp = np.clip((t - 3e-9) / 50e-12, 0, 1) * 1.2
+    pulse = np.where((t > 5e-9) & (t < 5.004e-9), 1e-3, 0.0)
+    assert step_ringing(t, ramp + pulse) < 1e-9
+
+
+def test_step_ringing_rejects_short_or_garbled_input():
+    t = _uneven_times(10)
+    with pytest.raises(ValueError):
+        step_ringing(t[:3], np.zeros(3))
+    with pytest.raises(ValueError):
+        step_ringing(t, np.full(t.size, np.nan))
+    with pytest.raises(ValueError):
+        step_ringing(t[::-1], np.zeros(t.size))
+    with pytest.raises(ValueError):
+        step_ringing(t, np.zeros(t.size), run=1)
+    with pytest.raises(ValueError):
+        step_ringing(t, np.zeros(t.size), start=t[-1] * 2)
