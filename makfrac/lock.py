@@ -33,8 +33,9 @@ GRID_TAIL = 350e-12
 SETTLE_POINTS = 3_000_000
 
 # Integration methods of the settling deck
-# Gear's rule of order 2 damps the ringing that once collapsed the step on
-# the stiff buffer outputs (note "Settling run: time step collapse after 1.9 us").
+# Gear's rule of order 2 damps the stiff buffer outputs. Full trapezoidal
+# runs rang on them at every corner and stopped at fast (note "Settling run:
+# the trapezoidal rule rings at every corner").
 SETTLE_METHODS = {"gear": "gear maxord=2", "trap": "trap"}
 SETTLE_METHOD = "gear"
 
@@ -49,10 +50,12 @@ TEN_POINTS = 400_000
 TEN_RELEASE = 5e-9
 TEN_SKIP = 2
 TEN_TAIL = 1e-9
-# The pump-off probe runs until the anchor edge TEN_SKIP, at 19 to 24 ns,
-# and some 4 ns past it. The oscillator frequency is taken from OSC_START on,
-# once the tank has grown to its full swing.
-TEN_PROBE = 28e-9
+# The pump-off probe runs until the anchor edge TEN_SKIP and some 50
+# oscillator cycles past it, and the oscillator frequency is taken from
+# OSC_START on, once the tank has grown to its full swing. The tank is still
+# speeding up, so a 28 ns probe placed the reference 8 ps later and moved the
+# correction ratio at slow by 3.7 % (note "Lock bench too long for CI").
+TEN_PROBE = 40e-9
 OSC_START = 12e-9
 MASH_WARMUP = 20
 

@@ -11,5 +11,5 @@ A 2.5 us run with Gear's rule went through.
 The ten-cycle run keeps the trapezoidal rule at 6 ps steps, where the ringing does not arise and the oscillator must not be damped numerically.
 
 The 7 µs settling run keeps Gear's rule.
-On a 1 µs slice the trapezoidal rule took 21 % fewer points, with 7 ps of phase difference and no ringing over 2.5 µs, but it is to be adopted only after full runs at every corner show no ringing.
-No full settling run with the trapezoidal rule has been made at any corner yet, so the deck still integrates with Gear's rule.
+On a 1 µs slice the trapezoidal rule took 21 % fewer points, with 7 ps of phase difference and no ringing over 2.5 µs.
+Full 7 µs runs with it at tt, slow and fast then rang on the buffered reference and divider at every corner and stopped at 5.08 µs at fast (note "Settling run: the trapezoidal rule rings at every corner").
