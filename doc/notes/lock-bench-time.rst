@@ -36,3 +36,27 @@ It now stops at 7 µs and takes its frequency error over the last microsecond.
 In the runs of ``runs/lock.txt`` (schematic, shared machine) it took about 102,000 time points and 975 to 1019 s of CPU time a corner at tt and slow, and the whole bench 21 to 23 minutes of wall time.
 It still integrates with Gear's rule (note "Settling run: time step collapse after 1.9 us").
 At slow the linear model falls under 1 ppm at 6.73 µs, so there the last microsecond still holds part of the settling.
+
+Parts side by side
+------------------
+
+In the CI run of ``runs/ci.txt`` the bench at tt took 35 minutes of wall time.
+The oscillator fit took 6 minutes and the divider delay 2.7 minutes after it. The ten-cycle arm (probe 512 s and ten-cycle run 980 s of CPU time, one after the other) then ran beside the settling run (1362 s) and set the end, not the settling run.
+
+The divider delay needs only the channel's frequency, so it now runs beside the oscillator fit, which holds two ngspice processes at a time.
+The probe and the ten-cycle run need only the band, the trim code and the lock vctrl, so the ten-cycle arm starts as soon as the fit ends. It runs beside the pump, filter and control-input runs and then beside the settling run.
+The bench never runs more than three ngspice processes at once.
+
+The whole bench at tt then took 22 minutes of wall time (``runs/lock_trapezoidal.txt``, commit 7a7220a, schematic) and gave the figures of the CI run to the last digit.
+The fit took 4.8 minutes with the divider delay hidden in it, the settling run 14.6 minutes and the ten-cycle arm 17.0 minutes.
+Part of the gain is a lighter machine, because each run's CPU time was 33 to 39 % lower than in CI.
+With CI's CPU times the new order gives about 31 minutes, and the ten-cycle arm still sets the end.
+
+Probe length
+------------
+
+A 28 ns probe takes 30 % fewer points than the 40 ns one and still holds the divider's third edge, which comes at 19.3 to 23.7 ns.
+The tank is still speeding up over the probe, however (3.19303 GHz from 12 to 28 ns and 3.19373 GHz from 12 to 40 ns at tt), so the shorter probe placed the reference 8 ps later at tt and slow.
+The counts and the power did not change, but the correction ratio went from 1.254 to 1.300 at slow and from 1.039 to 1.054 at tt (``runs/lock_trapezoidal.txt``).
+The charge does not follow the sum of the phase errors in proportion: 8 ps less on each of the ten cycles took 83 ps off the sum and only 3.0 fC off the 43.7 fC of charge at slow.
+A change made only to save time may move the bench's figures by 2 % at most, so the probe stays at 40 ns.
