@@ -63,8 +63,7 @@ def main():
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8, loc="upper right")
-    figure.tight_layout()
-    figure.savefig(args.out)
+    figure.savefig(args.out, bbox_inches="tight")
     print(f"wrote {args.out}", flush=True)
     return 0
 
