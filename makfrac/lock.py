@@ -32,6 +32,13 @@ GRID_MARGIN = 150e-12
 GRID_TAIL = 350e-12
 SETTLE_POINTS = 3_000_000
 
+# Integration methods of the settling deck
+# Gear's rule of order 2 damps the stiff buffer outputs. Full trapezoidal
+# runs rang on them at every corner and stopped at fast (note "Settling run:
+# the trapezoidal rule rings at every corner").
+SETTLE_METHODS = {"gear": "gear maxord=2", "trap": "trap"}
+SETTLE_METHOD = "gear"
+
 # Wire load on vctrl in the settling deck
 VCTRL_WIRE = 10e-15
 
@@ -45,7 +52,9 @@ TEN_SKIP = 2
 TEN_TAIL = 1e-9
 # The pump-off probe runs until the anchor edge TEN_SKIP and some 50
 # oscillator cycles past it, and the oscillator frequency is taken from
-# OSC_START on, once the tank has grown to its full swing.
+# OSC_START on, once the tank has grown to its full swing. The tank is still
+# speeding up, so a 28 ns probe placed the reference 8 ps later and moved the
+# correction ratio at slow by 3.7 % (note "Lock bench too long for CI").
 TEN_PROBE = 40e-9
 OSC_START = 12e-9
 MASH_WARMUP = 20
@@ -70,6 +79,28 @@ class Characterisation:
     filter: dict
     network: blocks.InputNetwork
     realised: blocks.RealisedInput
+
+
+def load_characterisation(path):
+    """Characterisation and channel from a fit.json that characterise wrote."""
+    try:
+        record = json.loads(Path(path).read_text())
+        parts = Characterisation(fit=blocks.OscillatorFit(**record["fit"]), code=int(record["code"]),
+                                 delay=float(record["delay"]), icp=float(record["icp"]),
+                                 filter={key: float(value) for key, value in record["filter"].items()},
+                                 network=blocks.InputNetwork(**record["network"]),
+                                 realised=blocks.RealisedInput(**record["realised"]))
+        channel = blocks.Channel(int(record["k"]), int(record["f"]))
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as problem:
+        raise LockError(f"{path}: no characterisation ({type(problem).__name__}: {problem})") from None
+    missing = {"c1", "r2", "c2", "r3", "c3", "r_switch"} - set(parts.filter)
+    if missing:
+        raise LockError(f"{path}: filter values {', '.join(sorted(missing))} are missing")
+    numbers = [parts.delay, parts.icp, *parts.filter.values(), *asdict(parts.network).values(),
+               *asdict(parts.realised).values(), parts.fit.vlock, *parts.fit.coefficients]
+    if not all(np.isfinite(value) for value in numbers):
+        raise LockError(f"{path}: a characterisation value is not finite")
+    return parts, channel
 
 
 def say(text):
@@ -244,14 +275,13 @@ vgrid grid 0 pwl(
 rgrid grid 0 1k"""
 
 
-def settling_deck(corner, parts, edges, grid, f_target):
+def settling_deck(corner, parts, edges, grid, f_target, method=SETTLE_METHOD):
+    if method not in SETTLE_METHODS:
+        raise ValueError(f"integration method {method!r} is none of {', '.join(SETTLE_METHODS)}")
     fit, delay, code = parts.fit, parts.delay, parts.code
     vlock = fit.vlock
     psi0 = (START_ERROR - delay) * 1e9
-    # Integrate with Gear's rule
-    # The buffer outputs are stiff, and with steps of 100 ps or more between
-    # the edges the trapezoidal rule rings on them until the step collapses.
-    return deck_head(f"lock settling run, corner {corner.name}", corner, "gear maxord=2") + f"""
+    return deck_head(f"lock settling run, corner {corner.name}", corner, SETTLE_METHODS[method]) + f"""
 vdda vdda 0 {corner.vdd}
 vbench vbench 0 {corner.vdd}
 
@@ -366,9 +396,9 @@ def check_on_grid(edges, windows, guard=50e-12):
         raise LockError(f"divider edge at {miss:.6g} s fell outside the fine time grid")
 
 
-def settling_run(corner, channel, parts):
+def settling_run(corner, channel, parts, method=SETTLE_METHOD, name="settle"):
     fit, delay, code = parts.fit, parts.delay, parts.code
-    folder = run_folder(corner, "settle")
+    folder = run_folder(corner, name)
     count = int(np.ceil((SETTLE_STOP - FIRST_EDGE) / T_REF)) + 8
     ratios = ratio_sequence(channel, count)
     edges = ideal_edges(ratios, FIRST_EDGE, channel.frequency)
@@ -380,9 +410,9 @@ def settling_run(corner, channel, parts):
     grid, windows = time_grid(predicted)
     grid = clear_of(grid, reference_corners(references), 10e-12)
     deck = folder / "settle.cir"
-    deck.write_text(settling_deck(corner, parts, edges, grid, channel.frequency))
+    deck.write_text(settling_deck(corner, parts, edges, grid, channel.frequency, method))
 
-    say(f"settling run: {SETTLE_STOP * 1e6:g} us, band {fit.band}, trim {code}, "
+    say(f"settling run: {SETTLE_STOP * 1e6:g} us, {method}, band {fit.band}, trim {code}, "
         f"vctrl {fit.vlock:.4f} V, divider delay {delay * 1e12:.1f} ps")
     log = waveform.run_ngspice(deck, folder, SETTLE_POINTS, outputs=("settle.txt",))
     cpu = rusage_figures(log)
@@ -610,8 +640,8 @@ def window_moduli(codes):
     return 16 + np.asarray(codes[first:first + TEN_CYCLES])
 
 
-def ten_cycle_run(corner, channel, parts):
-    fit, code = parts.fit, parts.code
+def ten_cycle_run(corner, channel, fit, code):
+    """Probe and ten-cycle run, which need the band, the trim code and the lock vctrl alone."""
     level = corner.vdd / 2
 
     # Probe the divider and the oscillator with the pump off
@@ -638,8 +668,9 @@ def ten_cycle_run(corner, channel, parts):
     stop = float(window[-1]) + TEN_TAIL
     say(f"ten-cycle run: first reference edge at {first_ref * 1e9:.3f} ns, stop at {stop * 1e9:.1f} ns")
     data, cpu = run_ten(corner, channel, fit, code, first_ref, stop, True, "ten")
-    return analyse_ten(data, corner, channel, parts.icp, parts.filter) | {
+    return data, {
         "probe_cpu_s": probe_cpu["seconds"],
+        "probe_points": probe_cpu["points"],
         "ten_cpu_s": cpu["seconds"],
         "ten_points": cpu["points"],
         "ten_span_s": float(data["time"][-1]),
@@ -701,22 +732,30 @@ def step_time(ten):
     return per_step, full
 
 
-def characterise(corner, channel):
-    """Fit the oscillator, divider and pump for the channel, and record them."""
+def fit_channel(corner, channel):
+    """Band, fitted f(vctrl) and pump trim code for the channel."""
     fit = blocks.fit_oscillator(corner, channel.frequency)
     code = blocks.trim_code(fit.kvco_window, corner.vdd)
     say(f"band {fit.band}, lock vctrl {fit.vlock:.4f} V, Kvco {fit.kvco_lock / 1e6:.1f} MHz/V "
         f"at lock and {fit.kvco_window / 1e6:.1f} MHz/V over the window, trim {code}, "
         f"fit within {fit.residual_ppm:.0f} ppm")
-    delay = blocks.divider_delay(corner, channel.frequency)
+    return fit, code
+
+
+def characterise(corner, channel, fit, code, delay):
+    """Pump, filter and control input at the fitted lock point, and record them with the fit.
+
+    delay is the future of the divider delay, which runs beside the fit.
+    """
     icp, currents = blocks.pump_current(corner, code, fit.vlock)
-    say(f"divider delay {delay * 1e12:.1f} ps, Icp {icp * 1e6:.2f} uA "
-        f"(up {currents['iup'] * 1e6:.2f}, down {currents['idn'] * 1e6:.2f})")
 
     # Fit the oscillator's control input and size its stand-in
     network = blocks.vco_input(corner, fit.band, fit.vlock)
     realised = blocks.realise_input(corner, network, fit.vlock)
     values = blocks.filter_values(corner)
+    delay = delay.result()
+    say(f"divider delay {delay * 1e12:.1f} ps, Icp {icp * 1e6:.2f} uA "
+        f"(up {currents['iup'] * 1e6:.2f}, down {currents['idn'] * 1e6:.2f})")
     say(f"oscillator input {network.capacitance * 1e12:.3f} pF behind {network.resistance / 1e3:.3f} kohm, "
         f"shunt {network.shunt * 1e15:.1f} fF (rppd {realised.length * 1e6:.2f} um, "
         f"cmim {realised.side * 1e6:.2f} um square)")
@@ -724,6 +763,35 @@ def characterise(corner, channel):
     (corner.folder / "fit.json").write_text(json.dumps(
         asdict(parts) | {"k": channel.k, "f": channel.f}, indent=1))
     return parts
+
+
+def run_bench(corner, channel, characterise_only=False, method=SETTLE_METHOD):
+    """Characterisation and both arms, at most three ngspice at a time.
+
+    Returns the characterisation and, unless characterise_only, the settling
+    run's and the ten-cycle run's figures.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        # Take the divider delay beside the fit
+        # The fit runs up to two ngspice at a time and the divider bench one.
+        delay = pool.submit(blocks.divider_delay, corner, channel.frequency)
+        fit, code = fit_channel(corner, channel)
+
+        # Start the ten-cycle arm as soon as the band and trim are known
+        # Its decks need nothing else, so it runs beside the rest of the
+        # characterisation and then beside the settling run.
+        cycles = None if characterise_only else pool.submit(ten_cycle_run, corner, channel, fit, code)
+        parts = characterise(corner, channel, fit, code, delay)
+        model = settling_model(parts, channel.n)
+        say(f"settling model: phase margin {loop.phase_margin_deg(model):.1f} deg, "
+            f"bandwidth {loop.bandwidth_hz(model) / 1e6:.3f} MHz, under 1 ppm after "
+            f"{settle_time(model) * 1e6:.2f} us")
+        if characterise_only:
+            return parts, None, None
+
+        settle = settling_run(corner, channel, parts, method)
+        data, cpu = cycles.result()
+    return parts, settle, analyse_ten(data, corner, channel, parts.icp, parts.filter) | cpu
 
 
 def main(argv=None):
@@ -736,21 +804,11 @@ def main(argv=None):
         channel = channel_from_environment()
         say(f"corner {corner.name}, vdd {corner.vdd:g} V, target {channel.frequency / 1e9:.9f} GHz "
             f"(K {channel.k}, F {channel.f})")
-        parts = characterise(corner, channel)
-        model = settling_model(parts, channel.n)
-        say(f"settling model: phase margin {loop.phase_margin_deg(model):.1f} deg, "
-            f"bandwidth {loop.bandwidth_hz(model) / 1e6:.3f} MHz, under 1 ppm after "
-            f"{settle_time(model) * 1e6:.2f} us")
+        parts, settle, ten = run_bench(corner, channel, args.characterise_only)
         if args.characterise_only:
             return 0
-
-        # Settle on the behavioural oscillator and run ten cycles on transistors
-        # The two runs share nothing, so they go side by side, one ngspice each.
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            settling = pool.submit(settling_run, corner, channel, parts)
-            cycles = pool.submit(ten_cycle_run, corner, channel, parts)
-            settle, ten = settling.result(), cycles.result()
         say(f"settling run: {settle['settle_points']:.0f} points, {settle['settle_cpu_s']:.0f} s CPU")
+        say(f"probe: {ten['probe_points']:.0f} points, {ten['probe_cpu_s']:.0f} s CPU")
         say(f"ten-cycle run: counts {ten['counts']}, moduli {ten['moduli']}")
         say(f"ten-cycle run: phase errors {', '.join(f'{value:.0f}' for value in ten['phase_errors_ps'])} ps, "
             f"charge {ten['charge_fc']:.2f} fC, {ten['ten_points']:.0f} points, {ten['ten_cpu_s']:.0f} s CPU")
