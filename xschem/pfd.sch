@@ -227,42 +227,6 @@ C {lab_pin.sym} 6220 90 0 0 {name=l157 lab=upb}
 C {lab_pin.sym} 6180 120 0 0 {name=l158 lab=up}
 C {lab_pin.sym} 6220 150 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 6220 120 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 600 0 0 {name=C1 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 100 570 0 0 {name=l161 lab=uc}
-C {lab_pin.sym} 100 630 0 0 {name=l162 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=C2 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 200 570 0 0 {name=l163 lab=ua}
-C {lab_pin.sym} 200 630 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 300 570 0 0 {name=l165 lab=uq}
-C {lab_pin.sym} 300 630 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 400 570 0 0 {name=l167 lab=ur1}
-C {lab_pin.sym} 400 630 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 600 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 500 570 0 0 {name=l169 lab=ur2}
-C {lab_pin.sym} 500 630 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 570 0 0 {name=l171 lab=un1}
-C {lab_pin.sym} 600 630 0 0 {name=l172 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 600 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 700 570 0 0 {name=l173 lab=un2}
-C {lab_pin.sym} 700 630 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 800 570 0 0 {name=l175 lab=ui}
-C {lab_pin.sym} 800 630 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 600 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 570 0 0 {name=l177 lab=ux}
-C {lab_pin.sym} 900 630 0 0 {name=l178 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 570 0 0 {name=l179 lab=uy}
-C {lab_pin.sym} 1000 630 0 0 {name=l180 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 600 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 570 0 0 {name=l181 lab=up}
-C {lab_pin.sym} 1100 630 0 0 {name=l182 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 0 {name=l183 lab=upb}
-C {lab_pin.sym} 1200 630 0 0 {name=l184 lab=vss}
 T {div flip-flop, D tied high (dn)} -200 1200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=M41 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1430 0 0 {name=l185 lab=dc}
@@ -466,42 +430,6 @@ C {lab_pin.sym} 6220 1490 0 0 {name=l333 lab=dnb}
 C {lab_pin.sym} 6180 1520 0 0 {name=l334 lab=dn}
 C {lab_pin.sym} 6220 1550 0 0 {name=l335 lab=vss}
 C {lab_pin.sym} 6220 1520 0 0 {name=l336 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 2000 0 0 {name=C13 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 1300 1970 0 0 {name=l337 lab=dc}
-C {lab_pin.sym} 1300 2030 0 0 {name=l338 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 2000 0 0 {name=C14 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 1400 1970 0 0 {name=l339 lab=da}
-C {lab_pin.sym} 1400 2030 0 0 {name=l340 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 2000 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 1970 0 0 {name=l341 lab=dq}
-C {lab_pin.sym} 1500 2030 0 0 {name=l342 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 2000 0 0 {name=C16 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1600 1970 0 0 {name=l343 lab=dr1}
-C {lab_pin.sym} 1600 2030 0 0 {name=l344 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 2000 0 0 {name=C17 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1700 1970 0 0 {name=l345 lab=dr2}
-C {lab_pin.sym} 1700 2030 0 0 {name=l346 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 2000 0 0 {name=C18 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1800 1970 0 0 {name=l347 lab=dn1}
-C {lab_pin.sym} 1800 2030 0 0 {name=l348 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 2000 0 0 {name=C19 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1900 1970 0 0 {name=l349 lab=dn2}
-C {lab_pin.sym} 1900 2030 0 0 {name=l350 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 2000 0 0 {name=C20 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2000 1970 0 0 {name=l351 lab=di}
-C {lab_pin.sym} 2000 2030 0 0 {name=l352 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 2000 0 0 {name=C21 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2100 1970 0 0 {name=l353 lab=dx}
-C {lab_pin.sym} 2100 2030 0 0 {name=l354 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 2000 0 0 {name=C22 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2200 1970 0 0 {name=l355 lab=dy}
-C {lab_pin.sym} 2200 2030 0 0 {name=l356 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 2000 0 0 {name=C23 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2300 1970 0 0 {name=l357 lab=dn}
-C {lab_pin.sym} 2300 2030 0 0 {name=l358 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 2000 0 0 {name=C24 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 1970 0 0 {name=l359 lab=dnb}
-C {lab_pin.sym} 2400 2030 0 0 {name=l360 lab=vss}
 T {reset path} -200 2600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2800 0 0 {name=M79 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2830 0 0 {name=l361 lab=bothb}
@@ -542,13 +470,4 @@ C {sg13g2_pr/cap_cmim.sym} 700 2900 0 0 {name=C0 model=cap_cmim w=2.5e-6 l=2.5e-
 C {lab_pin.sym} 700 2870 0 0 {name=l387 lab=slowb}
 C {lab_pin.sym} 700 2930 0 0 {name=l388 lab=vss}
 T {R1 1.9 k and C0 10 fF set about a quarter of the reset delay, which spreads less than gate delay over corners} 580 2720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 3400 0 0 {name=C25 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2500 3370 0 0 {name=l389 lab=bothb}
-C {lab_pin.sym} 2500 3430 0 0 {name=l390 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 3400 0 0 {name=C26 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2600 3370 0 0 {name=l391 lab=slowb}
-C {lab_pin.sym} 2600 3430 0 0 {name=l392 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2700 3400 0 0 {name=C27 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2700 3370 0 0 {name=l393 lab=rstb}
-C {lab_pin.sym} 2700 3430 0 0 {name=l394 lab=vss}
 T {Minimum up and dn pulse 150 to 300 ps at every corner, up to upb and dn to dnb skew under 10 ps} -200 3700 0 0 0.3 0.3 {}
