@@ -101,16 +101,17 @@ proc mos {id type w nf gate source drain x y side} {
 set rail_half 0.5
 set nmos_y 1.6
 set first_track 2.75
-set track_count 19
+set track_count 10
 set pmos_y [expr {$first_track + ($track_count - 1) * $track_pitch + 0.45 + 0.915}]
 set vdd_y [expr {$pmos_y + 0.915 + 0.45 + $rail_half}]
 
 # Tracks, shared by nets whose spans do not overlap
-# The reset loop's nets take the tracks nearest the centre, and bothb is
-# kept off ur2 and dr2 by the supply tracks, because it switches against them.
+# Every track carries several nets apart in x, which keeps the channel low.
+# No two nets of the reset loop run side by side, except ur2 and dr2, which
+# switch together.
 set track_nets {
-    {Xr2} {R2O} {vss} {bothb} {vdd} {slowb} {Xq} {Xa} {Xs1 Xs3 S1} {Xs2 Xr1 Xn1}
-    {Xc} {rstb} {rst} {IN} {Xn2 Xx} {Xi} {Xy} {PB} {P}
+    {rst Xr2 vss} {IN R2O Xn1 Xx} {Xs1 Xs3 Xr1 Xi} {Xc bothb vdd} {Xa S1 Xy}
+    {PB} {slowb} {Xs2 Xn2} {Xq P} {rstb}
 }
 
 # Devices by stage: pmos row, then nmos row
@@ -121,11 +122,12 @@ set stages {
     {{{M8 pmos 6 slowb vdd Xa} {M9 pmos 1 rstb vdd Xa}}
      {{M5 nmos 1 rstb vss Xs1} {M6 nmos 1 slowb Xs1 Xs2} {M7 nmos 1 Xc Xs2 Xa} {M10 nmos 0.5 Xq vss Xa}}}
     {{{M11 pmos 2 Xc vdd Xs3} {M12 pmos 2 Xa Xs3 Xq}} {{M13 nmos 1 Xc vss Xq} {M14 nmos 4 Xa vss Xq}}}
-    {{{M15 pmos 0.3 Xq vdd Xr1} {M17 pmos 2 Xr1 vdd Xr2}} {{M16 nmos 1 Xq vss Xr1} {M18 nmos 0.3 Xr1 vss Xr2}}}
+    {{{M15 pmos 0.3 Xq vdd Xr1} {M17 pmos 3 Xr1 vdd Xr2}} {{M16 nmos 2 Xq vss Xr1} {M18 nmos 0.3 Xr1 vss Xr2}}}
     {{{M79 pmos 0.5 Xr2 vdd bothb}} {{M81 nmos 2 Xr2 S1 bothb} {M82 nmos 2 R2O vss S1}}}
     column
     {{{M19 pmos 1.2 Xq vdd Xn1} {M21 pmos 3 Xn1 vdd Xn2} {M23 pmos 4 Xn2 vdd Xi}}
      {{M20 nmos 0.6 Xq vss Xn1} {M22 nmos 1.5 Xn1 vss Xn2} {M24 nmos 2 Xn2 vss Xi}}}
+    taps
     {{{M25 pmos 2.5 Xi vdd Xx} {M30 pmos 2 vss Xi Xy} {M33 pmos 0.5 Xx vdd Xy} {M35 pmos 0.5 Xy vdd Xx}}
      {{M26 nmos 1 Xi vss Xx} {M29 nmos 1 vdd Xi Xy} {M34 nmos 0.5 Xx vss Xy} {M36 nmos 0.5 Xy vss Xx}}}
     {{{M27 pmos 6 Xx vdd PB} {M31 pmos 6 Xy vdd P} {M37 pmos 1 PB vdd P} {M39 pmos 1 P vdd PB}}
@@ -134,7 +136,7 @@ set stages {
 
 # Nets shared by the two tiers, joined in metal4 left of the devices or in
 # the column beside the reset stacks, which also holds R1 and C0
-set linked {rstb rst vdd vss}
+set linked {rstb rst vdd}
 set column_linked {ur2 dr2 bothb slowb}
 set column_width 10.0
 
@@ -153,13 +155,18 @@ proc fingers_of {w} {
 # Draw one tier of devices and collect its terminals
 # mirror is 1 for the up tier and -1 for the dn tier.
 proc tier {mirror map} {
-    global stages nmos_y pmos_y terminals column_x column_width
+    global stages nmos_y pmos_y terminals column_x column_width tap_x
     set terminals {}
     set x 0.0
     foreach stage $stages {
         if {$stage eq "column"} {
             set column_x $x
             set x [expr {$x + $column_width}]
+            continue
+        }
+        if {$stage eq "taps"} {
+            set tap_x $x
+            set x [expr {$x + 1.6}]
             continue
         }
         set right $x
@@ -302,24 +309,41 @@ set index 0
 foreach net $linked {
     set x [expr {-0.6 - $index * 0.5}]
     set link_x($net) $x
-    dict lappend up_reach $net $x
-    dict lappend dn_reach $net $x
-    set top [track_y 1 [dict get $up_table $net]]
-    set bottom [track_y -1 [dict get $dn_table $net]]
-    square via3 $x $top 0.1
-    square via3 $x $bottom 0.1
     if {$net eq "vdd"} {
         set top $vdd_y
         set bottom [expr {-$vdd_y}]
         stack_to_rail $x $top
         stack_to_rail $x $bottom
-    } elseif {$net eq "vss"} {
-        stack_to_rail $x 0
+    } else {
+        dict lappend up_reach $net $x
+        dict lappend dn_reach $net $x
+        set top [track_y 1 [dict get $up_table $net]]
+        set bottom [track_y -1 [dict get $dn_table $net]]
+        square via3 $x $top 0.1
+        square via3 $x $bottom 0.1
     }
     rect metal4 [expr {$x - 0.1}] [expr {$bottom - 0.2}] [expr {$x + 0.1}] [expr {$top + 0.2}]
     incr index
 }
-set left [expr {$link_x(vss) - 1.3}]
+set left [expr {$link_x(vdd) - 1.3}]
+
+# Supply tracks for the always-on pass gates, tapped from the rails
+set x [expr {$tap_x + 0.5}]
+set top [track_y 1 [dict get $up_table vss]]
+square via1 $x 0 0.1
+rect metal2 [expr {$x - 0.1}] [expr {-$top - 0.2}] [expr {$x + 0.1}] [expr {$top + 0.2}]
+foreach mirror {1 -1} reach {up_reach dn_reach} {
+    square via2 $x [expr {$mirror * $top}] 0.1
+    dict lappend $reach vss $x
+}
+set x [expr {$tap_x + 1.1}]
+set track [track_y 1 [dict get $up_table vdd]]
+foreach mirror {1 -1} reach {up_reach dn_reach} {
+    square via1 $x [expr {$mirror * $vdd_y}] 0.1
+    rect metal2 [expr {$x - 0.1}] [expr {$mirror * ($vdd_y + 0.2)}] [expr {$x + 0.1}] [expr {$mirror * ($track - 0.2)}]
+    square via2 $x [expr {$mirror * $track}] 0.1
+    dict lappend $reach vdd $x
+}
 set index 0
 foreach net $column_linked {
     set x [expr {$column_x + $index * 0.6}]
@@ -334,14 +358,16 @@ foreach net $column_linked {
 }
 
 # R1 lies along x in the up tier's column, C0 in the dn tier's
-set delay_y [track_y 1 11]
+set delay_y [track_y 1 7]
 set res_x [expr {$column_x + 5.2}]
-set res_cell [magic::gencell_makecell sg13g2::rppd w 0.5 l 3.5 m 1 bar 0]
+set res_length 1.7
+set cap_side 2.5
+set res_cell [magic::gencell_makecell sg13g2::rppd w 0.5 l $res_length m 1 bar 0]
 box values [um $res_x] [um $delay_y] [um $res_x] [um $delay_y]
 getcell $res_cell 90 child 0 0
 identify R1
 foreach {net end} {bothb -1 slowb 1} {
-    set x [expr {$res_x + $end * 2.03}]
+    set x [expr {$res_x + $end * ($res_length / 2.0 + 0.28)}]
     set track [track_y 1 [dict get $up_table $net]]
     rect metal2 [expr {$x - 0.25}] [expr {$delay_y - 0.18}] [expr {$x + 0.25}] [expr {$delay_y + 0.18}]
     rect metal2 [expr {$x - 0.1}] [expr {$delay_y}] [expr {$x + 0.1}] [expr {$track - 0.2}]
@@ -351,12 +377,12 @@ foreach {net end} {bothb -1 slowb 1} {
 
 # C0: top plate through TopMetal1 to slowb, bottom plate to vss
 set cap_x [expr {$column_x + 4.55}]
-set cap_y [expr {-$delay_y}]
-set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w 2.5 l 2.5]
+set cap_y -7.5
+set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $cap_side l $cap_side]
 box values [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
 getcell $cap_cell child 0 0
 identify C0
-set via_x [expr {$cap_x + 2.56}]
+set via_x [expr {$cap_x + $cap_side / 2.0 + 1.31}]
 rect metal6 $cap_x [expr {$cap_y - 0.82}] [expr {$via_x + 0.75}] [expr {$cap_y + 0.82}]
 square via5 $via_x $cap_y 0.31
 rect metal5 [expr {$via_x - 0.41}] [expr {$cap_y - 0.5}] [expr {$via_x + 0.41}] [expr {$cap_y + 1.2}]
@@ -365,12 +391,14 @@ set slowb_y [track_y -1 [dict get $dn_table slowb]]
 rect metal4 [expr {$via_x - 0.1}] [expr {$cap_y + 0.7}] [expr {$via_x + 0.1}] [expr {$slowb_y + 0.2}]
 square via3 $via_x $slowb_y 0.1
 dict lappend dn_reach slowb $via_x
-set vss_y [track_y -1 [dict get $dn_table vss]]
-rect metal5 [expr {$cap_x - 0.5}] [expr {$cap_y + 1.85}] [expr {$cap_x + 0.5}] [expr {$vss_y + 0.5}]
-square via4 $cap_x [expr {$vss_y - 0.45}] 0.1
-rect metal4 [expr {$cap_x - 0.1}] [expr {$vss_y + 0.2}] [expr {$cap_x + 0.1}] [expr {$vss_y - 0.65}]
-square via3 $cap_x $vss_y 0.1
-dict lappend dn_reach vss $cap_x
+rect metal5 [expr {$cap_x - 0.5}] [expr {$cap_y + $cap_side / 2.0 + 0.6}] [expr {$cap_x + 0.5}] -1.15
+square via4 $cap_x -1.35 0.1
+rect metal4 [expr {$cap_x - 0.1}] -1.55 [expr {$cap_x + 0.1}] -0.7
+square via3 $cap_x -0.9 0.1
+rect metal3 [expr {$cap_x - 0.1}] -1.1 [expr {$cap_x + 0.1}] -0.25
+square via2 $cap_x -0.45 0.1
+rect metal2 [expr {$cap_x - 0.1}] -0.65 [expr {$cap_x + 0.1}] 0.2
+square via1 $cap_x 0 0.1
 
 # Rails, taps and wells
 foreach mirror {1 -1} {
@@ -378,9 +406,15 @@ foreach mirror {1 -1} {
     rect metal1 $left [expr {$y - $rail_half}] $right [expr {$y + $rail_half}]
     rect nsubdiff $left [expr {$y - $rail_half}] $right [expr {$y + $rail_half}]
     rect nsubdiffcont [expr {$left + 0.2}] [expr {$y - 0.15}] [expr {$right - 0.2}] [expr {$y + 0.15}]
+    # R1 needs the well cut back over the column
     set well_low [expr {$pmos_y - 0.915 - 0.31}]
     set well_high [expr {$vdd_y + $rail_half + 0.31}]
-    rect nwell [expr {$left - 0.31}] [expr {$mirror * $well_low}] [expr {$right + 0.31}] [expr {$mirror * $well_high}]
+    set rail_low [expr {$vdd_y - $rail_half - 0.31}]
+    set cut_low [expr {$column_x + 0.8}]
+    set cut_high [expr {$column_x + 8.6}]
+    rect nwell [expr {$left - 0.31}] [expr {$mirror * $well_low}] $cut_low [expr {$mirror * $well_high}]
+    rect nwell $cut_low [expr {$mirror * $rail_low}] $cut_high [expr {$mirror * $well_high}]
+    rect nwell $cut_high [expr {$mirror * $well_low}] [expr {$right + 0.31}] [expr {$mirror * $well_high}]
 }
 rect metal1 $left -$rail_half $right $rail_half
 rect psubdiff $left -$rail_half $right $rail_half

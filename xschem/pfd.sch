@@ -94,13 +94,13 @@ C {lab_pin.sym} 1420 30 0 0 {name=l57 lab=ur1}
 C {lab_pin.sym} 1380 0 0 0 {name=l58 lab=uq}
 C {lab_pin.sym} 1420 -30 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1420 0 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 90 0 0 {name=l61 lab=ur1}
 C {lab_pin.sym} 1380 120 0 0 {name=l62 lab=uq}
 C {lab_pin.sym} 1420 150 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1420 120 0 0 {name=l64 lab=vss}
 T {reset tap, skewed for speed toward reset. It keeps the detector's Miller load off q} 1380 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M17 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l65 lab=ur2}
 C {lab_pin.sym} 1780 0 0 0 {name=l66 lab=ur1}
 C {lab_pin.sym} 1820 -30 0 0 {name=l67 lab=vdd}
@@ -297,13 +297,13 @@ C {lab_pin.sym} 1420 1430 0 0 {name=l233 lab=dr1}
 C {lab_pin.sym} 1380 1400 0 0 {name=l234 lab=dq}
 C {lab_pin.sym} 1420 1370 0 0 {name=l235 lab=vdd}
 C {lab_pin.sym} 1420 1400 0 0 {name=l236 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1520 0 0 {name=M54 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1520 0 0 {name=M54 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1490 0 0 {name=l237 lab=dr1}
 C {lab_pin.sym} 1380 1520 0 0 {name=l238 lab=dq}
 C {lab_pin.sym} 1420 1550 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 1420 1520 0 0 {name=l240 lab=vss}
 T {reset tap, skewed for speed toward reset. It keeps the detector's Miller load off q} 1380 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=M55 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=M55 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1430 0 0 {name=l241 lab=dr2}
 C {lab_pin.sym} 1780 1400 0 0 {name=l242 lab=dr1}
 C {lab_pin.sym} 1820 1370 0 0 {name=l243 lab=vdd}
@@ -463,7 +463,7 @@ C {lab_pin.sym} 340 3030 0 0 {name=l383 lab=vss}
 C {lab_pin.sym} 340 3000 0 0 {name=l384 lab=vss}
 T {stacks mirrored so that both taps see equal loads} 180 3100 0 0 0.2 0.2 {}
 T {bothb falls once both flip-flops have fired} 180 2720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 2840 0 0 {name=R1 w=0.5e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 2840 0 0 {name=R1 w=0.5e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 2810 0 0 {name=l385 lab=bothb}
 C {lab_pin.sym} 600 2870 0 0 {name=l386 lab=slowb}
 C {sg13g2_pr/cap_cmim.sym} 700 2900 0 0 {name=C0 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
