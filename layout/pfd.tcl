@@ -1,12 +1,5 @@
 # pfd layout
 
-# The up channel is drawn above the shared vss rail and the dn channel is its
-# mirror below, so that both flip-flops, output chains and reset stacks see the
-# same wiring. Devices are turned so that their strips run along x, with the
-# gate contact at the right end. Each tier has an nmos row on the vss rail, a
-# routing channel of metal3 tracks and a pmos row under its vdd rail. pmos
-# terminals reach the tracks in metal2, nmos terminals in metal4.
-
 drc off
 snap internal
 cellname create pfd
@@ -56,7 +49,7 @@ proc mos {id type w nf gate source drain x y side} {
     # place rotated, gate contact to the right
     set diff_left [expr {$gate_y - 0.22 - $finger}]
     set origin_x [expr {$x - ($diff_left - $ly0)}]
-    set origin_y [expr {$y - ($lx1 + $lx0) / 2.0 - ($lx1 - $lx0) / 2.0}]
+    set origin_y [expr {$y - $lx1}]
     box values [um $origin_x] [um $origin_y] [um $origin_x] [um $origin_y]
     getcell $name 90
     identify $id
@@ -97,7 +90,11 @@ proc mos {id type w nf gate source drain x y side} {
     return [expr {$gate_x + 0.15}]
 }
 
-# Tier geometry, up tier (mirrored for dn)
+# Tier geometry, up tier
+# The dn tier is the up tier's mirror below the shared vss rail, so that both
+# channels see the same wiring. Each tier has an nmos row on the vss rail, ten
+# metal3 tracks and a pmos row under its vdd rail. pmos terminals reach the
+# tracks in metal2 and nmos terminals in metal4, so their stubs never meet.
 set rail_half 0.5
 set nmos_y 1.6
 set first_track 2.75
@@ -116,8 +113,10 @@ set track_nets {
 
 # Devices by stage: pmos row, then nmos row
 # Each device is {id type w gate source drain}, the source on the rail side.
+# The rst inverter (M1, M2) is drawn as one half in each tier, which LVS
+# merges as parallel devices.
 set stages {
-    {{{Ma1 pmos 2 rst vdd rstb}} {{Ma2 nmos 1 rst vss rstb}}}
+    {{{M1 pmos 2 rst vdd rstb}} {{M2 nmos 1 rst vss rstb}}}
     {{{M3 pmos 2 IN vdd Xc}} {{M4 nmos 1 IN vss Xc}}}
     {{{M8 pmos 6 slowb vdd Xa} {M9 pmos 1 rstb vdd Xa}}
      {{M5 nmos 1 rstb vss Xs1} {M6 nmos 1 slowb Xs1 Xs2} {M7 nmos 1 Xc Xs2 Xa} {M10 nmos 0.5 Xq vss Xa}}}
@@ -305,27 +304,35 @@ set up_reach [wire $up_terminals 1 $up_table]
 set dn_reach [wire $dn_terminals -1 $dn_table]
 
 # Join the tiers
+proc link {net x} {
+    global up_reach dn_reach up_table dn_table
+    dict lappend up_reach $net $x
+    dict lappend dn_reach $net $x
+    set top [track_y 1 [dict get $up_table $net]]
+    set bottom [track_y -1 [dict get $dn_table $net]]
+    square via3 $x $top 0.1
+    square via3 $x $bottom 0.1
+    rect metal4 [expr {$x - 0.1}] [expr {$bottom - 0.2}] [expr {$x + 0.1}] [expr {$top + 0.2}]
+}
 set index 0
 foreach net $linked {
     set x [expr {-0.6 - $index * 0.5}]
     set link_x($net) $x
     if {$net eq "vdd"} {
-        set top $vdd_y
-        set bottom [expr {-$vdd_y}]
-        stack_to_rail $x $top
-        stack_to_rail $x $bottom
+        stack_to_rail $x $vdd_y
+        stack_to_rail $x [expr {-$vdd_y}]
+        rect metal4 [expr {$x - 0.1}] [expr {-$vdd_y - 0.2}] [expr {$x + 0.1}] [expr {$vdd_y + 0.2}]
     } else {
-        dict lappend up_reach $net $x
-        dict lappend dn_reach $net $x
-        set top [track_y 1 [dict get $up_table $net]]
-        set bottom [track_y -1 [dict get $dn_table $net]]
-        square via3 $x $top 0.1
-        square via3 $x $bottom 0.1
+        link $net $x
     }
-    rect metal4 [expr {$x - 0.1}] [expr {$bottom - 0.2}] [expr {$x + 0.1}] [expr {$top + 0.2}]
     incr index
 }
 set left [expr {$link_x(vdd) - 1.3}]
+set index 0
+foreach net $column_linked {
+    link $net [expr {$column_x + $index * 0.6}]
+    incr index
+}
 
 # Supply tracks for the always-on pass gates, tapped from the rails
 set x [expr {$tap_x + 0.5}]
@@ -343,18 +350,6 @@ foreach mirror {1 -1} reach {up_reach dn_reach} {
     rect metal2 [expr {$x - 0.1}] [expr {$mirror * ($vdd_y + 0.2)}] [expr {$x + 0.1}] [expr {$mirror * ($track - 0.2)}]
     square via2 $x [expr {$mirror * $track}] 0.1
     dict lappend $reach vdd $x
-}
-set index 0
-foreach net $column_linked {
-    set x [expr {$column_x + $index * 0.6}]
-    dict lappend up_reach $net $x
-    dict lappend dn_reach $net $x
-    set top [track_y 1 [dict get $up_table $net]]
-    set bottom [track_y -1 [dict get $dn_table $net]]
-    square via3 $x $top 0.1
-    square via3 $x $bottom 0.1
-    rect metal4 [expr {$x - 0.1}] [expr {$bottom - 0.2}] [expr {$x + 0.1}] [expr {$top + 0.2}]
-    incr index
 }
 
 # R1 lies along x in the up tier's column, C0 in the dn tier's

@@ -99,7 +99,7 @@ C {lab_pin.sym} 1420 90 0 0 {name=l61 lab=ur1}
 C {lab_pin.sym} 1380 120 0 0 {name=l62 lab=uq}
 C {lab_pin.sym} 1420 150 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1420 120 0 0 {name=l64 lab=vss}
-T {reset tap, skewed for speed toward reset. It keeps the detector's Miller load off q} 1380 -80 0 0 0.2 0.2 {}
+T {reset tap, skewed for speed toward reset and sized for the drawn wiring. It keeps the detector's Miller load off q} 1380 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M17 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 0 {name=l65 lab=ur2}
 C {lab_pin.sym} 1780 0 0 0 {name=l66 lab=ur1}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 1420 1490 0 0 {name=l237 lab=dr1}
 C {lab_pin.sym} 1380 1520 0 0 {name=l238 lab=dq}
 C {lab_pin.sym} 1420 1550 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 1420 1520 0 0 {name=l240 lab=vss}
-T {reset tap, skewed for speed toward reset. It keeps the detector's Miller load off q} 1380 1320 0 0 0.2 0.2 {}
+T {reset tap, skewed for speed toward reset and sized for the drawn wiring. It keeps the detector's Miller load off q} 1380 1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=M55 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1430 0 0 {name=l241 lab=dr2}
 C {lab_pin.sym} 1780 1400 0 0 {name=l242 lab=dr1}
@@ -469,5 +469,5 @@ C {lab_pin.sym} 600 2870 0 0 {name=l386 lab=slowb}
 C {sg13g2_pr/cap_cmim.sym} 700 2900 0 0 {name=C0 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2870 0 0 {name=l387 lab=slowb}
 C {lab_pin.sym} 700 2930 0 0 {name=l388 lab=vss}
-T {R1 1.9 k and C0 10 fF set about a quarter of the reset delay, which spreads less than gate delay over corners} 580 2720 0 0 0.2 0.2 {}
+T {R1 about 1.0 k and C0 about 10 fF add a part of the reset delay that spreads less than gate delay over corners. R1 is short because the drawn wiring carries the rest} 580 2720 0 0 0.2 0.2 {}
 T {Minimum up and dn pulse 150 to 300 ps at every corner, up to upb and dn to dnb skew under 10 ps} -200 3700 0 0 0.3 0.3 {}

@@ -4,9 +4,9 @@ Phase-frequency detector
 The ``pfd`` cell is a tri-state phase-frequency detector with complementary outputs for the current-steering pump.
 Each input has a single-phase dynamic flip-flop with D tied high.
 Its node a is pulled low while the inverted clock is high, and its output q = NOR(inverted clock, a) rises on the rising clock edge.
-When both q outputs are high, a mirrored NAND pulls bothb low, and bothb reaches slowb through R1 (rppd, 1.9 kΩ) and C0 (cmim, 10 fF).
+When both q outputs are high, a mirrored NAND pulls bothb low, and bothb reaches slowb through R1 (rppd, 0.5 by 1.7 µm, about 1.0 kΩ in the kit's typical model) and C0 (cmim, 2.5 by 2.5 µm, about 10 fF).
 slowb sets both a nodes high, which ends both pulses.
-The rppd and cmim carry about a quarter of the loop delay, because their value spreads about 1.3:1 over the corners while gate delay spreads about 2:1.
+The rppd and cmim carry part of the loop delay, because their value spreads about 1.3:1 over the corners while gate delay spreads about 2:1.
 A weak keeper holds a low while q is high, so the node cannot drift up while it floats.
 
 Each q drives two chains.
@@ -35,10 +35,33 @@ With ref and div aligned, up and dn both pulse for the minimum width and cancel 
 You can release rst at any time. A flip-flop whose clock is high at the release waits for its next rising edge.
 The node a floats for at most half a clock period, so the cell must not be left with a clock stopped high and rst low.
 
-Results
--------
+Layout
+------
 
-The figures come from the pfd check deck (``benches/pfd_check.sp``) on the schematic netlist, with each output loaded by a pump switch gate of about 10 fF and a 5 fF wire load.
+The drawn cell (``layout/pfd.tcl``) is 67.8 by 21.5 µm (1458 µm²).
+The up channel lies above the shared vss rail and the dn channel is its mirror below, so that both flip-flops, reset taps, reset stacks and output chains are drawn alike.
+Each channel has an nmos row on the vss rail, a channel of ten metal3 tracks and a pmos row under its vdd rail.
+The reset stacks sit beside a column that joins ur2, dr2, bothb and slowb across the two channels and holds R1 (up side) and C0 (dn side).
+Every port is labelled on metal in the top cell: ref, div, rst, up, upb, dn and dnb on metal3, vdd and vss on the metal1 rails.
+
+The drawn wiring loads the reset loop far more than the schematic's estimates did, so R1 was shortened from 3.5 to 1.7 µm and the reset taps were widened (note "Reset pulse too long on the extracted detector").
+The schematic keeps no wire estimates, because the extracted netlist carries the real wiring.
+
+The pfd bench (``benches/pfd.sp``) loads each output with the pump's own switch gate (4 µm pmos on up and upb, 2 µm nmos on dn and dnb) and 5 fF of wire, and takes the shortest of the five pulses after rst is released.
+On the extracted netlist (``signoff run signoff/pfd.toml``) it gave:
+
+=============================== ======== ======== ======== ==========
+Figure                          tt       slow     fast     Limit
+=============================== ======== ======== ======== ==========
+Shortest up pulse (ps)          219.3    283.5    162.0    150 to 300
+Shortest dn pulse (ps)          219.6    283.8    162.2    150 to 300
+=============================== ======== ======== ======== ==========
+
+Results before drawing
+----------------------
+
+The figures below come from the pfd check deck (``benches/pfd_check.sp``) on the schematic netlist before the block was drawn, with R1 at 3.5 µm, the narrower reset taps and the schematic's wire estimates.
+Each output was loaded by a pump switch gate of about 10 fF and a 5 fF wire load.
 Widths and skews are taken at half of vdd on the fifth reference edge.
 The gain is the change of up minus dn from its value with aligned inputs, divided by the phase offset.
 
