@@ -57,6 +57,9 @@ Shortest up pulse (ps)          219.3    283.5    162.0    150 to 300
 Shortest dn pulse (ps)          219.6    283.8    162.2    150 to 300
 =============================== ======== ======== ======== ==========
 
+The pfd check deck on the extracted netlist at tt gave skews under 8 ps (up to upb 5.1 ps, dn to dnb 7.9 ps), held outputs under rst, and gains of 1.36 and 1.39 at ±20 ps and 1.14 and 1.16 at ±100 ps.
+The gain near zero phase is over the deck's bound of 1.2 (note "Detector gain too high near zero phase").
+
 Results before drawing
 ----------------------
 

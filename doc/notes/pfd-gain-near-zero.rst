@@ -11,3 +11,10 @@ The first two inverters of each output chain were widened to settle within the s
 The same deck then gave gains about the static offset of 1.07 to 1.16 at 20 ps and 1.02 to 1.06 at 100 ps over tt, slow and fast.
 What remains at 20 ps is a partly settled tail in the later channel's output chain, which the 300 ps cap on the pulse width at slow leaves no room to remove.
 At the fast and hot crossing (ff, 1.14 V, 125 °C) the same deck gives 1.21 at 20 ps, which remains open.
+
+The drawn detector is worse.
+The check deck on its extracted netlist at tt (R1 at 1.7 µm, the widened reset taps) gave gains of 1.36 at +20 ps and 1.39 at -20 ps, and 1.14 and 1.16 at ±100 ps.
+With aligned inputs both pulses are about 7.5 ps longer than the later pulse with a 20 ps offset.
+A probe run on the same netlist put 4.4 ps of that in the reset NAND, which falls more slowly when ur2 and dr2 rise together than when one of them is already high, and about 2 ps in the output chains, which switch together in both channels.
+The drawn wiring slows the ur2 and dr2 edges, so the two inputs overlap longer than on the schematic.
+This remains open.
