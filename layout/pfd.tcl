@@ -355,7 +355,7 @@ foreach mirror {1 -1} reach {up_reach dn_reach} {
 # R1 lies along x in the up tier's column, C0 in the dn tier's
 set delay_y [track_y 1 7]
 set res_x [expr {$column_x + 5.2}]
-set res_length 1.7
+set res_length 1.5
 set cap_side 2.5
 set res_cell [magic::gencell_makecell sg13g2::rppd w 0.5 l $res_length m 1 bar 0]
 box values [um $res_x] [um $delay_y] [um $res_x] [um $delay_y]

@@ -463,11 +463,11 @@ C {lab_pin.sym} 340 3030 0 0 {name=l383 lab=vss}
 C {lab_pin.sym} 340 3000 0 0 {name=l384 lab=vss}
 T {stacks mirrored so that both taps see equal loads} 180 3100 0 0 0.2 0.2 {}
 T {bothb falls once both flip-flops have fired} 180 2720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 2840 0 0 {name=R1 w=0.5e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 2840 0 0 {name=R1 w=0.5e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 2810 0 0 {name=l385 lab=bothb}
 C {lab_pin.sym} 600 2870 0 0 {name=l386 lab=slowb}
 C {sg13g2_pr/cap_cmim.sym} 700 2900 0 0 {name=C0 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2870 0 0 {name=l387 lab=slowb}
 C {lab_pin.sym} 700 2930 0 0 {name=l388 lab=vss}
-T {R1 about 1.0 k and C0 about 10 fF add a part of the reset delay that spreads less than gate delay over corners. R1 is short because the drawn wiring carries the rest} 580 2720 0 0 0.2 0.2 {}
+T {R1 about 0.9 k and C0 about 10 fF add a part of the reset delay that spreads less than gate delay over corners. R1 is short because the drawn wiring carries the rest} 580 2720 0 0 0.2 0.2 {}
 T {Minimum up and dn pulse 150 to 300 ps at every corner, up to upb and dn to dnb skew under 10 ps} -200 3700 0 0 0.3 0.3 {}

@@ -4,7 +4,7 @@ Phase-frequency detector
 The ``pfd`` cell is a tri-state phase-frequency detector with complementary outputs for the current-steering pump.
 Each input has a single-phase dynamic flip-flop with D tied high.
 Its node a is pulled low while the inverted clock is high, and its output q = NOR(inverted clock, a) rises on the rising clock edge.
-When both q outputs are high, a mirrored NAND pulls bothb low, and bothb reaches slowb through R1 (rppd, 0.5 by 1.7 µm, about 1.0 kΩ in the kit's typical model) and C0 (cmim, 2.5 by 2.5 µm, about 10 fF).
+When both q outputs are high, a mirrored NAND pulls bothb low, and bothb reaches slowb through R1 (rppd, 0.5 by 1.5 µm, about 0.9 kΩ in the kit's typical model) and C0 (cmim, 2.5 by 2.5 µm, about 10 fF).
 slowb sets both a nodes high, which ends both pulses.
 The rppd and cmim carry part of the loop delay, because their value spreads about 1.3:1 over the corners while gate delay spreads about 2:1.
 A weak keeper holds a low while q is high, so the node cannot drift up while it floats.
@@ -44,20 +44,22 @@ Each channel has an nmos row on the vss rail, a channel of ten metal3 tracks and
 The reset stacks sit beside a column that joins ur2, dr2, bothb and slowb across the two channels and holds R1 (up side) and C0 (dn side).
 Every port is labelled on metal in the top cell: ref, div, rst, up, upb, dn and dnb on metal3, vdd and vss on the metal1 rails.
 
-The drawn wiring loads the reset loop far more than the schematic's estimates did, so R1 was shortened from 3.5 to 1.7 µm and the reset taps were widened (note "Reset pulse too long on the extracted detector").
+The drawn wiring loads the reset loop far more than the schematic's estimates did, so R1 was shortened from 3.5 to 1.5 µm and the reset taps were widened (note "Reset pulse too long on the extracted detector").
 The schematic keeps no wire estimates, because the extracted netlist carries the real wiring.
 
 The pfd bench (``benches/pfd.sp``) loads each output with the pump's own switch gate (4 µm pmos on up and upb, 2 µm nmos on dn and dnb) and 5 fF of wire, and takes the shortest of the five pulses after rst is released.
-On the extracted netlist (``signoff run signoff/pfd.toml``) it gave:
+On the extracted netlist (``signoff run signoff/pfd.toml`` for the corners, ``signoff sim`` with ``--at`` for the crossings) it gave:
 
-=============================== ======== ======== ======== ==========
-Figure                          tt       slow     fast     Limit
-=============================== ======== ======== ======== ==========
-Shortest up pulse (ps)          219.3    283.5    162.0    150 to 300
-Shortest dn pulse (ps)          219.6    283.8    162.2    150 to 300
-=============================== ======== ======== ======== ==========
+=============================== ======== ======== ======== ========== ========== ==========
+Figure                          tt       slow     fast     slow-cold  fast-hot   Limit
+=============================== ======== ======== ======== ========== ========== ==========
+Shortest up pulse (ps)          212.7    275.4    156.7    296.2      164.8      150 to 300
+Shortest dn pulse (ps)          212.9    275.5    156.9    296.8      164.6      150 to 300
+=============================== ======== ======== ======== ========== ========== ==========
 
-The pfd check deck on the extracted netlist at tt gave skews under 8 ps (up to upb 5.1 ps, dn to dnb 7.9 ps), held outputs under rst, and gains of 1.36 and 1.39 at ±20 ps and 1.14 and 1.16 at ±100 ps.
+The crossings are defined below, under the results before drawing.
+
+The pfd check deck on the extracted netlist at tt, with R1 still at 1.7 µm, gave skews under 8 ps (up to upb 5.1 ps, dn to dnb 7.9 ps), held outputs under rst, and gains of 1.36 and 1.39 at ±20 ps and 1.14 and 1.16 at ±100 ps.
 The gain near zero phase is over the deck's bound of 1.2 (note "Detector gain too high near zero phase").
 
 Results before drawing
