@@ -17,4 +17,8 @@ The check deck on its extracted netlist at tt (R1 at 1.7 µm, the widened reset 
 With aligned inputs both pulses are about 7.5 ps longer than the later pulse with a 20 ps offset.
 A probe run on the same netlist put 4.4 ps of that in the reset NAND, which falls more slowly when ur2 and dr2 rise together than when one of them is already high, and about 2 ps in the output chains, which switch together in both channels.
 The drawn wiring slows the ur2 and dr2 edges, so the two inputs overlap longer than on the schematic.
-This remains open.
+
+With R1 at 1.5 µm the deck gives 1.42 at +20 ps.
+Removing the coupling between ur2 and dr2 from the extracted netlist changed nothing, while wider NAND stacks (3 µm) made it 1.68 and narrower ones (1.5 µm) 1.25, because they load ur2 and dr2 less.
+The narrower stacks also lengthen the pulse, and with R1 cut to 0.8 µm to make up for it the corners gave 153.8 ps (fast) to 289.7 ps (slow), which leaves no room for the slow and cold crossing.
+The gain near zero phase therefore remains open.
