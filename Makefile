@@ -41,7 +41,7 @@ DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl | build/layout
+build/layout/%.gds: layout/%.tcl layout/extblock.py | build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
