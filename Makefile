@@ -49,13 +49,16 @@ build/layout/%.gds: layout/%.tcl | build/layout
 build/layout:
 	mkdir -p $@
 
-# Modulator for d_cosim
+# Modulator and the divider bench's plan counter for d_cosim
 MASH_SOURCES := rtl/mash111.sv tb/mash111_cosim.sv
 
-rtl: build/rtl/mash111.vvp
+rtl: build/rtl/mash111.vvp build/rtl/divider_plan.vvp
 
 build/rtl/mash111.vvp: $(MASH_SOURCES) | build/rtl
 	iverilog -g2012 -Wall -s mash111_cosim -o $@ $(MASH_SOURCES)
+
+build/rtl/divider_plan.vvp: tb/divider_plan.sv | build/rtl
+	iverilog -g2012 -Wall -s divider_plan -o $@ $<
 
 build/rtl:
 	mkdir -p $@

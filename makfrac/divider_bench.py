@@ -1,5 +1,6 @@
 """Multi-modulus divider bench."""
 
+import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,6 +11,7 @@ from makfrac import bench, measure, vco_bench, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 MMD = ROOT / "spice" / "mmd.spice"
+PLAN_IMAGE = ROOT / "build" / "rtl" / "divider_plan.vvp"
 
 # Test frequency over the corner's top band at vctrl 0.8 V
 MARGIN = 1.1
@@ -26,6 +28,16 @@ DELAY_PERIODS = 4
 RESET_RELEASE = 1e-9
 STEPS_PER_CYCLE = 50
 MAX_POINTS_MARGIN = 1.5
+
+# Plan counter timing in s
+# Clock buffer, sampling, count, bridge edge and output buffer add up to about
+# 360 ps from div to d, the mean of the 250 to 450 ps that the counter of kit
+# cells took before (CI plan deck at tt), so P still reaches the sync at the
+# same point of the period. The bridge edge is a kit cell's, 30 ps from 20 to
+# 80 %.
+PLAN_SAMPLE_DELAY = 10e-12
+PLAN_DELAY = 190e-12
+PLAN_EDGE = 50e-12
 
 # The sync's ranks start out holding this ratio, as after a standby, and keep
 # it through reset. Every ratio is then held for two periods and entered by a
@@ -160,32 +172,31 @@ def chain_delay(edge, stages):
 # Deck
 
 def stand_in(run, vdd):
-    """P sources: fixed bits for one ratio, or a counter of kit cells for the plan."""
+    """P sources: fixed bits for one ratio, or the plan counter in d_cosim."""
     if run.ratio:
         bits = [(run.ratio - 16) >> k & 1 for k in range(4)]
         return "".join(f"vd{k} dsrc{k} 0 {bit * vdd:g}\nrd{k} dsrc{k} din{k} {SOURCE_OHMS}\n"
                        f"xdb{k} d{k} din{k} vdd 0 sg13g2_buf_2\n" for k, bit in enumerate(bits))
 
-    # The counter stands in for the modulator and launches on the rising edge
-    # of div. Its count c is read from Q_N, so reset leaves c at 63 and the
-    # first edge brings 0. P is c[4:1] for c up to 31, then c[1:0] decodes to
-    # 21, 30, 22, 29.
-    lines = ["xrb rstb rst vdd 0 sg13g2_inv_1",
-             "xc0 b0 c0 div c0 rstb vdd 0 sg13g2_dfrbp_1",
-             "xx1 n1 b1 c0 vdd 0 sg13g2_xor2_1",
-             "xc1 b1 c1 div n1 rstb vdd 0 sg13g2_dfrbp_1",
-             "xt2 t2 c0 c1 vdd 0 sg13g2_and2_1"]
-    for k in range(2, 6):
-        if k > 2:
-            lines.append(f"xt{k} t{k} t{k - 1} c{k - 1} vdd 0 sg13g2_and2_1")
-        lines.append(f"xx{k} n{k} b{k} t{k} vdd 0 sg13g2_xor2_1")
-        lines.append(f"xc{k} b{k} c{k} div n{k} rstb vdd 0 sg13g2_dfrbp_1")
-    lines += ["xs0 s0 c1 c0 vdd 0 sg13g2_xnor2_1",
-              "xs1 s1 c1 c0 vdd 0 sg13g2_xor2_1",
-              "xm0 d0 c1 s0 c5 vdd 0 sg13g2_mux2_1",
-              "xm1 d1 c2 s1 c5 vdd 0 sg13g2_mux2_1",
-              "xm2 d2 c3 c5 vdd 0 sg13g2_or2_1",
-              "xm3 d3 c4 c0 c5 vdd 0 sg13g2_mux2_1"]
+    # Count on the rising edge of div in Icarus
+    # tb/divider_plan.sv holds the plan. The clock buffer's input puts on div
+    # the 17 fF of the six flip-flop clock pins that the counter of kit cells
+    # had there (liberty, typ), which moves the div edges by about 12 ps at
+    # tt. Each bit reaches the sync through a kit buffer.
+    lines = ["xplanclk plan_clk div vdd 0 sg13g2_buf_16",
+             "xcplanclk plan_clk 0 cparasitic c=10f",
+             "aplan_in [rst plan_clk] [plan_rst plan_div] plan_in",
+             f".model plan_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
+             f"rise_delay={PLAN_SAMPLE_DELAY:g} fall_delay={PLAN_SAMPLE_DELAY:g}",
+             "aplan [plan_rst plan_div] [plan_d3 plan_d2 plan_d1 plan_d0] plan",
+             f'.model plan d_cosim simulation="ivlng" sim_args=["{PLAN_IMAGE.name}"] '
+             f"delay={PLAN_DELAY:g}",
+             "aplan_out [plan_d3 plan_d2 plan_d1 plan_d0] [dsrc3 dsrc2 dsrc1 dsrc0] plan_out",
+             f".model plan_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
+             f"t_rise={PLAN_EDGE:g} t_fall={PLAN_EDGE:g}"]
+    for k in range(4):
+        lines.append(f"rd{k} dsrc{k} din{k} {SOURCE_OHMS}")
+        lines.append(f"xdb{k} d{k} din{k} vdd 0 sg13g2_buf_1")
     return "\n".join(lines) + "\n"
 
 
@@ -203,13 +214,18 @@ def held_state(ratio, vdd):
 
 def deck_text(header, netlist, run, vdd):
     points = int(MAX_POINTS_MARGIN * run.stop / run.step)
+
+    # Keep the analog truncation tolerance
+    # ngspice lowers trtol to 1 once an XSPICE device is in the deck, which
+    # shortens the step; xtrtol keeps the default.
+    options = "" if run.ratio else ".option xtrtol=7\n"
     return f"""divider bench {run.name} at {run.frequency / 1e9:.4f} GHz
 .include "{Path(header).resolve()}"
 .include "{Path(netlist).resolve()}"
 .include "{MMD}"
 .include "{vco_bench.stdcell_library()}"
 .option method=trap
-
+{options}
 * Supplies: divider and sync alone on vdut
 vdut vdut 0 {vdd}
 vaux vdd 0 {vdd}
@@ -261,9 +277,28 @@ wrdata {DATA} {' '.join(COLUMNS)}
 """, points
 
 
+def place_plan_image(folder, image=PLAN_IMAGE):
+    """Copy the plan counter's Icarus image into the run folder."""
+    image = Path(image)
+    if not image.is_file():
+        raise BenchError(f"{image} does not exist (make rtl)")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(image, folder / PLAN_IMAGE.name)
+
+
 def simulate(header, netlist, run, vdd, workdir):
     text, points = deck_text(header, netlist, run, vdd)
-    return waveform.simulate(Path(workdir) / run.name, "divider", text, points, DATA, COLUMNS)
+    folder = Path(workdir) / run.name
+    if not run.ratio:
+        place_plan_image(folder)
+    columns = waveform.simulate(folder, "divider", text, points, DATA, COLUMNS)
+
+    # Icarus reports a missing image and ngspice still exits with 0
+    log = folder / "divider.log"
+    if not run.ratio and "unable to open" in log.read_text().lower():
+        raise BenchError(f"{run.name}: d_cosim could not open {PLAN_IMAGE.name}")
+    return columns
 
 
 def read_run(path):

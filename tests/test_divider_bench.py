@@ -128,13 +128,23 @@ def test_static_deck_bits():
     assert points > 0
 
 
-def test_plan_deck_has_counter_and_held_ranks():
+def test_plan_deck_has_cosim_counter_and_held_ranks():
     text, points = bench.deck_text("header.lib", "cells.spice", bench.Run("p", F_IN), 1.2)
-    assert text.count("sg13g2_dfrbp_1") == 6
-    assert "xm3 d3 c4 c0 c5 vdd 0 sg13g2_mux2_1" in text
+    assert "sg13g2_dfrbp_1" not in text
+    assert 'sim_args=["divider_plan.vvp"]' in text and "delay=1.9e-10" in text
+    assert "xplanclk plan_clk div vdd 0 sg13g2_buf_16" in text
+    assert "aplan_in [rst plan_clk] [plan_rst plan_div] plan_in" in text
+    assert ".option xtrtol=7" in text
+    for k in range(4):
+        assert f"xdb{k} d{k} din{k} vdd 0 sg13g2_buf_1" in text
     # Ratio 31 in both ranks
     assert "v(xsync.t3)=1.2" in text and "v(xsync.r3b)=0" in text
     assert points > 1.5 * 50 * sum(bench.PLAN) * 0.99
+
+
+def test_static_deck_has_no_xspice():
+    text, _ = bench.deck_text("header.lib", "cells.spice", bench.Run("r", F_IN, 25), 1.2)
+    assert "d_cosim" not in text and "xtrtol" not in text and "aplan" not in text
 
 
 def test_static_deck_holds_its_own_ratio():
