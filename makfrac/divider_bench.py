@@ -287,17 +287,20 @@ def place_plan_image(folder, image=PLAN_IMAGE):
     shutil.copy(image, folder / PLAN_IMAGE.name)
 
 
+def check_plan_log(log, name):
+    """Fail on Icarus's report of a missing image, after which ngspice still exits with 0."""
+    if "unable to open" in log.lower():
+        raise BenchError(f"{name}: d_cosim could not open {PLAN_IMAGE.name}")
+
+
 def simulate(header, netlist, run, vdd, workdir):
     text, points = deck_text(header, netlist, run, vdd)
     folder = Path(workdir) / run.name
     if not run.ratio:
         place_plan_image(folder)
     columns = waveform.simulate(folder, "divider", text, points, DATA, COLUMNS)
-
-    # Icarus reports a missing image and ngspice still exits with 0
-    log = folder / "divider.log"
-    if not run.ratio and "unable to open" in log.read_text().lower():
-        raise BenchError(f"{run.name}: d_cosim could not open {PLAN_IMAGE.name}")
+    if not run.ratio:
+        check_plan_log((folder / "divider.log").read_text(), run.name)
     return columns
 
 
