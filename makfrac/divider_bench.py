@@ -179,10 +179,10 @@ def stand_in(run, vdd):
                        f"xdb{k} d{k} din{k} vdd 0 sg13g2_buf_2\n" for k, bit in enumerate(bits))
 
     # Count on the rising edge of div in Icarus
-    # tb/divider_plan.sv holds the plan. The clock buffer's input puts on div
-    # the 17 fF of the six flip-flop clock pins that the counter of kit cells
-    # had there (liberty, typ), which moves the div edges by about 12 ps at
-    # tt. Each bit reaches the sync through a kit buffer.
+    # tb/divider_plan.sv holds the plan. The clock buffer's input puts back on
+    # div the 17 fF of the six flip-flop clock pins that the counter of kit
+    # cells had there (liberty, typ); without it the div edges came about
+    # 12 ps earlier at tt. Each bit reaches the sync through a kit buffer.
     lines = ["xplanclk plan_clk div vdd 0 sg13g2_buf_16",
              "xcplanclk plan_clk 0 cparasitic c=10f",
              "aplan_in [rst plan_clk] [plan_rst plan_div] plan_in",
