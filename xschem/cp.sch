@@ -672,31 +672,3 @@ C {lab_pin.sym} 2120 4250 0 1 {name=l469 lab=vz}
 C {lab_pin.sym} 2080 4220 0 0 {name=l470 lab=pre_b}
 C {lab_pin.sym} 2120 4190 0 1 {name=l471 lab=vcp}
 C {lab_pin.sym} 2120 4220 0 1 {name=l472 lab=vbuf}
-T {wire loads} 0 4360 0 0 0.5 0.5 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4480 0 0 {name=CW0 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 4450 0 0 {name=l473 lab=vcp}
-C {lab_pin.sym} 0 4510 0 0 {name=l474 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 4480 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 4450 0 0 {name=l475 lab=vz}
-C {lab_pin.sym} 300 4510 0 0 {name=l476 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 4480 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 4450 0 0 {name=l477 lab=vbuf}
-C {lab_pin.sym} 600 4510 0 0 {name=l478 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 4480 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 4450 0 0 {name=l479 lab=pu}
-C {lab_pin.sym} 900 4510 0 0 {name=l480 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 4480 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 4450 0 0 {name=l481 lab=pd}
-C {lab_pin.sym} 1200 4510 0 0 {name=l482 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 4480 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 4450 0 0 {name=l483 lab=rep}
-C {lab_pin.sym} 1500 4510 0 0 {name=l484 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 4480 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 4450 0 0 {name=l485 lab=vn}
-C {lab_pin.sym} 1800 4510 0 0 {name=l486 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 4480 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2100 4450 0 0 {name=l487 lab=iunit}
-C {lab_pin.sym} 2100 4510 0 0 {name=l488 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 4480 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2400 4450 0 0 {name=l489 lab=bin}
-C {lab_pin.sym} 2400 4510 0 0 {name=l490 lab=vss}
