@@ -388,7 +388,9 @@ resistor = layout.create_cell("rppd", "SG13_dev", {"w": "0.5u", "l": "5u", "b": 
 top.insert(db.CellInstArray(resistor.cell_index(), db.Trans()))
 layout.write(sys.argv[1])
 }
-exec $env(PYTHON_EXE) -c $pcell build/layout/cp_rzr.gds
+set python python3
+if {[info exists env(PYTHON_EXE)]} {set python $env(PYTHON_EXE)}
+exec $python -c $pcell build/layout/cp_rzr.gds
 gds readonly true
 gds read build/layout/cp_rzr.gds
 load cp
@@ -477,18 +479,64 @@ for {set i 0} {$i <= $rowcount} {incr i} {
 }
 set top $y
 
-# Trunks to the right of the widest row for every net with more than one track
+# Terminal positions of every net
+array set netx {}
+foreach plan $plans {
+    foreach t [terminals $plan] {lappend netx([lindex $t 0]) [lindex $t 1]}
+}
+
+# Capacitor heights, largest at the bottom, and the heights of their tabs
+set capnets {iunit vdd vn ccz vbuf vss}
+set caps {}
+set jumps {}
+set capy 2.0
+foreach {size topnet bottomnet} {58 vbuf vss 40 vn ccz 20 iunit vdd} {
+    set cy [expr {$capy + $size / 2.0 + 0.6}]
+    lappend caps [list $size $cy $topnet $bottomnet]
+    lappend jumps $bottomnet [expr {$cy - 4.0}] $topnet [expr {$cy + 4.0}]
+    set capy [expr {$capy + $size + 4.0}]
+}
+
+# Trunks in metal4 for every net with more than one track
+# Each trunk takes the free column of the trunk grid nearest the median of
+# its terminals, longest trunks first.
+set order {}
+foreach net [array names tracks] {
+    if {[llength $tracks($net)] < 2 && $net ni $capnets} continue
+    set ys {}
+    foreach t $tracks($net) {lappend ys [lindex $t 2]}
+    foreach {jnet jy} $jumps {if {$jnet eq $net} {lappend ys $jy}}
+    set ys [lsort -real $ys]
+    set xs [lsort -real $netx($net)]
+    set middle [lindex $xs [expr {[llength $xs] / 2}]]
+    lappend order [list [expr {[lindex $ys end] - [lindex $ys 0]}] $net [lindex $ys 0] [lindex $ys end] $middle]
+}
+array set trunk {}
+set placed {}
+foreach entry [lsort -real -decreasing -index 0 $order] {
+    lassign $entry length net low high middle
+    set column [expr {round($middle / $trunkpitch)}]
+    set found 0
+    for {set step 0} {!$found} {incr step} {
+        foreach candidate [list [expr {$column + $step}] [expr {$column - $step}]] {
+            if {$candidate < 1} continue
+            set found 1
+            foreach other $placed {
+                lassign $other ocolumn olow ohigh
+                if {$ocolumn == $candidate && $olow < $high + 1.0 && $ohigh > $low - 1.0} {
+                    set found 0
+                    break
+                }
+            }
+            if {$found} break
+        }
+    }
+    set trunk($net) [expr {$candidate * $trunkpitch}]
+    lappend placed [list $candidate $low $high]
+}
 set widest 0
 foreach plan $plans {set widest [expr {max($widest, [lindex $plan 2])}]}
-set capnets {iunit vdd vn ccz vbuf vss}
-set trunkx [expr {$widest + 2.0}]
-array set trunk {}
-foreach net [lsort [array names tracks]] {
-    if {[llength $tracks($net)] > 1 || $net in $capnets} {
-        set trunk($net) $trunkx
-        set trunkx [expr {$trunkx + $trunkpitch}]
-    }
-}
+foreach net [array names trunk] {set widest [expr {max($widest, $trunk($net))}]}
 
 # Draw rows, stubs and tracks
 array set span {}
@@ -524,20 +572,19 @@ foreach key [array names span] {
     lassign $span($key) ty x1 x2
     set x2 [expr {max($x2, $x1 + 0.3)}]
     if {[info exists trunk($net)]} {
+        set x1 [expr {min($x1, $trunk($net))}]
         set x2 [expr {max($x2, $trunk($net))}]
         rect via3 [expr {$trunk($net) - 0.15}] [expr {$ty - 0.15}] [expr {$trunk($net) + 0.15}] [expr {$ty + 0.15}]
     }
     rect metal3 [expr {$x1 - 0.15}] [expr {$ty - 0.15}] [expr {$x2 + 0.15}] [expr {$ty + 0.15}]
 }
 
-# Capacitors beside the trunks, largest at the bottom
-set capx [expr {$trunkx + 6.0}]
-set capy 2.0
-set jumps {}
-foreach {name size topnet bottomnet} {CBUF 58 vbuf vss CCR 40 vn ccz CBP 20 iunit vdd} {
+# Capacitors beside the rows
+set capx [expr {$widest + 6.0}]
+foreach entry $caps {
+    lassign $entry size cy topnet bottomnet
     set cap [magic::gencell_makecell sg13g2::cap_cmim w $size l $size doports 0]
     set cx [expr {$capx + $size / 2.0 + 0.6}]
-    set cy [expr {$capy + $size / 2.0 + 0.6}]
     box values 0 0 0 0
     getcell $cap child 0 0 parent [fmt $cx]um [fmt $cy]um
     set left [expr {$cx - $size / 2.0 - 0.6}]
@@ -545,7 +592,6 @@ foreach {name size topnet bottomnet} {CBUF 58 vbuf vss CCR 40 vn ccz CBP 20 iuni
     # bottom plate: metal5 tab to its trunk
     set jy [expr {$cy - 4.0}]
     rect metal5 [expr {$trunk($bottomnet) - 0.5}] [expr {$jy - 0.5}] [expr {$left + 0.5}] [expr {$jy + 0.5}]
-    lappend jumps $bottomnet $jy
 
     # top plate: TopMetal1 out of the plate, TopVia1 down to a metal5 tab
     set jy [expr {$cy + 4.0}]
@@ -553,8 +599,6 @@ foreach {name size topnet bottomnet} {CBUF 58 vbuf vss CCR 40 vn ccz CBP 20 iuni
     rect metal6 [expr {$vx - 1.0}] [expr {$jy - 1.0}] [expr {$cx - $size / 2.0 + 1.5}] [expr {$jy + 1.0}]
     rect via5 [expr {$vx - 0.5}] [expr {$jy - 0.5}] [expr {$vx + 0.5}] [expr {$jy + 0.5}]
     rect metal5 [expr {$trunk($topnet) - 0.5}] [expr {$jy - 0.5}] [expr {$vx + 0.5}] [expr {$jy + 0.5}]
-    lappend jumps $topnet $jy
-    set capy [expr {$capy + $size + 4.0}]
 }
 
 # Trunks, from their lowest to their highest connection
