@@ -1,0 +1,88 @@
+Charge pump layout
+==================
+
+The ``cp`` cell is drawn by ``layout/cp.tcl``, which Magic runs from the project's root (``make layout``) and which writes ``build/layout/cp.gds``.
+Every transistor comes from Magic's IHP device generator and every capacitor from its cap_cmim generator.
+The compensation resistor RZR is the kit's KLayout rppd PCell, read into Magic read-only (see "Compensation resistor missing from the extracted pump").
+The drawn cell holds the schematic's devices and nothing else, and it carries no wire loads of its own, because its extracted netlist has the real wiring.
+
+Floorplan
+---------
+
+The transistors stand in 16 rows, nmos below and pmos above, with the three MIM capacitors in a column on the right, largest at the bottom.
+Each row aligns the bottom edges of its devices, so the gate contacts of a row lie on one line below it.
+
+====  ==============================================================================
+Rows  Contents, bottom to top
+====  ==============================================================================
+1-5   nmos mirror array on vn: down and replica groups, 3 µm by 6 µm units
+6     nmos switches, trim and enable inverters, RZR
+7-8   nmos of the replica amplifier and the off-branch buffer
+9     pmos switches and inverters, with the wells on upx, repx and vbuf apart
+10-11 pmos of the replica amplifier and the off-branch buffer
+12-16 pmos mirror array on iunit: reference, up and replica groups, amplifier tails
+====  ==============================================================================
+
+Taps stand in every row at most 24 µm apart and at both ends of every well.
+The pmos switch row has four wells: vdd, upx (MPUE), repx (MPRE) and vbuf (MPINC, MPOUT, MPZ), 3.3 µm apart, each with its own taps.
+
+Matching
+--------
+
+The pump's mismatch is set by the up group against the replica group in the pmos array and by the down group against the replica group in the nmos array.
+Each array is a grid of unit devices filled in common centroid: every pair of slots that mirror each other through the grid's centre takes two units of one group.
+The groups take pairs in turn from the centre outwards, so the up and replica groups, and the down and replica groups, interleave in the middle of their arrays and share one centroid.
+The single units (MPU0 and MPR0, MP0 and MPABN, MND0 and MNR0) sit on the two sides of the centre.
+Every row of an array ends in a dummy on each side, with gate, drain and source on the row's supply.
+The reference diode MP0 is a unit of the pmos array, next to the groups that mirror it.
+
+The arrays as drawn, top row first (DUMP and DUMN are dummies)::
+
+   MNRF MNRF MNDF MNDF MND2 MNRF MNR3 MNR2 MNR3 MNDF MNDF
+   MNR3 MND3 MNDF MNR2 MNR3 MNDF MND3 MND2 MNR1 MNRF MND3
+   MNRF MND3 MND1 MNRF MND0 DUMN MNR0 MNRF MND1 MND3 MNRF
+   MND3 MNRF MNR1 MND2 MND3 MNDF MNR3 MNR2 MNDF MND3 MNR3
+   MNDF MNDF MNR3 MNR2 MNR3 MNRF MND2 MNDF MNDF MNRF MNRF
+
+   DUMP  MPBT  MPUF  MPR3  MPUF  MPRF  MPR2  MPU3  MPBBN MPAT  MPRF  MPU2  MPUF  MPBT  MPU3  MPBT  MPBT  MPBT
+   MPBT  MPBT  MPUF  MPBBN MPBT  MPUF  MPU1  MPR3  MPRF  MPUF  MPU3  MPR2  MPBT  MPBBN MPR3  MPBT  MPRF  MPBT
+   MPBT  MPRF  MPRF  MPU3  MPR3  MPR1  MPU2  MP0   MPU0  MPR0  MPABN MPU2  MPR1  MPR3  MPU3  MPRF  MPRF  MPBT
+   MPBT  MPRF  MPBT  MPR3  MPBBN MPBT  MPR2  MPU3  MPUF  MPRF  MPR3  MPU1  MPUF  MPBT  MPBBN MPUF  MPBT  MPBT
+   MPBT  MPBT  MPBT  MPU3  MPBT  MPUF  MPU2  MPRF  MPAT  MPBBN MPU3  MPR2  MPRF  MPUF  MPR3  MPUF  MPBT  DUMP
+
+Each row also carries its end dummies (not shown) and its taps.
+Note that ngspice draws each unit's mismatch from the kit's statistics, whatever its place, so the figures below test the drawn devices and their wiring, not the gradients that the common centroid cancels.
+
+Wiring
+------
+
+Each drain and source column rises in metal2 to a metal3 track over its row, and each gate falls in metal2 to a track under its row.
+A channel between two rows holds the drain and source tracks of the row below, then the gate tracks of the row above, one track a net.
+A net with more than one track has a vertical metal4 trunk, placed near the middle of its terminals.
+The capacitor plates reach their trunks by metal5 tabs, the top plate through TopMetal1 and TopVia1.
+
+Ports
+-----
+
+Each of the schematic's 16 ports is labelled in the top cell on its metal4 trunk, or on metal3 where the port has a single track (up, upb, dn, dnb).
+The labels lie inside the cell, so a level above reaches them from metal5.
+
+Results
+-------
+
+The figures come from ``signoff run signoff/cp.toml`` and ``signoff sim signoff/cp.toml pump --corner tt,slow,fast`` on the extracted netlist (capacitance only), with bias as a schematic fixture.
+The bench sweeps vcp from 0.35 to 0.8 V at the nominal trim code 7 in every sample, so the mismatch is untrimmed.
+``runs/layout_cp.txt`` holds the commands, the commit and the CPU times.
+
+=====================================================  ========  ========  ========  ==========
+Figure                                                 tt        slow      fast      Limit
+=====================================================  ========  ========  ========  ==========
+Up/down mismatch, worst of 20 samples (%)              1.058     0.885     1.201     at most 3
+Up/down mismatch, nominal (%)                          0.063     0.097     0.087
+Pump current at trim 7, vcp 0.6 V, nominal (µA)        60.05     50.69     71.07
+=====================================================  ========  ========  ========  ==========
+
+DRC finds no violation in the kit's KLayout deck (density and antenna rules not run), and LVS matches 120 devices and 16 ports.
+The cell is 174.2 µm by 327.4 µm (57,046 µm²), and its extracted wiring adds 2.79 pF in all.
+The nominal figures equal those of the schematic in ``runs/pump.txt``.
+The signed-off row runs its 20 samples at tt only, because the locked row names no corners, so the slow and fast figures come from the ``signoff sim`` run.
