@@ -139,12 +139,12 @@ set pitch 0.7
 set margin 1.0
 set trunkpitch 0.9
 
-proc fmt {value} {
+proc on_grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
     paint $layer
 }
 
@@ -153,12 +153,12 @@ proc shape {name} {
     global device
     lassign $device($name) type wtotal length fingers
     set finger [expr {$wtotal / double($fingers)}]
-    set fpitch [expr {$length + 0.38}]
-    set half [expr {$fingers * $fpitch / 2.0 + 0.15}]
-    return [list $type $finger $length $fingers $fpitch $half]
+    set fingerpitch [expr {$length + 0.38}]
+    set half [expr {$fingers * $fingerpitch / 2.0 + 0.15}]
+    return [list $type $finger $length $fingers $fingerpitch $half]
 }
 
-# Generate each device cell once
+# Generate each device cell once, without gate vias
 array set generated {}
 proc cell_of {name} {
     global device generated
@@ -171,9 +171,10 @@ proc cell_of {name} {
     return $generated($key)
 }
 
-# Lay out one row in x: devices, taps between them, gaps between wells
-# Each item is {kind x name body}; terminals are {net x dy direction} with dy
-# from the row's bottom edge, direction up for drains and sources, down for gates.
+# Lay out one row in x, with taps between the devices and gaps between wells
+# Each item of a row is {what x name body}. Each terminal is {net x dy
+# direction}, with dy from the row's bottom edge and the direction up for
+# drains and sources, down for gates.
 proc plan_row {kind names} {
     global device gap tapgap tapwidth tapspan wellgap
     set items {}
@@ -185,13 +186,13 @@ proc plan_row {kind names} {
         if {$name eq "RZR"} {
             set nextbody vss
             set half 1.0
-            set h 6.5
+            set tall 6.5
         } else {
             lassign $device($name) type wtotal length fingers drain gate source nextbody
-            lassign [shape $name] type finger length fingers fpitch half
-            set h $finger
+            lassign [shape $name] type finger length fingers fingerpitch half
+            set tall $finger
         }
-        set height [expr {max($height, $h)}]
+        set height [expr {max($height, $tall)}]
 
         # close the well and open the next one where the body changes
         if {$body ne "" && $nextbody ne $body} {
@@ -235,12 +236,12 @@ proc terminals {plan} {
             continue
         }
         lassign $device($name) type wtotal length fingers drain gate source
-        lassign [shape $name] type finger length fingers fpitch half
-        set first [expr {$x - ($fingers - 1) * $fpitch / 2.0}]
+        lassign [shape $name] type finger length fingers fingerpitch half
+        set first [expr {$x - ($fingers - 1) * $fingerpitch / 2.0}]
         lappend result [list $gate $first -0.75 down]
         for {set k 0} {$k <= $fingers} {incr k} {
             set net [expr {$k % 2 == 0 ? $drain : $source}]
-            lappend result [list $net [expr {$x + ($k - $fingers / 2.0) * $fpitch}] \
+            lappend result [list $net [expr {$x + ($k - $fingers / 2.0) * $fingerpitch}] \
                 [expr {$finger / 2}] up]
         }
     }
@@ -271,7 +272,7 @@ proc draw_row {plan y} {
         } elseif {$name eq "RZR"} {
             global resistor
             box values 0 0 0 0
-            getcell $resistor child 0 0 parent [fmt [expr {$x - 0.25}]]um [fmt [expr {$y + 0.8}]]um
+            getcell $resistor child 0 0 parent [on_grid [expr {$x - 0.25}]]um [on_grid [expr {$y + 0.8}]]um
             foreach end {0.52 6.08} {
                 rect metal2 [expr {$x - 0.1}] [expr {$y + $end - 0.15}] [expr {$x + 0.1}] [expr {$y + $end + 0.15}]
                 rect via1 [expr {$x - 0.1}] [expr {$y + $end - 0.1}] [expr {$x + 0.1}] [expr {$y + $end + 0.1}]
@@ -279,11 +280,11 @@ proc draw_row {plan y} {
             set left [expr {$x - 1.0}]
             set right [expr {$x + 1.0}]
         } else {
-            lassign [shape $name] type finger length fingers fpitch half
+            lassign [shape $name] type finger length fingers fingerpitch half
             box values 0 0 0 0
-            getcell [cell_of $name] child 0 0 parent [fmt $x]um [fmt [expr {$y + $finger / 2}]]um
-            set first [expr {$x - ($fingers - 1) * $fpitch / 2.0}]
-            set last [expr {$x + ($fingers - 1) * $fpitch / 2.0}]
+            getcell [cell_of $name] child 0 0 parent [on_grid $x]um [on_grid [expr {$y + $finger / 2}]]um
+            set first [expr {$x - ($fingers - 1) * $fingerpitch / 2.0}]
+            set last [expr {$x + ($fingers - 1) * $fingerpitch / 2.0}]
 
             # tie the fingers' gate contacts in metal1, then drop to metal2 below the row
             rect metal1 [expr {$first - 0.1}] [expr {$y - 0.32}] [expr {$last + 0.1}] [expr {$y - 0.12}]
@@ -544,7 +545,7 @@ for {set i 0} {$i < $rowcount} {incr i} {
     set plan [lindex $plans $i]
     set yb [lindex $rowy $i]
     draw_row $plan $yb
-    puts "cp: row $i at [fmt $yb] um, [llength [lindex $plan 1]] items"
+    puts "cp: row $i at [on_grid $yb] um, [llength [lindex $plan 1]] items"
     lassign [lindex $tracky $i] dummy below
     lassign [lindex $tracky [expr {$i + 1}]] above dummy
     foreach t [terminals $plan] {
@@ -586,7 +587,7 @@ foreach entry $caps {
     set cap [magic::gencell_makecell sg13g2::cap_cmim w $size l $size doports 0]
     set cx [expr {$capx + $size / 2.0 + 0.6}]
     box values 0 0 0 0
-    getcell $cap child 0 0 parent [fmt $cx]um [fmt $cy]um
+    getcell $cap child 0 0 parent [on_grid $cx]um [on_grid $cy]um
     set left [expr {$cx - $size / 2.0 - 0.6}]
 
     # bottom plate: metal5 tab to its trunk
@@ -624,13 +625,13 @@ foreach port {up upb dn dnb trim0 trim1 trim2 trim3 en pre_en vpre iunit vcp vz 
         set ys {}
         foreach t $tracks($port) {lappend ys [lindex $t 2]}
         set ty [lindex [lsort -real $ys] 0]
-        box values [fmt [expr {$x - 0.15}]] [fmt [expr {$ty - 0.15}]] [fmt [expr {$x + 0.15}]] [fmt [expr {$ty + 0.15}]]
+        box values [on_grid [expr {$x - 0.15}]] [on_grid [expr {$ty - 0.15}]] [on_grid [expr {$x + 0.15}]] [on_grid [expr {$ty + 0.15}]]
         label $port c metal4
     } else {
         set ty [lindex $tracks($port) 0 2]
         set key "[lindex $tracks($port) 0 0],[lindex $tracks($port) 0 1],$port"
         set x [lindex $span($key) 1]
-        box values [fmt [expr {$x - 0.15}]] [fmt [expr {$ty - 0.15}]] [fmt [expr {$x + 0.15}]] [fmt [expr {$ty + 0.15}]]
+        box values [on_grid [expr {$x - 0.15}]] [on_grid [expr {$ty - 0.15}]] [on_grid [expr {$x + 0.15}]] [on_grid [expr {$ty + 0.15}]]
         label $port c metal3
     }
     port make $index

@@ -4,7 +4,7 @@ Charge pump layout
 The ``cp`` cell is drawn by ``layout/cp.tcl``, which Magic runs from the project's root (``make layout``) and which writes ``build/layout/cp.gds``.
 Every transistor comes from Magic's IHP device generator and every capacitor from its cap_cmim generator.
 The compensation resistor RZR is the kit's KLayout rppd PCell, read into Magic read-only (see "Compensation resistor missing from the extracted pump").
-The drawn cell holds the schematic's devices and nothing else, and it carries no wire loads of its own, because its extracted netlist has the real wiring.
+The drawn cell holds the schematic's devices and the dummies of its mirror arrays. The schematic no longer carries wire loads, because the extracted netlist has the real wiring.
 
 Floorplan
 ---------
