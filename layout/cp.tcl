@@ -401,7 +401,7 @@ set resistor cp_rzr
 set plans {}
 
 # nmos mirror array, down and replica groups interleaved, dummies at both ends
-set narray [centroid 5 11 {{MND0 MNR0}} {MNDF 12 MNRF 12 MND3 8 MNR3 8 MND2 4 MNR2 4 MND1 2 MNR1 2} DUMN]
+set narray [centroid 6 10 {{MND0 MNR0}} {MNDF 12 MNRF 12 MND3 8 MNR3 8 MND2 4 MNR2 4 MND1 2 MNR1 2} DUMN]
 foreach line $narray {
     lappend plans [plan_row n [concat DUMN $line DUMN]]
 }

@@ -8,3 +8,5 @@ LVS of the drawn pump then reported 56 nmos against 57, 9 gates on vn against 10
 
 A slot that is its own mirror now holds a dummy, and the single units take the next pair.
 The same LVS run then matched every device.
+
+The array was later redrawn as 6 rows by 10 units, so that its taps stand symmetric about the centre, and that grid has no slot that is its own mirror.

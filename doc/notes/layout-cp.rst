@@ -4,45 +4,50 @@ Charge pump layout
 The ``cp`` cell is drawn by ``layout/cp.tcl``, which Magic runs from the project's root (``make layout``) and which writes ``build/layout/cp.gds``.
 Every transistor comes from Magic's IHP device generator and every capacitor from its cap_cmim generator.
 The compensation resistor RZR is the kit's KLayout rppd PCell, read into Magic read-only (see "Compensation resistor missing from the extracted pump").
-The drawn cell holds the schematic's devices and the dummies of its mirror arrays. The schematic no longer carries wire loads, because the extracted netlist has the real wiring.
+The drawn cell holds the schematic's devices and the dummies of its mirror arrays.
+The schematic no longer carries wire loads, because the extracted netlist has the real wiring.
 
 Floorplan
 ---------
 
-The transistors stand in 16 rows, nmos below and pmos above, with the three MIM capacitors in a column on the right, largest at the bottom.
+The transistors stand in 17 rows, nmos below and pmos above, with the three MIM capacitors in a column on the right, largest at the bottom.
 Each row aligns the bottom edges of its devices, so the gate contacts of a row lie on one line below it.
 
-====  ==============================================================================
-Rows  Contents, bottom to top
-====  ==============================================================================
-1-5   nmos mirror array on vn: down and replica groups, 3 µm by 6 µm units
-6     nmos switches, trim and enable inverters, RZR
-7-8   nmos of the replica amplifier and the off-branch buffer
-9     pmos switches and inverters, with the wells on upx, repx and vbuf apart
-10-11 pmos of the replica amplifier and the off-branch buffer
-12-16 pmos mirror array on iunit: reference, up and replica groups, amplifier tails
-====  ==============================================================================
+=====  ==============================================================================
+Rows   Contents, bottom to top
+=====  ==============================================================================
+1-6    nmos mirror array on vn: down and replica groups, 3 µm by 6 µm units
+7      nmos switches, trim and enable inverters, RZR
+8-9    nmos of the replica amplifier and the off-branch buffer
+10     pmos switches and inverters, with the wells on upx, repx and vbuf apart
+11-12  pmos of the replica amplifier and the off-branch buffer
+13-17  pmos mirror array on iunit: reference, up and replica groups, amplifier tails
+=====  ==============================================================================
 
 Taps stand in every row at most 24 µm apart and at both ends of every well.
+In the mirror arrays they fall at the same places in every row and symmetric about the array's centre.
 The pmos switch row has four wells: vdd, upx (MPUE), repx (MPRE) and vbuf (MPINC, MPOUT, MPZ), 3.3 µm apart, each with its own taps.
 
 Matching
 --------
 
 The pump's mismatch is set by the up group against the replica group in the pmos array and by the down group against the replica group in the nmos array.
-Each array is a grid of unit devices filled in common centroid: every pair of slots that mirror each other through the grid's centre takes two units of one group.
+Each array is a grid of unit devices filled in common centroid.
+Each pair of slots that mirror each other through the grid's centre takes two units of one group.
 The groups take pairs in turn from the centre outwards, so the up and replica groups, and the down and replica groups, interleave in the middle of their arrays and share one centroid.
 The single units (MPU0 and MPR0, MP0 and MPABN, MND0 and MNR0) sit on the two sides of the centre.
 Every row of an array ends in a dummy on each side, with gate, drain and source on the row's supply.
+The slots left over once every group is placed hold dummies too (six in the nmos array, two in the pmos array).
 The reference diode MP0 is a unit of the pmos array, next to the groups that mirror it.
 
 The arrays as drawn, top row first (DUMP and DUMN are dummies)::
 
-   MNRF MNRF MNDF MNDF MND2 MNRF MNR3 MNR2 MNR3 MNDF MNDF
-   MNR3 MND3 MNDF MNR2 MNR3 MNDF MND3 MND2 MNR1 MNRF MND3
-   MNRF MND3 MND1 MNRF MND0 DUMN MNR0 MNRF MND1 MND3 MNRF
-   MND3 MNRF MNR1 MND2 MND3 MNDF MNR3 MNR2 MNDF MND3 MNR3
-   MNDF MNDF MNR3 MNR2 MNR3 MNRF MND2 MNDF MNDF MNRF MNRF
+   DUMN DUMN MNDF MND3 MNDF MNR3 MNRF MNRF MNRF DUMN
+   MNDF MNDF MND2 MNDF MND1 MNR2 MNR1 MNR3 MNR2 MNR3
+   MND3 MND3 MND2 MND3 MNDF MNR0 MNRF MNR3 MNRF MNRF
+   MNRF MNRF MNR3 MNRF MND0 MNDF MND3 MND2 MND3 MND3
+   MNR3 MNR2 MNR3 MNR1 MNR2 MND1 MNDF MND2 MNDF MNDF
+   DUMN MNRF MNRF MNRF MNR3 MNDF MND3 MNDF DUMN DUMN
 
    DUMP  MPBT  MPUF  MPR3  MPUF  MPRF  MPR2  MPU3  MPBBN MPAT  MPRF  MPU2  MPUF  MPBT  MPU3  MPBT  MPBT  MPBT
    MPBT  MPBT  MPUF  MPBBN MPBT  MPUF  MPU1  MPR3  MPRF  MPUF  MPU3  MPR2  MPBT  MPBBN MPR3  MPBT  MPRF  MPBT
