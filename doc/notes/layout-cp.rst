@@ -82,12 +82,12 @@ The bench sweeps vcp from 0.35 to 0.8 V at the nominal trim code 7 in every samp
 =====================================================  ========  ========  ========  ==========
 Figure                                                 tt        slow      fast      Limit
 =====================================================  ========  ========  ========  ==========
-Up/down mismatch, worst of 20 samples (%)              1.058     0.885     1.201     at most 3
+Up/down mismatch, worst of 20 samples (%)              0.778     0.870     0.960     at most 3
 Up/down mismatch, nominal (%)                          0.063     0.097     0.087
 Pump current at trim 7, vcp 0.6 V, nominal (µA)        60.05     50.69     71.07
 =====================================================  ========  ========  ========  ==========
 
 DRC finds no violation in the kit's KLayout deck (density and antenna rules not run), and LVS matches 120 devices and 16 ports.
-The cell is 174.2 µm by 327.4 µm (57,046 µm²), and its extracted wiring adds 2.79 pF in all.
+The cell is 164.6 µm by 339.0 µm (55,786 µm²), and its extracted wiring adds 2.75 pF in all.
 The nominal figures equal those of the schematic in ``runs/pump.txt``.
 The signed-off row runs its 20 samples at tt only, because the locked row names no corners, so the slow and fast figures come from the ``signoff sim`` run.
