@@ -10,6 +10,11 @@ The schematic no longer carries wire loads, because the extracted netlist has th
 Floorplan
 ---------
 
+.. image:: ../layout_cp.png
+   :alt: The drawn charge pump, mirror arrays at the top and bottom, capacitors at the lower right
+
+The picture is made from the built GDS with ``$PYTHON_EXE layout/plot.py build/layout/cp.gds doc/layout_cp.png``.
+
 The transistors stand in 17 rows, nmos below and pmos above, with the three MIM capacitors in a column on the right, largest at the bottom.
 Each row aligns the bottom edges of its devices, so the gate contacts of a row lie on one line below it.
 
