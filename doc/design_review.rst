@@ -150,11 +150,17 @@ Minor findings
    * - M7
      - No cascode fits at 1.14 V with vcp at 0.8 V.
      - Long-L sources or replica feedback.
-     - ``pump_mismatch`` at every corner with 20 mismatch samples.
+     - ``pump_mismatch`` at every corner with 20 mismatch samples, and
+       ``pump_mismatch_drawn`` of ``signoff/cp.toml`` on the extracted pump
+       (tt in sign-off, slow and fast in ``runs/layout_cp.txt``).
    * - M8
      - Gate delay spreads about 1.8:1 over corners.
      - Reset delay target of 150 to 300 ps.
-     - The pfd check deck at tt, slow and fast.
+     - ``pfd_reset_pulse`` of ``signoff/pfd.toml`` on the extracted
+       detector at tt, slow and fast, and its crossings in
+       ``runs/layout_pfd.txt``. The check deck's gain near zero phase misses
+       on the extracted detector (``pfd_gain_near_zero`` in
+       ``signoff/pending``).
    * - M9
      - P enters a transistor block outside static timing.
      - An output-delay budget against the sync edge.
@@ -179,7 +185,10 @@ Minor findings
    * - M14
      - Kind models runs no DRC or LVS.
      - Drawn blocks get configurations of kind analog.
-     - Not covered yet: the layout of pfd and cp.
+     - ``signoff/pfd.toml`` and ``signoff/cp.toml`` (DRC, LVS and their rows
+       on the extracted netlists), run by ``make test``. The fault
+       ``pump_strap`` (a well tap left without its via) is caught by LVS of
+       ``signoff/cp.toml``.
    * - M15
      - The shortest divider period in operation is 6.72 ns.
      - The tighter 4.0 ns constraint is kept.
@@ -362,9 +371,14 @@ bench times. Its findings L1 to L16 are below.
        probe instead of a pump-off pass.
      - ``runs/ci.txt``. The whole run still takes 89 minutes, because the
        oscillator's settled measurement, the model bench and the faults came
-       in with it, so it stands in ``signoff/pending`` as ``ci_time``. Gear's
-       rule is kept in the settling run, because no full trapezoidal run has
-       been made at every corner.
+       in with it. The divider bench's plan counter now runs in d_cosim
+       (``runs/divider_speed.txt``), the lock bench runs its divider delay
+       beside the fit and its ten-cycle arm from the end of the fit
+       (``runs/lock_trapezoidal.txt``), and the model bench overlaps its
+       stages (``runs/model_speed.txt``). Gear's rule is kept in the
+       settling run, because full trapezoidal runs rang at every corner and
+       stopped at fast (note "Settling run: the trapezoidal rule rings at
+       every corner").
    * - L15
      - A trim kept across a supply step moves the bandwidth.
      - Serious
