@@ -8,6 +8,12 @@ from pathlib import Path
 from makfrac import waveform
 
 
+def child_cpu():
+    """User and system CPU seconds of the child processes waited for so far."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def run(label, measure_corner, failures=()):
     """Measure the corner that signoff sets and print its figures; return the exit status.
 
@@ -36,8 +42,7 @@ def run(label, measure_corner, failures=()):
         return 1
 
     # Report
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{label} bench: ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s", flush=True)
+    print(f"{label} bench: ngspice CPU time {child_cpu():.1f} s", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

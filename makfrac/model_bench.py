@@ -1,20 +1,19 @@
 """Loop model bench."""
 
-import concurrent.futures
+import contextlib
 import importlib
 import importlib.util
 import json
 import math
 import os
 import re
-import resource
 import sys
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from makfrac import blocks, loop, mash, measure, model, sampled, vco_bench, waveform
+from makfrac import bench, blocks, loop, mash, measure, model, sampled, vco_bench, waveform
 from makfrac.lock import VCTRL_WIRE
 
 # Channels of the bandwidth rows, each in its own band
@@ -395,29 +394,56 @@ def wake_and_start(params, details):
 
 # Bench
 
-def run(corner, temperature):
-    # Oscillator at the three channels
-    tunings, at_vmid = oscillator(corner)
+class Ledger:
+    """ngspice CPU seconds by stage of the bench."""
 
-    # Divider delay beside the small runs
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        delay_job = pool.submit(blocks.divider_delay, corner, CHANNELS["middle"].frequency)
+    def __init__(self):
+        self.seconds = {}
+
+    @contextlib.contextmanager
+    def stage(self, name):
+        start = bench.child_cpu()
+        try:
+            yield
+        finally:
+            spent = bench.child_cpu() - start
+            self.seconds[name] = self.seconds.get(name, 0.0) + spent
+            say(f"{name}: {spent:.1f} s ngspice CPU")
+
+    def figures(self):
+        return {f"{name}_cpu_s": seconds for name, seconds in self.seconds.items()}
+
+
+def run(corner, temperature):
+    ledger = Ledger()
+
+    # Oscillator at the three channels
+    with ledger.stage("fit"):
+        tunings, at_vmid = oscillator(corner)
+
+    # Divider delay, pump, filter and detector
+    with ledger.stage("delay"):
+        delay = blocks.divider_delay(corner, CHANNELS["middle"].frequency)
+    with ledger.stage("pump"):
         vcps = sorted({round(tuning.vlock, 4) for tuning in tunings.values()})
         pumps = blocks.pump_table(corner, vcps)
+    with ledger.stage("filter"):
         filters = {name: blocks.filter_values(corner, round(tuning.vlock, 4)) for name, tuning in tunings.items()}
         inputs = {name: blocks.vco_input(corner, tuning.band, round(tuning.vlock, 4))
                   for name, tuning in tunings.items()}
+    with ledger.stage("reset"):
         reset = reset_time(corner)
-        # Leave bw_wake out when the other condition's oscillator does not settle
-        # The vco bench's start states can miss at the other supply and
-        # temperature. bw_wake_mhz is then not printed, so its row reads as not
-        # measured, while the corner's own figures stand.
+
+    # Leave bw_wake out when the other condition's oscillator does not settle
+    # The vco bench's start states can miss at the other supply and
+    # temperature. bw_wake_mhz is then not printed, so its row reads as not
+    # measured, while the corner's own figures stand.
+    with ledger.stage("wake"):
         try:
             others = wake_counts(corner, tunings, {name: channel.frequency for name, channel in CHANNELS.items()})
         except vco_bench.BenchError as problem:
             print(f"model bench: bw_wake_mhz not measured: {problem}", file=sys.stderr, flush=True)
             others = {}
-        delay = delay_job.result()
     say(f"divider delay {delay * 1e12:.1f} ps, detector pulses {reset * 1e12:.1f} ps")
 
     # Trim and loop of each channel
@@ -473,8 +499,9 @@ def run(corner, temperature):
         noise = importlib.import_module("makfrac.noise")
         middle, tuning = CHANNELS["middle"], tunings["middle"]
         grid = model.jitter_grid()
-        sources = noise.characterise(corner, tuning.band, tuning.vlock, tuning.kvco,
-                                     details["middle"]["code"], details["middle"]["icp"])
+        with ledger.stage("noise"):
+            sources = noise.characterise(corner, tuning.band, tuning.vlock, tuning.kvco,
+                                         details["middle"]["code"], details["middle"]["icp"])
         spectra = model.output_phase(loops["middle"], loop_sources(sources, grid, middle.frequency, folded),
                                      grid, temperature + 273.15)
         jitter = model.rms_jitter(grid, sum(spectra.values()), middle.frequency / model.OUTPUT_DIVIDE)
@@ -502,8 +529,9 @@ def run(corner, temperature):
               "relock": relock, "coldstart": coldstart, "sampled": asdict(params),
               "temperature": temperature, "figures": figures,
               "worst": {"bandwidth": bw_key, "wake": list(wake_key)}}
+    record["cpu"] = ledger.seconds
     (corner.folder / "model.json").write_text(json.dumps(record, indent=1, default=float))
-    return figures
+    return figures | ledger.figures()
 
 
 def main():
@@ -522,8 +550,7 @@ def main():
         print(f"model bench failed: {problem}", file=sys.stderr)
         return 1
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    say(f"ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s")
+    say(f"ngspice CPU time {bench.child_cpu():.1f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

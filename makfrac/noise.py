@@ -3,7 +3,6 @@
 import concurrent.futures
 import os
 import re
-import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from makfrac import bench, blocks, measure, vco_bench, waveform
+from makfrac.bench import child_cpu
 from makfrac.blocks import Corner, run_folder
 
 # Offsets of every returned spectrum, and where a floor is read
@@ -73,11 +73,6 @@ class NoiseSource:
 
 def say(text):
     print(f"noise: {text}", flush=True)
-
-
-def child_cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 # Conversions
