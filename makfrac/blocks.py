@@ -331,24 +331,31 @@ def divider_delay(corner, target):
 
 def pump_table(corner, vcps, codes=range(16)):
     """Up and down currents into vcp for each trim code at each vcp, in one run."""
+    return pump_points(corner, [(vcp, code) for vcp in vcps for code in codes])
+
+
+def pump_points(corner, points):
+    """Up and down currents into vcp at each (vcp, trim code) of points, in one run."""
     folder = run_folder(corner, "pump_table")
+    points = list(dict.fromkeys((round(vcp * 1e4), code) for vcp, code in points))
+    if not points:
+        raise BlockError("no pump points to run")
     lines = []
-    for vcp in vcps:
-        for code in codes:
-            lines.append(f"alter vvcp dc = {vcp:.6f}")
-            lines += [f"alter vt{bit}_sel dc = {corner.vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
-            lines += [f"alter vup_sel dc = {corner.vdd}", "alter vdn_sel dc = 0", "op",
-                      f"let iup_{round(vcp * 1e4)}_{code} = i(vvcp)",
-                      "alter vup_sel dc = 0", f"alter vdn_sel dc = {corner.vdd}", "op",
-                      f"let idn_{round(vcp * 1e4)}_{code} = -i(vvcp)"]
-    names = [f"{kind}_{round(vcp * 1e4)}_{code}" for vcp in vcps for code in codes for kind in ("iup", "idn")]
+    for key, code in points:
+        lines.append(f"alter vvcp dc = {key / 1e4:.6f}")
+        lines += [f"alter vt{bit}_sel dc = {corner.vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
+        lines += [f"alter vup_sel dc = {corner.vdd}", "alter vdn_sel dc = 0", "op",
+                  f"let iup_{key}_{code} = i(vvcp)",
+                  "alter vup_sel dc = 0", f"alter vdn_sel dc = {corner.vdd}", "op",
+                  f"let idn_{key}_{code} = -i(vvcp)"]
+    names = [f"{kind}_{key}_{code}" for key, code in points for kind in ("iup", "idn")]
     body = "\n".join(line if not line.startswith("let ") else
                      f"let value = {line.split(' = ', 1)[1]}\necho {line.split()[1]} = $&value"
                      for line in lines)
     trims = "\n".join(f"vt{bit}_sel t{bit}_sel 0 0\nxt{bit} trim{bit} t{bit}_sel vbench 0 sg13g2_buf_2"
                       for bit in range(4))
     deck = folder / "pump_table.cir"
-    deck.write_text(deck_head("pump current for every trim code", corner) + f"""
+    deck.write_text(deck_head("pump current at trim codes", corner) + f"""
 vbench vbench 0 {corner.vdd}
 vdda vdda 0 {corner.vdd}
 vvcp vcp 0 0.6
@@ -376,14 +383,13 @@ xlpf vcp vz vctrl high vdda 0 lpf
     log = waveform.run_ngspice(deck, folder, 1000)
     values = read_log_values(log, names)
     table = {}
-    for vcp in vcps:
-        for code in codes:
-            up = values[f"iup_{round(vcp * 1e4)}_{code}"]
-            down = values[f"idn_{round(vcp * 1e4)}_{code}"]
-            if min(up, down) < 5e-6:
-                raise BlockError(f"pump currents up {up * 1e6:.3g} uA and down {down * 1e6:.3g} uA "
-                                        f"at trim {code}: the pump is not running")
-            table[round(vcp * 1e4), code] = (up, down)
+    for key, code in points:
+        up = values[f"iup_{key}_{code}"]
+        down = values[f"idn_{key}_{code}"]
+        if min(up, down) < 5e-6:
+            raise BlockError(f"pump currents up {up * 1e6:.3g} uA and down {down * 1e6:.3g} uA "
+                             f"at trim {code}: the pump is not running")
+        table[key, code] = (up, down)
     return table
 
 

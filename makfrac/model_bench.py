@@ -5,6 +5,7 @@ import importlib
 import importlib.util
 import json
 import math
+import multiprocessing
 import os
 import re
 import sys
@@ -22,6 +23,18 @@ CHANNELS = {
     "middle": blocks.Channel(25, round(0.60 * mash.MODULUS)),
     "top": blocks.Channel(26, math.floor(0.24 * mash.MODULUS)),
 }
+
+# Tuning points
+# Five of the vco bench's seven, with both ends. On the seven points of the
+# tt run in runs/model_speed.txt, the cubic through these five moved Kvco by
+# under 0.03 % and f at vlo and vhi by under 5 kHz, against 1.3 MHz for one
+# trim count.
+TUNING_POINTS = (0.35, 0.425, 0.575, 0.725, 0.8)
+
+# Order of the band searches
+# The middle channel goes first, so that the searches at the ends of the
+# range start from two measured bands.
+SEARCH_ORDER = ("middle", "bottom", "top")
 
 # Fractional spur channels
 # Besides the three channels, ratios just above and below the integers 25
@@ -85,25 +98,62 @@ class Tuning:
     coefficients: list
 
 
-def search_band(table, sweep, target, vmid):
-    """The logic's band search: four binary steps at vmid, then the nearer of two neighbours.
+def first_guess(measured, target):
+    """Band whose frequency at vmid should lie just below target, from {band: frequency} measured so far.
 
-    Returns both neighbours, the nearer first.
+    With fewer than two bands measured it is the logic's first trial, band 8.
+    Otherwise it is read off the measured bands, extended beyond them by the
+    outer band step.
     """
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        table |= sweep([(trial, vmid)])
-        if table[trial, vmid].frequency <= target:
-            band = trial
-    pair = (band, band + 1) if band < vco_bench.BANDS - 1 else (band - 1, band)
-    table |= sweep([(candidate, vmid) for candidate in pair])
-    return sorted(pair, key=lambda candidate: (abs(table[candidate, vmid].frequency - target), candidate))
+    if len(measured) < 2:
+        return vco_bench.BANDS // 2
+    bands = sorted(measured)
+    frequencies = np.array([measured[band] for band in bands], dtype=float)
+    if not np.all(np.isfinite(frequencies)) or np.any(np.diff(frequencies) <= 0):
+        raise blocks.BlockError(f"the bank does not rise with the band code at vmid: bands {bands}")
+    if target < frequencies[0]:
+        position = bands[0] - (frequencies[0] - target) / (frequencies[1] - frequencies[0]) * (bands[1] - bands[0])
+    elif target > frequencies[-1]:
+        position = bands[-1] + (target - frequencies[-1]) / (frequencies[-1] - frequencies[-2]) * (bands[-1] - bands[-2])
+    else:
+        position = float(np.interp(target, frequencies, bands))
+    return int(np.clip(np.floor(position), 0, vco_bench.BANDS - 1))
+
+
+def search_band(table, sweep, target, vmid):
+    """The logic's band search: the last band at or below target at vmid and the next, the nearer first.
+
+    Because the bank rises with the band code, the logic's four binary steps
+    end on the highest band at or below target (band 0 when none is). That
+    band is found by stepping from a first guess taken from the bands
+    measured so far, one run at a time, so a search after the first usually
+    costs the two bands that the choice compares.
+    """
+    def frequency(band):
+        if (band, vmid) not in table:
+            table.update(sweep([(band, vmid)]))
+        return table[band, vmid].frequency
+
+    top = vco_bench.BANDS - 1
+    band = first_guess({key: point.frequency for (key, vctrl), point in table.items() if vctrl == vmid}, target)
+    while True:
+        if frequency(band) > target:
+            if band == 0 or frequency(band - 1) <= target:
+                band = max(band - 1, 0)
+                break
+            band -= 1
+        else:
+            if band == top or frequency(band + 1) > target:
+                break
+            band += 1
+    pair = (band, band + 1) if band < top else (band - 1, band)
+    levels = {candidate: frequency(candidate) for candidate in pair}
+    return sorted(pair, key=lambda candidate: (abs(levels[candidate] - target), candidate))
 
 
 def tune(table, sweep, bands, target, window):
     """Fit f(vctrl) in the first of bands that reaches target, as in blocks.fit_oscillator."""
-    points = [float(value) for value in vco_bench.kvco_points()]
+    points = list(TUNING_POINTS)
     for band in bands:
         table |= sweep([(band, vctrl) for vctrl in points])
         curve = [table[band, vctrl].frequency for vctrl in points]
@@ -134,14 +184,15 @@ def oscillator(corner):
     sweep = sweeper(corner, corner.folder / "vco")
     vmid = round(corner.vmid, 4)
     tunings = {}
-    for name, channel in CHANNELS.items():
+    for name in SEARCH_ORDER:
+        channel = CHANNELS[name]
         bands = search_band(table, sweep, channel.frequency, vmid)
         tunings[name] = tune(table, sweep, bands, channel.frequency, corner.window)
         tuning = tunings[name]
         say(f"{name} channel: band {tuning.band}, vlock {tuning.vlock:.4f} V, "
             f"Kvco {tuning.kvco / 1e6:.1f} MHz/V")
     at_vmid = {band: table[band, vmid].frequency for band, vctrl in table if vctrl == vmid}
-    return tunings, at_vmid
+    return {name: tunings[name] for name in CHANNELS}, at_vmid
 
 
 def absolute_curve(tuning, target):
@@ -201,7 +252,7 @@ def opposite_conditions(vdd):
     return tuple(extreme for extreme in EXTREMES if abs(extreme[0] - vdd) > 0.03)
 
 
-def wake_counts(corner, tunings, targets):
+def wake_counts(corner, tunings, targets, conditions):
     """Frequencies at the other condition's vlo and vhi, in each channel's band.
 
     The oscillator runs at that condition only at the ends of the tuning
@@ -212,7 +263,7 @@ def wake_counts(corner, tunings, targets):
     """
     counts = {}
     ends = (vco_bench.V_LOW, vco_bench.V_HIGH)
-    for vdd, temperature in opposite_conditions(corner.vdd):
+    for vdd, temperature in conditions:
         other = replace(corner, vdd=vdd, header=condition_header(corner, vdd, temperature))
         window = vco_bench.window_limits(vdd)
         sweep = sweeper(other, corner.folder / f"vco_{vdd:g}v_{temperature:g}c", workers=1)
@@ -407,11 +458,62 @@ class Ledger:
             yield
         finally:
             spent = bench.child_cpu() - start
-            self.seconds[name] = self.seconds.get(name, 0.0) + spent
+            self.add({name: spent})
             say(f"{name}: {spent:.1f} s ngspice CPU")
+
+    def add(self, seconds):
+        for name, value in seconds.items():
+            self.seconds[name] = self.seconds.get(name, 0.0) + value
 
     def figures(self):
         return {f"{name}_cpu_s": seconds for name, seconds in self.seconds.items()}
+
+
+def _lane(task, sender):
+    try:
+        outcome = ("done", task())
+    except Exception as problem:
+        outcome = ("error", problem)
+    try:
+        sender.send(outcome)
+    except Exception as problem:
+        sender.send(("failed", f"the result could not be returned: {type(problem).__name__}: {problem}"))
+    sender.close()
+
+
+def side_by_side(*tasks):
+    """Results of tasks, each run at the same time in a forked process of its own.
+
+    A task runs its ngspice runs one at a time, so the bench holds one
+    process for each task, and a process of its own lets each task count the
+    CPU of its own children. The first failure is raised once every task
+    has ended.
+    """
+    context = multiprocessing.get_context("fork")
+    lanes = []
+    for task in tasks:
+        receiver, sender = context.Pipe(duplex=False)
+        process = context.Process(target=_lane, args=(task, sender))
+        process.start()
+        sender.close()
+        lanes.append((process, receiver))
+    outcomes = []
+    for process, receiver in lanes:
+        try:
+            outcomes.append(receiver.recv())
+        except EOFError:
+            outcomes.append(("failed", f"process {process.pid} ended without a result"))
+        process.join()
+    for status, value in outcomes:
+        if status == "error":
+            raise value
+        if status == "failed":
+            raise blocks.BlockError(value)
+    return [value for _, value in outcomes]
+
+
+def trimmed_pump(pumps, tuning, code):
+    return blocks.pump_figures(pumps, round(tuning.vlock, 4), code)
 
 
 def run(corner, temperature):
@@ -420,31 +522,58 @@ def run(corner, temperature):
     # Oscillator at the three channels
     with ledger.stage("fit"):
         tunings, at_vmid = oscillator(corner)
+    targets = {name: channel.frequency for name, channel in CHANNELS.items()}
 
-    # Divider delay, pump, filter and detector
-    with ledger.stage("delay"):
-        delay = blocks.divider_delay(corner, CHANNELS["middle"].frequency)
-    with ledger.stage("pump"):
-        vcps = sorted({round(tuning.vlock, 4) for tuning in tunings.values()})
-        pumps = blocks.pump_table(corner, vcps)
-    with ledger.stage("filter"):
-        filters = {name: blocks.filter_values(corner, round(tuning.vlock, 4)) for name, tuning in tunings.items()}
-        inputs = {name: blocks.vco_input(corner, tuning.band, round(tuning.vlock, 4))
-                  for name, tuning in tunings.items()}
-    with ledger.stage("reset"):
-        reset = reset_time(corner)
+    # Divider delay, filter and detector beside the other conditions' oscillator
+    # At tt the two conditions are split between the lanes, so that each lane
+    # holds one ngspice process.
+    conditions = opposite_conditions(corner.vdd)
 
-    # Leave bw_wake out when the other condition's oscillator does not settle
-    # The vco bench's start states can miss at the other supply and
-    # temperature. bw_wake_mhz is then not printed, so its row reads as not
-    # measured, while the corner's own figures stand.
-    with ledger.stage("wake"):
-        try:
-            others = wake_counts(corner, tunings, {name: channel.frequency for name, channel in CHANNELS.items()})
-        except vco_bench.BenchError as problem:
-            print(f"model bench: bw_wake_mhz not measured: {problem}", file=sys.stderr, flush=True)
-            others = {}
+    def wake_lane(lane, chosen):
+        if not chosen:
+            return {}
+        with lane.stage("wake"):
+            try:
+                return wake_counts(corner, tunings, targets, chosen)
+            except vco_bench.BenchError as problem:
+                # Leave bw_wake out when the other condition's oscillator does not settle
+                # The vco bench's start states can miss at the other supply and
+                # temperature. bw_wake_mhz is then not printed, so its row reads
+                # as not measured, while the corner's own figures stand.
+                print(f"model bench: bw_wake_mhz not measured: {problem}", file=sys.stderr, flush=True)
+                return None
+
+    def blocks_lane():
+        lane = Ledger()
+        with lane.stage("delay"):
+            delay = blocks.divider_delay(corner, CHANNELS["middle"].frequency)
+        with lane.stage("filter"):
+            filters = {name: blocks.filter_values(corner, round(tuning.vlock, 4))
+                       for name, tuning in tunings.items()}
+            inputs = {name: blocks.vco_input(corner, tuning.band, round(tuning.vlock, 4))
+                      for name, tuning in tunings.items()}
+        with lane.stage("reset"):
+            reset = reset_time(corner)
+        counts = wake_lane(lane, conditions[:-1])
+        return (delay, filters, inputs, reset, counts), lane.seconds
+
+    def other_lane():
+        lane = Ledger()
+        return wake_lane(lane, conditions[-1:]), lane.seconds
+
+    ((delay, filters, inputs, reset, first), seconds), (second, more) = side_by_side(blocks_lane, other_lane)
+    ledger.add(seconds)
+    ledger.add(more)
+    others = {} if first is None or second is None else first | second
     say(f"divider delay {delay * 1e12:.1f} ps, detector pulses {reset * 1e12:.1f} ps")
+
+    # Pump at each trim code that a channel or a wake asks for
+    codes = {name: TRIM.code(tuning.f_low, tuning.f_high)[0] for name, tuning in tunings.items()}
+    wanted = [(round(tunings[name].vlock, 4), code) for name, code in codes.items()]
+    wanted += [(round(tunings[name].vlock, 4), TRIM.code(f_low, f_high)[0])
+               for (name, *_), (f_low, f_high) in others.items()]
+    with ledger.stage("pump"):
+        pumps = blocks.pump_points(corner, wanted)
 
     # Trim and loop of each channel
     sampling = model.sampling_delay(delay)
@@ -452,7 +581,7 @@ def run(corner, temperature):
     for name, channel in CHANNELS.items():
         tuning = tunings[name]
         code, clamped = TRIM.code(tuning.f_low, tuning.f_high)
-        icp, mismatch = blocks.pump_figures(pumps, round(tuning.vlock, 4), code)
+        icp, mismatch = trimmed_pump(pumps, tuning, code)
         loops[name] = channel_loop(channel, tuning, icp, filters[name], inputs[name])
         bandwidths[name], margins[name] = model.loop_figures(loops[name], sampling)
         details[name] = {"band": tuning.band, "vlock": tuning.vlock, "kvco": tuning.kvco,
@@ -468,14 +597,13 @@ def run(corner, temperature):
     wake = {}
     for (name, vdd, other_temperature), (f_low, f_high) in others.items():
         code, _ = TRIM.code(f_low, f_high)
-        icp, _ = blocks.pump_figures(pumps, round(tunings[name].vlock, 4), code)
+        icp, _ = trimmed_pump(pumps, tunings[name], code)
         wake[name, vdd, other_temperature] = model.loop_figures(replace(loops[name], icp=icp), sampling)[0]
         say(f"{name} channel trimmed at {vdd:g} V, {other_temperature:g} C: trim {code}, "
             f"bandwidth here {wake[name, vdd, other_temperature] / 1e6:.3f} MHz")
 
     # Relock and cold start
-    params = sampled_params(corner, bank_curves(tunings, {name: channel.frequency for name, channel in CHANNELS.items()},
-                                                at_vmid, round(corner.vmid, 4)),
+    params = sampled_params(corner, bank_curves(tunings, targets, at_vmid, round(corner.vmid, 4)),
                             details, filters, inputs, delay, reset)
     relock, coldstart = wake_and_start(params, details)
 

@@ -2,7 +2,6 @@
 
 import concurrent.futures
 import csv
-import functools
 import os
 import sys
 from dataclasses import dataclass
@@ -464,8 +463,10 @@ def _simulate(deck, folder, outputs=(DATA,)):
     waveform.run_ngspice(path, folder, MAX_POINTS, outputs=outputs)
 
 
-@functools.lru_cache(maxsize=None)
-def _anchor(header, netlist, folder, stand_ins):
+_ANCHORS = {}
+
+
+def _anchor(header, netlist, folder, stand_ins, workers):
     def one(point):
         band, vctrl = point
         run = Path(folder) / f"band{band:02d}_v{round(vctrl * 1000):04d}"
@@ -475,7 +476,7 @@ def _anchor(header, netlist, folder, stand_ins):
         except ValueError as problem:
             raise BenchError(f"anchor run, band {band} at vctrl {vctrl:g} V: {problem}") from None
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         states = tuple(pool.map(one, ANCHORS))
     for state in states:
         print(f"anchor band {state.band} vctrl {state.vctrl:g} V: common mode {state.common:.4f} V, "
@@ -483,10 +484,13 @@ def _anchor(header, netlist, folder, stand_ins):
     return states
 
 
-def anchor(header, netlist, workdir, stand_ins=()):
+def anchor(header, netlist, workdir, stand_ins=(), workers=WORKERS):
     """Start states of this corner, from one kicked run at each anchor (run once a folder)."""
-    return _anchor(str(Path(header).resolve()), str(Path(netlist).resolve()),
-                   str((Path(workdir) / "anchor").resolve()), tuple(sorted(stand_ins)))
+    key = (str(Path(header).resolve()), str(Path(netlist).resolve()),
+           str((Path(workdir) / "anchor").resolve()), tuple(sorted(stand_ins)))
+    if key not in _ANCHORS:
+        _ANCHORS[key] = _anchor(*key, workers)
+    return _ANCHORS[key]
 
 
 def run_point(header, netlist, band, vctrl, workdir, stand_ins=(), start=None):
@@ -572,7 +576,7 @@ def top_frequency(header, netlist, vdd, workdir):
 def sweep(header, netlist, points, workdir, stand_ins=(), workers=WORKERS):
     """Run (band, vctrl) points, at most `workers` at a time, into a dict of Oscillation."""
     points = list(dict.fromkeys(points))
-    start = anchor(header, netlist, workdir, stand_ins)
+    start = anchor(header, netlist, workdir, stand_ins, workers)
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {pool.submit(run_point, header, netlist, band, vctrl, workdir, stand_ins, start): (band, vctrl)

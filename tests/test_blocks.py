@@ -180,3 +180,52 @@ def test_lock_point_rejects_a_point_beyond_the_repeatability():
     frequency[3] += 3.2e9 * 600e-6
     with pytest.raises(ValueError, match="ppm"):
         blocks.lock_point(vctrl, frequency, 3.2e9)
+
+
+# Pump points
+
+def pump_log(currents):
+    return "\n".join(f"{name} = {value:.6e}" for name, value in currents.items()) + "\n"
+
+
+def fake_pump(monkeypatch, currents, decks):
+    def run(deck, folder, max_points, outputs=(), env=None):
+        decks.append(deck.read_text())
+        return pump_log(currents)
+    monkeypatch.setattr(blocks.waveform, "run_ngspice", run)
+
+
+def test_pump_points_reads_each_point(tmp_path, monkeypatch):
+    corner = blocks.Corner("tt", 1.2, tmp_path / "h", tmp_path / "n", tmp_path)
+    decks = []
+    fake_pump(monkeypatch, {"iup_4590_7": 61e-6, "idn_4590_7": 59e-6,
+                            "iup_5724_6": 55e-6, "idn_5724_6": 57e-6}, decks)
+    table = blocks.pump_points(corner, [(0.459, 7), (0.5724, 6), (0.459, 7)])
+    print(f"pump table: {table}")
+    assert table == {(4590, 7): (61e-6, 59e-6), (5724, 6): (55e-6, 57e-6)}
+    assert decks[0].splitlines().count("op") == 4
+    assert "alter vvcp dc = 0.459000" in decks[0] and "alter vvcp dc = 0.572400" in decks[0]
+    assert "alter vt1_sel dc = 1.2" in decks[0] and "alter vt0_sel dc = 1.2" in decks[0]
+
+
+def test_pump_table_covers_every_code(tmp_path, monkeypatch):
+    corner = blocks.Corner("tt", 1.2, tmp_path / "h", tmp_path / "n", tmp_path)
+    currents = {f"{kind}_6000_{code}": (40 + code) * 1e-6 for code in range(16) for kind in ("iup", "idn")}
+    fake_pump(monkeypatch, currents, [])
+    table = blocks.pump_table(corner, [0.6])
+    assert sorted(table) == [(6000, code) for code in range(16)]
+    assert table[6000, 15] == (55e-6, 55e-6)
+
+
+@pytest.mark.parametrize("currents", [{"iup_4590_7": 61e-6}, {"iup_4590_7": 61e-6, "idn_4590_7": 1e-9}])
+def test_pump_points_with_a_missing_or_dead_current_fails(tmp_path, monkeypatch, currents):
+    corner = blocks.Corner("tt", 1.2, tmp_path / "h", tmp_path / "n", tmp_path)
+    fake_pump(monkeypatch, currents, [])
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_points(corner, [(0.459, 7)])
+
+
+def test_pump_points_without_points_fails(tmp_path):
+    corner = blocks.Corner("tt", 1.2, tmp_path / "h", tmp_path / "n", tmp_path)
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_points(corner, [])

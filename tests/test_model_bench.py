@@ -1,5 +1,7 @@
 """Model bench helper tests."""
 
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -41,12 +43,73 @@ def test_band_search_visits_only_its_trials():
     assert 0 not in {band for band, _ in sweep.calls} and 15 not in {band for band, _ in sweep.calls}
 
 
+def logic_search(frequency, target, vmid):
+    """The logic's four binary steps and its choice of the nearer neighbour."""
+    band = 0
+    for bit in (3, 2, 1, 0):
+        if frequency(band | (1 << bit), vmid) <= target:
+            band |= 1 << bit
+    pair = (band, band + 1) if band < 15 else (band - 1, band)
+    return sorted(pair, key=lambda candidate: (abs(frequency(candidate, vmid) - target), candidate))
+
+
+def uneven_bank(band, vctrl):
+    return 2.95e9 + 30e6 * band + 0.4e6 * band ** 2 + 130e6 * (vctrl - 0.575)
+
+
+@pytest.mark.parametrize("bank", [linear_bank, uneven_bank])
+@pytest.mark.parametrize("known", [(), (3, 12), (0, 1), (14, 15)])
+def test_band_search_matches_the_logic(bank, known):
+    for target in [*np.linspace(2.90e9, 3.60e9, 71), *(bank(band, 0.576) for band in (0, 7, 15))]:
+        print(f"target {target / 1e9:.3f} GHz, bands known {known}")
+        table = {(band, 0.576): vco_bench.Oscillation(bank(band, 0.576), 0.5) for band in known}
+        assert model_bench.search_band(table, Sweep(bank), target, 0.576) == logic_search(bank, target, 0.576)
+
+
+def test_band_search_from_two_known_bands_runs_the_pair():
+    target = linear_bank(6.3, 0.576)
+    table = {(band, 0.576): vco_bench.Oscillation(linear_bank(band, 0.576), 0.5) for band in (8, 9)}
+    sweep = Sweep()
+    assert model_bench.search_band(table, sweep, target, 0.576) == [6, 7]
+    assert sweep.calls == [(6, 0.576), (7, 0.576)]
+
+
+def test_first_guess_reads_the_measured_bands():
+    measured = {band: linear_bank(band, 0.576) for band in (8, 9)}
+    assert model_bench.first_guess(measured, linear_bank(8.5, 0.576)) == 8
+    assert model_bench.first_guess(measured, linear_bank(5.2, 0.576)) == 5
+    assert model_bench.first_guess(measured, linear_bank(11.9, 0.576)) == 11
+    assert model_bench.first_guess(measured, 2.0e9) == 0
+    assert model_bench.first_guess(measured, 5.0e9) == 15
+    assert model_bench.first_guess({8: 3.2e9}, 3.0e9) == 8
+
+
+def test_first_guess_from_a_falling_bank_fails():
+    with pytest.raises(blocks.BlockError):
+        model_bench.first_guess({4: 3.2e9, 8: 3.1e9}, 3.15e9)
+    with pytest.raises(blocks.BlockError):
+        model_bench.first_guess({4: 3.2e9, 8: float("nan")}, 3.15e9)
+
+
 def test_target_outside_the_bank_fails_at_tuning():
     table = {}
     bands = model_bench.search_band(table, Sweep(), 4.0e9, 0.576)
     assert bands == [15, 14]
     with pytest.raises(blocks.BlockError):
         model_bench.tune(table, Sweep(), bands, 4.0e9, (0.4, 0.75))
+
+
+def test_tuning_points_lie_on_the_vco_grid():
+    grid = [float(value) for value in vco_bench.kvco_points()]
+    assert set(model_bench.TUNING_POINTS) <= set(grid)
+    assert model_bench.TUNING_POINTS[0] == vco_bench.V_LOW and model_bench.TUNING_POINTS[-1] == vco_bench.V_HIGH
+    assert len(model_bench.TUNING_POINTS) >= blocks.FIT_DEGREE + 2
+
+
+def test_tuning_runs_only_its_points():
+    sweep = Sweep()
+    model_bench.tune({}, sweep, [7], linear_bank(7, 0.6), (0.4, 0.75))
+    assert sweep.calls == [(7, vctrl) for vctrl in model_bench.TUNING_POINTS]
 
 
 def test_tuning_gives_the_gain_and_window():
@@ -253,3 +316,58 @@ def test_bank_extends_beyond_the_measured_bands():
     bank = model_bench.bank_curves(tunings, targets, at_vmid, 0.576)
     for band in (0, 2, 12, 15):
         assert np.polyval(bank[band], 0.576) == pytest.approx(linear_bank(band, 0.576), rel=1e-9)
+
+
+# Stages side by side
+
+def busy(seconds):
+    subprocess.run([sys.executable, "-c", f"import time\nend = time.process_time() + {seconds}\n"
+                    "while time.process_time() < end: pass"], check=True)
+
+
+def test_ledger_counts_each_stage_children():
+    ledger = model_bench.Ledger()
+    with ledger.stage("short"):
+        busy(0.1)
+    with ledger.stage("long"):
+        busy(0.4)
+    with ledger.stage("short"):
+        busy(0.1)
+    print(f"stages: {ledger.seconds}")
+    assert 0.15 < ledger.seconds["short"] < 0.4
+    assert 0.35 < ledger.seconds["long"] < 0.7
+    assert set(ledger.figures()) == {"short_cpu_s", "long_cpu_s"}
+
+
+def test_side_by_side_keeps_the_order_of_tasks():
+    def lane(value, seconds):
+        def task():
+            ledger = model_bench.Ledger()
+            with ledger.stage("work"):
+                busy(seconds)
+            return value, ledger.seconds["work"]
+        return task
+
+    for first, second in ((0.1, 0.4), (0.4, 0.1)):
+        results = model_bench.side_by_side(lane("a", first), lane("b", second))
+        print(f"lanes of {first} and {second} s: {results}")
+        assert [value for value, _ in results] == ["a", "b"]
+        assert results[0][1] == pytest.approx(first, abs=0.1)
+        assert results[1][1] == pytest.approx(second, abs=0.1)
+
+
+def test_side_by_side_raises_a_lane_failure():
+    def fails():
+        raise blocks.BlockError("divider delay out of range")
+
+    with pytest.raises(blocks.BlockError, match="divider delay"):
+        model_bench.side_by_side(lambda: 1, fails)
+
+
+def test_side_by_side_fails_on_a_lost_lane():
+    def ends():
+        import os
+        os._exit(3)
+
+    with pytest.raises(blocks.BlockError, match="without a result"):
+        model_bench.side_by_side(ends, lambda: 1)
