@@ -25,11 +25,17 @@ CHANNELS = {
 }
 
 # Tuning points
-# Five of the vco bench's seven, with both ends. On the seven points of the
-# tt run in runs/model_speed.txt, the cubic through these five moved Kvco by
-# under 0.03 % and f at vlo and vhi by under 5 kHz, against 1.3 MHz for one
-# trim count.
-TUNING_POINTS = (0.35, 0.425, 0.575, 0.725, 0.8)
+# The bottom and top channels take the ends and two inner points of the vco
+# bench's seven, and vmid, where the band search has already run the band.
+# On the seven points of the tt run in runs/model_speed.txt, a cubic through
+# five of them moved Kvco by under 0.03 % and f at vlo and vhi by under
+# 5 kHz, against 1.3 MHz for one trim count. The middle channel keeps all
+# seven, as blocks.fit_oscillator does, because the jitter is estimated
+# there and the ISF's tail fit moved the estimate by 6.5 % when vlock moved
+# by 20 uV.
+TUNING_GRID = (0.35, 0.425, 0.725, 0.8)
+FULL_TUNING = ("middle",)
+
 
 # Order of the band searches
 # The middle channel goes first, so that the searches at the ends of the
@@ -151,11 +157,20 @@ def search_band(table, sweep, target, vmid):
     return sorted(pair, key=lambda candidate: (abs(levels[candidate] - target), candidate))
 
 
-def tune(table, sweep, bands, target, window):
-    """Fit f(vctrl) in the first of bands that reaches target, as in blocks.fit_oscillator."""
-    points = list(TUNING_POINTS)
+def tuning_points(vmid, full=False):
+    """The tuning grid with vmid between its inner points, or the vco bench's seven points if full."""
+    if full:
+        return [float(value) for value in vco_bench.kvco_points()]
+    if not TUNING_GRID[1] < vmid < TUNING_GRID[2]:
+        raise blocks.BlockError(f"vmid {vmid:g} V lies outside the tuning grid's inner points "
+                                f"{TUNING_GRID[1]:g} to {TUNING_GRID[2]:g} V")
+    return [*TUNING_GRID[:2], vmid, *TUNING_GRID[2:]]
+
+
+def tune(table, sweep, bands, target, window, points):
+    """Fit f(vctrl) over points in the first of bands that reaches target, as in blocks.fit_oscillator."""
     for band in bands:
-        table |= sweep([(band, vctrl) for vctrl in points])
+        table |= sweep([(band, vctrl) for vctrl in points if (band, vctrl) not in table])
         curve = [table[band, vctrl].frequency for vctrl in points]
         found = blocks.lock_point(points, curve, target)
         if found is None:
@@ -187,7 +202,8 @@ def oscillator(corner):
     for name in SEARCH_ORDER:
         channel = CHANNELS[name]
         bands = search_band(table, sweep, channel.frequency, vmid)
-        tunings[name] = tune(table, sweep, bands, channel.frequency, corner.window)
+        points = tuning_points(vmid, full=name in FULL_TUNING)
+        tunings[name] = tune(table, sweep, bands, channel.frequency, corner.window, points)
         tuning = tunings[name]
         say(f"{name} channel: band {tuning.band}, vlock {tuning.vlock:.4f} V, "
             f"Kvco {tuning.kvco / 1e6:.1f} MHz/V")

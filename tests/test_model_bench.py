@@ -96,25 +96,35 @@ def test_target_outside_the_bank_fails_at_tuning():
     bands = model_bench.search_band(table, Sweep(), 4.0e9, 0.576)
     assert bands == [15, 14]
     with pytest.raises(blocks.BlockError):
-        model_bench.tune(table, Sweep(), bands, 4.0e9, (0.4, 0.75))
+        model_bench.tune(table, Sweep(), bands, 4.0e9, (0.4, 0.75), model_bench.tuning_points(0.576))
 
 
-def test_tuning_points_lie_on_the_vco_grid():
+def test_tuning_points_hold_vmid_and_the_ends():
     grid = [float(value) for value in vco_bench.kvco_points()]
-    assert set(model_bench.TUNING_POINTS) <= set(grid)
-    assert model_bench.TUNING_POINTS[0] == vco_bench.V_LOW and model_bench.TUNING_POINTS[-1] == vco_bench.V_HIGH
-    assert len(model_bench.TUNING_POINTS) >= blocks.FIT_DEGREE + 2
+    points = model_bench.tuning_points(0.5472)
+    assert points == [0.35, 0.425, 0.5472, 0.725, 0.8]
+    assert set(model_bench.TUNING_GRID) <= set(grid)
+    assert len(points) >= blocks.FIT_DEGREE + 2
+    assert model_bench.tuning_points(0.5472, full=True) == grid
+    assert model_bench.FULL_TUNING == ("middle",)
 
 
-def test_tuning_runs_only_its_points():
+@pytest.mark.parametrize("vmid", [0.3, 0.425, 0.8, float("nan")])
+def test_vmid_off_the_tuning_grid_fails(vmid):
+    with pytest.raises(blocks.BlockError):
+        model_bench.tuning_points(vmid)
+
+
+def test_tuning_reuses_the_search_point():
+    table = {(7, 0.576): vco_bench.Oscillation(linear_bank(7, 0.576), 0.5)}
     sweep = Sweep()
-    model_bench.tune({}, sweep, [7], linear_bank(7, 0.6), (0.4, 0.75))
-    assert sweep.calls == [(7, vctrl) for vctrl in model_bench.TUNING_POINTS]
+    model_bench.tune(table, sweep, [7], linear_bank(7, 0.6), (0.4, 0.75), model_bench.tuning_points(0.576))
+    assert sweep.calls == [(7, vctrl) for vctrl in (0.35, 0.425, 0.725, 0.8)]
 
 
 def test_tuning_gives_the_gain_and_window():
     table = {}
-    tuning = model_bench.tune(table, Sweep(), [7, 8], linear_bank(7, 0.6), (0.4, 0.75))
+    tuning = model_bench.tune(table, Sweep(), [7, 8], linear_bank(7, 0.6), (0.4, 0.75), model_bench.tuning_points(0.576))
     assert tuning.band == 7
     assert tuning.vlock == pytest.approx(0.6, abs=1e-6)
     assert tuning.kvco == pytest.approx(130e6, rel=1e-6)
@@ -125,7 +135,7 @@ def test_tuning_moves_to_the_other_band():
     table = {}
     sweep = Sweep()
     target = linear_bank(8, 0.36)
-    tuning = model_bench.tune(table, sweep, [9, 8], target, (0.4, 0.75))
+    tuning = model_bench.tune(table, sweep, [9, 8], target, (0.4, 0.75), model_bench.tuning_points(0.576))
     assert tuning.band == 8
 
 
@@ -266,7 +276,7 @@ def test_missing_or_unknown_point_fails():
 # Bank for the sampled model
 
 def tuned(band, target):
-    return model_bench.tune({}, Sweep(), [band], target, (0.4, 0.75))
+    return model_bench.tune({}, Sweep(), [band], target, (0.4, 0.75), model_bench.tuning_points(0.576))
 
 
 def test_absolute_curve_gives_the_tuned_frequencies():
