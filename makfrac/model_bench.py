@@ -36,7 +36,6 @@ CHANNELS = {
 TUNING_GRID = (0.35, 0.425, 0.725, 0.8)
 FULL_TUNING = ("middle",)
 
-
 # Order of the band searches
 # The middle channel goes first, so that the searches at the ends of the
 # range start from two measured bands.
@@ -118,9 +117,11 @@ def first_guess(measured, target):
     if not np.all(np.isfinite(frequencies)) or np.any(np.diff(frequencies) <= 0):
         raise blocks.BlockError(f"the bank does not rise with the band code at vmid: bands {bands}")
     if target < frequencies[0]:
-        position = bands[0] - (frequencies[0] - target) / (frequencies[1] - frequencies[0]) * (bands[1] - bands[0])
+        step = (frequencies[1] - frequencies[0]) / (bands[1] - bands[0])
+        position = bands[0] - (frequencies[0] - target) / step
     elif target > frequencies[-1]:
-        position = bands[-1] + (target - frequencies[-1]) / (frequencies[-1] - frequencies[-2]) * (bands[-1] - bands[-2])
+        step = (frequencies[-1] - frequencies[-2]) / (bands[-1] - bands[-2])
+        position = bands[-1] + (target - frequencies[-1]) / step
     else:
         position = float(np.interp(target, frequencies, bands))
     return int(np.clip(np.floor(position), 0, vco_bench.BANDS - 1))

@@ -44,7 +44,8 @@ The mismatch is this corner's nominal mismatch at the lock voltage and the pump 
 Trim and the figures
 --------------------
 
-The bench runs the logic's band search at vmid (binary steps, then the nearer of two neighbours), tunes the chosen band at seven points, and fits f(vctrl) for each of the channels at 3.12, 3.2 and 3.28 GHz.
+The bench finds the band that the logic's search at vmid would choose (binary steps, then the nearer of two neighbours), tunes it and fits f(vctrl) for each of the channels at 3.12, 3.2 and 3.28 GHz.
+The middle channel is tuned at the vco bench's seven points, the others at 0.35, 0.425, vmid, 0.725 and 0.8 V (note "Model bench run time").
 The trim counts divider edges at ratio 16 over 1536 reference cycles at vlo and vhi, and the code is round(608 / Δcount) - 12, clamped to 0..15.
 The target 608 is 19 times the middle channel's Δcount of 32 at tt, so the typical corner's gain gives code 7.
 Icp comes from the pump at that code and at the channel's lock voltage, and R2 includes the C2 switch at that voltage.
