@@ -1,20 +1,20 @@
 """Loop model bench."""
 
-import concurrent.futures
+import contextlib
 import importlib
 import importlib.util
 import json
 import math
+import multiprocessing
 import os
 import re
-import resource
 import sys
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from makfrac import blocks, loop, mash, measure, model, sampled, vco_bench, waveform
+from makfrac import bench, blocks, loop, mash, measure, model, sampled, vco_bench, waveform
 from makfrac.lock import VCTRL_WIRE
 
 # Channels of the bandwidth rows, each in its own band
@@ -23,6 +23,23 @@ CHANNELS = {
     "middle": blocks.Channel(25, round(0.60 * mash.MODULUS)),
     "top": blocks.Channel(26, math.floor(0.24 * mash.MODULUS)),
 }
+
+# Tuning points
+# The bottom and top channels take the ends and two inner points of the vco
+# bench's seven, and vmid, where the band search has already run the band.
+# On the seven points of the tt run in runs/model_speed.txt, a cubic through
+# five of them moved Kvco by under 0.03 % and f at vlo and vhi by under
+# 5 kHz, against 1.3 MHz for one trim count. The middle channel keeps all
+# seven, as blocks.fit_oscillator does, because the jitter is estimated
+# there and the ISF's tail fit moved the estimate by 6.5 % when vlock moved
+# by 20 uV.
+TUNING_GRID = (0.35, 0.425, 0.725, 0.8)
+FULL_TUNING = ("middle",)
+
+# Order of the band searches
+# The middle channel goes first, so that the searches at the ends of the
+# range start from two measured bands.
+SEARCH_ORDER = ("middle", "bottom", "top")
 
 # Fractional spur channels
 # Besides the three channels, ratios just above and below the integers 25
@@ -86,27 +103,75 @@ class Tuning:
     coefficients: list
 
 
-def search_band(table, sweep, target, vmid):
-    """The logic's band search: four binary steps at vmid, then the nearer of two neighbours.
+def first_guess(measured, target):
+    """Band whose frequency at vmid should lie just below target, from {band: frequency} measured so far.
 
-    Returns both neighbours, the nearer first.
+    With fewer than two bands measured it is the logic's first trial, band 8.
+    Otherwise it is read off the measured bands, extended beyond them by the
+    outer band step.
     """
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        table |= sweep([(trial, vmid)])
-        if table[trial, vmid].frequency <= target:
-            band = trial
-    pair = (band, band + 1) if band < vco_bench.BANDS - 1 else (band - 1, band)
-    table |= sweep([(candidate, vmid) for candidate in pair])
-    return sorted(pair, key=lambda candidate: (abs(table[candidate, vmid].frequency - target), candidate))
+    if len(measured) < 2:
+        return vco_bench.BANDS // 2
+    bands = sorted(measured)
+    frequencies = np.array([measured[band] for band in bands], dtype=float)
+    if not np.all(np.isfinite(frequencies)) or np.any(np.diff(frequencies) <= 0):
+        raise blocks.BlockError(f"the bank does not rise with the band code at vmid: bands {bands}")
+    if target < frequencies[0]:
+        step = (frequencies[1] - frequencies[0]) / (bands[1] - bands[0])
+        position = bands[0] - (frequencies[0] - target) / step
+    elif target > frequencies[-1]:
+        step = (frequencies[-1] - frequencies[-2]) / (bands[-1] - bands[-2])
+        position = bands[-1] + (target - frequencies[-1]) / step
+    else:
+        position = float(np.interp(target, frequencies, bands))
+    return int(np.clip(np.floor(position), 0, vco_bench.BANDS - 1))
 
 
-def tune(table, sweep, bands, target, window):
-    """Fit f(vctrl) in the first of bands that reaches target, as in blocks.fit_oscillator."""
-    points = [float(value) for value in vco_bench.kvco_points()]
+def search_band(table, sweep, target, vmid):
+    """The logic's band search: the last band at or below target at vmid and the next, the nearer first.
+
+    Because the bank rises with the band code, the logic's four binary steps
+    end on the highest band at or below target (band 0 when none is). That
+    band is found by stepping from a first guess taken from the bands
+    measured so far, one run at a time, so a search after the first usually
+    costs the two bands that the choice compares.
+    """
+    def frequency(band):
+        if (band, vmid) not in table:
+            table.update(sweep([(band, vmid)]))
+        return table[band, vmid].frequency
+
+    top = vco_bench.BANDS - 1
+    band = first_guess({key: point.frequency for (key, vctrl), point in table.items() if vctrl == vmid}, target)
+    while True:
+        if frequency(band) > target:
+            if band == 0 or frequency(band - 1) <= target:
+                band = max(band - 1, 0)
+                break
+            band -= 1
+        else:
+            if band == top or frequency(band + 1) > target:
+                break
+            band += 1
+    pair = (band, band + 1) if band < top else (band - 1, band)
+    levels = {candidate: frequency(candidate) for candidate in pair}
+    return sorted(pair, key=lambda candidate: (abs(levels[candidate] - target), candidate))
+
+
+def tuning_points(vmid, full=False):
+    """The tuning grid with vmid between its inner points, or the vco bench's seven points if full."""
+    if full:
+        return [float(value) for value in vco_bench.kvco_points()]
+    if not TUNING_GRID[1] < vmid < TUNING_GRID[2]:
+        raise blocks.BlockError(f"vmid {vmid:g} V lies outside the tuning grid's inner points "
+                                f"{TUNING_GRID[1]:g} to {TUNING_GRID[2]:g} V")
+    return [*TUNING_GRID[:2], vmid, *TUNING_GRID[2:]]
+
+
+def tune(table, sweep, bands, target, window, points):
+    """Fit f(vctrl) over points in the first of bands that reaches target, as in blocks.fit_oscillator."""
     for band in bands:
-        table |= sweep([(band, vctrl) for vctrl in points])
+        table |= sweep([(band, vctrl) for vctrl in points if (band, vctrl) not in table])
         curve = [table[band, vctrl].frequency for vctrl in points]
         found = blocks.lock_point(points, curve, target)
         if found is None:
@@ -135,14 +200,16 @@ def oscillator(corner):
     sweep = sweeper(corner, corner.folder / "vco")
     vmid = round(corner.vmid, 4)
     tunings = {}
-    for name, channel in CHANNELS.items():
+    for name in SEARCH_ORDER:
+        channel = CHANNELS[name]
         bands = search_band(table, sweep, channel.frequency, vmid)
-        tunings[name] = tune(table, sweep, bands, channel.frequency, corner.window)
+        points = tuning_points(vmid, full=name in FULL_TUNING)
+        tunings[name] = tune(table, sweep, bands, channel.frequency, corner.window, points)
         tuning = tunings[name]
         say(f"{name} channel: band {tuning.band}, vlock {tuning.vlock:.4f} V, "
             f"Kvco {tuning.kvco / 1e6:.1f} MHz/V")
     at_vmid = {band: table[band, vmid].frequency for band, vctrl in table if vctrl == vmid}
-    return tunings, at_vmid
+    return {name: tunings[name] for name in CHANNELS}, at_vmid
 
 
 def absolute_curve(tuning, target):
@@ -202,7 +269,7 @@ def opposite_conditions(vdd):
     return tuple(extreme for extreme in EXTREMES if abs(extreme[0] - vdd) > 0.03)
 
 
-def wake_counts(corner, tunings, targets):
+def wake_counts(corner, tunings, targets, conditions):
     """Frequencies at the other condition's vlo and vhi, in each channel's band.
 
     The oscillator runs at that condition only at the ends of the tuning
@@ -213,7 +280,7 @@ def wake_counts(corner, tunings, targets):
     """
     counts = {}
     ends = (vco_bench.V_LOW, vco_bench.V_HIGH)
-    for vdd, temperature in opposite_conditions(corner.vdd):
+    for vdd, temperature in conditions:
         other = replace(corner, vdd=vdd, header=condition_header(corner, vdd, temperature))
         window = vco_bench.window_limits(vdd)
         sweep = sweeper(other, corner.folder / f"vco_{vdd:g}v_{temperature:g}c", workers=1)
@@ -395,30 +462,135 @@ def wake_and_start(params, details):
 
 # Bench
 
-def run(corner, temperature):
-    # Oscillator at the three channels
-    tunings, at_vmid = oscillator(corner)
+class Ledger:
+    """ngspice CPU seconds by stage of the bench."""
 
-    # Divider delay beside the small runs
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        delay_job = pool.submit(blocks.divider_delay, corner, CHANNELS["middle"].frequency)
-        vcps = sorted({round(tuning.vlock, 4) for tuning in tunings.values()})
-        pumps = blocks.pump_table(corner, vcps)
-        filters = {name: blocks.filter_values(corner, round(tuning.vlock, 4)) for name, tuning in tunings.items()}
-        inputs = {name: blocks.vco_input(corner, tuning.band, round(tuning.vlock, 4))
-                  for name, tuning in tunings.items()}
-        reset = reset_time(corner)
-        # Leave bw_wake out when the other condition's oscillator does not settle
-        # The vco bench's start states can miss at the other supply and
-        # temperature. bw_wake_mhz is then not printed, so its row reads as not
-        # measured, while the corner's own figures stand.
+    def __init__(self):
+        self.seconds = {}
+
+    @contextlib.contextmanager
+    def stage(self, name):
+        start = bench.child_cpu()
         try:
-            others = wake_counts(corner, tunings, {name: channel.frequency for name, channel in CHANNELS.items()})
-        except vco_bench.BenchError as problem:
-            print(f"model bench: bw_wake_mhz not measured: {problem}", file=sys.stderr, flush=True)
-            others = {}
-        delay = delay_job.result()
+            yield
+        finally:
+            spent = bench.child_cpu() - start
+            self.add({name: spent})
+            say(f"{name}: {spent:.1f} s ngspice CPU")
+
+    def add(self, seconds):
+        for name, value in seconds.items():
+            self.seconds[name] = self.seconds.get(name, 0.0) + value
+
+    def figures(self):
+        return {f"{name}_cpu_s": seconds for name, seconds in self.seconds.items()}
+
+
+def _lane(task, sender):
+    try:
+        outcome = ("done", task())
+    except Exception as problem:
+        outcome = ("error", problem)
+    try:
+        sender.send(outcome)
+    except Exception as problem:
+        sender.send(("failed", f"the result could not be returned: {type(problem).__name__}: {problem}"))
+    sender.close()
+
+
+def side_by_side(*tasks):
+    """Results of tasks, each run at the same time in a forked process of its own.
+
+    A task runs its ngspice runs one at a time, so the bench holds one
+    process for each task, and a process of its own lets each task count the
+    CPU of its own children. The first failure is raised once every task
+    has ended.
+    """
+    context = multiprocessing.get_context("fork")
+    lanes = []
+    for task in tasks:
+        receiver, sender = context.Pipe(duplex=False)
+        process = context.Process(target=_lane, args=(task, sender))
+        process.start()
+        sender.close()
+        lanes.append((process, receiver))
+    outcomes = []
+    for process, receiver in lanes:
+        try:
+            outcomes.append(receiver.recv())
+        except EOFError:
+            outcomes.append(("failed", f"process {process.pid} ended without a result"))
+        process.join()
+    for status, value in outcomes:
+        if status == "error":
+            raise value
+        if status == "failed":
+            raise blocks.BlockError(value)
+    return [value for _, value in outcomes]
+
+
+def trimmed_pump(pumps, tuning, code):
+    return blocks.pump_figures(pumps, round(tuning.vlock, 4), code)
+
+
+def run(corner, temperature):
+    ledger = Ledger()
+
+    # Oscillator at the three channels
+    with ledger.stage("fit"):
+        tunings, at_vmid = oscillator(corner)
+    targets = {name: channel.frequency for name, channel in CHANNELS.items()}
+
+    # Divider delay, filter and detector beside the other conditions' oscillator
+    # At tt the two conditions are split between the lanes, so that each lane
+    # holds one ngspice process.
+    conditions = opposite_conditions(corner.vdd)
+
+    def wake_lane(lane, chosen):
+        if not chosen:
+            return {}
+        with lane.stage("wake"):
+            try:
+                return wake_counts(corner, tunings, targets, chosen)
+            except vco_bench.BenchError as problem:
+                # Leave bw_wake out when the other condition's oscillator does not settle
+                # The vco bench's start states can miss at the other supply and
+                # temperature. bw_wake_mhz is then not printed, so its row reads
+                # as not measured, while the corner's own figures stand.
+                print(f"model bench: bw_wake_mhz not measured: {problem}", file=sys.stderr, flush=True)
+                return None
+
+    def blocks_lane():
+        lane = Ledger()
+        with lane.stage("delay"):
+            delay = blocks.divider_delay(corner, CHANNELS["middle"].frequency)
+        with lane.stage("filter"):
+            filters = {name: blocks.filter_values(corner, round(tuning.vlock, 4))
+                       for name, tuning in tunings.items()}
+            inputs = {name: blocks.vco_input(corner, tuning.band, round(tuning.vlock, 4))
+                      for name, tuning in tunings.items()}
+        with lane.stage("reset"):
+            reset = reset_time(corner)
+        counts = wake_lane(lane, conditions[:-1])
+        return (delay, filters, inputs, reset, counts), lane.seconds
+
+    def other_lane():
+        lane = Ledger()
+        return wake_lane(lane, conditions[-1:]), lane.seconds
+
+    ((delay, filters, inputs, reset, first), seconds), (second, more) = side_by_side(blocks_lane, other_lane)
+    ledger.add(seconds)
+    ledger.add(more)
+    others = {} if first is None or second is None else first | second
     say(f"divider delay {delay * 1e12:.1f} ps, detector pulses {reset * 1e12:.1f} ps")
+
+    # Pump at each trim code that a channel or a wake asks for
+    codes = {name: TRIM.code(tuning.f_low, tuning.f_high)[0] for name, tuning in tunings.items()}
+    wanted = [(round(tunings[name].vlock, 4), code) for name, code in codes.items()]
+    wanted += [(round(tunings[name].vlock, 4), TRIM.code(f_low, f_high)[0])
+               for (name, *_), (f_low, f_high) in others.items()]
+    with ledger.stage("pump"):
+        pumps = blocks.pump_points(corner, wanted)
 
     # Trim and loop of each channel
     sampling = model.sampling_delay(delay)
@@ -426,7 +598,7 @@ def run(corner, temperature):
     for name, channel in CHANNELS.items():
         tuning = tunings[name]
         code, clamped = TRIM.code(tuning.f_low, tuning.f_high)
-        icp, mismatch = blocks.pump_figures(pumps, round(tuning.vlock, 4), code)
+        icp, mismatch = trimmed_pump(pumps, tuning, code)
         loops[name] = channel_loop(channel, tuning, icp, filters[name], inputs[name])
         bandwidths[name], margins[name] = model.loop_figures(loops[name], sampling)
         details[name] = {"band": tuning.band, "vlock": tuning.vlock, "kvco": tuning.kvco,
@@ -442,14 +614,13 @@ def run(corner, temperature):
     wake = {}
     for (name, vdd, other_temperature), (f_low, f_high) in others.items():
         code, _ = TRIM.code(f_low, f_high)
-        icp, _ = blocks.pump_figures(pumps, round(tunings[name].vlock, 4), code)
+        icp, _ = trimmed_pump(pumps, tunings[name], code)
         wake[name, vdd, other_temperature] = model.loop_figures(replace(loops[name], icp=icp), sampling)[0]
         say(f"{name} channel trimmed at {vdd:g} V, {other_temperature:g} C: trim {code}, "
             f"bandwidth here {wake[name, vdd, other_temperature] / 1e6:.3f} MHz")
 
     # Relock and cold start
-    params = sampled_params(corner, bank_curves(tunings, {name: channel.frequency for name, channel in CHANNELS.items()},
-                                                at_vmid, round(corner.vmid, 4)),
+    params = sampled_params(corner, bank_curves(tunings, targets, at_vmid, round(corner.vmid, 4)),
                             details, filters, inputs, delay, reset)
     relock, coldstart = wake_and_start(params, details)
 
@@ -473,8 +644,9 @@ def run(corner, temperature):
         noise = importlib.import_module("makfrac.noise")
         middle, tuning = CHANNELS["middle"], tunings["middle"]
         grid = model.jitter_grid()
-        sources = noise.characterise(corner, tuning.band, tuning.vlock, tuning.kvco,
-                                     details["middle"]["code"], details["middle"]["icp"])
+        with ledger.stage("noise"):
+            sources = noise.characterise(corner, tuning.band, tuning.vlock, tuning.kvco,
+                                         details["middle"]["code"], details["middle"]["icp"])
         spectra = model.output_phase(loops["middle"], loop_sources(sources, grid, middle.frequency, folded),
                                      grid, temperature + 273.15)
         jitter = model.rms_jitter(grid, sum(spectra.values()), middle.frequency / model.OUTPUT_DIVIDE)
@@ -502,8 +674,9 @@ def run(corner, temperature):
               "relock": relock, "coldstart": coldstart, "sampled": asdict(params),
               "temperature": temperature, "figures": figures,
               "worst": {"bandwidth": bw_key, "wake": list(wake_key)}}
+    record["cpu"] = ledger.seconds
     (corner.folder / "model.json").write_text(json.dumps(record, indent=1, default=float))
-    return figures
+    return figures | ledger.figures()
 
 
 def main():
@@ -522,8 +695,7 @@ def main():
         print(f"model bench failed: {problem}", file=sys.stderr)
         return 1
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    say(f"ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s")
+    say(f"ngspice CPU time {bench.child_cpu():.1f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
