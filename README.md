@@ -56,7 +56,7 @@ Not built yet, and listed in `signoff/pending`: the reference spur bench, the lo
 
 ## Running it
 
-You need the tools that the project's machine image provides: ngspice 45, xschem, Icarus Verilog, Yosys, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11, and `signoff`, the sign-off command that judges every figure against the specification's limits. Each make target below installs the Python packages in `requirements.txt` (NumPy 2, SciPy, Matplotlib, pytest and cocotb) before it runs. `.ci/run` also installs the system packages it uses and checks that the tools are there.
+You need the tools that the project's machine image provides: ngspice 45, xschem, Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python module, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11, and `signoff`, the sign-off command that judges every figure against the specification's limits. Each make target below installs the Python packages in `requirements.txt` (NumPy 2, SciPy, Matplotlib, pytest and cocotb) before it runs. `.ci/run` also installs the system packages it uses and checks that the tools are there.
 
 To simulate the loop at the typical corner and print its results:
 
@@ -66,7 +66,7 @@ make lock
 
 This runs bench `lock` at tt. It fits the oscillator, divider, pump, filter and the oscillator's control input at that corner, then runs the 7 µs settling run beside the ten-cycle run on transistors, and compares the settling run with the sampled model. Expect 20 to 35 minutes (`runs/ci.txt`).
 
-To run the tests that CI runs (pytest, then the list of open items, then `signoff run signoff/makfrac.toml` whole, with its three planted faults):
+To run the tests that CI runs (pytest, then the list of open items, then `signoff run` on the drawn detector's and pump's own configurations, `signoff/pfd.toml` and `signoff/cp.toml`, and last on `signoff/makfrac.toml` whole, each with its planted faults):
 
 ```
 make test
@@ -74,13 +74,14 @@ make test
 
 The whole run's time on an 8-core machine is in `runs/ci.txt`. `make logic` runs the logic bench alone, in about 4 minutes.
 
-The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each unmet row with its best figure and each part of the specification not built yet.
+Each `signoff run` ends with its verdict line, so the last line of `make test` is the verdict of the whole loop, and the detector's and pump's verdicts stand above it. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each unmet row with its best figure and each part of the specification not built yet. `make test` fails if any of the three runs fails.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf schematics, netlisted to `build/xschem/` by `make` |
+| `layout/` | Magic scripts that draw the detector and pump into `build/layout/` (`make layout`), and the script of their pictures |
 | `spice/` | Hand-written levels above the leaves (`mmd.spice`, `makfrac.spice`) and the coil model |
 | `rtl/`, `tb/` | The control logic and modulator in SystemVerilog, their reset test and cocotb cases |
 | `benches/` | Plain ngspice decks |
