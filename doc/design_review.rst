@@ -369,9 +369,11 @@ bench times. Its findings L1 to L16 are below.
      - Serious
      - A 7 µs settling run, one divider transient a corner, a 40 ns
        probe instead of a pump-off pass.
-     - ``runs/ci.txt``. The whole run still takes 89 minutes, because the
-       oscillator's settled measurement, the model bench and the faults came
-       in with it. The divider bench's plan counter now runs in d_cosim
+     - ``runs/ci.txt``. The whole run still takes 81 minutes (89 before),
+       because the oscillator's settled measurement, the model bench, the
+       faults and the extracted pump came in with it, so it stands in
+       ``signoff/pending`` as ``ci_time``. The divider bench's plan counter
+       now runs in d_cosim
        (``runs/divider_speed.txt``), the lock bench runs its divider delay
        beside the fit and its ten-cycle arm from the end of the fit
        (``runs/lock_trapezoidal.txt``), and the model bench overlaps its
