@@ -60,3 +60,11 @@ The tank is still speeding up over the probe, however (3.19303 GHz from 12 to 28
 The counts and the power did not change, but the correction ratio went from 1.254 to 1.300 at slow and from 1.039 to 1.054 at tt (``runs/lock_trapezoidal.txt``).
 The charge does not follow the sum of the phase errors in proportion: 8 ps less on each of the ten cycles took 83 ps off the sum and only 3.0 fC off the 43.7 fC of charge at slow.
 A change made only to save time may move the bench's figures by 2 % at most, so the probe stays at 40 ns.
+
+Extracted pump
+--------------
+
+With the drawn detector and pump in the loop, the settling run took 1777 to 2148 s of CPU time a corner in the whole CI run of ``runs/ci.txt`` against 971 to 1416 s on the schematics, at about the same number of points.
+Magic's extraction gives the pump 337 separate transistors, among them dummies with all four terminals on one rail, where its schematic has about 125 instances with m up to 12, and each one is evaluated at every step.
+The lock bench then set the end of the spec check, and the CI run took 81 minutes.
+A netlist with the parallel transistors merged back into m (the kit's multiplier, with each net's junction totals kept) and the shorted dummies dropped cut the settling run's CPU a point by 42 % at slow on the branch ``reduce``; it is not merged yet, because its frequency error at slow moved from 2.32 to 2.93 ppm and no whole CI run has been made with it.

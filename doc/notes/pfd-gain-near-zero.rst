@@ -22,3 +22,9 @@ With R1 at 1.5 µm the deck gives 1.42 at +20 ps.
 Removing the coupling between ur2 and dr2 from the extracted netlist changed nothing, while wider NAND stacks (3 µm) made it 1.68 and narrower ones (1.5 µm) 1.25, because they load ur2 and dr2 less.
 The narrower stacks also lengthen the pulse, and with R1 cut to 0.8 µm to make up for it the corners gave 153.8 ps (fast) to 289.7 ps (slow), which leaves no room for the slow and cold crossing.
 The gain near zero phase therefore remains open.
+
+That attribution did not hold.
+Later runs on the extracted netlist at tt timed every internal node with the inputs aligned and 20 ps apart (recorded on the branch ``pfdgain``, not yet merged).
+The two flip-flop outputs fell within 1.1 ps of each other in both cases, so the NAND's slower fall ends both pulses alike and cancels in up minus dn.
+The error builds up in the output chains, which take about 320 ps from q to the output against a 258 ps q pulse, so the earlier channel's fall starts from a node 30 to 100 mV short of the rail.
+Output chains sized to settle within the shortest pulse, with R1 and C0 cut to hold it, gave 1.02 to 1.12 at every corner and both crossings on that branch, but they have not yet been through the whole loop, so the miss stands in ``signoff/pending``.
