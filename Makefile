@@ -9,9 +9,9 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout deps test pytest signoff pending lock logic clean
+.PHONY: all netlists rtl layout extracted deps test pytest signoff pending lock logic clean
 
-all: netlists rtl layout
+all: netlists rtl layout extracted
 
 # Install the Python packages that the benches and tests import
 deps: build/deps.stamp
@@ -48,6 +48,15 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py | build/layout
 
 build/layout:
 	mkdir -p $@
+
+# Extract the drawn blocks and merge their parallel transistors
+# The configurations simulate the merged netlists, so extraction clears their
+# reduced variable to read Magic's own netlist.
+extracted: $(DRAWN:%=build/extracted/%_reduced.spice)
+
+build/extracted/%_reduced.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml layout/reduce.py
+	signoff extract signoff/$*.toml $* -D reduced=
+	$(PYTHON) layout/reduce.py build/extracted/$*.spice $@
 
 # Modulator and the divider bench's plan counter for d_cosim
 MASH_SOURCES := rtl/mash111.sv tb/mash111_cosim.sv
