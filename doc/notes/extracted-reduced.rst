@@ -66,5 +66,7 @@ Ten-cycle run CPU     961 s            538 s
 The ten-cycle figures agree to the last digit.
 The settling run took 1.2 % more time points, because ngspice's truncation-error control sees one charge for each merged group, and its two figures moved by 0.6 ps and 0.8 ps of edge timing.
 That is the size of change that the integration alone makes in this bench (the switch from Gear's rule to the trapezoidal rule moved freq_error_ppm at slow by 1.4 ppm).
-Note that the CI run shared the machine with up to seven other benches, so part of the fall in CPU time is the lighter load of the merged run.
+The CI run shared the machine with up to seven other benches, so the bench was run again on the unreduced netlists under the same load as the merged run.
+It gave the CI figures to the last digit, with 1572 s for the settling run, 278 s for the probe and 625 s for the ten-cycle run.
+On equal terms the merged netlists take 42 % off each settling-run point and 12 to 14 % off the probe and ten-cycle run, which hold every block on transistors.
 The runs are recorded in ``runs/extracted_reduced.txt``.
