@@ -120,15 +120,15 @@ set stages {
     {{{M3 pmos 2 IN vdd Xc}} {{M4 nmos 1 IN vss Xc}}}
     {{{M8 pmos 6 slowb vdd Xa} {M9 pmos 1 rstb vdd Xa}}
      {{M5 nmos 1 rstb vss Xs1} {M6 nmos 1 slowb Xs1 Xs2} {M7 nmos 1 Xc Xs2 Xa} {M10 nmos 0.5 Xq vss Xa}}}
-    {{{M11 pmos 2 Xc vdd Xs3} {M12 pmos 2 Xa Xs3 Xq}} {{M13 nmos 1 Xc vss Xq} {M14 nmos 4 Xa vss Xq}}}
+    {{{M11 pmos 3 Xc vdd Xs3} {M12 pmos 3 Xa Xs3 Xq}} {{M13 nmos 1 Xc vss Xq} {M14 nmos 4 Xa vss Xq}}}
     {{{M15 pmos 0.3 Xq vdd Xr1} {M17 pmos 3 Xr1 vdd Xr2}} {{M16 nmos 2 Xq vss Xr1} {M18 nmos 0.3 Xr1 vss Xr2}}}
     {{{M79 pmos 0.5 Xr2 vdd bothb}} {{M81 nmos 2 Xr2 S1 bothb} {M82 nmos 2 R2O vss S1}}}
     column
-    {{{M19 pmos 1.2 Xq vdd Xn1} {M21 pmos 3 Xn1 vdd Xn2} {M23 pmos 4 Xn2 vdd Xi}}
-     {{M20 nmos 0.6 Xq vss Xn1} {M22 nmos 1.5 Xn1 vss Xn2} {M24 nmos 2 Xn2 vss Xi}}}
+    {{{M19 pmos 1.5 Xq vdd Xn1} {M21 pmos 4 Xn1 vdd Xn2} {M23 pmos 6 Xn2 vdd Xi}}
+     {{M20 nmos 1 Xq vss Xn1} {M22 nmos 2 Xn1 vss Xn2} {M24 nmos 3 Xn2 vss Xi}}}
     taps
-    {{{M25 pmos 2.5 Xi vdd Xx} {M30 pmos 2 vss Xi Xy} {M33 pmos 0.5 Xx vdd Xy} {M35 pmos 0.5 Xy vdd Xx}}
-     {{M26 nmos 1 Xi vss Xx} {M29 nmos 1 vdd Xi Xy} {M34 nmos 0.5 Xx vss Xy} {M36 nmos 0.5 Xy vss Xx}}}
+    {{{M25 pmos 5 Xi vdd Xx} {M30 pmos 4 vss Xi Xy} {M33 pmos 0.5 Xx vdd Xy} {M35 pmos 0.5 Xy vdd Xx}}
+     {{M26 nmos 1.75 Xi vss Xx} {M29 nmos 2 vdd Xi Xy} {M34 nmos 0.5 Xx vss Xy} {M36 nmos 0.5 Xy vss Xx}}}
     {{{M27 pmos 6 Xx vdd PB} {M31 pmos 6 Xy vdd P} {M37 pmos 1 PB vdd P} {M39 pmos 1 P vdd PB}}
      {{M28 nmos 3 Xx vss PB} {M32 nmos 3 Xy vss P} {M38 nmos 0.5 PB vss P} {M40 nmos 0.5 P vss PB}}}
 }
@@ -355,8 +355,8 @@ foreach mirror {1 -1} reach {up_reach dn_reach} {
 # R1 lies along x in the up tier's column, C0 in the dn tier's
 set delay_y [track_y 1 7]
 set res_x [expr {$column_x + 5.2}]
-set res_length 1.5
-set cap_side 2.5
+set res_length 0.5
+set cap_side 2.0
 set res_cell [magic::gencell_makecell sg13g2::rppd w 0.5 l $res_length m 1 bar 0]
 box values [um $res_x] [um $delay_y] [um $res_x] [um $delay_y]
 getcell $res_cell 90 child 0 0

@@ -68,12 +68,12 @@ C {lab_pin.sym} 980 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 980 300 0 0 {name=l40 lab=vss}
 T {weak keeper holds a low while q is high} 940 380 0 0 0.2 0.2 {}
 T {a is low when armed and set by reset. It floats high for at most half a clock period} 580 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M11 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l41 lab=us3}
 C {lab_pin.sym} 980 0 0 0 {name=l42 lab=uc}
 C {lab_pin.sym} 1020 -30 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 80 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 80 0 0 {name=M12 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 110 0 0 {name=l45 lab=uq}
 C {lab_pin.sym} 980 80 0 0 {name=l46 lab=ua}
 C {lab_pin.sym} 1020 50 0 0 {name=l47 lab=us3}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1140 210 0 0 {name=l53 lab=uq}
 C {lab_pin.sym} 1100 240 0 0 {name=l54 lab=ua}
 C {lab_pin.sym} 1140 270 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1140 240 0 0 {name=l56 lab=vss}
-T {q rises on the clock edge and falls on reset} 980 -80 0 0 0.2 0.2 {}
+T {q rises on the clock edge and falls on reset. The 3 um pmos stack lets q settle high before the chain reads it} 980 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 0 {name=l57 lab=ur1}
 C {lab_pin.sym} 1380 0 0 0 {name=l58 lab=uq}
@@ -110,43 +110,43 @@ C {lab_pin.sym} 1820 90 0 0 {name=l69 lab=ur2}
 C {lab_pin.sym} 1780 120 0 0 {name=l70 lab=ur1}
 C {lab_pin.sym} 1820 150 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1820 120 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=M19 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=M19 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 30 0 0 {name=l73 lab=un1}
 C {lab_pin.sym} 2180 0 0 0 {name=l74 lab=uq}
 C {lab_pin.sym} 2220 -30 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 2220 0 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 120 0 0 {name=M20 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 120 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 90 0 0 {name=l77 lab=un1}
 C {lab_pin.sym} 2180 120 0 0 {name=l78 lab=uq}
 C {lab_pin.sym} 2220 150 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 2220 120 0 0 {name=l80 lab=vss}
-T {output chain, small first stage keeps q light} 2180 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=M21 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output chain, every node settled within the shortest pulse. The first stage stays small to keep q light} 2180 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=M21 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 30 0 0 {name=l81 lab=un2}
 C {lab_pin.sym} 2580 0 0 0 {name=l82 lab=un1}
 C {lab_pin.sym} 2620 -30 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 2620 0 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 120 0 0 {name=M22 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 120 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 90 0 0 {name=l85 lab=un2}
 C {lab_pin.sym} 2580 120 0 0 {name=l86 lab=un1}
 C {lab_pin.sym} 2620 150 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 2620 120 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=M23 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=M23 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 30 0 0 {name=l89 lab=ui}
 C {lab_pin.sym} 2980 0 0 0 {name=l90 lab=un2}
 C {lab_pin.sym} 3020 -30 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 3020 0 0 0 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 120 0 0 {name=M24 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 120 0 0 {name=M24 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 90 0 0 {name=l93 lab=ui}
 C {lab_pin.sym} 2980 120 0 0 {name=l94 lab=un2}
 C {lab_pin.sym} 3020 150 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 3020 120 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 0 0 0 {name=M25 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 0 0 0 {name=M25 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 30 0 0 {name=l97 lab=ux}
 C {lab_pin.sym} 3380 0 0 0 {name=l98 lab=ui}
 C {lab_pin.sym} 3420 -30 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 3420 0 0 0 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 120 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 120 0 0 {name=M26 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 90 0 0 {name=l101 lab=ux}
 C {lab_pin.sym} 3380 120 0 0 {name=l102 lab=ui}
 C {lab_pin.sym} 3420 150 0 0 {name=l103 lab=vss}
@@ -163,17 +163,17 @@ C {lab_pin.sym} 3780 120 0 0 {name=l110 lab=ux}
 C {lab_pin.sym} 3820 150 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 3820 120 0 0 {name=l112 lab=vss}
 T {output driver} 3780 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 -30 0 0 {name=l113 lab=uy}
 C {lab_pin.sym} 4180 0 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 4220 30 0 0 {name=l115 lab=ui}
 C {lab_pin.sym} 4220 0 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 120 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 120 0 0 {name=M30 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 150 0 0 {name=l117 lab=uy}
 C {lab_pin.sym} 4180 120 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 4220 90 0 0 {name=l119 lab=ui}
 C {lab_pin.sym} 4220 120 0 0 {name=l120 lab=vdd}
-T {pass gate matches the inverter path} 4180 -80 0 0 0.2 0.2 {}
+T {pass gate matches the inverter path, both sized to settle before the next edge} 4180 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 0 0 0 {name=M31 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4620 30 0 0 {name=l121 lab=up}
 C {lab_pin.sym} 4580 0 0 0 {name=l122 lab=uy}
@@ -271,12 +271,12 @@ C {lab_pin.sym} 980 1730 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 980 1700 0 0 {name=l216 lab=vss}
 T {weak keeper holds a low while q is high} 940 1780 0 0 0.2 0.2 {}
 T {a is low when armed and set by reset. It floats high for at most half a clock period} 580 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1400 0 0 {name=M49 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1400 0 0 {name=M49 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1430 0 0 {name=l217 lab=ds3}
 C {lab_pin.sym} 980 1400 0 0 {name=l218 lab=dc}
 C {lab_pin.sym} 1020 1370 0 0 {name=l219 lab=vdd}
 C {lab_pin.sym} 1020 1400 0 0 {name=l220 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1480 0 0 {name=M50 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1480 0 0 {name=M50 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1510 0 0 {name=l221 lab=dq}
 C {lab_pin.sym} 980 1480 0 0 {name=l222 lab=da}
 C {lab_pin.sym} 1020 1450 0 0 {name=l223 lab=ds3}
@@ -291,7 +291,7 @@ C {lab_pin.sym} 1140 1610 0 0 {name=l229 lab=dq}
 C {lab_pin.sym} 1100 1640 0 0 {name=l230 lab=da}
 C {lab_pin.sym} 1140 1670 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 1140 1640 0 0 {name=l232 lab=vss}
-T {q rises on the clock edge and falls on reset} 980 1320 0 0 0.2 0.2 {}
+T {q rises on the clock edge and falls on reset. The 3 um pmos stack lets q settle high before the chain reads it} 980 1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1400 0 0 {name=M53 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1430 0 0 {name=l233 lab=dr1}
 C {lab_pin.sym} 1380 1400 0 0 {name=l234 lab=dq}
@@ -313,43 +313,43 @@ C {lab_pin.sym} 1820 1490 0 0 {name=l245 lab=dr2}
 C {lab_pin.sym} 1780 1520 0 0 {name=l246 lab=dr1}
 C {lab_pin.sym} 1820 1550 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 1820 1520 0 0 {name=l248 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1400 0 0 {name=M57 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1400 0 0 {name=M57 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1430 0 0 {name=l249 lab=dn1}
 C {lab_pin.sym} 2180 1400 0 0 {name=l250 lab=dq}
 C {lab_pin.sym} 2220 1370 0 0 {name=l251 lab=vdd}
 C {lab_pin.sym} 2220 1400 0 0 {name=l252 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1520 0 0 {name=M58 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1520 0 0 {name=M58 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1490 0 0 {name=l253 lab=dn1}
 C {lab_pin.sym} 2180 1520 0 0 {name=l254 lab=dq}
 C {lab_pin.sym} 2220 1550 0 0 {name=l255 lab=vss}
 C {lab_pin.sym} 2220 1520 0 0 {name=l256 lab=vss}
-T {output chain, small first stage keeps q light} 2180 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1400 0 0 {name=M59 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output chain, every node settled within the shortest pulse. The first stage stays small to keep q light} 2180 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1400 0 0 {name=M59 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 1430 0 0 {name=l257 lab=dn2}
 C {lab_pin.sym} 2580 1400 0 0 {name=l258 lab=dn1}
 C {lab_pin.sym} 2620 1370 0 0 {name=l259 lab=vdd}
 C {lab_pin.sym} 2620 1400 0 0 {name=l260 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1520 0 0 {name=M60 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1520 0 0 {name=M60 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 1490 0 0 {name=l261 lab=dn2}
 C {lab_pin.sym} 2580 1520 0 0 {name=l262 lab=dn1}
 C {lab_pin.sym} 2620 1550 0 0 {name=l263 lab=vss}
 C {lab_pin.sym} 2620 1520 0 0 {name=l264 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1400 0 0 {name=M61 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1400 0 0 {name=M61 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 1430 0 0 {name=l265 lab=di}
 C {lab_pin.sym} 2980 1400 0 0 {name=l266 lab=dn2}
 C {lab_pin.sym} 3020 1370 0 0 {name=l267 lab=vdd}
 C {lab_pin.sym} 3020 1400 0 0 {name=l268 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1520 0 0 {name=M62 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1520 0 0 {name=M62 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 1490 0 0 {name=l269 lab=di}
 C {lab_pin.sym} 2980 1520 0 0 {name=l270 lab=dn2}
 C {lab_pin.sym} 3020 1550 0 0 {name=l271 lab=vss}
 C {lab_pin.sym} 3020 1520 0 0 {name=l272 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 1400 0 0 {name=M63 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 1400 0 0 {name=M63 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 1430 0 0 {name=l273 lab=dx}
 C {lab_pin.sym} 3380 1400 0 0 {name=l274 lab=di}
 C {lab_pin.sym} 3420 1370 0 0 {name=l275 lab=vdd}
 C {lab_pin.sym} 3420 1400 0 0 {name=l276 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1520 0 0 {name=M64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1520 0 0 {name=M64 l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 1490 0 0 {name=l277 lab=dx}
 C {lab_pin.sym} 3380 1520 0 0 {name=l278 lab=di}
 C {lab_pin.sym} 3420 1550 0 0 {name=l279 lab=vss}
@@ -366,17 +366,17 @@ C {lab_pin.sym} 3780 1520 0 0 {name=l286 lab=dx}
 C {lab_pin.sym} 3820 1550 0 0 {name=l287 lab=vss}
 C {lab_pin.sym} 3820 1520 0 0 {name=l288 lab=vss}
 T {output driver} 3780 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1400 0 0 {name=M67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1400 0 0 {name=M67 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 1370 0 0 {name=l289 lab=dy}
 C {lab_pin.sym} 4180 1400 0 0 {name=l290 lab=vdd}
 C {lab_pin.sym} 4220 1430 0 0 {name=l291 lab=di}
 C {lab_pin.sym} 4220 1400 0 0 {name=l292 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1520 0 0 {name=M68 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1520 0 0 {name=M68 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 1550 0 0 {name=l293 lab=dy}
 C {lab_pin.sym} 4180 1520 0 0 {name=l294 lab=vss}
 C {lab_pin.sym} 4220 1490 0 0 {name=l295 lab=di}
 C {lab_pin.sym} 4220 1520 0 0 {name=l296 lab=vdd}
-T {pass gate matches the inverter path} 4180 1320 0 0 0.2 0.2 {}
+T {pass gate matches the inverter path, both sized to settle before the next edge} 4180 1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 1400 0 0 {name=M69 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4620 1430 0 0 {name=l297 lab=dn}
 C {lab_pin.sym} 4580 1400 0 0 {name=l298 lab=dy}
@@ -463,11 +463,11 @@ C {lab_pin.sym} 340 3030 0 0 {name=l383 lab=vss}
 C {lab_pin.sym} 340 3000 0 0 {name=l384 lab=vss}
 T {stacks mirrored so that both taps see equal loads} 180 3100 0 0 0.2 0.2 {}
 T {bothb falls once both flip-flops have fired} 180 2720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 2840 0 0 {name=R1 w=0.5e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 2840 0 0 {name=R1 w=0.5e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 2810 0 0 {name=l385 lab=bothb}
 C {lab_pin.sym} 600 2870 0 0 {name=l386 lab=slowb}
-C {sg13g2_pr/cap_cmim.sym} 700 2900 0 0 {name=C0 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 2900 0 0 {name=C0 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 2870 0 0 {name=l387 lab=slowb}
 C {lab_pin.sym} 700 2930 0 0 {name=l388 lab=vss}
-T {R1 about 0.9 k and C0 about 10 fF add a part of the reset delay that spreads less than gate delay over corners. R1 is short because the drawn wiring carries the rest} 580 2720 0 0 0.2 0.2 {}
+T {R1 about 0.4 k and C0 about 6 fF add a part of the reset delay that spreads less than gate delay over corners. Both are small because the drawn wiring and the faster output chain carry the rest} 580 2720 0 0 0.2 0.2 {}
 T {Minimum up and dn pulse 150 to 300 ps at every corner, up to upb and dn to dnb skew under 10 ps} -200 3700 0 0 0.3 0.3 {}
