@@ -4,14 +4,15 @@ Phase-frequency detector
 The ``pfd`` cell is a tri-state phase-frequency detector with complementary outputs for the current-steering pump.
 Each input has a single-phase dynamic flip-flop with D tied high.
 Its node a is pulled low while the inverted clock is high, and its output q = NOR(inverted clock, a) rises on the rising clock edge.
-When both q outputs are high, a mirrored NAND pulls bothb low, and bothb reaches slowb through R1 (rppd, 0.5 by 1.5 µm, about 0.9 kΩ in the kit's typical model) and C0 (cmim, 2.5 by 2.5 µm, about 10 fF).
+When both q outputs are high, a mirrored NAND pulls bothb low, and bothb reaches slowb through R1 (rppd, 0.5 by 0.5 µm, about 0.4 kΩ in the kit's typical model) and C0 (cmim, 2 by 2 µm, about 6 fF).
 slowb sets both a nodes high, which ends both pulses.
 The rppd and cmim carry part of the loop delay, because their value spreads about 1.3:1 over the corners while gate delay spreads about 2:1.
 A weak keeper holds a low while q is high, so the node cannot drift up while it floats.
 
 Each q drives two chains.
 Two skewed inverters (r1, r2) take it to the reset detector, so the detector's Miller charge never reaches the output path.
-The output chain splits into an inverter path for upb and dnb and a pass-gate path for up and dn, with weak cross-coupled pairs after the split and across the outputs, which hold the skew under 4 ps.
+The output chain splits into an inverter path for upb and dnb and a pass-gate path for up and dn, with weak cross-coupled pairs after the split and across the outputs, which hold the skew under 5 ps.
+Every node of the chain must settle well within the shortest pulse, because the chain takes longer than the pulse and a node still settling from the rising edge shortens the fall delay of the later channel (note "Detector gain near zero phase set by the output chains").
 
 Ports
 -----
@@ -38,13 +39,14 @@ The node a floats for at most half a clock period, so the cell must not be left 
 Layout
 ------
 
-The drawn cell (``layout/pfd.tcl``) is 67.8 by 21.5 µm (1458 µm²).
+The drawn cell (``layout/pfd.tcl``) is 68.1 by 21.5 µm (1465 µm²).
 The up channel lies above the shared vss rail and the dn channel is its mirror below, so that both flip-flops, reset taps, reset stacks and output chains are drawn alike.
 Each channel has an nmos row on the vss rail, a channel of ten metal3 tracks and a pmos row under its vdd rail.
 The reset stacks sit beside a column that joins ur2, dr2, bothb and slowb across the two channels and holds R1 (up side) and C0 (dn side).
 Every port is labelled on metal in the top cell: ref, div, rst, up, upb, dn and dnb on metal3, vdd and vss on the metal1 rails.
 
 The drawn wiring loads the reset loop far more than the schematic's estimates did, so R1 was shortened from 3.5 to 1.5 µm and the reset taps were widened (note "Reset pulse too long on the extracted detector").
+The faster output chain lengthened the pulse again, so R1 is now the kit's shortest rppd (0.5 µm) and C0 is 2 by 2 µm.
 The schematic keeps no wire estimates, because the extracted netlist carries the real wiring.
 
 The pfd bench (``benches/pfd.sp``) loads each output with the pump's own switch gate (4 µm pmos on up and upb, 2 µm nmos on dn and dnb) and 5 fF of wire, and takes the shortest of the five pulses after rst is released.
@@ -53,14 +55,30 @@ On the extracted netlist (``signoff run signoff/pfd.toml`` for the corners, ``si
 =============================== ======== ======== ======== ========== ========== ==========
 Figure                          tt       slow     fast     slow-cold  fast-hot   Limit
 =============================== ======== ======== ======== ========== ========== ==========
-Shortest up pulse (ps)          212.7    275.4    156.7    296.2      164.8      150 to 300
-Shortest dn pulse (ps)          212.9    275.5    156.9    296.8      164.6      150 to 300
+Shortest up pulse (ps)          212.3    291.9    151.7    295.2      179.5      150 to 300
+Shortest dn pulse (ps)          213.2    293.1    152.3    296.7      180.0      150 to 300
 =============================== ======== ======== ======== ========== ========== ==========
 
 The crossings are defined below, under the results before drawing.
+Both ends of the range are close, so a change that moves the reset loop or the output chain must be checked at fast and at the slow and cold crossing.
 
-The pfd check deck on the extracted netlist at tt, with R1 still at 1.7 µm, gave skews under 8 ps (up to upb 5.1 ps, dn to dnb 7.9 ps), held outputs under rst, and gains of 1.36 and 1.39 at ±20 ps and 1.14 and 1.16 at ±100 ps.
-The gain near zero phase is over the deck's bound of 1.2 (note "Detector gain too high near zero phase").
+The pfd check deck (``benches/pfd_check.sp``) includes the schematic netlist.
+To run it on the drawn cell, write ``build/extracted/pfd.spice`` with ``signoff extract signoff/pfd.toml pfd`` and run a copy of the deck whose pfd include names that file and whose corner lines name the corner.
+On the same extracted netlist it gave:
+
+================================== ========= ========= ========= ========= ========= ==========
+Figure                             tt        slow      fast      slow-cold fast-hot  Limit
+================================== ========= ========= ========= ========= ========= ==========
+Minimum up pulse (ps)              212.4     292.1     152.0     294.8     180.2     150 to 300
+Minimum dn pulse (ps)              214.7     295.3     153.5     298.5     181.7     150 to 300
+Skew up to upb, worst edge (ps)    1.32      3.86      1.64      0.61      3.67      under 10
+Skew dn to dnb, worst edge (ps)    3.25      4.60      1.33      4.20      1.91      under 10
+Gain at +20 ps                     1.073     1.085     1.064     1.065     1.110     0.8 to 1.2
+Gain at -20 ps                     1.080     1.093     1.068     1.073     1.116     0.8 to 1.2
+Gain at +100 ps                    1.036     1.046     1.023     1.036     1.048     0.8 to 1.2
+Gain at -100 ps                    1.040     1.052     1.027     1.041     1.054     0.8 to 1.2
+up, dn with rst high (of vdd)      6e-07     1e-06     8e-07     4e-07     2e-05     held low
+================================== ========= ========= ========= ========= ========= ==========
 
 Results before drawing
 ----------------------

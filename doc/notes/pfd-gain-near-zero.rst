@@ -22,3 +22,6 @@ With R1 at 1.5 µm the deck gives 1.42 at +20 ps.
 Removing the coupling between ur2 and dr2 from the extracted netlist changed nothing, while wider NAND stacks (3 µm) made it 1.68 and narrower ones (1.5 µm) 1.25, because they load ur2 and dr2 less.
 The narrower stacks also lengthen the pulse, and with R1 cut to 0.8 µm to make up for it the corners gave 153.8 ps (fast) to 289.7 ps (slow), which leaves no room for the slow and cold crossing.
 The gain near zero phase therefore remains open.
+
+Later probe runs showed that the NAND's faster fall shortens both pulses alike and cancels in up minus dn.
+The cause was the output chains, and the note "Detector gain near zero phase set by the output chains" gives the fix.
