@@ -94,13 +94,19 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Each drawn block's own configuration first, the whole loop last
+# signoff splits its jobs evenly between the faults of a configuration, so
+# makfrac runs nine at a time: each of its three faults then reruns its bench
+# at the three corners at once. The machine has eight cores, so the jobs
+# share them.
 DRAWN_CONFIGS := $(filter $(DRAWN),$(basename $(notdir $(wildcard signoff/*.toml))))
+LOOP_JOBS := 9
 
 signoff:
 	@status=0; \
-	for config in $(DRAWN_CONFIGS) makfrac; do \
+	for config in $(DRAWN_CONFIGS); do \
 	  signoff run signoff/$$config.toml || status=1; \
 	done; \
+	signoff run -j $(LOOP_JOBS) signoff/makfrac.toml || status=1; \
 	exit $$status
 
 pending:
