@@ -616,6 +616,22 @@ def window_bands(low, high, window=WINDOW):
             if f_low <= window[1] and f_high >= window[0]]
 
 
+def kvco_bands(low, high, window=WINDOW, target=F_KVCO):
+    """Window bands tuned over the whole Kvco grid: the lowest, the highest and each whose ends bracket target.
+
+    Only a band whose ends bracket target can hold the Kvco figure, since the
+    frequency rises with vctrl. The segment slopes of the bands in between
+    follow those of the end bands, so the spread is taken on these alone.
+    """
+    if len(low) != len(high):
+        raise ValueError(f"{len(low)} bands at the low vctrl and {len(high)} at the high one")
+    bands = window_bands(low, high, window)
+    if not bands:
+        raise ValueError(f"no band reaches {window[0] / 1e9:g} to {window[1] / 1e9:g} GHz")
+    bracketing = [band for band in bands if low[band] <= target <= high[band]]
+    return sorted({bands[0], bands[-1], *bracketing})
+
+
 def window_margin(ranges, window=WINDOW, resolution=0.1e6):
     """Smallest depth by which the ranges cover window, negative where no range reaches.
 
@@ -673,8 +689,9 @@ def figures(table, vdd):
     # Take the gain at 3.2 GHz from the band that reaches it nearest vmid
     points = kvco_points()
     middle = 0.48 * vdd
+    tuned = kvco_bands(low, high)
     best = None
-    for band in bands:
+    for band in tuned:
         curve = [table[band, vctrl].frequency for vctrl in points]
         slope = kvco_at(points, curve)
         if slope is not None:
@@ -685,7 +702,7 @@ def figures(table, vdd):
         raise ValueError("no band reaches 3.2 GHz between 0.35 and 0.8 V")
     result["kvco_mhz_per_v"] = best[1] / 1e6
     result["kvco_spread_pct"] = 100 * max(kvco_spread(points, [table[band, vctrl].frequency for vctrl in points])
-                                          for band in bands)
+                                          for band in tuned)
     result["window_bands"] = len(bands)
     return result
 
@@ -718,10 +735,22 @@ def read_table(path):
 
 # Bench
 
+def _spent(stage, runs, since):
+    now = bench.child_cpu()
+    print(f"{stage}: {runs} runs, {now - since:.1f} s of ngspice CPU", flush=True)
+    return now
+
+
 def characterise(header, netlist, vdd, workdir, stand_ins=()):
-    """Every band at both ends, then the Kvco table and vlo, vhi for the bands that reach the window."""
-    table = sweep(header, netlist, [(band, vctrl) for band in range(BANDS) for vctrl in (V_LOW, V_HIGH)],
-                  workdir, stand_ins)
+    """Every band at both ends, then vlo and vhi in the bands that reach the window and the Kvco grid in kvco_bands."""
+    used = bench.child_cpu()
+    anchor(header, netlist, workdir, stand_ins)
+    used = _spent("anchors", len(ANCHORS), used)
+
+    # Run both ends of every band
+    ends = [(band, vctrl) for band in range(BANDS) for vctrl in (V_LOW, V_HIGH)]
+    table = sweep(header, netlist, ends, workdir, stand_ins)
+    used = _spent("band ends", len(ends), used)
 
     # Fill in the bands that reach the window
     low = [table[band, V_LOW].frequency for band in range(BANDS)]
@@ -730,8 +759,12 @@ def characterise(header, netlist, vdd, workdir, stand_ins=()):
     if not bands:
         raise BenchError("no band reaches 3.12 to 3.28 GHz between 0.35 and 0.8 V")
     inner = [vctrl for vctrl in kvco_points() if vctrl not in (V_LOW, V_HIGH)]
-    extra = [(band, vctrl) for band in bands for vctrl in (*inner, *window_limits(vdd))]
+    tuned = kvco_bands(low, high)
+    print(f"window bands {bands}, Kvco grid in bands {tuned}", flush=True)
+    extra = [(band, vctrl) for band in bands for vctrl in window_limits(vdd)]
+    extra += [(band, vctrl) for band in tuned for vctrl in inner]
     table |= sweep(header, netlist, extra, workdir, stand_ins)
+    _spent("window and Kvco points", len(extra), used)
     return table
 
 
@@ -739,7 +772,9 @@ def measure_corner(header, netlist, vdd, workdir):
     table = characterise(header, netlist, vdd, workdir / "runs")
     write_table(table, workdir / "vco_table.csv")
     result = figures(table, vdd)
+    used = bench.child_cpu()
     result["start_us"] = cold_start(header, netlist, vdd, workdir, anchor(header, netlist, workdir / "runs")) / 1e-6
+    _spent("cold start", 1, used)
     return result
 
 

@@ -230,6 +230,80 @@ def test_kvco_taken_from_band_nearest_vmid():
     assert figures(table, 1.2)["kvco_mhz_per_v"] == pytest.approx(140)
 
 
+# Kvco grid plan
+
+def test_kvco_bands_of_straight_lines():
+    # Bands 4 to 9 reach the window, and bands 6 and 7 bracket 3.2 GHz
+    table = model_table()
+    low = [table[band, vco_bench.V_LOW].frequency for band in range(16)]
+    high = [table[band, vco_bench.V_HIGH].frequency for band in range(16)]
+    assert vco_bench.window_bands(low, high) == [4, 5, 6, 7, 8, 9]
+    assert vco_bench.kvco_bands(low, high) == [4, 6, 7, 9]
+
+
+def test_kvco_bands_at_a_bracket_edge():
+    low = [3.10e9, 3.20e9, 3.30e9]
+    high = [3.20e9, 3.25e9, 3.35e9]
+    assert vco_bench.kvco_bands(low, high) == [0, 1]
+    assert vco_bench.kvco_bands([3.21e9, 3.30e9], [3.26e9, 3.35e9]) == [0]
+
+
+def test_kvco_bands_garbled_fail():
+    with pytest.raises(ValueError, match="bands at the low"):
+        vco_bench.kvco_bands([3.0e9, 3.1e9], [3.1e9])
+    with pytest.raises(ValueError, match="no band"):
+        vco_bench.kvco_bands([2.5e9, 2.6e9], [2.55e9, 2.65e9])
+
+
+def planned_table(table, vdd=1.2):
+    """The points that the bench runs: band ends, vlo and vhi in the window bands, the Kvco grid in kvco_bands."""
+    low = [table[band, vco_bench.V_LOW].frequency for band in range(16)]
+    high = [table[band, vco_bench.V_HIGH].frequency for band in range(16)]
+    keep = {(band, vctrl) for band in range(16) for vctrl in (vco_bench.V_LOW, vco_bench.V_HIGH)}
+    keep |= {(band, vctrl) for band in vco_bench.window_bands(low, high) for vctrl in vco_bench.window_limits(vdd)}
+    keep |= {(band, float(vctrl)) for band in vco_bench.kvco_bands(low, high) for vctrl in vco_bench.kvco_points()}
+    return {point: table[point] for point in keep}
+
+
+def bend(table, band, size):
+    for vctrl in [*vco_bench.kvco_points(), *vco_bench.window_limits(1.2)]:
+        point = table[band, vctrl]
+        table[band, vctrl] = Oscillation(point.frequency + size * (vctrl - 0.35) ** 2, point.swing)
+
+
+def test_planned_points_give_the_whole_figures():
+    table = model_table()
+    bend(table, 4, 40e6)
+    assert len(planned_table(table)) == 32 + 12 + 20
+    assert figures(planned_table(table), 1.2) == pytest.approx(figures(table, 1.2))
+
+
+def test_spread_takes_the_worse_end_band_in_both_orders():
+    points = vco_bench.kvco_points()
+    for low_bow, high_bow in ((60e6, 20e6), (20e6, 60e6)):
+        table = model_table()
+        bend(table, 4, low_bow)
+        bend(table, 9, high_bow)
+        worse = 4 if low_bow > high_bow else 9
+        curve = [table[worse, vctrl].frequency for vctrl in points]
+        assert figures(planned_table(table), 1.2)["kvco_spread_pct"] == pytest.approx(
+            100 * kvco_spread(points, curve))
+
+
+def test_spread_skips_the_bands_between():
+    # Band 5 lies between the end band 4 and the bracketing band 6
+    table = model_table()
+    bend(table, 5, 60e6)
+    assert figures(table, 1.2)["kvco_spread_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_missing_kvco_point_fails():
+    table = planned_table(model_table())
+    del table[9, float(vco_bench.kvco_points()[3])]
+    with pytest.raises(KeyError):
+        figures(table, 1.2)
+
+
 # Settled measurement
 
 def chirp(first, second, amplitude=0.5, switch=4.15e-9, stop=6.5e-9, step=6e-12):
