@@ -737,7 +737,7 @@ def read_table(path):
 
 def _spent(stage, runs, since):
     now = bench.child_cpu()
-    print(f"{stage}: {runs} runs, {now - since:.1f} s of ngspice CPU", flush=True)
+    print(f"{stage}: {runs} run{'s' if runs != 1 else ''}, {now - since:.1f} s of ngspice CPU", flush=True)
     return now
 
 
