@@ -620,8 +620,8 @@ def kvco_bands(low, high, window=WINDOW, target=F_KVCO):
     """Window bands tuned over the whole Kvco grid: the lowest, the highest and each whose ends bracket target.
 
     Only a band whose ends bracket target can hold the Kvco figure, since the
-    frequency rises with vctrl. The segment slopes of the bands in between
-    follow those of the end bands, so the spread is taken on these alone.
+    frequency rises with vctrl. The spread changes little from one window band
+    to the next, so it is taken on these bands alone.
     """
     if len(low) != len(high):
         raise ValueError(f"{len(low)} bands at the low vctrl and {len(high)} at the high one")
