@@ -29,8 +29,9 @@ Serious findings
      - Serious
      - Varactors AC-coupled through cmim, gates biased from a threshold
        replica centred on vmid.
-     - Bench ``vco`` (Kvco table at 7 points, every corner) and the
-       ``vco_band_overlap`` row.
+     - Bench ``vco`` (Kvco table at 7 points on the lowest, highest and
+       3.2 GHz window bands, vlo and vhi on every window band, every corner)
+       and the ``vco_band_overlap`` row.
    * - D2
      - A CMOS first cell behind a converter takes about 375 ps to feed its
        modulus back, longer than one 305 ps oscillator period at slow.
@@ -168,7 +169,9 @@ Minor findings
    * - M10
      - Kvco follows f cubed, 2.2:1 over all bands.
      - The Kvco target applies to the bands that reach 3.12 to 3.28 GHz.
-     - Bench ``vco`` Kvco table.
+     - Bench ``vco`` Kvco table on the lowest, highest and 3.2 GHz window
+       bands. With every window band tuned, the spread changed by at most
+       0.22 points between neighbouring bands (``runs/vco_speed.txt``).
    * - M11
      - A beta-multiplier tail gives the smallest swing at fast.
      - The oscillator tail is a replica current.
