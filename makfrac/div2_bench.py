@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from makfrac import bench, measure, vco_bench, waveform
+from makfrac import bench, divider_bench, measure, vco_bench, waveform
 
 # Test frequency over the corner's top band at vctrl 0.8 V
 MARGIN = 1.1
@@ -17,7 +17,7 @@ FABRIC_TANK = 3.28e9
 AMPLITUDES = (0.3, 0.6)
 SOURCE_OHMS = 50
 
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 25
 SETTLE = 8e-9
 WINDOW_CYCLES = 128
 GATE_TAIL = 12e-9
@@ -247,14 +247,18 @@ def measured(reducer, columns, run, vdd):
 
 
 def characterise(header, netlist, vdd, workdir):
-    test = MARGIN * float(vco_bench.top_frequency(header, netlist, vdd, Path(workdir) / "vco"))
-    runs = [Run(f"count_{round(amplitude * 1000)}mv", test, amplitude) for amplitude in AMPLITUDES]
     fabric = Run("fabric", FABRIC_TANK, AMPLITUDES[0], gate=True)
 
     # Run at most two decks at once
+    # The fabric run needs no test frequency, so it starts beside the
+    # oscillator runs that find it.
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {pool.submit(simulate, header, netlist, run, vdd, workdir): run for run in runs + [fabric]}
+        jobs = {pool.submit(simulate, header, netlist, fabric, vdd, workdir): fabric}
+        top = pool.submit(divider_bench.top_frequency, header, netlist, Path(workdir) / "vco")
+        test = MARGIN * float(top.result())
+        runs = [Run(f"count_{round(amplitude * 1000)}mv", test, amplitude) for amplitude in AMPLITUDES]
+        jobs |= {pool.submit(simulate, header, netlist, run, vdd, workdir): run for run in runs}
         for job in concurrent.futures.as_completed(jobs):
             run = jobs[job]
             results[run] = job.result()
@@ -274,7 +278,8 @@ def characterise(header, netlist, vdd, workdir):
 
 def main():
     return bench.run("div2", lambda header, netlist, vdd, workdir:
-                     characterise(header, netlist, vdd, workdir / "runs"), (BenchError,))
+                     characterise(header, netlist, vdd, workdir / "runs"),
+                     (BenchError, divider_bench.BenchError, vco_bench.BenchError))
 
 
 if __name__ == "__main__":

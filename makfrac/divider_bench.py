@@ -1,5 +1,6 @@
 """Multi-modulus divider bench."""
 
+import dataclasses
 import shutil
 import sys
 from dataclasses import dataclass
@@ -25,8 +26,10 @@ RATIOS = range(16, 32)
 SEQUENCE = (21, 30, 22, 29)
 DELAY_RATIO = 25
 DELAY_PERIODS = 4
+TOP = (vco_bench.BANDS - 1, vco_bench.V_HIGH)
 RESET_RELEASE = 1e-9
 STEPS_PER_CYCLE = 50
+PLAN_STEPS_PER_CYCLE = 33
 MAX_POINTS_MARGIN = 1.5
 
 # Plan counter timing in s
@@ -79,7 +82,10 @@ class Run:
 
     @property
     def step(self):
-        return 1 / (STEPS_PER_CYCLE * self.frequency)
+        # The plan run counts edges and keeps them within 2 ps at the coarser
+        # step; the delay run, which the loop benches use, keeps its own.
+        steps = STEPS_PER_CYCLE if self.ratio else PLAN_STEPS_PER_CYCLE
+        return 1 / (steps * self.frequency)
 
 
 # Counting
@@ -385,8 +391,36 @@ def div_delay(header, netlist, vdd, workdir, frequency):
     return reduce(delay_figure, columns, vdd, name=run.name)
 
 
+def top_anchors(state):
+    """The top anchor in the place of all four.
+
+    At the top band and vctrl 0.8 V the settled start takes every level,
+    plate and latch state from that anchor alone, with the other three
+    weighted 0, so their runs are left out.
+    """
+    if (state.band, state.vctrl) != TOP:
+        raise ValueError(f"anchor at band {state.band}, vctrl {state.vctrl:g} V is not the top one")
+    return tuple(dataclasses.replace(state, band=band, vctrl=vctrl) for band, vctrl in vco_bench.ANCHORS)
+
+
+def top_frequency(header, netlist, workdir):
+    """Oscillator frequency in Hz at the top band and vctrl 0.8 V, from one anchor run."""
+    band, vctrl = TOP
+    folder = Path(workdir) / "anchor" / f"band{band:02d}_v{round(vctrl * 1000):04d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "vco.cir"
+    deck.write_text(vco_bench.deck_text(header, netlist, band, vctrl))
+    waveform.run_ngspice(deck, folder, vco_bench.MAX_POINTS, outputs=(vco_bench.DATA,))
+    try:
+        state = vco_bench.start_state(waveform.read_wrdata(folder / vco_bench.DATA), band, vctrl)
+    except ValueError as problem:
+        raise BenchError(f"anchor run, band {band} at vctrl {vctrl:g} V: {problem}") from None
+    print(f"anchor band {band} vctrl {vctrl:g} V: swing {state.swing:.3f} V", flush=True)
+    return vco_bench.run_point(header, netlist, band, vctrl, workdir, start=top_anchors(state)).frequency
+
+
 def characterise(header, netlist, vdd, workdir):
-    test = MARGIN * float(vco_bench.top_frequency(header, netlist, vdd, Path(workdir) / "vco"))
+    test = MARGIN * float(top_frequency(header, netlist, Path(workdir) / "vco"))
     run = Run("plan", test)
     columns = simulate(header, netlist, run, vdd, workdir)
     print(f"divider bench: {run.name} at {test / 1e9:.4f} GHz done", flush=True)
@@ -411,7 +445,7 @@ def characterise(header, netlist, vdd, workdir):
 
 def main():
     return bench.run("divider", lambda header, netlist, vdd, workdir:
-                     characterise(header, netlist, vdd, workdir / "runs"), (BenchError,))
+                     characterise(header, netlist, vdd, workdir / "runs"), (BenchError, vco_bench.BenchError))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from makfrac import divider_bench as bench
-from makfrac import waveform
+from makfrac import vco_bench, waveform
 
 F_IN = 4.0e9
 
@@ -139,7 +139,16 @@ def test_plan_deck_has_cosim_counter_and_held_ranks():
         assert f"xdb{k} d{k} din{k} vdd 0 sg13g2_buf_1" in text
     # Ratio 31 in both ranks
     assert "v(xsync.t3)=1.2" in text and "v(xsync.r3b)=0" in text
-    assert points > 1.5 * 50 * sum(bench.PLAN) * 0.99
+    assert points > 1.5 * 33 * sum(bench.PLAN) * 0.99
+
+
+def test_plan_run_takes_the_coarser_step():
+    plan = bench.Run("p", F_IN)
+    delay = bench.Run("r", F_IN, 25)
+    assert plan.step == pytest.approx(1 / (33 * F_IN))
+    assert delay.step == pytest.approx(1 / (50 * F_IN))
+    text, _ = bench.deck_text("header.lib", "cells.spice", plan, 1.2)
+    assert f"tran {plan.step:.4g} " in text
 
 
 def test_static_deck_has_no_xspice():
@@ -271,3 +280,42 @@ def test_ratio_span_opens_and_closes_both_periods():
     first = bench.PLAN.index(25)
     assert list(bench.ratio_span(rises, 25)) == [first, first + 1, first + 2]
     assert bench.PLAN[first] == bench.PLAN[first + 1] == 25
+
+
+def start_state(band, vctrl, seed):
+    """A start state with every node that the oscillator's start needs, at random levels."""
+    values = iter(np.random.default_rng(seed).uniform(0.1, 1.1, 200))
+    coupled = vco_bench.coupled_nodes()
+    return vco_bench.StartState(
+        band=band, vctrl=vctrl, common=next(values), swing=next(values),
+        levels={node: next(values) for node in (*vco_bench.FAST_NODES, *coupled)},
+        deviations={node: next(values) for node in (*vco_bench.TANK_NODES, *vco_bench.FAST_NODES,
+                                                    *vco_bench.VCTRL_NODES, *coupled)},
+        plates={(side, bit): (next(values), next(values))
+                for side in vco_bench.PLATE_SIDES for bit in range(4)},
+        states={node: next(values) for node in vco_bench.state_nodes()},
+        growth=1e-9)
+
+
+def test_top_anchor_gives_the_start_of_all_four():
+    band, vctrl = bench.TOP
+    top = start_state(band, vctrl, 1)
+    others = [start_state(other_band, other_vctrl, seed)
+              for seed, (other_band, other_vctrl) in enumerate(vco_bench.ANCHORS[:-1], start=2)]
+    assert (band, vctrl) == vco_bench.ANCHORS[-1]
+    for anchors in (others + [top], [top] + others[::-1]):
+        assert vco_bench.initial_conditions(bench.top_anchors(top), band, vctrl) == \
+            vco_bench.initial_conditions(anchors, band, vctrl)
+
+
+def test_top_anchors_hold_one_state_at_four_places():
+    anchors = bench.top_anchors(start_state(*bench.TOP, 1))
+    assert sorted((anchor.band, anchor.vctrl) for anchor in anchors) == sorted(vco_bench.ANCHORS)
+    assert len({anchor.common for anchor in anchors}) == 1
+
+
+def test_other_anchor_is_refused():
+    with pytest.raises(ValueError, match="not the top one"):
+        bench.top_anchors(start_state(0, vco_bench.V_HIGH, 1))
+    with pytest.raises(ValueError, match="not the top one"):
+        bench.top_anchors(start_state(vco_bench.BANDS - 1, vco_bench.V_LOW, 1))
