@@ -176,3 +176,11 @@ def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert div2_bench.main() == 2
+
+
+def test_runs_take_25_points_a_cycle():
+    run = Run("count_300mv", 4.0e9, 0.3)
+    assert run.step == pytest.approx(1 / (25 * 4.0e9))
+    text, points = div2_bench.deck_text("header.lib", "cells.spice", run, 1.2)
+    assert f"tran {run.step:.4g} " in text
+    assert points == int(1.5 * run.stop / run.step)
