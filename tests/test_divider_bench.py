@@ -1,5 +1,7 @@
 """Tests of the divider bench's counting."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -319,3 +321,47 @@ def test_other_anchor_is_refused():
         bench.top_anchors(start_state(0, vco_bench.V_HIGH, 1))
     with pytest.raises(ValueError, match="not the top one"):
         bench.top_anchors(start_state(vco_bench.BANDS - 1, vco_bench.V_LOW, 1))
+
+
+def fake_anchor(monkeypatch, text):
+    """ngspice replaced by a writer of text as the anchor's waveform file."""
+    started = []
+
+    def run(deck, folder, max_points, outputs=()):
+        started.append(Path(deck).read_text())
+        (Path(folder) / vco_bench.DATA).write_text(text)
+        return ""
+
+    monkeypatch.setattr(bench.waveform, "run_ngspice", run)
+    return started
+
+
+def test_top_frequency_runs_one_anchor_into_the_settled_point(monkeypatch, tmp_path):
+    started = fake_anchor(monkeypatch, "time v(outp)\n0 0.6\n")
+    top = start_state(*bench.TOP, 1)
+    monkeypatch.setattr(bench.vco_bench, "start_state", lambda columns, band, vctrl: top)
+    handed = {}
+
+    def run_point(header, netlist, band, vctrl, workdir, start=None):
+        handed.update(band=band, vctrl=vctrl, start=start)
+        return vco_bench.Oscillation(3.5e9, 1.1)
+
+    monkeypatch.setattr(bench.vco_bench, "run_point", run_point)
+    assert bench.top_frequency("header.lib", "cells.spice", tmp_path) == 3.5e9
+    assert len(started) == 1 and "vco bench band 15 vctrl 0.8" in started[0]
+    assert (handed["band"], handed["vctrl"]) == bench.TOP
+    assert handed["start"] == bench.top_anchors(top)
+
+
+def test_top_frequency_with_garbled_anchor_fails(monkeypatch, tmp_path):
+    fake_anchor(monkeypatch, "time v(outp) v(outn)\n0 0.6 0.6\n1e-12 0.6 nonsense\n")
+    with pytest.raises(bench.BenchError, match="non-numeric"):
+        bench.top_frequency("header.lib", "cells.spice", tmp_path)
+
+
+def test_top_frequency_with_dead_tank_fails(monkeypatch, tmp_path):
+    names = [f"v({node})" for node in vco_bench.anchor_nodes()] + [vco_bench.COIL_CURRENT]
+    rows = "\n".join(f"{k * 6e-12:.6g} " + " ".join(["0.6"] * len(names)) for k in range(2000))
+    fake_anchor(monkeypatch, f"time {' '.join(names)}\n{rows}\n")
+    with pytest.raises(bench.BenchError, match="anchor run, band 15.*no oscillation"):
+        bench.top_frequency("header.lib", "cells.spice", tmp_path)

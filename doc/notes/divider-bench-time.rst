@@ -65,7 +65,7 @@ In the div2 bench, ``count_error``, ``gate_runts`` and ``gated_rises`` stayed 0 
 The edges of the converter output and the spine moved by at most 1.46 ps, ``power_mw`` by at most 0.16 % and ``duty_pct`` and ``spine_duty_pct`` by at most 0.015 points.
 Its ngspice CPU time fell from 217, 226 and 281 s to 76, 111 and 156 s at tt, slow and fast.
 
-With the fault ``sync_edge`` applied, the divider bench at tt counted 25 of 41 periods wrong, as in the CI run, in 579 s of CPU and 10 minutes of wall time.
+With the fault ``sync_edge`` applied, the divider bench counted 25, 17 and 25 of 41 periods wrong at tt, slow and fast, as in the CI run, in 579, 610 and 659 s of CPU and 10 to 11 minutes of wall time each.
 
 Tried and not kept
 ------------------
@@ -76,6 +76,7 @@ The edges moved together by about 2 ps, so the error is a delay, not noise, and 
 Cost that is left
 -----------------
 
-The divider bench still takes 366 to 617 s of ngspice CPU a corner in these runs, and only the fast run stayed under the 400 s that lets the fault's three corners run in two waves within 7 minutes each.
+The divider bench still takes 366 to 659 s of ngspice CPU a corner in these runs, and only one of them stayed under the 400 s that lets the fault's three corners run in two waves within 7 minutes each.
+At fast the bench took 366 s without the fault and 659 s with it, for the same number of time points, under different loads of the shared machine.
 The CI run on record gave 757 to 830 s at 50 points. With the same saving as here (about 40 %) it would give about 450 to 550 s, which is an estimate, not a run.
 What is left is the plan transient itself, whose length the plan sets.
