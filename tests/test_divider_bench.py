@@ -1,10 +1,12 @@
 """Tests of the divider bench's counting."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from makfrac import divider_bench as bench
-from makfrac import waveform
+from makfrac import vco_bench, waveform
 
 F_IN = 4.0e9
 
@@ -139,7 +141,16 @@ def test_plan_deck_has_cosim_counter_and_held_ranks():
         assert f"xdb{k} d{k} din{k} vdd 0 sg13g2_buf_1" in text
     # Ratio 31 in both ranks
     assert "v(xsync.t3)=1.2" in text and "v(xsync.r3b)=0" in text
-    assert points > 1.5 * 50 * sum(bench.PLAN) * 0.99
+    assert points > 1.5 * 33 * sum(bench.PLAN) * 0.99
+
+
+def test_plan_run_takes_the_coarser_step():
+    plan = bench.Run("p", F_IN)
+    delay = bench.Run("r", F_IN, 25)
+    assert plan.step == pytest.approx(1 / (33 * F_IN))
+    assert delay.step == pytest.approx(1 / (50 * F_IN))
+    text, _ = bench.deck_text("header.lib", "cells.spice", plan, 1.2)
+    assert f"tran {plan.step:.4g} " in text
 
 
 def test_static_deck_has_no_xspice():
@@ -271,3 +282,86 @@ def test_ratio_span_opens_and_closes_both_periods():
     first = bench.PLAN.index(25)
     assert list(bench.ratio_span(rises, 25)) == [first, first + 1, first + 2]
     assert bench.PLAN[first] == bench.PLAN[first + 1] == 25
+
+
+def start_state(band, vctrl, seed):
+    """A start state with every node that the oscillator's start needs, at random levels."""
+    values = iter(np.random.default_rng(seed).uniform(0.1, 1.1, 200))
+    coupled = vco_bench.coupled_nodes()
+    return vco_bench.StartState(
+        band=band, vctrl=vctrl, common=next(values), swing=next(values),
+        levels={node: next(values) for node in (*vco_bench.FAST_NODES, *coupled)},
+        deviations={node: next(values) for node in (*vco_bench.TANK_NODES, *vco_bench.FAST_NODES,
+                                                    *vco_bench.VCTRL_NODES, *coupled)},
+        plates={(side, bit): (next(values), next(values))
+                for side in vco_bench.PLATE_SIDES for bit in range(4)},
+        states={node: next(values) for node in vco_bench.state_nodes()},
+        growth=1e-9)
+
+
+def test_top_anchor_gives_the_start_of_all_four():
+    band, vctrl = bench.TOP
+    top = start_state(band, vctrl, 1)
+    others = [start_state(other_band, other_vctrl, seed)
+              for seed, (other_band, other_vctrl) in enumerate(vco_bench.ANCHORS[:-1], start=2)]
+    assert (band, vctrl) == vco_bench.ANCHORS[-1]
+    for anchors in (others + [top], [top] + others[::-1]):
+        assert vco_bench.initial_conditions(bench.top_anchors(top), band, vctrl) == \
+            vco_bench.initial_conditions(anchors, band, vctrl)
+
+
+def test_top_anchors_hold_one_state_at_four_places():
+    anchors = bench.top_anchors(start_state(*bench.TOP, 1))
+    assert sorted((anchor.band, anchor.vctrl) for anchor in anchors) == sorted(vco_bench.ANCHORS)
+    assert len({anchor.common for anchor in anchors}) == 1
+
+
+def test_other_anchor_is_refused():
+    with pytest.raises(ValueError, match="not the top one"):
+        bench.top_anchors(start_state(0, vco_bench.V_HIGH, 1))
+    with pytest.raises(ValueError, match="not the top one"):
+        bench.top_anchors(start_state(vco_bench.BANDS - 1, vco_bench.V_LOW, 1))
+
+
+def fake_anchor(monkeypatch, text):
+    """ngspice replaced by a writer of text as the anchor's waveform file."""
+    started = []
+
+    def run(deck, folder, max_points, outputs=()):
+        started.append(Path(deck).read_text())
+        (Path(folder) / vco_bench.DATA).write_text(text)
+        return ""
+
+    monkeypatch.setattr(bench.waveform, "run_ngspice", run)
+    return started
+
+
+def test_top_frequency_runs_one_anchor_into_the_settled_point(monkeypatch, tmp_path):
+    started = fake_anchor(monkeypatch, "time v(outp)\n0 0.6\n")
+    top = start_state(*bench.TOP, 1)
+    monkeypatch.setattr(bench.vco_bench, "start_state", lambda columns, band, vctrl: top)
+    handed = {}
+
+    def run_point(header, netlist, band, vctrl, workdir, start=None):
+        handed.update(band=band, vctrl=vctrl, start=start)
+        return vco_bench.Oscillation(3.5e9, 1.1)
+
+    monkeypatch.setattr(bench.vco_bench, "run_point", run_point)
+    assert bench.top_frequency("header.lib", "cells.spice", tmp_path) == 3.5e9
+    assert len(started) == 1 and "vco bench band 15 vctrl 0.8" in started[0]
+    assert (handed["band"], handed["vctrl"]) == bench.TOP
+    assert handed["start"] == bench.top_anchors(top)
+
+
+def test_top_frequency_with_garbled_anchor_fails(monkeypatch, tmp_path):
+    fake_anchor(monkeypatch, "time v(outp) v(outn)\n0 0.6 0.6\n1e-12 0.6 nonsense\n")
+    with pytest.raises(bench.BenchError, match="non-numeric"):
+        bench.top_frequency("header.lib", "cells.spice", tmp_path)
+
+
+def test_top_frequency_with_dead_tank_fails(monkeypatch, tmp_path):
+    names = [f"v({node})" for node in vco_bench.anchor_nodes()] + [vco_bench.COIL_CURRENT]
+    rows = "\n".join(f"{k * 6e-12:.6g} " + " ".join(["0.6"] * len(names)) for k in range(2000))
+    fake_anchor(monkeypatch, f"time {' '.join(names)}\n{rows}\n")
+    with pytest.raises(bench.BenchError, match="anchor run, band 15.*no oscillation"):
+        bench.top_frequency("header.lib", "cells.spice", tmp_path)
