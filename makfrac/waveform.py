@@ -148,9 +148,12 @@ def run_ngspice(deck, folder, max_points, outputs=(), env=None):
     # its OSDI models through it.
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
     environment.update(env or {})
+    # Give ngspice no terminal to wait on
+    # A d_cosim image that fails to load once left ngspice asleep on the
+    # caller's stdin.
     result = subprocess.run(["ngspice", "-b", run_deck.name, "-o", log_path.name],
                             cwd=folder, env=environment, capture_output=True,
-                            text=True)
+                            stdin=subprocess.DEVNULL, text=True)
     log = log_path.read_text() if log_path.is_file() else ""
 
     # Collect failures
