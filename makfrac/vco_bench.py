@@ -563,16 +563,6 @@ def cold_start(header, netlist, vdd, workdir, anchors):
     return ready + growth
 
 
-def band_frequency(header, netlist, band, vctrl, workdir):
-    """Oscillation frequency in Hz at one band and vctrl."""
-    return run_point(header, netlist, band, vctrl, workdir).frequency
-
-
-def top_frequency(header, netlist, vdd, workdir):
-    """Highest oscillator frequency in Hz at this corner: the top band at vctrl 0.8 V."""
-    return band_frequency(header, netlist, BANDS - 1, V_HIGH, workdir)
-
-
 def sweep(header, netlist, points, workdir, stand_ins=(), workers=WORKERS):
     """Run (band, vctrl) points, at most `workers` at a time, into a dict of Oscillation."""
     points = list(dict.fromkeys(points))
