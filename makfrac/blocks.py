@@ -231,8 +231,11 @@ def choose_band(locks, vmid):
     return min(usable, key=lambda band: (abs(usable[band] - vmid), band))
 
 
-def tuning_table(corner, points):
-    """Settled oscillation at each (band, vctrl) from the vco bench's decks, at most two at a time."""
+def tuning_table(corner, points, pool=None):
+    """Settled oscillation at each (band, vctrl) from the vco bench's decks.
+
+    The runs go through pool, or two at a time without one.
+    """
     workdir = corner.folder / "vco"
     start = vco_bench.anchor(corner.header, corner.netlist, workdir)
 
@@ -248,7 +251,10 @@ def tuning_table(corner, points):
             raise BlockError(f"band {band} at vctrl {vctrl:g} V: {problem}") from None
 
     points = list(dict.fromkeys(points))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=vco_bench.WORKERS) as pool:
+    if pool is None:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=vco_bench.WORKERS) as own:
+            table = dict(zip(points, own.map(one, points)))
+    else:
         table = dict(zip(points, pool.map(one, points)))
     for (band, vctrl), point in table.items():
         say(f"band {band:2d} vctrl {vctrl:.4f} V: {point.frequency / 1e9:.5f} GHz, "
@@ -256,8 +262,86 @@ def tuning_table(corner, points):
     return table
 
 
-def fit_oscillator(corner, target):
-    """Band, lock vctrl and fitted f(vctrl) for an oscillator at target Hz."""
+def anchor_frequencies(corner):
+    """Tank frequency at the end of each anchor run of this corner's oscillator fit."""
+    anchors = corner.folder / "vco" / "anchor"
+    frequencies = {}
+    for band, vctrl in vco_bench.ANCHORS:
+        path = anchors / f"band{band:02d}_v{round(vctrl * 1000):04d}" / vco_bench.DATA
+        try:
+            data = waveform.read_wrdata(path)
+            t = data["time"]
+            tank = vco_bench.oscillation(t, data["v(outp)"] - data["v(outn)"], t[-1] - vco_bench.ANCHOR_FIT)
+        except (OSError, KeyError, ValueError) as problem:
+            raise BlockError(f"anchor run band {band} at vctrl {vctrl:g} V: {problem}") from None
+        frequencies[band, vctrl] = tank.frequency
+    return frequencies
+
+
+def predicted_band(frequencies, vctrl, target):
+    """Band position (a real number) at which the oscillator reaches target at vctrl.
+
+    frequencies holds the end bands at the two anchor voltages. Each end band
+    is interpolated linearly in vctrl, and 1/f^2 is taken as linear in the
+    band code, as for a bank of equal capacitance steps.
+    """
+    (low_band, high_band) = sorted({band for band, _ in frequencies})
+    (v_low, v_high) = sorted({value for _, value in frequencies})
+    share = (vctrl - v_low) / (v_high - v_low)
+
+    def inverse_square(band):
+        low, high = frequencies[band, v_low], frequencies[band, v_high]
+        return (low + share * (high - low)) ** -2.0
+
+    lowest, highest = inverse_square(low_band), inverse_square(high_band)
+    if not (np.isfinite(lowest) and np.isfinite(highest)) or highest >= lowest:
+        raise ValueError("the anchor frequencies do not rise with the band code")
+    return low_band + (high_band - low_band) * (lowest - target ** -2.0) / (lowest - highest)
+
+
+def band_probes(low, high, width, guess=None):
+    """Up to width bands strictly between low and high for the next search step.
+
+    Around guess they are the band pair that should bracket the target, and
+    otherwise they split the interval evenly. With width 1 and no guess this
+    is the middle band of a binary search.
+    """
+    inside = range(low + 1, high)
+    if not inside:
+        return []
+    if guess is not None:
+        first = int(np.clip(np.floor(guess), low + 1, high - 1))
+        return sorted({int(np.clip(first + step, low + 1, high - 1)) for step in range(width)})
+    count = min(width, len(inside))
+    return sorted({low + (high - low) * (index + 1) // (count + 1) for index in range(count)})
+
+
+def search_bands(frequency_at, target, width=1, guess=None):
+    """Adjacent band pair about target, from frequency_at(list of bands) -> {band: frequency}.
+
+    Each step runs the bands of band_probes side by side. The bank rises with
+    the band code, so the pair is the one a binary search would find.
+    """
+    low, high = 0, vco_bench.BANDS - 1
+    while high - low > 1:
+        probes = band_probes(low, high, width, guess)
+        guess = None
+        measured = frequency_at(probes)
+        below = [band for band in probes if measured[band] <= target]
+        above = [band for band in probes if measured[band] > target]
+        low = max([low, *below])
+        high = min([high, *above])
+        if low >= high:
+            raise BlockError(f"band frequencies {measured} do not rise with the band code")
+    return [low, high]
+
+
+def fit_oscillator(corner, target, pool=None, width=1, predict=False):
+    """Band, lock vctrl and fitted f(vctrl) for an oscillator at target Hz.
+
+    pool and width set how many oscillator runs go side by side, and predict
+    starts the band search at the band that the anchor runs point to.
+    """
     points = [float(value) for value in vco_bench.kvco_points()]
     search = min(points, key=lambda vctrl: abs(vctrl - corner.vmid))
 
@@ -267,20 +351,26 @@ def fit_oscillator(corner, target):
     # tuning below checks that a candidate reaches the target.
     say(f"searching the bands for {target / 1e9:.6f} GHz at vctrl {search:.4f} V")
     table = {}
-    low, high = 0, vco_bench.BANDS - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        table |= tuning_table(corner, [(middle, search)])
-        if table[middle, search].frequency <= target:
-            low = middle
-        else:
-            high = middle
-    candidates = [low, high]
+    guess = None
+    if predict:
+        vco_bench.anchor(corner.header, corner.netlist, corner.folder / "vco")
+        try:
+            guess = predicted_band(anchor_frequencies(corner), search, target)
+        except ValueError as problem:
+            raise BlockError(f"band prediction: {problem}") from None
+        say(f"anchor runs put {target / 1e9:.6f} GHz at band {guess:.2f}")
+
+    def frequency_at(bands):
+        nonlocal table
+        table |= tuning_table(corner, [(band, search) for band in bands], pool)
+        return {band: table[band, search].frequency for band in bands}
+
+    candidates = search_bands(frequency_at, target, width, guess)
 
     # Tune the candidates
     say(f"tuning bands {candidates} at {len(points)} points")
     table |= tuning_table(corner, [(band, vctrl) for band in candidates for vctrl in points
-                                   if (band, vctrl) not in table])
+                                   if (band, vctrl) not in table], pool)
     locks, fits = {}, {}
     for band in candidates:
         curve = [table[band, vctrl].frequency for vctrl in points]

@@ -732,9 +732,13 @@ def step_time(ten):
     return per_step, full
 
 
-def fit_channel(corner, channel):
-    """Band, fitted f(vctrl) and pump trim code for the channel."""
-    fit = blocks.fit_oscillator(corner, channel.frequency)
+def fit_channel(corner, channel, pool):
+    """Band, fitted f(vctrl) and pump trim code for the channel.
+
+    The band search starts at the band that the anchor runs point to, and
+    its oscillator runs go two at a time through pool.
+    """
+    fit = blocks.fit_oscillator(corner, channel.frequency, pool, width=2, predict=True)
     code = blocks.trim_code(fit.kvco_window, corner.vdd)
     say(f"band {fit.band}, lock vctrl {fit.vlock:.4f} V, Kvco {fit.kvco_lock / 1e6:.1f} MHz/V "
         f"at lock and {fit.kvco_window / 1e6:.1f} MHz/V over the window, trim {code}, "
@@ -773,9 +777,10 @@ def run_bench(corner, channel, characterise_only=False, method=SETTLE_METHOD):
     """
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         # Take the divider delay beside the fit
-        # The fit runs up to two ngspice at a time and the divider bench one.
+        # The fit's runs share the pool with the divider bench, so they go
+        # two at a time until it ends and three at a time after it.
         delay = pool.submit(blocks.divider_delay, corner, channel.frequency)
-        fit, code = fit_channel(corner, channel)
+        fit, code = fit_channel(corner, channel, pool)
 
         # Start the ten-cycle arm as soon as the band and trim are known
         # Its decks need nothing else, so it runs beside the rest of the

@@ -229,3 +229,96 @@ def test_pump_points_without_points_fails(tmp_path):
     corner = blocks.Corner("tt", 1.2, tmp_path / "h", tmp_path / "n", tmp_path)
     with pytest.raises(blocks.BlockError):
         blocks.pump_points(corner, [])
+
+
+# Band search
+
+def _frequency(band):
+    return 2.93e9 / np.sqrt(1 - 0.018 * band)
+
+
+def _bank():
+    """Band frequencies at one vctrl, from a bank that loses equal capacitance steps."""
+    return {band: _frequency(band) for band in range(16)}
+
+
+def _anchors(bank, spread=0.02):
+    return {(band, vctrl): bank[band] * (1 + spread * (vctrl - 0.575)) for band in (0, 15) for vctrl in (0.35, 0.8)}
+
+
+def _binary(bank, target):
+    low, high = 0, 15
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (middle, high) if bank[middle] <= target else (low, middle)
+    return [low, high]
+
+
+def _counted(bank):
+    calls = []
+
+    def frequency_at(bands):
+        calls.append(list(bands))
+        return {band: bank[band] for band in bands}
+    return frequency_at, calls
+
+
+def test_predicted_band_of_an_even_bank():
+    bank = _bank()
+    falling = {band: bank[15 - band] for band in bank}
+    for band in (3, 8.5, 12.25):
+        target = _frequency(band)
+        assert blocks.predicted_band(_anchors(bank), 0.575, target) == pytest.approx(band, abs=1e-9)
+    assert blocks.predicted_band(_anchors(bank), 0.35, bank[8] * (1 - 0.0045)) == pytest.approx(8, abs=1e-9)
+    with pytest.raises(ValueError):
+        blocks.predicted_band(_anchors(falling), 0.575, TARGET)
+
+
+def test_band_probes_split_the_interval_or_bracket_the_guess():
+    assert blocks.band_probes(0, 15, 1) == [7]
+    assert blocks.band_probes(7, 11, 1) == [9]
+    assert blocks.band_probes(0, 15, 2) == [5, 10]
+    assert blocks.band_probes(0, 15, 2, guess=8.7) == [8, 9]
+    assert blocks.band_probes(0, 15, 2, guess=14.6) == [14]
+    assert blocks.band_probes(0, 15, 2, guess=-0.4) == [1, 2]
+    assert blocks.band_probes(8, 9, 2) == []
+
+
+@pytest.mark.parametrize("target", [3.1e9, 3.2e9, 3.3e9, 2.95e9, 3.42e9, 2.9e9, 3.6e9])
+def test_band_search_finds_the_pair_of_a_binary_search(target):
+    bank = _bank()
+    expected = _binary(bank, target)
+    for width, guess in ((1, None), (2, None), (3, None), (2, 8.7), (2, 2.0), (2, 13.4)):
+        frequency_at, calls = _counted(bank)
+        assert blocks.search_bands(frequency_at, target, width, guess) == expected
+        assert max(len(bands) for bands in calls) <= width
+
+
+def test_band_search_with_a_good_guess_takes_one_step():
+    bank = _bank()
+    target = 0.5 * (bank[8] + bank[9])
+    frequency_at, calls = _counted(bank)
+    assert blocks.search_bands(frequency_at, target, 2, guess=8.7) == [8, 9]
+    assert calls == [[8, 9]]
+    frequency_at, calls = _counted(bank)
+    assert blocks.search_bands(frequency_at, target, 1) == [8, 9]
+    assert len(calls) == 4
+
+
+def test_band_search_fails_on_a_bank_that_does_not_rise():
+    bank = _bank()
+    bank[9], bank[8] = bank[8], bank[9]
+    frequency_at, _ = _counted(bank)
+    with pytest.raises(blocks.BlockError):
+        blocks.search_bands(frequency_at, 0.5 * (bank[8] + bank[9]), 2, guess=8.2)
+
+
+def test_anchor_frequencies_need_every_anchor_run(tmp_path):
+    corner = blocks.Corner("tt", 1.2, tmp_path / "header", tmp_path / "netlist", tmp_path)
+    folder = tmp_path / "vco" / "anchor" / "band00_v0350"
+    folder.mkdir(parents=True)
+    t = np.arange(0, 12e-9, 5e-12)
+    (folder / "tank.txt").write_text("time v(outp) v(outn)\n" + "\n".join(
+        f"{time:.6e} {0.5 * np.sin(2 * np.pi * 3e9 * time):.6e} 0" for time in t) + "\n")
+    with pytest.raises(blocks.BlockError, match="band 0 at vctrl 0.8"):
+        blocks.anchor_frequencies(corner)

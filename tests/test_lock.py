@@ -486,7 +486,7 @@ class _Tally:
 
 
 def _stub_bench(monkeypatch, tally, fail_fit=False):
-    def fit_oscillator(corner, target):
+    def fit_oscillator(corner, target, pool=None, width=1, predict=False):
         if fail_fit:
             raise blocks.BlockError("no band reaches the target")
         return tally.run("fit", 0.3, 2, PARTS.fit)
