@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from makfrac import blocks, lock, vco_bench, waveform
+from makfrac import blocks, lock, lock_analysis, lock_decks, vco_bench, waveform
 
 
 def rerun(corner, arm, parts, channel, method):
@@ -13,7 +13,7 @@ def rerun(corner, arm, parts, channel, method):
     if arm == "settle":
         return lock.settling_run(corner, channel, parts, method, f"settle_{method}"), f"settle_{method}"
     data, cpu = lock.ten_cycle_run(corner, channel, parts.fit, parts.code)
-    return lock.analyse_ten(data, corner, channel, parts.icp, parts.filter) | cpu, "ten"
+    return lock_analysis.analyse_ten(data, corner, channel, parts.icp, parts.filter) | cpu, "ten"
 
 
 def main(argv=None):
@@ -22,7 +22,7 @@ def main(argv=None):
                     "from the fit.json of an earlier lock run.")
     parser.add_argument("arm", choices=("settle", "ten"))
     parser.add_argument("fit", type=Path, help="fit.json written by the lock bench at this corner")
-    parser.add_argument("--method", choices=sorted(lock.SETTLE_METHODS), default=lock.SETTLE_METHOD,
+    parser.add_argument("--method", choices=sorted(lock_decks.SETTLE_METHODS), default=lock_decks.SETTLE_METHOD,
                         help="integration method of the settling run")
     args = parser.parse_args(argv)
     try:

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from makfrac import blocks, lock, mash, waveform
+from makfrac import blocks, lock, lock_analysis, lock_decks, mash, waveform
 
 CHANNEL = blocks.DEFAULT_CHANNEL
 T_VCO = 1 / CHANNEL.frequency
@@ -15,23 +15,23 @@ T_VCO = 1 / CHANNEL.frequency
 
 def test_ideal_edges_follow_the_ratios():
     ratios = [25, 26, 25, 26]
-    edges = lock.ideal_edges(ratios, 5e-9, f_target=25.5 * lock.FREF)
-    assert np.diff(edges) == pytest.approx(np.array(ratios) / (25.5 * lock.FREF), rel=1e-12)
-    assert np.mean(edges - 5e-9 - lock.T_REF * np.arange(edges.size)) == pytest.approx(0.0, abs=1e-15)
+    edges = lock_decks.ideal_edges(ratios, 5e-9, f_target=25.5 * lock_decks.FREF)
+    assert np.diff(edges) == pytest.approx(np.array(ratios) / (25.5 * lock_decks.FREF), rel=1e-12)
+    assert np.mean(edges - 5e-9 - lock_decks.T_REF * np.arange(edges.size)) == pytest.approx(0.0, abs=1e-15)
 
 
 def test_phase_source_carries_every_edge():
     fit = blocks.OscillatorFit(band=7, vctrl=[0.35, 0.8], frequency=[3.1e9, 3.3e9],
                              coefficients=[1e6, 125e6, 0.0], vlock=0.576, kvco_lock=125e6,
                              kvco_window=125e6)
-    edges = lock.ideal_edges(lock.ratio_sequence(CHANNEL, 9), 5e-9, CHANNEL.frequency)
-    text = lock.phase_source(fit, 200e-12, edges, 1.2, CHANNEL.frequency)
+    edges = lock_decks.ideal_edges(lock_decks.ratio_sequence(CHANNEL, 9), 5e-9, CHANNEL.frequency)
+    text = lock_decks.phase_source(fit, 200e-12, edges, 1.2, CHANNEL.frequency)
     assert text.count("\n+ ,") == 4 * (edges.size - 1) + 1
     assert "(v(psi) + 0.200000)*1e-9" in text
 
 
 def test_ratio_sequence_matches_the_reference_model():
-    ratios = lock.ratio_sequence(CHANNEL, 2000)
+    ratios = lock_decks.ratio_sequence(CHANNEL, 2000)
     assert ratios == mash.ratios(CHANNEL.k, CHANNEL.f, 2000)
     assert np.mean(ratios) == pytest.approx(CHANNEL.n, abs=5e-3)
 
@@ -39,7 +39,7 @@ def test_ratio_sequence_matches_the_reference_model():
 # Time grid
 
 def test_time_grid_merges_close_windows():
-    points, windows = lock.time_grid([10e-9, 10.3e-9, 20e-9], step=100e-12, margin=100e-12, tail=300e-12)
+    points, windows = lock_decks.time_grid([10e-9, 10.3e-9, 20e-9], step=100e-12, margin=100e-12, tail=300e-12)
     assert windows.shape == (2, 2)
     assert windows[0] == pytest.approx([9.8e-9, 10.7e-9])
     assert np.all(np.diff(points) > 0)
@@ -48,48 +48,48 @@ def test_time_grid_merges_close_windows():
 
 def test_time_grid_rejects_unordered_edges():
     with pytest.raises(ValueError):
-        lock.time_grid([20e-9, 10e-9])
+        lock_decks.time_grid([20e-9, 10e-9])
     with pytest.raises(ValueError):
-        lock.time_grid([])
+        lock_decks.time_grid([])
 
 
 def test_clear_of_drops_points_near_other_breakpoints():
     points = np.array([1e-9, 2e-9, 3e-9])
-    kept = lock.clear_of(points, [2.005e-9, 5e-9], 10e-12)
+    kept = lock_decks.clear_of(points, [2.005e-9, 5e-9], 10e-12)
     assert list(kept) == [1e-9, 3e-9]
 
 
 def test_check_on_grid_catches_an_edge_outside():
     windows = np.array([[1e-9, 2e-9], [9e-9, 10e-9]])
-    lock.check_on_grid([1.5e-9, 9.5e-9], windows)
+    lock_analysis.check_on_grid([1.5e-9, 9.5e-9], windows)
     with pytest.raises(lock.LockError):
-        lock.check_on_grid([1.5e-9, 5e-9], windows)
+        lock_analysis.check_on_grid([1.5e-9, 5e-9], windows)
     with pytest.raises(lock.LockError):
-        lock.check_on_grid([1.01e-9], windows)
+        lock_analysis.check_on_grid([1.01e-9], windows)
 
 
 # Frequency error
 
 def _edges(ratios, scale, start=0.0):
-    cycles = lock.edge_cycles(ratios, len(ratios) + 1)
+    cycles = lock_analysis.edge_cycles(ratios, len(ratios) + 1)
     return start + cycles * T_VCO / scale, cycles
 
 
 def test_frequency_error_of_a_known_offset():
-    ratios = lock.ratio_sequence(CHANNEL, 400)
+    ratios = lock_decks.ratio_sequence(CHANNEL, 400)
     edges, cycles = _edges(ratios, 1 + 5e-6)
-    assert lock.frequency_error_ppm(edges, cycles, 1e-6, CHANNEL.frequency) == pytest.approx(5.0, rel=1e-3)
+    assert lock_analysis.frequency_error_ppm(edges, cycles, 1e-6, CHANNEL.frequency) == pytest.approx(5.0, rel=1e-3)
     edges, cycles = _edges(ratios, 1 - 5e-6)
-    assert lock.frequency_error_ppm(edges, cycles, 1e-6, CHANNEL.frequency) == pytest.approx(5.0, rel=1e-3)
+    assert lock_analysis.frequency_error_ppm(edges, cycles, 1e-6, CHANNEL.frequency) == pytest.approx(5.0, rel=1e-3)
 
 
 def test_frequency_error_uses_only_the_window():
-    ratios = lock.ratio_sequence(CHANNEL, 400)
+    ratios = lock_decks.ratio_sequence(CHANNEL, 400)
     early, cycles = _edges(ratios[:200], 1 + 100e-6)
     late, more = _edges(ratios[200:], 1.0, start=early[-1])
     edges = np.concatenate((early, late[1:]))
     cycles = np.concatenate((cycles, cycles[-1] + more[1:]))
-    assert lock.frequency_error_ppm(edges, cycles, early[-1], CHANNEL.frequency) == pytest.approx(0.0, abs=1e-6)
+    assert lock_analysis.frequency_error_ppm(edges, cycles, early[-1], CHANNEL.frequency) == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("edges, cycles, start", [
@@ -99,7 +99,7 @@ def test_frequency_error_uses_only_the_window():
 ])
 def test_frequency_error_rejects_garbled_input(edges, cycles, start):
     with pytest.raises(ValueError):
-        lock.frequency_error_ppm(edges, cycles, start, CHANNEL.frequency)
+        lock_analysis.frequency_error_ppm(edges, cycles, start, CHANNEL.frequency)
 
 
 # Ten-cycle figures
@@ -107,31 +107,31 @@ def test_frequency_error_rejects_garbled_input(edges, cycles, start):
 def test_cycle_counts_and_count_error():
     osc = np.arange(0, 200) * T_VCO + 0.3 * T_VCO
     divider = np.array([0, 25, 51, 76]) * T_VCO + 0.5 * T_VCO
-    counts = lock.cycle_counts(osc, divider)
+    counts = lock_analysis.cycle_counts(osc, divider)
     assert list(counts) == [25, 26, 25]
-    assert lock.count_error(counts, [25, 26, 25]) == 0
-    assert lock.count_error(counts, [26, 25, 25]) == 2
-    assert lock.count_error([26, 25, 25], counts) == 2
+    assert lock_analysis.count_error(counts, [25, 26, 25]) == 0
+    assert lock_analysis.count_error(counts, [26, 25, 25]) == 2
+    assert lock_analysis.count_error([26, 25, 25], counts) == 2
 
 
 def test_cycle_counts_rejects_short_input():
     with pytest.raises(ValueError):
-        lock.cycle_counts(np.arange(10) * T_VCO, [0.0])
+        lock_analysis.cycle_counts(np.arange(10) * T_VCO, [0.0])
     with pytest.raises(ValueError):
-        lock.cycle_counts(np.arange(10) * T_VCO, [0.0, 20 * T_VCO])
+        lock_analysis.cycle_counts(np.arange(10) * T_VCO, [0.0, 20 * T_VCO])
     with pytest.raises(ValueError):
-        lock.count_error([25, 26], [25])
+        lock_analysis.count_error([25, 26], [25])
 
 
 def test_correction_ratio_sign_and_size():
     errors = np.full(10, 100e-12)
-    assert lock.correction_ratio(60e-6 * 1e-9, 60e-6, errors) == pytest.approx(1.0)
-    assert lock.correction_ratio(-60e-6 * 1e-9, 60e-6, errors) == pytest.approx(-1.0)
-    assert lock.correction_ratio(30e-6 * 1e-9, 60e-6, errors) == pytest.approx(0.5)
+    assert lock_analysis.correction_ratio(60e-6 * 1e-9, 60e-6, errors) == pytest.approx(1.0)
+    assert lock_analysis.correction_ratio(-60e-6 * 1e-9, 60e-6, errors) == pytest.approx(-1.0)
+    assert lock_analysis.correction_ratio(30e-6 * 1e-9, 60e-6, errors) == pytest.approx(0.5)
     with pytest.raises(ValueError):
-        lock.correction_ratio(1e-15, 60e-6, [100e-12, -100e-12])
+        lock_analysis.correction_ratio(1e-15, 60e-6, [100e-12, -100e-12])
     with pytest.raises(ValueError):
-        lock.correction_ratio(1e-15, 60e-6, [])
+        lock_analysis.correction_ratio(1e-15, 60e-6, [])
 
 
 def test_filter_charge_of_a_known_pulse():
@@ -139,27 +139,27 @@ def test_filter_charge_of_a_known_pulse():
     t = np.linspace(0, 10e-9, 10001)
     vcp = np.where((t > 2e-9) & (t < 3e-9), 0.7, 0.6)
     vz = np.full(t.size, 0.6)
-    charge = lock.filter_charge(t, vcp, vz, vz, values, 0.0, 10e-9)
+    charge = lock_analysis.filter_charge(t, vcp, vz, vz, values, 0.0, 10e-9)
     expected = 0.1 * 1e-9 * (1 / 14.3e3 + 1 / 8e3)
     assert charge == pytest.approx(expected, rel=2e-3)
     step = np.where(t > 5e-9, 0.61, 0.6)
-    assert lock.filter_charge(t, step, step, step, values, 0.0, 10e-9) == pytest.approx(2.7e-14)
+    assert lock_analysis.filter_charge(t, step, step, step, values, 0.0, 10e-9) == pytest.approx(2.7e-14)
 
 
 def test_sample_code_reads_bits_and_rejects_midlevels():
     t = np.array([0.0, 1.0, 2.0])
     bits = [np.full(3, 1.2), np.zeros(3), np.full(3, 1.2), np.zeros(3)]
-    assert list(lock.sample_code(t, bits, [0.5, 1.5], 0.6)) == [5, 5]
+    assert list(lock_analysis.sample_code(t, bits, [0.5, 1.5], 0.6)) == [5, 5]
     bits[1] = np.array([0.0, 0.6, 1.2])
     with pytest.raises(ValueError):
-        lock.sample_code(t, bits, [1.0], 0.6)
+        lock_analysis.sample_code(t, bits, [1.0], 0.6)
 
 
 def test_modulator_reference_continues_the_warm_up():
     model = mash.Mash111()
-    model.warm_up(CHANNEL.k, CHANNEL.f, lock.MASH_WARMUP)
+    model.warm_up(CHANNEL.k, CHANNEL.f, lock_decks.MASH_WARMUP)
     expected = [model.clock(CHANNEL.k, CHANNEL.f) for _ in range(12)]
-    assert lock.modulator_reference(CHANNEL, 12) == expected
+    assert lock_analysis.modulator_reference(CHANNEL, 12) == expected
     assert all(5 <= value <= 14 for value in expected)
 
 
@@ -167,13 +167,13 @@ def test_modulator_reference_continues_the_warm_up():
 def test_window_moduli_are_the_codes_of_the_second_to_eleventh_periods():
     # The sync's second rank passes P on one period after the modulator
     # computed it, and the count starts at the third divider edge.
-    assert list(lock.window_moduli(list(range(20)))) == list(range(17, 27))
-    assert list(lock.window_moduli(list(range(11)))) == list(range(17, 27))
+    assert list(lock_analysis.window_moduli(list(range(20)))) == list(range(17, 27))
+    assert list(lock_analysis.window_moduli(list(range(11)))) == list(range(17, 27))
 
 
 def test_window_moduli_reject_ten_codes():
     with pytest.raises(ValueError, match="modulator codes"):
-        lock.window_moduli(list(range(10)))
+        lock_analysis.window_moduli(list(range(10)))
 
 
 # Ten-cycle analysis on synthetic waveforms
@@ -206,9 +206,9 @@ def synthetic_ten(late_p=False, pump_sign=1.0, currents=(-5e-3, -7.5e-3)):
     leads each counted divider edge by LAGS, and each lag drives vcp by PULSE
     for its length, up when pump_sign is +1.
     """
-    periods = lock.TEN_SKIP + lock.TEN_CYCLES + 2
-    codes = lock.modulator_reference(CHANNEL, periods)
-    shift = lock.SYNC_LATENCY + (1 if late_p else 0)
+    periods = lock_decks.TEN_SKIP + lock_decks.TEN_CYCLES + 2
+    codes = lock_analysis.modulator_reference(CHANNEL, periods)
+    shift = lock_decks.SYNC_LATENCY + (1 if late_p else 0)
     used = [codes[0]] * shift + codes[:len(codes) - shift]
     counts = np.array([16 + code for code in used])
     div_edges = 10e-9 + np.concatenate(([0], np.cumsum(counts))) * T_VCO
@@ -217,11 +217,11 @@ def synthetic_ten(late_p=False, pump_sign=1.0, currents=(-5e-3, -7.5e-3)):
     # Oscillator rising through zero 0.3 of a cycle before each divider edge
     phase = 2 * np.pi * ((t - div_edges[0]) / T_VCO + 0.3)
     columns = {"time": t, "v(xip.outp)": 0.6 + 0.2 * np.sin(phase), "v(xip.outn)": 0.6 - 0.2 * np.sin(phase)}
-    columns["v(div)"] = _square(t, div_edges, 0.5 * lock.T_REF)
+    columns["v(div)"] = _square(t, div_edges, 0.5 * lock_decks.T_REF)
 
     # Reference leading the counted divider edges
-    ref_edges = div_edges[lock.TEN_SKIP:lock.TEN_SKIP + lock.TEN_CYCLES] - LAGS
-    columns["v(ref)"] = _square(t, ref_edges, 0.5 * lock.T_REF)
+    ref_edges = div_edges[lock_decks.TEN_SKIP:lock_decks.TEN_SKIP + lock_decks.TEN_CYCLES] - LAGS
+    columns["v(ref)"] = _square(t, ref_edges, 0.5 * lock_decks.T_REF)
 
     # Modulus code of each period, changing 0.5 ns after its divider edge
     period = np.clip(np.searchsorted(div_edges[:-1] + 0.5e-9, t, side="right") - 1, 0, None)
@@ -246,8 +246,8 @@ CORNER = blocks.Corner("tt", VDD, Path("header"), Path("netlist"), Path("."))
 
 def test_ten_cycle_analysis_counts_an_aligned_divider():
     data, codes = synthetic_ten()
-    result = lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
-    first = lock.TEN_SKIP - lock.SYNC_LATENCY
+    result = lock_analysis.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
+    first = lock_decks.TEN_SKIP - lock_decks.SYNC_LATENCY
     assert result["moduli"] == [16 + code for code in codes[first:first + 10]]
     assert result["counts"] == result["moduli"]
     assert result["count_error"] == 0
@@ -256,8 +256,8 @@ def test_ten_cycle_analysis_counts_an_aligned_divider():
 
 def test_ten_cycle_analysis_catches_p_a_period_late():
     data, codes = synthetic_ten(late_p=True)
-    result = lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
-    first = lock.TEN_SKIP - lock.SYNC_LATENCY
+    result = lock_analysis.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
+    first = lock_decks.TEN_SKIP - lock_decks.SYNC_LATENCY
     expected = sum(abs(codes[index - 1] - codes[index]) for index in range(first, first + 10))
     assert expected > 0
     assert result["count_error"] == expected
@@ -265,37 +265,37 @@ def test_ten_cycle_analysis_catches_p_a_period_late():
 
 def test_correction_ratio_follows_the_pump_sign():
     data, _ = synthetic_ten()
-    assert lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)["correction_ratio"] == pytest.approx(1.0, rel=0.02)
+    assert lock_analysis.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)["correction_ratio"] == pytest.approx(1.0, rel=0.02)
     data, _ = synthetic_ten(pump_sign=-1.0)
-    assert lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)["correction_ratio"] == pytest.approx(-1.0, rel=0.02)
-    assert lock.analyse_ten(data, CORNER, CHANNEL, 2 * ICP, FILTER)["correction_ratio"] == pytest.approx(-0.5, rel=0.02)
+    assert lock_analysis.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)["correction_ratio"] == pytest.approx(-1.0, rel=0.02)
+    assert lock_analysis.analyse_ten(data, CORNER, CHANNEL, 2 * ICP, FILTER)["correction_ratio"] == pytest.approx(-0.5, rel=0.02)
 
 
 def test_power_counts_both_supplies():
     data, _ = synthetic_ten()
-    assert lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)["power_mw"] == pytest.approx(15.0, rel=1e-6)
+    assert lock_analysis.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)["power_mw"] == pytest.approx(15.0, rel=1e-6)
     data, _ = synthetic_ten(currents=(-7.5e-3, -5e-3))
-    assert lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)["power_mw"] == pytest.approx(15.0, rel=1e-6)
+    assert lock_analysis.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)["power_mw"] == pytest.approx(15.0, rel=1e-6)
     data, _ = synthetic_ten(currents=(-5e-3, 0.0))
-    assert lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)["power_mw"] == pytest.approx(6.0, rel=1e-6)
+    assert lock_analysis.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)["power_mw"] == pytest.approx(6.0, rel=1e-6)
 
 
 def test_ten_cycle_analysis_rejects_a_wrong_modulator_code():
     data, _ = synthetic_ten()
     data["v(d0)"] = VDD - data["v(d0)"]
     with pytest.raises(lock.LockError, match="modulator codes"):
-        lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
+        lock_analysis.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
 
 
 def test_ten_cycle_analysis_rejects_missing_input():
     data, _ = synthetic_ten()
     del data["i(vdd)"]
     with pytest.raises(waveform.WaveformError):
-        lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
+        lock_analysis.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
     data, _ = synthetic_ten()
     data["v(ref)"] = np.where(data["time"] < 60e-9, data["v(ref)"], 0.0)
     with pytest.raises(lock.LockError, match="reference edges"):
-        lock.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
+        lock_analysis.analyse_ten(data, CORNER, CHANNEL, ICP, FILTER)
 
 
 # Channel from the environment
@@ -334,14 +334,14 @@ PARTS = lock.Characterisation(
 
 
 def test_settling_model_carries_the_oscillator_input():
-    model = lock.settling_model(PARTS, CHANNEL.n)
+    model = lock_analysis.settling_model(PARTS, CHANNEL.n)
     assert (model.r_input, model.c_input) == (4.9e3, 5.3e-12)
-    assert model.c3 == pytest.approx(10e-15 + lock.VCTRL_WIRE + 2e-15)
+    assert model.c3 == pytest.approx(10e-15 + lock_decks.VCTRL_WIRE + 2e-15)
     assert (model.icp, model.kvco, model.n) == (57e-6, 132e6, CHANNEL.n)
 
 
 def test_settling_deck_loads_vctrl_with_the_realised_input():
-    text = lock.settling_deck(CORNER, PARTS, np.array([5e-9, 13e-9, 21e-9]), np.array([4.9e-9, 5e-9]),
+    text = lock_decks.settling_deck(CORNER, PARTS, np.array([5e-9, 13e-9, 21e-9]), np.array([4.9e-9, 5e-9]),
                               CHANNEL.frequency)
     assert "xvin_r vctrl vin_c 0 rppd" in text
     assert "xvin_c vin_c 0 cap_cmim w=5.9200e-05" in text
@@ -351,45 +351,45 @@ def test_settling_deck_loads_vctrl_with_the_realised_input():
 
 def test_model_error_is_the_largest_gap_in_both_orders():
     measured = np.array([500e-12, 300e-12, 100e-12])
-    assert lock.model_error_pct(measured, [500e-12, 250e-12, 100e-12]) == pytest.approx(10.0)
-    assert lock.model_error_pct(measured, [500e-12, 350e-12, 80e-12]) == pytest.approx(10.0)
-    assert lock.model_error_pct(measured, [440e-12, 300e-12, 100e-12]) == pytest.approx(12.0)
-    assert lock.model_error_pct(measured[::-1], [100e-12, 300e-12, 440e-12]) == pytest.approx(12.0)
-    assert lock.model_error_pct(measured, measured, step=1e-9) == 0.0
+    assert lock_analysis.model_error_pct(measured, [500e-12, 250e-12, 100e-12]) == pytest.approx(10.0)
+    assert lock_analysis.model_error_pct(measured, [500e-12, 350e-12, 80e-12]) == pytest.approx(10.0)
+    assert lock_analysis.model_error_pct(measured, [440e-12, 300e-12, 100e-12]) == pytest.approx(12.0)
+    assert lock_analysis.model_error_pct(measured[::-1], [100e-12, 300e-12, 440e-12]) == pytest.approx(12.0)
+    assert lock_analysis.model_error_pct(measured, measured, step=1e-9) == 0.0
 
 
 @pytest.mark.parametrize("measured, predicted", [([], []), ([1e-12, 2e-12], [1e-12]),
                                                  ([1e-12, np.nan], [1e-12, 1e-12])])
 def test_model_error_rejects_garbled_input(measured, predicted):
     with pytest.raises(ValueError):
-        lock.model_error_pct(measured, predicted)
+        lock_analysis.model_error_pct(measured, predicted)
 
 
 def test_linear_phase_errors_start_at_the_step():
-    model = lock.settling_model(PARTS, CHANNEL.n)
-    errors = lock.linear_phase_errors(model, 875)
+    model = lock_analysis.settling_model(PARTS, CHANNEL.n)
+    errors = lock_analysis.linear_phase_errors(model, 875)
     assert errors.size == 875
-    assert errors[0] == pytest.approx(lock.START_ERROR, rel=1e-6)
-    assert -0.5 * lock.START_ERROR < errors.min() < -0.1 * lock.START_ERROR
-    assert abs(errors[-1]) < 0.01 * lock.START_ERROR
+    assert errors[0] == pytest.approx(lock_decks.START_ERROR, rel=1e-6)
+    assert -0.5 * lock_decks.START_ERROR < errors.min() < -0.1 * lock_decks.START_ERROR
+    assert abs(errors[-1]) < 0.01 * lock_decks.START_ERROR
 
 
 def test_quantisation_is_the_edge_train_offset():
-    edges = 5e-9 + lock.T_REF * np.arange(4) + np.array([10e-12, -20e-12, 0.0, 30e-12])
-    assert lock.quantisation(edges, 5e-9) == pytest.approx([10e-12, -20e-12, 0.0, 30e-12], abs=1e-18)
+    edges = 5e-9 + lock_decks.T_REF * np.arange(4) + np.array([10e-12, -20e-12, 0.0, 30e-12])
+    assert lock_analysis.quantisation(edges, 5e-9) == pytest.approx([10e-12, -20e-12, 0.0, 30e-12], abs=1e-18)
 
 
 def test_settle_time_of_the_designed_loop():
     # The linear model's frequency error stays under 1 ppm after about 6 us.
-    model = lock.settling_model(PARTS, CHANNEL.n)
-    assert 5.0e-6 < lock.settle_time(model) < lock.SETTLE_STOP - 0.5e-6
-    assert lock.settle_time(model, limit=10e-6) < lock.settle_time(model)
+    model = lock_analysis.settling_model(PARTS, CHANNEL.n)
+    assert 5.0e-6 < lock_analysis.settle_time(model) < lock_decks.SETTLE_STOP - 0.5e-6
+    assert lock_analysis.settle_time(model, limit=10e-6) < lock_analysis.settle_time(model)
     with pytest.raises(ValueError):
-        lock.settle_time(model, stop=1e-6)
+        lock_analysis.settle_time(model, stop=1e-6)
 
 
 def test_sampled_model_takes_the_settling_run_values():
-    params = lock.sampled_params(PARTS, CHANNEL)
+    params = lock_analysis.sampled_params(PARTS, CHANNEL)
     assert params.iunit * (12 + PARTS.code) == pytest.approx(57e-6)
     assert (params.r_input, params.c_input, params.tuning_node) == (4.9e3, 5.3e-12, "vctrl")
     assert params.div_delay == 1.06e-9 and params.leak == 0.0
@@ -398,25 +398,25 @@ def test_sampled_model_takes_the_settling_run_values():
 
 
 def test_sampled_phase_errors_follow_the_linear_model():
-    ratios = lock.ratio_sequence(CHANNEL, 400)
-    errors = lock.model_phase_errors(PARTS, CHANNEL, ratios, 300)
-    offsets = lock.quantisation(lock.ideal_edges(ratios, lock.FIRST_EDGE, CHANNEL.frequency), lock.FIRST_EDGE)
-    linear = lock.linear_phase_errors(lock.settling_model(PARTS, CHANNEL.n), 300)
-    assert errors[0] - offsets[0] == pytest.approx(lock.START_ERROR, abs=5e-12)
-    assert lock.model_error_pct(errors - offsets[:300], linear) < 15
+    ratios = lock_decks.ratio_sequence(CHANNEL, 400)
+    errors = lock_analysis.model_phase_errors(PARTS, CHANNEL, ratios, 300)
+    offsets = lock_analysis.quantisation(lock_decks.ideal_edges(ratios, lock_decks.FIRST_EDGE, CHANNEL.frequency), lock_decks.FIRST_EDGE)
+    linear = lock_analysis.linear_phase_errors(lock_analysis.settling_model(PARTS, CHANNEL.n), 300)
+    assert errors[0] - offsets[0] == pytest.approx(lock_decks.START_ERROR, abs=5e-12)
+    assert lock_analysis.model_error_pct(errors - offsets[:300], linear) < 15
 
 
 # Integration method of the settling deck
 
 def test_settling_deck_takes_its_method():
     edges, grid = np.array([5e-9, 13e-9, 21e-9]), np.array([4.9e-9, 5e-9])
-    gear = lock.settling_deck(CORNER, PARTS, edges, grid, CHANNEL.frequency)
+    gear = lock_decks.settling_deck(CORNER, PARTS, edges, grid, CHANNEL.frequency)
     assert ".option method=gear maxord=2\n" in gear
-    trap = lock.settling_deck(CORNER, PARTS, edges, grid, CHANNEL.frequency, "trap")
+    trap = lock_decks.settling_deck(CORNER, PARTS, edges, grid, CHANNEL.frequency, "trap")
     assert ".option method=trap\n" in trap and "gear" not in trap
     assert trap.replace("method=trap", "method=gear maxord=2") == gear
     with pytest.raises(ValueError):
-        lock.settling_deck(CORNER, PARTS, edges, grid, CHANNEL.frequency, "euler")
+        lock_decks.settling_deck(CORNER, PARTS, edges, grid, CHANNEL.frequency, "euler")
 
 
 # Recorded characterisation
@@ -503,7 +503,7 @@ def _stub_bench(monkeypatch, tally, fail_fit=False):
         "ten", 0.4, 1, ({"ten": True}, {"ten_cpu_s": 1.0})))
     monkeypatch.setattr(lock, "settling_run", lambda corner, channel, parts, method: tally.run(
         f"settle {method} {parts.delay}", 0.2, 1, {"settle": True}))
-    monkeypatch.setattr(lock, "analyse_ten", lambda data, corner, channel, icp, values: dict(data, icp=icp))
+    monkeypatch.setattr(lock_analysis, "analyse_ten", lambda data, corner, channel, icp, values: dict(data, icp=icp))
 
 
 def test_bench_runs_its_parts_side_by_side(monkeypatch, tmp_path):
@@ -563,7 +563,7 @@ def test_rerun_takes_the_arm_and_method(monkeypatch, tmp_path, capsys):
     assert (tmp_path / "settle_trap.json").is_file()
 
     monkeypatch.setattr(lock, "ten_cycle_run", lambda corner, channel, fit, code: ({"code": code}, {"ten_cpu_s": 9.0}))
-    monkeypatch.setattr(lock, "analyse_ten", lambda data, corner, channel, icp, values: {"count_error": data["code"]})
+    monkeypatch.setattr(lock_analysis, "analyse_ten", lambda data, corner, channel, icp, values: {"count_error": data["code"]})
     assert lock_rerun.main(["ten", str(_record(tmp_path))]) == 0
     assert "count_error = 6" in capsys.readouterr().out
 
