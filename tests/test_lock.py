@@ -487,6 +487,7 @@ class _Tally:
 
 def _stub_bench(monkeypatch, tally, fail_fit=False):
     def fit_oscillator(corner, target, pool=None, width=1, predict=False):
+        tally.fit_options = (pool is not None, width, predict)
         if fail_fit:
             raise blocks.BlockError("no band reaches the target")
         return tally.run("fit", 0.3, 2, PARTS.fit)
@@ -514,6 +515,7 @@ def test_bench_runs_its_parts_side_by_side(monkeypatch, tmp_path):
     assert parts == PARTS and settle == {"settle": True}
     assert ten == {"ten": True, "icp": PARTS.icp, "ten_cpu_s": 1.0}
     assert tally.most == 3
+    assert tally.fit_options == (True, 2, True)
     order = tally.order
     assert order.index("delay start") < order.index("fit end")
     assert order.index("fit end") < order.index("ten start") < order.index("filter end")

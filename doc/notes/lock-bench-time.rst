@@ -68,3 +68,40 @@ With the drawn detector and pump in the loop, the settling run took 1777 to 2148
 Magic's extraction gives the pump 337 separate transistors, among them dummies with all four terminals on one rail, where its schematic has about 125 instances with m up to 12, and each one is evaluated at every step.
 The lock bench then set the end of the spec check, and the CI run took 81 minutes.
 A netlist with the parallel transistors merged back into m (the kit's multiplier, with each net's junction totals kept) and the shorted dummies dropped cut the settling run's CPU a point by 42 % at slow on the branch ``reduce``; it is not merged yet, because its frequency error at slow moved from 2.32 to 2.93 ppm and no whole CI run has been made with it.
+
+Characterisation shortened
+--------------------------
+
+In the CI run of ``runs/ci.txt`` the characterisation took about 8 minutes at tt before the settling run could start, and it sits on the critical path of the whole CI run.
+Run alone at tt on the merged netlists (commit db84b2f, extracted pump and detector) it took 3.5 minutes: 53 s of anchor runs, 59 s of band search, 90 s of tuning and 6 s for the pump, filter and control input.
+The band search was a binary search of four oscillator runs one after the other, while the tuning ran its twelve points two at a time and left the third process idle once the divider delay had ended.
+
+The search now starts at the band that the anchor runs point to.
+Each anchor run already holds the tank's frequency at band 0 and band 15 at both ends of the vctrl range, so the bench interpolates them to the search point and takes 1/f² as linear in the band code.
+The first step runs the two bands about that guess side by side, and when they bracket the target the search ends there.
+Otherwise it goes on with two bands at a time spread evenly over what is left.
+At tt the guess is band 8.70 against a crossing at about 8.55, so bands 8 and 9 end the search in one step.
+At slow it is band 10.19, but band 10 runs only 0.06 % above the target at the search point (crossing at about 9.94).
+The first step then missed, and the search took seven runs in four steps where the binary search takes four runs one after the other, so it saved no time there and cost about 50 s more CPU.
+Walking to the pair just below or above a missed guess would end such a search in two steps; it was not run.
+The bank rises with the band code, so the pair is exactly the one that the binary search finds, and a pair whose frequencies fall with the band code stops the bench.
+The oscillator runs of the search and the tuning now go through the bench's own pool of three workers, which they share with the divider delay, so they run two at a time while the divider bench runs and three at a time after it.
+
+The tuning points, the fit and every run after it are unchanged, so the settling run and the ten-cycle arm get the same band, trim, lock vctrl, gains, divider delay, pump current and control-input network.
+At tt the characterisation's ``fit.json`` equals that of the bench at db84b2f byte for byte.
+``python3 -m makfrac.lock --characterise-only`` took 2.8 minutes alone at tt on a machine at a load average of 6 (165 s from the first line to the settling model), against 3.5 minutes for db84b2f on a lighter machine.
+The anchor runs (65 s under that load) are now the largest part.
+The other callers of ``blocks.fit_oscillator`` (the noise characterisation) keep the binary search, one run at a time, and their own pool of two.
+
+Other ideas were weighed and not taken.
+Tuning one band only when its lock vctrl sits well inside it would save six runs, but at tt the two candidates lock 0.117 V and 0.144 V from vmid, too close to decide without tuning both, and the fit of the band left out would no longer be checked.
+Fewer tuning points change the fitted curve and with it vlock and Kvco.
+
+Ten-cycle arm
+-------------
+
+The probe was left at 40 ns.
+It gives the ten-cycle run three things: the divider's third edge, the tank frequency from 12 ns on, and the reference buffer's delay.
+The tank frequency is the one that matters, because the tank is still speeding up over the probe and the 28 ns probe moved the correction ratio at slow by 3.7 %.
+No other length or placement was run at the three corners, so none is proposed here.
+With the shorter characterisation the arm now starts about 50 s sooner, beside the settling run as before.
