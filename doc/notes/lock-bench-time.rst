@@ -80,17 +80,29 @@ The search now starts at the band that the anchor runs point to.
 Each anchor run already holds the tank's frequency at band 0 and band 15 at both ends of the vctrl range, so the bench interpolates them to the search point and takes 1/f² as linear in the band code.
 The first step runs the two bands about that guess side by side, and when they bracket the target the search ends there.
 Otherwise it goes on with two bands at a time spread evenly over what is left.
+The bank rises with the band code, so the pair is exactly the one that the binary search finds, and a pair whose frequencies fall with the band code stops the bench.
 At tt the guess is band 8.70 against a crossing at about 8.55, so bands 8 and 9 end the search in one step.
 At slow it is band 10.19, but band 10 runs only 0.06 % above the target at the search point (crossing at about 9.94).
 The first step then missed, and the search took seven runs in four steps where the binary search takes four runs one after the other, so it saved no time there and cost about 50 s more CPU.
 Walking to the pair just below or above a missed guess would end such a search in two steps; it was not run.
-The bank rises with the band code, so the pair is exactly the one that the binary search finds, and a pair whose frequencies fall with the band code stops the bench.
 The oscillator runs of the search and the tuning now go through the bench's own pool of three workers, which they share with the divider delay, so they run two at a time while the divider bench runs and three at a time after it.
 
 The tuning points, the fit and every run after it are unchanged, so the settling run and the ten-cycle arm get the same band, trim, lock vctrl, gains, divider delay, pump current and control-input network.
-At tt the characterisation's ``fit.json`` equals that of the bench at db84b2f byte for byte.
-``python3 -m makfrac.lock --characterise-only`` took 2.8 minutes alone at tt on a machine at a load average of 6 (165 s from the first line to the settling model), against 3.5 minutes for db84b2f on a lighter machine.
-The anchor runs (65 s under that load) are now the largest part.
+At tt the characterisation's ``fit.json`` equals that of the bench at db84b2f byte for byte, and the whole bench gave db84b2f's figures to the last digit.
+At slow and fast the settling, probe and ten-cycle decks of the final runs equal those that the bench of db84b2f writes from the same characterisation (``runs/lock_speed.txt``).
+
+From the bench's start to the settling run, at tt:
+
+==================================  =============  ==================
+Run (load average)                  db84b2f        this change
+==================================  =============  ==================
+Whole bench (0.5 to 2 / 9)          209 s          190 s
+``--characterise-only`` (6)         not run        165 s
+==================================  =============  ==================
+
+At slow the whole bench took 190 s to the settling run and at fast 240 s, both under a load average of about 7.
+The anchor runs (53 to 97 s under that load) are now the largest part, and at fast they alone took 97 s.
+The target of 4 minutes alone at tt is met, but db84b2f alone on a light machine already met it, so the gain on CI's loaded machine is the two to three oscillator run times that the search no longer waits for, about a minute there.
 The other callers of ``blocks.fit_oscillator`` (the noise characterisation) keep the binary search, one run at a time, and their own pool of two.
 
 Other ideas were weighed and not taken.
@@ -104,4 +116,4 @@ The probe was left at 40 ns.
 It gives the ten-cycle run three things: the divider's third edge, the tank frequency from 12 ns on, and the reference buffer's delay.
 The tank frequency is the one that matters, because the tank is still speeding up over the probe and the 28 ns probe moved the correction ratio at slow by 3.7 %.
 No other length or placement was run at the three corners, so none is proposed here.
-With the shorter characterisation the arm now starts about 50 s sooner, beside the settling run as before.
+With the shorter characterisation the arm starts 20 to 45 s sooner at tt, beside the settling run as before.
