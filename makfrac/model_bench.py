@@ -1,14 +1,18 @@
 """Loop model bench."""
 
+import concurrent.futures
 import contextlib
+import heapq
 import importlib
 import importlib.util
+import itertools
 import json
 import math
 import multiprocessing
 import os
 import re
 import sys
+import threading
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
@@ -183,21 +187,42 @@ def tune(table, sweep, bands, target, window, points):
     raise blocks.BlockError(f"neither band {bands} reaches {target / 1e9:.6f} GHz over the tuning range")
 
 
-def sweeper(corner, folder, workers=vco_bench.WORKERS):
-    """A sweep of (band, vctrl) points that runs each point once."""
+def report_point(point, result, label=""):
+    band, vctrl = point
+    print(f"band {band:2d} vctrl {vctrl:.4f} V{label}: {result.frequency / 1e9:.5f} GHz, "
+          f"swing {result.swing:.3f} V, drift {result.drift_ppm:+.0f} ppm", flush=True)
+
+
+def gather(jobs, label=""):
+    """Results of {point: future}, reported in order; the rest are cancelled after a failure."""
+    results = {}
+    try:
+        for point, job in jobs.items():
+            results[point] = job.result()
+            report_point(point, results[point], label)
+    except BaseException:
+        for job in jobs.values():
+            job.cancel()
+        raise
+    return results
+
+
+def sweeper(lanes, corner, folder, starts, stage="fit"):
+    """A sweep of (band, vctrl) points that runs each point once, side by side in the lanes."""
     done = {}
 
     def sweep(points):
         missing = [point for point in dict.fromkeys(points) if point not in done]
-        if missing:
-            done.update(vco_bench.sweep(corner.header, corner.netlist, missing, folder, workers=workers))
+        done.update(gather({point: lanes.submit(stage, vco_bench.run_point, corner.header, corner.netlist,
+                                                *point, folder, (), starts) for point in missing}))
         return {point: done[point] for point in points}
     return sweep
 
 
-def oscillator(corner):
+def oscillator(corner, lanes, starts, tuned):
+    """Tunings of the three channels and the frequencies at vmid; each tuning also goes to its future in tuned."""
     table = {}
-    sweep = sweeper(corner, corner.folder / "vco")
+    sweep = sweeper(lanes, corner, corner.folder / "vco", starts)
     vmid = round(corner.vmid, 4)
     tunings = {}
     for name in SEARCH_ORDER:
@@ -205,6 +230,7 @@ def oscillator(corner):
         bands = search_band(table, sweep, channel.frequency, vmid)
         points = tuning_points(vmid, full=name in FULL_TUNING)
         tunings[name] = tune(table, sweep, bands, channel.frequency, corner.window, points)
+        tuned[name].set_result(tunings[name])
         tuning = tunings[name]
         say(f"{name} channel: band {tuning.band}, vlock {tuning.vlock:.4f} V, "
             f"Kvco {tuning.kvco / 1e6:.1f} MHz/V")
@@ -269,27 +295,46 @@ def opposite_conditions(vdd):
     return tuple(extreme for extreme in EXTREMES if abs(extreme[0] - vdd) > 0.03)
 
 
-def wake_counts(corner, tunings, targets, conditions):
-    """Frequencies at the other condition's vlo and vhi, in each channel's band.
+def wake_counts(lanes, corner, condition, tuned, targets):
+    """Frequencies at the condition's vlo and vhi in each channel's band, or None if its oscillator fails to settle.
 
     The oscillator runs at that condition only at the ends of the tuning
     range, where the vco bench's start states are taken, and f(vctrl) there
     is this corner's fitted curve scaled and shifted through those two points.
     A start between them failed the bench's settling check at 1.14 V and
-    125 C, so the curve's shape is borrowed instead.
+    125 C, so the curve's shape is borrowed instead. Each channel's points
+    start as soon as its band is tuned.
     """
-    counts = {}
+    vdd, temperature = condition
+    header = condition_header(corner, vdd, temperature)
+    folder = corner.folder / f"vco_{vdd:g}v_{temperature:g}c"
+    label = f" at {vdd:g} V, {temperature:g} C"
     ends = (vco_bench.V_LOW, vco_bench.V_HIGH)
-    for vdd, temperature in conditions:
-        other = replace(corner, vdd=vdd, header=condition_header(corner, vdd, temperature))
-        window = vco_bench.window_limits(vdd)
-        sweep = sweeper(other, corner.folder / f"vco_{vdd:g}v_{temperature:g}c", workers=1)
-        table = sweep(sorted({(tuning.band, end) for tuning in tunings.values() for end in ends}))
-        for name, tuning in tunings.items():
-            curve = absolute_curve(tuning, targets[name])
-            counts[name, vdd, temperature] = tuple(
-                through_ends(curve, ends, [table[tuning.band, end].frequency for end in ends], edge)
-                for edge in window)
+    try:
+        starts = lanes.submit("wake", vco_bench.anchor, header, corner.netlist, folder, (), 1).result()
+        jobs = {}
+        for name in SEARCH_ORDER:
+            band = tuned[name].result().band
+            for end in ends:
+                if (band, end) not in jobs:
+                    jobs[band, end] = lanes.submit("wake", vco_bench.run_point, header, corner.netlist, band, end,
+                                                   folder, (), starts)
+        table = gather(jobs, label)
+    except vco_bench.BenchError as problem:
+        # Leave bw_wake out when the other condition's oscillator does not settle
+        # The vco bench's start states can miss at the other supply and
+        # temperature. bw_wake_mhz is then not printed, so its row reads
+        # as not measured, while the corner's own figures stand.
+        print(f"model bench: bw_wake_mhz not measured: {problem}", file=sys.stderr, flush=True)
+        return None
+    window = vco_bench.window_limits(vdd)
+    counts = {}
+    for name in CHANNELS:
+        tuning = tuned[name].result()
+        curve = absolute_curve(tuning, targets[name])
+        counts[name, vdd, temperature] = tuple(
+            through_ends(curve, ends, [table[tuning.band, end].frequency for end in ends], edge)
+            for edge in window)
     return counts
 
 
@@ -468,16 +513,6 @@ class Ledger:
     def __init__(self):
         self.seconds = {}
 
-    @contextlib.contextmanager
-    def stage(self, name):
-        start = bench.child_cpu()
-        try:
-            yield
-        finally:
-            spent = bench.child_cpu() - start
-            self.add({name: spent})
-            say(f"{name}: {spent:.1f} s ngspice CPU")
-
     def add(self, seconds):
         for name, value in seconds.items():
             self.seconds[name] = self.seconds.get(name, 0.0) + value
@@ -486,47 +521,168 @@ class Ledger:
         return {f"{name}_cpu_s": seconds for name, seconds in self.seconds.items()}
 
 
-def _lane(task, sender):
-    try:
-        outcome = ("done", task())
-    except Exception as problem:
-        outcome = ("error", problem)
-    try:
-        sender.send(outcome)
-    except Exception as problem:
-        sender.send(("failed", f"the result could not be returned: {type(problem).__name__}: {problem}"))
-    sender.close()
+# Lanes
+
+LANES = 2
+
+# Order of the stages' waiting runs
+# The fit and then the noise runs form the bench's longest chain. The long
+# divider run and the wake's anchors go before the short runs, which then
+# fill both lanes at the end.
+URGENCY = {"fit": 0, "noise": 1, "delay": 2, "wake": 2, "reset": 3, "filter": 3, "pump": 3}
 
 
-def side_by_side(*tasks):
-    """Results of tasks, each run at the same time in a forked process of its own.
-
-    A task runs its ngspice runs one at a time, so the bench holds one
-    process for each task, and a process of its own lets each task count the
-    CPU of its own children. The first failure is raised once every task
-    has ended.
-    """
-    context = multiprocessing.get_context("fork")
-    lanes = []
-    for task in tasks:
-        receiver, sender = context.Pipe(duplex=False)
-        process = context.Process(target=_lane, args=(task, sender))
-        process.start()
-        sender.close()
-        lanes.append((process, receiver))
-    outcomes = []
-    for process, receiver in lanes:
+def _serve(connection):
+    while True:
         try:
-            outcomes.append(receiver.recv())
+            job = connection.recv()
         except EOFError:
-            outcomes.append(("failed", f"process {process.pid} ended without a result"))
-        process.join()
-    for status, value in outcomes:
-        if status == "error":
-            raise value
-        if status == "failed":
-            raise blocks.BlockError(value)
-    return [value for _, value in outcomes]
+            break
+        if job is None:
+            break
+        function, arguments = job
+        start = bench.child_cpu()
+        try:
+            outcome = ("done", function(*arguments))
+        except Exception as problem:
+            outcome = ("error", problem)
+        spent = bench.child_cpu() - start
+        try:
+            connection.send((*outcome, spent))
+        except Exception as problem:
+            connection.send(("failed", f"the result could not be returned: {type(problem).__name__}: {problem}",
+                             spent))
+    connection.close()
+
+
+class Lanes:
+    """Jobs run in forked worker processes, the most urgent waiting job first.
+
+    A job makes one ngspice run at a time, so the bench holds one ngspice
+    process for each worker. Each worker counts the CPU of its own children,
+    so every stage's figure stays exact while stages overlap. The workers
+    are forked before any thread of the bench starts.
+    """
+
+    def __init__(self, ledger, count=LANES):
+        self.ledger = ledger
+        self.waiting = []
+        self.order = itertools.count()
+        self.lock = threading.Condition()
+        self.stopped = False
+        context = multiprocessing.get_context("fork")
+        self.workers = []
+        for _ in range(count):
+            connection, end = context.Pipe()
+            process = context.Process(target=_serve, args=(end,), daemon=True)
+            process.start()
+            end.close()
+            self.workers.append((process, connection))
+        self.alive = count
+        self.feeders = [threading.Thread(target=self._feed, args=worker, daemon=True) for worker in self.workers]
+        for feeder in self.feeders:
+            feeder.start()
+
+    def submit(self, stage, function, *arguments):
+        """A future of function(*arguments) run in a worker, its CPU counted to stage."""
+        future = concurrent.futures.Future()
+        with self.lock:
+            if self.stopped:
+                raise blocks.BlockError(f"no {stage} run can start: the bench has stopped")
+            heapq.heappush(self.waiting, (URGENCY[stage], next(self.order), stage, function, arguments, future))
+            self.lock.notify()
+        return future
+
+    def _feed(self, process, connection):
+        while True:
+            with self.lock:
+                while not self.waiting and not self.stopped:
+                    self.lock.wait()
+                if not self.waiting:
+                    break
+                _, _, stage, function, arguments, future = heapq.heappop(self.waiting)
+            if not future.set_running_or_notify_cancel():
+                continue
+            try:
+                connection.send((function, arguments))
+                status, value, spent = connection.recv()
+            except (EOFError, OSError):
+                future.set_exception(blocks.BlockError(f"worker {process.pid} ended without a result"))
+                with self.lock:
+                    self.alive -= 1
+                    if not self.alive:
+                        self._stop()
+                return
+            except Exception as problem:
+                future.set_exception(blocks.BlockError(f"{stage} run: {type(problem).__name__}: {problem}"))
+                continue
+            with self.lock:
+                self.ledger.add({stage: spent})
+            future.cpu_seconds = spent
+            if status == "done":
+                future.set_result(value)
+            elif status == "error":
+                future.set_exception(value)
+            else:
+                future.set_exception(blocks.BlockError(value))
+        with contextlib.suppress(OSError):
+            connection.send(None)
+
+    def _stop(self):
+        self.stopped = True
+        for *_, future in self.waiting:
+            if future.set_running_or_notify_cancel():
+                future.set_exception(blocks.BlockError("the bench stopped before this run"))
+        self.waiting.clear()
+        self.lock.notify_all()
+
+    def stop(self):
+        """Fail every waiting job; running jobs end on their own."""
+        with self.lock:
+            self._stop()
+
+    def close(self):
+        """Wait for the running jobs and end the workers."""
+        self.stop()
+        for feeder in self.feeders:
+            feeder.join()
+        for process, connection in self.workers:
+            connection.close()
+            process.join()
+
+
+def filter_runs(corner, tunings):
+    """Filter values and the oscillator's control input at each channel's lock point."""
+    filters = {name: blocks.filter_values(corner, round(tuning.vlock, 4)) for name, tuning in tunings.items()}
+    inputs = {name: blocks.vco_input(corner, tuning.band, round(tuning.vlock, 4))
+              for name, tuning in tunings.items()}
+    return filters, inputs
+
+
+def noise_runs(lanes, noise, corner, tuned):
+    """The middle channel's oscillator noise and the in-band noise runs, started once it is tuned."""
+    tuning = tuned["middle"].result()
+    band, vlock = tuning.band, tuning.vlock
+    code = TRIM.code(tuning.f_low, tuning.f_high)[0]
+    coupled, probes = noise.isf_probes(corner)
+    times = noise.kick_times()
+    noise.say(f"ISF: {times.size} kicks of {noise.KICK_CHARGE * 1e15:.0f} fC into outp, band {band}, "
+              f"vctrl {vlock:.4f} V")
+    kicked = lanes.submit("noise", noise.isf_run, corner, band, vlock, times, "isf_kicked", probes)
+    reference = lanes.submit("noise", noise.isf_run, corner, band, vlock, [], "isf_reference", probes)
+    in_band = [lanes.submit("noise", noise.detector_noise, corner, vlock, code),
+               lanes.submit("noise", noise.pump_noise, corner, vlock, code),
+               lanes.submit("noise", noise.divider_noise, corner),
+               lanes.submit("noise", noise.output_noise, corner, band, vlock)]
+    try:
+        runs = kicked.result(), reference.result()
+        kicks = noise.read_kicks(*runs, times, coupled, probes, kicked.cpu_seconds + reference.cpu_seconds)
+        oscillator = lanes.submit("noise", noise.oscillator_noise, corner, band, vlock, tuning.kvco, kicks).result()
+        return oscillator, [job.result() for job in in_band]
+    except BaseException:
+        for job in in_band:
+            job.cancel()
+        raise
 
 
 def trimmed_pump(pumps, tuning, code):
@@ -535,62 +691,59 @@ def trimmed_pump(pumps, tuning, code):
 
 def run(corner, temperature):
     ledger = Ledger()
-
-    # Oscillator at the three channels
-    with ledger.stage("fit"):
-        tunings, at_vmid = oscillator(corner)
     targets = {name: channel.frequency for name, channel in CHANNELS.items()}
-
-    # Divider delay, filter and detector beside the other conditions' oscillator
-    # At tt the two conditions are split between the lanes, so that each lane
-    # holds one ngspice process.
     conditions = opposite_conditions(corner.vdd)
 
-    def wake_lane(lane, chosen):
-        if not chosen:
-            return {}
-        with lane.stage("wake"):
-            try:
-                return wake_counts(corner, tunings, targets, chosen)
-            except vco_bench.BenchError as problem:
-                # Leave bw_wake out when the other condition's oscillator does not settle
-                # The vco bench's start states can miss at the other supply and
-                # temperature. bw_wake_mhz is then not printed, so its row reads
-                # as not measured, while the corner's own figures stand.
-                print(f"model bench: bw_wake_mhz not measured: {problem}", file=sys.stderr, flush=True)
-                return None
+    # Estimate the jitter at tt alone, where its row holds, to save the noise runs elsewhere
+    # The block noise sources come from makfrac.noise once it is in the
+    # package; until then jitter_ps is not printed and its row stays open.
+    noise = None
+    if corner.name != JITTER_CORNER:
+        say(f"jitter is estimated at {JITTER_CORNER} alone, as its row")
+    elif importlib.util.find_spec("makfrac.noise") is None:
+        say("no block noise sources in this package, so no jitter estimate")
+    else:
+        noise = importlib.import_module("makfrac.noise")
 
-    def blocks_lane():
-        lane = Ledger()
-        with lane.stage("delay"):
-            delay = blocks.divider_delay(corner, CHANNELS["middle"].frequency)
-        with lane.stage("filter"):
-            filters = {name: blocks.filter_values(corner, round(tuning.vlock, 4))
-                       for name, tuning in tunings.items()}
-            inputs = {name: blocks.vco_input(corner, tuning.band, round(tuning.vlock, 4))
-                      for name, tuning in tunings.items()}
-        with lane.stage("reset"):
-            reset = reset_time(corner)
-        counts = wake_lane(lane, conditions[:-1])
-        return (delay, filters, inputs, reset, counts), lane.seconds
+    # Start the runs that need no tuning
+    # The fit's anchors go first. The wake and the noise wait in threads of
+    # their own for the channels they need.
+    lanes = Lanes(ledger)
+    tuned = {name: concurrent.futures.Future() for name in CHANNELS}
+    chains = concurrent.futures.ThreadPoolExecutor(max_workers=len(conditions) + 1)
+    try:
+        starts = lanes.submit("fit", vco_bench.anchor, corner.header, corner.netlist, corner.folder / "vco", (), 1)
+        delay = lanes.submit("delay", blocks.divider_delay, corner, CHANNELS["middle"].frequency)
+        reset = lanes.submit("reset", reset_time, corner)
+        wakes = [chains.submit(wake_counts, lanes, corner, condition, tuned, targets) for condition in conditions]
+        noisy = chains.submit(noise_runs, lanes, noise, corner, tuned) if noise else None
 
-    def other_lane():
-        lane = Ledger()
-        return wake_lane(lane, conditions[-1:]), lane.seconds
+        # Oscillator at the three channels, then the filter at their lock points
+        tunings, at_vmid = oscillator(corner, lanes, starts.result(), tuned)
+        filters, inputs = lanes.submit("filter", filter_runs, corner, tunings).result()
+        delay, reset = delay.result(), reset.result()
+        say(f"divider delay {delay * 1e12:.1f} ps, detector pulses {reset * 1e12:.1f} ps")
+        counts = [wake.result() for wake in wakes]
+        others = {} if None in counts else {key: value for count in counts for key, value in count.items()}
 
-    ((delay, filters, inputs, reset, first), seconds), (second, more) = side_by_side(blocks_lane, other_lane)
-    ledger.add(seconds)
-    ledger.add(more)
-    others = {} if first is None or second is None else first | second
-    say(f"divider delay {delay * 1e12:.1f} ps, detector pulses {reset * 1e12:.1f} ps")
-
-    # Pump at each trim code that a channel or a wake asks for
-    codes = {name: TRIM.code(tuning.f_low, tuning.f_high)[0] for name, tuning in tunings.items()}
-    wanted = [(round(tunings[name].vlock, 4), code) for name, code in codes.items()]
-    wanted += [(round(tunings[name].vlock, 4), TRIM.code(f_low, f_high)[0])
-               for (name, *_), (f_low, f_high) in others.items()]
-    with ledger.stage("pump"):
-        pumps = blocks.pump_points(corner, wanted)
+        # Pump at each trim code that a channel or a wake asks for
+        codes = {name: TRIM.code(tuning.f_low, tuning.f_high)[0] for name, tuning in tunings.items()}
+        wanted = [(round(tunings[name].vlock, 4), code) for name, code in codes.items()]
+        wanted += [(round(tunings[name].vlock, 4), TRIM.code(f_low, f_high)[0])
+                   for (name, *_), (f_low, f_high) in others.items()]
+        pumps = lanes.submit("pump", blocks.pump_points, corner, wanted).result()
+        noisy = noisy.result() if noisy else None
+    except BaseException:
+        for future in tuned.values():
+            if not future.done():
+                future.set_exception(blocks.BlockError("the oscillator fit failed"))
+        lanes.stop()
+        raise
+    finally:
+        chains.shutdown(wait=True)
+        lanes.close()
+    for stage, seconds in ledger.seconds.items():
+        say(f"{stage}: {seconds:.1f} s ngspice CPU")
 
     # Trim and loop of each channel
     sampling = model.sampling_delay(delay)
@@ -632,21 +785,13 @@ def run(corner, temperature):
         f"mismatch {spur_mismatch * 100:.2f} % (estimate)")
 
     # Jitter of the middle channel
-    # The block noise sources come from makfrac.noise once it is in the
-    # package; until then jitter_ps is not printed and its row stays open.
     figures, spectra, jitter = {}, {}, None
-    # Estimate it at tt alone, where its row holds, to save the noise runs elsewhere
-    if corner.name != JITTER_CORNER:
-        say(f"jitter is estimated at {JITTER_CORNER} alone, as its row")
-    elif importlib.util.find_spec("makfrac.noise") is None:
-        say("no block noise sources in this package, so no jitter estimate")
-    else:
-        noise = importlib.import_module("makfrac.noise")
-        middle, tuning = CHANNELS["middle"], tunings["middle"]
+    if noisy:
+        oscillator_source, in_band = noisy
+        middle = CHANNELS["middle"]
+        sources = [oscillator_source] + noise.in_band_sources(*in_band, details["middle"]["icp"])
+        noise.say(f"oscillator: L(1 MHz) {oscillator_source.figures['l1m_dbc_hz']:.1f} dBc/Hz")
         grid = model.jitter_grid()
-        with ledger.stage("noise"):
-            sources = noise.characterise(corner, tuning.band, tuning.vlock, tuning.kvco,
-                                         details["middle"]["code"], details["middle"]["icp"])
         spectra = model.output_phase(loops["middle"], loop_sources(sources, grid, middle.frequency, folded),
                                      grid, temperature + 273.15)
         jitter = model.rms_jitter(grid, sum(spectra.values()), middle.frequency / model.OUTPUT_DIVIDE)

@@ -608,18 +608,27 @@ def isf_run(corner, band, vctrl, times, name, probes):
     return waveform.simulate(folder, name, deck, ISF_POINTS, f"{name}.txt", required=[f"v({node})" for node in probes])
 
 
+def isf_probes(corner):
+    """The tank's coupled nodes and the probes that the ISF runs save."""
+    coupled = coupled_nodes(subckt_lines(corner.netlist.read_text(), "vco"))
+    return coupled, ["outp", "outn"] + [f"xvco.{node}" for node in sorted(coupled)]
+
+
 def oscillator_isf(corner, band, vctrl):
     """ISF of outp from a kicked run against an unkicked one, run side by side."""
-    coupled = coupled_nodes(subckt_lines(corner.netlist.read_text(), "vco"))
+    coupled, probes = isf_probes(corner)
     times = kick_times()
-    probes = ["outp", "outn"] + [f"xvco.{node}" for node in sorted(coupled)]
     say(f"ISF: {times.size} kicks of {KICK_CHARGE * 1e15:.0f} fC into outp, band {band}, vctrl {vctrl:.4f} V")
     start = child_cpu()
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         kicked = pool.submit(isf_run, corner, band, vctrl, times, "isf_kicked", probes)
         reference = pool.submit(isf_run, corner, band, vctrl, [], "isf_reference", probes)
         kicked, reference = kicked.result(), reference.result()
+    return read_kicks(kicked, reference, times, coupled, probes, child_cpu() - start)
 
+
+def read_kicks(kicked, reference, times, coupled, probes, cpu):
+    """Kicks from the kicked and reference runs' columns."""
     # Read each kick's step and tail against the reference
     edges, advance = phase_difference(reference["time"], reference["v(outp)"] - reference["v(outn)"],
                                    kicked["time"], kicked["v(outp)"] - kicked["v(outn)"])
@@ -628,7 +637,6 @@ def oscillator_isf(corner, band, vctrl):
     prompt = fit_isf(phases, steps, KICK_CHARGE)
     lagging = fit_isf(phases, tails, KICK_CHARGE)
     frequency = float((edges.size - 1) / (edges[-1] - edges[0]))
-    cpu = child_cpu() - start
     say(f"ISF: rms {isf.rms:.4g} rad/C, dc {isf.dc:.4g} rad/C (prompt steps alone {prompt.dc:.4g}), tail time "
         f"constant {tau * 1e9:.1f} ns, fit residual {residual * 1e3:.3f} mrad, oscillator at "
         f"{frequency / 1e9:.5f} GHz, {cpu:.0f} s CPU")
@@ -1162,16 +1170,22 @@ def characterise(corner, band, vlock, kvco, code, icp):
 
 
 def in_band_noise(corner, band, vlock, code, icp):
+    return in_band_sources(detector_noise(corner, vlock, code), pump_noise(corner, vlock, code),
+                           divider_noise(corner), output_noise(corner, band, vlock), icp)
+
+
+def in_band_sources(detector, pump, divider, output, icp):
+    """Sources at the reference, pump, divider and output from their runs' results."""
     sources = []
 
     # Reference buffer and detector
-    up, dn, width = detector_noise(corner, vlock, code)
+    up, dn, width = detector
     sources.append(edge_source("reference buffer and detector", "reference", [up, dn], FREF, FREF))
     say(f"detector: edge jitter {sources[-1].figures['jitter_fs']:.1f} fs rms, up and dn overlap "
         f"{width * 1e12:.1f} ps")
 
     # Pump current while up and dn overlap
-    white, coefficient, net = pump_noise(corner, vlock, code)
+    white, coefficient, net = pump
     duty = width * FREF
     pump = NoiseSource("charge pump", OFFSETS, switched_current_psd(OFFSETS, white, coefficient, duty),
                        "pump current", "A^2/Hz")
@@ -1181,11 +1195,10 @@ def in_band_noise(corner, band, vlock, code, icp):
     say(f"pump: {np.sqrt(white) * 1e12:.2f} pA/rtHz white while on, duty {duty:.4f}")
 
     # Divider output and fabric clock
-    sources.append(edge_source("divider output", "divider", [divider_noise(corner)], FREF, FREF))
+    sources.append(edge_source("divider output", "divider", [divider], FREF, FREF))
     say(f"divider: edge jitter {sources[-1].figures['jitter_fs']:.1f} fs rms")
     fabric = F_OSC / 2
-    sources.append(edge_source("divide-by-2 and converter", "output", [output_noise(corner, band, vlock)],
-                               fabric, fabric))
+    sources.append(edge_source("divide-by-2 and converter", "output", [output], fabric, fabric))
     say(f"output: edge jitter {sources[-1].figures['jitter_fs']:.1f} fs rms")
     return sources
 

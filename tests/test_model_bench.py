@@ -1,7 +1,10 @@
 """Model bench helper tests."""
 
+import concurrent.futures
+import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -139,20 +142,40 @@ def test_tuning_moves_to_the_other_band():
     assert tuning.band == 8
 
 
-def test_cached_sweep_runs_each_point_once(monkeypatch):
-    runs = []
+class FakeLanes:
+    """Runs each job at once and keeps the (stage, band, vctrl) of every run."""
 
-    def fake(header, netlist, points, folder, workers):
-        runs.extend(points)
-        return {point: vco_bench.Oscillation(linear_bank(*point), 0.5) for point in points}
+    def __init__(self):
+        self.runs = []
 
-    monkeypatch.setattr(vco_bench, "sweep", fake)
+    def submit(self, stage, function, *arguments):
+        assert function is vco_bench.run_point
+        header, netlist, band, vctrl, folder, stand_ins, starts = arguments
+        self.runs.append((stage, band, vctrl))
+        future = concurrent.futures.Future()
+        future.set_result(vco_bench.Oscillation(linear_bank(band, vctrl), 0.5))
+        return future
+
+
+def test_cached_sweep_runs_each_point_once():
+    lanes = FakeLanes()
     corner = blocks.Corner("tt", 1.2, Path("h"), Path("n"), Path("."))
-    sweep = model_bench.sweeper(corner, Path("."))
+    sweep = model_bench.sweeper(lanes, corner, Path("."), starts=())
     sweep([(0, 0.5), (15, 0.5)])
     result = sweep([(0, 0.5), (7, 0.5)])
-    assert runs == [(0, 0.5), (15, 0.5), (7, 0.5)]
+    print(f"runs: {lanes.runs}")
+    assert lanes.runs == [("fit", 0, 0.5), ("fit", 15, 0.5), ("fit", 7, 0.5)]
     assert set(result) == {(0, 0.5), (7, 0.5)}
+    assert result[7, 0.5].frequency == pytest.approx(linear_bank(7, 0.5))
+
+
+def test_failed_point_cancels_the_rest():
+    done, failed, waiting = (concurrent.futures.Future() for _ in range(3))
+    done.set_result(vco_bench.Oscillation(3.2e9, 0.5))
+    failed.set_exception(vco_bench.BenchError("band 3 at vctrl 0.8 V: drift 140 ppm"))
+    with pytest.raises(vco_bench.BenchError, match="drift"):
+        model_bench.gather({(1, 0.35): done, (3, 0.8): failed, (5, 0.35): waiting})
+    assert waiting.cancelled()
 
 
 # Choices
@@ -328,56 +351,112 @@ def test_bank_extends_beyond_the_measured_bands():
         assert np.polyval(bank[band], 0.576) == pytest.approx(linear_bank(band, 0.576), rel=1e-9)
 
 
-# Stages side by side
+# Lanes
 
 def busy(seconds):
     subprocess.run([sys.executable, "-c", f"import time\nend = time.process_time() + {seconds}\n"
                     "while time.process_time() < end: pass"], check=True)
+    return seconds
 
 
-def test_ledger_counts_each_stage_children():
+def note(path, text):
+    with open(path, "a") as log:
+        log.write(f"{text}\n")
+    return text
+
+
+def divider_fails():
+    raise blocks.BlockError("divider delay out of range")
+
+
+def worker_ends():
+    os._exit(3)
+
+
+def unreadable():
+    return lambda: 1
+
+
+def test_ledger_adds_each_stage():
     ledger = model_bench.Ledger()
-    with ledger.stage("short"):
-        busy(0.1)
-    with ledger.stage("long"):
-        busy(0.4)
-    with ledger.stage("short"):
-        busy(0.1)
-    print(f"stages: {ledger.seconds}")
-    assert 0.15 < ledger.seconds["short"] < 0.4
-    assert 0.35 < ledger.seconds["long"] < 0.7
+    ledger.add({"short": 0.1, "long": 0.4})
+    ledger.add({"short": 0.2})
+    assert ledger.seconds == pytest.approx({"short": 0.3, "long": 0.4})
     assert set(ledger.figures()) == {"short_cpu_s", "long_cpu_s"}
 
 
-def test_side_by_side_keeps_the_order_of_tasks():
-    def lane(value, seconds):
-        def task():
-            ledger = model_bench.Ledger()
-            with ledger.stage("work"):
-                busy(seconds)
-            return value, ledger.seconds["work"]
-        return task
-
-    for first, second in ((0.1, 0.4), (0.4, 0.1)):
-        results = model_bench.side_by_side(lane("a", first), lane("b", second))
-        print(f"lanes of {first} and {second} s: {results}")
-        assert [value for value, _ in results] == ["a", "b"]
-        assert results[0][1] == pytest.approx(first, abs=0.1)
-        assert results[1][1] == pytest.approx(second, abs=0.1)
+def test_lanes_count_each_stage_children():
+    ledger = model_bench.Ledger()
+    lanes = model_bench.Lanes(ledger)
+    try:
+        jobs = [lanes.submit("fit", busy, 0.4), lanes.submit("delay", busy, 0.1), lanes.submit("fit", busy, 0.2)]
+        assert [job.result() for job in jobs] == [0.4, 0.1, 0.2]
+    finally:
+        lanes.close()
+    print(f"stages: {ledger.seconds}")
+    assert ledger.seconds["fit"] == pytest.approx(0.6, abs=0.15)
+    assert ledger.seconds["delay"] == pytest.approx(0.1, abs=0.1)
+    assert jobs[0].cpu_seconds == pytest.approx(0.4, abs=0.1)
 
 
-def test_side_by_side_raises_a_lane_failure():
-    def fails():
-        raise blocks.BlockError("divider delay out of range")
+@pytest.mark.parametrize("stages", [("pump", "fit"), ("fit", "pump")])
+def test_lanes_start_the_most_urgent_job_first(tmp_path, stages):
+    log = tmp_path / "order.txt"
+    lanes = model_bench.Lanes(model_bench.Ledger(), count=1)
+    try:
+        blocker = lanes.submit("fit", busy, 0.3)
+        first, second = (lanes.submit(stage, note, log, stage) for stage in stages)
+        first.result(), second.result(), blocker.result()
+    finally:
+        lanes.close()
+    order = log.read_text().split()
+    print(f"submitted {stages}, ran {order}")
+    assert order == ["fit", "pump"]
 
-    with pytest.raises(blocks.BlockError, match="divider delay"):
-        model_bench.side_by_side(lambda: 1, fails)
+
+def test_lanes_raise_a_job_failure():
+    lanes = model_bench.Lanes(model_bench.Ledger())
+    try:
+        with pytest.raises(blocks.BlockError, match="divider delay"):
+            lanes.submit("delay", divider_fails).result()
+        assert lanes.submit("reset", busy, 0.01).result() == 0.01
+    finally:
+        lanes.close()
 
 
-def test_side_by_side_fails_on_a_lost_lane():
-    def ends():
-        import os
-        os._exit(3)
+def test_lanes_fail_on_a_lost_worker():
+    lanes = model_bench.Lanes(model_bench.Ledger(), count=1)
+    try:
+        with pytest.raises(blocks.BlockError, match="without a result"):
+            lanes.submit("fit", worker_ends).result()
+        with pytest.raises(blocks.BlockError, match="stopped"):
+            lanes.submit("fit", busy, 0.01).result()
+    finally:
+        lanes.close()
 
-    with pytest.raises(blocks.BlockError, match="without a result"):
-        model_bench.side_by_side(ends, lambda: 1)
+
+def test_lanes_fail_on_an_unreadable_result():
+    lanes = model_bench.Lanes(model_bench.Ledger(), count=1)
+    try:
+        with pytest.raises(blocks.BlockError, match="could not be returned"):
+            lanes.submit("filter", unreadable).result()
+    finally:
+        lanes.close()
+
+
+def test_stopped_lanes_fail_waiting_jobs():
+    lanes = model_bench.Lanes(model_bench.Ledger(), count=1)
+    try:
+        running = lanes.submit("fit", busy, 0.3)
+        waiting = lanes.submit("pump", busy, 0.01)
+        for _ in range(200):
+            if running.running():
+                break
+            time.sleep(0.01)
+        assert running.running()
+        lanes.stop()
+        with pytest.raises(blocks.BlockError, match="stopped before"):
+            waiting.result()
+        assert running.result() == 0.3
+    finally:
+        lanes.close()
