@@ -491,15 +491,25 @@ def sampled_params(corner, bank, details, filters, inputs, delay, reset):
         fit_low=vco_bench.V_LOW, fit_high=vco_bench.V_HIGH)
 
 
-def wake_and_start(params, details):
-    """Worst relock and cold start over the three channels, in microseconds."""
+def relock_run(params, droop, channel, code):
+    return sampled.relock_us(params, droop, RESTART_ERROR, channel=channel, trim=code)
+
+
+def coldstart_run(params, channel):
+    return sampled.coldstart_us(params, channel, trim_target=TRIM.target)
+
+
+def wake_and_start(lanes, params, details):
+    """Worst relock and cold start over the three channels, in microseconds, each run in the lanes."""
     droop = LEAKAGE * STANDBY / (params.c1 + params.c2 + params.c3 + params.c_input)
-    relock, coldstart = {}, {}
+    jobs = {}
     for name, channel in CHANNELS.items():
         word = sampled.Channel(channel.k, channel.f)
-        relock[name] = sampled.relock_us(params, droop, RESTART_ERROR, channel=word,
-                                         trim=details[name]["code"])
-        coldstart[name] = sampled.coldstart_us(params, word, trim_target=TRIM.target)
+        jobs[name] = (lanes.submit("sampled", coldstart_run, params, word),
+                      lanes.submit("sampled", relock_run, params, droop, word, details[name]["code"]))
+    relock, coldstart = {}, {}
+    for name, (start, again) in jobs.items():
+        coldstart[name], relock[name] = start.result(), again.result()
         say(f"{name} channel: relock {relock[name]:.2f} us after {droop * 1e3:.2f} mV of droop, "
             f"cold start {coldstart[name]:.2f} us")
     return relock, coldstart
@@ -529,7 +539,10 @@ LANES = 2
 # The fit and then the noise runs form the bench's longest chain. The long
 # divider run and the wake's anchors go before the short runs, which then
 # fill both lanes at the end.
-URGENCY = {"fit": 0, "noise": 1, "delay": 2, "wake": 2, "reset": 3, "filter": 3, "pump": 3}
+URGENCY = {"fit": 0, "noise": 1, "delay": 2, "wake": 2, "reset": 3, "filter": 3, "pump": 3, "sampled": 3}
+
+# Stages that run no ngspice and get no CPU figure
+PYTHON_STAGES = {"sampled"}
 
 
 def _serve(connection):
@@ -558,14 +571,17 @@ def _serve(connection):
 class Lanes:
     """Jobs run in forked worker processes, the most urgent waiting job first.
 
-    A job makes one ngspice run at a time, so the bench holds one ngspice
-    process for each worker. Each worker counts the CPU of its own children,
-    so every stage's figure stays exact while stages overlap. The workers
-    are forked before any thread of the bench starts.
+    A job makes one ngspice run at a time, or as many as its width, and
+    holds that many lanes, so the bench never runs more ngspice processes
+    than it has lanes. Each worker counts the CPU of its own children, so
+    every stage's figure stays exact while stages overlap. The workers are
+    forked before any thread of the bench starts.
     """
 
     def __init__(self, ledger, count=LANES):
         self.ledger = ledger
+        self.count = count
+        self.busy = 0
         self.waiting = []
         self.order = itertools.count()
         self.lock = threading.Condition()
@@ -583,48 +599,61 @@ class Lanes:
         for feeder in self.feeders:
             feeder.start()
 
-    def submit(self, stage, function, *arguments):
-        """A future of function(*arguments) run in a worker, its CPU counted to stage."""
+    def submit(self, stage, function, *arguments, width=1):
+        """A future of function(*arguments) run in a worker, its children's CPU counted to stage."""
+        if not 1 <= width <= self.count:
+            raise ValueError(f"a job of width {width} does not fit {self.count} lanes")
         future = concurrent.futures.Future()
         with self.lock:
             if self.stopped:
                 raise blocks.BlockError(f"no {stage} run can start: the bench has stopped")
-            heapq.heappush(self.waiting, (URGENCY[stage], next(self.order), stage, function, arguments, future))
-            self.lock.notify()
+            heapq.heappush(self.waiting, (URGENCY[stage], next(self.order), width, stage, function, arguments,
+                                          future))
+            self.lock.notify_all()
         return future
+
+    def _startable(self):
+        return self.waiting and self.busy + self.waiting[0][2] <= self.count
 
     def _feed(self, process, connection):
         while True:
+            # Wait for the most urgent job to fit, so that a wide job is never passed over
             with self.lock:
-                while not self.waiting and not self.stopped:
+                while not self.stopped and not self._startable():
                     self.lock.wait()
-                if not self.waiting:
+                if self.stopped:
                     break
-                _, _, stage, function, arguments, future = heapq.heappop(self.waiting)
-            if not future.set_running_or_notify_cancel():
-                continue
-            try:
-                connection.send((function, arguments))
-                status, value, spent = connection.recv()
-            except (EOFError, OSError):
-                future.set_exception(blocks.BlockError(f"worker {process.pid} ended without a result"))
-                with self.lock:
-                    self.alive -= 1
-                    if not self.alive:
-                        self._stop()
-                return
-            except Exception as problem:
-                future.set_exception(blocks.BlockError(f"{stage} run: {type(problem).__name__}: {problem}"))
-                continue
+                _, _, width, stage, function, arguments, future = heapq.heappop(self.waiting)
+                self.busy += width
+            outcome = None
+            if future.set_running_or_notify_cancel():
+                try:
+                    connection.send((function, arguments))
+                    outcome = connection.recv()
+                except (EOFError, OSError):
+                    future.set_exception(blocks.BlockError(f"worker {process.pid} ended without a result"))
+                    with self.lock:
+                        self.busy -= width
+                        self.alive -= 1
+                        if not self.alive:
+                            self._stop()
+                        self.lock.notify_all()
+                    return
+                except Exception as problem:
+                    outcome = ("failed", f"{stage} run: {type(problem).__name__}: {problem}", 0.0)
             with self.lock:
-                self.ledger.add({stage: spent})
-            future.cpu_seconds = spent
-            if status == "done":
-                future.set_result(value)
-            elif status == "error":
-                future.set_exception(value)
-            else:
-                future.set_exception(blocks.BlockError(value))
+                self.busy -= width
+                if outcome and stage not in PYTHON_STAGES:
+                    self.ledger.add({stage: outcome[2]})
+                self.lock.notify_all()
+            if outcome:
+                status, value, future.cpu_seconds = outcome
+                if status == "done":
+                    future.set_result(value)
+                elif status == "error":
+                    future.set_exception(value)
+                else:
+                    future.set_exception(blocks.BlockError(value))
         with contextlib.suppress(OSError):
             connection.send(None)
 
@@ -712,7 +741,8 @@ def run(corner, temperature):
     tuned = {name: concurrent.futures.Future() for name in CHANNELS}
     chains = concurrent.futures.ThreadPoolExecutor(max_workers=len(conditions) + 1)
     try:
-        starts = lanes.submit("fit", vco_bench.anchor, corner.header, corner.netlist, corner.folder / "vco", (), 1)
+        starts = lanes.submit("fit", vco_bench.anchor, corner.header, corner.netlist, corner.folder / "vco", (),
+                              LANES, width=LANES)
         delay = lanes.submit("delay", blocks.divider_delay, corner, CHANNELS["middle"].frequency)
         reset = lanes.submit("reset", reset_time, corner)
         wakes = [chains.submit(wake_counts, lanes, corner, condition, tuned, targets) for condition in conditions]
@@ -775,7 +805,11 @@ def run(corner, temperature):
     # Relock and cold start
     params = sampled_params(corner, bank_curves(tunings, targets, at_vmid, round(corner.vmid, 4)),
                             details, filters, inputs, delay, reset)
-    relock, coldstart = wake_and_start(params, details)
+    lanes = Lanes(ledger)
+    try:
+        relock, coldstart = wake_and_start(lanes, params, details)
+    finally:
+        lanes.close()
 
     # Fractional spur and folded noise
     nominal = float(np.mean([details[name]["mismatch"] for name in CHANNELS]))

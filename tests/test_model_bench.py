@@ -377,6 +377,14 @@ def unreadable():
     return lambda: 1
 
 
+def wait_running(job):
+    for _ in range(200):
+        if job.running():
+            return
+        time.sleep(0.01)
+    raise AssertionError("the job did not start within 2 s")
+
+
 def test_ledger_adds_each_stage():
     ledger = model_bench.Ledger()
     ledger.add({"short": 0.1, "long": 0.4})
@@ -394,9 +402,10 @@ def test_lanes_count_each_stage_children():
     finally:
         lanes.close()
     print(f"stages: {ledger.seconds}")
-    assert ledger.seconds["fit"] == pytest.approx(0.6, abs=0.15)
-    assert ledger.seconds["delay"] == pytest.approx(0.1, abs=0.1)
-    assert jobs[0].cpu_seconds == pytest.approx(0.4, abs=0.1)
+    # Each child also spends its interpreter's start-up
+    assert 0.6 <= ledger.seconds["fit"] < 0.9
+    assert 0.1 <= ledger.seconds["delay"] < 0.25
+    assert 0.4 <= jobs[0].cpu_seconds < 0.55
 
 
 @pytest.mark.parametrize("stages", [("pump", "fit"), ("fit", "pump")])
@@ -449,14 +458,56 @@ def test_stopped_lanes_fail_waiting_jobs():
     try:
         running = lanes.submit("fit", busy, 0.3)
         waiting = lanes.submit("pump", busy, 0.01)
-        for _ in range(200):
-            if running.running():
-                break
-            time.sleep(0.01)
-        assert running.running()
+        wait_running(running)
         lanes.stop()
         with pytest.raises(blocks.BlockError, match="stopped before"):
             waiting.result()
         assert running.result() == 0.3
     finally:
         lanes.close()
+
+
+def spans(path, name, seconds):
+    start = time.monotonic()
+    busy(seconds)
+    note(path, f"{name} {start} {time.monotonic()}")
+    return name
+
+
+def test_wide_job_holds_every_lane(tmp_path):
+    log = tmp_path / "spans.txt"
+    lanes = model_bench.Lanes(model_bench.Ledger())
+    try:
+        jobs = [lanes.submit("delay", spans, log, "narrow", 0.3)]
+        wait_running(jobs[0])
+        jobs += [lanes.submit("fit", spans, log, "wide", 0.2, width=2),
+                 lanes.submit("reset", spans, log, "after", 0.1)]
+        assert [job.result() for job in jobs] == ["narrow", "wide", "after"]
+    finally:
+        lanes.close()
+    times = {name: (float(start), float(end)) for name, start, end in
+             (line.split() for line in log.read_text().splitlines())}
+    print(f"spans: {times}")
+    assert times["wide"][0] >= times["narrow"][1]
+    assert times["after"][0] >= times["wide"][1]
+
+
+def test_too_wide_a_job_fails():
+    lanes = model_bench.Lanes(model_bench.Ledger())
+    try:
+        with pytest.raises(ValueError, match="width 3"):
+            lanes.submit("fit", busy, 0.01, width=3)
+    finally:
+        lanes.close()
+
+
+def test_python_stages_get_no_cpu_figure():
+    ledger = model_bench.Ledger()
+    lanes = model_bench.Lanes(ledger)
+    try:
+        assert lanes.submit("sampled", busy, 0.1).result() == 0.1
+        assert lanes.submit("pump", busy, 0.1).result() == 0.1
+    finally:
+        lanes.close()
+    print(f"stages: {ledger.seconds}")
+    assert set(ledger.seconds) == {"pump"}
