@@ -874,7 +874,9 @@ def main():
         print(f"model bench failed: {problem}", file=sys.stderr)
         return 1
 
-    say(f"ngspice CPU time {bench.child_cpu():.1f} s")
+    # Add the stages, because the workers' own Python time, the sampled model's above all, is no ngspice time
+    spent = sum(value for name, value in figures.items() if name.endswith("_cpu_s"))
+    say(f"ngspice CPU time {spent:.1f} s, with the workers' own {bench.child_cpu() - spent:.1f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
