@@ -1,71 +1,109 @@
 Model bench run time
 ====================
 
-Bench ``model`` was one of the longest benches of the CI run, and the fault ``cp_trim_swap`` runs it again at every corner, so its tt run lay twice on the critical path.
-The bench now prints the ngspice CPU time of each stage as a figure (``fit_cpu_s``, ``delay_cpu_s``, ``filter_cpu_s``, ``reset_cpu_s``, ``wake_cpu_s``, ``pump_cpu_s`` and, at tt, ``noise_cpu_s``).
+Bench ``model`` is one of the longest benches of the CI run, and the fault ``cp_trim_swap`` runs it again at every corner, so its run lies twice on the critical path.
+The bench prints the ngspice CPU time of each stage as a figure (``fit_cpu_s``, ``delay_cpu_s``, ``filter_cpu_s``, ``reset_cpu_s``, ``wake_cpu_s``, ``pump_cpu_s`` and, at tt, ``noise_cpu_s``).
 No row reads them.
 
-Where the time went
+Where the time goes
 -------------------
 
-Before the changes below, the tt run (``signoff sim signoff/makfrac.toml model --corner tt``, schematic, ``runs/model_speed.txt``) spent its CPU time as follows.
+With the extracted detector and pump, the tt run spent its CPU time as follows (``signoff sim signoff/makfrac.toml model --corner tt``, schematic, commit db84b2f, load average about 7.5, run record Model bench run time, section Lanes).
 
-======  ==============================================================================  ==========
-Stage   Runs                                                                            CPU (s)
-======  ==============================================================================  ==========
-fit     4 anchors, 8 band-search points at vmid, 7 tuning points in each of 3 bands      688
-wake    4 anchors and 6 points at each of the two opposite supplies and temperatures    456
-noise   ISF (kicked and reference transients), tank and varactor ``.noise``, edges      487
-delay   one divider transient                                                           132
-pump    one run of 96 operating points (16 codes at 3 lock voltages, up and down)       66
-reset   one detector transient                                                          25
-filter  3 filter runs and 3 AC runs of the oscillator's control input                   7
-======  ==============================================================================  ==========
+======  =========================================================================  ========
+Stage   Runs                                                                       CPU (s)
+======  =========================================================================  ========
+noise   ISF (kicked and reference runs), tank and varactor ``.noise``, edges        470
+fit     4 anchors, 6 band-search runs at vmid, 7 tuning points in the middle        416
+        band and 4 in each outer band
+wake    4 anchors and 6 points at each of the two opposite supplies and             381
+        temperatures
+delay   one divider transient                                                       108
+reset   one detector transient                                                      20
+pump    one run of the operating points at the trim codes used                      16
+filter  3 filter runs and 3 AC runs of the oscillator's control input               5
+======  =========================================================================  ========
 
-An oscillator run from a settled start costs 15 to 20 s, almost all of it in device evaluation, and an anchor run about 30 s.
-The oscillator's settled measurement is therefore the bench's currency, and the changes below remove runs, not points of a run.
+The two ISF transients alone took 315 s, and an oscillator point from a settled start 12 to 20 s.
+At slow and fast there is one opposite condition and no noise stage, and the runs took 845 s and 892 s.
 
-What was changed
-----------------
+How the stages run
+------------------
 
-The band search no longer runs the logic's binary steps.
-Because the bank rises with the band code, those steps end on the highest band at or below the target, so the bench steps one band at a time from a first guess to the pair that brackets the target and then picks the nearer of the two, as the logic does.
-The guess is read off the bands already measured at vmid, so the middle channel is searched first and the searches at the ends of the range usually cost the two bands that the choice compares.
-The bank that the sampled model reads then has fewer measured bands at vmid, which moved the cold start by 0.2 % at tt.
+Every ngspice run of the bench is a job in one of two forked worker processes, so you will see at most two ngspice processes at once.
+Each worker counts the CPU of its own children, so the stage figures stay exact while stages overlap.
+A job may hold both lanes and run two ngspice processes itself, which only the fit's four anchors do, because nothing else can start before them.
+A free worker takes the most urgent waiting job in this order, and waits when that job needs both lanes:
 
-The bottom and top channels are tuned at 0.35, 0.425, vmid, 0.725 and 0.8 V, so the search's run at vmid in the chosen band is one of the five.
-On the seven points of the tt run, a cubic through five of them moved Kvco by under 0.03 % and f at vlo and vhi by under 5 kHz, against 1.3 MHz for one trim count.
-The middle channel keeps the vco bench's seven points, as ``blocks.fit_oscillator`` does, because its fit feeds the jitter estimate (see below).
+=======  ==========================================================
+Order    Stages
+=======  ==========================================================
+1        fit (anchors, band searches, tuning points)
+2        noise (ISF runs, in-band edge runs, tank noise)
+3        divider delay, wake anchors and points
+4        detector reset, filter, pump
+=======  ==========================================================
 
-The pump is run only at the trim codes that a channel or a wake asks for, at most 9 points instead of 48.
+The fit and the noise form the longest chain, because the ISF needs the middle channel's band and lock voltage.
+The runs that need no tuning (the fit's anchors, the divider delay, the detector reset and each opposite condition's anchors) are queued at the start.
+Each wake condition then waits in a thread of its own and starts a channel's two points as soon as that channel is tuned.
+The noise runs start once the middle channel is tuned, and the tank noise follows the two ISF runs.
+The filter runs after the fit, and the pump after the wake, because the pump is run only at the trim codes that a channel or a wake asks for.
+The relock and cold start of the three channels (the sampled model, about 100 s of Python after the last ngspice run) are six more jobs in the two workers.
+The bench's line ``ngspice CPU time`` is the sum of the stage figures, and the workers' own Python time is given beside it.
 
-The stages that do not depend on each other run side by side in two forked processes after the fit, each with one ngspice run at a time: the divider delay, filter and detector in one, the opposite conditions' oscillator in the other.
-At tt the two opposite conditions are split between them.
-Each process counts the CPU of its own children, so the stage figures stay exact when they overlap.
-The bench's total (``ngspice CPU time``) also includes a few seconds of those processes' own Python time.
+The runs themselves are unchanged: the same anchors, start states, points and decks as before, so every figure is unchanged to the printed digit at all three corners.
+Only the order of the runs and the log lines change.
+Oscillator points are reported in the order they were asked for, and a wake point names its supply and temperature.
 
-At tt the bench now makes 45 oscillator runs instead of 53 and 9 pump points instead of 48.
-Every figure stayed within 0.2 % of the run before the changes at tt, and of the CI run at slow and fast, and jitter_ps and bw_wake_mhz at tt are unchanged (schematic, ``runs/model_speed.txt``).
-At equal load that is about 11 % less CPU time at tt.
-The wall time falls further, because the stages after the fit overlap: 24 minutes before and 14 after at tt, though under different loads, and about 10 minutes at slow and fast.
-The CPU time is still over the aims of 900 s at tt and 500 s at slow and fast.
+Earlier changes
+---------------
 
-What was left
+The band search steps one band at a time from a first guess read off the bands already measured at vmid, to the pair that brackets the target, and then picks the nearer of the two, as the logic does.
+The middle channel is searched first, so the outer searches usually cost only the two bands that the choice compares.
+The outer channels are tuned at 0.35, 0.425, vmid, 0.725 and 0.8 V, so the search's run at vmid is one of the five, and the middle channel at the vco bench's seven points (see below).
+The pump is run only at the trim codes that a channel or a wake asks for.
+
+What it saves
 -------------
 
-The wake still needs its 4 anchors at each opposite condition, because a start state interpolates between two bands at both ends of the tuning range.
-A start borrowed from this corner's anchors would begin away from the other condition's operating point, and each trim count is 1.3 MHz wide, so a few ppm of shift can move bw_wake by a trim step.
+The runs below were made one bench at a time with the machine's load average at 4 to 8 (schematic, commits db84b2f and 91e28ce, run record Model bench run time, section Lanes).
 
-The noise stage is unchanged. The ISF already uses 20 kicks, the lower end of the range that the tool notes give, and the tank's ``.noise`` points are a small part of the stage.
-The divider delay comes from the divider bench's own stimulus.
+======  ===========  ===========  ===========  ===========
+Corner  Wall before  CPU before   Wall after   CPU after
+======  ===========  ===========  ===========  ===========
+tt      15:56        1418 s       12:13        1355 s
+slow    10:25        845 s        6:46         668 s
+fast    10:54        892 s        9:09         895 s
+======  ===========  ===========  ===========  ===========
 
-CPU time depends on the machine's load.
-The same oscillator runs cost 15 to 20 % more CPU time at a load of 7 to 8 on the 8 cores than with the machine half idle, so compare the run counts in ``runs/model_speed.txt`` as well as the seconds.
+The CPU time of the same runs varies with the machine's load by up to 50 %, so compare the wall time against the CPU time of the same run.
+After the change the wall time is close to half the CPU time, plus 40 to 53 s of the bench's own Python at the end.
+The aims of 800 s of CPU at tt and 450 s at slow and fast are not met, and neither are the wall-time aims of 8 minutes at tt and 6 at slow and fast, because the runs are the same.
+
+What was weighed and left
+-------------------------
+
+Each of these cuts would save CPU time, but each changes what is measured, so none was made.
+
+* Outer-channel tuning points.
+  The cubic fit needs five points, so a channel tuned at four points would need a quadratic.
+  On the middle channel's seven points of the tt run, a quadratic through four of them moved f at vlo and vhi by 65 to 103 kHz, Kvco by up to 0.2 % and vlock by about 1 mV.
+  One trim count is 1.3 MHz wide, so such a shift can move a channel's trim code by one step, which changes its pump current by about 5 %.
+  It would save two runs, about 30 s.
+* Fewer wake anchors.
+  The start state interpolates between two bands at both ends of the tuning range, and the anchor grid must be two bands by two levels.
+  Start states from fewer anchors would have to borrow this condition's band shape, and a wake point's trim code moves with a few hundred kHz at either end of the window.
+  No start state of that kind has been tried.
+* Divider delay.
+  ``blocks.divider_delay`` takes no period count, so it runs the divider bench's own stimulus.
+* ISF and tank noise.
+  The ISF already uses 20 kicks, the least that the tool notes allow, and the jitter estimate moved by 6.5 % when the middle channel's lock voltage moved by 20 µV in an earlier version.
+  The tank's ``.noise`` runs at 12 bias points and the in-band edge runs are left as they are.
 
 Jitter estimate and vlock
 -------------------------
 
-A first version tuned the middle channel at five points as well.
-Its vlock moved by 20 µV, the fitted gain by 0.02 %, and every other figure by under 0.2 %, but the ISF's tail time constant moved from 28.3 to 17.8 ns and the jitter estimate from 0.992 to 1.057 ps (tt, schematic, ``runs/model_speed.txt``).
-The tail's fit over its grid of time constants is that sensitive to the bias point, which matches the spread of about 1 dB that ``runs/noise.txt`` gives over kick sets.
-The middle channel therefore keeps the seven points and its lock voltage, and the estimate's spread stays as the noise notes describe it.
+The middle channel keeps the vco bench's seven tuning points, because its fit feeds the jitter estimate.
+A five-point fit moved its vlock by 20 µV, the fitted gain by 0.02 % and every other figure by under 0.2 %, but the ISF's tail time constant moved from 28.3 to 17.8 ns and the jitter estimate from 0.992 to 1.057 ps (tt, schematic, run record Model bench run time).
+The tail's fit over its grid of time constants is that sensitive to the bias point, which matches the spread of about 1 dB that the noise run record gives over kick sets.
