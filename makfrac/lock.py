@@ -17,9 +17,6 @@ from makfrac.lock_decks import (FIRST_EDGE, OSC_START, SETTLE_METHOD, SETTLE_POI
                                 clear_of, ideal_edges, ratio_sequence, reference_corners, run_ten, rusage_figures,
                                 settling_deck, time_grid)
 
-# The model bench takes the settling deck's wire load on vctrl from here
-from makfrac.lock_decks import VCTRL_WIRE  # noqa: F401
-
 
 @dataclass
 class Characterisation:

@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from makfrac import bench, blocks, loop, mash, measure, model, sampled, vco_bench, waveform
-from makfrac.lock import VCTRL_WIRE
+from makfrac.lock_decks import VCTRL_WIRE
 
 # Channels of the bandwidth rows, each in its own band
 CHANNELS = {
