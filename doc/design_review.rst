@@ -159,9 +159,11 @@ Minor findings
      - Reset delay target of 150 to 300 ps.
      - ``pfd_reset_pulse`` of ``signoff/pfd.toml`` on the extracted
        detector at tt, slow and fast, and its crossings in
-       ``runs/layout_pfd.txt``. The check deck's gain near zero phase misses
-       on the extracted detector (``pfd_gain_near_zero`` in
-       ``signoff/pending``).
+       ``runs/layout_pfd.txt``. With the output chains sized to settle
+       within the shortest pulse, the check deck's gain near zero phase is
+       1.02 to 1.12 on the extracted detector at every corner and both
+       crossings. The lock bench's correction ratio and model gap widened
+       with it (``lock_correction_gap`` in ``signoff/pending``).
    * - M9
      - P enters a transistor block outside static timing.
      - An output-delay budget against the sync edge.
@@ -372,18 +374,22 @@ bench times. Its findings L1 to L16 are below.
      - Serious
      - A 7 µs settling run, one divider transient a corner, a 40 ns
        probe instead of a pump-off pass.
-     - ``runs/ci.txt``. The whole run still takes 81 minutes (89 before),
-       because the oscillator's settled measurement, the model bench, the
-       faults and the extracted pump came in with it, so it stands in
-       ``signoff/pending`` as ``ci_time``. The divider bench's plan counter
-       now runs in d_cosim
+     - ``runs/ci.txt``. The whole run takes 73 minutes (81 and 89 in the
+       two runs before), so it stands in ``signoff/pending`` as
+       ``ci_time``. The divider bench's plan counter runs in d_cosim and its
+       plan at 33 points a cycle from one anchor
        (``runs/divider_speed.txt``), the lock bench runs its divider delay
        beside the fit and its ten-cycle arm from the end of the fit
-       (``runs/lock_trapezoidal.txt``), and the model bench overlaps its
-       stages (``runs/model_speed.txt``). Gear's rule is kept in the
-       settling run, because full trapezoidal runs rang at every corner and
-       stopped at fast (note "Settling run: the trapezoidal rule rings at
-       every corner").
+       (``runs/lock_trapezoidal.txt``, ``runs/lock_speed.txt``), the model
+       bench runs its stages in two lanes (``runs/model_speed.txt``), the
+       oscillator bench tunes fewer bands (``runs/vco_speed.txt``), and the
+       extracted pump and detector are simulated with their parallel
+       transistors merged (``runs/extracted_reduced.txt``). In the last run
+       15 to 21 processes shared the eight cores, and each run cost up to
+       2.7 times its CPU alone. Gear's rule is kept in the settling run,
+       because full trapezoidal runs rang at every corner and stopped at
+       fast (note "Settling run: the trapezoidal rule rings at every
+       corner").
    * - L15
      - A trim kept across a supply step moves the bandwidth.
      - Serious

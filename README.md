@@ -31,7 +31,7 @@ Every figure below is from one whole CI run, `make test` in a fresh clone of the
 | Band overlap (band steps) | ≥ 0.25 | 0.61 | 0.80 | 0.63 | bench `vco`, schematic |
 | Bands between vlo and vhi cover 3.12 to 3.28 GHz, margin (MHz) | ≥ 2 | 4.2 | 6.8 | 4.9 | bench `vco`, schematic |
 | Smallest tank swing, coil loss at the corner's temperature (V) | ≥ 0.6 | 1.01 | 0.67 | 1.21 | bench `vco`, schematic |
-| Pump up/down mismatch, worst of 20 samples (%) | ≤ 3 | 0.77 | 0.71 | 0.87 | bench `pump`, extracted pump with the bias schematic, fixed-seed mismatch |
+| Pump up/down mismatch, worst of 20 samples (%) | ≤ 3 | 0.79 | 0.70 | 0.86 | bench `pump`, extracted pump with the bias schematic, fixed-seed mismatch |
 | Standby leakage onto vctrl at 125 °C (nA) | ≤ 1 | | | 0.69 | bench `leak`, extracted pump, other blocks schematic, fast at 125 °C |
 | Window comparator trip from its level (mV) | ≤ 10 | 0.24 | 0.21 | 0.14 | bench `vwin`, schematic |
 | Divider periods miscounted at the top frequency + 10 % | 0 | 0 | 0 | 0 | bench `divider`, schematic |
@@ -43,18 +43,18 @@ Every figure below is from one whole CI run, `make test` in a fresh clone of the
 | Random jitter of the fabric clock, 10 kHz to 20 MHz, estimate (ps rms) | ≤ 2.0 | 0.99 | | | bench `model`, model fed by the extracted detector and pump |
 | Worst fractional spur, estimate (dBc), stretch | ≤ -50 | -57.2 | -57.1 | -57.2 | bench `model`, model |
 | Bandwidth with the trim of the opposite supply and temperature (MHz) | 0.75 to 1.25 | 0.753 | 1.160 | 0.705 (unmet) | bench `model`, model |
-| Frequency error, last 1 µs of the settling run (ppm) | ≤ 10 | 0.39 | 2.32 | 0.61 | bench `lock`, settling run (extracted pfd and cp, schematic lpf and bias; behavioural oscillator and divider) |
-| Model against the settling run, largest gap, share of the step (%) | ≤ 20 | 7.4 | 10.2 | 9.3 | bench `lock`, sampled model against the settling run |
+| Frequency error, last 1 µs of the settling run (ppm) | ≤ 10 | 0.09 | 4.58 | 1.10 | bench `lock`, settling run (extracted pfd and cp, schematic lpf and bias; behavioural oscillator and divider) |
+| Model against the settling run, largest gap, share of the step (%) | ≤ 20 | 13.5 | 17.7 | 10.1 | bench `lock`, sampled model against the settling run |
 | Cycle count error over ten reference cycles | 0 | 0 | 0 | 0 | bench `lock`, ten-cycle run, extracted pfd and cp, other blocks schematic |
-| Correction ratio over ten reference cycles | 0.5 to 2 | 1.27 | 1.23 | 0.88 | bench `lock`, ten-cycle run, extracted pfd and cp, other blocks schematic |
+| Correction ratio over ten reference cycles | 0.5 to 2 | 1.38 | 1.29 | 0.90 | bench `lock`, ten-cycle run, extracted pfd and cp, other blocks schematic |
 | Power of the analog blocks in lock (mW) | ≤ 50 | 16.2 | 12.7 | 19.8 | bench `lock`, ten-cycle run, extracted pfd and cp, other blocks schematic |
 | Logic bench failures, and outputs unknown after reset | 0 | 0, 0 | | | bench `logic`, RTL in Icarus around the sampled model |
-| Shortest up and dn pulse with ref and div aligned (ps) | 150 to 300 | 212.7 | 275.4 | 156.7 | `signoff/pfd.toml`, bench `pfd`, extracted detector |
-| Pump up/down mismatch of the drawn pump, worst of 20 samples (%) | ≤ 3 | 0.78 | 0.87 | 0.96 | `signoff/cp.toml`, bench `pump`, extracted pump; tt in the CI run, slow and fast from `runs/layout_cp.txt` |
+| Shortest up and dn pulse with ref and div aligned (ps) | 150 to 300 | 212.3 | 291.9 | 151.7 | `signoff/pfd.toml`, bench `pfd`, extracted detector |
+| Pump up/down mismatch of the drawn pump, worst of 20 samples (%) | ≤ 3 | 0.94 | 0.87 | 0.96 | `signoff/cp.toml`, bench `pump`, extracted pump; tt in the CI run (merged netlist), slow and fast by hand on the unmerged netlist (`runs/layout_cp.txt`) |
 
 The jitter and power rows hold at tt, and the leakage row at the fast corner at 125 °C, as the specification and the project set them. The jitter estimate splits into the oscillator (0.68 ps), the modulator's noise folded by 3 % pump mismatch (0.66 ps) and smaller sources under 0.15 ps each (bench `model` at tt in the CI run). The oscillator's phase noise at 1 MHz offset is -111.9 dBc/Hz at tt in that run, an estimate whose kick sets move it by about 1 dB (`runs/noise.txt`).
 
-The drawn detector's gain near zero phase is 1.42 at +20 ps in the project's check deck (bound 0.8 to 1.2), which also raised the ten-cycle correction ratio at tt from 1.04 on the schematic to 1.27. It stands in `signoff/pending` as `pfd_gain_near_zero`. The CI run takes 81 minutes against its 60-minute limit (`ci_time`, `runs/ci.txt`).
+The detector's output chains are sized to settle within the shortest pulse, and the project's check deck gives the drawn detector a gain of 1.02 to 1.12 near zero phase at every corner and both crossings (`runs/layout_pfd.txt`). With it the lock bench's correction ratio at tt rose to 1.38 and the model's gap to the settling run to 17.7 % at slow, against 20 %. Both rows are met, and the cause stands in `signoff/pending` as `lock_correction_gap`. The CI run takes 73 minutes against its 60-minute limit (`ci_time`, `runs/ci.txt`).
 
 Not built yet, and listed in `signoff/pending`: the reference spur bench, the logic's OpenROAD flow with its timing and power, the bias reference that holds the trim across a supply step, the oscillator's amplitude regulation, and the datasheet. The bandwidth with the opposite corner's trim misses at fast for that reason.
 
@@ -64,7 +64,7 @@ The detector and the pump are drawn by one Magic script each (`layout/pfd.tcl`, 
 
 | Block | Size (µm) | Area (µm²) | Wiring capacitance | Picture |
 |---|---|---|---|---|
-| pfd | 67.83 × 21.50 | 1,458 | 196 fF | `doc/layout_pfd.png` |
+| pfd | 68.13 × 21.50 | 1,465 | 203 fF | `doc/layout_pfd.png` |
 | cp | 164.56 × 339.00 | 55,786 | 2,746 fF | `doc/layout_cp.png` |
 
 Sizes and wiring are from `runs/layout_pfd.txt` and `runs/layout_cp.txt`; the areas are the `signoff` figures `pfd.area_um2` and `cp.area_um2` of the CI run.
@@ -79,7 +79,7 @@ To simulate the loop at the typical corner and print its results:
 make lock
 ```
 
-This runs bench `lock` at tt. It fits the oscillator, divider, pump, filter and the oscillator's control input at that corner, then runs the 7 µs settling run beside the ten-cycle run on transistors, and compares the settling run with the sampled model. Expect 30 to 45 minutes: with the extracted detector and pump the bench took 45 minutes at tt inside the CI run, beside seven other benches (`runs/ci.txt`).
+This runs bench `lock` at tt. It fits the oscillator, divider, pump, filter and the oscillator's control input at that corner, then runs the 7 µs settling run beside the ten-cycle run on transistors, and compares the settling run with the sampled model. Expect 20 to 45 minutes: the bench took 16 minutes at tt on a lightly loaded machine (`runs/lock_speed.txt`) and 43 minutes inside the CI run, beside eight other benches (`runs/ci.txt`).
 
 To run the tests that CI runs (pytest, then the list of open items, then `signoff run` on the drawn detector's and pump's own configurations, `signoff/pfd.toml` and `signoff/cp.toml`, and last on `signoff/makfrac.toml` whole, each with its planted faults):
 
