@@ -31,6 +31,7 @@ def main():
                         help="settle folder of a lock bench run")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=ROOT / "plots" / "lock_transient.png", type=Path)
+    parser.add_argument("--label", default="schematic", help="netlists and run named in the title")
     args = parser.parse_args()
 
     # Read the traces
@@ -43,7 +44,7 @@ def main():
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(8, 5), dpi=100)
     top.plot(trace["time_s"] * 1e6, trace["vctrl_v"], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
-    top.set_title(f"Settling run at {args.corner}, schematic, behavioural oscillator and divider",
+    top.set_title(f"Settling run at {args.corner}, {args.label}, behavioural oscillator and divider",
                   fontsize=10)
     bottom.plot(phase["ref_edge_s"] * 1e6, phase["phase_error_s"] * 1e9, ".", markersize=1.5,
                 color="0.6", label="t_div - t_ref each cycle")

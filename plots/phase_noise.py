@@ -36,6 +36,7 @@ def main():
     parser.add_argument("record", nargs="?", default=DEFAULT_RUN, type=Path, help="model.json of a model bench run")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=ROOT / "plots" / "phase_noise.png", type=Path)
+    parser.add_argument("--label", default="model on schematic blocks", help="blocks and run named in the title")
     args = parser.parse_args()
 
     # Read the spectra
@@ -50,7 +51,7 @@ def main():
     axis.semilogx(grid, model.phase_noise_dbc(total), color="black", linewidth=1.6, label="total")
     jitter = record["figures"].get("jitter_ps")
     axis.set_title(f"Fabric clock phase noise at {args.corner}, middle channel, estimate "
-                   f"(model on schematic blocks), {jitter:.2f} ps rms", fontsize=10)
+                   f"({args.label}), {jitter:.2f} ps rms", fontsize=10)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_ylim(-180, -80)
