@@ -44,7 +44,7 @@ Random jitter, phase noise and spurs are estimates from ``.noise`` at bias point
      - 16.2 mW (extracted detector and pump, other blocks schematic)
      - CI
    * - Drawn area, detector and pump
-     - 1,465 µm² and 55,786 µm² (extracted)
+     - 1,465 µm² and 55,786 µm² (layout)
      - CI
    * - Filter cmim plate area
      - 75,022 µm² (schematic sizes)
@@ -96,7 +96,7 @@ Blocks
    * - Block
      - Function
    * - ``refbuf``
-     - sg13g2_buf_2 between the reference pin and the detector
+     - sg13g2_buf_2 that drives ``ref``. It is not inside the ``makfrac`` subcircuit, so it is placed beside it, as in the benches
    * - ``pfd``
      - Tri-state phase-frequency detector with a reset delay against the dead zone (drawn)
    * - ``cp``
@@ -735,7 +735,7 @@ A value in brackets is printed by the bench at a corner that the row doesn't jud
      - 0.705, unmet
      - CI, bench ``model``, model (``makfrac:spec:bw_wake``)
 
-The frequency and count rows of the lock bench hold at every corner, so the loop locks on transistors at tt, slow and fast.
+The lock bench's rows hold at every corner, so the settling run locks at tt, slow and fast, and the ten-cycle run on transistors counts every period right and corrects with the right sign.
 The settling run ends with a static phase error of about -43 ps at tt (9 % of the step), which the sampled model does not show.
 Its cause has not been found yet (``lock_correction_gap`` in the list of open items).
 
@@ -746,7 +746,7 @@ Power
 -----
 
 The analog total is the supply power of ``vdda`` and ``vdd`` over the ten reference cycles of the lock bench, with every block on transistors (CI, extracted detector and pump, other blocks schematic).
-The spine's sg13g2_buf_16 is the load and is not counted.
+The reference buffer and the spine's sg13g2_buf_16 run from the bench's own supply and are not counted.
 Four blocks have a figure of their own from their benches, which run each block alone under its own stimulus.
 Their sum is therefore only a guide to the share of each block.
 
@@ -783,7 +783,7 @@ Their sum is therefore only a guide to the share of each block.
      - 0.005
      - 0.006
      - CI, bench ``vwin``, schematic, supply current times the corner's supply
-   * - ``vco``, ``pfd``, ``lpf`` switch, ``refbuf``
+   * - ``vco``, ``pfd``, ``lpf`` switch
      - no figure
      -
      -
