@@ -7,7 +7,7 @@ An LC oscillator runs at twice the fabric frequency, a third-order MASH 1-1-1 mo
 The control logic calibrates the loop at a cold start and keeps the band, the trim and the modulator state through standby, so a wake relocks without a band search.
 
 Every figure below names its run (see Runs) and says whether it comes from the model, the schematic or an extracted layout.
-The detector and the pump are drawn and extracted (capacitance only), and every other block is simulated from its schematic with the kit's junction areas and estimated wire loads.
+The detector and the pump are drawn and simulated from their extracted netlists (capacitance only, parallel transistors merged), and every other block is simulated from its schematic with the kit's junction areas and estimated wire loads.
 Random jitter, phase noise and spurs are estimates from ``.noise`` at bias points and the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis.
 
 .. list-table:: Key figures
