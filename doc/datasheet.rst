@@ -8,7 +8,7 @@ The control logic calibrates the loop at a cold start and keeps the band, the tr
 
 Every figure below names its run (see Runs) and says whether it comes from the model, the schematic or an extracted layout.
 The detector and the pump are drawn and simulated from their extracted netlists (capacitance only, parallel transistors merged), and every other block is simulated from its schematic with the kit's junction areas and estimated wire loads.
-Random jitter, phase noise and spurs are estimates from ``.noise`` at bias points and the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis.
+Random jitter and phase noise are estimates from ``.noise`` at bias points and the oscillator's impulse sensitivity, because ngspice has no periodic noise analysis, and the fractional spur is an estimate from a sampled charge computation.
 
 .. list-table:: Key figures
    :header-rows: 1
