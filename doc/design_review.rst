@@ -67,8 +67,8 @@ Serious findings
      - 232 pF of filter cmim is 88 % of the MIM area a chip may hold.
      - Serious
      - Filter impedance doubled, 116 pF in all, Icp 60 µA.
-     - The filter's cmim area, from its schematic, in the datasheet (not
-       written yet).
+     - The filter's cmim area from its schematic, 75,022 µm² for 112.7 pF,
+       in the datasheet's section on the loop filter.
    * - D7
      - A behavioural oscillator feeding a divider keeps a 6 ps step, 11 to 94
        minutes a corner.
@@ -402,8 +402,8 @@ bench times. Its findings L1 to L16 are below.
      - The oscillator and divider exceed their power shares.
      - Minor
      - None needed for the limit.
-     - ``power_analog`` at tt. Not covered yet: the datasheet's power by
-       block.
+     - ``power_analog`` at tt (16.18 mW), and the power by block in the
+       datasheet. The logic's power waits for the flow.
 
 Review of the revised plan
 --------------------------

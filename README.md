@@ -56,7 +56,9 @@ The jitter and power rows hold at tt, and the leakage row at the fast corner at 
 
 The detector's output chains are sized to settle within the shortest pulse, and the project's check deck gives the drawn detector a gain of 1.02 to 1.12 near zero phase at every corner and both crossings (`runs/layout_pfd.txt`). With it the lock bench's correction ratio at tt rose to 1.38 and the model's gap to the settling run to 17.7 % at slow, against 20 %. Both rows are met, and the cause stands in `signoff/pending` as `lock_correction_gap`. The CI run takes 73 minutes against its 60-minute limit (`ci_time`, `runs/ci.txt`).
 
-Not built yet, and listed in `signoff/pending`: the reference spur bench, the logic's OpenROAD flow with its timing and power, the bias reference that holds the trim across a supply step, the oscillator's amplitude regulation, and the datasheet. The bandwidth with the opposite corner's trim misses at fast for that reason.
+The datasheet, `doc/datasheet.rst`, gives the ports, registers, modes and their times, every figure of the specification with its run, the power by block, the filter's cmim area, the jitter split and the plots.
+
+Not built yet, and listed in `signoff/pending`: the reference spur bench, the logic's OpenROAD flow with its timing and power, the bias reference that holds the trim across a supply step, and the oscillator's amplitude regulation. The bandwidth with the opposite corner's trim misses at fast for that reason.
 
 ## Layout
 
