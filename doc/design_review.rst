@@ -68,7 +68,7 @@ Serious findings
      - Serious
      - Filter impedance doubled, 116 pF in all, Icp 60 µA.
      - The filter's cmim area from its schematic, 75,022 µm² for 112.7 pF,
-       in the datasheet's section on the loop filter.
+       in the datasheet's section "Loop filter area".
    * - D7
      - A behavioural oscillator feeding a divider keeps a 6 ps step, 11 to 94
        minutes a corner.
