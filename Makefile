@@ -109,6 +109,35 @@ signoff:
 	signoff run -j $(LOOP_JOBS) signoff/makfrac.toml || status=1; \
 	exit $$status
 
+# Run each block's shortest bench at the crossings of the specification's ranges
+# slow-cold is ss at 1.14 V and -40 C, fast-hot ff at 1.14 V and 125 C. The
+# runs go one at a time, each with at most two ngspice processes (-j 2), except
+# lock, which runs three. A finished run is kept in build/crossings, so the
+# target resumes where it stopped. It is not part of CI: expect about two and
+# a half hours.
+CROSSING_slow-cold := --corner slow --at vdd=1.14 --at temp=-40
+CROSSING_fast-hot := --corner fast --at vdd=1.14 --at temp=125
+CROSSING_CONFIG_pfd := signoff/pfd.toml
+CROSSING_CONFIG_pump := signoff/cp.toml
+CROSSING_RUNS := $(foreach bench,pfd pump vwin div2,slow-cold/$(bench) fast-hot/$(bench)) fast-hot/leak \
+  $(foreach bench,divider vco model lock,slow-cold/$(bench) fast-hot/$(bench))
+crossing_config = $(or $(CROSSING_CONFIG_$(1)),signoff/makfrac.toml)
+
+.PHONY: crossings
+crossings: $(CROSSING_RUNS:%=build/crossings/%.log)
+	$(PYTHON) -m makfrac.crossings runs/crossings.txt \
+	  $(foreach run,$(CROSSING_RUNS),build/crossings/$(run):$(call crossing_config,$(notdir $(run))))
+
+# Record the commit, the CPU and the output of one run
+# A missed row makes signoff exit 1, so the status is left to the table.
+build/crossings/%.log: | all deps
+	@mkdir -p $(@D)
+	git describe --always --dirty > build/crossings/$*.commit
+	-/usr/bin/time -f '%U %S' -o build/crossings/$*.cpu \
+	  signoff sim $(call crossing_config,$(*F)) $(*F) -j 2 $(CROSSING_$(*D)) --out build/crossings/$* \
+	  > build/crossings/$*.part 2>&1
+	mv build/crossings/$*.part $@
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending

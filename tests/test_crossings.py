@@ -1,0 +1,94 @@
+"""Crossings table tests."""
+
+from pathlib import Path
+
+import pytest
+
+from makfrac import crossings
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path("tests/cases/crossings")
+ROWS = str(CASES / "rows.toml")
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def test_met_row_known_answer():
+    run = crossings.collect(CASES / "slow-cold" / "pfd", ROWS)
+    assert run.failures == []
+    (row,) = run.rows
+    assert (row.crossing, row.bench, row.name) == ("slow-cold", "pfd", "pfd_reset_pulse")
+    assert row.worst == "295.2 ps"
+    assert row.limit == "at least 150, at most 300"
+    assert row.status == "met"
+    assert row.cpu == "52"
+    assert row.commit == "6c9c263"
+    assert run.figures == ["pfd slow vdd=1.14 temp=-40: up_min_ps=295.2, dn_min_ps=296.72, min_pulse_ps=295.2"]
+
+
+def test_missed_row_is_recorded_not_failed():
+    run = crossings.collect(CASES / "fast-hot" / "pfd", ROWS)
+    assert run.failures == []
+    (row,) = run.rows
+    assert row.status == "missed"
+    assert row.worst == "310.4 ps"
+    assert row.cpu == "49"
+
+
+def test_row_held_at_tt_is_left_out_and_stretch_marked():
+    run = crossings.collect(CASES / "slow-cold" / "model", ROWS)
+    assert run.failures == []
+    assert [(row.name, row.status) for row in run.rows] == [
+        ("bandwidth", "met"), ("bandwidth_tight", "missed (stretch)")]
+    assert len(run.left_out) == 1 and run.left_out[0].startswith("jitter: the specification sets")
+
+
+def test_crashed_run_fails():
+    run = crossings.collect(CASES / "slow-cold" / "vwin", ROWS)
+    assert run.rows[0].status == "failed to run"
+    assert any("no values table" in text for text in run.failures)
+    assert any("Timestep too small" in text for text in run.failures)
+
+
+def test_garbled_row_and_cpu_fail():
+    run = crossings.collect(CASES / "fast-hot" / "div2", ROWS)
+    assert run.rows[0].status == "failed to run"
+    assert any(text.startswith("no CPU time") for text in run.failures)
+    assert any(text.startswith("div2_at_top") for text in run.failures)
+
+
+def test_missing_run_fails():
+    run = crossings.collect(CASES / "fast-hot" / "vwin", ROWS)
+    assert run.rows == []
+    assert run.failures == ["no log: the run did not end"]
+
+
+def test_unfinished_signoff_fails(tmp_path):
+    folder = tmp_path / "slow-cold" / "pfd"
+    (folder / "spec").mkdir(parents=True)
+    source = CASES / "slow-cold" / "pfd"
+    for suffix in (".cpu", ".commit"):
+        folder.with_suffix(suffix).write_text(source.with_suffix(suffix).read_text())
+    (folder / "spec" / "values.csv").write_text((source / "spec" / "values.csv").read_text())
+    log = source.with_suffix(".log").read_text().replace("Not a sign-off.", "Traceback")
+    folder.with_suffix(".log").write_text(log)
+    run = crossings.collect(folder, ROWS)
+    assert any(text.startswith("signoff did not finish") for text in run.failures)
+
+
+def test_main_writes_table_and_exit_status(tmp_path, capsys):
+    output = tmp_path / "crossings.txt"
+    good = [f"{CASES}/slow-cold/pfd:{ROWS}", f"{CASES}/fast-hot/pfd:{ROWS}", f"{CASES}/slow-cold/model:{ROWS}"]
+    assert crossings.main([str(output), *good]) == 0
+    text = output.read_text()
+    assert "slow-cold  pfd    pfd_reset_pulse  295.2 ps" in text
+    assert "missed" in text and "Failures\n--------\n\nnone" in text
+    assert "missed rows 1" in capsys.readouterr().out
+
+    assert crossings.main([str(output), *good, f"{CASES}/fast-hot/vwin:{ROWS}"]) == 1
+    assert "fast-hot   vwin   (run)" in output.read_text()
+    assert crossings.main([str(output), f"{CASES}/slow-cold/pfd:{CASES}/missing.toml"]) == 1
+    assert crossings.main([str(output)]) == 2
