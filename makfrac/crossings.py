@@ -8,9 +8,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 CROSSINGS = {
-    "slow-cold": ("slow", "(ss) at 1.14 V and -40 C"),
-    "fast-hot": ("fast", "(ff) at 1.14 V and 125 C"),
+    "slow-cold": ("slow", -40.0, "(ss) at 1.14 V and -40 C"),
+    "fast-hot": ("fast", 125.0, "(ff) at 1.14 V and 125 C"),
 }
+VDD = 1.14
 ROW_LINE = re.compile(r"row (\S+), ([^:]+): (.*)")
 WORST = re.compile(r"(\S+)(?: (\S+))? \(([^)]*)\) at ([^;]*)")
 LAST_LINE = "Not a sign-off."
@@ -59,14 +60,14 @@ def read_cpu(path):
 
 
 def read_values(path):
-    """Values of each row in signoff's values.csv."""
+    """Values of each row in signoff's values.csv, as (value, where) pairs."""
     values = {}
     with open(path, newline="") as stream:
         table = csv.DictReader(stream)
-        if table.fieldnames is None or not {"row", "value"} <= set(table.fieldnames):
+        if table.fieldnames is None or not {"row", "where", "value"} <= set(table.fieldnames):
             raise ValueError(f"{path}: no row and value columns")
         for line in table:
-            values.setdefault(line["row"], []).append(float(line["value"]))
+            values.setdefault(line["row"], []).append((float(line["value"]), line["where"]))
     return values
 
 
@@ -138,10 +139,26 @@ def collect(folder, config):
             row.status = "failed to run"
             run.failures.append(f"{name}: not in the values table")
             continue
+        if not all(at_crossing(where, crossing) for _, where in values[name]):
+            row.status = "failed to run"
+            run.failures.append(f"{name}: a value is not at the crossing: {values[name][0][1]}")
+            continue
         row.worst = " ".join(filter(None, worst.group(1, 2)))
         row.limit = worst[3]
         row.status = status + " (stretch)" * bool(spec.get("stretch"))
     return run
+
+
+def at_crossing(where, crossing):
+    """Whether signoff's place of a value is the crossing's corner, temperature and supply."""
+    corner, temperature = CROSSINGS[crossing][:2]
+    words = where.split()
+    settings = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    try:
+        return (words[:1] == [corner] and float(settings["temp"]) == temperature
+                and float(settings["vdd"]) == VDD)
+    except (KeyError, ValueError):
+        return False
 
 
 def last_words(text):
@@ -159,7 +176,7 @@ def table(rows, heads):
 def report(runs):
     """Text of runs/crossings.txt."""
     lines = ["Crossings of the specification's ranges", "=" * 39, ""]
-    lines += [f"{name} runs the {corner} corner {words}." for name, (corner, words) in CROSSINGS.items()]
+    lines += [f"{name} runs the {corner} corner {words}." for name, (corner, _, words) in CROSSINGS.items()]
     lines += ["Each run is signoff sim CONFIG BENCH -j 2 --corner CORNER --at vdd=1.14",
               "--at temp=TEMP (make crossings). CPU is the user plus system time of the",
               "whole signoff command, in seconds.", ""]

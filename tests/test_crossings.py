@@ -26,7 +26,7 @@ def test_met_row_known_answer():
     assert row.status == "met"
     assert row.cpu == "52"
     assert row.commit == "6c9c263"
-    assert run.figures == ["pfd slow vdd=1.14 temp=-40: up_min_ps=295.2, dn_min_ps=296.72, min_pulse_ps=295.2"]
+    assert run.figures == ["pfd slow temp=-40.0 vdd=1.14: up_min_ps=295.2, dn_min_ps=296.72, min_pulse_ps=295.2"]
 
 
 def test_missed_row_is_recorded_not_failed():
@@ -66,16 +66,21 @@ def test_missing_run_fails():
     assert run.failures == ["no log: the run did not end"]
 
 
-def test_unfinished_signoff_fails(tmp_path):
+def copy_run(tmp_path, old, new):
+    """The slow-cold pfd case in tmp_path, with old replaced by new in its log and values."""
     folder = tmp_path / "slow-cold" / "pfd"
     (folder / "spec").mkdir(parents=True)
     source = CASES / "slow-cold" / "pfd"
     for suffix in (".cpu", ".commit"):
         folder.with_suffix(suffix).write_text(source.with_suffix(suffix).read_text())
-    (folder / "spec" / "values.csv").write_text((source / "spec" / "values.csv").read_text())
-    log = source.with_suffix(".log").read_text().replace("Not a sign-off.", "Traceback")
-    folder.with_suffix(".log").write_text(log)
-    run = crossings.collect(folder, ROWS)
+    folder.with_suffix(".log").write_text(source.with_suffix(".log").read_text().replace(old, new))
+    values = (source / "spec" / "values.csv").read_text().replace(old, new)
+    (folder / "spec" / "values.csv").write_text(values)
+    return folder
+
+
+def test_unfinished_signoff_fails(tmp_path):
+    run = crossings.collect(copy_run(tmp_path, "Not a sign-off.", "Traceback"), ROWS)
     assert any(text.startswith("signoff did not finish") for text in run.failures)
 
 
@@ -92,3 +97,21 @@ def test_main_writes_table_and_exit_status(tmp_path, capsys):
     assert "fast-hot   vwin   (run)" in output.read_text()
     assert crossings.main([str(output), f"{CASES}/slow-cold/pfd:{CASES}/missing.toml"]) == 1
     assert crossings.main([str(output)]) == 2
+
+
+def test_place_of_a_value():
+    assert crossings.at_crossing("slow temp=-40.0 vdd=1.14", "slow-cold")
+    assert crossings.at_crossing("slow temp=-40.0 vdd=1.14 sample 13", "slow-cold")
+    assert crossings.at_crossing("fast temp=125.0 vdd=1.14", "fast-hot")
+    assert not crossings.at_crossing("slow temp=125.0 vdd=1.14", "slow-cold")
+    assert not crossings.at_crossing("fast temp=-40.0 vdd=1.14", "fast-hot")
+    assert not crossings.at_crossing("fast temp=125.0 vdd=1.26", "fast-hot")
+    assert not crossings.at_crossing("fast temp=-40.0 vdd=1.14", "slow-cold")
+    assert not crossings.at_crossing("slow vdd=1.14", "slow-cold")
+    assert not crossings.at_crossing("", "slow-cold")
+
+
+def test_run_at_the_locked_corner_fails(tmp_path):
+    run = crossings.collect(copy_run(tmp_path, "temp=-40.0", "temp=125.0"), ROWS)
+    assert run.rows[0].status == "failed to run"
+    assert any("not at the crossing" in text for text in run.failures)
