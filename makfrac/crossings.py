@@ -85,7 +85,7 @@ def collect(folder, config):
     try:
         log = folder.with_suffix(".log").read_text()
     except OSError:
-        run.failures.append("no log: the run did not end")
+        run.failures.append("no log: the run was not made or did not end")
         return run
     try:
         cpu = f"{read_cpu(folder.with_suffix('.cpu')):.0f}"

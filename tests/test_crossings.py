@@ -63,7 +63,7 @@ def test_garbled_row_and_cpu_fail():
 def test_missing_run_fails():
     run = crossings.collect(CASES / "fast-hot" / "vwin", ROWS)
     assert run.rows == []
-    assert run.failures == ["no log: the run did not end"]
+    assert run.failures == ["no log: the run was not made or did not end"]
 
 
 def copy_run(tmp_path, old, new):

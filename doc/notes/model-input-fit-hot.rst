@@ -1,0 +1,9 @@
+Oscillator input fit misses at fast-hot
+=======================================
+
+At the fast-hot crossing (ff at 1.14 V and 125 °C) the model bench stopped after its oscillator sweep and its wake points at 1.26 V and -40 °C (``make crossings``, commit 8bb16d7 with uncommitted edits to the notes and the table script only, schematic, 940 s of CPU).
+The fit of the oscillator's control input at band 5, vctrl 0.5751 V, a series R and C with a shunt C, missed the simulated admittance by 3.3 %, against the 3 % that the bench allows.
+No figure of the model bench (bandwidth, phase margin, relock, cold start, bw_wake) exists at that crossing.
+
+The fit has no element for a conductance to ground, and a hot leakage on the control input would add one, but this has not been checked.
+No fix has been made, and the 3 % bound is kept.
