@@ -368,7 +368,9 @@ bench times. Its findings L1 to L16 are below.
      - The pending list and README said things that were not true.
      - Minor
      - Both rewritten against the runs on record.
-     - ``signoff/pending`` and README.
+     - ``signoff/pending`` and README. The crossings of the specification's
+       ranges are run by ``make crossings`` into ``runs/crossings.txt``,
+       with each run's commit and CPU.
    * - L14
      - CI took 74 of its 120 minutes before the new benches.
      - Serious

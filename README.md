@@ -89,7 +89,7 @@ To run the tests that CI runs (pytest, then the list of open items, then `signof
 make test
 ```
 
-The whole run's time on an 8-core machine is in `runs/ci.txt`. `make logic` runs the logic bench alone, in about 4 minutes.
+The whole run's time on an 8-core machine is in `runs/ci.txt`. `make crossings` runs each block's shortest bench at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C and writes `runs/crossings.txt`; it is outside CI and takes a few hours. `make logic` runs the logic bench alone, in about 4 minutes.
 
 Each `signoff run` ends with its verdict line, so the last line of `make test` is the verdict of the whole loop, and the detector's and pump's verdicts stand above it. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each unmet row with its best figure and each part of the specification not built yet. `make test` fails if any of the three runs fails.
 
