@@ -117,7 +117,7 @@ def log_failures(text):
             if any(pattern.search(line) for pattern in LOG_FAILURES)]
 
 
-def run_ngspice(deck, folder, max_points, outputs=(), env=None):
+def run_ngspice(deck, folder, max_points, outputs=(), env=None, hang_guard=None):
     """Run deck in batch in folder and return the log text.
 
     Each analysis in the deck's .control block is stopped after max_points
@@ -151,9 +151,15 @@ def run_ngspice(deck, folder, max_points, outputs=(), env=None):
     # Give ngspice no terminal to wait on
     # A d_cosim image that fails to load once left ngspice asleep on the
     # caller's stdin.
-    result = subprocess.run(["ngspice", "-b", run_deck.name, "-o", log_path.name],
-                            cwd=folder, env=environment, capture_output=True,
-                            stdin=subprocess.DEVNULL, text=True)
+    # Stop a run that hangs
+    # hang_guard (s) is only for decks that can leave ngspice asleep, such as
+    # a co-simulation whose image is missing; a stopped run is a failure.
+    try:
+        result = subprocess.run(["ngspice", "-b", run_deck.name, "-o", log_path.name],
+                                cwd=folder, env=environment, capture_output=True,
+                                stdin=subprocess.DEVNULL, text=True, timeout=hang_guard)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice run of {deck.name} in {folder} hung: no exit after {hang_guard} s") from None
     log = log_path.read_text() if log_path.is_file() else ""
 
     # Collect failures

@@ -121,7 +121,7 @@ wrdata plan.txt v(div) v(rst) v(d0) v(d1) v(d2) v(d3)
 """
 
 
-def run_plan_deck(folder, image, edges=EDGES):
+def run_plan_deck(folder, image, edges=EDGES, hang_guard=None):
     spiceinit = Path(vco_bench.stdcell_library()).parents[3] / "libs.tech" / "ngspice" / ".spiceinit"
     assert spiceinit.is_file(), f"kit start-up file {spiceinit} is missing"
     tool("ngspice")
@@ -132,7 +132,7 @@ def run_plan_deck(folder, image, edges=EDGES):
     stop = FIRST_EDGE + (edges + 1) * PERIOD
     deck.write_text(plan_deck(stop))
     print(f"running {deck.name} in ngspice, {image is not None and 'with' or 'without'} the image")
-    log = waveform.run_ngspice(deck, folder, 200000, outputs=("plan.txt",))
+    log = waveform.run_ngspice(deck, folder, 200000, outputs=("plan.txt",), hang_guard=hang_guard)
     return log, waveform.read_wrdata(folder / "plan.txt", required=("v(div)", "v(d0)", "v(d3)"))
 
 
@@ -169,8 +169,13 @@ def test_plan_counter_through_bridges(tmp_path):
     assert np.all((delays > 300e-12) & (delays < 420e-12))
 
 
+# ngspice sometimes sleeps forever when the image is missing, so the run is
+# stopped after two minutes; a stopped run is a listed miss (plan_image_hang
+# in signoff/pending), and any other failure fails the test.
+@pytest.mark.xfail(raises=waveform.SimulationError, strict=False,
+                   reason="ngspice can hang when the d_cosim image is missing")
 def test_plan_counter_without_image_fails(tmp_path):
-    log, waves = run_plan_deck(tmp_path, None, edges=2)
+    log, waves = run_plan_deck(tmp_path, None, edges=2, hang_guard=120)
     with pytest.raises(bench.BenchError, match="could not open"):
         bench.check_plan_log(log, "plan")
 

@@ -169,3 +169,10 @@ def test_relative_include_follows_deck(tmp_path):
     deck = write(source / "rc.cir", RC_DECK.replace("C1 out 0 1p", ".include load.spice")
                  .format(measure=""))
     run_ngspice(deck, run, max_points=100000, outputs=["rc.txt"])
+
+
+def test_run_past_its_hang_guard_fails(tmp_path):
+    # A shell command in the control block keeps ngspice busy far past the guard
+    deck = write(tmp_path / "rc.cir", RC_DECK.format(measure="shell sleep 30"))
+    with pytest.raises(SimulationError, match="hung: no exit after 2 s"):
+        run_ngspice(deck, tmp_path, max_points=100000, hang_guard=2)
