@@ -168,6 +168,27 @@ vgrid grid 0 pwl(
 rgrid grid 0 1k"""
 
 
+def loop_blocks(code, realised):
+    """Detector, pump, filter and bias on transistors, vctrl loaded by the oscillator's fitted input."""
+    return f"""* Detector, pump, filter and bias on transistors
+xpfd ref div rst up upb dn dnb vdda 0 pfd
+xbias high low low iunit ib_cml ib_vco vpre vlo vhi vdda 0 bias
+xcp up upb dn dnb {bit_nets(code)} high low vpre iunit vcp vz vdda 0 cp
+xlpf vcp vz vctrl high vdda 0 lpf
+xwire_up up 0 cparasitic c=5f
+xwire_upb upb 0 cparasitic c=5f
+xwire_dn dn 0 cparasitic c=5f
+xwire_dnb dnb 0 cparasitic c=5f
+xwire_vctrl vctrl 0 cparasitic c={VCTRL_WIRE:.3e}
+xwire_vlo vlo 0 cparasitic c=10f
+xwire_vpre vpre 0 cparasitic c=10f
+xwire_iunit iunit 0 cparasitic c=5f
+xwire_vhi vhi 0 cparasitic c=10f
+
+* Oscillator's control input, fitted at this corner
+{realised.netlist("vctrl")}"""
+
+
 def settling_deck(corner, parts, edges, grid, f_target, method=SETTLE_METHOD):
     if method not in SETTLE_METHODS:
         raise ValueError(f"integration method {method!r} is none of {', '.join(SETTLE_METHODS)}")
@@ -185,23 +206,7 @@ vbench vbench 0 {corner.vdd}
 {driven("rst", f"pwl(0 {corner.vdd} {FIRST_EDGE - 3e-9:.4e} {corner.vdd} {FIRST_EDGE - 2.9e-9:.4e} 0)")}
 {TIES}
 
-* Detector, pump, filter and bias on transistors
-xpfd ref div rst up upb dn dnb vdda 0 pfd
-xbias high low low iunit ib_cml ib_vco vpre vlo vhi vdda 0 bias
-xcp up upb dn dnb {bit_nets(code)} high low vpre iunit vcp vz vdda 0 cp
-xlpf vcp vz vctrl high vdda 0 lpf
-xwire_up up 0 cparasitic c=5f
-xwire_upb upb 0 cparasitic c=5f
-xwire_dn dn 0 cparasitic c=5f
-xwire_dnb dnb 0 cparasitic c=5f
-xwire_vctrl vctrl 0 cparasitic c={VCTRL_WIRE:.3e}
-xwire_vlo vlo 0 cparasitic c=10f
-xwire_vpre vpre 0 cparasitic c=10f
-xwire_iunit iunit 0 cparasitic c=5f
-xwire_vhi vhi 0 cparasitic c=10f
-
-* Oscillator's control input, fitted at this corner
-{parts.realised.netlist("vctrl")}
+{loop_blocks(code, parts.realised)}
 
 * Oscillator and divider, behavioural
 {phase_source(fit, delay, edges, corner.vdd, f_target)}

@@ -145,6 +145,38 @@ def average_power(t, i_source, v_supply, start=None, stop=None):
     return energy / duration
 
 
+# Tones
+
+def tone_amplitude(t, v, frequency, start, cycles):
+    """Peak amplitude of the component of v at frequency, over whole cycles from start.
+
+    A drift has a component at every harmonic of a window of whole cycles, so
+    the slope between the means of the first and last cycle is taken off
+    first. That slope is exact for a periodic waveform on a straight line.
+    """
+    t, v = _waveform(t, v)
+    frequency = float(frequency)
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"frequency must be positive, not {frequency!r}")
+    if int(cycles) != cycles or cycles < 2:
+        raise ValueError(f"cycles must be a whole number of 2 or more, not {cycles!r}")
+    period = 1 / frequency
+    start, stop = _window(t, start, float(start) + cycles * period)
+
+    # Take off the drift
+    first = _integral(t, v, start, start + period)[0] / period
+    last = _integral(t, v, stop - period, stop)[0] / period
+    slope = (last - first) / (stop - start - period)
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    residual = values - slope * (times - start)
+
+    # Project on the tone
+    rotation = np.exp(-2j * np.pi * frequency * (times - start))
+    return float(2 * abs(np.trapezoid(residual * rotation, times)) / (stop - start))
+
+
 # Numerical ringing
 
 def step_ringing(t, v, start=None, stop=None, run=4):
