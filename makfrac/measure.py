@@ -151,30 +151,30 @@ def tone_amplitude(t, v, frequency, start, cycles):
     """Peak amplitude of the component of v at frequency, over whole cycles from start.
 
     A drift has a component at every harmonic of a window of whole cycles, so
-    the slope between the means of the first and last cycle is taken off
-    first. That slope is exact for a periodic waveform on a straight line.
+    the mean of v over one period about each sample is taken off first. That
+    mean holds no harmonic of frequency and follows a straight line exactly,
+    so v needs half a period of data beyond each end of the window.
     """
     t, v = _waveform(t, v)
     frequency = float(frequency)
     if not (np.isfinite(frequency) and frequency > 0):
         raise ValueError(f"frequency must be positive, not {frequency!r}")
-    if int(cycles) != cycles or cycles < 2:
-        raise ValueError(f"cycles must be a whole number of 2 or more, not {cycles!r}")
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a whole number of 1 or more, not {cycles!r}")
     period = 1 / frequency
     start, stop = _window(t, start, float(start) + cycles * period)
+    _window(t, start - period / 2, stop + period / 2)
 
-    # Take off the drift
-    first = _integral(t, v, start, start + period)[0] / period
-    last = _integral(t, v, stop - period, stop)[0] / period
-    slope = (last - first) / (stop - start - period)
+    # Take off the running mean over one period
     inside = (t > start) & (t < stop)
     times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
-    residual = values - slope * (times - start)
+    values = np.interp(times, t, v)
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    running = (np.interp(times + period / 2, t, area) - np.interp(times - period / 2, t, area)) / period
 
     # Project on the tone
     rotation = np.exp(-2j * np.pi * frequency * (times - start))
-    return float(2 * abs(np.trapezoid(residual * rotation, times)) / (stop - start))
+    return float(2 * abs(np.trapezoid((values - running) * rotation, times)) / (stop - start))
 
 
 # Numerical ringing

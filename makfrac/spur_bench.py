@@ -22,11 +22,12 @@ PERIODIC_TOLERANCE = 0.05
 
 # Static offset search
 # The first two runs go side by side, at aligned edges and at a divider
-# PROBE_OFFSET early, and a secant step follows until the net charge is
-# worth less than OFFSET_TOLERANCE of pump current.
+# PROBE_OFFSET early. The pump's charge rises about twice as fast with the
+# offset near lock as at aligned edges, so the secant steps take a few runs.
+# A residual of 0.2 ps moves the ripple by about 5 %.
 PROBE_OFFSET = -50e-12
-OFFSET_TOLERANCE = 0.25e-12
-SEARCH_RUNS = 5
+OFFSET_TOLERANCE = 0.2e-12
+SEARCH_RUNS = 6
 
 # Oscillator gain
 # Beside vlo and vhi one point runs at the lock vctrl that the anchor runs
@@ -70,30 +71,30 @@ def static_offset(charge_at, first, second, tolerance, runs=SEARCH_RUNS):
 
     charge_at takes a list of offsets and returns their charges. A late
     divider lengthens the up pulse, so the charge must rise with the offset.
-    Each secant step starts from the two offsets nearest zero charge.
-    Returns the offset and every (offset, charge) tried.
+    Each secant step starts from the two offsets nearest zero charge, and the
+    search ends once that step is within tolerance (s). Returns the offset
+    nearest zero charge and every (offset, charge) tried.
     """
     if not tolerance > 0 or first == second:
         raise ValueError("the tolerance must be positive and the first two offsets must differ")
     history = dict(zip((first, second), charge_at([first, second])))
     while True:
-        nearest = sorted(history, key=lambda offset: (abs(history[offset]), offset))
         if not all(np.isfinite(value) for value in history.values()):
             raise SpurError(f"a net charge is not finite: {history}")
-        if abs(history[nearest[0]]) <= tolerance:
-            return nearest[0], history
-        if len(history) >= runs:
-            raise SpurError(f"no offset within {tolerance * 1e15:.3g} fC after {runs} runs: "
-                            + ", ".join(f"{offset * 1e12:.2f} ps {charge * 1e15:+.3f} fC"
-                                        for offset, charge in sorted(history.items())))
-        low, high = sorted(nearest[:2])
-        slope = (history[high] - history[low]) / (high - low)
+        nearest, other = sorted(history, key=lambda offset: (abs(history[offset]), offset))[:2]
+        slope = (history[other] - history[nearest]) / (other - nearest)
         if not slope > 0:
             raise SpurError(f"the net charge does not rise with the divider's lag "
-                            f"({history[low] * 1e15:+.3f} fC at {low * 1e12:.2f} ps, "
-                            f"{history[high] * 1e15:+.3f} fC at {high * 1e12:.2f} ps)")
-        step = nearest[0] - history[nearest[0]] / slope
-        history[step] = charge_at([step])[0]
+                            f"({history[nearest] * 1e15:+.3f} fC at {nearest * 1e12:.2f} ps, "
+                            f"{history[other] * 1e15:+.3f} fC at {other * 1e12:.2f} ps)")
+        step = -history[nearest] / slope
+        if abs(step) <= tolerance:
+            return nearest, history
+        if len(history) >= runs:
+            raise SpurError(f"no offset within {tolerance * 1e12:.3g} ps of zero net charge after {runs} runs: "
+                            + ", ".join(f"{offset * 1e12:.2f} ps {charge * 1e15:+.3f} fC"
+                                        for offset, charge in sorted(history.items())))
+        history[nearest + step] = charge_at([nearest + step])[0]
 
 
 def lock_gain(vctrl, frequency, target):
@@ -123,6 +124,11 @@ def lock_gain(vctrl, frequency, target):
     kvco = float(np.polyval(np.polyder(curve), vlock))
     window = float((frequency[-1] - frequency[0]) / (vctrl[-1] - vctrl[0]))
     return vlock, kvco, window
+
+
+def input_transfer(network, frequency):
+    """Gain from vctrl to the varactor node, behind the series resistance of the input network."""
+    return float(abs(1 / (1 + 2j * np.pi * frequency * network.resistance * network.capacitance)))
 
 
 def anchor_vctrl(frequencies, band, target, window):
@@ -290,7 +296,7 @@ def measure_corner(corner):
                 runs[offset] = job.result()
             return [runs[offset]["charge"] for offset in offsets]
 
-        offset, _ = static_offset(charge_at, 0.0, PROBE_OFFSET, icp * OFFSET_TOLERANCE)
+        offset, _ = static_offset(charge_at, 0.0, PROBE_OFFSET, OFFSET_TOLERANCE)
 
     # Spur from the run at the static offset
     locked = runs[offset]
@@ -298,11 +304,13 @@ def measure_corner(corner):
     return {
         "ref_spur_dbc": spur,
         "static_offset_ps": locked["offset"] * 1e12,
+        "source_offset_ps": offset * 1e12,
         "aligned_charge_fc": runs[0.0]["charge"] * 1e15,
         "aligned_offset_ps": runs[0.0]["offset"] * 1e12,
         "residual_charge_fc": locked["charge"] * 1e15,
         "ripple_uv": locked["ripple"] * 1e6,
         "ripple_vctrl_uv": locked["ripple_vctrl"] * 1e6,
+        "ripple_network_uv": locked["ripple_vctrl"] * input_transfer(network, FREF) * 1e6,
         "ripple_spread_pct": locked["spread"] * 100,
         "kvco_lock_mhz_per_v": kvco / 1e6,
         "kvco_window_mhz_per_v": kvco_window / 1e6,
