@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from makfrac.measure import (average_power, charge, crossings, duty_cycle, frequency,
-                             largest_abs, periods, phase_errors, step_ringing, worst_of)
+                             largest_abs, periods, phase_errors, step_ringing, tone_amplitude, worst_of)
 from makfrac.waveform import read_wrdata, run_ngspice
 
 
@@ -122,6 +122,49 @@ def test_worst_of_both_orders():
     assert worst_of({"ff": 60.5, "ss": 56.5, "tt": 59.0}, higher_is_worse=False) == ("ss", 56.5)
     assert worst_of([2.0, 5.0]) == (1, 5.0)
     assert worst_of([5.0, 2.0]) == (0, 5.0)
+
+
+# Tones
+
+FREF = 125e6
+
+
+def test_tone_amplitude_on_drift_and_harmonics():
+    t = uneven_times(100e-9, 20000)
+    drift = 0.56 + 2e3 * t + 1e-4 * np.exp(-t / 200e-9)
+    tone = 3e-6 * np.cos(2 * np.pi * FREF * t + 0.7)
+    harmonics = 5e-6 * np.cos(4 * np.pi * FREF * t) + 1e-6 * np.sin(6 * np.pi * FREF * t)
+    v = drift + tone + harmonics
+    assert tone_amplitude(t, v, FREF, 10e-9, 8) == pytest.approx(3e-6, rel=2e-3)
+    assert tone_amplitude(t, v, FREF, 10.3e-9, 4) == pytest.approx(3e-6, rel=2e-3)
+    assert tone_amplitude(t, drift + harmonics, FREF, 10e-9, 8) < 1e-8
+
+
+def test_tone_amplitude_of_a_pulse_train():
+    # Pulses of 1 ns every 8 ns, 1 mV high: the fundamental is 2 h sin(pi d) / pi with duty d.
+    t = np.linspace(0, 80e-9, 80001)
+    v = 1e-3 * (np.mod(t, 8e-9) < 1e-9)
+    expected = 2 * 1e-3 * np.sin(np.pi / 8) / np.pi
+    assert tone_amplitude(t, v, FREF, 8e-9, 8) == pytest.approx(expected, rel=2e-3)
+    assert tone_amplitude(t, v, 2 * FREF, 8e-9, 16) == pytest.approx(expected * np.sin(np.pi / 4)
+                                                                     / np.sin(np.pi / 8) / 2, rel=2e-3)
+
+
+@pytest.mark.parametrize("call", [
+    lambda t, v: tone_amplitude(t, v, FREF, 0.0, 8),
+    lambda t, v: tone_amplitude(t, v, FREF, 20e-9, 10),
+    lambda t, v: tone_amplitude(t, v, FREF, 20e-9, 0),
+    lambda t, v: tone_amplitude(t, v, FREF, 20e-9, 2.5),
+    lambda t, v: tone_amplitude(t, v, 0.0, 20e-9, 2),
+    lambda t, v: tone_amplitude(t, v, np.nan, 20e-9, 2),
+    lambda t, v: tone_amplitude(t, np.where(t > 30e-9, np.nan, v), FREF, 20e-9, 2),
+    lambda t, v: tone_amplitude(t[:-1], v, FREF, 20e-9, 2),
+    lambda t, v: tone_amplitude([], [], FREF, 20e-9, 2),
+])
+def test_tone_amplitude_rejects_bad_input(call):
+    t = np.linspace(0, 80e-9, 8001)
+    with pytest.raises(ValueError):
+        call(t, 1e-6 * np.cos(2 * np.pi * FREF * t))
 
 
 # Bad input
