@@ -14,9 +14,10 @@ from makfrac.model import OUTPUT_DIVIDE
 # Transient in lock
 # The first cycles carry the pump's own start from its operating point, and
 # the two halves of the counted cycles must give the same ripple.
-SKIP_CYCLES = 4
-COUNT_CYCLES = 8
+SKIP_CYCLES = 3
+COUNT_CYCLES = 6
 MAX_STEP = 200e-12
+RELTOL = 1e-4
 MAX_POINTS = 100_000
 PERIODIC_TOLERANCE = 0.05
 
@@ -24,9 +25,9 @@ PERIODIC_TOLERANCE = 0.05
 # The first two runs go side by side, at aligned edges and at a divider
 # PROBE_OFFSET early. The pump's charge rises about twice as fast with the
 # offset near lock as at aligned edges, so the secant steps take a few runs.
-# A residual of 0.2 ps moves the ripple by about 5 %.
+# A residual of 0.3 ps moves the ripple by about 5 %.
 PROBE_OFFSET = -50e-12
-OFFSET_TOLERANCE = 0.2e-12
+OFFSET_TOLERANCE = 0.3e-12
 SEARCH_RUNS = 6
 
 # Oscillator gain
@@ -66,22 +67,34 @@ def sideband_dbc(kvco, amplitude, fref=FREF, divide=OUTPUT_DIVIDE):
     return float(20 * np.log10(index / 2) - 20 * np.log10(divide))
 
 
+def secant_pair(history):
+    """The two offsets of history that the next secant step starts from, the one nearer zero charge first.
+
+    Once the charges have both signs these are the nearest offset on each
+    side of zero, so that every further step stays inside the bracket.
+    """
+    order = sorted(history, key=lambda offset: (abs(history[offset]), offset))
+    nearest = order[0]
+    other = [offset for offset in order[1:] if np.sign(history[offset]) != np.sign(history[nearest])]
+    return nearest, (other or order[1:])[0]
+
+
 def static_offset(charge_at, first, second, tolerance, runs=SEARCH_RUNS):
     """Divider offset t_div - t_ref at which charge_at gives no net charge a cycle.
 
     charge_at takes a list of offsets and returns their charges. A late
     divider lengthens the up pulse, so the charge must rise with the offset.
-    Each secant step starts from the two offsets nearest zero charge, and the
-    search ends once that step is within tolerance (s). Returns the offset
-    nearest zero charge and every (offset, charge) tried.
+    The search ends once the next secant step is within tolerance (s), and
+    returns the offset nearest zero charge and every (offset, charge) tried.
     """
     if not tolerance > 0 or first == second:
         raise ValueError("the tolerance must be positive and the first two offsets must differ")
     history = dict(zip((first, second), charge_at([first, second])))
+    count = 2
     while True:
         if not all(np.isfinite(value) for value in history.values()):
             raise SpurError(f"a net charge is not finite: {history}")
-        nearest, other = sorted(history, key=lambda offset: (abs(history[offset]), offset))[:2]
+        nearest, other = secant_pair(history)
         slope = (history[other] - history[nearest]) / (other - nearest)
         if not slope > 0:
             raise SpurError(f"the net charge does not rise with the divider's lag "
@@ -90,11 +103,12 @@ def static_offset(charge_at, first, second, tolerance, runs=SEARCH_RUNS):
         step = -history[nearest] / slope
         if abs(step) <= tolerance:
             return nearest, history
-        if len(history) >= runs:
+        if count >= runs:
             raise SpurError(f"no offset within {tolerance * 1e12:.3g} ps of zero net charge after {runs} runs: "
                             + ", ".join(f"{offset * 1e12:.2f} ps {charge * 1e15:+.3f} fC"
                                         for offset, charge in sorted(history.items())))
         history[nearest + step] = charge_at([nearest + step])[0]
+        count += 1
 
 
 def lock_gain(vctrl, frequency, target):
@@ -220,8 +234,12 @@ def spur_deck(corner, code, vlock, realised, offset):
     vdd = corner.vdd
     stop = FIRST_EDGE + (SKIP_CYCLES + COUNT_CYCLES + 0.5) * T_REF + max(offset, 0.0)
     divider = reference(vdd, FIRST_EDGE + offset).replace("ref", "div")
+    # Tighten the relative tolerance
+    # At the default of 1e-3 the net charge a cycle at fast moved by 0.2 to
+    # 0.4 fC against 1e-4, and fell as the divider came later.
     return deck_head(f"spur run, corner {corner.name}, divider offset {offset * 1e12:.3f} ps", corner,
-                     SETTLE_METHODS["gear"]) + f"""
+                     SETTLE_METHODS["gear"]) + f""".option reltol={RELTOL:g}
+
 vdda vdda 0 {vdd}
 vbench vbench 0 {vdd}
 

@@ -86,6 +86,26 @@ def test_offset_search_fails_on_swapped_pulses():
         spur_bench.static_offset(Pump(2e-15, 0.0), 0.0, -50e-12, 0.2e-12)
 
 
+def test_secant_pair_brackets_zero_in_either_order():
+    history = {-8e-12: -0.09e-15, -7e-12: -0.05e-15, 0.0: 0.5e-15, -50e-12: -2.5e-15}
+    assert spur_bench.secant_pair(history) == (-7e-12, 0.0)
+    assert spur_bench.secant_pair(dict(reversed(list(history.items())))) == (-7e-12, 0.0)
+    history = {-8e-12: 0.09e-15, -50e-12: -2.5e-15, -7e-12: 0.05e-15}
+    assert spur_bench.secant_pair(history) == (-7e-12, -50e-12)
+    assert spur_bench.secant_pair({0.0: 0.5e-15, -50e-12: 0.2e-15}) == (-50e-12, 0.0)
+
+
+def test_offset_search_fails_where_the_charge_falls_with_the_lag():
+    # As at fast with the default tolerance: -0.05 fC at -7 ps but -0.19 fC at -5.4 ps.
+    charges = {0.0: 0.496e-15, -50e-12: -2.496e-15, -8.29e-12: -0.085e-15}
+
+    def charge_at(offsets):
+        return [charges.get(offset, -0.19e-15 if offset > -7e-12 else -0.05e-15) for offset in offsets]
+
+    with pytest.raises(SpurError):
+        spur_bench.static_offset(charge_at, 0.0, -50e-12, 0.3e-12)
+
+
 def test_offset_search_fails_on_a_broken_run_or_too_many_runs():
     with pytest.raises(SpurError, match="not finite"):
         spur_bench.static_offset(lambda offsets: [np.nan] * len(offsets), 0.0, -50e-12, 0.2e-12)
