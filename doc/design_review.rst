@@ -294,9 +294,14 @@ bench times. Its findings L1 to L16 are below.
    * - L2
      - Phase margin 51.1° at slow and 48.6° at a loop gain of 1.22.
      - Serious
-     - R3 resized to 4.0 kΩ against the oscillator's input admittance.
+     - R3 resized to 4.0 kΩ against the oscillator's input admittance,
+       then the reference spur rechecked.
      - ``phase_margin`` at every corner, worst of three channels (bench
-       ``model``).
+       ``model``). The spur is rechecked by bench ``spur`` (detector, pump,
+       filter and bias in lock on transistors, Kvco from oscillator runs at
+       the lock band) and row ``reference_spur``: -139.3 dBc at slow against
+       -42 dBc (extracted detector and pump, other blocks schematic,
+       ``runs/spur.txt``).
    * - L3
      - The vco bench measured the oscillator while its coupling networks
        were still settling.
