@@ -64,6 +64,10 @@ Runs
      - The whole CI run, ``make test`` in a fresh clone, started at 09:30 UTC on 21 December 2026 on 8 cores
      - 6c9c263
      - Whole CI run
+   * - Spur
+     - ``signoff sim signoff/makfrac.toml spur`` at slow, tt and fast, one corner at a time
+     - 8d1045f
+     - Reference spur bench (spur), section Final runs
    * - Logic
      - ``signoff sim signoff/makfrac.toml logic``, RTL in Icarus around the sampled model
      - 6264298
@@ -634,10 +638,10 @@ A value in brackets is printed by the bench at a corner that the row doesn't jud
      - CI, bench ``model``, model
    * - Reference spur (dBc)
      - ≤ -42 at slow
-     - not measured
-     - not measured
-     - not measured
-     - Bench ``spur`` not built (``makfrac:spec:reference_spur``)
+     - -118.8
+     - -139.3
+     - -128.2
+     - Spur, bench ``spur``, extracted detector and pump, schematic filter, bias and oscillator
    * - Pump up/down mismatch over vcp 0.35 to 0.8 V, untrimmed, worst of 20 fixed-seed samples (%)
      - ≤ 3
      - 0.789
@@ -927,7 +931,7 @@ Plots
    Cold start of the sampled model at its nominal values, not at a corner (Sampled nominal).
    Made by ``plots/cold_start.py``.
 
-No plot of the reference spur exists, because its bench is not built.
+The reference spur has no plot. Its bench prints the ripple, the static offset and the aligned charge at each corner (Spur).
 
 Not built yet
 -------------
@@ -939,8 +943,6 @@ Each part below stands in the list of open items, under the key given.
 
    * - Part
      - Key
-   * - Reference spur bench
-     - ``spur``, ``makfrac:spec:reference_spur``
    * - The logic's stock OpenROAD flow, with its timing, violations and power
      - ``flow``, ``makfrac:spec:logic_routed``, ``logic_setup_slack``, ``logic_hold_slack``, ``logic_derate``, ``power_logic``, ``makfrac:goals:power_total_mw``
    * - Supply- and temperature-independent reference in ``bias``

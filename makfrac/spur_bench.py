@@ -21,11 +21,15 @@ RELTOL = 1e-4
 MAX_POINTS = 100_000
 PERIODIC_TOLERANCE = 0.05
 
+# A flat node reads as rounding noise, so a ripple under 1 pV counts as none.
+RIPPLE_FLOOR = 1e-12
+
 # Static offset search
 # The first two runs go side by side, at aligned edges and at a divider
-# PROBE_OFFSET early. The pump's charge rises about twice as fast with the
-# offset near lock as at aligned edges, so the secant steps take a few runs.
-# A residual of 0.3 ps moves the ripple by about 5 %.
+# PROBE_OFFSET early. The search ends on the size of the next step, not on
+# the charge, because runs a fraction of a picosecond apart scatter by a few
+# hundredths of a femtocoulomb. The last step of 0.3 ps or less moved the
+# ripple by 1 % or less.
 PROBE_OFFSET = -50e-12
 OFFSET_TOLERANCE = 0.3e-12
 SEARCH_RUNS = 6
@@ -183,6 +187,8 @@ def cycle_figures(data, level, values, first_edge=FIRST_EDGE):
     ripple = measure.tone_amplitude(t, data["v(vin_c)"], FREF, start, COUNT_CYCLES)
     halves = [measure.tone_amplitude(t, data["v(vin_c)"], FREF, start + index * half * T_REF, half)
               for index in range(2)]
+    if not min(halves) > RIPPLE_FLOOR:
+        raise SpurError(f"no 125 MHz ripple on the varactor node ({min(halves):.3g} V)")
     spread = abs(halves[1] - halves[0]) / max(halves)
     if spread > PERIODIC_TOLERANCE:
         raise SpurError(f"the ripple is not periodic yet: {halves[0] * 1e6:.4g} and {halves[1] * 1e6:.4g} uV "

@@ -194,6 +194,11 @@ def test_cycle_figures_reject_a_ripple_still_growing():
         spur_bench.cycle_figures(lock_run(growth=1.0), 0.57, VALUES)
 
 
+def test_cycle_figures_reject_a_flat_varactor_node():
+    with pytest.raises(SpurError, match="no 125 MHz ripple"):
+        spur_bench.cycle_figures(lock_run(ripple=0.0), 0.57, VALUES)
+
+
 def test_cycle_figures_reject_a_short_or_incomplete_run():
     with pytest.raises(SpurError, match="ends at"):
         spur_bench.cycle_figures(lock_run(stop=60e-9), 0.57, VALUES)
