@@ -1,22 +1,22 @@
 Spur bench: ripple, offset search and tolerance
 ===============================================
 
-The first run of the ``spur`` bench at slow (``signoff sim signoff/makfrac.toml spur --corner slow``, commit af0f590, extracted detector and pump, schematic filter, bias and oscillator) gave a 125 MHz ripple of 224 to 241 µV on the varactor node in every run of its offset search, and its offset search stopped without an offset.
+The first run of the ``spur`` bench at slow (``signoff sim signoff/makfrac.toml spur --corner slow``, commit af0f590, extracted detector and pump, schematic filter, bias and oscillator) gave a 125 MHz ripple of 224 to 241 µV on the varactor node in every run of its offset search, and the search stopped without an offset.
 These failures, and the one at fast below, came from the bench and not from the loop.
 
-Drift
------
+Level read as ripple
+--------------------
 
-Each run starts with vcp, vz, vctrl and the varactor node at the lock voltage.
-With a net charge in a cycle, vcp rises ahead of vz, and the nodes behind R2, R3 and the oscillator's 5.5 kΩ input settle over 30 to 40 ns, about four reference cycles.
-The first bench took a straight line fitted to the counted cycles off before it read the 125 MHz component.
-A least-squares line over whole cycles also takes part of the tone with it, and the curved drift that is left has a large component at every harmonic of the window, so the drift of about 110 µV a cycle was read as ripple.
+Each run starts with vcp, vz, vctrl and the varactor node at the lock voltage, 0.561 V at slow.
+The first bench took off only the slope between the means of the first and last counted cycles, and then projected the waveform on the 125 MHz tone with the trapezoidal rule.
+Over whole cycles a constant projects to nothing, but only on an even time grid.
+ngspice's steps ran from a few picoseconds up to the 200 ps maximum (a fortieth of a period), and on that grid the 0.56 V level leaked into the tone as a few hundred microvolts.
+The final run at slow (commit 8d1045f) reads 299 µV this way, 0.373 µV with its mean taken off first, and 0.355 µV with the present method.
 
 The tone is now read after the mean over one reference period about each sample is taken off (``makfrac.measure.tone_amplitude``).
-That running mean holds no harmonic of 125 MHz and follows a straight line exactly, so a periodic ripple on a drift is read without error, and a drift that curves over four cycles moves it by well under 1 %.
-Read this way, the same waveforms give 0.343 µV at the last offset of the search.
-The run at commit 8cc6ebc gives 0.344 µV there, and the two halves of its counted cycles, four each, agree within 0.4 %.
-The bench fails a run whose halves differ by more than 5 %.
+That running mean holds the level and the drift and no harmonic of 125 MHz, and it follows a straight line exactly, so a periodic ripple on a drift is read without error, and a drift that curves over four cycles moves it by well under 1 %.
+The ripple read this way agrees within 0.6 % with the vctrl ripple times the input network's transfer, at every corner.
+The bench fails a run whose two halves of the counted cycles differ by more than 5 %.
 
 Offset search
 -------------
