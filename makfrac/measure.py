@@ -150,10 +150,11 @@ def average_power(t, i_source, v_supply, start=None, stop=None):
 def tone_amplitude(t, v, frequency, start, cycles):
     """Peak amplitude of the component of v at frequency, over whole cycles from start.
 
-    A drift has a component at every harmonic of a window of whole cycles, so
-    the mean of v over one period about each sample is taken off first. That
-    mean holds no harmonic of frequency and follows a straight line exactly,
-    so v needs half a period of data beyond each end of the window.
+    The mean of v over one period about each sample is taken off first. On
+    the uneven steps of a transient the level of a node leaks into the
+    projection, and a drift has a component at every harmonic of the window.
+    The running mean holds no harmonic of frequency and follows a straight
+    line exactly. v needs half a period of data beyond each end of the window.
     """
     t, v = _waveform(t, v)
     frequency = float(frequency)
