@@ -5,7 +5,9 @@
 module div_control #(
   // Enabled edges from the first tracker stage to the edge that loads the
   // matching P, set so that the tracker lines up with the modulator's latency
-  parameter int ALIGN = 4
+  parameter int ALIGN = 4,
+  // Registered copies of the hold for the modulator, one for each bank of its registers
+  parameter int MASH_BANKS = 4
 ) (
   input  logic        clk_div,
   input  logic        rst,
@@ -16,9 +18,11 @@ module div_control #(
   input  logic        freeze_req,
   input  logic        force_req,
   input  logic [3:0]  P,
+  input  logic [3:0]  code_next,
   output logic [4:0]  K,
   output logic [23:0] F,
   output logic        hold,
+  output logic [MASH_BANKS-1:0] hold_mash,
   output logic        force_p,
   output logic        hold_ack,
   output logic signed [5:0] phase_whole,
@@ -27,7 +31,7 @@ module div_control #(
 
   logic [2:0]  toggle_sync;
   logic [1:0]  freeze_sync, force_sync, hold_sync;
-  logic        enable, under, hold_now, hold_clear;
+  logic        hold_clear;
 
   // Load the frequency word on each toggle
   // The reference domain holds word still while the toggle crosses.
@@ -59,24 +63,39 @@ module div_control #(
   assign force_p = force_sync[1];
 
   // Hold on a small accumulated phase
-  // hold_now stops the modulator on the very edge that finds the phase
-  // under one oscillator cycle, and the divider reset clears the hold.
+  // The hold stops the modulator on the very edge that finds the phase under
+  // one oscillator cycle. That decision is predicted one edge ahead from the
+  // modulator's next code and registered in one copy for each bank of loads,
+  // because the same-cycle decision missed the 4.0 ns divider clock. The
+  // divider reset clears the hold.
+  localparam int TRACKER = MASH_BANKS;
+  localparam int COPIES  = MASH_BANKS + 2;
+
+  (* keep *) logic [COPIES-1:0] stopped;
+  logic [COPIES-1:0]  hold_copy;
+  logic               enable_track, enable_flag;
+  logic               stop_next;
+
   assign hold_clear = rst || rst_div;
 
   always_ff @(posedge clk_div or posedge hold_clear) begin
     if (hold_clear) begin
       hold_sync <= '0;
       hold_ack  <= 1'b0;
+      stopped   <= '0;
     end else begin
       hold_sync <= {hold_sync[0], hold_req};
-      if (hold_now)
-        hold_ack <= 1'b1;
+      hold_ack  <= stopped[0];
+      for (int copy = 0; copy < COPIES; copy++)
+        stopped[copy] <= stopped[copy] || stop_next;
     end
   end
 
-  assign hold_now = hold_sync[1] && under;
-  assign hold = hold_ack || hold_now || freeze_sync[1];
-  assign enable = !hold;
+  assign hold_copy = stopped | {COPIES{freeze_sync[1]}};
+  assign hold = hold_copy[0];
+  assign hold_mash = hold_copy[MASH_BANKS-1:0];
+  assign enable_track = !hold_copy[TRACKER];
+  assign enable_flag = !hold_copy[TRACKER + 1];
 
   // Track the accumulated phase error of the P sequence
   // The error in oscillator cycles is the sum of (P - K) less the sum of
@@ -102,7 +121,7 @@ module div_control #(
       k_late        <= '0;
       pipe          <= '0;
       ratio_term    <= '0;
-    end else if (enable) begin
+    end else if (enable_track) begin
       {borrow_low, fraction_low} <= {1'b0, fraction_low} - {1'b0, F[11:0]};
       f_high_late <= F[23:12];
       k_late      <= K[3:0];
@@ -121,32 +140,23 @@ module div_control #(
     if (rst) begin
       fraction_low_late <= '0;
       nonzero           <= '0;
-    end else if (enable) begin
+    end else if (enable_flag) begin
       fraction_low_late <= fraction_low;
       nonzero           <= {nonzero[ALIGN-2:0], (fraction_high != 0) || (fraction_low_late != 0)};
     end
   end
 
   // Add each P once, on the edge after it loads
-  // A forced P is not a ratio of the sequence and is never added.
-  logic signed [5:0] step;
-  logic [3:0]        term_k;
-  logic              term_borrow, term_nonzero;
+  // A forced P is not a ratio of the sequence and is never added. Each step
+  // is taken modulo 16, as P holds the ratios.
+  logic [3:0]        ratio_difference, next_difference;
+  logic signed [5:0] step, next_step, whole_next;
+  logic              fraction_next, pending_next;
 
-  assign term_k = ratio_term[3:0];
-  assign term_borrow = ratio_term[5];
-  assign term_nonzero = nonzero[ALIGN-1];
-
-  always_comb begin
-    step = $signed({2'b00, P}) - $signed({2'b00, term_k});
-    if (step > 7)
-      step = step - 6'sd16;
-    else if (step < -8)
-      step = step + 6'sd16;
-    step = step - $signed({5'b0, term_borrow});
-    whole_now = pending ? phase_whole + step : phase_whole;
-    fraction_now = pending ? term_nonzero : phase_fraction;
-  end
+  assign ratio_difference = P - ratio_term[3:0];
+  assign step = $signed({{2{ratio_difference[3]}}, ratio_difference}) - $signed({5'b0, ratio_term[5]});
+  assign whole_now = pending ? phase_whole + step : phase_whole;
+  assign fraction_now = pending ? nonzero[ALIGN-1] : phase_fraction;
 
   always_ff @(posedge clk_div or posedge rst) begin
     if (rst) begin
@@ -156,10 +166,19 @@ module div_control #(
     end else begin
       phase_whole    <= whole_now;
       phase_fraction <= fraction_now;
-      pending        <= enable && !force_p;
+      pending        <= pending_next;
     end
   end
 
-  assign under = (whole_now == 0) || (whole_now == -1 && fraction_now);
+  // Predict the phase after the next edge
+  // A term pending on that edge adds the code that the modulator loads now,
+  // less the ratio term that the pipeline moves up beside it.
+  assign pending_next = enable_flag && !force_p;
+  assign next_difference = code_next - pipe[ALIGN-1][3:0];
+  assign next_step = $signed({{2{next_difference[3]}}, next_difference})
+                   - $signed({5'b0, pipe[ALIGN-1][5]});
+  assign whole_next = pending_next ? whole_now + next_step : whole_now;
+  assign fraction_next = pending_next ? nonzero[ALIGN-2] : fraction_now;
+  assign stop_next = hold_sync[0] && ((whole_next == 0) || (whole_next == -1 && fraction_next));
 
 endmodule

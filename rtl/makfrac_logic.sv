@@ -75,6 +75,7 @@ module makfrac_logic #(
   logic [4:0]  K;
   logic [23:0] F;
   logic        hold, force_p;
+  logic [3:0]  hold_mash, code_next;
   logic signed [5:0] phase_whole;
   logic        phase_fraction;
 
@@ -83,7 +84,7 @@ module makfrac_logic #(
 
   regs #(.M_SEARCH(M_SEARCH), .M_TRIM(M_TRIM)) registers (
     .clk_ref, .rst, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
-    .enable, .standby, .freq_word, .freq_write, .cal_target,
+    .enable, .standby, .freq_word, .freq_write, .target_trim, .cal_target,
     .band, .counts_valid, .trim, .state(state_code), .locked, .lost_lock,
     .cal_fail, .trim_clamped, .vctrl_low(below), .vctrl_high(above)
   );
@@ -136,12 +137,12 @@ module makfrac_logic #(
 
   div_control divider_control (
     .clk_div, .rst, .rst_div, .word(word_active), .word_toggle,
-    .hold_req, .freeze_req, .force_req, .P,
-    .K, .F, .hold, .force_p, .hold_ack, .phase_whole, .phase_fraction
+    .hold_req, .freeze_req, .force_req, .P, .code_next,
+    .K, .F, .hold, .hold_mash, .force_p, .hold_ack, .phase_whole, .phase_fraction
   );
 
-  mash111 modulator (
-    .clk_div, .rst, .K, .F, .hold, .force_p, .p_force(4'd0), .P
+  mash111 #(.BANKS(4)) modulator (
+    .clk_div, .rst, .K, .F, .hold(hold_mash), .force_p, .p_force(4'd0), .code_next, .P
   );
 
 endmodule

@@ -2,14 +2,18 @@
 
 `timescale 1ns / 1ps
 
-module mash111 (
+module mash111 #(
+  // Copies of hold: the word, carries and P, then each accumulator
+  parameter int BANKS = 1
+) (
   input  logic        clk_div,
   input  logic        rst,
   input  logic [4:0]  K,
   input  logic [23:0] F,
-  input  logic        hold,
+  input  logic [BANKS-1:0] hold,
   input  logic        force_p,
   input  logic [3:0]  p_force,
+  output logic [3:0]  code_next,
   output logic [3:0]  P
 );
 
@@ -18,6 +22,7 @@ module mash111 (
   localparam int K_DELAY = 5;
 
   logic                    enable;
+  logic [3:1]              enable_stage;
   logic [K_DELAY-1:0][4:0] k_delay;
   logic [11:0]             f_low, f_high, f_high_late;
   logic [11:0]             sum1_low, sum1_high, sum2_low, sum2_high;
@@ -26,7 +31,11 @@ module mash111 (
   logic [1:0]              carry1_late, carry2_late, carry3_late;
   logic [3:0]              code;
 
-  assign enable = !hold;
+  assign enable = !hold[0];
+
+  for (genvar stage = 1; stage <= 3; stage++) begin : bank
+    assign enable_stage[stage] = !hold[(stage < BANKS) ? stage : BANKS - 1];
+  end
 
   // Register the frequency word
   always_ff @(posedge clk_div or posedge rst) begin
@@ -45,19 +54,19 @@ module mash111 (
 
   // Three accumulators, each fed by the previous one's state
   mash111_accumulator stage1 (
-    .clk_div, .rst, .enable,
+    .clk_div, .rst, .enable(enable_stage[1]),
     .addend_low(f_low), .addend_high(f_high_late),
     .sum_low(sum1_low), .sum_high(sum1_high), .carry(carry1)
   );
 
   mash111_accumulator stage2 (
-    .clk_div, .rst, .enable,
+    .clk_div, .rst, .enable(enable_stage[2]),
     .addend_low(sum1_low), .addend_high(sum1_high),
     .sum_low(sum2_low), .sum_high(sum2_high), .carry(carry2)
   );
 
   mash111_accumulator stage3 (
-    .clk_div, .rst, .enable,
+    .clk_div, .rst, .enable(enable_stage[3]),
     .addend_low(sum2_low), .addend_high(sum2_high),
     .sum_low(sum3_low), .sum_high(sum3_high), .carry(carry3)
   );
@@ -81,6 +90,8 @@ module mash111 (
               + 4'(carry1_late[1])
               + 4'(carry2_late[0]) - 4'(carry2_late[1])
               + 4'(carry3) - {2'b00, carry3_late[0], 1'b0} + 4'(carry3_late[1]);
+
+  assign code_next = code;
 
   // Register the modulus code
   always_ff @(posedge clk_div or posedge rst) begin

@@ -18,6 +18,7 @@ module regs #(
   output logic        standby,
   output logic [28:0] freq_word,
   output logic        freq_write,
+  output logic [17:0] target_trim,
   output logic [15:0] cal_target,
   input  logic [3:0]  band,
   input  logic        counts_valid,
@@ -41,22 +42,33 @@ module regs #(
   localparam logic [7:0] SEARCH_UNITS = 8'(M_SEARCH / 32);
   localparam logic [7:0] TRIM_UNITS   = 8'(M_TRIM / 32);
 
+  // Trim target count of a word, with four fraction bits
+  // It is registered beside the word, because the product and the compares
+  // behind it missed the 8 ns reference clock together.
+  function automatic logic [17:0] trim_target(input logic [28:0] word);
+    logic [41:0] product;
+    product = 42'(M_TRIM) * 42'(word);
+    return product[41:24];
+  endfunction
+
   // Write
   always_ff @(posedge clk_ref or posedge rst) begin
     if (rst) begin
-      enable     <= 1'b0;
-      standby    <= 1'b0;
-      freq_word  <= FREQ_DEFAULT;
-      freq_write <= 1'b0;
-      cal_target <= TARGET_DEFAULT;
+      enable      <= 1'b0;
+      standby     <= 1'b0;
+      freq_word   <= FREQ_DEFAULT;
+      freq_write  <= 1'b0;
+      target_trim <= trim_target(FREQ_DEFAULT);
+      cal_target  <= TARGET_DEFAULT;
     end else begin
       freq_write <= 1'b0;
       if (reg_write) begin
         case (reg_addr)
           CTRL: {standby, enable} <= reg_wdata[1:0];
           FREQ: begin
-            freq_word  <= reg_wdata[28:0];
-            freq_write <= 1'b1;
+            freq_word   <= reg_wdata[28:0];
+            freq_write  <= 1'b1;
+            target_trim <= trim_target(reg_wdata[28:0]);
           end
           CAL:  cal_target <= reg_wdata[15:0];
           default: ;

@@ -62,7 +62,7 @@ module sequencer #(
   // Trim
   output logic        trim_start,
   output logic        trim_cancel,
-  output logic [17:0] target_trim,
+  input  logic [17:0] target_trim,
   input  logic        trim_req,
   input  logic        trim_high,
   input  logic        trim_done,
@@ -153,13 +153,12 @@ module sequencer #(
   assign flag_high = above_sync[1];
 
   // Target counts with four fraction bits
-  logic [41:0] product_search, product_pick, product_trim;
+  // target_trim comes registered from the register block.
+  logic [41:0] product_search, product_pick;
   assign product_search = 42'(M_SEARCH) * 42'(freq_word);
   assign product_pick   = 42'(M_PICK) * 42'(freq_word);
-  assign product_trim   = 42'(M_TRIM) * 42'(freq_word);
   assign target_search  = product_search[41:24];
   assign target_pick    = product_pick[41:24];
-  assign target_trim    = product_trim[41:24];
 
   // FREQ target between the kept counts of this band
   logic word_inside;
