@@ -9,7 +9,7 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout extracted deps test pytest signoff pending lock logic clean
+.PHONY: all netlists rtl layout extracted deps test pytest signoff pending lock logic flow clean
 
 all: netlists rtl layout extracted
 
@@ -85,6 +85,12 @@ lock: all deps
 # Run the logic bench: reset test and cocotb cases around the sampled model
 logic: all deps
 	signoff sim signoff/makfrac.toml logic
+
+# Run the logic through the kit's stock OpenROAD flow into build/flow
+# The flow runs on two cores and takes about half an hour.
+flow:
+	rm -rf build/flow
+	sh flow/run.sh
 
 # Every test that CI runs
 # The open items are printed first, so that the verdict of signoff is the last line.
