@@ -18,7 +18,7 @@ module div_control #(
   input  logic        freeze_req,
   input  logic        force_req,
   input  logic [3:0]  P,
-  input  logic [3:0]  code_next,
+  input  logic [3:0]  offset_next,
   output logic [4:0]  K,
   output logic [23:0] F,
   output logic        hold,
@@ -64,16 +64,18 @@ module div_control #(
 
   // Hold on a small accumulated phase
   // The hold stops the modulator on the very edge that finds the phase under
-  // one oscillator cycle. That decision is predicted one edge ahead from the
-  // modulator's next code and registered in one copy for each bank of loads,
-  // because the same-cycle decision missed the 4.0 ns divider clock. The
-  // divider reset clears the hold.
-  localparam int TRACKER = MASH_BANKS;
-  localparam int COPIES  = MASH_BANKS + 2;
+  // one oscillator cycle. The same-cycle decision missed the 4.0 ns divider
+  // clock, so it is predicted one edge ahead and registered, one copy for
+  // each bank of loads. The divider reset clears the hold.
+  localparam int TRACKER    = MASH_BANKS;
+  localparam int FLAGS      = MASH_BANKS + 1;
+  localparam int PREDICTION = MASH_BANKS + 2;
+  localparam int COPIES     = MASH_BANKS + 3;
 
+  // Each copy feeds back on itself, so synthesis keeps them apart
   (* keep *) logic [COPIES-1:0] stopped;
   logic [COPIES-1:0]  hold_copy;
-  logic               enable_track, enable_flag;
+  logic               enable_track, enable_flag, enable_next;
   logic               stop_next;
 
   assign hold_clear = rst || rst_div;
@@ -95,7 +97,8 @@ module div_control #(
   assign hold = hold_copy[0];
   assign hold_mash = hold_copy[MASH_BANKS-1:0];
   assign enable_track = !hold_copy[TRACKER];
-  assign enable_flag = !hold_copy[TRACKER + 1];
+  assign enable_flag = !hold_copy[FLAGS];
+  assign enable_next = !hold_copy[PREDICTION];
 
   // Track the accumulated phase error of the P sequence
   // The error in oscillator cycles is the sum of (P - K) less the sum of
@@ -149,7 +152,7 @@ module div_control #(
   // Add each P once, on the edge after it loads
   // A forced P is not a ratio of the sequence and is never added. Each step
   // is taken modulo 16, as P holds the ratios.
-  logic [3:0]        ratio_difference, next_difference;
+  logic [3:0]        ratio_difference;
   logic signed [5:0] step, next_step, whole_next;
   logic              fraction_next, pending_next;
 
@@ -171,14 +174,41 @@ module div_control #(
   end
 
   // Predict the phase after the next edge
-  // A term pending on that edge adds the code that the modulator loads now,
-  // less the ratio term that the pipeline moves up beside it.
-  assign pending_next = enable_flag && !force_p;
-  assign next_difference = code_next - pipe[ALIGN-1][3:0];
-  assign next_step = $signed({{2{next_difference[3]}}, next_difference})
-                   - $signed({5'b0, pipe[ALIGN-1][5]});
-  assign whole_next = pending_next ? whole_now + next_step : whole_now;
-  assign fraction_next = pending_next ? nonzero[ALIGN-2] : fraction_now;
-  assign stop_next = hold_sync[0] && ((whole_next == 0) || (whole_next == -1 && fraction_next));
+  // A term pending on that edge adds the modulator's next code less the ratio
+  // term that the pipeline moves up beside it. Both carry K through five
+  // enabled edges, so the K parts cancel and only the code's offset from K
+  // is added. The prediction is registered, and equals whole_now on every
+  // edge.
+  logic signed [5:0] phase_ahead;
+  logic              fraction_ahead;
+
+  assign pending_next = enable_next && !force_p;
+  assign next_step = $signed({{2{offset_next[3]}}, offset_next}) - $signed({5'b0, pipe[ALIGN-1][5]});
+  assign whole_next = pending_next ? phase_ahead + next_step : phase_ahead;
+  assign fraction_next = pending_next ? nonzero[ALIGN-2] : fraction_ahead;
+
+  // Decide the hold on the phase after the next edge
+  // That phase is phase_ahead plus a step of -4 to +4. The outcome of every
+  // step is compared on the register alone, and the step picks one, so that
+  // no add lies ahead of the hold.
+  logic [8:0] step_is, lands_zero, lands_below;
+
+  for (genvar index = 0; index < 9; index++) begin : outcome
+    assign step_is[index] = pending_next ? next_step == 6'(index - 4) : index == 4;
+    assign lands_zero[index] = phase_ahead == 6'(4 - index);
+    assign lands_below[index] = phase_ahead == 6'(3 - index);
+  end
+
+  assign stop_next = hold_sync[0] && (|(step_is & lands_zero) || (fraction_next && |(step_is & lands_below)));
+
+  always_ff @(posedge clk_div or posedge rst) begin
+    if (rst) begin
+      phase_ahead    <= '0;
+      fraction_ahead <= 1'b0;
+    end else begin
+      phase_ahead    <= whole_next;
+      fraction_ahead <= fraction_next;
+    end
+  end
 
 endmodule

@@ -75,7 +75,7 @@ module makfrac_logic #(
   logic [4:0]  K;
   logic [23:0] F;
   logic        hold, force_p;
-  logic [3:0]  hold_mash, code_next;
+  logic [3:0]  hold_mash, offset_next;
   logic signed [5:0] phase_whole;
   logic        phase_fraction;
 
@@ -137,12 +137,12 @@ module makfrac_logic #(
 
   div_control divider_control (
     .clk_div, .rst, .rst_div, .word(word_active), .word_toggle,
-    .hold_req, .freeze_req, .force_req, .P, .code_next,
+    .hold_req, .freeze_req, .force_req, .P, .offset_next,
     .K, .F, .hold, .hold_mash, .force_p, .hold_ack, .phase_whole, .phase_fraction
   );
 
   mash111 #(.BANKS(4)) modulator (
-    .clk_div, .rst, .K, .F, .hold(hold_mash), .force_p, .p_force(4'd0), .code_next, .P
+    .clk_div, .rst, .K, .F, .hold(hold_mash), .force_p, .p_force(4'd0), .offset_next, .P
   );
 
 endmodule

@@ -13,7 +13,7 @@ module mash111 #(
   input  logic [BANKS-1:0] hold,
   input  logic        force_p,
   input  logic [3:0]  p_force,
-  output logic [3:0]  code_next,
+  output logic [3:0]  offset_next,
   output logic [3:0]  P
 );
 
@@ -85,13 +85,12 @@ module mash111 #(
   end
 
   // Recombine as K + c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3
-  // The sum is taken modulo 16, which equals N - 16 for ratios 16 to 31.
-  assign code = k_delay[K_DELAY-1][3:0]
-              + 4'(carry1_late[1])
-              + 4'(carry2_late[0]) - 4'(carry2_late[1])
-              + 4'(carry3) - {2'b00, carry3_late[0], 1'b0} + 4'(carry3_late[1]);
-
-  assign code_next = code;
+  // The sum is taken modulo 16, which equals N - 16 for ratios 16 to 31. The
+  // offset from K, -3 to +4, goes out to the divider control's hold prediction.
+  assign offset_next = 4'(carry1_late[1])
+                     + 4'(carry2_late[0]) - 4'(carry2_late[1])
+                     + 4'(carry3) - {2'b00, carry3_late[0], 1'b0} + 4'(carry3_late[1]);
+  assign code = k_delay[K_DELAY-1][3:0] + offset_next;
 
   // Register the modulus code
   always_ff @(posedge clk_div or posedge rst) begin

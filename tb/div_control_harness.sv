@@ -21,11 +21,11 @@ module div_control_harness (
   output logic        phase_fraction
 );
 
-  logic [3:0] hold_mash, code_next;
+  logic [3:0] hold_mash, offset_next;
 
   div_control control (.*);
 
   mash111 #(.BANKS(4)) modulator (.clk_div, .rst, .K, .F, .hold(hold_mash), .force_p, .p_force(4'd0),
-                                  .code_next, .P);
+                                  .offset_next, .P);
 
 endmodule

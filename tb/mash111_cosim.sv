@@ -57,7 +57,7 @@ module mash111_cosim #(
     .hold,
     .force_p,
     .p_force(4'd0),
-    .code_next(),
+    .offset_next(),
     .P
   );
 

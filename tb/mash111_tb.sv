@@ -11,7 +11,7 @@ module mash111_tb;
   logic [3:0]  p_force = '0;
   logic [4:0]  K = '0;
   logic [23:0] F = '0;
-  logic [3:0]  code_next, P;
+  logic [3:0]  offset_next, P;
 
   mash111 dut (.*);
 

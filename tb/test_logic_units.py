@@ -361,7 +361,8 @@ async def div_control_hold_and_phase(dut):
     reference = Mash111()
     pending_x = [(16, 0)] * reference.latency
     error = Fraction(0)
-    mismatches = phase_mismatches = bad_holds = holds = 0
+    mismatches = phase_mismatches = bad_holds = holds = ahead_misses = 0
+    ahead = None
     words = [(25, 10066330), (24, MODULUS - 1), (26, 1), (25, MODULUS // 2), (24, 0x5A5A5A)]
     toggle = 0
 
@@ -406,6 +407,11 @@ async def div_control_hold_and_phase(dut):
         if hold and not held_before and not frozen:
             holds += 1
             bad_holds += not -1 < before < 1
+
+        # The hold's prediction must equal the phase that the next edge registers
+        tracked = (dut.phase_whole.value.to_signed(), int(dut.phase_fraction.value))
+        ahead_misses += ahead is not None and tracked != ahead
+        ahead = (dut.control.phase_ahead.value.to_signed(), int(dut.control.fraction_ahead.value))
         await Timer(2000, unit="ps")
         dut.clk_div.value = 0
         # Clear the hold now and then through the divider reset
@@ -418,6 +424,7 @@ async def div_control_hold_and_phase(dut):
 
     checks.expect(mismatches == 0, f"P differs from the reference on {mismatches} of 6000 edges")
     checks.expect(phase_mismatches == 0, f"tracked phase differs from the reference on {phase_mismatches} edges")
+    checks.expect(ahead_misses == 0, f"predicted phase differs from the next tracked phase on {ahead_misses} edges")
     checks.expect(holds > 100, f"{holds} holds seen, more than 100 expected")
     checks.expect(bad_holds == 0, f"{bad_holds} holds with the phase at one oscillator cycle or more")
     checks.finish()
