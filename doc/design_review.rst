@@ -7,8 +7,8 @@ the faults they could show. Each row below gives the failing case, its
 severity, the fix taken into the plan, and the test or run that covers it now.
 "Not covered yet" names the part that will cover it. A second reading of the
 plan added the cases R1 to R6, which were found on paper and not simulated.
-The review of the first loop (L1 to L16) and of the revised plan (P1 to P5)
-follow at the end.
+The review of the first loop (L1 to L16), of the revised plan (P1 to P5)
+and of the loop at every corner (T6 so far) follow at the end.
 
 Serious findings
 ----------------
@@ -124,7 +124,8 @@ Minor findings
      - The top band at fast reaches about 3.67 GHz, 4.36 ns at ratio 16.
      - clk_div constrained at 4.0 ns, CML cells rated at the top frequency
        plus 10 %.
-     - Bench ``divider``. The 4.0 ns constraint is not covered yet (flow).
+     - Bench ``divider``, and bench ``flow`` with clk_div at 4.0 ns
+       (``logic_setup_slack``).
    * - M2
      - Divider-domain flops see no clock during reset.
      - Asynchronous reset in the divider domain.
@@ -167,7 +168,9 @@ Minor findings
    * - M9
      - P enters a transistor block outside static timing.
      - An output-delay budget against the sync edge.
-     - Not covered yet: the flow's constraints.
+     - The flow's SDC gives P 0.5 ns before the falling edge of clk_div at
+       the port, with the clock tree's latency counted against P. In run 2
+       of ``runs/flow.txt`` P met it by 0.32 ns at slow and 0.99 ns at fast.
    * - M10
      - Kvco follows f cubed, 2.2:1 over all bands.
      - The Kvco target applies to the bands that reach 3.12 to 3.28 GHz.
@@ -197,7 +200,8 @@ Minor findings
    * - M15
      - The shortest divider period in operation is 6.72 ns.
      - The tighter 4.0 ns constraint is kept.
-     - Not covered yet: the flow.
+     - Bench ``flow`` (``logic_setup_slack``), whose power is taken at a
+       6.4 ns divider period.
    * - M16
      - The jitter table is conservative.
      - Budget kept as written.
@@ -454,3 +458,33 @@ Review of the revised plan
        loop with lost_lock, standby is entered only from lock.
      - The logic bench's ``band_floor``, ``band_ceiling`` and
        ``calibration_fails`` cases.
+
+Review of the loop at every corner
+----------------------------------
+
+The landed logic, model, corners and drawn blocks were read as a design
+review, with a synthesis and an unplaced timing run of the RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T6
+     - The divider domain's hold is decided from the same cycle's P and
+       drives 267 loads, arriving at 4.56 ns at slow against the 4.0 ns
+       clk_div. The FREQ word reaches the reference domain's state through
+       target_trim 0.96 ns late.
+     - Serious
+     - The hold is predicted one edge ahead from the modulator's next code
+       and registered in seven copies, one for each bank of loads
+       (``doc/notes/logic-hold-prediction.rst``). target_trim is registered
+       beside the FREQ word.
+     - ``logic_setup_slack`` of bench ``flow``: 0.0185 ns at slow and
+       0.188 ns at fast in run 2 of ``runs/flow.txt``, where the hold's
+       copies meet setup by 0.49 ns at slow. The logic bench's
+       ``div_control_hold_and_phase`` checks the prediction on every edge.
