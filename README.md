@@ -22,7 +22,7 @@ At a cold start the logic starts the oscillator at vmid, searches the 16 bands b
 
 ## Results
 
-Every figure below is from one whole CI run, `make test` in a fresh clone of the commit named in `runs/ci.txt`. The detector (`pfd`) and pump (`cp`) are drawn, and every bench that contains them simulates their extracted netlists (capacitance only, from `signoff`'s extraction of the layout). Every other block is simulated from its schematic (junction areas from the kit's pre-layout defaults, wire loads from the kit's `cparasitic`). The Run column says which. Model figures come from the phase-domain model (`makfrac/model.py`) and its sampled form (`makfrac/sampled.py`), fed by transistor runs of the blocks at the same corner. Random jitter and the spur are estimates from `.noise` at bias points, the oscillator's impulse sensitivity and a sampled charge computation. ngspice runs no periodic noise analysis.
+Every figure below is from one whole CI run, `make test` in a fresh clone of the commit named in `runs/ci.txt`, except the three rows of bench `flow`, which come from run 2 of `runs/flow.txt` and have not yet been in a CI run. The detector (`pfd`) and pump (`cp`) are drawn, and every bench that contains them simulates their extracted netlists (capacitance only, from `signoff`'s extraction of the layout). Every other block is simulated from its schematic (junction areas from the kit's pre-layout defaults, wire loads from the kit's `cparasitic`). The Run column says which. Model figures come from the phase-domain model (`makfrac/model.py`) and its sampled form (`makfrac/sampled.py`), fed by transistor runs of the blocks at the same corner. Random jitter and the spur are estimates from `.noise` at bias points, the oscillator's impulse sensitivity and a sampled charge computation. ngspice runs no periodic noise analysis.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -49,6 +49,9 @@ Every figure below is from one whole CI run, `make test` in a fresh clone of the
 | Correction ratio over ten reference cycles | 0.5 to 2 | 1.38 | 1.29 | 0.90 | bench `lock`, ten-cycle run, extracted pfd and cp, other blocks schematic |
 | Power of the analog blocks in lock (mW) | ≤ 50 | 16.2 | 12.7 | 19.8 | bench `lock`, ten-cycle run, extracted pfd and cp, other blocks schematic |
 | Logic bench failures, and outputs unknown after reset | 0 | 0, 0 | | | bench `logic`, RTL in Icarus around the sampled model |
+| Routing, antenna, slew, capacitance and fanout violations of the routed logic | 0 | 0 | | | bench `flow`, stock OpenROAD flow (`runs/flow.txt`, run 2) |
+| Worst setup and hold slack of the routed logic, 5 % derate (ns) | ≥ 0 | | 0.0185, 0.2253 | 0.1880, 0.0841 | bench `flow`, slow and fast Liberty corners of the routed netlist (`runs/flow.txt`, run 2) |
+| Power of the logic at 125 MHz reference and 156 MHz divider rates (mW) | ≤ 50 | 17.9 | | | bench `flow`, routed netlist at the typical Liberty corner (`runs/flow.txt`, run 2) |
 | Shortest up and dn pulse with ref and div aligned (ps) | 150 to 300 | 212.3 | 291.9 | 151.7 | `signoff/pfd.toml`, bench `pfd`, extracted detector |
 | Pump up/down mismatch of the drawn pump, worst of 20 samples (%) | ≤ 3 | 0.94 | 0.87 | 0.96 | `signoff/cp.toml`, bench `pump`, extracted pump; tt in the CI run (merged netlist), slow and fast by hand on the unmerged netlist (`runs/layout_cp.txt`) |
 
@@ -58,7 +61,9 @@ The detector's output chains are sized to settle within the shortest pulse, and 
 
 The datasheet, `doc/datasheet.rst`, gives the ports, registers, modes and their times, every figure of the specification with its run, the power by block, the filter's cmim area, the jitter split and the plots.
 
-Not built yet, and listed in `signoff/pending`: the reference spur bench, the logic's OpenROAD flow with its timing and power, the bias reference that holds the trim across a supply step, and the oscillator's amplitude regulation. The bandwidth with the opposite corner's trim misses at fast for that reason.
+The logic goes through the kit's stock OpenROAD flow by one script, `flow/run.sh`, and is routed with no violation and positive setup and hold slack at the slow and fast corners with a 5 % derate. The analog blocks and the logic together draw 34.1 mW at tt (16.2 mW and 17.9 mW), against the 50 mW goal.
+
+Not built yet, and listed in `signoff/pending`: the reference spur bench, the bias reference that holds the trim across a supply step, and the oscillator's amplitude regulation. The bandwidth with the opposite corner's trim misses at fast for that reason.
 
 ## Layout
 
@@ -89,7 +94,7 @@ To run the tests that CI runs (pytest, then the list of open items, then `signof
 make test
 ```
 
-The whole run's time on an 8-core machine is in `runs/ci.txt`. `make crossings` runs each block's shortest bench at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C and writes `runs/crossings.txt`; it is outside CI and takes a few hours. `make logic` runs the logic bench alone, in about 4 minutes.
+The whole run's time on an 8-core machine is in `runs/ci.txt`. `make crossings` runs each block's shortest bench at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C and writes `runs/crossings.txt`; it is outside CI and takes a few hours. `make logic` runs the logic bench alone, in about 4 minutes. `make flow` runs the logic through the stock OpenROAD flow into `build/flow/` on two cores, in about 20 minutes and 35 minutes of CPU (`runs/flow.txt`).
 
 Each `signoff run` ends with its verdict line, so the last line of `make test` is the verdict of the whole loop, and the detector's and pump's verdicts stand above it. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each unmet row with its best figure and each part of the specification not built yet. `make test` fails if any of the three runs fails.
 
@@ -101,6 +106,7 @@ Each `signoff run` ends with its verdict line, so the last line of `make test` i
 | `layout/` | Magic scripts that draw the detector and pump into `build/layout/` (`make layout`), and the script of their pictures |
 | `spice/` | Hand-written levels above the leaves (`mmd.spice`, `makfrac.spice`) and the coil model |
 | `rtl/`, `tb/` | The control logic and modulator in SystemVerilog, their reset test and cocotb cases |
+| `flow/` | The OpenROAD flow script of the logic, its configuration, constraints and hooks |
 | `benches/` | Plain ngspice decks |
 | `makfrac/` | Benches run as commands, block characterisation, measurement code, the loop model and its sampled form |
 | `tests/` | pytest, with the planted faults in `faults/` |
