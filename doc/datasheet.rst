@@ -686,12 +686,12 @@ A value in brackets is printed by the bench at a corner that the row doesn't jud
      - (12.74)
      - (19.80)
      - CI, bench ``lock``, ten-cycle run, extracted detector and pump, other blocks schematic
-   * - Power of the logic (mW)
+   * - Power of the logic at 125 MHz reference and 156 MHz divider rates (mW)
      - ≤ 50 at tt
-     - not measured
+     - 17.92
      -
      -
-     - Flow not built (``makfrac:spec:power_logic``)
+     - Flow run 2 (``runs/flow.txt``), bench ``flow``, routed netlist and its extraction at the typical Liberty corner
    * - Frequency error over the last 1 µs of the settling run (ppm)
      - ≤ 10
      - 0.09
@@ -722,12 +722,12 @@ A value in brackets is printed by the bench at a corner that the row doesn't jud
      -
      -
      - CI, bench ``logic``, RTL in Icarus around the sampled model
-   * - Routing and DRC violations of the routed logic, setup and hold slack at slow and fast with a 5 % derate
+   * - Routing and DRC violations of the routed logic, setup and hold slack (ns) at slow and fast with a 5 % derate
      - 0, ≥ 0, ≥ 0
-     - not measured
-     -
-     -
-     - Flow not built (``makfrac:spec:logic_routed``, ``logic_setup_slack``, ``logic_hold_slack``, ``logic_derate``)
+     - 0
+     - 0.0185, 0.2253
+     - 0.1880, 0.0841
+     - Flow run 2 (``runs/flow.txt``), bench ``flow``, routed netlist at the slow and fast Liberty corners
    * - Bandwidth with the trim of the opposite supply and temperature (MHz)
      - 0.75 to 1.25
      - 0.753
@@ -747,6 +747,7 @@ Power
 
 The analog total is the supply power of ``vdda`` and ``vdd`` over the ten reference cycles of the lock bench, with every block on transistors (CI, extracted detector and pump, other blocks schematic).
 The reference buffer and the spine's sg13g2_buf_16 run from the bench's own supply and are not counted.
+The logic's power is taken from its routed netlist at the typical Liberty corner, 17.92 mW at the 125 MHz reference and a 156 MHz divider rate (flow run 2, ``runs/flow.txt``), so the IP draws 34.1 mW at tt in lock against the 50 mW goal.
 Four blocks have a figure of their own from their benches, which run each block alone under its own stimulus.
 Their sum is therefore only a guide to the share of each block.
 
@@ -789,10 +790,10 @@ Their sum is therefore only a guide to the share of each block.
      -
      - About 7.2 mW of the tt total is left for these. The oscillator's design note (LC oscillator, section Limitations) gives about 7.3 mW for its tail from a hand operating point at tt
    * - Logic
-     - not measured
+     - 17.92
      -
      -
-     - Needs the routed netlist (``makfrac:spec:power_logic``)
+     - Flow run 2 (``runs/flow.txt``), routed netlist at the typical Liberty corner, clk_ref 8 ns and clk_div 6.4 ns, OpenSTA's default activity
 
 Loop filter area
 ----------------
@@ -941,8 +942,6 @@ Each part below stands in the list of open items, under the key given.
      - Key
    * - Reference spur bench
      - ``spur``, ``makfrac:spec:reference_spur``
-   * - The logic's stock OpenROAD flow, with its timing, violations and power
-     - ``flow``, ``makfrac:spec:logic_routed``, ``logic_setup_slack``, ``logic_hold_slack``, ``logic_derate``, ``power_logic``, ``makfrac:goals:power_total_mw``
    * - Supply- and temperature-independent reference in ``bias``
      - ``bias_reference``
    * - Amplitude regulation of the oscillator

@@ -408,8 +408,9 @@ bench times. Its findings L1 to L16 are below.
      - The oscillator and divider exceed their power shares.
      - Minor
      - None needed for the limit.
-     - ``power_analog`` at tt (16.18 mW), and the power by block in the
-       datasheet. The logic's power waits for the flow.
+     - ``power_analog`` at tt (16.18 mW), ``power_logic`` (17.92 mW in
+       run 2 of ``runs/flow.txt``), and the power by block in the
+       datasheet.
 
 Review of the revised plan
 --------------------------
