@@ -100,12 +100,14 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Each drawn block's own configuration first, the whole loop last
-# signoff splits its jobs evenly between the faults of a configuration, so
-# makfrac runs nine at a time: each of its three faults then reruns its bench
-# at the three corners at once. The machine has eight cores, so the jobs
-# share them.
+# makfrac runs eleven jobs at a time. signoff starts the runs in the order of
+# the rows, and the lock bench, the longest, comes after the oscillator,
+# model, spur and pump runs; with eleven jobs its three corners and the flow
+# start as soon as the short pump runs end. The faults then get three or
+# four jobs each, so each reruns its bench at the three corners at once.
+# The machine has eight cores, so the jobs share them (runs/ci_load.txt).
 DRAWN_CONFIGS := $(filter $(DRAWN),$(basename $(notdir $(wildcard signoff/*.toml))))
-LOOP_JOBS := 9
+LOOP_JOBS := 11
 
 signoff:
 	@status=0; \

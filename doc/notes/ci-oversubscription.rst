@@ -7,5 +7,7 @@ Every run then cost far more CPU than alone: the settling run at tt took 1986 s 
 The spec check's bench CPU came to about 24,600 s, as before the cuts.
 
 The job count was raised to nine so that each of the three faults reruns its bench at every corner at once, and that part worked (20 minutes for the faults, against 22).
-The fix is to hold the machine near eight processes in the spec check: fewer side-by-side runs inside the benches that are not on the lock bench's path, or fewer signoff jobs, with the lock bench's settling run started first.
-It is not made yet (``ci_time`` in ``signoff/pending``, ``runs/ci.txt``).
+A direct test later showed that the process count is not the main cause (``runs/ci_load.txt``).
+Eight copies of one oscillator or spur transient cost 12 to 20 % more CPU each than one alone, and 16 or 24 copies at most 10 % more than eight.
+The same transient's CPU moved by a factor of two with other work on the machine, so the CI run's time follows its total CPU and the machine's state.
+The job count now only makes sure that the three lock runs start in the first minutes, and the run's time waits for the benches' own CPU to fall (``ci_time`` in ``signoff/pending``, ``runs/ci.txt``).
