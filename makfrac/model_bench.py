@@ -327,7 +327,7 @@ def wake_counts(lanes, corner, condition, tuned, targets):
         # as not measured, while the corner's own figures stand.
         print(f"model bench: bw_wake_mhz not measured: {problem}", file=sys.stderr, flush=True)
         return None
-    window = vco_bench.window_limits(vdd)
+    window = vco_bench.window_limits()
     counts = {}
     for name in CHANNELS:
         tuning = tuned[name].result()

@@ -148,7 +148,7 @@ def test_kvco_spread():
 
 def model_table(vdd=1.2, step=35e6, kvco=125e6, f0=2.95e9):
     """Straight tuning lines: f = f0 + band x step + kvco x (vctrl - 0.35)."""
-    vlo, vhi = vco_bench.window_limits(vdd)
+    vlo, vhi = vco_bench.window_limits()
     points = list(vco_bench.kvco_points()) + [vlo, vhi]
     return {(band, vctrl): Oscillation(f0 + band * step + kvco * (vctrl - 0.35), 0.9 - 0.01 * band)
             for band in range(16) for vctrl in points}
@@ -206,7 +206,7 @@ def test_figures_pick_worst_band_in_both_orders():
     points = vco_bench.kvco_points()
     for bent in (7, 9):
         table = model_table()
-        for vctrl in [*points, *vco_bench.window_limits(1.2)]:
+        for vctrl in [*points, *vco_bench.window_limits()]:
             bow = 40e6 * (vctrl - 0.35) ** 2
             table[bent, vctrl] = Oscillation(table[bent, vctrl].frequency + bow, 0.5 if bent == 7 else 0.95)
         curve = [table[bent, vctrl].frequency for vctrl in points]
@@ -217,7 +217,7 @@ def test_figures_pick_worst_band_in_both_orders():
 
 def test_kvco_taken_from_band_nearest_vmid():
     # Bands 7 and 8 both reach 3.2 GHz, band 8 nearer 0.576 V
-    vlo, vhi = vco_bench.window_limits(1.2)
+    vlo, vhi = vco_bench.window_limits()
     table = {}
     for band in range(16):
         kvco = 100e6 + 5e6 * band
@@ -260,13 +260,13 @@ def planned_table(table, vdd=1.2):
     low = [table[band, vco_bench.V_LOW].frequency for band in range(16)]
     high = [table[band, vco_bench.V_HIGH].frequency for band in range(16)]
     keep = {(band, vctrl) for band in range(16) for vctrl in (vco_bench.V_LOW, vco_bench.V_HIGH)}
-    keep |= {(band, vctrl) for band in vco_bench.window_bands(low, high) for vctrl in vco_bench.window_limits(vdd)}
+    keep |= {(band, vctrl) for band in vco_bench.window_bands(low, high) for vctrl in vco_bench.window_limits()}
     keep |= {(band, float(vctrl)) for band in vco_bench.kvco_bands(low, high) for vctrl in vco_bench.kvco_points()}
     return {point: table[point] for point in keep}
 
 
 def bend(table, band, size):
-    for vctrl in [*vco_bench.kvco_points(), *vco_bench.window_limits(1.2)]:
+    for vctrl in [*vco_bench.kvco_points(), *vco_bench.window_limits()]:
         point = table[band, vctrl]
         table[band, vctrl] = Oscillation(point.frequency + size * (vctrl - 0.35) ** 2, point.swing)
 
