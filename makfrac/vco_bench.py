@@ -253,8 +253,8 @@ KICK_AT = 100e-12
 REGULATION = "xvco.vreg"
 DETECTOR = ("xvco.pkl", "xvco.scm")
 REGULATION_TOLERANCE = 0.5e-3
-REGULATION_STEP = 0.05
-REGULATION_RUNS = 6
+REGULATION_STEP = 0.15
+REGULATION_RUNS = 8
 
 
 def plate(side, bit):
@@ -503,11 +503,27 @@ def detector_error(columns):
 
 
 def next_level(tried, rest):
-    """Secant step from the last two (level, error) pairs, held at or below the resting level."""
+    """Next vreg to try from the (level, error) pairs so far: a secant step, kept inside any bracket and at or below rest.
+
+    The error flattens where the tank's swing meets the supply, so a plain
+    secant from two points there overshoots. Once the pairs bracket zero,
+    the step is taken between the closest pair of opposite signs, and
+    halfway when the secant lands outside it.
+    """
     (low, low_error), (high, high_error) = tried[-2:]
     if high_error == low_error:
         raise ValueError(f"the detector error stays at {high_error * 1e3:.2f} mV from vreg {low:.4f} to {high:.4f} V")
-    return min(rest, max(0.0, high - high_error * (high - low) / (high_error - low_error)))
+    level = high - high_error * (high - low) / (high_error - low_error)
+    above = [pair for pair in tried if pair[1] > 0]
+    below = [pair for pair in tried if pair[1] < 0]
+    if above and below:
+        top = min(above, key=lambda pair: pair[1])
+        bottom = max(below, key=lambda pair: pair[1])
+        level = top[0] - top[1] * (top[0] - bottom[0]) / (top[1] - bottom[1])
+        inside = sorted((top[0], bottom[0]))
+        if not inside[0] < level < inside[1] or level in (high, low):
+            level = 0.5 * (top[0] + bottom[0])
+    return min(rest, max(0.0, level))
 
 
 def regulated_run(header, netlist, band, vctrl, run, stand_ins=()):
