@@ -461,11 +461,11 @@ C {lab_pin.sym} 300 1370 0 0 {name=l323 lab=vreg}
 C {lab_pin.sym} 300 1430 0 0 {name=l324 lab=vss}
 T {9.6 pF: loop near 100 kHz, well below the PLL bandwidth} 340 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MPRE l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1370 0 1 {name=l325 lab=ibias}
+C {lab_pin.sym} 620 1370 0 1 {name=l325 lab=vp}
 C {lab_pin.sym} 580 1400 0 0 {name=l326 lab=fast}
 C {lab_pin.sym} 620 1430 0 1 {name=l327 lab=vreg}
 C {lab_pin.sym} 620 1400 0 1 {name=l328 lab=vss}
-T {presets vreg to the bias diode during the cold-start bypass} 640 1440 0 0 0.2 0.2 {}
+T {connects vreg to its preset diode during the cold-start bypass} 640 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 1400 0 0 {name=CDP model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1370 0 0 {name=l329 lab=outp}
 C {lab_pin.sym} 900 1430 0 0 {name=l330 lab=dp}
@@ -600,3 +600,19 @@ C {lab_pin.sym} 1200 2990 0 0 {name=l410 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1500 2960 0 0 {name=CW21 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1500 2930 0 0 {name=l411 lab=dn}
 C {lab_pin.sym} 1500 2990 0 0 {name=l412 lab=vss}
+T {Regulation preset} 0 2580 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MPP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 1 {name=l413 lab=vdd}
+C {lab_pin.sym} -20 2700 0 0 {name=l414 lab=pbv}
+C {lab_pin.sym} 20 2730 0 1 {name=l415 lab=vp}
+C {lab_pin.sym} 20 2700 0 1 {name=l416 lab=vdd}
+T {20 uA, so the preset charges CREG without loading ibias} 40 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2700 0 0 {name=MPD l=1u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2670 0 1 {name=l417 lab=vp}
+C {lab_pin.sym} 280 2700 0 0 {name=l418 lab=vp}
+C {lab_pin.sym} 320 2730 0 1 {name=l419 lab=vss}
+C {lab_pin.sym} 320 2700 0 1 {name=l420 lab=vss}
+T {two tail units: MTR starts near 10 uA a unit, 4 mA with the base tail} 340 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 2700 0 0 {name=CW22 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 2670 0 0 {name=l421 lab=vp}
+C {lab_pin.sym} 600 2730 0 0 {name=l422 lab=vss}
