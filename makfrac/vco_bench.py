@@ -253,7 +253,7 @@ KICK_AT = 100e-12
 REGULATION = "xvco.vreg"
 DETECTOR = ("xvco.pkl", "xvco.scm")
 REGULATION_TOLERANCE = 0.5e-3
-REGULATION_STEP = 0.15
+REGULATION_STEP = 0.18
 REGULATION_RUNS = 8
 
 
@@ -506,7 +506,8 @@ def next_level(tried, rest):
     """Next vreg to try from the (level, error) pairs so far: a secant step, kept inside any bracket and at or below rest.
 
     The error flattens where the tank's swing meets the supply, so a plain
-    secant from two points there overshoots. Once the pairs bracket zero,
+    secant from two points there overshoots, and an unbracketed step goes at
+    most twice the last one. Once the pairs bracket zero,
     the step is taken between the closest pair of opposite signs, and
     halfway when the secant lands outside it.
     """
@@ -514,6 +515,7 @@ def next_level(tried, rest):
     if high_error == low_error:
         raise ValueError(f"the detector error stays at {high_error * 1e3:.2f} mV from vreg {low:.4f} to {high:.4f} V")
     level = high - high_error * (high - low) / (high_error - low_error)
+    level = min(max(level, high - 2 * abs(high - low)), high + 2 * abs(high - low))
     above = [pair for pair in tried if pair[1] > 0]
     below = [pair for pair in tried if pair[1] < 0]
     if above and below:

@@ -209,6 +209,11 @@ def test_next_level_secant():
         vco_bench.next_level([(0.40, 0.01), (0.45, 0.01)], rest=0.5)
 
 
+def test_next_level_limits_an_unbracketed_step():
+    # Flat error near rest points far below; the step stops at twice the last one
+    assert vco_bench.next_level([(0.61, 0.104), (0.46, 0.079)], rest=0.61) == pytest.approx(0.16)
+
+
 def test_next_level_keeps_inside_the_bracket():
     # The last two pairs point below 0.30 V, but 0.30 V already reads below target
     tried = [(0.50, 0.05), (0.30, -0.01), (0.32, -0.02)]
