@@ -3,6 +3,7 @@
 import concurrent.futures
 import csv
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -255,6 +256,8 @@ DETECTOR = ("xvco.pkl", "xvco.scm")
 REGULATION_TOLERANCE = 0.5e-3
 REGULATION_STEP = 0.18
 REGULATION_RUNS = 8
+NUDGE = 5e-3
+REST_DATA = "rest.txt"
 
 
 def plate(side, bit):
@@ -528,31 +531,62 @@ def next_level(tried, rest):
     return min(rest, max(0.0, level))
 
 
+def read_rest(text):
+    """vreg from the operating point's printout."""
+    match = re.search(r"^v\(xvco\.vreg\)\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
+    if match is None:
+        raise ValueError(f"no v(xvco.vreg) in the operating point's printout: {text[:80]!r}")
+    return float(match.group(1))
+
+
+def rest_level(header, netlist, band, vctrl, folder, stand_ins=()):
+    """vreg at the operating point, where the still tank leaves the amplifier at its highest output."""
+    deck = deck_text(header, netlist, band, vctrl, stand_ins, regulation=None)
+    deck = deck[:deck.index(".control")] + (".control\nset num_threads=1\nop\n"
+                                            f"print v({REGULATION}) > {REST_DATA}\n") + deck[deck.index(".endc"):]
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "rest.cir"
+    path.write_text(deck)
+    waveform.run_ngspice(path, folder, MAX_POINTS, outputs=(REST_DATA,))
+    return read_rest((folder / REST_DATA).read_text())
+
+
 def regulated_run(header, netlist, band, vctrl, run, stand_ins=()):
     """Columns of the kicked run with vreg where the detector balances, or at rest if the swing stays below target."""
     def attempt(level, index):
-        folder = run if index == 0 else run / f"level{index}"
-        _simulate(deck_text(header, netlist, band, vctrl, stand_ins, regulation=level), folder)
+        folder = run / f"level{index}"
+        try:
+            _simulate(deck_text(header, netlist, band, vctrl, stand_ins, regulation=level), folder)
+        except waveform.SimulationError as problem:
+            # Step past a level where the integrator stalls
+            # At the largest swings the varactor channels fall below ground
+            # and a kicked run can stop with "Timestep too small"; 5 mV of
+            # vreg lower changes the swing by well under 1 %.
+            if "Timestep too small" not in str(problem):
+                raise
+            level -= NUDGE
+            print(f"anchor band {band} vctrl {vctrl:g} V: vreg {level + NUDGE:.4f} V stopped the run, "
+                  f"trying {level:.4f} V", flush=True)
+            _simulate(deck_text(header, netlist, band, vctrl, stand_ins, regulation=level), folder)
         columns = waveform.read_wrdata(folder / DATA)
-        return columns, detector_error(columns)
+        return level, columns, detector_error(columns)
 
-    # Start at rest, where the amplifier drives the tail hardest
-    columns, error = attempt(None, 0)
-    rest = float(columns[f"v({REGULATION})"][0])
-    tried = [(rest, error)]
-
-    # Lower vreg until the detector balances, unless the swing stays below target at rest
-    if error > REGULATION_TOLERANCE:
-        level = rest - REGULATION_STEP
-        for index in range(1, REGULATION_RUNS + 1):
-            columns, error = attempt(level, index)
-            tried.append((level, error))
-            if abs(error) <= REGULATION_TOLERANCE:
-                break
-            level = next_level(tried, rest)
+    # Search below the resting level, where the amplifier drives the tail hardest
+    rest = rest_level(header, netlist, band, vctrl, run / "rest", stand_ins)
+    tried = []
+    level = rest - REGULATION_STEP
+    for index in range(1, REGULATION_RUNS + 1):
+        level, columns, error = attempt(level, index)
+        tried.append((level, error))
+        if abs(error) <= REGULATION_TOLERANCE or (level >= rest and error < 0):
+            break
+        if len(tried) == 1:
+            level = level - REGULATION_STEP if error > 0 else rest
         else:
-            raise ValueError(f"no vreg level within {REGULATION_RUNS} runs balances the detector "
-                             f"(last {tried[-1][0]:.4f} V, {tried[-1][1] * 1e3:.2f} mV)")
+            level = next_level(tried, rest)
+    else:
+        raise ValueError(f"no vreg level within {REGULATION_RUNS} runs balances the detector "
+                         f"(last {tried[-1][0]:.4f} V, {tried[-1][1] * 1e3:.2f} mV)")
     print(f"anchor band {band} vctrl {vctrl:g} V: vreg {tried[-1][0]:.4f} V (rest {rest:.4f} V), "
           f"detector error {error * 1e3:+.2f} mV after {len(tried)} runs", flush=True)
     return columns

@@ -220,6 +220,14 @@ def test_next_level_keeps_inside_the_bracket():
     assert vco_bench.next_level(tried, rest=0.57) == pytest.approx(0.5 - 0.05 * 0.2 / 0.06)
 
 
+def test_read_rest():
+    assert vco_bench.read_rest("v(xvco.vreg) = 6.0930772279e-01\n") == pytest.approx(0.6093077)
+    with pytest.raises(ValueError, match="no v"):
+        vco_bench.read_rest("v(xvco.tg) = 4.5e-01\n")
+    with pytest.raises(ValueError):
+        vco_bench.read_rest("v(xvco.vreg) = garbled\n")
+
+
 def test_settled_regulation_without_anchors(tmp_path):
     assert vco_bench.settled_regulation(tmp_path / "nokit.spice", tmp_path / "none.spice", 8, 0.575) is None
 
