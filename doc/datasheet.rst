@@ -739,8 +739,8 @@ The lock bench's rows hold at every corner, so the settling run locks at tt, slo
 The settling run ends with a static phase error of about -43 ps at tt (9 % of the step), which the sampled model does not show.
 Its cause has not been found yet (``lock_correction_gap`` in the list of open items).
 
-The bandwidth with the opposite corner's trim misses at fast, because Iunit, vlo and vhi still follow the supply and the tank swing follows the coil's Q.
-The bias reference and the amplitude regulation that fix it are not built yet.
+The bandwidth with the opposite corner's trim missed at fast in that run, because Iunit, vlo and vhi followed the supply and the tank swing followed the coil's Q.
+The bandgap reference in ``bias`` and the oscillator's amplitude regulation now address it, and their figures stand in ``runs/bias.txt`` until the next whole CI run.
 
 Power
 -----
@@ -943,9 +943,7 @@ Each part below stands in the list of open items, under the key given.
      - ``spur``, ``makfrac:spec:reference_spur``
    * - The logic's stock OpenROAD flow, with its timing, violations and power
      - ``flow``, ``makfrac:spec:logic_routed``, ``logic_setup_slack``, ``logic_hold_slack``, ``logic_derate``, ``power_logic``, ``makfrac:goals:power_total_mw``
-   * - Supply- and temperature-independent reference in ``bias``
-     - ``bias_reference``
-   * - Amplitude regulation of the oscillator
-     - ``vco_regulation``
+   * - Settling of the oscillator's amplitude loop after a start or a band step
+     - ``vco_regulation_settling``
    * - Runs at the crossings of the specification's ranges for the present oscillator, the divider, the filter's C2 switch and the lock bench
      - ``crossings``

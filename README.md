@@ -58,7 +58,7 @@ The detector's output chains are sized to settle within the shortest pulse, and 
 
 The datasheet, `doc/datasheet.rst`, gives the ports, registers, modes and their times, every figure of the specification with its run, the power by block, the filter's cmim area, the jitter split and the plots.
 
-Not built yet, and listed in `signoff/pending`: the reference spur bench, the logic's OpenROAD flow with its timing and power, the bias reference that holds the trim across a supply step, and the oscillator's amplitude regulation. The bandwidth with the opposite corner's trim misses at fast for that reason.
+Not built yet, and listed in `signoff/pending`: the reference spur bench and the logic's OpenROAD flow with its timing and power. The bandgap reference in `bias` and the oscillator's amplitude regulation, which hold the trim across a supply and temperature step, were added after the CI run above, and their figures stand in `runs/bias.txt`.
 
 ## Layout
 
