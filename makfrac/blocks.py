@@ -79,11 +79,11 @@ class Corner:
 
     @property
     def vmid(self):
-        return vco_bench.LADDER["vmid"]
+        return 0.48 * self.vdd
 
     @property
     def window(self):
-        return vco_bench.window_limits()
+        return vco_bench.window_limits(self.vdd)
 
 
 def corner_from_environment():
