@@ -385,9 +385,9 @@ bench times. Its findings L1 to L16 are below.
      - Serious
      - A 7 µs settling run, one divider transient a corner, a 40 ns
        probe instead of a pump-off pass.
-     - ``runs/ci.txt``. The whole run takes 73 minutes (81 and 89 in the
-       two runs before), so it stands in ``signoff/pending`` as
-       ``ci_time``. The divider bench's plan counter runs in d_cosim and its
+     - ``runs/ci.txt``. The whole run takes over 85 minutes with the spur
+       bench and the flow (73, 81 and 89 in the three runs before), so it
+       stands in ``signoff/pending`` as ``ci_time``. The divider bench's plan counter runs in d_cosim and its
        plan at 33 points a cycle from one anchor
        (``runs/divider_speed.txt``), the lock bench runs its divider delay
        beside the fit and its ten-cycle arm from the end of the fit
@@ -397,7 +397,9 @@ bench times. Its findings L1 to L16 are below.
        extracted pump and detector are simulated with their parallel
        transistors merged (``runs/extracted_reduced.txt``). In the last run
        15 to 21 processes shared the eight cores, and each run cost up to
-       2.7 times its CPU alone. Gear's rule is kept in the settling run,
+       2.7 times its CPU alone; copies of one deck cost only 12 to 20 %
+       more with eight beside them (``runs/ci_load.txt``), so the time
+       follows the benches' total CPU. Gear's rule is kept in the settling run,
        because full trapezoidal runs rang at every corner and stopped at
        fast (note "Settling run: the trapezoidal rule rings at every
        corner").

@@ -22,7 +22,7 @@ At a cold start the logic starts the oscillator at vmid, searches the 16 bands b
 
 ## Results
 
-Every figure below is from one whole CI run, `make test` in a fresh clone of the commit named in `runs/ci.txt`, except the reference spur, which comes from `signoff sim` runs of bench `spur` at each corner (`runs/spur.txt`), and the rows of bench `flow`, which come from run 2 of `runs/flow.txt`; no CI run holds those yet. The detector (`pfd`) and pump (`cp`) are drawn, and every bench that contains them simulates their extracted netlists (capacitance only, from `signoff`'s extraction of the layout). Every other block is simulated from its schematic (junction areas from the kit's pre-layout defaults, wire loads from the kit's `cparasitic`). The Run column says which. Model figures come from the phase-domain model (`makfrac/model.py`) and its sampled form (`makfrac/sampled.py`), fed by transistor runs of the blocks at the same corner. Random jitter and the fractional spur are estimates from `.noise` at bias points, the oscillator's impulse sensitivity and a sampled charge computation. ngspice runs no periodic noise analysis.
+Every figure below is from one whole CI run, `make test` in a fresh clone of the commit named in `runs/ci.txt`, except the reference spur at tt and fast, which comes from `signoff sim` runs of bench `spur` (`runs/spur.txt`), and the slow and fast split of the logic's slack, which comes from run 2 of `runs/flow.txt` (the CI run prints the worse of the two, and gave the same figures). The detector (`pfd`) and pump (`cp`) are drawn, and every bench that contains them simulates their extracted netlists (capacitance only, from `signoff`'s extraction of the layout). Every other block is simulated from its schematic (junction areas from the kit's pre-layout defaults, wire loads from the kit's `cparasitic`). The Run column says which. Model figures come from the phase-domain model (`makfrac/model.py`) and its sampled form (`makfrac/sampled.py`), fed by transistor runs of the blocks at the same corner. Random jitter and the fractional spur are estimates from `.noise` at bias points, the oscillator's impulse sensitivity and a sampled charge computation. ngspice runs no periodic noise analysis.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Every figure below is from one whole CI run, `make test` in a fresh clone of the
 | Phase margin after trim, worst of three channels (deg) | ≥ 50 | 54.8 | 52.7 | 56.8 | bench `model`, model |
 | Relock from standby to 10 ppm (µs) | ≤ 6 | 4.30 | 4.51 | 3.66 | bench `model`, sampled model |
 | Cold start with band search and trim to 10 ppm (µs) | ≤ 60 | 52.2 | 54.3 | 52.1 | bench `model`, sampled model |
-| Random jitter of the fabric clock, 10 kHz to 20 MHz, estimate (ps rms) | ≤ 2.0 | 0.99 | | | bench `model`, model fed by the extracted detector and pump |
+| Random jitter of the fabric clock, 10 kHz to 20 MHz, estimate (ps rms) | ≤ 2.0 | 1.00 | | | bench `model`, model fed by the extracted detector and pump |
 | Worst fractional spur, estimate (dBc), stretch | ≤ -50 | -57.2 | -57.1 | -57.2 | bench `model`, model |
 | Reference spur on the fabric clock (dBc) | ≤ -42 at slow | -118.8 | -139.3 | -128.2 | bench `spur`, detector, pump, filter and bias in lock (extracted pfd and cp, other blocks schematic), Kvco from oscillator runs at the lock band, commit 8d1045f |
 | Bandwidth with the trim of the opposite supply and temperature (MHz) | 0.75 to 1.25 | 0.753 | 1.160 | 0.705 (unmet) | bench `model`, model |
@@ -50,17 +50,17 @@ Every figure below is from one whole CI run, `make test` in a fresh clone of the
 | Correction ratio over ten reference cycles | 0.5 to 2 | 1.38 | 1.29 | 0.90 | bench `lock`, ten-cycle run, extracted pfd and cp, other blocks schematic |
 | Power of the analog blocks in lock (mW) | ≤ 50 | 16.2 | 12.7 | 19.8 | bench `lock`, ten-cycle run, extracted pfd and cp, other blocks schematic |
 | Logic bench failures, and outputs unknown after reset | 0 | 0, 0 | | | bench `logic`, RTL in Icarus around the sampled model |
-| Routing, antenna, slew, capacitance and fanout violations of the routed logic | 0 | 0 | | | bench `flow`, stock OpenROAD flow (`runs/flow.txt`, run 2) |
-| Worst setup and hold slack of the routed logic, 5 % derate (ns) | ≥ 0 | | 0.0185, 0.2253 | 0.1880, 0.0841 | bench `flow`, slow and fast Liberty corners of the routed netlist (`runs/flow.txt`, run 2) |
-| Power of the logic at 125 MHz reference and 156 MHz divider rates (mW) | ≤ 50 | 17.9 | | | bench `flow`, routed netlist at the typical Liberty corner (`runs/flow.txt`, run 2) |
+| Routing, antenna, slew, capacitance and fanout violations of the routed logic | 0 | 0 | | | bench `flow`, stock OpenROAD flow |
+| Worst setup and hold slack of the routed logic, 5 % derate (ns) | ≥ 0 | | 0.0185, 0.2253 | 0.1880, 0.0841 | bench `flow`, slow and fast Liberty corners of the routed netlist (split by corner from `runs/flow.txt`, run 2) |
+| Power of the logic at 125 MHz reference and 156 MHz divider rates (mW) | ≤ 50 | 17.9 | | | bench `flow`, routed netlist at the typical Liberty corner |
 | Shortest up and dn pulse with ref and div aligned (ps) | 150 to 300 | 212.3 | 291.9 | 151.7 | `signoff/pfd.toml`, bench `pfd`, extracted detector |
 | Pump up/down mismatch of the drawn pump, worst of 20 samples (%) | ≤ 3 | 0.94 | 0.87 | 0.96 | `signoff/cp.toml`, bench `pump`, extracted pump; tt in the CI run (merged netlist), slow and fast by hand on the unmerged netlist (`runs/layout_cp.txt`) |
 
-The jitter and power rows hold at tt, the leakage row at the fast corner at 125 °C and the reference spur row at slow, as the specification and the project set them. The jitter estimate splits into the oscillator (0.68 ps), the modulator's noise folded by 3 % pump mismatch (0.66 ps) and smaller sources under 0.15 ps each (bench `model` at tt in the CI run). The oscillator's phase noise at 1 MHz offset is -111.9 dBc/Hz at tt in that run, an estimate whose kick sets move it by about 1 dB (`runs/noise.txt`).
+The jitter and power rows hold at tt, the leakage row at the fast corner at 125 °C and the reference spur row at slow, as the specification and the project set them. The jitter estimate splits into the oscillator (0.70 ps), the modulator's noise folded by 3 % pump mismatch (0.66 ps) and smaller sources under 0.15 ps each (bench `model` at tt in the CI run). The oscillator's phase noise at 1 MHz offset is -112.1 dBc/Hz at tt in that run, an estimate whose kick sets move it by about 1 dB (`runs/noise.txt`).
 
 The reference spur is read from the 125 MHz ripple on the oscillator's varactor node with the loop at its static phase offset, as a narrow-band FM through the Kvco measured at the lock band, less 6.02 dB for the output divider. The ripple is 0.36 µV at slow and 4.6 µV at tt, and the static offset at the detector is -55.9 ps at slow, -48.8 ps at tt and -9.7 ps at fast, where it cancels a net charge of +1.8, +2.7 and +0.6 fC a cycle that the pump delivers with ref and div aligned (`runs/spur.txt`).
 
-The detector's output chains are sized to settle within the shortest pulse, and the project's check deck gives the drawn detector a gain of 1.02 to 1.12 near zero phase at every corner and both crossings (`runs/layout_pfd.txt`). With it the lock bench's correction ratio at tt rose to 1.38 and the model's gap to the settling run to 17.7 % at slow, against 20 %. Both rows are met, and the cause stands in `signoff/pending` as `lock_correction_gap`. The CI run takes 73 minutes against its 60-minute limit (`ci_time`, `runs/ci.txt`).
+The detector's output chains are sized to settle within the shortest pulse, and the project's check deck gives the drawn detector a gain of 1.02 to 1.12 near zero phase at every corner and both crossings (`runs/layout_pfd.txt`). With it the lock bench's correction ratio at tt rose to 1.38 and the model's gap to the settling run to 17.7 % at slow, against 20 %. Both rows are met, and the cause stands in `signoff/pending` as `lock_correction_gap`. The CI run takes over 85 minutes against its 60-minute limit (`ci_time`, `runs/ci.txt`).
 
 The datasheet, `doc/datasheet.rst`, gives the ports, registers, modes and their times, every figure of the specification with its run, the power by block, the filter's cmim area, the jitter split and the plots.
 
