@@ -385,7 +385,7 @@ bench times. Its findings L1 to L16 are below.
      - Serious
      - A 7 µs settling run, one divider transient a corner, a 40 ns
        probe instead of a pump-off pass.
-     - ``runs/ci.txt``. The whole run takes over 107 minutes with the spur
+     - ``runs/ci.txt``. The whole run takes 108 minutes with the spur
        bench and the flow (73, 81 and 89 in the three runs before), so it
        stands in ``signoff/pending`` as ``ci_time``. The divider bench's plan counter runs in d_cosim and its
        plan at 33 points a cycle from one anchor
