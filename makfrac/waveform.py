@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from makfrac import runcache
+
 
 class WaveformError(ValueError):
     pass
@@ -143,6 +145,29 @@ def run_ngspice(deck, folder, max_points, outputs=(), env=None, hang_guard=None)
     if log_path.exists():
         log_path.unlink()
 
+    # Reuse a finished run of the same deck
+    # The key covers the deck, the files it reads and the subcircuits it
+    # instantiates, so a bench that repeats another's run waits for it and
+    # copies its outputs instead.
+    code = runcache.key(text, deck.parent, folder, outputs, env)
+    with runcache.claim(code) as entry:
+        if runcache.fetch(entry, folder, log_path):
+            log = log_path.read_text()
+            problems = _problems(log, "", 0, log_path, folder, outputs, max_points)
+        else:
+            before = runcache.snapshot(folder)
+            log, problems = _run(run_deck, log_path, folder, outputs, max_points, env, hang_guard)
+            if not problems:
+                runcache.store(entry, folder, log_path, before, skip={run_deck.name})
+    if problems:
+        # Indent every quoted line so that none of them starts with "Error"
+        # when a caller prints the exception.
+        details = "\n".join(f"  {line}" for line in problems)
+        raise SimulationError(f"ngspice run of {deck.name} in {folder} failed:\n{details}")
+    return log
+
+
+def _run(run_deck, log_path, folder, outputs, max_points, env, hang_guard):
     # Run in batch
     # The shell may name another kit in PDK, and the kit's .spiceinit loads
     # its OSDI models through it.
@@ -159,27 +184,25 @@ def run_ngspice(deck, folder, max_points, outputs=(), env=None, hang_guard=None)
                                 cwd=folder, env=environment, capture_output=True,
                                 stdin=subprocess.DEVNULL, text=True, timeout=hang_guard)
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice run of {deck.name} in {folder} hung: no exit after {hang_guard} s") from None
-    log = log_path.read_text() if log_path.is_file() else ""
+        raise SimulationError(f"ngspice run of {run_deck.name} in {folder} hung: no exit after {hang_guard} s") from None
 
-    # Collect failures
+    log = log_path.read_text() if log_path.is_file() else ""
+    return log, _problems(log, result.stdout + result.stderr, result.returncode, log_path, folder, outputs, max_points)
+
+
+def _problems(log, output, returncode, log_path, folder, outputs, max_points):
     problems = []
-    if result.returncode != 0:
-        problems.append(f"ngspice exited with code {result.returncode}")
+    if returncode != 0:
+        problems.append(f"ngspice exited with code {returncode}")
     if not log:
         problems.append(f"no log written to {log_path}")
-    problems += log_failures(log) + log_failures(result.stdout + result.stderr)
+    problems += log_failures(log) + log_failures(output)
     if re.search(r"simulation interrupted", log, re.IGNORECASE):
         problems.append(f"an analysis reached the limit of {max_points} points")
     for name in outputs:
         if not (folder / name).is_file():
             problems.append(f"output file {name} was not written")
-    if problems:
-        # Indent every quoted line so that none of them starts with "Error"
-        # when a caller prints the exception.
-        details = "\n".join(f"  {line}" for line in problems)
-        raise SimulationError(f"ngspice run of {deck.name} in {folder} failed:\n{details}")
-    return log
+    return problems
 
 
 def simulate(folder, name, text, max_points, data, required=()):
