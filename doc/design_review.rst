@@ -8,7 +8,7 @@ severity, the fix taken into the plan, and the test or run that covers it now.
 "Not covered yet" names the part that will cover it. A second reading of the
 plan added the cases R1 to R6, which were found on paper and not simulated.
 The review of the first loop (L1 to L16), of the revised plan (P1 to P5)
-and of the loop at every corner (T6 so far) follow at the end.
+and of the loop at every corner (T6 so far) follow, and last the review of the kept simulation runs (V1).
 
 Serious findings
 ----------------
@@ -496,3 +496,34 @@ review, with a synthesis and an unplaced timing run of the RTL.
        0.188 ns at fast in run 2 of ``runs/flow.txt``, where the hold's
        copies meet setup by 0.49 ns at slow. The logic bench's
        ``div_control_hold_and_phase`` checks the prediction on every edge.
+
+Kept simulation runs
+--------------------
+
+The run cache was read against the benches and the planted faults before
+its first whole CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A planted fault's copy, or a changed cell, finds a kept run of the
+       unchanged deck and reports the old figure, so a fault goes uncaught.
+       The divider and lock benches name their d_cosim images without a
+       path, which the first key did not digest.
+     - Serious
+     - The key digests the deck without comments, every project file it
+       includes, the subcircuits reachable from its instances, every file
+       that a line names beside the deck or in the run folder, the kit files
+       and the ngspice version. Only runs that passed are kept
+       (``doc/notes/run-cache-keys.rst``).
+     - ``tests/test_runcache.py`` (a changed nested cell, a changed image
+       in the run folder, a changed named file), and the four faults of the
+       whole CI run, which share one cache with the spec check
+       (``runs/ci.txt``).
