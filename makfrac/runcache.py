@@ -19,6 +19,8 @@ SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 # Words of a line that may name a file: a path, or a bare name with a dot
 FILE_TOKEN = re.compile(r"[\w+-]*[./][\w./+-]*\w")
+# Separators around the file names of a deck
+WORD_BREAK = re.compile(r"[\s\"'=\[\](),]+")
 LOG = "ngspice.log"
 MANIFEST = "files"
 
@@ -229,13 +231,19 @@ def snapshot(run_folder):
             for path in Path(run_folder).iterdir() if path.is_file()}
 
 
-def store(entry, run_folder, log_path, before, skip=()):
-    """Keep the log and every file that the run wrote or changed in run_folder."""
+def store(entry, run_folder, log_path, before, text, skip=()):
+    """Keep the log and the files of run_folder that the run's deck text names and the run wrote or changed.
+
+    Benches run decks side by side in one folder, so a file that another
+    run wrote meanwhile is left out.
+    """
     if entry is None:
         return
+    named = set(WORD_BREAK.split(text))
     after = snapshot(run_folder)
     names = sorted(name for name, stamp in after.items()
-                   if before.get(name) != stamp and name not in skip and name != Path(log_path).name)
+                   if before.get(name) != stamp and name in named
+                   and name not in skip and name != Path(log_path).name)
     partial = entry.with_name(entry.name + ".part")
     shutil.rmtree(partial, ignore_errors=True)
     partial.mkdir(parents=True)

@@ -158,7 +158,7 @@ def run_ngspice(deck, folder, max_points, outputs=(), env=None, hang_guard=None)
             before = runcache.snapshot(folder)
             log, problems = _run(run_deck, log_path, folder, outputs, max_points, env, hang_guard)
             if not problems:
-                runcache.store(entry, folder, log_path, before, skip={run_deck.name})
+                runcache.store(entry, folder, log_path, before, text, skip={run_deck.name})
     if problems:
         # Indent every quoted line so that none of them starts with "Error"
         # when a caller prints the exception.

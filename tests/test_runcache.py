@@ -124,6 +124,21 @@ def test_second_run_is_copied(tmp_path, monkeypatch):
     assert (tmp_path / "two" / "out.txt").read_text() == (tmp_path / "one" / "out.txt").read_text()
 
 
+def test_files_of_other_runs_are_not_kept(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.log").write_text("log")
+    before = runcache.snapshot(folder)
+    (folder / "out.txt").write_text("own output")
+    (folder / "other.txt").write_text("a run beside it")
+    entry = tmp_path / "cache" / "entry"
+    entry.parent.mkdir()
+    (folder / "run.log").write_text("log of this run")
+    runcache.store(entry, folder, folder / "run.log", before, DECK.format(netlist="cells.spice", data="out.txt"))
+    assert (entry / runcache.MANIFEST).read_text().split() == ["out.txt"]
+    assert not (entry / "other.txt").exists()
+
+
 def test_changed_cell_runs_again(tmp_path):
     run_in(tmp_path / "one", netlist(tmp_path / "a", cap="1p"))
     run_in(tmp_path / "two", netlist(tmp_path / "b", cap="2p"))

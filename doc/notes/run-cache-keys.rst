@@ -13,3 +13,8 @@ A read of the key against the benches found a second gap before it caused a wron
 The divider and lock benches copy their d_cosim images (``divider_plan.vvp``, ``mash111.vvp``) into the run folder and name them without a path, while the key digested only words with a slash.
 A change to the RTL would then have kept the old run.
 The key now digests every word of a line that names a file beside the deck or in the run folder, except the run's own outputs, and a test changes such an image and expects a new key.
+
+A third gap was in what a run leaves behind.
+The first cache kept every file that changed in the run folder during the run, but the model bench runs the kicked and the unkicked ISF decks side by side in one folder, as the lock bench does with its runs.
+A kept run then held the other run's output as it stood at that moment, and copying it back could overwrite the other run's own file.
+A run now keeps only the changed files that its deck names.
