@@ -79,11 +79,11 @@ class Corner:
 
     @property
     def vmid(self):
-        return 0.48 * self.vdd
+        return vco_bench.LADDER["vmid"]
 
     @property
     def window(self):
-        return vco_bench.window_limits(self.vdd)
+        return vco_bench.window_limits()
 
 
 def corner_from_environment():

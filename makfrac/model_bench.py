@@ -327,7 +327,7 @@ def wake_counts(lanes, corner, condition, tuned, targets):
         # as not measured, while the corner's own figures stand.
         print(f"model bench: bw_wake_mhz not measured: {problem}", file=sys.stderr, flush=True)
         return None
-    window = vco_bench.window_limits(vdd)
+    window = vco_bench.window_limits()
     counts = {}
     for name in CHANNELS:
         tuning = tuned[name].result()
@@ -535,6 +535,18 @@ class Ledger:
 
 LANES = 2
 
+
+def lane_count(environment=os.environ):
+    """Lanes of this run: MAKFRAC_LANES, so that a shared machine can run two corners within its share, else LANES."""
+    text = environment.get("MAKFRAC_LANES", str(LANES))
+    try:
+        count = int(text)
+    except ValueError:
+        raise blocks.BlockError(f"MAKFRAC_LANES is not a whole number: {text!r}") from None
+    if count < 1:
+        raise blocks.BlockError(f"MAKFRAC_LANES must be 1 or more, not {count}")
+    return count
+
 # Order of the stages' waiting runs
 # The fit and then the noise runs form the bench's longest chain. The long
 # divider run and the wake's anchors go before the short runs, which then
@@ -578,7 +590,8 @@ class Lanes:
     forked before any thread of the bench starts.
     """
 
-    def __init__(self, ledger, count=LANES):
+    def __init__(self, ledger, count=None):
+        count = lane_count() if count is None else count
         self.ledger = ledger
         self.count = count
         self.busy = 0
@@ -742,7 +755,7 @@ def run(corner, temperature):
     chains = concurrent.futures.ThreadPoolExecutor(max_workers=len(conditions) + 1)
     try:
         starts = lanes.submit("fit", vco_bench.anchor, corner.header, corner.netlist, corner.folder / "vco", (),
-                              LANES, width=LANES)
+                              lanes.count, width=lanes.count)
         delay = lanes.submit("delay", blocks.divider_delay, corner, CHANNELS["middle"].frequency)
         reset = lanes.submit("reset", reset_time, corner)
         wakes = [chains.submit(wake_counts, lanes, corner, condition, tuned, targets) for condition in conditions]

@@ -511,3 +511,12 @@ def test_python_stages_get_no_cpu_figure():
         lanes.close()
     print(f"stages: {ledger.seconds}")
     assert set(ledger.seconds) == {"pump"}
+
+
+def test_lane_count_from_the_environment():
+    assert model_bench.lane_count({}) == model_bench.LANES
+    assert model_bench.lane_count({"MAKFRAC_LANES": "1"}) == 1
+    with pytest.raises(blocks.BlockError, match="whole number"):
+        model_bench.lane_count({"MAKFRAC_LANES": "two"})
+    with pytest.raises(blocks.BlockError, match="1 or more"):
+        model_bench.lane_count({"MAKFRAC_LANES": "0"})
