@@ -592,11 +592,16 @@ def regulated_run(header, netlist, band, vctrl, run, stand_ins=()):
     return columns
 
 
+def regulation_level(anchors, band, vctrl, stand_ins=()):
+    """vreg at band and vctrl as the settled start from these anchors holds it."""
+    return initial_conditions(anchors, band, vctrl, stand_ins)[REGULATION]
+
+
 def settled_regulation(header, netlist, band, vctrl):
     """vreg at band and vctrl, interpolated over the anchors already run on this header and netlist, or None."""
     for (anchor_header, anchor_netlist, _, stand_ins), states in _ANCHORS.items():
         if (anchor_header, anchor_netlist) == (str(Path(header).resolve()), str(Path(netlist).resolve())):
-            return initial_conditions(states, band, vctrl, stand_ins)[REGULATION]
+            return regulation_level(states, band, vctrl, stand_ins)
     return None
 
 

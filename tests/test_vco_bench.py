@@ -1,5 +1,7 @@
 """Oscillator bench tests."""
 
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -566,6 +568,19 @@ def test_initial_conditions_between_anchors_in_both_orders():
 def test_initial_conditions_need_four_anchors():
     with pytest.raises(ValueError, match="two bands"):
         vco_bench.initial_conditions(four_anchors()[:3], 5, 0.5)
+
+
+def test_regulation_level_between_anchors():
+    held = {(0, 0.35): 0.344, (0, 0.8): 0.340, (15, 0.35): 0.325, (15, 0.8): 0.319}
+    anchors = [replace(anchor, levels=anchor.levels | {"xvco.vreg": held[anchor.band, anchor.vctrl]},
+                       deviations=anchor.deviations | {"xvco.vreg": 0.0}) for anchor in four_anchors()]
+
+    # Band 5 and 0.5 V lie a third of the way along each side of the plane
+    level = vco_bench.regulation_level(anchors, 5, 0.5)
+    print(f"vreg at band 5, 0.5 V: {level:.6f} V")
+    assert level == pytest.approx((4 * 0.344 + 2 * 0.340 + 2 * 0.325 + 0.319) / 9, abs=1e-9)
+    with pytest.raises(ValueError, match="two bands"):
+        vco_bench.regulation_level(anchors[1:], 5, 0.5)
 
 
 def test_deck_with_and_without_start():
