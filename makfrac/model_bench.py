@@ -557,14 +557,10 @@ LANES = 2
 
 def lane_count(environment=os.environ):
     """Lanes of this run: MAKFRAC_LANES, so that a shared machine can run two corners within its share, else LANES."""
-    text = environment.get("MAKFRAC_LANES", str(LANES))
     try:
-        count = int(text)
-    except ValueError:
-        raise blocks.BlockError(f"MAKFRAC_LANES is not a whole number: {text!r}") from None
-    if count < 1:
-        raise blocks.BlockError(f"MAKFRAC_LANES must be 1 or more, not {count}")
-    return count
+        return bench.lane_count(LANES, environment)
+    except ValueError as problem:
+        raise blocks.BlockError(str(problem)) from None
 
 # Order of the stages' waiting runs
 # The fit and then the noise runs form the bench's longest chain. The long

@@ -870,15 +870,15 @@ def _spent(stage, runs, since):
     return now
 
 
-def characterise(header, netlist, vdd, workdir, stand_ins=()):
+def characterise(header, netlist, vdd, workdir, stand_ins=(), workers=WORKERS):
     """Every band at both ends, then vlo and vhi in the bands that reach the window and the Kvco grid in kvco_bands."""
     used = bench.child_cpu()
-    anchor(header, netlist, workdir, stand_ins)
+    anchor(header, netlist, workdir, stand_ins, workers)
     used = _spent("anchors", len(ANCHORS), used)
 
     # Run both ends of every band
     ends = [(band, vctrl) for band in range(BANDS) for vctrl in (V_LOW, V_HIGH)]
-    table = sweep(header, netlist, ends, workdir, stand_ins)
+    table = sweep(header, netlist, ends, workdir, stand_ins, workers)
     used = _spent("band ends", len(ends), used)
 
     # Fill in the bands that reach the window
@@ -892,17 +892,21 @@ def characterise(header, netlist, vdd, workdir, stand_ins=()):
     print(f"window bands {bands}, Kvco grid in bands {tuned}", flush=True)
     extra = [(band, vctrl) for band in bands for vctrl in window_limits()]
     extra += [(band, vctrl) for band in tuned for vctrl in inner]
-    table |= sweep(header, netlist, extra, workdir, stand_ins)
+    table |= sweep(header, netlist, extra, workdir, stand_ins, workers)
     _spent("window and Kvco points", len(extra), used)
     return table
 
 
 def measure_corner(header, netlist, vdd, workdir):
-    table = characterise(header, netlist, vdd, workdir / "runs")
+    # Cap the parallel runs
+    # MAKFRAC_LANES lets the bench share a busy machine with another bench.
+    workers = bench.lane_count(WORKERS)
+    print(f"{workers} parallel runs", flush=True)
+    table = characterise(header, netlist, vdd, workdir / "runs", workers=workers)
     write_table(table, workdir / "vco_table.csv")
     result = figures(table, vdd)
     used = bench.child_cpu()
-    result["start_us"] = cold_start(header, netlist, vdd, workdir, anchor(header, netlist, workdir / "runs")) / 1e-6
+    result["start_us"] = cold_start(header, netlist, vdd, workdir, anchor(header, netlist, workdir / "runs", (), workers)) / 1e-6
     _spent("cold start", 1, used)
     return result
 

@@ -5,7 +5,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from makfrac import vco_bench
+from makfrac import bench, vco_bench
 from makfrac.vco_bench import (Oscillation, figures, kvco_at, kvco_spread, oscillation, overlap_min,
                                read_table, read_tank, window_margin, write_table)
 from makfrac.waveform import WaveformError
@@ -599,3 +599,12 @@ def test_every_deck_is_tight():
     for deck in (vco_bench.deck_text("h", "n", 5, 0.5), vco_bench.deck_text("h", "n", 5, 0.5, start=anchors),
                  vco_bench.start_deck("h", "n", 1.2)):
         assert ".option method=trap\n" in deck and ".option reltol=1e-4\n" in deck
+
+
+def test_parallel_runs_from_the_environment():
+    assert bench.lane_count(vco_bench.WORKERS, {}) == vco_bench.WORKERS
+    assert bench.lane_count(vco_bench.WORKERS, {"MAKFRAC_LANES": "1"}) == 1
+    with pytest.raises(ValueError, match="whole number"):
+        bench.lane_count(vco_bench.WORKERS, {"MAKFRAC_LANES": "one"})
+    with pytest.raises(ValueError, match="1 or more"):
+        bench.lane_count(vco_bench.WORKERS, {"MAKFRAC_LANES": "0"})
