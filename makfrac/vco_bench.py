@@ -4,6 +4,7 @@ import concurrent.futures
 import csv
 import os
 import re
+import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -569,14 +570,14 @@ def regulated_run(header, netlist, band, vctrl, run, stand_ins=()):
                   f"trying {level:.4f} V", flush=True)
             _simulate(deck_text(header, netlist, band, vctrl, stand_ins, regulation=level), folder)
         columns = waveform.read_wrdata(folder / DATA)
-        return level, columns, detector_error(columns)
+        return level, columns, detector_error(columns), folder
 
     # Search below the resting level, where the amplifier drives the tail hardest
     rest = rest_level(header, netlist, band, vctrl, run / "rest", stand_ins)
     tried = []
     level = rest - REGULATION_STEP
     for index in range(1, REGULATION_RUNS + 1):
-        level, columns, error = attempt(level, index)
+        level, columns, error, settled = attempt(level, index)
         tried.append((level, error))
         if abs(error) <= REGULATION_TOLERANCE or (level >= rest and error < 0):
             break
@@ -589,6 +590,9 @@ def regulated_run(header, netlist, band, vctrl, run, stand_ins=()):
                          f"(last {tried[-1][0]:.4f} V, {tried[-1][1] * 1e3:.2f} mV)")
     print(f"anchor band {band} vctrl {vctrl:g} V: vreg {tried[-1][0]:.4f} V (rest {rest:.4f} V), "
           f"detector error {error * 1e3:+.2f} mV after {len(tried)} runs", flush=True)
+
+    # Leave the balanced run's waveform where the anchor's readers look for it
+    shutil.copyfile(settled / DATA, run / DATA)
     return columns
 
 

@@ -241,6 +241,25 @@ def test_kicked_deck_holds_the_regulation_level(tmp_path):
     assert ".ic v(xvco.vreg)" not in vco_bench.deck_text(header, netlist, 8, 0.575, regulation=None)
 
 
+def test_regulated_run_leaves_the_balanced_waveform(tmp_path, monkeypatch):
+    # Stand in for ngspice: each run's file holds its vreg, and the detector balances at 0.4 V
+    def fake_simulate(deck, folder, outputs=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        level = float(deck.split("vreg=")[1].split()[0])
+        (folder / vco_bench.DATA).write_text(f"{level}\n")
+
+    monkeypatch.setattr(vco_bench, "rest_level", lambda *args: 0.6)
+    monkeypatch.setattr(vco_bench, "deck_text", lambda *args, regulation=None: f"vreg={regulation}\n")
+    monkeypatch.setattr(vco_bench, "_simulate", fake_simulate)
+    monkeypatch.setattr(vco_bench.waveform, "read_wrdata", lambda path: {"level": float(path.read_text())})
+    monkeypatch.setattr(vco_bench, "detector_error", lambda columns: columns["level"] - 0.4)
+
+    columns = vco_bench.regulated_run("header", "netlist", 8, 0.575, tmp_path)
+    assert columns["level"] == pytest.approx(0.4, abs=vco_bench.REGULATION_TOLERANCE)
+    assert float((tmp_path / vco_bench.DATA).read_text()) == columns["level"]
+    assert len(list(tmp_path.glob("level*"))) >= 2
+
+
 def test_band_bits_in_deck():
     deck = vco_bench.deck_text("header.spice", "cells.spice", 5, 0.5)
     assert "xtie0 b0 vdd 0 sg13g2_tiehi" in deck
