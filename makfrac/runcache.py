@@ -188,9 +188,11 @@ def key(text, base, run_folder, outputs=(), env=None):
         digest.update(part.encode() + b"\0")
     for name, definitions in sorted(reader.used_cells().items()):
         digest.update(f"cell {name}\n".encode() + "\n".join(definitions).encode() + b"\0")
-    spiceinit = Path(run_folder) / ".spiceinit"
-    if spiceinit.is_file():
-        digest.update(b"spiceinit " + spiceinit.read_bytes() + b"\0")
+    # Key the start-up file that ngspice reads, signoff's own or the run folder's
+    for place in (os.environ.get("SPICE_USERINIT_DIR"), run_folder):
+        spiceinit = Path(place) / ".spiceinit" if place else None
+        if spiceinit is not None and spiceinit.is_file():
+            digest.update(b"spiceinit " + spiceinit.read_bytes() + b"\0")
     digest.update(f"outputs {sorted(outputs)} env {sorted((env or {}).items())}".encode())
     return digest.hexdigest()
 

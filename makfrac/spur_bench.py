@@ -17,7 +17,7 @@ from makfrac.model import OUTPUT_DIVIDE
 SKIP_CYCLES = 3
 COUNT_CYCLES = 6
 MAX_STEP = 200e-12
-RELTOL = 1e-4
+RELTOL = 1e-5
 MAX_POINTS = 100_000
 PERIODIC_TOLERANCE = 0.05
 
@@ -242,7 +242,9 @@ def spur_deck(corner, code, vlock, realised, offset):
     divider = reference(vdd, FIRST_EDGE + offset).replace("ref", "div")
     # Tighten the relative tolerance
     # At the default of 1e-3 the net charge a cycle at fast moved by 0.2 to
-    # 0.4 fC against 1e-4, and fell as the divider came later.
+    # 0.4 fC against 1e-4, and fell as the divider came later. At 1e-4 it
+    # still sat 0.08 fC low at slow against 1e-5 and stayed flat over a
+    # 0.3 ps step of the divider, so the offset search could not converge.
     return deck_head(f"spur run, corner {corner.name}, divider offset {offset * 1e12:.3f} ps", corner,
                      SETTLE_METHODS["gear"]) + f""".option reltol={RELTOL:g}
 

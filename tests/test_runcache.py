@@ -97,6 +97,20 @@ def test_old_output_leaves_the_key(tmp_path):
     assert deck_key(tmp_path, path) == fresh
 
 
+def test_start_up_file_changes_the_key(tmp_path, monkeypatch):
+    path = netlist(tmp_path / "a")
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    first = deck_key(tmp_path, path)
+    (init / ".spiceinit").write_text("set ngbehavior=hsa\noption reltol=1e-4\n")
+    second = deck_key(tmp_path, path)
+    assert second != first
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=ps\n")
+    assert deck_key(tmp_path, path) != second
+
+
 def test_missing_include_still_keys(tmp_path):
     text = DECK.format(netlist=tmp_path / "absent.spice", data="out.txt")
     assert runcache.key(text, tmp_path, tmp_path) != deck_key(tmp_path, netlist(tmp_path / "a"))
