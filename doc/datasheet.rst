@@ -38,7 +38,7 @@ Random jitter and phase noise are estimates from ``.noise`` at bias points and t
      - 54.3 µs or less (sampled model)
      - CI
    * - Random jitter of the fabric clock, 10 kHz to 20 MHz, tt
-     - 1.00 ps rms, estimate (model)
+     - 0.99 ps rms, estimate (model)
      - CI
    * - Power of the analog blocks in lock, tt
      - 16.2 mW (extracted detector and pump, other blocks schematic)
@@ -61,8 +61,8 @@ Runs
      - Commit
      - Record
    * - CI
-     - The whole CI run, ``make test`` in a fresh clone, started at 17:47 UTC on 21 December 2026 on 8 cores
-     - c75d0af
+     - The whole CI run, ``make test`` in a fresh clone, started at 23:29 UTC on 21 December 2026 on 8 cores
+     - a588b9f
      - Whole CI run
    * - Spur
      - ``signoff sim signoff/makfrac.toml spur`` at slow, tt and fast, one corner at a time
@@ -639,9 +639,9 @@ A value in brackets is printed by the bench at a corner that the row doesn't jud
    * - Reference spur (dBc)
      - ≤ -42 at slow
      - -118.8
-     - -139.3
+     - -139.4
      - -128.2
-     - Spur, bench ``spur``, extracted detector and pump, schematic filter, bias and oscillator
+     - Slow: CI, bench ``spur``; tt and fast: Spur, at a relative tolerance of 1e-4. Extracted detector and pump, schematic filter, bias and oscillator
    * - Pump up/down mismatch over vcp 0.35 to 0.8 V, untrimmed, worst of 20 fixed-seed samples (%)
      - ≤ 3
      - 0.789
@@ -847,8 +847,8 @@ The figures are those of the middle channel at tt (CI, bench ``model``, with the
 
    * - Source
      - Jitter (fs rms), estimate
-   * - Oscillator, L(1 MHz) = -112.1 dBc/Hz at 3.2 GHz
-     - 697
+   * - Oscillator, L(1 MHz) = -111.9 dBc/Hz at 3.2 GHz
+     - 684
    * - Modulator noise folded by 3 % pump mismatch
      - 664
    * - R2, with the C2 switch
@@ -866,7 +866,7 @@ The figures are those of the middle channel at tt (CI, bench ``model``, with the
    * - Divide-by-2 and converter
      - 51
    * - Total, root sum of squares
-     - 1000
+     - 991
 
 The oscillator and the folded modulator noise set the total.
 The folded part is taken at 3 % mismatch, the specification's bound, while the pump benches measure at most 0.94 %.

@@ -385,9 +385,11 @@ bench times. Its findings L1 to L16 are below.
      - Serious
      - A 7 µs settling run, one divider transient a corner, a 40 ns
        probe instead of a pump-off pass.
-     - ``runs/ci.txt``. The whole run takes 108 minutes with the spur
-       bench and the flow (73, 81 and 89 in the three runs before), so it
-       stands in ``signoff/pending`` as ``ci_time``. The divider bench's plan counter runs in d_cosim and its
+     - ``runs/ci.txt``. The whole run takes 43 minutes since finished
+       ngspice runs are kept in a cache that the benches and the faults'
+       copies share (``runs/run_cache.txt``); it took 108 minutes with the
+       spur bench and the flow before the cache, and 73, 81 and 89 in the
+       three runs before that. The divider bench's plan counter runs in d_cosim and its
        plan at 33 points a cycle from one anchor
        (``runs/divider_speed.txt``), the lock bench runs its divider delay
        beside the fit and its ten-cycle arm from the end of the fit

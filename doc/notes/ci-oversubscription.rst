@@ -11,3 +11,4 @@ A direct test later showed that the process count is not the main cause (``runs/
 Eight copies of one oscillator or spur transient cost 12 to 20 % more CPU each than one alone, and 16 or 24 copies at most 10 % more than eight.
 The same transient's CPU moved by a factor of two with other work on the machine, so the CI run's time follows its total CPU and the machine's state.
 The job count now only makes sure that the three lock runs start in the first minutes, and the run's time waits for the benches' own CPU to fall (``ci_time`` in ``signoff/pending``, ``runs/ci.txt``).
+The run cache later cut the whole run to 43 minutes (``runs/run_cache.txt``, ``runs/ci.txt``).

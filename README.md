@@ -40,9 +40,9 @@ Every figure below is from one whole CI run, `make test` in a fresh clone of the
 | Phase margin after trim, worst of three channels (deg) | ≥ 50 | 54.8 | 52.7 | 56.8 | bench `model`, model |
 | Relock from standby to 10 ppm (µs) | ≤ 6 | 4.30 | 4.51 | 3.66 | bench `model`, sampled model |
 | Cold start with band search and trim to 10 ppm (µs) | ≤ 60 | 52.2 | 54.3 | 52.1 | bench `model`, sampled model |
-| Random jitter of the fabric clock, 10 kHz to 20 MHz, estimate (ps rms) | ≤ 2.0 | 1.00 | | | bench `model`, model fed by the extracted detector and pump |
+| Random jitter of the fabric clock, 10 kHz to 20 MHz, estimate (ps rms) | ≤ 2.0 | 0.99 | | | bench `model`, model fed by the extracted detector and pump |
 | Worst fractional spur, estimate (dBc), stretch | ≤ -50 | -57.2 | -57.1 | -57.2 | bench `model`, model |
-| Reference spur on the fabric clock (dBc) | ≤ -42 at slow | -118.8 | -139.3 | -128.2 | bench `spur`, detector, pump, filter and bias in lock (extracted pfd and cp, other blocks schematic), Kvco from oscillator runs at the lock band, commit 8d1045f |
+| Reference spur on the fabric clock (dBc) | ≤ -42 at slow | -118.8 | -139.4 | -128.2 | bench `spur`, detector, pump, filter and bias in lock (extracted pfd and cp, other blocks schematic), Kvco from oscillator runs at the lock band; tt and fast at commit 8d1045f with a relative tolerance of 1e-4 |
 | Bandwidth with the trim of the opposite supply and temperature (MHz) | 0.75 to 1.25 | 0.753 | 1.160 | 0.705 (unmet) | bench `model`, model |
 | Frequency error, last 1 µs of the settling run (ppm) | ≤ 10 | 0.09 | 4.58 | 1.10 | bench `lock`, settling run (extracted pfd and cp, schematic lpf and bias; behavioural oscillator and divider) |
 | Model against the settling run, largest gap, share of the step (%) | ≤ 20 | 13.5 | 17.7 | 10.1 | bench `lock`, sampled model against the settling run |
@@ -56,11 +56,11 @@ Every figure below is from one whole CI run, `make test` in a fresh clone of the
 | Shortest up and dn pulse with ref and div aligned (ps) | 150 to 300 | 212.3 | 291.9 | 151.7 | `signoff/pfd.toml`, bench `pfd`, extracted detector |
 | Pump up/down mismatch of the drawn pump, worst of 20 samples (%) | ≤ 3 | 0.94 | 0.87 | 0.96 | `signoff/cp.toml`, bench `pump`, extracted pump; tt in the CI run (merged netlist), slow and fast by hand on the unmerged netlist (`runs/layout_cp.txt`) |
 
-The jitter and power rows hold at tt, the leakage row at the fast corner at 125 °C and the reference spur row at slow, as the specification and the project set them. The jitter estimate splits into the oscillator (0.70 ps), the modulator's noise folded by 3 % pump mismatch (0.66 ps) and smaller sources under 0.15 ps each (bench `model` at tt in the CI run). The oscillator's phase noise at 1 MHz offset is -112.1 dBc/Hz at tt in that run, an estimate whose kick sets move it by about 1 dB (`runs/noise.txt`).
+The jitter and power rows hold at tt, the leakage row at the fast corner at 125 °C and the reference spur row at slow, as the specification and the project set them. The jitter estimate splits into the oscillator (0.68 ps), the modulator's noise folded by 3 % pump mismatch (0.66 ps) and smaller sources under 0.15 ps each (bench `model` at tt in the CI run). The oscillator's phase noise at 1 MHz offset is -111.9 dBc/Hz at tt in that run, an estimate whose kick sets move it by about 1 dB (`runs/noise.txt`).
 
-The reference spur is read from the 125 MHz ripple on the oscillator's varactor node with the loop at its static phase offset, as a narrow-band FM through the Kvco measured at the lock band, less 6.02 dB for the output divider. The ripple is 0.36 µV at slow and 4.6 µV at tt, and the static offset at the detector is -55.9 ps at slow, -48.8 ps at tt and -9.7 ps at fast, where it cancels a net charge of +1.8, +2.7 and +0.6 fC a cycle that the pump delivers with ref and div aligned (`runs/spur.txt`).
+The reference spur is read from the 125 MHz ripple on the oscillator's varactor node with the loop at its static phase offset, as a narrow-band FM through the Kvco measured at the lock band, less 6.02 dB for the output divider. The ripple is 0.35 µV at slow and 4.6 µV at tt, and the static offset at the detector is -55.9 ps at slow, -48.8 ps at tt and -9.7 ps at fast, where it cancels a net charge of +1.8, +2.7 and +0.6 fC a cycle that the pump delivers with ref and div aligned (`runs/spur.txt`).
 
-The detector's output chains are sized to settle within the shortest pulse, and the project's check deck gives the drawn detector a gain of 1.02 to 1.12 near zero phase at every corner and both crossings (`runs/layout_pfd.txt`). With it the lock bench's correction ratio at tt rose to 1.38 and the model's gap to the settling run to 17.7 % at slow, against 20 %. Both rows are met, and the cause stands in `signoff/pending` as `lock_correction_gap`. The CI run takes 108 minutes against its 60-minute limit (`ci_time`, `runs/ci.txt`).
+The detector's output chains are sized to settle within the shortest pulse, and the project's check deck gives the drawn detector a gain of 1.02 to 1.12 near zero phase at every corner and both crossings (`runs/layout_pfd.txt`). With it the lock bench's correction ratio at tt rose to 1.38 and the model's gap to the settling run to 17.7 % at slow, against 20 %. Both rows are met, and the cause stands in `signoff/pending` as `lock_correction_gap`. The whole CI run took 43 minutes on 8 cores, against its 60-minute limit (`runs/ci.txt`).
 
 The datasheet, `doc/datasheet.rst`, gives the ports, registers, modes and their times, every figure of the specification with its run, the power by block, the filter's cmim area, the jitter split and the plots.
 
