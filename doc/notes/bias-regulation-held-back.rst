@@ -14,3 +14,8 @@ Three benches stopped:
 
 An earlier whole run had stopped the lock and spur benches on the anchors' waveforms, which the regulated anchors left in their search folders (fixed on the branch).
 To take the design up again, merge ``bias4``, fix the two stops above, and rerun the lock bench at fast and the model bench at tt before a whole CI run.
+
+The two stops were then fixed on branch ``bias4`` (notes "Ten-cycle run stalled at fast with the amplitude loop at rest" and "Impulse-sensitivity runs started from two levels of vreg" there), and the divider's test frequency was taken from a regulated top anchor.
+A whole CI run of all three on branch ``land-bias`` (commit d91d112) met every one of the 32 rows at every corner, with ``bw_wake`` at 0.872, 0.791 and 0.955 MHz.
+It did not catch the planted fault ``cp_trim_swap`` (note "Trim fault not caught with the regulated oscillator"), so the branch is not merged yet.
+With the regulation the jitter estimate at tt rose from 0.99 to 1.86 ps, within its 2.0 ps, and its cause has not been looked into.
