@@ -238,7 +238,8 @@ Second reading of the plan
      - Derive Iunit, vlo and vhi from one supply-independent voltage, and
        include a trim at one supply and temperature used at the other in the
        bandwidth figure.
-     - Still open and listed in ``signoff/pending``.
+     - Covered with L15 and P3 by the bandgap in ``bias``, the amplitude
+       regulation in ``vco`` and the row ``bw_wake``.
    * - R3
      - After a wake that steps the band, a FREQ write is judged against the
        old band's vlo and vhi counts, so the loop can park below 0.35 V.
@@ -410,9 +411,15 @@ bench times. Its findings L1 to L16 are below.
      - Serious
      - A supply-independent reference in bias, a retrim every 16th
        refresh, and bw_wake_mhz in the model.
-     - Not covered yet: the bandgap comes with the bias reference. The
-       retrim is in the logic bench, and ``bw_wake`` is printed by bench
-       ``model`` and stands in ``signoff/pending``.
+     - The bandgap in ``bias`` gives Vr (vhi) within ±0.6 % over supply
+       and temperature at each process and ±1.2 % at every corner, and
+       Iunit and the vlo to vhi window are taken from Vr (hand operating
+       points, schematic, ``runs/bias.txt``). The retrim is in the logic
+       bench. Because the tank swing follows VDD, the window's own supply
+       dependence had cancelled Kvco's, so the bandgap holds the trim only
+       together with the amplitude regulation of P3 (note "Tank swing set
+       by the supply rather than the tail"). The row ``bw_wake`` of bench
+       ``model`` covers both (``runs/bias.txt``).
    * - L16
      - The oscillator and divider exceed their power shares.
      - Minor
@@ -452,8 +459,13 @@ Review of the revised plan
      - The swing, and Kvco with it, follows the coil's Q over temperature.
      - Serious
      - Regulate the tank amplitude.
-     - Not covered yet: comes with the bias reference, and ``bw_wake``
-       stands in ``signoff/pending``.
+     - A peak detector and a loop on a second tail device in ``vco`` hold
+       the swing within ±1.2 % between 1.26 V at -40 °C and 1.14 V at
+       125 °C at each process (hand anchor runs, schematic, band 8,
+       ``runs/bias.txt``), and the ``vco`` bench settles the loop in each
+       anchor. The row ``bw_wake`` of bench ``model`` covers the result.
+       The loop's own settling after a start or a band step has not been
+       simulated (``vco_regulation_settling`` in ``signoff/pending``).
    * - P4
      - A wake during a refresh waits about 33 µs.
      - Serious

@@ -79,11 +79,11 @@ class Corner:
 
     @property
     def vmid(self):
-        return 0.48 * self.vdd
+        return vco_bench.LADDER["vmid"]
 
     @property
     def window(self):
-        return vco_bench.window_limits(self.vdd)
+        return vco_bench.window_limits()
 
 
 def corner_from_environment():
@@ -579,22 +579,26 @@ PROBE_SIDES = (10e-6, 40e-6)
 
 @dataclass(frozen=True)
 class InputNetwork:
-    """Admittance on vctrl: shunt on vctrl, and capacitance behind a series resistance.
+    """Admittance on vctrl: shunt and conductance on vctrl, and capacitance behind a series resistance.
 
-    Y(s) = s shunt + s capacitance / (1 + s resistance capacitance)
+    Y(s) = conductance + s shunt + s capacitance / (1 + s resistance capacitance)
+
+    The conductance is the slope of the varactors' gate current, which
+    grows with their gate-to-channel voltage.
     """
 
     resistance: float
     capacitance: float
     shunt: float
+    conductance: float = 0.0
 
     def admittance(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        return s * self.shunt + s * self.capacitance / (1 + s * self.resistance * self.capacitance)
+        return self.conductance + s * self.shunt + s * self.capacitance / (1 + s * self.resistance * self.capacitance)
 
 
 def fit_input_network(f, admittance):
-    """Series R and C plus a shunt C fitted to an admittance Y(f)."""
+    """Series R and C plus a shunt C and a conductance fitted to an admittance Y(f)."""
     f = np.asarray(f, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
     if f.size != admittance.size or f.size < 4:
@@ -614,29 +618,45 @@ def fit_input_network(f, admittance):
     peak = int(np.argmax(admittance.real / omega))
     resistance = 1 / (omega[peak] * branch)
 
+    # Start the conductance from the loss at the lowest frequency
+    # The branch's own loss there is below a percent of it once the
+    # conductance shows at all, and a floor far below any gate current keeps
+    # the logarithm finite for a lossless input.
+    conductance = max(admittance.real[0], 1e-6 * omega[0] * total)
+
     def residual(logs):
         miss = (InputNetwork(*np.exp(logs)).admittance(f) - admittance) / np.abs(admittance)
         return np.concatenate((miss.real, miss.imag))
 
-    solution = optimize.least_squares(residual, np.log([resistance, branch, max(shunt, 1e-3 * total)]),
-                                      xtol=1e-12, ftol=1e-12)
+    start = np.log([resistance, branch, max(shunt, 1e-3 * total), conductance])
+    solution = optimize.least_squares(residual, start, xtol=1e-12, ftol=1e-12)
     network = InputNetwork(*(float(value) for value in np.exp(solution.x)))
     error = np.max(np.abs(network.admittance(f) - admittance) / np.abs(admittance))
     if error > INPUT_RESIDUAL:
-        raise ValueError(f"series R, C and shunt C miss the admittance by {100 * error:.1f} %")
+        raise ValueError(f"series R, C, shunt C and conductance miss the admittance by {100 * error:.1f} %")
     return network
 
 
-def vco_input(corner, band, vctrl):
+def vco_input(corner, band, vctrl, regulation=None):
     """Control-input network of the oscillator at band and vctrl, from an AC run at this corner.
 
     The oscillator runs its operating point with its bias, coil and both
     receiving cells, as in the vco bench, and vctrl is driven directly.
+    With regulation in volts the amplitude loop's control node is held
+    there, else it takes its operating point.
     """
     folder = run_folder(corner, f"vco_input_b{band:02d}_v{round(vctrl * 1000):04d}")
     cells = "\n\n".join(vco_bench.CELLS.values())
     ties = "\n".join(f"xtie{bit} b{bit} vdd 0 sg13g2_{'tiehi' if (band >> bit) & 1 else 'tielo'}"
                      for bit in range(4))
+
+    # Hold the amplitude loop where the oscillation settles
+    # The still tank of the operating point leaves the loop's amplifier at
+    # its highest output, so the tail would carry more current than in
+    # operation.
+    hold = ""
+    if regulation is not None:
+        hold = f"\n* Amplitude loop held at its settled level\nvhold {vco_bench.REGULATION} 0 dc {regulation:.6f}\n"
     text = deck_head(f"vco control input, band {band}, vctrl {vctrl:g}", corner) + f"""\
 .include "{vco_bench.COIL}"
 
@@ -652,7 +672,7 @@ xlo lo vdd 0 sg13g2_tielo
 vctl vctrl 0 dc {vctrl} ac 1
 xvco outp outn vctrl b0 b1 b2 b3 en fast ibias vdd 0 vco
 xcoil outp outn 0 coil
-
+{hold}
 .control
 set wr_singlescale
 set wr_vecnames

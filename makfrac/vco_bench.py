@@ -3,6 +3,8 @@
 import concurrent.futures
 import csv
 import os
+import re
+import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,6 +22,9 @@ V_HIGH = 0.8
 KVCO_POINTS = 7
 ANCHORS = ((0, V_LOW), (0, V_HIGH), (BANDS - 1, V_LOW), (BANDS - 1, V_HIGH))
 WINDOW = (3.12e9, 3.28e9)
+
+# Levels of the bias's ladder on its bandgap reference Vr
+LADDER = {"vlo": 0.40, "vmid": 0.575, "vhi": 0.75}
 F_KVCO = 3.2e9
 
 STEP = 6e-12
@@ -80,9 +85,9 @@ def kvco_points():
     return np.round(np.linspace(V_LOW, V_HIGH, KVCO_POINTS), 4)
 
 
-def window_limits(vdd):
-    """The vctrl window of the vwin comparators, from the ladder on VDD."""
-    return round(vdd / 3, 4), round(0.625 * vdd, 4)
+def window_limits():
+    """The vctrl window of the vwin comparators, from the bias's ladder on Vr."""
+    return LADDER["vlo"], LADDER["vhi"]
 
 
 def stdcell_library():
@@ -232,14 +237,28 @@ xcqn qn 0 cparasitic c=10f""",
 
 TANK_NODES = ("outp", "outn")
 VCTRL_NODES = ("vctrl", "xvco.sp", "xvco.sn")
-BIAS_NODES = ("xvco.gp", "xvco.gn", "xvco.vg", "xvco.vr", "xvco.gn1", "xvco.gn2", "xvco.vbn", "xvco.tg")
-FAST_NODES = ("xvco.tail",)
+BIAS_NODES = ("xvco.gp", "xvco.gn", "xvco.vg", "xvco.vr", "xvco.gn1", "xvco.gn2", "xvco.vbn", "xvco.tg",
+              "xvco.dp", "xvco.dn", "xvco.vb", "xvco.vreg")
+FAST_NODES = ("xvco.tail", "xvco.pkh", "xvco.pkm", "xvco.pkl", "xvco.scm")
 RECEIVER_NODES = {"div2_cml": ("xdiv.ckp", "xdiv.ckn"), "mmd_cml23": ("xmmd.ckp", "xmmd.ckn")}
 STATE_NODES = {"div2_cml": ("ip", "in", "qp", "qn")}
 PLATE_SIDES = ("p", "n")
 COIL_NODE = "xcoil.mid"
 COIL_CURRENT = "i(l.xcoil.l1)"
 KICK_AT = 100e-12
+
+# Amplitude regulation
+# The loop's integrator settles over microseconds, far beyond one run, so an
+# anchor holds vreg with an .ic and searches for the level at which the peak
+# detector balances its reference. The amplifier rests at its highest output
+# when the tank is still, so the loop can never drive vreg above that level.
+REGULATION = "xvco.vreg"
+DETECTOR = ("xvco.pkl", "xvco.scm")
+REGULATION_TOLERANCE = 0.5e-3
+REGULATION_STEP = 0.18
+REGULATION_RUNS = 8
+NUDGE = 5e-3
+REST_DATA = "rest.txt"
 
 
 def plate(side, bit):
@@ -360,7 +379,7 @@ def initial_conditions(anchors, band, vctrl, stand_ins=()):
     return levels
 
 
-def deck_text(header, netlist, band, vctrl, stand_ins=(), start=None):
+def deck_text(header, netlist, band, vctrl, stand_ins=(), start=None, regulation="settled"):
     """A transient of bias, vco, coil and the two receiving cells at one band and vctrl.
 
     Without start the tank is kicked from its operating point and every node
@@ -370,12 +389,20 @@ def deck_text(header, netlist, band, vctrl, stand_ins=(), start=None):
     Each cell named in stand_ins is replaced: the bias by a diode-connected
     unit device on an rppd, a receiver by 10 fF on each tank node. Only hand
     runs use them, before those cells exist.
+
+    A kicked run holds the regulation loop at regulation: a level in volts,
+    None for the operating point, or "settled" for the level that this
+    header's anchors found, if they have run.
     """
     circuit = _circuit(header, netlist, band, vctrl, stand_ins)
     if start is None:
         stop = ANCHOR_STOP
         begin = 0.0
         excite = f"* Start-up kick\nikick 0 outp pulse(0 300u {KICK_AT:g} 20p 20p 60p 1)"
+        if regulation == "settled":
+            regulation = settled_regulation(header, netlist, band, vctrl)
+        if regulation is not None:
+            excite = f"* Regulation held at its settled level\n.ic v({REGULATION})={regulation:.6f}\n{excite}"
         saved = " ".join([*(f"v({node})" for node in anchor_nodes(stand_ins)), COIL_CURRENT])
     else:
         stop = LEAD + 2 * WINDOW_LENGTH
@@ -466,13 +493,129 @@ def _simulate(deck, folder, outputs=(DATA,)):
 _ANCHORS = {}
 
 
+def detector_error(columns):
+    """Mean of the peak detector's output less its reference over the whole cycles of the fit window, in V."""
+    t = np.asarray(columns["time"], dtype=float)
+    vdiff = np.asarray(columns["v(outp)"], dtype=float) - np.asarray(columns["v(outn)"], dtype=float)
+    edges = measure.crossings(t, vdiff, 0.0, "rise")
+    edges = edges[edges >= t[-1] - ANCHOR_FIT]
+    if edges.size < 2:
+        raise ValueError(f"only {edges.size} rising zero crossings in the last {ANCHOR_FIT * 1e9:g} ns")
+    cycles = (t >= edges[0]) & (t < edges[-1])
+    output, reference = (np.asarray(columns[f"v({node})"], dtype=float) for node in DETECTOR)
+    return float(np.mean(output[cycles] - reference[cycles]))
+
+
+def next_level(tried, rest):
+    """Next vreg to try from the (level, error) pairs so far: a secant step, kept inside any bracket and at or below rest.
+
+    The error flattens where the tank's swing meets the supply, so a plain
+    secant from two points there overshoots, and an unbracketed step goes at
+    most twice the last one. Once the pairs bracket zero,
+    the step is taken between the closest pair of opposite signs, and
+    halfway when the secant lands outside it.
+    """
+    (low, low_error), (high, high_error) = tried[-2:]
+    if high_error == low_error:
+        raise ValueError(f"the detector error stays at {high_error * 1e3:.2f} mV from vreg {low:.4f} to {high:.4f} V")
+    level = high - high_error * (high - low) / (high_error - low_error)
+    level = min(max(level, high - 2 * abs(high - low)), high + 2 * abs(high - low))
+    above = [pair for pair in tried if pair[1] > 0]
+    below = [pair for pair in tried if pair[1] < 0]
+    if above and below:
+        top = min(above, key=lambda pair: pair[1])
+        bottom = max(below, key=lambda pair: pair[1])
+        level = top[0] - top[1] * (top[0] - bottom[0]) / (top[1] - bottom[1])
+        inside = sorted((top[0], bottom[0]))
+        if not inside[0] < level < inside[1] or level in (high, low):
+            level = 0.5 * (top[0] + bottom[0])
+    return min(rest, max(0.0, level))
+
+
+def read_rest(text):
+    """vreg from the operating point's printout."""
+    match = re.search(r"^v\(xvco\.vreg\)\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
+    if match is None:
+        raise ValueError(f"no v(xvco.vreg) in the operating point's printout: {text[:80]!r}")
+    return float(match.group(1))
+
+
+def rest_level(header, netlist, band, vctrl, folder, stand_ins=()):
+    """vreg at the operating point, where the still tank leaves the amplifier at its highest output."""
+    deck = deck_text(header, netlist, band, vctrl, stand_ins, regulation=None)
+    deck = deck[:deck.index(".control")] + (".control\nset num_threads=1\nop\n"
+                                            f"print v({REGULATION}) > {REST_DATA}\n") + deck[deck.index(".endc"):]
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "rest.cir"
+    path.write_text(deck)
+    waveform.run_ngspice(path, folder, MAX_POINTS, outputs=(REST_DATA,))
+    return read_rest((folder / REST_DATA).read_text())
+
+
+def regulated_run(header, netlist, band, vctrl, run, stand_ins=()):
+    """Columns of the kicked run with vreg where the detector balances, or at rest if the swing stays below target."""
+    def attempt(level, index):
+        folder = run / f"level{index}"
+        try:
+            _simulate(deck_text(header, netlist, band, vctrl, stand_ins, regulation=level), folder)
+        except waveform.SimulationError as problem:
+            # Step past a level where the integrator stalls
+            # At the largest swings the varactor channels fall below ground
+            # and a kicked run can stop with "Timestep too small"; 5 mV of
+            # vreg lower changes the swing by well under 1 %.
+            if "Timestep too small" not in str(problem):
+                raise
+            level -= NUDGE
+            print(f"anchor band {band} vctrl {vctrl:g} V: vreg {level + NUDGE:.4f} V stopped the run, "
+                  f"trying {level:.4f} V", flush=True)
+            _simulate(deck_text(header, netlist, band, vctrl, stand_ins, regulation=level), folder)
+        columns = waveform.read_wrdata(folder / DATA)
+        return level, columns, detector_error(columns), folder
+
+    # Search below the resting level, where the amplifier drives the tail hardest
+    rest = rest_level(header, netlist, band, vctrl, run / "rest", stand_ins)
+    tried = []
+    level = rest - REGULATION_STEP
+    for index in range(1, REGULATION_RUNS + 1):
+        level, columns, error, settled = attempt(level, index)
+        tried.append((level, error))
+        if abs(error) <= REGULATION_TOLERANCE or (level >= rest and error < 0):
+            break
+        if len(tried) == 1:
+            level = level - REGULATION_STEP if error > 0 else rest
+        else:
+            level = next_level(tried, rest)
+    else:
+        raise ValueError(f"no vreg level within {REGULATION_RUNS} runs balances the detector "
+                         f"(last {tried[-1][0]:.4f} V, {tried[-1][1] * 1e3:.2f} mV)")
+    print(f"anchor band {band} vctrl {vctrl:g} V: vreg {tried[-1][0]:.4f} V (rest {rest:.4f} V), "
+          f"detector error {error * 1e3:+.2f} mV after {len(tried)} runs", flush=True)
+
+    # Leave the balanced run's waveform where the anchor's readers look for it
+    shutil.copyfile(settled / DATA, run / DATA)
+    return columns
+
+
+def regulation_level(anchors, band, vctrl, stand_ins=()):
+    """vreg at band and vctrl as the settled start from these anchors holds it."""
+    return initial_conditions(anchors, band, vctrl, stand_ins)[REGULATION]
+
+
+def settled_regulation(header, netlist, band, vctrl):
+    """vreg at band and vctrl, interpolated over the anchors already run on this header and netlist, or None."""
+    for (anchor_header, anchor_netlist, _, stand_ins), states in _ANCHORS.items():
+        if (anchor_header, anchor_netlist) == (str(Path(header).resolve()), str(Path(netlist).resolve())):
+            return regulation_level(states, band, vctrl, stand_ins)
+    return None
+
+
 def _anchor(header, netlist, folder, stand_ins, workers):
     def one(point):
         band, vctrl = point
         run = Path(folder) / f"band{band:02d}_v{round(vctrl * 1000):04d}"
-        _simulate(deck_text(header, netlist, band, vctrl, stand_ins), run)
         try:
-            return start_state(waveform.read_wrdata(run / DATA), band, vctrl, stand_ins)
+            columns = regulated_run(header, netlist, band, vctrl, run, stand_ins)
+            return start_state(columns, band, vctrl, stand_ins)
         except ValueError as problem:
             raise BenchError(f"anchor run, band {band} at vctrl {vctrl:g} V: {problem}") from None
 
@@ -671,14 +814,14 @@ def figures(table, vdd):
     }
 
     # Measure the cover of the window between vlo and vhi
-    vlo, vhi = window_limits(vdd)
+    vlo, vhi = window_limits()
     bands = window_bands(low, high)
     ranges = [(table[band, vlo].frequency, table[band, vhi].frequency) for band in bands]
     result["window_margin_mhz"] = window_margin(ranges) / 1e6
 
     # Take the gain at 3.2 GHz from the band that reaches it nearest vmid
     points = kvco_points()
-    middle = 0.48 * vdd
+    middle = LADDER["vmid"]
     tuned = kvco_bands(low, high)
     best = None
     for band in tuned:
@@ -731,15 +874,15 @@ def _spent(stage, runs, since):
     return now
 
 
-def characterise(header, netlist, vdd, workdir, stand_ins=()):
+def characterise(header, netlist, vdd, workdir, stand_ins=(), workers=WORKERS):
     """Every band at both ends, then vlo and vhi in the bands that reach the window and the Kvco grid in kvco_bands."""
     used = bench.child_cpu()
-    anchor(header, netlist, workdir, stand_ins)
+    anchor(header, netlist, workdir, stand_ins, workers)
     used = _spent("anchors", len(ANCHORS), used)
 
     # Run both ends of every band
     ends = [(band, vctrl) for band in range(BANDS) for vctrl in (V_LOW, V_HIGH)]
-    table = sweep(header, netlist, ends, workdir, stand_ins)
+    table = sweep(header, netlist, ends, workdir, stand_ins, workers)
     used = _spent("band ends", len(ends), used)
 
     # Fill in the bands that reach the window
@@ -751,19 +894,23 @@ def characterise(header, netlist, vdd, workdir, stand_ins=()):
     inner = [vctrl for vctrl in kvco_points() if vctrl not in (V_LOW, V_HIGH)]
     tuned = kvco_bands(low, high)
     print(f"window bands {bands}, Kvco grid in bands {tuned}", flush=True)
-    extra = [(band, vctrl) for band in bands for vctrl in window_limits(vdd)]
+    extra = [(band, vctrl) for band in bands for vctrl in window_limits()]
     extra += [(band, vctrl) for band in tuned for vctrl in inner]
-    table |= sweep(header, netlist, extra, workdir, stand_ins)
+    table |= sweep(header, netlist, extra, workdir, stand_ins, workers)
     _spent("window and Kvco points", len(extra), used)
     return table
 
 
 def measure_corner(header, netlist, vdd, workdir):
-    table = characterise(header, netlist, vdd, workdir / "runs")
+    # Cap the parallel runs
+    # MAKFRAC_LANES lets the bench share a busy machine with another bench.
+    workers = bench.lane_count(WORKERS)
+    print(f"{workers} parallel runs", flush=True)
+    table = characterise(header, netlist, vdd, workdir / "runs", workers=workers)
     write_table(table, workdir / "vco_table.csv")
     result = figures(table, vdd)
     used = bench.child_cpu()
-    result["start_us"] = cold_start(header, netlist, vdd, workdir, anchor(header, netlist, workdir / "runs")) / 1e-6
+    result["start_us"] = cold_start(header, netlist, vdd, workdir, anchor(header, netlist, workdir / "runs", (), workers)) / 1e-6
     _spent("cold start", 1, used)
     return result
 

@@ -511,3 +511,32 @@ def test_python_stages_get_no_cpu_figure():
         lanes.close()
     print(f"stages: {ledger.seconds}")
     assert set(ledger.seconds) == {"pump"}
+
+
+def test_lane_count_from_the_environment():
+    assert model_bench.lane_count({}) == model_bench.LANES
+    assert model_bench.lane_count({"MAKFRAC_LANES": "1"}) == 1
+    with pytest.raises(blocks.BlockError, match="whole number"):
+        model_bench.lane_count({"MAKFRAC_LANES": "two"})
+    with pytest.raises(blocks.BlockError, match="1 or more"):
+        model_bench.lane_count({"MAKFRAC_LANES": "0"})
+
+
+def test_conductance_effect_on_a_single_node():
+    # With R3 and C2 negligible the filter is 20 pF on one node, and G = wC halves its power
+    chosen = model_bench.loop.Loop(icp=40e-6, kvco=140e6, n=25.6, c1=10e-12, r2=1e3, c2=1e-30, r3=1e-6,
+                                   c3=10e-12)
+    omega_c = 2 * np.pi * 1e6 * 20e-12
+    effect = model_bench.conductance_effect(chosen, omega_c, 1e6)
+    print(f"effect of G = wC: {effect:.6f}")
+    assert effect == pytest.approx(1 / np.sqrt(2), rel=1e-6)
+    assert model_bench.conductance_effect(chosen, 0.0, 1e6) == 0.0
+    assert model_bench.conductance_effect(chosen, 1e-3 * omega_c, 1e6) == pytest.approx(1e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("conductance, f", [(-1e-9, 1e6), (float("nan"), 1e6), (1e-9, 0.0), (1e-9, float("inf"))])
+def test_conductance_effect_rejects_garbled_input(conductance, f):
+    chosen = model_bench.loop.Loop(icp=40e-6, kvco=140e6, n=25.6, c1=100e-12, r2=10e3, c2=10e-12, r3=5e3,
+                                   c3=5e-12, r_input=4.4e3, c_input=4.8e-12)
+    with pytest.raises(ValueError):
+        model_bench.conductance_effect(chosen, conductance, f)
