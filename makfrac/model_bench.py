@@ -724,25 +724,35 @@ def filter_runs(corner, tunings, starts):
     return filters, inputs
 
 
-def noise_runs(lanes, noise, corner, tuned):
-    """The middle channel's oscillator noise and the in-band noise runs, started once it is tuned."""
+def noise_runs(lanes, noise, corner, tuned, starts):
+    """The middle channel's oscillator noise and the in-band noise runs, started once it is tuned.
+
+    Every oscillator deck holds vreg at the level of starts, the anchors' start states.
+    """
     tuning = tuned["middle"].result()
     band, vlock = tuning.band, tuning.vlock
     code = TRIM.code(tuning.f_low, tuning.f_high)[0]
     coupled, probes = noise.isf_probes(corner)
     times = noise.kick_times()
+
+    # Take vreg from the anchors here
+    # Each lane is a process of its own that knows only the anchors it ran,
+    # so a lane left to look them up may start its run from the operating
+    # point instead.
+    regulation = vco_bench.regulation_level(starts.result(), band, vlock)
     noise.say(f"ISF: {times.size} kicks of {noise.KICK_CHARGE * 1e15:.0f} fC into outp, band {band}, "
-              f"vctrl {vlock:.4f} V")
-    kicked = lanes.submit("noise", noise.isf_run, corner, band, vlock, times, "isf_kicked", probes)
-    reference = lanes.submit("noise", noise.isf_run, corner, band, vlock, [], "isf_reference", probes)
+              f"vctrl {vlock:.4f} V, vreg held at {regulation:.4f} V")
+    kicked = lanes.submit("noise", noise.isf_run, corner, band, vlock, times, "isf_kicked", probes, regulation)
+    reference = lanes.submit("noise", noise.isf_run, corner, band, vlock, [], "isf_reference", probes, regulation)
     in_band = [lanes.submit("noise", noise.detector_noise, corner, vlock, code),
                lanes.submit("noise", noise.pump_noise, corner, vlock, code),
                lanes.submit("noise", noise.divider_noise, corner),
-               lanes.submit("noise", noise.output_noise, corner, band, vlock)]
+               lanes.submit("noise", noise.output_noise, corner, band, vlock, regulation)]
     try:
         runs = kicked.result(), reference.result()
         kicks = noise.read_kicks(*runs, times, coupled, probes, kicked.cpu_seconds + reference.cpu_seconds)
-        oscillator = lanes.submit("noise", noise.oscillator_noise, corner, band, vlock, tuning.kvco, kicks).result()
+        oscillator = lanes.submit("noise", noise.oscillator_noise, corner, band, vlock, tuning.kvco, kicks,
+                                  regulation).result()
         return oscillator, [job.result() for job in in_band]
     except BaseException:
         for job in in_band:
@@ -782,7 +792,7 @@ def run(corner, temperature):
         delay = lanes.submit("delay", blocks.divider_delay, corner, CHANNELS["middle"].frequency)
         reset = lanes.submit("reset", reset_time, corner)
         wakes = [chains.submit(wake_counts, lanes, corner, condition, tuned, targets) for condition in conditions]
-        noisy = chains.submit(noise_runs, lanes, noise, corner, tuned) if noise else None
+        noisy = chains.submit(noise_runs, lanes, noise, corner, tuned, starts) if noise else None
 
         # Oscillator at the three channels, then the filter at their lock points
         tunings, at_vmid = oscillator(corner, lanes, starts.result(), tuned)
