@@ -39,3 +39,14 @@ What the held level leaves out
 
 The divider bench takes its top frequency from one kicked anchor run of its own, and that run still starts ``vreg`` at rest.
 In the CI run above it swung 1.234 V at tt and put the test at 3.759 GHz, 1.1 times 3.417 GHz, while the vco bench gave 3.499 GHz with the loop balanced.
+
+Result
+------
+
+With the fix the model bench at tt completed (``signoff sim``, commit 0015069, ``runs/bias.txt``).
+Both runs held ``vreg`` at 0.3675 V and gave 177 rising crossings, with a swing of 0.972 to 0.981 V and the tank at 3.194 to 3.199 GHz in each.
+The tank still speeds up by about 1400 ppm over the run, as the coupling networks settle after the kick from the operating point, and the two runs do so alike.
+
+The jitter estimate is 1.86 ps against 2.0 ps, of which 1.71 ps comes from the oscillator (L(1 MHz) -105.0 dBc/Hz, ISF rms 0.297 rad/pC).
+The last CI run without the regulation gave 0.70 ps from the oscillator (-112.1 dBc/Hz, ISF rms 0.135 rad/pC in ``runs/noise.txt``).
+The cause of that rise has not been looked into.
