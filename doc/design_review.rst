@@ -419,12 +419,13 @@ bench times. Its findings L1 to L16 are below.
        dependence had cancelled Kvco's, so the bandgap holds the trim only
        together with the amplitude regulation of P3 (note "Tank swing set
        by the supply rather than the tail"). The row ``bw_wake`` of bench
-       ``model`` covers both (``runs/bias.txt``).
+       ``model`` covers both: 0.872, 0.791 and 0.955 MHz at tt, slow and
+       fast in the CI run of d91d112 (``runs/ci.txt``, ``runs/bias.txt``).
    * - L16
      - The oscillator and divider exceed their power shares.
      - Minor
      - None needed for the limit.
-     - ``power_analog`` at tt (16.18 mW), ``power_logic`` (17.92 mW in
+     - ``power_analog`` at tt (15.23 mW in the CI run), ``power_logic`` (17.92 mW in
        run 2 of ``runs/flow.txt``), and the power by block in the
        datasheet.
 

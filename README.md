@@ -26,29 +26,29 @@ Every figure below is from one whole CI run, `make test` in a fresh clone of the
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest oscillator frequency (GHz) | ≤ 3.12 | 2.935 | 2.861 | 2.984 | bench `vco`, schematic |
-| Highest oscillator frequency (GHz) | ≥ 3.28 | 3.458 | 3.432 | 3.471 | bench `vco`, schematic |
-| Band overlap (band steps) | ≥ 0.25 | 0.61 | 0.80 | 0.63 | bench `vco`, schematic |
-| Bands between vlo and vhi cover 3.12 to 3.28 GHz, margin (MHz) | ≥ 2 | 4.2 | 6.8 | 4.9 | bench `vco`, schematic |
-| Smallest tank swing, coil loss at the corner's temperature (V) | ≥ 0.6 | 1.01 | 0.67 | 1.21 | bench `vco`, schematic |
+| Lowest oscillator frequency (GHz) | ≤ 3.12 | 2.935 | 2.845 | 3.009 | bench `vco`, schematic |
+| Highest oscillator frequency (GHz) | ≥ 3.28 | 3.499 | 3.418 | 3.547 | bench `vco`, schematic |
+| Band overlap (band steps) | ≥ 0.25 | 0.83 | 0.64 | 1.01 | bench `vco`, schematic |
+| Bands between vlo and vhi cover 3.12 to 3.28 GHz, margin (MHz) | ≥ 2 | 7.2 | 6.1 | 8.4 | bench `vco`, schematic |
+| Smallest tank swing, coil loss at the corner's temperature (V) | ≥ 0.6 | 0.97 | 0.87 | 1.04 | bench `vco`, schematic |
 | Pump up/down mismatch, worst of 20 samples (%) | ≤ 3 | 0.79 | 0.70 | 0.86 | bench `pump`, extracted pump with the bias schematic, fixed-seed mismatch |
-| Standby leakage onto vctrl at 125 °C (nA) | ≤ 1 | | | 0.69 | bench `leak`, extracted pump, other blocks schematic, fast at 125 °C |
-| Window comparator trip from its level (mV) | ≤ 10 | 0.24 | 0.21 | 0.14 | bench `vwin`, schematic |
+| Standby leakage onto vctrl at 125 °C (nA) | ≤ 1 | | | 0.69 | 0.69
+| Window comparator trip from its level (mV) | ≤ 10 | 0.22 | 0.21 | 0.22 | bench `vwin`, schematic |
 | Divider periods miscounted at the top frequency + 10 % | 0 | 0 | 0 | 0 | bench `divider`, schematic |
 | Divide-by-2 cycles lost at the top frequency + 10 % | 0 | 0 | 0 | 0 | bench `div2`, schematic |
-| Closed-loop bandwidth after trim, worst of three channels (MHz) | 0.75 to 1.25 | 0.847 | 0.842 | 0.892 | bench `model`, model |
-| Phase margin after trim, worst of three channels (deg) | ≥ 50 | 54.8 | 52.7 | 56.8 | bench `model`, model |
-| Relock from standby to 10 ppm (µs) | ≤ 6 | 4.30 | 4.51 | 3.66 | bench `model`, sampled model |
-| Cold start with band search and trim to 10 ppm (µs) | ≤ 60 | 52.2 | 54.3 | 52.1 | bench `model`, sampled model |
-| Random jitter of the fabric clock, 10 kHz to 20 MHz, estimate (ps rms) | ≤ 2.0 | 0.99 | | | bench `model`, model fed by the extracted detector and pump |
+| Closed-loop bandwidth after trim, worst of three channels (MHz) | 0.75 to 1.25 | 0.872 | 0.829 | 0.903 | bench `model`, model |
+| Phase margin after trim, worst of three channels (deg) | ≥ 50 | 54.9 | 53.4 | 56.3 | bench `model`, model |
+| Relock from standby to 10 ppm (µs) | ≤ 6 | 4.48 | 4.53 | 3.99 | bench `model`, sampled model |
+| Cold start with band search and trim to 10 ppm (µs) | ≤ 60 | 53.7 | 53.7 | 52.0 | bench `model`, sampled model |
+| Random jitter of the fabric clock, 10 kHz to 20 MHz, estimate (ps rms) | ≤ 2.0 | 1.86 | | | bench `model`, model fed by the extracted detector and pump |
 | Worst fractional spur, estimate (dBc), stretch | ≤ -50 | -57.2 | -57.1 | -57.2 | bench `model`, model |
-| Reference spur on the fabric clock (dBc) | ≤ -42 at slow | -118.8 | -139.4 | -128.2 | bench `spur`, detector, pump, filter and bias in lock (extracted pfd and cp, other blocks schematic), Kvco from oscillator runs at the lock band; tt and fast at commit 8d1045f with a relative tolerance of 1e-4 |
-| Bandwidth with the trim of the opposite supply and temperature (MHz) | 0.75 to 1.25 | 0.753 | 1.160 | 0.705 (unmet) | bench `model`, model |
-| Frequency error, last 1 µs of the settling run (ppm) | ≤ 10 | 0.09 | 4.58 | 1.10 | bench `lock`, settling run (extracted pfd and cp, schematic lpf and bias; behavioural oscillator and divider) |
-| Model against the settling run, largest gap, share of the step (%) | ≤ 20 | 13.5 | 17.7 | 10.1 | bench `lock`, sampled model against the settling run |
+| Reference spur on the fabric clock (dBc) | ≤ -42 at slow | -118.8 | -117.6 | -128.2 | bench `spur`, detector, pump, filter and bias in lock (extracted pfd and cp, other blocks schematic), Kvco from oscillator runs at the lock band; tt and fast at commit 8d1045f, before the amplitude regulation and at a relative tolerance of 1e-4 |
+| Bandwidth with the trim of the opposite supply and temperature (MHz) | 0.75 to 1.25 | 0.872 | 0.791 | 0.955 | bench `model`, model |
+| Frequency error, last 1 µs of the settling run (ppm) | ≤ 10 | 1.64 | 0.27 | 0.28 | bench `lock`, settling run (extracted pfd and cp, schematic lpf and bias; behavioural oscillator and divider) |
+| Model against the settling run, largest gap, share of the step (%) | ≤ 20 | 13.8 | 12.7 | 12.7 | bench `lock`, sampled model against the settling run |
 | Cycle count error over ten reference cycles | 0 | 0 | 0 | 0 | bench `lock`, ten-cycle run, extracted pfd and cp, other blocks schematic |
-| Correction ratio over ten reference cycles | 0.5 to 2 | 1.38 | 1.29 | 0.90 | bench `lock`, ten-cycle run, extracted pfd and cp, other blocks schematic |
-| Power of the analog blocks in lock (mW) | ≤ 50 | 16.2 | 12.7 | 19.8 | bench `lock`, ten-cycle run, extracted pfd and cp, other blocks schematic |
+| Correction ratio over ten reference cycles | 0.5 to 2 | 1.20 | 0.92 | 1.15 | bench `lock`, ten-cycle run, extracted pfd and cp, other blocks schematic |
+| Power of the analog blocks in lock (mW) | ≤ 50 | 15.2 | 13.9 | 17.9 | bench `lock`, ten-cycle run, extracted pfd and cp, other blocks schematic |
 | Logic bench failures, and outputs unknown after reset | 0 | 0, 0 | | | bench `logic`, RTL in Icarus around the sampled model |
 | Routing, antenna, slew, capacitance and fanout violations of the routed logic | 0 | 0 | | | bench `flow`, stock OpenROAD flow |
 | Worst setup and hold slack of the routed logic, 5 % derate (ns) | ≥ 0 | | 0.0185, 0.2253 | 0.1880, 0.0841 | bench `flow`, slow and fast Liberty corners of the routed netlist (split by corner from `runs/flow.txt`, run 2) |
@@ -56,17 +56,17 @@ Every figure below is from one whole CI run, `make test` in a fresh clone of the
 | Shortest up and dn pulse with ref and div aligned (ps) | 150 to 300 | 212.3 | 291.9 | 151.7 | `signoff/pfd.toml`, bench `pfd`, extracted detector |
 | Pump up/down mismatch of the drawn pump, worst of 20 samples (%) | ≤ 3 | 0.94 | 0.87 | 0.96 | `signoff/cp.toml`, bench `pump`, extracted pump; tt in the CI run (merged netlist), slow and fast by hand on the unmerged netlist (`runs/layout_cp.txt`) |
 
-The jitter and power rows hold at tt, the leakage row at the fast corner at 125 °C and the reference spur row at slow, as the specification and the project set them. The jitter estimate splits into the oscillator (0.68 ps), the modulator's noise folded by 3 % pump mismatch (0.66 ps) and smaller sources under 0.15 ps each (bench `model` at tt in the CI run). The oscillator's phase noise at 1 MHz offset is -111.9 dBc/Hz at tt in that run, an estimate whose kick sets move it by about 1 dB (`runs/noise.txt`).
+The jitter and power rows hold at tt, the leakage row at the fast corner at 125 °C and the reference spur row at slow, as the specification and the project set them. The jitter estimate splits into the oscillator (1.71 ps), the modulator's noise folded by 3 % pump mismatch (0.66 ps) and smaller sources under 0.17 ps each (bench `model` at tt in the CI run). The oscillator's phase noise at 1 MHz offset is -105.0 dBc/Hz at tt in that run, 7 dB above the oscillator without the amplitude regulation (`jitter_regulation` in `signoff/pending`), an estimate whose kick sets move it by about 1 dB (`runs/noise.txt`).
 
-The reference spur is read from the 125 MHz ripple on the oscillator's varactor node with the loop at its static phase offset, as a narrow-band FM through the Kvco measured at the lock band, less 6.02 dB for the output divider. The ripple is 0.35 µV at slow and 4.6 µV at tt, and the static offset at the detector is -55.9 ps at slow, -48.8 ps at tt and -9.7 ps at fast, where it cancels a net charge of +1.8, +2.7 and +0.6 fC a cycle that the pump delivers with ref and div aligned (`runs/spur.txt`).
+The reference spur is read from the 125 MHz ripple on the oscillator's varactor node with the loop at its static phase offset, as a narrow-band FM through the Kvco measured at the lock band, less 6.02 dB for the output divider. In the CI run the ripple at slow is 4.5 µV and the static offset at the detector -80.4 ps, where it cancels a net charge of +3.15 fC a cycle that the pump delivers with ref and div aligned; before the regulation the tt and fast runs gave offsets of -48.8 and -9.7 ps for +2.7 and +0.6 fC (`runs/spur.txt`).
 
 The detector's output chains are sized to settle within the shortest pulse, and the project's check deck gives the drawn detector a gain of 1.02 to 1.12 near zero phase at every corner and both crossings (`runs/layout_pfd.txt`). With it the lock bench's correction ratio at tt rose to 1.38 and the model's gap to the settling run to 17.7 % at slow, against 20 %. Both rows are met, and the cause stands in `signoff/pending` as `lock_correction_gap`. The whole CI run took 43 minutes on 8 cores, against its 60-minute limit (`runs/ci.txt`).
 
 The datasheet, `doc/datasheet.rst`, gives the ports, registers, modes and their times, every figure of the specification with its run, the power by block, the filter's cmim area, the jitter split and the plots.
 
-The logic goes through the kit's stock OpenROAD flow by one script, `flow/run.sh`, and is routed with no violation and positive setup and hold slack at the slow and fast corners with a 5 % derate. The analog blocks and the logic together draw 34.1 mW at tt (16.2 mW and 17.9 mW), against the 50 mW goal.
+The logic goes through the kit's stock OpenROAD flow by one script, `flow/run.sh`, and is routed with no violation and positive setup and hold slack at the slow and fast corners with a 5 % derate. The analog blocks and the logic together draw 33.1 mW at tt (15.2 mW and 17.9 mW), against the 50 mW goal.
 
-Not built yet, and listed in `signoff/pending`: the bias reference that holds the trim across a supply step, and the oscillator's amplitude regulation. The bandwidth with the opposite corner's trim misses at fast for that reason.
+A low-voltage bandgap in `bias` sets Iunit, vlo, vhi and vpre, and a peak detector with a slow loop on the oscillator's tail holds the tank swing, so that a trim taken at one supply and temperature holds the bandwidth at the other (`doc/notes/vco-design.rst`, `runs/bias.txt`). With the regulation the jitter estimate at tt roughly doubled, still within its limit, and its cause stands in `signoff/pending` as `jitter_regulation`.
 
 ## Layout
 
