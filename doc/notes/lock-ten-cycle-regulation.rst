@@ -15,7 +15,7 @@ At 0.99 ns ``outn`` stood at 1.22 V and ``outp`` at 0.08 V, beyond the 1.05 V th
 This is the collapse that the vco bench's anchors step past by lowering ``vreg`` by 5 mV when their search tries a level far above the balance (note "Lock bench stops at fast in the oscillator's anchor run").
 
 A rerun of the kept deck by hand stopped at the same time and node.
-The same deck with ``vreg`` started at 0.3342 V, the anchors' level interpolated to band 6 and 0.571 V, ran the whole 40 ns in 9123 points and 174 s of analysis time.
+The same deck with ``vreg`` started at 0.3342 V, the anchors' levels interpolated by hand to band 6 and 0.571 V, ran the whole 40 ns in 9123 points and 174 s of analysis time.
 Its amplitude was 1.045 V at 4 ns and 1.053 V at 40 ns, and the tank ran at 3.1937 GHz from 12 ns on.
 
 Fix
