@@ -24,3 +24,6 @@ Fix
 The ten-cycle deck now starts ``vreg`` with an ``.ic`` at the level that the vco bench's anchors found at the lock band and vctrl (``vco_bench.regulation_level``), as the model bench's input fit does, and the loop runs free from there as in the anchors.
 The fit has run the anchors already, so the level costs no run, and a rerun of the arm from ``fit.json`` (``makfrac.lock_rerun``) runs them first.
 The deck refuses a level outside 0 V to VDD.
+
+With the fix the lock bench at fast completed with every row met (``signoff sim``, commit 0015069, ``runs/bias.txt``).
+The bench started ``vreg`` at 0.3354 V, and its correction ratio was 1.154 and its model gap 12.7 %.
