@@ -727,7 +727,8 @@ def filter_runs(corner, tunings, starts):
 def noise_runs(lanes, noise, corner, tuned, starts):
     """The middle channel's oscillator noise and the in-band noise runs, started once it is tuned.
 
-    Every oscillator deck holds vreg at the level of starts, the anchors' start states.
+    Every oscillator deck starts or holds vreg at the level of starts, the
+    anchors' start states.
     """
     tuning = tuned["middle"].result()
     band, vlock = tuning.band, tuning.vlock
@@ -741,7 +742,7 @@ def noise_runs(lanes, noise, corner, tuned, starts):
     # point instead.
     regulation = vco_bench.regulation_level(starts.result(), band, vlock)
     noise.say(f"ISF: {times.size} kicks of {noise.KICK_CHARGE * 1e15:.0f} fC into outp, band {band}, "
-              f"vctrl {vlock:.4f} V, vreg held at {regulation:.4f} V")
+              f"vctrl {vlock:.4f} V, vreg from {regulation:.4f} V")
     kicked = lanes.submit("noise", noise.isf_run, corner, band, vlock, times, "isf_kicked", probes, regulation)
     reference = lanes.submit("noise", noise.isf_run, corner, band, vlock, [], "isf_reference", probes, regulation)
     in_band = [lanes.submit("noise", noise.detector_noise, corner, vlock, code),

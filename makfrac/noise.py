@@ -335,7 +335,7 @@ def fit_isf(phases, shifts, charge, harmonics=ISF_HARMONICS):
 
 def isf_deck(header, netlist, band, vctrl, times, probes, stop, data, regulation):
     """The vco bench's deck with charge kicks into outp, none if times is empty, and a longer transient."""
-    body = held_body(header, netlist, band, vctrl, regulation)
+    body = started_body(header, netlist, band, vctrl, regulation)
     saved = " ".join(f"v({node})" for node in probes)
     kicks = f"ikick_isf 0 outp {kick_source(times)}" if len(times) else "* None in the reference run"
     return f"""{body}
@@ -361,20 +361,34 @@ def split_control(deck):
     return deck[:match.start()], deck[match.start():]
 
 
+def _loop_level(regulation):
+    if regulation is None or not (np.isfinite(regulation) and regulation > 0):
+        raise NoiseError(f"amplitude loop level {regulation!r} V is not a positive voltage")
+    return float(regulation)
+
+
+def started_body(header, netlist, band, vctrl, regulation):
+    """The vco bench's kicked deck before its .control block, with vreg starting at regulation volts.
+
+    The amplitude loop then runs free, as in the anchors. Every transient of
+    the noise estimate starts from this level, so that runs compared with
+    each other start alike.
+    """
+    body, _ = split_control(vco_bench.deck_text(header, netlist, band, vctrl, regulation=_loop_level(regulation)))
+    return body
+
+
 def held_body(header, netlist, band, vctrl, regulation):
     """The vco bench's kicked deck before its .control block, with the amplitude loop held at regulation volts.
 
-    Hold vreg with a source at the level that the vco bench's anchors found.
-    Its integrator settles over microseconds, beyond every run here, and an
-    operating point with the tank forced to one instant of the cycle would
-    drive it to a rail.
+    Hold vreg with a source in a bias-point run. With the tank forced to one
+    instant of the cycle, the amplifier's operating point would lie at a rail.
     """
-    if regulation is None or not (np.isfinite(regulation) and regulation > 0):
-        raise NoiseError(f"amplitude loop level {regulation!r} V is not a positive voltage")
+    level = _loop_level(regulation)
     body, _ = split_control(vco_bench.deck_text(header, netlist, band, vctrl, regulation=None))
     return f"""{body}
 * Amplitude loop held at the anchors' level
-vhold_reg {vco_bench.REGULATION} 0 dc {regulation:.6f}
+vhold_reg {vco_bench.REGULATION} 0 dc {level:.6f}
 """
 
 
@@ -630,11 +644,11 @@ def isf_probes(corner):
 
 
 def oscillator_isf(corner, band, vctrl, regulation):
-    """ISF of outp from a kicked run against an unkicked one, run side by side with vreg held at regulation."""
+    """ISF of outp from a kicked run against an unkicked one, run side by side with vreg starting at regulation."""
     coupled, probes = isf_probes(corner)
     times = kick_times()
     say(f"ISF: {times.size} kicks of {KICK_CHARGE * 1e15:.0f} fC into outp, band {band}, vctrl {vctrl:.4f} V, "
-        f"vreg held at {regulation:.4f} V")
+        f"vreg from {regulation:.4f} V")
     start = child_cpu()
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         kicked = pool.submit(isf_run, corner, band, vctrl, times, "isf_kicked", probes, regulation)
@@ -1133,7 +1147,7 @@ def divider_noise(corner):
 
 def output_body(corner, band, vctrl, regulation):
     """The vco bench's deck with the converters and the clock spine's input on the divide-by-2."""
-    return held_body(corner.header, corner.netlist, band, vctrl, regulation) + """
+    return started_body(corner.header, corner.netlist, band, vctrl, regulation) + """
 * Converters and the clock spine's input
 xout_i ip in en fclk vdd 0 cml2cmos
 xout_q qp qn en qdummy vdd 0 cml2cmos

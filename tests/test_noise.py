@@ -453,18 +453,25 @@ def test_figures_need_every_point():
 
 # Amplitude loop in the oscillator decks
 
-def test_oscillator_decks_hold_vreg_at_the_given_level():
+def test_bias_point_decks_hold_vreg_at_the_given_level():
     body = noise.held_body("header.spice", "cells.spice", 8, 0.5795, 0.3675)
     print(body.splitlines()[-1])
     assert body.rstrip().endswith("vhold_reg xvco.vreg 0 dc 0.367500")
     assert ".ic v(xvco.vreg)" not in body and ".control" not in body
+
+
+def test_transients_start_vreg_at_the_given_level():
+    body = noise.started_body("header.spice", "cells.spice", 8, 0.5795, 0.3675)
+    assert body.count(".ic v(xvco.vreg)=0.367500") == 1
+    assert "vhold_reg" not in body and ".control" not in body
     assert "ikick 0 outp" in body
 
 
 @pytest.mark.parametrize("level", [None, float("nan"), 0.0, -0.2])
-def test_oscillator_decks_refuse_a_missing_or_garbled_level(level):
+@pytest.mark.parametrize("body", [noise.held_body, noise.started_body])
+def test_oscillator_decks_refuse_a_missing_or_garbled_level(body, level):
     with pytest.raises(NoiseError, match="amplitude loop"):
-        noise.held_body("header.spice", "cells.spice", 8, 0.5795, level)
+        body("header.spice", "cells.spice", 8, 0.5795, level)
 
 
 def test_kicked_and_reference_runs_differ_in_their_kicks_alone():
@@ -476,8 +483,8 @@ def test_kicked_and_reference_runs_differ_in_their_kicks_alone():
     changed = set(kicked.splitlines()) ^ set(reference.splitlines())
     print("\n".join(sorted(line[:60] for line in changed)))
     assert all(line.startswith(("ikick_isf ", "* None in the reference run", "wrdata isf_")) for line in changed)
-    assert kicked.count("vhold_reg xvco.vreg 0 dc 0.367500") == 1
-    assert reference.count("vhold_reg xvco.vreg 0 dc 0.367500") == 1
+    assert kicked.count(".ic v(xvco.vreg)=0.367500") == 1
+    assert reference.count(".ic v(xvco.vreg)=0.367500") == 1
 
 
 def test_noise_decks_hold_vreg():
