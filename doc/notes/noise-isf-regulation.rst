@@ -26,27 +26,35 @@ Fix
 ---
 
 The model bench now takes the level from the anchors' start states in its main process (``vco_bench.regulation_level``, as for the input fit) and hands it to every oscillator deck of the noise estimate.
-Those decks hold ``vreg`` there with a source: both impulse-sensitivity runs, the bias-point ``.op`` and ``.noise`` runs of the tank and the varactors, and the output divider's transient.
-In a bias-point run the tank is forced to one instant of the cycle, and the amplifier's operating point would then lie at a rail, so the level must be held there in any case.
 The bench ``makfrac.noise`` takes the level from its own fit's anchors.
 
-What the held level leaves out
-------------------------------
+The transients, both impulse-sensitivity runs and the output divider's run, start ``vreg`` there with an ``.ic`` and let the loop run free, as the anchors do.
+In the hand runs below ``vreg`` moved from 0.3670 V at 4 ns to 0.3684 V (reference) and 0.3687 V (kicked) at 59 ns.
 
-* The loop's response to each kick. The detector sees the kick's change of amplitude and moves ``vreg``, which settles over microseconds, far beyond the 12 ns that the runs follow a kick, so the runs could not resolve it with the loop free either.
-* The noise of the detector, its reference and the amplifier, which reaches the tail current through ``vreg``. The phase noise estimate has no term for it.
-* Any difference between the level interpolated from the four anchors (bands 0 and 15 at 0.35 and 0.8 V) and the balance at the lock point itself.
+The bias-point ``.op`` and ``.noise`` runs of the tank and the varactors hold ``vreg`` there with a source, because the tank is forced to one instant of the cycle and the amplifier's operating point would then lie at a rail.
+The held level leaves out the noise of the detector, its reference and the amplifier, which reaches the tail current through ``vreg``, so the phase noise estimate has no term for it.
+It also leaves out any difference between the level interpolated from the four anchors (bands 0 and 15 at 0.35 and 0.8 V) and the balance at the lock point itself.
+
+Held against free in the impulse-sensitivity runs
+-------------------------------------------------
+
+A first version of the fix held ``vreg`` with a source in the impulse-sensitivity runs as well.
+The same pair of decks run by hand with the loop free from the same level gave a smaller sensitivity, so the runs now leave the loop free.
+Both pairs gave 177 rising crossings at tt, band 8, 0.5795 V, with ``vreg`` from 0.3675 V:
+
+=============  ==================  ==================  ========================  ===========
+vreg           ISF rms (rad/pC)    ISF dc (rad/pC)     dc of prompt steps alone  Fit residual
+=============  ==================  ==================  ========================  ===========
+held           0.2974              0.0816              0.0527                    0.018 mrad
+free           0.2459              0.0728              0.0480                    0.007 mrad
+=============  ==================  ==================  ========================  ===========
+
+The held version's model bench run gave a jitter estimate of 1.86 ps, 1.71 ps of it from the oscillator (L(1 MHz) -105.0 dBc/Hz, commit 0015069, ``runs/bias.txt``).
+The last CI run without the regulation gave 0.70 ps from the oscillator (-112.1 dBc/Hz, ISF rms 0.135 rad/pC in ``runs/noise.txt``).
+The cause of that rise has not been looked into.
+
+The divider bench
+-----------------
 
 The divider bench takes its top frequency from one kicked anchor run of its own, and that run still starts ``vreg`` at rest.
 In the CI run above it swung 1.234 V at tt and put the test at 3.759 GHz, 1.1 times 3.417 GHz, while the vco bench gave 3.499 GHz with the loop balanced.
-
-Result
-------
-
-With the fix the model bench at tt completed (``signoff sim``, commit 0015069, ``runs/bias.txt``).
-Both runs held ``vreg`` at 0.3675 V and gave 177 rising crossings, with a swing of 0.972 to 0.981 V and the tank at 3.194 to 3.199 GHz in each.
-The tank still speeds up by about 1400 ppm over the run, as the coupling networks settle after the kick from the operating point, and the two runs do so alike.
-
-The jitter estimate is 1.86 ps against 2.0 ps, of which 1.71 ps comes from the oscillator (L(1 MHz) -105.0 dBc/Hz, ISF rms 0.297 rad/pC).
-The last CI run without the regulation gave 0.70 ps from the oscillator (-112.1 dBc/Hz, ISF rms 0.135 rad/pC in ``runs/noise.txt``).
-The cause of that rise has not been looked into.
