@@ -49,7 +49,12 @@ held           0.2974              0.0816              0.0527                   
 free           0.2459              0.0728              0.0480                    0.007 mrad
 =============  ==================  ==================  ========================  ===========
 
-The held version's model bench run gave a jitter estimate of 1.86 ps, 1.71 ps of it from the oscillator (L(1 MHz) -105.0 dBc/Hz, commit 0015069, ``runs/bias.txt``).
+Result
+------
+
+With the loop free in the transients the model bench at tt completed with every row met except the stretch band, as before the design (commit 114fc27, ``runs/bias.txt``).
+Its jitter estimate is 1.66 ps against 2.0 ps, 1.50 ps of it from the oscillator (L(1 MHz) -106.2 dBc/Hz).
+The held version's run had given 1.86 ps, 1.71 ps from the oscillator (-105.0 dBc/Hz, commit 0015069).
 The last CI run without the regulation gave 0.70 ps from the oscillator (-112.1 dBc/Hz, ISF rms 0.135 rad/pC in ``runs/noise.txt``).
 The cause of that rise has not been looked into.
 
