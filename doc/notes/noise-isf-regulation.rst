@@ -32,6 +32,7 @@ The transients, both impulse-sensitivity runs and the output divider's run, star
 In the hand runs below ``vreg`` moved from 0.3670 V at 4 ns to 0.3684 V (reference) and 0.3687 V (kicked) at 59 ns.
 
 The bias-point ``.op`` and ``.noise`` runs of the tank and the varactors hold ``vreg`` there with a source, because the tank is forced to one instant of the cycle and the amplifier's operating point would then lie at a rail.
+Without the source, the tank deck of the rerun below put ``vreg`` at 0.014 to 0.024 V at four of its 12 bias points, at 0.29 V at two and at 0.56 V at six (hand run of its operating points).
 The held level leaves out the noise of the detector, its reference and the amplifier, which reaches the tail current through ``vreg``, so the phase noise estimate has no term for it.
 It also leaves out any difference between the level interpolated from the four anchors (bands 0 and 15 at 0.35 and 0.8 V) and the balance at the lock point itself.
 
