@@ -44,7 +44,6 @@ TEN_POINTS = 400_000
 TEN_RELEASE = 5e-9
 TEN_SKIP = 2
 TEN_TAIL = 1e-9
-REGULATION_NODE = f"xip.{vco_bench.REGULATION}"
 # The pump-off probe runs until the anchor edge TEN_SKIP and some 50
 # oscillator cycles past it, and the oscillator frequency is taken from
 # OSC_START on, once the tank has grown to its full swing. The tank is still
@@ -53,6 +52,9 @@ REGULATION_NODE = f"xip.{vco_bench.REGULATION}"
 TEN_PROBE = 40e-9
 OSC_START = 12e-9
 MASH_WARMUP = 20
+
+# Amplitude loop's node in the top level
+REGULATION_NODE = f"xip.{vco_bench.REGULATION}"
 
 # Divider periods from the rising edge on which the modulator computes P to
 # the period that P sets. The sync's first rank loads P on the falling edge of
@@ -245,15 +247,13 @@ def ten_cycle_deck(corner, channel, fit, code, first_ref, stop, pump_on, regulat
 
     regulation is the amplitude loop's level (V) that the vco bench's
     anchors found at this band and vctrl, and the run starts vreg there.
+    From the operating point, where the still tank leaves vreg at the
+    amplifier's highest output, the tank overshot to the supply within 1 ns
+    at fast and the run stopped on "Timestep too small".
     """
     vdd = corner.vdd
     if not 0 < regulation < vdd:
         raise ValueError(f"amplitude loop level {regulation!r} V lies outside 0 to {vdd:g} V")
-
-    # Start vreg where the anchors balanced
-    # From the operating point, where the still tank leaves vreg at the
-    # amplifier's highest output, the tank overshot to the supply within
-    # 1 ns at fast and the run stopped on "Timestep too small".
     ref_source = reference(vdd, first_ref)
     if pump_on:
         release = first_ref - 3e-9
