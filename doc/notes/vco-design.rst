@@ -119,6 +119,9 @@ With en low the amplifier's tail opens, so ``vreg`` holds through standby.
 During the first microsecond of a cold start, ``fast`` connects ``vreg`` to a diode of two tail units fed with 20 µA, so the tank starts near 4 mA and the loop only trims.
 The loop's settling after a cold start or a band step has not been simulated, because a transient of the tank over microseconds costs hours.
 The vco bench holds ``vreg`` with an ``.ic`` in each anchor run and searches for the level at which the detector balances (note "Anchor search overshooting into a stalled tank").
+The lock bench's ten-cycle run and the noise estimate's transients kick the tank from its operating point and start ``vreg`` at the level that the anchors found at their band and vctrl, because from rest the tank overshoots toward the supply (note "Ten-cycle run stalled at fast with the amplitude loop at rest").
+The noise estimate's bias-point runs hold ``vreg`` at that level with a source (note "Impulse-sensitivity runs started from two levels of vreg").
+The divider bench's run at the top band still starts ``vreg`` at rest, so its top frequency lies about 2.3 % below the regulated oscillator's at tt.
 
 The four 10 kΩ varactor bias resistors modulate the varactors directly, each with half of Kvco.
 A hand estimate from their thermal noise alone, at 27 °C and 130 MHz/V, gives about -118 dBc/Hz at 1 MHz offset.
