@@ -15,21 +15,23 @@ Three benches stopped, and each stop now has a fix on the branch:
 Reruns on the branch
 --------------------
 
-The two benches that stopped were rerun alone with ``signoff sim`` (``runs/bias.txt``):
+The two benches that stopped, and the lock bench at tt, were rerun alone with ``signoff sim`` (``runs/bias.txt``):
 
 =======  ======  ===========================================================================================
 Bench    Corner  Result (commit)
 =======  ======  ===========================================================================================
 model    tt      Every row met (114fc27): bandwidth 0.872 MHz, margin 54.9°, relock 4.48 µs, cold start 53.7 µs, jitter 1.66 ps, fractional spur -57.2 dBc, ``bw_wake`` 0.872 MHz. The stretch band (0.88 to 1.12 MHz) is missed, as it was without the design
 lock     fast    Every row met (0015069): frequency error 0.28 ppm, count error 0, correction ratio 1.154, model gap 12.7 %, power 17.9 mW
+lock     tt      Every row met (1a21720): frequency error 1.64 ppm, count error 0, correction ratio 1.204, model gap 13.8 %, power 15.2 mW
 =======  ======  ===========================================================================================
 
-``bw_wake`` is therefore met at every corner on the branch: 0.872 MHz at tt from this rerun, and 0.791 MHz at slow and 0.955 MHz at fast from the CI run.
+``bw_wake`` is therefore met at every corner on the branch: 0.872 MHz at tt from the rerun, and 0.791 MHz at slow and 0.955 MHz at fast from the CI run.
+The power at tt fell from 19.15 mW in the CI run to 15.2 mW, because its ten-cycle run had carried the tail's resting current.
 
 Open before a merge
 -------------------
 
-* No whole CI run of ``bias4`` has been made since the fixes, so the spur bench at every corner, the lock bench at tt and slow, and the model bench at slow and fast have not run with them.
+* No whole CI run of ``bias4`` has been made since the fixes, so the spur bench at every corner, the lock bench at slow, and the model bench at slow and fast have not run with them.
 * The jitter estimate at tt rose from 1.00 ps to 1.66 ps (limit 2.0 ps), because the oscillator's share rose from 0.70 ps to 1.50 ps (L(1 MHz) -112.1 to -106.2 dBc/Hz). Its cause has not been looked into, and the bias-point runs leave the amplitude loop's own noise out of the estimate.
 * The divider bench still measures its top frequency with ``vreg`` at rest, 2.3 % below the regulated oscillator's at tt, so its test frequency is low by as much.
 
