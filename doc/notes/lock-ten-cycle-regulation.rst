@@ -27,3 +27,6 @@ The deck refuses a level outside 0 V to VDD.
 
 With the fix the lock bench at fast completed with every row met (``signoff sim``, commit 0015069, ``runs/bias.txt``).
 The bench started ``vreg`` at 0.3354 V, and its correction ratio was 1.154 and its model gap 12.7 %.
+
+At tt the run from rest had gone through, and the rerun with the fix kept the frequency error (1.64 ppm), the correction ratio (1.204 against 1.216) and the model gap (13.8 %).
+The power fell from 19.15 mW to 15.23 mW, because the earlier figure included the tail's resting current, which the loop does not let the tail carry in operation.
