@@ -50,6 +50,8 @@ START_STOP = 4e-6
 ENABLE_AT = 10e-9
 BYPASS = 1e-6
 TAIL_TOLERANCE = 0.005
+TAIL_OFFSET = 0.02
+TAIL_HOLD = 1e-6
 
 DATA = "tank.txt"
 START_DATA = "start.txt"
@@ -200,8 +202,8 @@ def settle_time(t, v, final, tolerance):
 # Deck
 
 STAND_INS = {
-    "bias": """* Stand-in bias: a diode-connected unit device on an rppd
-xbias ibias ibias 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+    "bias": """* Stand-in bias: a diode-connected tail unit on an rppd
+xbias ibias ibias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xrbias vdd ibias 0 rppd w=0.5e-6 l=69e-6 m=1 b=0
 xbiascml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xrbiascml vdd ib_cml 0 rppd w=0.5e-6 l=69e-6 m=1 b=0""",
@@ -682,10 +684,26 @@ wrdata {START_DATA} v(xvco.tg) v(ibias) v(fast)
 
 
 def tail_ready(columns):
-    """Time from the bias enable until the tail gate stays within TAIL_TOLERANCE of its final level."""
+    """Time from the bias enable until the tail gate stays within TAIL_TOLERANCE of its own final level.
+
+    The tail devices' gate leakage leaves the gate a few tenths of a percent
+    below ibias at fast-hot through the filter's resistor, so the gate is
+    held to the level it ends at in the same run. A gate that ends more than
+    TAIL_OFFSET from ibias does not follow the bias at all, and one that
+    settles within the last TAIL_HOLD has no final level to be held to.
+    """
     t = np.asarray(columns["time"], dtype=float)
-    final = float(columns["v(ibias)"][-1])
-    return settle_time(t, columns["v(xvco.tg)"], final, TAIL_TOLERANCE) - ENABLE_AT
+    gate = np.asarray(columns["v(xvco.tg)"], dtype=float)
+    bias = float(columns["v(ibias)"][-1])
+    final = float(gate[-1])
+    if not np.all(np.isfinite(gate)) or not np.isfinite(bias):
+        raise ValueError("waveform holds values that are not numbers")
+    if not bias > 0 or abs(final - bias) > TAIL_OFFSET * bias:
+        raise ValueError(f"ends at {final:.4g} V against ibias {bias:.4g} V, more than {100 * TAIL_OFFSET:g} % apart")
+    ready = settle_time(t, gate, final, TAIL_TOLERANCE)
+    if ready > t[-1] - TAIL_HOLD:
+        raise ValueError(f"still moving at {ready:.4g} s, within {TAIL_HOLD:g} s of the run's end")
+    return ready - ENABLE_AT
 
 
 def cold_start(header, netlist, vdd, workdir, anchors):
@@ -693,12 +711,14 @@ def cold_start(header, netlist, vdd, workdir, anchors):
     folder = Path(workdir) / "start"
     _simulate(start_deck(header, netlist, vdd), folder, outputs=(START_DATA,))
     try:
-        ready = tail_ready(waveform.read_wrdata(folder / START_DATA, required=("v(xvco.tg)", "v(ibias)")))
+        columns = waveform.read_wrdata(folder / START_DATA, required=("v(xvco.tg)", "v(ibias)"))
+        ready = tail_ready(columns)
+        offset = float(columns["v(xvco.tg)"][-1] - columns["v(ibias)"][-1])
     except ValueError as problem:
         raise BenchError(f"cold start: tail gate {problem}") from None
     growth = max(anchor.growth for anchor in anchors)
-    print(f"cold start: tail gate settled {ready * 1e6:.3f} us after enable, tank grown in "
-          f"{growth * 1e9:.2f} ns", flush=True)
+    print(f"cold start: tail gate settled {ready * 1e6:.3f} us after enable, {1e3 * offset:+.2f} mV from ibias "
+          f"at the end, tank grown in {growth * 1e9:.2f} ns", flush=True)
     return ready + growth
 
 

@@ -5,7 +5,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from makfrac import bench, vco_bench
+from makfrac import bench, vco_bench, waveform
 from makfrac.vco_bench import (Oscillation, figures, kvco_at, kvco_spread, oscillation, overlap_min,
                                read_table, read_tank, window_margin, write_table)
 from makfrac.waveform import WaveformError
@@ -470,6 +470,74 @@ def test_tail_ready_counts_from_enable():
     columns = {"time": t, "v(ibias)": np.full(t.size, 0.46),
                "v(xvco.tg)": 0.46 * (1 - np.exp(-after / 200e-9))}
     assert vco_bench.tail_ready(columns) == pytest.approx(200e-9 * np.log(200), rel=0.01)
+
+
+def test_tail_ready_holds_the_gate_to_its_own_final_level():
+    # A gate that ends 0.3 % under ibias reaches 0.5 % of its own level at
+    # 200 ns x ln(200); held to ibias it would take 200 ns x ln(496)
+    t = np.linspace(0, 4e-6, 40001)
+    after = np.clip(t - vco_bench.ENABLE_AT, 0, None)
+    final = 0.385
+    columns = {"time": t, "v(ibias)": np.full(t.size, 1.003 * final),
+               "v(xvco.tg)": final * (1 - np.exp(-after / 200e-9))}
+    assert vco_bench.tail_ready(columns) == pytest.approx(200e-9 * np.log(200), rel=0.01)
+
+
+def test_tail_ready_after_a_droop_at_fast_hot():
+    # The gate meets ibias when the bypass opens at 1 us, then droops with the
+    # filter's 3 us to 2.4 mV below it at the end; 0.5 % of that final level
+    # is reached 0.411 us after the bypass, while against ibias it never is
+    t = np.linspace(0, 4e-6, 40001)
+    bias = 0.385
+    bypass = vco_bench.ENABLE_AT + vco_bench.BYPASS
+    tau, depth, span = 3e-6, 2.4e-3, t[-1] - bypass
+    droop = depth * (1 - np.exp(-np.clip(t - bypass, 0, None) / tau)) / (1 - np.exp(-span / tau))
+    after = np.clip(t - vco_bench.ENABLE_AT, 0, None)
+    columns = {"time": t, "v(ibias)": np.full(t.size, bias),
+               "v(xvco.tg)": bias * (1 - np.exp(-after / 50e-9)) - droop}
+    tolerance = vco_bench.TAIL_TOLERANCE * (bias - depth)
+    rest = np.exp(-span / tau)
+    expected = vco_bench.BYPASS - tau * np.log(tolerance * (1 - rest) / depth + rest)
+    assert expected == pytest.approx(1.411e-6, rel=1e-3)
+    assert vco_bench.tail_ready(columns) == pytest.approx(expected, rel=0.01)
+    with pytest.raises(ValueError, match="still"):
+        vco_bench.settle_time(t, columns["v(xvco.tg)"], bias, vco_bench.TAIL_TOLERANCE)
+
+
+def test_tail_ready_garbled_inputs_fail():
+    t = np.linspace(0, 4e-6, 4001)
+    after = np.clip(t - vco_bench.ENABLE_AT, 0, None)
+    settled = 0.46 * (1 - np.exp(-after / 200e-9))
+    bias = np.full(t.size, 0.46)
+    with pytest.raises(KeyError):
+        vco_bench.tail_ready({"time": t, "v(ibias)": bias})
+    broken = settled.copy()
+    broken[2000] = np.nan
+    with pytest.raises(ValueError, match="not numbers"):
+        vco_bench.tail_ready({"time": t, "v(ibias)": bias, "v(xvco.tg)": broken})
+    with pytest.raises(ValueError, match="apart"):
+        vco_bench.tail_ready({"time": t, "v(ibias)": bias, "v(xvco.tg)": 0.9 * settled})
+    with pytest.raises(ValueError, match="apart"):
+        vco_bench.tail_ready({"time": t, "v(ibias)": np.zeros(t.size), "v(xvco.tg)": settled})
+    with pytest.raises(ValueError):
+        vco_bench.tail_ready({"time": t[:-1], "v(ibias)": bias, "v(xvco.tg)": settled})
+
+
+def test_tail_ready_still_moving_fails():
+    # A gate still rising at the end is not settled, even against its own last value
+    t = np.linspace(0, 4e-6, 4001)
+    after = np.clip(t - vco_bench.ENABLE_AT, 0, None)
+    columns = {"time": t, "v(ibias)": np.full(t.size, 0.46),
+               "v(xvco.tg)": 0.46 * (1 - np.exp(-after / 1e-6)) + 0.46 * np.exp(-4)}
+    with pytest.raises(ValueError, match="still"):
+        vco_bench.tail_ready(columns)
+
+
+def test_cold_start_file_without_the_tail_gate_fails(tmp_path):
+    path = tmp_path / vco_bench.START_DATA
+    path.write_text("time v(ibias) v(fast)\n0 0.46 0\n1e-6 0.46 0\n")
+    with pytest.raises(WaveformError):
+        waveform.read_wrdata(path, required=("v(xvco.tg)", "v(ibias)"))
 
 
 # Settled start state
