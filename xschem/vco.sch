@@ -53,12 +53,12 @@ T {10 kOhm bias feed} 940 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RN2 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l23 lab=gn2}
 C {lab_pin.sym} 1200 230 0 0 {name=l24 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MT l=1u w=4u ng=1 m=50 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MT l=1u w=4u ng=1 m=72 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=tg}
 C {lab_pin.sym} 20 430 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l28 lab=vss}
-T {base tail, 50 units (1 mA): below the current that the regulated swing needs at any corner, l=1u against flicker noise} -60 445 0 0 0.2 0.2 {}
+T {base tail, 72 units (about 1.1 mA at tt, the tail node leaves them near triode): below the current that the regulated swing needs at any corner, l=1u against flicker noise} -60 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CFIX model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 600 30 0 0 {name=l30 lab=outn}
@@ -517,31 +517,31 @@ C {sg13g2_pr/rhigh.sym} 1200 1920 0 0 {name=RREFH w=0.5e-6 l=1.44e-6 model=rhigh
 C {lab_pin.sym} 1200 1890 0 0 {name=l355 lab=pkm}
 C {lab_pin.sym} 1200 1950 0 0 {name=l356 lab=pkl}
 T {one third on rhigh, whose falling R cancels the detector's loss with temperature} 1240 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1920 0 0 {name=MDS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1920 0 0 {name=MDS l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1890 0 1 {name=l357 lab=pkl}
 C {lab_pin.sym} 1480 1920 0 0 {name=l358 lab=ibias}
 C {lab_pin.sym} 1520 1950 0 1 {name=l359 lab=vss}
 C {lab_pin.sym} 1520 1920 0 1 {name=l360 lab=vss}
-T {one bias unit: the reference is a Vr-derived current on R} 1540 1960 0 0 0.2 0.2 {}
+T {one tail unit, like the bias diode: the reference is a Vr-derived current on R} 1540 1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1920 0 0 {name=MDR l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1890 0 1 {name=l361 lab=vdd}
 C {lab_pin.sym} 1780 1920 0 0 {name=l362 lab=vb}
 C {lab_pin.sym} 1820 1950 0 1 {name=l363 lab=scm}
 C {lab_pin.sym} 1820 1920 0 1 {name=l364 lab=vss}
 T {replica of both followers at the gate bias} 1840 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1920 0 0 {name=MDRS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1920 0 0 {name=MDRS l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1890 0 1 {name=l365 lab=scm}
 C {lab_pin.sym} 2080 1920 0 0 {name=l366 lab=ibias}
 C {lab_pin.sym} 2120 1950 0 1 {name=l367 lab=vss}
 C {lab_pin.sym} 2120 1920 0 1 {name=l368 lab=vss}
-T {one bias unit} 2140 1960 0 0 0.2 0.2 {}
+T {one tail unit} 2140 1960 0 0 0.2 0.2 {}
 T {Regulation amplifier} 0 2320 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2440 0 0 {name=MNBV l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2440 0 0 {name=MNBV l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2410 0 1 {name=l369 lab=pbv}
 C {lab_pin.sym} -20 2440 0 0 {name=l370 lab=ibias}
 C {lab_pin.sym} 20 2470 0 1 {name=l371 lab=vss}
 C {lab_pin.sym} 20 2440 0 1 {name=l372 lab=vss}
-T {one bias unit} 40 2480 0 0 0.2 0.2 {}
+T {one tail unit} 40 2480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2440 0 0 {name=MPBV l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2410 0 1 {name=l373 lab=vdd}
 C {lab_pin.sym} 280 2440 0 0 {name=l374 lab=pbv}
