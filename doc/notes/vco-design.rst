@@ -5,8 +5,8 @@ The ``vco`` cell is a complementary cross-coupled LC oscillator for 2.94 to 3.46
 The coil is not part of the cell. You connect ``spice/coil.spice`` (1.0 nH, Q of 10 at 3.2 GHz and 27 °C) across ``outp`` and ``outn``, which are the tank nodes.
 The pmos pair (192 µm) is cross-coupled at DC and sets the tank common mode.
 The nmos pair (96 µm) takes its gates from the opposite tank nodes through 1.35 pF of cmim, biased at 0.70 VDD, so that the tail device stays in saturation at 1.14 V.
-The tail has two parts of w=4u l=1u devices, the W/L of the bias cell's unit device.
-The base tail (50 devices, about 1 mA) is mirrored from ``ibias`` through a low-pass filter.
+The tail has two parts of w=4u l=1u devices, and the bias cell's diode on ``ib_vco`` is one such unit.
+The base tail (72 devices, about 1.1 mA at tt) is mirrored from ``ibias`` through a low-pass filter.
 The regulated tail (300 devices) takes its gate from ``vreg``, the output of a slow loop that holds the tank amplitude (see Amplitude regulation below).
 
 Ports
@@ -20,7 +20,7 @@ vctrl         input      Control voltage, 0.35 to 0.8 V. The frequency rises wit
 b0 to b3      input      Band code, b0 the least significant. CMOS levels
 en            input      High runs the oscillator. Low stops the pairs and ties the varactor gates to vctrl
 fast          input      High bypasses the tail filter's resistor. Held high for the first 1 µs of a cold start
-ibias         input      Gate of the bias cell's unit device (``ib_vco``), 20 µA at tt
+ibias         input      Gate of the bias cell's diode (``ib_vco``), one tail unit at 20 µA
 vdd, vss      inout      1.2 V supply and ground
 ============  =========  ==========================================================
 
@@ -38,6 +38,7 @@ Each varactor has its gate coupled to one tank node and its source and drain cou
 vctrl reaches the source and drain side through 10 kΩ, and a higher vctrl lowers the capacitance.
 The gates are biased through 10 kΩ from a threshold replica: a diode-connected w=2u l=0.35u device whose source is on a ladder tap at 0.62 VDD, fed from VDD through 10 kΩ.
 The replica follows the varactor threshold over temperature and process, so that the C-V step stays centred on vmid (0.48 VDD).
+At ss, 1.14 V and -40 °C the replica would need more than VDD, so there it sits 5.6 mV below the supply and the step lies lower in vctrl (note "Varactor gate replica at the supply at slow-cold").
 
 vctrl feeds two 10 kΩ resistors into the varactor source and drain nodes, each of which has about 2.5 pF to the tank.
 Below a few MHz the cell therefore loads vctrl with about 5 pF behind 5 kΩ (corner near 6 MHz), and the loop filter's third pole must count it.
@@ -52,7 +53,8 @@ en acts on the pairs only, so the filter stays charged through standby while the
 
 At a cold start the bias cell and the filter start from nothing.
 The logic holds ``fast`` high for the first microsecond, which closes an nmos across the filter's resistor, and the bias cell's 20 µA then charges the tail gates directly.
-The ``vco`` bench runs the bias cell and the oscillator with the bias enable and ``fast`` driven from kit buffers as the logic drives them, and takes the time until the tail gate stays within 0.5 % of its final level (about 2 % of the tail current).
+The ``vco`` bench runs the bias cell and the oscillator with the bias enable and ``fast`` driven from kit buffers as the logic drives them, and takes the time until the tail gate stays within 0.5 % of the level it ends at in the same run (about 2 % of the tail current).
+The gate must end within 2 % of ``ibias`` and settle at least 1 µs before the run's end, or the run fails.
 It adds the tank's growth from a kick in the anchor runs, the slowest of the four, and prints the sum as ``start_us``.
 The pairs are held off in that run, because en does not act on the tail gate and an oscillating tank would need a 6 ps step for microseconds.
 The oscillation of a real start grows from noise, which takes a few nanoseconds more than from the kick.

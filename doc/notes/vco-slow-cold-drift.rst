@@ -1,20 +1,52 @@
 Oscillator start state unsettled at slow-cold
 =============================================
 
-At the slow-cold crossing (ss at 1.14 V and -40 °C) the ``div2`` and ``divider`` benches stop before they count a cycle (``make crossings``, commit 93ff175, the divider run with uncommitted edits to the table script only, schematic).
-Both measure the top oscillator frequency in band 15 at vctrl 0.8 V from the vco bench's settled start, and that point fails the bench's own settling check.
-The two windows of 2.35 ns after the 1.5 ns lead read 112 ppm apart, against the limit of 100 ppm.
-The anchor run of the same point gave a differential swing of 1.135 V.
+At the slow-cold crossing (ss at 1.14 V and -40 °C) the settled start of the vco bench moves by more than the 100 ppm that the bench allows between its two windows.
+Before the amplitude regulation, band 15 at vctrl 0.8 V read 112 ppm at a swing of 1.135 V, and the ``div2`` and ``divider`` benches, which start from the same state, stopped there too (``make crossings``, commit 93ff175).
+With the regulation the swing there is 0.89 V, and the vco bench at commit 0b54ca2 stopped at band 10, vctrl 0.8 V, with +101 ppm (``runs/osc_bias.txt``).
+Every point at 0.8 V drifted by +85 to +98 ppm before it, every point at 0.35 V by +41 to +57 ppm.
 
-A hand run of the failing point's deck, with its stop moved from 6.2 ns to 30 ns and nothing else changed (schematic, about 100 s of CPU), reproduced the +112 ppm between the first two windows.
-The frequency kept rising in every later window, by 112 ppm in the second window and by 52 ppm in the eleventh, so it moves with a time constant of about 30 ns.
-After 27 ns it stood 891 ppm above the first window, while the swing fell by only 1 mV.
-A drift of this length fits the coupling networks of the varactor, gate and bank nodes (10 to 40 kΩ into a few pF), so at this crossing the interpolated start state leaves one of those nodes away from its settled mean.
-The node has not been identified yet.
+Cause
+-----
 
-The vco bench at slow-cold was stopped by hand after band 5, because its sweep would reach the same point.
-Up to there the two windows of every point differed by +43 to +53 ppm at 0.35 V and by +65 to +76 ppm at 0.8 V, against up to 41 ppm at the slow corner (``runs/vco.txt``). The drift is larger where the swing is larger (1.04 to 1.08 V here, 1.135 V at the failing point).
+The design review read the drift as the varactor gate replica relaxing, because that replica sits 5.6 mV below VDD at slow-cold and so cannot follow the threshold there (note "Varactor gate replica at the supply at slow-cold").
+Hand runs of the bench's own start state do not bear that out.
+Each took the bench's anchors at the ``vreg`` levels that the bench had found (no search), started one point from them exactly as the bench does, and ran it for 15.6 ns (schematic, about 30 s of CPU a point, 110 s with its anchors).
+The drift is the change between the bench's first two windows.
+A node held by an ideal source keeps its operating point for the whole run.
 
-No fix has been made.
+=========================================================  ==================  ==================
+Change to the point's netlist                              Band 10, 0.8 V      Band 15, 0.8 V
+=========================================================  ==================  ==================
+None, the bench's case                                     +102 ppm            +71 ppm
+``vreg`` held at the start level                           +101 ppm
+``vbn`` held                                               +137 ppm
+Bank plates on the p side on one square of rppd            +123 ppm
+``vctrl`` held at 0.8 V                                    +59 ppm, then flat
+Band 15 anchor run for 150 ns instead of 12 ns                                 +32 ppm
+=========================================================  ==================  ==================
+
+With ``vctrl`` held the frequency steps once and then stays within 5 ppm for 10 ns, while every other run keeps rising by 20 to 50 ppm a window.
+The slow part of the drift is therefore the control input, which the bench feeds through the filter's last pole (R3, 7.8 kΩ, and 1.35 pF) and the oscillator through its two 10 kΩ feeds and the varactor channel nodes.
+An anchor that has run for 150 ns leaves half the drift of one that has run for 12 ns, so much of it is charge that the 12 ns anchor has not yet moved off the coupling capacitors.
+In a kicked run of 250 ns the coupled nodes took about 130 ns to settle at slow-cold (515 s of CPU).
+
+Two changes to the gate bias network were tried with anchors of their own, at ``vreg`` held at 0.40 V (swing 1.0 V), band 15 at 0.8 V:
+
+=============================================================  ====================
+Gate bias network                                              Drift
+=============================================================  ====================
+As drawn (replica on 10 kΩ, RGP and RGN 10 kΩ, CVG 0.6 pF)     +59 ppm
+Replica replaced by an ideal source at its operating point     +73 ppm
+RGP and RGN 2.5 kΩ, CVG 2.4 pF                                 +102 ppm
+=============================================================  ====================
+
+A stiffer or faster gate bias makes the drift worse, because both sides of each varactor rise with the start and relax through similar networks (10 kΩ into a soft node), and the gate side then no longer follows the channel side.
+
+Status
+------
+
+No change was made to the gate bias network, since both changes made this drift larger.
+The bench still stops at slow-cold, and the case stands in ``signoff/pending`` as ``vco_slow_cold_start``.
 The check of 100 ppm is kept, because it is what keeps a frequency from an unsettled start out of the benches' figures.
-Until the start state holds at slow-cold, the divide-by-2 and the divider have no figure at that crossing, and the vco bench will stop at the same point.
+Anchors that run longer before the start state is taken would remove about half of the drift, at about 20 s of CPU for each further 10 ns of each anchor run at slow-cold, and have not been tried in the bench.
