@@ -8,7 +8,7 @@ severity, the fix taken into the plan, and the test or run that covers it now.
 "Not covered yet" names the part that will cover it. A second reading of the
 plan added the cases R1 to R6, which were found on paper and not simulated.
 The review of the first loop (L1 to L16), of the revised plan (P1 to P5)
-and of the loop at every corner (T6 so far) follow, and last the review of the kept simulation runs (V1).
+and of the loop at every corner (T6, T15 and the C2 well so far) follow, and last the review of the kept simulation runs (V1).
 
 Serious findings
 ----------------
@@ -508,6 +508,42 @@ review, with a synthesis and an unplaced timing run of the RTL.
        0.188 ns at fast in run 2 of ``runs/flow.txt``, where the hold's
        copies meet setup by 0.49 ns at slow. The logic bench's
        ``div_control_hold_and_phase`` checks the prediction on every edge.
+
+   * - T15
+     - The varactor gate replica sits 5.5 mV below VDD at slow-cold, so it
+       cannot follow the threshold there, and the start state at band 15,
+       vctrl 0.8 V still moves after 120 ns. The tail gate ends about 0.3 %
+       below ibias at fast-hot through the tail devices' own gate leakage,
+       which the cold-start check read as a failure to settle. The tail
+       diode in bias (2u by 0.5u) is no tail unit (4u by 1u), so the mirror
+       ratio spreads over corners.
+     - Serious
+     - The bias diode and the sinks that copy it are one tail unit, with the
+       base tail at 72 units to keep about 1.1 mA
+       (``doc/notes/vco-bias-unit-diode.rst``). The cold-start check holds
+       the tail gate to its own final level in the same run
+       (``doc/notes/vco-tail-gate-hot.rst``). The replica cannot be given
+       headroom without moving the C-V step at tt, slow and fast, and a
+       stiffer or faster gate bias made the slow-cold drift larger in hand
+       runs, so it is unchanged; the drift comes from the control input and
+       the anchors' settling (``doc/notes/vco-slow-cold-drift.rst``,
+       ``doc/notes/vco-gate-replica-headroom.rst``).
+     - ``tests/test_vco_bench.py`` (tail gate against its own final level,
+       a droop at fast-hot, garbled and unsettled gates), bench ``vco`` at
+       the corners and both crossings (``runs/osc_bias.txt``). The
+       slow-cold start is open in ``signoff/pending``
+       (``vco_slow_cold_start``).
+   * - C2 well
+     - The C2 hold switch's pmos well floats whenever vz and the C2 plate
+       lie within a threshold of each other, the whole time the switch is
+       closed, and its current to the substrate, which the kit's models
+       leave out, comes from the held voltage.
+     - Minor
+     - The well sits on vz through a pmos while the switch is closed and on
+       vdd through another while it is open. A well always on vdd leaks 2.5
+       to 4.9 nA into vz at ff, 1.26 V and 125 °C
+       (``doc/notes/lpf-c2-switch-leakage.rst``).
+     - Bench ``leak``, 0.737 nA at fast and 125 °C (``runs/osc_bias.txt``).
 
 Kept simulation runs
 --------------------

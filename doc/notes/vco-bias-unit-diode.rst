@@ -20,3 +20,6 @@ Hand run, tt, band 8, 0.575 V  Base tail   MDS         MNBV
 Each figure is the mean over 8 to 12 ns of a kicked run of the vco bench's deck with ``vreg`` held at 0.45 V (schematic, about 40 s of CPU each).
 The regulated tail carries the rest of the current, 6.1 to 6.3 mA in these runs, so the regulation absorbs what the base tail loses at a corner.
 Note that 72 units also add 44 % to the base tail's gate area, and with it to the gate leakage that pulls the tail gate below ``ibias`` at fast-hot.
+
+The detector's reference sink MDS carries 19.1 µA instead of 18.6 µA in the same runs, so the reference drop and the swing that the regulation holds rise a little.
+In the vco bench at tt the smallest swing rose from 0.971 V to 1.005 V and Kvco fell from 141.9 to 134.9 MHz/V, against the hand figures of the bench's table before this change (``runs/bias.txt`` and ``runs/osc_bias.txt``).
