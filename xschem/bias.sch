@@ -433,7 +433,7 @@ C {lab_pin.sym} 2120 2630 0 1 {name=l299 lab=ib_vco}
 C {lab_pin.sym} 2080 2660 0 0 {name=l300 lab=ib_vco}
 C {lab_pin.sym} 2120 2690 0 1 {name=l301 lab=vss}
 C {lab_pin.sym} 2120 2660 0 1 {name=l302 lab=vss}
-T {one oscillator tail unit, 4u by 1u, so that each tail copies 20 uA exactly at every corner} 2140 2700 0 0 0.2 0.2 {}
+T {one oscillator tail unit, 4u by 1u: the tail and the detector sinks share its geometry, so no length ratio spreads their copies over the corners} 2140 2700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2660 0 0 {name=MNCOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 2630 0 1 {name=l303 lab=ib_cml}
 C {lab_pin.sym} 2380 2660 0 0 {name=l304 lab=en_b}
