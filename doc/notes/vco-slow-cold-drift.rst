@@ -24,6 +24,7 @@ None, the bench's case                                     +102 ppm            +
 Bank plates on the p side on one square of rppd            +123 ppm
 ``vctrl`` held at 0.8 V                                    +59 ppm, then flat
 Band 15 anchor run for 150 ns instead of 12 ns                                 +32 ppm
+All four anchors run for 40 ns instead of 12 ns            +73 ppm
 =========================================================  ==================  ==================
 
 With ``vctrl`` held the frequency steps once and then stays within 5 ppm for 10 ns, while every other run keeps rising by 20 to 50 ppm a window.
@@ -49,4 +50,5 @@ Status
 No change was made to the gate bias network, since both changes made this drift larger.
 The bench still stops at slow-cold, and the case stands in ``signoff/pending`` as ``vco_slow_cold_start``.
 The check of 100 ppm is kept, because it is what keeps a frequency from an unsettled start out of the benches' figures.
-Anchors that run longer before the start state is taken would remove about half of the drift, at about 20 s of CPU for each further 10 ns of each anchor run at slow-cold, and have not been tried in the bench.
+Anchors that run longer before the start state is taken remove much of the drift: with all four run for 40 ns, band 10 at 0.8 V moved by +73 ppm.
+Each further 10 ns of an anchor run costs about 20 s of CPU at slow-cold, and the bench's search runs each anchor four to seven times, so the change has not been made in the bench.

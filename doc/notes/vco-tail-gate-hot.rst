@@ -32,3 +32,6 @@ Two conditions keep that from passing a gate that does not settle:
 
 The second condition came from a test of the new check: a gate still rising with a 1 µs time constant stayed within 0.5 % of its own last value from 3.75 µs on and passed.
 The bench prints the gate's offset from ``ibias`` at the end of the run.
+
+With the new check the vco bench completed at fast-hot (commit 0b54ca2, ``runs/osc_bias.txt``).
+The tail gate settled 0.863 µs after enable and ended 0.79 mV below ``ibias``, and every row of the bench was met there.
