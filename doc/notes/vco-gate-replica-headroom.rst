@@ -15,7 +15,7 @@ ss, -40 °C        1.14         1.1344                        1.215
 ff, 125 °C        1.14         1.0667                        1.020
 ================  ===========  ============================  ===========================
 
-The first column is the operating point of the vco bench's deck, the second a hand run of MREP alone on an ideal 4 µA with its source at 0.62 VDD (schematic, under 1 s each).
+The third column is the operating point of the vco bench's deck, the fourth a hand run of MREP alone on an ideal 4 µA with its source at 0.62 VDD (schematic, under 1 s each).
 
 Headroom for the replica cannot be had without moving the C-V step.
 A current feed needs its own drain-source voltage below VDD, but at tt the replica already sits only 40 mV from VDD, which no saturated current source leaves.

@@ -32,7 +32,7 @@ The slow part of the drift is therefore the control input, which the bench feeds
 An anchor that has run for 150 ns leaves half the drift of one that has run for 12 ns, so much of it is charge that the 12 ns anchor has not yet moved off the coupling capacitors.
 In a kicked run of 250 ns the coupled nodes took about 130 ns to settle at slow-cold (515 s of CPU).
 
-Two changes to the gate bias network were tried with anchors of their own, at ``vreg`` held at 0.40 V (swing 1.0 V), band 15 at 0.8 V:
+Two changes to the gate bias network were tried earlier, on the netlist from before the bias diode became a tail unit, with anchors of their own and ``vreg`` held by a source at 0.40 V (swing 1.0 V), band 15 at 0.8 V:
 
 =============================================================  ====================
 Gate bias network                                              Drift
