@@ -60,7 +60,7 @@ The jitter and power rows hold at tt, the leakage row at the fast corner at 125 
 
 The reference spur is read from the 125 MHz ripple on the oscillator's varactor node with the loop at its static phase offset, as a narrow-band FM through the Kvco measured at the lock band, less 6.02 dB for the output divider. The ripple is 0.35 µV at slow and 4.6 µV at tt, and the static offset at the detector is -55.9 ps at slow, -48.8 ps at tt and -9.7 ps at fast, where it cancels a net charge of +1.8, +2.7 and +0.6 fC a cycle that the pump delivers with ref and div aligned (`runs/spur.txt`).
 
-The detector's output chains are sized to settle within the shortest pulse, and the project's check deck gives the drawn detector a gain of 1.02 to 1.12 near zero phase at every corner and both crossings (`runs/layout_pfd.txt`). With it the lock bench's correction ratio at tt rose to 1.38 and the model's gap to the settling run to 17.7 % at slow, against 20 %. Both rows are met, and the cause stands in `signoff/pending` as `lock_correction_gap`. The whole CI run took 43 minutes on 8 cores, against its 60-minute limit (`runs/ci.txt`).
+The detector's output chains are sized to settle within the shortest pulse, and the project's check deck gives the drawn detector a gain of 1.02 to 1.12 near zero phase at every corner and both crossings (`runs/layout_pfd.txt`). With it the lock bench's correction ratio at tt rose to 1.38 and the model's gap to the settling run to 17.7 % at slow, against 20 %. Both rows are met, and the cause stands in `signoff/pending` as `lock_correction_gap`. The last two whole CI runs took 43 and 49 minutes on 8 cores, against the 60-minute limit (`runs/ci.txt`).
 
 The datasheet, `doc/datasheet.rst`, gives the ports, registers, modes and their times, every figure of the specification with its run, the power by block, the filter's cmim area, the jitter split and the plots.
 
