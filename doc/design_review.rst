@@ -8,7 +8,7 @@ severity, the fix taken into the plan, and the test or run that covers it now.
 "Not covered yet" names the part that will cover it. A second reading of the
 plan added the cases R1 to R6, which were found on paper and not simulated.
 The review of the first loop (L1 to L16), of the revised plan (P1 to P5)
-and of the loop at every corner (T6 so far) follow, and last the review of the kept simulation runs (V1).
+and of the loop at every corner (T6, T14, T15 and the C2 well so far) follow, and last the review of the kept simulation runs (V1).
 
 Serious findings
 ----------------
@@ -238,7 +238,8 @@ Second reading of the plan
      - Derive Iunit, vlo and vhi from one supply-independent voltage, and
        include a trim at one supply and temperature used at the other in the
        bandwidth figure.
-     - Still open and listed in ``signoff/pending``.
+     - Covered with L15 and P3 by the bandgap in ``bias``, the amplitude
+       regulation in ``vco`` and the row ``bw_wake``.
    * - R3
      - After a wake that steps the band, a FREQ write is judged against the
        old band's vlo and vhi counts, so the loop can park below 0.35 V.
@@ -410,14 +411,27 @@ bench times. Its findings L1 to L16 are below.
      - Serious
      - A supply-independent reference in bias, a retrim every 16th
        refresh, and bw_wake_mhz in the model.
-     - Not covered yet: the bandgap comes with the bias reference. The
-       retrim is in the logic bench, and ``bw_wake`` is printed by bench
-       ``model`` and stands in ``signoff/pending``.
+     - The bandgap in ``bias`` gives Vr (vhi) within ±0.6 % over supply
+       and temperature at each process and ±1.2 % at every corner, and
+       Iunit and the vlo to vhi window are taken from Vr (hand operating
+       points, schematic, ``runs/bias.txt``). The retrim is in the logic
+       bench. Because the tank swing follows VDD, the window's own supply
+       dependence had cancelled Kvco's, so the bandgap holds the trim only
+       together with the amplitude regulation of P3 (note "Tank swing set
+       by the supply rather than the tail"). The row ``bw_wake`` of bench
+       ``model`` covers both: 0.872, 0.791 and 0.955 MHz at tt, slow and
+       fast in the CI run of d91d112 (``runs/ci.txt``, ``runs/bias.txt``).
+       With the regulation the trimmed bandwidth spreads so little that a
+       pump with trim bits 1 and 3 exchanged stayed inside 0.75 to
+       1.25 MHz, so the row ``pump_trim_step`` of bench ``trim`` checks
+       every step of the pump's trim at each corner, and the planted fault
+       ``cp_trim_swap`` names it (note "Trim fault not caught with the
+       regulated oscillator").
    * - L16
      - The oscillator and divider exceed their power shares.
      - Minor
      - None needed for the limit.
-     - ``power_analog`` at tt (16.18 mW), ``power_logic`` (17.92 mW in
+     - ``power_analog`` at tt (15.23 mW in the CI run), ``power_logic`` (17.92 mW in
        run 2 of ``runs/flow.txt``), and the power by block in the
        datasheet.
 
@@ -452,8 +466,13 @@ Review of the revised plan
      - The swing, and Kvco with it, follows the coil's Q over temperature.
      - Serious
      - Regulate the tank amplitude.
-     - Not covered yet: comes with the bias reference, and ``bw_wake``
-       stands in ``signoff/pending``.
+     - A peak detector and a loop on a second tail device in ``vco`` hold
+       the swing within ±1.2 % between 1.26 V at -40 °C and 1.14 V at
+       125 °C at each process (hand anchor runs, schematic, band 8,
+       ``runs/bias.txt``), and the ``vco`` bench settles the loop in each
+       anchor. The row ``bw_wake`` of bench ``model`` covers the result.
+       The loop's own settling after a start or a band step has not been
+       simulated (``vco_regulation_settling`` in ``signoff/pending``).
    * - P4
      - A wake during a refresh waits about 33 µs.
      - Serious
@@ -498,6 +517,65 @@ review, with a synthesis and an unplaced timing run of the RTL.
        0.188 ns at fast in run 2 of ``runs/flow.txt``, where the hold's
        copies meet setup by 0.49 ns at slow. The logic bench's
        ``div_control_hold_and_phase`` checks the prediction on every edge.
+   * - T14
+     - The pump's enable switches sat in series only in the branch to vcp,
+       one after each steering switch, so the nodes between them (upx, dnx)
+       charged on every pulse. With ref and div aligned the extracted
+       detector and pump left +2.68, +1.90 and -0.16 fC a cycle at vcp
+       0.40, 0.575 and 0.75 V at tt, changing sign over vcp, which the loop
+       cancelled with a static offset at the detector.
+     - Serious
+     - The steering switches meet at one node, sw, and one enable gate
+       (16 µm pmos, 8 µm nmos, four times the old widths) joins it to vcp.
+       The replica branch has no enable devices, so it stays matched
+       (note "Static charge from the pump's enable switches").
+     - Bench ``charge``: +0.24 to +1.16 fC at tt, +0.88 to +1.43 fC at
+       slow and +0.10 to +1.07 fC at fast over vcp 0.40 to 0.75 V, one
+       sign but not constant; ``pump_mismatch_drawn`` 1.005 % at tt,
+       ``vctrl_leakage`` 0.736 nA and ``pump_trim_step`` 0.0125 units on
+       the redrawn pump; bench ``spur`` puts the static offset at -13.2,
+       -16.4 and -8.3 ps at tt, slow and fast (``runs/pump_charge.txt``).
+       Not covered yet: the model carrying the charge and model_agreement.
+
+   * - T15
+     - The varactor gate replica sits 5.5 mV below VDD at slow-cold, so it
+       cannot follow the threshold there, and the start state at band 15,
+       vctrl 0.8 V still moves after 120 ns. The tail gate ends about 0.3 %
+       below ibias at fast-hot through the tail devices' own gate leakage,
+       which the cold-start check read as a failure to settle. The tail
+       diode in bias (2u by 0.5u) is no tail unit (4u by 1u), so the mirror
+       ratio spreads over corners.
+     - Serious
+     - The bias diode and the sinks that copy it are one tail unit, with the
+       base tail at 72 units to keep about 1.1 mA
+       (``doc/notes/vco-bias-unit-diode.rst``). The cold-start check holds
+       the tail gate to its own final level in the same run
+       (``doc/notes/vco-tail-gate-hot.rst``). The replica cannot be given
+       headroom without moving the C-V step at tt, slow and fast, and a
+       stiffer or faster gate bias made the slow-cold drift larger in hand
+       runs, so it is unchanged. The start pushes the gate and control
+       input nodes up by as much as 84 mV at slow-cold, and they relax for
+       about 100 ns, so a point that fails its drift check is run again,
+       with every later point of that corner, from anchors of 150 ns that
+       take those nodes at their own means (note "Oscillator start state
+       unsettled at slow-cold").
+     - ``tests/test_vco_bench.py`` (tail gate against its own final level,
+       a droop at fast-hot, garbled and unsettled gates, the fallback to
+       long anchors), bench ``vco`` at the corners and both crossings
+       (``runs/osc_bias.txt``, ``runs/crossings.txt``). The start's offset
+       of about +500 ppm at tt is open in ``signoff/pending``
+       (``vco_start_offset``).
+   * - C2 well
+     - The C2 hold switch's pmos well floats whenever vz and the C2 plate
+       lie within a threshold of each other, the whole time the switch is
+       closed, and its current to the substrate, which the kit's models
+       leave out, comes from the held voltage.
+     - Minor
+     - The well sits on vz through a pmos while the switch is closed and on
+       vdd through another while it is open. A well always on vdd leaks 2.5
+       to 4.9 nA into vz at ff, 1.26 V and 125 °C
+       (``doc/notes/lpf-c2-switch-leakage.rst``).
+     - Bench ``leak``, 0.737 nA at fast and 125 °C (``runs/osc_bias.txt``).
 
 Kept simulation runs
 --------------------

@@ -33,10 +33,10 @@ array set device {
     MPS2   {p 4 0.13 1 su2 tb2 vdd vdd}
     MPU3   {p 6 3 1 pu iunit su3 vdd}
     MPS3   {p 8 0.13 1 su3 tb3 vdd vdd}
-    MPUP   {p 4 0.13 1 upx upb pu vdd}
-    MPUE   {p 4 0.13 2 vcp en_b upx upx}
-    MNUPX  {n 1 0.13 1 upx en_b vbuf vss}
-    MPUPX  {p 1 0.13 1 upx en vbuf vdd}
+    MPUP   {p 4 0.13 1 sw upb pu vdd}
+    MPE    {p 16 0.13 4 sw en_b vcp sw}
+    MNSP   {n 1 0.13 1 sw en_b vbuf vss}
+    MPSP   {p 1 0.13 1 sw en vbuf vdd}
     MPUO   {p 4 0.13 1 vbuf up pu vdd}
     MNDF   {n 3 6 1 pd vn sdf vss}
     MNSF   {n 6 0.13 1 sdf vdd vss vss}
@@ -48,10 +48,8 @@ array set device {
     MNS2   {n 2 0.13 1 sd2 trim2 vss vss}
     MND3   {n 3 6 1 pd vn sd3 vss}
     MNS3   {n 4 0.13 1 sd3 trim3 vss vss}
-    MNDN   {n 2 0.13 1 dnx dn pd vss}
-    MNDE   {n 2 0.13 2 vcp en dnx vss}
-    MNDNX  {n 1 0.13 1 dnx en_b vbuf vss}
-    MPDNX  {p 1 0.13 1 dnx en vbuf vdd}
+    MNDN   {n 2 0.13 1 sw dn pd vss}
+    MNE    {n 8 0.13 4 sw en vcp vss}
     MNDO   {n 2 0.13 1 vbuf dnb pd vss}
     MPRF   {p 6 3 1 rp iunit srf vdd}
     MPRSF  {p 12 0.13 2 srf vss vdd vdd}
@@ -63,10 +61,8 @@ array set device {
     MPRS2  {p 4 0.13 1 sr2 tb2 vdd vdd}
     MPR3   {p 6 3 1 rp iunit sr3 vdd}
     MPRS3  {p 8 0.13 1 sr3 tb3 vdd vdd}
-    MPRW   {p 4 0.13 1 repx vss rp vdd}
-    MPRE   {p 4 0.13 2 rep vss repx repx}
-    MNRE   {n 2 0.13 2 rep vdd repy vss}
-    MNRW   {n 2 0.13 1 repy vdd rn vss}
+    MPRW   {p 4 0.13 1 rep vss rp vdd}
+    MNRW   {n 2 0.13 1 rep vdd rn vss}
     MNRF   {n 3 6 1 rn vn rsf vss}
     MNRSF  {n 6 0.13 1 rsf vdd vss vss}
     MNR0   {n 3 6 1 rn vn rs0 vss}
@@ -127,6 +123,8 @@ array set device {
     MPZ    {p 30 0.13 4 vz pre_b vcp vbuf}
     DUMP   {p 6 3 1 vdd vdd vdd vdd}
     DUMN   {n 3 6 1 vss vss vss vss}
+    DUSP   {p 4 0.13 1 vdd vdd vdd vdd}
+    DUSN   {n 2 0.13 1 vss vss vss vss}
 }
 
 # Drawing rules in um
@@ -407,8 +405,9 @@ foreach line $narray {
 }
 
 # nmos switches, inverters and the compensation resistor
+# The down steering pair and its replica switch stand together between dummies.
 lappend plans [plan_row n {MNENB MNPREB MNTB0 MNTB1 MNTB2 MNTB3 MNSF MNS0 MNS1 MNS2 MNS3
-    MNDN MNDE MNDNX MNDO MNUPX MNRSF MNRS0 MNRS1 MNRS2 MNRS3 MNRE MNRW
+    MNRSF MNRS0 MNRS1 MNRS2 MNRS3 MNSP DUSN MNDN MNDO MNRW DUSN MNE
     MNINC MNINP MNOUT MNZ RZR}]
 
 # nmos of both amplifiers
@@ -416,10 +415,11 @@ lappend plans [plan_row n {MNABN MNAT MNAT MNA1 MNA2 MNAD2 MNAO2 MNAD1 MNAD3 MNA
     MNBBN MNBT MNBT MNBT MNBT MNB1 MNB2}]
 lappend plans [plan_row n {MNBD2 MNBO2 MNBO2 MNBO2 MNBO2 MNBD1 MNBO1 MNBO1 MNBO1 MNBO1 MNBD3 MNBO3}]
 
-# pmos switches and inverters, then the wells on upx, repx and vbuf
+# pmos switches and inverters, then the wells on sw and vbuf
+# The up steering pair and its replica switch stand together between dummies.
 lappend plans [plan_row p {MPENB MPPREB MPTB0 MPTB1 MPTB2 MPTB3 MPS MPSF MPS0 MPS1 MPS2 MPS3
-    MPRSF MPRS0 MPRS1 MPRS2 MPRS3 MPRW MPUP MPUO MPUPX MPDNX MPINP
-    MPUE MPRE MPINC MPOUT MPZ}]
+    MPRSF MPRS0 MPRS1 MPRS2 MPRS3 MPSP MPINP DUSP MPUP MPUO MPRW DUSP
+    MPE MPINC MPOUT MPZ}]
 
 # pmos of both amplifiers
 lappend plans [plan_row p {MPAD1 MPAD2 MPAO1 MPAO2 MPAD3 MPAO3 MPA1 MPA2 MPB1 MPB2}]
@@ -616,6 +616,44 @@ foreach net [array names trunk] {
     rect metal4 [expr {$trunk($net) - 0.15}] [expr {[lindex $ys 0] - 0.15}] \
         [expr {$trunk($net) + 0.15}] [expr {[lindex $ys end] + 0.15}]
 }
+
+# Guard ring of substrate taps around the cell
+# The contact strips stop 1.2 um short of the corners, so that no two cut
+# arrays meet.
+set ringgap 2.0
+select top cell
+lassign [box values] cellx1 celly1 cellx2 celly2
+set left [expr {$cellx1 - $ringgap - $tapwidth}]
+set bottom [expr {$celly1 - $ringgap - $tapwidth}]
+set right [expr {$cellx2 + $ringgap + $tapwidth}]
+set ceiling [expr {$celly2 + $ringgap + $tapwidth}]
+foreach {x1 y1 x2 y2} [list $left $bottom [expr {$left + $tapwidth}] $ceiling \
+        [expr {$right - $tapwidth}] $bottom $right $ceiling] {
+    set xc [expr {($x1 + $x2) / 2.0}]
+    rect ptap $x1 $y1 $x2 $y2
+    rect ptapc [expr {$xc - 0.1}] [expr {$y1 + 1.2}] [expr {$xc + 0.1}] [expr {$y2 - 1.2}]
+    rect metal1 [expr {$xc - 0.15}] [expr {$y1 + 0.35}] [expr {$xc + 0.15}] [expr {$y2 - 0.35}]
+}
+foreach {x1 y1 x2 y2} [list $left $bottom $right [expr {$bottom + $tapwidth}] \
+        $left [expr {$ceiling - $tapwidth}] $right $ceiling] {
+    set yc [expr {($y1 + $y2) / 2.0}]
+    rect ptap $x1 $y1 $x2 $y2
+    rect ptapc [expr {$x1 + 1.2}] [expr {$yc - 0.1}] [expr {$x2 - 1.2}] [expr {$yc + 0.1}]
+    rect metal1 [expr {$x1 + 0.35}] [expr {$yc - 0.15}] [expr {$x2 - 0.35}] [expr {$yc + 0.15}]
+}
+
+# strap the ring to the first tap of every nmos row, which is on vss
+for {set i 0} {$i < $rowcount} {incr i} {
+    lassign [lindex $plans $i] kind items width height
+    if {$kind ne "n"} continue
+    set firsttap [lindex $items 0]
+    if {[lindex $firsttap 0] ne "tap" || [lindex $firsttap 3] ne "vss"} {
+        error "cp: row $i does not begin with a vss tap"
+    }
+    set ym [expr {[lindex $rowy $i] + $height / 2.0}]
+    rect metal1 [expr {$left + 0.35}] [expr {$ym - 0.2}] [expr {[lindex $firsttap 1] + 0.15}] [expr {$ym + 0.2}]
+}
+puts "cp: guard ring [on_grid $left] [on_grid $bottom] [on_grid $right] [on_grid $ceiling]"
 
 # Port labels on each port's trunk, or on its one track
 set index 1

@@ -436,6 +436,33 @@ track_port dnb -1 $dn_table $dn_reach 7
 port_label vdd metal1 [expr {$left + 0.5}] [expr {$vdd_y + 0.35}] 8
 port_label vss metal1 [expr {$left + 0.5}] 0.35 9
 
+# Guard ring of substrate taps around the cell, joined to the vss rail
+# The contact strips stop 1.2 um short of the corners, so that no two cut
+# arrays meet.
+set ring_gap 2.0
+set ring_width 1.0
+select top cell
+lassign [box values] cell_x1 cell_y1 cell_x2 cell_y2
+set ring_left [expr {$cell_x1 - $ring_gap - $ring_width}]
+set ring_right [expr {$cell_x2 + $ring_gap + $ring_width}]
+set ring_bottom [expr {$cell_y1 - $ring_gap - $ring_width}]
+set ring_top [expr {$cell_y2 + $ring_gap + $ring_width}]
+foreach x1 [list $ring_left [expr {$ring_right - $ring_width}]] {
+    set x [expr {$x1 + $ring_width / 2.0}]
+    rect psubdiff $x1 $ring_bottom [expr {$x1 + $ring_width}] $ring_top
+    rect psubdiffcont [expr {$x - 0.1}] [expr {$ring_bottom + 1.2}] [expr {$x + 0.1}] [expr {$ring_top - 1.2}]
+    rect metal1 [expr {$x - 0.15}] [expr {$ring_bottom + 0.35}] [expr {$x + 0.15}] [expr {$ring_top - 0.35}]
+}
+foreach y1 [list $ring_bottom [expr {$ring_top - $ring_width}]] {
+    set y [expr {$y1 + $ring_width / 2.0}]
+    rect psubdiff $ring_left $y1 $ring_right [expr {$y1 + $ring_width}]
+    rect psubdiffcont [expr {$ring_left + 1.2}] [expr {$y - 0.1}] [expr {$ring_right - 1.2}] [expr {$y + 0.1}]
+    rect metal1 [expr {$ring_left + 0.35}] [expr {$y - 0.15}] [expr {$ring_right - 0.35}] [expr {$y + 0.15}]
+}
+rect metal1 [expr {$ring_left + 0.35}] -0.3 $left 0.3
+rect metal1 $right -0.3 [expr {$ring_right - 0.35}] 0.3
+puts "pfd: guard ring [list $ring_left $ring_bottom $ring_right $ring_top], rail $left to $right"
+
 # Write the cell
 select top cell
 puts "pfd: [box values]"

@@ -8,6 +8,18 @@ from pathlib import Path
 from makfrac import waveform
 
 
+def lane_count(default, environment=os.environ):
+    """Parallel ngspice runs of this bench: MAKFRAC_LANES, else default."""
+    text = environment.get("MAKFRAC_LANES", str(default))
+    try:
+        count = int(text)
+    except ValueError:
+        raise ValueError(f"MAKFRAC_LANES is not a whole number: {text!r}") from None
+    if count < 1:
+        raise ValueError(f"MAKFRAC_LANES must be 1 or more, not {count}")
+    return count
+
+
 def child_cpu():
     """User and system CPU seconds of the child processes waited for so far."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -79,11 +79,11 @@ class Corner:
 
     @property
     def vmid(self):
-        return 0.48 * self.vdd
+        return vco_bench.LADDER["vmid"]
 
     @property
     def window(self):
-        return vco_bench.window_limits(self.vdd)
+        return vco_bench.window_limits()
 
 
 def corner_from_environment():
@@ -237,18 +237,13 @@ def tuning_table(corner, points, pool=None):
     The runs go through pool, or two at a time without one.
     """
     workdir = corner.folder / "vco"
-    start = vco_bench.anchor(corner.header, corner.netlist, workdir)
 
     def one(point):
         band, vctrl = point
-        deck = vco_bench.deck_text(corner.header, corner.netlist, band, vctrl, start=start)
-        data = waveform.simulate(workdir / f"band{band:02d}_v{round(vctrl * 1000):04d}", "vco", deck,
-                                 vco_bench.MAX_POINTS, vco_bench.DATA, ("v(outp)", "v(outn)"))
         try:
-            return vco_bench.settled_oscillation(data["time"], data["v(outp)"] - data["v(outn)"],
-                                                 vco_bench.LEAD, limit_ppm=REPEATABILITY * 1e6)
-        except ValueError as problem:
-            raise BlockError(f"band {band} at vctrl {vctrl:g} V: {problem}") from None
+            return vco_bench.run_point(corner.header, corner.netlist, band, vctrl, workdir)
+        except vco_bench.BenchError as problem:
+            raise BlockError(str(problem)) from None
 
     points = list(dict.fromkeys(points))
     if pool is None:
@@ -350,6 +345,7 @@ def fit_oscillator(corner, target, pool=None, width=1, predict=False):
     # The bank rises with the band code, as the vco bench requires, and the
     # tuning below checks that a candidate reaches the target.
     say(f"searching the bands for {target / 1e9:.6f} GHz at vctrl {search:.4f} V")
+    long_start = vco_bench.slow_settling(corner.header, corner.netlist)
     table = {}
     guess = None
     if predict:
@@ -371,6 +367,12 @@ def fit_oscillator(corner, target, pool=None, width=1, predict=False):
     say(f"tuning bands {candidates} at {len(points)} points")
     table |= tuning_table(corner, [(band, vctrl) for band in candidates for vctrl in points
                                    if (band, vctrl) not in table], pool)
+
+    # Search again from long anchors once a point needed them
+    # The points from short anchors then carry the start's offset.
+    if not long_start and vco_bench.slow_settling(corner.header, corner.netlist):
+        say("a point needed long anchors, so the search and tuning run again from them")
+        return fit_oscillator(corner, target, pool, width, predict)
     locks, fits = {}, {}
     for band in candidates:
         curve = [table[band, vctrl].frequency for vctrl in points]
@@ -579,22 +581,26 @@ PROBE_SIDES = (10e-6, 40e-6)
 
 @dataclass(frozen=True)
 class InputNetwork:
-    """Admittance on vctrl: shunt on vctrl, and capacitance behind a series resistance.
+    """Admittance on vctrl: shunt and conductance on vctrl, and capacitance behind a series resistance.
 
-    Y(s) = s shunt + s capacitance / (1 + s resistance capacitance)
+    Y(s) = conductance + s shunt + s capacitance / (1 + s resistance capacitance)
+
+    The conductance is the slope of the varactors' gate current, which
+    grows with their gate-to-channel voltage.
     """
 
     resistance: float
     capacitance: float
     shunt: float
+    conductance: float = 0.0
 
     def admittance(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        return s * self.shunt + s * self.capacitance / (1 + s * self.resistance * self.capacitance)
+        return self.conductance + s * self.shunt + s * self.capacitance / (1 + s * self.resistance * self.capacitance)
 
 
 def fit_input_network(f, admittance):
-    """Series R and C plus a shunt C fitted to an admittance Y(f)."""
+    """Series R and C plus a shunt C and a conductance fitted to an admittance Y(f)."""
     f = np.asarray(f, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
     if f.size != admittance.size or f.size < 4:
@@ -614,29 +620,45 @@ def fit_input_network(f, admittance):
     peak = int(np.argmax(admittance.real / omega))
     resistance = 1 / (omega[peak] * branch)
 
+    # Start the conductance from the loss at the lowest frequency
+    # The branch's own loss there is below a percent of it once the
+    # conductance shows at all, and a floor far below any gate current keeps
+    # the logarithm finite for a lossless input.
+    conductance = max(admittance.real[0], 1e-6 * omega[0] * total)
+
     def residual(logs):
         miss = (InputNetwork(*np.exp(logs)).admittance(f) - admittance) / np.abs(admittance)
         return np.concatenate((miss.real, miss.imag))
 
-    solution = optimize.least_squares(residual, np.log([resistance, branch, max(shunt, 1e-3 * total)]),
-                                      xtol=1e-12, ftol=1e-12)
+    start = np.log([resistance, branch, max(shunt, 1e-3 * total), conductance])
+    solution = optimize.least_squares(residual, start, xtol=1e-12, ftol=1e-12)
     network = InputNetwork(*(float(value) for value in np.exp(solution.x)))
     error = np.max(np.abs(network.admittance(f) - admittance) / np.abs(admittance))
     if error > INPUT_RESIDUAL:
-        raise ValueError(f"series R, C and shunt C miss the admittance by {100 * error:.1f} %")
+        raise ValueError(f"series R, C, shunt C and conductance miss the admittance by {100 * error:.1f} %")
     return network
 
 
-def vco_input(corner, band, vctrl):
+def vco_input(corner, band, vctrl, regulation=None):
     """Control-input network of the oscillator at band and vctrl, from an AC run at this corner.
 
     The oscillator runs its operating point with its bias, coil and both
     receiving cells, as in the vco bench, and vctrl is driven directly.
+    With regulation in volts the amplitude loop's control node is held
+    there, else it takes its operating point.
     """
     folder = run_folder(corner, f"vco_input_b{band:02d}_v{round(vctrl * 1000):04d}")
     cells = "\n\n".join(vco_bench.CELLS.values())
     ties = "\n".join(f"xtie{bit} b{bit} vdd 0 sg13g2_{'tiehi' if (band >> bit) & 1 else 'tielo'}"
                      for bit in range(4))
+
+    # Hold the amplitude loop where the oscillation settles
+    # The still tank of the operating point leaves the loop's amplifier at
+    # its highest output, so the tail would carry more current than in
+    # operation.
+    hold = ""
+    if regulation is not None:
+        hold = f"\n* Amplitude loop held at its settled level\nvhold {vco_bench.REGULATION} 0 dc {regulation:.6f}\n"
     text = deck_head(f"vco control input, band {band}, vctrl {vctrl:g}", corner) + f"""\
 .include "{vco_bench.COIL}"
 
@@ -652,7 +674,7 @@ xlo lo vdd 0 sg13g2_tielo
 vctl vctrl 0 dc {vctrl} ac 1
 xvco outp outn vctrl b0 b1 b2 b3 en fast ibias vdd 0 vco
 xcoil outp outn 0 coil
-
+{hold}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -13,7 +13,7 @@ CROSSINGS = {
 }
 VDD = 1.14
 ROW_LINE = re.compile(r"row (\S+), ([^:]+): (.*)")
-WORST = re.compile(r"(\S+)(?: (\S+))? \(([^)]*)\) at ([^;]*)")
+WORST = re.compile(r"(\S+)(?: ([^()]+?))? \(([^)]*)\) at ([^;]*)")
 LAST_LINE = "Not a sign-off."
 
 

@@ -404,15 +404,18 @@ def top_anchors(state):
 
 
 def top_frequency(header, netlist, workdir):
-    """Oscillator frequency in Hz at the top band and vctrl 0.8 V, from one anchor run."""
+    """Oscillator frequency in Hz at the top band and vctrl 0.8 V, from one regulated anchor.
+
+    The anchor searches the amplitude loop's balance as the vco bench's
+    anchors do, because with vreg at rest the tail runs harder, the swing
+    grows and the tank runs slower than in operation.
+    """
     band, vctrl = TOP
     folder = Path(workdir) / "anchor" / f"band{band:02d}_v{round(vctrl * 1000):04d}"
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "vco.cir"
-    deck.write_text(vco_bench.deck_text(header, netlist, band, vctrl))
-    waveform.run_ngspice(deck, folder, vco_bench.MAX_POINTS, outputs=(vco_bench.DATA,))
     try:
-        state = vco_bench.start_state(waveform.read_wrdata(folder / vco_bench.DATA), band, vctrl)
+        columns = vco_bench.regulated_run(header, netlist, band, vctrl, folder)
+        state = vco_bench.start_state(columns, band, vctrl)
     except ValueError as problem:
         raise BenchError(f"anchor run, band {band} at vctrl {vctrl:g} V: {problem}") from None
     print(f"anchor band {band} vctrl {vctrl:g} V: swing {state.swing:.3f} V", flush=True)

@@ -99,15 +99,27 @@ def settling_run(corner, channel, parts, method=SETTLE_METHOD, name="settle"):
 
 # Ten-cycle run
 
+def settled_level(corner, fit):
+    """vreg at the lock band and vctrl, interpolated between the vco bench's anchors of this corner.
+
+    The fit has run the anchors already, and a rerun from a record runs them.
+    """
+    states = vco_bench.anchor(corner.header, corner.netlist, corner.folder / "vco")
+    return vco_bench.regulation_level(states, fit.band, fit.vlock)
+
+
 def ten_cycle_run(corner, channel, fit, code):
     """Probe and ten-cycle run, which need the band, the trim code and the lock vctrl alone."""
     level = corner.vdd / 2
+    regulation = settled_level(corner, fit)
+    say(f"ten-cycle run: vreg starts at {regulation:.4f} V")
 
     # Probe the divider and the oscillator with the pump off
     # The probe ends soon after the anchor edge, and the remaining edges are
     # predicted from the oscillator's period and the modulator's ratios.
     say(f"ten-cycle run, probe: pump off, {TEN_PROBE * 1e9:.0f} ns")
-    free, probe_cpu = run_ten(corner, channel, fit, code, TEN_RELEASE, TEN_PROBE, False, "ten_free")
+    free, probe_cpu = run_ten(corner, channel, fit, code, TEN_RELEASE, TEN_PROBE, False, "ten_free",
+                              regulation)
     edges = measure.crossings(free["time"], free["v(div)"], level, "rise")
     if edges.size < TEN_SKIP + 1:
         raise LockError(f"{edges.size} divider edges in the probe, {TEN_SKIP + 1} needed")
@@ -126,7 +138,7 @@ def ten_cycle_run(corner, channel, fit, code):
     # Run the ten cycles with the pump on
     stop = float(window[-1]) + TEN_TAIL
     say(f"ten-cycle run: first reference edge at {first_ref * 1e9:.3f} ns, stop at {stop * 1e9:.1f} ns")
-    data, cpu = run_ten(corner, channel, fit, code, first_ref, stop, True, "ten")
+    data, cpu = run_ten(corner, channel, fit, code, first_ref, stop, True, "ten", regulation)
     return data, {
         "probe_cpu_s": probe_cpu["seconds"],
         "probe_points": probe_cpu["points"],

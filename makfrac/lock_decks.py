@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from makfrac import blocks, mash, waveform
+from makfrac import blocks, mash, vco_bench, waveform
 from makfrac.blocks import EDGE_TIME, FREF, T_REF, TIES, bit_nets, deck_head, driven, reference, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,6 +44,7 @@ TEN_POINTS = 400_000
 TEN_RELEASE = 5e-9
 TEN_SKIP = 2
 TEN_TAIL = 1e-9
+REGULATION_NODE = f"xip.{vco_bench.REGULATION}"
 # The pump-off probe runs until the anchor edge TEN_SKIP and some 50
 # oscillator cycles past it, and the oscillator frequency is taken from
 # OSC_START on, once the tank has grown to its full swing. The tank is still
@@ -239,8 +240,20 @@ def rusage_figures(log):
 
 # Ten-cycle deck
 
-def ten_cycle_deck(corner, channel, fit, code, first_ref, stop, pump_on):
+def ten_cycle_deck(corner, channel, fit, code, first_ref, stop, pump_on, regulation):
+    """The whole synthesizer on transistors, its tank kicked from the operating point.
+
+    regulation is the amplitude loop's level (V) that the vco bench's
+    anchors found at this band and vctrl, and the run starts vreg there.
+    """
     vdd = corner.vdd
+    if not 0 < regulation < vdd:
+        raise ValueError(f"amplitude loop level {regulation!r} V lies outside 0 to {vdd:g} V")
+
+    # Start vreg where the anchors balanced
+    # From the operating point, where the still tank leaves vreg at the
+    # amplifier's highest output, the tank overshot to the supply within
+    # 1 ns at fast and the run stopped on "Timestep too small".
     ref_source = reference(vdd, first_ref)
     if pump_on:
         release = first_ref - 3e-9
@@ -294,6 +307,9 @@ xp3 d3 p3 vbench 0 sg13g2_buf_1
 * Oscillator start-up kick
 ikick 0 xip.outp pulse(0 300u 100p 20p 20p 60p 1)
 
+* Amplitude loop from its settled level
+.ic v({REGULATION_NODE})={regulation:.6f}
+
 .ic v(xip.vcp)={fit.vlock:.6f} v(xip.vz)={fit.vlock:.6f} v(vctrl)={fit.vlock:.6f}
 
 .control
@@ -308,14 +324,14 @@ wrdata ten.txt v(xip.outp) v(xip.outn) v(div) v(ref) v(d0) v(d1) v(d2) v(d3)
 """
 
 
-def run_ten(corner, channel, fit, code, first_ref, stop, pump_on, name):
+def run_ten(corner, channel, fit, code, first_ref, stop, pump_on, name, regulation):
     folder = run_folder(corner, name)
     vvp = RTL_BUILD / "mash111.vvp"
     if not vvp.is_file():
         raise LockError(f"{vvp} does not exist (make rtl)")
     shutil.copy(vvp, folder / "mash111.vvp")
     deck = folder / "ten.cir"
-    deck.write_text(ten_cycle_deck(corner, channel, fit, code, first_ref, stop, pump_on))
+    deck.write_text(ten_cycle_deck(corner, channel, fit, code, first_ref, stop, pump_on, regulation))
     log = waveform.run_ngspice(deck, folder, TEN_POINTS, outputs=("ten.txt",))
     if "unable to open" in log.lower():
         raise LockError("d_cosim could not open mash111.vvp")

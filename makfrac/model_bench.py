@@ -71,6 +71,9 @@ JITTER_CORNER = "tt"
 # Detector reset run
 RESET_CYCLES = 4
 
+# Largest change of the filter's transimpedance that the input's conductance may make
+CONDUCTANCE_LIMIT = 1e-3
+
 # Wake from standby
 # vctrl droops at the 1 nA leakage budget over the 0.5 ms between refreshes,
 # and the divider restarts with the 0.5 ns error that the wake allows, until
@@ -327,7 +330,7 @@ def wake_counts(lanes, corner, condition, tuned, targets):
         # as not measured, while the corner's own figures stand.
         print(f"model bench: bw_wake_mhz not measured: {problem}", file=sys.stderr, flush=True)
         return None
-    window = vco_bench.window_limits(vdd)
+    window = vco_bench.window_limits()
     counts = {}
     for name in CHANNELS:
         tuning = tuned[name].result()
@@ -411,6 +414,22 @@ def channel_loop(channel, tuning, icp, filter_values, network):
                      r2=filter_values["r2"] + filter_values["r_switch"], c2=filter_values["c2"],
                      r3=filter_values["r3"], c3=filter_values["c3"] + VCTRL_WIRE + network.shunt,
                      r_input=network.resistance, c_input=network.capacitance)
+
+
+def conductance_effect(chosen, conductance, f):
+    """Relative change of the pump-to-vctrl transimpedance at f when conductance is added on vctrl."""
+    if not (conductance >= 0 and math.isfinite(conductance)):
+        raise ValueError(f"conductance {conductance!r} S is not a positive number")
+    if not (f > 0 and math.isfinite(f)):
+        raise ValueError(f"frequency {f!r} Hz is not a positive number")
+    s = 2j * np.pi * f
+
+    # Solve the two filter nodes, vcp and vctrl
+    input_branch = s * chosen.c_input / (1 + s * chosen.r_input * chosen.c_input) if chosen.c_input else 0.0
+    pump_node = s * chosen.c1 + s * chosen.c2 / (1 + s * chosen.r2 * chosen.c2) + 1 / chosen.r3
+    control_node = 1 / chosen.r3 + s * chosen.c3 + input_branch
+    determinant = pump_node * control_node - 1 / chosen.r3 ** 2
+    return float(abs(conductance * pump_node / (determinant + conductance * pump_node)))
 
 
 def farthest(values, goal):
@@ -535,6 +554,14 @@ class Ledger:
 
 LANES = 2
 
+
+def lane_count(environment=os.environ):
+    """Lanes of this run: MAKFRAC_LANES, so that a shared machine can run two corners within its share, else LANES."""
+    try:
+        return bench.lane_count(LANES, environment)
+    except ValueError as problem:
+        raise blocks.BlockError(str(problem)) from None
+
 # Order of the stages' waiting runs
 # The fit and then the noise runs form the bench's longest chain. The long
 # divider run and the wake's anchors go before the short runs, which then
@@ -578,7 +605,8 @@ class Lanes:
     forked before any thread of the bench starts.
     """
 
-    def __init__(self, ledger, count=LANES):
+    def __init__(self, ledger, count=None):
+        count = lane_count() if count is None else count
         self.ledger = ledger
         self.count = count
         self.busy = 0
@@ -680,33 +708,51 @@ class Lanes:
             process.join()
 
 
-def filter_runs(corner, tunings):
-    """Filter values and the oscillator's control input at each channel's lock point."""
+def filter_runs(corner, tunings, starts):
+    """Filter values and the oscillator's control input at each channel's lock point.
+
+    The input's AC run holds the amplitude loop at the level that the
+    oscillator runs start from, taken from the anchors.
+    """
     filters = {name: blocks.filter_values(corner, round(tuning.vlock, 4)) for name, tuning in tunings.items()}
-    inputs = {name: blocks.vco_input(corner, tuning.band, round(tuning.vlock, 4))
-              for name, tuning in tunings.items()}
+    inputs = {}
+    for name, tuning in tunings.items():
+        vlock = round(tuning.vlock, 4)
+        level = vco_bench.regulation_level(starts, tuning.band, vlock)
+        say(f"{name} channel: oscillator input with vreg held at {level:.4f} V")
+        inputs[name] = blocks.vco_input(corner, tuning.band, vlock, regulation=level)
     return filters, inputs
 
 
-def noise_runs(lanes, noise, corner, tuned):
-    """The middle channel's oscillator noise and the in-band noise runs, started once it is tuned."""
+def noise_runs(lanes, noise, corner, tuned, starts):
+    """The middle channel's oscillator noise and the in-band noise runs, started once it is tuned.
+
+    Every oscillator deck holds vreg at the level of starts, the anchors' start states.
+    """
     tuning = tuned["middle"].result()
     band, vlock = tuning.band, tuning.vlock
     code = TRIM.code(tuning.f_low, tuning.f_high)[0]
     coupled, probes = noise.isf_probes(corner)
     times = noise.kick_times()
+
+    # Take vreg from the anchors here
+    # Each lane is a process of its own that knows only the anchors it ran,
+    # so a lane left to look them up may start its run from the operating
+    # point instead.
+    regulation = vco_bench.regulation_level(starts.result(), band, vlock)
     noise.say(f"ISF: {times.size} kicks of {noise.KICK_CHARGE * 1e15:.0f} fC into outp, band {band}, "
-              f"vctrl {vlock:.4f} V")
-    kicked = lanes.submit("noise", noise.isf_run, corner, band, vlock, times, "isf_kicked", probes)
-    reference = lanes.submit("noise", noise.isf_run, corner, band, vlock, [], "isf_reference", probes)
+              f"vctrl {vlock:.4f} V, vreg held at {regulation:.4f} V")
+    kicked = lanes.submit("noise", noise.isf_run, corner, band, vlock, times, "isf_kicked", probes, regulation)
+    reference = lanes.submit("noise", noise.isf_run, corner, band, vlock, [], "isf_reference", probes, regulation)
     in_band = [lanes.submit("noise", noise.detector_noise, corner, vlock, code),
                lanes.submit("noise", noise.pump_noise, corner, vlock, code),
                lanes.submit("noise", noise.divider_noise, corner),
-               lanes.submit("noise", noise.output_noise, corner, band, vlock)]
+               lanes.submit("noise", noise.output_noise, corner, band, vlock, regulation)]
     try:
         runs = kicked.result(), reference.result()
         kicks = noise.read_kicks(*runs, times, coupled, probes, kicked.cpu_seconds + reference.cpu_seconds)
-        oscillator = lanes.submit("noise", noise.oscillator_noise, corner, band, vlock, tuning.kvco, kicks).result()
+        oscillator = lanes.submit("noise", noise.oscillator_noise, corner, band, vlock, tuning.kvco, kicks,
+                                  regulation).result()
         return oscillator, [job.result() for job in in_band]
     except BaseException:
         for job in in_band:
@@ -742,15 +788,15 @@ def run(corner, temperature):
     chains = concurrent.futures.ThreadPoolExecutor(max_workers=len(conditions) + 1)
     try:
         starts = lanes.submit("fit", vco_bench.anchor, corner.header, corner.netlist, corner.folder / "vco", (),
-                              LANES, width=LANES)
+                              lanes.count, width=lanes.count)
         delay = lanes.submit("delay", blocks.divider_delay, corner, CHANNELS["middle"].frequency)
         reset = lanes.submit("reset", reset_time, corner)
         wakes = [chains.submit(wake_counts, lanes, corner, condition, tuned, targets) for condition in conditions]
-        noisy = chains.submit(noise_runs, lanes, noise, corner, tuned) if noise else None
+        noisy = chains.submit(noise_runs, lanes, noise, corner, tuned, starts) if noise else None
 
         # Oscillator at the three channels, then the filter at their lock points
         tunings, at_vmid = oscillator(corner, lanes, starts.result(), tuned)
-        filters, inputs = lanes.submit("filter", filter_runs, corner, tunings).result()
+        filters, inputs = lanes.submit("filter", filter_runs, corner, tunings, starts.result()).result()
         delay, reset = delay.result(), reset.result()
         say(f"divider delay {delay * 1e12:.1f} ps, detector pulses {reset * 1e12:.1f} ps")
         counts = [wake.result() for wake in wakes]
@@ -784,6 +830,20 @@ def run(corner, temperature):
         icp, mismatch = trimmed_pump(pumps, tuning, code)
         loops[name] = channel_loop(channel, tuning, icp, filters[name], inputs[name])
         bandwidths[name], margins[name] = model.loop_figures(loops[name], sampling)
+
+        # Check that the input's conductance may stay out of the loop
+        # The linear and sampled loops have no element for it, and its share
+        # of the filter's admittance is largest at the lower of crossover and
+        # bandwidth.
+        low = min(loop.crossover_hz(loops[name]), bandwidths[name])
+        effect = conductance_effect(loops[name], inputs[name].conductance, low)
+        say(f"{name} channel: input conductance {inputs[name].conductance * 1e9:.2f} nS changes the filter "
+            f"by {effect * 100:.4f} % at {low / 1e6:.3f} MHz")
+        if effect > CONDUCTANCE_LIMIT:
+            raise blocks.BlockError(f"{name} channel: the oscillator input's conductance of "
+                                    f"{inputs[name].conductance * 1e9:.2f} nS changes the filter by "
+                                    f"{effect * 100:.3f} % at {low / 1e6:.3f} MHz, more than "
+                                    f"{CONDUCTANCE_LIMIT * 100:g} %")
         details[name] = {"band": tuning.band, "vlock": tuning.vlock, "kvco": tuning.kvco,
                          "delta_count": TRIM.delta(tuning.f_low, tuning.f_high), "code": code,
                          "clamped": clamped, "icp": icp, "mismatch": mismatch,

@@ -333,9 +333,9 @@ def fit_isf(phases, shifts, charge, harmonics=ISF_HARMONICS):
     return ISF(phases, samples, coefficients)
 
 
-def isf_deck(header, netlist, band, vctrl, times, probes, stop, data):
+def isf_deck(header, netlist, band, vctrl, times, probes, stop, data, regulation):
     """The vco bench's deck with charge kicks into outp, none if times is empty, and a longer transient."""
-    body, _ = split_control(vco_bench.deck_text(header, netlist, band, vctrl))
+    body = held_body(header, netlist, band, vctrl, regulation)
     saved = " ".join(f"v({node})" for node in probes)
     kicks = f"ikick_isf 0 outp {kick_source(times)}" if len(times) else "* None in the reference run"
     return f"""{body}
@@ -359,6 +359,23 @@ def split_control(deck):
     if not match:
         raise NoiseError("deck has no .control block")
     return deck[:match.start()], deck[match.start():]
+
+
+def held_body(header, netlist, band, vctrl, regulation):
+    """The vco bench's kicked deck before its .control block, with the amplitude loop held at regulation volts.
+
+    Hold vreg with a source at the level that the vco bench's anchors found.
+    Its integrator settles over microseconds, beyond every run here, and an
+    operating point with the tank forced to one instant of the cycle would
+    drive it to a rail.
+    """
+    if regulation is None or not (np.isfinite(regulation) and regulation > 0):
+        raise NoiseError(f"amplitude loop level {regulation!r} V is not a positive voltage")
+    body, _ = split_control(vco_bench.deck_text(header, netlist, band, vctrl, regulation=None))
+    return f"""{body}
+* Amplitude loop held at the anchors' level
+vhold_reg {vco_bench.REGULATION} 0 dc {regulation:.6f}
+"""
 
 
 def bias_samples(t, columns, edges, phases=BIAS_PHASES):
@@ -415,15 +432,14 @@ def without_bench_noise(body):
     return pattern.sub("rvctl_quiet vset vctrl 1k noisy=0", body)
 
 
-def tank_noise_deck(header, netlist, band, vctrl, bias, coupled, phase_count, frequency):
+def tank_noise_deck(header, netlist, band, vctrl, bias, coupled, phase_count, frequency, regulation):
     """.op and .noise at each bias point, with the tank and the nodes coupled to it forced.
 
     Each node coupled to the tank is tied to its tank node by a DC source at
     the difference of their voltages, so that at RF its noise current reaches
     the tank node as it does through the coupling capacitor.
     """
-    body, _ = split_control(vco_bench.deck_text(header, netlist, band, vctrl))
-    body = without_bench_noise(body)
+    body = without_bench_noise(held_body(header, netlist, band, vctrl, regulation))
     ties = "\n".join(f"vtie_{node} xvco.{node} {tank} dc 0" for node, tank in sorted(coupled.items()))
     control = ["set wr_singlescale", "set wr_vecnames"]
     analysis = 0
@@ -460,10 +476,9 @@ hps ps 0 poly(2) vforce_p vforce_n 0 1 1
 """
 
 
-def varactor_noise_deck(header, netlist, band, vctrl, mean, pairs):
+def varactor_noise_deck(header, netlist, band, vctrl, mean, pairs, regulation):
     """.noise of the mean varactor control voltage, with the tank held at its mean."""
-    body, _ = split_control(vco_bench.deck_text(header, netlist, band, vctrl))
-    body = without_bench_noise(body)
+    body = without_bench_noise(held_body(header, netlist, band, vctrl, regulation))
     chain, node = [], "0"
     for index, (channel, gate) in enumerate(pairs):
         top = "pvar" if index == len(pairs) - 1 else f"pvar{index}"
@@ -601,10 +616,10 @@ class Kicks:
     figures: dict
 
 
-def isf_run(corner, band, vctrl, times, name, probes):
+def isf_run(corner, band, vctrl, times, name, probes, regulation):
     folder = run_folder(corner, "noise_vco")
     stop = KICK_START + KICKS * (KICK_SPACING + GOLDEN) / F_OSC + TAIL_WAIT
-    deck = isf_deck(corner.header, corner.netlist, band, vctrl, times, probes, stop, f"{name}.txt")
+    deck = isf_deck(corner.header, corner.netlist, band, vctrl, times, probes, stop, f"{name}.txt", regulation)
     return waveform.simulate(folder, name, deck, ISF_POINTS, f"{name}.txt", required=[f"v({node})" for node in probes])
 
 
@@ -614,15 +629,16 @@ def isf_probes(corner):
     return coupled, ["outp", "outn"] + [f"xvco.{node}" for node in sorted(coupled)]
 
 
-def oscillator_isf(corner, band, vctrl):
-    """ISF of outp from a kicked run against an unkicked one, run side by side."""
+def oscillator_isf(corner, band, vctrl, regulation):
+    """ISF of outp from a kicked run against an unkicked one, run side by side with vreg held at regulation."""
     coupled, probes = isf_probes(corner)
     times = kick_times()
-    say(f"ISF: {times.size} kicks of {KICK_CHARGE * 1e15:.0f} fC into outp, band {band}, vctrl {vctrl:.4f} V")
+    say(f"ISF: {times.size} kicks of {KICK_CHARGE * 1e15:.0f} fC into outp, band {band}, vctrl {vctrl:.4f} V, "
+        f"vreg held at {regulation:.4f} V")
     start = child_cpu()
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        kicked = pool.submit(isf_run, corner, band, vctrl, times, "isf_kicked", probes)
-        reference = pool.submit(isf_run, corner, band, vctrl, [], "isf_reference", probes)
+        kicked = pool.submit(isf_run, corner, band, vctrl, times, "isf_kicked", probes, regulation)
+        reference = pool.submit(isf_run, corner, band, vctrl, [], "isf_reference", probes, regulation)
         kicked, reference = kicked.result(), reference.result()
     return read_kicks(kicked, reference, times, coupled, probes, child_cpu() - start)
 
@@ -647,7 +663,7 @@ def read_kicks(kicked, reference, times, coupled, probes, cpu):
     return Kicks(prompt, lagging, tau, frequency, reference["time"], nodes, edges, coupled, figures)
 
 
-def oscillator_noise(corner, band, vctrl, kvco, kicks):
+def oscillator_noise(corner, band, vctrl, kvco, kicks, regulation):
     """Oscillator phase noise at band and vctrl, as a NoiseSource at the point "oscillator"."""
     folder = run_folder(corner, "noise_vco")
     pairs = varactors(subckt_lines(corner.netlist.read_text(), "vco"))
@@ -656,7 +672,8 @@ def oscillator_noise(corner, band, vctrl, kvco, kicks):
     # Take bias points over the last cycle of the reference run
     bias_phases, bias = bias_samples(kicks.time, kicks.nodes, kicks.edges)
     say(f"tank noise at {bias_phases.size} bias points")
-    deck = tank_noise_deck(corner.header, corner.netlist, band, vctrl, bias, coupled, bias_phases.size, frequency)
+    deck = tank_noise_deck(corner.header, corner.netlist, band, vctrl, bias, coupled, bias_phases.size, frequency,
+                           regulation)
     path = folder / "tank_noise.cir"
     path.write_text(deck)
     waveform.run_ngspice(path, folder, 10_000)
@@ -682,7 +699,7 @@ def oscillator_noise(corner, band, vctrl, kvco, kicks):
     # Varactor control noise with the tank at its mean
     mean = {name: float(np.mean(values)) for name, values in bias.items()}
     path = folder / "var_noise.cir"
-    path.write_text(varactor_noise_deck(corner.header, corner.netlist, band, vctrl, mean, pairs))
+    path.write_text(varactor_noise_deck(corner.header, corner.netlist, band, vctrl, mean, pairs, regulation))
     waveform.run_ngspice(path, folder, 10_000, outputs=("var.txt",))
     grid, var_psd = read_psd(folder / "var.txt", "noise1")
     if grid.size != OFFSETS.size or not np.allclose(grid, OFFSETS, rtol=1e-3):
@@ -1114,10 +1131,9 @@ def divider_noise(corner):
     return edge_noise(folder, "divider", body, columns, DIVIDER_CHAIN, DIVIDER_HELD, rises[0], corner.vdd)
 
 
-def output_body(corner, band, vctrl):
+def output_body(corner, band, vctrl, regulation):
     """The vco bench's deck with the converters and the clock spine's input on the divide-by-2."""
-    body, _ = split_control(vco_bench.deck_text(corner.header, corner.netlist, band, vctrl))
-    return body + """
+    return held_body(corner.header, corner.netlist, band, vctrl, regulation) + """
 * Converters and the clock spine's input
 xout_i ip in en fclk vdd 0 cml2cmos
 xout_q qp qn en qdummy vdd 0 cml2cmos
@@ -1128,9 +1144,9 @@ xspine_load spine 0 cparasitic c=500f
 """
 
 
-def output_noise(corner, band, vctrl):
+def output_noise(corner, band, vctrl, regulation):
     folder = run_folder(corner, "noise_output")
-    body = output_body(corner, band, vctrl)
+    body = output_body(corner, band, vctrl, regulation)
     nodes = saved(OUTPUT_CHAIN, OUTPUT_HELD)
     columns = waveform.simulate(folder, "output", body + edge_control(nodes, OUTPUT_STOP, "output.txt"),
                                 EDGE_POINTS, "output.txt", required=[f"v({node})" for node in nodes])
@@ -1153,25 +1169,26 @@ def edge_source(name, point, parts, rate, carrier):
     return source
 
 
-def characterise(corner, band, vlock, kvco, code, icp):
+def characterise(corner, band, vlock, kvco, code, icp, regulation):
     """Every noise source of the loop at this corner, as a list of NoiseSource.
 
     band, vlock and kvco (Hz/V) come from the oscillator's lock fit at the
-    middle channel, code and icp (A) are the pump trim and current there.
+    middle channel, code and icp (A) are the pump trim and current there,
+    and regulation (V) is the amplitude loop's level from the anchors.
     """
     # Run the oscillator's bias points beside the in-band sources, two ngspice runs at a time
-    kicks = oscillator_isf(corner, band, vlock)
+    kicks = oscillator_isf(corner, band, vlock, regulation)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        oscillator = pool.submit(oscillator_noise, corner, band, vlock, kvco, kicks)
-        in_band = pool.submit(in_band_noise, corner, band, vlock, code, icp)
+        oscillator = pool.submit(oscillator_noise, corner, band, vlock, kvco, kicks, regulation)
+        in_band = pool.submit(in_band_noise, corner, band, vlock, code, icp, regulation)
         sources = [oscillator.result()] + in_band.result()
     say(f"oscillator: L(1 MHz) {sources[0].figures['l1m_dbc_hz']:.1f} dBc/Hz")
     return sources
 
 
-def in_band_noise(corner, band, vlock, code, icp):
+def in_band_noise(corner, band, vlock, code, icp, regulation):
     return in_band_sources(detector_noise(corner, vlock, code), pump_noise(corner, vlock, code),
-                           divider_noise(corner), output_noise(corner, band, vlock), icp)
+                           divider_noise(corner), output_noise(corner, band, vlock, regulation), icp)
 
 
 def in_band_sources(detector, pump, divider, output, icp):
@@ -1246,8 +1263,11 @@ def measure_corner(header, netlist, vdd, workdir):
     say(f"band {fit.band}, vctrl {fit.vlock:.4f} V, Kvco {fit.kvco_lock / 1e6:.1f} MHz/V, trim {code}, "
         f"Icp {icp * 1e6:.2f} uA, {fit_cpu:.0f} s CPU")
 
+    regulation = vco_bench.regulation_level(vco_bench.anchor(header, netlist, corner.folder / "vco"), fit.band,
+                                            fit.vlock)
+
     start = child_cpu()
-    sources = characterise(corner, fit.band, fit.vlock, fit.kvco_lock, code, icp)
+    sources = characterise(corner, fit.band, fit.vlock, fit.kvco_lock, code, icp, regulation)
     result = figures(sources)
     result["fit_cpu_s"] = fit_cpu
     result["noise_cpu_s"] = child_cpu() - start

@@ -221,6 +221,10 @@ def oscillator_gain(corner, target, pool):
         points = [vlo, guess, vhi]
         say(f"band {band}: tuning at {', '.join(f'{value:.4f}' for value in points)} V")
         table = blocks.tuning_table(corner, [(band, value) for value in points], pool)
+
+        # Take all three from long anchors once one needed them
+        if vco_bench.slow_settling(corner.header, corner.netlist):
+            table = blocks.tuning_table(corner, [(band, value) for value in points], pool)
         curve = [table[band, value].frequency for value in points]
         try:
             found = lock_gain(points, curve, target)

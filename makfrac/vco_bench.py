@@ -3,7 +3,10 @@
 import concurrent.futures
 import csv
 import os
+import re
+import shutil
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,6 +23,9 @@ V_HIGH = 0.8
 KVCO_POINTS = 7
 ANCHORS = ((0, V_LOW), (0, V_HIGH), (BANDS - 1, V_LOW), (BANDS - 1, V_HIGH))
 WINDOW = (3.12e9, 3.28e9)
+
+# Levels of the bias's ladder on its bandgap reference Vr
+LADDER = {"vlo": 0.40, "vmid": 0.575, "vhi": 0.75}
 F_KVCO = 3.2e9
 
 STEP = 6e-12
@@ -38,6 +44,13 @@ DRIFT_LIMIT_PPM = 100
 WINDOW_CYCLES = 5
 ANCHOR_STOP = 12e-9
 ANCHOR_FIT = 3e-9
+
+# Long anchors
+# A point that fails its drift check is run again from anchors of 150 ns,
+# whose coupled nodes are taken from their means. At slow-cold the varactor
+# gate replica is off, so the coupling nodes relax for about 100 ns and
+# their means stay far from the operating point.
+LONG_ANCHOR_STOP = 150e-9
 GROWN = 0.95
 
 # Cold start
@@ -46,12 +59,18 @@ START_STOP = 4e-6
 ENABLE_AT = 10e-9
 BYPASS = 1e-6
 TAIL_TOLERANCE = 0.005
+TAIL_OFFSET = 0.02
+TAIL_HOLD = 1e-6
 
 DATA = "tank.txt"
 START_DATA = "start.txt"
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class Unsettled(ValueError):
     pass
 
 
@@ -74,15 +93,16 @@ class StartState:
     plates: dict
     states: dict
     growth: float
+    length: float = ANCHOR_STOP
 
 
 def kvco_points():
     return np.round(np.linspace(V_LOW, V_HIGH, KVCO_POINTS), 4)
 
 
-def window_limits(vdd):
-    """The vctrl window of the vwin comparators, from the ladder on VDD."""
-    return round(vdd / 3, 4), round(0.625 * vdd, 4)
+def window_limits():
+    """The vctrl window of the vwin comparators, from the bias's ladder on Vr."""
+    return LADDER["vlo"], LADDER["vhi"]
 
 
 def stdcell_library():
@@ -143,8 +163,8 @@ def settled_oscillation(t, vdiff, start, length=WINDOW_LENGTH, limit_ppm=DRIFT_L
     second = window_frequency(t, vdiff, middle, stop, WINDOW_CYCLES)
     drift = 1e6 * (second - first) / first
     if abs(drift) > limit_ppm:
-        raise ValueError(f"frequency moves by {drift:+.0f} ppm between two windows of {length * 1e9:g} ns, "
-                         f"more than {limit_ppm:g} ppm, so the point has not settled")
+        raise Unsettled(f"frequency moves by {drift:+.0f} ppm between two windows of {length * 1e9:g} ns, "
+                        f"more than {limit_ppm:g} ppm, so the point has not settled")
     return Oscillation(second, _swing(t, vdiff, middle, stop), drift)
 
 
@@ -196,8 +216,8 @@ def settle_time(t, v, final, tolerance):
 # Deck
 
 STAND_INS = {
-    "bias": """* Stand-in bias: a diode-connected unit device on an rppd
-xbias ibias ibias 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+    "bias": """* Stand-in bias: a diode-connected tail unit on an rppd
+xbias ibias ibias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
 xrbias vdd ibias 0 rppd w=0.5e-6 l=69e-6 m=1 b=0
 xbiascml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xrbiascml vdd ib_cml 0 rppd w=0.5e-6 l=69e-6 m=1 b=0""",
@@ -232,14 +252,28 @@ xcqn qn 0 cparasitic c=10f""",
 
 TANK_NODES = ("outp", "outn")
 VCTRL_NODES = ("vctrl", "xvco.sp", "xvco.sn")
-BIAS_NODES = ("xvco.gp", "xvco.gn", "xvco.vg", "xvco.vr", "xvco.gn1", "xvco.gn2", "xvco.vbn", "xvco.tg")
-FAST_NODES = ("xvco.tail",)
+BIAS_NODES = ("xvco.gp", "xvco.gn", "xvco.vg", "xvco.vr", "xvco.gn1", "xvco.gn2", "xvco.vbn", "xvco.tg",
+              "xvco.dp", "xvco.dn", "xvco.vb", "xvco.vreg")
+FAST_NODES = ("xvco.tail", "xvco.pkh", "xvco.pkm", "xvco.pkl", "xvco.scm")
 RECEIVER_NODES = {"div2_cml": ("xdiv.ckp", "xdiv.ckn"), "mmd_cml23": ("xmmd.ckp", "xmmd.ckn")}
 STATE_NODES = {"div2_cml": ("ip", "in", "qp", "qn")}
 PLATE_SIDES = ("p", "n")
 COIL_NODE = "xcoil.mid"
 COIL_CURRENT = "i(l.xcoil.l1)"
 KICK_AT = 100e-12
+
+# Amplitude regulation
+# The loop's integrator settles over microseconds, far beyond one run, so an
+# anchor holds vreg with an .ic and searches for the level at which the peak
+# detector balances its reference. The amplifier rests at its highest output
+# when the tank is still, so the loop can never drive vreg above that level.
+REGULATION = "xvco.vreg"
+DETECTOR = ("xvco.pkl", "xvco.scm")
+REGULATION_TOLERANCE = 0.5e-3
+REGULATION_STEP = 0.18
+REGULATION_RUNS = 8
+NUDGE = 5e-3
+REST_DATA = "rest.txt"
 
 
 def plate(side, bit):
@@ -360,7 +394,7 @@ def initial_conditions(anchors, band, vctrl, stand_ins=()):
     return levels
 
 
-def deck_text(header, netlist, band, vctrl, stand_ins=(), start=None):
+def deck_text(header, netlist, band, vctrl, stand_ins=(), start=None, regulation="settled", stop=ANCHOR_STOP):
     """A transient of bias, vco, coil and the two receiving cells at one band and vctrl.
 
     Without start the tank is kicked from its operating point and every node
@@ -370,12 +404,19 @@ def deck_text(header, netlist, band, vctrl, stand_ins=(), start=None):
     Each cell named in stand_ins is replaced: the bias by a diode-connected
     unit device on an rppd, a receiver by 10 fF on each tank node. Only hand
     runs use them, before those cells exist.
+
+    A kicked run holds the regulation loop at regulation: a level in volts,
+    None for the operating point, or "settled" for the level that this
+    header's anchors found, if they have run. stop is the kicked run's length.
     """
     circuit = _circuit(header, netlist, band, vctrl, stand_ins)
     if start is None:
-        stop = ANCHOR_STOP
         begin = 0.0
         excite = f"* Start-up kick\nikick 0 outp pulse(0 300u {KICK_AT:g} 20p 20p 60p 1)"
+        if regulation == "settled":
+            regulation = settled_regulation(header, netlist, band, vctrl)
+        if regulation is not None:
+            excite = f"* Regulation held at its settled level\n.ic v({REGULATION})={regulation:.6f}\n{excite}"
         saved = " ".join([*(f"v({node})" for node in anchor_nodes(stand_ins)), COIL_CURRENT])
     else:
         stop = LEAD + 2 * WINDOW_LENGTH
@@ -402,8 +443,10 @@ def start_state(columns, band, vctrl, stand_ins=()):
     """Settled start state from the anchor run's waveforms.
 
     Each node's deviation from its mean at the last rising zero crossing of
-    the tank is taken from the anchor. The mean of a node held by a resistor
-    is its operating point, because no DC current flows in it once settled.
+    the tank is taken from the anchor. In a short anchor the mean of a node
+    held by a resistor is taken as its operating point, because no DC current
+    flows in it once settled. A long anchor has run past the relaxation of
+    those nodes, so they and the control input's nodes take their own means.
     """
     t = np.asarray(columns["time"], dtype=float)
     if t[0] != 0:
@@ -441,9 +484,17 @@ def start_state(columns, band, vctrl, stand_ins=()):
         return at(start, values) - float(np.mean(values[cycles]))
 
     levels = {node: float(np.mean(np.asarray(columns[f"v({node})"])[cycles])) for node in FAST_NODES}
-    levels |= {node: float(columns[f"v({node})"][0]) for node in coupled_nodes(stand_ins)}
+    length = float(t[-1])
+    settled = length >= LONG_ANCHOR_STOP - STEP
+    levels |= {node: float(np.mean(np.asarray(columns[f"v({node})"])[cycles]) if settled else columns[f"v({node})"][0])
+               for node in coupled_nodes(stand_ins)}
     deviations = {node: deviation(node) for node in (*TANK_NODES, *FAST_NODES, *VCTRL_NODES,
                                                      *coupled_nodes(stand_ins))}
+
+    # Carry the control input's offset from vctrl in a long anchor
+    if settled:
+        for node in VCTRL_NODES:
+            deviations[node] += float(np.mean(np.asarray(columns[f"v({node})"])[cycles])) - vctrl
     plates = {(side, bit): (float(columns[f"v({plate(side, bit)})"][0]), deviation(plate(side, bit)))
               for side in PLATE_SIDES for bit in range(4)}
     states = {node: at(start, columns[f"v({node})"]) for node in state_nodes(stand_ins)}
@@ -453,26 +504,156 @@ def start_state(columns, band, vctrl, stand_ins=()):
                          "that the start state is taken from")
     return StartState(band=band, vctrl=vctrl, common=float(np.mean((outp[cycles] + outn[cycles]) / 2)), swing=tank.swing,
                       levels=levels, deviations=deviations, plates=plates, states=states,
-                      growth=growth - KICK_AT)
+                      growth=growth - KICK_AT, length=length)
 
 
-def _simulate(deck, folder, outputs=(DATA,)):
+def _simulate(deck, folder, outputs=(DATA,), max_points=MAX_POINTS):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "vco.cir"
     path.write_text(deck)
-    waveform.run_ngspice(path, folder, MAX_POINTS, outputs=outputs)
+    waveform.run_ngspice(path, folder, max_points, outputs=outputs)
 
 
 _ANCHORS = {}
+_ANCHOR_LOCK = threading.Lock()
+_SLOW_SETTLING = set()
 
 
-def _anchor(header, netlist, folder, stand_ins, workers):
+def detector_error(columns):
+    """Mean of the peak detector's output less its reference over the whole cycles of the fit window, in V."""
+    t = np.asarray(columns["time"], dtype=float)
+    vdiff = np.asarray(columns["v(outp)"], dtype=float) - np.asarray(columns["v(outn)"], dtype=float)
+    edges = measure.crossings(t, vdiff, 0.0, "rise")
+    edges = edges[edges >= t[-1] - ANCHOR_FIT]
+    if edges.size < 2:
+        raise ValueError(f"only {edges.size} rising zero crossings in the last {ANCHOR_FIT * 1e9:g} ns")
+    cycles = (t >= edges[0]) & (t < edges[-1])
+    output, reference = (np.asarray(columns[f"v({node})"], dtype=float) for node in DETECTOR)
+    return float(np.mean(output[cycles] - reference[cycles]))
+
+
+def next_level(tried, rest):
+    """Next vreg to try from the (level, error) pairs so far: a secant step, kept inside any bracket and at or below rest.
+
+    The error flattens where the tank's swing meets the supply, so a plain
+    secant from two points there overshoots, and an unbracketed step goes at
+    most twice the last one. Once the pairs bracket zero,
+    the step is taken between the closest pair of opposite signs, and
+    halfway when the secant lands outside it.
+    """
+    (low, low_error), (high, high_error) = tried[-2:]
+    if high_error == low_error:
+        raise ValueError(f"the detector error stays at {high_error * 1e3:.2f} mV from vreg {low:.4f} to {high:.4f} V")
+    level = high - high_error * (high - low) / (high_error - low_error)
+    level = min(max(level, high - 2 * abs(high - low)), high + 2 * abs(high - low))
+    above = [pair for pair in tried if pair[1] > 0]
+    below = [pair for pair in tried if pair[1] < 0]
+    if above and below:
+        top = min(above, key=lambda pair: pair[1])
+        bottom = max(below, key=lambda pair: pair[1])
+        level = top[0] - top[1] * (top[0] - bottom[0]) / (top[1] - bottom[1])
+        inside = sorted((top[0], bottom[0]))
+        if not inside[0] < level < inside[1] or level in (high, low):
+            level = 0.5 * (top[0] + bottom[0])
+    return min(rest, max(0.0, level))
+
+
+def read_rest(text):
+    """vreg from the operating point's printout."""
+    match = re.search(r"^v\(xvco\.vreg\)\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
+    if match is None:
+        raise ValueError(f"no v(xvco.vreg) in the operating point's printout: {text[:80]!r}")
+    return float(match.group(1))
+
+
+def rest_level(header, netlist, band, vctrl, folder, stand_ins=()):
+    """vreg at the operating point, where the still tank leaves the amplifier at its highest output."""
+    deck = deck_text(header, netlist, band, vctrl, stand_ins, regulation=None)
+    deck = deck[:deck.index(".control")] + (".control\nset num_threads=1\nop\n"
+                                            f"print v({REGULATION}) > {REST_DATA}\n") + deck[deck.index(".endc"):]
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "rest.cir"
+    path.write_text(deck)
+    waveform.run_ngspice(path, folder, MAX_POINTS, outputs=(REST_DATA,))
+    return read_rest((folder / REST_DATA).read_text())
+
+
+def regulated_run(header, netlist, band, vctrl, run, stand_ins=(), stop=ANCHOR_STOP):
+    """Columns of the kicked run with vreg where the detector balances, or at rest if the swing stays below target.
+
+    The search runs short kicks. A longer stop reruns the balanced level for that long.
+    """
+    def attempt(level, index):
+        folder = run / f"level{index}"
+        try:
+            _simulate(deck_text(header, netlist, band, vctrl, stand_ins, regulation=level), folder)
+        except waveform.SimulationError as problem:
+            # Step past a level where the integrator stalls
+            # At the largest swings the varactor channels fall below ground
+            # and a kicked run can stop with "Timestep too small"; 5 mV of
+            # vreg lower changes the swing by well under 1 %.
+            if "Timestep too small" not in str(problem):
+                raise
+            level -= NUDGE
+            print(f"anchor band {band} vctrl {vctrl:g} V: vreg {level + NUDGE:.4f} V stopped the run, "
+                  f"trying {level:.4f} V", flush=True)
+            _simulate(deck_text(header, netlist, band, vctrl, stand_ins, regulation=level), folder)
+        columns = waveform.read_wrdata(folder / DATA)
+        return level, columns, detector_error(columns), folder
+
+    # Search below the resting level, where the amplifier drives the tail hardest
+    rest = rest_level(header, netlist, band, vctrl, run / "rest", stand_ins)
+    tried = []
+    level = rest - REGULATION_STEP
+    for index in range(1, REGULATION_RUNS + 1):
+        level, columns, error, settled = attempt(level, index)
+        tried.append((level, error))
+        if abs(error) <= REGULATION_TOLERANCE or (level >= rest and error < 0):
+            break
+        if len(tried) == 1:
+            level = level - REGULATION_STEP if error > 0 else rest
+        else:
+            level = next_level(tried, rest)
+    else:
+        raise ValueError(f"no vreg level within {REGULATION_RUNS} runs balances the detector "
+                         f"(last {tried[-1][0]:.4f} V, {tried[-1][1] * 1e3:.2f} mV)")
+    print(f"anchor band {band} vctrl {vctrl:g} V: vreg {tried[-1][0]:.4f} V (rest {rest:.4f} V), "
+          f"detector error {error * 1e3:+.2f} mV after {len(tried)} runs", flush=True)
+
+    # Run the balanced level for the whole length
+    if stop > ANCHOR_STOP:
+        settled = run / "long"
+        _simulate(deck_text(header, netlist, band, vctrl, stand_ins, regulation=tried[-1][0], stop=stop), settled,
+                  max_points=round(MAX_POINTS * stop / ANCHOR_STOP))
+        columns = waveform.read_wrdata(settled / DATA)
+        print(f"anchor band {band} vctrl {vctrl:g} V: ran vreg {tried[-1][0]:.4f} V for {stop * 1e9:g} ns",
+              flush=True)
+
+    # Leave the balanced run's waveform where the anchor's readers look for it
+    shutil.copyfile(settled / DATA, run / DATA)
+    return columns
+
+
+def regulation_level(anchors, band, vctrl, stand_ins=()):
+    """vreg at band and vctrl as the settled start from these anchors holds it."""
+    return initial_conditions(anchors, band, vctrl, stand_ins)[REGULATION]
+
+
+def settled_regulation(header, netlist, band, vctrl):
+    """vreg at band and vctrl, interpolated over the anchors already run on this header and netlist, or None."""
+    for (anchor_header, anchor_netlist, _, stand_ins, _), states in _ANCHORS.items():
+        if (anchor_header, anchor_netlist) == (str(Path(header).resolve()), str(Path(netlist).resolve())):
+            return regulation_level(states, band, vctrl, stand_ins)
+    return None
+
+
+def _anchor(header, netlist, folder, stand_ins, stop, workers):
     def one(point):
         band, vctrl = point
         run = Path(folder) / f"band{band:02d}_v{round(vctrl * 1000):04d}"
-        _simulate(deck_text(header, netlist, band, vctrl, stand_ins), run)
         try:
-            return start_state(waveform.read_wrdata(run / DATA), band, vctrl, stand_ins)
+            columns = regulated_run(header, netlist, band, vctrl, run, stand_ins, stop)
+            return start_state(columns, band, vctrl, stand_ins)
         except ValueError as problem:
             raise BenchError(f"anchor run, band {band} at vctrl {vctrl:g} V: {problem}") from None
 
@@ -484,23 +665,49 @@ def _anchor(header, netlist, folder, stand_ins, workers):
     return states
 
 
-def anchor(header, netlist, workdir, stand_ins=(), workers=WORKERS):
-    """Start states of this corner, from one kicked run at each anchor (run once a folder)."""
+def slow_settling(header, netlist, stand_ins=()):
+    """Whether a point of this header and netlist has failed to settle from short anchors."""
+    return (str(Path(header).resolve()), str(Path(netlist).resolve()), tuple(sorted(stand_ins))) in _SLOW_SETTLING
+
+
+def anchor(header, netlist, workdir, stand_ins=(), workers=WORKERS, stop=ANCHOR_STOP):
+    """Start states of this corner, from one kicked run at each anchor (run once a folder and length).
+
+    Once a point of this header and netlist has failed to settle, every call gets long anchors.
+    """
+    if slow_settling(header, netlist, stand_ins):
+        stop = max(stop, LONG_ANCHOR_STOP)
+    name = "anchor" if stop <= ANCHOR_STOP else "anchor_long"
     key = (str(Path(header).resolve()), str(Path(netlist).resolve()),
-           str((Path(workdir) / "anchor").resolve()), tuple(sorted(stand_ins)))
-    if key not in _ANCHORS:
-        _ANCHORS[key] = _anchor(*key, workers)
+           str((Path(workdir) / name).resolve()), tuple(sorted(stand_ins)), stop)
+    with _ANCHOR_LOCK:
+        if key not in _ANCHORS:
+            _ANCHORS[key] = _anchor(*key, workers)
     return _ANCHORS[key]
 
 
 def run_point(header, netlist, band, vctrl, workdir, stand_ins=(), start=None):
-    """One transient at band and vctrl from the settled start, in its own folder under workdir."""
+    """One transient at band and vctrl from the settled start, in its own folder under workdir.
+
+    A point that has not settled from short anchors is run once more from long ones.
+    """
     if start is None:
         start = anchor(header, netlist, workdir, stand_ins)
-    folder = Path(workdir) / f"band{band:02d}_v{round(vctrl * 1000):04d}"
+    long = min(state.length for state in start) >= LONG_ANCHOR_STOP - STEP
+    folder = Path(workdir) / f"band{band:02d}_v{round(vctrl * 1000):04d}{'_long' if long else ''}"
     _simulate(deck_text(header, netlist, band, vctrl, stand_ins, start), folder)
     try:
         return read_settled_tank(folder / DATA)
+    except Unsettled as problem:
+        if long:
+            raise BenchError(f"band {band} at vctrl {vctrl:g} V from anchors of {LONG_ANCHOR_STOP * 1e9:g} ns: "
+                             f"{problem}") from None
+        print(f"band {band} at vctrl {vctrl:g} V: {problem}; running it, and every later point, from anchors of "
+              f"{LONG_ANCHOR_STOP * 1e9:g} ns", flush=True)
+        with _ANCHOR_LOCK:
+            _SLOW_SETTLING.add((str(Path(header).resolve()), str(Path(netlist).resolve()), tuple(sorted(stand_ins))))
+        longer = anchor(header, netlist, workdir, stand_ins, stop=LONG_ANCHOR_STOP)
+        return run_point(header, netlist, band, vctrl, workdir, stand_ins, longer)
     except ValueError as problem:
         raise BenchError(f"band {band} at vctrl {vctrl:g} V: {problem}") from None
 
@@ -543,10 +750,26 @@ wrdata {START_DATA} v(xvco.tg) v(ibias) v(fast)
 
 
 def tail_ready(columns):
-    """Time from the bias enable until the tail gate stays within TAIL_TOLERANCE of its final level."""
+    """Time from the bias enable until the tail gate stays within TAIL_TOLERANCE of its own final level.
+
+    The tail devices' gate leakage leaves the gate a few tenths of a percent
+    below ibias at fast-hot through the filter's resistor, so the gate is
+    held to the level it ends at in the same run. A gate that ends more than
+    TAIL_OFFSET from ibias does not follow the bias at all, and one that
+    settles within the last TAIL_HOLD has no final level to be held to.
+    """
     t = np.asarray(columns["time"], dtype=float)
-    final = float(columns["v(ibias)"][-1])
-    return settle_time(t, columns["v(xvco.tg)"], final, TAIL_TOLERANCE) - ENABLE_AT
+    gate = np.asarray(columns["v(xvco.tg)"], dtype=float)
+    bias = float(columns["v(ibias)"][-1])
+    final = float(gate[-1])
+    if not np.all(np.isfinite(gate)) or not np.isfinite(bias):
+        raise ValueError("waveform holds values that are not numbers")
+    if not bias > 0 or abs(final - bias) > TAIL_OFFSET * bias:
+        raise ValueError(f"ends at {final:.4g} V against ibias {bias:.4g} V, more than {100 * TAIL_OFFSET:g} % apart")
+    ready = settle_time(t, gate, final, TAIL_TOLERANCE)
+    if ready > t[-1] - TAIL_HOLD:
+        raise ValueError(f"still moving at {ready:.4g} s, within {TAIL_HOLD:g} s of the run's end")
+    return ready - ENABLE_AT
 
 
 def cold_start(header, netlist, vdd, workdir, anchors):
@@ -554,12 +777,14 @@ def cold_start(header, netlist, vdd, workdir, anchors):
     folder = Path(workdir) / "start"
     _simulate(start_deck(header, netlist, vdd), folder, outputs=(START_DATA,))
     try:
-        ready = tail_ready(waveform.read_wrdata(folder / START_DATA, required=("v(xvco.tg)", "v(ibias)")))
+        columns = waveform.read_wrdata(folder / START_DATA, required=("v(xvco.tg)", "v(ibias)"))
+        ready = tail_ready(columns)
+        offset = float(columns["v(xvco.tg)"][-1] - columns["v(ibias)"][-1])
     except ValueError as problem:
         raise BenchError(f"cold start: tail gate {problem}") from None
     growth = max(anchor.growth for anchor in anchors)
-    print(f"cold start: tail gate settled {ready * 1e6:.3f} us after enable, tank grown in "
-          f"{growth * 1e9:.2f} ns", flush=True)
+    print(f"cold start: tail gate settled {ready * 1e6:.3f} us after enable, {1e3 * offset:+.2f} mV from ibias "
+          f"at the end, tank grown in {growth * 1e9:.2f} ns", flush=True)
     return ready + growth
 
 
@@ -671,14 +896,14 @@ def figures(table, vdd):
     }
 
     # Measure the cover of the window between vlo and vhi
-    vlo, vhi = window_limits(vdd)
+    vlo, vhi = window_limits()
     bands = window_bands(low, high)
     ranges = [(table[band, vlo].frequency, table[band, vhi].frequency) for band in bands]
     result["window_margin_mhz"] = window_margin(ranges) / 1e6
 
     # Take the gain at 3.2 GHz from the band that reaches it nearest vmid
     points = kvco_points()
-    middle = 0.48 * vdd
+    middle = LADDER["vmid"]
     tuned = kvco_bands(low, high)
     best = None
     for band in tuned:
@@ -731,15 +956,15 @@ def _spent(stage, runs, since):
     return now
 
 
-def characterise(header, netlist, vdd, workdir, stand_ins=()):
+def characterise(header, netlist, vdd, workdir, stand_ins=(), workers=WORKERS):
     """Every band at both ends, then vlo and vhi in the bands that reach the window and the Kvco grid in kvco_bands."""
     used = bench.child_cpu()
-    anchor(header, netlist, workdir, stand_ins)
+    anchor(header, netlist, workdir, stand_ins, workers)
     used = _spent("anchors", len(ANCHORS), used)
 
     # Run both ends of every band
     ends = [(band, vctrl) for band in range(BANDS) for vctrl in (V_LOW, V_HIGH)]
-    table = sweep(header, netlist, ends, workdir, stand_ins)
+    table = sweep(header, netlist, ends, workdir, stand_ins, workers)
     used = _spent("band ends", len(ends), used)
 
     # Fill in the bands that reach the window
@@ -751,19 +976,31 @@ def characterise(header, netlist, vdd, workdir, stand_ins=()):
     inner = [vctrl for vctrl in kvco_points() if vctrl not in (V_LOW, V_HIGH)]
     tuned = kvco_bands(low, high)
     print(f"window bands {bands}, Kvco grid in bands {tuned}", flush=True)
-    extra = [(band, vctrl) for band in bands for vctrl in window_limits(vdd)]
+    extra = [(band, vctrl) for band in bands for vctrl in window_limits()]
     extra += [(band, vctrl) for band in tuned for vctrl in inner]
-    table |= sweep(header, netlist, extra, workdir, stand_ins)
-    _spent("window and Kvco points", len(extra), used)
+    table |= sweep(header, netlist, extra, workdir, stand_ins, workers)
+    used = _spent("window and Kvco points", len(extra), used)
+
+    # Take every point from long anchors once one needed them
+    # Points that passed from short anchors at such a corner still carry the
+    # start's offset, so the table is run again from one set of start states.
+    if slow_settling(header, netlist, stand_ins):
+        print(f"running all {len(table)} points again from anchors of {LONG_ANCHOR_STOP * 1e9:g} ns", flush=True)
+        table = sweep(header, netlist, list(table), workdir, stand_ins, workers)
+        _spent("points from long anchors", len(table), used)
     return table
 
 
 def measure_corner(header, netlist, vdd, workdir):
-    table = characterise(header, netlist, vdd, workdir / "runs")
+    # Cap the parallel runs
+    # MAKFRAC_LANES lets the bench share a busy machine with another bench.
+    workers = bench.lane_count(WORKERS)
+    print(f"{workers} parallel runs", flush=True)
+    table = characterise(header, netlist, vdd, workdir / "runs", workers=workers)
     write_table(table, workdir / "vco_table.csv")
     result = figures(table, vdd)
     used = bench.child_cpu()
-    result["start_us"] = cold_start(header, netlist, vdd, workdir, anchor(header, netlist, workdir / "runs")) / 1e-6
+    result["start_us"] = cold_start(header, netlist, vdd, workdir, anchor(header, netlist, workdir / "runs", (), workers)) / 1e-6
     _spent("cold start", 1, used)
     return result
 

@@ -88,8 +88,8 @@ def bounds(segments=SEGMENTS):
 
 
 def levels(vdd):
-    low, high = vco_bench.window_limits(vdd)
-    return {"vlo": low, "vhi": high, "vmid": 0.48 * vdd}
+    low, high = vco_bench.window_limits()
+    return {"vlo": low, "vhi": high, "vmid": vco_bench.LADDER["vmid"]}
 
 
 def vctrl_points(vdd, segments=SEGMENTS):

@@ -119,6 +119,44 @@ def test_input_network_fit_fails_on_a_network_it_cannot_hold():
         blocks.fit_input_network(FREQUENCIES, first.admittance(FREQUENCIES) + second.admittance(FREQUENCIES))
 
 
+def test_input_network_fit_recovers_a_gate_conductance():
+    # 10 nS is 3 % of the admittance at 10 kHz
+    known = blocks.InputNetwork(resistance=4.4e3, capacitance=4.8e-12, shunt=3.5e-15, conductance=10e-9)
+    fitted = blocks.fit_input_network(FREQUENCIES, known.admittance(FREQUENCIES))
+    print(f"fitted network: {fitted}")
+    assert fitted.conductance == pytest.approx(10e-9, rel=1e-3)
+    assert fitted.resistance == pytest.approx(4.4e3, rel=1e-3)
+    assert fitted.capacitance == pytest.approx(4.8e-12, rel=1e-3)
+
+
+def fake_input(monkeypatch, admittance, decks):
+    def simulate(folder, name, text, max_points, data, required=()):
+        decks.append(text)
+        return {"frequency": FREQUENCIES, "yin": admittance}
+    monkeypatch.setattr(blocks.waveform, "simulate", simulate)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", "signoff")
+
+
+def test_vco_input_holds_the_regulation_level(tmp_path, monkeypatch):
+    corner = blocks.Corner("fast", 1.26, tmp_path / "h", tmp_path / "n", tmp_path)
+    known = blocks.InputNetwork(resistance=4.4e3, capacitance=4.8e-12, shunt=3.5e-15, conductance=10e-9)
+    decks = []
+    fake_input(monkeypatch, known.admittance(FREQUENCIES), decks)
+    network = blocks.vco_input(corner, 6, 0.571, regulation=0.3342)
+    blocks.vco_input(corner, 6, 0.571)
+    print(f"held input: {network}")
+    assert "\nvhold xvco.vreg 0 dc 0.334200\n" in decks[0]
+    assert "vhold" not in decks[1]
+    assert network.conductance == pytest.approx(10e-9, rel=1e-3)
+
+
+def test_vco_input_with_a_garbled_sweep_fails(tmp_path, monkeypatch):
+    corner = blocks.Corner("fast", 1.26, tmp_path / "h", tmp_path / "n", tmp_path)
+    fake_input(monkeypatch, np.where(FREQUENCIES > 1e6, np.nan, 1j * FREQUENCIES), [])
+    with pytest.raises(blocks.BlockError, match="band 6, vctrl 0.571"):
+        blocks.vco_input(corner, 6, 0.571, regulation=0.3342)
+
+
 @pytest.mark.parametrize("f, admittance", [
     (FREQUENCIES[:3], np.ones(3) * 1j),
     (FREQUENCIES, -1j * np.ones(41)),

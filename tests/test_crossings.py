@@ -115,3 +115,19 @@ def test_run_at_the_locked_corner_fails(tmp_path):
     run = crossings.collect(copy_run(tmp_path, "temp=-40.0", "temp=125.0"), ROWS)
     assert run.rows[0].status == "failed to run"
     assert any("not at the crossing" in text for text in run.failures)
+
+
+@pytest.mark.parametrize("text, worst, limit", [
+    ("0.755153 band steps (at least 0.25) at slow temp=-40.0 vdd=1.14", ("0.755153", "band steps"), "at least 0.25"),
+    ("295.2 ps (at least 150, at most 300) at slow temp=-40.0 vdd=1.14", ("295.2", "ps"), "at least 150, at most 300"),
+    ("0 (at most 0) at fast temp=125.0 vdd=1.14", ("0", None), "at most 0"),
+])
+def test_worst_value_with_units_of_any_length(text, worst, limit):
+    print(f"reading {text!r}")
+    found = crossings.WORST.match(text)
+    assert found.group(1, 2) == worst
+    assert found[3] == limit
+
+
+def test_worst_value_without_limit_fails():
+    assert crossings.WORST.match("1 of 1 runs gave no value: at slow temp=-40.0 vdd=1.14") is None

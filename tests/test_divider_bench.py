@@ -333,6 +333,7 @@ def fake_anchor(monkeypatch, text):
         return ""
 
     monkeypatch.setattr(bench.waveform, "run_ngspice", run)
+    monkeypatch.setattr(bench.vco_bench, "rest_level", lambda *args: 0.6)
     return started
 
 
@@ -340,6 +341,7 @@ def test_top_frequency_runs_one_anchor_into_the_settled_point(monkeypatch, tmp_p
     started = fake_anchor(monkeypatch, "time v(outp)\n0 0.6\n")
     top = start_state(*bench.TOP, 1)
     monkeypatch.setattr(bench.vco_bench, "start_state", lambda columns, band, vctrl: top)
+    monkeypatch.setattr(bench.vco_bench, "detector_error", lambda columns: 0.0)
     handed = {}
 
     def run_point(header, netlist, band, vctrl, workdir, start=None):
@@ -349,6 +351,7 @@ def test_top_frequency_runs_one_anchor_into_the_settled_point(monkeypatch, tmp_p
     monkeypatch.setattr(bench.vco_bench, "run_point", run_point)
     assert bench.top_frequency("header.lib", "cells.spice", tmp_path) == 3.5e9
     assert len(started) == 1 and "vco bench band 15 vctrl 0.8" in started[0]
+    assert ".ic v(xvco.vreg)=" in started[0]
     assert (handed["band"], handed["vctrl"]) == bench.TOP
     assert handed["start"] == bench.top_anchors(top)
 
@@ -363,5 +366,5 @@ def test_top_frequency_with_dead_tank_fails(monkeypatch, tmp_path):
     names = [f"v({node})" for node in vco_bench.anchor_nodes()] + [vco_bench.COIL_CURRENT]
     rows = "\n".join(f"{k * 6e-12:.6g} " + " ".join(["0.6"] * len(names)) for k in range(2000))
     fake_anchor(monkeypatch, f"time {' '.join(names)}\n{rows}\n")
-    with pytest.raises(bench.BenchError, match="anchor run, band 15.*no oscillation"):
+    with pytest.raises(bench.BenchError, match="anchor run, band 15.*(no oscillation|0 rising zero crossings)"):
         bench.top_frequency("header.lib", "cells.spice", tmp_path)

@@ -578,3 +578,30 @@ def test_rerun_fails_on_a_garbled_record(monkeypatch, tmp_path, capsys):
     assert "lock rerun failed" in capsys.readouterr().err
     monkeypatch.delenv("SIGNOFF_HEADER")
     assert lock_rerun.main(["ten", str(_record(tmp_path))]) == 1
+
+
+# Amplitude loop in the ten-cycle run
+
+def test_ten_cycle_deck_starts_vreg_at_the_settled_level():
+    for pump_on in (False, True):
+        text = lock_decks.ten_cycle_deck(CORNER, CHANNEL, PARTS.fit, PARTS.code, 5e-9, 40e-9, pump_on, 0.3342)
+        assert text.count(".ic v(xip.xvco.vreg)=0.334200\n") == 1
+        assert "ikick 0 xip.outp" in text
+
+
+@pytest.mark.parametrize("level", [float("nan"), 0.0, -0.1, VDD + 0.1])
+def test_ten_cycle_deck_refuses_a_garbled_level(level):
+    with pytest.raises(ValueError, match="amplitude loop"):
+        lock_decks.ten_cycle_deck(CORNER, CHANNEL, PARTS.fit, PARTS.code, 5e-9, 40e-9, True, level)
+
+
+def test_settled_level_comes_from_this_corner_anchors(monkeypatch, tmp_path):
+    from makfrac import vco_bench
+    corner = blocks.Corner("fast", 1.26, Path("header"), Path("netlist"), tmp_path)
+    calls = []
+    monkeypatch.setattr(vco_bench, "anchor", lambda header, netlist, workdir: calls.append(
+        (header, netlist, workdir)) or "states")
+    monkeypatch.setattr(vco_bench, "regulation_level", lambda states, band, vctrl: {
+        ("states", 8, 0.558): 0.3342}[states, band, vctrl])
+    assert lock.settled_level(corner, PARTS.fit) == 0.3342
+    assert calls == [(Path("header"), Path("netlist"), tmp_path / "vco")]

@@ -511,3 +511,120 @@ def test_python_stages_get_no_cpu_figure():
         lanes.close()
     print(f"stages: {ledger.seconds}")
     assert set(ledger.seconds) == {"pump"}
+
+
+def test_lane_count_from_the_environment():
+    assert model_bench.lane_count({}) == model_bench.LANES
+    assert model_bench.lane_count({"MAKFRAC_LANES": "1"}) == 1
+    with pytest.raises(blocks.BlockError, match="whole number"):
+        model_bench.lane_count({"MAKFRAC_LANES": "two"})
+    with pytest.raises(blocks.BlockError, match="1 or more"):
+        model_bench.lane_count({"MAKFRAC_LANES": "0"})
+
+
+def test_conductance_effect_on_a_single_node():
+    # With R3 and C2 negligible the filter is 20 pF on one node, and G = wC halves its power
+    chosen = model_bench.loop.Loop(icp=40e-6, kvco=140e6, n=25.6, c1=10e-12, r2=1e3, c2=1e-30, r3=1e-6,
+                                   c3=10e-12)
+    omega_c = 2 * np.pi * 1e6 * 20e-12
+    effect = model_bench.conductance_effect(chosen, omega_c, 1e6)
+    print(f"effect of G = wC: {effect:.6f}")
+    assert effect == pytest.approx(1 / np.sqrt(2), rel=1e-6)
+    assert model_bench.conductance_effect(chosen, 0.0, 1e6) == 0.0
+    assert model_bench.conductance_effect(chosen, 1e-3 * omega_c, 1e6) == pytest.approx(1e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("conductance, f", [(-1e-9, 1e6), (float("nan"), 1e6), (1e-9, 0.0), (1e-9, float("inf"))])
+def test_conductance_effect_rejects_garbled_input(conductance, f):
+    chosen = model_bench.loop.Loop(icp=40e-6, kvco=140e6, n=25.6, c1=100e-12, r2=10e3, c2=10e-12, r3=5e3,
+                                   c3=5e-12, r_input=4.4e3, c_input=4.8e-12)
+    with pytest.raises(ValueError):
+        model_bench.conductance_effect(chosen, conductance, f)
+
+
+# Amplitude loop in the noise runs
+
+class RecordingLanes:
+    """Runs each job at once and keeps its function's name and arguments."""
+
+    def __init__(self):
+        self.jobs = []
+
+    def submit(self, stage, function, *arguments, width=1):
+        self.jobs.append((function.__name__, arguments))
+        future = concurrent.futures.Future()
+        future.set_result(function(*arguments))
+        future.cpu_seconds = 1.0
+        return future
+
+
+class StandInNoise:
+    KICK_CHARGE = 40e-15
+
+    def __init__(self):
+        self.read = None
+
+    def say(self, text):
+        print(text)
+
+    def isf_probes(self, corner):
+        return {"sp": "outp"}, ["outp", "outn", "xvco.sp"]
+
+    def kick_times(self):
+        return np.array([6e-9, 8e-9])
+
+    def isf_run(self, corner, band, vctrl, times, name, probes, regulation):
+        return {"name": name, "regulation": regulation}
+
+    def detector_noise(self, corner, vlock, code):
+        return "detector"
+
+    def pump_noise(self, corner, vlock, code):
+        return "pump"
+
+    def divider_noise(self, corner):
+        return "divider"
+
+    def output_noise(self, corner, band, vlock, regulation):
+        return ("output", regulation)
+
+    def read_kicks(self, kicked, reference, times, coupled, probes, cpu):
+        self.read = (kicked, reference)
+        return "kicks"
+
+    def oscillator_noise(self, corner, band, vlock, kvco, kicks, regulation):
+        return ("oscillator", regulation)
+
+
+def noise_inputs(states):
+    tuned = {"middle": concurrent.futures.Future()}
+    tuned["middle"].set_result(model_bench.Tuning(band=8, vlock=0.5795, kvco=143e6, f_low=3.15e9, f_high=3.23e9,
+                                                  coefficients=[0.0, 143e6, 0.0]))
+    starts = concurrent.futures.Future()
+    starts.set_result(states)
+    return tuned, starts
+
+
+def test_noise_runs_hold_every_oscillator_run_at_the_anchors_level(monkeypatch):
+    monkeypatch.setattr(vco_bench, "regulation_level", lambda states, band, vctrl: {
+        ("states", 8, 0.5795): 0.3675}[states, band, vctrl])
+    lanes, noise = RecordingLanes(), StandInNoise()
+    tuned, starts = noise_inputs("states")
+    oscillator, in_band = model_bench.noise_runs(lanes, noise, blocks.Corner("tt", 1.2, Path("h"), Path("n"), Path(".")),
+                                                 tuned, starts)
+    print(lanes.jobs)
+    kicked, reference = noise.read
+    assert kicked == {"name": "isf_kicked", "regulation": 0.3675}
+    assert reference == {"name": "isf_reference", "regulation": 0.3675}
+    assert oscillator == ("oscillator", 0.3675)
+    assert in_band[-1] == ("output", 0.3675)
+
+
+def test_noise_runs_fail_without_the_anchors(monkeypatch):
+    lanes, noise = RecordingLanes(), StandInNoise()
+    tuned, _ = noise_inputs(None)
+    starts = concurrent.futures.Future()
+    starts.set_exception(vco_bench.BenchError("anchor run, band 0 at vctrl 0.35 V: no oscillation"))
+    with pytest.raises(vco_bench.BenchError, match="anchor run"):
+        model_bench.noise_runs(lanes, noise, blocks.Corner("tt", 1.2, Path("h"), Path("n"), Path(".")), tuned, starts)
+    assert not any(name == "isf_run" for name, _ in lanes.jobs)

@@ -449,3 +449,42 @@ def test_figures_need_every_point():
     sources = [NoiseSource("vco", frequency, [1e-6, 1e-16], "oscillator", "rad^2/Hz")]
     with pytest.raises(NoiseError, match="no source"):
         noise.figures(sources)
+
+
+# Amplitude loop in the oscillator decks
+
+def test_oscillator_decks_hold_vreg_at_the_given_level():
+    body = noise.held_body("header.spice", "cells.spice", 8, 0.5795, 0.3675)
+    print(body.splitlines()[-1])
+    assert body.rstrip().endswith("vhold_reg xvco.vreg 0 dc 0.367500")
+    assert ".ic v(xvco.vreg)" not in body and ".control" not in body
+    assert "ikick 0 outp" in body
+
+
+@pytest.mark.parametrize("level", [None, float("nan"), 0.0, -0.2])
+def test_oscillator_decks_refuse_a_missing_or_garbled_level(level):
+    with pytest.raises(NoiseError, match="amplitude loop"):
+        noise.held_body("header.spice", "cells.spice", 8, 0.5795, level)
+
+
+def test_kicked_and_reference_runs_differ_in_their_kicks_alone():
+    probes = ["outp", "outn", "xvco.sp"]
+    times = noise.kick_times()
+    kicked = noise.isf_deck("header.spice", "cells.spice", 8, 0.5795, times, probes, 60e-9, "isf_kicked.txt", 0.3675)
+    reference = noise.isf_deck("header.spice", "cells.spice", 8, 0.5795, [], probes, 60e-9, "isf_reference.txt",
+                               0.3675)
+    changed = set(kicked.splitlines()) ^ set(reference.splitlines())
+    print("\n".join(sorted(line[:60] for line in changed)))
+    assert all(line.startswith(("ikick_isf ", "* None in the reference run", "wrdata isf_")) for line in changed)
+    assert kicked.count("vhold_reg xvco.vreg 0 dc 0.367500") == 1
+    assert reference.count("vhold_reg xvco.vreg 0 dc 0.367500") == 1
+
+
+def test_noise_decks_hold_vreg():
+    bias = {name: np.full(2, 0.6) for name in ("outp", "outn", "sp")}
+    tank = noise.tank_noise_deck("header.spice", "cells.spice", 8, 0.5795, bias, {"sp": "outp"}, 2, 3.2e9, 0.3675)
+    varactor = noise.varactor_noise_deck("header.spice", "cells.spice", 8, 0.5795, {"outp": 0.7, "outn": 0.7},
+                                         [("sp", "gp")], 0.3675)
+    for deck in (tank, varactor):
+        assert "vhold_reg xvco.vreg 0 dc 0.367500" in deck
+        assert "rvctl_quiet vset vctrl" in deck

@@ -1,9 +1,13 @@
 """Oscillator bench tests."""
 
+from dataclasses import replace
+
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from makfrac import vco_bench
+from makfrac import bench, vco_bench, waveform
 from makfrac.vco_bench import (Oscillation, figures, kvco_at, kvco_spread, oscillation, overlap_min,
                                read_table, read_tank, window_margin, write_table)
 from makfrac.waveform import WaveformError
@@ -148,7 +152,7 @@ def test_kvco_spread():
 
 def model_table(vdd=1.2, step=35e6, kvco=125e6, f0=2.95e9):
     """Straight tuning lines: f = f0 + band x step + kvco x (vctrl - 0.35)."""
-    vlo, vhi = vco_bench.window_limits(vdd)
+    vlo, vhi = vco_bench.window_limits()
     points = list(vco_bench.kvco_points()) + [vlo, vhi]
     return {(band, vctrl): Oscillation(f0 + band * step + kvco * (vctrl - 0.35), 0.9 - 0.01 * band)
             for band in range(16) for vctrl in points}
@@ -167,9 +171,95 @@ def test_figures_of_straight_lines():
     assert result["window_margin_mhz"] == pytest.approx((43.75 - 35) / 2, abs=0.1)
 
 
-def test_figures_window_follows_vdd():
-    assert figures(model_table(vdd=1.14), 1.14)["window_margin_mhz"] == pytest.approx(
-        (0.625 - 1 / 3) * 1.14 * 125 / 2 - 35 / 2, abs=0.1)
+def test_figures_window_holds_over_vdd():
+    # The ladder sits on the bandgap, so vlo and vhi are 0.40 and 0.75 V at every supply
+    for vdd in (1.14, 1.26):
+        assert figures(model_table(vdd=vdd), vdd)["window_margin_mhz"] == pytest.approx(
+            (0.75 - 0.40) * 125 / 2 - 35 / 2, abs=0.1)
+
+
+def detector_columns(error, cycles=40, period=1 / 3.2e9, points=50):
+    t = np.arange(cycles * points) * period / points
+    return {"time": t, "v(outp)": 0.6 + 0.45 * np.sin(2 * np.pi * t / period),
+            "v(outn)": 0.6 - 0.45 * np.sin(2 * np.pi * t / period),
+            "v(xvco.pkl)": 0.3 + error + 0.004 * np.sin(4 * np.pi * t / period),
+            "v(xvco.scm)": np.full(t.size, 0.3)}
+
+
+def test_detector_error_known_answer():
+    assert vco_bench.detector_error(detector_columns(12e-3)) == pytest.approx(12e-3, abs=2e-4)
+    assert vco_bench.detector_error(detector_columns(-5e-3)) == pytest.approx(-5e-3, abs=2e-4)
+
+
+def test_detector_error_needs_its_nodes_and_cycles():
+    columns = detector_columns(0.0)
+    del columns["v(xvco.scm)"]
+    with pytest.raises(KeyError):
+        vco_bench.detector_error(columns)
+    still = detector_columns(0.0)
+    still["v(outp)"] = still["v(outn)"] = np.full(still["time"].size, 0.6)
+    with pytest.raises(ValueError, match="zero crossings"):
+        vco_bench.detector_error(still)
+
+
+def test_next_level_secant():
+    # Error rises 1 V per V of vreg and is zero at 0.42 V
+    tried = [(0.50, 0.08), (0.45, 0.03)]
+    assert vco_bench.next_level(tried, rest=0.5) == pytest.approx(0.42)
+
+    # A zero above the resting level is held at rest
+    assert vco_bench.next_level([(0.40, -0.05), (0.45, -0.04)], rest=0.5) == pytest.approx(0.5)
+    with pytest.raises(ValueError, match="stays"):
+        vco_bench.next_level([(0.40, 0.01), (0.45, 0.01)], rest=0.5)
+
+
+def test_next_level_limits_an_unbracketed_step():
+    # Flat error near rest points far below; the step stops at twice the last one
+    assert vco_bench.next_level([(0.61, 0.104), (0.46, 0.079)], rest=0.61) == pytest.approx(0.16)
+
+
+def test_next_level_keeps_inside_the_bracket():
+    # The last two pairs point below 0.30 V, but 0.30 V already reads below target
+    tried = [(0.50, 0.05), (0.30, -0.01), (0.32, -0.02)]
+    assert vco_bench.next_level(tried, rest=0.57) == pytest.approx(0.5 - 0.05 * 0.2 / 0.06)
+
+
+def test_read_rest():
+    assert vco_bench.read_rest("v(xvco.vreg) = 6.0930772279e-01\n") == pytest.approx(0.6093077)
+    with pytest.raises(ValueError, match="no v"):
+        vco_bench.read_rest("v(xvco.tg) = 4.5e-01\n")
+    with pytest.raises(ValueError):
+        vco_bench.read_rest("v(xvco.vreg) = garbled\n")
+
+
+def test_settled_regulation_without_anchors(tmp_path):
+    assert vco_bench.settled_regulation(tmp_path / "nokit.spice", tmp_path / "none.spice", 8, 0.575) is None
+
+
+def test_kicked_deck_holds_the_regulation_level(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    held = vco_bench.deck_text(header, netlist, 8, 0.575, regulation=0.4123)
+    assert ".ic v(xvco.vreg)=0.412300" in held
+    assert ".ic v(xvco.vreg)" not in vco_bench.deck_text(header, netlist, 8, 0.575, regulation=None)
+
+
+def test_regulated_run_leaves_the_balanced_waveform(tmp_path, monkeypatch):
+    # Stand in for ngspice: each run's file holds its vreg, and the detector balances at 0.4 V
+    def fake_simulate(deck, folder, outputs=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        level = float(deck.split("vreg=")[1].split()[0])
+        (folder / vco_bench.DATA).write_text(f"{level}\n")
+
+    monkeypatch.setattr(vco_bench, "rest_level", lambda *args: 0.6)
+    monkeypatch.setattr(vco_bench, "deck_text", lambda *args, regulation=None: f"vreg={regulation}\n")
+    monkeypatch.setattr(vco_bench, "_simulate", fake_simulate)
+    monkeypatch.setattr(vco_bench.waveform, "read_wrdata", lambda path: {"level": float(path.read_text())})
+    monkeypatch.setattr(vco_bench, "detector_error", lambda columns: columns["level"] - 0.4)
+
+    columns = vco_bench.regulated_run("header", "netlist", 8, 0.575, tmp_path)
+    assert columns["level"] == pytest.approx(0.4, abs=vco_bench.REGULATION_TOLERANCE)
+    assert float((tmp_path / vco_bench.DATA).read_text()) == columns["level"]
+    assert len(list(tmp_path.glob("level*"))) >= 2
 
 
 def test_band_bits_in_deck():
@@ -206,7 +296,7 @@ def test_figures_pick_worst_band_in_both_orders():
     points = vco_bench.kvco_points()
     for bent in (7, 9):
         table = model_table()
-        for vctrl in [*points, *vco_bench.window_limits(1.2)]:
+        for vctrl in [*points, *vco_bench.window_limits()]:
             bow = 40e6 * (vctrl - 0.35) ** 2
             table[bent, vctrl] = Oscillation(table[bent, vctrl].frequency + bow, 0.5 if bent == 7 else 0.95)
         curve = [table[bent, vctrl].frequency for vctrl in points]
@@ -217,7 +307,7 @@ def test_figures_pick_worst_band_in_both_orders():
 
 def test_kvco_taken_from_band_nearest_vmid():
     # Bands 7 and 8 both reach 3.2 GHz, band 8 nearer 0.576 V
-    vlo, vhi = vco_bench.window_limits(1.2)
+    vlo, vhi = vco_bench.window_limits()
     table = {}
     for band in range(16):
         kvco = 100e6 + 5e6 * band
@@ -260,13 +350,13 @@ def planned_table(table, vdd=1.2):
     low = [table[band, vco_bench.V_LOW].frequency for band in range(16)]
     high = [table[band, vco_bench.V_HIGH].frequency for band in range(16)]
     keep = {(band, vctrl) for band in range(16) for vctrl in (vco_bench.V_LOW, vco_bench.V_HIGH)}
-    keep |= {(band, vctrl) for band in vco_bench.window_bands(low, high) for vctrl in vco_bench.window_limits(vdd)}
+    keep |= {(band, vctrl) for band in vco_bench.window_bands(low, high) for vctrl in vco_bench.window_limits()}
     keep |= {(band, float(vctrl)) for band in vco_bench.kvco_bands(low, high) for vctrl in vco_bench.kvco_points()}
     return {point: table[point] for point in keep}
 
 
 def bend(table, band, size):
-    for vctrl in [*vco_bench.kvco_points(), *vco_bench.window_limits(1.2)]:
+    for vctrl in [*vco_bench.kvco_points(), *vco_bench.window_limits()]:
         point = table[band, vctrl]
         table[band, vctrl] = Oscillation(point.frequency + size * (vctrl - 0.35) ** 2, point.swing)
 
@@ -403,11 +493,79 @@ def test_tail_ready_counts_from_enable():
     assert vco_bench.tail_ready(columns) == pytest.approx(200e-9 * np.log(200), rel=0.01)
 
 
+def test_tail_ready_holds_the_gate_to_its_own_final_level():
+    # A gate that ends 0.3 % under ibias reaches 0.5 % of its own level at
+    # 200 ns x ln(200); held to ibias it would take 200 ns x ln(496)
+    t = np.linspace(0, 4e-6, 40001)
+    after = np.clip(t - vco_bench.ENABLE_AT, 0, None)
+    final = 0.385
+    columns = {"time": t, "v(ibias)": np.full(t.size, 1.003 * final),
+               "v(xvco.tg)": final * (1 - np.exp(-after / 200e-9))}
+    assert vco_bench.tail_ready(columns) == pytest.approx(200e-9 * np.log(200), rel=0.01)
+
+
+def test_tail_ready_after_a_droop_at_fast_hot():
+    # The gate meets ibias when the bypass opens at 1 us, then droops with the
+    # filter's 3 us to 2.4 mV below it at the end; 0.5 % of that final level
+    # is reached 0.411 us after the bypass, while against ibias it never is
+    t = np.linspace(0, 4e-6, 40001)
+    bias = 0.385
+    bypass = vco_bench.ENABLE_AT + vco_bench.BYPASS
+    tau, depth, span = 3e-6, 2.4e-3, t[-1] - bypass
+    droop = depth * (1 - np.exp(-np.clip(t - bypass, 0, None) / tau)) / (1 - np.exp(-span / tau))
+    after = np.clip(t - vco_bench.ENABLE_AT, 0, None)
+    columns = {"time": t, "v(ibias)": np.full(t.size, bias),
+               "v(xvco.tg)": bias * (1 - np.exp(-after / 50e-9)) - droop}
+    tolerance = vco_bench.TAIL_TOLERANCE * (bias - depth)
+    rest = np.exp(-span / tau)
+    expected = vco_bench.BYPASS - tau * np.log(tolerance * (1 - rest) / depth + rest)
+    assert expected == pytest.approx(1.411e-6, rel=1e-3)
+    assert vco_bench.tail_ready(columns) == pytest.approx(expected, rel=0.01)
+    with pytest.raises(ValueError, match="still"):
+        vco_bench.settle_time(t, columns["v(xvco.tg)"], bias, vco_bench.TAIL_TOLERANCE)
+
+
+def test_tail_ready_garbled_inputs_fail():
+    t = np.linspace(0, 4e-6, 4001)
+    after = np.clip(t - vco_bench.ENABLE_AT, 0, None)
+    settled = 0.46 * (1 - np.exp(-after / 200e-9))
+    bias = np.full(t.size, 0.46)
+    with pytest.raises(KeyError):
+        vco_bench.tail_ready({"time": t, "v(ibias)": bias})
+    broken = settled.copy()
+    broken[2000] = np.nan
+    with pytest.raises(ValueError, match="not numbers"):
+        vco_bench.tail_ready({"time": t, "v(ibias)": bias, "v(xvco.tg)": broken})
+    with pytest.raises(ValueError, match="apart"):
+        vco_bench.tail_ready({"time": t, "v(ibias)": bias, "v(xvco.tg)": 0.9 * settled})
+    with pytest.raises(ValueError, match="apart"):
+        vco_bench.tail_ready({"time": t, "v(ibias)": np.zeros(t.size), "v(xvco.tg)": settled})
+    with pytest.raises(ValueError):
+        vco_bench.tail_ready({"time": t[:-1], "v(ibias)": bias, "v(xvco.tg)": settled})
+
+
+def test_tail_ready_still_moving_fails():
+    # A gate still rising at the end is not settled, even against its own last value
+    t = np.linspace(0, 4e-6, 4001)
+    after = np.clip(t - vco_bench.ENABLE_AT, 0, None)
+    columns = {"time": t, "v(ibias)": np.full(t.size, 0.46),
+               "v(xvco.tg)": 0.46 * (1 - np.exp(-after / 1e-6)) + 0.46 * np.exp(-4)}
+    with pytest.raises(ValueError, match="still"):
+        vco_bench.tail_ready(columns)
+
+
+def test_cold_start_file_without_the_tail_gate_fails(tmp_path):
+    path = tmp_path / vco_bench.START_DATA
+    path.write_text("time v(ibias) v(fast)\n0 0.46 0\n1e-6 0.46 0\n")
+    with pytest.raises(WaveformError):
+        waveform.read_wrdata(path, required=("v(xvco.tg)", "v(ibias)"))
+
+
 # Settled start state
 
-def anchor_columns(band, common=0.64, amplitude=0.5, offset=0.02, current=0.02, resistance=2.0):
+def anchor_columns(band, common=0.64, amplitude=0.5, offset=0.02, current=0.02, resistance=2.0, stop=8e-9):
     """Waveforms of an anchor run: every node swings with the tank, and the first row is the operating point."""
-    t = np.arange(0, 8e-9, 6e-12)
+    t = np.arange(0, stop, 6e-12)
     phase = 2 * np.pi * 3.1e9 * t
     wave = amplitude * np.cos(phase)
     columns = {"time": t, "v(outp)": common + wave, "v(outn)": common - wave,
@@ -417,6 +575,7 @@ def anchor_columns(band, common=0.64, amplitude=0.5, offset=0.02, current=0.02, 
     for node, sign in (("ip", 1), ("in", -1), ("qp", 1), ("qn", -1)):
         columns[f"v({node})"] = 0.92 + sign * 0.2 * half_rate
     gains = {"vctrl": 0.0, "xvco.sp": 0.9, "xvco.sn": -0.9, "xvco.tail": 0.05}
+    gains |= {node: 0.02 for node in vco_bench.FAST_NODES if node != "xvco.tail"}
     for node in vco_bench.coupled_nodes():
         gains.setdefault(node, 0.8 if node.endswith(("p", "p1", "gn2")) else -0.8)
     for bit in range(4):
@@ -445,6 +604,19 @@ def test_start_state_levels_and_deviations():
     assert state.levels["xvco.tail"] == pytest.approx(0.52, abs=1e-3)
     assert state.plates["p", 2] == pytest.approx((0.5, 0.0002), abs=1e-4)
     assert vco_bench.start_state(anchor_columns(15), 15, 0.35).plates["n", 2] == pytest.approx((1.2, -0.018), abs=1e-3)
+
+
+def test_long_anchor_takes_coupled_means():
+    print("a short anchor takes the operating point, a long one its own means")
+    short = vco_bench.start_state(anchor_columns(0), 0, 0.35)
+    long = vco_bench.start_state(anchor_columns(0, stop=vco_bench.LONG_ANCHOR_STOP + 6e-12), 0, 0.35)
+    assert short.length < vco_bench.LONG_ANCHOR_STOP <= long.length
+    assert short.levels["xvco.gp"] == pytest.approx(0.5)
+    assert long.levels["xvco.gp"] == pytest.approx(0.52, abs=1e-3)
+
+    # The control input's nodes keep their offset from vctrl
+    assert long.deviations["vctrl"] - short.deviations["vctrl"] == pytest.approx(0.52 - 0.35, abs=1e-3)
+    assert long.deviations["xvco.sp"] - short.deviations["xvco.sp"] == pytest.approx(0.52 - 0.35, abs=2e-3)
 
 
 def test_start_state_follows_the_coil_current_sign():
@@ -500,6 +672,19 @@ def test_initial_conditions_need_four_anchors():
         vco_bench.initial_conditions(four_anchors()[:3], 5, 0.5)
 
 
+def test_regulation_level_between_anchors():
+    held = {(0, 0.35): 0.344, (0, 0.8): 0.340, (15, 0.35): 0.325, (15, 0.8): 0.319}
+    anchors = [replace(anchor, levels=anchor.levels | {"xvco.vreg": held[anchor.band, anchor.vctrl]},
+                       deviations=anchor.deviations | {"xvco.vreg": 0.0}) for anchor in four_anchors()]
+
+    # Band 5 and 0.5 V lie a third of the way along each side of the plane
+    level = vco_bench.regulation_level(anchors, 5, 0.5)
+    print(f"vreg at band 5, 0.5 V: {level:.6f} V")
+    assert level == pytest.approx((4 * 0.344 + 2 * 0.340 + 2 * 0.325 + 0.319) / 9, abs=1e-9)
+    with pytest.raises(ValueError, match="two bands"):
+        vco_bench.regulation_level(anchors[1:], 5, 0.5)
+
+
 def test_deck_with_and_without_start():
     settled = vco_bench.deck_text("header.spice", "cells.spice", 5, 0.5, start=four_anchors())
     kicked = vco_bench.deck_text("header.spice", "cells.spice", 5, 0.5)
@@ -516,3 +701,94 @@ def test_every_deck_is_tight():
     for deck in (vco_bench.deck_text("h", "n", 5, 0.5), vco_bench.deck_text("h", "n", 5, 0.5, start=anchors),
                  vco_bench.start_deck("h", "n", 1.2)):
         assert ".option method=trap\n" in deck and ".option reltol=1e-4\n" in deck
+
+
+def test_parallel_runs_from_the_environment():
+    assert bench.lane_count(vco_bench.WORKERS, {}) == vco_bench.WORKERS
+    assert bench.lane_count(vco_bench.WORKERS, {"MAKFRAC_LANES": "1"}) == 1
+    with pytest.raises(ValueError, match="whole number"):
+        bench.lane_count(vco_bench.WORKERS, {"MAKFRAC_LANES": "one"})
+    with pytest.raises(ValueError, match="1 or more"):
+        bench.lane_count(vco_bench.WORKERS, {"MAKFRAC_LANES": "0"})
+
+
+def unsettled_point(monkeypatch, tmp_path, long_result):
+    """run_point with every ngspice run stubbed: short anchors leave the point unsettled."""
+    short = tuple(vco_bench.start_state(anchor_columns(band), band, vctrl) for band, vctrl in vco_bench.ANCHORS)
+    long = tuple(replace(state, length=vco_bench.LONG_ANCHOR_STOP) for state in short)
+    asked = []
+
+    def fake_anchor(header, netlist, workdir, stand_ins=(), workers=vco_bench.WORKERS, stop=vco_bench.ANCHOR_STOP):
+        asked.append(stop)
+        return long if stop > vco_bench.ANCHOR_STOP else short
+
+    def fake_read(path):
+        if path.parent.name.endswith("_long"):
+            if isinstance(long_result, Exception):
+                raise long_result
+            return long_result
+        raise vco_bench.Unsettled("frequency moves by +120 ppm")
+
+    monkeypatch.setattr(vco_bench, "anchor", fake_anchor)
+    monkeypatch.setattr(vco_bench, "_SLOW_SETTLING", set())
+    monkeypatch.setattr(vco_bench, "_simulate", lambda deck, folder, outputs=None: None)
+    monkeypatch.setattr(vco_bench, "read_settled_tank", fake_read)
+    return asked
+
+
+def test_unsettled_point_runs_again_from_long_anchors(monkeypatch, tmp_path):
+    print("a point unsettled from short anchors is taken from long ones")
+    settled = vco_bench.Oscillation(3.2e9, 0.9, 12.0)
+    asked = unsettled_point(monkeypatch, tmp_path, settled)
+    assert not vco_bench.slow_settling("h", "n")
+    assert vco_bench.run_point("h", "n", 10, 0.8, tmp_path) == settled
+    assert asked == [vco_bench.ANCHOR_STOP, vco_bench.LONG_ANCHOR_STOP]
+
+    # Later calls of this header and netlist get long anchors
+    assert vco_bench.slow_settling("h", "n")
+    assert not vco_bench.slow_settling("h", "other")
+
+
+def test_point_unsettled_from_long_anchors_fails(monkeypatch, tmp_path):
+    print("a point still unsettled from long anchors fails")
+    unsettled_point(monkeypatch, tmp_path, vco_bench.Unsettled("frequency moves by +130 ppm"))
+    with pytest.raises(vco_bench.BenchError, match="anchors of 150 ns"):
+        vco_bench.run_point("h", "n", 10, 0.8, tmp_path)
+
+
+def test_other_point_failures_are_not_retried(monkeypatch, tmp_path):
+    print("a dead tank fails at once")
+    asked = unsettled_point(monkeypatch, tmp_path, None)
+    monkeypatch.setattr(vco_bench, "read_settled_tank",
+                        lambda path: (_ for _ in ()).throw(ValueError("no oscillation")))
+    with pytest.raises(vco_bench.BenchError, match="no oscillation"):
+        vco_bench.run_point("h", "n", 10, 0.8, tmp_path)
+    assert asked == [vco_bench.ANCHOR_STOP]
+
+
+def test_unsettled_is_a_value_error():
+    t = np.arange(0, 8e-9, 1e-12)
+    v = np.sin(2 * np.pi * 3.2e9 * (1 + 150e-6 * (t > 4.15e-9)) * t)
+    with pytest.raises(vco_bench.Unsettled):
+        vco_bench.settled_oscillation(t, v, 1.8e-9)
+    assert issubclass(vco_bench.Unsettled, ValueError)
+
+
+def test_table_runs_again_from_long_anchors(monkeypatch, tmp_path):
+    print("a corner that needed long anchors runs its whole table from them")
+    calls = []
+
+    def fake_sweep(header, netlist, points, workdir, stand_ins=(), workers=vco_bench.WORKERS):
+        calls.append(vco_bench.slow_settling(header, netlist))
+        if len(calls) == 1:
+            vco_bench._SLOW_SETTLING.add((str(Path(header).resolve()), str(Path(netlist).resolve()), ()))
+        frequencies = {band: 3.0e9 + 0.03e9 * band for band in range(vco_bench.BANDS)}
+        return {(band, vctrl): vco_bench.Oscillation(frequencies[band] + 0.2e9 * (vctrl - 0.35), 0.9)
+                for band, vctrl in points}
+
+    monkeypatch.setattr(vco_bench, "_SLOW_SETTLING", set())
+    monkeypatch.setattr(vco_bench, "anchor", lambda *args, **keywords: None)
+    monkeypatch.setattr(vco_bench, "sweep", fake_sweep)
+    table = vco_bench.characterise("h", "n", 1.14, tmp_path)
+    assert calls == [False, True, True]
+    assert len(table) > 2 * vco_bench.BANDS

@@ -161,25 +161,25 @@ C {lab_pin.sym} 2720 810 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 2720 840 0 1 {name=l98 lab=vdd}
 T {1u per unit, same drop as the fixed group} 2740 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MPUP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1130 0 1 {name=l99 lab=upx}
+C {lab_pin.sym} 20 1130 0 1 {name=l99 lab=sw}
 C {lab_pin.sym} -20 1100 0 0 {name=l100 lab=upb}
 C {lab_pin.sym} 20 1070 0 1 {name=l101 lab=pu}
 C {lab_pin.sym} 20 1100 0 1 {name=l102 lab=vdd}
 T {up switch, 25 mV at 86 uA} 40 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1100 0 0 {name=MPUE l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1100 0 0 {name=MPE l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1130 0 1 {name=l103 lab=vcp}
 C {lab_pin.sym} 280 1100 0 0 {name=l104 lab=en_b}
-C {lab_pin.sym} 320 1070 0 1 {name=l105 lab=upx}
-C {lab_pin.sym} 320 1100 0 1 {name=l106 lab=upx}
-T {enable in series, well on upx so vcp sees no junction bias} 340 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MNUPX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1070 0 1 {name=l107 lab=upx}
+C {lab_pin.sym} 320 1070 0 1 {name=l105 lab=sw}
+C {lab_pin.sym} 320 1100 0 1 {name=l106 lab=sw}
+T {one enable for both switches, 4x the old 4u to keep sw near vcp; well on sw, no junction bias on vcp} 340 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MNSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 1 {name=l107 lab=sw}
 C {lab_pin.sym} 580 1100 0 0 {name=l108 lab=en_b}
 C {lab_pin.sym} 620 1130 0 1 {name=l109 lab=vbuf}
 C {lab_pin.sym} 620 1100 0 1 {name=l110 lab=vss}
-T {parks upx on vbuf while disabled} 640 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1100 0 0 {name=MPUPX l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1130 0 1 {name=l111 lab=upx}
+T {parks sw on vbuf while disabled} 640 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1100 0 0 {name=MPSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1130 0 1 {name=l111 lab=sw}
 C {lab_pin.sym} 880 1100 0 0 {name=l112 lab=en}
 C {lab_pin.sym} 920 1070 0 1 {name=l113 lab=vbuf}
 C {lab_pin.sym} 920 1100 0 1 {name=l114 lab=vdd}
@@ -251,28 +251,17 @@ C {lab_pin.sym} 2720 1390 0 1 {name=l157 lab=vss}
 C {lab_pin.sym} 2720 1360 0 1 {name=l158 lab=vss}
 T {0.5u per unit} 2740 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1620 0 0 {name=MNDN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1590 0 1 {name=l159 lab=dnx}
+C {lab_pin.sym} 20 1590 0 1 {name=l159 lab=sw}
 C {lab_pin.sym} -20 1620 0 0 {name=l160 lab=dn}
 C {lab_pin.sym} 20 1650 0 1 {name=l161 lab=pd}
 C {lab_pin.sym} 20 1620 0 1 {name=l162 lab=vss}
 T {down switch, half the up width for equal on-resistance} 40 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1620 0 0 {name=MNDE l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1590 0 1 {name=l163 lab=vcp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1620 0 0 {name=MNE l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1590 0 1 {name=l163 lab=sw}
 C {lab_pin.sym} 280 1620 0 0 {name=l164 lab=en}
-C {lab_pin.sym} 320 1650 0 1 {name=l165 lab=dnx}
+C {lab_pin.sym} 320 1650 0 1 {name=l165 lab=vcp}
 C {lab_pin.sym} 320 1620 0 1 {name=l166 lab=vss}
-T {enable in series} 340 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1620 0 0 {name=MNDNX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1590 0 1 {name=l167 lab=dnx}
-C {lab_pin.sym} 580 1620 0 0 {name=l168 lab=en_b}
-C {lab_pin.sym} 620 1650 0 1 {name=l169 lab=vbuf}
-C {lab_pin.sym} 620 1620 0 1 {name=l170 lab=vss}
-T {parks dnx on vbuf while disabled} 640 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1620 0 0 {name=MPDNX l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1650 0 1 {name=l171 lab=dnx}
-C {lab_pin.sym} 880 1620 0 0 {name=l172 lab=en}
-C {lab_pin.sym} 920 1590 0 1 {name=l173 lab=vbuf}
-C {lab_pin.sym} 920 1620 0 1 {name=l174 lab=vdd}
+T {nmos half of the enable, 4x the old 2u; vcp on the inner diffusions for less junction leakage} 340 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1620 0 0 {name=MNDO l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1590 0 1 {name=l175 lab=vbuf}
 C {lab_pin.sym} 1180 1620 0 0 {name=l176 lab=dnb}
@@ -332,23 +321,13 @@ C {lab_pin.sym} 2680 1880 0 0 {name=l216 lab=tb3}
 C {lab_pin.sym} 2720 1850 0 1 {name=l217 lab=vdd}
 C {lab_pin.sym} 2720 1880 0 1 {name=l218 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2140 0 0 {name=MPRW l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=l219 lab=repx}
+C {lab_pin.sym} 20 2170 0 1 {name=l219 lab=rep}
 C {lab_pin.sym} -20 2140 0 0 {name=l220 lab=vss}
 C {lab_pin.sym} 20 2110 0 1 {name=l221 lab=rp}
 C {lab_pin.sym} 20 2140 0 1 {name=l222 lab=vdd}
 T {copy of the up switch, on} 40 2180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 2140 0 0 {name=MPRE l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 2170 0 1 {name=l223 lab=rep}
-C {lab_pin.sym} 280 2140 0 0 {name=l224 lab=vss}
-C {lab_pin.sym} 320 2110 0 1 {name=l225 lab=repx}
-C {lab_pin.sym} 320 2140 0 1 {name=l226 lab=repx}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2140 0 0 {name=MNRE l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2110 0 1 {name=l227 lab=rep}
-C {lab_pin.sym} 580 2140 0 0 {name=l228 lab=vdd}
-C {lab_pin.sym} 620 2170 0 1 {name=l229 lab=repy}
-C {lab_pin.sym} 620 2140 0 1 {name=l230 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2140 0 0 {name=MNRW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 2110 0 1 {name=l231 lab=repy}
+C {lab_pin.sym} 920 2110 0 1 {name=l231 lab=rep}
 C {lab_pin.sym} 880 2140 0 0 {name=l232 lab=vdd}
 C {lab_pin.sym} 920 2170 0 1 {name=l233 lab=rn}
 C {lab_pin.sym} 920 2140 0 1 {name=l234 lab=vss}

@@ -38,17 +38,17 @@ C {lab_pin.sym} 1480 500 0 0 {name=l20 lab=c2_off}
 C {lab_pin.sym} 1520 530 0 1 {name=l21 lab=vz}
 C {lab_pin.sym} 1520 500 0 1 {name=l22 lab=nw}
 T {C2 switch p, one 24u device: carries vz above about 0.45 V, 674 ohm or less with the n at slow (4.7 % of R2); a back-to-back pair needs four times the gate area, and its gates at 0 V leak out of vz} 1540 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MPWA l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MPWC l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 1 {name=l35 lab=nw}
-C {lab_pin.sym} 1780 500 0 0 {name=l36 lab=c2t}
+C {lab_pin.sym} 1780 500 0 0 {name=l36 lab=c2_off}
 C {lab_pin.sym} 1820 530 0 1 {name=l37 lab=vz}
 C {lab_pin.sym} 1820 500 0 1 {name=l38 lab=nw}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=MPWB l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=MPWD l=16u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 470 0 1 {name=l41 lab=nw}
-C {lab_pin.sym} 2080 500 0 0 {name=l42 lab=vz}
-C {lab_pin.sym} 2120 530 0 1 {name=l43 lab=c2t}
-C {lab_pin.sym} 2120 500 0 1 {name=l44 lab=nw}
-T {well selector, 0.3u by 2u: ties the MPC2 well to the higher of vz and c2t, so no junction is forward biased with the switch open; long and narrow because its subthreshold current runs between vz and C2 when open} 1840 560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2080 500 0 0 {name=l42 lab=c2_on}
+C {lab_pin.sym} 2120 530 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 2120 500 0 1 {name=l44 lab=vdd}
+T {well tie: the MPC2 well sits on vz through MPWC while the switch is closed and on vdd through MPWD while it is open, so it never floats and no junction is forward biased. A well always on vdd would leak 2.5 to 5 nA into vz through the closed switch at ff, 1.26 V, 125 C. MPWD is 0.3u by 16u because its off current reaches vz in standby (0.05 nA in bench leak); MPWC is 0.3u by 2u and carries only the well's own current} 1840 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l39 lab=nw}
 C {lab_pin.sym} 1600 330 0 0 {name=l40 lab=vss}

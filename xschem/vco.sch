@@ -53,12 +53,12 @@ T {10 kOhm bias feed} 940 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=RN2 w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 170 0 0 {name=l23 lab=gn2}
 C {lab_pin.sym} 1200 230 0 0 {name=l24 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MT l=1u w=4u ng=1 m=220 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MT l=1u w=4u ng=1 m=72 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=tg}
 C {lab_pin.sym} 20 430 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l28 lab=vss}
-T {tail: 280x the bias unit at its W/L, l=1u against flicker noise} -60 445 0 0 0.2 0.2 {}
+T {base tail, 72 units (about 1.1 mA at tt, the tail node leaves them near triode): below the current that the regulated swing needs at any corner, l=1u against flicker noise} -60 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CFIX model=cap_cmim w=28.9e-6 l=28.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} 600 30 0 0 {name=l30 lab=outn}
@@ -449,3 +449,170 @@ C {lab_pin.sym} 1680 1130 0 0 {name=l316 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1800 1100 0 0 {name=CW15 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1800 1070 0 0 {name=l317 lab=lt}
 C {lab_pin.sym} 1800 1130 0 0 {name=l318 lab=vss}
+T {Amplitude regulation} 0 1280 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MTR l=1u w=4u ng=1 m=300 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l319 lab=tail}
+C {lab_pin.sym} -20 1400 0 0 {name=l320 lab=vreg}
+C {lab_pin.sym} 20 1430 0 1 {name=l321 lab=vss}
+C {lab_pin.sym} 20 1400 0 1 {name=l322 lab=vss}
+T {regulated tail, 300 units: reaches the target swing at 125 C and 1.14 V} 40 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1400 0 0 {name=CREG model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1370 0 0 {name=l323 lab=vreg}
+C {lab_pin.sym} 300 1430 0 0 {name=l324 lab=vss}
+T {9.6 pF: loop near 100 kHz, well below the PLL bandwidth} 340 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MPRE l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 1 {name=l325 lab=vp}
+C {lab_pin.sym} 580 1400 0 0 {name=l326 lab=fast}
+C {lab_pin.sym} 620 1430 0 1 {name=l327 lab=vreg}
+C {lab_pin.sym} 620 1400 0 1 {name=l328 lab=vss}
+T {connects vreg to its preset diode during the cold-start bypass} 640 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1400 0 0 {name=CDP model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 1370 0 0 {name=l329 lab=outp}
+C {lab_pin.sym} 900 1430 0 0 {name=l330 lab=dp}
+T {75 fF: 5 % of the swing lost, small load on the tank} 940 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 {name=CDN model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1370 0 0 {name=l331 lab=outn}
+C {lab_pin.sym} 1200 1430 0 0 {name=l332 lab=dn}
+T {same} 1240 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1400 0 0 {name=RDP w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 1370 0 0 {name=l333 lab=dp}
+C {lab_pin.sym} 1500 1430 0 0 {name=l334 lab=vb}
+T {100 kOhm: 7 ns with the coupling cap} 1540 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1400 0 0 {name=RDN w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 1370 0 0 {name=l335 lab=dn}
+C {lab_pin.sym} 1800 1430 0 0 {name=l336 lab=vb}
+T {same} 1840 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 1400 0 0 {name=RVB1 w=0.5e-6 l=160e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 1370 0 0 {name=l337 lab=lt}
+C {lab_pin.sym} 2100 1430 0 0 {name=l338 lab=vb}
+T {vb 0.6 VDD, 5 uA: keeps the detector sinks saturated} 2140 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 1400 0 0 {name=RVB2 w=0.5e-6 l=240e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 1370 0 0 {name=l339 lab=vb}
+C {lab_pin.sym} 2400 1430 0 0 {name=l340 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2700 1400 0 0 {name=CVB model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2700 1370 0 0 {name=l341 lab=vb}
+C {lab_pin.sym} 2700 1430 0 0 {name=l342 lab=vss}
+T {Peak detector and reference} 0 1800 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1920 0 0 {name=MD1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1890 0 1 {name=l343 lab=vdd}
+C {lab_pin.sym} -20 1920 0 0 {name=l344 lab=dp}
+C {lab_pin.sym} 20 1950 0 1 {name=l345 lab=pkh}
+C {lab_pin.sym} 20 1920 0 1 {name=l346 lab=vss}
+T {follower, short L to follow the peaks} 40 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1920 0 0 {name=MD2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1890 0 1 {name=l347 lab=vdd}
+C {lab_pin.sym} 280 1920 0 0 {name=l348 lab=dn}
+C {lab_pin.sym} 320 1950 0 1 {name=l349 lab=pkh}
+C {lab_pin.sym} 320 1920 0 1 {name=l350 lab=vss}
+T {same} 340 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1920 0 0 {name=CPK model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1890 0 0 {name=l351 lab=pkh}
+C {lab_pin.sym} 600 1950 0 0 {name=l352 lab=vss}
+T {0.6 pF hold, ripple under 5 mV} 640 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1920 0 0 {name=RREF w=0.5e-6 l=17.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1890 0 0 {name=l353 lab=pkh}
+C {lab_pin.sym} 900 1950 0 0 {name=l354 lab=pkm}
+T {reference: two thirds on rppd} 940 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 1920 0 0 {name=RREFH w=0.5e-6 l=1.44e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1890 0 0 {name=l355 lab=pkm}
+C {lab_pin.sym} 1200 1950 0 0 {name=l356 lab=pkl}
+T {one third on rhigh, whose falling R cancels the detector's loss with temperature} 1240 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1920 0 0 {name=MDS l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1890 0 1 {name=l357 lab=pkl}
+C {lab_pin.sym} 1480 1920 0 0 {name=l358 lab=ibias}
+C {lab_pin.sym} 1520 1950 0 1 {name=l359 lab=vss}
+C {lab_pin.sym} 1520 1920 0 1 {name=l360 lab=vss}
+T {one tail unit, like the bias diode: the reference is a Vr-derived current on R} 1540 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1920 0 0 {name=MDR l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1890 0 1 {name=l361 lab=vdd}
+C {lab_pin.sym} 1780 1920 0 0 {name=l362 lab=vb}
+C {lab_pin.sym} 1820 1950 0 1 {name=l363 lab=scm}
+C {lab_pin.sym} 1820 1920 0 1 {name=l364 lab=vss}
+T {replica of both followers at the gate bias} 1840 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1920 0 0 {name=MDRS l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1890 0 1 {name=l365 lab=scm}
+C {lab_pin.sym} 2080 1920 0 0 {name=l366 lab=ibias}
+C {lab_pin.sym} 2120 1950 0 1 {name=l367 lab=vss}
+C {lab_pin.sym} 2120 1920 0 1 {name=l368 lab=vss}
+T {one tail unit} 2140 1960 0 0 0.2 0.2 {}
+T {Regulation amplifier} 0 2320 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2440 0 0 {name=MNBV l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2410 0 1 {name=l369 lab=pbv}
+C {lab_pin.sym} -20 2440 0 0 {name=l370 lab=ibias}
+C {lab_pin.sym} 20 2470 0 1 {name=l371 lab=vss}
+C {lab_pin.sym} 20 2440 0 1 {name=l372 lab=vss}
+T {one tail unit} 40 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2440 0 0 {name=MPBV l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2410 0 1 {name=l373 lab=vdd}
+C {lab_pin.sym} 280 2440 0 0 {name=l374 lab=pbv}
+C {lab_pin.sym} 320 2470 0 1 {name=l375 lab=pbv}
+C {lab_pin.sym} 320 2440 0 1 {name=l376 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2440 0 0 {name=MAT l=16u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2410 0 1 {name=l377 lab=A_s}
+C {lab_pin.sym} 580 2440 0 0 {name=l378 lab=pbv}
+C {lab_pin.sym} 620 2470 0 1 {name=l379 lab=A_t}
+C {lab_pin.sym} 620 2440 0 1 {name=l380 lab=vdd}
+T {about 0.6 uA tail sets the loop gain} 640 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2440 0 0 {name=MATEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2410 0 1 {name=l381 lab=vdd}
+C {lab_pin.sym} 880 2440 0 0 {name=l382 lab=enb}
+C {lab_pin.sym} 920 2470 0 1 {name=l383 lab=A_s}
+C {lab_pin.sym} 920 2440 0 1 {name=l384 lab=vdd}
+T {opens the tail with en low, so vreg holds in standby} 940 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2440 0 0 {name=MA1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2410 0 1 {name=l385 lab=A_t}
+C {lab_pin.sym} 1180 2440 0 0 {name=l386 lab=scm}
+C {lab_pin.sym} 1220 2470 0 1 {name=l387 lab=A_d1}
+C {lab_pin.sym} 1220 2440 0 1 {name=l388 lab=A_t}
+T {p pair in own well, inputs near 0.3 V} 1240 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2440 0 0 {name=MA2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 2410 0 1 {name=l389 lab=A_t}
+C {lab_pin.sym} 1480 2440 0 0 {name=l390 lab=pkl}
+C {lab_pin.sym} 1520 2470 0 1 {name=l391 lab=vreg}
+C {lab_pin.sym} 1520 2440 0 1 {name=l392 lab=A_t}
+T {same} 1540 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2440 0 0 {name=MA3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 2410 0 1 {name=l393 lab=A_d1}
+C {lab_pin.sym} 1780 2440 0 0 {name=l394 lab=A_d1}
+C {lab_pin.sym} 1820 2470 0 1 {name=l395 lab=vss}
+C {lab_pin.sym} 1820 2440 0 1 {name=l396 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2440 0 0 {name=MA4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 2410 0 1 {name=l397 lab=vreg}
+C {lab_pin.sym} 2080 2440 0 0 {name=l398 lab=A_d1}
+C {lab_pin.sym} 2120 2470 0 1 {name=l399 lab=vss}
+C {lab_pin.sym} 2120 2440 0 1 {name=l400 lab=vss}
+T {Regulation wire loads} 0 2840 0 0 0.5 0.5 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2960 0 0 {name=CW16 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 2930 0 0 {name=l401 lab=vreg}
+C {lab_pin.sym} 0 2990 0 0 {name=l402 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 2960 0 0 {name=CW17 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 2930 0 0 {name=l403 lab=pkh}
+C {lab_pin.sym} 300 2990 0 0 {name=l404 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 2960 0 0 {name=CW18 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 600 2930 0 0 {name=l405 lab=pkl}
+C {lab_pin.sym} 600 2990 0 0 {name=l406 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 2960 0 0 {name=CW19 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 900 2930 0 0 {name=l407 lab=scm}
+C {lab_pin.sym} 900 2990 0 0 {name=l408 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 2960 0 0 {name=CW20 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 2930 0 0 {name=l409 lab=dp}
+C {lab_pin.sym} 1200 2990 0 0 {name=l410 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 2960 0 0 {name=CW21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1500 2930 0 0 {name=l411 lab=dn}
+C {lab_pin.sym} 1500 2990 0 0 {name=l412 lab=vss}
+T {Regulation preset} 0 2580 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MPP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 1 {name=l413 lab=vdd}
+C {lab_pin.sym} -20 2700 0 0 {name=l414 lab=pbv}
+C {lab_pin.sym} 20 2730 0 1 {name=l415 lab=vp}
+C {lab_pin.sym} 20 2700 0 1 {name=l416 lab=vdd}
+T {20 uA, so the preset charges CREG without loading ibias} 40 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2700 0 0 {name=MPD l=1u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 2670 0 1 {name=l417 lab=vp}
+C {lab_pin.sym} 280 2700 0 0 {name=l418 lab=vp}
+C {lab_pin.sym} 320 2730 0 1 {name=l419 lab=vss}
+C {lab_pin.sym} 320 2700 0 1 {name=l420 lab=vss}
+T {two tail units: MTR starts near 10 uA a unit, 4 mA with the base tail} 340 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 2700 0 0 {name=CW22 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 2670 0 0 {name=l421 lab=vp}
+C {lab_pin.sym} 600 2730 0 0 {name=l422 lab=vss}

@@ -19,3 +19,5 @@ The two stops were then fixed on branch ``bias4`` (notes "Ten-cycle run stalled 
 A whole CI run of all three on branch ``land-bias`` (commit d91d112, tip 10a0558 with its records, kept in main's history by a merge that takes none of its files) met every one of the 32 rows at every corner, with ``bw_wake`` at 0.872, 0.791 and 0.955 MHz.
 It did not catch the planted fault ``cp_trim_swap`` (note "Trim fault not caught with the regulated oscillator"), so the branch is not merged yet.
 With the regulation the jitter estimate at tt rose from 0.99 to 1.86 ps, within its 2.0 ps, and its cause has not been looked into.
+
+The bandgap and the regulation were then brought into the product from ``land-bias``, together with bench ``trim`` and its row ``pump_trim_step``, which catches the swapped trim bits directly.

@@ -12,4 +12,9 @@ The cause is that the trimmed bandwidth sits low in its window (0.83 to 0.90 MHz
 The design review's single trim target, which puts the trimmed bandwidth at 1.0 MHz at tt, moves that room but does not remove it.
 Naming the phase margin row for the fault as well would catch this case by 0.75°, which is too little to rely on.
 A check that the trim code sets the pump current it should, for example a pump-current row in the model bench against the code's nominal Iunit × (12 + trim), would catch any swapped bit directly.
-Until one of these stands the bias design stays off main.
+
+The fix taken is bench ``trim``, which runs the pump at every trim code at vlo, vmid and vhi and measures each step between neighbouring codes in the end-point unit, (I15 - I0) / 15.
+Its row ``pump_trim_step`` allows 0.5 unit, the usual bound for a monotonic trim.
+At tt the pump's worst step error is 0.012 unit, and with bits 1 and 3 exchanged it is 12.0 units, at the step from code 7 to code 8 (``signoff sim`` runs of bench ``trim``, extracted pump, ``runs/bias.txt``).
+The fault now names that row.
+The bandwidth row still guards the trim's arithmetic, and the design review's single trim target is a separate change.

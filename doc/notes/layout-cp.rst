@@ -4,7 +4,7 @@ Charge pump layout
 The ``cp`` cell is drawn by ``layout/cp.tcl``, which Magic runs from the project's root (``make layout``) and which writes ``build/layout/cp.gds``.
 Every transistor comes from Magic's IHP device generator and every capacitor from its cap_cmim generator.
 The compensation resistor RZR is the kit's KLayout rppd PCell, read into Magic read-only (see "Compensation resistor missing from the extracted pump").
-The drawn cell holds the schematic's devices and the dummies of its mirror arrays.
+The drawn cell holds the schematic's devices, the dummies of its mirror arrays and of its steering switches, and a guard ring.
 The schematic no longer carries wire loads, because the extracted netlist has the real wiring.
 
 Floorplan
@@ -16,6 +16,7 @@ Floorplan
 The picture is made from the built GDS with ``$PYTHON_EXE layout/plot.py build/layout/cp.gds doc/layout_cp.png``.
 
 The transistors stand in 17 rows, nmos below and pmos above, with the three MIM capacitors in a column on the right, largest at the bottom.
+A ring of substrate taps, 1 µm wide and 2 µm outside everything else, encloses the cell and is strapped in metal1 to the first vss tap of every nmos row.
 Each row aligns the bottom edges of its devices, so the gate contacts of a row lie on one line below it.
 
 =====  ==============================================================================
@@ -24,14 +25,16 @@ Rows   Contents, bottom to top
 1-6    nmos mirror array on vn: down and replica groups, 3 µm by 6 µm units
 7      nmos switches, trim and enable inverters, RZR
 8-9    nmos of the replica amplifier and the off-branch buffer
-10     pmos switches and inverters, with the wells on upx, repx and vbuf apart
+10     pmos switches and inverters, with the wells on sw and vbuf apart
 11-12  pmos of the replica amplifier and the off-branch buffer
 13-17  pmos mirror array on iunit: reference, up and replica groups, amplifier tails
 =====  ==============================================================================
 
 Taps stand in every row at most 24 µm apart and at both ends of every well.
 In the mirror arrays they fall at the same places in every row and symmetric about the array's centre.
-The pmos switch row has four wells: vdd, upx (MPUE), repx (MPRE) and vbuf (MPINC, MPOUT, MPZ), 3.3 µm apart, each with its own taps.
+The pmos switch row has three wells: vdd, sw (the enable switch MPE) and vbuf (MPINC, MPOUT, MPZ), 3.3 µm apart, each with its own taps.
+In each switch row the steering pair (MPUP and MPUO, or MNDN and MNDO) stands beside its replica switch (MPRW or MNRW), and a dummy of the switch's size with every terminal on the row's supply stands at each end of the three.
+The enable gate (MPE in the pmos row, MNE in the nmos row) follows the group in its row.
 
 Matching
 --------
@@ -80,19 +83,19 @@ The labels lie inside the cell, so a level above reaches them from metal5.
 Results
 -------
 
-The figures come from ``signoff run signoff/cp.toml`` and ``signoff sim signoff/cp.toml pump --corner tt,slow,fast`` on the extracted netlist (capacitance only), with bias as a schematic fixture.
+The figures come from ``signoff run signoff/cp.toml`` and ``signoff sim signoff/cp.toml pump`` at each corner on the extracted netlist (capacitance only), with bias as a schematic fixture, for the pump with one enable gate.
 The bench sweeps vcp from 0.35 to 0.8 V at the nominal trim code 7 in every sample, so the mismatch is untrimmed.
-``runs/layout_cp.txt`` holds the commands, the commit and the CPU times.
+``runs/pump_charge.txt`` holds the commands, the commits and the CPU times, and ``runs/layout_cp.txt`` those of the earlier drawing with an enable switch for each steering switch.
 
 =====================================================  ========  ========  ========  ==========
 Figure                                                 tt        slow      fast      Limit
 =====================================================  ========  ========  ========  ==========
-Up/down mismatch, worst of 20 samples (%)              0.778     0.870     0.960     at most 3
-Up/down mismatch, nominal (%)                          0.063     0.097     0.087
-Pump current at trim 7, vcp 0.6 V, nominal (µA)        60.05     50.69     71.07
+Up/down mismatch, worst of 20 samples (%)              1.005     0.965     1.063     at most 3
+Up/down mismatch, nominal (%)                          0.196     0.308     0.148
+Pump current at trim 7, vcp 0.6 V, nominal (µA)        60.28     53.34     68.49
 =====================================================  ========  ========  ========  ==========
 
-DRC finds no violation in the kit's KLayout deck (density and antenna rules not run), and LVS matches 120 devices and 16 ports.
-The cell is 164.6 µm by 339.0 µm (55,786 µm²), and its extracted wiring adds 2.75 pF in all.
-The nominal figures equal those of the schematic in ``runs/pump.txt``.
-The signed-off row runs its 20 samples at tt only, because the locked row names no corners, so the slow and fast figures come from the ``signoff sim`` run.
+DRC finds no violation in the kit's KLayout deck (density and antenna rules not run), and LVS matches 116 devices and 16 ports.
+The cell is 170.6 µm by 343.7 µm (58,635 µm²) with its guard ring, and its extracted wiring adds 2.71 pF in all.
+The nominal figures match those of the schematic in the same record to the digits shown.
+The signed-off row runs its 20 samples at tt only, because the locked row names no corners, so the slow and fast figures come from the ``signoff sim`` runs.

@@ -6,7 +6,7 @@ Its on-resistance adds to R2, and its gates and junctions leak onto vz and the C
 In standby the logic keeps c2_on high, so the switch is on in bench ``leak``.
 
 The switch is an nmos of 4 µm and one pmos of 24 µm (MPC2).
-Two small pmos devices (MPWA, MPWB, 0.3 µm by 2 µm) tie the MPC2 well to the higher of vz and the C2 plate, so no junction is forward biased with the switch open, and no well sits at vdd.
+The MPC2 well sits on vz through MPWC (0.3 µm by 2 µm) while the switch is closed, and on vdd through MPWD (0.3 µm by 16 µm) while it is open, so it never floats and no junction is forward biased.
 
 Earlier switches
 ----------------
@@ -57,3 +57,33 @@ The well of MPC2 also leaks to the substrate, which the kit's MOS model leaves o
 The bench figures come from ``signoff sim signoff/makfrac.toml leak --corner fast`` and ``--corner tt`` (schematic, 3.0 s and 4.4 s of CPU).
 The on-resistance comes from ``blocks.filter_values`` in hand runs with the sign-off corner libraries (schematic, 2.5 s of CPU for each corner's ten points).
 The C2-off case and the open-switch current are hand runs of the bench deck and of the lpf netlist at ff, 1.26 V and 125 °C.
+
+Well ties
+---------
+
+The first well selector, two pmos devices that tied the well to the higher of vz and the C2 plate, left the well floating whenever the two lay within a threshold of each other.
+That includes the whole time the switch is closed, when vz and the plate are equal.
+A floating well settles a little below the junctions around it, so its own current to the substrate, which the kit's MOS model leaves out, came from vz and C2 through a slightly forward-biased junction.
+
+A well held on vdd at all times was tried first and fails the leakage row.
+With the switch closed and its gate at 0 V, the MPC2 junctions then sit 0.46 to 0.91 V in reverse and put 2.5 to 4.9 nA into vz at ff, 1.26 V and 125 °C (hand run of MPC2 alone, vz 0.35 to 0.8 V), against the 1 nA that vctrl may lose in standby.
+The well is therefore on vz with the switch closed, where every MPC2 junction has zero bias, and on vdd only while it is open.
+
+The ties' own off current counts.
+With MPWD 2 µm long, bench ``leak`` read 0.892 nA against 0.686 nA with the selector, because MPWD's off current flows from vdd through MPWC into vz in standby.
+At 8 µm it read 0.760 nA and at 16 µm 0.737 nA, so MPWD is 16 µm long.
+The length of MPWC changed the figure by under 0.002 nA.
+
+With the switch open and its well on vdd, the switch passes 1.3 to 2.5 nA into C2 at ff, 1.26 V and 125 °C with 0.45 V between vz and C2 either way (hand run), about as much as the 1.58 nA that the selector let out of C2.
+Over a 33 µs refresh that moves the held voltage by at most 0.75 mV.
+Each time the switch closes, MPWC pulls the well from vdd to vz, which puts the well's charge into vz.
+That step has not been simulated.
+
+=========================================  ============  =============
+Bench leak, C2 on (nA)                     fast, 125 °C  tt, 125 °C
+=========================================  ============  =============
+Selector                                   0.686         0.318
+Ties, MPWD 0.3 µm by 16 µm                 0.737         0.314
+=========================================  ============  =============
+
+These are ``signoff sim signoff/makfrac.toml leak --corner fast --at temp=125`` and ``--corner tt --at temp=125`` (schematic, about 5 s of CPU each).

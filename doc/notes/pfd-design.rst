@@ -39,7 +39,8 @@ The node a floats for at most half a clock period, so the cell must not be left 
 Layout
 ------
 
-The drawn cell (``layout/pfd.tcl``) is 68.1 by 21.5 µm (1465 µm²).
+The drawn cell (``layout/pfd.tcl``) is 74.2 by 27.6 µm (2045 µm², ``runs/pump_charge.txt``), of which a ring of substrate taps 2 µm outside the devices takes 580 µm².
+The ring is joined to the vss rail at both ends.
 The up channel lies above the shared vss rail and the dn channel is its mirror below, so that both flip-flops, reset taps, reset stacks and output chains are drawn alike.
 Each channel has an nmos row on the vss rail, a channel of ten metal3 tracks and a pmos row under its vdd rail.
 The reset stacks sit beside a column that joins ur2, dr2, bothb and slowb across the two channels and holds R1 (up side) and C0 (dn side).

@@ -5,7 +5,9 @@ The ``vco`` cell is a complementary cross-coupled LC oscillator for 2.94 to 3.46
 The coil is not part of the cell. You connect ``spice/coil.spice`` (1.0 nH, Q of 10 at 3.2 GHz and 27 °C) across ``outp`` and ``outn``, which are the tank nodes.
 The pmos pair (192 µm) is cross-coupled at DC and sets the tank common mode.
 The nmos pair (96 µm) takes its gates from the opposite tank nodes through 1.35 pF of cmim, biased at 0.70 VDD, so that the tail device stays in saturation at 1.14 V.
-The tail is 220 devices of w=4u l=1u, the W/L of the bias cell's unit device, mirrored from ``ibias`` through a low-pass filter.
+The tail has two parts of w=4u l=1u devices, and the bias cell's diode on ``ib_vco`` is one such unit.
+The base tail (72 devices, about 1.1 mA at tt) is mirrored from ``ibias`` through a low-pass filter.
+The regulated tail (300 devices) takes its gate from ``vreg``, the output of a slow loop that holds the tank amplitude (see Amplitude regulation below).
 
 Ports
 -----
@@ -18,7 +20,7 @@ vctrl         input      Control voltage, 0.35 to 0.8 V. The frequency rises wit
 b0 to b3      input      Band code, b0 the least significant. CMOS levels
 en            input      High runs the oscillator. Low stops the pairs and ties the varactor gates to vctrl
 fast          input      High bypasses the tail filter's resistor. Held high for the first 1 µs of a cold start
-ibias         input      Gate of the bias cell's unit device (``ib_vco``), 20 µA at tt
+ibias         input      Gate of the bias cell's diode (``ib_vco``), one tail unit at 20 µA
 vdd, vss      inout      1.2 V supply and ground
 ============  =========  ==========================================================
 
@@ -36,6 +38,7 @@ Each varactor has its gate coupled to one tank node and its source and drain cou
 vctrl reaches the source and drain side through 10 kΩ, and a higher vctrl lowers the capacitance.
 The gates are biased through 10 kΩ from a threshold replica: a diode-connected w=2u l=0.35u device whose source is on a ladder tap at 0.62 VDD, fed from VDD through 10 kΩ.
 The replica follows the varactor threshold over temperature and process, so that the C-V step stays centred on vmid (0.48 VDD).
+At ss, 1.14 V and -40 °C the replica would need more than VDD, so there it sits 5.6 mV below the supply and the step lies lower in vctrl (note "Varactor gate replica at the supply at slow-cold").
 
 vctrl feeds two 10 kΩ resistors into the varactor source and drain nodes, each of which has about 2.5 pF to the tank.
 Below a few MHz the cell therefore loads vctrl with about 5 pF behind 5 kΩ (corner near 6 MHz), and the loop filter's third pole must count it.
@@ -50,7 +53,8 @@ en acts on the pairs only, so the filter stays charged through standby while the
 
 At a cold start the bias cell and the filter start from nothing.
 The logic holds ``fast`` high for the first microsecond, which closes an nmos across the filter's resistor, and the bias cell's 20 µA then charges the tail gates directly.
-The ``vco`` bench runs the bias cell and the oscillator with the bias enable and ``fast`` driven from kit buffers as the logic drives them, and takes the time until the tail gate stays within 0.5 % of its final level (about 2 % of the tail current).
+The ``vco`` bench runs the bias cell and the oscillator with the bias enable and ``fast`` driven from kit buffers as the logic drives them, and takes the time until the tail gate stays within 0.5 % of the level it ends at in the same run (about 2 % of the tail current).
+The gate must end within 2 % of ``ibias`` and settle at least 1 µs before the run's end, or the run fails.
 It adds the tank's growth from a kick in the anchor runs, the slowest of the four, and prints the sum as ``start_us``.
 The pairs are held off in that run, because en does not act on the tail gate and an oscillating tank would need a 6 ps step for microseconds.
 The oscillation of a real start grows from noise, which takes a few nanoseconds more than from the kick.
@@ -85,7 +89,7 @@ drift_max_ppm          23        41        82        at most 100
 =====================  ========  ========  ========  =====================
 
 overlap_min is the smallest (f(k, 0.8 V) - f(k+1, 0.35 V)) / (f(k+1, 0.35 V) - f(k, 0.35 V)) over adjacent bands.
-window_margin_mhz is the smallest depth by which the bands, each taken between the corner's vlo (VDD/3) and vhi (0.625 VDD), cover 3.12 to 3.28 GHz.
+window_margin_mhz is the smallest depth by which the bands, each taken between vlo (0.40 V) and vhi (0.75 V) of the bias cell's ladder on Vr, cover 3.12 to 3.28 GHz.
 kvco_mhz_per_v is the slope at 3.2 GHz in the band whose 3.2 GHz point lies nearest vmid, and kvco_spread_pct is the largest deviation of the 75 mV segment slopes from their mean, in the worst band.
 swing_min_v is the smallest differential amplitude, half the peak-to-peak of outp - outn.
 drift_max_ppm is the largest change of frequency between the two measurement windows of a point.
@@ -100,9 +104,23 @@ The frequency comes from the rising zero crossings of outp - outn in two windows
 Limitations
 -----------
 
-The amplitude is not regulated.
-The swing follows the coil's Q, from 1.21 V at fast (-40 °C) to 0.67 V at slow (125 °C), and Kvco follows the swing, from 108.8 MHz/V at fast to 155.8 MHz/V at slow.
-The tail carries more current than the 5 mW line of the power budget allows (6.1 mA, about 7.3 mW, in a hand operating-point run at tt), because the slow corner needs it for 0.6 V of swing with the hot coil.
+The figures in the table above are those of the unregulated tail, before the amplitude regulation.
+The tail carries more current than the 5 mW line of the power budget allows, because the hot coil needs it for the regulated swing.
+
+Amplitude regulation
+--------------------
+
+Without regulation the swing followed the coil's Q and the supply, from 1.21 V at fast (-40 °C) to 0.67 V at slow (125 °C), and Kvco followed the swing, from 108.8 to 155.8 MHz/V.
+A peak detector now compares the tank amplitude with a reference, and a one-stage amplifier integrates the difference on ``vreg`` (9.6 pF), the gate of the regulated tail.
+The detector's two nmos followers take the tank through 75 fF onto gates biased at 0.6 VDD, and a replica follower at that bias gives the level to compare with.
+The reference is the drop of a Vr-derived bias unit across two thirds rppd and one third rhigh, because the detector's own offset grows with temperature (note "Amplitude reference drifting with the detector").
+The loop balances near 0.97 V of differential amplitude at tt, 0.89 V at ss and 1.02 V at ff, within ±1.2 % between -40 °C at 1.26 V and 125 °C at 1.14 V at each process, and Kvco is about 142 MHz/V at tt.
+Where the hot tank cannot reach its target, ``vreg`` rests at the amplifier's highest output and the tail runs at its largest current.
+
+With en low the amplifier's tail opens, so ``vreg`` holds through standby.
+During the first microsecond of a cold start, ``fast`` connects ``vreg`` to a diode of two tail units fed with 20 µA, so the tank starts near 4 mA and the loop only trims.
+The loop's settling after a cold start or a band step has not been simulated, because a transient of the tank over microseconds costs hours.
+The vco bench holds ``vreg`` with an ``.ic`` in each anchor run and searches for the level at which the detector balances (note "Anchor search overshooting into a stalled tank").
 
 The four 10 kΩ varactor bias resistors modulate the varactors directly, each with half of Kvco.
 A hand estimate from their thermal noise alone, at 27 °C and 130 MHz/V, gives about -118 dBc/Hz at 1 MHz offset.

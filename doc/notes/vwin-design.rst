@@ -3,7 +3,7 @@ vctrl window comparators
 
 The ``vwin`` cell holds two comparators with hysteresis that watch the loop's control voltage.
 ``below`` is asserted while vctrl lies under vlo, and ``above`` while vctrl lies over vhi.
-vlo and vhi are the taps of the ladder in ``bias`` (VDD/3 and 0.625 VDD, so 0.38 to 0.42 V and 0.71 to 0.79 V over the supply range).
+vlo and vhi are taps of the ladder on the bandgap reference in ``bias`` (0.40 and 0.75 V, within ±1.2 % at every corner, supply and temperature).
 The logic reads the flags to step the band by one before standby and after a refresh, and to see a loop that has railed.
 
 Each comparator sees only its own level, so each input pair is chosen for that common-mode voltage.
