@@ -219,6 +219,8 @@ vbench vbench 0 {corner.vdd}
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 digits keep steps under 10 fs apart in the written time
+set numdgt=12
 tran 10p {SETTLE_STOP:.4e} 0 {SETTLE_MAX_STEP:.3e}
 rusage all
 wrdata settle.txt v(vctrl) v(psi) v(ref) v(div)
@@ -263,8 +265,12 @@ def ten_cycle_deck(corner, channel, fit, code, first_ref, stop, pump_on, regulat
     # Keep the analog truncation tolerance
     # ngspice lowers trtol to 1 for every device once an XSPICE device is in
     # the deck, which halved the mean step here; xtrtol keeps the default.
+    # Give the transient's operating point a path at every node
+    # At slow-cold the op failed at the bandgap's pnp without it; 1e12 ohm
+    # leaks 1 pA a volt, three decades under vctrl's standby budget.
     return deck_head(f"lock ten-cycle run, corner {corner.name}", corner) + f"""\
 .option xtrtol=7
+.option rshunt=1e12
 .include "{SPICE / 'coil.spice'}"
 .include "{SPICE / 'mmd.spice'}"
 .include "{SPICE / 'makfrac.spice'}"
@@ -315,6 +321,8 @@ ikick 0 xip.outp pulse(0 300u 100p 20p 20p 60p 1)
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 digits keep steps under 10 fs apart in the written time
+set numdgt=12
 tran {OSC_STEP:.3e} {stop:.6e} 0 {OSC_STEP:.3e}
 rusage all
 wrdata ten.txt v(xip.outp) v(xip.outn) v(div) v(ref) v(d0) v(d1) v(d2) v(d3)

@@ -605,3 +605,16 @@ def test_settled_level_comes_from_this_corner_anchors(monkeypatch, tmp_path):
         ("states", 8, 0.558): 0.3342}[states, band, vctrl])
     assert lock.settled_level(corner, PARTS.fit) == 0.3342
     assert calls == [(Path("header"), Path("netlist"), tmp_path / "vco")]
+
+
+def test_ten_cycle_deck_shunts_every_node_for_its_operating_point():
+    text = lock_decks.ten_cycle_deck(CORNER, CHANNEL, PARTS.fit, PARTS.code, 5e-9, 40e-9, True, 0.3342)
+    assert ".option rshunt=1e12\n" in text
+
+
+def test_lock_decks_write_time_to_thirteen_digits():
+    ten = lock_decks.ten_cycle_deck(CORNER, CHANNEL, PARTS.fit, PARTS.code, 5e-9, 40e-9, True, 0.3342)
+    settle = lock_decks.settling_deck(CORNER, PARTS, np.array([5e-9, 13e-9, 21e-9]), np.array([4.9e-9, 5e-9]),
+                                      CHANNEL.frequency)
+    for text in (ten, settle):
+        assert text.index("set numdgt=12") < text.index("wrdata")
