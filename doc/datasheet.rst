@@ -29,7 +29,8 @@ Random jitter and phase noise are estimates from ``.noise`` at bias points and t
      - 0.853 to 0.889 MHz over the three corners (model)
      - CI
    * - Phase margin after trim, worst channel
-     - 52.9° or more (model)
+     - 52.9° or more (model without the oscillator's tuning pole, 46.7°
+       at slow with it in the plan's review, open)
      - CI
    * - Relock from standby to 10 ppm
      - 4.39 µs or less (sampled model)
@@ -616,7 +617,8 @@ The CI run has the pump's single enable gate (note "Static charge from the pump'
      - 54.7
      - 52.9
      - 56.4
-     - CI, bench ``model``, model
+     - CI, bench ``model``, model without the tuning pole
+       (``tuning_pole`` in ``signoff/pending``)
    * - Relock from standby to 10 ppm (µs)
      - ≤ 6
      - 4.37

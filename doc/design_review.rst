@@ -8,7 +8,7 @@ severity, the fix taken into the plan, and the test or run that covers it now.
 "Not covered yet" names the part that will cover it. A second reading of the
 plan added the cases R1 to R6, which were found on paper and not simulated.
 The review of the first loop (L1 to L16), of the revised plan (P1 to P5)
-and of the loop at every corner (T6, T14, T15 and the C2 well so far) follow, and last the review of the kept simulation runs (V1).
+and of the loop at every corner (T1, T2, T4, T6, T14, T15 and the C2 well so far) follow, and last the review of the kept simulation runs (V1).
 
 Serious findings
 ----------------
@@ -503,6 +503,41 @@ review, with a synthesis and an unplaced timing run of the RTL.
      - Severity
      - Fix
      - Covered by
+   * - T1
+     - The varactors tune from the node behind the oscillator's rppd feeds
+       (about 4.9 kΩ into 5.3 pF at tt, a pole near 6 MHz), but the linear
+       model, the sampled model and the settling run apply Kvco at vctrl.
+       With the pole the margin is 49.5° at tt and 46.7° at slow in the
+       review's own calculation, where the model prints 54.7° and 52.9°.
+     - Serious
+     - The open-loop gain and the settling run's oscillator take the input
+       network's transfer to the varactor node, checked against an AC run
+       of the oscillator, and the feeds, R3 and the filter are resized so
+       that the margin holds 50° at every corner at a loop gain of 1.22.
+       Not built.
+     - Not covered yet: ``phase_margin`` with the pole in, and a test of
+       the tuning transfer against an AC run. Open in ``signoff/pending``
+       (``tuning_pole``).
+   * - T2
+     - The model's gap to the transistors was mostly the pump's static
+       charge, which the model does not carry, and the largest-gap metric
+       can hide a dynamic gap of the opposite sign.
+     - Serious
+     - The charge was cut at its source (T14). What remains is to be
+       carried by the linear and sampled models, with the static offset
+       printed by the lock bench. The row's limit and metric stay.
+     - ``model_agreement``: model gaps of 2.45, 5.88 and 3.30 % at tt, slow
+       and fast in the CI run of fa29b5d (``runs/ci.txt``), after T14.
+       Not covered yet: the charge in the models and the printed offset,
+       open in ``signoff/pending`` (``lock_correction_gap``).
+   * - T4
+     - The model bench trims to a target of 608, the sampled model to 638
+       and the RTL resets to 640, about 5 % of bandwidth apart at tt.
+     - Minor
+     - One target, read from the RTL's reset value, chosen so that the
+       trimmed bandwidth is 1.0 MHz at tt. Not built.
+     - Not covered yet: ``bandwidth`` and ``bandwidth_tight`` from the
+       RTL's target. Open in ``signoff/pending`` (``trim_targets``).
    * - T6
      - The divider domain's hold is decided from the same cycle's P and
        drives 267 loads, arriving at 4.56 ns at slow against the 4.0 ns

@@ -38,7 +38,7 @@ Every figure below is from one whole CI run, `make test` in a fresh clone of the
 | Divider periods miscounted at the top frequency + 10 % | 0 | 0 | 0 | 0 | bench `divider`, schematic |
 | Divide-by-2 cycles lost at the top frequency + 10 % | 0 | 0 | 0 | 0 | bench `div2`, schematic |
 | Closed-loop bandwidth after trim, worst of three channels (MHz) | 0.75 to 1.25 | 0.873 | 0.853 | 0.889 | bench `model`, model |
-| Phase margin after trim, worst of three channels (deg) | ≥ 50 | 54.7 | 52.9 | 56.4 | bench `model`, model |
+| Phase margin after trim, worst of three channels (deg) | ≥ 50 | 54.7 | 52.9 | 56.4 | bench `model`, model without the oscillator's tuning pole, which the plan's review puts at 49.5° at tt and 46.7° at slow (`tuning_pole` in `signoff/pending`) |
 | Relock from standby to 10 ppm (µs) | ≤ 6 | 4.37 | 4.39 | 4.15 | bench `model`, sampled model |
 | Cold start with band search and trim to 10 ppm (µs) | ≤ 60 | 53.6 | 54.9 | 51.7 | bench `model`, sampled model |
 | Random jitter of the fabric clock, 10 kHz to 20 MHz, estimate (ps rms) | ≤ 2.0 | 1.80 | | | bench `model`, model fed by the extracted detector and pump |
