@@ -573,6 +573,10 @@ INPUT_STOP = 100e6
 INPUT_POINTS_PER_DECADE = 10
 INPUT_RESIDUAL = 0.03
 
+# Check of the tuning transfer, up to a few times the input pole
+TUNING_REACH = 3.0
+TUNING_RESIDUAL = 0.05
+
 # Reference passives for sizing the realised network at this corner
 PROBE_WIDTH = 0.5e-6
 PROBE_LENGTHS = (10e-6, 40e-6)
@@ -681,15 +685,40 @@ set wr_vecnames
 op
 ac dec {INPUT_POINTS_PER_DECADE} {INPUT_START:g} {INPUT_STOP:g}
 let yin = -i(vctl)
-wrdata vco_input.txt yin
+let tune = (v(xvco.sp) + v(xvco.sn)) / 2
+wrdata vco_input.txt yin tune
 .endc
 .end
 """
-    data = waveform.simulate(folder, "vco_input", text, 1000, "vco_input.txt", ("yin",))
+    data = waveform.simulate(folder, "vco_input", text, 1000, "vco_input.txt", ("yin", "tune"))
     try:
-        return fit_input_network(data["frequency"], data["yin"])
+        network = fit_input_network(data["frequency"], data["yin"])
+        check_tuning(network, data["frequency"], data["tune"])
     except ValueError as problem:
         raise BlockError(f"oscillator input at band {band}, vctrl {vctrl:g} V: {problem}") from None
+    return network
+
+
+def check_tuning(network, f, transfer, reach=TUNING_REACH, tolerance=TUNING_RESIDUAL):
+    """Hold the varactor node's measured transfer from vctrl to the network's 1 / (1 + s R C).
+
+    The loop model tunes the oscillator through that transfer, so it is
+    compared up to reach times the input pole, where it has fallen well
+    below the loop's crossover.
+    """
+    f = np.asarray(f, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if f.size != transfer.size or f.size < 2 or not np.all(np.isfinite(transfer)):
+        raise ValueError(f"{f.size} frequencies and {transfer.size} finite tuning transfers needed")
+    pole = 1 / (2 * np.pi * network.resistance * network.capacitance)
+    used = f <= reach * pole
+    if used.sum() < 2:
+        raise ValueError(f"the AC run has no points below {reach:g} times the input pole at {pole / 1e6:.3g} MHz")
+    model = 1 / (1 + 2j * np.pi * f[used] * network.resistance * network.capacitance)
+    miss = np.max(np.abs(model - transfer[used]) / np.abs(transfer[used]))
+    if miss > tolerance:
+        raise ValueError(f"the varactor node's transfer misses 1 / (1 + s R C) by {100 * miss:.1f} %")
+    return float(miss)
 
 
 @dataclass(frozen=True)

@@ -25,14 +25,14 @@ def linear_phase_errors(model, periods):
 
 
 def sampled_params(parts, channel):
-    """Sampled-model values of the settling run's loop, tuned at vctrl as its source is."""
+    """Sampled-model values of the settling run's loop, tuned at the varactor node as its source is."""
     fit, values, network = parts.fit, parts.filter, parts.network
     bands = [None] * sampled.BANDS
     bands[fit.band] = sampled.shifted_fit(fit.coefficients, fit.vlock, channel.frequency)
     return sampled.Params(bands=tuple(bands), fit_low=fit.vctrl[0], fit_high=fit.vctrl[-1],
-                          tuning_node="vctrl", iunit=parts.icp / (sampled.TRIM_OFFSET + parts.code),
+                          tuning_node="varactor", iunit=parts.icp / (sampled.TRIM_OFFSET + parts.code),
                           div_delay=parts.delay, leak=0.0,
-                          c1=values["c1"], r2=values["r2"], c2=values["c2"], r3=values["r3"],
+                          c1=values["c1"], r2=values["r2"] + values["r_switch"], c2=values["c2"], r3=values["r3"],
                           c3=values["c3"] + VCTRL_WIRE + network.shunt,
                           r_input=network.resistance, c_input=network.capacitance)
 

@@ -84,15 +84,15 @@ def ideal_edges(ratios, first_edge, f_target):
     return first_edge + (cycles - offset) / f_target
 
 
-def phase_source(fit, delay, edges, vdd, f_target):
-    """Oscillator and divider as one behavioural source of divider edges.
+def phase_source(fit, delay, edges, vdd, f_target, tuning="vctrl"):
+    """Oscillator and divider as one behavioural source of divider edges, tuned from node tuning.
 
     psi is the oscillator's lag behind an ideal oscillator at f_target, in ns,
     so it stays near zero over the run. The divider output is the ideal edge
     train seen through that lag and the divider delay.
     """
     # Horner form in x = vctrl - vlock
-    x = f"(v(vctrl)-{fit.vlock:.9f})"
+    x = f"(v({tuning})-{fit.vlock:.9f})"
     frequency_error = f"{fit.coefficients[0]:.9e}"
     for coefficient in fit.coefficients[1:]:
         frequency_error = f"({frequency_error})*{x} + {coefficient:.9e}"
@@ -210,7 +210,7 @@ vbench vbench 0 {corner.vdd}
 {loop_blocks(code, parts.realised)}
 
 * Oscillator and divider, behavioural
-{phase_source(fit, delay, edges, corner.vdd, f_target)}
+{phase_source(fit, delay, edges, corner.vdd, f_target, tuning="vin_c")}
 
 {grid_source(grid)}
 

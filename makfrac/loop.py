@@ -98,14 +98,31 @@ def filter_impedance(loop, s):
     return np.polyval(numerator, s) / (s * np.polyval(d, s))
 
 
+def tuning_transfer(loop, s):
+    """vctrl to the varactor node behind the oscillator's feeds, 1 / Zi."""
+    s = np.asarray(s, dtype=complex)
+    return 1 / (1 + s * loop.r_input * loop.c_input)
+
+
+def tuning_impedance(loop, s):
+    """Transimpedance from pump current at vcp to the varactor node, Z2 / (s D)."""
+    s = np.asarray(s, dtype=complex)
+    _, d = filter_polynomials(loop)
+    return np.polyval([loop.r2 * loop.c2, 1.0], s) / (s * np.polyval(d, s))
+
+
 # Gains
 
 def open_loop_gain(loop, f):
-    """G = (Icp / 2π) Z(s) (2π Kvco / s) / N at f in Hz."""
+    """G = (Icp / 2π) Z(s) (2π Kvco / s) / (N Zi) at f in Hz.
+
+    Kvco acts at the varactor node, so the pump current reaches it through
+    Z(s) and the input network's own pole 1 / Zi.
+    """
     s = 2j * np.pi * np.asarray(f, dtype=float)
     detector = loop.icp / (2 * np.pi)
     oscillator = 2 * np.pi * loop.kvco / s
-    return detector * filter_impedance(loop, s) * oscillator / loop.n
+    return detector * tuning_impedance(loop, s) * oscillator / loop.n
 
 
 def closed_loop_gain(loop, f):
@@ -170,12 +187,12 @@ def peaking_db(loop):
 def error_polynomials(loop):
     """Numerator and denominator of 1 / (1 + G) in powers of s, highest first.
 
-    G = Icp Kvco Zn(s) / (N s^2 D(s)) with Z(s) = Zn / (s D), so
-    1 / (1 + G) = N s^2 D / (N s^2 D + Icp Kvco Zn).
+    G = Icp Kvco Z2(s) / (N s^2 D(s)) at the varactor node, so
+    1 / (1 + G) = N s^2 D / (N s^2 D + Icp Kvco Z2).
     """
-    zeros, d = filter_polynomials(loop)
+    _, d = filter_polynomials(loop)
     numerator = loop.n * np.polymul([1.0, 0.0, 0.0], d)
-    denominator = np.polyadd(numerator, loop.icp * loop.kvco * zeros)
+    denominator = np.polyadd(numerator, loop.icp * loop.kvco * np.array([loop.r2 * loop.c2, 1.0]))
     return numerator, denominator
 
 

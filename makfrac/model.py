@@ -36,14 +36,14 @@ def high_pass(model, f):
 
 
 def resistor_transfers(model, f):
-    """Transfers from the series noise voltages of R2 and R3 to vctrl.
+    """Transfers from the series noise voltages of R2 and R3 to the varactor node.
 
-    Each is the pump-current transimpedance Z(s) times the admittance that
-    turns the voltage into a current at vcp: the R2 and C2 branch for R2,
-    and everything on vcp (C1 and that branch) for R3.
+    Each is the pump-current transimpedance to that node times the
+    admittance that turns the voltage into a current at vcp: the R2 and C2
+    branch for R2, and everything on vcp (C1 and that branch) for R3.
     """
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    z = loop.filter_impedance(model, s)
+    z = loop.filter_impedance(model, s) * loop.tuning_transfer(model, s)
     branch = s * model.c2 / (1 + s * model.r2 * model.c2)
     return {"r2": z * branch, "r3": z * (s * model.c1 + branch)}
 

@@ -206,14 +206,15 @@ class Params:
 
         The pump unit is icp / (12 + trim), and the bank is linear with slope
         kvco, its band 8 locking at vmid for the loop's n. The frequency follows
-        vctrl, as in the linear model. A Loop without the oscillator's input
-        network (r_input and c_input, or c_input = 0) leaves c3 alone on vctrl.
+        the varactor node behind the oscillator's input network, as in the
+        linear model. A Loop without that network (r_input and c_input, or
+        c_input = 0) leaves c3 alone on vctrl and tunes from vctrl.
         """
         CONTROLS["trim"]("trim", trim)
         values = {name: getattr(loop, name) for name in ("c1", "r2", "c2", "r3", "c3")}
         values["c_input"] = getattr(loop, "c_input", 0.0)
         values["r_input"] = getattr(loop, "r_input", 0.0) if values["c_input"] > 0 else 0.0
-        values["tuning_node"] = "vctrl"
+        values["tuning_node"] = "varactor" if values["c_input"] > 0 else "vctrl"
         values["iunit"] = loop.icp / (TRIM_OFFSET + trim)
         vmid = changes.get("vmid", cls.vmid)
         t_ref = changes.get("t_ref", cls.t_ref)

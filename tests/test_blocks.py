@@ -129,10 +129,11 @@ def test_input_network_fit_recovers_a_gate_conductance():
     assert fitted.capacitance == pytest.approx(4.8e-12, rel=1e-3)
 
 
-def fake_input(monkeypatch, admittance, decks):
+def fake_input(monkeypatch, admittance, decks, tune=None):
     def simulate(folder, name, text, max_points, data, required=()):
         decks.append(text)
-        return {"frequency": FREQUENCIES, "yin": admittance}
+        return {"frequency": FREQUENCIES, "yin": admittance,
+                "tune": np.ones(FREQUENCIES.size) if tune is None else tune}
     monkeypatch.setattr(blocks.waveform, "simulate", simulate)
     monkeypatch.setenv("SPICE_USERINIT_DIR", "signoff")
 
@@ -141,7 +142,8 @@ def test_vco_input_holds_the_regulation_level(tmp_path, monkeypatch):
     corner = blocks.Corner("fast", 1.26, tmp_path / "h", tmp_path / "n", tmp_path)
     known = blocks.InputNetwork(resistance=4.4e3, capacitance=4.8e-12, shunt=3.5e-15, conductance=10e-9)
     decks = []
-    fake_input(monkeypatch, known.admittance(FREQUENCIES), decks)
+    tune = 1 / (1 + 2j * np.pi * FREQUENCIES * known.resistance * known.capacitance)
+    fake_input(monkeypatch, known.admittance(FREQUENCIES), decks, tune)
     network = blocks.vco_input(corner, 6, 0.571, regulation=0.3342)
     blocks.vco_input(corner, 6, 0.571)
     print(f"held input: {network}")
@@ -360,3 +362,24 @@ def test_anchor_frequencies_need_every_anchor_run(tmp_path):
         f"{time:.6e} {0.5 * np.sin(2 * np.pi * 3e9 * time):.6e} 0" for time in t) + "\n")
     with pytest.raises(blocks.BlockError, match="band 0 at vctrl 0.8"):
         blocks.anchor_frequencies(corner)
+
+
+# Tuning transfer against the fitted input network
+
+def test_tuning_check_passes_the_networks_own_transfer_and_catches_a_doubled_resistance():
+    network = blocks.InputNetwork(resistance=4.9e3, capacitance=5.3e-12, shunt=3e-15)
+    f = np.logspace(4, 8, 41)
+    own = 1 / (1 + 2j * np.pi * f * network.resistance * network.capacitance)
+    assert blocks.check_tuning(network, f, own) < 1e-12
+    doubled = 1 / (1 + 2j * np.pi * f * 2 * network.resistance * network.capacitance)
+    with pytest.raises(ValueError):
+        blocks.check_tuning(network, f, doubled)
+    with pytest.raises(ValueError):
+        blocks.check_tuning(network, f, np.conj(own))
+
+
+@pytest.mark.parametrize("f, transfer", [([1e4, 1e5], [1.0]), ([1e4, 1e5], [1.0, np.nan]), ([1e9, 2e9], [0.01, 0.005])])
+def test_tuning_check_rejects_garbled_or_missing_points(f, transfer):
+    network = blocks.InputNetwork(resistance=4.9e3, capacitance=5.3e-12, shunt=3e-15)
+    with pytest.raises(ValueError):
+        blocks.check_tuning(network, f, transfer)

@@ -347,6 +347,7 @@ def test_settling_deck_loads_vctrl_with_the_realised_input():
     assert "xvin_c vin_c 0 cap_cmim w=5.9200e-05" in text
     assert "cap_cmim w=1.412" not in text
     assert "v(vin_c)=0.558000" in text
+    assert "(v(vin_c)-0.558" in text and "(v(vctrl)-" not in text
 
 
 def test_model_error_is_the_largest_gap_in_both_orders():
@@ -391,7 +392,8 @@ def test_settle_time_of_the_designed_loop():
 def test_sampled_model_takes_the_settling_run_values():
     params = lock_analysis.sampled_params(PARTS, CHANNEL)
     assert params.iunit * (12 + PARTS.code) == pytest.approx(57e-6)
-    assert (params.r_input, params.c_input, params.tuning_node) == (4.9e3, 5.3e-12, "vctrl")
+    assert (params.r_input, params.c_input, params.tuning_node) == (4.9e3, 5.3e-12, "varactor")
+    assert params.r2 == pytest.approx(14.3e3 + 165.0)
     assert params.div_delay == 1.06e-9 and params.leak == 0.0
     assert params.frequency(8, 0.558)[0] == pytest.approx(CHANNEL.frequency, rel=1e-9)
     assert [band for band, fit in enumerate(params.bands) if fit is not None] == [8]

@@ -8,7 +8,7 @@ from scipy.integrate import solve_ivp
 
 from makfrac.loop import (Loop, bandwidth_hz, crossover_hz, error_transfer, filter_impedance,
                           open_loop_gain, phase_error_step, phase_margin_deg,
-                          predicted_errors)
+                          predicted_errors, tuning_transfer)
 
 NOMINAL = dict(icp=60e-6, kvco=125e6, n=25.6, c1=2.7e-12, r2=14.3e3, c2=110e-12,
                r3=8e3, c3=3.1e-12)
@@ -187,13 +187,28 @@ def test_input_defaults_leave_the_old_loop(loop):
 
 
 def test_input_network_reproduces_the_ac_run(loaded):
-    # An AC run of lpf with the vco schematic on vctrl gave 53.0 deg and 0.91 MHz.
-    assert phase_margin_deg(loaded) == pytest.approx(53.0, abs=0.5)
-    assert bandwidth_hz(loaded) == pytest.approx(0.91e6, abs=0.01e6)
+    # An AC run of lpf with the vco schematic on vctrl gave 53.0 deg with Kvco taken at vctrl
+    grid = np.logspace(3, 8, 20001)
+    s = 2j * np.pi * grid
+    at_vctrl = loaded.icp * filter_impedance(loaded, s) * loaded.kvco / (s * loaded.n)
+    crossing = np.argmin(np.abs(np.abs(at_vctrl) - 1))
+    assert 180 + np.degrees(np.angle(at_vctrl[crossing])) == pytest.approx(53.0, abs=0.5)
+
+    # Kvco acts behind the feeds, which costs the input pole's phase at crossover
+    assert open_loop_gain(loaded, grid) == pytest.approx(at_vctrl * tuning_transfer(loaded, s), rel=1e-9)
+    pole = np.degrees(np.arctan(2 * np.pi * crossover_hz(loaded) * loaded.r_input * loaded.c_input))
+    assert phase_margin_deg(loaded) == pytest.approx(53.0 - pole, abs=1.0)
+    assert 3.0 < pole < 8.0
     lumped = replace(loaded, c3=loaded.c3 + loaded.c_input, r_input=0.0, c_input=0.0)
-    assert phase_margin_deg(loaded) - phase_margin_deg(lumped) > 1.0
-    varactor_only = replace(loaded, c3=0.3e-12, r_input=0.0, c_input=0.0)
-    assert phase_margin_deg(varactor_only) - phase_margin_deg(loaded) > 10
+    assert phase_margin_deg(lumped) - phase_margin_deg(loaded) > 2.0
+
+
+def test_tuning_transfer_at_the_input_pole(loaded):
+    corner = 1 / (2 * np.pi * loaded.r_input * loaded.c_input)
+    assert tuning_transfer(loaded, 2j * np.pi * corner) == pytest.approx(1 / (1 + 1j), rel=1e-12)
+    assert tuning_transfer(loaded, 0.0) == 1
+    unloaded = replace(loaded, r_input=0.0, c_input=0.0)
+    assert tuning_transfer(unloaded, 2j * np.pi * corner) == 1
 
 
 def test_step_response_with_the_input_matches_time_domain(loaded):
@@ -205,7 +220,7 @@ def test_step_response_with_the_input_matches_time_domain(loaded):
         i3 = (vcp - vctrl) / loaded.r3
         ii = (vctrl - vin) / loaded.r_input
         return [(current - i2 - i3) / loaded.c1, i2 / loaded.c2, (i3 - ii) / loaded.c3,
-                ii / loaded.c_input, 2 * np.pi * loaded.kvco * vctrl / loaded.n]
+                ii / loaded.c_input, 2 * np.pi * loaded.kvco * vin / loaded.n]
 
     t = np.linspace(0, 6e-6, 1201)
     direct = solve_ivp(derivative, (0, t[-1]), [0, 0, 0, 0, 0], t_eval=t, method="Radau",

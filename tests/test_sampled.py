@@ -230,7 +230,7 @@ def test_loop_with_an_input_network_maps_to_params():
     values = dict(icp=57e-6, kvco=132e6, n=25.6, r_input=4.9e3, c_input=5.3e-12, **FILTER)
     params = Params.from_loop(SimpleNamespace(**values), trim=6)
     assert (params.r_input, params.c_input, params.c3) == (4.9e3, 5.3e-12, 3.1e-12)
-    assert params.tuning_node == "vctrl"
+    assert params.tuning_node == "varactor"
     assert params.icp(6) == pytest.approx(57e-6)
     v = params.lock_voltage(8, 25.6 / 8e-9)
     assert v == pytest.approx(params.vmid)
