@@ -62,8 +62,8 @@ Runs
      - Commit
      - Record
    * - CI
-     - The whole CI run, ``make test`` in a fresh clone, started at 05:30 UTC on 22 December 2026 on 8 cores
-     - fa29b5d
+     - The whole CI run, ``make test`` in a fresh clone, started at 14:10 UTC on 22 December 2026 on 8 cores
+     - 236ce8d
      - Whole CI run
    * - Spur
      - ``signoff sim signoff/makfrac.toml spur`` at slow, tt and fast, one corner at a time
