@@ -9,4 +9,4 @@ In hand runs of the deck cut to 0.1 ns (``runs/lock.txt``) the deck's own operat
 With ``.option rshunt=1e12`` it converged.
 That option puts 1e12 Ω from every node to ground, 1 pA a volt, three decades under the 1 nA that vctrl may leak in standby.
 
-The product's ten-cycle deck carries the option from commit b8ab7fa. The lock bench has not been rerun at the slow-cold crossing since, so the crossing stands open in ``signoff/pending``.
+The product's ten-cycle deck carries the option from commit b8ab7fa. With it the lock bench ran at the slow-cold crossing and met every lock row, 2.10 ppm with a model gap of 2.77 % (``runs/lock.txt``, commit 3b05756).
