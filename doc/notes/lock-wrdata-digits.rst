@@ -7,3 +7,6 @@ The settling run takes steps that short around the behavioural divider's edges, 
 Both lock decks now ``set numdgt=12`` before ``wrdata``, which writes 13 significant digits and keeps such steps apart.
 The reader still refuses a time that does not increase.
 The lock figures of the CI run of 236ce8d, the first with the setting, equal those of the run before it (``runs/ci.txt``).
+
+The setting sits in the two lock decks only.
+The other transient benches (divider, div2, vco) write with the default digits and have not met the fault, although their steps can be as short; setting it once where every deck's control block is prepared (``makfrac/waveform.py``) would cover them all, at the cost of new run-cache keys and a whole CI run, which has not been made.
