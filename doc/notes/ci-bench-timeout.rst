@@ -8,3 +8,15 @@ The oscillator bench at fast ended two minutes short of its own 60.
 The time-outs had been set near each bench's wall time in a quiet run, so they stopped healthy runs on a busy machine.
 Each bench's time-out now leaves about twice its quiet wall time (model 90, vco 90, div2 60, spur 60, logic 60 and vwin 40 minutes), which still stops a hung run well inside CI's own limit.
 The run was stopped after the spec check, and its figures are kept in ``runs/ci.txt``.
+
+Oscillator wake chain
+---------------------
+
+The oscillator's standby and wake chain (balance, a 250 ns entry, 0.5 ms of standby and a 400 ns wake at the bench's 6 ps step and reltol 1e-4, ``makfrac/wake.py``) runs inside the vco bench, and the model bench waits for the same runs through the run cache.
+In the CI run of commit 11b5324 the chain at tt ran 68 minutes, 55 of them the wake run (166,121 time points, 2.4 ps a point).
+In a CI run of commit 6868398 in a fresh clone from 15:47 UTC on 23 December, with a ``make lock`` of another clone beside it for its first 33 minutes, the entry alone took 18 minutes at tt and 24 at fast, and the wake runs at tt and fast had not ended when signoff stopped the vco and model benches there after their 90 minutes; slow, whose wake ran 60 minutes, gave every figure.
+The spec check then ended in error after 5428 s (``runs/ci.txt``).
+
+The vco and model benches now have 150 minutes.
+That no longer stops a hung run inside CI's own 60-minute limit, which these runs already exceed (``ci_time`` in ``signoff/pending``).
+Copies of the wake run at a larger largest step or a looser reltol either ran no faster or stopped short of the wake's end (``runs/wake.txt``), so the chain's cost is not cut yet.

@@ -68,4 +68,4 @@ At slow (1.14 V, 125 °C) the code comes from 1.26 V and -40 °C, at fast (1.26 
 The code's pump current is then taken at this corner.
 
 The sampled model takes every band's curve from the tuned bands, each untuned band scaled to its own frequency at vmid.
-Its wake starts with vctrl drooped by the 1 nA leakage budget over the 0.5 ms between refreshes and a restart error of 0.5 ns, the budgets' values, because the bench measures neither.
+Its wake starts with vctrl drooped by the 1 nA leakage budget over the 0.5 ms between refreshes (a budget value, listed in signoff/pending), with the oscillator's frequency shares after 0.5 ms of standby from this corner's transistor wake (makfrac/wake.py), and with the divider's worst restart error over four tank phases from this corner's transistor restart runs (makfrac/restart.py).

@@ -57,7 +57,7 @@ Every figure below is from the whole CI run of 236ce8d (`runs/ci.txt`), before t
 | Shortest up and dn pulse with ref and div aligned (ps) | 150 to 300 | 212.3 | 291.9 | 151.7 | `signoff/pfd.toml`, bench `pfd`, extracted detector |
 | Pump up/down mismatch of the drawn pump, worst of 20 samples (%) | ≤ 3 | 1.01 | 0.97 | 1.06 | `signoff/cp.toml`, bench `pump`, extracted pump; tt in the CI run, slow and fast from `signoff sim` runs of the same pump (`runs/pump_charge.txt`) |
 
-The oscillator keeps its amplitude loop's level through standby: the amplifier integrates on a hold node that a switch leaves as standby begins, and a mirror drives the regulated tail's gate from it (`doc/notes/vco-design.rst`). After 0.5 ms of standby it wakes -159 ppm off at tt and -51 ppm at slow 400 ns after its enable (CI run of 11b5324), and -89 ppm at fast (`signoff sim`, `runs/ci.txt`), schematic, within its ±200 ppm row. The relock row is met at tt and missed at slow, where the divider's 3.178 ns restart error, not the oscillator, sets it; it stands in `signoff/pending` with its figures, as does the CI time of that run, 6047 s against the 60-minute limit.
+The oscillator keeps its amplitude loop's level through standby: the amplifier integrates on a hold node that a switch leaves as standby begins, and a mirror drives the regulated tail's gate from it (`doc/notes/vco-design.rst`). After 0.5 ms of standby it wakes -159 ppm off at tt and -51 ppm at slow 400 ns after its enable (CI run of 11b5324), and -89 ppm at fast (`signoff sim`, `runs/ci.txt`), schematic, within its ±200 ppm row. The relock from standby fails at slow: the row is met at tt and missed at slow, where the divider's 3.178 ns restart error, not the oscillator, sets it. From the same corner's model inputs the sampled model needs a restart error of 2.0 ns or less there (`runs/restart.txt`), and the plan's restart correction, which would shorten the first period after a restart by the divider's latency, is not built (`restart_correction` in `signoff/pending`). The row stands in `signoff/pending` with its figures, and so does the CI time: 6047 s in the run of 11b5324, and a later run of 6868398 ended in error when the oscillator's wake runs at tt and fast outlasted the vco and model benches' 90-minute time-outs, since raised to 150 minutes (`runs/ci.txt`).
 
 The jitter and power rows hold at tt, the leakage row at the fast corner at 125 °C and the reference spur row at slow, as the specification and the project set them. The jitter estimate splits into the oscillator (1.65 ps), the modulator's noise folded by 3 % pump mismatch (0.66 ps) and smaller sources under 0.16 ps each (bench `model` at tt in the CI run). The oscillator's phase noise at 1 MHz offset is -105.5 dBc/Hz at tt in that run, about 6 dB above the oscillator without the amplitude regulation (`jitter_regulation` in `signoff/pending`), an estimate whose kick sets move it by about 1 dB (`runs/noise.txt`).
 
@@ -92,7 +92,7 @@ To simulate the loop at the typical corner and print its results:
 make lock
 ```
 
-This runs bench `lock` at tt. It fits the oscillator, divider, pump, filter and the oscillator's control input at that corner, then runs the 7 µs settling run beside the ten-cycle run on transistors, and compares the settling run with the sampled model. Expect 20 to 45 minutes: the bench took 16 minutes at tt on a lightly loaded machine (`runs/lock_speed.txt`) and 43 minutes inside the CI run, beside eight other benches (`runs/ci.txt`).
+This runs bench `lock` at tt. It fits the oscillator, divider, pump, filter and the oscillator's control input at that corner, then runs the 7 µs settling run beside the ten-cycle run on transistors, and compares the settling run with the sampled model. Expect 20 to 60 minutes: the bench took 16 minutes at tt on a lightly loaded machine (`runs/lock_speed.txt`), 43 minutes inside a CI run, beside eight other benches, and 55 minutes in a fresh clone beside a whole CI run (`runs/ci.txt`).
 
 To run the tests that CI runs (pytest, then the list of open items, then `signoff run` on the drawn detector's and pump's own configurations, `signoff/pfd.toml` and `signoff/cp.toml`, and last on `signoff/makfrac.toml` whole, each with its planted faults):
 
@@ -100,7 +100,7 @@ To run the tests that CI runs (pytest, then the list of open items, then `signof
 make test
 ```
 
-The whole run's time on an 8-core machine is in `runs/ci.txt`. `make crossings` runs each block's shortest bench at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C and writes `runs/crossings.txt`; it is outside CI and takes a few hours. `make logic` runs the logic bench alone, in about 4 minutes. `make flow` runs the logic through the stock OpenROAD flow into `build/flow/` on two cores, in about 20 minutes and 35 minutes of CPU (`runs/flow.txt`).
+The whole run's time on an 8-core machine is in `runs/ci.txt`; with the oscillator's standby and wake chain it has taken 100 to 115 minutes, over the project's 60-minute limit (`ci_time` in `signoff/pending`). `make crossings` runs each block's shortest bench at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C and writes `runs/crossings.txt`; it is outside CI and takes a few hours. `make logic` runs the logic bench alone, in about 4 minutes. `make flow` runs the logic through the stock OpenROAD flow into `build/flow/` on two cores, in about 20 minutes and 35 minutes of CPU (`runs/flow.txt`).
 
 Finished ngspice runs are kept in a cache, so that a bench that repeats another's oscillator run, or a planted fault that leaves a deck unchanged, copies the result instead of simulating it again. A run is keyed by its deck, the project files and subcircuits it reads, the kit files it includes and the ngspice version, and only runs that passed are kept (`doc/notes/run-cache-keys.rst`). The cache lies in `~/.cache/makfrac/ngspice`, or under `$XDG_CACHE_HOME` when that is set. Set `MAKFRAC_RUN_CACHE` to another folder, or to `off` to simulate every deck, and remove the folder to clear it. Clear it after any change to the kit's compiled models, because the key does not read them.
 
