@@ -34,8 +34,9 @@ Random jitter and phase noise are estimates from ``.noise`` at bias points and t
        at slow with it in the plan's review, open)
      - CI
    * - Relock from standby to 10 ppm
-     - 5.80 µs at tt, 6.81 µs at slow: unmet at slow, fast not measured
-       (sampled model from the transistor wake, CI run of 11b5324,
+     - 5.80 µs at tt, 6.81 µs at slow, 4.58 µs at fast: unmet at slow
+       (sampled model from the transistor wake; tt and slow from the CI
+       run of 11b5324, fast from a ``signoff sim`` of 752a14d,
        ``runs/ci.txt``)
      - ``signoff sim``
    * - Cold start with band search and trim to 10 ppm
@@ -536,7 +537,7 @@ The measured times come from the sampled model at each corner (CI) and from the 
      -
    * - Wake to 10 ppm, after 0.5 ms of standby on transistors and the worst restart error
      -
-     - 5.80 µs at tt, 6.81 µs at slow (unmet), fast not measured (CI run of 11b5324, sampled model)
+     - 5.80 µs at tt, 6.81 µs at slow (unmet), 4.58 µs at fast (CI run of 11b5324 and a ``signoff sim`` of 752a14d at fast, sampled model)
    * - Wake to the locked flag
      -
      - 1.79 to 2.97 µs over 13 wakes (Logic)
@@ -626,9 +627,10 @@ The CI run has the pump's single enable gate (note "Static charge from the pump'
      - ≤ 6
      - 5.80
      - 6.81
-     - not measured
-     - CI run of 11b5324, bench ``model``, sampled model from the
-       transistor wake, unmet at slow
+     - 4.58
+     - CI run of 11b5324 (tt, slow) and a ``signoff sim`` of 752a14d
+       (fast), bench ``model``, sampled model from the transistor wake,
+       unmet at slow
    * - Cold start with band search and trim to 10 ppm (µs)
      - ≤ 60
      - 53.6

@@ -22,7 +22,7 @@ At a cold start the logic starts the oscillator at vmid, searches the 16 bands b
 
 ## Results
 
-Every figure below is from the whole CI run of 236ce8d (`runs/ci.txt`), before the oscillator's hold node, except the relock row, which comes from the CI run of 11b5324 with the hold (that run stopped at fast, and it did not print the other rows at fast), and except the reference spur at tt and fast and the drawn pump's mismatch at slow and fast, which come from `signoff sim` runs (`runs/pump_charge.txt`), and the slow and fast split of the logic's slack, which comes from run 2 of `runs/flow.txt` (the CI run prints the worse of the two, and gave the same figures). The detector (`pfd`) and pump (`cp`) are drawn, and every bench that contains them simulates their extracted netlists (capacitance only, from `signoff`'s extraction of the layout). Every other block is simulated from its schematic (junction areas from the kit's pre-layout defaults, wire loads from the kit's `cparasitic`). The Run column says which. Model figures come from the phase-domain model (`makfrac/model.py`) and its sampled form (`makfrac/sampled.py`), fed by transistor runs of the blocks at the same corner. Random jitter and the fractional spur are estimates from `.noise` at bias points, the oscillator's impulse sensitivity and a sampled charge computation. ngspice runs no periodic noise analysis.
+Every figure below is from the whole CI run of 236ce8d (`runs/ci.txt`), before the oscillator's hold node, except the relock row, which comes from the CI run of 11b5324 with the hold at tt and slow and from a `signoff sim` of 752a14d at fast, and except the reference spur at tt and fast and the drawn pump's mismatch at slow and fast, which come from `signoff sim` runs (`runs/pump_charge.txt`), and the slow and fast split of the logic's slack, which comes from run 2 of `runs/flow.txt` (the CI run prints the worse of the two, and gave the same figures). The detector (`pfd`) and pump (`cp`) are drawn, and every bench that contains them simulates their extracted netlists (capacitance only, from `signoff`'s extraction of the layout). Every other block is simulated from its schematic (junction areas from the kit's pre-layout defaults, wire loads from the kit's `cparasitic`). The Run column says which. Model figures come from the phase-domain model (`makfrac/model.py`) and its sampled form (`makfrac/sampled.py`), fed by transistor runs of the blocks at the same corner. Random jitter and the fractional spur are estimates from `.noise` at bias points, the oscillator's impulse sensitivity and a sampled charge computation. ngspice runs no periodic noise analysis.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Every figure below is from the whole CI run of 236ce8d (`runs/ci.txt`), before t
 | Divide-by-2 cycles lost at the top frequency + 10 % | 0 | 0 | 0 | 0 | bench `div2`, schematic |
 | Closed-loop bandwidth after trim, worst of three channels (MHz) | 0.75 to 1.25 | 0.873 | 0.853 | 0.889 | bench `model`, model without the oscillator's tuning pole |
 | Phase margin after trim, worst of three channels (deg) | ≥ 50 | 54.7 | 52.9 | 56.4 | bench `model`, model without the oscillator's tuning pole, which the plan's review puts at 49.5° at tt and 46.7° at slow (`tuning_pole` in `signoff/pending`) |
-| Relock from standby to 10 ppm (µs) | ≤ 6 | 5.80 | 6.81, unmet | not measured | bench `model`, sampled model started from the oscillator's transistor wake after 0.5 ms of standby and the divider's worst restart error (2.667 and 3.178 ns), CI run of 11b5324 (`runs/ci.txt`), which stopped at fast |
+| Relock from standby to 10 ppm (µs) | ≤ 6 | 5.80 | 6.81, unmet | 4.58 | bench `model`, sampled model started from the oscillator's transistor wake after 0.5 ms of standby and the divider's worst restart error (2.667, 3.178 and 1.228 ns); tt and slow from the CI run of 11b5324, fast from a `signoff sim` of 752a14d (`runs/ci.txt`) |
 | Cold start with band search and trim to 10 ppm (µs) | ≤ 60 | 53.6 | 54.9 | 51.7 | bench `model`, sampled model |
 | Random jitter of the fabric clock, 10 kHz to 20 MHz, estimate (ps rms) | ≤ 2.0 | 1.80 | | | bench `model`, model fed by the extracted detector and pump |
 | Worst fractional spur, estimate (dBc), stretch | ≤ -50 | -57.2 | -57.1 | -57.1 | bench `model`, model |
@@ -57,7 +57,7 @@ Every figure below is from the whole CI run of 236ce8d (`runs/ci.txt`), before t
 | Shortest up and dn pulse with ref and div aligned (ps) | 150 to 300 | 212.3 | 291.9 | 151.7 | `signoff/pfd.toml`, bench `pfd`, extracted detector |
 | Pump up/down mismatch of the drawn pump, worst of 20 samples (%) | ≤ 3 | 1.01 | 0.97 | 1.06 | `signoff/cp.toml`, bench `pump`, extracted pump; tt in the CI run, slow and fast from `signoff sim` runs of the same pump (`runs/pump_charge.txt`) |
 
-The oscillator keeps its amplitude loop's level through standby: the amplifier integrates on a hold node that a switch leaves as standby begins, and a mirror drives the regulated tail's gate from it (`doc/notes/vco-design.rst`). After 0.5 ms of standby it wakes -159 ppm off at tt and -51 ppm at slow 400 ns after its enable (CI run of 11b5324), and -89 ppm at fast (`signoff sim`, `runs/ci.txt`), schematic, within its ±200 ppm row. The relock from standby fails at slow: the row is met at tt and missed at slow, where the divider's 3.178 ns restart error, not the oscillator, sets it. From the same corner's model inputs the sampled model needs a restart error of 2.0 ns or less there (`runs/restart.txt`), and the plan's restart correction, which would shorten the first period after a restart by the divider's latency, is not built (`restart_correction` in `signoff/pending`). The row stands in `signoff/pending` with its figures, and so does the CI time: 6047 s in the run of 11b5324, and a later run of 6868398 ended in error when the oscillator's wake runs at tt and fast outlasted the vco and model benches' 90-minute time-outs, since raised to 150 minutes (`runs/ci.txt`).
+The oscillator keeps its amplitude loop's level through standby: the amplifier integrates on a hold node that a switch leaves as standby begins, and a mirror drives the regulated tail's gate from it (`doc/notes/vco-design.rst`). After 0.5 ms of standby it wakes -159 ppm off at tt and -51 ppm at slow 400 ns after its enable (CI run of 11b5324), and -89 ppm at fast (`signoff sim`, `runs/ci.txt`), schematic, within its ±200 ppm row. The relock from standby fails at slow: the row is met at tt and fast (4.58 µs, `signoff sim` of 752a14d) and missed at slow, where the divider's 3.178 ns restart error, not the oscillator, sets it. From the same corner's model inputs the sampled model needs a restart error of 2.0 ns or less there (`runs/restart.txt`), and the plan's restart correction, which would shorten the first period after a restart by the divider's latency, is not built (`restart_correction` in `signoff/pending`). The row stands in `signoff/pending` with its figures, and so does the CI time: 6047 s in the run of 11b5324, and a later run of 6868398 ended in error when the oscillator's wake runs at tt and fast outlasted the vco and model benches' 90-minute time-outs, since raised to 150 minutes (`runs/ci.txt`).
 
 The jitter and power rows hold at tt, the leakage row at the fast corner at 125 °C and the reference spur row at slow, as the specification and the project set them. The jitter estimate splits into the oscillator (1.65 ps), the modulator's noise folded by 3 % pump mismatch (0.66 ps) and smaller sources under 0.16 ps each (bench `model` at tt in the CI run). The oscillator's phase noise at 1 MHz offset is -105.5 dBc/Hz at tt in that run, about 6 dB above the oscillator without the amplitude regulation (`jitter_regulation` in `signoff/pending`), an estimate whose kick sets move it by about 1 dB (`runs/noise.txt`).
 
