@@ -6,7 +6,7 @@ signoff stopped the model bench at tt after the 40 minutes that its entry allowe
 The oscillator bench at fast ended two minutes short of its own 60.
 
 The time-outs had been set near each bench's wall time in a quiet run, so they stopped healthy runs on a busy machine.
-Each bench's time-out now leaves about twice its quiet wall time (model 90, vco 90, div2 60, spur 60, logic 60 and vwin 40 minutes), which still stops a hung run well inside CI's own limit.
+Each bench's time-out was then set to leave about twice its quiet wall time (model 90, vco 90, div2 60, spur 60, logic 60 and vwin 40 minutes); the vco and model benches have since had 150 minutes (below).
 The run was stopped after the spec check, and its figures are kept in ``runs/ci.txt``.
 
 Oscillator wake chain
@@ -19,4 +19,4 @@ The spec check then ended in error after 5428 s (``runs/ci.txt``).
 
 The vco and model benches now have 150 minutes.
 That no longer stops a hung run inside CI's own 60-minute limit, which these runs already exceed (``ci_time`` in ``signoff/pending``).
-Copies of the wake run at a larger largest step or a looser reltol either ran no faster or stopped short of the wake's end (``runs/wake.txt``), so the chain's cost is not cut yet.
+Copies of the wake run at a larger largest step were stopped by hand unfinished, those at a looser reltol stopped short of the wake's end, and a .save of the written vectors left a held run's CPU unchanged (``runs/wake.txt``), so the chain's cost is not cut yet.

@@ -100,7 +100,7 @@ To run the tests that CI runs (pytest, then the list of open items, then `signof
 make test
 ```
 
-The whole run's time on an 8-core machine is in `runs/ci.txt`; with the oscillator's standby and wake chain it has taken 100 to 115 minutes, over the project's 60-minute limit (`ci_time` in `signoff/pending`). `make crossings` runs each block's shortest bench at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C and writes `runs/crossings.txt`; it is outside CI and takes a few hours. `make logic` runs the logic bench alone, in about 4 minutes. `make flow` runs the logic through the stock OpenROAD flow into `build/flow/` on two cores, in about 20 minutes and 35 minutes of CPU (`runs/flow.txt`).
+The whole run's time on an 8-core machine is in `runs/ci.txt`; with the oscillator's standby and wake chain it has taken 100 to 115 minutes, over the project's 60-minute limit (`ci_time` in `signoff/pending`); the last whole run in `runs/ci.txt`, of 6868398, ended in error on those time-outs, which have since been raised, and has not been repeated. `make crossings` runs each block's shortest bench at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C and writes `runs/crossings.txt`; it is outside CI and takes a few hours. `make logic` runs the logic bench alone, in about 4 minutes. `make flow` runs the logic through the stock OpenROAD flow into `build/flow/` on two cores, in about 20 minutes and 35 minutes of CPU (`runs/flow.txt`).
 
 Finished ngspice runs are kept in a cache, so that a bench that repeats another's oscillator run, or a planted fault that leaves a deck unchanged, copies the result instead of simulating it again. A run is keyed by its deck, the project files and subcircuits it reads, the kit files it includes and the ngspice version, and only runs that passed are kept (`doc/notes/run-cache-keys.rst`). The cache lies in `~/.cache/makfrac/ngspice`, or under `$XDG_CACHE_HOME` when that is set. Set `MAKFRAC_RUN_CACHE` to another folder, or to `off` to simulate every deck, and remove the folder to clear it. Clear it after any change to the kit's compiled models, because the key does not read them.
 
