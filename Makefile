@@ -58,16 +58,19 @@ build/extracted/%_reduced.spice: build/layout/%.gds build/xschem/%.spice signoff
 	signoff extract signoff/$*.toml $* -D reduced=
 	$(PYTHON) layout/reduce.py build/extracted/$*.spice $@
 
-# Modulator and the divider bench's plan counter for d_cosim
+# Modulator and the divider and restart benches' plan counters for d_cosim
 MASH_SOURCES := rtl/mash111.sv tb/mash111_cosim.sv
 
-rtl: build/rtl/mash111.vvp build/rtl/divider_plan.vvp
+rtl: build/rtl/mash111.vvp build/rtl/divider_plan.vvp build/rtl/restart_plan.vvp
 
 build/rtl/mash111.vvp: $(MASH_SOURCES) | build/rtl
 	iverilog -g2012 -Wall -s mash111_cosim -o $@ $(MASH_SOURCES)
 
 build/rtl/divider_plan.vvp: tb/divider_plan.sv | build/rtl
 	iverilog -g2012 -Wall -s divider_plan -o $@ $<
+
+build/rtl/restart_plan.vvp: tb/restart_plan.sv | build/rtl
+	iverilog -g2012 -Wall -s restart_plan -o $@ $<
 
 build/rtl:
 	mkdir -p $@

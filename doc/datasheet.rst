@@ -254,6 +254,11 @@ The pins in the second table connect the logic to the analog part.
      - to the logic
      - asynchronous
      - Lock detector inputs: up and dn, and the reference and divider edges delayed by kit delay cells (1 ns or more at fast)
+   * - ``dnb``
+     - detector output
+     - to the logic
+     - asynchronous
+     - The detector's inverted dn, which the restart trial samples on the reference edge
    * -
      - ``en_bias``, ``en_win``
      - input
@@ -266,8 +271,8 @@ The pins in the second table connect the logic to the analog part.
      - Control voltage and window levels, brought out for test only
 
 Every control input of the analog part must be driven by a kit cell, as in the benches.
-Note that the ``makfrac`` subcircuit does not bring the detector's up and dn out yet, and no netlist holds the delay cells for ref_late and div_late.
-In the logic bench these four inputs come from the sampled model.
+Note that the ``makfrac`` subcircuit does not bring the detector's up, dn and dnb out yet, and no netlist holds the delay cells for ref_late and div_late.
+In the logic bench these five inputs come from the sampled model.
 
 Registers
 ---------
@@ -335,6 +340,13 @@ Addresses 6 and 7 read as 0.
      - 7
      - read
      - Kept trim code
+   * - 3
+     - TRIM
+     - restart correction
+     - [7:4]
+     - 0
+     - read
+     - Oscillator cycles that the first three ratios after a divider restart give up between them, set by the restart trial
    * - 4
      - CAL
      - TARGET
@@ -455,7 +467,9 @@ Set CTRL.enable after FREQ and CAL hold the values you want.
 The logic starts the bias and the oscillator at vmid and bypasses the tail filter's resistor for the first microsecond.
 It then searches the 16 bands by counting divider edges against the reference at ratio 16 (four SAR steps over 256 reference cycles, then the nearer of two neighbouring bands over 512).
 It counts the band found at vlo and at vhi over 1,536 cycles each and sets the trim code from the difference.
-Last, it presets vctrl at vlo, vmid or vhi, whichever lies nearest the lock point, holds the modulator on a small phase error, releases the divider and detector on one reference edge and enables the pump on the next.
+Last, it presets vctrl at vlo, vmid or vhi, whichever lies nearest the lock point, and holds the modulator on a small phase error.
+With the preset on and the pump off it then runs the restart trial, 16 divider restarts in about 1.8 µs, which sets the restart correction (TRIM[7:4]).
+It releases the divider on a reference edge, shortens the first ratios by the correction, enables the pump three reference edges later and releases the detector on the falling edge after that.
 The fabric clock is gated until the lock detector has seen 256 clean cycles.
 
 If Δcount is not positive, or the target count lies outside the vlo and vhi counts of the final band, the trim fails.
@@ -481,7 +495,8 @@ It then resets the detector and turns the pump off, holds the modulator on a div
 The lock voltage stays on C2, and the band, trim and modulator state are kept.
 
 Clear CTRL.standby to wake.
-The oscillator starts, the divider and detector are released on one reference edge 16 reference cycles later, and the pump is enabled on the next edge.
+The oscillator starts, and the divider is released on a reference edge 16 reference cycles later.
+The first ratios after the release are shortened by the restart correction, so that the divider's own latency is taken back, the pump is enabled three reference edges later and the detector is released on the falling edge after that.
 The modulator resumes with the ratio it held, so the sequence continues where it stopped.
 
 Every 62,500 reference cycles (0.5 ms) in standby a refresh runs with the fabric clock gated.

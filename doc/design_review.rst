@@ -8,7 +8,7 @@ severity, the fix taken into the plan, and the test or run that covers it now.
 "Not covered yet" names the part that will cover it. A second reading of the
 plan added the cases R1 to R6, which were found on paper and not simulated.
 The review of the first loop (L1 to L16), of the revised plan (P1 to P5)
-and of the loop at every corner (T1, T2, T4, T6, T14, T15 and the C2 well so far) follow, then the review of the kept simulation runs (V1), and last the oscillator's hold through standby (H0) with the review of its circuit (H1 to H6).
+and of the loop at every corner (T1, T2, T4, T6, T7, T14, T15 and the C2 well so far) follow, then the review of the kept simulation runs (V1), and last the oscillator's hold through standby (H0) with the review of its circuit (H1 to H6).
 
 Serious findings
 ----------------
@@ -552,6 +552,13 @@ review, with a synthesis and an unplaced timing run of the RTL.
        0.188 ns at fast in run 2 of ``runs/flow.txt``, where the hold's
        copies meet setup by 0.49 ns at slow. The logic bench's
        ``div_control_hold_and_phase`` checks the prediction on every edge.
+   * - T7
+     - Wakes restarted the divider up to 3.2 ns late, so relock took
+       6.81 µs at slow.
+     - Serious
+     - A restart correction set by a trial shortens the first three ratios.
+     - ``relock_time``, the logic bench's restart checks, fault
+       ``restart_trial_sign``.
    * - T14
      - The pump's enable switches sat in series only in the branch to vcp,
        one after each steering switch, so the nodes between them (upx, dnx)

@@ -34,9 +34,10 @@ export CTS_BUF_DISTANCE     = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(MAKFRAC_ROOT)/flow/post_cts.tcl
 
-# Fill cells without decaps, placed ahead of detailed routing
-export FILL_CELLS          = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
-export PRE_DETAIL_ROUTE_TCL = $(MAKFRAC_ROOT)/flow/fill.tcl
+# Fill cells without decaps, placed after routing
+# Fill placed ahead of detailed routing left the antenna repair no room for
+# its diodes.
+export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
 
 # Timing and violation counts of each corner after the final extraction
 export POST_FINAL_REPORT_TCL = $(MAKFRAC_ROOT)/flow/corners.tcl

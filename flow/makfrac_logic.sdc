@@ -53,6 +53,9 @@ set_input_delay -clock div_late 0.0 [get_ports dn]
 set_max_delay 0.3 -from [get_ports {up dn}]
 set_false_path -hold -from [get_ports {up dn}]
 
+# The restart trial's sample of dnb enters the reference domain through two flops
+set_false_path -from [get_ports dnb]
+
 # Window comparators, through two-flop synchronizers into the reference domain
 # They are also read back on the bus as they stand.
 set_false_path -from [get_ports {below above}]

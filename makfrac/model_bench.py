@@ -523,31 +523,34 @@ def coldstart_run(params, channel):
     return sampled.coldstart_us(params, channel, trim_target=TRIM.target)
 
 
-def wake_and_start(lanes, params, details, standby, restart_error):
+def wake_and_start(lanes, params, details, standby, restart_errors):
     """Worst relock, refresh lock and cold start over the three channels, in microseconds, each run in the lanes.
 
     Every wake starts from the oscillator's state after standby on
-    transistors and the divider's worst restart error. A wake whose
-    oscillator does not start gives no relock figures.
+    transistors, once with each of the divider's restart errors (the worst
+    late and the worst early after the restart trial's correction). A wake
+    whose oscillator does not start gives no relock figures.
     """
     droop = LEAKAGE * STANDBY / (params.c1 + params.c2 + params.c3 + params.c_input)
     jobs = {}
     for name, channel in CHANNELS.items():
         word = sampled.Channel(channel.k, channel.f)
         start = lanes.submit("sampled", coldstart_run, params, word)
-        again = None
+        again = []
         if standby.oscillates:
-            again = lanes.submit("sampled", relock_run, params, droop, word, details[name]["code"], restart_error,
-                                 standby.terms)
+            again = [lanes.submit("sampled", relock_run, params, droop, word, details[name]["code"], error,
+                                  standby.terms) for error in restart_errors]
         jobs[name] = (start, again)
     relock, lock, coldstart = {}, {}, {}
     for name, (start, again) in jobs.items():
         coldstart[name] = start.result()
-        if again is None:
+        if not again:
             say(f"{name} channel: no relock, because the oscillator does not start after standby; "
                 f"cold start {coldstart[name]:.2f} us")
             continue
-        relock[name], lock[name] = again.result()
+        results = [job.result() for job in again]
+        relock[name] = max(result[0] for result in results)
+        lock[name] = max(result[1] for result in results)
         say(f"{name} channel: relock {relock[name]:.2f} us after {droop * 1e3:.2f} mV of droop, "
             f"lock declared {lock[name]:.2f} us after the pump's enable, cold start {coldstart[name]:.2f} us")
     return relock, lock, coldstart
@@ -813,7 +816,7 @@ def run(corner, temperature):
         reset = lanes.submit("reset", reset_time, corner)
         standby = lanes.submit("standby", wake.standby_and_wake, corner.header, corner.netlist, corner.vdd,
                                corner.folder / "standby")
-        restarted = lanes.submit("restart", restart.restart_error, corner)
+        restarted = lanes.submit("restart", restart.trial_errors, corner)
         wakes = [chains.submit(wake_counts, lanes, corner, condition, tuned, targets) for condition in conditions]
         noisy = chains.submit(noise_runs, lanes, noise, corner, tuned, starts) if noise else None
 
@@ -832,7 +835,7 @@ def run(corner, temperature):
                    for (name, *_), (f_low, f_high) in others.items()]
         pumps = lanes.submit("pump", blocks.pump_points, corner, wanted).result()
         noisy = noisy.result() if noisy else None
-        standby, restart_error = standby.result(), restarted.result()
+        standby, restarted = standby.result(), restarted.result()
     except BaseException:
         for future in tuned.values():
             if not future.done():
@@ -891,10 +894,14 @@ def run(corner, temperature):
                             details, filters, inputs, delay, reset)
     for line in wake.report(standby):
         say(line)
-    say(f"divider restart error {restart_error * 1e9:.3f} ns, the worst over the release phase")
+    low, high = restarted["corrections"]
+    say(f"divider restart error {restarted['late'] * 1e9:+.3f} and {restarted['early'] * 1e9:+.3f} ns after the "
+        f"trial's correction of {low} to {high} cycles, the worst late and early over the release phase, "
+        f"from {max(restarted['held'].values()) * 1e9:.3f} ns uncorrected")
     lanes = Lanes(ledger)
     try:
-        relock, lock, coldstart = wake_and_start(lanes, params, details, standby, restart_error)
+        relock, lock, coldstart = wake_and_start(lanes, params, details, standby,
+                                                 (restarted["late"], restarted["early"]))
     finally:
         lanes.close()
 
@@ -940,7 +947,7 @@ def run(corner, temperature):
                          "psd": folded.tolist()},
               "spectra": {name: psd.tolist() for name, psd in spectra.items()},
               "relock": relock, "lock": lock, "coldstart": coldstart, "sampled": asdict(params),
-              "standby": asdict(standby), "restart_error": restart_error,
+              "standby": asdict(standby), "restart": restarted,
               "temperature": temperature, "figures": figures,
               "worst": {"bandwidth": bw_key, "wake": list(wake_key)}}
     record["cpu"] = ledger.seconds

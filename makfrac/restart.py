@@ -1,7 +1,10 @@
 """Divider restart after standby."""
 
 import functools
+import math
 import numbers
+import shutil
+from pathlib import Path
 
 import numpy as np
 
@@ -48,9 +51,28 @@ DATA = "restart.txt"
 COLUMNS = ("v(ref)", "v(div)", "v(rst_div)", "v(rst_pfd)", "v(en)", "v(up)", "v(dn)",
            "v(inp)", "v(inn)", "v(ib_cml)", "v(xmmd.out1p)", "v(xmmd.out1n)", "v(vcp)")
 
+# Restart correction in oscillator cycles
+# The plan takes up to CORRECTION_STEP cycles off each of the periods that
+# divider edges 1 to 3 set, and loads the held code again from edge 4 on.
+HELD_CODE = RATIO - 16
+CORRECTION_STEP = 5
+CORRECTED_EDGES = 3
+MAX_CORRECTION = CORRECTION_STEP * CORRECTED_EDGES
+PLAN_IMAGE = Path(divider_bench.ROOT, "build", "rtl", "restart_plan.vvp")
 
-def stop_time():
-    return EDGE_K + PERIODS_AFTER * blocks.T_REF
+# Corrected run
+# The detector's first comparison is edge k + 4 against the divider's fifth
+# edge, so the run goes on for half a period after edge k + 4.
+CORRECTED_PERIODS_AFTER = 4.5
+CORRECTED_DATA = "corrected.txt"
+CORRECTED_COLUMNS = COLUMNS + ("v(d0)", "v(d1)", "v(d2)", "v(d3)")
+
+# A d bit within this fraction of vdd of a rail counts as settled
+SETTLED = 0.1
+
+
+def stop_time(periods=PERIODS_AFTER):
+    return EDGE_K + periods * blocks.T_REF
 
 
 def check_phase(phase):
@@ -80,12 +102,93 @@ def check_phases(phases):
     return phases
 
 
-def deck_text(corner, phase=0.0):
-    """The restart deck for one corner and tank phase in degrees, and its point limit."""
+def check_correction(correction):
+    """A restart correction in oscillator cycles as an int, from 0 up to MAX_CORRECTION."""
+    if isinstance(correction, bool) or not isinstance(correction, numbers.Integral):
+        raise ValueError(f"restart correction {correction!r} is not a whole number of cycles")
+    correction = int(correction)
+    if not 0 <= correction <= MAX_CORRECTION:
+        raise ValueError(f"restart correction {correction} lies outside 0 to {MAX_CORRECTION} cycles")
+    return correction
+
+
+def correction_shifts(correction):
+    """Cycles taken off the periods that divider edges 1 to 3 set."""
+    correction = check_correction(correction)
+    return tuple(min(max(correction - CORRECTION_STEP * edge, 0), CORRECTION_STEP)
+                 for edge in range(CORRECTED_EDGES))
+
+
+def plan_codes(correction):
+    """P loaded on divider edges 1 to 4 after the release."""
+    return tuple(HELD_CODE - shift for shift in correction_shifts(correction)) + (HELD_CODE,)
+
+
+HELD_REGISTERS = """\
+* Reset and enable registers
+* The resets are the inverted outputs, so that the clear holds both in reset
+* from the operating point on. The enable register takes the reset register's
+* output, so the pump is enabled one reference edge after the release.
+{clear}
+{wake}
+xrst_div_reg run_div rst_div ref wake clear vdd 0 sg13g2_dfrbp_1
+xrst_pfd_reg run_pfd rst_pfd ref wake clear vdd 0 sg13g2_dfrbp_1
+xen_reg en en_n ref run_pfd clear vdd 0 sg13g2_dfrbp_1
+"""
+
+CORRECTED_REGISTERS = """\
+* Reset and enable registers
+* The resets are the inverted outputs, so that the clear holds both in reset
+* from the operating point on. rst_div is released on edge k and the pump is
+* enabled on edge k + 3. rst_pfd is released on the falling reference edge
+* after that, so that the detector first compares edge k + 4 with the
+* divider's fifth edge, the first after the whole correction.
+{clear}
+{wake}
+xrst_div_reg run_div rst_div ref wake clear vdd 0 sg13g2_dfrbp_1
+xrun_k1_reg run_k1 run_k1_n ref run_div clear vdd 0 sg13g2_dfrbp_1
+xrun_k2_reg run_k2 run_k2_n ref run_k1 clear vdd 0 sg13g2_dfrbp_1
+xen_reg en en_n ref run_k2 clear vdd 0 sg13g2_dfrbp_1
+xref_inv ref_n ref vdd 0 sg13g2_inv_1
+xrst_pfd_reg run_pfd rst_pfd ref_n en clear vdd 0 sg13g2_dfrbp_1
+"""
+
+
+def plan_stand_in(correction, vdd):
+    """P from the restart plan in Icarus, clocked by the modulator's clock input."""
+    bridge_delay = divider_bench.PLAN_SAMPLE_DELAY
+    lines = [f"* Modulus code from the restart plan, both ranks holding P = {HELD_CODE}",
+             "* The plan is clocked from the modulator's clock buffer, so div keeps the",
+             "* load it has with held sources. Each bit reaches the sync through 50 ohm",
+             "* and a kit buffer, as the held sources did.",
+             "aplan_in [rst_div mod_in] [plan_rst plan_div] plan_in",
+             f".model plan_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
+             f"rise_delay={bridge_delay:g} fall_delay={bridge_delay:g}",
+             "aplan [plan_rst plan_div] [plan_d3 plan_d2 plan_d1 plan_d0] plan",
+             f'.model plan d_cosim simulation="ivlng" sim_args=["{PLAN_IMAGE.name}" "+correction={correction}"] '
+             f"delay={divider_bench.PLAN_DELAY:g}",
+             "aplan_out [plan_d3 plan_d2 plan_d1 plan_d0] [dsrc3 dsrc2 dsrc1 dsrc0] plan_out",
+             f".model plan_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
+             f"t_rise={divider_bench.PLAN_EDGE:g} t_fall={divider_bench.PLAN_EDGE:g}"]
+    for k in range(4):
+        lines.append(f"rd{k} dsrc{k} din{k} {divider_bench.SOURCE_OHMS}")
+        lines.append(f"xdb{k} d{k} din{k} vdd 0 sg13g2_buf_2")
+    return "\n".join(lines) + "\n"
+
+
+def deck_text(corner, phase=0.0, correction=None):
+    """The restart deck for one corner and tank phase in degrees, and its point limit.
+
+    With a correction in oscillator cycles, P comes from the restart plan and
+    the detector is released after reference edge k + 3.
+    """
     phase = check_phase(phase)
+    corrected = correction is not None
+    if corrected:
+        correction = check_correction(correction)
     vdd = corner.vdd
     step = 1 / (STEPS_PER_CYCLE * FREQUENCY)
-    stop = stop_time()
+    stop = stop_time(CORRECTED_PERIODS_AFTER if corrected else PERIODS_AFTER)
     points = int(MAX_POINTS_MARGIN * stop / step)
     held = divider_bench.Run("restart", FREQUENCY, RATIO)
     clear = f"pwl(0 0 {CLEAR:.4e} 0 {CLEAR + blocks.EDGE_TIME:.4e} {vdd:g})"
@@ -93,9 +196,25 @@ def deck_text(corner, phase=0.0):
     delay = (360 - phase) % 360 / 360 / FREQUENCY
     amplitude = divider_bench.AMPLITUDE
     ohms = divider_bench.SOURCE_OHMS
-    text = blocks.deck_head(f"divider restart at {FREQUENCY / 1e9:.4f} GHz", corner) + f"""\
-.include "{divider_bench.MMD}"
+    title = f"divider restart at {FREQUENCY / 1e9:.4f} GHz"
+    registers = (CORRECTED_REGISTERS if corrected else HELD_REGISTERS).format(
+        clear=blocks.driven("clear", clear), wake=blocks.driven("wake", wake))
+    if corrected:
+        title = f"corrected {title}, correction {correction} cycles"
+        code = plan_stand_in(correction, vdd)
+        data, columns = CORRECTED_DATA, CORRECTED_COLUMNS
 
+        # Keep the analog truncation tolerance
+        # ngspice lowers trtol to 1 once an XSPICE device is in the deck, which
+        # would shorten the step against the held deck. xtrtol keeps the default.
+        options = ".option xtrtol=7\n"
+    else:
+        code = "* Modulus code, both ranks holding it\n" + divider_bench.stand_in(held, vdd)
+        data, columns = DATA, COLUMNS
+        options = ""
+    text = blocks.deck_head(title, corner) + f"""\
+.include "{divider_bench.MMD}"
+{options}
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 vbench vbench 0 {vdd}
@@ -110,16 +229,7 @@ vtn sn 0 sin({vdd / 2:.6g} {amplitude:g} {FREQUENCY:.6g} {delay:.6g} 0 180)
 rtp sp inp {ohms}
 rtn sn inn {ohms}
 
-* Reset and enable registers
-* The resets are the inverted outputs, so that the clear holds both in reset
-* from the operating point on. The enable register takes the reset register's
-* output, so the pump is enabled one reference edge after the release.
-{blocks.driven("clear", clear)}
-{blocks.driven("wake", wake)}
-xrst_div_reg run_div rst_div ref wake clear vdd 0 sg13g2_dfrbp_1
-xrst_pfd_reg run_pfd rst_pfd ref wake clear vdd 0 sg13g2_dfrbp_1
-xen_reg en en_n ref run_pfd clear vdd 0 sg13g2_dfrbp_1
-
+{registers}
 * Bias, pump and filter
 xbias high low low iunit ib_cml ib_vco vpre vlo vhi vdda 0 bias
 xcp up upb dn dnb high high high low en low vpre iunit vcp vz vdda 0 cp
@@ -135,8 +245,7 @@ xwire_upb upb 0 cparasitic c=5f
 xwire_dn dn 0 cparasitic c=5f
 xwire_dnb dnb 0 cparasitic c=5f
 
-* Modulus code, both ranks holding it
-{divider_bench.stand_in(held, vdd)}
+{code}
 * Divider and sync
 xmmd inp inn p0 p1 p2 p3 rst_div ib_cml div vdd 0 mmd
 xsync div rst_div d0 d1 d2 d3 p0 p1 p2 p3 vdd 0 sync
@@ -156,7 +265,7 @@ set wr_singlescale
 set wr_vecnames
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
 rusage all
-wrdata {DATA} {' '.join(COLUMNS)}
+wrdata {data} {' '.join(columns)}
 .endc
 .end
 """
@@ -204,6 +313,105 @@ def restart_figures(t, ref, div, release, level):
         raise ValueError(f"the divider's second edge at {second:.6g} s is more than half a period "
                          f"from reference edge k + 1 at {following:.6g} s")
     return float(first - release), float(second - following)
+
+
+def corrected_figures(t, ref, div, release, level):
+    """Latency, uncorrected and corrected restart errors in s.
+
+    The first two are those of restart_figures. The correction acts on the
+    periods after divider edges 2 to 4, and the detector first compares
+    reference edge k + 4 with the divider's fifth edge, so the corrected
+    error is the fifth rising edge after release minus edge k + 4.
+    """
+    latency, uncorrected = restart_figures(t, ref, div, release, level)
+    references = measure.crossings(t, ref, level, "rise")
+    dividers = measure.crossings(t, div, level, "rise")
+    release = float(release)
+
+    # Reference edge k + 4 and divider edge 5
+    after = references[references > release]
+    if after.size < 4:
+        raise ValueError(f"{after.size} reference edge(s) after the release, 4 needed")
+    if dividers.size < 5:
+        raise ValueError(f"{dividers.size} divider rising edge(s) after the release, 5 needed")
+    target, fifth = after[3], dividers[4]
+    period = after[3] - after[2]
+    if abs(fifth - target) > period / 2:
+        raise ValueError(f"the divider's fifth edge at {fifth:.6g} s is more than half a period "
+                         f"from reference edge k + 4 at {target:.6g} s")
+    return latency, uncorrected, float(fifth - target)
+
+
+def loaded_codes(t, div, bits, release, vdd, count=4):
+    """P on d0 to d3 at the falling edge of div after each of its first count rising edges after release.
+
+    The sync's first rank takes d on that falling edge, so these are the
+    codes that the edges load. A bit that is not settled fails.
+    """
+    t = np.asarray(t, dtype=float)
+    if len(bits) != 4:
+        raise ValueError(f"{len(bits)} d bits where 4 are needed")
+    bits = [np.asarray(bit, dtype=float) for bit in bits]
+    for number, bit in enumerate(bits):
+        if bit.shape != t.shape:
+            raise ValueError(f"t has {t.size} samples but d{number} has {bit.size}")
+        if not np.all(np.isfinite(bit)):
+            raise ValueError(f"d{number} holds NaN or infinite values")
+    level = vdd / 2
+    rises = measure.crossings(t, div, level, "rise")
+    falls = measure.crossings(t, div, level, "fall")
+    rises = rises[rises > release]
+    if rises.size < count:
+        raise ValueError(f"{rises.size} divider rising edge(s) after the release, {count} needed")
+
+    # Read P at each falling edge
+    codes = []
+    for number, rise in enumerate(rises[:count], start=1):
+        following = rises[number] if number < rises.size else np.inf
+        fall = falls[(falls > rise) & (falls < following)]
+        if fall.size == 0:
+            raise ValueError(f"divider edge {number} at {rise:.6g} s has no falling edge after it")
+        code = 0
+        for weight, bit in enumerate(bits):
+            value = float(np.interp(fall[0], t, bit))
+            if SETTLED * vdd < value < (1 - SETTLED) * vdd:
+                raise ValueError(f"d{weight} is at {value:.3f} V at the falling edge after divider edge "
+                                 f"{number}, not settled")
+            code |= int(value > level) << weight
+        codes.append(code)
+    return tuple(codes)
+
+
+def detector_release(t, ref, en, rst_pfd, release, level):
+    """Pump enable and detector release in s after reference edge k + 3.
+
+    The enable must rise once, between edges k + 3 and k + 4. rst_pfd must
+    fall once, after the enable and the falling reference edge between them,
+    and before edge k + 4.
+    """
+    references = measure.crossings(t, ref, level, "rise")
+    after = references[references > release]
+    if after.size < 4:
+        raise ValueError(f"{after.size} reference edge(s) after the release, 4 needed")
+    third, fourth = after[2], after[3]
+    enables = measure.crossings(t, en, level, "rise")
+    detectors = measure.crossings(t, rst_pfd, level, "fall")
+    if enables.size != 1:
+        raise ValueError(f"en rises {enables.size} times, once expected")
+    if detectors.size != 1:
+        raise ValueError(f"rst_pfd falls {detectors.size} times, once expected")
+    enable, detector = enables[0], detectors[0]
+    if not third < enable < fourth:
+        raise ValueError(f"en rises at {enable:.6g} s, not between reference edges k + 3 and k + 4 "
+                         f"at {third:.6g} and {fourth:.6g} s")
+    falls = measure.crossings(t, ref, level, "fall")
+    middle = falls[(falls > third) & (falls < fourth)]
+    if middle.size != 1:
+        raise ValueError(f"{middle.size} falling reference edges between edges k + 3 and k + 4, 1 expected")
+    if not max(enable, middle[0]) < detector < fourth:
+        raise ValueError(f"rst_pfd falls at {detector:.6g} s, not between the falling reference edge "
+                         f"at {middle[0]:.6g} s and edge k + 4 at {fourth:.6g} s")
+    return float(enable - third), float(detector - third)
 
 
 def release_time(t, rst_div, rst_pfd, level):
@@ -258,3 +466,107 @@ def restart_error(corner, phases=PHASES, pool=None):
     blocks.say(f"restart at {corner.name}: worst error {errors[worst] * 1e12:.1f} ps at tank phase "
                f"{worst:g} deg, {low * 1e12:.1f} ps at best, over {len(errors)} phases")
     return errors[worst]
+
+
+def place_plan_image(folder):
+    """Copy the restart plan's Icarus image into the run folder, before ngspice starts."""
+    image = Path(PLAN_IMAGE)
+    if not image.is_file():
+        raise FileNotFoundError(f"restart plan image {image} does not exist (make rtl)")
+    shutil.copy(image, Path(folder) / image.name)
+
+
+def check_plan_log(log):
+    """Fail on Icarus's report of a missing image, after which ngspice still exits with 0."""
+    if "unable to open" in log.lower():
+        raise ValueError(f"d_cosim could not open {Path(PLAN_IMAGE).name}")
+
+
+def corrected_error(corner, phase, correction):
+    """Latency, uncorrected and corrected restart errors in s from one corrected run."""
+    phase = check_phase(phase)
+    correction = check_correction(correction)
+    label = f"corrected restart at {corner.name}, tank phase {phase:g} deg, correction {correction}"
+    folder = blocks.run_folder(corner, f"restart/correction_{correction}/{phase_folder(phase)}")
+    text, points = deck_text(corner, phase, correction)
+    level = corner.vdd / 2
+    try:
+        place_plan_image(folder)
+        data = waveform.simulate(folder, "restart", text, points, CORRECTED_DATA, CORRECTED_COLUMNS)
+        check_plan_log((folder / "restart.log").read_text())
+        t = data["time"]
+        release = release_time(t, data["v(rst_div)"], data["v(rst_pfd)"], level)
+        latency, uncorrected, corrected = corrected_figures(t, data["v(ref)"], data["v(div)"], release, level)
+
+        # Check the codes and the detector release
+        bits = [data[f"v(d{k})"] for k in range(4)]
+        codes = loaded_codes(t, data["v(div)"], bits, release, corner.vdd)
+        if codes != plan_codes(correction):
+            raise ValueError(f"divider edges 1 to 4 loaded P = {', '.join(map(str, codes))}, "
+                             f"the plan gives {', '.join(map(str, plan_codes(correction)))}")
+        enable, detector = detector_release(t, data["v(ref)"], data["v(en)"], data["v(rst_pfd)"], release, level)
+    except (waveform.SimulationError, ValueError, OSError) as problem:
+        raise blocks.BlockError(f"{label}: {problem}") from None
+    blocks.say(f"{label}: first divider edge {latency * 1e12:.1f} ps after the release, error "
+               f"{uncorrected * 1e12:.1f} ps uncorrected and {corrected * 1e12:.1f} ps corrected, "
+               f"en and rst_pfd {enable * 1e12:.0f} and {detector * 1e12:.0f} ps after edge k + 3")
+    return latency, uncorrected, corrected
+
+
+def corrected_errors(corner, correction, phases=PHASES, pool=None):
+    """Latency, uncorrected and corrected restart errors in s at each tank phase, keyed by the phase.
+
+    The runs go through pool.map, or one after another without a pool. Any
+    failed phase fails the sweep.
+    """
+    phases = check_phases(phases)
+    correction = check_correction(correction)
+    run = functools.partial(corrected_error, corner, correction=correction)
+    runs = map(run, phases) if pool is None else pool.map(run, phases)
+    return dict(zip(phases, runs))
+
+
+def trial_range(errors, cycle=1 / FREQUENCY):
+    """Lowest and highest restart correction that the logic's restart trial can set, in cycles.
+
+    Each approximation of the trial keeps floor(error / cycle) at the tank
+    phase where its restarts land, and the trial sets the floor of the
+    average of four approximations plus one. Any mix of phases therefore
+    gives a code from the lowest approximation plus one to the highest plus
+    one. The low end is taken one lower still, because a phase between the
+    swept ones can be up to 80 ps earlier and cross into the next cycle.
+    """
+    if not errors:
+        raise ValueError("no restart error given")
+    approximations = []
+    for phase, error in errors.items():
+        if isinstance(error, bool) or not isinstance(error, numbers.Real) or not np.isfinite(error):
+            raise ValueError(f"restart error {error!r} at tank phase {phase} is not a number")
+        approximations.append(math.floor(error / cycle))
+    low = min(max(min(approximations), 0), MAX_CORRECTION)
+    high = min(max(max(approximations) + 1, 0), MAX_CORRECTION)
+    return low, high
+
+
+def trial_errors(corner, phases=PHASES, pool=None):
+    """Worst late and worst early restart errors in s after any correction that the trial can set.
+
+    The held sweep gives the uncorrected error at each phase. The latest
+    phase is then run with the lowest correction and the earliest phase with
+    the highest, because a correction moves every phase alike. Returns the
+    held errors, the corrections and the two corrected runs' figures.
+    """
+    errors = restart_errors(corner, phases, pool)
+    low, high = trial_range(errors)
+    late = max(errors, key=errors.get)
+    early = min(errors, key=errors.get)
+    cases = ((late, low), (early, high))
+    runs = [corrected_error(corner, phase, correction) for phase, correction in cases]
+    worst = {"late": runs[0][2], "early": runs[1][2]}
+    blocks.say(f"restart at {corner.name}: the trial sets {low} to {high} cycles; corrected error "
+               f"{worst['late'] * 1e12:+.1f} ps at {late:g} deg with {low} and "
+               f"{worst['early'] * 1e12:+.1f} ps at {early:g} deg with {high}")
+    return {"held": errors, "corrections": (low, high),
+            "cases": [{"phase": phase, "correction": correction, "latency": run[0], "uncorrected": run[1],
+                       "corrected": run[2]} for (phase, correction), run in zip(cases, runs)],
+            "late": worst["late"], "early": worst["early"]}

@@ -510,7 +510,8 @@ class Plant:
     trim      pump trim 0 to 15
     div_rst   1 stops the divider with its output low. On release it counts
               from the oscillator's next rising edge, and its first rising edge
-              comes after one modulus of cycles
+              comes after one modulus of cycles, or after restart_cycles
+              cycles when that is given (the divider's own latency)
     pfd_rst   1 holds up and dn low and the detector ignores its edges
     p         modulus code. The period that starts at a divider rising edge
               counts 16 + p oscillator cycles, p taken at that period's
@@ -544,10 +545,16 @@ class Plant:
     """
 
     def __init__(self, params, *, v_start=None, first_ref=None, running=False, tail_charged=False,
-                 moduli=None, offsets=(), **controls):
+                 moduli=None, offsets=(), restart_cycles=None, **controls):
         if not isinstance(params, Params):
             raise TypeError(f"params must be a Params, not {type(params).__name__}")
+        if restart_cycles is not None and (isinstance(restart_cycles, bool)
+                                           or not isinstance(restart_cycles, numbers.Integral)
+                                           or not 1 <= restart_cycles <= BASE_RATIO):
+            raise ValueError(f"restart_cycles must be a whole number of cycles from 1 to {BASE_RATIO}, "
+                             f"not {restart_cycles!r}")
         self.params = params
+        self.restart_cycles = restart_cycles
         self.t = 0.0
         self.controls = dict(STANDBY)
         self._check_controls(controls)
@@ -893,6 +900,10 @@ class Plant:
 
     def _restart_divider(self):
         self.period_start = math.floor(self.phase)
+        if self.restart_cycles is not None:
+            self.rise_target = self.period_start + self.restart_cycles
+            self.fall_target = None
+            return
         ratio = self._next_modulus()
         if ratio is None:
             ratio = BASE_RATIO + self.controls["p"]
@@ -1150,6 +1161,10 @@ def trim_from_counts(delta, target=TRIM_TARGET):
 WAKE_WAIT = 16
 RELOCK_HORIZON = 12e-6
 
+# Reference cycles from the divider's release to the detector's, which is a
+# half cycle later still with the pump already on
+RESTART_CYCLES = 3
+
 
 def restart_divider(plant, edge, error):
     """Release the divider and detector on reference edge `edge` with a given restart error.
@@ -1288,10 +1303,14 @@ def run_wake(params, channel, droop_v, restart_error_s, *, trim, stepped=False, 
     the window centre and preset vctrl near the new band's lock point, with
     C2 open and holding the lock voltage. The wake then restores the band,
     closes C2 and releases the preset. Its oscillator is already running, so
-    it takes no offsets. Both then wait WAKE_WAIT reference cycles, restart
-    the divider and detector on a reference edge with the given restart
-    error (positive for a late divider), and enable the pump on the next
-    edge. The run goes on to horizon seconds and raises PlantError when the
+    it takes no offsets. Both then wait WAKE_WAIT reference cycles and
+    release the divider, and RESTART_CYCLES edges later enable the pump. The
+    detector leaves reset half a cycle after that, so the first pumped
+    comparison is the next reference edge against a divider edge the given
+    restart error after it (positive for a late divider). The plant's divider
+    is started on the pump's edge, as the chip's edges before that comparison
+    reach no pump. The run
+    goes on to horizon seconds and raises PlantError when the
     oscillator is not then within 10 ppm. Returns None for a stepped wake
     when no neighbouring band reaches the channel.
     """
@@ -1321,15 +1340,16 @@ def run_wake(params, channel, droop_v, restart_error_s, *, trim, stepped=False, 
                       osc_en=1, pre_en=1, c2_on=0, **select)
         plant.v[plant.nodes.index("vc2")] = v_lock
         plant.set(band=band, c2_on=1, pre_en=0, sel_lo=0, sel_hi=0)
-    pump_on = edge_time(plant, WAKE_WAIT + 1)
+    pump_on = edge_time(plant, WAKE_WAIT + RESTART_CYCLES)
     if horizon <= pump_on:
         raise ValueError(f"horizon {horizon!r} s ends before the pump's enable at {pump_on:.6g} s")
 
-    # Restart on a reference edge and enable the pump on the next
-    restart_divider(plant, WAKE_WAIT, restart_error_s)
-    events = plant.advance_to(pump_on)
+    # Release the detector and enable the pump before the comparison
+    # The plant's divider starts here, its first edge being the one compared,
+    # and the chip's earlier edges reach no pump.
+    restart_divider(plant, WAKE_WAIT + RESTART_CYCLES, restart_error_s)
     plant.set(pump_en=1)
-    events += plant.advance_to(horizon)
+    events = plant.advance_to(horizon)
     try:
         settle = settle_time(plant.record, f_target)
     except PlantError as error:
@@ -1403,6 +1423,9 @@ START_WAIT = 3e-6
 FAST_START = 1e-6
 PRESET_WAIT = 1e-6
 SEARCH_WINDOW = 256
+# The logic bench's cold start at 3.2 GHz spent 1.784 us in the restart
+# trial's sixteen restarts, each parking the modulator afresh
+TRIAL_WAIT = 1.8e-6
 CHOICE_WINDOW = 512
 TRIM_WINDOW = 1536
 ACQUISITION = 12e-6
@@ -1484,13 +1507,17 @@ def cold_start(params, target=CHANNEL, *, trim_target=TRIM_TARGET, acquisition=A
     plant.set(trim=trim, **select)
     plant.advance_to(plant.t + PRESET_WAIT)
 
-    # Restart on a reference edge, pump on the next
+    # Run the restart trial on the preset, with the pump off
+    plant.advance_to(plant.t + TRIAL_WAIT)
+    steps.append(("trial", steps[-1][2], plant.t))
+
+    # Release the preset with the divider, then the pump and detector
     restart = next_edge(plant)
     plant.advance_to(edge_time(plant, restart))
+    plant.set(pre_en=0, sel_lo=0, sel_hi=0)
+    plant.advance_to(edge_time(plant, restart + RESTART_CYCLES))
     plant.moduli = target.ratios()
-    plant.set(pre_en=0, sel_lo=0, sel_hi=0, div_rst=0, pfd_rst=0)
-    plant.advance_to(edge_time(plant, restart + 1))
-    plant.set(pump_en=1)
+    plant.set(div_rst=0, pfd_rst=0, pump_en=1)
     steps.append(("preset", steps[-1][2], plant.t))
     plant.advance_to(plant.t + acquisition)
     time = settle_time(plant.record, f_target)

@@ -19,6 +19,8 @@ module div_control #(
   input  logic        force_req,
   input  logic [3:0]  P,
   input  logic [3:0]  offset_next,
+  input  logic [3:0]  correction,
+  output logic [3:0]  p_trim,
   output logic [4:0]  K,
   output logic [23:0] F,
   output logic        hold,
@@ -99,6 +101,29 @@ module div_control #(
   assign enable_track = !hold_copy[TRACKER];
   assign enable_flag = !hold_copy[FLAGS];
   assign enable_next = !hold_copy[PREDICTION];
+
+  // Shorten the first ratios after a restart
+  // The divider's first edge comes its own latency after the release, so the
+  // first three ratios that the resumed modulator loads give up the
+  // correction between them, at most 5 cycles each, which every ratio of 21
+  // or more can spare. correction is held still while the divider restarts.
+  logic [1:0] loads_done;
+
+  always_ff @(posedge clk_div or posedge hold_clear) begin
+    if (hold_clear)
+      loads_done <= '0;
+    else if (!hold_copy[0] && !force_p && loads_done != 2'd3)
+      loads_done <= loads_done + 2'd1;
+  end
+
+  always_comb begin
+    case (loads_done)
+      2'd0:    p_trim = (correction > 4'd5) ? 4'd5 : correction;
+      2'd1:    p_trim = (correction > 4'd10) ? 4'd5 : (correction > 4'd5) ? correction - 4'd5 : 4'd0;
+      2'd2:    p_trim = (correction > 4'd10) ? correction - 4'd10 : 4'd0;
+      default: p_trim = 4'd0;
+    endcase
+  end
 
   // Track the accumulated phase error of the P sequence
   // The error in oscillator cycles is the sum of (P - K) less the sum of

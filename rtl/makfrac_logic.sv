@@ -25,6 +25,7 @@ module makfrac_logic #(
   // Detector outputs and their sampling edges, delayed by kit delay cells
   input  logic        up,
   input  logic        dn,
+  input  logic        dnb,
   input  logic        ref_late,
   input  logic        div_late,
 
@@ -55,7 +56,9 @@ module makfrac_logic #(
   logic        counts_valid, lost_lock, cal_fail, trim_clamped;
   logic        locked, lost, violation;
   logic        hold_req, freeze_req, force_req, hold_ack;
-  logic        div_reset, div_run;
+  logic        div_reset, div_run, pfd_reset;
+  logic        early_meta, early;
+  logic [3:0]  restart_trim, p_trim, p_sequence;
 
   logic        count_start, count_cancel, count_done;
   logic [15:0] count_window;
@@ -82,10 +85,33 @@ module makfrac_logic #(
   // Both flops; a count window releases the divider while the sequencer holds it
   assign rst_div = div_reset && !div_run;
 
+  // Release the detector on the falling reference edge
+  // The pump is enabled on the rising edge before, so the first comparison
+  // after a restart is pumped whole, whichever edge leads.
+  always_ff @(negedge clk_ref or posedge rst) begin
+    if (rst)
+      rst_pfd <= 1'b1;
+    else
+      rst_pfd <= pfd_reset;
+  end
+
+  // Sample dn on the reference edge for the restart trial
+  // The detector's dnb comes in on a pin of its own, so that dn keeps the
+  // lock detector's sampler as its only load.
+  always_ff @(posedge clk_ref or posedge rst) begin
+    if (rst) begin
+      early_meta <= 1'b0;
+      early      <= 1'b0;
+    end else begin
+      early_meta <= !dnb;
+      early      <= early_meta;
+    end
+  end
+
   regs #(.M_SEARCH(M_SEARCH), .M_TRIM(M_TRIM)) registers (
     .clk_ref, .rst, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
     .enable, .standby, .freq_word, .freq_write, .target_trim, .cal_target,
-    .band, .counts_valid, .trim, .state(state_code), .locked, .lost_lock,
+    .band, .counts_valid, .trim, .restart_trim, .state(state_code), .locked, .lost_lock,
     .cal_fail, .trim_clamped, .vctrl_low(below), .vctrl_high(above)
   );
 
@@ -97,7 +123,7 @@ module makfrac_logic #(
   ) control (
     .clk_ref, .rst, .enable, .standby, .freq_word, .freq_write,
     .word_active, .word_toggle, .state_code, .counts_valid, .lost_lock,
-    .cal_fail, .trim_clamped, .below, .above, .locked, .lost, .hold_ack,
+    .cal_fail, .trim_clamped, .below, .above, .locked, .lost, .hold_ack, .early,
     .count_start, .count_cancel, .count_window, .count_done, .count_value,
     .search_start, .search_cancel, .target_search, .target_pick,
     .search_req, .search_band, .search_pick, .search_done, .search_result,
@@ -106,8 +132,8 @@ module makfrac_logic #(
     .trim_count_low, .trim_count_high, .trim_preset,
     .meas_done, .meas_count,
     .osc_en, .osc_fast, .pump_en, .pre_en, .sel_lo, .sel_hi, .c2_on,
-    .band, .trim, .rst_div(div_reset), .rst_pfd, .en_out,
-    .hold_req, .freeze_req, .force_req
+    .band, .trim, .rst_div(div_reset), .rst_pfd(pfd_reset), .en_out,
+    .hold_req, .freeze_req, .force_req, .restart_trim
   );
 
   edge_counter counter (
@@ -137,12 +163,13 @@ module makfrac_logic #(
 
   div_control divider_control (
     .clk_div, .rst, .rst_div, .word(word_active), .word_toggle,
-    .hold_req, .freeze_req, .force_req, .P, .offset_next,
-    .K, .F, .hold, .hold_mash, .force_p, .hold_ack, .phase_whole, .phase_fraction
+    .hold_req, .freeze_req, .force_req, .P(p_sequence), .offset_next,
+    .correction(restart_trim), .p_trim, .K, .F, .hold, .hold_mash, .force_p, .hold_ack, .phase_whole, .phase_fraction
   );
 
   mash111 #(.BANKS(4)) modulator (
-    .clk_div, .rst, .K, .F, .hold(hold_mash), .force_p, .p_force(4'd0), .offset_next, .P
+    .clk_div, .rst, .K, .F, .hold(hold_mash), .force_p, .p_force(4'd0), .p_trim,
+    .offset_next, .P, .p_sequence
   );
 
 endmodule

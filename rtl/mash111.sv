@@ -13,8 +13,10 @@ module mash111 #(
   input  logic [BANKS-1:0] hold,
   input  logic        force_p,
   input  logic [3:0]  p_force,
+  input  logic [3:0]  p_trim,
   output logic [3:0]  offset_next,
-  output logic [3:0]  P
+  output logic [3:0]  P,
+  output logic [3:0]  p_sequence
 );
 
   // K waits for F to cross the input register, both accumulator halves and
@@ -92,14 +94,24 @@ module mash111 #(
                      + 4'(carry3) - {2'b00, carry3_late[0], 1'b0} + 4'(carry3_late[1]);
   assign code = k_delay[K_DELAY-1][3:0] + offset_next;
 
+  // Take the trim off K, ahead of the late offset
+  logic [3:0] code_trimmed;
+  assign code_trimmed = (k_delay[K_DELAY-1][3:0] - p_trim) + offset_next;
+
   // Register the modulus code
+  // p_trim shortens a ratio without entering the sequence, which
+  // p_sequence carries on for the phase tracker.
   always_ff @(posedge clk_div or posedge rst) begin
-    if (rst)
-      P <= '0;
-    else if (force_p)
-      P <= p_force;
-    else if (enable)
-      P <= code;
+    if (rst) begin
+      P          <= '0;
+      p_sequence <= '0;
+    end else if (force_p) begin
+      P          <= p_force;
+      p_sequence <= p_force;
+    end else if (enable) begin
+      P          <= code_trimmed;
+      p_sequence <= code;
+    end
   end
 
 endmodule

@@ -23,6 +23,7 @@ module regs #(
   input  logic [3:0]  band,
   input  logic        counts_valid,
   input  logic [3:0]  trim,
+  input  logic [3:0]  restart_trim,
   input  logic [3:0]  state,
   input  logic        locked,
   input  logic        lost_lock,
@@ -83,7 +84,7 @@ module regs #(
       CTRL:    reg_rdata = {30'b0, standby, enable};
       FREQ:    reg_rdata = {3'b0, freq_word};
       BAND:    reg_rdata = {27'b0, counts_valid, band};
-      TRIM:    reg_rdata = {28'b0, trim};
+      TRIM:    reg_rdata = {24'b0, restart_trim, trim};
       CAL:     reg_rdata = {TRIM_UNITS, SEARCH_UNITS, cal_target};
       STATUS:  reg_rdata = {22'b0, vctrl_high, vctrl_low, trim_clamped, cal_fail,
                             lost_lock, locked, state};

@@ -16,7 +16,9 @@ module sequencer #(
   parameter int RETRIM_EVERY   = 16,
   parameter int LOCK_TIMEOUT   = 2500,
   parameter int RELOCK_TIMEOUT = 1250,
-  parameter int HOLD_TIMEOUT   = 64
+  parameter int HOLD_TIMEOUT   = 64,
+  parameter int RESTART_CYCLES = 3,
+  parameter int TRIAL_ROUNDS   = 4
 ) (
   input  logic        clk_ref,
   input  logic        rst,
@@ -40,6 +42,7 @@ module sequencer #(
   input  logic        locked,
   input  logic        lost,
   input  logic        hold_ack,
+  input  logic        early,
 
   // Edge counter
   output logic        count_start,
@@ -92,7 +95,8 @@ module sequencer #(
   output logic        en_out,
   output logic        hold_req,
   output logic        freeze_req,
-  output logic        force_req
+  output logic        force_req,
+  output logic [3:0]  restart_trim
 );
 
   typedef enum logic [3:0] {
@@ -117,13 +121,20 @@ module sequencer #(
   // Context of the running sequence
   logic        in_standby, refreshing, freq_pending, parked_lost;
   logic [1:0]  then_do;
-  logic        acq_preset, acq_park, acq_parked, acq_refresh;
+  logic        acq_preset, acq_park, acq_parked, acq_refresh, acq_quick;
   logic [16:0] acq_wait;
   logic [16:0] acq_min;
   logic [1:0]  acq_level;
   logic [3:0]  refresh_number;
   logic        retrim_due;
   logic        step_down;
+
+  // Restart trial: a successive approximation of the correction, repeated
+  logic        acq_trial;
+  logic [3:0]  trial_code, trial_kept, correction;
+  logic [1:0]  trial_bit;
+  logic [$clog2(TRIAL_ROUNDS+1)-1:0] trial_round;
+  logic [7:0]  trial_sum;
 
   // Kept calibration and the copy a refresh restores
   logic [3:0]  band_now, trim_now, band_trial;
@@ -227,6 +238,20 @@ module sequencer #(
   assign search_cancel = (state != SEARCH);
   assign trim_cancel = !((state == TRIM) || ((state == STEP || state == RETRIM) && phase == 3'd1));
 
+  // Trial decision and its average
+  // Each approximation keeps the largest code that is not early, half a code
+  // under the latency on average, so a whole code is added before the floor
+  // of the average. The rounds must be a power of two.
+  localparam int TRIAL_SHIFT = $clog2(TRIAL_ROUNDS);
+
+  assign trial_kept = early ? trial_code & ~(4'd1 << trial_bit) : trial_code;
+
+  function automatic logic [3:0] rounded(input logic [7:0] sum);
+    logic [7:0] average;
+    average = (sum + 8'(TRIAL_ROUNDS)) >> TRIAL_SHIFT;
+    return (average > 8'd15) ? 4'd15 : average[3:0];
+  endfunction
+
   // Enter ACQUIRE
   task automatic acquire(input logic preset, input logic park, input logic [1:0] level,
                          input logic [1:0] then_next);
@@ -236,6 +261,8 @@ module sequencer #(
     acq_preset <= preset;
     acq_park   <= park;
     acq_parked <= 1'b0;
+    acq_quick  <= 1'b0;
+    acq_trial  <= 1'b0;
     acq_level  <= level;
     acq_wait   <= preset ? 17'(PRESET_CYCLES) : 17'(WAKE_CYCLES);
     acq_min    <= '0;
@@ -281,6 +308,13 @@ module sequencer #(
       acq_preset     <= 1'b0;
       acq_park       <= 1'b0;
       acq_parked     <= 1'b0;
+      acq_quick      <= 1'b0;
+      acq_trial      <= 1'b0;
+      trial_code     <= 4'b1000;
+      trial_bit      <= 2'd3;
+      trial_round    <= '0;
+      trial_sum      <= '0;
+      correction     <= '0;
       acq_wait       <= '0;
       acq_min        <= '0;
       acq_level      <= LEVEL_MID;
@@ -356,6 +390,11 @@ module sequencer #(
                 count_high   <= trim_count_high;
                 counts_valid <= 1'b1;
                 acquire(1'b1, 1'b1, trim_preset, in_standby ? THEN_STOP : THEN_LOCKED);
+                acq_trial    <= 1'b1;
+                trial_code   <= 4'b1000;
+                trial_bit    <= 2'd3;
+                trial_round  <= '0;
+                trial_sum    <= '0;
               end
             end
 
@@ -371,10 +410,36 @@ module sequencer #(
                   timer <= '0;
                 end
               end
-              3'd1: begin
-                phase <= 3'd2;
-                timer <= '0;
-              end
+              // Restart the divider, then the detector after the correction
+              3'd1:
+                if (timer == 17'(RESTART_CYCLES - 1)) begin
+                  phase <= acq_trial ? 3'd3 : 3'd2;
+                  timer <= '0;
+                end
+
+              // Trial restart: early when dn was high on the comparison's reference edge
+              3'd3:
+                if (timer == 17'd3) begin
+                  phase      <= 3'd0;
+                  timer      <= '0;
+                  acq_parked <= 1'b0;
+                  acq_quick  <= 1'b1;
+                  acq_wait   <= '0;
+                  if (trial_bit != 2'd0) begin
+                    trial_code <= trial_kept | (4'd1 << (trial_bit - 2'd1));
+                    trial_bit  <= trial_bit - 2'd1;
+                  end else begin
+                    trial_sum   <= trial_sum + 8'(trial_kept);
+                    trial_code  <= 4'b1000;
+                    trial_bit   <= 2'd3;
+                    trial_round <= trial_round + 1'b1;
+                    if (trial_round == $bits(trial_round)'(TRIAL_ROUNDS - 1)) begin
+                      acq_trial  <= 1'b0;
+                      correction <= rounded(trial_sum + 8'(trial_kept));
+                    end
+                  end
+                end
+
               default:
                 if (locked && timer >= acq_min) begin
                   case (then_do)
@@ -619,14 +684,22 @@ module sequencer #(
 
       ACQUIRE:
         case (phase)
+          // A trial parks again from a running divider, with no freeze
           3'd0: begin
             next_pre       = acq_preset;
             next_level     = acq_level;
-            next_freeze    = (timer < 17'd4) && acq_park;
-            next_div_reset = !(acq_park && !acq_parked && !held && timer >= 17'd8);
-            next_hold      = acq_park && !acq_parked && !held && timer >= 17'd16;
+            next_freeze    = (timer < 17'd4) && acq_park && !acq_quick;
+            next_div_reset = !(acq_park && !acq_parked && !held && (acq_quick || timer >= 17'd8));
+            next_hold      = acq_park && !acq_parked && !held && (acq_quick || timer >= 17'd16);
           end
           3'd1: begin
+            next_pre       = acq_trial && acq_preset;
+            next_level     = acq_level;
+            next_div_reset = 1'b0;
+          end
+          3'd3: begin
+            next_pre       = acq_preset;
+            next_level     = acq_level;
             next_div_reset = 1'b0;
             next_pfd_reset = 1'b0;
           end
@@ -701,6 +774,7 @@ module sequencer #(
       hold_req   <= 1'b0;
       freeze_req <= 1'b0;
       force_req  <= 1'b0;
+      restart_trim <= '0;
     end else begin
       osc_en     <= next_osc;
       osc_fast   <= next_fast;
@@ -717,6 +791,7 @@ module sequencer #(
       hold_req   <= next_hold;
       freeze_req <= next_freeze;
       force_req  <= next_force;
+      restart_trim <= acq_trial ? trial_code : correction;
     end
   end
 

@@ -11,6 +11,7 @@ module div_control_harness (
   input  logic        hold_req,
   input  logic        freeze_req,
   input  logic        force_req,
+  input  logic [3:0]  correction,
   output logic [3:0]  P,
   output logic [4:0]  K,
   output logic [23:0] F,
@@ -21,11 +22,11 @@ module div_control_harness (
   output logic        phase_fraction
 );
 
-  logic [3:0] hold_mash, offset_next;
+  logic [3:0] hold_mash, offset_next, p_trim, p_sequence;
 
-  div_control control (.*);
+  div_control control (.*, .P(p_sequence));
 
   mash111 #(.BANKS(4)) modulator (.clk_div, .rst, .K, .F, .hold(hold_mash), .force_p, .p_force(4'd0),
-                                  .offset_next, .P);
+                                  .p_trim, .offset_next, .P, .p_sequence);
 
 endmodule

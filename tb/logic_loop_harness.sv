@@ -16,12 +16,14 @@ module logic_loop_harness #(
   input  logic [31:0] reg_wdata,
   input  logic        up,
   input  logic        dn,
+  input  logic        dnb,
   input  logic        below,
   input  logic        above,
   output logic        clk_ref,
   output logic [31:0] reg_rdata,
   output logic [21:0] controls,
-  output logic [30:0] modulator
+  output logic [30:0] modulator,
+  output logic [3:0]  p_sequence
 );
 
   logic        ref_late, div_late;
@@ -46,5 +48,6 @@ module logic_loop_harness #(
   assign controls = {osc_en, osc_fast, pump_en, pre_en, sel_lo, sel_hi, c2_on,
                      rst_div, rst_pfd, en_out, band, trim, P};
   assign modulator = {dut.hold, dut.force_p, dut.K, dut.F};
+  assign p_sequence = dut.p_sequence;
 
 endmodule

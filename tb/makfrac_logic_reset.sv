@@ -10,7 +10,7 @@ module makfrac_logic_reset;
   logic        reg_write = 1'b0;
   logic [2:0]  reg_addr = '0;
   logic [31:0] reg_wdata = '0;
-  logic        up = 1'b0, dn = 1'b0, ref_late = 1'b0, div_late = 1'b0;
+  logic        up = 1'b0, dn = 1'b0, dnb = 1'b1, ref_late = 1'b0, div_late = 1'b0;
   logic        below = 1'b0, above = 1'b0;
 
   logic [31:0] reg_rdata;

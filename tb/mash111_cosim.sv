@@ -57,8 +57,10 @@ module mash111_cosim #(
     .hold,
     .force_p,
     .p_force(4'd0),
+    .p_trim(4'd0),
     .offset_next(),
-    .P
+    .P,
+    .p_sequence()
   );
 
 endmodule

@@ -9,9 +9,10 @@ module mash111_tb;
   logic        hold = 1'b0;
   logic        force_p = 1'b0;
   logic [3:0]  p_force = '0;
+  logic [3:0]  p_trim = '0;
   logic [4:0]  K = '0;
   logic [23:0] F = '0;
-  logic [3:0]  offset_next, P;
+  logic [3:0]  offset_next, P, p_sequence;
 
   mash111 dut (.*);
 

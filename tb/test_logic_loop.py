@@ -17,6 +17,10 @@ SLICE_PS = 2000
 SETTLE_PS = 1_000_000
 VIOLATION_PS = 800
 
+# Divider latency after a release, in oscillator cycles, and the restart error allowed
+RESTART_CYCLES = 6
+RESTART_LIMIT_PS = 500
+
 CTRL, FREQ, BAND, TRIM, CAL, STATUS = range(6)
 STATES = ["OFF", "START", "SEARCH", "TRIM", "ACQUIRE", "LOCKED", "STOP", "STANDBY", "CHECK",
           "STEP", "RETRIM", "PARK"]
@@ -83,6 +87,9 @@ class Loop:
         self.window = int(dut.dut.M_TRIM.value)
         self.idle_start = None
         self.idle_voltage = None
+        self.restart_cycles = RESTART_CYCLES
+        self.pfd_releases = deque(maxlen=64)
+        self.div_releases = deque(maxlen=64)
 
     # Time
 
@@ -101,6 +108,7 @@ class Loop:
         dut = self.dut
         for name in ("clk_div", "rst", "reg_write", "reg_addr", "reg_wdata", "up", "dn", "below", "above"):
             getattr(dut, name).value = 0
+        dut.dnb.value = 1
         dut.reg_addr.value = STATUS
         await Timer(500, unit="ps")
         dut.rst.value = 1
@@ -114,6 +122,7 @@ class Loop:
         self.origin = self.now() if origin is None else origin
         self.read_controls()
         self.plant = Plant(self.params, v_start=v_start, first_ref=self.params.t_ref, tail_charged=True,
+                           restart_cycles=self.restart_cycles,
                            **{name: self.controls[name] for name in PLANT_CONTROLS})
         self.dut.below.value = self.plant.below
         self.dut.above.value = self.plant.above
@@ -133,8 +142,12 @@ class Loop:
         controls = unpack(int(self.dut.controls.value))
         if self.p_expected is not None:
             self.p_checked += 1
-            self.p_mismatches += controls["p"] != self.p_expected
+            self.p_mismatches += int(self.dut.p_sequence.value) != self.p_expected
             self.p_expected = None
+        if self.controls.get("pfd_rst") and not controls["pfd_rst"]:
+            self.pfd_releases.append(self.now())
+        if self.controls.get("div_rst") and not controls["div_rst"]:
+            self.div_releases.append(self.now())
         changed = {name: value for name, value in controls.items()
                    if name in PLANT_CONTROLS and self.controls.get(name) != value}
         self.controls = controls
@@ -158,6 +171,9 @@ class Loop:
                 hold, force, k, f = self.modulator()
                 self.p_expected = self.reference.clock(k, f, hold=bool(hold), force_p=bool(force))
             self.dut.clk_div.value = event.value
+        elif name == "dn":
+            self.dut.dn.value = event.value
+            self.dut.dnb.value = 1 - event.value
         else:
             getattr(self.dut, name).value = event.value
 
@@ -263,6 +279,34 @@ class Loop:
 
     # Figures
 
+    def releases(self, since_ps, until_ps=None):
+        """Times at which the detector left reset, from since_ps to until_ps."""
+        until_ps = self.now() if until_ps is None else until_ps
+        return [time for time in self.pfd_releases if since_ps <= time <= until_ps]
+
+    def restart_error(self, since_ps, correction, until_ps=None):
+        """Restart error left at the first pumped comparison after the last release in the interval, in ps.
+
+        The divider's first edge after its release, less the reference edge
+        of the release, less the correction in oscillator cycles: the error
+        that the comparison would show with every ratio at K + F / 2^24.
+        The modulator's own phase at that comparison is left out, as the
+        loop carries it in lock as well.
+        """
+        releases = self.releases(since_ps, until_ps)
+        if not releases:
+            return None
+        starts = [time for time in self.div_releases if time <= releases[-1]]
+        if not starts:
+            return None
+        reference = max((time for time in self.ref_edges if time <= starts[-1]), default=None)
+        divider = next((time for time in self.div_edges if time > starts[-1]), None)
+        if reference is None or divider is None:
+            return None
+        _, _, k, f = self.modulator()
+        cycle = REF_PS / (k + f / MODULUS)
+        return divider - reference - correction * cycle
+
     def phase_settled(self, since_ps):
         """Time in us from since_ps after which every divider edge lies within 0.8 ns of a reference edge."""
         last_bad = since_ps
@@ -304,6 +348,7 @@ async def cold_start(loop, ratio, label):
     took = await loop.run_until(lambda state: state.status.get("state") == "LOCKED"
                                 or state.status.get("cal_fail"), 80)
     fast_cycles = sum(1 for time, _, controls in loop.trace if time >= start and controls["osc_fast"])
+    check_restart(loop, start, f"{label}: cold start", trial=True)
     f_target = ratio / params.t_ref
     band = loop.controls["band"]
     expected_band = nearest_band(params, f_target)
@@ -351,6 +396,7 @@ async def standby_and_wake(loop, microseconds, label):
     wake = loop.now()
     await loop.write(CTRL, 1)
     took = await loop.run_until(lambda state: state.status.get("state") == "LOCKED", 20)
+    check_restart(loop, wake, f"{label}: wake")
     settled = loop.phase_settled(wake)
     checks.expect(took is not None, f"{label}: locked {took} us after the wake")
     checks.expect(settled <= 6, f"{label}: divider within 0.8 ns of the reference {settled:.2f} us after the wake, "
@@ -362,6 +408,26 @@ async def standby_and_wake(loop, microseconds, label):
 
 def state(name):
     return lambda loop: loop.status.get("state") == name
+
+
+def check_restart(loop, since, label, trial=False, restarts=True):
+    """The restart trial's count of releases, and the error left at the first pumped comparison."""
+    checks = loop.checks
+    releases = loop.releases(since)
+    rounds = int(loop.dut.dut.control.TRIAL_ROUNDS.value)
+    expected = 4 * rounds + 1 if trial else int(restarts)
+    correction = int(loop.dut.dut.control.correction.value)
+    checks.expect(len(releases) == expected, f"{label}: detector released {len(releases)} times, "
+                  f"{expected} expected")
+    if trial and len(releases) == expected:
+        print(f"{label}: restart trial took {(releases[-1] - releases[0]) * 1e-6:.3f} us, "
+              f"correction {correction} cycles")
+    if not restarts:
+        return
+    error = loop.restart_error(since, correction)
+    checks.expect(error is not None and abs(error) <= RESTART_LIMIT_PS,
+                  f"{label}: restart error {error if error is None else round(error)} ps at the first pumped "
+                  f"comparison with a correction of {correction} cycles, limit {RESTART_LIMIT_PS} ps")
 
 
 def unlocked(loop):
@@ -386,8 +452,12 @@ async def wait_refresh(loop, label, microseconds=600):
     return False
 
 
-async def wake(loop, label, band, trim):
-    """Wake and check the relock, the kept band and trim, and C2."""
+async def wake(loop, label, band, trim, restarts=True):
+    """Wake and check the relock, the kept band and trim, and C2.
+
+    A wake during a refresh's pumped relock goes on with that relock, so
+    restarts is False for it and no restart is looked for.
+    """
     checks = loop.checks
     start = loop.now()
     checked, mismatches = loop.p_checked, loop.p_mismatches
@@ -395,6 +465,7 @@ async def wake(loop, label, band, trim):
     await loop.run(0.05)
     checks.expect(loop.controls["c2_on"] == 1, f"{label}: C2 connected after the wake")
     took = await loop.run_until(state("LOCKED"), 20)
+    check_restart(loop, start, f"{label}: wake", restarts=restarts)
     checks.expect(loop.p_checked - checked >= 8 and loop.p_mismatches == mismatches,
                   f"{label}: the first {loop.p_checked - checked} ratios after the wake continue the "
                   f"modulator's sequence ({loop.p_mismatches - mismatches} differ)")
@@ -554,7 +625,7 @@ async def cold_start_top(dut):
     checks.finish()
 
 
-async def wake_in_refresh(loop, label, condition, delay_us=0.5, limit_us=600):
+async def wake_in_refresh(loop, label, condition, delay_us=0.5, limit_us=600, restarts=True):
     """Standby, then wake when condition holds during a refresh; check the restore and relock."""
     band, trim = loop.controls["band"], loop.controls["trim"]
     await enter_standby(loop, label)
@@ -565,7 +636,7 @@ async def wake_in_refresh(loop, label, condition, delay_us=0.5, limit_us=600):
         if took is not None and loop.status.get("state") != "STANDBY":
             break
     await loop.run(delay_us)
-    await wake(loop, label, band, trim)
+    await wake(loop, label, band, trim, restarts)
 
 
 def in_state(name, phase=None):
@@ -583,7 +654,7 @@ async def refresh_wakes(dut):
     await cold_start(loop, 25.6, "3.2 GHz")
 
     await wake_in_refresh(loop, "wake in the oscillator wait", in_state("ACQUIRE", 0), delay_us=0.02)
-    await wake_in_refresh(loop, "wake in the refresh relock", in_state("ACQUIRE", 2))
+    await wake_in_refresh(loop, "wake in the refresh relock", in_state("ACQUIRE", 2), restarts=False)
     await wake_in_refresh(loop, "wake in the retrim counts", in_state("RETRIM", 1), delay_us=5, limit_us=1200)
     await wake_in_refresh(loop, "wake in the refresh stop", in_state("STOP"), delay_us=0.01)
 

@@ -347,16 +347,32 @@ def phase_parts(error):
     return whole, error != whole
 
 
+def trim_share(correction, load):
+    """Cycles that load 0, 1 or 2 after a restart takes off P, at most 5 each."""
+    if load >= 3:
+        return 0
+    return min(max(correction - 5 * load, 0), 5)
+
+
 @cocotb.test()
 async def div_control_hold_and_phase(dut):
-    """P against the reference, the tracked phase edge by edge, and hold only under one cycle."""
+    """P against the reference, the tracked phase edge by edge, and hold only under one cycle.
+
+    Each divider reset draws a new restart correction, which the first three
+    loads after it must take off P and leave out of the tracked phase.
+    """
     from fractions import Fraction
 
     checks = Checks("div_control_hold_and_phase")
     generator = random.Random(7)
-    for name in ("clk_div", "rst_div", "word", "word_toggle", "hold_req", "freeze_req", "force_req"):
+    for name in ("clk_div", "rst_div", "word", "word_toggle", "hold_req", "freeze_req", "force_req",
+                 "correction"):
         getattr(dut, name).value = 0
     await reset(dut)
+    correction = 0
+    loads = 0
+    last_trim = 0
+    trimmed_loads = 0
 
     reference = Mash111()
     pending_x = [(16, 0)] * reference.latency
@@ -393,11 +409,17 @@ async def div_control_hold_and_phase(dut):
             pending_x.append((k_now, f_now))
             k_then, f_then = pending_x.pop(0)
         p_expected = reference.clock(k_now, f_now, hold=bool(hold), force_p=bool(force))
+        if force:
+            last_trim = 0
+        elif not hold:
+            last_trim = trim_share(correction, loads)
+            trimmed_loads += last_trim > 0
+            loads += 1
         if not hold and not force:
             # Ratios are taken modulo 16, as P holds them
             step = (p_expected - k_then) % 16
             error += (step - 16 if step >= 8 else step) - Fraction(f_then, MODULUS)
-        mismatches += int(dut.P.value) != p_expected
+        mismatches += int(dut.P.value) != (p_expected - last_trim) % 16
         whole, fraction = phase_parts(before)
         if edge > 8 and (dut.phase_whole.value.to_signed() != whole or int(dut.phase_fraction.value) != fraction):
             phase_mismatches += 1
@@ -418,6 +440,9 @@ async def div_control_hold_and_phase(dut):
         if generator.random() < 0.05:
             await Timer(200, unit="ps")
             dut.rst_div.value = 1
+            correction = generator.randrange(16)
+            dut.correction.value = correction
+            loads = 0
             await Timer(200, unit="ps")
             dut.rst_div.value = 0
         await Timer(600, unit="ps")
@@ -426,6 +451,7 @@ async def div_control_hold_and_phase(dut):
     checks.expect(phase_mismatches == 0, f"tracked phase differs from the reference on {phase_mismatches} edges")
     checks.expect(ahead_misses == 0, f"predicted phase differs from the next tracked phase on {ahead_misses} edges")
     checks.expect(holds > 100, f"{holds} holds seen, more than 100 expected")
+    checks.expect(trimmed_loads > 100, f"{trimmed_loads} loads shortened by a correction, more than 100 expected")
     checks.expect(bad_holds == 0, f"{bad_holds} holds with the phase at one oscillator cycle or more")
     checks.finish()
 

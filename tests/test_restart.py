@@ -2,6 +2,8 @@
 
 import concurrent.futures
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -332,3 +334,433 @@ def test_deck_refuses_a_bad_phase(tmp_path, phase):
 
 def test_bench_phases_are_valid():
     assert restart.check_phases(restart.PHASES) == restart.PHASES
+
+
+# Corrected restart
+
+LONG = np.arange(0, 38e-9, 2e-12)
+
+# Reference edges k to k + 4 and the divider edges of correction 3
+# Edge 2 is 1.55 ns late, and edge 5 comes 24 ns less 3 input cycles after it.
+LONG_REFERENCES = (2e-9, 10e-9, 18e-9, 26e-9, 34e-9)
+CYCLE = 1 / 3.125e9
+CORRECTED = (3.5e-9, 11.55e-9, 11.55e-9 + 8e-9 - 3 * CYCLE, 11.55e-9 + 16e-9 - 3 * CYCLE,
+             11.55e-9 + 24e-9 - 3 * CYCLE)
+D_DELAY = 0.36e-9
+
+
+def corrected_figures(references=LONG_REFERENCES, dividers=CORRECTED, release=RELEASE):
+    ref = pulses(references, blocks.T_REF / 2, LONG)
+    div = pulses(dividers, 2.56e-9, LONG)
+    return restart.corrected_figures(LONG, ref, div, release, VDD / 2)
+
+
+def code_bits(codes, dividers=CORRECTED, delay=D_DELAY):
+    """d0 to d3 holding 9, then each code from delay after its divider edge."""
+    steps = [(0.0, restart.HELD_CODE)] + [(edge + delay, code) for edge, code in zip(dividers, codes)]
+    bits = []
+    for weight in range(4):
+        times, levels = [], []
+        for start, code in steps:
+            level = VDD * (code >> weight & 1)
+            if times:
+                times.append(start - RAMP / 2)
+                levels.append(levels[-1])
+                start += RAMP / 2
+            times.append(start)
+            levels.append(level)
+        bits.append(np.interp(LONG, times, levels))
+    return bits
+
+
+def test_corrected_known_answer():
+    latency, uncorrected, corrected = corrected_figures()
+    assert latency == pytest.approx(1.2e-9, abs=1e-12)
+    assert uncorrected == pytest.approx(1.55e-9, abs=1e-12)
+    assert corrected == pytest.approx(0.59e-9, abs=1e-12)
+
+
+def test_corrected_error_is_edge_five_against_edge_k_plus_four():
+    # Edge 5 moved by 100 ps moves the corrected error alone, and edge 4 moves nothing
+    dividers = CORRECTED[:4] + (CORRECTED[4] + 0.1e-9,)
+    assert corrected_figures(dividers=dividers)[1:] == pytest.approx((1.55e-9, 0.69e-9), abs=1e-12)
+    dividers = CORRECTED[:3] + (CORRECTED[3] + 0.1e-9, CORRECTED[4])
+    assert corrected_figures(dividers=dividers)[2] == pytest.approx(0.59e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("correction", [0, 6, 9])
+def test_corrected_error_falls_by_the_correction(correction):
+    dividers = CORRECTED[:2] + tuple(CORRECTED[1] + periods * 8e-9 - correction * CYCLE for periods in (1, 2, 3))
+    uncorrected, corrected = corrected_figures(dividers=dividers)[1:]
+    assert corrected == pytest.approx(uncorrected - correction * 320e-12, abs=1e-12)
+
+
+def test_release_one_period_later_leaves_too_few_reference_edges():
+    references = LONG_REFERENCES[1:]
+    dividers = tuple(edge + blocks.T_REF for edge in CORRECTED[:4])
+    with pytest.raises(ValueError, match="3 reference edge\\(s\\) after the release, 4 needed"):
+        corrected_figures(references, dividers, RELEASE + blocks.T_REF)
+
+
+@pytest.mark.parametrize("dividers", [CORRECTED[:4], CORRECTED[:2]])
+def test_missing_fifth_edge_fails(dividers):
+    with pytest.raises(ValueError, match="5 needed"):
+        corrected_figures(dividers=dividers)
+
+
+def test_missing_reference_edge_k_plus_four_fails():
+    with pytest.raises(ValueError, match="3 reference edge\\(s\\) after the release, 4 needed"):
+        corrected_figures(references=LONG_REFERENCES[:4])
+
+
+def test_fifth_edge_far_from_edge_k_plus_four_fails():
+    dividers = CORRECTED[:4] + (34e-9 - 4.5e-9,)
+    with pytest.raises(ValueError, match="fifth edge .* more than half a period from reference edge k \\+ 4"):
+        corrected_figures(dividers=dividers)
+
+
+def test_corrected_keeps_the_uncorrected_checks():
+    with pytest.raises(ValueError, match="after reference edge k \\+ 1"):
+        corrected_figures(dividers=tuple(edge + 7e-9 for edge in CORRECTED[:4]))
+    with pytest.raises(ValueError, match="no reference edge before the release"):
+        ref = pulses(LONG_REFERENCES, blocks.T_REF / 2, LONG)
+        div = pulses(CORRECTED, 2.56e-9, LONG)
+        restart.corrected_figures(LONG, div, ref, RELEASE, VDD / 2)
+
+
+def long_columns():
+    return {"ref": pulses(LONG_REFERENCES, blocks.T_REF / 2, LONG), "div": pulses(CORRECTED, 2.56e-9, LONG)}
+
+
+@pytest.mark.parametrize("column", ["ref", "div"])
+def test_corrected_garbled_input_fails(column):
+    columns = long_columns()
+    columns[column][9000] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        restart.corrected_figures(LONG, columns["ref"], columns["div"], RELEASE, VDD / 2)
+    columns = long_columns()
+    columns[column] = columns[column][:-1]
+    with pytest.raises(ValueError, match="samples"):
+        restart.corrected_figures(LONG, columns["ref"], columns["div"], RELEASE, VDD / 2)
+
+
+# Plan codes
+
+@pytest.mark.parametrize("correction, codes", [(0, (9, 9, 9, 9)), (3, (6, 9, 9, 9)), (5, (4, 9, 9, 9)),
+                                               (6, (4, 8, 9, 9)), (9, (4, 5, 9, 9)), (12, (4, 4, 7, 9)),
+                                               (15, (4, 4, 4, 9))])
+def test_plan_codes(correction, codes):
+    assert restart.plan_codes(correction) == codes
+    assert sum(restart.correction_shifts(correction)) == correction
+
+
+@pytest.mark.parametrize("correction", [-1, 16, 2.0, True, "3", None])
+def test_bad_correction_fails(correction):
+    with pytest.raises(ValueError, match="restart correction"):
+        restart.check_correction(correction)
+
+
+def loaded(codes, dividers=CORRECTED, delay=D_DELAY):
+    div = pulses(dividers, 2.56e-9, LONG)
+    return restart.loaded_codes(LONG, div, code_bits(codes, dividers, delay), RELEASE, VDD)
+
+
+def test_loaded_codes_known_answer():
+    assert loaded((4, 8, 9, 9)) == (4, 8, 9, 9)
+    assert loaded((6, 9, 9, 9)) == (6, 9, 9, 9)
+
+
+def test_loaded_codes_are_read_at_the_falling_edge():
+    # Codes that change 3 ns after the rising edge, after the fall at 2.56 ns,
+    # are loaded one edge late.
+    assert loaded((4, 8, 9, 9), delay=3e-9) == (9, 4, 8, 9)
+
+
+def test_loaded_code_in_transition_fails():
+    with pytest.raises(ValueError, match="d0 is at 0.600 V .* after divider edge 1, not settled"):
+        loaded((4, 8, 9, 9), delay=2.56e-9)
+
+
+def test_loaded_codes_need_four_edges_and_four_bits():
+    with pytest.raises(ValueError, match="3 divider rising edge\\(s\\) after the release, 4 needed"):
+        loaded((4, 8, 9), CORRECTED[:3])
+    div = pulses(CORRECTED, 2.56e-9, LONG)
+    bits = code_bits((4, 8, 9, 9))
+    with pytest.raises(ValueError, match="3 d bits"):
+        restart.loaded_codes(LONG, div, bits[:3], RELEASE, VDD)
+    bits[1] = bits[1][:-1]
+    with pytest.raises(ValueError, match="d1 has"):
+        restart.loaded_codes(LONG, div, bits, RELEASE, VDD)
+    bits = code_bits((4, 8, 9, 9))
+    bits[3][100] = np.nan
+    with pytest.raises(ValueError, match="d3 holds NaN"):
+        restart.loaded_codes(LONG, div, bits, RELEASE, VDD)
+
+
+# Plan image in Icarus
+
+PLAN_DRIVER = """`timescale 1ns / 1ps
+module plan_driver;
+  logic [1:0] control = 2'b10;
+  logic [3:0] d;
+  restart_plan plan (.control, .d);
+  initial begin
+    #1 $display("code %0d", d);
+    control = 2'b00;
+    #1 $display("code %0d", d);
+    repeat (6) begin
+      control[0] = 1'b1;
+      #1 control[0] = 1'b0;
+      #1 $display("code %0d", d);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def plan_image(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("plan")
+    driver = folder / "plan_driver.sv"
+    driver.write_text(PLAN_DRIVER)
+    image = folder / "plan_driver.vvp"
+    source = Path(__file__).resolve().parents[1] / "tb" / "restart_plan.sv"
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        pytest.fail("iverilog is not on PATH, so the restart plan cannot be simulated")
+    print(f"compiling {source.name} with a driver")
+    command = [iverilog, "-g2012", "-Wall", "-s", "plan_driver", "-o", str(image), str(source), str(driver)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or result.stderr.strip():
+        pytest.fail(f"iverilog failed on the restart plan:\n{result.stdout}{result.stderr}")
+    return image
+
+
+def run_plan(image, *arguments):
+    vvp = shutil.which("vvp")
+    if vvp is None:
+        pytest.fail("vvp is not on PATH, so the restart plan cannot be simulated")
+    result = subprocess.run([vvp, "-n", str(image), *arguments], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+@pytest.mark.parametrize("correction", range(16))
+def test_plan_image_follows_the_codes(plan_image, correction):
+    print(f"running the restart plan with correction {correction}")
+    output = run_plan(plan_image, f"+correction={correction}")
+    codes = tuple(int(code) for code in re.findall(r"^code (\d+)$", output, re.M))
+    # Reset from time zero, released, then six rising edges
+    assert codes == (9, 9) + restart.plan_codes(correction) + (9, 9)
+
+
+@pytest.mark.parametrize("arguments, message", [((), "no \\+correction=N given"),
+                                                (("+correction=16",), "correction 16 lies outside 0 to 15")])
+def test_plan_image_refuses_a_missing_or_bad_correction(plan_image, arguments, message):
+    output = run_plan(plan_image, *arguments)
+    assert re.search(f"ERROR: restart_plan: {message}", output)
+    assert "code" not in output
+    assert waveform.log_failures(output)
+
+
+# Detector release
+
+def detector(enable=26.3e-9, release=30.3e-9):
+    ref = pulses(LONG_REFERENCES, blocks.T_REF / 2, LONG)
+    en = pulses((enable,), 20e-9, LONG)
+    rst_pfd = VDD - pulses((release,), 20e-9, LONG)
+    return restart.detector_release(LONG, ref, en, rst_pfd, RELEASE, VDD / 2)
+
+
+def test_detector_release_known_answer():
+    assert detector() == pytest.approx((0.3e-9, 4.3e-9), abs=1e-12)
+
+
+@pytest.mark.parametrize("enable, release, message", [
+    (10.3e-9, 30.3e-9, "en rises at .* not between reference edges k \\+ 3 and k \\+ 4"),
+    (18.3e-9, 30.3e-9, "en rises at .* not between reference edges k \\+ 3 and k \\+ 4"),
+    (26.3e-9, 10.3e-9, "rst_pfd falls at .* not between the falling reference edge"),
+    (26.3e-9, 26.5e-9, "rst_pfd falls at .* not between the falling reference edge"),
+    (26.3e-9, 34.3e-9, "rst_pfd falls at .* not between the falling reference edge")])
+def test_detector_release_on_another_edge_fails(enable, release, message):
+    with pytest.raises(ValueError, match=message):
+        detector(enable, release)
+
+
+def test_detector_release_needs_one_edge_each():
+    ref = pulses(LONG_REFERENCES, blocks.T_REF / 2, LONG)
+    rst_pfd = VDD - pulses((30.3e-9,), 20e-9, LONG)
+    with pytest.raises(ValueError, match="en rises 0 times"):
+        restart.detector_release(LONG, ref, np.zeros_like(LONG), rst_pfd, RELEASE, VDD / 2)
+    with pytest.raises(ValueError, match="rst_pfd falls 0 times"):
+        restart.detector_release(LONG, ref, pulses((26.3e-9,), 20e-9, LONG), np.full_like(LONG, VDD), RELEASE,
+                                 VDD / 2)
+
+
+# Corrected deck
+
+def test_corrected_deck_takes_p_from_the_plan(tmp_path):
+    text, points = restart.deck_text(corner(tmp_path), 0, 6)
+    assert text.startswith("corrected divider restart at 3.1250 GHz, correction 6 cycles\n")
+    # Plan image and its correction, clocked by the modulator's clock buffer and reset by rst_div
+    assert 'sim_args=["restart_plan.vvp" "+correction=6"]' in text
+    assert "aplan_in [rst_div mod_in] [plan_rst plan_div] plan_in" in text
+    assert "aplan [plan_rst plan_div] [plan_d3 plan_d2 plan_d1 plan_d0] plan" in text
+    assert "aplan_out [plan_d3 plan_d2 plan_d1 plan_d0] [dsrc3 dsrc2 dsrc1 dsrc0] plan_out" in text
+    assert "xmod mod_in div vdd 0 sg13g2_buf_2" in text
+    # Each bit through 50 ohm and a kit buffer, and no held source
+    for k in range(4):
+        assert f"rd{k} dsrc{k} din{k} 50\nxdb{k} d{k} din{k} vdd 0 sg13g2_buf_2\n" in text
+    assert "vd0 dsrc0" not in text
+    assert "v(xsync.t0)=1.2" in text and "v(xsync.t1)=0" in text
+    # Long enough for edge 5, with the default truncation tolerance
+    assert "tran 6.4e-12 3.8e-08 0 6.4e-12" in text
+    assert points == pytest.approx(1.5 * 38e-9 / 6.4e-12, abs=1)
+    assert ".option xtrtol=7" in text
+    assert "wrdata corrected.txt " in text and "v(d0) v(d1) v(d2) v(d3)" in text
+    assert 'sim_args=["restart_plan.vvp" "+correction=15"]' in restart.deck_text(corner(tmp_path), 0, 15)[0]
+
+
+def test_corrected_deck_releases_the_detector_after_edge_k_plus_three(tmp_path):
+    text = restart.deck_text(corner(tmp_path), 90, 3)[0]
+    assert "xrst_div_reg run_div rst_div ref wake clear vdd 0 sg13g2_dfrbp_1" in text
+    assert "xrun_k1_reg run_k1 run_k1_n ref run_div clear vdd 0 sg13g2_dfrbp_1" in text
+    assert "xrun_k2_reg run_k2 run_k2_n ref run_k1 clear vdd 0 sg13g2_dfrbp_1" in text
+    assert "xen_reg en en_n ref run_k2 clear vdd 0 sg13g2_dfrbp_1" in text
+    assert "xref_inv ref_n ref vdd 0 sg13g2_inv_1" in text
+    assert "xrst_pfd_reg run_pfd rst_pfd ref_n en clear vdd 0 sg13g2_dfrbp_1" in text
+    assert "vtp sp 0 sin(0.6 0.3 3.125e+09 2.4e-10 0 0)" in text
+
+
+def test_held_deck_has_no_plan(tmp_path):
+    text = restart.deck_text(corner(tmp_path))[0]
+    assert "d_cosim" not in text and "xtrtol" not in text and "ref_n" not in text
+
+
+@pytest.mark.parametrize("correction", [-1, 16, 1.5])
+def test_corrected_deck_refuses_a_bad_correction(tmp_path, correction):
+    with pytest.raises(ValueError, match="restart correction"):
+        restart.deck_text(corner(tmp_path), 0, correction)
+
+
+# Corrected run
+
+def fake_corrected_run(monkeypatch, tmp_path, late=1.55e-9, codes=None, log="", image=True):
+    """ngspice replaced by synthetic waveforms with the plan's codes. Returns the runs as (correction, phase)."""
+    plan = tmp_path / "image" / "restart_plan.vvp"
+    if image:
+        plan.parent.mkdir(exist_ok=True)
+        plan.write_text("image")
+    monkeypatch.setattr(restart, "PLAN_IMAGE", plan)
+    runs = []
+
+    def simulate(folder, name, text, max_points, data, required=()):
+        assert name == "restart" and data == restart.CORRECTED_DATA
+        assert tuple(required) == restart.CORRECTED_COLUMNS
+        assert (Path(folder) / "restart_plan.vvp").read_text() == "image"
+        correction = int(re.search(r'"\+correction=(\d+)"', text).group(1))
+        delay = float(re.search(r"^vtp sp 0 sin\(0\.6 0\.3 3\.125e\+09 (\S+) 0 0\)$", text, re.M).group(1))
+        phase = round((360 - delay * 3.125e9 * 360) % 360, 6)
+        assert Path(folder) == tmp_path / "restart" / f"correction_{correction}" / f"phase_{phase:g}"
+        runs.append((correction, phase))
+        (Path(folder) / "restart.log").write_text(log)
+        second = 10e-9 + (late(phase) if callable(late) else late)
+        dividers = (3.5e-9, second) + tuple(second + periods * 8e-9 - correction * CYCLE for periods in (1, 2, 3))
+        bits = code_bits(restart.plan_codes(correction) if codes is None else codes, dividers)
+        columns = {name: np.zeros_like(LONG) for name in restart.CORRECTED_COLUMNS}
+        columns |= {"time": LONG, "v(ref)": pulses(LONG_REFERENCES, blocks.T_REF / 2, LONG),
+                    "v(div)": pulses(dividers, 2.56e-9, LONG), "v(rst_div)": VDD - pulses((2.4e-9,), 40e-9, LONG),
+                    "v(rst_pfd)": VDD - pulses((30.3e-9,), 20e-9, LONG), "v(en)": pulses((26.3e-9,), 20e-9, LONG)}
+        columns |= {f"v(d{k})": bit for k, bit in enumerate(bits)}
+        return waveform.Waveforms(columns, data)
+
+    monkeypatch.setattr(restart.waveform, "simulate", simulate)
+    return runs
+
+
+def test_corrected_run_returns_the_three_figures(monkeypatch, tmp_path):
+    runs = fake_corrected_run(monkeypatch, tmp_path)
+    latency, uncorrected, corrected = restart.corrected_error(corner(tmp_path), 90, 3)
+    assert runs == [(3, 90.0)]
+    assert latency == pytest.approx(1.1e-9, abs=1e-12)
+    assert uncorrected == pytest.approx(1.55e-9, abs=1e-12)
+    assert corrected == pytest.approx(0.59e-9, abs=1e-12)
+
+
+def test_corrected_sweep_runs_every_phase_in_its_own_folder(monkeypatch, tmp_path):
+    runs = fake_corrected_run(monkeypatch, tmp_path, late=lambda phase: 1.4e-9 + phase * 1e-12)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        found = restart.corrected_errors(corner(tmp_path), 6, pool=pool)
+    assert sorted(runs) == [(6, phase) for phase in restart.PHASES]
+    assert list(found) == list(restart.PHASES)
+    for phase, (latency, uncorrected, corrected) in found.items():
+        assert uncorrected == pytest.approx(1.4e-9 + phase * 1e-12, abs=1e-12)
+        assert corrected == pytest.approx(uncorrected - 6 * 320e-12, abs=1e-12)
+        assert (tmp_path / "restart" / "correction_6" / f"phase_{phase:g}" / "restart_plan.vvp").is_file()
+
+
+def test_missing_plan_image_fails_before_ngspice(monkeypatch, tmp_path):
+    runs = fake_corrected_run(monkeypatch, tmp_path, image=False)
+    with pytest.raises(blocks.BlockError, match="tank phase 0 deg, correction 3: .*restart_plan.vvp does not exist "
+                                                "\\(make rtl\\)"):
+        restart.corrected_error(corner(tmp_path), 0, 3)
+    assert runs == []
+
+
+def test_plan_that_icarus_could_not_open_fails(monkeypatch, tmp_path):
+    fake_corrected_run(monkeypatch, tmp_path, log="Unable to open restart_plan.vvp\n")
+    with pytest.raises(blocks.BlockError, match="d_cosim could not open restart_plan.vvp"):
+        restart.corrected_error(corner(tmp_path), 0, 3)
+
+
+def test_codes_other_than_the_plan_fail(monkeypatch, tmp_path):
+    fake_corrected_run(monkeypatch, tmp_path, codes=(9, 9, 9, 9))
+    with pytest.raises(blocks.BlockError, match="loaded P = 9, 9, 9, 9, the plan gives 6, 9, 9, 9"):
+        restart.corrected_error(corner(tmp_path), 0, 3)
+
+
+def test_failing_corrected_phase_fails_the_sweep(monkeypatch, tmp_path):
+    fake_corrected_run(monkeypatch, tmp_path, late=lambda phase: 4.5e-9 if phase == 180 else 1.5e-9)
+    with pytest.raises(blocks.BlockError, match="tank phase 180 deg, correction 3: .*more than half a period"):
+        restart.corrected_errors(corner(tmp_path), 3)
+
+
+@pytest.mark.parametrize("correction, phases", [(16, restart.PHASES), (-1, restart.PHASES), (2.5, restart.PHASES),
+                                                (3, ()), (3, (0, 0.0))])
+def test_bad_corrected_sweep_fails_before_any_run(monkeypatch, tmp_path, correction, phases):
+    runs = fake_corrected_run(monkeypatch, tmp_path)
+    with pytest.raises(ValueError, match="restart correction|tank phase"):
+        restart.corrected_errors(corner(tmp_path), correction, phases)
+    assert runs == []
+
+
+# Range of the restart trial
+
+def test_trial_range_known_answer():
+    # 1.43 to 2.67 ns at 320 ps give approximations of 4 to 8 cycles
+    errors = {0.0: 1.546e-9, 90.0: 1.466e-9, 180.0: 2.667e-9, 270.0: 2.587e-9}
+    assert restart.trial_range(errors, 320e-12) == (4, 9)
+
+
+def test_trial_range_does_not_depend_on_order():
+    errors = {0.0: 3.178e-9, 90.0: 2.616e-9}
+    assert restart.trial_range(errors, 320e-12) == restart.trial_range(dict(reversed(errors.items())), 320e-12)
+    assert restart.trial_range(errors, 320e-12) == (8, 10)
+
+
+def test_trial_range_halves_with_a_doubled_cycle():
+    errors = {0.0: 2.6e-9, 90.0: 2.7e-9}
+    assert restart.trial_range(errors, 320e-12) == (8, 9)
+    assert restart.trial_range(errors, 640e-12) == (4, 5)
+
+
+def test_trial_range_clamps_to_the_register():
+    assert restart.trial_range({0.0: 9e-9}, 320e-12) == (restart.MAX_CORRECTION, restart.MAX_CORRECTION)
+    assert restart.trial_range({0.0: -1e-9}, 320e-12) == (0, 0)
+
+
+@pytest.mark.parametrize("errors", [{}, {0.0: None}, {0.0: float("nan")}, {0.0: "1e-9"}, {0.0: True}])
+def test_trial_range_refuses_bad_errors(errors):
+    with pytest.raises(ValueError):
+        restart.trial_range(errors, 320e-12)

@@ -743,10 +743,12 @@ def test_lock_follows_the_plant_detector(params, error, locks):
             lock_time(events, 0.0)
 
 
-def test_undisturbed_wake_locks_on_edge_255():
+def test_undisturbed_wake_locks_256_edges_after_the_pump():
     params = replace(Params(), leak=0.0, start_error=0.0)
     run = run_wake(params, Channel(25, 0), 0.0, 0.0, trim=7, horizon=2.5e-6)
     print(f"\nundisturbed wake: lock {run.lock_time() * 1e6:.3f} us after the pump's enable")
-    assert run.pump_on == pytest.approx(17 * params.t_ref + params.t_ref)
-    assert run.lock_time() == pytest.approx(255 * params.t_ref, abs=1e-15)
+    # Pump on three edges after the divider's release on edge 16
+    assert run.pump_on == pytest.approx((16 + 3) * params.t_ref + params.t_ref)
+    # The pump comes on a cycle ahead of the first comparison
+    assert run.lock_time() == pytest.approx(256 * params.t_ref, abs=1e-15)
     assert run.settle == pytest.approx(56e-9 + SETTLE_WINDOW * 8e-9, abs=1e-12)

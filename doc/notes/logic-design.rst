@@ -64,6 +64,9 @@ Ports
    * - ``up``, ``dn``
      - input
      - Detector outputs
+   * - ``dnb``
+     - input
+     - The detector's inverted dn, sampled by the restart trial on its own pin so that dn keeps one load
    * - ``ref_late``, ``div_late``
      - input
      - Reference and divider edges delayed by kit delay cells (1 ns or more at fast)
@@ -123,9 +126,9 @@ Registers
      - Kept band, and whether its vlo and vhi counts may judge a FREQ write
    * - 3
      - TRIM
-     - [3:0] code
+     - [3:0] code, [7:4] restart correction
      - read
-     - Kept trim code
+     - Kept trim code, and the oscillator cycles that the first ratios after a restart give up
    * - 4
      - CAL
      - [15:0] TARGET, [23:16] ``M_SEARCH`` / 32, [31:24] ``M_TRIM`` / 32
@@ -199,7 +202,7 @@ States
      - Counts at vlo and vhi in the band found, pump off
    * - 4
      - ACQUIRE
-     - Preset, modulator parked, divider and detector released on a reference edge, pump on at the next, wait for lock
+     - Preset, modulator parked, restart trial after a trim, divider released on a reference edge, pump on three edges later and detector half a cycle after that, wait for lock
    * - 5
      - LOCKED
      - Loop closed, fabric clock on
@@ -225,7 +228,8 @@ States
 A cold start runs START, SEARCH, TRIM and ACQUIRE.
 ACQUIRE presets vctrl at the level the trim chose for 1 µs.
 Meanwhile it runs the divider with the pump off until the phase tracker finds the modulator's accumulated phase error under one oscillator cycle, holds the modulator there and resets the divider.
-Then it releases the divider and the detector on one reference edge and enables the pump on the next.
+After a trim it then runs the restart trial (see Restart below) on the preset, with the pump off.
+Then it releases the divider on one reference edge, enables the pump three edges later and releases the detector on the falling edge after that.
 A trim failure sets cal_fail and parks the loop. An acquisition that takes longer than ``LOCK_TIMEOUT`` sets lost_lock and parks it.
 
 A FREQ write in lock goes to the modulator alone when the counts are valid and its target count lies between them.
@@ -249,9 +253,34 @@ Standby is entered only from LOCKED, and in this order:
 6. The oscillator is turned off.
 
 Clearing CTRL.standby wakes the loop.
-The oscillator starts, and 16 reference cycles later the divider and detector resets are released on one reference edge and the pump is enabled on the next.
+The oscillator starts, and 16 reference cycles later the divider is restarted as below.
 The modulator resumes on the first divider edge with the ratio it held, so the sequence continues where it stopped.
 The band and trim are those that standby kept, and the fabric clock returns in lock.
+
+Restart
+-------
+
+The divider's first edge after its reset is released comes the release flop's clock-to-output delay plus the divider's own latency after the reference edge, 2.2 to 3.2 ns over the corners and the tank's phase at the release (schematic, ``runs/restart.txt``).
+A restart therefore shortens the first ratios by the restart correction (TRIM[7:4]), in oscillator cycles.
+The first three ratios that the resumed modulator loads give it up between them, at most 5 cycles each, so every ratio from 21 up stays within the divider's range, and the correction can reach 15 cycles.
+The phase tracker takes the ratios before the correction, so the hold decision at the next standby is not moved by it.
+
+The sync passes a ratio on one divider edge after the modulator loads it, so the fifth divider edge after the release is the first after the whole correction, and it falls near reference edge k + 4.
+The pump is enabled on edge k + 3 and the detector leaves reset on the falling reference edge after it.
+``rst_pfd`` leaves a flop clocked on the falling edge for this reason, and the detector's first comparison, k + 4 against the fifth edge, is pumped whole whichever edge leads.
+
+The restart trial sets the correction after every trim of a cold start or of a FREQ write, with the preset on and the pump off.
+It restarts the divider as above, releases the detector, and samples dn (from the ``dnb`` pin) on the comparison's reference edge through two flops.
+A high sample means that the divider came early, and the trial's successive approximation then clears the bit under trial.
+Each approximation takes four restarts, from bit 3 to bit 0, and keeps the largest code that is not early.
+Four approximations are summed, and the correction is the sum divided by four plus one, rounded down.
+Each approximation lies half a cycle under the latency on average, and rounding down loses another half, so the correction is the latency rounded to the nearest cycle.
+The trial parks the modulator afresh before each of its 16 restarts, and takes about 1.8 µs.
+
+Each restart of the trial lands at another phase of the tank, and the modulator's own phase at the comparison spreads over about ±2 oscillator cycles, so the four approximations average both.
+Note that the trial runs on the preset, so an oscillator off the channel by a fraction ε moves every sample by 32 ns × ε.
+Note also that dn is sampled by a flop in the logic, whose clock reaches it later than the reference reaches the detector, and that offset moves the correction as well.
+Neither is measured on transistors yet.
 
 Refresh
 -------
@@ -277,6 +306,8 @@ Timing exceptions
 -----------------
 
 ``div_control`` carries every signal that crosses from the reference domain to the divider domain through two flops, and the frequency word is held still while its toggle crosses.
+The restart correction is read in the divider domain without a synchronizer. It changes only between trial restarts or when the trial ends, while the divider is held in reset or past its third load.
+``rst_pfd`` leaves a flop clocked on the falling reference edge, and ``dnb`` is sampled on the rising reference edge through two flops for the trial, with no timing relation.
 The hold request and its synchronizer are cleared by the divider reset, and freeze and force are not, so a count window starts with P forced from its first edge.
 The edge counter's Gray code is read through two reference flops.
 The detector's sampling flops are clocked by ``ref_late`` and ``div_late``, and their outputs cross into the reference domain through two flops.
@@ -320,6 +351,9 @@ A second modulator in Python follows every divider edge and must give the same P
 
 Every cold start checks lock within 60 µs of enable, the band whose lock voltage lies nearest vmid in the model, a trim code within one of round(TARGET / Δcount) - 12 from the model's own counts, the oscillator filter bypass, and the pump off through search and trim.
 Every wake checks that the divider stays within 0.8 ns of the reference from at most 6 µs after it, that the first ratios continue the modulator's sequence, and that the band and trim are those kept.
+The plant's divider gives its first edge 6 oscillator cycles after a release, plus its output delay, about 3 ns at 3.2 GHz.
+Every cold start checks that the detector leaves reset 17 times (the trial's 16 restarts and the acquisition's), and every cold start and every wake that restarts the divider checks the restart error left at the first pumped comparison: the divider's first edge after the release, less the release's reference edge, less the correction in cycles, within 0.5 ns.
+The unit case of the modulator draws a new correction at each divider reset and checks that the first three loads after it give it up, and that the tracked phase leaves it out.
 
 Results
 -------

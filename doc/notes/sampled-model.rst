@@ -110,8 +110,9 @@ A single period is not enough, because in lock the modulator alone moves the fre
 Sequences
 ---------
 
-A wake turns the oscillator on, waits 16 reference cycles, releases the divider and detector resets on a reference edge and enables the pump on the next.
-The oscillator's phase is placed so that the divider's first edge comes exactly the given restart error after its reference edge.
+A wake turns the oscillator on, waits 16 reference cycles and three more, in which the logic restarts the divider and shortens its first ratios by the restart correction.
+It then enables the pump and releases the detector, and the oscillator's phase is placed so that the divider's first edge comes exactly the given restart error after the next reference edge.
+The chip's divider edges before that comparison reach no pump, so the model starts its divider there.
 The plain wake starts with every filter node drooped by ``droop_v``.
 The band-stepped wake arrives while a refresh has stepped the band by one toward the window centre and preset vctrl nearest the new band's lock point, with C2 open and holding the lock voltage.
 The wake restores the band, closes C2 and ends the preset at once, and then follows the plain wake's steps.
@@ -124,7 +125,7 @@ A cold start runs these steps:
 #. The nearer of the chosen band and the one above (below for band 15), M = 512.
 #. Counts at vlo and vhi, M = 1536, each after a 1 µs preset. The trim code is round(638 / Δcount) - 12, clamped to 0 to 15.
    A Δcount that is not positive, or a target count outside the two counts, raises ``PlantError``, as cal_fail would be set.
-#. 1 µs preset at the level nearest the lock point estimated from the two counts, then restart on a reference edge, pump on one edge later, and acquisition.
+#. 1 µs preset at the level nearest the lock point estimated from the two counts, then ``TRIAL_WAIT`` (1.8 µs) of the restart trial on the same preset, then the preset's release on a reference edge, the divider and pump three edges later, and acquisition.
 
 All counts run at P = 0. The divider is held in reset up to the window's first edge and released on it.
 

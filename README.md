@@ -18,7 +18,7 @@ makfrac is a fractional-N clock synthesizer IP on IHP SG13G2 at 1.2 V ±5 % and 
 
 The oscillator runs at (K + F/2^24) × 125 MHz, with K from 24 to 26 and F a 24-bit fraction. The modulator's output swings from K − 3 to K + 4, so the divider sees instant ratios of 21 to 30. The synchronizer loads all four modulus bits on one divider edge through two ranks, so no transient wrong ratio reaches the pump, and its ranks keep the next ratios through standby.
 
-At a cold start the logic starts the oscillator at vmid, searches the 16 bands by counting divider edges against the reference, trims the pump current from two counts at vlo and vhi so that Icp × Kvco holds, and presets vctrl near the lock point before it enables the pump. Standby is entered from lock. It gates the fabric clock, stops the pump, divider and oscillator in order, and keeps the lock voltage on C2. Every 0.5 ms of standby a refresh relocks with the fabric clock gated and steps the band if `vwin` flags vctrl. The design of the logic is in `doc/notes/logic-design.rst`.
+At a cold start the logic starts the oscillator at vmid, searches the 16 bands by counting divider edges against the reference, trims the pump current from two counts at vlo and vhi so that Icp × Kvco holds, and presets vctrl near the lock point before it enables the pump. Standby is entered from lock. It gates the fabric clock, stops the pump, divider and oscillator in order, and keeps the lock voltage on C2. At a wake the divider is restarted on a reference edge, and its first three ratios give up a restart correction that takes back the divider's own latency. A restart trial with the pump off sets that correction after each trim. Every 0.5 ms of standby a refresh relocks with the fabric clock gated and steps the band if `vwin` flags vctrl. The design of the logic is in `doc/notes/logic-design.rst`.
 
 ## Results
 
