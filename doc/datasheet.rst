@@ -34,13 +34,12 @@ Random jitter and phase noise are estimates from ``.noise`` at bias points and t
        at slow with it in the plan's review, open)
      - CI
    * - Relock from standby to 10 ppm
-     - 5.80 µs at tt, 6.81 µs at slow, 4.58 µs at fast: unmet at slow
-       (sampled model from the transistor wake; tt and slow from the CI
-       run of 11b5324, fast from a ``signoff sim`` of 752a14d,
-       ``runs/ci.txt``)
-     - ``signoff sim``
+     - 4.16 µs at tt, 4.90 µs at slow, 3.96 µs at fast (sampled model
+       from the transistor wake and the corrected restart, CI run of
+       22ba0d2)
+     - CI
    * - Cold start with band search and trim to 10 ppm
-     - 54.9 µs or less (sampled model)
+     - 56.6 µs or less (sampled model, CI run of 22ba0d2)
      - CI
    * - Random jitter of the fabric clock, 10 kHz to 20 MHz, tt
      - 1.80 ps rms, estimate (model)
@@ -538,24 +537,30 @@ The measured times come from the sampled model at each corner (CI) and from the 
    * - Preset and acquisition to 10 ppm
      - 125 cycles of preset
      - 6.9 µs (Sampled nominal)
+   * - Restart trial
+     - 16 restarts, each parking the modulator afresh
+     - 1.78 to 1.84 µs (logic bench, CI run of 22ba0d2)
    * - Cold start, enable to 10 ppm
      -
-     - 53.7, 53.7 and 52.0 µs at tt, slow and fast (CI, sampled model)
+     - 55.3, 56.6 and 54.0 µs at tt, slow and fast (CI run of 22ba0d2, sampled model)
    * - Cold start, enable to the locked flag
      -
-     - 50.7 to 51.5 µs, 42.1 µs at band 15 (Logic)
+     - 52.3 to 53.6 µs (logic bench, CI run of 22ba0d2)
    * - FREQ write outside the counts, to the locked flag
      -
-     - 49.6 and 50.0 µs (Logic)
+     - 51.0 and 52.1 µs (logic bench, CI run of 22ba0d2)
    * - Wake, release of the divider
      - 16 cycles (128 ns)
      -
-   * - Wake to 10 ppm, after 0.5 ms of standby on transistors and the worst restart error
+   * - Wake, pump on and detector released
+     - 3 cycles after the divider's release, the detector half a cycle later
      -
-     - 5.80 µs at tt, 6.81 µs at slow (unmet), 4.58 µs at fast (CI run of 11b5324 and a ``signoff sim`` of 752a14d at fast, sampled model)
+   * - Wake to 10 ppm, after 0.5 ms of standby on transistors and the worst corrected restart error
+     -
+     - 4.16 µs at tt, 4.90 µs at slow, 3.96 µs at fast (CI run of 22ba0d2, sampled model)
    * - Wake to the locked flag
      -
-     - 1.79 to 2.97 µs over 13 wakes (Logic)
+     - 1.50 to 3.12 µs over 13 wakes (logic bench, CI run of 22ba0d2)
    * - Refresh period, retrim
      - 62,500 cycles (0.5 ms), every 16th refresh
      -
@@ -640,18 +645,17 @@ The CI run has the pump's single enable gate (note "Static charge from the pump'
        (``tuning_pole`` in ``signoff/pending``)
    * - Relock from standby to 10 ppm (µs)
      - ≤ 6
-     - 5.80
-     - 6.81
-     - 4.58
-     - CI run of 11b5324 (tt, slow) and a ``signoff sim`` of 752a14d
-       (fast), bench ``model``, sampled model from the transistor wake,
-       unmet at slow
+     - 4.16
+     - 4.90
+     - 3.96
+     - CI run of 22ba0d2, bench ``model``, sampled model from the
+       transistor wake and the worst late and early corrected restart
    * - Cold start with band search and trim to 10 ppm (µs)
      - ≤ 60
-     - 53.6
-     - 54.9
-     - 51.7
-     - CI, bench ``model``, sampled model
+     - 55.3
+     - 56.6
+     - 54.0
+     - CI run of 22ba0d2, bench ``model``, sampled model
    * - Random jitter of the fabric clock, 10 kHz to 20 MHz (ps rms), estimate
      - ≤ 2.0 at tt
      - 1.80

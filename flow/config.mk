@@ -30,6 +30,9 @@ export CTS_CLUSTER_SIZE     = 8
 export CTS_CLUSTER_DIAMETER = 50
 export CTS_BUF_DISTANCE     = 100
 
+# Placement repair with room on every net for an antenna diode
+export PRE_RESIZE_TCL = $(MAKFRAC_ROOT)/flow/resize.tcl
+
 # Repair after the tree with port budgets measured on it
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(MAKFRAC_ROOT)/flow/post_cts.tcl

@@ -358,7 +358,7 @@ The unit case of the modulator draws a new correction at each divider reset and 
 Results
 -------
 
-The figures below come from the logic bench on the RTL around the sampled model with its nominal bank, run ``signoff sim signoff/makfrac.toml logic`` at commit 6264298 (``runs/logic.txt``).
+The figures below come from the logic bench on the RTL around the sampled model with its nominal bank, in the whole CI run of commit 22ba0d2 (``runs/ci.txt``).
 They are figures of the model, not of transistors.
 
 .. list-table::
@@ -367,20 +367,24 @@ They are figures of the model, not of transistors.
    * - Figure
      - Value
    * - failures, reset_unknowns
-     - 0, 0 (313 checks in 13 cases)
+     - 0, 0 (352 checks in 13 cases)
    * - Lock after enable, cold starts at 3.12, 3.2 and 3.28 GHz
-     - 50.8, 51.5 and 51.5 µs
+     - 52.3, 53.0 and 53.6 µs
+   * - Restart trial of a cold start, and the correction it set
+     - 1.78 to 1.84 µs, 9 or 10 cycles
+   * - Restart error left at the first pumped comparison, 6 cold starts and 12 wakes that restart the divider
+     - -306 to +131 ps
    * - Lock after each of 13 wakes (256 clean cycles)
-     - 1.79 to 2.97 µs
+     - 1.50 to 3.12 µs
    * - Divider within 0.8 ns of the reference after a wake
-     - 0.95 µs at most
+     - 1.1 µs at most
    * - Refreshes in standby of 1 ms and 10 ms
      - 1 and 19, one retrim in the 19
    * - Lock lost after an 80 MHz drift
-     - 0.08 µs
+     - 0.09 µs
    * - cal_fail after enable, target above every band
      - 38.7 µs
    * - Bench CPU time
-     - 193 s
+     - 430 s
 
-With the band search's bit kept on the wrong comparison (``tests/faults/band_search_bit.patch``) the bench reports 92 failures.
+In the faults of the same CI run, the band search's bit kept on the wrong comparison (``tests/faults/band_search_bit.patch``) gave 120 failures, and the restart trial clearing its bit on a late divider instead of an early one (``tests/faults/restart_trial_sign.patch``) gave 18.

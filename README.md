@@ -22,7 +22,7 @@ At a cold start the logic starts the oscillator at vmid, searches the 16 bands b
 
 ## Results
 
-Every figure below is from the whole CI run of 236ce8d (`runs/ci.txt`), before the oscillator's hold node, except the relock row, which comes from the CI run of 11b5324 with the hold at tt and slow and from a `signoff sim` of 752a14d at fast, and except the reference spur at tt and fast and the drawn pump's mismatch at slow and fast, which come from `signoff sim` runs (`runs/pump_charge.txt`), and the slow and fast split of the logic's slack, which comes from run 2 of `runs/flow.txt` (the CI run prints the worse of the two, and gave the same figures). The detector (`pfd`) and pump (`cp`) are drawn, and every bench that contains them simulates their extracted netlists (capacitance only, from `signoff`'s extraction of the layout). Every other block is simulated from its schematic (junction areas from the kit's pre-layout defaults, wire loads from the kit's `cparasitic`). The Run column says which. Model figures come from the phase-domain model (`makfrac/model.py`) and its sampled form (`makfrac/sampled.py`), fed by transistor runs of the blocks at the same corner. Random jitter and the fractional spur are estimates from `.noise` at bias points, the oscillator's impulse sensitivity and a sampled charge computation. ngspice runs no periodic noise analysis.
+Every figure below is from the whole CI run of 236ce8d (`runs/ci.txt`), before the oscillator's hold node, except the relock, cold start and logic bench rows, which come from the whole CI run of 22ba0d2 with the restart correction, the logic flow's rows, whose run each row names, and except the reference spur at tt and fast and the drawn pump's mismatch at slow and fast, which come from `signoff sim` runs (`runs/pump_charge.txt`), and the slow and fast split of the logic's slack, which comes from run 2 of `runs/flow.txt` (the CI run prints the worse of the two, and gave the same figures). The detector (`pfd`) and pump (`cp`) are drawn, and every bench that contains them simulates their extracted netlists (capacitance only, from `signoff`'s extraction of the layout). Every other block is simulated from its schematic (junction areas from the kit's pre-layout defaults, wire loads from the kit's `cparasitic`). The Run column says which. Model figures come from the phase-domain model (`makfrac/model.py`) and its sampled form (`makfrac/sampled.py`), fed by transistor runs of the blocks at the same corner. Random jitter and the fractional spur are estimates from `.noise` at bias points, the oscillator's impulse sensitivity and a sampled charge computation. ngspice runs no periodic noise analysis.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -39,8 +39,8 @@ Every figure below is from the whole CI run of 236ce8d (`runs/ci.txt`), before t
 | Divide-by-2 cycles lost at the top frequency + 10 % | 0 | 0 | 0 | 0 | bench `div2`, schematic |
 | Closed-loop bandwidth after trim, worst of three channels (MHz) | 0.75 to 1.25 | 0.873 | 0.853 | 0.889 | bench `model`, model without the oscillator's tuning pole |
 | Phase margin after trim, worst of three channels (deg) | ≥ 50 | 54.7 | 52.9 | 56.4 | bench `model`, model without the oscillator's tuning pole, which the plan's review puts at 49.5° at tt and 46.7° at slow (`tuning_pole` in `signoff/pending`) |
-| Relock from standby to 10 ppm (µs) | ≤ 6 | 5.80 | 6.81, unmet | 4.58 | bench `model`, sampled model started from the oscillator's transistor wake after 0.5 ms of standby and the divider's worst restart error (2.667, 3.178 and 1.228 ns); tt and slow from the CI run of 11b5324, fast from a `signoff sim` of 752a14d (`runs/ci.txt`) |
-| Cold start with band search and trim to 10 ppm (µs) | ≤ 60 | 53.6 | 54.9 | 51.7 | bench `model`, sampled model |
+| Relock from standby to 10 ppm (µs) | ≤ 6 | 4.16 | 4.90 | 3.96 | bench `model`, sampled model started from the oscillator's transistor wake after 0.5 ms of standby, once with each of the divider's worst late and early restart errors after the restart trial's correction (+0.263 and -0.298 ns at tt, +0.612 and +0.052 ns at slow, +0.264 and -0.295 ns at fast, schematic divider) |
+| Cold start with band search and trim to 10 ppm (µs) | ≤ 60 | 55.3 | 56.6 | 54.0 | bench `model`, sampled model with the restart trial's 1.8 µs |
 | Random jitter of the fabric clock, 10 kHz to 20 MHz, estimate (ps rms) | ≤ 2.0 | 1.80 | | | bench `model`, model fed by the extracted detector and pump |
 | Worst fractional spur, estimate (dBc), stretch | ≤ -50 | -57.2 | -57.1 | -57.1 | bench `model`, model |
 | Reference spur on the fabric clock (dBc) | ≤ -42 at slow | -137.7 | -135.8 | -138.8 | bench `spur`, detector, pump, filter and bias in lock (extracted pfd and cp, other blocks schematic), Kvco from oscillator runs at the lock band; tt and fast from `signoff sim` runs with the same pump before the oscillator bias change (`runs/pump_charge.txt`) |
@@ -51,23 +51,23 @@ Every figure below is from the whole CI run of 236ce8d (`runs/ci.txt`), before t
 | Correction ratio over ten reference cycles | 0.5 to 2 | 1.23 | 1.37 | 1.15 | bench `lock`, ten-cycle run, extracted pfd and cp, other blocks schematic |
 | Power of the analog blocks in lock (mW) | ≤ 50 | 15.5 | 14.2 | 18.2 | bench `lock`, ten-cycle run, extracted pfd and cp, other blocks schematic |
 | Logic bench failures, and outputs unknown after reset | 0 | 0, 0 | | | bench `logic`, RTL in Icarus around the sampled model |
-| Routing, antenna, slew, capacitance and fanout violations of the routed logic | 0 | 0 | | | bench `flow`, stock OpenROAD flow |
-| Worst setup and hold slack of the routed logic, 5 % derate (ns) | ≥ 0 | | 0.0185, 0.2253 | 0.1880, 0.0841 | bench `flow`, slow and fast Liberty corners of the routed netlist (split by corner from `runs/flow.txt`, run 2) |
-| Power of the logic at 125 MHz reference and 156 MHz divider rates (mW) | ≤ 50 | 17.9 | | | bench `flow`, routed netlist at the typical Liberty corner |
+| Routing, antenna, slew, capacitance and fanout violations of the routed logic | 0 | 0 | | | bench `flow`, stock OpenROAD flow, `signoff sim` of the final flow (`runs/flow.txt`, run 9); the CI run of 22ba0d2 counted one fanout violation before the placement repair's margin (run 7) |
+| Worst setup and hold slack of the routed logic, 5 % derate (ns) | ≥ 0 | | 0.0109, 0.2393 | 0.1851, 0.0894 | bench `flow`, slow and fast Liberty corners of the routed netlist (`runs/flow.txt`, run 9) |
+| Power of the logic at 125 MHz reference and 156 MHz divider rates (mW) | ≤ 50 | 18.8 | | | bench `flow`, routed netlist at the typical Liberty corner (`runs/flow.txt`, run 9) |
 | Shortest up and dn pulse with ref and div aligned (ps) | 150 to 300 | 212.3 | 291.9 | 151.7 | `signoff/pfd.toml`, bench `pfd`, extracted detector |
 | Pump up/down mismatch of the drawn pump, worst of 20 samples (%) | ≤ 3 | 1.01 | 0.97 | 1.06 | `signoff/cp.toml`, bench `pump`, extracted pump; tt in the CI run, slow and fast from `signoff sim` runs of the same pump (`runs/pump_charge.txt`) |
 
-The oscillator keeps its amplitude loop's level through standby: the amplifier integrates on a hold node that a switch leaves as standby begins, and a mirror drives the regulated tail's gate from it (`doc/notes/vco-design.rst`). After 0.5 ms of standby it wakes -159 ppm off at tt and -51 ppm at slow 400 ns after its enable (CI run of 11b5324), and -89 ppm at fast (`signoff sim`, `runs/ci.txt`), schematic, within its ±200 ppm row. The relock from standby fails at slow: the row is met at tt and fast (4.58 µs, `signoff sim` of 752a14d) and missed at slow, where the divider's 3.178 ns restart error, not the oscillator, sets it. From the same corner's model inputs the sampled model needs a restart error of 2.0 ns or less there (`runs/restart.txt`), and the plan's restart correction, which would shorten the first period after a restart by the divider's latency, is not built (`restart_correction` in `signoff/pending`). The row stands in `signoff/pending` with its figures, and so does the CI time: 6047 s in the run of 11b5324, and a later run of 6868398 ended in error when the oscillator's wake runs at tt and fast outlasted the vco and model benches' 90-minute time-outs, since raised to 150 minutes (`runs/ci.txt`).
+The oscillator keeps its amplitude loop's level through standby: the amplifier integrates on a hold node that a switch leaves as standby begins, and a mirror drives the regulated tail's gate from it (`doc/notes/vco-design.rst`). After 0.5 ms of standby it wakes -159 ppm off at tt and -51 ppm at slow 400 ns after its enable (CI run of 11b5324), and -89 ppm at fast (`signoff sim`, `runs/ci.txt`), schematic, within its ±200 ppm row. At a wake the divider's first edge comes 2.2 to 3.2 ns after the reference edge that releases it (schematic, `runs/restart.txt`), and the restart correction takes that back to the figures of the relock row, which the sampled model meets at every corner. The restart trial's own offsets, the preset's frequency error and the delay of the clock that samples dnb, are not run on transistors (`restart_trial_offsets` in `signoff/pending`), and at slow the bench's early case did not land in the divider's early mode (`restart_slow_mode`). The CI time stands in `signoff/pending`: the whole CI run of 22ba0d2 took 8519 s on 8 cores, over the 60-minute limit (`runs/ci.txt`).
 
 The jitter and power rows hold at tt, the leakage row at the fast corner at 125 °C and the reference spur row at slow, as the specification and the project set them. The jitter estimate splits into the oscillator (1.65 ps), the modulator's noise folded by 3 % pump mismatch (0.66 ps) and smaller sources under 0.16 ps each (bench `model` at tt in the CI run). The oscillator's phase noise at 1 MHz offset is -105.5 dBc/Hz at tt in that run, about 6 dB above the oscillator without the amplitude regulation (`jitter_regulation` in `signoff/pending`), an estimate whose kick sets move it by about 1 dB (`runs/noise.txt`).
 
 The reference spur is read from the 125 MHz ripple on the oscillator's varactor node with the loop at its static phase offset, as a narrow-band FM through the Kvco measured at the lock band, less 6.02 dB for the output divider. In the CI run the ripple at slow is 0.57 µV and the static offset at the detector -17.4 ps, where it cancels a net charge of +0.96 fC a cycle that the pump delivers with ref and div aligned. The pump's single enable gate after its joined steering switches cut that charge from +3.15 fC and the offset from -80.4 ps (`runs/ci.txt`, `runs/pump_charge.txt`).
 
-The detector's output chains are sized to settle within the shortest pulse, and the project's check deck gives the drawn detector a gain of 1.02 to 1.12 near zero phase at every corner and both crossings (`runs/layout_pfd.txt`). With the pump's single enable gate the model's gap to the settling run is 2.4, 5.9 and 3.3 % at tt, slow and fast, against 13.8, 12.7 and 12.7 % before. The models do not carry the pump's remaining charge yet (`lock_correction_gap` in `signoff/pending`). The last whole CI run, of 11b5324, took 6047 s on 8 cores, over the 60-minute limit, and failed at fast (`runs/ci.txt`).
+The detector's output chains are sized to settle within the shortest pulse, and the project's check deck gives the drawn detector a gain of 1.02 to 1.12 near zero phase at every corner and both crossings (`runs/layout_pfd.txt`). With the pump's single enable gate the model's gap to the settling run is 2.4, 5.9 and 3.3 % at tt, slow and fast, against 13.8, 12.7 and 12.7 % before. The models do not carry the pump's remaining charge yet (`lock_correction_gap` in `signoff/pending`). The last whole CI run, of 22ba0d2, failed on one row, the routed logic's fanout, which the final flow meets in its own `signoff sim` (`runs/ci.txt`, `runs/flow.txt`). No whole CI run of the final commit was made.
 
 The datasheet, `doc/datasheet.rst`, gives the ports, registers, modes and their times, every figure of the specification with its run, the power by block, the filter's cmim area, the jitter split and the plots.
 
-The logic goes through the kit's stock OpenROAD flow by one script, `flow/run.sh`, and is routed with no violation and positive setup and hold slack at the slow and fast corners with a 5 % derate. The analog blocks and the logic together draw 33.1 mW at tt (15.2 mW and 17.9 mW), against the 50 mW goal.
+The logic goes through the kit's stock OpenROAD flow by one script, `flow/run.sh`, and is routed with no violation and positive setup and hold slack at the slow and fast corners with a 5 % derate (`runs/flow.txt`, run 9). The analog blocks and the logic together draw 34.5 mW at tt (15.7 mW in the CI run of 22ba0d2 and 18.8 mW), against the 50 mW goal.
 
 A low-voltage bandgap in `bias` sets Iunit, vlo, vhi and vpre, and a peak detector with a slow loop on the oscillator's tail holds the tank swing, so that a trim taken at one supply and temperature holds the bandwidth at the other (`doc/notes/vco-design.rst`, `runs/bias.txt`). With the regulation the jitter estimate at tt roughly doubled, still within its limit, and its cause stands in `signoff/pending` as `jitter_regulation`.
 
