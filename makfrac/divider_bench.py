@@ -190,19 +190,25 @@ def stand_in(run, vdd):
     # cells had there (liberty, typ); without it the div edges came about
     # 12 ps earlier at tt. Each bit reaches the sync through a kit buffer.
     lines = ["xplanclk plan_clk div vdd 0 sg13g2_buf_16",
-             "xcplanclk plan_clk 0 cparasitic c=10f",
-             "aplan_in [rst plan_clk] [plan_rst plan_div] plan_in",
+             "xcplanclk plan_clk 0 cparasitic c=10f"]
+    return "\n".join(lines) + "\n" + plan_cosim("rst", "plan_clk", [PLAN_IMAGE.name], vdd, "sg13g2_buf_1")
+
+
+def plan_cosim(reset, clock, sim_args, vdd, buffer):
+    """d0 to d3 from a plan image in d_cosim, each through 50 ohm and a kit buffer."""
+    arguments = " ".join(f'"{argument}"' for argument in sim_args)
+    lines = [f"aplan_in [{reset} {clock}] [plan_rst plan_div] plan_in",
              f".model plan_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
              f"rise_delay={PLAN_SAMPLE_DELAY:g} fall_delay={PLAN_SAMPLE_DELAY:g}",
              "aplan [plan_rst plan_div] [plan_d3 plan_d2 plan_d1 plan_d0] plan",
-             f'.model plan d_cosim simulation="ivlng" sim_args=["{PLAN_IMAGE.name}"] '
+             f'.model plan d_cosim simulation="ivlng" sim_args=[{arguments}] '
              f"delay={PLAN_DELAY:g}",
              "aplan_out [plan_d3 plan_d2 plan_d1 plan_d0] [dsrc3 dsrc2 dsrc1 dsrc0] plan_out",
              f".model plan_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
              f"t_rise={PLAN_EDGE:g} t_fall={PLAN_EDGE:g}"]
     for k in range(4):
         lines.append(f"rd{k} dsrc{k} din{k} {SOURCE_OHMS}")
-        lines.append(f"xdb{k} d{k} din{k} vdd 0 sg13g2_buf_1")
+        lines.append(f"xdb{k} d{k} din{k} vdd 0 {buffer}")
     return "\n".join(lines) + "\n"
 
 

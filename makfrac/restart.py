@@ -156,24 +156,12 @@ xrst_pfd_reg run_pfd rst_pfd ref_n en clear vdd 0 sg13g2_dfrbp_1
 
 def plan_stand_in(correction, vdd):
     """P from the restart plan in Icarus, clocked by the modulator's clock input."""
-    bridge_delay = divider_bench.PLAN_SAMPLE_DELAY
     lines = [f"* Modulus code from the restart plan, both ranks holding P = {HELD_CODE}",
              "* The plan is clocked from the modulator's clock buffer, so div keeps the",
              "* load it has with held sources. Each bit reaches the sync through 50 ohm",
-             "* and a kit buffer, as the held sources did.",
-             "aplan_in [rst_div mod_in] [plan_rst plan_div] plan_in",
-             f".model plan_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
-             f"rise_delay={bridge_delay:g} fall_delay={bridge_delay:g}",
-             "aplan [plan_rst plan_div] [plan_d3 plan_d2 plan_d1 plan_d0] plan",
-             f'.model plan d_cosim simulation="ivlng" sim_args=["{PLAN_IMAGE.name}" "+correction={correction}"] '
-             f"delay={divider_bench.PLAN_DELAY:g}",
-             "aplan_out [plan_d3 plan_d2 plan_d1 plan_d0] [dsrc3 dsrc2 dsrc1 dsrc0] plan_out",
-             f".model plan_out dac_bridge out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
-             f"t_rise={divider_bench.PLAN_EDGE:g} t_fall={divider_bench.PLAN_EDGE:g}"]
-    for k in range(4):
-        lines.append(f"rd{k} dsrc{k} din{k} {divider_bench.SOURCE_OHMS}")
-        lines.append(f"xdb{k} d{k} din{k} vdd 0 sg13g2_buf_2")
-    return "\n".join(lines) + "\n"
+             "* and a kit buffer, as the held sources did."]
+    return "\n".join(lines) + "\n" + divider_bench.plan_cosim(
+        "rst_div", "mod_in", [PLAN_IMAGE.name, f"+correction={correction}"], vdd, "sg13g2_buf_2")
 
 
 def deck_text(corner, phase=0.0, correction=None):

@@ -2,8 +2,8 @@ Divider latency at a restart
 ============================
 
 Every wake released the divider on a reference edge and enabled the pump on the next, so the first pumped comparison found the divider late by the release flop's clock-to-output delay plus the divider's latency from the release to its first edge.
-On transistors that was 1.43 to 2.67 ns at tt, 2.58 to 3.18 ns at slow and 0.95 to 1.23 ns at fast over the tank's phase at the release (``runs/restart.txt``), against the 0.5 ns that the wake was planned with.
-At slow the sampled model then relocked in 6.81 µs, over the 6 µs limit, and it needed 2.0 ns or less to meet it.
+On the schematic restart deck that was 1.43 to 2.67 ns at tt, 2.58 to 3.18 ns at slow and 0.95 to 1.23 ns at fast over the tank's phase at the release (``runs/restart.txt``), against the 0.5 ns that the wake was planned with.
+At slow the sampled model then relocked in 6.81 µs (CI runs of 11b5324 and 6868398), over the 6 µs limit, and it needed 2.0 ns or less to meet it.
 
 The latency also stepped by 4 input cycles with the tank's phase at tt, which the CMOS cells' later release now removes (note "Restart latency in two modes").
 
