@@ -103,14 +103,15 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Each drawn block's own configuration first, the whole loop last
-# makfrac runs eleven jobs at a time. signoff starts the runs in the order of
+# makfrac runs twelve jobs at a time. signoff starts the runs in the order of
 # the rows, and the lock bench, the longest, comes after the oscillator,
-# model, spur and pump runs; with eleven jobs its three corners and the flow
-# start as soon as the short pump runs end. The faults then get three or
-# four jobs each, so each reruns its bench at the three corners at once.
+# model, spur and pump runs; with twelve jobs its three corners and the flow
+# start as soon as the short pump runs end. The four faults then get three
+# jobs each, so each reruns its bench at the three corners at once (with
+# eleven, the divider's fault ran its third corner after the other two).
 # The machine has eight cores, so the jobs share them (runs/ci_load.txt).
 DRAWN_CONFIGS := $(filter $(DRAWN),$(basename $(notdir $(wildcard signoff/*.toml))))
-LOOP_JOBS := 11
+LOOP_JOBS := 12
 
 signoff:
 	@status=0; \

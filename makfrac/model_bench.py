@@ -623,58 +623,67 @@ class Lanes:
 
     A job makes one ngspice run at a time, or as many as its width, and
     holds that many lanes, so the bench never runs more ngspice processes
-    than it has lanes. Each worker counts the CPU of its own children, so
+    than it has lanes, plus one for each stage that has a worker of its own.
+    Each worker counts the CPU of its own children, so
     every stage's figure stays exact while stages overlap. The workers are
     forked before any thread of the bench starts.
     """
 
-    def __init__(self, ledger, count=None):
+    def __init__(self, ledger, count=None, own=()):
         count = lane_count() if count is None else count
         self.ledger = ledger
         self.count = count
         self.busy = 0
         self.waiting = []
+        # A stage in own gets a worker and a queue of its own, outside the lanes
+        self.own = {stage: [] for stage in own}
         self.order = itertools.count()
         self.lock = threading.Condition()
         self.stopped = False
         context = multiprocessing.get_context("fork")
         self.workers = []
-        for _ in range(count):
+        for queue in [self.waiting] * count + list(self.own.values()):
             connection, end = context.Pipe()
             process = context.Process(target=_serve, args=(end,), daemon=True)
             process.start()
             end.close()
-            self.workers.append((process, connection))
-        self.alive = count
+            self.workers.append((process, connection, queue))
+        self.alive = len(self.workers)
         self.feeders = [threading.Thread(target=self._feed, args=worker, daemon=True) for worker in self.workers]
         for feeder in self.feeders:
             feeder.start()
 
     def submit(self, stage, function, *arguments, width=1):
         """A future of function(*arguments) run in a worker, its children's CPU counted to stage."""
-        if not 1 <= width <= self.count:
-            raise ValueError(f"a job of width {width} does not fit {self.count} lanes")
+        limit = 1 if stage in self.own else self.count
+        if not 1 <= width <= limit:
+            raise ValueError(f"a job of width {width} does not fit {limit} lanes")
         future = concurrent.futures.Future()
         with self.lock:
             if self.stopped:
                 raise blocks.BlockError(f"no {stage} run can start: the bench has stopped")
-            heapq.heappush(self.waiting, (URGENCY[stage], next(self.order), width, stage, function, arguments,
-                                          future))
+            heapq.heappush(self.own.get(stage, self.waiting),
+                           (URGENCY[stage], next(self.order), width, stage, function, arguments, future))
             self.lock.notify_all()
         return future
 
-    def _startable(self):
+    def _startable(self, queue):
+        if queue is not self.waiting:
+            return bool(queue)
         return self.waiting and self.busy + self.waiting[0][2] <= self.count
 
-    def _feed(self, process, connection):
+    def _feed(self, process, connection, queue):
+        # A worker of its own holds no lane
+        lanes = queue is self.waiting
         while True:
             # Wait for the most urgent job to fit, so that a wide job is never passed over
             with self.lock:
-                while not self.stopped and not self._startable():
+                while not self.stopped and not self._startable(queue):
                     self.lock.wait()
                 if self.stopped:
                     break
-                _, _, width, stage, function, arguments, future = heapq.heappop(self.waiting)
+                _, _, width, stage, function, arguments, future = heapq.heappop(queue)
+                width = width if lanes else 0
                 self.busy += width
             outcome = None
             if future.set_running_or_notify_cancel():
@@ -710,10 +719,11 @@ class Lanes:
 
     def _stop(self):
         self.stopped = True
-        for *_, future in self.waiting:
-            if future.set_running_or_notify_cancel():
-                future.set_exception(blocks.BlockError("the bench stopped before this run"))
-        self.waiting.clear()
+        for queue in (self.waiting, *self.own.values()):
+            for *_, future in queue:
+                if future.set_running_or_notify_cancel():
+                    future.set_exception(blocks.BlockError("the bench stopped before this run"))
+            queue.clear()
         self.lock.notify_all()
 
     def stop(self):
@@ -726,7 +736,7 @@ class Lanes:
         self.stop()
         for feeder in self.feeders:
             feeder.join()
-        for process, connection in self.workers:
+        for process, connection, _ in self.workers:
             connection.close()
             process.join()
 
@@ -805,8 +815,10 @@ def run(corner, temperature):
 
     # Start the runs that need no tuning
     # The fit's anchors go first. The wake and the noise wait in threads of
-    # their own for the channels they need.
-    lanes = Lanes(ledger)
+    # their own for the channels they need. The standby chain, one run after
+    # another for over an hour, gets a worker of its own, so that it holds no
+    # lane from the bench's other runs.
+    lanes = Lanes(ledger, own=("standby",))
     tuned = {name: concurrent.futures.Future() for name in CHANNELS}
     chains = concurrent.futures.ThreadPoolExecutor(max_workers=len(conditions) + 1)
     try:

@@ -21,6 +21,8 @@ ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 FILE_TOKEN = re.compile(r"[\w+-]*[./][\w./+-]*\w")
 # Separators around the file names of a deck
 WORD_BREAK = re.compile(r"[\s\"'=\[\](),]+")
+# The start-up file's search path for decks that name a file without its folder
+SOURCEPATH = re.compile(rb"^\s*setcs\s+sourcepath\b.*$", re.IGNORECASE | re.MULTILINE)
 LOG = "ngspice.log"
 MANIFEST = "files"
 
@@ -94,6 +96,7 @@ class _Reader:
         self.cells = {}
         self.top_lines = []
         self.seen = set()
+        self.missing = False
 
     def read(self, text, base):
         body = []
@@ -124,6 +127,7 @@ class _Reader:
         path = Path(name) if Path(name).is_absolute() else base / name
         if not path.is_file():
             self.parts.append(f"missing include {name}")
+            self.missing = True
             return
         if _in_kit(path):
             self.parts.append(f"kit {path.resolve()} {section} {_file_digest(path)}")
@@ -192,9 +196,20 @@ def key(text, base, run_folder, outputs=(), env=None):
     for place in (os.environ.get("SPICE_USERINIT_DIR"), run_folder):
         spiceinit = Path(place) / ".spiceinit" if place else None
         if spiceinit is not None and spiceinit.is_file():
-            digest.update(b"spiceinit " + spiceinit.read_bytes() + b"\0")
+            digest.update(b"spiceinit " + start_up(spiceinit.read_bytes(), reader.missing) + b"\0")
     digest.update(f"outputs {sorted(outputs)} env {sorted((env or {}).items())}".encode())
     return digest.hexdigest()
+
+
+def start_up(text, missing):
+    """The start-up file's text as it bears on a deck.
+
+    signoff's start-up file puts the project's root on the search path, and
+    a fault's copy of the project lies elsewhere. Where every file that the
+    deck includes was found by its own path, the search path finds none of
+    them, so it leaves the key; a deck with an include not found keeps it.
+    """
+    return text if missing else SOURCEPATH.sub(b"", text)
 
 
 # Entries

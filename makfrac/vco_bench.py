@@ -981,10 +981,10 @@ def _spent(stage, runs, since):
     return now
 
 
-def characterise(header, netlist, vdd, workdir, stand_ins=(), workers=WORKERS):
+def characterise(header, netlist, vdd, workdir, stand_ins=(), workers=WORKERS, anchor_workers=None):
     """Every band at both ends, then vlo and vhi in the bands that reach the window and the Kvco grid in kvco_bands."""
     used = bench.child_cpu()
-    anchor(header, netlist, workdir, stand_ins, workers)
+    anchor(header, netlist, workdir, stand_ins, anchor_workers or workers)
     used = _spent("anchors", len(ANCHORS), used)
 
     # Run both ends of every band
@@ -1019,14 +1019,17 @@ def characterise(header, netlist, vdd, workdir, stand_ins=(), workers=WORKERS):
 def measure_corner(header, netlist, vdd, workdir):
     # Cap the parallel runs
     # MAKFRAC_LANES lets the bench share a busy machine with another bench.
+    # Unless it is set, the anchors all run at once, because every bench of
+    # the corner waits for them through the run cache.
     workers = bench.lane_count(WORKERS)
-    print(f"{workers} parallel runs", flush=True)
+    anchor_workers = bench.lane_count(len(ANCHORS))
+    print(f"{workers} parallel runs, {anchor_workers} for the anchors", flush=True)
 
     # Run the standby and wake beside the tuning points
     from makfrac import wake
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         standby = pool.submit(wake.standby_and_wake, header, netlist, vdd, workdir / "standby")
-        table = characterise(header, netlist, vdd, workdir / "runs", workers=workers)
+        table = characterise(header, netlist, vdd, workdir / "runs", workers=workers, anchor_workers=anchor_workers)
         write_table(table, workdir / "vco_table.csv")
         result = figures(table, vdd)
         used = bench.child_cpu()

@@ -40,6 +40,11 @@ KICK_AT = 2e-9
 WAKE_STOP = 400e-9
 TAIL = 40e-9
 SPAN = 150e-9
+# The wake run gives levels, slopes and the swing, never a frequency: the
+# held runs give that. At the truncation tolerance of 30 against ngspice's
+# 7 it took 37 % fewer points at tt, and moved vreg and tg at 400 ns by 4
+# and 9 uV, their slopes by 1.5 % and the swing by 0.025 % (runs/wake.txt).
+WAKE_TRTOL = 30
 
 # Bias nodes that carry the oscillator's state across standby
 PROBES = (vco_bench.REGULATION, "xvco.tg")
@@ -157,6 +162,7 @@ def wake_deck(header, netlist, vdd, vctrl, snapshot, band=BAND):
                                  enable(vdd, ((0, 0), (WAKE_AT, 0), (WAKE_AT + EDGE, 1))))
     return f"""oscillator wake, band {band} vctrl {vctrl:g}
 {circuit}
+.option trtol={WAKE_TRTOL}
 * State at the end of the standby
 {_conditions(snapshot)}
 ikick 0 outp pulse(0 300u {KICK_AT:g} 20p 20p 60p 1)

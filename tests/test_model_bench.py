@@ -492,6 +492,58 @@ def test_wide_job_holds_every_lane(tmp_path):
     assert times["after"][0] >= times["wide"][1]
 
 
+def test_own_worker_runs_beside_full_lanes(tmp_path):
+    log = tmp_path / "spans.txt"
+    ledger = model_bench.Ledger()
+    lanes = model_bench.Lanes(ledger, count=1, own=("standby",))
+    try:
+        lane = lanes.submit("fit", spans, log, "lane", 0.4)
+        wait_running(lane)
+        own = lanes.submit("standby", spans, log, "own", 0.1)
+        after = lanes.submit("pump", spans, log, "after", 0.1)
+        assert [own.result(), lane.result(), after.result()] == ["own", "lane", "after"]
+    finally:
+        lanes.close()
+    times = {name: (float(start), float(end)) for name, start, end in
+             (line.split() for line in log.read_text().splitlines())}
+    print(f"spans: {times}, stages: {ledger.seconds}")
+    # The own worker starts while the lane is busy, and the lane's next job waits for it
+    assert times["own"][0] < times["lane"][1]
+    assert times["after"][0] >= times["lane"][1]
+    assert 0.1 <= ledger.seconds["standby"] < 0.25
+    assert 0.4 <= ledger.seconds["fit"] < 0.55
+
+
+def test_own_worker_takes_one_run_at_a_time(tmp_path):
+    log = tmp_path / "spans.txt"
+    lanes = model_bench.Lanes(model_bench.Ledger(), count=2, own=("standby",))
+    try:
+        jobs = [lanes.submit("standby", spans, log, name, 0.2) for name in ("first", "second")]
+        assert [job.result() for job in jobs] == ["first", "second"]
+        with pytest.raises(ValueError, match="width 2 does not fit 1"):
+            lanes.submit("standby", busy, 0.01, width=2)
+    finally:
+        lanes.close()
+    times = {name: (float(start), float(end)) for name, start, end in
+             (line.split() for line in log.read_text().splitlines())}
+    print(f"spans: {times}")
+    assert times["second"][0] >= times["first"][1]
+
+
+def test_stopped_lanes_fail_a_waiting_own_job():
+    lanes = model_bench.Lanes(model_bench.Ledger(), count=1, own=("standby",))
+    try:
+        running = lanes.submit("standby", busy, 0.3)
+        waiting = lanes.submit("standby", busy, 0.01)
+        wait_running(running)
+        lanes.stop()
+        with pytest.raises(blocks.BlockError, match="stopped before"):
+            waiting.result()
+        assert running.result() == 0.3
+    finally:
+        lanes.close()
+
+
 def test_too_wide_a_job_fails():
     lanes = model_bench.Lanes(model_bench.Ledger())
     try:

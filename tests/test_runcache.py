@@ -111,6 +111,31 @@ def test_start_up_file_changes_the_key(tmp_path, monkeypatch):
     assert deck_key(tmp_path, path) != second
 
 
+def test_search_path_leaves_the_key_of_a_deck_that_finds_its_files(tmp_path, monkeypatch):
+    path = netlist(tmp_path / "a")
+    init = tmp_path / "init"
+    init.mkdir()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    (init / ".spiceinit").write_text("set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '/work/copy1' )\n")
+    first = deck_key(tmp_path, path)
+    (init / ".spiceinit").write_text("set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '/work/copy2' )\n")
+    assert deck_key(tmp_path, path) == first
+    # Any other line of the start-up file still counts
+    (init / ".spiceinit").write_text("set ngbehavior=ps\nsetcs sourcepath = ( $sourcepath '/work/copy2' )\n")
+    assert deck_key(tmp_path, path) != first
+
+
+def test_search_path_keys_a_deck_with_an_include_not_found(tmp_path, monkeypatch):
+    init = tmp_path / "init"
+    init.mkdir()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    text = DECK.format(netlist="cells.spice", data="out.txt")
+    (init / ".spiceinit").write_text("setcs sourcepath = ( $sourcepath '/work/copy1' )\n")
+    first = runcache.key(text, tmp_path, tmp_path)
+    (init / ".spiceinit").write_text("setcs sourcepath = ( $sourcepath '/work/copy2' )\n")
+    assert runcache.key(text, tmp_path, tmp_path) != first
+
+
 def test_missing_include_still_keys(tmp_path):
     text = DECK.format(netlist=tmp_path / "absent.spice", data="out.txt")
     assert runcache.key(text, tmp_path, tmp_path) != deck_key(tmp_path, netlist(tmp_path / "a"))

@@ -794,3 +794,22 @@ def test_table_runs_again_from_long_anchors(monkeypatch, tmp_path):
     table = vco_bench.characterise("h", "n", 1.14, tmp_path)
     assert calls == [False, True, True]
     assert len(table) > 2 * vco_bench.BANDS
+
+
+def test_anchors_run_at_their_own_width(monkeypatch, tmp_path):
+    print("the anchors may run wider than the points, and the points keep the lanes")
+    widths = []
+
+    def fake_sweep(header, netlist, points, workdir, stand_ins=(), workers=vco_bench.WORKERS):
+        widths.append(("points", workers))
+        frequencies = {band: 3.0e9 + 0.03e9 * band for band in range(vco_bench.BANDS)}
+        return {(band, vctrl): vco_bench.Oscillation(frequencies[band] + 0.2e9 * (vctrl - 0.35), 0.9)
+                for band, vctrl in points}
+
+    monkeypatch.setattr(vco_bench, "_SLOW_SETTLING", set())
+    monkeypatch.setattr(vco_bench, "anchor", lambda *args: widths.append(("anchors", args[4])))
+    monkeypatch.setattr(vco_bench, "sweep", fake_sweep)
+    vco_bench.characterise("h", "n", 1.14, tmp_path, workers=2, anchor_workers=4)
+    vco_bench.characterise("h", "n", 1.14, tmp_path, workers=3)
+    assert widths[0] == ("anchors", 4) and set(widths[1:3]) == {("points", 2)}
+    assert widths[3] == ("anchors", 3) and set(widths[4:]) == {("points", 3)}

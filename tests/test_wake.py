@@ -154,6 +154,11 @@ def test_standby_and_wake_decks_start_from_the_snapshot(tmp_path):
     assert f"{wake.WAKE_AT:.6e} 0 {wake.WAKE_AT + wake.EDGE:.6e} 1.14)" in woken
     assert f"pulse(0 300u {wake.KICK_AT:g}" in woken
     assert f"tran {vco_bench.STEP:.4e} {wake.WAKE_STOP:.6e}" in woken
+    # Only the wake run, which gives no frequency, loosens the truncation tolerance
+    assert woken.count(f".option trtol={wake.WAKE_TRTOL}") == 1
+    assert "trtol" not in standby
+    held = wake.held_deck(tmp_path / "h", tmp_path / "n", 0.575, {vco_bench.REGULATION: 0.38})
+    assert "trtol" not in held
 
 
 def test_held_deck_holds_each_node_with_a_source(tmp_path):
