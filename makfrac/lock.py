@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from makfrac import blocks, lock_analysis, loop, measure, vco_bench, waveform
+from makfrac import bench, blocks, lock_analysis, loop, measure, vco_bench, waveform
 from makfrac.blocks import T_REF, run_folder
 from makfrac.lock_decks import (FIRST_EDGE, OSC_START, SETTLE_METHOD, SETTLE_POINTS, SETTLE_STOP, START_ERROR,
                                 TEN_CYCLES, TEN_LATE, TEN_PROBE, TEN_RELEASE, TEN_SKIP, TEN_TAIL, LockError,
@@ -140,9 +140,9 @@ def ten_cycle_run(corner, channel, fit, code):
     say(f"ten-cycle run: first reference edge at {first_ref * 1e9:.3f} ns, stop at {stop * 1e9:.1f} ns")
     data, cpu = run_ten(corner, channel, fit, code, first_ref, stop, True, "ten", regulation)
     return data, {
-        "probe_cpu_s": probe_cpu["seconds"],
+        "probe_analysis_s": probe_cpu["analysis_s"],
         "probe_points": probe_cpu["points"],
-        "ten_cpu_s": cpu["seconds"],
+        "ten_analysis_s": cpu["analysis_s"],
         "ten_points": cpu["points"],
         "ten_span_s": float(data["time"][-1]),
     }
@@ -151,9 +151,9 @@ def ten_cycle_run(corner, channel, fit, code):
 # Bench
 
 def step_time(ten):
-    """Step time of the whole transistor loop and the CPU time of a settling run at that rate."""
-    per_step = ten["ten_cpu_s"] / ten["ten_points"]
-    full = ten["ten_cpu_s"] * SETTLE_STOP / ten["ten_span_s"]
+    """Analysis time a step of the whole transistor loop, and of a settling run at that rate."""
+    per_step = ten["ten_analysis_s"] / ten["ten_points"]
+    full = ten["ten_analysis_s"] * SETTLE_STOP / ten["ten_span_s"]
     return per_step, full
 
 
@@ -237,13 +237,14 @@ def main(argv=None):
         parts, settle, ten = run_bench(corner, channel, args.characterise_only)
         if args.characterise_only:
             return 0
-        say(f"settling run: {settle['settle_points']:.0f} points, {settle['settle_cpu_s']:.0f} s CPU")
-        say(f"probe: {ten['probe_points']:.0f} points, {ten['probe_cpu_s']:.0f} s CPU")
+        say(f"settling run: {settle['settle_points']:.0f} points, {settle['settle_analysis_s']:.0f} s of analysis")
+        say(f"probe: {ten['probe_points']:.0f} points, {ten['probe_analysis_s']:.0f} s of analysis")
         say(f"ten-cycle run: counts {ten['counts']}, moduli {ten['moduli']}")
         say(f"ten-cycle run: phase errors {', '.join(f'{value:.0f}' for value in ten['phase_errors_ps'])} ps, "
-            f"charge {ten['charge_fc']:.2f} fC, {ten['ten_points']:.0f} points, {ten['ten_cpu_s']:.0f} s CPU")
+            f"charge {ten['charge_fc']:.2f} fC, {ten['ten_points']:.0f} points, {ten['ten_analysis_s']:.0f} s of analysis")
         per_step, full = step_time(ten)
         (corner.folder / "lock.json").write_text(json.dumps(settle | ten, indent=1, default=float))
+        say(f"ngspice CPU time {bench.child_cpu():.1f} s")
     except (blocks.BlockError, waveform.SimulationError, vco_bench.BenchError, ValueError, OSError) as problem:
         print(f"lock bench failed: {problem}", file=sys.stderr)
         return 1
@@ -258,11 +259,11 @@ def main(argv=None):
     print(f"icp_ua = {parts.icp * 1e6:.6g}")
     print(f"linear_error_pct = {settle['linear_error_pct']:.6g}")
     print(f"model_settle_us = {settle['model_settle_us']:.6g}")
-    print(f"settle_cpu_s = {settle['settle_cpu_s']:.6g}")
-    print(f"probe_cpu_s = {ten['probe_cpu_s']:.6g}")
-    print(f"ten_cpu_s = {ten['ten_cpu_s']:.6g}")
+    print(f"settle_analysis_s = {settle['settle_analysis_s']:.6g}")
+    print(f"probe_analysis_s = {ten['probe_analysis_s']:.6g}")
+    print(f"ten_analysis_s = {ten['ten_analysis_s']:.6g}")
     print(f"step_time_ms = {per_step * 1e3:.6g}")
-    print(f"full_settle_cpu_h = {full / 3600:.6g}")
+    print(f"full_settle_analysis_h = {full / 3600:.6g}")
     return 0
 
 

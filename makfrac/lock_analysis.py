@@ -172,7 +172,7 @@ def settling_figures(corner, channel, parts, data, cpu, ratios, edges, windows, 
         "linear_error_pct": linear_error,
         "model_settle_us": settle_time(model) * 1e6,
         "freq_error_state_ppm": psi_ppm,
-        "settle_cpu_s": cpu["seconds"],
+        "settle_analysis_s": cpu["analysis_s"],
         "settle_points": cpu["points"],
         "last_phase_error_ps": float(np.mean(errors[-int(SETTLE_WINDOW / T_REF):]) * 1e12),
     }

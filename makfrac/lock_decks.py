@@ -229,9 +229,15 @@ wrdata settle.txt v(vctrl) v(psi) v(ref) v(div)
 
 
 def rusage_figures(log):
+    """Time points and analysis time of a transient, from ngspice's rusage lines.
+
+    ngspice's analysis time runs with the clock: with 21 processes on the
+    eight cores it came to 1.6 times their CPU (runs/ci_load.txt), so it is
+    no CPU figure.
+    """
     figures = {}
     for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"),
-                         ("seconds", r"Transient analysis time\s*=\s*([0-9.eE+-]+)")):
+                         ("analysis_s", r"Transient analysis time\s*=\s*([0-9.eE+-]+)")):
         match = re.search(pattern, log)
         if not match:
             raise LockError(f"ngspice log has no '{key}' line of rusage")

@@ -288,7 +288,7 @@ def run_offset(corner, code, vlock, realised, values, offset, name):
     figures = cycle_figures(data, corner.vdd / 2, values) | rusage_figures(log)
     say(f"{name}: source offset {offset * 1e12:+.2f} ps, at the detector {figures['offset'] * 1e12:+.2f} ps, "
         f"net {figures['charge'] * 1e15:+.4f} fC a cycle, ripple {figures['ripple'] * 1e6:.4g} uV, "
-        f"{figures['points']:.0f} points, {figures['seconds']:.1f} s CPU")
+        f"{figures['points']:.0f} points, {figures['analysis_s']:.1f} s of analysis")
     return figures
 
 
@@ -350,7 +350,7 @@ def measure_corner(corner):
         "icp_ua": icp * 1e6,
         "search_runs": len(runs),
         "oscillator_cpu_s": oscillator_cpu,
-        "transient_cpu_s": sum(run["seconds"] for run in runs.values()),
+        "transient_analysis_s": sum(run["analysis_s"] for run in runs.values()),
     }
 
 

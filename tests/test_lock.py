@@ -501,7 +501,7 @@ def _stub_bench(monkeypatch, tally, fail_fit=False):
         "realise", 0.05, 1, PARTS.realised))
     monkeypatch.setattr(blocks, "filter_values", lambda corner: tally.run("filter", 0.05, 1, PARTS.filter))
     monkeypatch.setattr(lock, "ten_cycle_run", lambda corner, channel, fit, code: tally.run(
-        "ten", 0.4, 1, ({"ten": True}, {"ten_cpu_s": 1.0})))
+        "ten", 0.4, 1, ({"ten": True}, {"ten_analysis_s": 1.0})))
     monkeypatch.setattr(lock, "settling_run", lambda corner, channel, parts, method: tally.run(
         f"settle {method} {parts.delay}", 0.2, 1, {"settle": True}))
     monkeypatch.setattr(lock_analysis, "analyse_ten", lambda data, corner, channel, icp, values: dict(data, icp=icp))
@@ -513,7 +513,7 @@ def test_bench_runs_its_parts_side_by_side(monkeypatch, tmp_path):
     corner = blocks.Corner("tt", VDD, Path("header"), Path("netlist"), tmp_path)
     parts, settle, ten = lock.run_bench(corner, CHANNEL, method="trap")
     assert parts == PARTS and settle == {"settle": True}
-    assert ten == {"ten": True, "icp": PARTS.icp, "ten_cpu_s": 1.0}
+    assert ten == {"ten": True, "icp": PARTS.icp, "ten_analysis_s": 1.0}
     assert tally.most == 3
     assert tally.fit_options == (True, 2, True)
     order = tally.order
@@ -564,7 +564,7 @@ def test_rerun_takes_the_arm_and_method(monkeypatch, tmp_path, capsys):
     assert "freq_error_ppm = 2.5" in capsys.readouterr().out
     assert (tmp_path / "settle_trap.json").is_file()
 
-    monkeypatch.setattr(lock, "ten_cycle_run", lambda corner, channel, fit, code: ({"code": code}, {"ten_cpu_s": 9.0}))
+    monkeypatch.setattr(lock, "ten_cycle_run", lambda corner, channel, fit, code: ({"code": code}, {"ten_analysis_s": 9.0}))
     monkeypatch.setattr(lock_analysis, "analyse_ten", lambda data, corner, channel, icp, values: {"count_error": data["code"]})
     assert lock_rerun.main(["ten", str(_record(tmp_path))]) == 0
     assert "count_error = 6" in capsys.readouterr().out

@@ -259,7 +259,7 @@ def test_run_reads_its_own_waveforms(corner, monkeypatch):
     monkeypatch.setattr(waveform, "run_ngspice", fake_ngspice(write_lock))
     figures = spur_bench.run_offset(corner, 4, 0.56, REALISED, VALUES, -45e-12, "lock0")
     assert figures["charge"] == pytest.approx(0.4e-15, rel=1e-3)
-    assert figures["seconds"] == 15.2
+    assert figures["analysis_s"] == 15.2
 
 
 def test_run_fails_without_waveforms(corner, monkeypatch):
@@ -280,9 +280,9 @@ def test_run_fails_on_an_unparsed_line(corner, monkeypatch):
         spur_bench.run_offset(corner, 4, 0.56, REALISED, VALUES, -45e-12, "lock0")
 
 
-def test_run_fails_without_its_cpu_figures(corner, monkeypatch):
+def test_run_fails_without_its_analysis_time(corner, monkeypatch):
     monkeypatch.setattr(waveform, "run_ngspice", fake_ngspice(write_lock, log="Transient timepoints = 1500\n"))
-    with pytest.raises(blocks.BlockError, match="seconds"):
+    with pytest.raises(blocks.BlockError, match="analysis_s"):
         spur_bench.run_offset(corner, 4, 0.56, REALISED, VALUES, -45e-12, "lock0")
 
 
