@@ -72,6 +72,7 @@ def channel_from_environment():
 
 # Settling run
 
+@waveform.foreground
 def settling_run(corner, channel, parts, method=SETTLE_METHOD, name="settle"):
     fit, delay, code = parts.fit, parts.delay, parts.code
     folder = run_folder(corner, name)
@@ -108,6 +109,7 @@ def settled_level(corner, fit):
     return vco_bench.regulation_level(states, fit.band, fit.vlock)
 
 
+@waveform.foreground
 def ten_cycle_run(corner, channel, fit, code):
     """Probe and ten-cycle run, which need the band, the trim code and the lock vctrl alone."""
     level = corner.vdd / 2

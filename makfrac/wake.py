@@ -330,6 +330,7 @@ def _run(folder, name, text, data, points):
     return waveform.simulate(folder, name, text, points, data)
 
 
+@waveform.foreground
 def held_run(header, netlist, vctrl, holds, folder, band=BAND):
     """Frequency, swing and columns of a kicked run with holds fixed by sources."""
     columns = _run(folder, "held", held_deck(header, netlist, vctrl, holds, band), HELD_DATA, vco_bench.MAX_POINTS)
@@ -340,6 +341,7 @@ def held_run(header, netlist, vctrl, holds, folder, band=BAND):
                         f"{problem}") from None
 
 
+@waveform.foreground
 def standby_and_wake(header, netlist, vdd, workdir, band=BAND, vctrl=None):
     """Balance the amplitude loop, enter standby from the running tank, hold STANDBY, wake, and compare."""
     vctrl = vco_bench.LADDER["vmid"] if vctrl is None else vctrl

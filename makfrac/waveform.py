@@ -1,5 +1,7 @@
 """Waveform files and ngspice runs."""
 
+import contextvars
+import functools
 import os
 import re
 import subprocess
@@ -8,6 +10,33 @@ from pathlib import Path
 import numpy as np
 
 from makfrac import runcache
+
+
+# Priority of the runs
+# A CI run has more runs than cores. The runs on its longest chains, the
+# oscillator's standby and wake and the lock bench's loop runs, go at
+# ngspice's own priority, and every other run at this much lower, so that
+# the chains do not wait their turn behind the short runs.
+BACKGROUND_NICE = 10
+_FOREGROUND = contextvars.ContextVar("makfrac_foreground", default=False)
+
+
+def foreground(function):
+    """function with every ngspice run that it starts in its own thread at full priority."""
+    @functools.wraps(function)
+    def wrapper(*arguments, **keywords):
+        token = _FOREGROUND.set(True)
+        try:
+            return function(*arguments, **keywords)
+        finally:
+            _FOREGROUND.reset(token)
+    return wrapper
+
+
+def command(run_deck, log_path):
+    """ngspice's command line for a batch run, lowered in priority outside a foreground call."""
+    line = ["ngspice", "-b", run_deck.name, "-o", log_path.name]
+    return line if _FOREGROUND.get() else ["nice", "-n", str(BACKGROUND_NICE), *line]
 
 
 class WaveformError(ValueError):
@@ -180,7 +209,7 @@ def _run(run_deck, log_path, folder, outputs, max_points, env, hang_guard):
     # hang_guard (s) is only for decks that can leave ngspice asleep, such as
     # a co-simulation whose image is missing; a stopped run is a failure.
     try:
-        result = subprocess.run(["ngspice", "-b", run_deck.name, "-o", log_path.name],
+        result = subprocess.run(command(run_deck, log_path),
                                 cwd=folder, env=environment, capture_output=True,
                                 stdin=subprocess.DEVNULL, text=True, timeout=hang_guard)
     except subprocess.TimeoutExpired:

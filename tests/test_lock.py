@@ -621,3 +621,9 @@ def test_lock_decks_write_time_to_thirteen_digits():
                                       CHANNEL.frequency)
     for text in (ten, settle):
         assert text.index("set numdgt=12") < text.index("wrdata")
+
+
+def test_loop_runs_are_foreground():
+    # The settling and ten-cycle runs are the lock bench's longest chain
+    for function in (lock.settling_run, lock.ten_cycle_run):
+        assert function.__wrapped__.__name__ == function.__name__

@@ -1,9 +1,10 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from makfrac import vco_bench, wake
+from makfrac import vco_bench, wake, waveform
 
 
 def write(path, header, rows):
@@ -166,3 +167,20 @@ def test_held_deck_holds_each_node_with_a_source(tmp_path):
     assert f"vhold0 {vco_bench.REGULATION} 0 dc 0.380000" in text
     assert "vhold1 xvco.tg 0 dc 0.430000" in text
     assert text.count(".control") == 1
+
+
+def test_chain_runs_at_full_priority(tmp_path, monkeypatch):
+    # The held run starts its ngspice run at full priority, and a run outside the chain does not
+    lines = []
+
+    def fake_run(folder, name, text, data, points):
+        lines.append(waveform.command(Path(f"{name}.run.cir"), Path(f"{name}.log")))
+        raise ValueError("stop after the command")
+
+    monkeypatch.setattr(wake, "_run", fake_run)
+    monkeypatch.setattr(wake, "held_deck", lambda *args: "deck")
+    with pytest.raises(ValueError, match="stop after"):
+        wake.held_run(tmp_path / "h", tmp_path / "n", 0.575, {}, tmp_path)
+    assert lines[0][0] == "ngspice"
+    assert waveform.command(Path("a.run.cir"), Path("a.log"))[0] == "nice"
+    assert hasattr(wake.standby_and_wake, "__wrapped__")

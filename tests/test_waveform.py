@@ -1,8 +1,11 @@
 """Waveform reader and ngspice runner tests."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from makfrac import waveform
 from makfrac.waveform import SimulationError, WaveformError, read_wrdata, run_ngspice, simulate
 
 RC_DECK = """rc step
@@ -176,3 +179,48 @@ def test_run_past_its_hang_guard_fails(tmp_path):
     deck = write(tmp_path / "rc.cir", RC_DECK.format(measure="shell sleep 30"))
     with pytest.raises(SimulationError, match="hung: no exit after 2 s"):
         run_ngspice(deck, tmp_path, max_points=100000, hang_guard=2)
+
+
+# Priority
+
+def test_runs_outside_a_foreground_call_are_lowered():
+    line = waveform.command(Path("/tmp/run/a.run.cir"), Path("/tmp/run/a.log"))
+    assert line == ["nice", "-n", str(waveform.BACKGROUND_NICE), "ngspice", "-b", "a.run.cir", "-o", "a.log"]
+    assert waveform.BACKGROUND_NICE > 0
+
+
+def test_foreground_call_runs_at_full_priority_and_resets():
+    @waveform.foreground
+    def inner():
+        return waveform.command(Path("a.run.cir"), Path("a.log"))
+
+    @waveform.foreground
+    def fails():
+        raise ValueError("run failed")
+
+    assert inner() == ["ngspice", "-b", "a.run.cir", "-o", "a.log"]
+    with pytest.raises(ValueError, match="run failed"):
+        fails()
+    assert waveform.command(Path("a.run.cir"), Path("a.log"))[0] == "nice"
+
+
+def test_foreground_stays_in_its_own_thread():
+    import concurrent.futures
+
+    @waveform.foreground
+    def spawn():
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            other = pool.submit(waveform.command, Path("b.run.cir"), Path("b.log")).result()
+        return waveform.command(Path("a.run.cir"), Path("a.log")), other
+
+    own, other = spawn()
+    assert own[0] == "ngspice" and other[0] == "nice"
+
+
+def test_lowered_run_still_gives_its_log(tmp_path, monkeypatch):
+    monkeypatch.setenv("MAKFRAC_RUN_CACHE", "off")
+    deck = tmp_path / "rc.cir"
+    deck.write_text("rc\nv1 in 0 1\nr1 in out 1k\nc1 out 0 1p\n.control\ntran 1n 10n\n"
+                    "wrdata out.txt v(out)\n.endc\n.end\n")
+    log = waveform.run_ngspice(deck, tmp_path, 10_000, outputs=("out.txt",))
+    assert (tmp_path / "out.txt").is_file() and "rc" in log

@@ -1,0 +1,28 @@
+CI run of the restart correction over two hours
+===============================================
+
+The whole CI run of commit 22ba0d2 took 8519 s in a fresh clone on the eight cores, and the project's own CI stopped the run of the commit after it at its 7200 s.
+The spec check took 6353 s and the faults 1860 s.
+
+Causes, from that run's folders (``runs/ci.txt``):
+
+- The vco, model, divider, spur, div2, trim and vwin benches counted 28,200 s of ngspice CPU, so with the lock and flow benches the eight cores alone hold the spec check over an hour.
+  The lock bench's settling, probe and ten-cycle figures, 19,200 s in all, were ngspice's analysis time, which runs with the clock on a busy machine (``runs/ci_load.txt``), so the lock bench's CPU is not known for that run.
+- The model bench ran the oscillator's standby chain in one of its two lanes for 90 minutes, so its other runs went one at a time and ended 16 minutes after the chain.
+- The wake run of that chain took 166,192 time points at tt, at ngspice's truncation tolerance of 7, though it gives levels and slopes and no frequency.
+- The four anchors of each corner ran two at a time, and the vco, model and lock benches all waited for them through the run cache (16 minutes at tt).
+- With eleven jobs each of the four faults got two, so the divider's fault ran its third corner after the other two; and the run cache missed every run of a fault's copy, because signoff's start-up file names the copy's folder on its search path.
+
+Fixes:
+
+- The wake run uses a truncation tolerance of 30, which took 36 to 39 % fewer points and moved its levels by 2 to 17 uV (``runs/wake.txt``).
+- The standby chain gets a worker of its own in the model bench, outside its lanes.
+- The vco bench runs the four anchors at once.
+- makfrac runs twelve jobs, so each fault gets three.
+- The run cache leaves the start-up file's search path out of a key when every file that the deck includes was found by its own path.
+- The lock and spur benches print ngspice's analysis time as such, and the lock bench prints its ngspice CPU from the operating system.
+
+A whole CI run of the commit with these fixes, started at 05:58 UTC on 24 December with a ``make lock`` of another clone beside it from 06:00, was stopped by hand after an hour: with 27 processes on the eight cores the chain's entry run at fast took 34 minutes (06:21 to 06:55) and its wake had only started, so every run on the chain got about a third of a core.
+Every ngspice run now goes at a lower priority (nice 10) except those of the oscillator's standby chain and the lock bench's settling, probe and ten-cycle runs, so that the longest chains take whole cores and the short runs fill the rest.
+
+None of these cuts the benches' CPU by more than the wake run's share, so the run stays over CI's 60-minute limit (``ci_time`` in ``signoff/pending``).
