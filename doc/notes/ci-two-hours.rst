@@ -25,4 +25,7 @@ Fixes:
 A whole CI run of the commit with these fixes, started at 05:58 UTC on 24 December with a ``make lock`` of another clone beside it from 06:00, was stopped by hand after an hour: with 27 processes on the eight cores the chain's entry run at fast took 34 minutes (06:21 to 06:55) and its wake had only started, so every run on the chain got about a third of a core.
 Every ngspice run now goes at a lower priority (nice 10) except those of the oscillator's standby chain and the lock bench's settling, probe and ten-cycle runs, so that the longest chains take whole cores and the short runs fill the rest.
 
-None of these cuts the benches' CPU by more than the wake run's share, so the run stays over CI's 60-minute limit (``ci_time`` in ``signoff/pending``).
+The whole CI run of commit 0c0e2e8, with all of these, ended in SIGNOFF PASS with every row met, and its test command took 7380 s: the spec check 6173 s and the faults 833 s (``runs/ci.txt``).
+The chains ran at full speed (the wakes ended by 07:54, 52 minutes into the run, against 100 minutes before), and the faults' copies took every unchanged oscillator run from the cache and ran their three corners at once.
+The benches' ngspice CPU still adds up to about 42,000 s, so the eight cores alone hold the spec check near 87 minutes, and the model bench at tt, whose runs went at the lower priority, ran alone for the spec check's last 13.
+None of the fixes cuts that CPU by more than the wake run's share, so the run stays over CI's 60-minute limit and the project CI's 7200 s (``ci_time`` in ``signoff/pending``).

@@ -57,13 +57,13 @@ Every figure below is from the whole CI run of 236ce8d (`runs/ci.txt`), before t
 | Shortest up and dn pulse with ref and div aligned (ps) | 150 to 300 | 212.3 | 291.9 | 151.7 | `signoff/pfd.toml`, bench `pfd`, extracted detector |
 | Pump up/down mismatch of the drawn pump, worst of 20 samples (%) | ≤ 3 | 1.01 | 0.97 | 1.06 | `signoff/cp.toml`, bench `pump`, extracted pump; tt in the CI run, slow and fast from `signoff sim` runs of the same pump (`runs/pump_charge.txt`) |
 
-The oscillator keeps its amplitude loop's level through standby: the amplifier integrates on a hold node that a switch leaves as standby begins, and a mirror drives the regulated tail's gate from it (`doc/notes/vco-design.rst`). After 0.5 ms of standby it wakes -159 ppm off at tt and -51 ppm at slow 400 ns after its enable (CI run of 11b5324), and -89 ppm at fast (`signoff sim`, `runs/ci.txt`), schematic, within its ±200 ppm row. At a wake the divider's first edge comes 2.2 to 3.2 ns after the reference edge that releases it (schematic, `runs/restart.txt`), and the restart correction takes that back to the figures of the relock row, which the sampled model meets at every corner. The restart trial's own offsets, the preset's frequency error and the delay of the clock that samples dnb, are not run on transistors (`restart_trial_offsets` in `signoff/pending`), and at slow the bench's early case did not land in the divider's early mode (`restart_slow_mode`). The CI time stands in `signoff/pending`: the whole CI run of 22ba0d2 took 8519 s on 8 cores, over the 60-minute limit (`runs/ci.txt`).
+The oscillator keeps its amplitude loop's level through standby: the amplifier integrates on a hold node that a switch leaves as standby begins, and a mirror drives the regulated tail's gate from it (`doc/notes/vco-design.rst`). After 0.5 ms of standby it wakes -157 ppm off at tt, -53 ppm at slow and -92 ppm at fast 400 ns after its enable (CI run of 0c0e2e8, `runs/ci.txt`), schematic, within its ±200 ppm row. At a wake the divider's first edge comes 2.2 to 3.2 ns after the reference edge that releases it (schematic, `runs/restart.txt`), and the restart correction takes that back to the figures of the relock row, which the sampled model meets at every corner. The restart trial's own offsets, the preset's frequency error and the delay of the clock that samples dnb, are not run on transistors (`restart_trial_offsets` in `signoff/pending`), and at slow the bench's early case did not land in the divider's early mode (`restart_slow_mode`). The CI time stands in `signoff/pending`: the whole CI run of 0c0e2e8 passed, but its test command took 7380 s on 8 cores, over the 60-minute limit (`runs/ci.txt`).
 
 The jitter and power rows hold at tt, the leakage row at the fast corner at 125 °C and the reference spur row at slow, as the specification and the project set them. The jitter estimate splits into the oscillator (1.65 ps), the modulator's noise folded by 3 % pump mismatch (0.66 ps) and smaller sources under 0.16 ps each (bench `model` at tt in the CI run). The oscillator's phase noise at 1 MHz offset is -105.5 dBc/Hz at tt in that run, about 6 dB above the oscillator without the amplitude regulation (`jitter_regulation` in `signoff/pending`), an estimate whose kick sets move it by about 1 dB (`runs/noise.txt`).
 
 The reference spur is read from the 125 MHz ripple on the oscillator's varactor node with the loop at its static phase offset, as a narrow-band FM through the Kvco measured at the lock band, less 6.02 dB for the output divider. In the CI run the ripple at slow is 0.57 µV and the static offset at the detector -17.4 ps, where it cancels a net charge of +0.96 fC a cycle that the pump delivers with ref and div aligned. The pump's single enable gate after its joined steering switches cut that charge from +3.15 fC and the offset from -80.4 ps (`runs/ci.txt`, `runs/pump_charge.txt`).
 
-The detector's output chains are sized to settle within the shortest pulse, and the project's check deck gives the drawn detector a gain of 1.02 to 1.12 near zero phase at every corner and both crossings (`runs/layout_pfd.txt`). With the pump's single enable gate the model's gap to the settling run is 2.4, 5.9 and 3.3 % at tt, slow and fast, against 13.8, 12.7 and 12.7 % before. The models do not carry the pump's remaining charge yet (`lock_correction_gap` in `signoff/pending`). The last whole CI run, of 22ba0d2, failed on one row, the routed logic's fanout, which the final flow meets in its own `signoff sim` (`runs/ci.txt`, `runs/flow.txt`). No whole CI run of the final commit was made.
+The detector's output chains are sized to settle within the shortest pulse, and the project's check deck gives the drawn detector a gain of 1.02 to 1.12 near zero phase at every corner and both crossings (`runs/layout_pfd.txt`). With the pump's single enable gate the model's gap to the settling run is 2.4, 5.9 and 3.3 % at tt, slow and fast, against 13.8, 12.7 and 12.7 % before. The models do not carry the pump's remaining charge yet (`lock_correction_gap` in `signoff/pending`). The last whole CI run, of 0c0e2e8, ended in SIGNOFF PASS with every row met (`runs/ci.txt`); the commits after it change only records and documents.
 
 The datasheet, `doc/datasheet.rst`, gives the ports, registers, modes and their times, every figure of the specification with its run, the power by block, the filter's cmim area, the jitter split and the plots.
 
@@ -92,7 +92,7 @@ To simulate the loop at the typical corner and print its results:
 make lock
 ```
 
-This runs bench `lock` at tt. It fits the oscillator, divider, pump, filter and the oscillator's control input at that corner, then runs the 7 µs settling run beside the ten-cycle run on transistors, and compares the settling run with the sampled model. Expect 20 to 60 minutes: the bench took 16 minutes at tt on a lightly loaded machine (`runs/lock_speed.txt`), 43 minutes inside a CI run, beside eight other benches, and 55 minutes in a fresh clone beside a whole CI run (`runs/ci.txt`).
+This runs bench `lock` at tt. It fits the oscillator, divider, pump, filter and the oscillator's control input at that corner, then runs the 7 µs settling run beside the ten-cycle run on transistors, and compares the settling run with the sampled model. Expect 20 to 90 minutes: the bench took 16 minutes at tt on a lightly loaded machine (`runs/lock_speed.txt`), 43 minutes inside a CI run, beside eight other benches, and 82 minutes in a fresh clone beside two whole CI runs (`runs/ci.txt`).
 
 To run the tests that CI runs (pytest, then the list of open items, then `signoff run` on the drawn detector's and pump's own configurations, `signoff/pfd.toml` and `signoff/cp.toml`, and last on `signoff/makfrac.toml` whole, each with its planted faults):
 
@@ -100,7 +100,7 @@ To run the tests that CI runs (pytest, then the list of open items, then `signof
 make test
 ```
 
-The whole run's time on an 8-core machine is in `runs/ci.txt`; with the oscillator's standby and wake chain it has taken 100 to 115 minutes, over the project's 60-minute limit (`ci_time` in `signoff/pending`); the last whole run in `runs/ci.txt`, of 6868398, ended in error on those time-outs, which have since been raised, and has not been repeated. `make crossings` runs each block's shortest bench at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C and writes `runs/crossings.txt`; it is outside CI and takes a few hours. `make logic` runs the logic bench alone, in about 4 minutes. `make flow` runs the logic through the stock OpenROAD flow into `build/flow/` on two cores, in about 20 minutes and 35 minutes of CPU (`runs/flow.txt`).
+The whole run's time on an 8-core machine is in `runs/ci.txt`; the last, of 0c0e2e8, took 2 hours and 3 minutes, over the project's 60-minute limit (`ci_time` in `signoff/pending`), because the benches' ngspice CPU adds up to about 42,000 s. `make crossings` runs each block's shortest bench at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C and writes `runs/crossings.txt`; it is outside CI and takes a few hours. `make logic` runs the logic bench alone, in about 4 minutes. `make flow` runs the logic through the stock OpenROAD flow into `build/flow/` on two cores, in about 20 minutes and 35 minutes of CPU (`runs/flow.txt`).
 
 Finished ngspice runs are kept in a cache, so that a bench that repeats another's oscillator run, or a planted fault that leaves a deck unchanged, copies the result instead of simulating it again. A run is keyed by its deck, the project files and subcircuits it reads, the kit files it includes and the ngspice version, and only runs that passed are kept (`doc/notes/run-cache-keys.rst`). The cache lies in `~/.cache/makfrac/ngspice`, or under `$XDG_CACHE_HOME` when that is set. Set `MAKFRAC_RUN_CACHE` to another folder, or to `off` to simulate every deck, and remove the folder to clear it. Clear it after any change to the kit's compiled models, because the key does not read them.
 
