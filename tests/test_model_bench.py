@@ -453,11 +453,13 @@ def test_lanes_fail_on_an_unreadable_result():
         lanes.close()
 
 
-def test_stopped_lanes_fail_waiting_jobs():
-    lanes = model_bench.Lanes(model_bench.Ledger(), count=1)
+@pytest.mark.parametrize("first, second, own", [("fit", "pump", ()), ("standby", "standby", ("standby",))])
+def test_stopped_lanes_fail_waiting_jobs(first, second, own):
+    # A job waiting for a lane or for a worker of its own stage fails alike
+    lanes = model_bench.Lanes(model_bench.Ledger(), count=1, own=own)
     try:
-        running = lanes.submit("fit", busy, 0.3)
-        waiting = lanes.submit("pump", busy, 0.01)
+        running = lanes.submit(first, busy, 0.3)
+        waiting = lanes.submit(second, busy, 0.01)
         wait_running(running)
         lanes.stop()
         with pytest.raises(blocks.BlockError, match="stopped before"):
@@ -465,6 +467,11 @@ def test_stopped_lanes_fail_waiting_jobs():
         assert running.result() == 0.3
     finally:
         lanes.close()
+
+
+def read_spans(log):
+    return {name: (float(start), float(end)) for name, start, end in
+            (line.split() for line in log.read_text().splitlines())}
 
 
 def spans(path, name, seconds):
@@ -485,8 +492,7 @@ def test_wide_job_holds_every_lane(tmp_path):
         assert [job.result() for job in jobs] == ["narrow", "wide", "after"]
     finally:
         lanes.close()
-    times = {name: (float(start), float(end)) for name, start, end in
-             (line.split() for line in log.read_text().splitlines())}
+    times = read_spans(log)
     print(f"spans: {times}")
     assert times["wide"][0] >= times["narrow"][1]
     assert times["after"][0] >= times["wide"][1]
@@ -504,8 +510,7 @@ def test_own_worker_runs_beside_full_lanes(tmp_path):
         assert [own.result(), lane.result(), after.result()] == ["own", "lane", "after"]
     finally:
         lanes.close()
-    times = {name: (float(start), float(end)) for name, start, end in
-             (line.split() for line in log.read_text().splitlines())}
+    times = read_spans(log)
     print(f"spans: {times}, stages: {ledger.seconds}")
     # The own worker starts while the lane is busy, and the lane's next job waits for it
     assert times["own"][0] < times["lane"][1]
@@ -524,24 +529,9 @@ def test_own_worker_takes_one_run_at_a_time(tmp_path):
             lanes.submit("standby", busy, 0.01, width=2)
     finally:
         lanes.close()
-    times = {name: (float(start), float(end)) for name, start, end in
-             (line.split() for line in log.read_text().splitlines())}
+    times = read_spans(log)
     print(f"spans: {times}")
     assert times["second"][0] >= times["first"][1]
-
-
-def test_stopped_lanes_fail_a_waiting_own_job():
-    lanes = model_bench.Lanes(model_bench.Ledger(), count=1, own=("standby",))
-    try:
-        running = lanes.submit("standby", busy, 0.3)
-        waiting = lanes.submit("standby", busy, 0.01)
-        wait_running(running)
-        lanes.stop()
-        with pytest.raises(blocks.BlockError, match="stopped before"):
-            waiting.result()
-        assert running.result() == 0.3
-    finally:
-        lanes.close()
 
 
 def test_too_wide_a_job_fails():
