@@ -96,8 +96,23 @@ flow:
 	sh flow/run.sh
 
 # Every test that CI runs
-# The open items are printed first, so that the verdict of signoff is the last line.
-test: all deps pytest pending signoff
+# The open items are printed first. The whole loop's sign-off, the longest
+# run by far, starts at once with its output kept in build/test; pytest and
+# the drawn blocks' own configurations run beside it, and its output then
+# follows, so that the verdict of signoff is the last line.
+test: all deps
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	@mkdir -p build/test; \
+	signoff run -j $(LOOP_JOBS) signoff/makfrac.toml > build/test/makfrac.log 2>&1 & loop=$$!; \
+	status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	for config in $(DRAWN_CONFIGS); do \
+	  signoff run signoff/$$config.toml || status=1; \
+	done; \
+	tail -n +1 --pid=$$loop -f build/test/makfrac.log; \
+	wait $$loop || status=1; \
+	exit $$status
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

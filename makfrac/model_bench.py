@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import contextlib
+import functools
 import heapq
 import importlib
 import importlib.util
@@ -315,7 +316,11 @@ def wake_counts(lanes, corner, condition, tuned, targets):
     label = f" at {vdd:g} V, {temperature:g} C"
     ends = (vco_bench.V_LOW, vco_bench.V_HIGH)
     try:
-        starts = lanes.submit("wake", vco_bench.anchor, header, corner.netlist, folder, (), 1).result()
+        # Each anchor is a job of its own, so that a more urgent run can start between them
+        starts = LanePool(lanes, "wake").map(
+            functools.partial(vco_bench.anchor_state, header, corner.netlist, folder / "anchor", (),
+                              vco_bench.ANCHOR_STOP), vco_bench.ANCHORS)
+        vco_bench.report_anchors(starts)
         jobs = {}
         for name in SEARCH_ORDER:
             band = tuned[name].result().band
@@ -574,7 +579,16 @@ class Ledger:
 
 # Lanes
 
-LANES = 2
+LANES = 4
+
+# Lanes kept for the urgent stages
+# A filler job (urgency above URGENT) leaves RESERVED lanes free, so that the
+# fit's and the noise's next run never waits behind a long run of the wake or
+# the restart. In the CI run of 0c0e2e8 both lanes of the tt bench were taken
+# by the restart's and the wake's anchor chains for an hour while the fit's
+# tuning points waited.
+RESERVED = 1
+URGENT = 1
 
 
 def lane_count(environment=os.environ):
@@ -624,15 +638,18 @@ class Lanes:
     A job makes one ngspice run at a time, or as many as its width, and
     holds that many lanes, so the bench never runs more ngspice processes
     than it has lanes, plus one for each stage that has a worker of its own.
-    Each worker counts the CPU of its own children, so
+    A job less urgent than URGENT leaves reserve lanes free. Each worker counts the CPU of its own children, so
     every stage's figure stays exact while stages overlap. The workers are
     forked before any thread of the bench starts.
     """
 
-    def __init__(self, ledger, count=None, own=()):
+    def __init__(self, ledger, count=None, own=(), reserve=0):
         count = lane_count() if count is None else count
+        if not 0 <= reserve < count:
+            raise ValueError(f"{reserve} reserved lanes do not leave one of {count} for the other stages")
         self.ledger = ledger
         self.count = count
+        self.reserve = reserve
         self.busy = 0
         self.waiting = []
         # A stage in own gets a worker and a queue of its own, outside the lanes
@@ -670,7 +687,11 @@ class Lanes:
     def _startable(self, queue):
         if queue is not self.waiting:
             return bool(queue)
-        return self.waiting and self.busy + self.waiting[0][2] <= self.count
+        if not self.waiting:
+            return False
+        urgency, _, width, *_ = self.waiting[0]
+        room = self.count - (self.reserve if urgency > URGENT else 0)
+        return self.busy + width <= room
 
     def _feed(self, process, connection, queue):
         # A worker of its own holds no lane
@@ -739,6 +760,23 @@ class Lanes:
         for process, connection, _ in self.workers:
             connection.close()
             process.join()
+
+
+class LanePool:
+    """pool.map over the lanes: each item a job of stage, the results in order."""
+
+    def __init__(self, lanes, stage):
+        self.lanes = lanes
+        self.stage = stage
+
+    def map(self, function, items):
+        jobs = [self.lanes.submit(self.stage, function, item) for item in items]
+        try:
+            return [job.result() for job in jobs]
+        except BaseException:
+            for job in jobs:
+                job.cancel()
+            raise
 
 
 def filter_runs(corner, tunings, starts):
@@ -818,9 +856,9 @@ def run(corner, temperature):
     # their own for the channels they need. The standby chain, one run after
     # another for over an hour, gets a worker of its own, so that it holds no
     # lane from the bench's other runs.
-    lanes = Lanes(ledger, own=("standby",))
+    lanes = Lanes(ledger, own=("standby",), reserve=min(RESERVED, lane_count() - 1))
     tuned = {name: concurrent.futures.Future() for name in CHANNELS}
-    chains = concurrent.futures.ThreadPoolExecutor(max_workers=len(conditions) + 1)
+    chains = concurrent.futures.ThreadPoolExecutor(max_workers=len(conditions) + 2)
     try:
         starts = lanes.submit("fit", vco_bench.anchor, corner.header, corner.netlist, corner.folder / "vco", (),
                               lanes.count, width=lanes.count)
@@ -828,7 +866,7 @@ def run(corner, temperature):
         reset = lanes.submit("reset", reset_time, corner)
         standby = lanes.submit("standby", wake.standby_and_wake, corner.header, corner.netlist, corner.vdd,
                                corner.folder / "standby")
-        restarted = lanes.submit("restart", restart.trial_errors, corner)
+        restarted = chains.submit(restart.trial_errors, corner, restart.PHASES, LanePool(lanes, "restart"))
         wakes = [chains.submit(wake_counts, lanes, corner, condition, tuned, targets) for condition in conditions]
         noisy = chains.submit(noise_runs, lanes, noise, corner, tuned, starts) if noise else None
 

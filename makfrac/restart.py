@@ -514,6 +514,12 @@ def corrected_errors(corner, correction, phases=PHASES, pool=None):
     return dict(zip(phases, runs))
 
 
+def corrected_case(corner, case):
+    """corrected_error at one (phase, correction) pair."""
+    phase, correction = case
+    return corrected_error(corner, phase, correction)
+
+
 def trial_range(errors, cycle=1 / FREQUENCY):
     """Lowest and highest restart correction that the logic's restart trial can set, in cycles.
 
@@ -541,15 +547,18 @@ def trial_errors(corner, phases=PHASES, pool=None):
 
     The held sweep gives the uncorrected error at each phase. The latest
     phase is then run with the lowest correction and the earliest phase with
-    the highest, because a correction moves every phase alike. Returns the
-    held errors, the corrections and the two corrected runs' figures.
+    the highest, because a correction moves every phase alike. The runs of
+    each step go through pool.map, or one after another without a pool.
+    Returns the held errors, the corrections and the two corrected runs'
+    figures.
     """
     errors = restart_errors(corner, phases, pool)
     low, high = trial_range(errors)
     late = max(errors, key=errors.get)
     early = min(errors, key=errors.get)
     cases = ((late, low), (early, high))
-    runs = [corrected_error(corner, phase, correction) for phase, correction in cases]
+    correct = functools.partial(corrected_case, corner)
+    runs = list(map(correct, cases) if pool is None else pool.map(correct, cases))
     worst = {"late": runs[0][2], "early": runs[1][2]}
     blocks.say(f"restart at {corner.name}: the trial sets {low} to {high} cycles; corrected error "
                f"{worst['late'] * 1e12:+.1f} ps at {late:g} deg with {low} and "

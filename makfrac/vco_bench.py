@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import csv
+import functools
 import os
 import re
 import shutil
@@ -278,6 +279,13 @@ MEMORY = (HOLD, BUFFER)
 DETECTOR = ("xvco.pkl", "xvco.scm")
 REGULATION_TOLERANCE = 0.5e-3
 REGULATION_STEP = 0.18
+# Detector error in V per V of vreg, for the search's second level
+# The searches of the CI run of 0c0e2e8 gave 0.8 to 1.15 near the balance
+# at tt and fast and 0.56 at slow, flattening to 0.26 near rest. A step
+# at 1 V/V from the first level lands within a few mV of the balance at tt
+# and fast; the old second level, 0.18 V lower or at rest, bracketed it
+# from far away and took one to four more runs.
+REGULATION_SLOPE = 1.0
 REGULATION_RUNS = 8
 NUDGE = 5e-3
 REST_DATA = "rest.txt"
@@ -571,6 +579,11 @@ def next_level(tried, rest):
     return min(rest, max(0.0, level))
 
 
+def second_level(level, error, rest):
+    """vreg of the search's second run: a step at REGULATION_SLOPE, at most REGULATION_STEP down and at most to rest."""
+    return min(rest, max(level - REGULATION_STEP, level - error / REGULATION_SLOPE))
+
+
 def read_rest(text):
     """vreg from the operating point's printout."""
     match = re.search(r"^v\(xvco\.vreg\)\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
@@ -624,7 +637,7 @@ def regulated_run(header, netlist, band, vctrl, run, stand_ins=(), stop=ANCHOR_S
         if abs(error) <= REGULATION_TOLERANCE or (level >= rest and error < 0):
             break
         if len(tried) == 1:
-            level = level - REGULATION_STEP if error > 0 else rest
+            level = second_level(level, error, rest)
         else:
             level = next_level(tried, rest)
     else:
@@ -672,21 +685,28 @@ def settled_regulation(header, netlist, band, vctrl):
     return None
 
 
-def _anchor(header, netlist, folder, stand_ins, stop, workers):
-    def one(point):
-        band, vctrl = point
-        run = Path(folder) / f"band{band:02d}_v{round(vctrl * 1000):04d}"
-        try:
-            columns = regulated_run(header, netlist, band, vctrl, run, stand_ins, stop)
-            return start_state(columns, band, vctrl, stand_ins)
-        except ValueError as problem:
-            raise BenchError(f"anchor run, band {band} at vctrl {vctrl:g} V: {problem}") from None
+def anchor_state(header, netlist, folder, stand_ins, stop, point):
+    """Start state of one anchor point (band, vctrl) from its regulated kicked run in folder."""
+    band, vctrl = point
+    run = Path(folder) / f"band{band:02d}_v{round(vctrl * 1000):04d}"
+    try:
+        columns = regulated_run(header, netlist, band, vctrl, run, stand_ins, stop)
+        return start_state(columns, band, vctrl, stand_ins)
+    except ValueError as problem:
+        raise BenchError(f"anchor run, band {band} at vctrl {vctrl:g} V: {problem}") from None
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        states = tuple(pool.map(one, ANCHORS))
+
+def report_anchors(states):
     for state in states:
         print(f"anchor band {state.band} vctrl {state.vctrl:g} V: common mode {state.common:.4f} V, "
               f"swing {state.swing:.3f} V, grown {state.growth * 1e9:.2f} ns after the kick", flush=True)
+
+
+def _anchor(header, netlist, folder, stand_ins, stop, workers):
+    one = functools.partial(anchor_state, header, netlist, folder, stand_ins, stop)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        states = tuple(pool.map(one, ANCHORS))
+    report_anchors(states)
     return states
 
 

@@ -369,6 +369,12 @@ def divider_fails():
     raise blocks.BlockError("divider delay out of range")
 
 
+def fails_on(seconds):
+    if seconds is None:
+        divider_fails()
+    return busy(seconds)
+
+
 def worker_ends():
     os._exit(3)
 
@@ -483,7 +489,7 @@ def spans(path, name, seconds):
 
 def test_wide_job_holds_every_lane(tmp_path):
     log = tmp_path / "spans.txt"
-    lanes = model_bench.Lanes(model_bench.Ledger())
+    lanes = model_bench.Lanes(model_bench.Ledger(), count=2)
     try:
         jobs = [lanes.submit("delay", spans, log, "narrow", 0.3)]
         wait_running(jobs[0])
@@ -496,6 +502,41 @@ def test_wide_job_holds_every_lane(tmp_path):
     print(f"spans: {times}")
     assert times["wide"][0] >= times["narrow"][1]
     assert times["after"][0] >= times["wide"][1]
+
+
+@pytest.mark.parametrize("urgent", ["fit", "noise"])
+def test_reserved_lane_waits_for_an_urgent_job(tmp_path, urgent):
+    # With one of two lanes reserved, a second filler waits for the first, and an urgent job starts beside it
+    log = tmp_path / "spans.txt"
+    lanes = model_bench.Lanes(model_bench.Ledger(), count=2, reserve=1)
+    try:
+        filler = lanes.submit("wake", spans, log, "filler", 0.4)
+        wait_running(filler)
+        waiting = lanes.submit("restart", spans, log, "waiting", 0.1)
+        first = lanes.submit(urgent, spans, log, "urgent", 0.1)
+        assert [first.result(), filler.result(), waiting.result()] == ["urgent", "filler", "waiting"]
+    finally:
+        lanes.close()
+    times = read_spans(log)
+    print(f"spans: {times}")
+    assert times["urgent"][0] < times["filler"][1]
+    assert times["waiting"][0] >= times["filler"][1]
+
+
+def test_reserve_leaves_a_lane_for_the_rest():
+    for reserve in (-1, 2):
+        with pytest.raises(ValueError, match="reserved"):
+            model_bench.Lanes(model_bench.Ledger(), count=2, reserve=reserve)
+
+
+def test_lane_pool_maps_in_order(tmp_path):
+    lanes = model_bench.Lanes(model_bench.Ledger(), count=2)
+    try:
+        assert model_bench.LanePool(lanes, "restart").map(busy, [0.2, 0.05]) == [0.2, 0.05]
+        with pytest.raises(blocks.BlockError, match="divider delay"):
+            model_bench.LanePool(lanes, "restart").map(fails_on, [0.01, None])
+    finally:
+        lanes.close()
 
 
 def test_own_worker_runs_beside_full_lanes(tmp_path):
@@ -535,7 +576,7 @@ def test_own_worker_takes_one_run_at_a_time(tmp_path):
 
 
 def test_too_wide_a_job_fails():
-    lanes = model_bench.Lanes(model_bench.Ledger())
+    lanes = model_bench.Lanes(model_bench.Ledger(), count=2)
     try:
         with pytest.raises(ValueError, match="width 3"):
             lanes.submit("fit", busy, 0.01, width=3)

@@ -764,3 +764,35 @@ def test_trial_range_clamps_to_the_register():
 def test_trial_range_refuses_bad_errors(errors):
     with pytest.raises(ValueError):
         restart.trial_range(errors, 320e-12)
+
+
+class RecordingPool:
+    """A pool whose map runs at once and keeps the items of each call."""
+
+    def __init__(self):
+        self.calls = []
+
+    def map(self, function, items):
+        items = list(items)
+        self.calls.append(items)
+        return [function(item) for item in items]
+
+
+@pytest.mark.parametrize("use_pool", [False, True])
+def test_trial_runs_the_latest_phase_with_the_lowest_correction(monkeypatch, tmp_path, use_pool):
+    # Held errors of 2.6, 2.3, 2.65 and 2.5 ns: 180 deg is latest, 90 deg earliest
+    held = {0.0: 2.6e-9, 90.0: 2.3e-9, 180.0: 2.65e-9, 270.0: 2.5e-9}
+    cycle = 1 / restart.FREQUENCY
+    monkeypatch.setattr(restart, "phase_error", lambda corner, phase: held[phase])
+    monkeypatch.setattr(restart, "corrected_error",
+                        lambda corner, phase, correction: (0.0, held[phase], held[phase] - correction * cycle))
+    pool = RecordingPool() if use_pool else None
+    found = restart.trial_errors(corner(tmp_path), pool=pool)
+    low, high = restart.trial_range(held)
+    assert found["corrections"] == (low, high)
+    assert [(case["phase"], case["correction"]) for case in found["cases"]] == [(180.0, low), (90.0, high)]
+    assert found["late"] == pytest.approx(2.65e-9 - low * cycle)
+    assert found["early"] == pytest.approx(2.3e-9 - high * cycle)
+    assert found["late"] > found["early"]
+    if pool:
+        assert pool.calls == [list(restart.PHASES), [(180.0, low), (90.0, high)]]

@@ -224,6 +224,15 @@ def test_next_level_keeps_inside_the_bracket():
     assert vco_bench.next_level(tried, rest=0.57) == pytest.approx(0.5 - 0.05 * 0.2 / 0.06)
 
 
+def test_second_level_steps_at_the_nominal_slope():
+    # 20 mV above target at 0.42 V steps 20 mV down; 30 mV below steps 30 mV up
+    assert vco_bench.second_level(0.42, 0.020, rest=0.6) == pytest.approx(0.40)
+    assert vco_bench.second_level(0.42, -0.030, rest=0.6) == pytest.approx(0.45)
+    # Far below target the step stops at rest, far above at REGULATION_STEP down
+    assert vco_bench.second_level(0.42, -0.300, rest=0.6) == pytest.approx(0.6)
+    assert vco_bench.second_level(0.42, 0.400, rest=0.6) == pytest.approx(0.42 - vco_bench.REGULATION_STEP)
+
+
 def test_read_rest():
     assert vco_bench.read_rest("v(xvco.vreg) = 6.0930772279e-01\n") == pytest.approx(0.6093077)
     with pytest.raises(ValueError, match="no v"):
@@ -259,7 +268,8 @@ def test_regulated_run_leaves_the_balanced_waveform(tmp_path, monkeypatch):
     columns = vco_bench.regulated_run("header", "netlist", 8, 0.575, tmp_path)
     assert columns["level"] == pytest.approx(0.4, abs=vco_bench.REGULATION_TOLERANCE)
     assert float((tmp_path / vco_bench.DATA).read_text()) == columns["level"]
-    assert len(list(tmp_path.glob("level*"))) >= 2
+    # The first level lies 20 mV above the balance, and the nominal slope's step lands on it
+    assert sorted(path.name for path in tmp_path.glob("level*")) == ["level1", "level2"]
 
 
 def test_band_bits_in_deck():

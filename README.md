@@ -94,7 +94,7 @@ make lock
 
 This runs bench `lock` at tt. It fits the oscillator, divider, pump, filter and the oscillator's control input at that corner, then runs the 7 µs settling run beside the ten-cycle run on transistors, and compares the settling run with the sampled model. Expect 20 to 90 minutes: the bench took 16 minutes at tt on a lightly loaded machine (`runs/lock_speed.txt`), 43 minutes inside a CI run, beside eight other benches, and 82 minutes in a fresh clone beside two whole CI runs (`runs/ci.txt`).
 
-To run the tests that CI runs (pytest, then the list of open items, then `signoff run` on the drawn detector's and pump's own configurations, `signoff/pfd.toml` and `signoff/cp.toml`, and last on `signoff/makfrac.toml` whole, each with its planted faults):
+To run the tests that CI runs (the list of open items, then `signoff run` on `signoff/makfrac.toml` whole, with its output kept in `build/test/makfrac.log` while pytest and `signoff run` on the drawn detector's and pump's own configurations, `signoff/pfd.toml` and `signoff/cp.toml`, run beside it, each with its planted faults; the whole loop's output then follows):
 
 ```
 make test
@@ -104,7 +104,7 @@ The whole run's time on an 8-core machine is in `runs/ci.txt`; the last, of 0c0e
 
 Finished ngspice runs are kept in a cache, so that a bench that repeats another's oscillator run, or a planted fault that leaves a deck unchanged, copies the result instead of simulating it again. A run is keyed by its deck, the project files and subcircuits it reads, the kit files it includes and the ngspice version, and only runs that passed are kept (`doc/notes/run-cache-keys.rst`). The cache lies in `~/.cache/makfrac/ngspice`, or under `$XDG_CACHE_HOME` when that is set. Set `MAKFRAC_RUN_CACHE` to another folder, or to `off` to simulate every deck, and remove the folder to clear it. Clear it after any change to the kit's compiled models, because the key does not read them.
 
-Each `signoff run` ends with its verdict line, so the last line of `make test` is the verdict of the whole loop, and the detector's and pump's verdicts stand above it. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each unmet row with its best figure and each part of the specification not built yet. `make test` fails if any of the three runs fails.
+Each `signoff run` ends with its verdict line, so the last line of `make test` is the verdict of the whole loop, and pytest's result and the detector's and pump's verdicts stand above it. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists each unmet row with its best figure and each part of the specification not built yet. `make test` fails if pytest or any of the three runs fails.
 
 ## Repository
 
