@@ -29,3 +29,16 @@ The whole CI run of commit 0c0e2e8, with all of these, ended in SIGNOFF PASS wit
 The chains ran at full speed (the wakes ended by 07:54, 52 minutes into the run, against 100 minutes before), and the faults' copies took every unchanged oscillator run from the cache and ran their three corners at once.
 The benches' ngspice CPU still adds up to about 42,000 s, so the eight cores alone hold the spec check near 87 minutes, and the model bench at tt, whose runs went at the lower priority, ran alone for the spec check's last 13.
 None of the fixes cuts that CPU by more than the wake run's share, so the run stays over CI's 60-minute limit and the project CI's 7200 s (``ci_time`` in ``signoff/pending``).
+
+The project's CI then stopped its run of the records after 0c0e2e8 at its 7200 s.
+In the run of 0c0e2e8 the model bench at tt had two lanes, and from 07:36 to 08:33 both held one long job each, the restart's six runs one after another and the four anchors of the wake at 1.14 V and 125 C one after another, while the fit's tuning points, the head of the bench's longest chain, waited; pytest (250 s) and the drawn blocks' configurations ran before the spec check; and the anchors' search took 2 to 7 runs each, its second level 0.18 V below the first or at rest.
+
+Further fixes:
+
+- ``make test`` starts the whole loop's sign-off at once, with its output kept in ``build/test/makfrac.log``, and runs pytest and the drawn blocks' configurations beside it; the loop's output follows them, so its verdict stays the last line.
+- The model bench has four lanes, and a job of the wake, the restart or a later stage leaves one of them free for the fit and the noise. The restart's phases and corrected runs and each anchor of the wake's conditions are jobs of their own.
+- The anchor search's second level is a step from the first at a nominal 1 V of detector error per V of vreg.
+
+The whole CI run of commit 2f78feb with these (``runs/ci.txt``) was still in its spec check 95 minutes in, with the model bench unfinished at every corner: at tt the fit and the noise now ran first and ended at 15:28 and 15:37, and the wake's anchors then started in the remaining lanes, 70 minutes into the run.
+With more processes on the machine (load average 25 to 31) each run also took more CPU than in the run of 0c0e2e8, so these fixes do not bring the run under 7200 s.
+The searches took fewer runs at tt and fast and more where the balance lies at rest.
