@@ -39,6 +39,6 @@ Further fixes:
 - The model bench has four lanes, and a job of the wake, the restart or a later stage leaves one of them free for the fit and the noise. The restart's phases and corrected runs and each anchor of the wake's conditions are jobs of their own.
 - The anchor search's second level is a step from the first at a nominal 1 V of detector error per V of vreg.
 
-The whole CI run of commit 2f78feb with these (``runs/ci.txt``) was still in its spec check 95 minutes in, with the model bench unfinished at every corner: at tt the fit and the noise now ran first and ended at 15:28 and 15:37, and the wake's anchors then started in the remaining lanes, 70 minutes into the run.
+The whole CI run of commit 2f78feb with these (``runs/ci.txt``) was still in its spec check 91 minutes in, with the model bench unfinished at every corner: at tt the fit and the noise now ran first and ended at 15:28 and 15:37, and the wake's anchors then started in the remaining lanes, 70 minutes into the run.
 With more processes on the machine (load average 25 to 31) each run also took more CPU than in the run of 0c0e2e8, so these fixes do not bring the run under 7200 s.
 The searches took fewer runs at tt and fast and more where the balance lies at rest.
