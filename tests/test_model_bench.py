@@ -504,23 +504,27 @@ def test_wide_job_holds_every_lane(tmp_path):
     assert times["after"][0] >= times["wide"][1]
 
 
-@pytest.mark.parametrize("urgent", ["fit", "noise"])
-def test_reserved_lane_waits_for_an_urgent_job(tmp_path, urgent):
-    # With one of two lanes reserved, a second filler waits for the first, and an urgent job starts beside it
-    log = tmp_path / "spans.txt"
-    lanes = model_bench.Lanes(model_bench.Ledger(), count=2, reserve=1)
+def beside_and_after(lanes, log, first, beside, after):
+    """Spans of a 0.4 s job of stage first, then of one of stage after that must wait for it and one of beside that must not."""
     try:
-        filler = lanes.submit("wake", spans, log, "filler", 0.4)
-        wait_running(filler)
-        waiting = lanes.submit("restart", spans, log, "waiting", 0.1)
-        first = lanes.submit(urgent, spans, log, "urgent", 0.1)
-        assert [first.result(), filler.result(), waiting.result()] == ["urgent", "filler", "waiting"]
+        running = lanes.submit(first, spans, log, "running", 0.4)
+        wait_running(running)
+        later = lanes.submit(after, spans, log, "after", 0.1)
+        next_to = lanes.submit(beside, spans, log, "beside", 0.1)
+        assert [next_to.result(), running.result(), later.result()] == ["beside", "running", "after"]
     finally:
         lanes.close()
     times = read_spans(log)
     print(f"spans: {times}")
-    assert times["urgent"][0] < times["filler"][1]
-    assert times["waiting"][0] >= times["filler"][1]
+    assert times["beside"][0] < times["running"][1]
+    assert times["after"][0] >= times["running"][1]
+
+
+@pytest.mark.parametrize("urgent", ["fit", "noise"])
+def test_reserved_lane_waits_for_an_urgent_job(tmp_path, urgent):
+    # With one of two lanes reserved, a second filler waits for the first, and an urgent job starts beside it
+    lanes = model_bench.Lanes(model_bench.Ledger(), count=2, reserve=1)
+    beside_and_after(lanes, tmp_path / "spans.txt", "wake", urgent, "restart")
 
 
 def test_reserve_leaves_a_lane_for_the_rest():
@@ -540,22 +544,11 @@ def test_lane_pool_maps_in_order(tmp_path):
 
 
 def test_own_worker_runs_beside_full_lanes(tmp_path):
-    log = tmp_path / "spans.txt"
+    # The own worker starts while the lane is busy, and the lane's next job waits for it
     ledger = model_bench.Ledger()
     lanes = model_bench.Lanes(ledger, count=1, own=("standby",))
-    try:
-        lane = lanes.submit("fit", spans, log, "lane", 0.4)
-        wait_running(lane)
-        own = lanes.submit("standby", spans, log, "own", 0.1)
-        after = lanes.submit("pump", spans, log, "after", 0.1)
-        assert [own.result(), lane.result(), after.result()] == ["own", "lane", "after"]
-    finally:
-        lanes.close()
-    times = read_spans(log)
-    print(f"spans: {times}, stages: {ledger.seconds}")
-    # The own worker starts while the lane is busy, and the lane's next job waits for it
-    assert times["own"][0] < times["lane"][1]
-    assert times["after"][0] >= times["lane"][1]
+    beside_and_after(lanes, tmp_path / "spans.txt", "fit", "standby", "pump")
+    print(f"stages: {ledger.seconds}")
     assert 0.1 <= ledger.seconds["standby"] < 0.25
     assert 0.4 <= ledger.seconds["fit"] < 0.55
 
