@@ -39,6 +39,8 @@ Further fixes:
 - The model bench has four lanes, and a job of the wake, the restart or a later stage leaves one of them free for the fit and the noise. The restart's phases and corrected runs and each anchor of the wake's conditions are jobs of their own.
 - The anchor search's second level is a step from the first at a nominal 1 V of detector error per V of vreg.
 
-The whole CI run of commit 2f78feb with these (``runs/ci.txt``) was still in its spec check 91 minutes in, with the model bench unfinished at every corner: at tt the fit and the noise now ran first and ended at 15:28 and 15:37, and the wake's anchors then started in the remaining lanes, 70 minutes into the run.
-With more processes on the machine (load average 25 to 31) each run also took more CPU than in the run of 0c0e2e8, so these fixes do not bring the run under 7200 s.
-The searches took fewer runs at tt and fast and more where the balance lies at rest.
+The whole CI run of commit 2f78feb with these ended in SIGNOFF PASS with every row met, and its test command took 6730 s: the spec check 6043 s, beside it pytest in 510 s, and the faults 669 s (``runs/ci.txt``).
+That is under the project CI's 7200 s by 470 s, and still over CI's 60-minute limit (``ci_time`` in ``signoff/pending``).
+The model bench at tt still ended last, 101 minutes in: its fit and noise ran first and ended at 15:28 and 15:37, and the wake's anchors then started in the remaining lanes.
+With more processes on the machine (load average 25 to 31) each run also took more CPU than in the run of 0c0e2e8.
+The searches took fewer runs at tt and fast and more where the balance lies at rest, and ended at other levels within their tolerance, which moved the bandwidth at fast from 0.928 to 0.883 MHz (another trim code) and the jitter estimate from 1.73 to 1.84 ps.

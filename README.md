@@ -100,7 +100,7 @@ To run the tests that CI runs (the list of open items, then `signoff run` on `si
 make test
 ```
 
-The whole run's time on an 8-core machine is in `runs/ci.txt`; the last finished, of 0c0e2e8, took 2 hours and 3 minutes, over the project's 60-minute limit (`ci_time` in `signoff/pending`), because the benches' ngspice CPU adds up to about 42,000 s. `make crossings` runs each block's shortest bench at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C and writes `runs/crossings.txt`; it is outside CI and takes a few hours. `make logic` runs the logic bench alone, in about 4 minutes. `make flow` runs the logic through the stock OpenROAD flow into `build/flow/` on two cores, in about 20 minutes and 35 minutes of CPU (`runs/flow.txt`).
+The whole run's time on an 8-core machine is in `runs/ci.txt`; the last, of 2f78feb, took 1 hour and 52 minutes, over the project's 60-minute limit (`ci_time` in `signoff/pending`), because the benches' ngspice CPU adds up to over 40,000 s. `make crossings` runs each block's shortest bench at ss, 1.14 V, -40 °C and at ff, 1.14 V, 125 °C and writes `runs/crossings.txt`; it is outside CI and takes a few hours. `make logic` runs the logic bench alone, in about 4 minutes. `make flow` runs the logic through the stock OpenROAD flow into `build/flow/` on two cores, in about 20 minutes and 35 minutes of CPU (`runs/flow.txt`).
 
 Finished ngspice runs are kept in a cache, so that a bench that repeats another's oscillator run, or a planted fault that leaves a deck unchanged, copies the result instead of simulating it again. A run is keyed by its deck, the project files and subcircuits it reads, the kit files it includes and the ngspice version, and only runs that passed are kept (`doc/notes/run-cache-keys.rst`). The cache lies in `~/.cache/makfrac/ngspice`, or under `$XDG_CACHE_HOME` when that is set. Set `MAKFRAC_RUN_CACHE` to another folder, or to `off` to simulate every deck, and remove the folder to clear it. Clear it after any change to the kit's compiled models, because the key does not read them.
 
