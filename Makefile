@@ -107,9 +107,7 @@ test: all deps
 	signoff run -j $(LOOP_JOBS) signoff/makfrac.toml > build/test/makfrac.log 2>&1 & loop=$$!; \
 	status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	for config in $(DRAWN_CONFIGS); do \
-	  signoff run signoff/$$config.toml || status=1; \
-	done; \
+	$(DRAWN_SIGNOFF); \
 	tail -n +1 --pid=$$loop -f build/test/makfrac.log; \
 	wait $$loop || status=1; \
 	exit $$status
@@ -126,13 +124,13 @@ pytest: deps
 # eleven, the divider's fault ran its third corner after the other two).
 # The machine has eight cores, so the jobs share them (runs/ci_load.txt).
 DRAWN_CONFIGS := $(filter $(DRAWN),$(basename $(notdir $(wildcard signoff/*.toml))))
+# Each drawn block's own configuration, one after another, setting status on a failure
+DRAWN_SIGNOFF = for config in $(DRAWN_CONFIGS); do signoff run signoff/$$config.toml || status=1; done
 LOOP_JOBS := 12
 
 signoff:
 	@status=0; \
-	for config in $(DRAWN_CONFIGS); do \
-	  signoff run signoff/$$config.toml || status=1; \
-	done; \
+	$(DRAWN_SIGNOFF); \
 	signoff run -j $(LOOP_JOBS) signoff/makfrac.toml || status=1; \
 	exit $$status
 

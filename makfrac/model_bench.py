@@ -638,9 +638,10 @@ class Lanes:
     A job makes one ngspice run at a time, or as many as its width, and
     holds that many lanes, so the bench never runs more ngspice processes
     than it has lanes, plus one for each stage that has a worker of its own.
-    A job less urgent than URGENT leaves reserve lanes free. Each worker counts the CPU of its own children, so
-    every stage's figure stays exact while stages overlap. The workers are
-    forked before any thread of the bench starts.
+    A job less urgent than URGENT leaves reserve lanes free. Each worker
+    counts the CPU of its own children, so every stage's figure stays exact
+    while stages overlap. The workers are forked before any thread of the
+    bench starts.
     """
 
     def __init__(self, ledger, count=None, own=(), reserve=0):
